@@ -1,0 +1,48 @@
+.subckt dravik_core VDD VSS EN RSTB REF HOLD PRESET VSET_SEL1 VSET_SEL0 ICP1 ICP0
++ B5 B4 B3 B2 B1 B0 N3 N2 N1 N0 M1 M0 DIV OUT
+
+* BIAS
+xbias VDD VSS EN VLO VPRE VHI IB_CP IB_LDO IB_WC dravik_bias
+
+* DETECTOR AND PUMP
+xpfd VDD VSS REF DIV HOLD UP UPB DN DNB dravik_pfd
+xcp VDD VSS IB_CP UP UPB DN DNB ICP1 ICP0 PRESET VSET_SEL1 VSET_SEL0 VLO VPRE VHI VCTRL dravik_cp
+xlpf VCTRL VSS dravik_lpf
+
+* REGULATOR AND RING
+xldo VDD VSS EN IB_LDO VCTRL VREG dravik_ldo
+xring VREG VDD VSS B5 B4 B3 B2 B1 B0 P0 P90 P180 P270 dravik_ring
+
+* PHASE-ROTATING DIVIDER
+xphsel VDD VSS RSTB P0 P90 P180 P270 M1 M0 TC CKSEL dravik_phsel
+xcount VDD VSS RSTB CKSEL N3 N2 N1 N0 TC DIV dravik_counter
+
+* OUTPUT
+xout VDD VSS P0 OUT dravik_outbuf
+
+* WIRE LOADS
+* taps run about 40 um to the selector, 0.2 fF/um
+cw_p0 P0 VSS 8f
+cw_p90 P90 VSS 8f
+cw_p180 P180 VSS 8f
+cw_p270 P270 VSS 8f
+* selector to counter, 20 um
+cw_cksel CKSEL VSS 4f
+* DIV back to the detector, 60 um
+cw_div DIV VSS 12f
+* control line from pump and filter to the regulator, 80 um
+cw_vctrl VCTRL VSS 16f
+* regulated supply strap to the ring, 40 um of wide metal
+cw_vreg VREG VSS 20f
+* detector outputs into the pump, 15 um
+cw_up UP VSS 3f
+cw_upb UPB VSS 3f
+cw_dn DN VSS 3f
+cw_dnb DNB VSS 3f
+* bias lines, 100 um each
+cw_ibcp IB_CP VSS 20f
+cw_ibldo IB_LDO VSS 20f
+cw_vlo VLO VSS 20f
+cw_vpre VPRE VSS 20f
+cw_vhi VHI VSS 20f
+.ends dravik_core
