@@ -53,8 +53,9 @@ class Corner:
                 f".include {ROOT / 'cells' / name}.spice\n" for name in CELLS)
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def deck(self, title, body):
-        return f"{title}\n{self.header}\n{self.cells}\n{body}\n.end\n"
+    def deck(self, title, body, core=False):
+        top = f".include {ROOT / 'top' / 'dravik_core.spice'}\n" if core else ""
+        return f"{title}\n{self.header}\n{self.cells}{top}\n{body}\n.end\n"
 
 
 def logic_drivers(vdd, levels):
@@ -87,6 +88,7 @@ def oscillator_deck(corner, band, vctrl):
         "xldo vdd 0 en ib_ldo vctrl vreg dravik_ldo",
         "xring vreg vdd 0 b5 b4 b3 b2 b1 b0 p0 p90 p180 p270 dravik_ring",
         *[f"xload_{tap} {tap}_l {tap} vdd 0 sg13g2_inv_2" for tap in ("p0", "p90", "p180", "p270")],
+        ".ic v(xring.n1)=0.6 v(xring.n1b)=0.05",
         ".control",
         "set num_threads=1",
         f"tran {period / 50:.4g} {stop:.4g}",
@@ -207,7 +209,7 @@ def filter_values(corner):
 
 
 # WHOLE LOOP
-def loop_deck(corner, band, vctrl, first_div):
+def loop_deck(corner, band, vctrl, first_div, settle):
     vdd = corner.vdd
     t_ref = 1 / F_REF
     ref_delay = first_div + STEP_UI * t_ref
@@ -246,12 +248,13 @@ def loop_deck(corner, band, vctrl, first_div):
         "set wr_vecnames",
         "option numdgt=10",
         "save v(ref) v(div) v(out) v(spine5) v(xcore.vctrl) v(xcore.vreg) i(vdd)",
-        f"tran {1 / F_TARGET / 50:.4g} {SETTLE_S:.4g} 0 {1 / F_TARGET / 50:.4g}",
+        f"tran {1 / F_TARGET / 50:.4g} {settle:.4g} 0 {1 / F_TARGET / 50:.4g}",
         "wrdata loop.dat v(ref) v(div) v(out) v(spine5) v(xcore.vctrl) v(xcore.vreg) i(vdd)",
         "rusage totaltime",
         ".endc",
     ]
-    return corner.deck(f"whole loop at band {band}, N {N_INT} m {M_FRAC}", "\n".join(lines))
+    return corner.deck(f"whole loop at band {band}, N {N_INT} m {M_FRAC}", "\n".join(lines),
+                       core=True)
 
 
 RESET_RELEASE = 10e-9
@@ -274,8 +277,8 @@ def ring_start_conditions(vdd):
     return RING_KICK.format(vdd=vdd) if RING_KICK else ""
 
 
-FILTER_IC = "v(xcore.xlpf.mid)={v:.5f}"
-RING_KICK = ""
+FILTER_IC = "v(xcore.xlpf.nz)={v:.5f}"
+RING_KICK = "v(xcore.xring.n1)=0.6 v(xcore.xring.n1b)=0.05"
 
 
 def analyse_loop(corner, data, first_ref):
@@ -304,6 +307,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     parser.add_argument("--out", help="run folder for a hand run")
+    parser.add_argument("--settle-us", type=float, default=SETTLE_S * 1e6,
+                        help="length of the loop run")
     args = parser.parse_args(argv)
     corner = Corner(args)
     started = time.process_time()
@@ -327,7 +332,7 @@ def main(argv=None):
     resistance, c1, c2 = filter_values(corner)
 
     first_div = RESET_RELEASE + FIRST_DIV_LATENCY + RATIO / F_TARGET
-    deck = loop_deck(corner, band, vctrl, first_div)
+    deck = loop_deck(corner, band, vctrl, first_div, args.settle_us * 1e-6)
     loop_started = time.time()
     spice.run(deck, corner.folder / "loop", "loop", timeout=3 * 3600)
     loop_cpu = time.time() - loop_started

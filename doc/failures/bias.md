@@ -1,0 +1,36 @@
+# Bias failures
+
+The bias is a beta multiplier (K = 4, 10 kOhm rppd) with a kick leg, a 40 kOhm rppd ladder for VLO, VPRE
+and VHI, and a V/R leg that forces VPRE across a 69 kOhm rppd of the filter resistor's 1 um width. The
+figures below are from the bias bench on the schematic.
+
+## Pump current 10 % high
+
+The first V/R leg gave IB_CP = 11.0 uA at tt while the leg itself carried 10.0 uA. The PMOS copy and the
+NMOS sink worked at different drain voltages from the devices they copied: the sink's diode sat at 0.39 V
+and the output at 0.65 V, and the PMOS copy saw 0.3 V more than the leg device. The error also moved with
+the corner (7.5 % at ss, 13.6 % at ff and -40 C).
+
+- We lengthened the PMOS copy to 4 um and put a self-biased cascode on the NMOS sink (20 kOhm rppd
+  between the cascode and mirror gates), so both mirror drains now sit within 10 mV.
+- IB_CP is now 10.19 uA at tt. 0.9 IB_CP times the filter replica is 91.7 mV at tt, 87.3 mV at ss and
+  96.7 mV at ff, which follows VDD to within 1 %.
+
+## Ringing in the V/R loop
+
+With a 10 uA tail and 0.6 pF on the amplifier output, a 30 mV supply step made IB_CP ring at about
+33 MHz with 50 % overshoot. The 69 kOhm leg resistor and its own parasitic capacitance put a second pole
+near 30 MHz, close to the crossover. We cut the tail to 2.5 uA and raised the dominant capacitor to
+1.35 pF. The same step now settles in about 100 ns without ringing at tt, ss and ff.
+
+## Ladder taps low
+
+The first ladder gave 0.551, 0.581 and 0.610 of VDD. The contact heads of the short middle segments and
+the enable switch's on-resistance were not in the length estimate. We shortened the top and middle
+segments, and the taps are now 0.5541, 0.5834 and 0.6128 of VDD at tt.
+
+## Slow start at ss and -40 C
+
+Start-up from 0 V takes 1.35 us at ss and -40 C against 2 us, and about 0.6 us elsewhere. The core current
+is lowest there (6.8 uA), so the V/R amplifier's tail is 1.7 uA, and it slews the 1.35 pF output node down
+from VDD. This is left as it is, with 0.65 us of margin.
