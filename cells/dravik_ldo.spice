@@ -20,7 +20,7 @@ XRNC VCN NC VSS rppd w=1u l=77u  ; 20 kOhm, leaves 0.2 V for each mirror device
 XMNC NC NC VSS VSS sg13_lv_nmos w=1u l=0.25u  ; tracks the cascode Vgs at a tenth of its current
 
 * FOLDED-CASCODE OTA
-XMIN FA VREG TAIL VSS sg13_lv_nmos w=200u l=0.5u ng=20  ; weak inversion for gm, large area against flicker
+XMIN FA TAP TAIL VSS sg13_lv_nmos w=200u l=0.5u ng=20  ; weak inversion for gm, large area against flicker
 XMIP FB VCTRL TAIL VSS sg13_lv_nmos w=200u l=0.5u ng=20  ; matches XMIN
 XMSA FA PB SA VDD sg13_lv_pmos w=50u l=0.5u ng=5  ; 250 uA source, 12.5x XMSR
 XMSB FB PB SB VDD sg13_lv_pmos w=50u l=0.5u ng=5  ; matches XMSA
@@ -34,10 +34,18 @@ XMMA KA CA MA VSS sg13_lv_nmos w=10u l=1u ng=2  ; mirror, wide-swing input at CA
 XMMB KB CA MB VSS sg13_lv_nmos w=10u l=1u ng=2  ; matches XMMA
 XRMA MA VSS VSS rppd w=2u l=7.5u  ; 1 kOhm degeneration
 XRMB MB VSS VSS rppd w=2u l=7.5u  ; matches XRMA
-XCC GATE VREG cap_cmim w=66u l=66u  ; Miller capacitor, 6.5 pF
+XCC GATE VREG cap_cmim w=55u l=55u  ; Miller capacitor, 4.5 pF for 30 MHz at ss with 3/4 feedback
+
+* FEEDBACK DIVIDER
+* The tap sits at 3/4 of VREG, so VREG = 4/3 VCTRL. Four identical units keep the ratio free of
+* end resistance, and 0.3 mA keeps their thermal noise below the OTA's.
+XRDT VREG TAP VSS rppd w=4u l=12u  ; 780 Ohm unit, top quarter
+XRDB1 TAP D1 VSS rppd w=4u l=12u  ; same unit
+XRDB2 D1 D2 VSS rppd w=4u l=12u  ; same unit
+XRDB3 D2 VSS VSS rppd w=4u l=12u  ; same unit
 
 * PASS DEVICE
-XMP VREG GATE VDD VDD sg13_lv_pmos w=120u l=0.13u ng=24  ; 2 mA at 0.2 V dropout, ss and 1.14 V
+XMP VREG GATE VDD VDD sg13_lv_pmos w=120u l=0.13u ng=24  ; 3 mA peak and the divider within 0.2 V dropout, ss and 1.14 V
 
 * POWER-DOWN
 XMDG GATE EN VDD VDD sg13_lv_pmos w=1u l=0.13u  ; holds the pass device off

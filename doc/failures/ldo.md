@@ -1,9 +1,11 @@
 # Regulator failures
 
 The regulator is a folded-cascode OTA with an NMOS input pair (300 uA tail, 400 Ohm and 1 kOhm source
-degeneration) driving a 120 um PMOS pass device, with a 6.5 pF Miller capacitor from the pass gate to
-VREG. The figures below are from the ldo bench on the schematic, with the ring modelled as 1.5 mA at
-0.70 V, 200 Ohm incremental and 2 pF.
+degeneration) driving a 120 um PMOS pass device, with a 4.5 pF Miller capacitor from the pass gate to
+VREG. An rppd divider feeds 3/4 of VREG back to the OTA, so VREG = 4/3 VCTRL. All figures are from the
+ldo bench on the schematic. The sections up to the one on phase margin were written for the earlier unity-gain
+follower with a 6.5 pF Miller capacitor, and the ring modelled as 1.5 mA at 0.70 V, 200 Ohm incremental and
+2 pF. The last section gives the figures for the present design.
 
 ## Bias noise through the five-transistor OTA
 
@@ -51,3 +53,50 @@ corner.
 
 With 10 pF on VREG and 0.5 mA of ring current, the phase margin is 55 degrees at ff (61 degrees at tt).
 It is 64 to 77 degrees for 2 pF. This is open until the ring's own supply capacitance is known.
+
+## Ring too slow at a 0.70 V supply
+
+With VREG following VCTRL, the ring ran at about 0.70 V. There its stages settle in about 220 ps whatever
+their width, because at that supply they are loaded mostly by themselves. Band 63 reached only about 570 MHz
+at tt and 305 MHz at ss and -40 C, against 600 MHz. The drift window (VLO, VPRE and VHI at 0.554, 0.583 and
+0.6125 of VDD) could not move up, because the charge pump's PMOS sources need that headroom.
+
+We gave the regulator a gain of 4/3 instead. The OTA's feedback input now takes the tap of an rppd divider
+at 3/4 of VREG, so VREG is 0.887, 0.933 and 0.980 V at VLO, VPRE and VHI at 1.2 V. The input common mode is
+unchanged, so the OTA needed no other change. The notes below cover what the new output level and the
+divider cost.
+
+- A divider of 20 to 50 uA was tried first (four units of w = 2 um and l = 45 um, about 40 uA). Its thermal noise reached
+  13 nV/rtHz at VREG at 1 MHz, against about 6 nV/rtHz from the OTA, and the 1 MHz noise rose to 11 to
+  15 nV/rtHz at tt. We cut the units to 780 Ohm (w = 4 um, l = 12 um). The divider then draws 0.29 mA at
+  tt (0.26 to 0.33 mA over the corners) and adds 4.2 nV/rtHz at 27 C, under the OTA's share.
+- The four units are identical, so the end resistance drops out of the ratio. The gain is 1.3306 to 1.3348.
+- The 3/4 feedback lowered the loop gain, and with the 6.5 pF Miller capacitor the bandwidth at ss and
+  125 C fell to 22.5 MHz. We cut the capacitor to 4.5 pF. The tap has 585 Ohm to ground, so its pole with
+  the OTA input lies far above the crossover, and no feed-forward capacitor was needed.
+- The pass device now carries the 3 mA peak plus the divider. It was kept at 120 um, and the dropout at ss
+  and 1.14 V is 112 mV at 125 C.
+- From enable, VREG overshoots by at most 0.125 V (ff, 1.26 V, -40 C), 88 mV at tt and 49 mV at ss and
+  125 C. This is from a separate start-up transient on the schematic with VCTRL tied to VPRE and the same
+  ring load.
+
+The ring is modelled as 2 mA at 0.933 V, 150 Ohm incremental and 3 pF, and the dropout copy carries 3 mA.
+VCTRL sits at VPRE. The figures come from `signoff sim` of the ldo bench at each corner, on the schematic.
+
+| Corner | Temp (C) | Gain | Bandwidth (MHz) | Margin (deg) | Dropout (mV) | 1 MHz (nV/rtHz) | 10 kHz to 25 MHz (nV/rtHz) | 10 kHz (nV/rtHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | -40 | 1.3332 | 69.1 | 74.2 | 59 | 6.1 | 5.3 | 29.9 |
+| tt, 1.2 V | 27 | 1.3331 | 61.0 | 74.8 | 68 | 7.2 | 6.2 | 37.4 |
+| tt, 1.2 V | 125 | 1.3325 | 51.2 | 76.2 | 84 | 9.2 | 7.6 | 50.8 |
+| ss, 1.14 V | -40 | 1.3324 | 43.8 | 77.4 | 75 | 6.6 | 5.7 | 31.6 |
+| ss, 1.14 V | 125 | 1.3306 | 34.5 | 78.8 | 112 | 9.9 | 8.0 | 53.2 |
+| ff, 1.26 V | -40 | 1.3340 | 111.4 | 70.0 | 45 | 5.7 | 5.0 | 28.7 |
+| ff, 1.26 V | 125 | 1.3348 | 78.5 | 73.3 | 63 | 8.3 | 7.0 | 47.8 |
+
+Bandwidth, margin, dropout and gain are met at every corner. Noise is still open. The gain multiplies the
+OTA's own noise by 4/3 at VREG, so the 1 MHz noise misses 7.8 nV/rtHz at 125 C at every corner (8.3 to
+9.9 nV/rtHz) and the equivalent density misses it at ss and 125 C. The 10 kHz noise, which was already
+open, is now 29 to 53 nV/rtHz. With the divider's share taken out of the ss and 125 C figure, the OTA
+alone gives about 8.6 nV/rtHz at VREG, so a larger divider current cannot close this and the next step is
+the OTA's own noise.
+
