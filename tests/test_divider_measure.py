@@ -1,0 +1,165 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import divider  # noqa: E402
+from divider import DividerError  # noqa: E402
+
+PERIOD = 1.0e-9
+
+
+def square(time, period, delay, high=1.0):
+    """Trapezoid clock with 20 ps edges, high for half of each period after DELAY."""
+    phase = np.mod(time - delay, period)
+    rise = np.clip(phase / 20e-12, 0, 1)
+    fall = np.clip((phase - period / 2) / 20e-12, 0, 1)
+    return high * (rise - fall)
+
+
+def taps(time, period=PERIOD):
+    return [square(time, period, index * period / 4) for index in range(4)]
+
+
+# EDGES
+
+def test_edges_of_a_known_clock():
+    time = np.linspace(0, 4e-9, 40001)
+    wave = square(time, 1e-9, 0.2e-9)
+    rises = divider.edges(time, wave, 0.5, True)
+    falls = divider.edges(time, wave, 0.5, False)
+    assert np.allclose(rises, [0.21e-9, 1.21e-9, 2.21e-9, 3.21e-9], atol=1e-13)
+    assert np.allclose(falls, [0.71e-9, 1.71e-9, 2.71e-9, 3.71e-9], atol=1e-13)
+
+
+def test_edges_rejects_missing_and_garbled_input():
+    with pytest.raises(DividerError):
+        divider.edges([], [], 0.5)
+    with pytest.raises(DividerError):
+        divider.edges([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(DividerError):
+        divider.edges([0, 1, 2], [0, np.nan, 1], 0.5)
+    with pytest.raises(DividerError):
+        divider.edges([0, 2, 1], [0, 1, 0], 0.5)
+
+
+# COUNTS
+
+def test_cycles_per_period_counts_vco_edges():
+    vco = np.arange(0, 60) * 1.0
+    div = np.array([0.5, 11.5, 23.5, 34.5, 45.5])
+    assert divider.cycles_per_period(vco, div) == [11, 12, 11, 11]
+
+
+def test_cycles_per_period_rejects_short_input():
+    with pytest.raises(DividerError):
+        divider.cycles_per_period(np.arange(10.0), [0.5])
+    with pytest.raises(DividerError):
+        divider.cycles_per_period([], [0.5, 3.5])
+    with pytest.raises(DividerError):
+        divider.cycles_per_period(np.arange(5.0), [0.5, 7.5])
+
+
+def test_ratio_errors_accepts_the_right_pattern():
+    assert divider.ratio_errors([12, 11, 11, 11] * 2, 11, 1) == []
+    assert divider.ratio_errors([12, 12, 12, 11] * 2, 11, 3) == []
+    assert divider.ratio_errors([9] * 8, 9, 0) == []
+
+
+def test_ratio_errors_catches_wrong_average_and_pattern():
+    assert divider.ratio_errors([12, 11, 11, 11] * 2, 11, 2)
+    assert divider.ratio_errors([11] * 8, 11, 1)
+    assert divider.ratio_errors([22, 22, 23, 22] * 2, 11, 1)
+    assert divider.ratio_errors([12, 11, 11, 11, 11, 12, 11, 11], 11, 1)
+    with pytest.raises(DividerError):
+        divider.ratio_errors([11, 11, 11], 11, 0)
+
+
+# GLITCHES
+
+def test_short_pulses_finds_high_and_low_runts():
+    rises = [0.0, 1.0, 2.0]
+    falls = [0.5, 1.1, 2.5]
+    assert divider.short_pulses(rises, falls, 0.25) == [(1.0, pytest.approx(0.1))]
+    rises = [0.0, 0.55, 2.0]
+    falls = [0.5, 1.5, 2.5]
+    assert divider.short_pulses(rises, falls, 0.25) == [(0.5, pytest.approx(0.05))]
+    assert divider.short_pulses([0.0, 1.0], [0.5, 1.5], 0.25) == []
+
+
+def test_short_pulses_rejects_a_dead_or_broken_clock():
+    with pytest.raises(DividerError):
+        divider.short_pulses([], [], 0.25)
+    with pytest.raises(DividerError):
+        divider.short_pulses([0.0, 0.2], [0.5], 0.25)
+
+
+# SELECT MARGINS
+
+def gray_pair(time, times):
+    """Select bits that step the pointer forward at each of TIMES."""
+    high = np.zeros_like(time)
+    low = np.zeros_like(time)
+    for count, when in enumerate(times, start=1):
+        pointer = count % 4
+        bits = [key for key, value in divider.GRAY_TO_POINTER.items() if value == pointer][0]
+        after = time >= when
+        high[after] = bits[0]
+        low[after] = bits[1]
+    return high, low
+
+
+def test_advances_reads_forward_steps():
+    time = np.linspace(0, 10e-9, 10001)
+    high, low = gray_pair(time, [1e-9, 3e-9, 5e-9, 7e-9, 9e-9])
+    steps = divider.advances(time, high, low, 0.5)
+    assert [(old, new) for _, old, new in steps] == [(0, 1), (1, 2), (2, 3), (3, 0), (0, 1)]
+    assert np.allclose([when for when, _, _ in steps], [1e-9, 3e-9, 5e-9, 7e-9, 9e-9], atol=2e-12)
+
+
+def test_advances_rejects_a_backward_step():
+    time = np.linspace(0, 4e-9, 4001)
+    high, low = gray_pair(time, [1e-9])
+    low = np.where(time > 2e-9, 0.0, low)
+    with pytest.raises(DividerError):
+        divider.advances(time, high, low, 0.5)
+
+
+def test_window_margins_known_values():
+    time = np.linspace(0, 6e-9, 60001)
+    phases = taps(time)
+    rises = [divider.edges(time, wave, 0.5, True) for wave in phases]
+    falls = [divider.edges(time, wave, 0.5, False) for wave in phases]
+    # from pointer 0 the window runs from the P90 fall (0.76 ns) to the P0 rise (1.01 ns)
+    early = divider.window_margins([(3.80e-9, 0, 1)], rises, falls)
+    late = divider.window_margins([(3.96e-9, 0, 1)], rises, falls)
+    assert early[0] == pytest.approx((0.04e-9, 0.21e-9), abs=2e-13)
+    assert late[0] == pytest.approx((0.20e-9, 0.05e-9), abs=2e-13)
+    # from pointer 2 the window runs from the P270 fall (3.26 ns) to the P180 rise (3.51 ns)
+    assert divider.window_margins([(3.36e-9, 2, 3)], rises, falls)[0] == pytest.approx(
+        (0.10e-9, 0.15e-9), abs=2e-13)
+
+
+def test_window_margins_goes_negative_outside_the_window():
+    time = np.linspace(0, 6e-9, 60001)
+    phases = taps(time)
+    rises = [divider.edges(time, wave, 0.5, True) for wave in phases]
+    falls = [divider.edges(time, wave, 0.5, False) for wave in phases]
+    before = divider.window_margins([(3.70e-9, 0, 1)], rises, falls)[0]
+    after = divider.window_margins([(4.05e-9, 0, 1)], rises, falls)[0]
+    assert min(before) < 0
+    assert min(after) < 0
+    # swapping the phases moves the window and must change the answer
+    swapped = divider.window_margins([(3.80e-9, 0, 1)], rises[::-1], falls[::-1])[0]
+    assert min(swapped) < 0
+
+
+def test_window_margins_rejects_missing_input():
+    with pytest.raises(DividerError):
+        divider.window_margins([], [[1.0]] * 4, [[1.0]] * 4)
+    with pytest.raises(DividerError):
+        divider.window_margins([(1.0, 0, 1)], [[1.0]] * 3, [[1.0]] * 3)
+    with pytest.raises(DividerError):
+        divider.window_margins([(0.1e-9, 0, 1)], [np.array([1e-9])] * 4, [np.array([2e-9])] * 4)
