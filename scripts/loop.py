@@ -59,12 +59,11 @@ class Corner:
 
 
 def logic_drivers(vdd, levels):
-    """Each control input through a kit inverter from a DC source, so it has a real source impedance."""
+    """Static control inputs, each from a DC source through a 10 kOhm rppd, as a logic output drives them."""
     lines = []
     for net, high in levels.items():
-        source = 0 if high else vdd
-        lines.append(f"vset_{net} set_{net} 0 {source}")
-        lines.append(f"xdrv_{net} {net} set_{net} vdd_drv 0 sg13g2_inv_1")
+        lines.append(f"vset_{net} set_{net} 0 {vdd if high else 0}")
+        lines.append(f"xrset_{net} set_{net} {net} 0 rppd w=1u l=38u")
     return lines
 
 
@@ -162,14 +161,14 @@ def pump_deck(corner, vctrl):
         ".control",
         "set num_threads=1",
         "op",
-        "let icp_up = -i(vhold)",
+        "let icp_up = i(vhold)",
         "print icp_up",
-        "alter vset_up dc=" + str(vdd),
-        "alter vset_upb dc=0",
-        "alter vset_dn dc=0",
-        "alter vset_dnb dc=" + str(vdd),
+        "alter vset_up dc=0",
+        f"alter vset_upb dc={vdd}",
+        f"alter vset_dn dc={vdd}",
+        "alter vset_dnb dc=0",
         "op",
-        "let icp_dn = i(vhold)",
+        "let icp_dn = -i(vhold)",
         "print icp_dn",
         ".endc",
     ]
@@ -197,6 +196,8 @@ def filter_deck(corner):
 def pump_current(corner, vctrl):
     log = spice.run(pump_deck(corner, vctrl), corner.folder / "pump", "pump")
     values = parse_values(log, ["icp_up", "icp_dn"])
+    if values["icp_up"] <= 0 or values["icp_dn"] <= 0:
+        raise BenchError(f"pump currents have the wrong sign: {values}")
     return values["icp_up"], values["icp_dn"]
 
 
@@ -281,23 +282,25 @@ FILTER_IC = "v(xcore.xlpf.nz)={v:.5f}"
 RING_KICK = "v(xcore.xring.n1)=0.6 v(xcore.xring.n1b)=0.05"
 
 
-def analyse_loop(corner, data, first_ref):
-    vdd = corner.vdd
+def analyse_loop(data, vdd, first_ref):
+    """Phase error of every reference cycle, and frequency and power over the last 32 cycles."""
     t = data["time"]
     ref = measure.rising_edges(t, data["v(ref)"], vdd / 2)
     div = measure.rising_edges(t, data["v(div)"], vdd / 2)
     out = measure.rising_edges(t, data["v(spine5)"], vdd / 2)
     ref = ref[ref >= first_ref - 1e-12]
-    times, errors, missing = measure.phase_errors(ref, div)
     if len(ref) < WINDOW_CYCLES + 2:
         raise BenchError(f"only {len(ref)} reference edges in the run")
+    times, errors, missing = measure.phase_errors(ref, div)
     stop = ref[-1]
     start = ref[-1 - WINDOW_CYCLES]
+    _, _, window_missing = measure.phase_errors(ref[-1 - WINDOW_CYCLES:], div)
     window = out[(out >= start) & (out <= stop)]
     f_out = measure.frequency(window)
     power = measure.average_power(t, data["i(vdd)"], vdd, start, stop)
     return {
         "ref": ref, "times": times, "errors": errors, "missing": missing,
+        "window_missing": window_missing,
         "f_out": f_out, "lock_ppm": abs(measure.ppm_error(f_out, F_TARGET)),
         "power_mw": power * 1e3,
     }
@@ -339,7 +342,7 @@ def main(argv=None):
     data = spice.read_wrdata(corner.folder / "loop" / "loop.dat",
                              ["v(ref)", "v(div)", "v(out)", "v(spine5)", "v(xcore.vctrl)",
                               "v(xcore.vreg)", "i(vdd)"])
-    result = analyse_loop(corner, data, first_div)
+    result = analyse_loop(data, corner.vdd, first_div)
     write_cycles(corner.folder / "phase_error.csv", result, data)
 
     print("cycle  time_us  phase_error_ui")
