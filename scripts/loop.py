@@ -1,41 +1,79 @@
 #!/usr/bin/env python3
-"""Characterise the blocks at one corner, then run the whole transistor loop from its locked codes."""
+"""Whole transistor loop at 562.5 MHz: blocks measured at the corner, then the closed loop from its locked codes."""
 
 import argparse
 import os
+import resource
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import measure
-import spice
+import measure  # noqa: E402
+import osc  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["bias", "pfd", "cp", "lpf", "ldo", "ring", "phsel", "counter", "outbuf"]
 F_REF = 50e6
+T_REF = 1 / F_REF
 N_INT, M_FRAC = 11, 1
-RATIO = N_INT + M_FRAC / 4
-F_TARGET = F_REF * RATIO
+F_TARGET = F_REF * (N_INT + M_FRAC / 4)
 ICP_SETTING = 1
+EDGE = 100e-12
+RESET_RELEASE = 10e-9
+HOLD_LEAD = 3e-9
 STEP_UI = 0.1
-SETTLE_S = 3.0e-6
+SETTLE = 2.5e-6
 WINDOW_CYCLES = 32
-CELLS = ["dravik_bias", "dravik_pfd", "dravik_cp", "dravik_lpf", "dravik_ldo", "dravik_ring",
-         "dravik_phsel", "dravik_counter", "dravik_outbuf"]
+LOCK_PPM = 100
+SAVED = ["v(ref)", "v(div)", "v(spine5)", "v(xcore.vctrl)", "v(xcore.vreg)", "i(vdd)"]
+RING_KICK = "v(xcore.xring.n1)=0.6 v(xcore.xring.n1b)=0.05"
+FILTER_NODE = "xcore.xlpf.nz"
 
 
 class BenchError(RuntimeError):
     pass
 
 
-# CORNER AND NETLISTS
+@dataclass
+class Setting:
+    band: int
+    vctrl: float
+    n: int = N_INT
+    m: int = M_FRAC
+    icp: int = ICP_SETTING
+
+
+# NETLISTS
+def block_includes(standins=()):
+    """Leaf netlists for a hand run: cells/, or benches/behavioural/ for the blocks named."""
+    unknown = [name for name in standins if name not in BLOCKS]
+    if unknown:
+        raise BenchError(f"unknown block {', '.join(unknown)}; blocks are {', '.join(BLOCKS)}")
+    lines = []
+    for block in BLOCKS:
+        folder = ROOT / "benches" / "behavioural" if block in standins else ROOT / "cells"
+        path = folder / f"dravik_{block}.spice"
+        if not path.is_file():
+            raise BenchError(f"no netlist {path}")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
 class Corner:
-    def __init__(self, args):
+    """Models, cells and run folder: signoff's when it runs the bench, else a hand run's."""
+
+    def __init__(self, name="tt", folder=None, standins=()):
         env = os.environ
+        stdcells = spice.kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         if "SIGNOFF_HEADER" in env:
+            if standins:
+                raise BenchError("stand-ins are for hand runs only")
             self.name = env["SIGNOFF_CORNER"]
             self.vdd = float(env["SIGNOFF_VDD"])
             self.temp = float(env["SIGNOFF_TEMP"])
@@ -43,23 +81,30 @@ class Corner:
             self.header = Path(env["SIGNOFF_HEADER"]).read_text()
             self.cells = f".include {env['SIGNOFF_NETLIST']}\n"
         else:
-            self.name = args.corner
-            self.vdd = {"tt": 1.2, "ss": 1.14, "ff": 1.26}[args.corner]
-            self.temp = {"tt": 27, "ss": 125, "ff": -40}[args.corner]
-            self.folder = Path(args.out or ROOT / "build" / f"loop_{args.corner}")
-            self.header = spice.corner_header(self.name, self.vdd, self.temp)
-            stdcells = spice.kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-            self.cells = f".include {stdcells}\n" + "".join(
-                f".include {ROOT / 'cells' / name}.spice\n" for name in CELLS)
+            self.name = name
+            self.vdd = {"tt": 1.2, "ss": 1.14, "ff": 1.26}[name]
+            self.temp = {"tt": 27, "ss": 125, "ff": -40}[name]
+            self.folder = Path(folder or ROOT / "build" / f"loop_{name}")
+            self.header = spice.corner_header(name, self.vdd, self.temp)
+            self.cells = block_includes(standins)
+        # drivers and loads of the benches are kit cells; a second copy is only warned about
+        self.cells = f".include {stdcells}\n" + self.cells
+        self.standins = list(standins)
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def deck(self, title, body, core=False):
-        top = f".include {ROOT / 'top' / 'dravik_core.spice'}\n" if core else ""
-        return f"{title}\n{self.header}\n{self.cells}{top}\n{body}\n.end\n"
+    def deck(self, title, body):
+        core = ROOT / "top" / "dravik_core.spice"
+        return (f"{title}\n{self.header}\n{self.cells}.include {core}\n.options method=trap\n\n"
+                f"{body}\n.end\n")
 
 
-def logic_drivers(vdd, levels):
-    """Static control inputs, each from a DC source through a 10 kOhm rppd, as a logic output drives them."""
+# STIMULUS
+def bits(prefix, value, width):
+    return {f"{prefix}{bit}": bool(value >> bit & 1) for bit in range(width)}
+
+
+def code_drivers(levels, vdd):
+    """Static codes, each from a DC source through a 10 kOhm rppd, as a logic output drives them."""
     lines = []
     for net, high in levels.items():
         lines.append(f"vset_{net} set_{net} 0 {vdd if high else 0}")
@@ -67,40 +112,109 @@ def logic_drivers(vdd, levels):
     return lines
 
 
-def code_levels(prefix, value, width):
-    return {f"{prefix}{bit}": bool(value >> bit & 1) for bit in range(width)}
+def step_source(name, start_high, when, vdd):
+    """One step at WHEN through a kit inverter, which turns the source over."""
+    before, after = (0, vdd) if start_high else (vdd, 0)
+    return [f"v{name} {name}_src 0 pwl(0 {before} {when:.6g} {before} {when + EDGE:.6g} {after})",
+            f"xdrv_{name} {name} {name}_src vdd_drv 0 sg13g2_inv_1"]
 
 
-# OSCILLATOR AT THE CORNER
-def oscillator_deck(corner, band, vctrl):
+def reference_source(first_rise, stop, vdd):
+    """REF from a PWL source with 100 ps edges through a kit inverter, first rising at FIRST_RISE."""
+    points = [(0.0, vdd)]
+    rise = first_rise
+    while rise < stop:
+        for when, level in ((rise - EDGE / 2, vdd), (rise + EDGE / 2, 0),
+                            (rise + T_REF / 2 - EDGE / 2, 0), (rise + T_REF / 2 + EDGE / 2, vdd)):
+            if when > points[-1][0]:
+                points.append((when, level))
+        rise += T_REF
+    body = " ".join(f"{when:.6g} {level:g}" for when, level in points)
+    return [f"vref ref_src 0 pwl({body})", "xdrv_ref ref ref_src vdd_drv 0 sg13g2_inv_1"]
+
+
+def spine(start="out", sections=5):
+    """The 1 pF clock spine as five RC sections."""
+    lines, node = [], start
+    for index in range(1, sections + 1):
+        lines.append(f"rspine{index} {node} spine{index} 20")
+        lines.append(f"cspine{index} spine{index} 0 200f")
+        node = f"spine{index}"
+    return lines
+
+
+def loop_deck(corner, setting, first_ref, hold_release, stop):
+    """The whole loop from preset codes and VCTRL; FIRST_REF None holds REF and the loop open."""
     vdd = corner.vdd
-    period = 1 / F_TARGET
-    stop = 40 * period
+    levels = {"en": True, "preset": False, "vset_sel1": False, "vset_sel0": True,
+              **bits("icp", setting.icp, 2), **bits("b", setting.band, 6),
+              **bits("n", setting.n, 4), **bits("m", setting.m, 2)}
+    step = 1 / F_TARGET / 50
+    ref = (reference_source(first_ref, stop, vdd) if first_ref is not None
+           else [f"vref ref_src 0 {vdd}", "xdrv_ref ref ref_src vdd_drv 0 sg13g2_inv_1"])
     lines = [
+        "* SUPPLIES",
         f"vdd vdd 0 {vdd}",
         f"vdd_drv vdd_drv 0 {vdd}",
-        *logic_drivers(vdd, {"en": True, **code_levels("b", band, 6)}),
-        "xbias vdd 0 en vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias",
-        f"vctl ctl_src 0 {vctrl}",
-        "* control through the filter resistor's rppd",
-        "xrs ctl_src vctrl 0 rppd w=1u l=38u",
-        "xldo vdd 0 en ib_ldo vctrl vreg dravik_ldo",
-        "xring vreg vdd 0 b5 b4 b3 b2 b1 b0 p0 p90 p180 p270 dravik_ring",
-        *[f"xload_{tap} {tap}_l {tap} vdd 0 sg13g2_inv_2" for tap in ("p0", "p90", "p180", "p270")],
-        ".ic v(xring.n1)=0.6 v(xring.n1b)=0.05",
+        "",
+        "* CODES AND CONTROLS",
+        *code_drivers(levels, vdd),
+        *step_source("rstb", False, RESET_RELEASE, vdd),
+        *step_source("hold", True, hold_release, vdd),
+        *ref,
+        "",
+        "* CORE AND LOAD",
+        "xcore vdd 0 en rstb ref hold preset vset_sel1 vset_sel0 icp1 icp0 b5 b4 b3 b2 b1 b0 "
+        "n3 n2 n1 n0 m1 m0 div out dravik_core",
+        *spine(),
+        f".ic v(xcore.vctrl)={setting.vctrl:.5f} v({FILTER_NODE})={setting.vctrl:.5f} "
+        + ("" if "ring" in corner.standins else RING_KICK),
+        "",
         ".control",
         "set num_threads=1",
-        f"tran {period / 50:.4g} {stop:.4g}",
-        f"meas tran tspan trig v(p0) val={vdd / 2} rise=10 targ v(p0) val={vdd / 2} rise=30",
-        "let freq = 20 / tspan",
-        "print freq",
-        "print v(vlo)[0] v(vpre)[0] v(vhi)[0]",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        f"save {' '.join(SAVED)}",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        f"wrdata loop.dat {' '.join(SAVED)}",
+        "rusage all",
         ".endc",
     ]
-    return corner.deck(f"oscillator at band {band}, vctrl {vctrl:.4f}", "\n".join(lines))
+    title = (f"whole loop at band {setting.band}, N {setting.n} m {setting.m}, "
+             f"stand-ins: {', '.join(corner.standins) or 'none'}")
+    return corner.deck(title, "\n".join(lines))
+
+
+# ANALYSIS
+def analyse(ref_edges, div_edges, out_edges, first_ref):
+    """Phase error of every reference cycle, and lock over the last 32 reference cycles."""
+    ref = np.asarray(ref_edges, dtype=float)
+    ref = ref[ref >= first_ref - 1e-12]
+    if len(ref) < WINDOW_CYCLES + 2:
+        raise BenchError(f"only {len(ref)} reference edges in the run")
+    times, errors, missing = measure.phase_errors(ref, div_edges)
+    stop, start = ref[-1], ref[-1 - WINDOW_CYCLES]
+    out = np.asarray(out_edges, dtype=float)
+    window = out[(out >= start) & (out <= stop)]
+    if len(window) < 2:
+        raise BenchError("no output edges in the last 32 reference cycles")
+    f_out = measure.frequency(window)
+    late = errors[times >= start] / T_REF
+    late_missing = WINDOW_CYCLES + 1 - len(late)
+    ppm = measure.ppm_error(f_out, F_TARGET)
+    return {
+        "times": times, "errors_ui": errors / T_REF, "missing": missing,
+        "window": (start, stop), "f_out": f_out, "ppm": ppm,
+        "late_mean_ui": float(np.mean(late)) if len(late) else float("nan"),
+        "late_spread_ui": float(np.ptp(late)) if len(late) else float("nan"),
+        "late_missing": late_missing,
+        "locked": abs(ppm) <= LOCK_PPM and late_missing == 0,
+    }
 
 
 def parse_values(log, names):
+    """Values printed by ngspice as 'name = number' (print and meas lines)."""
     found = {}
     for line in log.splitlines():
         words = line.replace("=", " = ").split()
@@ -117,16 +231,32 @@ def parse_values(log, names):
     return found
 
 
+# OSCILLATOR, PUMP AND FILTER AT THE CORNER
 class Oscillator:
+    """Frequency of one band at one control voltage, on the osc bench's circuit."""
+
     def __init__(self, corner):
         self.corner = corner
         self.runs = 0
-        self.ladder = None
 
     def frequency(self, band, vctrl):
         self.runs += 1
-        log = spice.run(oscillator_deck(self.corner, band, vctrl),
-                        self.corner.folder / "osc", f"osc{self.runs:02d}")
+        vdd = self.corner.vdd
+        stop = 60 / F_TARGET
+        deck = osc.circuit(vdd, self.corner.header, self.corner.cells, f"VCT VSRC 0 {vctrl:.5f}",
+                           osc.code_levels(band, vdd), ".ic v(xring.n1)=0.6 v(xring.n1b)=0.05")
+        deck += "\n".join([
+            ".control",
+            "set num_threads=1",
+            f"tran {1 / F_TARGET / 50:.4g} {stop:.4g} 0 {1 / F_TARGET / 50:.4g}",
+            f"meas tran tspan trig v(p0) val={vdd / 2} rise=8 targ v(p0) val={vdd / 2} rise=24",
+            "let freq = 16 / tspan",
+            "print freq",
+            "print v(vlo)[0] v(vpre)[0] v(vhi)[0]",
+            ".endc",
+            ".end",
+        ]) + "\n"
+        log = spice.run(deck, self.corner.folder / "osc", f"osc{self.runs:02d}")
         values = parse_values(log, ["freq", "v(vlo)[0]", "v(vpre)[0]", "v(vhi)[0]"])
         self.ladder = (values["v(vlo)[0]"], values["v(vpre)[0]"], values["v(vhi)[0]"])
         return values["freq"]
@@ -146,18 +276,18 @@ class Oscillator:
         return band, low
 
 
-# PUMP AND FILTER AT THE CORNER
-def pump_deck(corner, vctrl):
+def pump_current(corner, vctrl):
+    """Up and down currents of the pump at setting 1 into a source held at VCTRL."""
     vdd = corner.vdd
+    levels = {"en": True, "preset": False, "vsel1": False, "vsel0": True,
+              "up": True, "upb": False, "dn": False, "dnb": True, **bits("icp", ICP_SETTING, 2)}
     lines = [
         f"vdd vdd 0 {vdd}",
-        f"vdd_drv vdd_drv 0 {vdd}",
-        *logic_drivers(vdd, {"en": True, "hold": True, "preset": False, "vsel1": False,
-                             "vsel0": True, "up": True, "upb": False, "dn": False, "dnb": True,
-                             **code_levels("icp", ICP_SETTING, 2)}),
+        *code_drivers(levels, vdd),
         "xbias vdd 0 en vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias",
         "xcp vdd 0 ib_cp up upb dn dnb icp1 icp0 preset vsel1 vsel0 vlo vpre vhi vctrl dravik_cp",
-        f"vhold vctrl 0 {vctrl}",
+        f"vhold vctrl 0 {vctrl:.5f}",
+        f".nodeset v(vlo)={0.554 * vdd:.4f} v(vpre)={0.583 * vdd:.4f} v(vhi)={0.6125 * vdd:.4f}",
         ".control",
         "set num_threads=1",
         "op",
@@ -172,10 +302,16 @@ def pump_deck(corner, vctrl):
         "print icp_dn",
         ".endc",
     ]
-    return corner.deck("pump current at the locked control", "\n".join(lines))
+    log = spice.run(corner.deck("pump current at the locked control", "\n".join(lines)),
+                    corner.folder / "pump", "pump")
+    values = parse_values(log, ["icp_up", "icp_dn"])
+    if values["icp_up"] <= 0 or values["icp_dn"] <= 0:
+        raise BenchError(f"pump currents have the wrong sign: {values}")
+    return values["icp_up"], values["icp_dn"]
 
 
-def filter_deck(corner):
+def filter_values(corner):
+    """R, C1 and C2 of the filter from its admittance at 1 kHz and 100 MHz."""
     lines = [
         "vac top 0 dc 0 ac 1",
         "xlpf top 0 dravik_lpf",
@@ -190,188 +326,118 @@ def filter_deck(corner):
         "print g_high c_high",
         ".endc",
     ]
-    return corner.deck("filter values from its admittance", "\n".join(lines))
-
-
-def pump_current(corner, vctrl):
-    log = spice.run(pump_deck(corner, vctrl), corner.folder / "pump", "pump")
-    values = parse_values(log, ["icp_up", "icp_dn"])
-    if values["icp_up"] <= 0 or values["icp_dn"] <= 0:
-        raise BenchError(f"pump currents have the wrong sign: {values}")
-    return values["icp_up"], values["icp_dn"]
-
-
-def filter_values(corner):
-    log = spice.run(filter_deck(corner), corner.folder / "filter", "filter")
+    log = spice.run(corner.deck("filter values from its admittance", "\n".join(lines)),
+                    corner.folder / "filter", "filter")
     values = parse_values(log, ["c_low", "g_high", "c_high"])
-    resistance = 1 / values["g_high"]
-    c2 = values["c_high"]
-    return resistance, values["c_low"] - c2, c2
+    if values["g_high"] <= 0 or values["c_high"] <= 0 or values["c_low"] <= values["c_high"]:
+        raise BenchError(f"filter admittance makes no sense: {values}")
+    return 1 / values["g_high"], values["c_low"] - values["c_high"], values["c_high"]
 
 
-# WHOLE LOOP
-def loop_deck(corner, band, vctrl, first_div, settle):
+def locked_setting(corner):
+    """Band nearest 562.5 MHz at VPRE, then the VCTRL that gives 562.5 MHz in it."""
+    osc_bench = Oscillator(corner)
     vdd = corner.vdd
-    t_ref = 1 / F_REF
-    ref_delay = first_div + STEP_UI * t_ref
-    while ref_delay - t_ref > 4e-9:
-        ref_delay -= t_ref
-    edge = 100e-12
-    hold_release = ref_delay - 5e-9 if ref_delay > 8e-9 else ref_delay + t_ref - 5e-9
-    levels = {"en": True, "preset": False, "vsel1": False, "vsel0": True,
-              **code_levels("icp", ICP_SETTING, 2), **code_levels("b", band, 6),
-              **code_levels("n", N_INT, 4), **code_levels("m", M_FRAC, 2)}
-    ring_kick = ring_start_conditions(vdd)
-    lines = [
-        f"vdd vdd 0 {vdd}",
-        f"vdd_drv vdd_drv 0 {vdd}",
-        *logic_drivers(vdd, levels),
-        "* reference: square through two kit inverters",
-        f"vref ref_src 0 pulse(0 {vdd} {ref_delay - edge / 2:.6g} {edge} {edge} "
-        f"{t_ref / 2 - edge:.6g} {t_ref:.6g})",
-        "xref1 ref_n ref_src vdd_drv 0 sg13g2_inv_1",
-        "xref2 ref ref_n vdd_drv 0 sg13g2_inv_2",
-        "* divider reset and detector hold, released before the first edges",
-        f"vrst rstb_src 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + edge:.6g} {vdd})",
-        "xrst1 rstb_n rstb_src vdd_drv 0 sg13g2_inv_1",
-        "xrst2 rstb rstb_n vdd_drv 0 sg13g2_inv_1",
-        f"vhold hold_src 0 pwl(0 {vdd} {hold_release:.6g} {vdd} {hold_release + edge:.6g} 0)",
-        "xhold1 hold_n hold_src vdd_drv 0 sg13g2_inv_1",
-        "xhold2 hold hold_n vdd_drv 0 sg13g2_inv_1",
-        "xcore vdd 0 en rstb ref hold preset vsel1 vsel0 icp1 icp0 b5 b4 b3 b2 b1 b0 "
-        "n3 n2 n1 n0 m1 m0 div out dravik_core",
-        "* clock spine: 1 pF in five sections",
-        *spine_lines("out", "spine"),
-        f".ic v(xcore.vctrl)={vctrl:.5f} {filter_ic(vctrl)} {ring_kick}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        "save v(ref) v(div) v(out) v(spine5) v(xcore.vctrl) v(xcore.vreg) i(vdd)",
-        f"tran {1 / F_TARGET / 50:.4g} {settle:.4g} 0 {1 / F_TARGET / 50:.4g}",
-        "wrdata loop.dat v(ref) v(div) v(out) v(spine5) v(xcore.vctrl) v(xcore.vreg) i(vdd)",
-        "rusage totaltime",
-        ".endc",
-    ]
-    return corner.deck(f"whole loop at band {band}, N {N_INT} m {M_FRAC}", "\n".join(lines),
-                       core=True)
+    band, f_pre = osc_bench.search(0.583 * vdd)
+    vlo, vpre, vhi = osc_bench.ladder
+    f_lo = osc_bench.frequency(band, vlo)
+    f_hi = osc_bench.frequency(band, vhi)
+    gain = (f_hi - f_lo) / (vhi - vlo)
+    if gain <= 0:
+        raise BenchError(f"band {band} does not tune: {f_lo:.4g} Hz at VLO, {f_hi:.4g} Hz at VHI")
+    vctrl = vlo + (F_TARGET - f_lo) / gain
+    vctrl += (F_TARGET - osc_bench.frequency(band, vctrl)) / gain
+    if not vlo - 0.02 <= vctrl <= vhi + 0.02:
+        raise BenchError(f"band {band} needs {vctrl:.4f} V for 562.5 MHz, outside the window")
+    return Setting(band, vctrl), {"vlo_v": vlo, "vpre_v": vpre, "vhi_v": vhi,
+                                  "kvco_mhz_per_v": gain / 1e6, "osc_runs": osc_bench.runs}
 
 
-RESET_RELEASE = 10e-9
+# RUNS
+def run_loop(corner, setting, step_ui=STEP_UI, stop=SETTLE):
+    """A probe with the loop held open finds the DIV edge, then REF starts STEP_UI behind it."""
+    probe_stop = RESET_RELEASE + 4 * T_REF
+    deck = loop_deck(corner, setting, None, probe_stop + 1e-9, probe_stop)
+    spice.run(deck, corner.folder / "probe", "probe", timeout=4 * 3600)
+    data = spice.read_wrdata(corner.folder / "probe" / "loop.dat", SAVED)
+    div = measure.rising_edges(data["time"], data["v(div)"], corner.vdd / 2)
+    div = div[div > RESET_RELEASE + HOLD_LEAD + 1e-9]
+    if len(div) < 2:
+        raise BenchError(f"the open-loop probe gave {len(div)} divider edges")
+    anchor = div[0]
 
-
-def spine_lines(start, name, sections=5):
-    lines, node = [], start
-    for index in range(1, sections + 1):
-        lines.append(f"rs_{name}{index} {node} {name}{index} 20")
-        lines.append(f"cs_{name}{index} {name}{index} 0 200f")
-        node = f"{name}{index}"
-    return lines
-
-
-def filter_ic(vctrl):
-    return FILTER_IC.format(v=vctrl) if FILTER_IC else ""
-
-
-def ring_start_conditions(vdd):
-    return RING_KICK.format(vdd=vdd) if RING_KICK else ""
-
-
-FILTER_IC = "v(xcore.xlpf.nz)={v:.5f}"
-RING_KICK = "v(xcore.xring.n1)=0.6 v(xcore.xring.n1b)=0.05"
-
-
-def analyse_loop(data, vdd, first_ref):
-    """Phase error of every reference cycle, and frequency and power over the last 32 cycles."""
+    first_ref = anchor + step_ui * T_REF
+    deck = loop_deck(corner, setting, first_ref, anchor - HOLD_LEAD, stop)
+    started = time.time()
+    spice.run(deck, corner.folder / "loop", "loop", timeout=4 * 3600)
+    wall = time.time() - started
+    data = spice.read_wrdata(corner.folder / "loop" / "loop.dat", SAVED)
     t = data["time"]
-    ref = measure.rising_edges(t, data["v(ref)"], vdd / 2)
-    div = measure.rising_edges(t, data["v(div)"], vdd / 2)
-    out = measure.rising_edges(t, data["v(spine5)"], vdd / 2)
-    ref = ref[ref >= first_ref - 1e-12]
-    if len(ref) < WINDOW_CYCLES + 2:
-        raise BenchError(f"only {len(ref)} reference edges in the run")
-    times, errors, missing = measure.phase_errors(ref, div)
-    stop = ref[-1]
-    start = ref[-1 - WINDOW_CYCLES]
-    _, _, window_missing = measure.phase_errors(ref[-1 - WINDOW_CYCLES:], div)
-    window = out[(out >= start) & (out <= stop)]
-    f_out = measure.frequency(window)
-    power = measure.average_power(t, data["i(vdd)"], vdd, start, stop)
-    return {
-        "ref": ref, "times": times, "errors": errors, "missing": missing,
-        "window_missing": window_missing,
-        "f_out": f_out, "lock_ppm": abs(measure.ppm_error(f_out, F_TARGET)),
-        "power_mw": power * 1e3,
-    }
+    result = analyse(measure.rising_edges(t, data["v(ref)"], corner.vdd / 2),
+                     measure.rising_edges(t, data["v(div)"], corner.vdd / 2),
+                     measure.rising_edges(t, data["v(spine5)"], corner.vdd / 2), first_ref)
+    start, end = result["window"]
+    result["power_mw"] = measure.average_power(t, data["i(vdd)"], corner.vdd, start, end) * 1e3
+    result["vctrl"] = np.interp(result["times"], t, data["v(xcore.vctrl)"])
+    result["probe_gap_ui"] = (div[1] - div[0]) / T_REF
+    result["loop_wall_s"] = wall
+    return result
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def write_cycles(path, result):
+    with open(path, "w") as table:
+        table.write("time_s,phase_error_ui,vctrl_v\n")
+        for when, error, volts in zip(result["times"], result["errors_ui"], result["vctrl"]):
+            table.write(f"{when:.6e},{error:.6f},{volts:.6f}\n")
+
+
+def report(result):
+    print("cycle  time_us  phase_error_ui  vctrl_v")
+    for index, (when, error, volts) in enumerate(
+            zip(result["times"], result["errors_ui"], result["vctrl"])):
+        print(f"{index:5d}  {when * 1e6:7.4f}  {error:+.5f}  {volts:.5f}")
+    print(f"reference edges with no divider edge within half a period: {result['missing']}")
+    print("LOCKED" if result["locked"] else "NOT LOCKED")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
-    parser.add_argument("--out", help="run folder for a hand run")
-    parser.add_argument("--settle-us", type=float, default=SETTLE_S * 1e6,
-                        help="length of the loop run")
+    parser.add_argument("--out", help="run folder of a hand run")
+    parser.add_argument("--standins", default="",
+                        help="blocks taken from benches/behavioural/ in a hand run, e.g. ring,phsel")
+    parser.add_argument("--settle-us", type=float, default=SETTLE * 1e6, help="loop run length")
     args = parser.parse_args(argv)
-    corner = Corner(args)
-    started = time.process_time()
+    standins = [name.strip() for name in args.standins.split(",") if name.strip()]
+    corner = Corner(args.corner, args.out, standins)
 
-    osc = Oscillator(corner)
-    band, f_pre = osc.search(0.583 * corner.vdd)
-    vlo, vpre, vhi = osc.ladder
-    f_lo = osc.frequency(band, vlo)
-    f_hi = osc.frequency(band, vhi)
-    kvco = (f_hi - f_lo) / (vhi - vlo)
-    if kvco <= 0:
-        raise BenchError(f"band {band} does not tune: {f_lo:.4g} Hz at VLO, {f_hi:.4g} Hz at VHI")
-    vctrl = vpre + (F_TARGET - f_pre) / kvco
-    f_check = osc.frequency(band, vctrl)
-    vctrl += (F_TARGET - f_check) / kvco
-    if not (vlo - 0.02 <= vctrl <= vhi + 0.02):
-        raise BenchError(f"no band reaches {F_TARGET / 1e6} MHz inside the window: "
-                         f"band {band} needs {vctrl:.4f} V")
-
-    icp_up, icp_dn = pump_current(corner, vctrl)
+    setting, osc_figures = locked_setting(corner)
+    icp_up, icp_dn = pump_current(corner, setting.vctrl)
     resistance, c1, c2 = filter_values(corner)
+    result = run_loop(corner, setting, stop=args.settle_us * 1e-6)
+    write_cycles(corner.folder / "phase_error.csv", result)
+    report(result)
+    if result["late_missing"]:
+        raise BenchError(f"not locked: {result['late_missing']} reference edges of the last "
+                         f"{WINDOW_CYCLES} cycles have no divider edge near them")
 
-    first_div = RESET_RELEASE + FIRST_DIV_LATENCY + RATIO / F_TARGET
-    deck = loop_deck(corner, band, vctrl, first_div, args.settle_us * 1e-6)
-    loop_started = time.time()
-    spice.run(deck, corner.folder / "loop", "loop", timeout=3 * 3600)
-    loop_cpu = time.time() - loop_started
-    data = spice.read_wrdata(corner.folder / "loop" / "loop.dat",
-                             ["v(ref)", "v(div)", "v(out)", "v(spine5)", "v(xcore.vctrl)",
-                              "v(xcore.vreg)", "i(vdd)"])
-    result = analyse_loop(data, corner.vdd, first_div)
-    write_cycles(corner.folder / "phase_error.csv", result, data)
-
-    print("cycle  time_us  phase_error_ui")
-    for index, (when, error) in enumerate(zip(result["times"], result["errors"])):
-        print(f"{index:5d}  {when * 1e6:7.4f}  {error * F_REF:+.5f}")
-    print(f"reference edges with no divider edge near them: {result['missing']}")
     figures = {
-        "band": band, "vctrl_lock_v": vctrl, "vlo_v": vlo, "vpre_v": vpre, "vhi_v": vhi,
-        "kvco_mhz_per_v": kvco / 1e6, "icp_up_ua": icp_up * 1e6, "icp_dn_ua": icp_dn * 1e6,
-        "r_kohm": resistance / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
-        "initial_phase_ui": result["errors"][0] * F_REF if len(result["errors"]) else float("nan"),
-        "f_out_mhz": result["f_out"] / 1e6, "lock_ppm": result["lock_ppm"],
-        "power_mw": result["power_mw"], "loop_wall_s": loop_cpu,
-        "bench_cpu_s": time.process_time() - started + loop_cpu,
+        "band": setting.band, "vctrl_lock_v": setting.vctrl, **osc_figures,
+        "icp_up_ua": icp_up * 1e6, "icp_dn_ua": icp_dn * 1e6, "r_kohm": resistance / 1e3,
+        "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "probe_gap_ui": result["probe_gap_ui"],
+        "initial_phase_ui": result["errors_ui"][0], "f_out_mhz": result["f_out"] / 1e6,
+        "lock_ppm": abs(result["ppm"]), "power_mw": result["power_mw"],
+        "loop_wall_s": result["loop_wall_s"], "bench_cpu_s": cpu_seconds(),
     }
     for name, value in figures.items():
         print(spice.figure_line(name, value))
     return 0
-
-
-FIRST_DIV_LATENCY = 0.5e-9
-
-
-def write_cycles(path, result, data):
-    vctrl = np.interp(result["times"], data["time"], data["v(xcore.vctrl)"])
-    with open(path, "w") as out:
-        out.write("time_s,phase_error_ui,vctrl_v\n")
-        for when, error, volts in zip(result["times"], result["errors"], vctrl):
-            out.write(f"{when:.6e},{error * F_REF:.6f},{volts:.6f}\n")
 
 
 if __name__ == "__main__":

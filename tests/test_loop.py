@@ -3,20 +3,15 @@ import pytest
 
 import loop
 
-
-def square(t, freq, delay=0.0, vdd=1.2):
-    return np.where(((t - delay) * freq) % 1.0 < 0.5, vdd, 0.0)
+CYCLES = 60
 
 
-def waveforms(f_out, lag, stop=1.0e-6, current=-5e-3):
-    t = np.arange(0, stop, 20e-12)
-    return {
-        "time": t,
-        "v(ref)": square(t, loop.F_REF),
-        "v(div)": square(t, loop.F_REF, delay=lag),
-        "v(spine5)": 0.6 - 0.6 * np.cos(2 * np.pi * f_out * t),
-        "i(vdd)": np.full_like(t, current),
-    }
+def edges(ppm=0.0, lag_ui=0.0):
+    ref = 5e-9 + loop.T_REF * np.arange(CYCLES)
+    div = ref + lag_ui * loop.T_REF
+    period = 1 / (loop.F_TARGET * (1 + ppm * 1e-6))
+    out = np.arange(0, ref[-1] + loop.T_REF, period)
+    return ref, div, out
 
 
 # LOG VALUES
@@ -36,28 +31,78 @@ def test_a_garbled_value_fails():
         loop.parse_values("freq = nonsense\n", ["freq"])
 
 
-# LOOP FIGURES
-def test_locked_loop_figures():
-    result = loop.analyse_loop(waveforms(loop.F_TARGET * (1 + 40e-6), lag=1e-9), 1.2, 0.0)
-    assert result["lock_ppm"] == pytest.approx(40, abs=3)
-    assert np.allclose(result["errors"], 1e-9, atol=25e-12)
-    assert result["missing"] == 0 and result["window_missing"] == 0
-    assert result["power_mw"] == pytest.approx(6.0, rel=1e-6)
+# LOCK
+def test_known_lock():
+    ref, div, out = edges(ppm=40, lag_ui=0.02)
+    result = loop.analyse(ref, div, out, ref[0])
+    assert result["ppm"] == pytest.approx(40, abs=2)
+    assert result["late_mean_ui"] == pytest.approx(0.02, abs=1e-9)
+    assert len(result["errors_ui"]) == CYCLES
+    assert result["locked"]
 
 
-def test_lock_error_is_a_magnitude_of_either_sign():
-    slow = loop.analyse_loop(waveforms(loop.F_TARGET * (1 - 300e-6), lag=-2e-9), 1.2, 0.0)
-    assert slow["lock_ppm"] == pytest.approx(300, abs=3)
-    assert np.allclose(slow["errors"], -2e-9, atol=25e-12)
+def test_sign_of_phase_error():
+    ref, div, out = edges(lag_ui=-0.05)
+    result = loop.analyse(ref, div, out, ref[0])
+    assert result["errors_ui"][0] == pytest.approx(-0.05, abs=1e-9)
+
+
+@pytest.mark.parametrize("ppm", [250, -250])
+def test_frequency_error_either_way_is_not_lock(ppm):
+    ref, div, out = edges(ppm=ppm)
+    result = loop.analyse(ref, div, out, ref[0])
+    assert result["ppm"] == pytest.approx(ppm, abs=2)
+    assert not result["locked"]
+
+
+def test_twice_the_limit_is_caught():
+    ref, div, out = edges(ppm=2 * loop.LOCK_PPM)
+    assert not loop.analyse(ref, div, out, ref[0])["locked"]
+
+
+def test_divider_edges_missing_in_the_window_is_not_lock():
+    ref, div, out = edges()
+    result = loop.analyse(ref, div[:-5], out, ref[0])
+    assert result["late_missing"] == 5
+    assert not result["locked"]
+
+
+def test_window_is_the_last_32_cycles():
+    ref, div, out = edges()
+    late = out[out > ref[-20]]
+    early = out[out <= ref[-20]]
+    shifted = np.concatenate((early, late[0] + (late - late[0]) * (1 + 1e-3)))
+    assert loop.analyse(ref, div, out, ref[0])["locked"]
+    assert not loop.analyse(ref, div, shifted, ref[0])["locked"]
+
+
+def test_no_output_edges_fails():
+    ref, div, _ = edges()
+    with pytest.raises(loop.BenchError):
+        loop.analyse(ref, div, np.array([]), ref[0])
 
 
 def test_short_run_fails():
+    ref, div, out = edges()
     with pytest.raises(loop.BenchError):
-        loop.analyse_loop(waveforms(loop.F_TARGET, lag=0.0, stop=0.4e-6), 1.2, 0.0)
+        loop.analyse(ref[:10], div[:10], out, ref[0])
 
 
-def test_divider_that_stops_is_counted_in_the_window():
-    data = waveforms(loop.F_TARGET, lag=1e-9)
-    data["v(div)"][data["time"] > 0.5e-6] = 0.0
-    result = loop.analyse_loop(data, 1.2, 0.0)
-    assert result["window_missing"] > 0
+# STIMULUS
+def test_reference_edges_fall_where_asked():
+    lines = loop.reference_source(7e-9, 50e-9, 1.2)
+    values = [float(x) for x in lines[0].split("pwl(")[1].rstrip(")").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    # the source is turned over by the inverter, so REF rises where the source falls
+    falls = measure_falls(times, levels)
+    assert np.allclose(falls, [7e-9, 27e-9, 47e-9], atol=1e-15)
+
+
+def measure_falls(times, levels):
+    import measure
+    return measure.falling_edges(times, levels, 0.6)
+
+
+def test_unknown_standin_fails():
+    with pytest.raises(loop.BenchError):
+        loop.block_includes(["warp_core"])
