@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -7,12 +8,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import divider  # noqa: E402
 
 CORNERS = ["tt", "ss"]
+WORKERS = int(os.environ.get("DIVIDER_WORKERS", "2"))
 CASES = [(n, m, corner) for corner in CORNERS for n, m in divider.RATIOS]
 
 
 @pytest.fixture(scope="module")
 def results():
-    return divider.run_all(CASES, workers=2)
+    return divider.run_all(CASES, workers=WORKERS)
 
 
 def test_ratio_list():

@@ -33,8 +33,53 @@ after each one.
   quarter spacing.
 - The largest step is T/50, which binds over most of the cycle.
 
-A case now takes 90 to 140 s on one core. The load per device evaluation of the
-PSP model is about 10 us on this machine, and the testbench holds 290 divider
+A case then took 90 to 140 s on one core. The load per device evaluation of the
+PSP model is about 10 us on this machine, and the testbench held 290 divider
 transistors and 70 in kit cells. The 26 cases of tests/test_divider.py took
-24 minutes on two cores, four times the 6 minutes we aimed for. This is still
-open.
+24 minutes on two cores, four times the 6 minutes we aimed for. The smaller
+divider below and DIVIDER_WORKERS, which sets the number of ngspice runs the
+test starts at once, address this.
+
+## Divider too large for the loop run
+
+The selector had 188 transistors and the counter 102, almost half of the
+devices in the transistor loop, so the divider set much of its run time. We
+rebuilt both cells to the same rules.
+
+- Each select bit is now a double-edge flip-flop on one tap. Two latches open on
+  opposite levels of P90 (or P180), and an output gate clocked by the same pair
+  of taps passes the closed one. This replaces four master-slave pointer
+  flip-flops, their second rails and the two XOR gates.
+- The set latch of a bit may only set it and the clear latch may only clear it.
+  Each data gate also reads the other select bit, so a latch that closes on the
+  CKSEL rise just after an advance keeps the new value whatever the enable does.
+- The 2-bit advance count with its load, the parity flip-flop and the enables
+  became a shift of TC over three flip-flops, one complex gate and a parity
+  latch open while CKSEL is high.
+- The counter keeps its Johnson ring. Each stage has one reset device instead
+  of two, stage2 drives DIV itself, TC reads the slave node of stage0, and the
+  four ratios need two nor2 gates (taps stage5 always, stage4 on N0, stage3 for
+  10 and DIV for 9).
+
+The selector now has 134 transistors and the counter 86. In the schematic run of
+tests/test_divider.py at 587.5 MHz every select change at ss lands at least
+130 ps after the window opens and 138 ps before it closes (94 and 218 ps at
+tt). The 26 cases took 17 minutes on two cores, against 24 before.
+
+## Advance enable too late at 720 MHz at ss
+
+The first smaller selector formed adv straight from TC, so the path ran through
+a counter flip-flop, its nor2, the adv gate and a stack of three PMOS before
+the clear latch. In the divider testbench (scripts/divider.py, schematic) at
+720 MHz at ss (1.14 V, 125 C), ratio 9.25, the clear latch of gray0 had not
+settled when P90 rose. gray0 fell 631 ps after the fall of P270, and the set
+latch, closing on the next fall of P90, caught it in mid-transition. The
+pointer stepped back from 3 to 2.
+
+- TC now passes through a flip-flop of the selector first, so every term of adv
+  comes from a flip-flop clocked by CKSEL. The advances start one cycle later.
+- The late input adv_b sits at the output end of the PMOS stacks of the clear
+  gates, where the inner nodes are already charged.
+
+This cost 8 transistors. Ratios 9.25 and 11.75 then counted correctly at
+720 MHz at ss, ff, ss at -40 C and ff at 125 C.
