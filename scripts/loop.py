@@ -104,11 +104,11 @@ def bits(prefix, value, width):
 
 
 def code_drivers(levels, vdd):
-    """Static codes, each from a DC source through a 10 kOhm rppd, as a logic output drives them."""
+    """Static codes, each from a DC source through the 2 kOhm output resistance of a logic gate."""
     lines = []
     for net, high in levels.items():
         lines.append(f"vset_{net} set_{net} 0 {vdd if high else 0}")
-        lines.append(f"xrset_{net} set_{net} {net} 0 rppd w=1u l=38u")
+        lines.append(f"rset_{net} set_{net} {net} 2k")
     return lines
 
 
