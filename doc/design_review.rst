@@ -121,3 +121,51 @@ Second review
      - Count at VLO and VHI over at least 1024 REF cycles, and have the model rows use the worst
        ICP that the count error allows
      - pending: logic and model
+
+Review of the regulator gain
+----------------------------
+
+The first ring could not pass about 570 MHz at tt (305 MHz at ss and -40 °C) from a 0.70 V supply,
+because every stage is self-loaded at that voltage. The regulator was given a fixed gain of 4/3, so
+VREG = 4/3 VCTRL (0.887 to 0.980 V at tt), while the pump, its ladder and the drift window stay as
+they were. The change was reviewed in the same way as the plan, with loop arithmetic, one ring
+transient and the regulator bench at a lighter load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Window comparators planned on VREG: VREG never falls below 0.887 V while VHI is 0.735 V,
+       so the lock condition is never true and drift tracking never runs
+     - high
+     - Compare the regulator's 3/4 feedback tap (585 Ω, ±1 mV ripple) or VCTRL against VLO and VHI
+     - pending: ``dravik_wcomp``, with the rule written into its pending row
+   * - Gain through the regulator is about 1.8 GHz/V, so even the lowest pump setting (7 µA)
+       gives Icp·Kvco 1.42 times the design value, and 2.37 GHz/V at the fast spread gives
+       3.5 MHz and 2.0 to 2.4 dB
+     - high
+     - Scale the pump's settings by about 5/9 (4.0 to 6.3 µA), or halve R and double C1 and C2;
+       until then the loop bench picks the setting nearest the design Icp·Kvco from the measured
+       gain, as the calibration will
+     - pending: ``pump_scale``; the loop bench prints Kvco and the chosen setting
+   * - The regulator bench loads the regulator with 2 mA while the ring draws about 0.42 mA at
+       tt; at 0.45 mA the margin at ff and -40 °C falls to 55°, and to 52° at 0.3 mA
+     - medium
+     - Load the regulator bench with the ring's measured current down to about 0.3 mA and restore
+       60° of margin
+     - pending: ``ldo_light_load``
+   * - Noise reaches the ring at 1.8 GHz/V from VCTRL and 1.35 GHz/V from VREG, so the jitter
+       budget grows from 7.1 to 10.0 ps and the regulator's share needs 5.8 nV/√Hz
+     - medium
+     - Restate the budget with the measured gain, and lower the resistor and OTA noise (the 5 kΩ,
+       180 pF variant gives 8.4 ps)
+     - pending: row random_jitter and row ldo_noise
+   * - The drift window now spans about ±12.5 % of frequency, not ±6 %, so a 10 % drift from VPRE
+       crosses no threshold
+     - low
+     - The drift bench counts band steps from the measured window; no row fails
+     - pending: drift rows

@@ -24,6 +24,8 @@ T_REF = 1 / F_REF
 N_INT, M_FRAC = 11, 1
 F_TARGET = F_REF * (N_INT + M_FRAC / 4)
 ICP_SETTING = 1
+ICP_STEPS_UA = (7, 9, 11, 13)
+ICP_KVCO_DESIGN = 9e-6 * 1e9
 EDGE = 100e-12
 RESET_RELEASE = 10e-9
 HOLD_LEAD = 3e-9
@@ -238,19 +240,26 @@ class Oscillator:
     def __init__(self, corner):
         self.corner = corner
         self.runs = 0
+        self.known = {}
 
     def frequency(self, band, vctrl):
+        key = (band, round(vctrl, 5))
+        if key not in self.known:
+            self.known[key] = self.simulate(band, vctrl)
+        return self.known[key]
+
+    def simulate(self, band, vctrl):
         self.runs += 1
         vdd = self.corner.vdd
-        stop = 60 / F_TARGET
+        stop = 40 / F_TARGET
         deck = osc.circuit(vdd, self.corner.header, self.corner.cells, f"VCT VSRC 0 {vctrl:.5f}",
                            osc.code_levels(band, vdd), ".ic v(xring.n1)=0.6 v(xring.n1b)=0.05")
         deck += "\n".join([
             ".control",
             "set num_threads=1",
             f"tran {1 / F_TARGET / 50:.4g} {stop:.4g} 0 {1 / F_TARGET / 50:.4g}",
-            f"meas tran tspan trig v(p0) val={vdd / 2} rise=8 targ v(p0) val={vdd / 2} rise=24",
-            "let freq = 16 / tspan",
+            f"meas tran tspan trig v(p0) val={vdd / 2} rise=4 targ v(p0) val={vdd / 2} rise=12",
+            "let freq = 8 / tspan",
             "print freq",
             "print v(vlo)[0] v(vpre)[0] v(vhi)[0]",
             ".endc",
@@ -276,11 +285,11 @@ class Oscillator:
         return band, low
 
 
-def pump_current(corner, vctrl):
-    """Up and down currents of the pump at setting 1 into a source held at VCTRL."""
+def pump_current(corner, vctrl, icp):
+    """Up and down currents of the pump at setting ICP into a source held at VCTRL."""
     vdd = corner.vdd
     levels = {"en": True, "preset": False, "vsel1": False, "vsel0": True,
-              "up": True, "upb": False, "dn": False, "dnb": True, **bits("icp", ICP_SETTING, 2)}
+              "up": True, "upb": False, "dn": False, "dnb": True, **bits("icp", icp, 2)}
     lines = [
         f"vdd vdd 0 {vdd}",
         *code_drivers(levels, vdd),
@@ -349,8 +358,18 @@ def locked_setting(corner):
     vctrl += (F_TARGET - osc_bench.frequency(band, vctrl)) / gain
     if not vlo - 0.02 <= vctrl <= vhi + 0.02:
         raise BenchError(f"band {band} needs {vctrl:.4f} V for 562.5 MHz, outside the window")
-    return Setting(band, vctrl), {"vlo_v": vlo, "vpre_v": vpre, "vhi_v": vhi,
-                                  "kvco_mhz_per_v": gain / 1e6, "osc_runs": osc_bench.runs}
+    icp = pump_setting(gain)
+    return Setting(band, vctrl, icp=icp), {"vlo_v": vlo, "vpre_v": vpre, "vhi_v": vhi,
+                                           "kvco_mhz_per_v": gain / 1e6, "icp_setting": icp,
+                                           "osc_runs": osc_bench.runs}
+
+
+def pump_setting(kvco):
+    """The pump setting whose Icp times KVCO lies nearest the design's 9 uA at 1 GHz/V."""
+    if kvco <= 0:
+        raise BenchError("the oscillator gain must be positive")
+    error = [abs(np.log(step * 1e-6 * kvco / ICP_KVCO_DESIGN)) for step in ICP_STEPS_UA]
+    return int(np.argmin(error))
 
 
 # RUNS
@@ -418,7 +437,7 @@ def main(argv=None):
     corner = Corner(args.corner, args.out, standins)
 
     setting, osc_figures = locked_setting(corner)
-    icp_up, icp_dn = pump_current(corner, setting.vctrl)
+    icp_up, icp_dn = pump_current(corner, setting.vctrl, setting.icp)
     resistance, c1, c2 = filter_values(corner)
     result = run_loop(corner, setting, stop=args.settle_us * 1e-6)
     write_cycles(corner.folder / "phase_error.csv", result)

@@ -84,8 +84,7 @@ def _is_error(line):
     text = line.strip().lower()
     if text.startswith(("error", "fatal")):
         return True
-    return ("timestep too small" in text or "singular matrix" in text
-            or "failed" in text and "meas" in text)
+    return "timestep too small" in text or "failed" in text and "meas" in text
 
 
 def read_wrdata(path, names):

@@ -106,3 +106,16 @@ def measure_falls(times, levels):
 def test_unknown_standin_fails():
     with pytest.raises(loop.BenchError):
         loop.block_includes(["warp_core"])
+
+
+# PUMP SETTING
+def test_pump_setting_follows_oscillator_gain():
+    assert loop.pump_setting(1.0e9) == 1
+    assert loop.pump_setting(1.8e9) == 0
+    assert loop.pump_setting(0.70e9) == 3
+    assert loop.pump_setting(0.82e9) == 2
+
+
+def test_pump_setting_needs_a_gain():
+    with pytest.raises(loop.BenchError):
+        loop.pump_setting(0.0)

@@ -1,0 +1,151 @@
+Dravik charge pump: current, UP/DN mismatch and preset
+
+.csparam vddc={vdd}
+
+vsup vdd 0 {vdd}
+
+* STATIC PUMP
+* Its own bias, and VCTRL held by vforce, so the UP and DN currents can be read at each
+* threshold of the drift window.
+xbd vdd 0 vdd vlod vpred vhid ibd ibldod ibwcd dravik_bias
+xrld ibldod ibldod vdd vdd sg13_lv_pmos w=12u l=2u
+xrwd ibwcd ibwcd vdd vdd sg13_lv_pmos w=12u l=2u
+vup sup 0 0
+vupb supb 0 {vdd}
+vdn sdn 0 0
+vdnb sdnb 0 {vdd}
+vicp1 sicp1 0 0
+vicp0 sicp0 0 {vdd}
+vforce vforced 0 {0.583*vdd}
+xdc vdd 0 ibd sup supb sdn sdnb sicp1 sicp0 0 0 0 vlod vpred vhid vforced dravik_cp
+cwibd ibd 0 20f
+
+* PRESET PUMP
+* PRESET and HOLD are high while REF runs at 50 MHz and DIV at 44 MHz. Clocks and selects
+* come through kit inverters, so the select sources hold the inverted code.
+xbt vdd 0 vdd vlo vpre vhi ibt ibldot ibwct dravik_bias
+xrlt ibldot ibldot vdd vdd sg13_lv_pmos w=12u l=2u
+xrwt ibwct ibwct vdd vdd sg13_lv_pmos w=12u l=2u
+vrefs refs 0 pulse({vdd} 0 5n 100p 100p 9.9n 20n)
+vdivs divs 0 pulse({vdd} 0 7n 100p 100p 11.264n 22.727n)
+xdref ref refs vdd 0 sg13g2_inv_1
+xddiv div divs vdd 0 sg13g2_inv_1
+vsel1s sel1s 0 {vdd}
+vsel0s sel0s 0 {vdd}
+xdsel1 sel1 sel1s vdd 0 sg13g2_inv_1
+xdsel0 sel0 sel0s vdd 0 sg13g2_inv_1
+xpfd vdd 0 ref div vdd up upb dn dnb dravik_pfd
+xcpt vdd 0 ibt up upb dn dnb 0 vdd vdd sel1 sel0 vlo vpre vhi vctrl dravik_cp
+xlpf vctrl 0 dravik_lpf
+
+* WIRE LOADS
+* as in the core netlist
+cwref ref 0 12f
+cwdiv div 0 12f
+cwup up 0 3f
+cwupb upb 0 3f
+cwdn dn 0 3f
+cwdnb dnb 0 3f
+cwibt ibt 0 20f
+cwvctrl vctrl 0 16f
+cwvlo vlo 0 20f
+cwvpre vpre 0 20f
+cwvhi vhi 0 20f
+
+.control
+set num_threads=1
+setplot const
+let iup = vector(3)
+let idn = vector(3)
+let icp = vector(4)
+let vhigh = vddc
+
+* UP AND DN CURRENTS AT ICP 1
+let index = 0
+foreach fraction 0.554 0.583 0.6125
+  let vset = $fraction*vddc
+  alter vforce dc = $&vset
+  alter vup dc = $&vhigh
+  alter vupb dc = 0
+  alter vdn dc = 0
+  alter vdnb dc = $&vhigh
+  op
+  let const.iup[const.index] = i(vforce)
+  alter vup dc = 0
+  alter vupb dc = $&vhigh
+  alter vdn dc = $&vhigh
+  alter vdnb dc = 0
+  op
+  let const.idn[const.index] = -i(vforce)
+  let const.index = const.index + 1
+end
+
+* CURRENT AT EACH SETTING, VCTRL AT VPRE
+let vset = 0.583*vddc
+alter vforce dc = $&vset
+alter vup dc = $&vhigh
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $&vhigh
+let index = 0
+foreach code 0 1 2 3
+  let bit1 = floor($code/2)*vddc
+  let bit0 = ($code - 2*floor($code/2))*vddc
+  alter vicp1 dc = $&bit1
+  alter vicp0 dc = $&bit0
+  op
+  let const.icp[const.index] = i(vforce)
+  let const.index = const.index + 1
+end
+
+setplot const
+let mismatch = abs(iup - idn)
+let mismatch_pct = 100*vecmax(mismatch)/iup[1]
+let icp0_ua = icp[0]*1e6
+let icp1_ua = icp[1]*1e6
+let icp2_ua = icp[2]*1e6
+let icp3_ua = icp[3]*1e6
+print mismatch_pct
+print icp0_ua
+print icp1_ua
+print icp2_ua
+print icp3_ua
+
+* PRESET WITH THE PUMP HELD
+* Each run starts from the operating point with the code applied, which is the settled preset,
+* and reads how far the running clocks move VCTRL in its last 0.5 us.
+alter vicp1 dc = 0
+alter vicp0 dc = $&vhigh
+let perr = vector(3)
+let index = 0
+foreach code 0 1 2
+  let bit1 = (1 - floor($code/2))*vddc
+  let bit0 = (1 - ($code - 2*floor($code/2)))*vddc
+  alter vsel1s dc = $&bit1
+  alter vsel0s dc = $&bit0
+  tran 1n 1.5u
+  if $code = 0
+    let err = abs(v(vctrl) - v(vlo))
+  end
+  if $code = 1
+    let err = abs(v(vctrl) - v(vpre))
+  end
+  if $code = 2
+    let err = abs(v(vctrl) - v(vhi))
+  end
+  meas tran emax max err from=1u to=1.5u
+  let const.perr[const.index] = emax
+  let const.index = const.index + 1
+end
+
+setplot const
+let preset_err_mv = 1e3*vecmax(perr)
+let preset_lo_mv = 1e3*perr[0]
+let preset_pre_mv = 1e3*perr[1]
+let preset_hi_mv = 1e3*perr[2]
+print preset_err_mv
+print preset_lo_mv
+print preset_pre_mv
+print preset_hi_mv
+.endc
+.end

@@ -1,0 +1,95 @@
+Dravik detector: reset pulse, dead zone and hold
+
+.param dly=0 hold=0
+
+* SUPPLIES
+* The detector and the pump have their own sources so that each one's power can be read.
+vsup vdd 0 {vdd}
+vpfd vddpfd 0 {vdd}
+vcp vddcp 0 {vdd}
+
+* REFERENCE AND DIVIDER CLOCKS
+* 100 ps source edges through kit inverters, which invert them. DIV lags REF by dly.
+vrefs refs 0 pulse({vdd} 0 2n 100p 100p 9.9n 20n)
+vdivs divs 0 pulse({vdd} 0 {2n+dly} 100p 100p 9.9n 20n)
+xdref ref refs vdd 0 sg13g2_inv_1
+xddiv div divs vdd 0 sg13g2_inv_1
+vhold hold 0 {hold*vdd}
+
+xdut vddpfd 0 ref div hold up upb dn dnb dravik_pfd
+
+* LOAD: BIAS, PUMP AT ICP 1 AND FILTER
+xbias vdd 0 vdd vlo vpre vhi ibcp ibldo ibwc dravik_bias
+xdldo ibldo ibldo vdd vdd sg13_lv_pmos w=12u l=2u
+xdwc ibwc ibwc vdd vdd sg13_lv_pmos w=12u l=2u
+xcp vddcp 0 ibcp up upb dn dnb 0 vddcp 0 0 0 vlo vpre vhi vctrl dravik_cp
+xlpf vctrl 0 dravik_lpf
+.ic v(vctrl)={0.583*vdd}
+
+* WIRE LOADS
+* as in the core netlist
+cwref ref 0 12f
+cwdiv div 0 12f
+cwup up 0 3f
+cwupb upb 0 3f
+cwdn dn 0 3f
+cwdnb dnb 0 3f
+cwib ibcp 0 20f
+
+.control
+set num_threads=1
+* meas finds vh only if it exists before the first analysis
+let vh = 0.6
+
+* IN PHASE
+tran 20p 90n
+let vh = v(vdd)[0]/2
+meas tran tur when v(up)=vh rise=3
+meas tran tuf when v(up)=vh fall=3
+meas tran tdr when v(dn)=vh rise=3
+meas tran tdf when v(dn)=vh fall=3
+meas tran tubf when v(upb)=vh fall=3
+meas tran tdbf when v(dnb)=vh fall=3
+meas tran ipfd avg i(vpfd) from=22n to=82n
+meas tran icp avg i(vcp) from=22n to=82n
+let up0_ps = (tuf - tur)*1e12
+let dn0_ps = (tdf - tdr)*1e12
+let reset_ps = (up0_ps + dn0_ps)/2
+let up_skew_ps = (tubf - tur)*1e12
+let dn_skew_ps = (tdbf - tdr)*1e12
+let pfd_power_uw = -ipfd*vh*2e6
+let cp_power_uw = -icp*vh*2e6
+print reset_ps
+print up0_ps
+print dn0_ps
+print up_skew_ps
+print dn_skew_ps
+print pfd_power_uw
+print cp_power_uw
+
+* DIV 20 PS LATE
+alterparam dly=20p
+reset
+tran 20p 90n
+meas tran tur when v(up)=vh rise=3
+meas tran tuf when v(up)=vh fall=3
+meas tran tdr when v(dn)=vh rise=3
+meas tran tdf when v(dn)=vh fall=3
+let up20_ps = (tuf - tur)*1e12
+let dn20_ps = (tdf - tdr)*1e12
+let gain20_ps = up20_ps - dn20_ps
+print up20_ps
+print dn20_ps
+print gain20_ps
+
+* HOLD WITH 3 NS OF PHASE ERROR
+alterparam dly=3n
+alterparam hold=1
+reset
+tran 20p 90n
+meas tran upmax max v(up) from=10n to=90n
+meas tran dnmax max v(dn) from=10n to=90n
+let hold_out_mv = 1e3*max(upmax, dnmax)
+print hold_out_mv
+.endc
+.end
