@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as waveform  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,28 +32,18 @@ class DividerError(RuntimeError):
 # EDGES
 
 def _checked(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise DividerError("a waveform needs matching time and value arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise DividerError("a waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise DividerError("waveform time does not increase")
-    return time, value
+    try:
+        return waveform.checked(time, value)
+    except waveform.MeasureError as garbled:
+        raise DividerError(str(garbled)) from garbled
 
 
 def edges(time, value, level, rising=True):
     """Times where VALUE crosses LEVEL upwards (or downwards), interpolated."""
-    time, value = _checked(time, value)
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    try:
+        return waveform.crossings(time, value, level, "rise" if rising else "fall")
+    except waveform.MeasureError as garbled:
+        raise DividerError(str(garbled)) from garbled
 
 
 # COUNTS

@@ -7,7 +7,8 @@ class MeasureError(ValueError):
     pass
 
 
-def _checked(t, v):
+def checked(t, v):
+    """Time and value as float vectors, after the checks that every measurement needs."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.ndim != 1 or len(t) != len(v):
@@ -25,7 +26,7 @@ def crossings(t, v, level, edge="rise"):
     """Times at which V crosses LEVEL, interpolated linearly between points."""
     if edge not in ("rise", "fall"):
         raise MeasureError(f"edge must be rise or fall, not {edge!r}")
-    t, v = _checked(t, v)
+    t, v = checked(t, v)
     above = v > level
     if edge == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -92,7 +93,7 @@ def average_power(t, current, vdd, start, stop):
     CURRENT is the ngspice branch current of the voltage source, which is negative
     when the source delivers power, so the sign is turned here.
     """
-    t, current = _checked(t, current)
+    t, current = checked(t, current)
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasureError("power window lies outside the waveform")
     grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
