@@ -1,44 +1,44 @@
 .subckt dravik_ring VREG VDD VSS B5 B4 B3 B2 B1 B0 P0 P90 P180 P270
 
 * STAGE 1  (inputs crossed, closing the loop)
-XMP1 n1 n4b VREG VREG sg13_lv_pmos w=8u l=0.13u  ; min length, the PMOS is starved at 0.7 V
-XMN1 n1 n4b VSS VSS sg13_lv_nmos w=4u l=0.26u  ; 2x min length for flicker, stronger than min here
-XMP1b n1b n4 VREG VREG sg13_lv_pmos w=8u l=0.13u  ; min length, the PMOS is starved at 0.7 V
-XMN1b n1b n4 VSS VSS sg13_lv_nmos w=4u l=0.26u  ; 2x min length for flicker, stronger than min here
-XMLP1 n1 n1b VREG VREG sg13_lv_pmos w=4.8u l=0.13u  ; latch at 0.6 of the stage, breaks the common-mode state
-XMLN1 n1 n1b VSS VSS sg13_lv_nmos w=2.4u l=0.26u  ; latch at 0.6 of the stage
-XMLP1b n1b n1 VREG VREG sg13_lv_pmos w=4.8u l=0.13u  ; mirror of XMLP1
-XMLN1b n1b n1 VSS VSS sg13_lv_nmos w=2.4u l=0.26u  ; mirror of XMLN1
+XMP1 n1 n4b VREG VREG sg13_lv_pmos w=3.8u l=0.13u  ; min length, 0.26 um misses 600 MHz at ss
+XMN1 n1 n4b VSS VSS sg13_lv_nmos w=1.9u l=0.26u  ; 2x min length for flicker
+XMP1b n1b n4 VREG VREG sg13_lv_pmos w=3.8u l=0.13u  ; min length, 0.26 um misses 600 MHz at ss
+XMN1b n1b n4 VSS VSS sg13_lv_nmos w=1.9u l=0.26u  ; 2x min length for flicker
+XMLP1 n1 n1b VREG VREG sg13_lv_pmos w=2.28u l=0.13u  ; 0.6 of the stage, breaks the common-mode state
+XMLN1 n1 n1b VSS VSS sg13_lv_nmos w=1.14u l=0.26u  ; 0.6 of the stage, breaks the common-mode state
+XMLP1b n1b n1 VREG VREG sg13_lv_pmos w=2.28u l=0.13u  ; mirror of XMLP1
+XMLN1b n1b n1 VSS VSS sg13_lv_nmos w=1.14u l=0.26u  ; mirror of XMLN1
 
 * STAGE 2
-XMP2 n2 n1 VREG VREG sg13_lv_pmos w=8u l=0.13u  ; min length, the PMOS is starved at 0.7 V
-XMN2 n2 n1 VSS VSS sg13_lv_nmos w=4u l=0.26u  ; 2x min length for flicker, stronger than min here
-XMP2b n2b n1b VREG VREG sg13_lv_pmos w=8u l=0.13u  ; min length, the PMOS is starved at 0.7 V
-XMN2b n2b n1b VSS VSS sg13_lv_nmos w=4u l=0.26u  ; 2x min length for flicker, stronger than min here
-XMLP2 n2 n2b VREG VREG sg13_lv_pmos w=4.8u l=0.13u  ; latch at 0.6 of the stage, breaks the common-mode state
-XMLN2 n2 n2b VSS VSS sg13_lv_nmos w=2.4u l=0.26u  ; latch at 0.6 of the stage
-XMLP2b n2b n2 VREG VREG sg13_lv_pmos w=4.8u l=0.13u  ; mirror of XMLP2
-XMLN2b n2b n2 VSS VSS sg13_lv_nmos w=2.4u l=0.26u  ; mirror of XMLN2
+XMP2 n2 n1 VREG VREG sg13_lv_pmos w=3.8u l=0.13u  ; min length, 0.26 um misses 600 MHz at ss
+XMN2 n2 n1 VSS VSS sg13_lv_nmos w=1.9u l=0.26u  ; 2x min length for flicker
+XMP2b n2b n1b VREG VREG sg13_lv_pmos w=3.8u l=0.13u  ; min length, 0.26 um misses 600 MHz at ss
+XMN2b n2b n1b VSS VSS sg13_lv_nmos w=1.9u l=0.26u  ; 2x min length for flicker
+XMLP2 n2 n2b VREG VREG sg13_lv_pmos w=2.28u l=0.13u  ; 0.6 of the stage, breaks the common-mode state
+XMLN2 n2 n2b VSS VSS sg13_lv_nmos w=1.14u l=0.26u  ; 0.6 of the stage, breaks the common-mode state
+XMLP2b n2b n2 VREG VREG sg13_lv_pmos w=2.28u l=0.13u  ; mirror of XMLP2
+XMLN2b n2b n2 VSS VSS sg13_lv_nmos w=1.14u l=0.26u  ; mirror of XMLN2
 
 * STAGE 3
-XMP3 n3 n2 VREG VREG sg13_lv_pmos w=8u l=0.13u  ; min length, the PMOS is starved at 0.7 V
-XMN3 n3 n2 VSS VSS sg13_lv_nmos w=4u l=0.26u  ; 2x min length for flicker, stronger than min here
-XMP3b n3b n2b VREG VREG sg13_lv_pmos w=8u l=0.13u  ; min length, the PMOS is starved at 0.7 V
-XMN3b n3b n2b VSS VSS sg13_lv_nmos w=4u l=0.26u  ; 2x min length for flicker, stronger than min here
-XMLP3 n3 n3b VREG VREG sg13_lv_pmos w=4.8u l=0.13u  ; latch at 0.6 of the stage, breaks the common-mode state
-XMLN3 n3 n3b VSS VSS sg13_lv_nmos w=2.4u l=0.26u  ; latch at 0.6 of the stage
-XMLP3b n3b n3 VREG VREG sg13_lv_pmos w=4.8u l=0.13u  ; mirror of XMLP3
-XMLN3b n3b n3 VSS VSS sg13_lv_nmos w=2.4u l=0.26u  ; mirror of XMLN3
+XMP3 n3 n2 VREG VREG sg13_lv_pmos w=3.8u l=0.13u  ; min length, 0.26 um misses 600 MHz at ss
+XMN3 n3 n2 VSS VSS sg13_lv_nmos w=1.9u l=0.26u  ; 2x min length for flicker
+XMP3b n3b n2b VREG VREG sg13_lv_pmos w=3.8u l=0.13u  ; min length, 0.26 um misses 600 MHz at ss
+XMN3b n3b n2b VSS VSS sg13_lv_nmos w=1.9u l=0.26u  ; 2x min length for flicker
+XMLP3 n3 n3b VREG VREG sg13_lv_pmos w=2.28u l=0.13u  ; 0.6 of the stage, breaks the common-mode state
+XMLN3 n3 n3b VSS VSS sg13_lv_nmos w=1.14u l=0.26u  ; 0.6 of the stage, breaks the common-mode state
+XMLP3b n3b n3 VREG VREG sg13_lv_pmos w=2.28u l=0.13u  ; mirror of XMLP3
+XMLN3b n3b n3 VSS VSS sg13_lv_nmos w=1.14u l=0.26u  ; mirror of XMLN3
 
 * STAGE 4
-XMP4 n4 n3 VREG VREG sg13_lv_pmos w=8u l=0.13u  ; min length, the PMOS is starved at 0.7 V
-XMN4 n4 n3 VSS VSS sg13_lv_nmos w=4u l=0.26u  ; 2x min length for flicker, stronger than min here
-XMP4b n4b n3b VREG VREG sg13_lv_pmos w=8u l=0.13u  ; min length, the PMOS is starved at 0.7 V
-XMN4b n4b n3b VSS VSS sg13_lv_nmos w=4u l=0.26u  ; 2x min length for flicker, stronger than min here
-XMLP4 n4 n4b VREG VREG sg13_lv_pmos w=4.8u l=0.13u  ; latch at 0.6 of the stage, breaks the common-mode state
-XMLN4 n4 n4b VSS VSS sg13_lv_nmos w=2.4u l=0.26u  ; latch at 0.6 of the stage
-XMLP4b n4b n4 VREG VREG sg13_lv_pmos w=4.8u l=0.13u  ; mirror of XMLP4
-XMLN4b n4b n4 VSS VSS sg13_lv_nmos w=2.4u l=0.26u  ; mirror of XMLN4
+XMP4 n4 n3 VREG VREG sg13_lv_pmos w=3.8u l=0.13u  ; min length, 0.26 um misses 600 MHz at ss
+XMN4 n4 n3 VSS VSS sg13_lv_nmos w=1.9u l=0.26u  ; 2x min length for flicker
+XMP4b n4b n3b VREG VREG sg13_lv_pmos w=3.8u l=0.13u  ; min length, 0.26 um misses 600 MHz at ss
+XMN4b n4b n3b VSS VSS sg13_lv_nmos w=1.9u l=0.26u  ; 2x min length for flicker
+XMLP4 n4 n4b VREG VREG sg13_lv_pmos w=2.28u l=0.13u  ; 0.6 of the stage, breaks the common-mode state
+XMLN4 n4 n4b VSS VSS sg13_lv_nmos w=1.14u l=0.26u  ; 0.6 of the stage, breaks the common-mode state
+XMLP4b n4b n4 VREG VREG sg13_lv_pmos w=2.28u l=0.13u  ; mirror of XMLP4
+XMLN4b n4b n4 VSS VSS sg13_lv_nmos w=1.14u l=0.26u  ; mirror of XMLN4
 
 * BAND SWITCH DRIVERS
 XMBP5 g5 B5 VDD VDD sg13_lv_pmos w=1u l=0.13u  ; drives 8 switch gates
@@ -56,171 +56,168 @@ XMBN0 g0 B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; drives 8 switch gates
 
 * BANDS ON N1
 XCn1_5 n1 sn1_5 cap_cmim w=2.28u l=18.24u  ; 32 unit areas
-XMSn1_5 sn1_5 g5 VSS VSS sg13_lv_nmos w=4.80u l=0.13u  ; 32x the bit 0 switch
+XMSn1_5 sn1_5 g5 VSS VSS sg13_lv_nmos w=4.8u l=0.13u  ; 32x the bit 0 switch
 XCn1_4 n1 sn1_4 cap_cmim w=2.28u l=9.12u  ; 16 unit areas
-XMSn1_4 sn1_4 g4 VSS VSS sg13_lv_nmos w=2.40u l=0.13u  ; 16x the bit 0 switch
+XMSn1_4 sn1_4 g4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u  ; 16x the bit 0 switch
 XCn1_3 n1 sn1_3 cap_cmim w=2.28u l=4.56u  ; 8 unit areas
-XMSn1_3 sn1_3 g3 VSS VSS sg13_lv_nmos w=1.20u l=0.13u  ; 8x the bit 0 switch
+XMSn1_3 sn1_3 g3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; 8x the bit 0 switch
 XCn1_2 n1 sn1_2 cap_cmim w=1.14u l=4.56u  ; 4 unit areas
-XMSn1_2 sn1_2 g2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; 4x the bit 0 switch
+XMSn1_2 sn1_2 g2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; 4x the bit 0 switch
 XCn1_1 n1 sn1_1 cap_cmim w=1.14u l=2.28u  ; 2 unit areas
-XMSn1_1 sn1_1 g1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; 2x the bit 0 switch
+XMSn1_1 sn1_1 g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; 2x the bit 0 switch
 XCn1_0 n1 sn1_0 cap_cmim w=1.14u l=1.14u  ; kit minimum MIM, about 2.1 fF
 XMSn1_0 sn1_0 g0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; min width, keeps the off-state drain small
 
 * BANDS ON N2
 XCn2_5 n2 sn2_5 cap_cmim w=2.28u l=18.24u  ; 32 unit areas
-XMSn2_5 sn2_5 g5 VSS VSS sg13_lv_nmos w=4.80u l=0.13u  ; 32x the bit 0 switch
+XMSn2_5 sn2_5 g5 VSS VSS sg13_lv_nmos w=4.8u l=0.13u  ; 32x the bit 0 switch
 XCn2_4 n2 sn2_4 cap_cmim w=2.28u l=9.12u  ; 16 unit areas
-XMSn2_4 sn2_4 g4 VSS VSS sg13_lv_nmos w=2.40u l=0.13u  ; 16x the bit 0 switch
+XMSn2_4 sn2_4 g4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u  ; 16x the bit 0 switch
 XCn2_3 n2 sn2_3 cap_cmim w=2.28u l=4.56u  ; 8 unit areas
-XMSn2_3 sn2_3 g3 VSS VSS sg13_lv_nmos w=1.20u l=0.13u  ; 8x the bit 0 switch
+XMSn2_3 sn2_3 g3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; 8x the bit 0 switch
 XCn2_2 n2 sn2_2 cap_cmim w=1.14u l=4.56u  ; 4 unit areas
-XMSn2_2 sn2_2 g2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; 4x the bit 0 switch
+XMSn2_2 sn2_2 g2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; 4x the bit 0 switch
 XCn2_1 n2 sn2_1 cap_cmim w=1.14u l=2.28u  ; 2 unit areas
-XMSn2_1 sn2_1 g1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; 2x the bit 0 switch
+XMSn2_1 sn2_1 g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; 2x the bit 0 switch
 XCn2_0 n2 sn2_0 cap_cmim w=1.14u l=1.14u  ; kit minimum MIM, about 2.1 fF
 XMSn2_0 sn2_0 g0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; min width, keeps the off-state drain small
 
 * BANDS ON N3
 XCn3_5 n3 sn3_5 cap_cmim w=2.28u l=18.24u  ; 32 unit areas
-XMSn3_5 sn3_5 g5 VSS VSS sg13_lv_nmos w=4.80u l=0.13u  ; 32x the bit 0 switch
+XMSn3_5 sn3_5 g5 VSS VSS sg13_lv_nmos w=4.8u l=0.13u  ; 32x the bit 0 switch
 XCn3_4 n3 sn3_4 cap_cmim w=2.28u l=9.12u  ; 16 unit areas
-XMSn3_4 sn3_4 g4 VSS VSS sg13_lv_nmos w=2.40u l=0.13u  ; 16x the bit 0 switch
+XMSn3_4 sn3_4 g4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u  ; 16x the bit 0 switch
 XCn3_3 n3 sn3_3 cap_cmim w=2.28u l=4.56u  ; 8 unit areas
-XMSn3_3 sn3_3 g3 VSS VSS sg13_lv_nmos w=1.20u l=0.13u  ; 8x the bit 0 switch
+XMSn3_3 sn3_3 g3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; 8x the bit 0 switch
 XCn3_2 n3 sn3_2 cap_cmim w=1.14u l=4.56u  ; 4 unit areas
-XMSn3_2 sn3_2 g2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; 4x the bit 0 switch
+XMSn3_2 sn3_2 g2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; 4x the bit 0 switch
 XCn3_1 n3 sn3_1 cap_cmim w=1.14u l=2.28u  ; 2 unit areas
-XMSn3_1 sn3_1 g1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; 2x the bit 0 switch
+XMSn3_1 sn3_1 g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; 2x the bit 0 switch
 XCn3_0 n3 sn3_0 cap_cmim w=1.14u l=1.14u  ; kit minimum MIM, about 2.1 fF
 XMSn3_0 sn3_0 g0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; min width, keeps the off-state drain small
 
 * BANDS ON N4
 XCn4_5 n4 sn4_5 cap_cmim w=2.28u l=18.24u  ; 32 unit areas
-XMSn4_5 sn4_5 g5 VSS VSS sg13_lv_nmos w=4.80u l=0.13u  ; 32x the bit 0 switch
+XMSn4_5 sn4_5 g5 VSS VSS sg13_lv_nmos w=4.8u l=0.13u  ; 32x the bit 0 switch
 XCn4_4 n4 sn4_4 cap_cmim w=2.28u l=9.12u  ; 16 unit areas
-XMSn4_4 sn4_4 g4 VSS VSS sg13_lv_nmos w=2.40u l=0.13u  ; 16x the bit 0 switch
+XMSn4_4 sn4_4 g4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u  ; 16x the bit 0 switch
 XCn4_3 n4 sn4_3 cap_cmim w=2.28u l=4.56u  ; 8 unit areas
-XMSn4_3 sn4_3 g3 VSS VSS sg13_lv_nmos w=1.20u l=0.13u  ; 8x the bit 0 switch
+XMSn4_3 sn4_3 g3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; 8x the bit 0 switch
 XCn4_2 n4 sn4_2 cap_cmim w=1.14u l=4.56u  ; 4 unit areas
-XMSn4_2 sn4_2 g2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; 4x the bit 0 switch
+XMSn4_2 sn4_2 g2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; 4x the bit 0 switch
 XCn4_1 n4 sn4_1 cap_cmim w=1.14u l=2.28u  ; 2 unit areas
-XMSn4_1 sn4_1 g1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; 2x the bit 0 switch
+XMSn4_1 sn4_1 g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; 2x the bit 0 switch
 XCn4_0 n4 sn4_0 cap_cmim w=1.14u l=1.14u  ; kit minimum MIM, about 2.1 fF
 XMSn4_0 sn4_0 g0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; min width, keeps the off-state drain small
 
 * BANDS ON N1B
 XCn1b_5 n1b sn1b_5 cap_cmim w=2.28u l=18.24u  ; 32 unit areas
-XMSn1b_5 sn1b_5 g5 VSS VSS sg13_lv_nmos w=4.80u l=0.13u  ; 32x the bit 0 switch
+XMSn1b_5 sn1b_5 g5 VSS VSS sg13_lv_nmos w=4.8u l=0.13u  ; 32x the bit 0 switch
 XCn1b_4 n1b sn1b_4 cap_cmim w=2.28u l=9.12u  ; 16 unit areas
-XMSn1b_4 sn1b_4 g4 VSS VSS sg13_lv_nmos w=2.40u l=0.13u  ; 16x the bit 0 switch
+XMSn1b_4 sn1b_4 g4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u  ; 16x the bit 0 switch
 XCn1b_3 n1b sn1b_3 cap_cmim w=2.28u l=4.56u  ; 8 unit areas
-XMSn1b_3 sn1b_3 g3 VSS VSS sg13_lv_nmos w=1.20u l=0.13u  ; 8x the bit 0 switch
+XMSn1b_3 sn1b_3 g3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; 8x the bit 0 switch
 XCn1b_2 n1b sn1b_2 cap_cmim w=1.14u l=4.56u  ; 4 unit areas
-XMSn1b_2 sn1b_2 g2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; 4x the bit 0 switch
+XMSn1b_2 sn1b_2 g2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; 4x the bit 0 switch
 XCn1b_1 n1b sn1b_1 cap_cmim w=1.14u l=2.28u  ; 2 unit areas
-XMSn1b_1 sn1b_1 g1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; 2x the bit 0 switch
+XMSn1b_1 sn1b_1 g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; 2x the bit 0 switch
 XCn1b_0 n1b sn1b_0 cap_cmim w=1.14u l=1.14u  ; kit minimum MIM, about 2.1 fF
 XMSn1b_0 sn1b_0 g0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; min width, keeps the off-state drain small
 
 * BANDS ON N2B
 XCn2b_5 n2b sn2b_5 cap_cmim w=2.28u l=18.24u  ; 32 unit areas
-XMSn2b_5 sn2b_5 g5 VSS VSS sg13_lv_nmos w=4.80u l=0.13u  ; 32x the bit 0 switch
+XMSn2b_5 sn2b_5 g5 VSS VSS sg13_lv_nmos w=4.8u l=0.13u  ; 32x the bit 0 switch
 XCn2b_4 n2b sn2b_4 cap_cmim w=2.28u l=9.12u  ; 16 unit areas
-XMSn2b_4 sn2b_4 g4 VSS VSS sg13_lv_nmos w=2.40u l=0.13u  ; 16x the bit 0 switch
+XMSn2b_4 sn2b_4 g4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u  ; 16x the bit 0 switch
 XCn2b_3 n2b sn2b_3 cap_cmim w=2.28u l=4.56u  ; 8 unit areas
-XMSn2b_3 sn2b_3 g3 VSS VSS sg13_lv_nmos w=1.20u l=0.13u  ; 8x the bit 0 switch
+XMSn2b_3 sn2b_3 g3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; 8x the bit 0 switch
 XCn2b_2 n2b sn2b_2 cap_cmim w=1.14u l=4.56u  ; 4 unit areas
-XMSn2b_2 sn2b_2 g2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; 4x the bit 0 switch
+XMSn2b_2 sn2b_2 g2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; 4x the bit 0 switch
 XCn2b_1 n2b sn2b_1 cap_cmim w=1.14u l=2.28u  ; 2 unit areas
-XMSn2b_1 sn2b_1 g1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; 2x the bit 0 switch
+XMSn2b_1 sn2b_1 g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; 2x the bit 0 switch
 XCn2b_0 n2b sn2b_0 cap_cmim w=1.14u l=1.14u  ; kit minimum MIM, about 2.1 fF
 XMSn2b_0 sn2b_0 g0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; min width, keeps the off-state drain small
 
 * BANDS ON N3B
 XCn3b_5 n3b sn3b_5 cap_cmim w=2.28u l=18.24u  ; 32 unit areas
-XMSn3b_5 sn3b_5 g5 VSS VSS sg13_lv_nmos w=4.80u l=0.13u  ; 32x the bit 0 switch
+XMSn3b_5 sn3b_5 g5 VSS VSS sg13_lv_nmos w=4.8u l=0.13u  ; 32x the bit 0 switch
 XCn3b_4 n3b sn3b_4 cap_cmim w=2.28u l=9.12u  ; 16 unit areas
-XMSn3b_4 sn3b_4 g4 VSS VSS sg13_lv_nmos w=2.40u l=0.13u  ; 16x the bit 0 switch
+XMSn3b_4 sn3b_4 g4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u  ; 16x the bit 0 switch
 XCn3b_3 n3b sn3b_3 cap_cmim w=2.28u l=4.56u  ; 8 unit areas
-XMSn3b_3 sn3b_3 g3 VSS VSS sg13_lv_nmos w=1.20u l=0.13u  ; 8x the bit 0 switch
+XMSn3b_3 sn3b_3 g3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; 8x the bit 0 switch
 XCn3b_2 n3b sn3b_2 cap_cmim w=1.14u l=4.56u  ; 4 unit areas
-XMSn3b_2 sn3b_2 g2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; 4x the bit 0 switch
+XMSn3b_2 sn3b_2 g2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; 4x the bit 0 switch
 XCn3b_1 n3b sn3b_1 cap_cmim w=1.14u l=2.28u  ; 2 unit areas
-XMSn3b_1 sn3b_1 g1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; 2x the bit 0 switch
+XMSn3b_1 sn3b_1 g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; 2x the bit 0 switch
 XCn3b_0 n3b sn3b_0 cap_cmim w=1.14u l=1.14u  ; kit minimum MIM, about 2.1 fF
 XMSn3b_0 sn3b_0 g0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; min width, keeps the off-state drain small
 
 * BANDS ON N4B
 XCn4b_5 n4b sn4b_5 cap_cmim w=2.28u l=18.24u  ; 32 unit areas
-XMSn4b_5 sn4b_5 g5 VSS VSS sg13_lv_nmos w=4.80u l=0.13u  ; 32x the bit 0 switch
+XMSn4b_5 sn4b_5 g5 VSS VSS sg13_lv_nmos w=4.8u l=0.13u  ; 32x the bit 0 switch
 XCn4b_4 n4b sn4b_4 cap_cmim w=2.28u l=9.12u  ; 16 unit areas
-XMSn4b_4 sn4b_4 g4 VSS VSS sg13_lv_nmos w=2.40u l=0.13u  ; 16x the bit 0 switch
+XMSn4b_4 sn4b_4 g4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u  ; 16x the bit 0 switch
 XCn4b_3 n4b sn4b_3 cap_cmim w=2.28u l=4.56u  ; 8 unit areas
-XMSn4b_3 sn4b_3 g3 VSS VSS sg13_lv_nmos w=1.20u l=0.13u  ; 8x the bit 0 switch
+XMSn4b_3 sn4b_3 g3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; 8x the bit 0 switch
 XCn4b_2 n4b sn4b_2 cap_cmim w=1.14u l=4.56u  ; 4 unit areas
-XMSn4b_2 sn4b_2 g2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; 4x the bit 0 switch
+XMSn4b_2 sn4b_2 g2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; 4x the bit 0 switch
 XCn4b_1 n4b sn4b_1 cap_cmim w=1.14u l=2.28u  ; 2 unit areas
-XMSn4b_1 sn4b_1 g1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; 2x the bit 0 switch
+XMSn4b_1 sn4b_1 g1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; 2x the bit 0 switch
 XCn4b_0 n4b sn4b_0 cap_cmim w=1.14u l=1.14u  ; kit minimum MIM, about 2.1 fF
 XMSn4b_0 sn4b_0 g0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; min width, keeps the off-state drain small
 
 * TAP BUFFERS
-* Four dummies on nodes 2, 4, 2b and 4b keep every ring node equally loaded.
-XMTn1 xn1 n1 VSS VSS sg13_lv_nmos w=3u l=0.13u  ; overpowers the PMOS with only VREG on its gate, ss at -40 C
-XMTn1c xbn1 n1b VSS VSS sg13_lv_nmos w=3u l=0.13u  ; matches XMTn1
-XMUn1 xn1 xbn1 VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; weak cross-coupled load
-XMUn1c xbn1 xn1 VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; matches XMUn1
-XMOPn1 P0 xn1 VDD VDD sg13_lv_pmos w=0.25u l=0.13u  ; weak, low threshold pulls the duty towards 50 %
-XMONn1 P0 xn1 VSS VSS sg13_lv_nmos w=5u l=0.13u  ; strong, catches the slow rise of xn1
+* Each pair shares one differential level shifter. The pairs on nodes 2 and 4 are dummies,
+* so every ring node carries the same load.
+XMTn1 xn1 n1 VSS VSS sg13_lv_nmos w=3u l=0.13u  ; beats its load with 0.84 V on the gate, ss and -40 C
+XMUn1 xn1 xn1b VDD VDD sg13_lv_pmos w=0.8u l=0.13u  ; cross-coupled load, weak enough for ss and 0.84 V
+XMOPn1 P0 xn1 VDD VDD sg13_lv_pmos w=1u l=0.13u  ; weak, delays the rise to match the late fall
+XMONn1 P0 xn1 VSS VSS sg13_lv_nmos w=2u l=0.13u  ; strong, catches the rise of the shifter node early
+XMKPn1 P0 P180 VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; weak latch keeps the pair complementary
+XMKNn1 P0 P180 VSS VSS sg13_lv_nmos w=0.25u l=0.13u  ; weak latch keeps the pair complementary
+XMTn1b xn1b n1b VSS VSS sg13_lv_nmos w=3u l=0.13u  ; matches XMTn1
+XMUn1b xn1b xn1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u  ; matches XMUn1
+XMOPn1b P180 xn1b VDD VDD sg13_lv_pmos w=1u l=0.13u  ; matches XMOPn1
+XMONn1b P180 xn1b VSS VSS sg13_lv_nmos w=2u l=0.13u  ; matches XMONn1
+XMKPn1b P180 P0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; matches XMKPn1
+XMKNn1b P180 P0 VSS VSS sg13_lv_nmos w=0.25u l=0.13u  ; matches XMKNn1
 
-XMTn3 xn3 n3 VSS VSS sg13_lv_nmos w=3u l=0.13u  ; overpowers the PMOS with only VREG on its gate, ss at -40 C
-XMTn3c xbn3 n3b VSS VSS sg13_lv_nmos w=3u l=0.13u  ; matches XMTn3
-XMUn3 xn3 xbn3 VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; weak cross-coupled load
-XMUn3c xbn3 xn3 VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; matches XMUn3
-XMOPn3 P90 xn3 VDD VDD sg13_lv_pmos w=0.25u l=0.13u  ; weak, low threshold pulls the duty towards 50 %
-XMONn3 P90 xn3 VSS VSS sg13_lv_nmos w=5u l=0.13u  ; strong, catches the slow rise of xn3
+XMTn3 xn3 n3 VSS VSS sg13_lv_nmos w=3u l=0.13u  ; beats its load with 0.84 V on the gate, ss and -40 C
+XMUn3 xn3 xn3b VDD VDD sg13_lv_pmos w=0.8u l=0.13u  ; cross-coupled load, weak enough for ss and 0.84 V
+XMOPn3 P90 xn3 VDD VDD sg13_lv_pmos w=1u l=0.13u  ; weak, delays the rise to match the late fall
+XMONn3 P90 xn3 VSS VSS sg13_lv_nmos w=2u l=0.13u  ; strong, catches the rise of the shifter node early
+XMKPn3 P90 P270 VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; weak latch keeps the pair complementary
+XMKNn3 P90 P270 VSS VSS sg13_lv_nmos w=0.25u l=0.13u  ; weak latch keeps the pair complementary
+XMTn3b xn3b n3b VSS VSS sg13_lv_nmos w=3u l=0.13u  ; matches XMTn3
+XMUn3b xn3b xn3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u  ; matches XMUn3
+XMOPn3b P270 xn3b VDD VDD sg13_lv_pmos w=1u l=0.13u  ; matches XMOPn3
+XMONn3b P270 xn3b VSS VSS sg13_lv_nmos w=2u l=0.13u  ; matches XMONn3
+XMKPn3b P270 P90 VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; matches XMKPn3
+XMKNn3b P270 P90 VSS VSS sg13_lv_nmos w=0.25u l=0.13u  ; matches XMKNn3
 
-XMTn1b xn1b n1b VSS VSS sg13_lv_nmos w=3u l=0.13u  ; overpowers the PMOS with only VREG on its gate, ss at -40 C
-XMTn1bc xbn1b n1 VSS VSS sg13_lv_nmos w=3u l=0.13u  ; matches XMTn1b
-XMUn1b xn1b xbn1b VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; weak cross-coupled load
-XMUn1bc xbn1b xn1b VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; matches XMUn1b
-XMOPn1b P180 xn1b VDD VDD sg13_lv_pmos w=0.25u l=0.13u  ; weak, low threshold pulls the duty towards 50 %
-XMONn1b P180 xn1b VSS VSS sg13_lv_nmos w=5u l=0.13u  ; strong, catches the slow rise of xn1b
+XMTn2 xn2 n2 VSS VSS sg13_lv_nmos w=3u l=0.13u  ; beats its load with 0.84 V on the gate, ss and -40 C
+XMUn2 xn2 xn2b VDD VDD sg13_lv_pmos w=0.8u l=0.13u  ; cross-coupled load, weak enough for ss and 0.84 V
+XMOPn2 d2 xn2 VDD VDD sg13_lv_pmos w=1u l=0.13u  ; weak, delays the rise to match the late fall
+XMONn2 d2 xn2 VSS VSS sg13_lv_nmos w=2u l=0.13u  ; strong, catches the rise of the shifter node early
+XMKPn2 d2 d2b VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; weak latch keeps the pair complementary
+XMKNn2 d2 d2b VSS VSS sg13_lv_nmos w=0.25u l=0.13u  ; weak latch keeps the pair complementary
+XMTn2b xn2b n2b VSS VSS sg13_lv_nmos w=3u l=0.13u  ; matches XMTn2
+XMUn2b xn2b xn2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u  ; matches XMUn2
+XMOPn2b d2b xn2b VDD VDD sg13_lv_pmos w=1u l=0.13u  ; matches XMOPn2
+XMONn2b d2b xn2b VSS VSS sg13_lv_nmos w=2u l=0.13u  ; matches XMONn2
+XMKPn2b d2b d2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; matches XMKPn2
+XMKNn2b d2b d2 VSS VSS sg13_lv_nmos w=0.25u l=0.13u  ; matches XMKNn2
 
-XMTn3b xn3b n3b VSS VSS sg13_lv_nmos w=3u l=0.13u  ; overpowers the PMOS with only VREG on its gate, ss at -40 C
-XMTn3bc xbn3b n3 VSS VSS sg13_lv_nmos w=3u l=0.13u  ; matches XMTn3b
-XMUn3b xn3b xbn3b VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; weak cross-coupled load
-XMUn3bc xbn3b xn3b VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; matches XMUn3b
-XMOPn3b P270 xn3b VDD VDD sg13_lv_pmos w=0.25u l=0.13u  ; weak, low threshold pulls the duty towards 50 %
-XMONn3b P270 xn3b VSS VSS sg13_lv_nmos w=5u l=0.13u  ; strong, catches the slow rise of xn3b
-
-XMTn2 xn2 n2 VSS VSS sg13_lv_nmos w=3u l=0.13u  ; overpowers the PMOS with only VREG on its gate, ss at -40 C
-XMTn2c xbn2 n2b VSS VSS sg13_lv_nmos w=3u l=0.13u  ; matches XMTn2
-XMUn2 xn2 xbn2 VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; weak cross-coupled load
-XMUn2c xbn2 xn2 VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; matches XMUn2
-XMOPn2 d2 xn2 VDD VDD sg13_lv_pmos w=0.25u l=0.13u  ; weak, low threshold pulls the duty towards 50 %
-XMONn2 d2 xn2 VSS VSS sg13_lv_nmos w=5u l=0.13u  ; strong, catches the slow rise of xn2
-
-XMTn4 xn4 n4 VSS VSS sg13_lv_nmos w=3u l=0.13u  ; overpowers the PMOS with only VREG on its gate, ss at -40 C
-XMTn4c xbn4 n4b VSS VSS sg13_lv_nmos w=3u l=0.13u  ; matches XMTn4
-XMUn4 xn4 xbn4 VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; weak cross-coupled load
-XMUn4c xbn4 xn4 VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; matches XMUn4
-XMOPn4 d4 xn4 VDD VDD sg13_lv_pmos w=0.25u l=0.13u  ; weak, low threshold pulls the duty towards 50 %
-XMONn4 d4 xn4 VSS VSS sg13_lv_nmos w=5u l=0.13u  ; strong, catches the slow rise of xn4
-
-XMTn2b xn2b n2b VSS VSS sg13_lv_nmos w=3u l=0.13u  ; overpowers the PMOS with only VREG on its gate, ss at -40 C
-XMTn2bc xbn2b n2 VSS VSS sg13_lv_nmos w=3u l=0.13u  ; matches XMTn2b
-XMUn2b xn2b xbn2b VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; weak cross-coupled load
-XMUn2bc xbn2b xn2b VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; matches XMUn2b
-XMOPn2b d2b xn2b VDD VDD sg13_lv_pmos w=0.25u l=0.13u  ; weak, low threshold pulls the duty towards 50 %
-XMONn2b d2b xn2b VSS VSS sg13_lv_nmos w=5u l=0.13u  ; strong, catches the slow rise of xn2b
-
-XMTn4b xn4b n4b VSS VSS sg13_lv_nmos w=3u l=0.13u  ; overpowers the PMOS with only VREG on its gate, ss at -40 C
-XMTn4bc xbn4b n4 VSS VSS sg13_lv_nmos w=3u l=0.13u  ; matches XMTn4b
-XMUn4b xn4b xbn4b VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; weak cross-coupled load
-XMUn4bc xbn4b xn4b VDD VDD sg13_lv_pmos w=0.5u l=0.6u  ; matches XMUn4b
-XMOPn4b d4b xn4b VDD VDD sg13_lv_pmos w=0.25u l=0.13u  ; weak, low threshold pulls the duty towards 50 %
-XMONn4b d4b xn4b VSS VSS sg13_lv_nmos w=5u l=0.13u  ; strong, catches the slow rise of xn4b
+XMTn4 xn4 n4 VSS VSS sg13_lv_nmos w=3u l=0.13u  ; beats its load with 0.84 V on the gate, ss and -40 C
+XMUn4 xn4 xn4b VDD VDD sg13_lv_pmos w=0.8u l=0.13u  ; cross-coupled load, weak enough for ss and 0.84 V
+XMOPn4 d4 xn4 VDD VDD sg13_lv_pmos w=1u l=0.13u  ; weak, delays the rise to match the late fall
+XMONn4 d4 xn4 VSS VSS sg13_lv_nmos w=2u l=0.13u  ; strong, catches the rise of the shifter node early
+XMKPn4 d4 d4b VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; weak latch keeps the pair complementary
+XMKNn4 d4 d4b VSS VSS sg13_lv_nmos w=0.25u l=0.13u  ; weak latch keeps the pair complementary
+XMTn4b xn4b n4b VSS VSS sg13_lv_nmos w=3u l=0.13u  ; matches XMTn4
+XMUn4b xn4b xn4 VDD VDD sg13_lv_pmos w=0.8u l=0.13u  ; matches XMUn4
+XMOPn4b d4b xn4b VDD VDD sg13_lv_pmos w=1u l=0.13u  ; matches XMOPn4
+XMONn4b d4b xn4b VSS VSS sg13_lv_nmos w=2u l=0.13u  ; matches XMONn4
+XMKPn4b d4b d4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; matches XMKPn4
+XMKNn4b d4b d4 VSS VSS sg13_lv_nmos w=0.25u l=0.13u  ; matches XMKNn4
 .ends dravik_ring

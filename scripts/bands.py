@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 BANDS = 64
+TARGET_MHZ = 562.5
 
 
 class BandError(ValueError):
@@ -55,13 +56,72 @@ def overlap_pct(controls, table):
     return 100 * np.min((top - bottom) / bottom)
 
 
+def kvco(controls, table, target=TARGET_MHZ):
+    """Band nearest TARGET at the middle control voltage, and its slope (MHz/V) across the window."""
+    controls, table = checked(controls, table)
+    middle = table[:, len(controls) // 2]
+    band = int(np.argmin(np.abs(middle - target)))
+    return band, (table[band, -1] - table[band, 0]) / (controls[-1] - controls[0])
+
+
 def figures(controls, table):
     return {
         "fmin_mhz": fmin(controls, table),
         "fmax_mhz": fmax(controls, table),
         "band_step_pct": step_pct(controls, table),
         "band_overlap_pct": overlap_pct(controls, table),
+        "kvco_mhz_per_v": kvco(controls, table)[1],
     }
+
+
+def _window_edges(t, v, level, start, stop):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
+        raise BandError("a tap needs equal time and value vectors")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise BandError("tap waveform is garbled")
+    if not start < stop:
+        raise BandError("window must end after it starts")
+    above = v > level
+
+    def when(index):
+        return t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+
+    rise = when(np.nonzero(~above[:-1] & above[1:])[0])
+    fall = when(np.nonzero(above[:-1] & ~above[1:])[0])
+    return (rise[(rise >= start) & (rise <= stop)], fall[(fall >= start) & (fall <= stop)])
+
+
+def duty_pct(t, v, level, start, stop):
+    """Share of the period above LEVEL, from the whole high and low intervals inside START..STOP.
+
+    A window of at least one and a half periods holds one of each whatever its phase.
+    """
+    rise, fall = _window_edges(t, v, level, start, stop)
+    highs = [fall[fall > edge][0] - edge for edge in rise if np.any(fall > edge)]
+    lows = [rise[rise > edge][0] - edge for edge in fall if np.any(rise > edge)]
+    if not highs or not lows:
+        raise BandError(f"no whole high and low interval between {start:.4e} and {stop:.4e} s")
+    high, low = np.mean(highs), np.mean(lows)
+    return 100 * high / (high + low)
+
+
+def window_frequency(t, taps, level, start, stop):
+    """Mean over the taps of each one's frequency from its own rising edges inside START..STOP.
+
+    Each tap is timed against itself, so a spacing error between taps does not enter. Taps with
+    fewer than two rising edges in the window are left out, and a window where every tap has
+    fewer raises.
+    """
+    found = []
+    for v in taps:
+        rise, _ = _window_edges(t, v, level, start, stop)
+        if len(rise) >= 2:
+            found.append((len(rise) - 1) / (rise[-1] - rise[0]))
+    if not found:
+        raise BandError(f"no tap completes a cycle between {start:.4e} and {stop:.4e} s")
+    return float(np.mean(found))
 
 
 def write_table(path, controls, table):

@@ -133,3 +133,90 @@ def test_garbled_startup_wave_raises():
         bands.startup_time(t[::-1], v)
     with pytest.raises(bands.BandError):
         bands.startup_time(t, v[:-5])
+
+
+# KVCO
+def test_kvco_takes_the_band_nearest_the_target():
+    table = geometric(ratio=1.02, tune=0.12, base=300.0)
+    band, slope = bands.kvco(CONTROLS, table)
+    middle = table[:, 2]
+    assert band == int(np.argmin(np.abs(middle - 562.5)))
+    assert slope == pytest.approx(table[band, 0] * 0.12 / 0.07)
+
+
+@pytest.mark.parametrize("low, high", [(500.0, 560.0), (560.0, 500.0)])
+def test_kvco_sign_and_size(low, high):
+    table = geometric()
+    table[40, :] = np.linspace(low, high, len(CONTROLS)) + np.array([0, 0, 2.5, 0, 0])
+    band, slope = bands.kvco(CONTROLS, table, target=532.5)
+    assert band == 40
+    assert slope == pytest.approx((high - low) / 0.07)
+
+
+def test_kvco_of_garbled_table_raises():
+    with pytest.raises(bands.BandError):
+        bands.kvco(CONTROLS, geometric()[:60])
+
+
+# DUTY AND WINDOW FREQUENCY
+def square(duty, period=2e-9, stop=20e-9, delay=0.0, points=4000):
+    t = np.linspace(0, stop, points + 1)
+    phase = ((t - delay) / period) % 1.0
+    return t, np.where(phase < duty, 1.2, 0.0)
+
+
+@pytest.mark.parametrize("duty", [0.30, 0.50, 0.62])
+def test_duty_known_answer(duty):
+    t, v = square(duty)
+    assert bands.duty_pct(t, v, 0.6, 5e-9, 8.1e-9) == pytest.approx(100 * duty, abs=0.3)
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.4e-9, 1.3e-9])
+def test_duty_of_short_window_at_any_phase(delay):
+    t, v = square(0.4, delay=delay)
+    assert bands.duty_pct(t, v, 0.6, 6e-9, 9.1e-9) == pytest.approx(40, abs=0.3)
+
+
+def test_inverted_tap_gives_the_complement():
+    t, v = square(0.45)
+    assert bands.duty_pct(t, 1.2 - v, 0.6, 5e-9, 10e-9) == pytest.approx(55, abs=0.3)
+
+
+def test_duty_of_window_under_a_period_raises():
+    t, v = square(0.5)
+    with pytest.raises(bands.BandError):
+        bands.duty_pct(t, v, 0.6, 5.1e-9, 6.0e-9)
+
+
+def test_duty_of_flat_tap_raises():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(bands.BandError):
+        bands.duty_pct(t, np.full_like(t, 1.2), 0.6, 5e-9, 15e-9)
+
+
+def test_window_frequency_known_answer():
+    t, first = square(0.5, period=1.6e-9)
+    _, second = square(0.5, period=1.6e-9, delay=0.4e-9)
+    found = bands.window_frequency(t, [first, second], 0.6, 6e-9, 8.2e-9)
+    assert found == pytest.approx(625e6, rel=2e-3)
+
+
+def test_window_frequency_skips_a_tap_without_a_cycle():
+    t, first = square(0.5, period=2e-9)
+    _, second = square(0.5, period=2e-9, delay=1.0e-9)
+    found = bands.window_frequency(t, [first, second], 0.6, 5.9e-9, 8.1e-9)
+    assert found == pytest.approx(500e6, rel=2e-3)
+
+
+def test_window_frequency_with_no_cycle_raises():
+    t, v = square(0.5, period=4e-9)
+    with pytest.raises(bands.BandError):
+        bands.window_frequency(t, [v, 1.2 - v], 0.6, 6e-9, 7e-9)
+
+
+def test_window_frequency_of_garbled_tap_raises():
+    t, v = square(0.5)
+    with pytest.raises(bands.BandError):
+        bands.window_frequency(t, [v[:-3]], 0.6, 5e-9, 10e-9)
+    with pytest.raises(bands.BandError):
+        bands.window_frequency(t, [v], 0.6, 10e-9, 5e-9)

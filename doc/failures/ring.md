@@ -70,9 +70,138 @@ start from all ring nodes held at 0 V, not from a VREG ramp.
 The osc bench at tt and 27 C (schematic, `python3 scripts/osc.py` outside signoff) gives 184 MHz for band 0
 at VLO and 631 MHz for band 63 at VHI. The largest step is 2.5 % and the smallest overlap 35 %. The overlap
 is far above the plan's 10 % because the gain through VREG is about 2.5 GHz/V rather than 1 GHz/V, and
-562.5 MHz is reached only in bands 61 to 63 (band 63 at VREG 0.709 V). doc/tuning_tt.png is drawn from
-that run.
+562.5 MHz is reached only in bands 61 to 63 (band 63 at VREG 0.709 V).
 
 The run took 22.6 min of CPU on one core, 4 min for each control voltage. That is over the bench's
 20 min allowance, so signoff will stop it. The next step is fewer time points for each band, or one
 ngspice process for each control voltage.
+
+# Second cut, with the regulator at a gain of 4/3
+
+The regulator now makes VREG = 4/3 VCTRL, so the ring runs from 0.84 to 1.03 V over the corners and the
+drift window. The notes below are about this cut. Unless a run is named, the figures come from single
+schematic runs of the ring with VREG forced and the band code held, 25 ns from a kick on node 1.
+
+## First-cut sizes run twice too fast
+
+With the first cut's stage (8 um PMOS, 4 um NMOS) band 63 ran at 1.26 GHz at tt and 0.933 V, and band 0 ran
+at 722 MHz at ff, -40 C and 0.931 V, against the 450 MHz that band 0 must stay under at VLO. The PMOS at
+0.26 um, which we wanted for flicker, went the other way. Band 63 then gave only 626 MHz at ss, -40 C and
+VHI (0.931 V). We kept the PMOS at 0.13 um, left the NMOS at 0.26 um, and shrank the stage to 3.8 um and
+1.9 um. The band capacitors did not change, so they are now a larger share of each node, and the range
+grew from 2.5 to 3.6 to 1 at tt.
+
+## Range against the band step
+
+The corners spread the ring more than the band plan allowed for. At the same VREG of 0.931 V (VHI at ss,
+VLO at ff), band 63 at ss and 125 C runs at 0.74 of tt and band 0 at ff and -40 C at 1.43 of tt. Covering
+450 to 600 MHz with some room at both ends therefore needs a range of about 3.5 to 1. With binary weights
+the step at the fast end is then near (3.5 - 1) / 63, so the largest step is about 4.5 % rather than the
+plan's 3 %. We chose the margin above 600 MHz, which the extracted ring will use up, over the smaller step.
+
+- In the forced-VREG runs, band 63 at ss, 125 C and 0.931 V gives 774 MHz, and band 0 at ff, -40 C and
+  0.931 V gives 413 MHz.
+- The step is uneven at the carries. The 47 to 48 step is 0.9 % and the 48 to 49 step 3.8 % at VLO (tt),
+  because each MIM's perimeter adds a little more than its binary share.
+
+## Tap duty at a 0.93 V ring supply
+
+The first cut's shifter gave 56 to 57 % duty in band 63 at 0.93 V. Its output node falls through the
+NMOS but rises only after the other side has fallen and turned its load on. We now share one
+differential shifter between the two nodes of a pair and use both of its outputs (P0 and P180 from
+nodes 1 and 1b), with a weak latch across the two outputs. This halves the shifters, so the cell stays at
+140 devices with the latch included.
+
+Symmetry alone does not fix the duty. The shifter's two fast edges are both falling edges, and turning a
+falling edge into a pull-down always takes one inversion more than turning it into a pull-up, so each
+tap still falls about one device delay late. We skewed the output inverter (1 um PMOS, 2 um NMOS), which
+brought the duty to 49.1 to 49.8 % over tt, ss and ff at both temperatures in the forced-VREG runs. A 2 um
+shifter load stopped the taps switching at tt.
+
+## Tap shifter stuck at ss, -40 C and VLO
+
+The first osc run at ss stopped at -40 C with every band short of edges at VLO. The ring itself was
+still running at VREG 0.842 V, but the taps had stopped after about ten cycles. With only 0.84 V on its
+gate at ss and -40 C, the 2 um shifter NMOS barely beat its 1 um load, and the charge kick of a band change
+left the shifter latched. The shifter is now 3 um against a 0.8 um load. The taps then switch through a
+band sweep at ss and -40 C at VLO, and the duty in the forced-VREG runs is 50.1 to 50.5 %.
+
+- The forced-VREG runs at a fixed band did not show this, because the shifter held on as long as
+  nothing disturbed it. A band sweep is needed to see it.
+- A netlist with the new sizes on only one half of each shifter (3 um and 0.8 um against 2 um and 1 um)
+  gave 8.9 % duty error at ss and 125 C and stuck again at -40 C. The two halves must stay identical.
+
+## Bench run time
+
+Each time point costs 13 to 19 ms, and 93 % of that is device evaluation in the PSP models, so the number
+of time points sets the run time.
+
+- A fixed 40 ps step gave 3.5 min for one control voltage, and 20 ps would be needed for 0.3 % at 1 GHz.
+- trtol 2 with a 200 ps ceiling was within 0.3 % of a 10 ps run, but it rejected a third of its steps
+  and the whole run took 10.3 min.
+- trtol 4 with a 50 ps ceiling halved that. It reads 0.8 % slow at 1 GHz and 0.15 % slow at 280 MHz
+  against 10 ps, which is smooth across adjacent bands and on the safe side for fmax.
+- Each band is now timed from whichever tap completes a cycle first, and the duty from every tap with a
+  whole high and low interval, so the window is 1.3 periods rather than two periods of P0.
+- The final bench takes 5.3 to 5.9 min a run at tt and 4.8 to 5.3 min at ff on one core. At ss the ring
+  is slower, so the same number of periods covers more time, and a run takes up to 9.5 min. That is
+  inside the bench's 20 min but over the 5 min we aimed at.
+
+## Settling after a carry
+
+With 0.4 periods of settling, bands that follow a change of three bits or more read up to 0.9 % slow
+(band 48 at VLO, tt) against a run with longer dwells. The capacitors connected by the carry have floating
+plates that discharge through their switches in the first period. Those bands now settle for one more
+period for each bit past the second.
+
+- Against a run with every dwell doubled (`python3 scripts/osc.py --dwell 2`, tt and 27 C), the 192
+  frequencies differ by 0.08 % rms and by at most 0.38 % (band 50 at VHI). Seven of them differ by more
+  than 0.2 %, all above 600 MHz and with both signs, and none follows a carry. We read these as the time
+  step's error, which moves with where the steps fall in the fast bands, rather than as
+  settling. A tighter trtol would close it at about twice the run time.
+
+## Operating point of the sweep
+
+With the kick on node 1 the operating point hit a singular matrix at the regulator's divider, and only
+source stepping converged, which the run treats as a failure. A nodeset on VCTRL and VREG at their
+expected values removes it.
+
+## Sweep plan against a wrong weight
+
+The sweep's dwell for each band is planned from band 32's frequency and a capacitance model. With bit 4
+drawn at unit size (tests/faults/band_unit_weight.patch), 35 bands at VLO ran slower than the plan and the
+bench stopped with an error rather than a figure. Sweeping the whole control voltage again with longer
+dwells still left one band short after three tries. The bands whose window held no whole cycle are now
+swept again on their own, with a dwell from the edges they did show, so that the band_step row reports
+such a fault. With the patch applied, `python3 scripts/osc.py` at tt and 27 C swept 34 bands again once and
+gave a band_step of 40.6 % and an overlap of -10.5 %.
+
+## Gain through the regulator
+
+The plan asks for about 1 to 1.5 GHz/V from VCTRL near 562.5 MHz at tt. Band 44 gives 562.5 MHz at VCTRL
+0.701 V (VREG 0.934 V) at tt and 27 C, and it moves from 498 to 627 MHz across the window, which is
+1.83 GHz/V from VCTRL (1.37 GHz/V from VREG). Over the corners the figure runs from 1.18 GHz/V (ff, 125 C)
+to 2.70 GHz/V (ss, -40 C). Near 0.93 V the ring moves by 2.4 % for 10 mV of VREG,
+and the regulator's gain of 4/3 adds a third, so this is open. The loop model must take the measured
+figure, and the ICP choice has to cover the larger spread.
+
+## Figures of this cut
+
+From `signoff sim signoff/dravik.toml osc` at each corner (schematic), and `python3 scripts/osc.py` at tt
+and 27 C for the middle row. doc/tuning_tt.png is drawn from the three tt runs. Kvco is dF/dVCTRL of the
+band nearest 562.5 MHz, and the duty error is the worst distance from 50 % over the four taps, every band
+and the three control voltages.
+
+| Corner | Temp (C) | fmin (MHz) | fmax (MHz) | Step (%) | Overlap (%) | Kvco (GHz/V) | Duty error (%) | Start (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | -40 | 254.4 | 1177 | 4.43 | 22.8 | 2.07 | 1.20 | 2.8 |
+| tt, 1.2 V | 27 | 247.1 | 1104 | 4.63 | 19.5 | 1.83 | 0.83 | 3.0 |
+| tt, 1.2 V | 125 | 238.7 | 1006 | 4.17 | 15.0 | 1.50 | 0.80 | 2.5 |
+| ss, 1.14 V | -40 | 144.7 | 801 | 5.04 | 31.4 | 2.70 | 1.76 | 7.7 |
+| ss, 1.14 V | 125 | 149.7 | 732 | 4.87 | 19.4 | 1.89 | 1.05 | 4.7 |
+| ff, 1.26 V | -40 | 406.6 | 1614 | 4.09 | 18.3 | 1.58 | 1.32 | 1.8 |
+| ff, 1.26 V | 125 | 358.5 | 1325 | 3.72 | 12.0 | 1.18 | 0.89 | 2.1 |
+
+Every osc row is met at every corner and temperature. The margins are 22 % above 600 MHz (ss, 125 C) and
+10 % under 450 MHz (ff, -40 C). The largest step, 5.0 % at ss and -40 C, is the open point against the
+plan's 3 %.

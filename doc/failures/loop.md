@@ -1,0 +1,35 @@
+# Loop bench failures
+
+## Oscillator search read an operating-point warning as a failure
+
+The first search at tt stopped on its ninth run with "singular matrix: check node
+n.xldo.xrdb1.nr1#i2". ngspice prints that warning before it starts gmin stepping, and the
+stepping then converged, so the run was good. Our run wrapper treated the warning as an error.
+
+- The wrapper now fails on errors, a time step too small and a failed measurement, and no longer on
+  a warning that ngspice recovers from by itself.
+
+## Search runs too short for a slow band
+
+With 32 periods of 562.5 MHz and a measurement from the 6th to the 18th rising edge, a search that
+ends on band 0 at the fast corner would have had no 18th edge (band 0 runs near 250 MHz at tt).
+
+- Each run is now 40 periods of 562.5 MHz long and measures from the 4th to the 12th edge, which
+  holds down to about 180 MHz. Repeated points are taken from the runs already made.
+
+## Pump setting from the design value, not from the gain
+
+The first whole-loop run used pump setting 1 (9 µA). With the regulator's gain of 4/3 the
+oscillator gain near 562.5 MHz is about 1.8 GHz/V, so Icp·Kvco was 1.8 times the design value and
+the loop would have run near 3.4 MHz with 2.3 dB of peaking.
+
+- The bench now picks the setting whose Icp·Kvco lies nearest 9 µA at 1 GHz/V, from the gain it
+  measures in the chosen band, as the calibration will. At tt that is setting 0 (7 µA).
+
+## Static codes through kit inverters cost device evaluations
+
+The swap runs drove every code through a kit inverter. The 21 static codes then added 42 PSP
+devices to a run whose cost is set by device evaluations (about 10 µs each).
+
+- Static codes now come from DC sources through 2 kΩ, the output resistance of a logic gate. REF,
+  RSTB and HOLD, which switch, still come through kit inverters with 100 ps edges.
