@@ -42,14 +42,15 @@ set num_threads=1
 let vh = 0.6
 
 * IN PHASE
+* Edges are taken after 40 ns, because the flip-flops may power up either way.
 tran 20p 90n
 let vh = v(vdd)[0]/2
-meas tran tur when v(up)=vh rise=3
-meas tran tuf when v(up)=vh fall=3
-meas tran tdr when v(dn)=vh rise=3
-meas tran tdf when v(dn)=vh fall=3
-meas tran tubf when v(upb)=vh fall=3
-meas tran tdbf when v(dnb)=vh fall=3
+meas tran tur when v(up)=vh rise=1 from=40n
+meas tran tuf when v(up)=vh fall=1 from=40n
+meas tran tdr when v(dn)=vh rise=1 from=40n
+meas tran tdf when v(dn)=vh fall=1 from=40n
+meas tran tubf when v(upb)=vh fall=1 from=40n
+meas tran tdbf when v(dnb)=vh fall=1 from=40n
 meas tran ipfd avg i(vpfd) from=22n to=82n
 meas tran icp avg i(vcp) from=22n to=82n
 let up0_ps = (tuf - tur)*1e12
@@ -71,10 +72,10 @@ print cp_power_uw
 alterparam dly=20p
 reset
 tran 20p 90n
-meas tran tur when v(up)=vh rise=3
-meas tran tuf when v(up)=vh fall=3
-meas tran tdr when v(dn)=vh rise=3
-meas tran tdf when v(dn)=vh fall=3
+meas tran tur when v(up)=vh rise=1 from=40n
+meas tran tuf when v(up)=vh fall=1 from=40n
+meas tran tdr when v(dn)=vh rise=1 from=40n
+meas tran tdf when v(dn)=vh fall=1 from=40n
 let up20_ps = (tuf - tur)*1e12
 let dn20_ps = (tdf - tdr)*1e12
 let gain20_ps = up20_ps - dn20_ps
