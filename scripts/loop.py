@@ -34,7 +34,6 @@ SETTLE = 2.5e-6
 WINDOW_CYCLES = 32
 LOCK_PPM = 100
 SAVED = ["v(ref)", "v(div)", "v(spine5)", "v(xcore.vctrl)", "v(xcore.vreg)", "i(vdd)"]
-RING_KICK = "v(xcore.xring.n1)=0.6 v(xcore.xring.n1b)=0.05"
 FILTER_NODE = "xcore.xlpf.nz"
 
 
@@ -169,8 +168,8 @@ def loop_deck(corner, setting, first_ref, hold_release, stop):
         "xcore vdd 0 en rstb ref hold preset vset_sel1 vset_sel0 icp1 icp0 b5 b4 b3 b2 b1 b0 "
         "n3 n2 n1 n0 m1 m0 div out dravik_core",
         *spine(),
-        f".ic v(xcore.vctrl)={setting.vctrl:.5f} v({FILTER_NODE})={setting.vctrl:.5f} "
-        + ("" if "ring" in corner.standins else RING_KICK),
+        "* the ring starts by itself from the operating point, as it must at power-up",
+        f".ic v(xcore.vctrl)={setting.vctrl:.5f} v({FILTER_NODE})={setting.vctrl:.5f}",
         "",
         ".control",
         "set num_threads=1",

@@ -5,6 +5,11 @@ replaced by their transistor cells one at a time, and the loop must still lock a
 Every run is a schematic simulation at the typical corner (tt, 1.2 V, 27 C) made by
 benches/loop_swap.py, at N = 11, m = 1 and ICP setting 1, against 562.5 MHz.
 
+The runs up to the divider were made with the first version of that script, which drove every
+code through a kit inverter. The script now builds its deck with scripts/loop.py, the loop bench,
+where the static codes come through 2 kOhm and only REF, RSTB and HOLD switch through kit
+inverters. The last swap, the ring, is the loop bench itself.
+
 ## Testbench
 
 The deck includes top/dravik_core.spice and, for each leaf, either benches/behavioural/NAME.spice

@@ -33,3 +33,13 @@ devices to a run whose cost is set by device evaluations (about 10 µs each).
 
 - Static codes now come from DC sources through 2 kΩ, the output resistance of a logic gate. REF,
   RSTB and HOLD, which switch, still come through kit inverters with 100 ps edges.
+
+## Operating point at ff with the ring held by .ic
+
+At ff and -40 °C the probe's operating point failed (gmin and source stepping both failed,
+"trouble with node en") while the ring's nodes 1 and 1b were held at 0.6 and 0.05 V by .ic to
+start it. Without that hold the operating point converges at tt, ss and ff, and the ring leaves
+its balanced point by itself within about 3 ns (ff probe, 30 ns run).
+
+- The loop deck now holds only VCTRL and the filter's inner node, and the ring starts from the
+  operating point as it must at power-up.

@@ -1,0 +1,22 @@
+# CPU time of the whole transistor loop
+
+The loop bench (`scripts/loop.py`) searches the band, measures the pump and the filter, runs a
+90 ns probe with the loop held open, and then runs the whole transistor loop for 2.5 µs from the
+locked codes with REF 0.1 UI late. The design review put the budget at 20 minutes for about
+1.4 × 10⁵ time points and 400 devices, which needs one device evaluation with its share of the
+solve to cost under 5 µs. The kit's PSP devices cost about 10 µs each on this machine, and the
+loop has about 530 devices, so the run is over that budget.
+
+| Run | Corner | Loop run (wall) | Whole bench (CPU) | Notes |
+|---|---|---|---|---|
+| hand run, `python3 scripts/loop.py --corner tt --settle-us 2.5` | tt | 3062 s | 3237 s | machine shared with four to eight other simulations |
+CI_ROWS
+
+The loop run is about 70 k time points (T/50 of 562.5 MHz, with more at the edges) at about
+4.7 Newton iterations each, and the device load is 86 to 90 % of the time. The divider went from
+290 to 220 transistors and the static codes lost their driver inverters to bring it down. The
+run is still over the 30 minutes a corner past which the specification has two runs serve in
+its place. That fallback (a settling run with behavioural oscillator and divider fitted to their
+benches, and ten reference cycles on transistors alone) is not built yet and stands in
+`signoff/pending`. Until then the whole loop runs on transistors at each corner, the three
+corners in parallel.
