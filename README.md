@@ -19,7 +19,45 @@ REF ──► PFD ──UP/DN──► CP + replica ──VCTRL──► LDO (OT
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, simulated by `signoff run signoff/dravik.toml` in a
+clean clone of commit 70d052d (the CI run of 2026-12-20). A worst case is taken over the
+corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and 125 °C, unless one corner is
+named. The first group holds the specification's rows, the second the project's own rows for
+block budgets of the plan and cases of its design review.
+
+| Row | Limit | Figure | Where | Bench |
+|---|---|---|---|---|
+| lock_typical | at most 100 ppm | 1.7 ppm | tt, 27 °C | loop |
+| lock | at most 100 ppm | 1.7 ppm at tt, 35.3 ppm at ss; ff see below | each corner | loop |
+| power | at most 14 mW | 3.72 mW (no monitor yet) | tt, 27 °C | loop |
+| range_low | at most 450 MHz | 406.6 MHz | ff, -40 °C | osc |
+| range_high | at least 600 MHz | 731.7 MHz | ss, 125 °C | osc |
+| band_step | at most 6 % | 5.04 % | ss, -40 °C | osc |
+| band_overlap | at least 3 % | 12.0 % | ff, 125 °C | osc |
+| icp_r | 80 to 100 mV | 86.8 to 98.6 mV | ss -40 °C, ff 125 °C | bias |
+| bias_start | at most 2 µs | 1.35 µs | ss, -40 °C | bias |
+| ldo_bandwidth | at least 30 MHz | 34.5 MHz | ss, 125 °C | ldo |
+| ldo_margin | at least 60° | 70.0° | ff, -40 °C | ldo |
+| ldo_dropout | at most 200 mV | 112 mV | ss, 125 °C | ldo |
+| ldo_noise | at most 7.8 nV/√Hz at 10 kHz | 53.2 nV/√Hz, unmet | ss, 125 °C | ldo |
+| spine_rise, spine_fall | at most 150 ps | 147.1 ps | ss, 125 °C | outbuf |
+| spine_duty | 47 to 53 % | 49.7 % | ss, -40 °C | outbuf |
+| pfd_reset | 150 to 300 ps | 156.1 to 289.2 ps | ff -40 °C, ss 125 °C | pfd |
+| cp_mismatch | at most 2 % | 1.24 % | ff, 125 °C | cp |
+| preset_hold | at most 5 mV | 0.0017 mV | ss, 125 °C | cp |
+| ring_startup | at most 50 ns | 7.7 ns | ss, -40 °C | osc |
+| tap_duty | at most 3 % from 50 % | 1.76 % | ss, -40 °C | osc |
+
+At tt the loop bench finds band 44, locks VCTRL at 0.700 V, measures the gain through the
+regulator as 1.82 GHz/V and so picks pump setting 0 (7.11 µA up, 7.15 µA down), with the filter
+at 9.95 kΩ, 90.1 pF and 5.01 pF. At ss it finds band 59 at 0.668 V, 1.92 GHz/V and setting 0
+(6.04 µA), with 11.1 kΩ, 99.2 pF and 5.51 pF. Both start 0.10 UI out of phase and settle within
+about 0.5 µs (`doc/lock_tt.png`, drawn from the tt run). In that run the ff loop stopped at the
+probe's operating point, because the ring's nodes were held by .ic to start it. The bench now
+lets the ring start by itself from the operating point, which converges at all three corners
+and starts the ring within about 5 ns (hand runs of the probe deck), and the ff lock figure comes
+from the next CI run. The planted fault that draws the bit 4 band capacitor at the unit size is
+caught by row band_step.
 
 Rows not listed here are open and stand in `signoff/pending` with their reasons. They are the
 sampled loop model with its bandwidth, peaking and agreement rows, the jitter estimate, the drawn

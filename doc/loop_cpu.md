@@ -10,7 +10,9 @@ loop has about 530 devices, so the run is over that budget.
 | Run | Corner | Loop run (wall) | Whole bench (CPU) | Notes |
 |---|---|---|---|---|
 | hand run, `python3 scripts/loop.py --corner tt --settle-us 2.5` | tt | 3062 s | 3237 s | machine shared with four to eight other simulations |
-CI_ROWS
+| CI run of commit 70d052d, `signoff run` | tt | 3480 s | 3790 s | eight benches in parallel on eight cores |
+| CI run of commit 70d052d, `signoff run` | ss | 3010 s | 3295 s | eight benches in parallel on eight cores |
+| CI run of commit 70d052d, `signoff run` | ff | none | none | stopped at the probe's operating point, see doc/failures/loop.md |
 
 The loop run is about 70 k time points (T/50 of 562.5 MHz, with more at the edges) at about
 4.7 Newton iterations each, and the device load is 86 to 90 % of the time. The divider went from

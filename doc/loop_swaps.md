@@ -69,7 +69,7 @@ as they stood when it started. Every figure below is from the schematic at tt.
 | bias_ldo | bias, ldo | 0.70 V | 0.1 UI | 3 us | yes | +13.9 | +0.0008 UI | 722 s, 208k points |
 | through_cp | bias, ldo, outbuf, lpf, pfd, cp | 0.525 V | 0.02 UI | 1 us | yes | +95.5 | +0.0041 UI | 873 s, 93k points |
 | through_counter | bias, ldo, outbuf, lpf, pfd, cp, phsel, counter | 0.525 V | 0.02 UI | 1 us | yes | +91.2 | +0.0030 UI | 1968 s, 93k points |
-| ring | all | | | | not swapped yet | | | |
+| ring | all (loop bench) | 0.700 V | 0.1 UI | 2.5 us | yes | +1.7 | about +0.004 UI | 3480 s wall |
 
 The runs were made with these commands, from the work tree:
 
@@ -133,11 +133,13 @@ iteration rose to 5.4 ms.
 
 ### Ring
 
-Not swapped yet. The transistor ring needs a band and a preset VCTRL found by the oscillator
-search at the regulator's present gain, and its start-up needs an initial condition (given with
-`--ic`). With everything but the ring, a microsecond of loop time already takes 33 minutes,
-so the whole transistor loop with the ring's 188 devices will need the specification's two-run
-fallback or a machine that is not shared.
+The ring went in last, as the loop bench itself (`scripts/loop.py` under `signoff run`, in the
+CI run of commit 70d052d). The bench searches the band at the corner (band 44 at tt), presets
+VCTRL to 0.700 V and picks pump setting 0 from the measured gain of 1.82 GHz/V. From a 0.10 UI
+step the loop locked, with 1.7 ppm over the last 32 reference cycles, and the phase error settled
+within about 0.5 µs to a four-cycle pattern of +0.0035 and +0.0056 UI from the tap spacing. The
+2.5 µs run took 3480 s. By then the regulator's gain of 4/3 was part of the design, so the
+stand-ins' VCTRL of 0.525 V no longer applies.
 
 ## Simulation cost
 
