@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all check test unit divider signoff loop plots clean
+.PHONY: all check test unit divider signoff loop plots rtl-check clean
 
 all: check
 
@@ -24,6 +24,12 @@ signoff:
 loop:
 	$(PYTHON) scripts/loop.py --corner $(CORNER) --out build/loop_$(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/loop_$(CORNER)/phase_error.csv doc/lock_$(CORNER).png
+
+# generic synthesis of the logic: no latch, no Yosys warning
+rtl-check:
+	mkdir -p build
+	yosys -q -l build/rtl_check.log scripts/rtl_check.ys
+	! grep '^Warning' build/rtl_check.log
 
 clean:
 	rm -rf build
