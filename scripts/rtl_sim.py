@@ -35,7 +35,8 @@ def simulate(testbench, name, work, rtl=ROOT / "rtl"):
         raise SimulationError(f"no SystemVerilog sources in {rtl}")
     image = work / "sim.vvp"
     steps = [
-        ["iverilog", "-g2012", "-I", str(rtl), "-o", str(image), str(testbench)]
+        ["iverilog", "-g2012", "-I", str(rtl), "-I", str(ROOT / "tests" / "rtl"), "-o", str(image),
+         str(testbench)]
         + [str(source) for source in sources],
         ["vvp", "-n", str(image)],
     ]

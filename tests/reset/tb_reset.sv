@@ -4,42 +4,14 @@
 
 module tb_reset;
 
-    logic       ref_clk   = 1'b0;
-    logic       rst_n;
-    logic       div_clk   = 1'b0;
-    logic       presc_clk = 1'b0;
-    logic       hi        = 1'b0;
-    logic       lo        = 1'b0;
-    logic [3:0] addr      = 4'h0;
-    logic [7:0] wdata     = 8'h00;
-    logic       we        = 1'b0;
+    `include "ctrl_harness.svh"
 
-    logic [7:0] rdata;
-    logic       en;
-    logic [5:0] band;
-    logic [3:0] n;
-    logic [1:0] m;
-    logic [1:0] icp;
-    logic       preset;
-    logic       hold;
-    logic [1:0] vset_sel;
-    logic       div_rst_n;
-    logic       wcomp_clk;
-    logic       locked;
-    logic       lol;
-    logic       cal_fail;
-    logic       freq_alarm;
-
-    dravik_ctrl dut (.*);
-
-    // CLOCKS
+    // DIV CLOCK
     // DIV runs at exactly the reference rate, 3 ns behind it, so the search settles and the loop locks.
-    always #10 ref_clk = ~ref_clk;
     initial begin
         #3;
         forever #10 div_clk = ~div_clk;
     end
-    always #7.1 presc_clk = ~presc_clk;
 
     // OUTPUT CHECK
     localparam int OUTPUTS = 15;

@@ -6,36 +6,9 @@ module tb_ctrl;
 
     `include "dravik_icp_table.svh"
 
-    logic       ref_clk   = 1'b0;
-    logic       rst_n     = 1'b0;
-    logic       div_clk   = 1'b0;
-    logic       presc_clk = 1'b0;
-    logic       hi        = 1'b0;
-    logic       lo        = 1'b0;
-    logic [3:0] addr      = 4'h0;
-    logic [7:0] wdata     = 8'h00;
-    logic       we        = 1'b0;
+    `include "ctrl_harness.svh"
 
-    logic [7:0] rdata;
-    logic       en;
-    logic [5:0] band;
-    logic [3:0] n;
-    logic [1:0] m;
-    logic [1:0] icp;
-    logic       preset;
-    logic       hold;
-    logic [1:0] vset_sel;
-    logic       div_rst_n;
-    logic       wcomp_clk;
-    logic       locked;
-    logic       lol;
-    logic       cal_fail;
-    logic       freq_alarm;
-
-    dravik_ctrl dut (.*);
-
-    always #10 ref_clk = ~ref_clk;
-    always #7.1 presc_clk = ~presc_clk;
+    initial rst_n = 1'b0;
 
     // BEHAVIOURAL DIV
     // Each band is 2 % faster than the one below, and VLO and VHI move the rate by -gain and +gain.
