@@ -1,0 +1,75 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import icp_table  # noqa: E402
+
+
+def test_delta_count_known_answer():
+    # 550 and 575 MHz at 11.25: 1001.2 and 1046.8 edges in 1024 REF cycles
+    assert icp_table.delta_count(550e6, 575e6, 11, 1) == 45
+    assert icp_table.delta_count(575e6, 550e6, 11, 1) == -45
+
+
+def test_delta_count_follows_ratio():
+    # same frequencies at 9.00 count 1.25 times the edges of 11.25
+    assert icp_table.delta_count(550e6, 575e6, 9, 0) == 57
+
+
+@pytest.mark.parametrize("args", [(550e6, 575e6, 12, 1), (550e6, 575e6, 8, 3),
+                                  (0.0, 575e6, 11, 1), (550e6, float("nan"), 11, 1),
+                                  (550e6, "575e6", 11, 1), (550e6, None, 11, 1)])
+def test_delta_count_refuses_garbled_input(args):
+    with pytest.raises(ValueError):
+        icp_table.delta_count(*args)
+
+
+def test_settings_and_thresholds_ascend():
+    assert len(icp_table.SETTINGS_UA) == 4
+    assert list(icp_table.SETTINGS_UA) == sorted(set(icp_table.SETTINGS_UA))
+    assert len(icp_table.THRESHOLDS) == 3
+    assert all(isinstance(value, int) for value in icp_table.THRESHOLDS)
+    assert list(icp_table.THRESHOLDS) == sorted(set(icp_table.THRESHOLDS))
+
+
+def test_pick_at_thresholds():
+    low, middle, high = icp_table.THRESHOLDS
+    assert icp_table.pick(0) == 3
+    assert icp_table.pick(low - 1) == 3
+    assert icp_table.pick(low) == 2
+    assert icp_table.pick(middle - 1) == 2
+    assert icp_table.pick(middle) == 1
+    assert icp_table.pick(high) == 0
+    assert icp_table.pick(10 * high) == 0
+
+
+def test_pick_centres_and_factor_of_two():
+    for setting, current in enumerate(icp_table.SETTINGS_UA):
+        assert icp_table.pick(round(icp_table.design_delta(current))) == setting
+    # twice the gain count must not keep the same current
+    middle = round(icp_table.design_delta(icp_table.SETTINGS_UA[1]))
+    assert icp_table.pick(2 * middle) == 0
+    assert icp_table.pick(middle // 2) == 3
+
+
+@pytest.mark.parametrize("delta", [-1, 2.5, "200", None, True])
+def test_pick_refuses_garbled_count(delta):
+    with pytest.raises(ValueError):
+        icp_table.pick(delta)
+
+
+def test_loop_gain_known_answer():
+    # 9 uA at 1 GHz/V and 11.25 is the design value, so setting 1 at that Kvco reads 4/9 of it
+    vlo, vhi = 0.665, 0.735
+    f_lo = 562.5e6 - 0.035e9
+    f_hi = 562.5e6 + 0.035e9
+    gain = icp_table.loop_gain(1, f_lo, f_hi, 11, 1, vlo, vhi, 1.2)
+    assert gain == pytest.approx(icp_table.SETTINGS_UA[1] / 9, rel=1e-9)
+    assert icp_table.loop_gain(1, f_lo, f_hi, 11, 1, vlo, vhi, 0.6) == pytest.approx(gain / 2)
+
+
+def test_include_matches_generator():
+    assert icp_table.INCLUDE.read_text() == icp_table.include_text()
