@@ -43,6 +43,10 @@ module dravik_ctrl (
     localparam int DRIFT_SAMPLES    = 3;
     localparam int HOLDOFF_CYCLES   = 256;
 
+    // The characterised band curves move the count difference by about 4 % a band step as the
+    // die heats, at every corner, so a step scales the last measured difference by 1/32.
+    localparam int GAIN_STEP_SHIFT  = 5;
+
     // Equal REF and DIV counts mean the band is on frequency at any ratio
     localparam logic [11:0] TARGET = 12'(SEARCH_CYCLES);
 
@@ -78,10 +82,10 @@ module dravik_ctrl (
     } step_t;
 
     function automatic logic [1:0] pick(input logic [11:0] delta);
-        if (delta >= 12'(THRESHOLD_2))      pick = 2'd0;
-        else if (delta >= 12'(THRESHOLD_1)) pick = 2'd1;
-        else if (delta >= 12'(THRESHOLD_0)) pick = 2'd2;
-        else                                pick = 2'd3;
+        if (delta >= 12'(ICP_THRESHOLD2))      pick = 2'd0;
+        else if (delta >= 12'(ICP_THRESHOLD1)) pick = 2'd1;
+        else if (delta >= 12'(ICP_THRESHOLD0)) pick = 2'd2;
+        else                                   pick = 2'd3;
     endfunction
 
     function automatic logic [11:0] distance(input logic [11:0] count);
@@ -311,7 +315,7 @@ module dravik_ctrl (
                               || (state == STATE_GAIN && step != STEP_SETTLE))) begin
                 counting <= 1'b1;
                 total    <= 12'd0;
-                timer    <= (state == STATE_GAIN) ? 11'(GAIN_CYCLES - 1) : 11'(SEARCH_CYCLES - 1);
+                timer    <= (state == STATE_GAIN) ? 11'(ICP_GAIN_CYCLES - 1) : 11'(SEARCH_CYCLES - 1);
             end
             if (count_done)
                 counting <= 1'b0;

@@ -51,10 +51,10 @@ module tb_ctrl;
     endtask
 
     function automatic logic [1:0] expected_icp(input real delta);
-        if (delta >= THRESHOLD_2)      expected_icp = 2'd0;
-        else if (delta >= THRESHOLD_1) expected_icp = 2'd1;
-        else if (delta >= THRESHOLD_0) expected_icp = 2'd2;
-        else                           expected_icp = 2'd3;
+        if (delta >= ICP_THRESHOLD2)      expected_icp = 2'd0;
+        else if (delta >= ICP_THRESHOLD1) expected_icp = 2'd1;
+        else if (delta >= ICP_THRESHOLD0) expected_icp = 2'd2;
+        else                              expected_icp = 2'd3;
     endfunction
 
     task automatic write(input logic [3:0] address, input logic [7:0] value);
@@ -111,7 +111,7 @@ module tb_ctrl;
 
     always @(posedge ref_clk)
         if (rst_n && dut.count_done && !follow) begin
-            expected_count = rate * ((dut.state == 3'd4) ? GAIN_CYCLES : 128);
+            expected_count = rate * ((dut.state == 3'd4) ? ICP_GAIN_CYCLES : 128);
             check(($itor(dut.result) - expected_count) ** 2 <= 1.0, "edge count within one edge");
             counts++;
         end
@@ -133,13 +133,13 @@ module tb_ctrl;
         gain   = 0.06;
 
         // SEARCH AND GAIN
-        restart(40.35, 0.06);
+        restart(40.35, 0.14);
         calibrate("mid band", 40);
 
-        restart(17.7, 0.10);
+        restart(17.7, 0.12);
         calibrate("nearer upper band", 18);
 
-        restart(5.2, 0.14);
+        restart(5.2, 0.17);
         calibrate("nearer lower band", 5);
 
         restart(64.5, 0.06);
