@@ -43,10 +43,6 @@ module dravik_ctrl (
     localparam int DRIFT_SAMPLES    = 3;
     localparam int HOLDOFF_CYCLES   = 256;
 
-    // The characterised band curves move the count difference by about 4 % a band step as the
-    // die heats, at every corner, so a step scales the last measured difference by 1/32.
-    localparam int GAIN_STEP_SHIFT  = 5;
-
     // Equal REF and DIV counts mean the band is on frequency at any ratio
     localparam logic [11:0] TARGET = 12'(SEARCH_CYCLES);
 
@@ -198,7 +194,10 @@ module dravik_ctrl (
     logic         last_kept;
     logic [11:0]  last_count;
     logic [11:0]  count_lo;
-    logic [11:0]  gain_delta;    // VHI count minus VLO count, tracked over band steps
+    logic [11:0]  count_hi;
+    logic [11:0]  gain_delta;       // VHI count minus VLO count
+    logic [5:0]   calibrated_band;
+    logic [7:0]   band_slope;       // bracket count difference, 128 cycles
     logic         released;
 
     logic         wait_done;
@@ -207,9 +206,10 @@ module dravik_ctrl (
     logic [11:0]  count_band;
     logic [11:0]  count_above;
     logic [11:0]  gain_count;
-    logic [11:0]  gain_up;
-    logic [11:0]  gain_down;
-    logic [12:0]  gain_sum;
+    logic signed [7:0]  band_offset;
+    logic signed [19:0] slowdown;
+    logic signed [35:0] estimate;
+    logic [11:0]        gain_estimate;
 
     assign wait_done   = !counting && timer == 11'd0;
     assign count_done  = counting && timer == 11'd0;
@@ -217,11 +217,6 @@ module dravik_ctrl (
     assign count_band  = last_kept ? last_count : result;
     assign count_above = last_kept ? result : last_count;
     assign gain_count  = (result > count_lo) ? result - count_lo : 12'd0;
-
-    // A band step up means the ring has slowed, which lowers its gain
-    assign gain_up   = gain_delta - (gain_delta >> GAIN_STEP_SHIFT);
-    assign gain_sum  = {1'b0, gain_delta} + {1'b0, gain_delta >> GAIN_STEP_SHIFT};
-    assign gain_down = gain_sum[12] ? 12'hfff : gain_sum[11:0];
 
     // LOCK AND DRIFT SIGNALS
     logic [5:0] window_count;
@@ -269,6 +264,19 @@ module dravik_ctrl (
                               || (state == STATE_ACQUIRE && lol && strobe && outside)
                               || (state == STATE_LOCKED && slip && sample_outside));
 
+    // GAIN AT A BAND STEP
+    // The gain cannot be counted again without opening the loop, so it is estimated from the
+    // calibration's own counts. A step up leaves band b at VHI on target, so the ring has slowed
+    // by the VHI count over 1024 plus the band slope for each band above the calibrated one (VLO
+    // for a step down). The characterised band curves at -40 and 125 C give a count difference
+    // that falls as the 1.5th power of that slow-down, at every corner and ratio.
+    assign band_offset   = $signed({2'b00, band}) - $signed({2'b00, calibrated_band});
+    assign slowdown      = $signed({8'd0, above ? count_hi : count_lo}) - 20'sd1024
+                           + band_offset * $signed({9'd0, band_slope, 3'b000});
+    assign estimate      = $signed({24'd0, gain_delta})
+                           - (($signed({24'd0, gain_delta}) * slowdown * 36'sd3) >>> 11);
+    assign gain_estimate = estimate < 0 ? 12'd0 : (estimate > 36'sd4095 ? 12'hfff : estimate[11:0]);
+
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             state           <= STATE_IDLE;
@@ -281,7 +289,10 @@ module dravik_ctrl (
             last_kept       <= 1'b0;
             last_count      <= 12'd0;
             count_lo        <= 12'd0;
+            count_hi        <= 12'd0;
             gain_delta      <= 12'd0;
+            calibrated_band <= 6'd0;
+            band_slope      <= 8'd0;
             released        <= 1'b0;
             en              <= 1'b0;
             band            <= 6'd32;
@@ -402,7 +413,9 @@ module dravik_ctrl (
                                 end
                             end
 
-                            STEP_BRACKET:
+                            STEP_BRACKET: begin
+                                band_slope <= (count_above > count_band)
+                                              ? 8'(count_above - count_band) : 8'd0;
                                 if (!last_kept && search_band == 6'd0 && result > TARGET) begin
                                     step     <= STEP_END_BAND;
                                     vset_sel <= LEVEL_LO;
@@ -415,8 +428,10 @@ module dravik_ctrl (
                                     vset_sel <= LEVEL_LO;
                                     timer    <= 11'(LEVEL_SETTLE - 1);
                                 end
+                            end
 
-                            default:
+                            default: begin
+                                band_slope <= 8'd0;
                                 if (band == 6'd63 ? result < TARGET : result > TARGET) begin
                                     state    <= STATE_FAIL;
                                     cal_fail <= 1'b1;
@@ -427,6 +442,7 @@ module dravik_ctrl (
                                     vset_sel <= LEVEL_LO;
                                     timer    <= 11'(LEVEL_SETTLE - 1);
                                 end
+                            end
 
                         endcase
 
@@ -438,8 +454,10 @@ module dravik_ctrl (
                         vset_sel <= LEVEL_HI;
                         timer    <= 11'(LEVEL_SETTLE - 1);
                     end else if (count_done) begin
-                        gain_delta <= gain_count;
-                        icp        <= pick(gain_count);
+                        count_hi        <= result;
+                        gain_delta      <= gain_count;
+                        calibrated_band <= band;
+                        icp             <= pick(gain_count);
                         step       <= STEP_SETTLE;
                         vset_sel   <= LEVEL_PRE;
                         timer      <= 11'(RELEASE_SETTLE - 1);
@@ -479,18 +497,10 @@ module dravik_ctrl (
                         above_run <= (above && !step_up) ? above_run + 2'd1 : 2'd0;
                         below_run <= (below && !step_down) ? below_run + 2'd1 : 2'd0;
 
-                        if (step_up) begin
-                            band       <= band + 6'd1;
-                            gain_delta <= gain_up;
-                            icp        <= pick(gain_up);
-                            holdoff    <= 9'(HOLDOFF_CYCLES);
-                        end
-
-                        if (step_down) begin
-                            band       <= band - 6'd1;
-                            gain_delta <= gain_down;
-                            icp        <= pick(gain_down);
-                            holdoff    <= 9'(HOLDOFF_CYCLES);
+                        if (step_up || step_down) begin
+                            band    <= step_up ? band + 6'd1 : band - 6'd1;
+                            icp     <= pick(gain_estimate);
+                            holdoff <= 9'(HOLDOFF_CYCLES);
                         end
                     end
 

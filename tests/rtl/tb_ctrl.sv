@@ -57,6 +57,14 @@ module tb_ctrl;
         else                              expected_icp = 2'd3;
     endfunction
 
+    // Count difference expected after a step from OFFSET bands above the calibrated one
+    function automatic real step_gain(input logic up, input int offset);
+        real slowdown;
+        slowdown = $itor(up ? dut.count_hi : dut.count_lo) - 1024.0
+                   + $itor(offset) * 8.0 * $itor(dut.band_slope);
+        step_gain = $itor(dut.gain_delta) * (1.0 - 1.5 * slowdown / 1024.0);
+    endfunction
+
     task automatic write(input logic [3:0] address, input logic [7:0] value);
         @(negedge ref_clk);
         addr  = address;
@@ -159,7 +167,7 @@ module tb_ctrl;
         check(cal_fail && band == 6'd0, "below the bottom band: CAL_FAIL");
 
         // WINDOW COMPARATOR CLOCK
-        restart(40.35, 0.06);
+        restart(40.35, 0.14);
         calibrate("drift start", 40);
         pulses = 0;
         repeat (160) begin
@@ -176,7 +184,7 @@ module tb_ctrl;
         check(band == band_locked, "drift: no step after two samples");
         @(negedge wcomp_clk);
         check(band == band_locked + 6'd1, "drift: step up after three samples");
-        check(icp == expected_icp(real'(dut.gain_delta)), "drift: ICP from the stepped gain");
+        check(icp == expected_icp(step_gain(1'b1, 0)) && icp == 2'd2, "drift: ICP after the step up");
         repeat (12) @(negedge wcomp_clk);
         check(band == band_locked + 6'd1, "drift: hold-off");
         repeat (8) @(negedge wcomp_clk);
@@ -187,6 +195,7 @@ module tb_ctrl;
         check(band == band_locked + 6'd2, "drift: hold-off after the second step");
         repeat (4) @(negedge wcomp_clk);
         check(band == band_locked + 6'd1, "drift: step down");
+        check(icp == expected_icp(step_gain(1'b0, 2)) && icp == 2'd0, "drift: ICP after the step down");
         lo = 1'b0;
         check(locked && !lol, "drift: lock kept");
 
