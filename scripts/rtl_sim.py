@@ -27,9 +27,12 @@ def figure(text, name):
 
 def simulate(testbench, name, work, rtl=ROOT / "rtl"):
     """Compile TESTBENCH with the RTL in Icarus, run it in WORK and return figure NAME."""
+    testbench = Path(testbench).resolve()
+    if not testbench.is_file():
+        raise SimulationError(f"no testbench {testbench}")
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    rtl = Path(rtl)
+    rtl = Path(rtl).resolve()
     sources = sorted(rtl.glob("*.sv"))
     if not sources:
         raise SimulationError(f"no SystemVerilog sources in {rtl}")
@@ -61,7 +64,7 @@ def main():
                         default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "rtl_sim")))
     args = parser.parse_args()
     try:
-        value = simulate(args.testbench.resolve(), args.name, args.work)
+        value = simulate(args.testbench, args.name, args.work)
     except SimulationError as error:
         sys.exit(f"rtl_sim: {error}")
     print(f"{args.name} = {value}")

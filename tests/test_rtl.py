@@ -48,6 +48,11 @@ def test_reset_fails_without_the_simulator(tmp_path, monkeypatch):
         simulate(RESET, "unknown_outputs", tmp_path / "work")
 
 
+def test_reset_fails_without_its_testbench(tmp_path):
+    with pytest.raises(SimulationError, match="no testbench"):
+        simulate(tmp_path / "tb_missing.sv", "unknown_outputs", tmp_path / "work")
+
+
 def test_reset_fails_on_a_compile_error(tmp_path):
     rtl = mutated(tmp_path, "dravik_ctrl.sv", "endmodule", "endmodul")
     with pytest.raises(SimulationError, match="iverilog exited"):
