@@ -27,9 +27,7 @@ loop:
 
 # generic synthesis of the logic: no latch, no Yosys warning
 rtl-check:
-	mkdir -p build
-	yosys -q -l build/rtl_check.log scripts/rtl_check.ys
-	! grep '^Warning' build/rtl_check.log
+	sh scripts/rtl_check.sh
 
 clean:
 	rm -rf build
