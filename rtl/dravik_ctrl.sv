@@ -258,8 +258,9 @@ module dravik_ctrl (
     assign release_now = wait_done && ((state == STATE_PRESET && manual_band)
                                        || (state == STATE_GAIN && step == STEP_SETTLE));
 
-    // A restart is taken in every state but IDLE, and a lost lock outside the window lands here too
-    assign enter_preset = state != STATE_IDLE
+    // A restart is taken from PRESET on, since BIAS ends in PRESET anyway, and a lost lock
+    // outside the window lands here too
+    assign enter_preset = state != STATE_IDLE && state != STATE_BIAS
                           && (restart_request
                               || (state == STATE_ACQUIRE && lol && strobe && outside)
                               || (state == STATE_LOCKED && slip && sample_outside));

@@ -238,6 +238,17 @@ module tb_ctrl;
         check(!value[4], "ratio_refused cleared");
         follow = 1'b0;
         calibrate("after a ratio write", 40);
+        write(4'h0, 8'h0b);
+        check(dut.state == 3'd2 && preset && !locked, "restart bit: search again");
+        read(4'h0, value);
+        check(value == 8'h03, "restart bit reads 0");
+        follow = 1'b0;
+        calibrate("after a restart", 40);
+
+        restart(40.35, 0.06);
+        repeat (20) @(negedge ref_clk);
+        write(4'h1, 8'h0a);
+        check(dut.state == 3'd1 && n == 4'd10 && m == 2'd0, "ratio write in BIAS keeps the bias wait");
 
         // MANUAL MODE
         write(4'h0, 8'h07);

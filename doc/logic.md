@@ -25,8 +25,9 @@ The state is read back in STATUS bits 7:5.
 | 7 | FAIL | high | VPRE | restart, an accepted ratio or disable |
 
 After reset CTRL holds enable and drift_enable, so the loop starts at 562.5 MHz without a write.
-A restart, an accepted RATIO write or a change of manual_band sends every state but IDLE back to
-PRESET, which also resets the divider. Clearing enable returns to IDLE from any state.
+A restart, an accepted RATIO write or a change of manual_band sends every state from PRESET on
+back to PRESET, which also resets the divider. In IDLE and BIAS such a write takes effect at the
+next PRESET. Clearing enable returns to IDLE from any state.
 
 ## Band search
 
