@@ -1,0 +1,25 @@
+# Logic failures
+
+The logic is dravik_ctrl. The runs below are the cocotb logic bench around the sampled loop model,
+on the parameter sets in tests/cases, and the Icarus self-check.
+
+## Pump setting one off after the first drift step
+
+The first drift tracking scaled the measured count difference by 1/32 at each band step, since
+the parameter sets lose about 4 % of it per band over the ramp. The logic bench's case
+icp_follows_band_steps failed at 11.25 on the tt set: the first step, to band 45, came at 89.7 °C
+and the logic chose setting 2 where the table gives 3 for that band and temperature. The drift
+window spans about ±11 % of frequency, so the loop reaches VHI only after most of the ramp, and
+the gain has fallen by 16 % by the first step rather than 4 %.
+
+- We now estimate the gain from how far the ring has slowed since the calibration. At a step up
+  from band b that is the calibration's VHI count over 1024, plus the bracket count difference
+  for each band above the calibrated one (the VLO count for a step down). The count difference
+  is taken to fall as the 1.5th power of that slow-down.
+- The logic bench then passed all 45 cases, icp_follows_band_steps among them.
+
+## Restart cut the bias wait short
+
+A ratio write during the bias wait sent the sequencer straight to PRESET, so the search could
+start before the bias had settled. A restart is now taken only from PRESET on, and the self-check
+writes a ratio in BIAS and checks that the wait continues.
