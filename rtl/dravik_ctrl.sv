@@ -207,9 +207,6 @@ module dravik_ctrl (
     logic [11:0]  count_above;
     logic [11:0]  gain_count;
     logic signed [7:0]  band_offset;
-    logic signed [19:0] slowdown;
-    logic signed [35:0] estimate;
-    logic [11:0]        gain_estimate;
 
     assign wait_done   = !counting && timer == 11'd0;
     assign count_done  = counting && timer == 11'd0;
@@ -267,16 +264,45 @@ module dravik_ctrl (
 
     // GAIN AT A BAND STEP
     // The gain cannot be counted again without opening the loop, so it is estimated from the
-    // calibration's own counts. A step up leaves band b at VHI on target, so the ring has slowed
-    // by the VHI count over 1024 plus the band slope for each band above the calibrated one (VLO
-    // for a step down). The characterised band curves at -40 and 125 C give a count difference
-    // that falls as the 1.5th power of that slow-down, at every corner and ratio.
-    assign band_offset   = $signed({2'b00, band}) - $signed({2'b00, calibrated_band});
-    assign slowdown      = $signed({8'd0, above ? count_hi : count_lo}) - 20'sd1024
-                           + band_offset * $signed({9'd0, band_slope, 3'b000});
-    assign estimate      = $signed({24'd0, gain_delta})
-                           - (($signed({24'd0, gain_delta}) * slowdown * 36'sd3) >>> 11);
-    assign gain_estimate = estimate < 0 ? 12'd0 : (estimate > 36'sd4095 ? 12'hfff : estimate[11:0]);
+    // calibration's own counts. A step up leaves band b on target at VHI, so the ring has slowed
+    // since the calibration by the VHI count over 1024, with the bracket count difference added
+    // for each band above the calibrated one (VLO for a step down). In the tt parameter set,
+    // characterised at -40 and 125 C, the count difference falls as the 2.8th to 2.9th power of
+    // that slow-down at every ratio, so the estimate takes its cube.
+    logic signed [18:0] band_shift;
+    logic signed [19:0] slowed_hi;
+    logic signed [19:0] slowed_lo;
+    logic [11:0]        count_up;
+    logic [11:0]        count_down;
+    logic [11:0]        gain_up;
+    logic [11:0]        gain_down;
+
+    function automatic logic [11:0] clamp(input logic signed [19:0] count);
+        clamp = (count < 0) ? 12'd0 : (count > 20'sd4095 ? 12'hfff : count[11:0]);
+    endfunction
+
+    assign band_offset = $signed({2'b00, band}) - $signed({2'b00, calibrated_band});
+    assign band_shift  = 19'(band_offset * $signed({1'b0, band_slope, 3'b000}));
+    assign slowed_hi   = $signed({8'd0, count_hi}) + 20'(band_shift);
+    assign slowed_lo   = $signed({8'd0, count_lo}) + 20'(band_shift);
+    assign count_up    = clamp(slowed_hi);
+    assign count_down  = clamp(slowed_lo);
+
+    dravik_gain_estimate estimate_up (
+        .ref_clk  (ref_clk),
+        .rst_n    (rst_n),
+        .delta    (gain_delta),
+        .count    (count_up),
+        .estimate (gain_up)
+    );
+
+    dravik_gain_estimate estimate_down (
+        .ref_clk  (ref_clk),
+        .rst_n    (rst_n),
+        .delta    (gain_delta),
+        .count    (count_down),
+        .estimate (gain_down)
+    );
 
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
@@ -500,7 +526,7 @@ module dravik_ctrl (
 
                         if (step_up || step_down) begin
                             band    <= step_up ? band + 6'd1 : band - 6'd1;
-                            icp     <= pick(gain_estimate);
+                            icp     <= pick(step_up ? gain_up : gain_down);
                             holdoff <= 9'(HOLDOFF_CYCLES);
                         end
                     end

@@ -59,10 +59,9 @@ module tb_ctrl;
 
     // Count difference expected after a step from OFFSET bands above the calibrated one
     function automatic real step_gain(input logic up, input int offset);
-        real slowdown;
-        slowdown = $itor(up ? dut.count_hi : dut.count_lo) - 1024.0
-                   + $itor(offset) * 8.0 * $itor(dut.band_slope);
-        step_gain = $itor(dut.gain_delta) * (1.0 - 1.5 * slowdown / 1024.0);
+        real count;
+        count = $itor(up ? dut.count_hi : dut.count_lo) + $itor(offset) * 8.0 * $itor(dut.band_slope);
+        step_gain = $itor(dut.gain_delta) * (1024.0 / count) ** 3;
     endfunction
 
     task automatic write(input logic [3:0] address, input logic [7:0] value);
@@ -177,6 +176,8 @@ module tb_ctrl;
         check(pulses == 160, "comparator clock runs");
 
         // DRIFT TRACKING
+        check(($itor(dut.gain_up) - step_gain(1'b1, 0)) ** 2 <= 9.0, "drift: gain estimate for a step up");
+        check(($itor(dut.gain_down) - step_gain(1'b0, 0)) ** 2 <= 9.0, "drift: gain estimate for a step down");
         band_locked = band;
         @(negedge wcomp_clk);
         hi = 1'b1;
@@ -184,7 +185,7 @@ module tb_ctrl;
         check(band == band_locked, "drift: no step after two samples");
         @(negedge wcomp_clk);
         check(band == band_locked + 6'd1, "drift: step up after three samples");
-        check(icp == expected_icp(step_gain(1'b1, 0)) && icp == 2'd2, "drift: ICP after the step up");
+        check(icp == expected_icp(step_gain(1'b1, 0)) && icp == 2'd3, "drift: ICP after the step up");
         repeat (12) @(negedge wcomp_clk);
         check(band == band_locked + 6'd1, "drift: hold-off");
         repeat (8) @(negedge wcomp_clk);

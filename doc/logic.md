@@ -48,15 +48,18 @@ the lowest threshold, 0 at or above the highest). VCTRL then settles at VPRE for
 PRESET and HOLD are released together.
 
 A band step in lock cannot count the gain again without opening the loop, so the logic keeps the
-counts of the calibration and estimates the gain at each step. A step up leaves band b on target at
-VHI, so the ring has slowed, since the calibration, by the VHI count over 1024 plus the band's slope
-for every band above the calibrated one. The slope is the difference of the two bracket counts. A
-step down uses the VLO count in the same way. The count difference falls as about the 1.5th power of
-that slow-down. The exponent was chosen against the band curves at -40 and 125 °C of the model's
-parameter sets in tests/cases, and the logic bench's case icp_follows_band_steps checks the setting
-at every step of a ramp against the table's choice for the band at that temperature. The logic
-evaluates that law once a step and picks ICP from the same thresholds. After an end-band search
-there is no bracket, so the slope is taken as zero.
+counts of the calibration and estimates the gain at each step from a law of the characterised band
+curves. A step up leaves band b on target at VHI, so the ring has slowed since the calibration by
+the VHI count over 1024, with the slope added for every band above the calibrated one. The slope is
+the difference of the two bracket counts, times 8. A step down uses the VLO count in the same way.
+In the tt parameter set (tests/cases, characterised at -40 and 125 °C) the count difference at the
+locked frequency falls as the 2.8th to 2.9th power of that slow-down at 9.00, 10.50, 11.25 and
+12.00, so the logic divides the calibrated difference by the slowed count over 1024 three times
+(rtl/dravik_gain_estimate.sv, one quotient bit a cycle). Estimates for the next step up and down are
+kept ready, and each is renewed within 140 cycles, well inside the hold-off. ICP is picked from them
+with the same thresholds. After an end-band search there is no bracket, so the slope is taken as
+zero. The logic bench's case icp_follows_band_steps checks the setting at every step of a ramp
+against the table's choice for the band at that temperature.
 
 ## Lock, loss of lock and drift
 
@@ -112,7 +115,7 @@ In the self-check a cold start releases PRESET about 3830 cycles (77 µs) after 
 ## Checks
 
 - `make rtl-check` takes the RTL through Yosys (read_slang, generic synth) and fails on a latch
-  or a Yosys warning. The design has 191 flip-flops.
+  or a Yosys warning. The design has 319 flip-flops.
 - Bench `reset` runs tests/reset/tb_reset.sv in Icarus. It asserts reset, drives every input,
   and counts the output ports found unknown from then on through a cold start, lock, drift,
   ratio writes, manual mode and disable.

@@ -12,11 +12,16 @@ and the logic chose setting 2 where the table gives 3 for that band and temperat
 window spans about ±11 % of frequency, so the loop reaches VHI only after most of the ramp, and
 the gain has fallen by 16 % by the first step rather than 4 %.
 
-- We now estimate the gain from how far the ring has slowed since the calibration. At a step up
+- We then estimated the gain from how far the ring has slowed since the calibration. At a step up
   from band b that is the calibration's VHI count over 1024, plus the bracket count difference
-  for each band above the calibrated one (the VLO count for a step down). The count difference
-  is taken to fall as the 1.5th power of that slow-down.
-- The logic bench then passed all 45 cases, icp_follows_band_steps among them.
+  for each band above the calibrated one (the VLO count for a step down). A count difference
+  falling as the 1.5th power of the slow-down fitted the first parameter sets, and the bench
+  passed all 45 cases.
+- The tt set was then replaced by one characterised from the block benches, and the same case
+  failed again (setting 2 after the step to band 43 at 104 °C, where the table gives 3). In that
+  set the count difference falls as the 2.8th to 2.9th power of the slow-down. The logic now
+  divides by the slowed count three times, and the exponent is a property of the ring that the
+  characterisation at each corner must confirm.
 
 ## Restart cut the bias wait short
 
