@@ -206,7 +206,6 @@ module dravik_ctrl (
     logic [11:0]  count_band;
     logic [11:0]  count_above;
     logic [11:0]  gain_count;
-    logic signed [7:0]  band_offset;
 
     assign wait_done   = !counting && timer == 11'd0;
     assign count_done  = counting && timer == 11'd0;
@@ -263,12 +262,10 @@ module dravik_ctrl (
                               || (state == STATE_LOCKED && slip && sample_outside));
 
     // GAIN AT A BAND STEP
-    // The gain cannot be counted again without opening the loop, so it is estimated from the
-    // calibration's own counts. A step up leaves band b on target at VHI, so the ring has slowed
-    // since the calibration by the VHI count over 1024, with the bracket count difference added
-    // for each band above the calibrated one (VLO for a step down). In the tt parameter set,
-    // characterised at -40 and 125 C, the count difference falls as the 2.8th to 2.9th power of
-    // that slow-down at every ratio, so the estimate takes its cube.
+    // The gain cannot be counted again in lock, so it is estimated from the calibration's counts
+    // and the ring's slow-down since then, which a step at VHI or VLO reveals. In the tt band
+    // curves characterised at -40 and 125 C the count difference falls as about its cube.
+    logic signed [7:0]  band_offset;
     logic signed [18:0] band_shift;
     logic signed [19:0] slowed_hi;
     logic signed [19:0] slowed_lo;
