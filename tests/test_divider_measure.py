@@ -73,8 +73,11 @@ def test_ratio_errors_catches_wrong_average_and_pattern():
     assert divider.ratio_errors([11] * 8, 11, 1)
     assert divider.ratio_errors([22, 22, 23, 22] * 2, 11, 1)
     assert divider.ratio_errors([12, 11, 11, 11, 11, 12, 11, 11], 11, 1)
+    assert divider.ratio_errors([12, 11, 11, 11, 11], 11, 1)
+    assert divider.ratio_errors([11, 11, 11, 12, 12], 11, 1)
+    assert divider.ratio_errors([12, 11, 11, 11, 12], 11, 1) == []
     with pytest.raises(DividerError):
-        divider.ratio_errors([11, 11, 11], 11, 0)
+        divider.ratio_errors([12, 11, 11, 11], 11, 1)
 
 
 # GLITCHES
@@ -163,3 +166,90 @@ def test_window_margins_rejects_missing_input():
         divider.window_margins([(1.0, 0, 1)], [[1.0]] * 3, [[1.0]] * 3)
     with pytest.raises(DividerError):
         divider.window_margins([(0.1e-9, 0, 1)], [np.array([1e-9])] * 4, [np.array([2e-9])] * 4)
+
+
+# STATE RUNS
+
+def test_start_states_cover_every_state_once_a_length():
+    seen = []
+    for n in range(9, 13):
+        starts = divider.start_states(n)
+        assert {"high1": 0, "high0": 0, "low1": 0, "low0": 0} in starts
+        highs = {(state["high1"], state["high0"]) for state in starts}
+        assert highs == {(0, 0), (0, 1), (1, 0), (1, 1)}
+        seen += [tuple(state.values()) for state in starts]
+    assert len(set(seen)) == 16
+
+
+def test_sample_bits_reads_levels_and_flags_mid_levels():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = square(time, 2e-9, 0.0, high=1.2)
+    bits, unclear = divider.sample_bits(time, wave, [0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9], 1.2)
+    assert bits == [1, 0, 1, 0]
+    assert unclear == 0
+    _, unclear = divider.sample_bits(time, wave, [0.5e-9, 1.01e-9], 1.2)
+    assert unclear == 1
+    with pytest.raises(DividerError):
+        divider.sample_bits(time, wave, [5e-9], 1.2)
+    with pytest.raises(DividerError):
+        divider.sample_bits(time, wave, [], 1.2)
+
+
+def counter_waves(samples, period=1e-9, vdd=1.2):
+    """Clock, TC and DIV for counter 0 whose samples are SAMPLES, TC and DIV moving 0.1 ns after each rise."""
+    count = len(samples)
+    time = np.linspace(0, (count + 1) * period, 200 * (count + 1) + 1)
+    clock = square(time, period, period / 4, high=vdd)
+    rises = period / 4 + np.arange(count) * period
+    terminal = np.zeros_like(time)
+    div = np.zeros_like(time)
+    for index, (tc_bit, div_bit) in enumerate(samples):
+        terminal[time > (rises[index - 1] + 0.1 * period if index else -1)] = tc_bit * vdd
+        div[time > rises[index] + 0.1 * period] = div_bit * vdd
+    return {"time": time, "ck0": clock, "tc0": terminal, "div0": div}
+
+
+def test_measure_states_of_a_known_count():
+    pattern = [(0, 0), (0, 0), (0, 0), (0, 1), (0, 1), (1, 1), (0, 0), (0, 0), (0, 0)]
+    samples = [(0, 1), (0, 1)] + pattern * 3
+    result = divider.measure_states(counter_waves(samples), 0, 9, 1.2, 1e9)
+    assert result["first"] == 8
+    assert result["spacing"] == [9, 9]
+    assert result["div_runs"] == [3, 3]
+    assert result["unclear"] == 0
+    # DIV high for one cycle is a pulse shorter than two
+    short = [(tc_bit, div_bit if tc_bit else 0) for tc_bit, div_bit in samples]
+    assert divider.measure_states(counter_waves(short), 0, 9, 1.2, 1e9)["div_glitches"]
+
+
+def test_measure_states_rejects_a_short_or_garbled_run():
+    pattern = [(0, 0), (0, 0), (0, 1), (1, 1)] * 3
+    with pytest.raises(DividerError):
+        divider.measure_states(counter_waves(pattern), 0, 9, 1.2, 1e9)
+    waves = counter_waves(pattern * 3)
+    waves["tc0"][100] = np.nan
+    with pytest.raises(DividerError):
+        divider.measure_states(waves, 0, 9, 1.2, 1e9)
+
+
+def change_waves(release, counts, period=1e-9, vdd=1.2):
+    total = release + (sum(counts) + 20) * period
+    time = np.linspace(0, total, int(total / period) * 100 + 1)
+    vco = square(time, period, 0.0, high=vdd)
+    div = np.zeros_like(time)
+    start = release + 4.3 * period
+    for count in [0] + list(np.cumsum(counts)):
+        rise = start + count * period
+        div[(time > rise) & (time < rise + 3 * period)] = vdd
+    return {"time": time, "P0": vco, "CKSEL": vco, "DIV": div}
+
+
+def test_measure_change_counts_after_the_release():
+    result = divider.measure_change(change_waves(30e-9, [12] * 5), 1.2, 1e9, 30e-9)
+    assert result["counts"] == [12] * 5
+    assert result["first_cycles"] == pytest.approx(4.3, abs=0.02)
+    assert result["glitches"] == []
+    other = divider.measure_change(change_waves(30e-9, [12, 9, 12, 12, 12]), 1.2, 1e9, 30e-9)
+    assert other["counts"] == [12, 9, 12, 12, 12]
+    with pytest.raises(DividerError):
+        divider.measure_change(change_waves(30e-9, [12] * 3), 1.2, 1e9, 30e-9)

@@ -83,3 +83,28 @@ pointer stepped back from 3 to 2.
 
 This cost 8 transistors. Ratios 9.25 and 11.75 then counted correctly at
 720 MHz at ss, ff, ss at -40 C and ff at 125 C.
+
+## Counter trapped in short cycles after a ratio change
+
+The counter was a Johnson ring of six two-phase flip-flops, fed back from stage5
+alone for N = 12. That feedback leaves 52 of the 64 states in shorter cycles,
+and some of them are ordinary states at N = 9 and 10. A ratio write from 9.xx to
+12.00 without a reset could therefore leave DIV near 150 MHz. The switch-level
+reading of that netlist in tests/test_counter_logic.py (kept as
+tests/cases/johnson_counter.spice) finds the same 52 states.
+
+- The counter is now four TSPC flip-flops, a two-bit Johnson count and a two-bit
+  thermometer that steps when the Johnson count wraps. It counts from 0 to N - 1.
+  Every state at or past N - 1, used or not, raises TC and clears all four bits
+  on the next rise of CKSEL. TC therefore comes within N cycles from any state,
+  and the count after it is exactly N.
+- RSTB joins the clear, so a reset acts on the next CKSEL rise, and a release
+  close to an edge can only delay the first count by one cycle.
+- DIV is the thermometer's first bit through two inverters, high from count 4 to
+  N - 1 and always launched by the same flip-flop.
+
+The counter has 98 transistors against 86. Its logic is checked at switch level
+from all 16 states at every N, and in simulation from 4 or 5 states per N at ss.
+In the schematic runs of tests/test_divider.py at 587.5 MHz every case counted
+right, and the selector's margins were unchanged (130.2 ps after the window opens
+and 138.8 ps before it closes at ss, 94.1 and 218.4 ps at tt).
