@@ -3,9 +3,9 @@
 * COUNT ORDER
 * low1 low0 is a two-bit Johnson count (00, 01, 11, 10) and high1 high0 a
 * thermometer (00, 01, 11) that steps when the Johnson count wraps. The count
-* runs from 0 to N-1 and every state at or past N-1, legal or not, raises TC and
-* clears all four bits on the next CKSEL rise, so no state is ever more than one
-* cycle from the terminal count or N - 1 cycles from the next one. N3 is not used.
+* runs from 0 to N - 1. Every state at or past N - 1, used or not, raises TC and
+* clears all four bits on the next CKSEL rise, so from any state TC comes within
+* N - 1 rises and every count after it is exactly N. N3 is not used.
 
 * RESET AND LENGTH
 XMr0a rst RSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static line, minimum
@@ -27,13 +27,13 @@ XMp0d past_u upto10 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ; two in series
 XMp0e past_b upto10 past_v VSS sg13_lv_nmos w=0.42u l=0.13u ; two in series
 XMp0f past_v low0 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ; two in series
 XMp0g past_v N0 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ; two in series
-XMp1a past_w low1 VDD VDD sg13_lv_pmos w=0.84u l=0.13u ; one of four in series at most
-XMp1b past_x low0_b VDD VDD sg13_lv_pmos w=0.84u l=0.13u ; one of four in series at most
-XMp1c past_y N0 past_x VDD sg13_lv_pmos w=0.84u l=0.13u ; static input
-XMp1d past_w upto10 past_y VDD sg13_lv_pmos w=0.84u l=0.13u ; static input
-XMp1e past_b upto10 past_w VDD sg13_lv_pmos w=0.84u l=0.13u ; static input
-XMp1f past_z low0 past_w VDD sg13_lv_pmos w=0.84u l=0.13u ; one of four in series at most
-XMp1g past_b N0 past_z VDD sg13_lv_pmos w=0.84u l=0.13u ; static input
+XMp1a past_w low1 VDD VDD sg13_lv_pmos w=0.84u l=0.13u ; up to five in series
+XMp1b past_x low0_b VDD VDD sg13_lv_pmos w=0.84u l=0.13u ; up to five in series
+XMp1c past_y N0 past_x VDD sg13_lv_pmos w=0.84u l=0.13u ; up to five in series
+XMp1d past_w upto10 past_y VDD sg13_lv_pmos w=0.84u l=0.13u ; up to five in series
+XMp1e past_b upto10 past_w VDD sg13_lv_pmos w=0.84u l=0.13u ; up to five in series
+XMp1f past_z low0 past_w VDD sg13_lv_pmos w=0.84u l=0.13u ; up to five in series
+XMp1g past_b N0 past_z VDD sg13_lv_pmos w=0.84u l=0.13u ; up to five in series
 
 * TC = high1 (high0_b + past)
 XMt0a TC high1_b VSS VSS sg13_lv_nmos w=0.42u l=0.13u ; selector input, clear gate and 10 um
