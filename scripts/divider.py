@@ -227,9 +227,11 @@ def _divider(n_pins, m_pins):
 
 
 def _taps(freq):
-    lines = ["* TAP BUFFERS"]
+    lines = ["* TAP BUFFERS",
+             "* The sines start 45 degrees off their crossings, so that no tap inverter",
+             "* sits at its threshold in the operating point, which fails at ss and -40 C."]
     for index, name in enumerate(PHASES):
-        lines += _clock(index, name, freq, -90 * index) + [f"cw{index} {name} VSS 8f"]
+        lines += _clock(index, name, freq, -90 * index - 45) + [f"cw{index} {name} VSS 8f"]
     return lines + [""]
 
 
@@ -388,7 +390,8 @@ def measure(waves, n, m, vdd, freq, release, periods=PERIODS):
         low_wave = waves[f"xphsel.{low_name}"]
         if high_name.endswith("_b"):
             high_wave, low_wave = vdd - high_wave, vdd - low_wave
-        steps = [step for step in advances(time, high_wave, low_wave, level) if step[0] > release]
+        steps = [step for step in advances(time, high_wave, low_wave, level)
+                 if release < step[0] < window[-1]]
         steps_in_window += sum(window[0] < step[0] < window[-1] for step in steps)
         margins += window_margins(steps, rises, falls) if steps else []
 
@@ -457,10 +460,28 @@ def measure_states(waves, index, n, vdd, freq):
 
 
 def run_all(jobs, workers=2):
-    """Run {key: (function, arguments)} jobs, at most WORKERS ngspice processes at once."""
+    """Run {key: (function, arguments)} jobs, at most WORKERS ngspice processes at once.
+
+    Each key maps to its result, or to the exception its job raised, so that one
+    failed deck fails only its own cases.
+    """
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in jobs.items()}
-        return {key: future.result() for key, future in futures.items()}
+        outcomes = {}
+        for key, future in futures.items():
+            try:
+                outcomes[key] = future.result()
+            except Exception as failure:  # noqa: BLE001
+                outcomes[key] = failure
+        return outcomes
+
+
+def outcome(outcomes, key):
+    """The result of KEY from run_all, raising what its job raised."""
+    value = outcomes[key]
+    if isinstance(value, Exception):
+        raise value
+    return value
 
 
 def main():

@@ -39,7 +39,7 @@ def test_ratio_list():
 @pytest.mark.parametrize("n, m, corner", RATIO_CASES,
                          ids=[f"{c}-{n}.{25 * m:02d}" for n, m, c in RATIO_CASES])
 def test_divider_case(results, n, m, corner):
-    result = results[("ratio", n, m, corner)]
+    result = divider.outcome(results, ("ratio", n, m, corner))
     assert result["problems"] == [], result["counts"]
     assert result["glitches"] == []
     assert result["advances"] == result["periods"] * m
@@ -52,7 +52,7 @@ def test_divider_case(results, n, m, corner):
 @pytest.mark.parametrize("n, corner", STATE_CASES, ids=[f"{c}-{n}" for n, c in STATE_CASES])
 def test_counter_from_each_state(results, n, corner):
     logic = counter_logic.counter()
-    for start, result in zip(divider.start_states(n), results[("states", n, corner)]):
+    for start, result in zip(divider.start_states(n), divider.outcome(results, ("states", n, corner))):
         assert result["unclear"] == 0, start
         assert result["div_glitches"] == [], start
         assert result["first"] is not None and result["first"] <= n + 1, (start, result)
@@ -66,14 +66,14 @@ def test_counter_from_each_state(results, n, corner):
                          ids=[f"{c}-{b[0]}.{25 * b[1]:02d}-to-{a[0]}.{25 * a[1]:02d}"
                               for b, a, c in CHANGE_CASES])
 def test_ratio_write_through_reset(results, before, after, corner):
-    result = results[("change", before, after, corner)]
+    result = divider.outcome(results, ("change", before, after, corner))
     assert result["counts"] == [after[0] + after[1] / 4] * divider.PERIODS
     assert result["glitches"] == []
     assert result["div_glitches"] == []
 
 
 def test_margins_per_corner(results, capsys):
-    rows = [(key[3], key[1] + key[2] / 4, value) for key, value in results.items()
+    rows = [(key[3], key[1] + key[2] / 4, divider.outcome(results, key)) for key in results
             if key[0] == "ratio"]
     with capsys.disabled():
         print(f"\nselect margin to the both-low window at {587.5:.1f} MHz, schematic")

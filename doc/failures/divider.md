@@ -108,3 +108,19 @@ from all 16 states at every N, and in simulation from 4 or 5 states per N at ss.
 In the schematic runs of tests/test_divider.py at 587.5 MHz every case counted
 right, and the selector's margins were unchanged (130.2 ps after the window opens
 and 138.8 ps before it closes at ss, 94.1 and 218.4 ps at tt).
+
+## Operating point of the divider testbench fails at ss and -40 C
+
+With the TSPC counter, the ratio testbench stopped at its operating point at ss
+(1.14 V, -40 C): ngspice reported a time step too small at the initial time
+point, with every node at NaN. The tap sines started on their crossings, so P0
+and P180 sat at VDD/2 and their first kit inverters at their thresholds. The
+Johnson ring had passed the same point only after gmin stepping failed. The
+counter's dynamic nodes, which have no DC path while CKSEL is mid-level, leave
+the solver less to hold on to.
+
+- The tap sines now start 45 degrees after their crossings, so no inverter of
+  the testbench starts at its threshold. This moves the time origin by T/8.
+
+Ratio 9.25 then ran at ss and -40 C with 126.8 ps after the window opens and
+142.2 ps before it closes.
