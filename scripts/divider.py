@@ -219,6 +219,7 @@ def _divider(n_pins, m_pins):
         "* DIVIDER",
         f"xphsel VDD VSS RSTB P0 P90 P180 P270 {m_pins} TC CKSEL dravik_phsel",
         f"xcount VDD VSS RSTB CKSEL {n_pins} TC DIV dravik_counter",
+        "* CKSEL and TC run 20 um between selector and counter, DIV 60 um to the detector",
         "cw_cksel CKSEL VSS 4f",
         "cw_tc TC VSS 4f",
         "cw_div DIV VSS 12f",
@@ -229,7 +230,8 @@ def _divider(n_pins, m_pins):
 def _taps(freq):
     lines = ["* TAP BUFFERS",
              "* The sines start 45 degrees off their crossings, so that no tap inverter",
-             "* sits at its threshold in the operating point, which fails at ss and -40 C."]
+             "* sits at its threshold in the operating point, which fails at ss and -40 C.",
+             "* Each tap carries 40 um of wire to the selector."]
     for index, name in enumerate(PHASES):
         lines += _clock(index, name, freq, -90 * index - 45) + [f"cw{index} {name} VSS 8f"]
     return lines + [""]
@@ -289,7 +291,7 @@ def state_deck(n, starts, corner="tt", vdd=1.2, temp=27, freq=587.5e6, steps=50)
                     ["dravik_counter"])
     lines += ["* COUNTERS",
               "* Kit inverters stand in for the selector's TC input and the detector's",
-              "* clock pin."]
+              "* clock pin. CKSEL and TC carry 20 um of wire, DIV 60 um."]
     waves = []
     for index, start in enumerate(starts):
         lines += _clock(f"c{index}", f"ck{index}", freq, -90)

@@ -253,3 +253,15 @@ def test_measure_change_counts_after_the_release():
     assert other["counts"] == [12, 9, 12, 12, 12]
     with pytest.raises(DividerError):
         divider.measure_change(change_waves(30e-9, [12] * 3), 1.2, 1e9, 30e-9)
+
+
+# JOBS
+
+def test_run_all_keeps_each_failure_to_its_own_key():
+    def fails():
+        raise DividerError("dead deck")
+
+    outcomes = divider.run_all({"good": (abs, (-3,)), "bad": (fails, ())}, workers=1)
+    assert divider.outcome(outcomes, "good") == 3
+    with pytest.raises(DividerError):
+        divider.outcome(outcomes, "bad")
