@@ -106,8 +106,9 @@ tests/cases/johnson_counter.spice) finds the same 52 states.
 The counter has 98 transistors against 86. Its logic is checked at switch level
 from all 16 states at every N, and in simulation from 4 or 5 states per N at ss.
 In the schematic runs of tests/test_divider.py at 587.5 MHz every case counted
-right, and the selector's margins were unchanged (130.2 ps after the window opens
-and 138.8 ps before it closes at ss, 94.1 and 218.4 ps at tt).
+right, and the selector's margins did not move (130.2 ps after the window opens
+and 138.8 ps before it closes at ss, 94.1 and 218.4 ps at tt, with the tap sines
+of the first testbench).
 
 ## Operating point of the divider testbench fails at ss and -40 C
 
