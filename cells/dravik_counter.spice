@@ -36,7 +36,7 @@ XMp1f past_z low0 past_w VDD sg13_lv_pmos w=0.84u l=0.13u ; up to five in series
 XMp1g past_b N0 past_z VDD sg13_lv_pmos w=0.84u l=0.13u ; up to five in series
 
 * TC = high1 (high0_b + past)
-XMt0a TC high1_b VSS VSS sg13_lv_nmos w=0.42u l=0.13u ; selector input, clear gate and 10 um
+XMt0a TC high1_b VSS VSS sg13_lv_nmos w=0.42u l=0.13u ; selector input, clear gate and 20 um
 XMt0b TC high0 tc_n VSS sg13_lv_nmos w=0.6u l=0.13u ; two in series
 XMt0c tc_n past_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; two in series
 XMt0d tc_p high1_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; two in series

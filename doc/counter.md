@@ -67,4 +67,4 @@ Schematic, one ngspice run at a time, from tests/test_divider.py and from `pytho
 | counter alone at 876 MHz, N = 9 and 12 | correct from every start at tt, ss, ff, ss at -40 °C and ff at 1.14 V and 125 °C |
 | counter alone at 1.15 GHz, every N | correct from every start at ss, both temperatures |
 | counter alone at 1.4 GHz, ss | N = 9 correct at 125 °C, N = 12 stops at both temperatures |
-| tests/test_divider.py | 19 cases, 564 CPU seconds: 457 at ss, 107 at tt |
+| tests/test_divider.py | 19 cases, 564 and 587 CPU seconds in two runs (454 to 457 at ss, 107 to 135 at tt) |
