@@ -1,5 +1,7 @@
 Dravik bias: reference currents, ladder taps and start-up
 
+.csparam vddc={vdd}
+
 * SUPPLY AND ENABLE
 * Both ramp from 0 V with every node discharged (uic), the hardest start.
 vsup vdd 0 pwl 0 0 100n {vdd}
@@ -24,10 +26,26 @@ cwlo vlo 0 20f
 cwpre vpre 0 20f
 cwhi vhi 0 20f
 
-* FILTER RESISTOR REPLICA
-* Same rppd width and length as the loop filter's 10 kOhm, measured at this corner.
-vfilt rf 0 {vdd/2}
-xrfilt rf 0 0 rppd w=1u l=38.65u
+* PUMP ON A STEADY SUPPLY
+* A second bias feeds the pump, with VCTRL held by vhold at the ladder's VPRE, so the output
+* current can be read at each setting.
+vsups vdds 0 {vdd}
+xbs vdds 0 vdds vlos vpres vhis ibs ibldos ibwcs dravik_bias
+xrls ibldos ibldos vdds vdds sg13_lv_pmos w=12u l=2u
+xrws ibwcs ibwcs vdds vdds sg13_lv_pmos w=12u l=2u
+vup sup 0 {vdd}
+vupb supb 0 0
+vdn sdn 0 0
+vdnb sdnb 0 {vdd}
+vicp1 sicp1 0 0
+vicp0 sicp0 0 0
+vhold vctrls 0 {vdd/2}
+xcps vdds 0 ibs sup supb sdn sdnb sicp1 sicp0 0 0 0 vlos vpres vhis vctrls dravik_cp
+cwibs ibs 0 20f
+
+* FILTER
+vac top 0 dc 0 ac 1
+xlpf top 0 dravik_lpf
 
 .control
 set num_threads=1
@@ -39,10 +57,7 @@ meas tran iwc_end avg i(vmwc) from=3.5u to=4u
 meas tran vlo_end avg v(vlo) from=3.5u to=4u
 meas tran vpre_end avg v(vpre) from=3.5u to=4u
 meas tran vhi_end avg v(vhi) from=3.5u to=4u
-meas tran ifilt avg i(vfilt) from=3.5u to=4u
-meas tran vrf avg v(rf) from=3.5u to=4u
 meas tran vsup_end avg v(vdd) from=3.5u to=4u
-let rfilt_ohm = vrf/(-ifilt)
 let vhalf = vsup_end/2
 meas tran ten when v(en)=vhalf rise=1
 let ilow = 0.95*icp_end
@@ -55,7 +70,6 @@ let ib_wc_ua = iwc_end*1e6
 let vlo = vlo_end
 let vpre = vpre_end
 let vhi = vhi_end
-let icp_r_mv = 0.9*icp_end*rfilt_ohm*1e3
 let start_us = (tlow-ten)*1e6
 print ib_cp_ua
 print ib_ldo_ua
@@ -63,7 +77,69 @@ print ib_wc_ua
 print vlo
 print vpre
 print vhi
-print icp_r_mv
 print start_us
+
+* FILTER RESISTANCE
+* At 100 MHz C1 is under 20 Ohm, so the real part of the admittance is 1/R.
+setplot const
+let rfilt = 0
+let vset = 0
+let sourced = 0
+let sunk = 0
+let icpr = vector(4)
+ac lin 1 100meg 100meg
+let const.rfilt = 1/real(-i(vac))
+setplot const
+let rfilt_ohm = rfilt
+print rfilt_ohm
+
+* PUMP CURRENT AT EACH SETTING
+* Mean of UP and DN into VPRE, referred to 9 uA by the setting's design current in the ICP
+* table. The figure is the setting farthest from the 90 mV design value.
+op
+let const.vset = v(vpres)
+setplot const
+alter vhold dc = $&vset
+compose design values 3.75e-6 4.5e-6 5.5e-6 6.75e-6
+let reference = 9e-6
+let vhigh = vddc
+foreach code 0 1 2 3
+  let bit1 = floor($code/2)*vhigh
+  let bit0 = ($code - 2*floor($code/2))*vhigh
+  alter vicp1 dc = $&bit1
+  alter vicp0 dc = $&bit0
+  alter vup dc = $&vhigh
+  alter vupb dc = 0
+  alter vdn dc = 0
+  alter vdnb dc = $&vhigh
+  op
+  let const.sourced = i(vhold)
+  alter vup dc = 0
+  alter vupb dc = $&vhigh
+  alter vdn dc = $&vhigh
+  alter vdnb dc = 0
+  op
+  let const.sunk = -i(vhold)
+  setplot const
+  let icpr[$code] = (sourced + sunk)/2*rfilt*reference/design[$code]
+end
+
+* FARTHEST FROM THE DESIGN VALUE
+let target = 90e-3
+let icp_r_mv = 1e3*icpr[0]
+foreach code 1 2 3
+  if abs(icpr[$code] - target) > abs(icp_r_mv/1e3 - target)
+    let icp_r_mv = 1e3*icpr[$code]
+  end
+end
+let icp_r0_mv = 1e3*icpr[0]
+let icp_r1_mv = 1e3*icpr[1]
+let icp_r2_mv = 1e3*icpr[2]
+let icp_r3_mv = 1e3*icpr[3]
+print icp_r0_mv
+print icp_r1_mv
+print icp_r2_mv
+print icp_r3_mv
+print icp_r_mv
 .endc
 .end

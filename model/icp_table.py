@@ -22,10 +22,11 @@ DESIGN_ICP_KVCO = 9e-6 * 1e9
 DESIGN_RATIO = 11.25
 WINDOW_V = 0.07044  # VHI - VLO at 1.2 V, ladder at tt
 NOMINAL_VDD = 1.2
+GAIN_LIMITS = (0.89, 1.11)
 
 # PUMP SETTINGS
 UNIT_UA = 0.25
-SETTINGS_UNITS = (13, 16, 20, 25)
+SETTINGS_UNITS = (15, 18, 22, 27)
 SETTINGS_UA = tuple(units * UNIT_UA for units in SETTINGS_UNITS)
 
 
@@ -36,8 +37,10 @@ def design_delta(setting_ua):
 
 
 def _thresholds():
+    """Count differences where the settings on either side are equally far inside GAIN_LIMITS."""
+    low, high = GAIN_LIMITS
     centres = [design_delta(setting) for setting in SETTINGS_UA]
-    return tuple(round(math.sqrt(centres[index] * centres[index + 1]))
+    return tuple(round(math.sqrt(centres[index] * centres[index + 1] * low * high))
                  for index in range(len(centres) - 2, -1, -1))
 
 

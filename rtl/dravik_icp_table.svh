@@ -3,6 +3,6 @@
 localparam int ICP_GAIN_CYCLES = 1024;
 
 // setting 3 below THRESHOLD0, 2 below THRESHOLD1, 1 below THRESHOLD2, else 0
-localparam int ICP_THRESHOLD0 = 206;
-localparam int ICP_THRESHOLD1 = 258;
-localparam int ICP_THRESHOLD2 = 320;
+localparam int ICP_THRESHOLD0 = 188;
+localparam int ICP_THRESHOLD1 = 231;
+localparam int ICP_THRESHOLD2 = 279;

@@ -73,3 +73,30 @@ def test_loop_gain_known_answer():
 
 def test_include_matches_generator():
     assert icp_table.INCLUDE.read_text() == icp_table.include_text()
+
+
+# SURVEYED OSCILLATOR GAIN
+SURVEY = Path(__file__).resolve().parent / "cases" / "kvco_survey.csv"
+
+
+def survey_rows():
+    lines = [line for line in SURVEY.read_text().splitlines() if not line.startswith("#")]
+    header = lines[0].split(",")
+    return [dict(zip(header, line.split(","))) for line in lines[1:]]
+
+
+def test_survey_covers_every_corner_and_extreme():
+    seen = {(row["corner"], float(row["temp"]), row["n"], row["m"]) for row in survey_rows()}
+    assert len(seen) == 18
+    assert {(corner, temp) for corner, temp, _, _ in seen} == {
+        (corner, temp) for corner in ("tt", "ss", "ff") for temp in (-40.0, 125.0)}
+
+
+@pytest.mark.parametrize("row", survey_rows(), ids=lambda row: "{corner}_{temp}_{n}_{m}".format(**row))
+def test_picked_setting_holds_the_loop_gain(row):
+    n, m = int(row["n"]), int(row["m"])
+    f_lo, f_hi = float(row["f_lo_mhz"]) * 1e6, float(row["f_hi_mhz"]) * 1e6
+    setting = icp_table.pick(icp_table.delta_count(f_lo, f_hi, n, m))
+    gain = icp_table.loop_gain(setting, f_lo, f_hi, n, m, float(row["vlo_v"]),
+                               float(row["vhi_v"]), float(row["vdd"]))
+    assert 0.89 <= gain <= 1.11

@@ -56,3 +56,18 @@ output latch still gave 385 ps, since each kit gate took 70 to 150 ps with its f
 - The DN side drives NMOS switches four times wider than the UP side's PMOS switches. With equal gates
   the DN pulse came out 17 to 24 ps shorter than UP in phase. A nand2_2 and an inv_2 on the DN side
   bring that to within 8 ps.
+
+## Scaled pump lost its NMOS cascode at 125 C
+
+The second pump runs at 3.25 to 6.25 uA, about half the first pump's currents, on the same NMOS
+mirror (cascodes w=16u, bottom devices w=3u). At setting 0 with VCTRL at VHI the mismatch was 3.6 %
+at tt and 125 C and 5.1 % at ff and 125 C (static pump deck, schematic). At half the current the
+bottom devices' gate (NA) fell and the cascode gate (NCG, set by its own 5 uA leg) did not, so the
+diode-side cascode went into triode, as in the first self-biased cascode.
+
+- We halved every NMOS mirror width (cascodes w=8u, bottom devices and the buffer tail w=1.5u), which
+  restores the first pump's current density. XMNCB (w=8u at 5 uA) now meets the cascodes' density at
+  setting 2.
+- The lift resistor went from 15 to 31 kOhm, so the feed legs keep their 0.1 to 0.2 V lift at the
+  lower currents.
+- The worst case is still setting 0 at VHI, 1.65 % at ff and 125 C, against 2 %.
