@@ -100,7 +100,7 @@ op
 let const.vset = v(vpres)
 setplot const
 alter vhold dc = $&vset
-compose design values 3.75e-6 4.5e-6 5.5e-6 6.75e-6
+compose design values 3.65854e-06 4.39024e-06 5.36585e-06 6.58537e-06
 let reference = 9e-6
 let vhigh = vddc
 foreach code 0 1 2 3

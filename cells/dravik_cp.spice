@@ -1,10 +1,10 @@
 .subckt dravik_cp VDD VSS IB UP UPB DN DNB ICP1 ICP0 PRESET VSET_SEL1 VSET_SEL0 VLO VPRE VHI VCTRL
 
 * PMOS MIRROR
-* Every PMOS source is a multiple of one 0.25 uA unit (w=4u l=8u), so the legs ratio exactly.
+* Every PMOS source is a multiple of one unit (w=4u l=8u), so the legs ratio exactly.
 * The settings are 15, 18, 22 and 27 units. Three legs switch in as a thermometer, so each
 * setting sits about 1.22 times above the one below.
-XMPD IB IB VDD VDD sg13_lv_pmos w=4u l=8u m=40 ; 40 units take the 10 uA from the bias
+XMPD IB IB VDD VDD sg13_lv_pmos w=4u l=8u m=41 ; 0.244 uA a unit, which puts setting 0 inside the gain band at ss -40 C
 XMPU0 PSRC IB VDD VDD sg13_lv_pmos w=4u l=8u m=15 ; base leg, long for output resistance
 XMPUA PSRC PBA VDD VDD sg13_lv_pmos w=4u l=8u m=3 ; on from setting 1
 XMPUB PSRC PBB VDD VDD sg13_lv_pmos w=4u l=8u m=4 ; on from setting 2

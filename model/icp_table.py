@@ -25,9 +25,15 @@ NOMINAL_VDD = 1.2
 GAIN_LIMITS = (0.89, 1.11)
 
 # PUMP SETTINGS
-UNIT_UA = 0.25
+# Each setting is a number of units of a 41-unit mirror fed by the bias's 10 uA.
+BIAS_UA = 10.0
+DIODE_UNITS = 41
 SETTINGS_UNITS = (15, 18, 22, 27)
-SETTINGS_UA = tuple(units * UNIT_UA for units in SETTINGS_UNITS)
+SETTINGS_UA = tuple(units * BIAS_UA / DIODE_UNITS for units in SETTINGS_UNITS)
+
+# The pump's Icp*R runs above its design value by this factor at tt (mean of -40 and 125 C, row
+# icp_r of the bias bench), so the thresholds are placed on the current it really gives.
+PUMP_GAIN_TT = 1.028
 
 
 def design_delta(setting_ua):
@@ -39,7 +45,7 @@ def design_delta(setting_ua):
 def _thresholds():
     """Count differences where the settings on either side are equally far inside GAIN_LIMITS."""
     low, high = GAIN_LIMITS
-    centres = [design_delta(setting) for setting in SETTINGS_UA]
+    centres = [design_delta(setting * PUMP_GAIN_TT) for setting in SETTINGS_UA]
     return tuple(round(math.sqrt(centres[index] * centres[index + 1] * low * high))
                  for index in range(len(centres) - 2, -1, -1))
 
@@ -71,10 +77,10 @@ def pick(delta):
     return len(SETTINGS_UA) - 1 - bisect_right(THRESHOLDS, delta)
 
 
-def loop_gain(setting, f_lo, f_hi, n, m, vlo, vhi, vdd):
-    """Icp*Kvco/(N + m/4) at SETTING over its design value, Icp scaled with VDD."""
+def loop_gain(setting, f_lo, f_hi, n, m, vlo, vhi, vdd, pump_gain=PUMP_GAIN_TT):
+    """Icp*R*Kvco/(N + m/4) at SETTING over its design value, Icp*R following VDD."""
     kvco = (f_hi - f_lo) / (vhi - vlo)
-    icp = SETTINGS_UA[setting] * 1e-6 * vdd / NOMINAL_VDD
+    icp = SETTINGS_UA[setting] * pump_gain * 1e-6 * vdd / NOMINAL_VDD
     return icp * kvco / _ratio(n, m) / (DESIGN_ICP_KVCO / DESIGN_RATIO)
 
 

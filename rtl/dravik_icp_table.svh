@@ -4,5 +4,5 @@ localparam int ICP_GAIN_CYCLES = 1024;
 
 // setting 3 below THRESHOLD0, 2 below THRESHOLD1, 1 below THRESHOLD2, else 0
 localparam int ICP_THRESHOLD0 = 188;
-localparam int ICP_THRESHOLD1 = 231;
-localparam int ICP_THRESHOLD2 = 279;
+localparam int ICP_THRESHOLD1 = 230;
+localparam int ICP_THRESHOLD2 = 278;

@@ -66,9 +66,10 @@ def test_loop_gain_known_answer():
     vlo, vhi = 0.665, 0.735
     f_lo = 562.5e6 - 0.035e9
     f_hi = 562.5e6 + 0.035e9
-    gain = icp_table.loop_gain(1, f_lo, f_hi, 11, 1, vlo, vhi, 1.2)
+    gain = icp_table.loop_gain(1, f_lo, f_hi, 11, 1, vlo, vhi, 1.2, pump_gain=1.0)
     assert gain == pytest.approx(icp_table.SETTINGS_UA[1] / 9, rel=1e-9)
-    assert icp_table.loop_gain(1, f_lo, f_hi, 11, 1, vlo, vhi, 0.6) == pytest.approx(gain / 2)
+    assert icp_table.loop_gain(1, f_lo, f_hi, 11, 1, vlo, vhi, 0.6, pump_gain=1.0) == pytest.approx(gain / 2)
+    assert icp_table.loop_gain(1, f_lo, f_hi, 11, 1, vlo, vhi, 1.2, pump_gain=1.1) == pytest.approx(1.1 * gain)
 
 
 def test_include_matches_generator():

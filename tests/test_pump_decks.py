@@ -106,4 +106,4 @@ def test_bias_design_currents_follow_the_table():
     line = next(text for text in (BENCHES / "bias.sp").read_text().splitlines()
                 if text.startswith("compose design values"))
     currents = [float(word) * 1e6 for word in line.split()[3:]]
-    assert currents == pytest.approx(list(icp_table.SETTINGS_UA), rel=1e-9)
+    assert currents == pytest.approx(list(icp_table.SETTINGS_UA), rel=1e-5)
