@@ -38,17 +38,17 @@ XMOC PBC ENC VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * XRLIFT raises NFEED toward VCTRL, so the feed legs see nearly the drain voltage of the UP legs.
 XMPFS NFEED VSS PFEED VDD sg13_lv_pmos w=1u l=0.13u ; always-on copy of XMSU
 XRLIFT NFEED NA VSS rppd w=1u l=120u ; 31 kOhm, about 0.2 V at setting 3, more pushes the feed legs out of saturation at ss
-XMNDC NA NCG NM VSS sg13_lv_nmos w=8u l=2u ; cascode, long against DIBL, at the first pump's current density
+XMNDC NA NCG NM VSS sg13_lv_nmos w=8u l=2u ; cascode, long against DIBL, narrow so NA clears NM by its saturation voltage at 125 C
 XMNDB NM NA VSS VSS sg13_lv_nmos w=1.5u l=2u ; narrow, so its gate clears the cascode's saturation voltage at ff 125 C
 XMNOC NSRC NCG NMO VSS sg13_lv_nmos w=8u l=2u ; output cascode, same as XMNDC
 XMNOB NMO NA VSS VSS sg13_lv_nmos w=1.5u l=2u ; DN source, same as XMNDB
 
 * CASCODE BIAS
-* NCG sits one cascode Vgs above about 0.24 V, so the bottom devices stay saturated and the
+* NCG sits one cascode Vgs above about 0.23 V, so the bottom devices stay saturated and the
 * diode-side cascode keeps about 0.1 V of drain voltage at ff 125 C.
-XMPC NCG IB VDD VDD sg13_lv_pmos w=4u l=8u m=20 ; 5 uA, same unit as the pump legs
+XMPC NCG IB VDD VDD sg13_lv_pmos w=4u l=8u m=20 ; 4.9 uA, same unit as the pump legs
 XMNCB NCG NCG NCS VSS sg13_lv_nmos w=8u l=2u ; same as XMNDC, whose density it meets at setting 2
-XRCB NCS VSS VSS rppd w=1u l=185u ; 48 kOhm, 0.24 V at 5 uA
+XRCB NCS VSS VSS rppd w=1u l=185u ; 48 kOhm, 0.23 V at 4.9 uA
 
 * STEERING SWITCHES
 XMSU VCTRL UPB PSRC VDD sg13_lv_pmos w=1u l=0.13u ; small for low charge injection

@@ -2,17 +2,17 @@
 
 The pump steers a PMOS source (UP) and a cascoded NMOS sink (DN) between VCTRL and a dump node, which a
 unity-gain buffer holds at VCTRL. Every PMOS source is a multiple of one unit device (w=4u l=8u). The
-10 uA IB_CP from the bias's V/R leg enters a 40-unit diode, so a unit carries 0.25 uA. A base leg of 15
-units is always on, and three legs of 3, 4 and 5 units switch in as a thermometer, each turned off at
+10 uA IB_CP from the bias's V/R leg enters a 41-unit diode, so a unit carries 0.244 uA. A base leg of
+15 units is always on, and three legs of 3, 4 and 5 units switch in as a thermometer, each turned off at
 its gate. A copy of every UP leg feeds the NMOS diode, so the DN current follows the UP current at
 every setting.
 
 | ICP1 ICP0 | Legs on | Units | Design current at 1.2 V (uA) |
 |---|---|---|---|
-| 0 0 | base | 15 | 3.75 |
-| 0 1 | base, 3 | 18 | 4.50 |
-| 1 0 | base, 3, 4 | 22 | 5.50 |
-| 1 1 | base, 3, 4, 5 | 27 | 6.75 |
+| 0 0 | base | 15 | 3.66 |
+| 0 1 | base, 3 | 18 | 4.39 |
+| 1 0 | base, 3, 4 | 22 | 5.37 |
+| 1 1 | base, 3, 4, 5 | 27 | 6.59 |
 
 The design currents and the thresholds that choose among them live in model/icp_table.py, which also
 writes the SystemVerilog include rtl/dravik_icp_table.svh for the logic.
@@ -31,11 +31,13 @@ of 9 uA × 10 kOhm × 1 GHz/V over 11.25. We hold it rather than Icp·Kvco for t
   count difference times Icp·R is therefore the loop gain at any supply, and Icp·R moves only with
   resistor matching (row icp_r).
 
-Setting s gives exactly the design gain at a count difference of
-G·W·1024/(50 MHz · I_s), where G is the design value above without R and W is the ladder's
-VHI − VLO at 1.2 V (70.44 mV at tt). Each threshold sits where the two settings on either side are
-equally far inside the 0.89 to 1.11 band, so the thresholds are 188, 231 and 279. A difference below
-188 picks setting 3, below 231 setting 2, below 279 setting 1, and anything higher setting 0.
+Setting s gives exactly the design gain at a count difference of G·W·1024/(50 MHz · I_s), where G is
+the design value above without R, W is the ladder's VHI − VLO at 1.2 V (70.44 mV at tt) and I_s is the
+current the pump really gives. The bias bench puts that current 2.8 % above the design current at tt
+(row icp_r, mean of 91.6 and 93.4 mV against 90 mV), and the table uses it. Each threshold sits where the
+two settings on either side are equally far inside the 0.89 to 1.11 band, which gives 188, 230 and 278.
+A difference below 188 picks setting 3, below 230 setting 2, below 278 setting 1, and anything higher
+setting 0.
 
 ## Oscillator gain survey
 
@@ -43,35 +45,41 @@ We measured the gain through the regulator with the osc bench on the schematic, 
 at -40 and 125 °C (`signoff sim signoff/dravik.toml osc --corner C --at temp=T`, one run each). For each
 target, `scripts/kvco_survey.py` takes the band nearest the target at VPRE and its frequencies at VLO
 and VHI from the run's tuning table, and writes tests/cases/kvco_survey.csv. The count difference and
-the loop gain below come from model/icp_table.py with the design currents scaled by VDD/1.2.
+the loop gain below come from model/icp_table.py, with the tt pump current scaled by VDD/1.2.
 
 | Corner | Temp (°C) | N + m/4 | Band | VCO at VLO, VPRE, VHI (MHz) | Kvco (GHz/V) | Count difference | Setting | Loop gain |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 9.00 | 30 | 388.8, 446.5, 503.3 | 1.62 | 261 | 1 | 1.011 |
-| tt | -40 | 11.25 | 42 | 489.7, 562.2, 636.4 | 2.07 | 267 | 1 | 1.036 |
-| tt | -40 | 12.00 | 45 | 524.8, 602.8, 680.1 | 2.19 | 265 | 1 | 1.029 |
-| ss | -40 | 9.00 | 52 | 378.6, 452.6, 527.6 | 2.23 | 339 | 0 | 1.103 |
-| ss | -40 | 11.25 | 58 | 465.8, 554.3, 645.9 | 2.70 | 328 | 0 | 1.068 |
-| ss | -40 | 12.00 | 60 | 505.9, 601.3, 699.6 | 2.90 | 331 | 0 | 1.076 |
-| ff | -40 | 9.00 | 0 | 406.6, 454.6, 502.4 | 1.28 | 218 | 2 | 1.027 |
-| ff | -40 | 11.25 | 17 | 499.7, 559.5, 617.6 | 1.58 | 215 | 2 | 1.011 |
-| ff | -40 | 12.00 | 22 | 537.1, 600.0, 667.0 | 1.74 | 222 | 2 | 1.045 |
-| tt | 125 | 9.00 | 36 | 404.9, 446.2, 488.1 | 1.19 | 189 | 2 | 0.909 |
-| tt | 125 | 11.25 | 47 | 515.0, 567.9, 619.7 | 1.50 | 191 | 2 | 0.915 |
-| tt | 125 | 12.00 | 49 | 539.3, 594.1, 648.5 | 1.56 | 186 | 3 | 1.096 |
-| ss | 125 | 9.00 | 53 | 400.0, 451.6, 503.9 | 1.57 | 236 | 1 | 0.932 |
-| ss | 125 | 11.25 | 59 | 492.8, 555.4, 617.9 | 1.89 | 227 | 2 | 1.098 |
-| ss | 125 | 12.00 | 61 | 534.5, 602.1, 670.0 | 2.05 | 231 | 1 | 0.912 |
-| ff | 125 | 9.00 | 12 | 413.8, 448.5, 482.7 | 0.93 | 157 | 3 | 0.917 |
-| ff | 125 | 11.25 | 28 | 517.1, 560.9, 604.5 | 1.18 | 159 | 3 | 0.931 |
-| ff | 125 | 12.00 | 32 | 550.2, 596.7, 643.0 | 1.25 | 158 | 3 | 0.926 |
+| tt | -40 | 9.00 | 30 | 388.8, 446.5, 503.3 | 1.62 | 261 | 1 | 1.014 |
+| tt | -40 | 11.25 | 42 | 489.7, 562.2, 636.4 | 2.07 | 267 | 1 | 1.039 |
+| tt | -40 | 12.00 | 45 | 524.8, 602.8, 680.1 | 2.19 | 265 | 1 | 1.032 |
+| ss | -40 | 9.00 | 52 | 378.6, 452.6, 527.6 | 2.23 | 339 | 0 | 1.107 |
+| ss | -40 | 11.25 | 58 | 465.8, 554.3, 645.9 | 2.70 | 328 | 0 | 1.071 |
+| ss | -40 | 12.00 | 60 | 505.9, 601.3, 699.6 | 2.90 | 331 | 0 | 1.079 |
+| ff | -40 | 9.00 | 0 | 406.6, 454.6, 502.4 | 1.28 | 218 | 2 | 1.030 |
+| ff | -40 | 11.25 | 17 | 499.7, 559.5, 617.6 | 1.58 | 215 | 2 | 1.014 |
+| ff | -40 | 12.00 | 22 | 537.1, 600.0, 667.0 | 1.74 | 222 | 2 | 1.048 |
+| tt | 125 | 9.00 | 36 | 404.9, 446.2, 488.1 | 1.19 | 189 | 2 | 0.911 |
+| tt | 125 | 11.25 | 47 | 515.0, 567.9, 619.7 | 1.50 | 191 | 2 | 0.917 |
+| tt | 125 | 12.00 | 49 | 539.3, 594.1, 648.5 | 1.56 | 186 | 3 | 1.099 |
+| ss | 125 | 9.00 | 53 | 400.0, 451.6, 503.9 | 1.57 | 236 | 1 | 0.935 |
+| ss | 125 | 11.25 | 59 | 492.8, 555.4, 617.9 | 1.89 | 227 | 2 | 1.101 |
+| ss | 125 | 12.00 | 61 | 534.5, 602.1, 670.0 | 2.05 | 231 | 1 | 0.914 |
+| ff | 125 | 9.00 | 12 | 413.8, 448.5, 482.7 | 0.93 | 157 | 3 | 0.920 |
+| ff | 125 | 11.25 | 28 | 517.1, 560.9, 604.5 | 1.18 | 159 | 3 | 0.934 |
+| ff | 125 | 12.00 | 32 | 550.2, 596.7, 643.0 | 1.25 | 158 | 3 | 0.929 |
 
 Kvco/(N + m/4) stays within 4 % over the three ratios at each corner and temperature, as expected from a
-ring whose gain grows with its frequency. Process and temperature move it far more. The current that
-would give exactly the design gain runs from 3.40 uA (ss, -40 °C) to 7.36 uA (ff, 125 °C), a spread of
-2.17 to 1. Four settings can cover that spread no better than 2.17^(1/8), which is ±10.1 %, so only about
-1.4 % of the ±11 % budget is left for the quarter-microamp steps and the count's rounding. Every surveyed
-point falls between 0.909 and 1.103 of the design value.
+ring whose gain grows with its frequency. Process and temperature move it far more. The design current
+that would give exactly the design gain runs from 3.40 uA (ss, -40 °C) to 7.36 uA (ff, 125 °C), a spread
+of 2.17 to 1. Four settings can cover that spread no better than 2.17^(1/8), which is ±10.1 %, so only
+about 1.4 % of the ±11 % budget is left for the unit steps and the count's rounding. The diode has 41
+units rather than 40 for that reason: with 40, setting 0 gave 1.111 at ss, -40 °C and N = 9.
+
+Every surveyed point falls between 0.911 and 1.107 with the tt pump current. The pump's Icp·R also moves
+with the corner, from 0.7 % above its design value at ss and -40 °C to 5.4 % above at ff and 125 °C (row
+icp_r), mostly through the match between the V/R leg's resistor and the filter's. With each corner's
+own current the range is 0.910 to 1.109. The extremes are tt at 125 °C and N = 12 (setting 3, just below
+a threshold) and ss at 125 °C and N = 12 (setting 1).
 
 ## Limits of the table
 
