@@ -73,13 +73,15 @@ ring whose gain grows with its frequency. Process and temperature move it far mo
 that would give exactly the design gain runs from 3.40 uA (ss, -40 °C) to 7.36 uA (ff, 125 °C), a spread
 of 2.17 to 1. Four settings can cover that spread no better than 2.17^(1/8), which is ±10.1 %, so only
 about 1.4 % of the ±11 % budget is left for the unit steps and the count's rounding. The diode has 41
-units rather than 40 for that reason: with 40, setting 0 gave 1.111 at ss, -40 °C and N = 9.
+units rather than 40 for that reason. With 40, setting 0 gave 1.111 at ss, -40 °C and N = 9 on that
+corner's own pump current.
 
 Every surveyed point falls between 0.911 and 1.107 with the tt pump current. The pump's Icp·R also moves
 with the corner, from 0.7 % above its design value at ss and -40 °C to 5.4 % above at ff and 125 °C (row
 icp_r), mostly through the match between the V/R leg's resistor and the filter's. With each corner's
-own current the range is 0.910 to 1.109. The extremes are tt at 125 °C and N = 12 (setting 3, just below
-a threshold) and ss at 125 °C and N = 12 (setting 1).
+own current (the bias bench's icp_r at the picked setting) the range is 0.911 to 1.109. The extremes are
+tt at 125 °C and N = 12 (1.109, setting 3, two counts below a threshold) and ss at 125 °C and N = 12
+(0.911, setting 1).
 
 ## Limits of the table
 
