@@ -98,3 +98,17 @@ Figures from `signoff sim signoff/dravik.toml cp --corner C` and `... bias --cor
 
 | Corner | Temp (°C) | Worst mismatch (%) | At setting, level | preset_hold (mV) | icp_r (mV) |
 |---|---|---|---|---|---|
+| tt | -40 | 0.62 | 0, VHI | 1.5e-5 | 91.6 |
+| tt | 125 | 1.13 | 3, VHI | 8.6e-4 | 93.4 |
+| ss | -40 | 0.32 | 0, VHI | 1.0e-5 | 86.0 |
+| ss | 125 | 0.73 | 2, VHI | 1.7e-3 | 87.5 |
+| ff | -40 | 0.86 | 0, VHI | 2.5e-5 | 97.1 |
+| ff | 125 | 1.44 | 3, VHI | 5.3e-4 | 99.6 |
+
+The mismatch is measured at every setting with VCTRL at VLO, VPRE and VHI, which the deck reads from the
+ladder's operating point, and each pair is taken against its setting's UP current at VPRE. VHI, where
+the UP legs have the least headroom, is the worst level everywhere. The icp_r figure is the pump's mean
+UP and DN current into VPRE times R from the filter's admittance at 100 MHz, referred to 9 uA by each
+setting's design current, and the setting farthest from 90 mV. At ff and 125 °C it is 0.4 mV inside
+its limit. There the V/R leg's IB_CP times the filter's R is 3.9 % above its design value, and the
+pump's mirror adds 1.4 %.
