@@ -112,3 +112,19 @@ UP and DN current into VPRE times R from the filter's admittance at 100 MHz, ref
 setting's design current, and the setting farthest from 90 mV. At ff and 125 °C it is 0.4 mV inside
 its limit. There the V/R leg's IB_CP times the filter's R is 3.9 % above its design value, and the
 pump's mirror adds 1.4 %.
+
+## Crossings
+
+We ran the whole cp deck once at each crossing that the ranges allow, by hand with the kit's corner
+libraries in the header (schematic). Slow and cold (ss, 1.14 V, -40 °C) is the ss row at -40 °C above.
+
+| Devices | Passives | VDD (V) | Temp (°C) | Worst mismatch (%) | At setting, level | preset_hold (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| ff | bcs | 1.14 | 125 | 1.35 | 3, VHI | 6.6e-4 | 158 |
+| ss | bcs | 1.14 | -40 | 0.27 | 0, VHI | 1.2e-5 | 172 |
+| ss | bcs | 1.14 | 125 | 0.67 | 1, VHI | 1.7e-3 | 142 |
+| ff | wcs | 1.26 | -40 | 0.93 | 0, VHI | 2.4e-5 | 219 |
+| ff | wcs | 1.26 | 125 | 1.66 | 0, VHI | 5.3e-4 | 131 |
+
+Every crossing meets both rows. Fast devices with slow passives at 125 °C give the largest mismatch we
+have seen, 1.66 % at setting 0.
