@@ -133,6 +133,7 @@ module tb_ctrl;
 
     logic [7:0] value;
     logic [5:0] band_locked;
+    logic [1:0] icp_locked;
     int         pulses;
 
     initial begin
@@ -179,13 +180,14 @@ module tb_ctrl;
         check(($itor(dut.gain_up) - step_gain(1'b1, 0)) ** 2 <= 9.0, "drift: gain estimate for a step up");
         check(($itor(dut.gain_down) - step_gain(1'b0, 0)) ** 2 <= 9.0, "drift: gain estimate for a step down");
         band_locked = band;
+        icp_locked = icp;
         @(negedge wcomp_clk);
         hi = 1'b1;
         repeat (2) @(negedge wcomp_clk);
         check(band == band_locked, "drift: no step after two samples");
         @(negedge wcomp_clk);
         check(band == band_locked + 6'd1, "drift: step up after three samples");
-        check(icp == expected_icp(step_gain(1'b1, 0)) && icp == 2'd3, "drift: ICP after the step up");
+        check(icp == expected_icp(step_gain(1'b1, 0)) && icp != icp_locked, "drift: ICP after the step up");
         repeat (12) @(negedge wcomp_clk);
         check(band == band_locked + 6'd1, "drift: hold-off");
         repeat (8) @(negedge wcomp_clk);
