@@ -1,29 +1,44 @@
-PYTHON ?= python3
 CORNER ?= tt
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+READY := $(VENV)/.requirements
+# signoff starts the benches' commands as python3, which must be the environment's
+SIGNOFF_PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all check test unit divider signoff loop plots clean
+.PHONY: all check test unit divider signoff loop loop-full clean
 
 all: check
+
+$(READY): requirements.txt
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # README's test command: unit and divider tests, then the whole sign-off
 check: test signoff
 
-test:
+test: $(READY)
 	$(PYTHON) -m pytest -q tests
 
-unit:
+unit: $(READY)
 	$(PYTHON) -m pytest -q tests --ignore=tests/test_divider.py
 
-divider:
+divider: $(READY)
 	$(PYTHON) -m pytest -q tests/test_divider.py
 
-signoff:
-	signoff run signoff/dravik.toml
+signoff: $(READY)
+	PATH="$(SIGNOFF_PATH)" signoff run signoff/dravik.toml
 
-# typical closed-loop run and its lock transient plot
-loop:
-	$(PYTHON) scripts/loop.py --corner $(CORNER) --out build/loop_$(CORNER)
-	$(PYTHON) scripts/plot_lock.py build/loop_$(CORNER)/phase_error.csv doc/lock_$(CORNER).png
+# the loop bench's two runs at one corner, and the settling run's lock transient
+loop: $(READY)
+	$(PYTHON) scripts/loop_bench.py --corner $(CORNER) --out build/loop_$(CORNER)
+	$(PYTHON) scripts/plot_lock.py build/loop_$(CORNER)/phase_error.csv doc/lock_$(CORNER).png settling
+
+# the whole loop on transistors, about an hour a corner; doc/loop_cpu.md records its runs
+loop-full: $(READY)
+	$(PYTHON) scripts/loop.py --corner $(CORNER) --out build/loop_full_$(CORNER)
+	$(PYTHON) scripts/plot_lock.py build/loop_full_$(CORNER)/phase_error.csv \
+		build/loop_full_$(CORNER)/lock_$(CORNER).png transistor
 
 clean:
 	rm -rf build

@@ -30,6 +30,8 @@ EDGE = 100e-12
 RESET_RELEASE = 10e-9
 HOLD_LEAD = 3e-9
 STEP_UI = 0.1
+# two DIV edges after the hold lead, whatever the counter's phase at reset
+PROBE_CYCLES = 3
 SETTLE = 2.5e-6
 WINDOW_CYCLES = 32
 LOCK_PPM = 100
@@ -144,16 +146,15 @@ def spine(start="out", sections=5):
     return lines
 
 
-def loop_deck(corner, setting, first_ref, hold_release, stop):
-    """The whole loop from preset codes and VCTRL; FIRST_REF None holds REF and the loop open."""
+def loop_sources(corner, setting, first_ref, hold_release, stop):
+    """Supplies, codes, RSTB, HOLD and REF of a loop run; FIRST_REF None holds REF."""
     vdd = corner.vdd
     levels = {"en": True, "preset": False, "vset_sel1": False, "vset_sel0": True,
               **bits("icp", setting.icp, 2), **bits("b", setting.band, 6),
               **bits("n", setting.n, 4), **bits("m", setting.m, 2)}
-    step = 1 / F_TARGET / 50
     ref = (reference_source(first_ref, stop, vdd) if first_ref is not None
            else [f"vref ref_src 0 {vdd}", "xdrv_ref ref ref_src vdd_drv 0 sg13g2_inv_1"])
-    lines = [
+    return [
         "* SUPPLIES",
         f"vdd vdd 0 {vdd}",
         f"vdd_drv vdd_drv 0 {vdd}",
@@ -163,6 +164,29 @@ def loop_deck(corner, setting, first_ref, hold_release, stop):
         *step_source("rstb", False, RESET_RELEASE, vdd),
         *step_source("hold", True, hold_release, vdd),
         *ref,
+    ]
+
+
+def transient_lines(step, stop, saved, data="loop.dat"):
+    """Control block of a loop run: one thread, full digits, the SAVED vectors to DATA."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        f"save {' '.join(saved)}",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        f"wrdata {data} {' '.join(saved)}",
+        "rusage all",
+        ".endc",
+    ]
+
+
+def loop_deck(corner, setting, first_ref, hold_release, stop):
+    """The whole loop from preset codes and VCTRL; FIRST_REF None holds REF and the loop open."""
+    lines = [
+        *loop_sources(corner, setting, first_ref, hold_release, stop),
         "",
         "* CORE AND LOAD",
         "xcore vdd 0 en rstb ref hold preset vset_sel1 vset_sel0 icp1 icp0 b5 b4 b3 b2 b1 b0 "
@@ -171,16 +195,7 @@ def loop_deck(corner, setting, first_ref, hold_release, stop):
         "* the ring starts by itself from the operating point, as it must at power-up",
         f".ic v(xcore.vctrl)={setting.vctrl:.5f} v({FILTER_NODE})={setting.vctrl:.5f}",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        f"save {' '.join(SAVED)}",
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-        f"wrdata loop.dat {' '.join(SAVED)}",
-        "rusage all",
-        ".endc",
+        *transient_lines(1 / F_TARGET / 50, stop, SAVED),
     ]
     title = (f"whole loop at band {setting.band}, N {setting.n} m {setting.m}, "
              f"stand-ins: {', '.join(corner.standins) or 'none'}")
@@ -372,9 +387,9 @@ def pump_setting(kvco):
 
 
 # RUNS
-def run_loop(corner, setting, step_ui=STEP_UI, stop=SETTLE):
-    """A probe with the loop held open finds the DIV edge, then REF starts STEP_UI behind it."""
-    probe_stop = RESET_RELEASE + 4 * T_REF
+def probe(corner, setting):
+    """DIV edge that starts a run, from a probe with the loop held open, and the next edge's gap in UI."""
+    probe_stop = RESET_RELEASE + PROBE_CYCLES * T_REF
     deck = loop_deck(corner, setting, None, probe_stop + 1e-9, probe_stop)
     spice.run(deck, corner.folder / "probe", "probe", timeout=4 * 3600)
     data = spice.read_wrdata(corner.folder / "probe" / "loop.dat", SAVED)
@@ -382,8 +397,12 @@ def run_loop(corner, setting, step_ui=STEP_UI, stop=SETTLE):
     div = div[div > RESET_RELEASE + HOLD_LEAD + 1e-9]
     if len(div) < 2:
         raise BenchError(f"the open-loop probe gave {len(div)} divider edges")
-    anchor = div[0]
+    return div[0], (div[1] - div[0]) / T_REF
 
+
+def run_loop(corner, setting, step_ui=STEP_UI, stop=SETTLE):
+    """A probe with the loop held open finds the DIV edge, then REF starts STEP_UI behind it."""
+    anchor, gap = probe(corner, setting)
     first_ref = anchor + step_ui * T_REF
     deck = loop_deck(corner, setting, first_ref, anchor - HOLD_LEAD, stop)
     started = time.time()
@@ -397,7 +416,7 @@ def run_loop(corner, setting, step_ui=STEP_UI, stop=SETTLE):
     start, end = result["window"]
     result["power_mw"] = measure.average_power(t, data["i(vdd)"], corner.vdd, start, end) * 1e3
     result["vctrl"] = np.interp(result["times"], t, data["v(xcore.vctrl)"])
-    result["probe_gap_ui"] = (div[1] - div[0]) / T_REF
+    result["probe_gap_ui"] = gap
     result["loop_wall_s"] = wall
     return result
 

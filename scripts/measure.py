@@ -87,16 +87,20 @@ def phase_errors(ref_edges, div_edges):
     return np.array(times), np.array(errors), missing
 
 
+def window_mean(t, v, start, stop):
+    """Time average of V between START and STOP, by the trapezoid rule on the simulator's points."""
+    t, v = checked(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("averaging window lies outside the waveform")
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    values = np.interp(grid, t, v)
+    return np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start)
+
+
 def average_power(t, current, vdd, start, stop):
     """Power that a supply of VDD delivers between START and STOP.
 
     CURRENT is the ngspice branch current of the voltage source, which is negative
     when the source delivers power, so the sign is turned here.
     """
-    t, current = checked(t, current)
-    if not (t[0] <= start < stop <= t[-1]):
-        raise MeasureError("power window lies outside the waveform")
-    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
-    values = np.interp(grid, t, current)
-    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
-    return -vdd * charge / (stop - start)
+    return -vdd * window_mean(t, current, start, stop)

@@ -1,0 +1,185 @@
+"""Settling run: transistor bias, detector, pump, filter and regulator around the fitted ring and divider."""
+
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+import lock_figures
+import loop
+import measure
+import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDIN = ROOT / "benches" / "behavioural" / "fitted_ring_divider.spice"
+CORE = ROOT / "top" / "dravik_core.spice"
+REPLACED = ("dravik_ring", "dravik_phsel", "dravik_counter", "dravik_outbuf")
+STANDIN_PORTS = ["VREG", "VDD", "VSS", "DIV"]
+SAVED = ["v(ref)", "v(div)", "v(xcore.vctrl)", "v(xcore.vreg)"]
+# No net toggles at the ring's rate, so the step only has to follow the pump's pulses and the
+# regulator. REF and DIV edges are breakpoints.
+MAX_STEP = loop.T_REF / 40
+RESIDUAL = 0.01
+CORRECTION_CYCLE = 3
+
+
+class SettlingError(RuntimeError):
+    pass
+
+
+# CORE WITH THE STAND-IN
+def logical_lines(text):
+    """Netlist lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def settling_core(core_text, params):
+    """dravik_core with ring, selector, counter and output buffer replaced by one fitted stand-in.
+
+    Wire loads of the nets that only the replaced blocks touched go with them, and so does a port
+    left unconnected (OUT), since a net with nothing but a capacitor on it has no DC path.
+    """
+    lines = logical_lines(core_text)
+    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt dravik_core")]
+    if len(heads) != 1:
+        raise SettlingError("the core netlist must hold exactly one .subckt dravik_core")
+    ports = lines[heads[0]].split()[2:]
+    body = [line for line in lines[heads[0] + 1:] if not line.lower().startswith(".ends")]
+
+    kept = []
+    for line in body:
+        words = line.split(";")[0].split()
+        if words and words[0][0].lower() == "x" and words[-1].lower() in REPLACED:
+            continue
+        kept.append(line)
+    kept.append(f"xfit {' '.join(STANDIN_PORTS)} fitted_ring_divider {params}")
+
+    def nets(line):
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            return []
+        if words[0][0].lower() == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            return [word.lower() for word in nodes[:-1]]
+        if words[0][0].lower() in "rc":
+            return [word.lower() for word in words[1:3]]
+        raise SettlingError(f"the core holds a device the stand-in step does not know: {line}")
+
+    def is_load(line):
+        words = line.split()
+        return bool(words) and words[0][0].lower() == "c"
+
+    driven = set()
+    for line in kept:
+        if not is_load(line):
+            driven.update(nets(line))
+    loads = [line for line in kept if is_load(line)]
+    dropped = [line for line in loads if not set(nets(line)) - {"vss"} <= driven]
+    ports = [port for port in ports if port.lower() in driven]
+    body = [line for line in kept if line not in dropped]
+    text = "\n".join([f".subckt dravik_core_settling {' '.join(ports)}", *body,
+                      ".ends dravik_core_settling"])
+    return text, ports
+
+
+def instance_line(ports):
+    nets = ["0" if port.upper() == "VSS" else port.lower() for port in ports]
+    return f"xcore {' '.join(nets)} dravik_core_settling"
+
+
+# DECK
+def settling_deck(corner, setting, fit, first_ref, hold_release, stop):
+    """Settling deck; FIRST_REF None holds REF and the loop open, as the probe needs."""
+    core, ports = settling_core(CORE.read_text(), fit.params())
+    lines = [
+        *loop.loop_sources(corner, setting, first_ref, hold_release, stop),
+        "",
+        "* CORE WITH THE FITTED RING AND DIVIDER",
+        instance_line(ports),
+        *fit.models(setting.n, setting.m),
+        f".ic v(xcore.vctrl)={fit.vctrl_lock:.5f} v({loop.FILTER_NODE})={fit.vctrl_lock:.5f}",
+        "",
+        *loop.transient_lines(MAX_STEP, stop, SAVED, "settling.dat"),
+    ]
+    title = (f"settling run at band {setting.band}, N {setting.n} m {setting.m}, "
+             f"transistor bias, detector, pump, filter and regulator, fitted ring and divider")
+    return (f"{title}\n{corner.header}\n{corner.cells}.include {STANDIN}\n{core}\n"
+            f".options method=trap\n\n" + "\n".join(lines) + "\n.end\n")
+
+
+def probe(corner, setting, fit):
+    """First DIV edge after the hold lead, with REF held and the loop open."""
+    stop = loop.RESET_RELEASE + loop.PROBE_CYCLES * loop.T_REF
+    folder = corner.folder / "settling_probe"
+    spice.run(settling_deck(corner, setting, fit, None, stop + 1e-9, stop), folder, "probe")
+    data = spice.read_wrdata(folder / "settling.dat", SAVED)
+    div = measure.rising_edges(data["time"], data["v(div)"], corner.vdd / 2)
+    div = div[div > loop.RESET_RELEASE + loop.HOLD_LEAD + 1e-9]
+    if len(div) < 1:
+        raise SettlingError("the settling probe gave no divider edge")
+    return div[0]
+
+
+# LENGTH
+def slow_time_constant(icp, resistance, c1, c2, kvco, ratio):
+    """Time constant of the slowest closed-loop pole of the continuous third-order loop."""
+    if min(icp, resistance, c1, c2, kvco, ratio) <= 0:
+        raise SettlingError("loop parameters must be positive")
+    gain = icp * kvco / (ratio * (c1 + c2))
+    zero = resistance * c1
+    pole = resistance * c1 * c2 / (c1 + c2)
+    roots = np.roots([pole, 1, gain * zero, gain])
+    if np.any(roots.real >= 0):
+        raise SettlingError(f"the continuous loop is not stable: poles {roots}")
+    return 1 / np.min(-roots.real)
+
+
+def settle_cycles(tau):
+    """Reference cycles for a pole of time constant TAU to fall to 1 % of its start."""
+    return math.ceil(math.log(1 / RESIDUAL) * tau / loop.T_REF)
+
+
+# RUN AND ANALYSIS
+def analyse(t, ref_wave, div_wave, vctrl_wave, vdd, first_ref, ratio, target):
+    ref = measure.rising_edges(t, ref_wave, vdd / 2)
+    ref = ref[ref >= first_ref - 1e-12]
+    div = measure.rising_edges(t, div_wave, vdd / 2)
+    matched, lags = lock_figures.matched_lags(ref, div)
+    window = lock_figures.window(ref, div, ratio, target)
+    vctrl, vctrl_before = lock_figures.mid_cycle(ref[:-1], t, vctrl_wave)
+    return {
+        "times": ref, "lags_ui": lags, "vctrl": vctrl, "window": window,
+        "slips": lock_figures.slips(ref, div, first_ref),
+        "correction": lock_figures.correction(lags[0], vctrl_before, vctrl[CORRECTION_CYCLE]),
+        "vctrl_change_mv": (vctrl[CORRECTION_CYCLE] - vctrl_before) * 1e3,
+    }
+
+
+def run(corner, setting, fit, cycles, step_ui=loop.STEP_UI):
+    """Probe for the DIV edge, then CYCLES reference cycles with REF STEP_UI behind it."""
+    started = time.time()
+    anchor = probe(corner, setting, fit)
+    first_ref = anchor + step_ui * loop.T_REF
+    stop = first_ref + (cycles + 0.5) * loop.T_REF
+    deck = settling_deck(corner, setting, fit, first_ref, anchor - loop.HOLD_LEAD, stop)
+    folder = corner.folder / "settling"
+    spice.run(deck, folder, "settling", timeout=4 * 3600)
+    data = spice.read_wrdata(folder / "settling.dat", SAVED)
+    result = analyse(data["time"], data["v(ref)"], data["v(div)"], data["v(xcore.vctrl)"],
+                     corner.vdd, first_ref, setting.n + setting.m / 4, fit.target)
+    result["wall_s"] = time.time() - started
+    return result
+
+
+def write_cycles(path, result):
+    with open(path, "w") as table:
+        table.write("time_s,phase_error_ui,vctrl_v\n")
+        for when, error, volts in zip(result["times"], result["lags_ui"], result["vctrl"]):
+            table.write(f"{when:.6e},{error:.6f},{volts:.6f}\n")

@@ -1,0 +1,48 @@
+"""Ten reference cycles of the whole transistor loop, started in lock with REF a small known offset late."""
+
+import time
+
+import lock_figures
+import loop
+import measure
+import spice
+
+CYCLES = 10
+POWER_CYCLES = 8
+
+
+def analyse(t, data, vdd, first_ref, n, m):
+    ref = measure.rising_edges(t, data["v(ref)"], vdd / 2)
+    ref = ref[ref >= first_ref - 1e-12]
+    if len(ref) < CYCLES + 1:
+        raise lock_figures.LockError(f"the run holds {len(ref)} REF edges, {CYCLES + 1} are needed")
+    div = measure.rising_edges(t, data["v(div)"], vdd / 2)
+    out = measure.rising_edges(t, data["v(spine5)"], vdd / 2)
+    matched, lags = lock_figures.matched_lags(ref, div)
+    counts = lock_figures.cycles_per_period(matched, out)
+    vctrl, vctrl_before = lock_figures.mid_cycle(ref[:-1], t, data["v(xcore.vctrl)"])
+    start, stop = ref[-1 - POWER_CYCLES], ref[-1]
+    return {
+        "times": ref, "lags_ui": lags, "vctrl": vctrl, "counts": counts,
+        "pattern_error": lock_figures.pattern_error(counts, n, m),
+        "slips": lock_figures.slips(ref, div, first_ref),
+        "correction": lock_figures.correction(lags[0], vctrl_before, vctrl[-1]),
+        "vctrl_change_mv": (vctrl[-1] - vctrl_before) * 1e3,
+        "power_mw": measure.average_power(t, data["i(vdd)"], vdd, start, stop) * 1e3,
+    }
+
+
+def run(corner, setting, step_ui=loop.STEP_UI):
+    """Probe for the DIV edge with the loop held, then ten cycles with REF STEP_UI behind it."""
+    started = time.time()
+    anchor, gap = loop.probe(corner, setting)
+    first_ref = anchor + step_ui * loop.T_REF
+    stop = first_ref + (CYCLES + 0.5) * loop.T_REF
+    deck = loop.loop_deck(corner, setting, first_ref, anchor - loop.HOLD_LEAD, stop)
+    folder = corner.folder / "transistor"
+    spice.run(deck, folder, "transistor", timeout=4 * 3600)
+    data = spice.read_wrdata(folder / "loop.dat", loop.SAVED)
+    result = analyse(data["time"], data, corner.vdd, first_ref, setting.n, setting.m)
+    result["probe_gap_ui"] = gap
+    result["wall_s"] = time.time() - started
+    return result
