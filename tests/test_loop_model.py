@@ -1,0 +1,231 @@
+import json
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from model import loop_model as lm
+
+LEVELS = (0.665, 0.700, 0.735)
+KVCO = 1.8e9
+ICP = 5e-6
+R, C1, C2 = 10e3, 90e-12, 5e-12
+GAIN = 4 / 3
+
+
+def record(kvco=KVCO, icp=ICP, pole=40e6, mismatch=0.0, curvature=0.0, reset=200e-12):
+    bands = []
+    for band in range(lm.BANDS):
+        f_pre = 562.5e6 * 1.02 ** (band - 44)
+        bands.append([f_pre + kvco * (v - LEVELS[1]) + curvature * (v - LEVELS[1]) ** 2
+                      for v in LEVELS])
+    return {"vlo_v": LEVELS[0], "vpre_v": LEVELS[1], "vhi_v": LEVELS[2],
+            "pump_up_a": [[icp * (1 + mismatch) * 2 ** (k / 2) for k in range(4)]] * 3,
+            "pump_dn_a": [[icp * 2 ** (k / 2) for k in range(4)]] * 3,
+            "r_ohm": R, "c1_f": C1, "c2_f": C2, "ldo_gain": GAIN, "ldo_pole_hz": pole,
+            "reset_up_s": reset, "reset_dn_s": reset, "bands_hz": bands}
+
+
+def blocks(cold=None, hot=None, **values):
+    cold = cold or record(**values)
+    hot = hot or cold
+    return lm.Blocks.from_dict({"corner": "tt", "vdd_v": 1.2, "at": {"-40": cold, "125": hot}})
+
+
+def continuous_bandwidth(icp, kvco, ratio, pole=None):
+    """-3 dB bandwidth of the continuous-time loop Icp Kvco Z(s) P(s) / (ratio s)."""
+    series = C1 * C2 / (C1 + C2)
+
+    def gain(f):
+        s = 2j * math.pi * f
+        z = (1 + s * R * C1) / (s * (C1 + C2) * (1 + s * R * series))
+        p = 1 / (1 + s / (2 * math.pi * pole)) if pole else 1
+        loop = icp * kvco * z * p / (ratio * s)
+        return abs(loop / (1 + loop))
+
+    return brentq(lambda f: gain(f) - 1 / math.sqrt(2), 1e4, 2e7)
+
+
+# TUNING CURVE
+def test_curve_passes_through_the_three_levels_and_extends_straight():
+    curve = lm.Tuning(LEVELS, (500e6, 560e6, 640e6))
+    assert [curve.value(v) for v in LEVELS] == pytest.approx([500e6, 560e6, 640e6])
+    slope = curve.slope(LEVELS[2])
+    assert curve.value(LEVELS[2] + 0.01) == pytest.approx(640e6 + 0.01 * slope)
+    assert curve.solve(600e6) == pytest.approx(
+        brentq(lambda v: curve.value(v) - 600e6, LEVELS[0], LEVELS[2]))
+
+
+def test_a_band_that_does_not_tune_is_refused():
+    with pytest.raises(lm.ModelError):
+        lm.Tuning(LEVELS, (560e6, 555e6, 550e6)).solve(556e6)
+
+
+def test_frequency_interpolates_in_temperature():
+    cold, hot = record(), record()
+    hot["bands_hz"] = [[f * 0.9 for f in row] for row in hot["bands_hz"]]
+    model = blocks(cold, hot)
+    f_cold = model.frequency(44, LEVELS[1], -40)
+    assert model.frequency(44, LEVELS[1], 125) == pytest.approx(0.9 * f_cold)
+    assert model.frequency(44, LEVELS[1], 42.5) == pytest.approx(0.95 * f_cold)
+
+
+# BLOCKS FILE
+def test_blocks_round_trip(tmp_path):
+    path = tmp_path / "blocks.json"
+    model = blocks()
+    model.generated = "made by the test"
+    model.save(path)
+    again = lm.Blocks.load(path)
+    assert again.generated == "made by the test"
+    assert again.at(27).r_ohm == pytest.approx(R)
+    assert again.frequency(10, 0.71, 27) == pytest.approx(model.frequency(10, 0.71, 27))
+
+
+def test_missing_field_fails(tmp_path):
+    broken = record()
+    del broken["ldo_pole_hz"]
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps({"corner": "tt", "vdd_v": 1.2, "at": {"27": broken}}))
+    with pytest.raises(lm.ModelError, match="ldo_pole_hz"):
+        lm.Blocks.load(path)
+
+
+@pytest.mark.parametrize("value", ["nonsense", -1.0, float("nan")])
+def test_garbled_field_fails(value):
+    broken = record()
+    broken["r_ohm"] = value
+    with pytest.raises(lm.ModelError):
+        blocks(broken)
+
+
+def test_short_band_table_fails():
+    broken = record()
+    broken["bands_hz"] = broken["bands_hz"][:63]
+    with pytest.raises(lm.ModelError):
+        blocks(broken)
+
+
+def test_a_file_that_is_not_json_fails(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text("{ nothing")
+    with pytest.raises(lm.ModelError):
+        lm.Blocks.load(path)
+    with pytest.raises(lm.ModelError):
+        lm.Blocks.load(tmp_path / "absent.json")
+
+
+# LINEAR LOOP AGAINST CONTINUOUS TIME
+@pytest.mark.parametrize("icp", [2e-6, 4e-6])
+def test_bandwidth_matches_the_continuous_loop(icp):
+    """Well below the reference, with the regulator's pole far out, the sampled loop is the
+    continuous one. Setting 0 of the synthetic pump carries ICP."""
+    model = blocks(icp=icp, pole=2e9)
+    bandwidth, _ = lm.closed_loop(model, 11, 1, 0, 44, 27)
+    assert bandwidth == pytest.approx(continuous_bandwidth(icp, KVCO, 11.25), rel=0.03)
+
+
+def test_doubling_the_pump_current_moves_the_bandwidth_as_the_continuous_loop():
+    model = blocks(icp=2e-6, pole=2e9)
+    low, _ = lm.closed_loop(model, 11, 1, 0, 44, 27)
+    high, _ = lm.closed_loop(model, 11, 1, 2, 44, 27)
+    expected = continuous_bandwidth(4e-6, KVCO, 11.25) / continuous_bandwidth(2e-6, KVCO, 11.25)
+    assert high / low == pytest.approx(expected, rel=0.03)
+    assert 1.5 < high / low < 2.5
+
+
+def test_regulator_pole_and_sampling_add_peaking():
+    far, _ = blocks(pole=2e9), None
+    near = blocks(pole=30e6)
+    assert lm.closed_loop(near, 11, 1, 1, 44, 27)[1] > lm.closed_loop(far, 11, 1, 1, 44, 27)[1]
+
+
+def test_higher_ratio_gives_lower_bandwidth():
+    model = blocks()
+    assert lm.closed_loop(model, 12, 0, 1, 44, 27)[0] < lm.closed_loop(model, 9, 0, 1, 44, 27)[0]
+
+
+def test_excessive_gain_is_unstable():
+    with pytest.raises(lm.ModelError):
+        lm.closed_loop(blocks(icp=2e-3), 11, 1, 3, 44, 27)
+
+
+# TIME-DOMAIN LOOP
+def sine_gain(model, frequency, amplitude_ui=0.01, settle=600, count=1000):
+    loop = lm.Loop(model, 27)
+    loop.set_band(44)
+    loop.place_in_lock()
+    cycles = np.arange(1, settle + count + 1)
+    refs = (cycles + amplitude_ui * np.sin(2 * np.pi * frequency * cycles * lm.T_REF)) * lm.T_REF
+    divs = []
+    for ref in refs:
+        divs.extend(loop.advance(ref))
+    divs = np.asarray(divs)
+    nearest = divs[np.abs(divs[None, :] - refs[settle:, None]).argmin(axis=1)]
+    output = nearest / lm.T_REF - cycles[settle:]
+    angle = 2 * np.pi * frequency * cycles[settle:] * lm.T_REF
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones(count)])
+    sine, cosine, _ = np.linalg.lstsq(basis, output, rcond=None)[0]
+    return math.hypot(sine, cosine) / amplitude_ui
+
+
+@pytest.mark.parametrize("frequency", [1e6, 2.5e6])
+def test_time_domain_loop_follows_the_linearised_response(frequency):
+    model = blocks(mismatch=0.02)
+    linear = lm.linearise(model, 11, 1, 1, 44, 27)
+    assert sine_gain(model, frequency) == pytest.approx(linear.magnitude(frequency), rel=0.02)
+
+
+def test_phase_step_starts_at_the_step_and_decays_with_its_sign():
+    errors = lm.phase_step(blocks(), 11, 1, 1, 44, 27, 0.1, 150)
+    assert errors[0] == pytest.approx(-0.1, abs=1e-6)
+    assert np.all(errors[:8] < 0) and np.min(errors) > -0.1 - 1e-6
+    assert abs(errors[-1]) < 0.01
+    late = lm.phase_step(blocks(), 11, 1, 1, 44, 27, -0.1, 3)
+    assert late[0] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_divider_period_is_the_ratio_in_ring_cycles():
+    model = blocks()
+    for n, m in [(9, 0), (10, 3), (12, 0)]:
+        loop = lm.Loop(model, 27)
+        loop.set_ratio(n, m)
+        loop.set_band(44)
+        loop.hold(True)
+        loop.preset("pre")
+        edges = []
+        for k in range(1, 41):
+            edges.extend(loop.advance(k * lm.T_REF))
+        f_ring = model.frequency(44, LEVELS[1], 27)
+        period = np.mean(np.diff(edges[-20:]))
+        assert period == pytest.approx((n + m / 4) / f_ring, rel=1e-6)
+
+
+def test_preset_levels_move_the_divider_count():
+    model = blocks()
+    counts = {}
+    for level in ("lo", "hi"):
+        loop = lm.Loop(model, 27)
+        loop.set_band(44)
+        loop.hold(True)
+        loop.preset(level)
+        counts[level] = sum(len(loop.advance(k * lm.T_REF)) for k in range(1, 1025))
+    assert counts["hi"] - counts["lo"] == pytest.approx(
+        1024 / 11.25 * KVCO * (LEVELS[2] - LEVELS[0]) / 50e6, abs=3)
+
+
+def test_a_reference_edge_in_the_past_fails():
+    loop = lm.Loop(blocks(), 27)
+    loop.advance(lm.T_REF)
+    with pytest.raises(lm.ModelError):
+        loop.advance(lm.T_REF / 2)
+
+
+def test_settings_out_of_range_fail():
+    loop = lm.Loop(blocks(), 27)
+    for call, value in [(loop.set_band, 64), (loop.set_icp, 4), (loop.preset, "mid")]:
+        with pytest.raises(lm.ModelError):
+            call(value)
+    with pytest.raises(lm.ModelError):
+        loop.set_ratio(12, 1)
