@@ -14,8 +14,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
-import osc  # noqa: E402
 import spice  # noqa: E402
+from characterise import (BenchError, bits, code_drivers, filter_values,  # noqa: E402,F401
+                          locked_setting, parse_values, pump_current, pump_setting)
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bias", "pfd", "cp", "lpf", "ldo", "ring", "phsel", "counter", "outbuf"]
@@ -24,8 +25,6 @@ T_REF = 1 / F_REF
 N_INT, M_FRAC = 11, 1
 F_TARGET = F_REF * (N_INT + M_FRAC / 4)
 ICP_SETTING = 1
-ICP_STEPS_UA = (7, 9, 11, 13)
-ICP_KVCO_DESIGN = 9e-6 * 1e9
 EDGE = 100e-12
 RESET_RELEASE = 10e-9
 HOLD_LEAD = 3e-9
@@ -35,10 +34,6 @@ WINDOW_CYCLES = 32
 LOCK_PPM = 100
 SAVED = ["v(ref)", "v(div)", "v(spine5)", "v(xcore.vctrl)", "v(xcore.vreg)", "i(vdd)"]
 FILTER_NODE = "xcore.xlpf.nz"
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -100,19 +95,6 @@ class Corner:
 
 
 # STIMULUS
-def bits(prefix, value, width):
-    return {f"{prefix}{bit}": bool(value >> bit & 1) for bit in range(width)}
-
-
-def code_drivers(levels, vdd):
-    """Static codes, each from a DC source through the 2 kOhm output resistance of a logic gate."""
-    lines = []
-    for net, high in levels.items():
-        lines.append(f"vset_{net} set_{net} 0 {vdd if high else 0}")
-        lines.append(f"rset_{net} set_{net} {net} 2k")
-    return lines
-
-
 def step_source(name, start_high, when, vdd):
     """One step at WHEN through a kit inverter, which turns the source over."""
     before, after = (0, vdd) if start_high else (vdd, 0)
@@ -212,163 +194,6 @@ def analyse(ref_edges, div_edges, out_edges, first_ref):
         "late_missing": late_missing,
         "locked": abs(ppm) <= LOCK_PPM and late_missing == 0,
     }
-
-
-def parse_values(log, names):
-    """Values printed by ngspice as 'name = number' (print and meas lines)."""
-    found = {}
-    for line in log.splitlines():
-        words = line.replace("=", " = ").split()
-        for index, word in enumerate(words[:-2]):
-            key = word.lower()
-            if key in names and words[index + 1] == "=":
-                try:
-                    found[key] = float(words[index + 2])
-                except ValueError:
-                    pass
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"ngspice printed no {', '.join(missing)}")
-    return found
-
-
-# OSCILLATOR, PUMP AND FILTER AT THE CORNER
-class Oscillator:
-    """Frequency of one band at one control voltage, on the osc bench's circuit."""
-
-    def __init__(self, corner):
-        self.corner = corner
-        self.runs = 0
-        self.known = {}
-
-    def frequency(self, band, vctrl):
-        key = (band, round(vctrl, 5))
-        if key not in self.known:
-            self.known[key] = self.simulate(band, vctrl)
-        return self.known[key]
-
-    def simulate(self, band, vctrl):
-        self.runs += 1
-        vdd = self.corner.vdd
-        stop = 40 / F_TARGET
-        deck = osc.circuit(vdd, self.corner.header, self.corner.cells, f"VCT VSRC 0 {vctrl:.5f}",
-                           osc.code_levels(band, vdd), ".ic v(xring.n1)=0.6 v(xring.n1b)=0.05")
-        deck += "\n".join([
-            ".control",
-            "set num_threads=1",
-            f"tran {1 / F_TARGET / 50:.4g} {stop:.4g} 0 {1 / F_TARGET / 50:.4g}",
-            f"meas tran tspan trig v(p0) val={vdd / 2} rise=4 targ v(p0) val={vdd / 2} rise=12",
-            "let freq = 8 / tspan",
-            "print freq",
-            "print v(vlo)[0] v(vpre)[0] v(vhi)[0]",
-            ".endc",
-            ".end",
-        ]) + "\n"
-        log = spice.run(deck, self.corner.folder / "osc", f"osc{self.runs:02d}")
-        values = parse_values(log, ["freq", "v(vlo)[0]", "v(vpre)[0]", "v(vhi)[0]"])
-        self.ladder = (values["v(vlo)[0]"], values["v(vpre)[0]"], values["v(vhi)[0]"])
-        return values["freq"]
-
-    def search(self, vctrl):
-        """Six-step successive approximation on the band, then the nearer neighbour."""
-        band = 0
-        for bit in range(5, -1, -1):
-            trial = band | 1 << bit
-            if self.frequency(trial, vctrl) <= F_TARGET:
-                band = trial
-        low = self.frequency(band, vctrl)
-        if band < 63:
-            high = self.frequency(band + 1, vctrl)
-            if abs(high - F_TARGET) < abs(low - F_TARGET):
-                return band + 1, high
-        return band, low
-
-
-def pump_current(corner, vctrl, icp):
-    """Up and down currents of the pump at setting ICP into a source held at VCTRL."""
-    vdd = corner.vdd
-    levels = {"en": True, "preset": False, "vsel1": False, "vsel0": True,
-              "up": True, "upb": False, "dn": False, "dnb": True, **bits("icp", icp, 2)}
-    lines = [
-        f"vdd vdd 0 {vdd}",
-        *code_drivers(levels, vdd),
-        "xbias vdd 0 en vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias",
-        "xcp vdd 0 ib_cp up upb dn dnb icp1 icp0 preset vsel1 vsel0 vlo vpre vhi vctrl dravik_cp",
-        f"vhold vctrl 0 {vctrl:.5f}",
-        f".nodeset v(vlo)={0.554 * vdd:.4f} v(vpre)={0.583 * vdd:.4f} v(vhi)={0.6125 * vdd:.4f}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let icp_up = i(vhold)",
-        "print icp_up",
-        "alter vset_up dc=0",
-        f"alter vset_upb dc={vdd}",
-        f"alter vset_dn dc={vdd}",
-        "alter vset_dnb dc=0",
-        "op",
-        "let icp_dn = -i(vhold)",
-        "print icp_dn",
-        ".endc",
-    ]
-    log = spice.run(corner.deck("pump current at the locked control", "\n".join(lines)),
-                    corner.folder / "pump", "pump")
-    values = parse_values(log, ["icp_up", "icp_dn"])
-    if values["icp_up"] <= 0 or values["icp_dn"] <= 0:
-        raise BenchError(f"pump currents have the wrong sign: {values}")
-    return values["icp_up"], values["icp_dn"]
-
-
-def filter_values(corner):
-    """R, C1 and C2 of the filter from its admittance at 1 kHz and 100 MHz."""
-    lines = [
-        "vac top 0 dc 0 ac 1",
-        "xlpf top 0 dravik_lpf",
-        ".control",
-        "set num_threads=1",
-        "ac lin 1 1k 1k",
-        "let c_low = imag(-i(vac)) / (2 * pi * 1e3)",
-        "print c_low",
-        "ac lin 1 100meg 100meg",
-        "let g_high = real(-i(vac))",
-        "let c_high = imag(-i(vac)) / (2 * pi * 1e8)",
-        "print g_high c_high",
-        ".endc",
-    ]
-    log = spice.run(corner.deck("filter values from its admittance", "\n".join(lines)),
-                    corner.folder / "filter", "filter")
-    values = parse_values(log, ["c_low", "g_high", "c_high"])
-    if values["g_high"] <= 0 or values["c_high"] <= 0 or values["c_low"] <= values["c_high"]:
-        raise BenchError(f"filter admittance makes no sense: {values}")
-    return 1 / values["g_high"], values["c_low"] - values["c_high"], values["c_high"]
-
-
-def locked_setting(corner):
-    """Band nearest 562.5 MHz at VPRE, then the VCTRL that gives 562.5 MHz in it."""
-    osc_bench = Oscillator(corner)
-    vdd = corner.vdd
-    band, f_pre = osc_bench.search(0.583 * vdd)
-    vlo, vpre, vhi = osc_bench.ladder
-    f_lo = osc_bench.frequency(band, vlo)
-    f_hi = osc_bench.frequency(band, vhi)
-    gain = (f_hi - f_lo) / (vhi - vlo)
-    if gain <= 0:
-        raise BenchError(f"band {band} does not tune: {f_lo:.4g} Hz at VLO, {f_hi:.4g} Hz at VHI")
-    vctrl = vlo + (F_TARGET - f_lo) / gain
-    vctrl += (F_TARGET - osc_bench.frequency(band, vctrl)) / gain
-    if not vlo - 0.02 <= vctrl <= vhi + 0.02:
-        raise BenchError(f"band {band} needs {vctrl:.4f} V for 562.5 MHz, outside the window")
-    icp = pump_setting(gain)
-    return Setting(band, vctrl, icp=icp), {"vlo_v": vlo, "vpre_v": vpre, "vhi_v": vhi,
-                                           "kvco_mhz_per_v": gain / 1e6, "icp_setting": icp,
-                                           "osc_runs": osc_bench.runs}
-
-
-def pump_setting(kvco):
-    """The pump setting whose Icp times KVCO lies nearest the design's 9 uA at 1 GHz/V."""
-    if kvco <= 0:
-        raise BenchError("the oscillator gain must be positive")
-    error = [abs(np.log(step * 1e-6 * kvco / ICP_KVCO_DESIGN)) for step in ICP_STEPS_UA]
-    return int(np.argmin(error))
 
 
 # RUNS

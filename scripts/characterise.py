@@ -1,0 +1,408 @@
+"""Block characterisation at a corner: bias ladder, pump, filter, regulator, detector and bands."""
+
+import copy
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import bands  # noqa: E402
+import measure  # noqa: E402
+import osc  # noqa: E402
+import spice  # noqa: E402
+from model import loop_model  # noqa: E402
+
+F_REF = 50e6
+F_TARGET = F_REF * 11.25
+ICP_STEPS_UA = (7, 9, 11, 13)
+ICP_KVCO_DESIGN = 9e-6 * 1e9
+TEMPS = (-40.0, 125.0)
+LEVEL_NODES = ("v(vlo)[0]", "v(vpre)[0]", "v(vhi)[0]")
+# The step on VCTRL is small against the window and large against the regulator's ripple
+# after averaging over a ring period.
+STEP_V = 5e-3
+STEP_AT = 25e-9
+STEP_SPAN = 35e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# STIMULUS
+def bits(prefix, value, width):
+    return {f"{prefix}{bit}": bool(value >> bit & 1) for bit in range(width)}
+
+
+def code_drivers(levels, vdd):
+    """Static codes, each from a DC source through the 2 kOhm output resistance of a logic gate."""
+    lines = []
+    for net, high in levels.items():
+        lines.append(f"vset_{net} set_{net} 0 {vdd if high else 0}")
+        lines.append(f"rset_{net} set_{net} {net} 2k")
+    return lines
+
+
+
+# LOG VALUES
+def run_deck(corner, title, lines, name):
+    """A deck of LINES at the corner, run in a folder of its own; returns the log."""
+    return spice.run(corner.deck(title, "\n".join(lines)), corner.folder / name, name)
+
+
+def parse_values(log, names):
+    """Values printed by ngspice as 'name = number' (print and meas lines)."""
+    found = {}
+    for line in log.splitlines():
+        words = line.replace("=", " = ").split()
+        for index, word in enumerate(words[:-2]):
+            key = word.lower()
+            if key in names and words[index + 1] == "=":
+                try:
+                    found[key] = float(words[index + 2])
+                except ValueError:
+                    pass
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    return found
+
+
+# OSCILLATOR, PUMP AND FILTER AT THE CORNER
+class Oscillator:
+    """Frequency of one band at one control voltage, on the osc bench's circuit."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.runs = 0
+        self.known = {}
+
+    def frequency(self, band, vctrl):
+        key = (band, round(vctrl, 5))
+        if key not in self.known:
+            self.known[key] = self.simulate(band, vctrl)
+        return self.known[key]
+
+    def simulate(self, band, vctrl):
+        self.runs += 1
+        vdd = self.corner.vdd
+        stop = 40 / F_TARGET
+        deck = osc.circuit(vdd, self.corner.header, self.corner.cells, f"VCT VSRC 0 {vctrl:.5f}",
+                           osc.code_levels(band, vdd), ".ic v(xring.n1)=0.6 v(xring.n1b)=0.05")
+        deck += "\n".join([
+            ".control",
+            "set num_threads=1",
+            f"tran {1 / F_TARGET / 50:.4g} {stop:.4g} 0 {1 / F_TARGET / 50:.4g}",
+            f"meas tran tspan trig v(p0) val={vdd / 2} rise=4 targ v(p0) val={vdd / 2} rise=12",
+            "let freq = 8 / tspan",
+            "print freq",
+            "print v(vlo)[0] v(vpre)[0] v(vhi)[0]",
+            ".endc",
+            ".end",
+        ]) + "\n"
+        log = spice.run(deck, self.corner.folder / "osc", f"osc{self.runs:02d}")
+        values = parse_values(log, ["freq", "v(vlo)[0]", "v(vpre)[0]", "v(vhi)[0]"])
+        self.ladder = (values["v(vlo)[0]"], values["v(vpre)[0]"], values["v(vhi)[0]"])
+        return values["freq"]
+
+    def search(self, vctrl):
+        """Six-step successive approximation on the band, then the nearer neighbour."""
+        band = 0
+        for bit in range(5, -1, -1):
+            trial = band | 1 << bit
+            if self.frequency(trial, vctrl) <= F_TARGET:
+                band = trial
+        low = self.frequency(band, vctrl)
+        if band < 63:
+            high = self.frequency(band + 1, vctrl)
+            if abs(high - F_TARGET) < abs(low - F_TARGET):
+                return band + 1, high
+        return band, low
+
+
+def pump_current(corner, vctrl, icp):
+    """Up and down currents of the pump at setting ICP into a source held at VCTRL."""
+    up, down = pump_table(corner, [vctrl])
+    return up[0][icp], down[0][icp]
+
+
+def filter_values(corner):
+    """R, C1 and C2 of the filter from its admittance at 1 kHz and 100 MHz."""
+    lines = [
+        "vac top 0 dc 0 ac 1",
+        "xlpf top 0 dravik_lpf",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1k 1k",
+        "let c_low = imag(-i(vac)) / (2 * pi * 1e3)",
+        "print c_low",
+        "ac lin 1 100meg 100meg",
+        "let g_high = real(-i(vac))",
+        "let c_high = imag(-i(vac)) / (2 * pi * 1e8)",
+        "print g_high c_high",
+        ".endc",
+    ]
+    log = run_deck(corner, "filter values from its admittance", lines, "filter")
+    values = parse_values(log, ["c_low", "g_high", "c_high"])
+    if values["g_high"] <= 0 or values["c_high"] <= 0 or values["c_low"] <= values["c_high"]:
+        raise BenchError(f"filter admittance makes no sense: {values}")
+    return 1 / values["g_high"], values["c_low"] - values["c_high"], values["c_high"]
+
+
+def locked_setting(corner):
+    """Band nearest 562.5 MHz at VPRE, then the VCTRL that gives 562.5 MHz in it."""
+    osc_bench = Oscillator(corner)
+    vdd = corner.vdd
+    band, f_pre = osc_bench.search(0.583 * vdd)
+    vlo, vpre, vhi = osc_bench.ladder
+    f_lo = osc_bench.frequency(band, vlo)
+    f_hi = osc_bench.frequency(band, vhi)
+    gain = (f_hi - f_lo) / (vhi - vlo)
+    if gain <= 0:
+        raise BenchError(f"band {band} does not tune: {f_lo:.4g} Hz at VLO, {f_hi:.4g} Hz at VHI")
+    vctrl = vlo + (F_TARGET - f_lo) / gain
+    vctrl += (F_TARGET - osc_bench.frequency(band, vctrl)) / gain
+    if not vlo - 0.02 <= vctrl <= vhi + 0.02:
+        raise BenchError(f"band {band} needs {vctrl:.4f} V for 562.5 MHz, outside the window")
+    icp = pump_setting(gain)
+    return Setting(band, vctrl, icp=icp), {"vlo_v": vlo, "vpre_v": vpre, "vhi_v": vhi,
+                                           "kvco_mhz_per_v": gain / 1e6, "icp_setting": icp,
+                                           "osc_runs": osc_bench.runs}
+
+
+def pump_setting(kvco):
+    """The pump setting whose Icp times KVCO lies nearest the design's 9 uA at 1 GHz/V."""
+    if kvco <= 0:
+        raise BenchError("the oscillator gain must be positive")
+    error = [abs(np.log(step * 1e-6 * kvco / ICP_KVCO_DESIGN)) for step in ICP_STEPS_UA]
+    return int(np.argmin(error))
+
+
+# CORNER AT EACH TEMPERATURE
+def heated(corner, temp):
+    """The corner with its .temp overridden and a run folder of its own."""
+    copied = copy.copy(corner)
+    copied.header = f"{corner.header}\n.temp {temp:g}\n"
+    copied.folder = Path(corner.folder) / f"temp_{temp:g}"
+    copied.folder.mkdir(parents=True, exist_ok=True)
+    return copied
+
+
+def bias_loads():
+    """The regulator's and the comparators' receiving diodes on the bias's other sinks."""
+    return ["xdldo ib_ldo ib_ldo vdd vdd sg13_lv_pmos w=12u l=2u",
+            "xdwc ib_wc ib_wc vdd vdd sg13_lv_pmos w=12u l=2u"]
+
+
+# PUMP
+def pump_table(corner, levels):
+    """Up and down currents at every setting into VCTRL held at each of LEVELS."""
+    vdd = corner.vdd
+    codes = {"en": True, "preset": False, "vsel1": False, "vsel0": True,
+             "up": False, "upb": True, "dn": False, "dnb": True, "icp1": False, "icp0": False}
+    lines = [
+        f"vdd vdd 0 {vdd}",
+        *code_drivers(codes, vdd),
+        "xbias vdd 0 en vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias",
+        *bias_loads(),
+        "xcp vdd 0 ib_cp up upb dn dnb icp1 icp0 preset vsel1 vsel0 vlo vpre vhi vctrl dravik_cp",
+        f"vhold vctrl 0 {levels[0]:.5f}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for level_index, level in enumerate(levels):
+        lines.append(f"alter vhold dc={level:.5f}")
+        for setting in range(loop_model.SETTINGS):
+            for bit, high in bits("icp", setting, 2).items():
+                lines.append(f"alter vset_{bit} dc={vdd if high else 0}")
+            for direction, sign in (("up", ""), ("dn", "-")):
+                on = {"up": direction == "up", "dn": direction == "dn"}
+                for switch in ("up", "dn"):
+                    lines.append(f"alter vset_{switch} dc={vdd if on[switch] else 0}")
+                    lines.append(f"alter vset_{switch}b dc={0 if on[switch] else vdd}")
+                name = f"{direction}_{level_index}_{setting}"
+                lines += ["op", f"let {name} = {sign}i(vhold)", f"print {name}"]
+    lines.append(".endc")
+    log = run_deck(corner, "pump currents at every setting and window level", lines, "pump")
+    return read_pump(log, len(levels))
+
+
+def read_pump(log, count):
+    """Up and down currents [level][setting] from the pump deck's log."""
+    names = [f"{direction}_{level}_{setting}" for level in range(count)
+             for setting in range(loop_model.SETTINGS) for direction in ("up", "dn")]
+    values = parse_values(log, names)
+    table = {direction: np.array([[values[f"{direction}_{level}_{setting}"]
+                                   for setting in range(loop_model.SETTINGS)]
+                                  for level in range(count)])
+             for direction in ("up", "dn")}
+    for direction, currents in table.items():
+        if np.any(currents <= 0):
+            raise BenchError(f"pump {direction} currents have the wrong sign: {currents}")
+        if np.any(np.diff(currents, axis=1) <= 0):
+            raise BenchError(f"pump {direction} currents do not rise with the setting: {currents}")
+    return table["up"], table["dn"]
+
+
+# DETECTOR
+def reset_pulse(corner, vctrl):
+    """UP and DN widths with REF and DIV in phase, into the pump and filter."""
+    vdd = corner.vdd
+    codes = {"en": True, "hold": False, "preset": False, "vsel1": False, "vsel0": True,
+             "icp1": False, "icp0": True}
+    clock = f"pulse({vdd} 0 2n 100p 100p 9.9n 20n)"
+    half = vdd / 2
+    lines = [
+        f"vdd vdd 0 {vdd}",
+        *code_drivers(codes, vdd),
+        f"vrefs refs 0 {clock}",
+        f"vdivs divs 0 {clock}",
+        "xdref ref refs vdd 0 sg13g2_inv_1",
+        "xddiv div divs vdd 0 sg13g2_inv_1",
+        "xpfd vdd 0 ref div hold up upb dn dnb dravik_pfd",
+        "xbias vdd 0 en vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias",
+        *bias_loads(),
+        "xcp vdd 0 ib_cp up upb dn dnb icp1 icp0 preset vsel1 vsel0 vlo vpre vhi vctrl dravik_cp",
+        "xlpf vctrl 0 dravik_lpf",
+        f".ic v(vctrl)={vctrl:.5f}",
+        "* wire loads as in the core netlist",
+        "cwref ref 0 12f",
+        "cwdiv div 0 12f",
+        *[f"cw{net} {net} 0 3f" for net in ("up", "upb", "dn", "dnb")],
+        "cwib ib_cp 0 20f",
+        "cwvctrl vctrl 0 16f",
+        ".control",
+        "set num_threads=1",
+        "tran 20p 50n",
+        "* the flip-flops may power up either way, so the edges are taken after 40 ns",
+        f"meas tran tur when v(up)={half} rise=1 from=40n",
+        f"meas tran tuf when v(up)={half} fall=1 from=40n",
+        f"meas tran tdr when v(dn)={half} rise=1 from=40n",
+        f"meas tran tdf when v(dn)={half} fall=1 from=40n",
+        "let up_width = tuf - tur",
+        "let dn_width = tdf - tdr",
+        "print up_width dn_width",
+        ".endc",
+    ]
+    return read_reset(run_deck(corner, "detector reset pulse in phase", lines, "pfd"))
+
+
+def read_reset(log):
+    values = parse_values(log, ["up_width", "dn_width"])
+    widths = values["up_width"], values["dn_width"]
+    if not all(0 < width < 2e-9 for width in widths):
+        raise BenchError(f"reset pulse widths make no sense: {widths}")
+    return widths
+
+
+# REGULATOR
+def cycle_average(t, v, period, step):
+    """V on a uniform grid, averaged over one ring period, which takes out the ring's ripple."""
+    grid = np.arange(t[0], t[-1], step)
+    values = np.interp(grid, t, v)
+    width = max(int(round(period / step)), 1)
+    kernel = np.ones(width) / width
+    averaged = np.convolve(values, kernel, mode="valid")
+    return grid[width - 1:] - (width - 1) * step / 2, averaged
+
+
+def first_order_fit(t, vctrl, vreg, start):
+    """Gain and pole of VREG' = (gain VCTRL - VREG) / tau, by least squares on the integrated
+    equation from START, so no derivative of a rippled waveform is taken."""
+    keep = t >= start
+    t, vctrl, vreg = t[keep], vctrl[keep] - vctrl[keep][0], vreg[keep] - vreg[keep][0]
+    if len(t) < 20:
+        raise BenchError("the regulator's step response is too short to fit")
+    step = np.diff(t)
+    drive = np.concatenate([[0], np.cumsum((vctrl[1:] + vctrl[:-1]) / 2 * step)])
+    decay = np.concatenate([[0], np.cumsum((vreg[1:] + vreg[:-1]) / 2 * step)])
+    (a, b), residual, _, _ = np.linalg.lstsq(np.column_stack([drive, -decay]), vreg, rcond=None)
+    if not (a > 0 and b > 0):
+        raise BenchError(f"the regulator's step response is not a first-order rise (a {a}, b {b})")
+    return a / b, b / (2 * math.pi)
+
+
+def regulator(corner, band, level):
+    """VREG against a small VCTRL step, the ring running at BAND as its load."""
+    vdd = corner.vdd
+    control = (f"VCT VSRC 0 pwl(0 {level:.5f} {STEP_AT:.4g} {level:.5f} "
+               f"{STEP_AT + 50e-12:.4g} {level + STEP_V:.5f})")
+    deck = osc.circuit(vdd, corner.header, corner.cells, control, osc.code_levels(band, vdd),
+                       ".ic v(xring.n1)=0.6 v(xring.n1b)=0.05")
+    deck += "\n".join([
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 10p {STEP_AT + STEP_SPAN:.4g} 0 {osc.TMAX}",
+        "wrdata step.txt v(vctrl) v(vreg) v(p0)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    folder = corner.folder / "ldo"
+    spice.run(deck, folder, "step")
+    wave = spice.read_wrdata(folder / "step.txt", ["vctrl", "vreg", "p0"])
+    return regulator_fit(wave["time"], wave["vctrl"], wave["vreg"], wave["p0"], vdd)
+
+
+def regulator_fit(t, vctrl, vreg, tap, vdd):
+    edges = measure.rising_edges(t, tap, vdd / 2)
+    before = edges[(edges > STEP_AT - 10e-9) & (edges < STEP_AT)]
+    if len(before) < 3:
+        raise BenchError("the ring does not run ahead of the regulator's step")
+    period = float(np.mean(np.diff(before)))
+    grid, control = cycle_average(t, vctrl, period, period / 40)
+    _, supply = cycle_average(t, vreg, period, period / 40)
+    return first_order_fit(grid, control, supply, STEP_AT - 2 * period)
+
+
+# BANDS
+def band_table(corner, levels, start_frequency):
+    """Every band at each level, the lowest first, on the osc bench's sweep."""
+    periods = osc.first_periods(start_frequency)
+    margin = osc.FIRST_MARGIN
+    table = np.zeros((bands.BANDS, len(levels)))
+    for point, level in enumerate(levels):
+        table[:, point], periods, _ = osc.characterise(corner.vdd, corner.folder / "bands",
+                                                       corner.header, corner.cells, point, level,
+                                                       periods, margin)
+        margin = osc.NEXT_MARGIN
+    return table * 1e6
+
+
+def search_band(table, target):
+    """The band nearest TARGET at VPRE, as the logic's search ends."""
+    middle = table[:, 1]
+    return int(np.argmin(np.abs(middle - target)))
+
+
+# WHOLE CHARACTERISATION
+def characterise(corner, temps=TEMPS, log=print):
+    """Blocks at the corner's process and supply, at each temperature of TEMPS."""
+    measured = {}
+    for temp in temps:
+        hot = heated(corner, temp)
+        levels, _, start_frequency = osc.startup(hot.vdd, hot.folder / "start", hot.header,
+                                                 hot.cells)
+        if not levels[0] < levels[1] < levels[2]:
+            raise BenchError(f"bias levels out of order at {temp:g} C: {levels}")
+        log(f"{temp:g} C: VLO {levels[0]:.4f} V, VPRE {levels[1]:.4f} V, VHI {levels[2]:.4f} V")
+        up, down = pump_table(hot, levels)
+        resistance, c1, c2 = filter_values(hot)
+        reset_up, reset_down = reset_pulse(hot, levels[1])
+        table = band_table(hot, levels, start_frequency)
+        band = search_band(table, F_TARGET)
+        gain, pole = regulator(hot, band, levels[1])
+        log(f"{temp:g} C: pump setting 1 {up[1][1] * 1e6:.3f} uA up, {down[1][1] * 1e6:.3f} uA down;"
+            f" R {resistance / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF;"
+            f" reset {reset_up * 1e12:.0f}/{reset_down * 1e12:.0f} ps; regulator {gain:.4f},"
+            f" pole {pole / 1e6:.1f} MHz at band {band}")
+        measured[temp] = loop_model.Measured(
+            vlo_v=levels[0], vpre_v=levels[1], vhi_v=levels[2], pump_up_a=up, pump_dn_a=down,
+            r_ohm=resistance, c1_f=c1, c2_f=c2, ldo_gain=gain, ldo_pole_hz=pole,
+            reset_up_s=reset_up, reset_dn_s=reset_down, bands_hz=table)
+    return loop_model.Blocks(corner.name, corner.vdd, measured)

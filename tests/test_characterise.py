@@ -1,0 +1,109 @@
+import math
+
+import numpy as np
+import pytest
+
+import characterise as ch
+
+
+def pump_log(up=7e-6, down=7.1e-6, skip=None):
+    lines = []
+    for level in range(3):
+        for setting in range(4):
+            for direction, value in (("up", up), ("dn", down)):
+                name = f"{direction}_{level}_{setting}"
+                if name != skip:
+                    lines.append(f"{name} = {value * (1 + setting / 4):.6e}")
+    return "\n".join(lines) + "\n"
+
+
+# PUMP
+def test_pump_table_is_read_per_level_and_setting():
+    up, down = ch.read_pump(pump_log(), 3)
+    assert up.shape == down.shape == (3, 4)
+    assert up[2][3] == pytest.approx(7e-6 * 1.75)
+    assert down[0][0] == pytest.approx(7.1e-6)
+
+
+def test_pump_value_missing_fails():
+    with pytest.raises(ch.BenchError, match="dn_1_2"):
+        ch.read_pump(pump_log(skip="dn_1_2"), 3)
+
+
+def test_pump_value_garbled_fails():
+    with pytest.raises(ch.BenchError):
+        ch.read_pump(pump_log().replace("up_0_1 = ", "up_0_1 = x"), 3)
+
+
+def test_pump_current_of_the_wrong_sign_fails():
+    with pytest.raises(ch.BenchError, match="sign"):
+        ch.read_pump(pump_log(down=-7e-6), 3)
+
+
+def test_pump_settings_out_of_order_fail():
+    log = pump_log().replace("up_1_3 = ", "up_1_3 = 1e-7 ; ")
+    with pytest.raises(ch.BenchError):
+        ch.read_pump(log, 3)
+
+
+# DETECTOR
+def test_reset_widths_are_read():
+    assert ch.read_reset("up_width = 2.0e-10\ndn_width = 2.1e-10\n") == (2.0e-10, 2.1e-10)
+
+
+@pytest.mark.parametrize("log", ["up_width = 2e-10\n", "up_width = 2e-10\ndn_width = -1e-10\n",
+                                 "up_width = 2e-10\ndn_width = 5e-9\n"])
+def test_missing_or_absurd_reset_widths_fail(log):
+    with pytest.raises(ch.BenchError):
+        ch.read_reset(log)
+
+
+# REGULATOR
+def rippled_step(gain=4 / 3, pole=40e6, period=1.8e-9, ripple=3e-3, lead=0.0):
+    t = np.arange(0, ch.STEP_AT + ch.STEP_SPAN, 5e-12)
+    rate = 2 * math.pi * pole
+    after = np.clip(t - ch.STEP_AT, 0, None)
+    vctrl = 0.7 + ch.STEP_V * (after > 0)
+    vreg = gain * 0.7 + gain * ch.STEP_V * (1 - np.exp(-rate * after)) * (after > 0)
+    vreg = vreg + ripple * np.sin(2 * np.pi * t / period + 0.3)
+    tap = 0.6 + 0.6 * np.sin(2 * np.pi * (t - lead) / period)
+    return t, vctrl, vreg, tap
+
+
+def test_regulator_gain_and_pole_from_a_rippled_step():
+    gain, pole = ch.regulator_fit(*rippled_step(), vdd=1.2)
+    assert gain == pytest.approx(4 / 3, rel=0.02)
+    assert pole == pytest.approx(40e6, rel=0.1)
+
+
+def test_regulator_pole_twice_as_fast_is_told_apart():
+    _, slow = ch.regulator_fit(*rippled_step(pole=30e6), vdd=1.2)
+    _, fast = ch.regulator_fit(*rippled_step(pole=60e6), vdd=1.2)
+    assert fast / slow == pytest.approx(2, rel=0.15)
+
+
+def test_regulator_that_falls_fails():
+    t, vctrl, vreg, tap = rippled_step(ripple=0)
+    with pytest.raises(ch.BenchError):
+        ch.regulator_fit(t, vctrl, 2 * vreg[0] - vreg, tap, vdd=1.2)
+
+
+def test_regulator_step_without_a_running_ring_fails():
+    t, vctrl, vreg, _ = rippled_step()
+    with pytest.raises(ch.BenchError):
+        ch.regulator_fit(t, vctrl, vreg, np.zeros_like(t), vdd=1.2)
+
+
+def test_cycle_average_takes_out_the_ripple():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = 0.9 + 0.01 * np.sin(2 * np.pi * t / 1.7e-9)
+    _, averaged = ch.cycle_average(t, v, 1.7e-9, 1.7e-9 / 40)
+    assert np.ptp(averaged) < 2e-4
+
+
+# BANDS
+def test_search_takes_the_band_nearest_the_target_at_vpre():
+    table = np.array([[f * 0.95, f, f * 1.05] for f in 400e6 * 1.02 ** np.arange(64)])
+    band = ch.search_band(table, 562.5e6)
+    assert abs(table[band, 1] - 562.5e6) <= np.min(np.abs(table[:, 1] - 562.5e6))
+    assert ch.search_band(table[::-1], 562.5e6) == 63 - band

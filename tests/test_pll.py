@@ -1,0 +1,80 @@
+import math
+
+import pytest
+
+import pll
+from model import icp_table
+from model import loop_model as lm
+from test_loop_model import blocks, record
+
+
+def case(bandwidth, peaking, n=11):
+    found = pll.Case(n, 1, -40, 125, 44, 45, 20, 1, True)
+    found.bandwidth_hz, found.peaking_db = bandwidth, peaking
+    return found
+
+
+# WORST CASE
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_finds_the_extremes_in_either_order(order):
+    found = [case(1.6e6, 1.9, n=9), case(2.9e6, 0.8, n=10), case(2.2e6, 1.2, n=12)][::order]
+    figures = pll.figures(found)
+    assert figures["bw_min_mhz"][0] == pytest.approx(1.6)
+    assert figures["bw_min_mhz"][1].n == 9
+    assert figures["bw_max_mhz"][0] == pytest.approx(2.9)
+    assert figures["bw_max_mhz"][1].n == 10
+    assert figures["peaking_db"][0] == pytest.approx(1.9)
+    assert figures["peaking_db"][1].n == 9
+
+
+def test_worst_of_nothing_or_of_a_missing_value_fails():
+    with pytest.raises(pll.BenchError):
+        pll.worst([], "peaking_db", largest=True)
+    with pytest.raises(pll.BenchError):
+        pll.worst([case(2e6, 1.0), case(math.nan, 1.0)], "bandwidth_hz", largest=False)
+
+
+# LOGIC'S CHOICES
+def test_count_error_covers_the_settings_either_side_of_a_threshold():
+    threshold = icp_table.THRESHOLDS[1]
+    near = pll.count_settings(threshold)
+    assert icp_table.pick(threshold - 1) in near and icp_table.pick(threshold + 1) in near
+    assert len(near) >= 2
+    far = (icp_table.THRESHOLDS[1] + icp_table.THRESHOLDS[2]) // 2
+    assert pll.count_settings(far) == [icp_table.pick(far)]
+
+
+def test_search_ends_on_the_band_nearest_the_target():
+    model = blocks()
+    for n, m in [(9, 0), (11, 1), (12, 0)]:
+        target = (n + m / 4) * lm.F_REF
+        band = pll.search(model, n, m, 27)
+        middle = model.at(27).bands_hz[:, 1]
+        assert abs(middle[band] - target) == pytest.approx(min(abs(middle - target)))
+
+
+def test_drift_steps_the_band_until_vctrl_is_in_the_window():
+    cold = record()
+    hot = record()
+    hot["bands_hz"] = [[f * 0.88 for f in row] for row in hot["bands_hz"]]
+    model = blocks(cold, hot)
+    band = pll.search(model, 11, 1, -40)
+    running = pll.drifted(model, 11, 1, band, 125)
+    assert running > band
+    vctrl = model.curve(running, 125).solve(562.5e6)
+    assert model.at(125).vlo_v <= vctrl <= model.at(125).vhi_v
+    reverse = blocks(hot, cold)
+    band = pll.search(reverse, 11, 1, -40)
+    assert pll.drifted(reverse, 11, 1, band, 125) < band
+
+
+# WHOLE EVALUATION
+def test_every_ratio_is_run_at_both_temperatures_with_the_choice_of_the_other():
+    found = pll.evaluate(blocks(), pll.cases(blocks()))
+    pairs = {(c.n, c.m, c.pick_temp, c.eval_temp) for c in found}
+    assert len(pairs) == 13 * 4
+    assert all(sum(c.picked for c in found if (c.n, c.m, c.pick_temp, c.eval_temp) == pair) == 1
+               for pair in pairs)
+    figures = pll.figures(found)
+    assert figures["bw_min_mhz"][0] <= figures["bw_max_mhz"][0]
+    assert all(math.isfinite(c.bandwidth_hz) for c in found)
