@@ -269,17 +269,19 @@ class Modes:
         self.drive = (np.linalg.inv(vectors) @ b).tolist()
 
     def step(self, x, dt, current):
-        """State after DT, and the integral of each state over DT."""
+        """State after DT, and the integral of VREG over DT."""
+        x0, x1, x2 = x
         modes, integrals = [], []
-        for row, rate, drive in zip(self.to_modes, self.rates, self.drive):
-            z = row[0] * x[0] + row[1] * x[1] + row[2] * x[2]
+        for (r0, r1, r2), rate, drive in zip(self.to_modes, self.rates, self.drive):
+            z = r0 * x0 + r1 * x1 + r2 * x2
             p = phi(rate, dt)
             modes.append(math.exp(rate * dt) * z + drive * current * p)
             integrals.append(z * p + drive * current * chi(rate, dt))
-        back = self.to_state
-        state = [sum(back[i][k] * modes[k] for k in range(3)) for i in range(3)]
-        integral = [sum(back[i][k] * integrals[k] for k in range(3)) for i in range(3)]
-        return state, integral
+        m0, m1, m2 = modes
+        (a0, a1, a2), (b0, b1, b2), (c0, c1, c2) = self.to_state
+        state = [a0 * m0 + a1 * m1 + a2 * m2, b0 * m0 + b1 * m1 + b2 * m2,
+                 c0 * m0 + c1 * m1 + c2 * m2]
+        return state, c0 * integrals[0] + c1 * integrals[1] + c2 * integrals[2]
 
 
 # SAMPLED LOOP
@@ -421,17 +423,18 @@ class Loop:
         gain = self.measured.ldo_gain
         start = self.state[2] / gain
         cycles = (self.tuning.value(start) * dt
-                  + self.tuning.slope(start) * (integral[2] / gain - start * dt))
+                  + self.tuning.slope(start) * (integral / gain - start * dt))
         return state, max(cycles, 0.0)
 
     def _crossing(self, span, current):
-        """Time into the segment at which the ring reaches the next DIV edge, or None."""
+        """Time into the segment at which the ring reaches the next DIV edge, or None with the
+        state and cycles at the end of the segment."""
         needed = self.target - self.phase
-        _, gained = self._segment(span, current)
-        if gained < needed:
-            return None
+        whole = self._segment(span, current)
+        if whole[1] < needed:
+            return None, whole
         low, high = 0.0, span
-        guess = span * needed / gained
+        guess = span * needed / whole[1]
         for _ in range(40):
             state, cycles = self._segment(guess, current)
             if abs(cycles - needed) < 1e-9:
@@ -444,10 +447,10 @@ class Loop:
             guess += (needed - cycles) / rate
             if not low < guess < high:
                 guess = (low + high) / 2
-        return guess
+        return guess, None
 
-    def _evolve(self, dt, current):
-        self.state, cycles = self._segment(dt, current)
+    def _evolve(self, dt, current, result=None):
+        self.state, cycles = result or self._segment(dt, current)
         self.phase += cycles
         self.time += dt
 
@@ -463,7 +466,7 @@ class Loop:
                 if moment is not None and moment < when:
                     when, kind = moment, name
             current = self._current()
-            crossing = self._crossing(when - self.time, current)
+            crossing, whole = self._crossing(when - self.time, current)
             if crossing is not None:
                 self._evolve(crossing, current)
                 self.phase = 0.0
@@ -471,7 +474,7 @@ class Loop:
                 edges.append(self.time)
                 self._divider_edge(ref_time)
                 continue
-            self._evolve(when - self.time, current)
+            self._evolve(when - self.time, current, whole)
             self.time = when
             if kind == "ref":
                 break
