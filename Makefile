@@ -29,10 +29,12 @@ divider: $(READY)
 signoff: $(READY)
 	PATH="$(SIGNOFF_PATH)" signoff run signoff/dravik.toml
 
-# the loop bench's two runs at one corner, and the settling run's lock transient
+# the loop bench's two runs at one corner, the settling run's lock transient and the model's step
 loop: $(READY)
 	$(PYTHON) scripts/loop_bench.py --corner $(CORNER) --out build/loop_$(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/loop_$(CORNER)/phase_error.csv doc/lock_$(CORNER).png settling
+	$(PYTHON) scripts/plot_model_step.py build/loop_$(CORNER)/phase_error.csv \
+		doc/model_step_$(CORNER).png $(CORNER)
 
 # the whole loop on transistors, about an hour a corner; doc/loop_cpu.md records its runs
 loop-full: $(READY)

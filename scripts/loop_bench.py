@@ -8,13 +8,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import characterise  # noqa: E402
 import lock_figures  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
+import model_step  # noqa: E402
 import ring_fit  # noqa: E402
 import settling  # noqa: E402
 import spice  # noqa: E402
 import transistor_run  # noqa: E402
+from model import icp_table, loop_model  # noqa: E402
 
 WORKERS = 2
 
@@ -24,29 +27,35 @@ class BenchError(RuntimeError):
 
 
 # SETTLING SIDE
-def settling_side(corner, setting, fit):
-    """Pump and filter at the locked control, the run length, and the settling run."""
-    icp_up, icp_dn = loop.pump_current(corner, fit.vctrl_lock, setting.icp)
-    resistance, c1, c2 = loop.filter_values(corner)
-    ratio = setting.n + setting.m / 4
-    tau = settling.slow_time_constant((icp_up + icp_dn) / 2, resistance, c1, c2, fit.kvco, ratio)
-    cycles = settling.settle_cycles(tau) + lock_figures.WINDOW_CYCLES
+def settling_side(corner, setting, fit, levels):
+    """The model at the corner sets the run's length, then the settling run and the comparison."""
+    blocks = model_step.corner_blocks(corner, fit, levels)
+    planned = model_step.response(blocks, setting, corner.temp, loop.STEP_UI,
+                                  model_step.LONGEST_CYCLES)
+    cycles = model_step.settled_cycle(planned, loop.STEP_UI) + lock_figures.WINDOW_CYCLES
     result = settling.run(corner, setting, fit, cycles)
-    result.update(icp_up=icp_up, icp_dn=icp_dn, resistance=resistance, c1=c1, c2=c2, tau=tau,
-                  cycles=cycles)
+
+    lags = result["lags_ui"]
+    step = result["window"]["mean_ui"] - lags[0]
+    model = model_step.response(blocks, setting, corner.temp, step, len(lags))
+    result.update(
+        blocks=blocks, cycles=cycles, model_ui=model,
+        model_error_pct=model_step.step_error_pct(lags, model, lock_figures.WINDOW_CYCLES))
     return result
 
 
 # REPORT
 def print_settling(result):
     print("SETTLING RUN (transistor bias, detector, pump, filter and regulator; fitted ring and divider)")
-    print("cycle  time_us  phase_error_ui  vctrl_v")
-    for index, (when, lag, volts) in enumerate(zip(result["times"], result["lags_ui"],
-                                                   result["vctrl"])):
-        print(f"{index:5d}  {when * 1e6:7.4f}  {lag:+.5f}  {volts:.5f}")
+    print("cycle  time_us  phase_error_ui  model_ui  vctrl_v")
+    for index, (when, lag, model, volts) in enumerate(zip(result["times"], result["lags_ui"],
+                                                          result["model_ui"], result["vctrl"])):
+        print(f"{index:5d}  {when * 1e6:7.4f}  {lag:+.5f}  {model:+.5f}  {volts:.5f}")
     window = result["window"]
-    print(f"settling run: {result['cycles']} cycles from the slow time constant of "
-          f"{result['tau'] * 1e6:.3f} us (1 % residual) plus the {lock_figures.WINDOW_CYCLES}-cycle window")
+    print(f"settling run: {result['cycles']} cycles, where the model's residual falls under "
+          f"{model_step.RESIDUAL:.0%} of the step, plus the {lock_figures.WINDOW_CYCLES}-cycle window")
+    print(f"model against the settling run: largest difference {result['model_error_pct']:.2f} % "
+          f"of the step")
     print(f"settling run window: {window['ppm']:+.2f} ppm, mean {window['mean_ui']:+.5f} UI, "
           f"spread {window['spread_ui']:.5f} UI, drift {window['drift_ui']:+.5f} UI")
     print(f"settling run: {result['slips']} slips, VCTRL moved {result['vctrl_change_mv']:+.3f} mV "
@@ -92,16 +101,18 @@ def main(argv=None):
     corner = loop.Corner(args.corner, args.out)
 
     # BAND AND FIT
-    vlo, vpre, vhi = ring_fit.ladder(corner)
-    oscillator = loop.Oscillator(corner)
-    band, _ = oscillator.search(vpre)
-    fit = ring_fit.characterise(corner, band, vlo, vhi, loop.F_TARGET, WORKERS)
-    setting = loop.Setting(band, fit.vctrl_lock, icp=loop.pump_setting(fit.kvco))
+    levels = ring_fit.ladder(corner)
+    oscillator = characterise.Oscillator(corner)
+    band, _ = oscillator.search(levels[1])
+    fit = ring_fit.characterise(corner, band, levels, loop.F_TARGET, WORKERS)
+    f_lo, _, f_hi = fit.level_frequencies()
+    delta = icp_table.delta_count(float(f_lo), float(f_hi), loop.N_INT, loop.M_FRAC)
+    setting = loop.Setting(band, fit.vctrl_lock, icp=icp_table.pick(delta))
 
     # BOTH RUNS
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         short_job = pool.submit(transistor_run.run, corner, setting)
-        settled = settling_side(corner, setting, fit)
+        settled = settling_side(corner, setting, fit, levels)
         short = short_job.result()
 
     settling.write_cycles(corner.folder / "phase_error.csv", settled)
@@ -109,13 +120,16 @@ def main(argv=None):
     print_transistor(short, setting.n, setting.m)
 
     window = settled["window"]
+    measured = settled["blocks"].at(corner.temp)
+    icp_up, icp_dn = measured.pump(setting.icp, fit.vctrl_lock)
     figures = {
-        "band": band, "vctrl_lock_v": fit.vctrl_lock, "vlo_v": vlo, "vhi_v": vhi,
-        "kvco_mhz_per_v": fit.kvco / 1e6, "icp_setting": setting.icp,
-        "ring_current_ma": fit.i0 * 1e3, "ring_supply_pf": fit.csupply * 1e12,
-        "icp_up_ua": settled["icp_up"] * 1e6, "icp_dn_ua": settled["icp_dn"] * 1e6,
-        "r_kohm": settled["resistance"] / 1e3, "c1_pf": settled["c1"] * 1e12,
-        "c2_pf": settled["c2"] * 1e12, "settling_cycles": settled["cycles"],
+        "band": band, "vctrl_lock_v": fit.vctrl_lock, "vlo_v": levels[0], "vpre_v": levels[1],
+        "vhi_v": levels[2], "kvco_mhz_per_v": fit.kvco / 1e6, "gain_count_delta": delta,
+        "icp_setting": setting.icp, "ring_current_ma": fit.i0 * 1e3,
+        "ring_supply_pf": fit.csupply * 1e12, "icp_up_ua": icp_up * 1e6, "icp_dn_ua": icp_dn * 1e6,
+        "r_kohm": measured.r_ohm / 1e3, "c1_pf": measured.c1_f * 1e12, "c2_pf": measured.c2_f * 1e12,
+        "ldo_gain": measured.ldo_gain, "ldo_pole_mhz": measured.ldo_pole_hz / 1e6,
+        "settling_cycles": settled["cycles"], "model_error_pct": settled["model_error_pct"],
         "settling_initial_ui": settled["lags_ui"][0], "lock_ppm": abs(window["ppm"]),
         "settling_spread_ui": window["spread_ui"], "settling_drift_ui": window["drift_ui"],
         "settling_slips": settled["slips"], "settling_correction": settled["correction"],
@@ -140,7 +154,8 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, loop.BenchError, ring_fit.FitError, settling.SettlingError,
-            lock_figures.LockError, spice.SpiceError, measure.MeasureError) as failure:
+    except (BenchError, characterise.BenchError, ring_fit.FitError, settling.SettlingError,
+            model_step.StepError, loop_model.ModelError, lock_figures.LockError, spice.SpiceError,
+            measure.MeasureError, ValueError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

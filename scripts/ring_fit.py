@@ -44,6 +44,10 @@ class RingFit:
         dv = np.asarray(vreg) - self.v0
         return self.target + self.k1 * dv + self.k2 * dv ** 2
 
+    def level_frequencies(self):
+        """Frequencies at VLO, VPRE and VHI, the first, middle and last points."""
+        return np.array([self.points[0][2], self.points[POINTS // 2][2], self.points[-1][2]])
+
     def reach(self):
         """VREG range where the fit holds: the measured span and a quarter of it either side."""
         vreg = np.array([point[1] for point in self.points])
@@ -240,9 +244,10 @@ def supply_capacitance(corner, band, vreg):
     return printed(log, "c_supply")
 
 
-def characterise(corner, band, vlo, vhi, target, workers=2):
-    """Five transistor runs from VLO to VHI at BAND, then the supply capacitance at the locked VREG."""
-    controls = np.linspace(vlo, vhi, POINTS)
+def characterise(corner, band, levels, target, workers=2):
+    """Five transistor runs at BAND, at VLO, VPRE, VHI and halfway between them, then the supply
+    capacitance at the locked VREG."""
+    controls = np.interp(np.linspace(0, 2, POINTS), [0, 1, 2], levels)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         points = list(pool.map(lambda item: measure_point(corner, band, item[1], item[0]),
                                enumerate(controls)))

@@ -1,6 +1,5 @@
 """Settling run: transistor bias, detector, pump, filter and regulator around the fitted ring and divider."""
 
-import math
 import time
 from pathlib import Path
 
@@ -20,7 +19,6 @@ SAVED = ["v(ref)", "v(div)", "v(xcore.vctrl)", "v(xcore.vreg)"]
 # No net toggles at the ring's rate, so the step only has to follow the pump's pulses and the
 # regulator. REF and DIV edges are breakpoints.
 MAX_STEP = loop.T_REF / 40
-RESIDUAL = 0.01
 CORRECTION_CYCLE = 3
 
 
@@ -127,25 +125,6 @@ def probe(corner, setting, fit):
     return div[0]
 
 
-# LENGTH
-def slow_time_constant(icp, resistance, c1, c2, kvco, ratio):
-    """Time constant of the slowest closed-loop pole of the continuous third-order loop."""
-    if min(icp, resistance, c1, c2, kvco, ratio) <= 0:
-        raise SettlingError("loop parameters must be positive")
-    gain = icp * kvco / (ratio * (c1 + c2))
-    zero = resistance * c1
-    pole = resistance * c1 * c2 / (c1 + c2)
-    roots = np.roots([pole, 1, gain * zero, gain])
-    if np.any(roots.real >= 0):
-        raise SettlingError(f"the continuous loop is not stable: poles {roots}")
-    return 1 / np.min(-roots.real)
-
-
-def settle_cycles(tau):
-    """Reference cycles for a pole of time constant TAU to fall to 1 % of its start."""
-    return math.ceil(math.log(1 / RESIDUAL) * tau / loop.T_REF)
-
-
 # RUN AND ANALYSIS
 def analyse(t, ref_wave, div_wave, vctrl_wave, vdd, first_ref, ratio, target):
     ref = measure.rising_edges(t, ref_wave, vdd / 2)
@@ -180,6 +159,7 @@ def run(corner, setting, fit, cycles, step_ui=loop.STEP_UI):
 
 def write_cycles(path, result):
     with open(path, "w") as table:
-        table.write("time_s,phase_error_ui,vctrl_v\n")
-        for when, error, volts in zip(result["times"], result["lags_ui"], result["vctrl"]):
-            table.write(f"{when:.6e},{error:.6f},{volts:.6f}\n")
+        table.write("time_s,phase_error_ui,model_ui,vctrl_v\n")
+        for when, error, model, volts in zip(result["times"], result["lags_ui"], result["model_ui"],
+                                             result["vctrl"]):
+            table.write(f"{when:.6e},{error:.6f},{model:.6f},{volts:.6f}\n")

@@ -1,4 +1,3 @@
-import math
 from pathlib import Path
 
 import pytest
@@ -35,36 +34,3 @@ def test_continued_lines_are_joined():
 def test_a_core_without_its_subckt_fails():
     with pytest.raises(settling.SettlingError):
         settling.settling_core("r1 a b 1k\n", "v0=0.93")
-
-
-# LENGTH
-def loop_with_poles(a, b, c, resistance=10e3, kvco=1e9, ratio=11.25):
-    """Pump, filter and gain whose closed-loop poles sit at -a, -b and -c (rad/s)."""
-    pole = 1 / (a + b + c)
-    zero = (a * b + b * c + c * a) / (a * b * c)
-    gain = a * b * c * pole
-    c1 = zero / resistance
-    series = pole / resistance
-    c2 = series * c1 / (c1 - series)
-    icp = gain * ratio * (c1 + c2) / kvco
-    return icp, resistance, c1, c2, kvco, ratio
-
-
-def test_slow_time_constant_of_a_known_loop():
-    assert settling.slow_time_constant(*loop_with_poles(1e6, 5e6, 2e7)) == pytest.approx(1e-6, rel=1e-6)
-    assert settling.slow_time_constant(*loop_with_poles(2e7, 3e6, 8e6)) == pytest.approx(1 / 3e6, rel=1e-6)
-
-
-def test_twice_the_pump_current_moves_the_time_constant():
-    icp, *rest = loop_with_poles(1e6, 5e6, 2e7)
-    assert settling.slow_time_constant(2 * icp, *rest) == pytest.approx(1.14e-6, rel=0.01)
-
-
-def test_a_missing_parameter_fails():
-    icp, *rest = loop_with_poles(1e6, 5e6, 2e7)
-    with pytest.raises(settling.SettlingError):
-        settling.slow_time_constant(0.0, *rest)
-
-
-def test_cycles_to_one_percent():
-    assert settling.settle_cycles(1e-6) == math.ceil(math.log(100) * 50)

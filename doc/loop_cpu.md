@@ -1,8 +1,9 @@
 # CPU time of the whole transistor loop
 
-The loop bench (`scripts/loop.py`) searches the band, measures the pump and the filter, runs a
-90 ns probe with the loop held open, and then runs the whole transistor loop for 2.5 µs from the
-locked codes with REF 0.1 UI late. The design review put the budget at 20 minutes for about
+The whole transistor loop (`scripts/loop.py`, run by `make loop-full CORNER=tt`) searches the
+band, measures the pump and the filter, runs a probe with the loop held open, and then runs the
+whole loop on transistors for 2.5 µs from the locked codes with REF 0.1 UI late. It was the loop
+bench until the runs below, and it is now a make target outside CI. The design review put the budget at 20 minutes for about
 1.4 × 10⁵ time points and 400 devices, which needs one device evaluation with its share of the
 solve to cost under 5 µs. The kit's PSP devices cost about 10 µs each on this machine, and the
 loop has about 530 devices, so the run is over that budget.
@@ -18,7 +19,6 @@ The loop run is about 70 k time points (T/50 of 562.5 MHz, with more at the edge
 4.7 Newton iterations each, and the device load is 86 to 90 % of the time. The divider went from
 290 to 220 transistors and the static codes lost their driver inverters to bring it down. The
 run is still over the 30 minutes a corner past which the specification has two runs serve in
-its place. That fallback (a settling run with behavioural oscillator and divider fitted to their
-benches, and ten reference cycles on transistors alone) is not built yet and stands in
-`signoff/pending`. Until then the whole loop runs on transistors at each corner, the three
-corners in parallel.
+its place, so the loop bench in CI is now those two runs (`scripts/loop_bench.py`, described in
+the loop bench note). The probe of the runs above lasted 90 ns. It now lasts three reference
+cycles past the divider reset, which still holds two DIV edges after the hold lead.

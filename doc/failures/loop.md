@@ -43,3 +43,23 @@ its balanced point by itself within about 3 ns (ff probe, 30 ns run).
 
 - The loop deck now holds only VCTRL and the filter's inner node, and the ring starts from the
   operating point as it must at power-up.
+
+## Behavioural DIV edge placed on the time step
+
+The first settling run made DIV with a B source, a steep function of the stand-in ring's phase.
+The simulator puts no breakpoint on such an edge, and the detector's gates hold too little
+charge for the step control to notice it, so DIV jumped in one step of up to 0.5 ns. The phase
+error then moved in steps of 0.025 UI, and the detector missed some edges outright.
+
+- The stand-in now makes its quarter-period clock with a d_osc and divides it with a d_fdiv. Their
+  events fall at computed times, and the bridge's ramps are breakpoints, so every DIV edge lies on
+  simulator points.
+
+## Fitted ring load with a second operating point
+
+The stand-in's supply current was the quadratic fitted to the transistor ring's current over the
+window, used at any VREG. With a positive square term the load grows again below about 0.4 V, and
+the settling run's operating point settled at VREG = -107 V, where the regulator cannot hold it.
+
+- The quadratic now holds only over the fitted range and a quarter of it either side, and it
+  continues as its tangent beyond, so the load is a positive conductance at every VREG.
