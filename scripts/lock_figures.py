@@ -5,6 +5,8 @@ import numpy as np
 import measure
 
 WINDOW_CYCLES = 32
+# VCTRL is read after the second reference cycle, before a fast loop can swing back past its start
+CORRECTION_CYCLE = 1
 
 
 class LockError(ValueError):
@@ -120,6 +122,12 @@ def correction(lag_ui, vctrl_before, vctrl_after, resolution=1e-5):
     if abs(change) < resolution:
         raise LockError(f"VCTRL moved {change * 1e3:.4f} mV, too little to read a sign")
     return 1 if np.sign(change) == np.sign(lag_ui) else -1
+
+
+def early_correction(lags, vctrl, vctrl_before):
+    """Sign of the correction at CORRECTION_CYCLE and the VCTRL move that shows it (mV)."""
+    after = vctrl[CORRECTION_CYCLE]
+    return correction(lags[0], vctrl_before, after), (after - vctrl_before) * 1e3
 
 
 def mid_cycle(ref, t, v):

@@ -45,6 +45,13 @@ def settling_side(corner, setting, fit, levels):
 
 
 # REPORT
+def correction_text(result):
+    cycles = lock_figures.CORRECTION_CYCLE + 1
+    return (f"VCTRL moved {result['vctrl_change_mv']:+.3f} mV in the first {cycles} cycles from a "
+            f"{result['lags_ui'][0]:+.4f} UI error, correction "
+            f"{'right' if result['correction'] > 0 else 'WRONG'}")
+
+
 def print_settling(result):
     print("SETTLING RUN (transistor bias, detector, pump, filter and regulator; fitted ring and divider)")
     print("cycle  time_us  phase_error_ui  model_ui  vctrl_v")
@@ -58,9 +65,7 @@ def print_settling(result):
           f"of the step")
     print(f"settling run window: {window['ppm']:+.2f} ppm, mean {window['mean_ui']:+.5f} UI, "
           f"spread {window['spread_ui']:.5f} UI, drift {window['drift_ui']:+.5f} UI")
-    print(f"settling run: {result['slips']} slips, VCTRL moved {result['vctrl_change_mv']:+.3f} mV "
-          f"in the first {settling.CORRECTION_CYCLE + 1} cycles from a {result['lags_ui'][0]:+.4f} UI "
-          f"error, correction {'right' if result['correction'] > 0 else 'WRONG'}")
+    print(f"settling run: {result['slips']} slips; {correction_text(result)}")
 
 
 def print_transistor(result, n, m):
@@ -72,9 +77,7 @@ def print_transistor(result, n, m):
         print(f"{index:5d}  {when * 1e6:7.4f}  {lag:+.5f}  {volts}  {count}")
     print(f"transistor run: output cycles per DIV period {' '.join(map(str, result['counts']))} "
           f"against N + m/4 = {n + m / 4:g}: {result['pattern_error'] or 'right'}")
-    print(f"transistor run: VCTRL moved {result['vctrl_change_mv']:+.3f} mV over the run from a "
-          f"{result['lags_ui'][0]:+.4f} UI error, correction "
-          f"{'right' if result['correction'] > 0 else 'WRONG'}; error at the end "
+    print(f"transistor run: {result['slips']} slips; {correction_text(result)}; error at the end "
           f"{result['lags_ui'][-1]:+.4f} UI")
 
 

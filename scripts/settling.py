@@ -19,7 +19,6 @@ SAVED = ["v(ref)", "v(div)", "v(xcore.vctrl)", "v(xcore.vreg)"]
 # No net toggles at the ring's rate, so the step only has to follow the pump's pulses and the
 # regulator. REF and DIV edges are breakpoints.
 MAX_STEP = loop.T_REF / 40
-CORRECTION_CYCLE = 3
 
 
 class SettlingError(RuntimeError):
@@ -133,11 +132,11 @@ def analyse(t, ref_wave, div_wave, vctrl_wave, vdd, first_ref, ratio, target):
     matched, lags = lock_figures.matched_lags(ref, div)
     window = lock_figures.window(ref, div, ratio, target)
     vctrl, vctrl_before = lock_figures.mid_cycle(ref[:-1], t, vctrl_wave)
+    correction, change = lock_figures.early_correction(lags, vctrl, vctrl_before)
     return {
         "times": ref, "lags_ui": lags, "vctrl": vctrl, "window": window,
         "slips": lock_figures.slips(ref, div, first_ref),
-        "correction": lock_figures.correction(lags[0], vctrl_before, vctrl[CORRECTION_CYCLE]),
-        "vctrl_change_mv": (vctrl[CORRECTION_CYCLE] - vctrl_before) * 1e3,
+        "correction": correction, "vctrl_change_mv": change,
     }
 
 

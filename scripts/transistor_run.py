@@ -21,13 +21,13 @@ def analyse(t, data, vdd, first_ref, n, m):
     matched, lags = lock_figures.matched_lags(ref, div)
     counts = lock_figures.cycles_per_period(matched, out)
     vctrl, vctrl_before = lock_figures.mid_cycle(ref[:-1], t, data["v(xcore.vctrl)"])
+    correction, change = lock_figures.early_correction(lags, vctrl, vctrl_before)
     start, stop = ref[-1 - POWER_CYCLES], ref[-1]
     return {
         "times": ref, "lags_ui": lags, "vctrl": vctrl, "counts": counts,
         "pattern_error": lock_figures.pattern_error(counts, n, m),
         "slips": lock_figures.slips(ref, div, first_ref),
-        "correction": lock_figures.correction(lags[0], vctrl_before, vctrl[-1]),
-        "vctrl_change_mv": (vctrl[-1] - vctrl_before) * 1e3,
+        "correction": correction, "vctrl_change_mv": change,
         "power_mw": measure.average_power(t, data["i(vdd)"], vdd, start, stop) * 1e3,
     }
 

@@ -174,3 +174,11 @@ def test_reads_past_the_waveform_fail():
     t = np.linspace(0, ref[-1], 500)
     with pytest.raises(lock.LockError):
         lock.mid_cycle(ref, t, t)
+
+
+def test_the_correction_is_read_early_before_a_fast_loop_swings_back():
+    lags = [-0.1, -0.09, -0.05, 0.02]
+    vctrl = [0.696, 0.695, 0.699, 0.702]
+    sign, change = lock.early_correction(lags, vctrl, 0.700)
+    assert sign == 1
+    assert change == pytest.approx(-5.0)
