@@ -59,8 +59,9 @@ def print_settling(result):
                                                           result["model_ui"], result["vctrl"])):
         print(f"{index:5d}  {when * 1e6:7.4f}  {lag:+.5f}  {model:+.5f}  {volts:.5f}")
     window = result["window"]
-    print(f"settling run: {result['cycles']} cycles, where the model's residual falls under "
-          f"{model_step.RESIDUAL:.0%} of the step, plus the {lock_figures.WINDOW_CYCLES}-cycle window")
+    settled = result["cycles"] - lock_figures.WINDOW_CYCLES
+    print(f"settling run: {result['cycles']} cycles, {settled} until the model's residual stays under "
+          f"{model_step.RESIDUAL:.0%} of the step and then the {lock_figures.WINDOW_CYCLES}-cycle window")
     print(f"model against the settling run: largest difference {result['model_error_pct']:.2f} % "
           f"of the step")
     print(f"settling run window: {window['ppm']:+.2f} ppm, mean {window['mean_ui']:+.5f} UI, "
