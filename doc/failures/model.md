@@ -1,0 +1,28 @@
+# Model bench failures
+
+## Bandwidth and peaking too high with the present pump
+
+The first model runs (bench model, schematic blocks, present pump at about 7, 9, 11 and 13 µA)
+give up to 5.2 MHz of bandwidth and 3.1 dB of peaking at tt, and 4.8 MHz and 3.9 dB at ss. The
+ICP table picks its settings for currents of 3.25 to 6.25 µA, so every pick carries about twice
+the current the table assumes. The cause is the pending pump scaling (row pump_scale), not the
+model.
+
+- The fix is the pump's new settings. The figures must be taken again once they are in the cell.
+
+## Oscillator gain moves with temperature more than the pump setting can follow
+
+At tt the gain count of the band nearest 562.5 MHz is about 262 at -40 °C and 191 at 125 °C
+(1.37 to 1), and at ss 330 and 235 (1.4 to 1). The window from VLO to VHI covers about ±12 % of
+frequency, so drift tracking from one extreme to the other takes at most one band step, and the
+setting picked at calibration stays in force. A setting picked at -40 °C then runs at 125 °C
+with about 0.73 times the design loop gain, and the reverse with about 1.37 times, against the
+±11 % that the plan holds.
+
+With the pump currents scaled to the table's settings (a model-only check on the tt blocks, not a
+circuit figure), the cases picked and run at the same temperature stay within 1.65 to 2.01 MHz
+and 1.19 dB, while a pick at -40 °C run at 125 °C gives 1.11 MHz, under the 1.5 MHz row.
+
+- Open. The logic must refresh the setting as the temperature moves (for example a new gain count
+  after each band step, or a table indexed by the band's distance from the calibrated one), or
+  the ring's gain must move less with temperature. The bench keeps the cross-temperature cases.
