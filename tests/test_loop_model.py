@@ -229,3 +229,41 @@ def test_settings_out_of_range_fail():
             call(value)
     with pytest.raises(lm.ModelError):
         loop.set_ratio(12, 1)
+
+
+def test_hold_keeps_the_pump_off_and_release_lets_it_act():
+    loop = lm.Loop(blocks(), 27)
+    loop.set_band(44)
+    loop.hold(True)
+    start = loop.vctrl
+    for k in range(1, 21):
+        loop.advance((k + 0.3) * lm.T_REF)
+    assert loop.vctrl == pytest.approx(start, abs=1e-12)
+    loop.hold(False)
+    for k in range(21, 41):
+        loop.advance((k + 0.3) * lm.T_REF)
+    assert loop.vctrl != pytest.approx(start, abs=1e-4)
+
+
+def test_preset_ties_vctrl_and_c1_follows_through_r():
+    loop = lm.Loop(blocks(), 27)
+    loop.preset("hi")
+    cycles = round(R * C1 / lm.T_REF)
+    for k in range(1, cycles + 1):
+        loop.advance(k * lm.T_REF)
+    assert loop.vctrl == pytest.approx(LEVELS[2])
+    assert loop.state[0] == pytest.approx(LEVELS[2] - (LEVELS[2] - LEVELS[1]) / math.e, abs=1e-4)
+    assert loop.vreg == pytest.approx(GAIN * LEVELS[2], rel=1e-3)
+
+
+def test_temperature_can_move_during_a_run():
+    cold, hot = record(), record()
+    hot["bands_hz"] = [[f * 0.9 for f in row] for row in hot["bands_hz"]]
+    loop = lm.Loop(blocks(cold, hot), -40)
+    loop.set_band(44)
+    loop.place_in_lock()
+    for k in range(1, 200):
+        loop.temp = -40 + k * 0.1
+        loop.advance(k * lm.T_REF)
+    assert loop.vctrl > LEVELS[1]
+    assert abs(loop.phase_error_ui) < 0.05
