@@ -141,6 +141,18 @@ def report(blocks, found):
               f" {case.icp:3d}{' ' if case.picked else '*'} {case.eval_temp:6g} {case.band:5d}"
               f" {case.bandwidth_hz / 1e6:7.3f} {case.peaking_db:8.3f}")
     print("* a setting that the count's error allows, not the one picked")
+    groups = {
+        "picked and run at the same temperature":
+            [case for case in found if case.picked and case.pick_temp == case.eval_temp],
+        "picked at one extreme, run at the other":
+            [case for case in found if case.picked and case.pick_temp != case.eval_temp],
+        "at the count's error": [case for case in found if not case.picked],
+    }
+    for name, group in groups.items():
+        if group:
+            worst_of = {key: value for key, (value, _) in figures(group).items()}
+            print(f"{name}: bandwidth {worst_of['bw_min_mhz']:.3f} to {worst_of['bw_max_mhz']:.3f} MHz,"
+                  f" peaking up to {worst_of['peaking_db']:.3f} dB")
 
 
 def cpu_seconds():
