@@ -1,10 +1,10 @@
 .subckt dravik_cp VDD VSS IB UP UPB DN DNB ICP1 ICP0 PRESET VSET_SEL1 VSET_SEL0 VLO VPRE VHI VCTRL
 
 * PMOS MIRROR
-* Every PMOS source is a multiple of one 0.25 uA unit (w=4u l=8u), so the legs ratio exactly.
+* Every PMOS source is a multiple of one unit (w=4u l=8u), so the legs ratio exactly.
 * The settings are 15, 18, 22 and 27 units. Three legs switch in as a thermometer, so each
 * setting sits about 1.22 times above the one below.
-XMPD IB IB VDD VDD sg13_lv_pmos w=4u l=8u m=40 ; 40 units take the 10 uA from the bias
+XMPD IB IB VDD VDD sg13_lv_pmos w=4u l=8u m=41 ; 0.244 uA a unit, which puts setting 0 inside the gain band at ss -40 C
 XMPU0 PSRC IB VDD VDD sg13_lv_pmos w=4u l=8u m=15 ; base leg, long for output resistance
 XMPUA PSRC PBA VDD VDD sg13_lv_pmos w=4u l=8u m=3 ; on from setting 1
 XMPUB PSRC PBB VDD VDD sg13_lv_pmos w=4u l=8u m=4 ; on from setting 2
@@ -38,17 +38,17 @@ XMOC PBC ENC VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * XRLIFT raises NFEED toward VCTRL, so the feed legs see nearly the drain voltage of the UP legs.
 XMPFS NFEED VSS PFEED VDD sg13_lv_pmos w=1u l=0.13u ; always-on copy of XMSU
 XRLIFT NFEED NA VSS rppd w=1u l=120u ; 31 kOhm, about 0.2 V at setting 3, more pushes the feed legs out of saturation at ss
-XMNDC NA NCG NM VSS sg13_lv_nmos w=8u l=2u ; cascode, long against DIBL, at the first pump's current density
+XMNDC NA NCG NM VSS sg13_lv_nmos w=8u l=2u ; cascode, long against DIBL, narrow so NA clears NM by its saturation voltage at 125 C
 XMNDB NM NA VSS VSS sg13_lv_nmos w=1.5u l=2u ; narrow, so its gate clears the cascode's saturation voltage at ff 125 C
 XMNOC NSRC NCG NMO VSS sg13_lv_nmos w=8u l=2u ; output cascode, same as XMNDC
 XMNOB NMO NA VSS VSS sg13_lv_nmos w=1.5u l=2u ; DN source, same as XMNDB
 
 * CASCODE BIAS
-* NCG sits one cascode Vgs above about 0.24 V, so the bottom devices stay saturated and the
+* NCG sits one cascode Vgs above about 0.23 V, so the bottom devices stay saturated and the
 * diode-side cascode keeps about 0.1 V of drain voltage at ff 125 C.
-XMPC NCG IB VDD VDD sg13_lv_pmos w=4u l=8u m=20 ; 5 uA, same unit as the pump legs
+XMPC NCG IB VDD VDD sg13_lv_pmos w=4u l=8u m=20 ; 4.9 uA, same unit as the pump legs
 XMNCB NCG NCG NCS VSS sg13_lv_nmos w=8u l=2u ; same as XMNDC, whose density it meets at setting 2
-XRCB NCS VSS VSS rppd w=1u l=185u ; 48 kOhm, 0.24 V at 5 uA
+XRCB NCS VSS VSS rppd w=1u l=185u ; 48 kOhm, 0.23 V at 4.9 uA
 
 * STEERING SWITCHES
 XMSU VCTRL UPB PSRC VDD sg13_lv_pmos w=1u l=0.13u ; small for low charge injection
