@@ -6,9 +6,10 @@ Every run is a schematic simulation at the typical corner (tt, 1.2 V, 27 C) made
 benches/loop_swap.py, at N = 11, m = 1 and ICP setting 1, against 562.5 MHz.
 
 The runs up to the divider were made with the first version of that script, which drove every
-code through a kit inverter. The script now builds its deck with scripts/loop.py, the loop bench,
+code through a kit inverter. The script now builds its deck with scripts/loop.py, the whole loop,
 where the static codes come through 2 kOhm and only REF, RSTB and HOLD switch through kit
-inverters. The last swap, the ring, is the loop bench itself.
+inverters. The last swap, the ring, is the whole transistor loop, which was the loop bench until
+the bench became two shorter runs and is now `make loop-full`.
 
 ## Testbench
 
