@@ -34,3 +34,32 @@ def test_continued_lines_are_joined():
 def test_a_core_without_its_subckt_fails():
     with pytest.raises(settling.SettlingError):
         settling.settling_core("r1 a b 1k\n", "v0=0.93")
+
+
+# ANALYSIS
+def test_a_settled_run_reads_its_window_and_correction():
+    import numpy as np
+    period = 20e-9
+    t = np.arange(0, 900e-9, 5e-12)
+    first_ref = 30e-9
+    refs = first_ref + period * np.arange(41)
+    lags = np.clip(-0.1 + 0.03 * np.arange(41), None, 0.004) * period
+    divs = refs + lags
+
+    def square(rises, high):
+        corners = [(0.0, 0.0)]
+        for rise in rises:
+            corners += [(rise - 1e-11, 0.0), (rise + 1e-11, 1.2), (rise + high - 1e-11, 1.2),
+                        (rise + high + 1e-11, 0.0)]
+        times, levels = zip(*corners)
+        return np.interp(t, times, levels)
+
+    vctrl = 0.7 - 3e-3 * (t > first_ref)
+    result = settling.analyse(t, square(refs, period / 2), square(divs, 3.5e-9), vctrl, 1.2,
+                              first_ref, 11.25, 562.5e6)
+    assert result["lags_ui"][0] == pytest.approx(-0.1, abs=1e-4)
+    assert result["window"]["ppm"] == pytest.approx(0, abs=0.1)
+    assert result["window"]["spread_ui"] == pytest.approx(0, abs=1e-4)
+    assert result["window"]["mean_ui"] == pytest.approx(0.004, abs=1e-4)
+    assert result["correction"] == 1
+    assert result["slips"] == 0

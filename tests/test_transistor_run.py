@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+import transistor_run
+
+VDD = 1.2
+T_REF = 20e-9
+T_RING = T_REF / 11.25
+RAMP = 20e-12
+
+
+def square(rises, high, t):
+    """Rising edges at RISES, high for HIGH seconds, with RAMP edges."""
+    corners = [(0.0, 0.0)]
+    for rise in rises:
+        for when, level in ((rise - RAMP / 2, 0.0), (rise + RAMP / 2, VDD),
+                            (rise + high - RAMP / 2, VDD), (rise + high + RAMP / 2, 0.0)):
+            corners.append((when, level))
+    times, levels = zip(*corners)
+    return np.interp(t, times, levels)
+
+
+def run_data(ratio=11.25, vctrl_step=-2e-3, supply_ma=3.0):
+    t = np.arange(0, 260e-9, 2e-12)
+    first_ref = 30e-9
+    refs = first_ref + T_REF * np.arange(11)
+    divs = first_ref - 0.1 * T_REF + ratio * T_RING * np.arange(12)
+    ring = 0.3 * T_RING + T_RING * np.arange(int(260e-9 / T_RING))
+    data = {
+        "v(ref)": square(refs, T_REF / 2, t),
+        "v(div)": square(divs, 2 * T_RING, t),
+        "v(spine5)": square(ring, T_RING / 2, t),
+        "v(xcore.vctrl)": 0.7 + vctrl_step * (t > first_ref),
+        "i(vdd)": np.full_like(t, -supply_ma * 1e-3),
+    }
+    return t, data, first_ref
+
+
+def test_a_loop_in_lock_reads_right():
+    t, data, first_ref = run_data()
+    result = transistor_run.analyse(t, data, VDD, first_ref, 11, 1)
+    assert result["lags_ui"][0] == pytest.approx(-0.1, abs=1e-4)
+    assert sorted(set(result["counts"].tolist())) == [11, 12]
+    assert sum(result["counts"][:4]) == 45
+    assert result["pattern_error"] == ""
+    assert result["correction"] == 1
+    assert result["vctrl_change_mv"] == pytest.approx(-2.0)
+    assert result["slips"] == 0
+    assert result["power_mw"] == pytest.approx(3.6, rel=1e-6)
+
+
+def test_a_correction_the_wrong_way_is_read():
+    t, data, first_ref = run_data(vctrl_step=2e-3)
+    assert transistor_run.analyse(t, data, VDD, first_ref, 11, 1)["correction"] == -1
+
+
+def test_a_divider_without_its_quarter_steps_is_caught():
+    t, data, first_ref = run_data(ratio=11.0)
+    result = transistor_run.analyse(t, data, VDD, first_ref, 11, 1)
+    assert result["pattern_error"]
+
+
+def test_a_run_short_of_ten_cycles_fails():
+    t, data, first_ref = run_data()
+    keep = t < first_ref + 5 * T_REF
+    cut = {name: values[keep] for name, values in data.items()}
+    with pytest.raises(ValueError):
+        transistor_run.analyse(t[keep], cut, VDD, first_ref, 11, 1)

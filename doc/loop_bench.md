@@ -54,7 +54,7 @@ The last 32 reference cycles give lock_ppm, the output frequency error against 5
 times the DIV frequency), the spread of the phase error and its drift between the window's two
 halves. The bench fails on a slip, which is any change of the REF count minus the DIV count read
 half a period after each REF edge, and on a correction of the wrong sign, which is VCTRL moving
-the way that grows the first phase error by the end of the second cycle.
+the way that grows the first phase error, read half a period after the second REF edge.
 
 model_error_pct is the largest difference between the model's and the run's responses to the same
 step, as a share of the step. Each response is taken about the mean of its last 32 cycles, since
