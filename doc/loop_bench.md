@@ -102,8 +102,12 @@ the transistor runs on the osc bench's circuit and the block runs, the others fr
 The lock figure is the residual of the loop's slow pole, which the window still sees as a drift of
 about 0.0003 UI. Over the same ten cycles the transistor run moves towards lock a little faster than the
 settling run, by at most 0.008 UI at tt, 0.017 UI at ss and 0.003 UI at ff (about 7, 16 and 3 % of
-the step). The stand-in has neither the ring's tap spacing nor its supply ripple, and we have not
-yet separated the two. The runs were made one corner at a time on a
+the step). Most of it is a start away from lock. With the loop held at the fitted VCTRL, the ring
+in the core ran 1623 ppm slow at tt (the tt run of `make loop`) and 580 ppm slow at ff (the ff
+signoff run), because the osc bench's circuit loads the taps with an inverter and 8 fF each
+rather than with the selector and the output buffer. A ring 1600 ppm slow adds 0.0016 UI a cycle
+to the phase error. The fit moves with the osc bench's circuit, so a circuit that loads the taps
+as the core does removes this offset. The runs were made one corner at a time on a
 machine shared with other simulations, with the two runs of each bench in parallel.
 
 `make loop` runs the bench at tt into `build/loop_tt/` (6.6 minutes, with the same figures as
