@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Loop bench: the settling run on the fitted ring and divider, and ten cycles of the whole transistor loop."""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import characterise  # noqa: E402
+import lock_figures  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+import model_step  # noqa: E402
+import ring_fit  # noqa: E402
+import settling  # noqa: E402
+import spice  # noqa: E402
+import transistor_run  # noqa: E402
+from model import icp_table, loop_model  # noqa: E402
+
+WORKERS = 2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# SETTLING SIDE
+def settling_side(corner, setting, fit, levels):
+    """The model at the corner sets the run's length, then the settling run and the comparison."""
+    blocks = model_step.corner_blocks(corner, fit, levels)
+    planned = model_step.response(blocks, setting, corner.temp, loop.STEP_UI,
+                                  model_step.LONGEST_CYCLES)
+    cycles = model_step.settled_cycle(planned, loop.STEP_UI) + lock_figures.WINDOW_CYCLES
+    result = settling.run(corner, setting, fit, cycles)
+
+    lags = result["lags_ui"]
+    step = result["window"]["mean_ui"] - lags[0]
+    model = model_step.response(blocks, setting, corner.temp, step, len(lags))
+    result.update(
+        blocks=blocks, cycles=cycles, model_ui=model,
+        model_error_pct=model_step.step_error_pct(lags, model, lock_figures.WINDOW_CYCLES))
+    return result
+
+
+# REPORT
+def correction_text(result):
+    cycles = lock_figures.CORRECTION_CYCLE + 1
+    return (f"VCTRL moved {result['vctrl_change_mv']:+.3f} mV in the first {cycles} cycles from a "
+            f"{result['lags_ui'][0]:+.4f} UI error, correction "
+            f"{'right' if result['correction'] > 0 else 'WRONG'}")
+
+
+def print_settling(result):
+    print("SETTLING RUN (transistor bias, detector, pump, filter and regulator; fitted ring and divider)")
+    print("cycle  time_us  phase_error_ui  model_ui  vctrl_v")
+    for index, (when, lag, model, volts) in enumerate(zip(result["times"], result["lags_ui"],
+                                                          result["model_ui"], result["vctrl"])):
+        print(f"{index:5d}  {when * 1e6:7.4f}  {lag:+.5f}  {model:+.5f}  {volts:.5f}")
+    window = result["window"]
+    settled = result["cycles"] - lock_figures.WINDOW_CYCLES
+    print(f"settling run: {result['cycles']} cycles, {settled} until the model's residual stays under "
+          f"{model_step.RESIDUAL:.0%} of the step and then the {lock_figures.WINDOW_CYCLES}-cycle window")
+    print(f"model against the settling run: largest difference {result['model_error_pct']:.2f} % "
+          f"of the step")
+    print(f"settling run window: {window['ppm']:+.2f} ppm, mean {window['mean_ui']:+.5f} UI, "
+          f"spread {window['spread_ui']:.5f} UI, drift {window['drift_ui']:+.5f} UI")
+    print(f"settling run: {result['slips']} slips; {correction_text(result)}")
+
+
+def print_transistor(result, n, m):
+    print("TRANSISTOR RUN (every block on transistors, ten cycles from lock)")
+    print("cycle  time_us  phase_error_ui  vctrl_v  output cycles to the next DIV edge")
+    for index, (when, lag) in enumerate(zip(result["times"], result["lags_ui"])):
+        volts = f"{result['vctrl'][index]:.5f}" if index < len(result["vctrl"]) else "       "
+        count = str(result["counts"][index]) if index < len(result["counts"]) else ""
+        print(f"{index:5d}  {when * 1e6:7.4f}  {lag:+.5f}  {volts}  {count}")
+    print(f"transistor run: output cycles per DIV period {' '.join(map(str, result['counts']))} "
+          f"against N + m/4 = {n + m / 4:g}: {result['pattern_error'] or 'right'}")
+    print(f"transistor run: {result['slips']} slips; {correction_text(result)}; error at the end "
+          f"{result['lags_ui'][-1]:+.4f} UI")
+
+
+def failures(settled, short):
+    found = []
+    if settled["slips"]:
+        found.append(f"the settling run slipped {settled['slips']} cycles")
+    if settled["correction"] < 0:
+        found.append("the settling run corrected the phase error the wrong way")
+    if short["slips"]:
+        found.append(f"the transistor run slipped {short['slips']} cycles")
+    if short["correction"] < 0:
+        found.append("the transistor run corrected the phase error the wrong way")
+    if short["pattern_error"]:
+        found.append(f"the transistor divider count is wrong: {short['pattern_error']}")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
+    parser.add_argument("--out", help="run folder of a hand run")
+    args = parser.parse_args(argv)
+    corner = loop.Corner(args.corner, args.out)
+
+    # BAND AND FIT
+    levels = ring_fit.ladder(corner)
+    oscillator = characterise.Oscillator(corner)
+    band, _ = oscillator.search(levels[1])
+    fit = ring_fit.characterise(corner, band, levels, loop.F_TARGET, WORKERS)
+    f_lo, _, f_hi = fit.level_frequencies()
+    delta = icp_table.delta_count(float(f_lo), float(f_hi), loop.N_INT, loop.M_FRAC)
+    setting = loop.Setting(band, fit.vctrl_lock, icp=icp_table.pick(delta))
+
+    # BOTH RUNS
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        short_job = pool.submit(transistor_run.run, corner, setting)
+        settled = settling_side(corner, setting, fit, levels)
+        short = short_job.result()
+
+    settling.write_cycles(corner.folder / "phase_error.csv", settled)
+    print_settling(settled)
+    print_transistor(short, setting.n, setting.m)
+
+    window = settled["window"]
+    measured = settled["blocks"].at(corner.temp)
+    icp_up, icp_dn = measured.pump(setting.icp, fit.vctrl_lock)
+    figures = {
+        "band": band, "vctrl_lock_v": fit.vctrl_lock, "vlo_v": levels[0], "vpre_v": levels[1],
+        "vhi_v": levels[2], "kvco_mhz_per_v": fit.kvco / 1e6, "gain_count_delta": delta,
+        "icp_setting": setting.icp, "ring_current_ma": fit.i0 * 1e3,
+        "ring_supply_pf": fit.csupply * 1e12, "icp_up_ua": icp_up * 1e6, "icp_dn_ua": icp_dn * 1e6,
+        "r_kohm": measured.r_ohm / 1e3, "c1_pf": measured.c1_f * 1e12, "c2_pf": measured.c2_f * 1e12,
+        "ldo_gain": measured.ldo_gain, "ldo_pole_mhz": measured.ldo_pole_hz / 1e6,
+        "settling_cycles": settled["cycles"], "model_error_pct": settled["model_error_pct"],
+        "settling_initial_ui": settled["lags_ui"][0], "lock_ppm": abs(window["ppm"]),
+        "settling_spread_ui": window["spread_ui"], "settling_drift_ui": window["drift_ui"],
+        "settling_slips": settled["slips"], "settling_correction": settled["correction"],
+        "settling_wall_s": settled["wall_s"],
+        "transistor_initial_ui": short["lags_ui"][0], "transistor_final_ui": short["lags_ui"][-1],
+        "transistor_long_periods": int(sum(short["counts"] > setting.n)),
+        "transistor_periods": len(short["counts"]),
+        "transistor_vctrl_change_mv": short["vctrl_change_mv"],
+        "transistor_correction": short["correction"], "transistor_slips": short["slips"],
+        "power_mw": short["power_mw"], "transistor_wall_s": short["wall_s"],
+        "bench_cpu_s": loop.cpu_seconds(),
+    }
+    for name, value in figures.items():
+        print(spice.figure_line(name, value))
+
+    found = failures(settled, short)
+    if found:
+        raise BenchError("; ".join(found))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, characterise.BenchError, ring_fit.FitError, settling.SettlingError,
+            model_step.StepError, loop_model.ModelError, lock_figures.LockError, spice.SpiceError,
+            measure.MeasureError, ValueError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

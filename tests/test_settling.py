@@ -1,0 +1,65 @@
+from pathlib import Path
+
+import pytest
+
+import settling
+
+CORE = Path(__file__).resolve().parent.parent / "top" / "dravik_core.spice"
+
+
+# CORE WITH THE STAND-IN
+def test_the_stand_in_replaces_ring_divider_and_buffer():
+    text, ports = settling.settling_core(CORE.read_text(), "v0=0.93")
+    lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    models = [words[-1] for words in lines if words[0].lower().startswith("x")]
+    assert not set(models) & set(settling.REPLACED)
+    assert any(words[0] == "xfit" for words in lines)
+    assert "OUT" not in ports and "DIV" in ports and "REF" in ports
+    names = {words[0].lower() for words in lines}
+    assert {"cw_div", "cw_vreg", "cw_vctrl"} <= names
+    assert not {"cw_p0", "cw_p90", "cw_cksel"} & names
+
+
+def test_a_load_on_a_new_ring_output_goes_with_the_ring():
+    core = CORE.read_text().replace("P180 P270 dravik_ring", "P180 P270 PCLK dravik_ring")
+    core = core.replace(".ends dravik_core", "cw_pclk PCLK VSS 6f\n.ends dravik_core")
+    text, _ = settling.settling_core(core, "v0=0.93")
+    assert "cw_pclk" not in text
+
+
+def test_continued_lines_are_joined():
+    assert settling.logical_lines("xa a b\n+ c d sub\nr1 a b 1k") == ["xa a b c d sub", "r1 a b 1k"]
+
+
+def test_a_core_without_its_subckt_fails():
+    with pytest.raises(settling.SettlingError):
+        settling.settling_core("r1 a b 1k\n", "v0=0.93")
+
+
+# ANALYSIS
+def test_a_settled_run_reads_its_window_and_correction():
+    import numpy as np
+    period = 20e-9
+    t = np.arange(0, 900e-9, 5e-12)
+    first_ref = 30e-9
+    refs = first_ref + period * np.arange(41)
+    lags = np.clip(-0.1 + 0.03 * np.arange(41), None, 0.004) * period
+    divs = refs + lags
+
+    def square(rises, high):
+        corners = [(0.0, 0.0)]
+        for rise in rises:
+            corners += [(rise - 1e-11, 0.0), (rise + 1e-11, 1.2), (rise + high - 1e-11, 1.2),
+                        (rise + high + 1e-11, 0.0)]
+        times, levels = zip(*corners)
+        return np.interp(t, times, levels)
+
+    vctrl = 0.7 - 3e-3 * (t > first_ref)
+    result = settling.analyse(t, square(refs, period / 2), square(divs, 3.5e-9), vctrl, 1.2,
+                              first_ref, 11.25, 562.5e6)
+    assert result["lags_ui"][0] == pytest.approx(-0.1, abs=1e-4)
+    assert result["window"]["ppm"] == pytest.approx(0, abs=0.1)
+    assert result["window"]["spread_ui"] == pytest.approx(0, abs=1e-4)
+    assert result["window"]["mean_ui"] == pytest.approx(0.004, abs=1e-4)
+    assert result["correction"] == 1
+    assert result["slips"] == 0
