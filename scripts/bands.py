@@ -30,15 +30,15 @@ def checked(controls, table):
 
 
 def fmin(controls, table):
-    """Band 0 at the lowest control voltage."""
+    """The slowest band at the lowest control voltage, whichever band that is."""
     controls, table = checked(controls, table)
-    return table[0, 0]
+    return table[:, 0].min()
 
 
 def fmax(controls, table):
-    """Band 63 at the highest control voltage."""
+    """The fastest band at the highest control voltage, whichever band that is."""
     controls, table = checked(controls, table)
-    return table[-1, -1]
+    return table[:, -1].max()
 
 
 def step_pct(controls, table):
@@ -155,20 +155,59 @@ def read_table(path):
     return checked(controls, table)
 
 
-def startup_time(t, v, since=0.0, fraction=0.9, least=0.2, tail=0.2):
-    """Time from SINCE until |V| first reaches FRACTION of its swing over the last TAIL of the record.
+def swing_time(t, v, level, since=0.0, settled=4):
+    """Time from SINCE until the pair difference V reaches LEVEL volts in every half cycle after.
 
-    V is the difference of a node pair. A ring that never starts, whose final swing stays
-    under LEAST volts, raises.
+    The half cycles are the stretches between zero crossings. The start is the first point at
+    LEVEL after the last half cycle that stayed under it, and at least SETTLED full half cycles
+    must follow it, so a ring that never starts, stops again, or latches raises.
     """
     t = np.asarray(t, dtype=float)
-    v = np.abs(np.asarray(v, dtype=float))
+    v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 10:
         raise BandError("start-up needs equal time and value vectors")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
         raise BandError("start-up waveform is garbled")
-    final = v[t >= t[-1] - tail * (t[-1] - t[0])].max()
-    if final < least:
-        raise BandError(f"the ring never started (swing {final:.3f} V)")
-    later = (t >= since) & (v >= fraction * final)
-    return t[np.argmax(later)] - since
+    if level <= 0:
+        raise BandError("the swing level must be positive")
+    first = int(np.searchsorted(t, since))
+    sign = v[first:] > 0
+    cuts = first + 1 + np.nonzero(sign[:-1] != sign[1:])[0]
+    bounds = np.concatenate([[first], cuts, [len(t)]])
+    # the last stretch is cut short by the end of the run
+    peaks = np.array([np.abs(v[lo:hi]).max() for lo, hi in zip(bounds[:-2], bounds[1:-1])])
+    weak = np.nonzero(peaks < level)[0]
+    after = 0 if len(weak) == 0 else weak[-1] + 1
+    if len(peaks) - after < settled:
+        raise BandError(f"the pair never holds a swing of {level:.3f} V")
+    lo, hi = bounds[after], bounds[after + 1]
+    reached = lo + int(np.argmax(np.abs(v[lo:hi]) >= level))
+    return t[reached] - since
+
+
+def spacing_error_pct(t, taps, level, start, stop):
+    """Largest error of a quarter spacing, as a share of the period, over the cycles in START..STOP.
+
+    TAPS are P0, P90, P180 and P270 in that order. Each cycle runs from one rise of P0 to the next,
+    and each other tap is timed by its first rise after the cycle starts, so a tap out of order
+    shows as a spacing far from a quarter.
+    """
+    if len(taps) != 4:
+        raise BandError(f"spacing needs four taps, not {len(taps)}")
+    rises = [_window_edges(t, v, level, start, stop)[0] for v in taps]
+    worst = None
+    for begin, end in zip(rises[0][:-1], rises[0][1:]):
+        edges = [begin]
+        for rise in rises[1:]:
+            later = rise[(rise > begin) & (rise < end)]
+            if len(later) == 0:
+                break
+            edges.append(later[0])
+        else:
+            period = end - begin
+            steps = np.diff(edges + [end])
+            error = 100 * np.max(np.abs(steps - period / 4)) / period
+            worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise BandError(f"no whole cycle of the four taps between {start:.4e} and {stop:.4e} s")
+    return float(worst)

@@ -1,7 +1,8 @@
-"""Oscillator bench: bias, regulator and ring over 64 bands at VLO, VPRE and VHI."""
+"""Oscillator bench: bias, regulator and ring over 64 bands at VLO, VPRE and VHI, with the core's tap loads."""
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -12,12 +13,24 @@ import bands  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "top" / "dravik_core.spice"
+CELLS = ("dravik_bias", "dravik_ldo", "dravik_ring", "dravik_phsel", "dravik_counter", "dravik_outbuf")
 LEVELS = ("v(vlo)", "v(vpre)", "v(vhi)")
 TAPS = ("p0", "p90", "p180", "p270")
-START_BAND = 32
-START_NS = 25
-# Relative node capacitance of band c is (INTRINSIC + 63 - c) units. Only the first dwell plan uses it.
-INTRINSIC = 24
+PAIRS = tuple(f"n{k}" for k in range(1, 5))
+# Nets that leave the ring and the selector, with their wire loads read from the core
+LOADED = ("P0", "P90", "P180", "P270", "PCLK", "CKSEL")
+START_BANDS = (0, 63)
+START_NS = 100
+PROBE_NS = 20
+EN_NS = 1
+RELEASE_NS = 2
+# Each pair must reach this difference, about two thirds of the lowest VREG, to count as started
+START_SWING = 0.6
+SPACING_RATIO = (11, 1)
+SPACING_PERIODS = 60
+SPACING_SKIP = 12
 LEAD_NS = 10
 SETTLE_PERIODS = 0.4
 MEASURE_PERIODS = 1.3
@@ -40,17 +53,59 @@ def corner():
     if "SIGNOFF_HEADER" in env:
         return (float(env["SIGNOFF_VDD"]), Path(env["SIGNOFF_DIR"]),
                 Path(env["SIGNOFF_HEADER"]).read_text(), f".include {env['SIGNOFF_NETLIST']}\n")
-    root = Path(__file__).resolve().parent.parent
-    cells = "".join(f".include {root}/cells/{name}.spice\n"
-                    for name in ("dravik_bias", "dravik_ldo", "dravik_ring"))
-    folder = root / "build/osc"
+    cells = "".join(f".include {ROOT}/cells/{name}.spice\n" for name in CELLS)
+    folder = ROOT / "build/osc"
     return 1.2, folder, spice.corner_header("tt", 1.2, 27), cells
 
 
-def circuit(vdd, header, cells, control, bits, kick):
+def core_loads(nets):
+    """Wire loads of NETS, as top/dravik_core.spice places them."""
+    found = {}
+    for line in CORE.read_text().splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0].lower().startswith("cw_") and parts[1] in nets:
+            found[parts[1]] = f"{parts[0]} {parts[1]} 0 {parts[3]}"
+    missing = [net for net in nets if net not in found]
+    if missing:
+        raise spice.SpiceError(f"{CORE} has no wire load on {', '.join(missing)}")
+    return "\n".join(found[net] for net in nets)
+
+
+def static_input(name, high, vdd):
+    """A level into NAME through a kit inverter."""
+    return f"V{name}S {name}S 0 {0 if high else vdd}\nX{name} {name} {name}S VDD 0 sg13g2_inv_1"
+
+
+def spine(start="OUT", sections=5):
+    """The 1 pF clock spine as five RC sections."""
+    lines, node = [], start
+    for index in range(1, sections + 1):
+        lines += [f"RSP{index} {node} SP{index} 20", f"CSP{index} SP{index} 0 200f"]
+        node = f"SP{index}"
+    return "\n".join(lines)
+
+
+def circuit(vdd, header, cells, control, bits, kick, enable=None, divider=None):
+    """Bias, regulator and ring with the core's tap loads.
+
+    ENABLE is a source for ENS, the input of the regulator's enable inverter, and DIVIDER a ratio
+    (N, m) that runs the counter so the selector rotates as in the loop. Without it the selector
+    holds pointer 0, as at an integer ratio.
+    """
     stdcells = spice.kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     bit_lines = "\n".join(
         f"VBS{i} BS{i} 0 {bits[i]}\nXBD{i} B{i} BS{i} VDD 0 sg13g2_inv_1" for i in range(5, -1, -1))
+    n, m = divider or (0, 0)
+    # The counter's dynamic nodes stall the operating point unless it starts in reset.
+    selector = [f"VRSTBS RSTBS 0 PWL(0 {vdd} {RELEASE_NS}n {vdd} {RELEASE_NS + 0.05}n 0)",
+                "XRSTB RSTB RSTBS VDD 0 sg13g2_inv_1",
+                static_input("M1", m >> 1 & 1, vdd), static_input("M0", m & 1, vdd)]
+    if divider:
+        selector += [static_input(f"N{i}", n >> i & 1, vdd) for i in range(3, -1, -1)]
+        selector.append("xcount VDD 0 RSTB CKSEL N3 N2 N1 N0 TC DIV dravik_counter")
+    else:
+        selector.append(static_input("TC", False, vdd))
+    loaded = LOADED + ("DIV",) if divider else LOADED
     return f"""* osc bench
 {header}
 .include {stdcells}
@@ -70,23 +125,28 @@ XRCT VSRC VCTRL 0 rppd w=1u l=38u
 XCCT VCTRL 0 cap_cmim w=10u l=10u
 
 * REGULATOR
-VENS ENS 0 0
+{enable or "VENS ENS 0 0"}
 XEN EN ENS VDD 0 sg13g2_inv_1
 xldo VDD 0 EN IB_LDO VCTRL VREG dravik_ldo
 
 * BAND INPUTS
 {bit_lines}
 
-* RING AND TAP LOADS
-xring VREG VDD 0 B5 B4 B3 B2 B1 B0 P0 P90 P180 P270 dravik_ring
-XL0 L0 P0 VDD 0 sg13g2_inv_2
-XL1 L1 P90 VDD 0 sg13g2_inv_2
-XL2 L2 P180 VDD 0 sg13g2_inv_2
-XL3 L3 P270 VDD 0 sg13g2_inv_2
-CW0 P0 0 8f
-CW1 P90 0 8f
-CW2 P180 0 8f
-CW3 P270 0 8f
+* RING
+xring VREG VDD 0 B5 B4 B3 B2 B1 B0 P0 P90 P180 P270 PCLK dravik_ring
+
+* SELECTOR
+{chr(10).join(selector)}
+xphsel VDD 0 RSTB P0 P90 P180 P270 M1 M0 TC CKSEL dravik_phsel
+
+* OUTPUT BUFFER AND SPINE
+* The chain's gain stalls the operating point while PCLK sits near mid-rail, so it starts from a rail.
+xout VDD 0 PCLK OUT dravik_outbuf
+{spine()}
+.nodeset v(PCLK)=0 v(xout.A1)={vdd} v(xout.A2)=0 v(xout.A3)={vdd} v(OUT)=0
+
+* WIRE LOADS
+{core_loads(loaded)}
 {kick}
 """
 
@@ -96,25 +156,7 @@ def code_levels(code, vdd):
     return [0 if code >> i & 1 else vdd for i in range(6)]
 
 
-def startup(vdd, folder, header, cells):
-    """Ring start from rest at band 32, VCTRL on VPRE, and the bias operating point."""
-    levels = code_levels(START_BAND, vdd)
-    # The regulator is enabled at the operating point and the ring nodes are held at 0 V there,
-    # because the regulator's own start takes over a microsecond and would hide the ring's.
-    rest = ".ic " + " ".join(f"v(xring.n{k}{side})=0" for k in range(1, 5) for side in ("", "b"))
-    deck = circuit(vdd, header, cells, "XRPRE VPRE VSRC 0 rppd w=1u l=0.5u", levels, rest)
-    deck += f"""
-.control
-op
-print v(vlo) v(vpre) v(vhi)
-set wr_singlescale
-set wr_vecnames
-tran 10p {START_NS}n 0 {TMAX}
-wrdata start.txt v(xring.n1) v(xring.n1b) v(p0) v(vreg)
-.endc
-.end
-"""
-    log = spice.run(deck, folder, "start")
+def bias_levels(log):
     found = {}
     for line in log.splitlines():
         parts = line.split("=")
@@ -122,18 +164,77 @@ wrdata start.txt v(xring.n1) v(xring.n1b) v(p0) v(vreg)
             found[parts[0].strip()] = float(parts[1])
     if len(found) != len(LEVELS):
         raise spice.SpiceError("bias levels missing from the operating point")
-    wave = spice.read_wrdata(folder / "start.txt", ["n1", "n1b", "p0", "vreg"])
-    settle = bands.startup_time(wave["time"], wave["n1"] - wave["n1b"])
+    return [found[name] for name in LEVELS]
+
+
+def record(deck, folder, name, stop, vectors, levels=False, timeout=3600):
+    """Run DECK for STOP seconds and read back v() of each of VECTORS, with the log."""
+    first = "op\nprint v(vlo) v(vpre) v(vhi)\n" if levels else ""
+    deck += f"""
+.control
+{first}set wr_singlescale
+set wr_vecnames
+tran 10p {stop:.4e} 0 {TMAX}
+wrdata {name}.txt {' '.join(f'v({vector})' for vector in vectors)}
+.endc
+.end
+"""
+    log = spice.run(deck, folder, name, timeout=timeout)
+    return log, spice.read_wrdata(folder / f"{name}.txt", list(vectors))
+
+
+def kicked(control):
+    return (f".ic v(xring.n1)=0.6 v(xring.n1b)=0.05\n"
+            f".nodeset v(VCTRL)={control:.4f} v(VREG)={4 / 3 * control:.4f}")
+
+
+def startup(vdd, folder, header, cells, band):
+    """Start of the ring at BAND as the regulator's enable rises, VCTRL on VPRE.
+
+    Returns the time from EN crossing half VDD until the last pair holds START_SWING.
+    """
+    nodes = [f"xring.{node}{side}" for node in PAIRS for side in ("", "b")]
+    rest = ".ic " + " ".join(f"v({node})=0" for node in nodes)
+    enable = f"VENS ENS 0 PWL(0 {vdd} {EN_NS}n {vdd} {EN_NS + 0.05}n 0)"
+    deck = circuit(vdd, header, cells, "XRPRE VPRE VSRC 0 rppd w=1u l=0.5u", code_levels(band, vdd),
+                   rest, enable=enable)
+    _, wave = record(deck, folder, f"start{band}", START_NS * 1e-9, ["en", "vreg"] + nodes, levels=True)
+    enabled = measure.rising_edges(wave["time"], wave["en"], vdd / 2)
+    if len(enabled) != 1:
+        raise spice.SpiceError(f"EN rose {len(enabled)} times in the start-up run")
+    return max(bands.swing_time(wave["time"], wave[f"xring.{pair}"] - wave[f"xring.{pair}b"],
+                                START_SWING, enabled[0]) for pair in PAIRS)
+
+
+def probe(vdd, folder, header, cells, band):
+    """Bias levels, and the frequency of BAND with VCTRL on VPRE, from a kick on node 1."""
+    deck = circuit(vdd, header, cells, "XRPRE VPRE VSRC 0 rppd w=1u l=0.5u", code_levels(band, vdd),
+                   kicked(0.583 * vdd))
+    log, wave = record(deck, folder, f"probe{band}", PROBE_NS * 1e-9, ["p0"], levels=True)
     edges = measure.rising_edges(wave["time"], wave["p0"], vdd / 2)
-    late = edges[edges > wave["time"][-1] - 10e-9]
-    frequency = measure.frequency(late)
-    return [found[name] for name in LEVELS], settle, frequency
+    return bias_levels(log), measure.frequency(edges[edges > PROBE_NS * 1e-9 / 2])
 
 
-def first_periods(start_frequency):
-    """Expected period of each band, from band 32's frequency and the band's relative capacitance."""
-    scale = 1 / start_frequency / (INTRINSIC + 63 - START_BAND)
-    return np.array([scale * (INTRINSIC + 63 - code) for code in range(bands.BANDS)])
+def first_periods(slow, fast):
+    """Expected period of each band, straight between band 0's and band 63's measured frequencies."""
+    return np.linspace(1 / slow, 1 / fast, bands.BANDS)
+
+
+def spacing(vdd, folder, header, cells, band, control):
+    """Worst quarter spacing at the taps (% of the period), at BAND with the divider rotating."""
+    deck = circuit(vdd, header, cells, f"VCT VSRC 0 {control:.5f}", code_levels(band, vdd),
+                   kicked(control), divider=SPACING_RATIO)
+    period = 1 / (bands.TARGET_MHZ * 1e6)
+    stop = (LEAD_NS * 1e-9 + SPACING_PERIODS * period) * 1.1
+    _, wave = record(deck, folder, "spacing", stop, list(TAPS) + ["div"])
+    begin = LEAD_NS * 1e-9 + SPACING_SKIP * period
+    pointer_cycles = len(measure.rising_edges(wave["time"], wave["div"], vdd / 2))
+    if pointer_cycles < 4:
+        raise spice.SpiceError(f"the divider gave {pointer_cycles} DIV edges, too few to rotate the selector")
+    error = bands.spacing_error_pct(wave["time"], [wave[tap] for tap in TAPS], vdd / 2,
+                                    begin, wave["time"][-1])
+    frequency = bands.window_frequency(wave["time"], [wave["p0"]], vdd / 2, begin, wave["time"][-1])
+    return error, frequency
 
 
 def band_sources(codes, dwell, vdd, lead):
@@ -169,24 +270,12 @@ def sweep(vdd, folder, header, cells, name, control, codes, periods, margin):
     lead = LEAD_NS * 1e-9
     starts, sources = band_sources(codes, dwell, vdd, lead)
     stop = starts[-1] + dwell[-1]
-    kick = (f".ic v(xring.n1)=0.6 v(xring.n1b)=0.05\n"
-            f".nodeset v(VCTRL)={control:.4f} v(VREG)={4 / 3 * control:.4f}")
-    deck = circuit(vdd, header, cells, f"VCT VSRC 0 {control:.5f}", code_levels(codes[0], vdd), kick)
+    deck = circuit(vdd, header, cells, f"VCT VSRC 0 {control:.5f}", code_levels(codes[0], vdd),
+                   kicked(control))
     lines = deck.splitlines()
     for i, source in enumerate(sources):
         lines = [source if line.startswith(f"VBS{i} ") else line for line in lines]
-    deck = "\n".join(lines) + f"""
-.control
-set wr_singlescale
-set wr_vecnames
-tran 10p {stop:.4e} 0 {TMAX}
-wrdata {name}.txt {' '.join(f'v({tap})' for tap in TAPS)}
-.endc
-.end
-"""
-    spice.run(deck, folder, name, timeout=3000)
-
-    wave = spice.read_wrdata(folder / f"{name}.txt", list(TAPS))
+    _, wave = record("\n".join(lines), folder, name, stop, list(TAPS), timeout=3000)
     taps = [wave[tap] for tap in TAPS]
     frequencies = {}
     duty_error = 0.0
@@ -272,14 +361,15 @@ def main():
 
     vdd, folder, header, cells = corner()
     folder.mkdir(parents=True, exist_ok=True)
-    controls, settle, start_frequency = startup(vdd, folder, header, cells)
+    probed = [probe(vdd, folder, header, cells, band) for band in START_BANDS]
+    controls = probed[0][0]
     if np.any(np.diff(controls) <= 0):
         raise spice.SpiceError(f"bias levels out of order: {controls}")
 
-    # The lowest control runs first on the capacitance model. It is the slowest, so its
-    # measured periods plan the other two.
+    # The lowest control runs first, planned from the probes at VPRE. It is the slowest,
+    # so its measured periods plan the other two.
     table = np.zeros((bands.BANDS, len(controls)))
-    periods = first_periods(start_frequency)
+    periods = first_periods(probed[0][1], probed[-1][1])
     margin = FIRST_MARGIN * args.dwell
     duty_error = 0.0
     for point, control in enumerate(controls):
@@ -290,14 +380,29 @@ def main():
         margin = NEXT_MARGIN * args.dwell
     bands.write_table(folder / "tuning.csv", controls, table)
 
+    band, _ = bands.kvco(controls, table)
+    spacing_error, spacing_frequency = spacing(vdd, folder, header, cells, band, controls[1])
+
     figures = bands.figures(controls, table)
     figures["duty_err_pct"] = duty_error
-    figures["startup_ns"] = settle * 1e9
+    figures["spacing_err_pct"] = spacing_error
     for name, value in figures.items():
         print(spice.figure_line(name, value))
-    band, _ = bands.kvco(controls, table)
     print(f"osc: band {band} is nearest {bands.TARGET_MHZ} MHz, "
-          f"{table[band, 0]:.1f} to {table[band, -1]:.1f} MHz over the window", file=sys.stderr)
+          f"{table[band, 0]:.1f} to {table[band, -1]:.1f} MHz over the window; "
+          f"spacing taken at {spacing_frequency / 1e6:.1f} MHz", file=sys.stderr)
+
+    # Start-up comes last, so that a ring or regulator that never starts still leaves the
+    # other figures printed before the bench fails.
+    settle = {band: startup(vdd, folder, header, cells, band) for band in START_BANDS}
+    print(spice.figure_line("startup_ns", max(settle.values()) * 1e9))
+    print("osc: start-up " + ", ".join(f"band {b} {s * 1e9:.1f} ns" for b, s in settle.items()),
+          file=sys.stderr)
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 if __name__ == "__main__":
@@ -306,3 +411,5 @@ if __name__ == "__main__":
     except (spice.SpiceError, bands.BandError, measure.MeasureError) as failure:
         print(f"osc: {failure}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"osc: ngspice used {cpu_seconds():.0f} CPU seconds", file=sys.stderr)

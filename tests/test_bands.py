@@ -29,6 +29,31 @@ def test_fmin_and_fmax_take_the_window_ends():
     assert bands.fmax(CONTROLS, table) == table.max()
 
 
+@pytest.mark.parametrize("first, second", [(0.97, 0.94), (0.94, 0.97)])
+def test_fmin_of_non_monotone_table_in_both_orders(first, second):
+    table = geometric(ratio=1.01)
+    table[3, :] = table[0, :] * first
+    table[9, :] = table[0, :] * second
+    assert bands.fmin(CONTROLS, table) == pytest.approx(300.0 * 0.94)
+
+
+@pytest.mark.parametrize("first, second", [(1.02, 1.05), (1.05, 1.02)])
+def test_fmax_of_non_monotone_table_in_both_orders(first, second):
+    table = geometric(ratio=1.01)
+    table[50, :] = table[63, :] * first
+    table[58, :] = table[63, :] * second
+    assert bands.fmax(CONTROLS, table) == pytest.approx(table[63, 4] * 1.05)
+
+
+def test_fmin_and_fmax_ignore_the_other_window_end():
+    table = geometric(ratio=1.01)
+    table[7, 4] = 100.0
+    table[7, 0] = 2000.0
+    table[40, :] = np.linspace(2000.0, 150.0, len(CONTROLS))
+    assert bands.fmin(CONTROLS, table) == pytest.approx(300.0)
+    assert bands.fmax(CONTROLS, table) == pytest.approx(table[63, 4])
+
+
 @pytest.mark.parametrize("first, second", [(3.0, 5.0), (5.0, 3.0)])
 def test_worst_step_in_both_orders(first, second):
     table = geometric(ratio=1.01)
@@ -103,36 +128,120 @@ def test_garbled_file_raises(tmp_path, edit):
         bands.read_table(path)
 
 
-def ring_difference(start=20e-9, stop=60e-9, swing=0.7, period=2e-9):
+def ring_difference(start=20e-9, stop=60e-9, swing=0.9, period=2e-9):
     t = np.linspace(0, stop, 20001)
     envelope = swing / (1 + np.exp(-(t - start) / 1e-9))
     return t, envelope * np.sin(2 * np.pi * t / period)
 
 
-def test_startup_known_answer():
+def envelope_reaches(level, start, swing):
+    return start + 1e-9 * np.log(level / (swing - level))
+
+
+def test_swing_known_answer():
     t, v = ring_difference(start=20e-9)
-    assert bands.startup_time(t, v) == pytest.approx(20e-9 + 1e-9 * np.log(9), abs=0.6e-9)
+    found = bands.swing_time(t, v, 0.6)
+    assert found == pytest.approx(envelope_reaches(0.6, 20e-9, 0.9), abs=1.0e-9)
 
 
-def test_startup_measured_from_since():
+def test_swing_level_is_absolute():
+    t, small = ring_difference(start=20e-9, swing=0.9)
+    _, large = ring_difference(start=20e-9, swing=1.8)
+    early = bands.swing_time(t, large, 0.6)
+    assert early == pytest.approx(envelope_reaches(0.6, 20e-9, 1.8), abs=1.0e-9)
+    assert early < bands.swing_time(t, small, 0.6) - 0.5e-9
+
+
+def test_swing_measured_from_since():
     t, v = ring_difference(start=30e-9)
-    late = bands.startup_time(t, v, since=10e-9)
-    assert late == pytest.approx(20e-9 + 1e-9 * np.log(9), abs=0.6e-9)
-    assert bands.startup_time(t, -v) == pytest.approx(late + 10e-9, abs=0.6e-9)
+    late = bands.swing_time(t, v, 0.6, since=10e-9)
+    assert late == pytest.approx(envelope_reaches(0.6, 30e-9, 0.9) - 10e-9, abs=1.0e-9)
+    assert bands.swing_time(t, -v, 0.6) == pytest.approx(late + 10e-9, abs=1.0e-9)
 
 
-def test_ring_that_never_starts_raises():
+def test_swing_under_the_level_raises():
+    t, v = ring_difference(swing=0.5)
+    with pytest.raises(bands.BandError):
+        bands.swing_time(t, v, 0.6)
+
+
+def test_ring_that_stops_again_raises():
+    t, v = ring_difference(start=10e-9)
+    v = np.where(t > 40e-9, 0.02 * v, v)
+    with pytest.raises(bands.BandError):
+        bands.swing_time(t, v, 0.6)
+
+
+def test_latched_pair_raises():
     t = np.linspace(0, 60e-9, 2001)
     with pytest.raises(bands.BandError):
-        bands.startup_time(t, 1e-6 * np.sin(2 * np.pi * t / 2e-9))
+        bands.swing_time(t, np.full_like(t, 0.9), 0.6)
 
 
-def test_garbled_startup_wave_raises():
+def test_late_dip_moves_the_start():
+    t, v = ring_difference(start=10e-9)
+    dipped = np.where((t > 30e-9) & (t < 32e-9), 0.3 * v, v)
+    assert bands.swing_time(t, dipped, 0.6) > 31e-9
+
+
+def test_garbled_swing_wave_raises():
     t, v = ring_difference()
     with pytest.raises(bands.BandError):
-        bands.startup_time(t[::-1], v)
+        bands.swing_time(t[::-1], v, 0.6)
     with pytest.raises(bands.BandError):
-        bands.startup_time(t, v[:-5])
+        bands.swing_time(t, v[:-5], 0.6)
+    with pytest.raises(bands.BandError):
+        bands.swing_time(t, v, 0.0)
+
+
+# QUARTER SPACING
+def quarter_taps(shifts, period=1.8e-9, stop=30e-9, points=30000):
+    """Four taps a quarter apart, each moved by its SHIFTS entry (a share of the period)."""
+    t = np.linspace(0, stop, points + 1)
+    taps = []
+    for index, shift in enumerate(shifts):
+        phase = (t / period - index / 4 - shift) % 1.0
+        taps.append(np.where(phase < 0.5, 1.2, 0.0))
+    return t, taps
+
+
+def test_even_taps_have_no_spacing_error():
+    t, taps = quarter_taps([0, 0, 0, 0])
+    assert bands.spacing_error_pct(t, taps, 0.6, 5e-9, 25e-9) == pytest.approx(0, abs=0.1)
+
+
+@pytest.mark.parametrize("shift", [0.02, 0.04, -0.03])
+def test_spacing_known_answer(shift):
+    t, taps = quarter_taps([0, shift, 0, 0])
+    found = bands.spacing_error_pct(t, taps, 0.6, 5e-9, 25e-9)
+    assert found == pytest.approx(100 * abs(shift), abs=0.15)
+
+
+@pytest.mark.parametrize("first, second", [(0.01, 0.03), (0.03, 0.01)])
+def test_worst_spacing_in_both_orders(first, second):
+    t, taps = quarter_taps([0, first, 0, 0])
+    _, moved = quarter_taps([0, 0, 0, second])
+    half = t > 15e-9
+    taps[3] = np.where(half, moved[3], taps[3])
+    taps[1] = np.where(half, quarter_taps([0, 0, 0, 0])[1][1], taps[1])
+    found = bands.spacing_error_pct(t, taps, 0.6, 3e-9, 28e-9)
+    assert found == pytest.approx(3.0, abs=0.15)
+
+
+def test_swapped_taps_show_half_a_period():
+    t, taps = quarter_taps([0, 0, 0, 0])
+    swapped = [taps[0], taps[3], taps[2], taps[1]]
+    assert bands.spacing_error_pct(t, swapped, 0.6, 5e-9, 25e-9) == pytest.approx(50, abs=0.2)
+
+
+def test_spacing_of_missing_or_flat_tap_raises():
+    t, taps = quarter_taps([0, 0, 0, 0])
+    with pytest.raises(bands.BandError):
+        bands.spacing_error_pct(t, taps[:3], 0.6, 5e-9, 25e-9)
+    with pytest.raises(bands.BandError):
+        bands.spacing_error_pct(t, taps[:2] + [np.zeros_like(t), taps[3]], 0.6, 5e-9, 25e-9)
+    with pytest.raises(bands.BandError):
+        bands.spacing_error_pct(t, [tap[:-4] for tap in taps], 0.6, 5e-9, 25e-9)
 
 
 # KVCO

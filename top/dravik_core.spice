@@ -11,14 +11,14 @@ xlpf VCTRL VSS dravik_lpf
 
 * REGULATOR AND RING
 xldo VDD VSS EN IB_LDO VCTRL VREG dravik_ldo
-xring VREG VDD VSS B5 B4 B3 B2 B1 B0 P0 P90 P180 P270 dravik_ring
+xring VREG VDD VSS B5 B4 B3 B2 B1 B0 P0 P90 P180 P270 PCLK dravik_ring
 
 * PHASE-ROTATING DIVIDER
 xphsel VDD VSS RSTB P0 P90 P180 P270 M1 M0 TC CKSEL dravik_phsel
 xcount VDD VSS RSTB CKSEL N3 N2 N1 N0 TC DIV dravik_counter
 
 * OUTPUT
-xout VDD VSS P0 OUT dravik_outbuf
+xout VDD VSS PCLK OUT dravik_outbuf
 
 * WIRE LOADS
 * taps run about 40 um to the selector, 0.2 fF/um
@@ -26,6 +26,8 @@ cw_p0 P0 VSS 8f
 cw_p90 P90 VSS 8f
 cw_p180 P180 VSS 8f
 cw_p270 P270 VSS 8f
+* node-2 tap to the output buffer, 40 um
+cw_pclk PCLK VSS 8f
 * selector to counter, 20 um
 cw_cksel CKSEL VSS 4f
 * DIV back to the detector, 60 um

@@ -1,4 +1,4 @@
-.subckt dravik_ring VREG VDD VSS B5 B4 B3 B2 B1 B0 P0 P90 P180 P270
+.subckt dravik_ring VREG VDD VSS B5 B4 B3 B2 B1 B0 P0 P90 P180 P270 PCLK
 
 * BAND CODE
 bband band VSS V = 32*u(V(B5,VSS) - 0.5*V(VDD,VSS)) + 16*u(V(B4,VSS) - 0.5*V(VDD,VSS))
@@ -19,11 +19,12 @@ aphase dev phase integrate
 .model integrate int(gain=1e9 out_ic=0 out_lower_limit=-1e9 out_upper_limit=1e9)
 
 * TAPS
-* Edges near 50 ps, with P90 a quarter period behind P0
+* Edges near 50 ps, with P90 a quarter period behind P0 and PCLK, from node 2, an eighth
 bp0 P0 VSS V = 0.5*V(VDD,VSS)*(1 + tanh(12*sin(2*pi*(0.5625e9*time + V(phase)))))
 bp90 P90 VSS V = 0.5*V(VDD,VSS)*(1 + tanh(12*sin(2*pi*(0.5625e9*time + V(phase) - 0.25))))
 bp180 P180 VSS V = 0.5*V(VDD,VSS)*(1 + tanh(12*sin(2*pi*(0.5625e9*time + V(phase) - 0.5))))
 bp270 P270 VSS V = 0.5*V(VDD,VSS)*(1 + tanh(12*sin(2*pi*(0.5625e9*time + V(phase) - 0.75))))
+bpclk PCLK VSS V = 0.5*V(VDD,VSS)*(1 + tanh(12*sin(2*pi*(0.5625e9*time + V(phase) - 0.125))))
 
 * SUPPLY LOAD
 * About 2 mA at 562.5 MHz and 0.70 V, growing with VREG and frequency like a ring's
