@@ -6,13 +6,14 @@ Dravik output buffer: edges and duty at the far end of the clock spine
 vsup vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* P0 TAP STAND-IN
-* 562.5 MHz with 100 ps edges, through a kit inverter as the tap buffer.
+* NODE-2 TAP STAND-IN
+* 562.5 MHz with 100 ps edges, through the kit inverter nearest the tap's 1 um output PMOS,
+* and the 40 um of wire to the buffer.
 vclk clk 0 pwl(0 0 0.1n {vdd} 0.8889n {vdd} 0.9889n 0 1.7778n 0) r=0
-xtap p0 clk vdrv 0 sg13g2_inv_4
-cwp0 p0 0 8f
+xtap pclk clk vdrv 0 sg13g2_inv_1
+cwpclk pclk 0 8f
 
-xdut vdd 0 p0 out dravik_outbuf
+xdut vdd 0 pclk out dravik_outbuf
 
 * CLOCK SPINE
 * 1 pF as five sections of 20 Ohm and 200 fF

@@ -1,7 +1,7 @@
 .subckt dravik_outbuf VDD VSS IN OUT
 
 * TAPERED CHAIN
-XMN1 A1 IN VSS VSS sg13_lv_nmos w=2u l=0.13u  ; light load on the P0 tap
+XMN1 A1 IN VSS VSS sg13_lv_nmos w=2u l=0.13u  ; light load on the node-2 tap
 XMP1 A1 IN VDD VDD sg13_lv_pmos w=4u l=0.13u  ; 2x for a mid-rail threshold
 XMN2 A2 A1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4  ; taper of 4
 XMP2 A2 A1 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8  ; 2x the NMOS

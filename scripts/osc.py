@@ -23,7 +23,7 @@ PAIRS = tuple(f"n{k}" for k in range(1, 5))
 LOADED = ("P0", "P90", "P180", "P270", "PCLK", "CKSEL")
 START_BANDS = (0, 63)
 START_NS = 100
-PROBE_NS = 20
+PROBE_NS = 30
 EN_NS = 1
 RELEASE_NS = 2
 # Each pair must reach this difference, about two thirds of the lowest VREG, to count as started
@@ -183,9 +183,17 @@ wrdata {name}.txt {' '.join(f'v({vector})' for vector in vectors)}
     return log, spice.read_wrdata(folder / f"{name}.txt", list(vectors))
 
 
-def kicked(control):
-    return (f".ic v(xring.n1)=0.6 v(xring.n1b)=0.05\n"
-            f".nodeset v(VCTRL)={control:.4f} v(VREG)={4 / 3 * control:.4f}")
+def kicked(control, vdd):
+    """Ring nodes held at one instant of a cycle, with the taps on the rails that follow.
+
+    A kick on one pair alone leaves the other stages, the selector and the output chain near
+    mid-rail, where the operating point stalls at -40 C.
+    """
+    high = 4 / 3 * control
+    ring = {"n1": high, "n1b": 0, "n2": 0, "n2b": high, "n3": high, "n3b": 0, "n4": 0, "n4b": high}
+    return (".ic " + " ".join(f"v(xring.{node})={level:.3f}" for node, level in ring.items()) + "\n"
+            f".nodeset v(P0)={vdd} v(P180)=0 v(P90)={vdd} v(P270)=0\n"
+            f".nodeset v(VCTRL)={control:.4f} v(VREG)={high:.4f}")
 
 
 def startup(vdd, folder, header, cells, band):
@@ -209,10 +217,10 @@ def startup(vdd, folder, header, cells, band):
 def probe(vdd, folder, header, cells, band):
     """Bias levels, and the frequency of BAND with VCTRL on VPRE, from a kick on node 1."""
     deck = circuit(vdd, header, cells, "XRPRE VPRE VSRC 0 rppd w=1u l=0.5u", code_levels(band, vdd),
-                   kicked(0.583 * vdd))
+                   kicked(0.583 * vdd, vdd))
     log, wave = record(deck, folder, f"probe{band}", PROBE_NS * 1e-9, ["p0"], levels=True)
     edges = measure.rising_edges(wave["time"], wave["p0"], vdd / 2)
-    return bias_levels(log), measure.frequency(edges[edges > PROBE_NS * 1e-9 / 2])
+    return bias_levels(log), measure.frequency(edges, skip=1)
 
 
 def first_periods(slow, fast):
@@ -223,7 +231,7 @@ def first_periods(slow, fast):
 def spacing(vdd, folder, header, cells, band, control):
     """Worst quarter spacing at the taps (% of the period), at BAND with the divider rotating."""
     deck = circuit(vdd, header, cells, f"VCT VSRC 0 {control:.5f}", code_levels(band, vdd),
-                   kicked(control), divider=SPACING_RATIO)
+                   kicked(control, vdd), divider=SPACING_RATIO)
     period = 1 / (bands.TARGET_MHZ * 1e6)
     stop = (LEAD_NS * 1e-9 + SPACING_PERIODS * period) * 1.1
     _, wave = record(deck, folder, "spacing", stop, list(TAPS) + ["div"])
@@ -271,7 +279,7 @@ def sweep(vdd, folder, header, cells, name, control, codes, periods, margin):
     starts, sources = band_sources(codes, dwell, vdd, lead)
     stop = starts[-1] + dwell[-1]
     deck = circuit(vdd, header, cells, f"VCT VSRC 0 {control:.5f}", code_levels(codes[0], vdd),
-                   kicked(control))
+                   kicked(control, vdd))
     lines = deck.splitlines()
     for i, source in enumerate(sources):
         lines = [source if line.startswith(f"VBS{i} ") else line for line in lines]
@@ -392,10 +400,16 @@ def main():
           f"{table[band, 0]:.1f} to {table[band, -1]:.1f} MHz over the window; "
           f"spacing taken at {spacing_frequency / 1e6:.1f} MHz", file=sys.stderr)
 
-    # Start-up comes last, so that a ring or regulator that never starts still leaves the
-    # other figures printed before the bench fails.
-    settle = {band: startup(vdd, folder, header, cells, band) for band in START_BANDS}
-    print(spice.figure_line("startup_ns", max(settle.values()) * 1e9))
+    # A ring that has not started by the end of its run gets no start-up figure, so that row
+    # fails while the others keep theirs.
+    settle = {}
+    for band in START_BANDS:
+        try:
+            settle[band] = startup(vdd, folder, header, cells, band)
+        except bands.BandError as late:
+            print(f"osc: band {band} did not start within {START_NS} ns of EN: {late}", file=sys.stderr)
+    if len(settle) == len(START_BANDS):
+        print(spice.figure_line("startup_ns", max(settle.values()) * 1e9))
     print("osc: start-up " + ", ".join(f"band {b} {s * 1e9:.1f} ns" for b, s in settle.items()),
           file=sys.stderr)
 

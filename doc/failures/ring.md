@@ -205,3 +205,50 @@ and the three control voltages.
 Every osc row is met at every corner and temperature. The margins are 22 % above 600 MHz (ss, 125 C) and
 10 % under 450 MHz (ff, -40 C). The largest step, 5.0 % at ss and -40 C, is the open point against the
 plan's 3 %.
+
+# Third cut: node-2 output tap, wire loads and the MIM unit
+
+## Output buffer on P0
+
+The output buffer hung about 6 um of gate on P0 alone, behind the tap's 1 um output PMOS. At ss and
+125 C the rising edges of the four taps were 388, 442, 455 and 484 ps apart against 442 ps, an error of
+3.05 % of the period on the schematic. The buffer now takes PCLK, the tap of the node-2 pair, which was a
+dummy. The four selector taps now carry the selector and 40 um of wire each, and no more.
+
+## Wire loads on the ring nodes
+
+The ring nodes carried no wire. With the floorplan's estimate of about 50 um (10 fF) on each node, band
+63 at ss and 125 C fell from 883 to 756 MHz, and band 0 at ff and -40 C from 430 to 412 MHz (single-band
+runs with VREG forced to 0.931 V, schematic). The first cut's sizes would have left band 63 near
+625 MHz, about 4 % over 600 MHz against the 20 % we keep for extraction.
+
+- Widening the stage by 1.5 and the caps by 1.3 held band 63 at 737 MHz but put band 0 at ff and -40 C at
+  445 MHz, 1 % under the range_low limit.
+- Halving the off-state drain of the band switches (0.105 um a unit) gained about 4 % at band 63.
+- The stage at 1.6 and the unit at 1.14 x 1.78 um (1.55 times the old area) give 759 MHz and 413 MHz in
+  the same runs. The largest step at ss and -40 C (band 62 to 63 at 0.842 V) is 5.0 %.
+
+## Operating point with the core's tap loads
+
+With the selector, the counter and the output buffer on the taps, the bench's operating point failed at
+tt and -40 C. A kick on node 1 alone leaves the other stages near their mid-rail balance, and from there
+the output chain's gain and the counter's dynamic nodes stalled gmin and source stepping. The bench now
+holds every ring node at one instant of a cycle, sets the taps and the output chain on the rails that
+follow, and keeps the counter in reset for the first 2 ns.
+
+## Selector load on the taps
+
+The selector connects the tap it passes to the multiplexer's internal nodes and the CKSEL driver's
+gate, so that tap carries more load than the other three. With the divider at N = 11 and m = 1 the extra
+load rotates with the pointer. In a run at tt and 27 C (575 MHz) the pattern of spacing errors changes
+each time the pointer moves and holds within about 0.1 % while it stands, and the worst error of each
+pattern is 0.9 to 1.3 % of the period. This takes most of the budget before extraction and mismatch. A stronger tap output stage or a
+buffer inside the selector for each tap would remove it.
+
+## Start-up from the regulator's enable
+
+The start-up run now enables the regulator at 1 ns with VREG and every ring node at 0 V. At tt and 125 C
+VREG first dips to -0.09 V, starts to rise at about 40 ns, and the ring starts at 71 ns when VREG
+reaches about 0.8 V. VREG then overshoots to 1.12 V against 0.93 V. The ring itself needs only a few ns
+once VREG is up, so the row ring_startup (50 ns) is set by the regulator's start. At ss and -40 C VREG
+was still under 0.1 V 95 ns after EN, and the ring did not start within the 100 ns run.
