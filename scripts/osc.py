@@ -16,7 +16,7 @@ import spice  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "top" / "dravik_core.spice"
 CELLS = ("dravik_bias", "dravik_ldo", "dravik_ring", "dravik_phsel", "dravik_counter", "dravik_outbuf")
-LEVELS = ("v(vlo)", "v(vpre)", "v(vhi)")
+LADDER = ["vlo", "vpre", "vhi"]
 TAPS = ("p0", "p90", "p180", "p270")
 PAIRS = tuple(f"n{k}" for k in range(1, 5))
 # Nets that leave the ring and the selector, with their wire loads read from the core
@@ -110,7 +110,9 @@ def circuit(vdd, header, cells, control, bits, kick, enable=None, divider=None):
 {header}
 .include {stdcells}
 {cells}
-.options method=trap trtol={TRTOL}
+* The MIM plates behind open band switches float at -40 C, where the switches barely leak, and
+* stall the operating point. A 1 TOhm shunt on every node fixes them and is far too weak to matter.
+.options method=trap trtol={TRTOL} rshunt=1e12
 VDD VDD 0 {vdd}
 .nodeset v(VLO)={0.554 * vdd:.4f} v(VPRE)={0.583 * vdd:.4f} v(VHI)={0.6125 * vdd:.4f}
 
@@ -156,31 +158,19 @@ def code_levels(code, vdd):
     return [0 if code >> i & 1 else vdd for i in range(6)]
 
 
-def bias_levels(log):
-    found = {}
-    for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in LEVELS:
-            found[parts[0].strip()] = float(parts[1])
-    if len(found) != len(LEVELS):
-        raise spice.SpiceError("bias levels missing from the operating point")
-    return [found[name] for name in LEVELS]
-
-
-def record(deck, folder, name, stop, vectors, levels=False, timeout=3600):
-    """Run DECK for STOP seconds and read back v() of each of VECTORS, with the log."""
-    first = "op\nprint v(vlo) v(vpre) v(vhi)\n" if levels else ""
+def record(deck, folder, name, stop, vectors, timeout=3600):
+    """Run DECK for STOP seconds and read back v() of each of VECTORS."""
     deck += f"""
 .control
-{first}set wr_singlescale
+set wr_singlescale
 set wr_vecnames
 tran 10p {stop:.4e} 0 {TMAX}
 wrdata {name}.txt {' '.join(f'v({vector})' for vector in vectors)}
 .endc
 .end
 """
-    log = spice.run(deck, folder, name, timeout=timeout)
-    return log, spice.read_wrdata(folder / f"{name}.txt", list(vectors))
+    spice.run(deck, folder, name, timeout=timeout)
+    return spice.read_wrdata(folder / f"{name}.txt", list(vectors))
 
 
 def kicked(control, vdd):
@@ -206,7 +196,7 @@ def startup(vdd, folder, header, cells, band):
     enable = f"VENS ENS 0 PWL(0 {vdd} {EN_NS}n {vdd} {EN_NS + 0.05}n 0)"
     deck = circuit(vdd, header, cells, "XRPRE VPRE VSRC 0 rppd w=1u l=0.5u", code_levels(band, vdd),
                    rest, enable=enable)
-    _, wave = record(deck, folder, f"start{band}", START_NS * 1e-9, ["en", "vreg"] + nodes, levels=True)
+    wave = record(deck, folder, f"start{band}", START_NS * 1e-9, ["en", "vreg"] + nodes)
     enabled = measure.rising_edges(wave["time"], wave["en"], vdd / 2)
     if len(enabled) != 1:
         raise spice.SpiceError(f"EN rose {len(enabled)} times in the start-up run")
@@ -218,9 +208,11 @@ def probe(vdd, folder, header, cells, band):
     """Bias levels, and the frequency of BAND with VCTRL on VPRE, from a kick on node 1."""
     deck = circuit(vdd, header, cells, "XRPRE VPRE VSRC 0 rppd w=1u l=0.5u", code_levels(band, vdd),
                    kicked(0.583 * vdd, vdd))
-    log, wave = record(deck, folder, f"probe{band}", PROBE_NS * 1e-9, ["p0"], levels=True)
+    # The levels come from the first time point, because an operating point of its own would have
+    # to find the ring's unstable balance, which stalls at ss and -40 C.
+    wave = record(deck, folder, f"probe{band}", PROBE_NS * 1e-9, ["p0"] + LADDER)
     edges = measure.rising_edges(wave["time"], wave["p0"], vdd / 2)
-    return bias_levels(log), measure.frequency(edges, skip=1)
+    return [float(wave[name][0]) for name in LADDER], measure.frequency(edges, skip=1)
 
 
 def first_periods(slow, fast):
@@ -234,7 +226,7 @@ def spacing(vdd, folder, header, cells, band, control):
                    kicked(control, vdd), divider=SPACING_RATIO)
     period = 1 / (bands.TARGET_MHZ * 1e6)
     stop = (LEAD_NS * 1e-9 + SPACING_PERIODS * period) * 1.1
-    _, wave = record(deck, folder, "spacing", stop, list(TAPS) + ["div"])
+    wave = record(deck, folder, "spacing", stop, list(TAPS) + ["div"])
     begin = LEAD_NS * 1e-9 + SPACING_SKIP * period
     pointer_cycles = len(measure.rising_edges(wave["time"], wave["div"], vdd / 2))
     if pointer_cycles < 4:
@@ -283,7 +275,7 @@ def sweep(vdd, folder, header, cells, name, control, codes, periods, margin):
     lines = deck.splitlines()
     for i, source in enumerate(sources):
         lines = [source if line.startswith(f"VBS{i} ") else line for line in lines]
-    _, wave = record("\n".join(lines), folder, name, stop, list(TAPS), timeout=3000)
+    wave = record("\n".join(lines), folder, name, stop, list(TAPS), timeout=3000)
     taps = [wave[tap] for tap in TAPS]
     frequencies = {}
     duty_error = 0.0
