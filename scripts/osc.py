@@ -205,7 +205,7 @@ def startup(vdd, folder, header, cells, band):
 
 
 def probe(vdd, folder, header, cells, band):
-    """Bias levels, and the frequency of BAND with VCTRL on VPRE, from a kick on node 1."""
+    """Bias levels, and the frequency of BAND with VCTRL on VPRE, from the kicked ring."""
     deck = circuit(vdd, header, cells, "XRPRE VPRE VSRC 0 rppd w=1u l=0.5u", code_levels(band, vdd),
                    kicked(0.583 * vdd, vdd))
     # The levels come from the first time point, because an operating point of its own would have

@@ -15,3 +15,12 @@ spine's own RC adds about 70 ps, and the driver has to be well under 150 ps on i
   is small.
 - The buffer and spine draw 1.70 mW at tt, above the 1.5 mW line in the power budget. The spine alone is
   0.81 mW.
+
+## Drive from the node-2 tap
+
+The buffer now takes PCLK, the tap of the node-2 pair, so the selector's taps no longer carry it. Its
+bench drives it through sg13g2_inv_1, the kit inverter nearest the tap's 1 um output PMOS, with the
+40 um of wire that the core places on PCLK (the stand-in was sg13g2_inv_4). From `signoff sim` of the
+outbuf bench on the schematic, the far end rises in 126 to 147 ps and falls in 124 to 142 ps over the
+corners at -40 and 125 C, with 48.3 to 49.5 % duty. The rise at ss and 125 C (147.1 ps) leaves 3 ps to
+the 150 ps limit.

@@ -252,3 +252,27 @@ VREG first dips to -0.09 V, starts to rise at about 40 ns, and the ring starts a
 reaches about 0.8 V. VREG then overshoots to 1.12 V against 0.93 V. The ring itself needs only a few ns
 once VREG is up, so the row ring_startup (50 ns) is set by the regulator's start. At ss and -40 C VREG
 was still under 0.1 V 95 ns after EN, and the ring did not start within the 100 ns run.
+
+## Figures of this cut
+
+From `signoff sim signoff/dravik.toml osc` at each corner and temperature (schematic). The spacing is the
+worst quarter spacing at the taps with the divider at N = 11 and m = 1, in the band nearest 562.5 MHz at
+VPRE, whose frequency is given. A start-up marked as over 100 ns means that some pair had not held 0.6 V
+by the end of the run, so the bench printed no figure.
+
+| Corner | Temp (C) | fmin (MHz) | fmax (MHz) | Step (%) | Overlap (%) | Kvco (GHz/V) | Duty error (%) | Spacing (%) | At (MHz) | Start, band 0 / 63 (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | -40 | 259.0 | 1210 | 4.49 | 22.8 | 2.08 | 2.25 | 1.26 | 564.9 | over 100 / over 100 | 818 |
+| tt, 1.2 V | 125 | 241.6 | 1032 | 4.15 | 15.0 | 1.53 | 1.89 | 1.31 | 568.0 | 71.2 / 65.6 | 680 |
+| ss, 1.14 V | -40 | 147.8 | 826 | 4.91 | 32.0 | 2.75 | 2.46 | 1.61 | 554.2 | over 100 / over 100 | 835 |
+| ss, 1.14 V | 125 | 152.3 | 750.5 | 4.75 | 19.4 | 1.92 | 1.99 | 1.63 | 552.1 | over 100 / 90.8 | 766 |
+| ff, 1.26 V | -40 | 413.3 | 1653 | 3.72 | 18.1 | 1.60 | 2.32 | 1.01 | 562.0 | 79.7 / 75.3 | 842 |
+| ff, 1.26 V | 125 | 361.8 | 1346 | 3.56 | 12.2 | 1.21 | 1.97 | 1.00 | 562.0 | 51.4 / 48.3 | 752 |
+
+The tt and 125 C row and the ss and 125 C row come from earlier revisions of the bench, which kicked one
+pair only (tt) or took the bias levels from a separate operating point (both); the others are from the
+committed bench. Every range, step, overlap, spacing and duty row is met. Band 63 at ss and 125 C keeps
+25 % over 600 MHz, and band 0 at ff and -40 C stays 8 % under 450 MHz. Row ring_startup is missed
+everywhere, by the regulator's start. The bench now takes about 25 to 28 min of CPU a corner (two
+temperatures), against about 20 min before, because the selector, the counter and the output buffer
+add about 160 devices and the start-up runs are four times longer.
