@@ -10,24 +10,25 @@ stage drives the next one over the same distance. Each tile holds one stage pair
 level shifter and output inverters of that pair's taps. A tile is about 14 um wide and 12 um tall.
 
 Each ring node has its own bank of six MIMs, one for each band bit. The banks of stages 1 and 2 stand
-above the cluster and those of stages 3 and 4 below it, each bank next to the tile that drives it. A
-bank is a column 4.56 um wide and 32.7 um tall, with 0.6 um between MIMs:
+above the cluster and those of stages 3 and 4 below it, each bank next to the tile that drives it. Every
+MIM sits on its own Metal5 bottom plate, enclosed by 0.6 um (MIM.c), so the plates of a bank are about
+1.4 um apart. A bank is a column about 6 um wide and 36 um tall, with bit 0 at the foot next to the
+stage:
 
 | Bit | Units | MIM (w x l, um) | Area (um2) | Place in the bank |
 |---|---|---|---|---|
-| 5 | 32 | 4.56 x 14.24 | 64.9 | top |
-| 4 | 16 | 4.56 x 7.12 | 32.5 | second |
-| 3 | 8 | 4.56 x 3.56 | 16.2 | third |
-| 2 | 4 | 2.28 x 3.56 | 8.1 | fourth row, beside bit 1 |
-| 1 | 2 | 1.14 x 3.56 | 4.1 | fourth row |
-| 0 | 1 | 1.14 x 1.78 | 2.03 | bottom |
+| 5 | 32 | 4.56 x 14.24 | 64.9 | far end |
+| 4 | 16 | 4.56 x 7.12 | 32.5 | fourth row |
+| 3 | 8 | 4.56 x 3.56 | 16.2 | third row |
+| 2 | 4 | 2.28 x 3.56 | 8.1 | second row, beside bit 1 |
+| 1 | 2 | 1.14 x 3.56 | 4.1 | second row |
+| 0 | 1 | 1.14 x 1.78 | 2.03 | foot |
 
 The unit is 1.14 x 1.78 um, above the 1.30 um2 that MIM.f asks for, and every bit keeps its binary
 weight in area. The ring node connects to the top plates, and the switch to the bottom plate, so the
-bottom plate's parasitic sits on the switched side. The band switches sit at the foot of their bank.
-Four banks side by side at a 7 um pitch (Metal5 enclosure and spacing included) take 28 um, the
-width of the cluster. The ring is therefore about 28 um wide and 90 um tall, with the six band
-drivers along one side.
+bottom plate's parasitic sits on the switched side. The band switches sit beside their bank.
+Four banks side by side at a 7 um pitch take 28 um, the width of the cluster. The ring is therefore
+about 28 um wide and 100 um tall, with the six band drivers along one side.
 
 ## Wire loads
 
@@ -35,14 +36,14 @@ The loads are plain capacitors at 0.2 fF/um, the rate used across the core.
 
 | Net | Route | Length (um) | Load (fF) |
 |---|---|---|---|
-| Each ring node (n1 to n4b) | stage output to its bank (5), along the bank (33), to the next stage (12), to the latch and tap shifter (3) | about 50 | 10 |
-| Band gate lines g0 to g5 | from the drivers past all eight banks | about 140 | 28 |
+| Each ring node (n1 to n4b) | stage output to its bank (5), along the bank to the near edge of bit 5 (22), to the next stage (12), to the latch and tap shifter (3) | about 42, carried as 50 | 10 |
+| Band gate lines g0 to g5 | from the drivers past all eight banks' switches | about 140 | 28 |
 | Shifter nodes and dummy tap outputs | inside the tile | about 5 | 1 |
 | Taps P0, P90, P180, P270 | to the selector (top/dravik_core.spice) | 40 | 8 |
 | PCLK | to the output buffer (top/dravik_core.spice) | 40 | 8 |
 
 Every ring node carries the same load, and so does every selector tap. The switch drains reach their
-MIM through a via stack at the foot of the bank and carry no estimated load.
+MIM's bottom plate through a short via stack and carry no estimated load.
 
 ## Cost of the wire loads
 
