@@ -263,16 +263,20 @@ by the end of the run, so the bench printed no figure.
 | Corner | Temp (C) | fmin (MHz) | fmax (MHz) | Step (%) | Overlap (%) | Kvco (GHz/V) | Duty error (%) | Spacing (%) | At (MHz) | Start, band 0 / 63 (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt, 1.2 V | -40 | 259.0 | 1210 | 4.49 | 22.8 | 2.08 | 2.25 | 1.26 | 564.9 | over 100 / over 100 | 818 |
-| tt, 1.2 V | 125 | 241.6 | 1032 | 4.15 | 15.0 | 1.53 | 1.89 | 1.31 | 568.0 | 71.2 / 65.6 | 680 |
+| tt, 1.2 V | 125 | 242.1 | 1031 | 4.27 | 14.8 | 1.53 | 1.88 | 1.22 | 568.0 | 71.2 / 65.6 | 766 |
 | ss, 1.14 V | -40 | 147.8 | 826 | 4.91 | 32.0 | 2.75 | 2.46 | 1.61 | 554.2 | over 100 / over 100 | 835 |
 | ss, 1.14 V | 125 | 152.3 | 750.5 | 4.75 | 19.4 | 1.92 | 1.99 | 1.63 | 552.1 | over 100 / 90.8 | 766 |
 | ff, 1.26 V | -40 | 413.3 | 1653 | 3.72 | 18.1 | 1.60 | 2.32 | 1.01 | 562.0 | 79.7 / 75.3 | 842 |
 | ff, 1.26 V | 125 | 361.8 | 1346 | 3.56 | 12.2 | 1.21 | 1.97 | 1.00 | 562.0 | 51.4 / 48.3 | 752 |
+| ff, 1.14 V (crossing) | 125 | 303.6 | 1156 | 3.65 | 13.6 | 1.45 | 1.95 | 1.01 | 562.9 | 55.3 / 51.8 | 701 |
 
-The tt and 125 C row and the ss and 125 C row come from earlier revisions of the bench, which kicked one
-pair only (tt) or took the bias levels from a separate operating point (both); the others are from the
-committed bench. Every range, step, overlap, spacing and duty row is met. Band 63 at ss and 125 C keeps
-25 % over 600 MHz, and band 0 at ff and -40 C stays 8 % under 450 MHz. Row ring_startup is missed
-everywhere, by the regulator's start. The bench now takes about 25 to 28 min of CPU a corner (two
-temperatures), against about 20 min before, because the selector, the counter and the output buffer
-add about 160 devices and the start-up runs are four times longer.
+The crossing at ff, 1.14 V and 125 C was run as `--corner ff --at vdd=1.14 --at temp=125`. The slow
+and cold crossing (ss, 1.14 V, -40 C) is the ss row at -40 C. The ss and 125 C row comes from an
+earlier revision of the bench, which took the bias levels from a separate operating point and had no
+shunt on the nodes. The others are from the committed bench.
+
+Every range, step, overlap, spacing and duty row is met. Band 63 at ss and 125 C keeps 25 % over
+600 MHz, and band 0 at ff and -40 C stays 8 % under 450 MHz. Row ring_startup is missed everywhere,
+by the regulator's start. The bench now takes 13 to 14 min of CPU at each temperature, about 26 min a
+corner, against about 20 min before, because the selector, the counter and the output buffer add about
+160 devices and the start-up runs are four times longer.
