@@ -205,3 +205,78 @@ and the three control voltages.
 Every osc row is met at every corner and temperature. The margins are 22 % above 600 MHz (ss, 125 C) and
 10 % under 450 MHz (ff, -40 C). The largest step, 5.0 % at ss and -40 C, is the open point against the
 plan's 3 %.
+
+# Third cut: node-2 output tap, wire loads and the MIM unit
+
+## Output buffer on P0
+
+The output buffer hung about 6 um of gate on P0 alone, behind the tap's 1 um output PMOS. At ss and
+125 C the rising edges of the four taps were 388, 442, 455 and 484 ps apart against 442 ps, an error of
+3.05 % of the period on the schematic. The buffer now takes PCLK, the tap of the node-2 pair, which was a
+dummy. The four selector taps now carry the selector and 40 um of wire each, and no more.
+
+## Wire loads on the ring nodes
+
+The ring nodes carried no wire. With the floorplan's estimate of about 50 um (10 fF) on each node, band
+63 at ss and 125 C fell from 883 to 756 MHz, and band 0 at ff and -40 C from 430 to 412 MHz (single-band
+runs with VREG forced to 0.931 V, schematic). The first cut's sizes would have left band 63 near
+625 MHz, about 4 % over 600 MHz against the 20 % we keep for extraction.
+
+- Widening the stage by 1.5 and the caps by 1.3 held band 63 at 737 MHz but put band 0 at ff and -40 C at
+  445 MHz, 1 % under the range_low limit.
+- Halving the off-state drain of the band switches (0.105 um a unit) gained about 4 % at band 63.
+- The stage at 1.6 and the unit at 1.14 x 1.78 um (1.55 times the old area) give 759 MHz and 413 MHz in
+  the same runs. The largest step at ss and -40 C (band 62 to 63 at 0.842 V) is 5.0 %.
+
+## Operating point with the core's tap loads
+
+With the selector, the counter and the output buffer on the taps, the bench's operating point failed at
+tt and -40 C. A kick on node 1 alone leaves the other stages near their mid-rail balance, and from there
+the output chain's gain and the counter's dynamic nodes stalled gmin and source stepping. The bench now
+holds every ring node at one instant of a cycle, sets the taps and the output chain on the rails that
+follow, and keeps the counter in reset for the first 2 ns.
+
+## Selector load on the taps
+
+The selector connects the tap it passes to the multiplexer's internal nodes and the CKSEL driver's
+gate, so that tap carries more load than the other three. With the divider at N = 11 and m = 1 the extra
+load rotates with the pointer. In a run at tt and 27 C (575 MHz) the pattern of spacing errors changes
+each time the pointer moves and holds within about 0.1 % while it stands, and the worst error of each
+pattern is 0.9 to 1.3 % of the period. This takes most of the budget before extraction and mismatch. A stronger tap output stage or a
+buffer inside the selector for each tap would remove it.
+
+## Start-up from the regulator's enable
+
+The start-up run now enables the regulator at 1 ns with VREG and every ring node at 0 V. At tt and 125 C
+VREG first dips to -0.09 V, starts to rise at about 40 ns, and the ring starts at 71 ns when VREG
+reaches about 0.8 V. VREG then overshoots to 1.12 V against 0.93 V. The ring itself needs only a few ns
+once VREG is up, so the row ring_startup (50 ns) is set by the regulator's start. At ss and -40 C VREG
+was still under 0.1 V 95 ns after EN, and the ring did not start within the 100 ns run.
+
+## Figures of this cut
+
+From `signoff sim signoff/dravik.toml osc` at each corner and temperature (schematic). The spacing is the
+worst quarter spacing at the taps with the divider at N = 11 and m = 1, in the band nearest 562.5 MHz at
+VPRE, whose frequency is given. A start-up marked as over 100 ns means that some pair had not held 0.6 V
+by the end of the run, so the bench printed no figure.
+
+| Corner | Temp (C) | fmin (MHz) | fmax (MHz) | Step (%) | Overlap (%) | Kvco (GHz/V) | Duty error (%) | Spacing (%) | At (MHz) | Start, band 0 / 63 (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | -40 | 259.0 | 1210 | 4.49 | 22.8 | 2.08 | 2.25 | 1.26 | 564.9 | over 100 / over 100 | 818 |
+| tt, 1.2 V | 125 | 242.1 | 1031 | 4.27 | 14.8 | 1.53 | 1.88 | 1.22 | 568.0 | 71.2 / 65.6 | 766 |
+| ss, 1.14 V | -40 | 147.8 | 826 | 4.91 | 32.0 | 2.75 | 2.46 | 1.61 | 554.2 | over 100 / over 100 | 835 |
+| ss, 1.14 V | 125 | 152.3 | 750.5 | 4.75 | 19.4 | 1.92 | 1.99 | 1.63 | 552.1 | over 100 / 90.8 | 766 |
+| ff, 1.26 V | -40 | 413.3 | 1653 | 3.72 | 18.1 | 1.60 | 2.32 | 1.01 | 562.0 | 79.7 / 75.3 | 842 |
+| ff, 1.26 V | 125 | 361.8 | 1346 | 3.56 | 12.2 | 1.21 | 1.97 | 1.00 | 562.0 | 51.4 / 48.3 | 752 |
+| ff, 1.14 V (crossing) | 125 | 303.6 | 1156 | 3.65 | 13.6 | 1.45 | 1.95 | 1.01 | 562.9 | 55.3 / 51.8 | 701 |
+
+The crossing at ff, 1.14 V and 125 C was run as `--corner ff --at vdd=1.14 --at temp=125`. The slow
+and cold crossing (ss, 1.14 V, -40 C) is the ss row at -40 C. The ss and 125 C row comes from an
+earlier revision of the bench, which took the bias levels from a separate operating point and had no
+shunt on the nodes. The others are from the committed bench.
+
+Every range, step, overlap, spacing and duty row is met. Band 63 at ss and 125 C keeps 25 % over
+600 MHz, and band 0 at ff and -40 C stays 8 % under 450 MHz. Row ring_startup is missed everywhere,
+by the regulator's start. The bench now takes 13 to 14 min of CPU at each temperature, about 26 min a
+corner, against about 20 min before, because the selector, the counter and the output buffer add about
+160 devices and the start-up runs are four times longer.
