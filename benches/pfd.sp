@@ -22,9 +22,13 @@ xdut vddpfd 0 ref div hold up upb dn dnb dravik_pfd
 xbias vdd 0 vdd vlo vpre vhi ibcp ibldo ibwc dravik_bias
 xdldo ibldo ibldo vdd vdd sg13_lv_pmos w=12u l=2u
 xdwc ibwc ibwc vdd vdd sg13_lv_pmos w=12u l=2u
-xcp vddcp 0 ibcp up upb dn dnb 0 vddcp 0 0 0 vlo vpre vhi vctrl dravik_cp
+xcp vddcp 0 ibcp up upb dn dnb 0 vddcp preset 0 vddcp vlo vpre vhi vctrl dravik_cp
 xlpf vctrl 0 dravik_lpf
-.ic v(vctrl)={0.583*vdd}
+
+* PRESET
+* VCTRL starts on the bias's VPRE through the pump's own preset, released before the first edges.
+vprs prs 0 pwl(0 0 1n 0 1.1n {vdd})
+xdprs preset prs vdd 0 sg13g2_inv_1
 
 * WIRE LOADS
 * as in the core netlist
@@ -55,12 +59,19 @@ meas tran ipfd avg i(vpfd) from=22n to=82n
 meas tran icp avg i(vcp) from=22n to=82n
 let up0_ps = (tuf - tur)*1e12
 let dn0_ps = (tdf - tdr)*1e12
-let reset_ps = (up0_ps + dn0_ps)/2
+* The shorter pulse must outlast the pump's switch turn-on, and the longer must stay short.
+let reset_min_ps = up0_ps
+let reset_max_ps = dn0_ps
+if dn0_ps < up0_ps
+  let reset_min_ps = dn0_ps
+  let reset_max_ps = up0_ps
+end
 let up_skew_ps = (tubf - tur)*1e12
 let dn_skew_ps = (tdbf - tdr)*1e12
 let pfd_power_uw = -ipfd*vh*2e6
 let cp_power_uw = -icp*vh*2e6
-print reset_ps
+print reset_min_ps
+print reset_max_ps
 print up0_ps
 print dn0_ps
 print up_skew_ps

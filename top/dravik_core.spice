@@ -1,5 +1,5 @@
 .subckt dravik_core VDD VSS EN RSTB REF HOLD PRESET VSET_SEL1 VSET_SEL0 ICP1 ICP0
-+ B5 B4 B3 B2 B1 B0 N3 N2 N1 N0 M1 M0 DIV OUT
++ B5 B4 B3 B2 B1 B0 N3 N2 N1 N0 M1 M0 DIV OUT WCLK HI LO
 
 * BIAS
 xbias VDD VSS EN VLO VPRE VHI IB_CP IB_LDO IB_WC dravik_bias
@@ -19,6 +19,9 @@ xcount VDD VSS RSTB CKSEL N3 N2 N1 N0 TC DIV dravik_counter
 
 * OUTPUT
 xout VDD VSS P0 OUT dravik_outbuf
+
+* WINDOW COMPARATORS
+xwcomp VDD VSS IB_WC WCLK VCTRL VLO VHI HI LO dravik_wcomp
 
 * WIRE LOADS
 * taps run about 40 um to the selector, 0.2 fF/um
@@ -42,7 +45,12 @@ cw_dnb DNB VSS 3f
 * bias lines, 100 um each
 cw_ibcp IB_CP VSS 20f
 cw_ibldo IB_LDO VSS 20f
+cw_ibwc IB_WC VSS 20f
 cw_vlo VLO VSS 20f
 cw_vpre VPRE VSS 20f
 cw_vhi VHI VSS 20f
+* comparator clock and results to the logic, 100 um each
+cw_wclk WCLK VSS 20f
+cw_hi HI VSS 20f
+cw_lo LO VSS 20f
 .ends dravik_core

@@ -100,3 +100,41 @@ open, is now 29 to 53 nV/rtHz. With the divider's share taken out of the ss and 
 alone gives about 8.6 nV/rtHz at VREG, so a larger divider current cannot close this and the next step is
 the OTA's own noise.
 
+
+## Margin at the ring's light current
+
+The bench above loaded VREG with 2 mA, while the ring draws 0.2 to 0.8 mA. A review run at 0.3 mA and
+3 pF gave 52 degrees at ff and -40 C. We did not change the regulator. The bench now loads it with the
+ring itself, so the figures below replace those in the table above.
+
+Two copies of the ring run in the same bench, each on its own regulator and bias: band 0 with VCTRL at
+VLO, where the ring draws least, and band 63 with VCTRL at VHI, where it draws most. A 10 mV tone at
+50 MHz on each copy's VCTRL gives, over two tone periods under a Hann window, the ring's admittance at
+VREG as a conductance and a capacitance. The regulator under test then drives that conductance, set to
+draw the ring's mean current at its mean supply, with that capacitance and the 20 fF strap. VCTRL sits at
+VLO for the light load and at VHI for the heavy one, both read from the bias ladder's operating point.
+The dropout copy carries the heavy copy's current, and its threshold uses the gain measured at the
+heavy load.
+
+- The ring's supply looks like 0.39 to 1.06 kOhm of incremental resistance and under 0.53 pF. The
+  capacitance of the band 63 copy is small beside its conductance, and its reading moves between
+  -0.12 and 0.43 pF over the corners, so it is used as read.
+- As a check on the load, the transient's closed-loop gain at the tone, VREG over VCTRL, agrees with
+  the small-signal gain at 50 MHz within 1 % at every corner and temperature.
+- From every node at 0 V the band 0 ring rested in its common-mode state for about 40 ns at ss and
+  -40 C. The copies start with each pair split, so the tone is read from a running ring.
+
+The figures come from `signoff sim` of the ldo bench at each corner, on the schematic.
+
+| Corner | Temp (C) | Ring (mA) | Bandwidth (MHz) | Margin (deg) | Dropout (mV) | 1 MHz (nV/rtHz) | 10 kHz (nV/rtHz) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | -40 | 0.352 to 0.522 | 99.0 | 66.6 | 15 | 6.1 | 30.1 |
+| tt, 1.2 V | 125 | 0.353 to 0.481 | 83.0 | 66.5 | 20 | 8.8 | 49.2 |
+| ss, 1.14 V | -40 | 0.196 to 0.317 | 69.9 | 68.8 | 14 | 6.6 | 31.4 |
+| ss, 1.14 V | 125 | 0.215 to 0.309 | 63.0 | 67.2 | 19 | 9.5 | 51.4 |
+| ff, 1.26 V | -40 | 0.571 to 0.800 | 139.8 | 63.8 | 16 | 5.7 | 29.1 |
+| ff, 1.26 V | 125 | 0.547 to 0.712 | 111.7 | 66.1 | 22 | 12.4 | 70.9 |
+
+Bandwidth and margin are the lower of the two loads, and the margin is always lowest at the light one.
+The 10 kHz noise is the higher of the two loads and stays open. At ff and 125 C the light load raises it
+from 47.8 to 70.9 nV/rtHz.
