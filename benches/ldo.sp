@@ -8,11 +8,11 @@ xbias vdd 0 vdd vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias
 xdcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=12u l=2u
 
 * REGULATOR UNDER TEST
-* The loads below are set in the run from the ring copies' measured current and admittance.
-vctl ctl 0 dc 0.7 ac 1
+* VCTRL and the load are set in the run, from the ladder and the ring copies.
+vctl ctl 0 dc 0 ac 1
 xdut vdd 0 vdd ib_ldo ctl vreg dravik_ldo
 cwreg vreg 0 20f
-vring rth 0 0.5
+vring rth 0 0
 rring vreg rth 1k noisy=0
 cring vreg 0 1p
 
@@ -78,7 +78,7 @@ xlpb270 lpb270 pb270 vdd 0 sg13g2_inv_1
 
 * DROPOUT COPY
 * A third regulator on the other 10 uA sink carries the heavier copy's measured current.
-vctl2 ctl2 0 0.7
+vctl2 ctl2 0 0
 xdrop vdd 0 vdd ib_wc ctl2 vreg2 dravik_ldo
 cwreg2 vreg2 0 20f
 iring2 vreg2 0 1m

@@ -48,7 +48,8 @@ set num_threads=1
 * meas finds vh only if it exists before the first analysis
 let vh = 0.6
 
-tran 50p 530n 0 1n
+* With a 1 ns step ceiling one mismatch sample (tt, 125 C) stopped on a time step too small at VHI.
+tran 50p 530n 0 0.5n
 let vh = v(vdd)[0]/2
 
 * DECISIONS AT THE TRIP
