@@ -43,12 +43,15 @@ xclkb clkb clk vdd 0 sg13g2_inv_1
 xfh fqh fqbh clkb hih vdd vdd 0 sg13g2_dfrbp_1
 xfl fql fqbl clkb lol vdd vdd 0 sg13g2_dfrbp_1
 
+* Tighter truncation error: at the default, the first decision at tt and -40 C and two mismatch
+* samples at 125 C stopped on a time step too small, and gear did not cure it.
+.options trtol=1
+
 .control
 set num_threads=1
 * meas finds vh only if it exists before the first analysis
 let vh = 0.6
 
-* With a 1 ns step ceiling one mismatch sample (tt, 125 C) stopped on a time step too small at VHI.
 tran 50p 530n 0 0.5n
 let vh = v(vdd)[0]/2
 

@@ -24,3 +24,29 @@ clears both outputs for a moment, and LO showed a pulse of about 0.6 ns before i
 schematic). The output is valid well within half a reference period, and the logic samples it later
 through flip-flops, so this is left as it is. The bench therefore takes each decision from the
 flip-flop's sample and the output's last crossing before that sample.
+
+## Time step too small
+
+Under trap at the project's default truncation error, the first decision at tt and -40 C and two
+mismatch samples at 125 C stopped with a time step too small, at VHI or at the bias's enable node.
+A step ceiling of 0.5 ns or gear cured one case but not the next. The bench now sets trtol=1, which
+ran every case, at about 26 s of CPU a run.
+
+## Figures
+
+From `signoff sim` of the wcomp bench on the schematic. The offsets are over 20 mismatch samples at
+tt, given as mean and standard deviation, and the sweep reads them in 0.5 mV steps. The decision time
+is taken at the decision that moved the output, with VCTRL within one 1 mV sweep step of the trip.
+
+| Corner | Temp (C) | HI offset (mV) | LO offset (mV) | Decision (ns) |
+|---|---|---|---|---|
+| tt, 1.2 V | -40 | -0.03, sigma 0.88 | -0.20, sigma 1.01 | 2.17 (2.40 over the samples) |
+| tt, 1.2 V | 125 | -0.05, sigma 1.12 | -0.13, sigma 1.15 | 2.48 (3.04 over the samples) |
+| ss, 1.14 V | -40 | | | 2.73 |
+| ss, 1.14 V | 125 | | | 2.99 |
+| ff, 1.26 V | -40 | | | 1.76 |
+| ff, 1.26 V | 125 | | | 2.19 |
+
+The mean plus or minus three deviations lies within -3.6 and 3.3 mV, against 5 mV. Without mismatch
+both offsets read zero at every corner, so the kick-back on the ladder taps moves neither trip by as
+much as the sweep's resolution.
