@@ -27,7 +27,7 @@ vtsta ctla vloa sin(0 {vtest} {ftest})
 xldoa vdd 0 vdd ib_ldoa ctla vrega dravik_ldo
 cwrega vrega 0 20f
 vmra vrega rsa 0
-xringa rsa vdd 0 ba5 ba4 ba3 ba2 ba1 ba0 pa0 pa90 pa180 pa270 dravik_ring
+xringa rsa vdd 0 ba5 ba4 ba3 ba2 ba1 ba0 pa0 pa90 pa180 pa270 pclka dravik_ring
 xba5 ba5 vdd vdd 0 sg13g2_inv_1
 xba4 ba4 vdd vdd 0 sg13g2_inv_1
 xba3 ba3 vdd vdd 0 sg13g2_inv_1
@@ -42,7 +42,7 @@ vtstb ctlb vhib sin(0 {vtest} {ftest})
 xldob vdd 0 vdd ib_ldob ctlb vregb dravik_ldo
 cwregb vregb 0 20f
 vmrb vregb rsb 0
-xringb rsb vdd 0 bb5 bb4 bb3 bb2 bb1 bb0 pb0 pb90 pb180 pb270 dravik_ring
+xringb rsb vdd 0 bb5 bb4 bb3 bb2 bb1 bb0 pb0 pb90 pb180 pb270 pclkb dravik_ring
 xbb5 bb5 0 vdd 0 sg13g2_inv_1
 xbb4 bb4 0 vdd 0 sg13g2_inv_1
 xbb3 bb3 0 vdd 0 sg13g2_inv_1

@@ -14,7 +14,6 @@ POINTS = 5
 # The ring's period settles within 0.1 % by its 12th cycle from the kick, so the count starts there
 PERIODS = 30
 FIRST_EDGE, LAST_EDGE = 12, 24
-KICK = ".ic v(xring.n1)=0.6 v(xring.n1b)=0.05"
 AC_HZ = 10e6
 # The locked VREG may lie a quarter of the measured span outside it before the fit is refused
 REACH = 0.25
@@ -100,7 +99,7 @@ def point_deck(corner, band, vctrl):
     """The osc bench's circuit, with a zero-volt source in series with the ring's supply."""
     vdd = corner.vdd
     deck = osc.circuit(vdd, corner.header, corner.cells, f"VCT VSRC 0 {vctrl:.5f}",
-                       osc.code_levels(band, vdd), KICK)
+                       osc.code_levels(band, vdd), osc.kicked(vctrl, vdd))
     lines = []
     for line in deck.splitlines():
         words = line.split()
