@@ -10,7 +10,7 @@ module dravik_bench #(
   always #(REF_HALF_NS) ref_clk = ~ref_clk;
 
   // REGISTER PORT AND RESET
-  reg rst_n = 1'b0;
+  reg rst_n = 1'b1;
   reg [3:0] addr = 4'd0;
   reg [7:0] wdata = 8'd0;
   reg we = 1'b0;

@@ -1,0 +1,160 @@
+"""Cases of the logic bench: dravik_ctrl closed around the sampled loop model."""
+
+import cocotb
+
+from closure import (CAL_FAIL_BIT, RATIO, REFUSED_BIT, STATUS, cold_start, corner_temps,
+                     expected_bands, expected_icp, ideal_icp, load_blocks, ratio_code)
+from model import icp_table
+from tracking import count_slips
+
+START_LIMIT = 8000       # REF cycles from enable to LOCKED
+SETTLED_CYCLES = 256     # watched after LOCKED
+STOPPED_CYCLES = 4000    # watched with DIV stopped
+RATIOS = {n + m / 4: (n, m) for n, m in icp_table.RATIOS}
+TEMPS = corner_temps()
+
+
+def check(condition, message):
+    if not condition:
+        raise AssertionError(message)
+
+
+async def locked_run(dut, blocks, temp, n, m, limit=START_LIMIT):
+    bench = await cold_start(dut, blocks, temp, n, m)
+    taken = await bench.until(lambda out: out.locked or out.cal_fail, limit)
+    check(taken is not None, f"no LOCKED within {limit} cycles at {n + m / 4:.2f}")
+    return bench
+
+
+async def check_lock(bench, n, m, temp):
+    """LOCKED with a right band and pump setting, then no slip and no LOL while it holds."""
+    now = bench.now
+    ratio = f"{n + m / 4:.2f}"
+    check(not now.cal_fail, f"CAL_FAIL at {ratio}")
+    bands = expected_bands(bench.blocks, n, m, temp)
+    check(now.band in bands, f"band {now.band} at {ratio}, expected one of {sorted(bands)}")
+    settings = expected_icp(bench.blocks, now.band, n, m, temp)
+    check(now.icp in settings, f"ICP {now.icp} at {ratio} in band {now.band}, "
+                               f"expected one of {sorted(settings)}")
+
+    start = len(bench.record.ref_edges)
+    await bench.run(SETTLED_CYCLES)
+    outputs = bench.record.outputs[start:]
+    check(all(out.locked and not out.lol for out in outputs), f"lock not held at {ratio}")
+    slips = count_slips(*bench.since(start))
+    check(slips == 0, f"{slips} slips while LOCKED at {ratio}")
+
+
+# COLD START
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss", "ff"], ratio=list(RATIOS))
+async def cold_start_locks(dut, corner, ratio):
+    n, m = RATIOS[ratio]
+    temp = TEMPS[corner]
+    bench = await locked_run(dut, load_blocks(corner), temp, n, m)
+    await check_lock(bench, n, m, temp)
+
+
+# CALIBRATION FAILURE
+@cocotb.test()
+async def unreachable_ratio_fails_calibration(dut):
+    blocks = load_blocks("slow_bands")
+    temp = TEMPS["ss"]
+    check(not expected_bands(blocks, 12, 0, temp), "the slow band set reaches 600 MHz")
+    bench = await cold_start(dut, blocks, temp, 12, 0)
+    taken = await bench.until(lambda out: out.cal_fail, START_LIMIT)
+    check(taken is not None, "no CAL_FAIL")
+    await bench.run(SETTLED_CYCLES)
+    check(not any(out.locked for out in bench.record.outputs), "LOCKED claimed")
+    status = await bench.get(STATUS)
+    check(status & CAL_FAIL_BIT, f"STATUS {status:#04x} lacks cal_fail")
+
+
+# RATIO CHANGE WITHOUT RESET
+@cocotb.test()
+async def ratio_change_relocks(dut):
+    blocks = load_blocks("tt")
+    temp = TEMPS["tt"]
+    bench = await locked_run(dut, blocks, temp, 9, 0)
+    await check_lock(bench, 9, 0, temp)
+    for n, m in ((12, 0), (9, 0)):
+        await bench.put(RATIO, ratio_code(n, m))
+        check(not bench.now.locked, f"LOCKED held through the write of {n + m / 4:.2f}")
+        taken = await bench.until(lambda out: out.locked or out.cal_fail, START_LIMIT)
+        check(taken is not None, f"no relock at {n + m / 4:.2f}")
+        check((bench.now.n, bench.now.m) == (n, m), f"divider at {bench.now.n}, {bench.now.m}")
+        await check_lock(bench, n, m, temp)
+
+
+# STOPPED DIVIDER
+@cocotb.test()
+async def stopped_divider_raises_lol(dut):
+    blocks = load_blocks("tt")
+    temp = TEMPS["tt"]
+    bench = await locked_run(dut, blocks, temp, 11, 1)
+    await check_lock(bench, 11, 1, temp)
+    bench.div_stopped = True
+    stop = len(bench.record.outputs)
+    taken = await bench.until(lambda out: out.lol, 64)
+    check(taken is not None, "no LOL within 64 cycles of the divider stopping")
+    await bench.run(STOPPED_CYCLES)
+    check(not any(out.locked for out in bench.record.outputs[stop + taken:]),
+          "LOCKED claimed with the divider stopped")
+
+
+# REFUSED RATIO
+@cocotb.test()
+async def invalid_ratio_is_refused(dut):
+    blocks = load_blocks("tt")
+    temp = TEMPS["tt"]
+    bench = await locked_run(dut, blocks, temp, 11, 1)
+    await check_lock(bench, 11, 1, temp)
+    before = bench.now
+    start = len(bench.record.outputs)
+    for n, m in ((12, 1), (12, 3), (8, 3), (13, 0), (0, 0), (15, 3)):
+        await bench.put(RATIO, ratio_code(n, m))
+        status = await bench.get(STATUS)
+        check(status & REFUSED_BIT, f"ratio {n}, {m} not refused (STATUS {status:#04x})")
+        ratio = await bench.get(RATIO)
+        check(ratio == ratio_code(11, 1), f"RATIO reads {ratio:#04x} after ratio {n}, {m}")
+        await bench.put(STATUS, REFUSED_BIT)
+    await bench.run(SETTLED_CYCLES)
+    for out in bench.record.outputs[start:]:
+        check((out.n, out.m, out.band, out.icp) == (before.n, before.m, before.band, before.icp),
+              f"setting moved to {out}")
+        check(out.locked and out.div_rst_n and not out.lol, f"lock disturbed: {out}")
+
+
+# GAIN COUNT
+@cocotb.test()
+async def gain_count_picks_within_one_setting(dut):
+    blocks = load_blocks("gain_edge")
+    temp = TEMPS["tt"]
+    n, m = 11, 1
+    bench = await locked_run(dut, blocks, temp, n, m)
+    await check_lock(bench, n, m, temp)
+    ideal = ideal_icp(blocks, bench.now.band, n, m, temp)
+    check(abs(bench.now.icp - ideal) <= 1, f"ICP {bench.now.icp}, ideal {ideal}")
+
+
+# ICP THROUGH DRIFT
+@cocotb.test()
+async def icp_follows_band_steps(dut):
+    blocks = load_blocks("tt")
+    cold, hot = min(blocks.temps), max(blocks.temps)
+    n, m = 11, 1
+    bench = await locked_run(dut, blocks, cold, n, m)
+    await check_lock(bench, n, m, cold)
+    ramp = 12500
+    steps = 0
+    for k in range(ramp):
+        if k % 16 == 0:
+            bench.loop.temp = cold + (hot - cold) * k / ramp
+        band = bench.now.band
+        out = await bench.cycle()
+        if out.band != band:
+            steps += 1
+            settings = expected_icp(blocks, out.band, n, m, bench.loop.temp)
+            check(out.icp in settings, f"ICP {out.icp} after the step to band {out.band} at "
+                                       f"{bench.loop.temp:.1f} C, expected one of {sorted(settings)}")
+    check(steps > 0, "no band step through the ramp")

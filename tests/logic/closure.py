@@ -1,0 +1,269 @@
+"""dravik_ctrl under cocotb with its loops closed around the sampled loop model."""
+
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from model import icp_table  # noqa: E402
+from model.loop_model import LEVELS, T_REF, Blocks, Loop  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+LIMITS = ROOT / "signoff" / "dravik.limits.toml"
+
+# REGISTERS
+CTRL, RATIO, BAND, STATUS, ICP = 0x0, 0x1, 0x2, 0x3, 0x4
+ENABLE, DRIFT_ENABLE = 0x01, 0x02
+LOCKED_BIT, LOL_SEEN_BIT, CAL_FAIL_BIT, FREQ_ALARM_BIT, REFUSED_BIT = (1 << k for k in range(5))
+
+SEARCH_CYCLES = 128
+EDGE_SLOTS = 4
+DIV_HIGH_CYCLES = 2  # DIV stays high for two VCO cycles
+FS = 1e-15
+
+
+def ratio_code(n, m):
+    return (m << 4) | n
+
+
+def corner_temps():
+    """Temperature of each signoff corner, as the limits file sets it."""
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    return {corner["name"]: float(corner["temp"]) for corner in corners}
+
+
+def load_blocks(name):
+    return Blocks.load(CASES / f"blocks_{name}.json")
+
+
+# EXPECTED CHOICES
+def expected_bands(blocks, n, m, temp):
+    """Bands the search may end on, or an empty set where only CAL_FAIL is right.
+
+    A band is right when its VPRE frequency is no more than two counts of the 128-cycle search
+    farther from the target than the nearer band of the bracketing pair.
+    """
+    target = (n + m / 4) * icp_table.F_REF
+    at_pre = [blocks.frequency(band, blocks.at(temp).vpre_v, temp) for band in range(64)]
+    measured = blocks.at(temp)
+    if target > at_pre[63]:
+        return {63} if blocks.frequency(63, measured.vhi_v, temp) >= target else set()
+    if target < at_pre[0]:
+        return {0} if blocks.frequency(0, measured.vlo_v, temp) <= target else set()
+    below = max(band for band in range(64) if at_pre[band] <= target)
+    pair = [band for band in (below, below + 1) if band < 64]
+    counts = {band: abs(at_pre[band] / target - 1) * SEARCH_CYCLES for band in pair}
+    best = min(counts.values())
+    return {band for band, count in counts.items() if count <= best + 2}
+
+
+def band_delta(blocks, band, n, m, temp):
+    measured = blocks.at(temp)
+    return icp_table.delta_count(blocks.frequency(band, measured.vlo_v, temp),
+                                 blocks.frequency(band, measured.vhi_v, temp), n, m)
+
+
+def expected_icp(blocks, band, n, m, temp, spread=2):
+    """Settings the table gives for the band's count difference, give or take SPREAD counts."""
+    delta = band_delta(blocks, band, n, m, temp)
+    return {icp_table.pick(max(value, 0)) for value in range(delta - spread, delta + spread + 1)}
+
+
+def ideal_icp(blocks, band, n, m, temp):
+    """Setting that brings the loop gain nearest its design value."""
+    measured = blocks.at(temp)
+    f_lo = blocks.frequency(band, measured.vlo_v, temp)
+    f_hi = blocks.frequency(band, measured.vhi_v, temp)
+    gains = [icp_table.loop_gain(setting, f_lo, f_hi, n, m, measured.vlo_v, measured.vhi_v,
+                                 blocks.vdd_v) for setting in range(len(icp_table.SETTINGS_UA))]
+    return min(range(len(gains)), key=lambda setting: abs(math.log(gains[setting])))
+
+
+# BENCH
+@dataclass
+class Outputs:
+    en: int
+    band: int
+    n: int
+    m: int
+    icp: int
+    preset: int
+    hold: int
+    vset_sel: int
+    div_rst_n: int
+    locked: int
+    lol: int
+    cal_fail: int
+
+
+@dataclass
+class Record:
+    """What each reference cycle left behind, in the model's time."""
+
+    ref_edges: list = field(default_factory=list)
+    div_edges: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    vctrl: list = field(default_factory=list)
+
+
+class Closure:
+    def __init__(self, dut, blocks, temp):
+        self.dut = dut
+        self.blocks = blocks
+        self.loop = Loop(blocks, temp)
+        self.record = Record()
+        self.div_stopped = False
+        self.cycles = 0
+        self.origin_fs = None
+        self.pending_write = None
+        self.applied = {}
+        self.now = None
+
+    async def reset(self, cycles=4):
+        dut = self.dut
+        dut.we.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        dut.div_count.value = 0
+        dut.presc_half.value = 0.0
+
+        # a falling edge on rst_n, since the foreign-clock counters see no clock in reset
+        dut.rst_n.value = 1
+        await FallingEdge(dut.ref_clk)
+        dut.rst_n.value = 0
+        for _ in range(cycles):
+            await FallingEdge(dut.ref_clk)
+        dut.rst_n.value = 1
+        self.origin_fs = get_sim_time("fs") + T_REF / 2 / FS
+
+        # the divider is held in reset through the first cycle, so its edges are dropped
+        self.loop.advance(T_REF)
+
+    def read_outputs(self):
+        values = {}
+        for name in Outputs.__dataclass_fields__:
+            value = getattr(self.dut, name).value
+            if not value.is_resolvable:
+                raise AssertionError(f"output {name} is {value} after {self.cycles} cycles")
+            values[name] = int(value)
+        return Outputs(**values)
+
+    def apply(self, outputs):
+        loop, applied = self.loop, self.applied
+        wanted = {
+            "ratio": (outputs.n, outputs.m),
+            "band": outputs.band,
+            "icp": outputs.icp,
+            "level": LEVELS[min(outputs.vset_sel, 2)] if outputs.preset else None,
+            "hold": outputs.hold,
+        }
+        if wanted["ratio"] != applied.get("ratio") and (outputs.n, outputs.m) in icp_table.RATIOS:
+            loop.set_ratio(*wanted["ratio"])
+            applied["ratio"] = wanted["ratio"]
+        for name, action in (("band", loop.set_band), ("icp", loop.set_icp),
+                             ("level", loop.preset), ("hold", loop.hold)):
+            if wanted[name] != applied.get(name, object()):
+                action(wanted[name])
+                applied[name] = wanted[name]
+
+    def write(self, address, data):
+        self.pending_write = (address, data)
+
+    async def cycle(self):
+        """One reference cycle: logic outputs into the model, model edges into the logic."""
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        now_fs = get_sim_time("fs")
+        outputs = self.read_outputs()
+
+        # REGISTER PORT
+        if self.pending_write is not None:
+            dut.addr.value, dut.wdata.value = self.pending_write
+            dut.we.value = 1
+            self.pending_write = None
+        else:
+            dut.we.value = 0
+
+        # MODEL
+        self.apply(outputs)
+        self.cycles += 1
+        reference = (self.cycles + 1) * T_REF
+        edges = self.loop.advance(reference)
+        running = outputs.en and outputs.div_rst_n and not self.div_stopped
+        delivered = edges if running else []
+
+        # DIV EDGES
+        if len(delivered) > EDGE_SLOTS:
+            raise AssertionError(f"{len(delivered)} DIV edges in one reference cycle")
+        frequency = max(self.loop.tuning.value(self.loop.vctrl), 1e6)
+        delays = [(self.origin_fs + edge / FS - now_fs) * FS * 1e9 for edge in delivered]
+        if delays and delays[0] <= 0:
+            raise AssertionError(f"DIV edge {delays[0]:.3f} ns in the past")
+        for slot, delay in enumerate(delays):
+            getattr(dut, f"div_at{slot}").value = delay
+        dut.div_high.value = DIV_HIGH_CYCLES / frequency * 1e9
+        dut.div_count.value = len(delays)
+        if delays:
+            dut.div_kick.value = 1 - int(dut.div_kick.value)
+
+        # PRESCALER AND COMPARATORS
+        dut.presc_half.value = 4 / frequency * 1e9 if outputs.en else 0.0
+        measured = self.loop.measured
+        dut.vctrl.value = self.loop.vctrl
+        dut.vlo.value = measured.vlo_v
+        dut.vhi.value = measured.vhi_v
+
+        # RECORD
+        self.record.ref_edges.append(reference)
+        self.record.div_edges.extend(delivered)
+        self.record.outputs.append(outputs)
+        self.record.vctrl.append(self.loop.vctrl)
+        self.now = outputs
+        return outputs
+
+    def since(self, start):
+        """REF and DIV edges from reference cycle START on, for the slip count."""
+        ref = self.record.ref_edges[start:]
+        div = [edge for edge in self.record.div_edges if edge > ref[0] - T_REF / 2]
+        return ref, div
+
+    async def run(self, cycles):
+        for _ in range(cycles):
+            await self.cycle()
+
+    async def until(self, condition, limit):
+        """Cycles until CONDITION holds on the outputs, or None after LIMIT cycles."""
+        for count in range(1, limit + 1):
+            if condition(await self.cycle()):
+                return count
+        return None
+
+    async def put(self, address, data):
+        self.write(address, data)
+        await self.cycle()
+        await self.cycle()
+
+    async def get(self, address):
+        self.dut.addr.value = address
+        await self.cycle()
+        await self.cycle()
+        return int(self.dut.rdata.value)
+
+
+# START-UP
+async def cold_start(dut, blocks, temp, n, m, drift=True):
+    """Reset, program the ratio with the PLL disabled, then enable it."""
+    bench = Closure(dut, blocks, temp)
+    await bench.reset()
+    await bench.put(CTRL, 0)
+    await bench.put(RATIO, ratio_code(n, m))
+    await bench.put(CTRL, ENABLE | (DRIFT_ENABLE if drift else 0))
+    return bench
