@@ -1,0 +1,72 @@
+"""Temperature ramp at 562.5 MHz with the logic tracking the band, on the corner's measured blocks."""
+
+import json
+import os
+
+import cocotb
+
+from closure import cold_start
+from model.loop_model import T_REF, Blocks
+from tracking import count_rises, count_slips, step_peaks
+
+RATIO = (11, 1)
+START_LIMIT = 8000
+SETTLE_CYCLES = 512
+RAMP_S = 1e-3
+TEMP_EVERY = 16          # cycles between temperature updates of the model
+HOLDOFF_CYCLES = 256     # the logic's settling time after a band step
+TAIL_CYCLES = 2 * HOLDOFF_CYCLES
+TAIL_LIMIT = 4096
+
+
+@cocotb.test()
+async def drift_ramp(dut):
+    blocks = Blocks.load(os.environ["DRIFT_BLOCKS"])
+    cold, hot = min(blocks.temps), max(blocks.temps)
+    n, m = RATIO
+    bench = await cold_start(dut, blocks, cold, n, m)
+    taken = await bench.until(lambda out: out.locked or out.cal_fail, START_LIMIT)
+    if taken is None or not bench.now.locked:
+        raise AssertionError(f"no lock at {cold:g} C before the ramp: {bench.now}")
+    await bench.run(SETTLE_CYCLES)
+    chosen = bench.now.band
+
+    # RAMP
+    start = len(bench.record.ref_edges)
+    ramp_cycles = round(RAMP_S / T_REF)
+    for k in range(ramp_cycles):
+        if k % TEMP_EVERY == 0:
+            bench.loop.temp = cold + (hot - cold) * k / ramp_cycles
+        await bench.cycle()
+    bench.loop.temp = hot
+
+    # a step late in the tail still gets its whole window
+    last_step = 0
+    for k in range(TAIL_LIMIT):
+        band = bench.now.band
+        if (await bench.cycle()).band != band:
+            last_step = k
+        if k >= TAIL_CYCLES and k - last_step > HOLDOFF_CYCLES:
+            break
+
+    # FIGURES
+    ref, div = bench.since(start)
+    outputs = bench.record.outputs[start:]
+    steps = [ref[k] for k in range(1, len(outputs)) if outputs[k].band != outputs[k - 1].band]
+    peaks = step_peaks(ref, div, steps, HOLDOFF_CYCLES) if steps else []
+    whole = step_peaks(ref, div, [ref[0]], len(ref) - 2)[0]
+    result = {
+        "band_chosen": chosen,
+        "band_end": outputs[-1].band,
+        "icp_end": outputs[-1].icp,
+        "step_times_s": [when - ref[0] for when in steps],
+        "step_peaks_ui": peaks,
+        "slips": count_slips(ref, div),
+        "peak_phase_ui": whole,
+        "lol_events": count_rises([out.lol for out in outputs]),
+        "band_steps": len(steps),
+        "cal_fail": any(out.cal_fail for out in outputs),
+        "vctrl_range_v": [min(bench.record.vctrl[start:]), max(bench.record.vctrl[start:])],
+    }
+    with open(os.environ["DRIFT_RESULT"], "w") as handle:
+        json.dump(result, handle, indent=1)
