@@ -2,8 +2,9 @@
 
 import cocotb
 
-from closure import (CAL_FAIL_BIT, RATIO, REFUSED_BIT, STATUS, cold_start, corner_temps,
-                     expected_bands, expected_icp, ideal_icp, load_blocks, ratio_code)
+from closure import CAL_FAIL_BIT, RATIO, REFUSED_BIT, STATUS, cold_start
+from expect import (corner_temps, expected_bands, expected_icp, ideal_icp, load_blocks,
+                    ratio_code)
 from model import icp_table
 from tracking import count_slips
 

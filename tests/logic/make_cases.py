@@ -7,13 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from expect import CASES  # noqa: E402
 from model import icp_table  # noqa: E402
 from model.loop_model import Blocks  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
 SHORTFALL = 0.9          # fastest band at VHI over 600 MHz in the slow set
 GAIN_RATIO = (11, 1)
 GAIN_TEMP = 27.0
