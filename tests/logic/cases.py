@@ -56,19 +56,36 @@ async def cold_start_locks(dut, corner, ratio):
     await check_lock(bench, n, m, temp)
 
 
-# CALIBRATION FAILURE
-@cocotb.test()
-async def unreachable_ratio_fails_calibration(dut):
-    blocks = load_blocks("slow_bands")
-    temp = TEMPS["ss"]
-    check(not expected_bands(blocks, 12, 0, temp), "the slow band set reaches 600 MHz")
-    bench = await cold_start(dut, blocks, temp, 12, 0)
+# CALIBRATION AT THE END BANDS
+async def failed_calibration(dut, name, corner, n, m):
+    blocks = load_blocks(name)
+    temp = TEMPS[corner]
+    check(not expected_bands(blocks, n, m, temp), f"the {name} set reaches {n + m / 4:.2f}")
+    bench = await cold_start(dut, blocks, temp, n, m)
     taken = await bench.until(lambda out: out.cal_fail, START_LIMIT)
     check(taken is not None, "no CAL_FAIL")
     await bench.run(SETTLED_CYCLES)
     check(not any(out.locked for out in bench.record.outputs), "LOCKED claimed")
     status = await bench.get(STATUS)
     check(status & CAL_FAIL_BIT, f"STATUS {status:#04x} lacks cal_fail")
+
+
+@cocotb.test()
+async def unreachable_top_ratio_fails_calibration(dut):
+    await failed_calibration(dut, "slow_bands", "ss", 12, 0)
+
+
+@cocotb.test()
+async def unreachable_bottom_ratio_fails_calibration(dut):
+    await failed_calibration(dut, "fast_bands", "ff", 9, 0)
+
+
+@cocotb.test()
+async def end_band_reaching_above_vpre_locks(dut):
+    blocks = load_blocks("end_band")
+    temp = TEMPS["ss"]
+    bench = await locked_run(dut, blocks, temp, 12, 0)
+    await check_lock(bench, 12, 0, temp)
 
 
 # RATIO CHANGE WITHOUT RESET

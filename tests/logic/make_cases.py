@@ -9,41 +9,60 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from expect import CASES  # noqa: E402
+from expect import CASES, corner_temps  # noqa: E402
 from model import icp_table  # noqa: E402
 from model.loop_model import Blocks  # noqa: E402
 
-SHORTFALL = 0.9          # fastest band at VHI over 600 MHz in the slow set
+SHORTFALL = 0.9          # reach of the end band over the ratio it misses
 GAIN_RATIO = (11, 1)
-GAIN_TEMP = 27.0
 
 
-def top_frequency():
-    n, m = icp_table.RATIOS[-1]
+def ratio_frequency(index):
+    n, m = icp_table.RATIOS[index]
     return (n + m / 4) * icp_table.F_REF
 
 
-def slow_bands(blocks):
-    """Every band slowed until the fastest, at VHI and either temperature, is 10 % short of 600 MHz."""
-    fastest = max(blocks.measured[temp].bands_hz[63, 2] for temp in blocks.temps)
-    scale = SHORTFALL * top_frequency() / fastest
+def scaled(blocks, scale, why):
     record = blocks.to_dict()
     for values in record["at"].values():
         values["bands_hz"] = (np.array(values["bands_hz"]) * scale).tolist()
     record["generated"] = (f"tests/logic/make_cases.py from blocks_{blocks.corner}.json: every band "
-                           f"frequency times {scale:.4f}")
+                           f"frequency times {scale:.4f}, {why}")
     return Blocks.from_dict(record)
+
+
+def slow_bands(blocks):
+    fastest = max(blocks.measured[temp].bands_hz[63, 2] for temp in blocks.temps)
+    return scaled(blocks, SHORTFALL * ratio_frequency(-1) / fastest,
+                  "so that band 63 at VHI is 10 % short of 600 MHz at either temperature")
+
+
+def fast_bands(blocks):
+    slowest = min(blocks.measured[temp].bands_hz[0, 0] for temp in blocks.temps)
+    return scaled(blocks, ratio_frequency(0) / SHORTFALL / slowest,
+                  "so that band 0 at VLO is 11 % over 450 MHz at either temperature")
+
+
+def end_band(blocks):
+    """600 MHz halfway between band 63's frequencies at VPRE and VHI, at the corner's temperature."""
+    temp = corner_temps()[blocks.corner]
+    measured = blocks.at(temp)
+    middle = (blocks.frequency(63, measured.vpre_v, temp)
+              + blocks.frequency(63, measured.vhi_v, temp)) / 2
+    return scaled(blocks, ratio_frequency(-1) / middle,
+                  f"so that band 63 reaches 600 MHz only above VPRE at {temp:g} C")
 
 
 def gain_edge(blocks):
     """Tuning slopes scaled about VPRE so that the band nearest 562.5 MHz sits on a pick threshold."""
     n, m = GAIN_RATIO
     ratio = n + m / 4
+    temp = corner_temps()[blocks.corner]
     target = ratio * icp_table.F_REF
-    measured = blocks.at(GAIN_TEMP)
+    measured = blocks.at(temp)
     band = int(np.argmin(np.abs(measured.bands_hz[:, 1] - target)))
-    low, high = blocks.frequency(band, measured.vlo_v, GAIN_TEMP), blocks.frequency(
-        band, measured.vhi_v, GAIN_TEMP)
+    low, high = blocks.frequency(band, measured.vlo_v, temp), blocks.frequency(
+        band, measured.vhi_v, temp)
     delta = (high - low) * icp_table.GAIN_CYCLES / icp_table.F_REF / ratio
     threshold = min(icp_table.THRESHOLDS, key=lambda value: abs(value - delta))
     scale = threshold / delta
@@ -54,11 +73,12 @@ def gain_edge(blocks):
         values["bands_hz"] = (middle + (bands - middle) * scale).tolist()
     record["generated"] = (f"tests/logic/make_cases.py from blocks_{blocks.corner}.json: tuning "
                            f"about VPRE times {scale:.4f}, so band {band} counts {threshold} "
-                           f"at {ratio:.2f} and {GAIN_TEMP:g} C")
+                           f"at {ratio:.2f} and {temp:g} C")
     return Blocks.from_dict(record)
 
 
-CASE_SETS = {"slow_bands": ("ss", slow_bands), "gain_edge": ("tt", gain_edge)}
+CASE_SETS = {"slow_bands": ("ss", slow_bands), "fast_bands": ("ff", fast_bands),
+             "end_band": ("ss", end_band), "gain_edge": ("tt", gain_edge)}
 
 
 def made(name):
