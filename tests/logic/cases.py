@@ -2,29 +2,18 @@
 
 import cocotb
 
-from closure import CAL_FAIL_BIT, RATIO, REFUSED_BIT, STATUS, cold_start
+from closure import (CAL_FAIL_BIT, RATIO, REFUSED_BIT, START_LIMIT, STATUS, check, cold_start,
+                     locked_run)
 from expect import (corner_temps, expected_bands, expected_icp, ideal_icp, load_blocks,
                     ratio_code)
 from model import icp_table
 from tracking import count_slips
 
-START_LIMIT = 8000       # REF cycles from enable to LOCKED
 SETTLED_CYCLES = 256     # watched after LOCKED
 STOPPED_CYCLES = 4000    # watched with DIV stopped
+FAST_RAMP_CYCLES = 12500  # -40 to 125 C in a quarter of the drift ramp's time
 RATIOS = {n + m / 4: (n, m) for n, m in icp_table.RATIOS}
 TEMPS = corner_temps()
-
-
-def check(condition, message):
-    if not condition:
-        raise AssertionError(message)
-
-
-async def locked_run(dut, blocks, temp, n, m, limit=START_LIMIT):
-    bench = await cold_start(dut, blocks, temp, n, m)
-    taken = await bench.until(lambda out: out.locked or out.cal_fail, limit)
-    check(taken is not None, f"no LOCKED within {limit} cycles at {n + m / 4:.2f}")
-    return bench
 
 
 async def check_lock(bench, n, m, temp):
@@ -46,14 +35,19 @@ async def check_lock(bench, n, m, temp):
     check(slips == 0, f"{slips} slips while LOCKED at {ratio}")
 
 
+async def locked_case(dut, name, corner, n, m):
+    """Cold start on parameter set NAME at the corner's temperature, checked in lock."""
+    temp = TEMPS[corner]
+    bench = await locked_run(dut, load_blocks(name), temp, n, m)
+    await check_lock(bench, n, m, temp)
+    return bench
+
+
 # COLD START
 @cocotb.test()
 @cocotb.parametrize(corner=["tt", "ss", "ff"], ratio=list(RATIOS))
 async def cold_start_locks(dut, corner, ratio):
-    n, m = RATIOS[ratio]
-    temp = TEMPS[corner]
-    bench = await locked_run(dut, load_blocks(corner), temp, n, m)
-    await check_lock(bench, n, m, temp)
+    await locked_case(dut, corner, corner, *RATIOS[ratio])
 
 
 # CALIBRATION AT THE END BANDS
@@ -82,19 +76,14 @@ async def unreachable_bottom_ratio_fails_calibration(dut):
 
 @cocotb.test()
 async def end_band_reaching_above_vpre_locks(dut):
-    blocks = load_blocks("end_band")
-    temp = TEMPS["ss"]
-    bench = await locked_run(dut, blocks, temp, 12, 0)
-    await check_lock(bench, 12, 0, temp)
+    await locked_case(dut, "end_band", "ss", 12, 0)
 
 
 # RATIO CHANGE WITHOUT RESET
 @cocotb.test()
 async def ratio_change_relocks(dut):
-    blocks = load_blocks("tt")
     temp = TEMPS["tt"]
-    bench = await locked_run(dut, blocks, temp, 9, 0)
-    await check_lock(bench, 9, 0, temp)
+    bench = await locked_case(dut, "tt", "tt", 9, 0)
     for n, m in ((12, 0), (9, 0)):
         await bench.put(RATIO, ratio_code(n, m))
         check(not bench.now.locked, f"LOCKED held through the write of {n + m / 4:.2f}")
@@ -107,10 +96,7 @@ async def ratio_change_relocks(dut):
 # STOPPED DIVIDER
 @cocotb.test()
 async def stopped_divider_raises_lol(dut):
-    blocks = load_blocks("tt")
-    temp = TEMPS["tt"]
-    bench = await locked_run(dut, blocks, temp, 11, 1)
-    await check_lock(bench, 11, 1, temp)
+    bench = await locked_case(dut, "tt", "tt", 11, 1)
     bench.div_stopped = True
     stop = len(bench.record.outputs)
     taken = await bench.until(lambda out: out.lol, 64)
@@ -123,10 +109,7 @@ async def stopped_divider_raises_lol(dut):
 # REFUSED RATIO
 @cocotb.test()
 async def invalid_ratio_is_refused(dut):
-    blocks = load_blocks("tt")
-    temp = TEMPS["tt"]
-    bench = await locked_run(dut, blocks, temp, 11, 1)
-    await check_lock(bench, 11, 1, temp)
+    bench = await locked_case(dut, "tt", "tt", 11, 1)
     before = bench.now
     start = len(bench.record.outputs)
     for n, m in ((12, 1), (12, 3), (8, 3), (13, 0), (0, 0), (15, 3)):
@@ -146,12 +129,8 @@ async def invalid_ratio_is_refused(dut):
 # GAIN COUNT
 @cocotb.test()
 async def gain_count_picks_within_one_setting(dut):
-    blocks = load_blocks("gain_edge")
-    temp = TEMPS["tt"]
-    n, m = 11, 1
-    bench = await locked_run(dut, blocks, temp, n, m)
-    await check_lock(bench, n, m, temp)
-    ideal = ideal_icp(blocks, bench.now.band, n, m, temp)
+    bench = await locked_case(dut, "gain_edge", "tt", 11, 1)
+    ideal = ideal_icp(bench.blocks, bench.now.band, 11, 1, TEMPS["tt"])
     check(abs(bench.now.icp - ideal) <= 1, f"ICP {bench.now.icp}, ideal {ideal}")
 
 
@@ -163,16 +142,15 @@ async def icp_follows_band_steps(dut):
     n, m = 11, 1
     bench = await locked_run(dut, blocks, cold, n, m)
     await check_lock(bench, n, m, cold)
-    ramp = 12500
-    steps = 0
-    for k in range(ramp):
-        if k % 16 == 0:
-            bench.loop.temp = cold + (hot - cold) * k / ramp
-        band = bench.now.band
-        out = await bench.cycle()
-        if out.band != band:
-            steps += 1
-            settings = expected_icp(blocks, out.band, n, m, bench.loop.temp)
-            check(out.icp in settings, f"ICP {out.icp} after the step to band {out.band} at "
-                                       f"{bench.loop.temp:.1f} C, expected one of {sorted(settings)}")
-    check(steps > 0, "no band step through the ramp")
+    steps = []
+
+    def watch(before, after):
+        if after.band == before.band:
+            return
+        steps.append(after.band)
+        settings = expected_icp(blocks, after.band, n, m, bench.loop.temp)
+        check(after.icp in settings, f"ICP {after.icp} after the step to band {after.band} at "
+                                     f"{bench.loop.temp:.1f} C, expected one of {sorted(settings)}")
+
+    await bench.ramp(cold, hot, FAST_RAMP_CYCLES, watch)
+    check(steps, "no band step through the ramp")

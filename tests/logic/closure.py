@@ -21,6 +21,8 @@ ENABLE, DRIFT_ENABLE = 0x01, 0x02
 LOCKED_BIT, LOL_SEEN_BIT, CAL_FAIL_BIT, FREQ_ALARM_BIT, REFUSED_BIT = (1 << k for k in range(5))
 
 EDGE_SLOTS = 4
+START_LIMIT = 8000   # REF cycles from enable to LOCKED
+TEMP_EVERY = 16      # cycles between temperature updates of the model
 DIV_HIGH_CYCLES = 2  # DIV stays high for two VCO cycles
 FS = 1e-15
 
@@ -184,6 +186,17 @@ class Closure:
                 return count
         return None
 
+    async def ramp(self, cold, hot, cycles, watch=None):
+        """Temperature from COLD to HOT over CYCLES; WATCH gets the outputs before and after each cycle."""
+        for k in range(cycles):
+            if k % TEMP_EVERY == 0:
+                self.loop.temp = cold + (hot - cold) * k / cycles
+            before = self.now
+            after = await self.cycle()
+            if watch is not None:
+                watch(before, after)
+        self.loop.temp = hot
+
     async def put(self, address, data):
         self.write(address, data)
         await self.cycle()
@@ -204,4 +217,17 @@ async def cold_start(dut, blocks, temp, n, m, drift=True):
     await bench.put(CTRL, 0)
     await bench.put(RATIO, ratio_code(n, m))
     await bench.put(CTRL, ENABLE | (DRIFT_ENABLE if drift else 0))
+    return bench
+
+
+def check(condition, message):
+    if not condition:
+        raise AssertionError(message)
+
+
+async def locked_run(dut, blocks, temp, n, m):
+    bench = await cold_start(dut, blocks, temp, n, m)
+    taken = await bench.until(lambda out: out.locked or out.cal_fail, START_LIMIT)
+    check(taken is not None and bench.now.locked,
+          f"no LOCKED within {START_LIMIT} cycles at {n + m / 4:.2f}, {temp:g} C: {bench.now}")
     return bench

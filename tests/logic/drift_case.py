@@ -5,15 +5,13 @@ import os
 
 import cocotb
 
-from closure import cold_start
+from closure import locked_run
 from model.loop_model import T_REF, Blocks
 from tracking import count_rises, count_slips, step_peaks
 
 RATIO = (11, 1)
-START_LIMIT = 8000
 SETTLE_CYCLES = 512
 RAMP_S = 1e-3
-TEMP_EVERY = 16          # cycles between temperature updates of the model
 HOLDOFF_CYCLES = 256     # the logic's settling time after a band step
 TAIL_CYCLES = 2 * HOLDOFF_CYCLES
 TAIL_LIMIT = 4096
@@ -24,21 +22,14 @@ async def drift_ramp(dut):
     blocks = Blocks.load(os.environ["DRIFT_BLOCKS"])
     cold, hot = min(blocks.temps), max(blocks.temps)
     n, m = RATIO
-    bench = await cold_start(dut, blocks, cold, n, m)
-    taken = await bench.until(lambda out: out.locked or out.cal_fail, START_LIMIT)
-    if taken is None or not bench.now.locked:
-        raise AssertionError(f"no lock at {cold:g} C before the ramp: {bench.now}")
+    bench = await locked_run(dut, blocks, cold, n, m)
     await bench.run(SETTLE_CYCLES)
     chosen = bench.now.band
 
     # RAMP
     start = len(bench.record.ref_edges)
     ramp_cycles = round(RAMP_S / T_REF)
-    for k in range(ramp_cycles):
-        if k % TEMP_EVERY == 0:
-            bench.loop.temp = cold + (hot - cold) * k / ramp_cycles
-        await bench.cycle()
-    bench.loop.temp = hot
+    await bench.ramp(cold, hot, ramp_cycles)
 
     # a step late in the tail still gets its whole window
     last_step = 0

@@ -17,8 +17,7 @@ from cocotb_tools.runner import get_runner  # noqa: E402
 
 from model.loop_model import T_REF  # noqa: E402
 
-SOURCES = [ROOT / "rtl" / "dravik_edge_counter.sv", ROOT / "rtl" / "dravik_ctrl.sv",
-           HERE / "dravik_bench.sv"]
+SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [HERE / "dravik_bench.sv"]
 TOPLEVEL = "dravik_bench"
 
 
