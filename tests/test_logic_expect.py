@@ -41,8 +41,15 @@ def test_the_nearer_band_of_the_bracket_is_chosen(scale, band):
 
 
 def test_both_bands_of_a_close_bracket_are_right():
-    # 1 % steps: 0.45 % and 0.55 % away differ by less than two counts
-    assert expected_bands(blocks(step=1.01, scale=1 / 1.0045), 11, 1, TEMP) == {44, 45}
+    # 1 % steps: 0.45 % and 0.55 % away, and 1.45 % and 1.56 % beyond them, all within two counts
+    assert expected_bands(blocks(step=1.01, scale=1 / 1.0045), 11, 1, TEMP) == {43, 44, 45, 46}
+
+
+def test_a_band_outside_the_bracket_within_two_counts_is_right():
+    # 1.2 % steps: band 44 is 0.2 % slow, band 43 1.4 % slow (1.5 counts farther)
+    assert expected_bands(blocks(step=1.012, scale=1 / 1.002), 11, 1, TEMP) == {43, 44, 45}
+    # 2 % steps: band 43 is 2.2 % slow, 2.6 counts farther than band 44
+    assert expected_bands(blocks(step=1.02, scale=1 / 1.002), 11, 1, TEMP) == {44}
 
 
 def test_an_end_band_that_reaches_at_the_window_edge_is_right():

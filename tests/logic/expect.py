@@ -34,21 +34,19 @@ def load_blocks(name):
 def expected_bands(blocks, n, m, temp):
     """Bands the search may end on, or an empty set where only CAL_FAIL is right.
 
-    A band is right when its VPRE frequency is no more than two counts of the 128-cycle search
-    farther from the target than the nearer band of the bracketing pair.
+    Each 128-cycle count is off by less than one edge, so a band is right when its VPRE frequency
+    is at most two counts farther from the target than the nearest band's.
     """
     target = (n + m / 4) * icp_table.F_REF
-    at_pre = [blocks.frequency(band, blocks.at(temp).vpre_v, temp) for band in range(64)]
     measured = blocks.at(temp)
+    at_pre = [blocks.frequency(band, measured.vpre_v, temp) for band in range(64)]
     if target > at_pre[63]:
         return {63} if blocks.frequency(63, measured.vhi_v, temp) >= target else set()
     if target < at_pre[0]:
         return {0} if blocks.frequency(0, measured.vlo_v, temp) <= target else set()
-    below = max(band for band in range(64) if at_pre[band] <= target)
-    pair = [band for band in (below, below + 1) if band < 64]
-    counts = {band: abs(at_pre[band] / target - 1) * SEARCH_CYCLES for band in pair}
-    best = min(counts.values())
-    return {band for band, count in counts.items() if count <= best + 2}
+    counts = [abs(frequency / target - 1) * SEARCH_CYCLES for frequency in at_pre]
+    best = min(counts)
+    return {band for band, count in enumerate(counts) if count <= best + 2}
 
 
 def band_delta(blocks, band, n, m, temp):
