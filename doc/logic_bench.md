@@ -1,0 +1,63 @@
+# Logic and drift benches
+
+Both benches run dravik_ctrl in Icarus under cocotb with its loops closed around the sampled loop
+model (model/loop_model.py). A small SystemVerilog wrapper (tests/logic/dravik_bench.sv) makes
+REF, and once a reference cycle Python reads the logic's outputs at the falling edge of REF,
+applies them to the model and steps the model to the next-but-one REF edge. The model's DIV edges
+for that cycle go back to the wrapper as delays, which it turns into div_clk pulses two VCO
+periods wide. Every DIV edge is therefore scheduled at least half a reference period ahead, and
+the controls reach the model one reference cycle after the logic sets them.
+
+| Logic output | Model input |
+|---|---|
+| band, icp | `set_band`, `set_icp` |
+| n, m | `set_ratio` |
+| preset with vset_sel | `preset('lo' / 'pre' / 'hi')`, or `preset(None)` when PRESET is low |
+| hold | `hold` |
+| en, div_rst_n | DIV edges are dropped while either is low |
+
+The window comparators are two latches in the wrapper. At each rising edge of wcomp_clk they
+compare the model's VCTRL with the measured VLO and VHI and settle half a reference period later,
+the plan's budget for a decision. Both power up high. The comparator offset is zero until
+dravik_wcomp has a bench. The prescaler input runs at one eighth of the model's VCO frequency.
+
+## Logic bench
+
+`python3 tests/logic/run.py` (bench logic, no corners) runs every case and prints each with its
+outcome, then `failures = N`. A case that raises, times out or reads an unknown output counts as
+a failure. The parameter sets are tests/cases/blocks_tt.json, blocks_ss.json and blocks_ff.json
+from the model bench's characterisation. tests/logic/make_cases.py derives the special sets from
+them, and a unit test checks that the committed sets are what it writes.
+
+| Case | Parameter set | What must happen |
+|---|---|---|
+| cold_start_locks (39 cases) | each corner, at the corner's temperature, every ratio | LOCKED within 8000 REF cycles, a right band and pump setting, then 256 cycles with no slip and no LOL |
+| unreachable_top_ratio_fails_calibration | ss bands scaled until band 63 at VHI is 10 % short of 600 MHz | CAL_FAIL at 12.00, never LOCKED, STATUS bit 2 set |
+| unreachable_bottom_ratio_fails_calibration | ff bands scaled until band 0 at VLO is 11 % over 450 MHz | CAL_FAIL at 9.00, never LOCKED |
+| end_band_reaching_above_vpre_locks | ss bands scaled so that 600 MHz lies halfway between band 63 at VPRE and at VHI | lock on band 63 at 12.00 without CAL_FAIL |
+| ratio_change_relocks | tt | lock at 9.00, then 12.00 and 9.00 written without a reset, each relocking |
+| stopped_divider_raises_lol | tt | DIV stopped in lock: LOL within 64 cycles, no LOCKED over the next 4000 |
+| invalid_ratio_is_refused | tt | six invalid RATIO writes in lock each set ratio_refused, RATIO reads back 11.25, and band, ICP, N, m, lock and the divider reset do not move |
+| gain_count_picks_within_one_setting | tt with the tuning slope scaled so that the search's band counts exactly on a pick threshold | pump setting within one of the setting that brings the loop gain nearest its design value |
+| icp_follows_band_steps | tt, ramped from -40 to 125 °C in 0.25 ms | after every band step the pump setting is one that the table gives for the new band at that temperature |
+
+A band is right when its VPRE frequency is at most two counts of the 128-cycle search farther from
+the target than the nearest band's, because each count is off by less than one edge. Where no
+band reaches, only CAL_FAIL is right. A pump setting is right when the table picks it for the
+band's count difference at VLO and VHI within two counts.
+
+## Drift bench
+
+`python3 tests/logic/drift.py` (bench drift, at every corner) characterises the blocks at the
+corner's process and supply at -40 and 125 °C with scripts/characterise.py, so it takes the band
+curves, VLO, VPRE, VHI and the pump table from simulation. It then starts the logic at -40 °C and
+562.5 MHz, waits 512 cycles in lock and ramps the model's temperature to 125 °C in 1 ms, updating
+it every 16 reference cycles. The model interpolates the band curves linearly in temperature. The
+run goes on at 125 °C until 256 cycles have passed since the last band step.
+
+| Figure | Measurement (scripts/tracking.py) |
+|---|---|
+| drift.slips | changes of the DIV count less the REF count, both read halfway between REF edges, over the ramp and its tail |
+| drift.peak_phase_ui | largest DIV-to-REF phase error over the ramp and its tail, in reference periods. A REF edge with no DIV edge within half a period counts as 0.5. Each band step's own peak over 256 cycles is printed too |
+| drift.lol_events | rising edges of LOL, one more if it is high at the start |
+| drift.band_steps | band changes during the ramp and its tail |
