@@ -61,3 +61,24 @@ run goes on at 125 °C until 256 cycles have passed since the last band step.
 | drift.peak_phase_ui | largest DIV-to-REF phase error over the ramp and its tail, in reference periods. A REF edge with no DIV edge within half a period counts as 0.5. Each band step's own peak over 256 cycles is printed too |
 | drift.lol_events | rising edges of LOL, one more if it is high at the start |
 | drift.band_steps | band changes during the ramp and its tail |
+
+## Results
+
+The drift figures below come from `signoff sim signoff/dravik.toml drift --corner CORNER` on the
+schematic blocks of this tree, with the pump at 3.75 to 6.75 µA. They are model figures on
+parameters characterised at each corner. CPU time is the bench's own, characterisation included.
+
+| Corner | Band at -40 °C, at 125 °C | Band steps | Slips | Peak phase error | LOL events | CPU |
+|---|---|---|---|---|---|---|
+| tt (1.2 V) | 42, 43 | 1 | 0 | 0.132 UI | 0 | 551 s |
+| ss (1.14 V) | 58, 58 | 0 | 0 | 0.001 UI | 0 | 681 s |
+| ff (1.26 V) | 17, 24 | 7 | 0 | 0.110 UI | 0 | 577 s |
+
+The VLO to VHI window spans about ±13 % of frequency at tt and ±16 % at ss at -40 °C, against the
+plan's ±6 %, because the measured gain through the regulator is about twice the planned one. At
+ss the ring slows by only 3.6 % over the ramp, so the loop never reaches VHI and the drift
+tracking takes no step there. The ss figures therefore show the loop holding lock inside one
+band, not a band step.
+
+The characterisation takes about 8 of the 9 to 11 CPU minutes of each drift run, most of it in
+the three sweeps of 64 bands at each temperature.
