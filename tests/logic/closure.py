@@ -105,10 +105,10 @@ class Closure:
             "level": LEVELS[min(outputs.vset_sel, 2)] if outputs.preset else None,
             "hold": outputs.hold,
         }
-        if wanted["ratio"] != applied.get("ratio") and (outputs.n, outputs.m) in icp_table.RATIOS:
-            loop.set_ratio(*wanted["ratio"])
-            applied["ratio"] = wanted["ratio"]
-        for name, action in (("band", loop.set_band), ("icp", loop.set_icp),
+        if wanted["ratio"] not in icp_table.RATIOS:
+            raise AssertionError(f"the logic drives N = {outputs.n}, m = {outputs.m}")
+        for name, action in (("ratio", lambda ratio: loop.set_ratio(*ratio)),
+                             ("band", loop.set_band), ("icp", loop.set_icp),
                              ("level", loop.preset), ("hold", loop.hold)):
             if wanted[name] != applied.get(name, object()):
                 action(wanted[name])
