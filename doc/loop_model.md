@@ -62,7 +62,8 @@ through the corner's header with its temperature overridden.
 | Reset pulse | UP and DN widths with REF and DIV in phase, into the pump and filter |
 | Band curves | Every band at VLO, VPRE and VHI, on the osc bench's sweep |
 
-The band sweeps take most of the time, about 80 s of CPU each, six of them a corner.
+The six band sweeps take 55 to 80 s of CPU each, about 400 s of the 520 to 600 s that the bench
+takes a corner.
 
 ## Cases
 
@@ -76,27 +77,36 @@ with every setting that a count within its error picks: one edge in each of the 
 
 ## Results
 
-Model figures, from the sign-off runs of bench model on the schematic blocks with the present
-pump (settings near 7, 9, 11 and 13 µA) and the provisional ICP table.
+Model figures from `signoff sim signoff/dravik.toml model --corner CORNER` on the schematic
+blocks, with the pump at 3.75, 4.5, 5.5 and 6.75 µA and its ICP table. The CPU time is the whole
+bench at that corner.
 
 | Corner | bw_min_mhz | bw_max_mhz | peaking_db | CPU s |
 |---|---|---|---|---|
-| tt | 2.537 | 5.162 | 3.104 | 598 |
-| ss | 2.456 | 4.755 | 3.902 | 632 |
-| ff | 2.589 | 4.875 | 1.766 | 485 |
+| tt | 1.087 | 3.197 | 1.509 | 534 |
+| ss | 1.373 | 2.949 | 1.471 | 602 |
+| ff | 1.063 | 2.788 | 1.759 | 524 |
 
-Every corner misses bandwidth_high, and tt and ss miss peaking, because the present pump carries
-about twice the current that the ICP table assumes (see the failure notes of the model bench).
-The worst cases are all picked at one temperature extreme and run at the other.
+Row bandwidth_low is missed at every corner and bandwidth_high at tt. Both come from the cases
+that run at the other temperature than the calibration, and the count's error widens them. With
+the setting picked and run at the same temperature, every corner stays inside the rows.
+
+| Corner | Same temperature | Other temperature | At the count's error |
+|---|---|---|---|
+| tt | 1.766 to 2.147 MHz, 1.128 dB | 1.281 to 3.095 MHz, 1.361 dB | 1.087 to 3.197 MHz, 1.509 dB |
+| ss | 1.750 to 2.086 MHz, 1.036 dB | 1.373 to 2.885 MHz, 1.407 dB | 1.711 to 2.949 MHz, 1.471 dB |
+| ff | 1.761 to 2.000 MHz, 1.274 dB | 1.286 to 2.788 MHz, 1.549 dB | 1.063 to 1.625 MHz, 1.759 dB |
+
+The cases that set each figure are listed below.
 
 | Corner | Figure | Case |
 |---|---|---|
-| tt | bw_min_mhz | N 11 m 0, searched at -40 °C (band 41, count 262), run at 125 °C in band 42, setting 1 as picked |
-| tt | bw_max_mhz, peaking_db | N 11 m 0, searched at 125 °C (band 46, count 193), run at -40 °C in band 46, setting 3 as picked |
+| tt | bw_min_mhz, peaking_db | N 11 m 2, searched at -40 °C (band 43, count 263), run at 125 °C in band 44, setting 0 at the count's error |
+| tt | bw_max_mhz | N 11 m 0, searched at 125 °C (band 46, count 193), run at -40 °C in band 46, setting 3 at the count's error |
 | ss | bw_min_mhz | N 11 m 3, searched at -40 °C (band 59, count 328), run at 125 °C in band 59, setting 0 as picked |
-| ss | bw_max_mhz, peaking_db | N 9 m 2, searched at 125 °C (band 55, count 237), run at -40 °C in band 55, setting 2 as picked |
-| ff | bw_min_mhz | N 10 m 2, searched at -40 °C (band 12, count 217), run at 125 °C in band 19, setting 2 as picked |
-| ff | bw_max_mhz, peaking_db | N 9 m 1, searched at 125 °C (band 14, count 157), run at -40 °C in band 10, setting 3 as picked |
+| ss | bw_max_mhz, peaking_db | N 9 m 2, searched at 125 °C (band 55, count 237), run at -40 °C in band 55, setting 2 at the count's error |
+| ff | bw_min_mhz, peaking_db | N 10 m 3, searched at -40 °C (band 14, count 219), run at 125 °C in band 21, setting 1 at the count's error |
+| ff | bw_max_mhz | N 9 m 1, searched at 125 °C (band 14, count 157), run at -40 °C in band 10, setting 3 as picked |
 
 ## Parameter sets for the logic bench
 

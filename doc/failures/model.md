@@ -8,20 +8,21 @@ ICP table picks its settings for currents of 3.25 to 6.25 µA, so every pick car
 the current the table assumes. The cause is the pending pump scaling (row pump_scale), not the
 model.
 
-- The fix is the pump's new settings. The figures must be taken again once they are in the cell.
+- The pump now has settings of 3.75 to 6.75 µA. With them the cases picked and run at the same
+  temperature give 1.75 to 2.15 MHz and at most 1.27 dB at every corner.
 
 ## Oscillator gain moves with temperature more than the pump setting can follow
 
 At tt the gain count of the band nearest 562.5 MHz is about 262 at -40 °C and 191 at 125 °C
 (1.37 to 1), and at ss 330 and 235 (1.4 to 1). The window from VLO to VHI covers about ±12 % of
-frequency, so drift tracking from one extreme to the other takes at most one band step, and the
-setting picked at calibration stays in force. A setting picked at -40 °C then runs at 125 °C
+frequency, so at tt and ss drift tracking from one extreme to the other takes at most one band
+step (up to seven at ff), and the setting picked at calibration stays in force. A setting picked at -40 °C then runs at 125 °C
 with about 0.73 times the design loop gain, and the reverse with about 1.37 times, against the
 ±11 % that the plan holds.
 
-With the pump currents scaled to the table's settings (a model-only check on the tt blocks, not a
-circuit figure), the cases picked and run at the same temperature stay within 1.65 to 2.01 MHz
-and 1.19 dB, while a pick at -40 °C run at 125 °C gives 1.11 MHz, under the 1.5 MHz row.
+With the pump at 3.75 to 6.75 µA, a setting picked at -40 °C and run at 125 °C gives 1.28 to
+1.37 MHz over the corners, under the 1.5 MHz of row bandwidth_low, and the reverse reaches
+3.10 MHz at tt, over the 3 MHz of row bandwidth_high (bench model, all three corners).
 
 - Open. The logic must refresh the setting as the temperature moves (for example a new gain count
   after each band step, or a table indexed by the band's distance from the calibrated one), or
