@@ -78,3 +78,16 @@ def test_every_ratio_is_run_at_both_temperatures_with_the_choice_of_the_other():
     figures = pll.figures(found)
     assert figures["bw_min_mhz"][0] <= figures["bw_max_mhz"][0]
     assert all(math.isfinite(c.bandwidth_hz) for c in found)
+
+
+# COMMITTED PARAMETER SETS
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_parameter_sets_say_how_they_were_made_and_load(corner):
+    path = lm.Path(__file__).resolve().parent / "cases" / f"blocks_{corner}.json"
+    model = lm.Blocks.load(path)
+    assert model.corner == corner
+    assert f"scripts/pll.py model --corner {corner} --write tests/cases/blocks_{corner}.json" \
+        in model.generated
+    assert model.temps == [-40.0, 125.0]
+    band = pll.search(model, 11, 1, 125)
+    assert model.at(125).vlo_v < model.curve(band, 125).solve(562.5e6) < model.at(125).vhi_v
