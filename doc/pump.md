@@ -98,3 +98,33 @@ Figures from `signoff sim signoff/dravik.toml cp --corner C` and `... bias --cor
 
 | Corner | Temp (°C) | Worst mismatch (%) | At setting, level | preset_hold (mV) | icp_r (mV) |
 |---|---|---|---|---|---|
+| tt | -40 | 0.62 | 0, VHI | 1.5e-5 | 91.6 |
+| tt | 125 | 1.13 | 3, VHI | 8.6e-4 | 93.4 |
+| ss | -40 | 0.32 | 0, VHI | 1.0e-5 | 86.0 |
+| ss | 125 | 0.73 | 2, VHI | 1.7e-3 | 87.5 |
+| ff | -40 | 0.86 | 0, VHI | 2.5e-5 | 97.1 |
+| ff | 125 | 1.44 | 3, VHI | 5.3e-4 | 99.6 |
+
+The mismatch is measured at every setting with VCTRL at VLO, VPRE and VHI, which the deck reads from the
+ladder's operating point, and each pair is taken against its setting's UP current at VPRE. VHI, where
+the UP legs have the least headroom, is the worst level everywhere. The icp_r figure is the pump's mean
+UP and DN current into VPRE times R from the filter's admittance at 100 MHz, referred to 9 uA by each
+setting's design current, and the setting farthest from 90 mV. At ff and 125 °C it is 0.4 mV inside
+its limit. There the V/R leg's IB_CP times the filter's R is 3.9 % above its design value, and the
+pump's mirror adds 1.4 %.
+
+## Crossings
+
+We ran the whole cp deck once at each crossing that the ranges allow, by hand with the kit's corner
+libraries in the header (schematic). Slow and cold (ss, 1.14 V, -40 °C) is the ss row at -40 °C above.
+
+| Devices | Passives | VDD (V) | Temp (°C) | Worst mismatch (%) | At setting, level | preset_hold (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| ff | bcs | 1.14 | 125 | 1.35 | 3, VHI | 6.6e-4 | 158 |
+| ss | bcs | 1.14 | -40 | 0.27 | 0, VHI | 1.2e-5 | 172 |
+| ss | bcs | 1.14 | 125 | 0.67 | 1, VHI | 1.7e-3 | 142 |
+| ff | wcs | 1.26 | -40 | 0.93 | 0, VHI | 2.4e-5 | 219 |
+| ff | wcs | 1.26 | 125 | 1.66 | 0, VHI | 5.3e-4 | 131 |
+
+Every crossing meets both rows. Fast devices with slow passives at 125 °C give the largest mismatch we
+have seen, 1.66 % at setting 0.
