@@ -64,6 +64,11 @@ run goes on at 125 °C until 256 cycles have passed since the last band step.
 
 ## Results
 
+`signoff sim signoff/dravik.toml logic` on the committed parameter sets ran all 47 cases with no
+failure (logic.failures = 0), in 78 s of CPU time. With tests/faults/nearest_band_swapped.patch
+applied to a copy, the same bench failed 18 cases, 13 of them cold starts that ended in the
+farther band of the bracket.
+
 The drift figures below come from `signoff sim signoff/dravik.toml drift --corner CORNER` on the
 schematic blocks of this tree, with the pump at 3.75 to 6.75 µA. They are model figures on
 parameters characterised at each corner. CPU time is the bench's own, characterisation included.
