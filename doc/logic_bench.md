@@ -70,14 +70,16 @@ applied to a copy, the same bench failed 18 cases, 13 of them cold starts that e
 farther band of the bracket.
 
 The drift figures below come from `signoff sim signoff/dravik.toml drift --corner CORNER` on the
-schematic blocks of this tree, with the pump at 3.75 to 6.75 µA. They are model figures on
-parameters characterised at each corner. CPU time is the bench's own, characterisation included.
+schematic blocks. They are model figures on parameters characterised at each corner. The tt and
+ff runs have the present pump cell. The ss run had the pump cell before its last change (bias
+diode of 40 rather than 41 units, about 2 % more pump current) and the previous pick thresholds.
+CPU time is the whole run's, characterisation included.
 
 | Corner | Band at -40 °C, at 125 °C | Band steps | Slips | Peak phase error | LOL events | CPU |
 |---|---|---|---|---|---|---|
-| tt (1.2 V) | 42, 43 | 1 | 0 | 0.132 UI | 0 | 551 s |
-| ss (1.14 V) | 58, 58 | 0 | 0 | 0.001 UI | 0 | 681 s |
-| ff (1.26 V) | 17, 24 | 7 | 0 | 0.110 UI | 0 | 577 s |
+| tt (1.2 V) | 42, 43 | 1 | 0 | 0.134 UI | 0 | 580 s |
+| ss (1.14 V) | 58, 58 | 0 | 0 | 0.001 UI | 0 | 684 s |
+| ff (1.26 V) | 17, 24 | 7 | 0 | 0.112 UI | 0 | 523 s |
 
 The VLO to VHI window spans about ±13 % of frequency at tt and ±16 % at ss at -40 °C, against the
 plan's ±6 %, because the measured gain through the regulator is about twice the planned one. At
