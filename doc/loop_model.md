@@ -62,7 +62,7 @@ through the corner's header with its temperature overridden.
 | Reset pulse | UP and DN widths with REF and DIV in phase, into the pump and filter |
 | Band curves | Every band at VLO, VPRE and VHI, on the osc bench's sweep |
 
-The six band sweeps take 55 to 80 s of CPU each, about 400 s of the 520 to 600 s that the bench
+The six band sweeps take 55 to 80 s of CPU each, about 400 s of the 490 to 660 s that the bench
 takes a corner.
 
 ## Cases
@@ -78,14 +78,14 @@ with every setting that a count within its error picks: one edge in each of the 
 ## Results
 
 Model figures from `signoff sim signoff/dravik.toml model --corner CORNER` on the schematic
-blocks, with the pump at 3.75, 4.5, 5.5 and 6.75 µA and its ICP table. The CPU time is the whole
-bench at that corner.
+blocks, with the pump of 15, 18, 22 and 27 units of a 41-unit mirror (about 3.7 to 6.8 µA) and
+its ICP table. The CPU time is the whole bench at that corner.
 
 | Corner | bw_min_mhz | bw_max_mhz | peaking_db | CPU s |
 |---|---|---|---|---|
-| tt | 1.087 | 3.197 | 1.509 | 534 |
-| ss | 1.373 | 2.949 | 1.471 | 602 |
-| ff | 1.063 | 2.788 | 1.759 | 524 |
+| tt | 1.039 | 3.132 | 1.554 | 614 |
+| ss | 1.339 | 2.893 | 1.415 | 657 |
+| ff | 1.033 | 2.722 | 1.794 | 493 |
 
 Row bandwidth_low is missed at every corner and bandwidth_high at tt. Both come from the cases
 that run at the other temperature than the calibration, and the count's error widens them. With
@@ -93,19 +93,19 @@ the setting picked and run at the same temperature, every corner stays inside th
 
 | Corner | Same temperature | Other temperature | At the count's error |
 |---|---|---|---|
-| tt | 1.766 to 2.147 MHz, 1.128 dB | 1.281 to 3.095 MHz, 1.361 dB | 1.087 to 3.197 MHz, 1.509 dB |
-| ss | 1.750 to 2.086 MHz, 1.036 dB | 1.373 to 2.885 MHz, 1.407 dB | 1.711 to 2.949 MHz, 1.471 dB |
-| ff | 1.761 to 2.000 MHz, 1.274 dB | 1.286 to 2.788 MHz, 1.549 dB | 1.063 to 1.625 MHz, 1.759 dB |
+| tt | 1.722 to 2.097 MHz, 1.144 dB | 1.250 to 3.031 MHz, 1.382 dB | 1.039 to 3.132 MHz, 1.554 dB |
+| ss | 1.709 to 2.040 MHz, 1.047 dB | 1.339 to 2.829 MHz, 1.355 dB | 1.671 to 2.893 MHz, 1.415 dB |
+| ff | 1.717 to 1.949 MHz, 1.293 dB | 1.255 to 2.722 MHz, 1.574 dB | 1.033 to 1.584 MHz, 1.794 dB |
 
 The cases that set each figure are listed below.
 
 | Corner | Figure | Case |
 |---|---|---|
-| tt | bw_min_mhz, peaking_db | N 11 m 2, searched at -40 °C (band 43, count 263), run at 125 °C in band 44, setting 0 at the count's error |
+| tt | bw_min_mhz, peaking_db | N 11 m 0, searched at -40 °C (band 41, count 262), run at 125 °C in band 42, setting 0 at the count's error |
 | tt | bw_max_mhz | N 11 m 0, searched at 125 °C (band 46, count 193), run at -40 °C in band 46, setting 3 at the count's error |
 | ss | bw_min_mhz | N 11 m 3, searched at -40 °C (band 59, count 328), run at 125 °C in band 59, setting 0 as picked |
 | ss | bw_max_mhz, peaking_db | N 9 m 2, searched at 125 °C (band 55, count 237), run at -40 °C in band 55, setting 2 at the count's error |
-| ff | bw_min_mhz, peaking_db | N 10 m 3, searched at -40 °C (band 14, count 219), run at 125 °C in band 21, setting 1 at the count's error |
+| ff | bw_min_mhz, peaking_db | N 10 m 2, searched at -40 °C (band 12, count 217), run at 125 °C in band 19, setting 1 at the count's error |
 | ff | bw_max_mhz | N 9 m 1, searched at 125 °C (band 14, count 157), run at -40 °C in band 10, setting 3 as picked |
 
 ## Parameter sets for the logic bench

@@ -8,8 +8,9 @@ ICP table picks its settings for currents of 3.25 to 6.25 µA, so every pick car
 the current the table assumes. The cause is the pending pump scaling (row pump_scale), not the
 model.
 
-- The pump now has settings of 3.75 to 6.75 µA. With them the cases picked and run at the same
-  temperature give 1.75 to 2.15 MHz and at most 1.27 dB at every corner.
+- The pump now has settings of 15 to 27 units of a 41-unit mirror (about 3.7 to 6.8 µA). With
+  them the cases picked and run at the same temperature give 1.71 to 2.10 MHz and at most 1.29 dB
+  at every corner.
 
 ## Oscillator gain moves with temperature more than the pump setting can follow
 
@@ -20,9 +21,9 @@ step (up to seven at ff), and the setting picked at calibration stays in force. 
 with about 0.73 times the design loop gain, and the reverse with about 1.37 times, against the
 ±11 % that the plan holds.
 
-With the pump at 3.75 to 6.75 µA, a setting picked at -40 °C and run at 125 °C gives 1.28 to
-1.37 MHz over the corners, under the 1.5 MHz of row bandwidth_low, and the reverse reaches
-3.10 MHz at tt, over the 3 MHz of row bandwidth_high (bench model, all three corners).
+With the new pump, a setting picked at -40 °C and run at 125 °C gives 1.25 to 1.34 MHz over the
+corners, under the 1.5 MHz of row bandwidth_low, and the reverse reaches 3.03 MHz at tt, over the
+3 MHz of row bandwidth_high (bench model, all three corners).
 
 - Open. The logic must refresh the setting as the temperature moves (for example a new gain count
   after each band step, or a table indexed by the band's distance from the calibrated one), or
