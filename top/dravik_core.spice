@@ -33,6 +33,8 @@ cw_p270 P270 VSS 8f
 cw_pclk PCLK VSS 8f
 * selector to counter, 20 um
 cw_cksel CKSEL VSS 4f
+* counter terminal count back to the selector, 20 um
+cw_tc TC VSS 4f
 * DIV back to the detector, 60 um
 cw_div DIV VSS 12f
 * control line from pump and filter to the regulator, 80 um
