@@ -23,13 +23,14 @@ First review
      - high
      - DIV and the prescaler output clock Gray-coded counters of their own, read by REF on its
        falling edge through two flip-flops, and the SDC declares both as clocks
-     - pending: logic bench and flow (``dravik_ctrl``)
+     - ``dravik_edge_counter`` in the logic; bench ``logic``, cold start at the 13 ratios at each
+       corner's parameters; the flow and its SDC are pending
    * - WCOMP clocked only after lock while lock needs its sample, so a latch that powers up
        high holds the sequencer forever with no flag
      - high
      - WCOMP is clocked every 16 REF cycles from the release of PRESET, and lock and drift use
        the same samples
-     - pending: ``dravik_wcomp`` and the logic bench
+     - bench ``logic``, whose comparator latches power up high; bench ``wcomp`` for the cell
    * - Constant-gm bias spreads Icp by about two to one over PVT (1.3 to 1.9 times typical at
        ss and 125 °C), taking bandwidth to 3.6 MHz at ss
      - high
@@ -43,19 +44,22 @@ First review
      - C1 90 pF, C2 5 pF, Icp 9 µA, LDO bandwidth at least 30 MHz, ICP chosen from the measured
        Kvco to hold Icp·Kvco within ±11 %
      - bench ``loop`` prints Icp, R, C1, C2 and Kvco at the locked band; bench ``ldo`` prints
-       the regulator's bandwidth and margin; rows bandwidth and peaking are pending on the model
+       the regulator's bandwidth and margin; bench ``model`` prints bandwidth and peaking at
+       every corner (peaking met, bandwidth pending)
    * - The search gives up on end bands that the window could lock (ss, ratio 12.00, band 31
        at mid-window counts 123 of 128)
      - medium
      - A search that ends on the first or last band counts it again at VLO or VHI, and asserts
        CAL_FAIL only if it still misses
-     - pending: logic bench, calibration cases
+     - bench ``logic``, cases ``end_band_reaching_above_vpre_locks`` and
+       ``unreachable_top_ratio_fails_calibration``, and the logic's self-check
    * - Drift window of 0.60 to 0.80 V is 36 % of tuning, so a 10 % drift never crosses a
        threshold
      - medium
      - VLO and VHI at 0.554 and 0.6125 of VDD (about ±6 % of frequency), and one more search
        count picks the nearer bracketing band
-     - ladder in ``dravik_bias`` (bench ``bias``); drift rows pending on the model and logic
+     - ladder in ``dravik_bias`` (bench ``bias``); bench ``drift`` at every corner, and the
+       planted fault ``nearest_band_swapped`` caught by bench ``logic``
    * - Band-step phase error underestimated: a 5 % step peaks at 0.36 UI at the lowest loop
        gain, and a 6 % step at 0.43 UI
      - high
@@ -97,7 +101,8 @@ Second review
      - ICP is updated from a characterised table whenever drift tracking moves the band, and
        the bandwidth and peaking rows are evaluated at each temperature extreme with ICP chosen
        at the other
-     - pending: logic and model
+     - bench ``logic``, case ``icp_follows_band_steps``; the model's bandwidth rows with ICP
+       carried across temperature are pending
    * - The frequency monitor never flags a stopped output clock, because its handshake never
        returns
      - medium
@@ -109,7 +114,7 @@ Second review
      - high
      - Every accepted RATIO write restarts the band search, as does loss of lock with VREG
        outside the window; the logic bench steps 450 to 600 MHz and back without a reset
-     - pending: logic bench
+     - bench ``logic``, case ``ratio_change_relocks``
    * - The four-stage ring has a common-mode DC state that a start from equal nodes may keep
      - high
      - Latches strong enough to make the common-mode state unstable
@@ -120,7 +125,9 @@ Second review
      - medium
      - Count at VLO and VHI over at least 1024 REF cycles, and have the model rows use the worst
        ICP that the count error allows
-     - pending: logic and model
+     - the logic counts 1024 REF cycles at each level (bench ``logic``, case
+       ``gain_count_picks_within_one_setting``); bench ``model`` runs every setting the count's
+       error allows
 
 Review of the regulator gain
 ----------------------------
@@ -143,7 +150,7 @@ transient and the regulator bench at a lighter load.
        so the lock condition is never true and drift tracking never runs
      - high
      - Compare the regulator's 3/4 feedback tap (585 Ω, ±1 mV ripple) or VCTRL against VLO and VHI
-     - pending: ``dravik_wcomp``, with the rule written into its pending row
+     - ``dravik_wcomp`` compares VCTRL with VLO and VHI (bench ``wcomp``)
    * - Gain through the regulator is about 1.8 GHz/V, so even the lowest pump setting (7 µA)
        gives Icp·Kvco 1.42 times the design value, and 2.37 GHz/V at the fast spread gives
        3.5 MHz and 2.0 to 2.4 dB
@@ -151,13 +158,13 @@ transient and the regulator bench at a lighter load.
      - Scale the pump's settings by about 5/9 (4.0 to 6.3 µA), or halve R and double C1 and C2;
        until then the loop bench picks the setting nearest the design Icp·Kvco from the measured
        gain, as the calibration will
-     - pending: ``pump_scale``; the loop bench prints Kvco and the chosen setting
+     - see repair 1 of the review of the first loop
    * - The regulator bench loads the regulator with 2 mA while the ring draws about 0.42 mA at
        tt; at 0.45 mA the margin at ff and -40 °C falls to 55°, and to 52° at 0.3 mA
      - medium
      - Load the regulator bench with the ring's measured current down to about 0.3 mA and restore
        60° of margin
-     - pending: ``ldo_light_load``
+     - see repair 5 of the review of the first loop
    * - Noise reaches the ring at 1.8 GHz/V from VCTRL and 1.35 GHz/V from VREG, so the jitter
        budget grows from 7.1 to 10.0 ps and the regulator's share needs 5.8 nV/√Hz
      - medium
@@ -168,4 +175,122 @@ transient and the regulator bench at a lighter load.
        crosses no threshold
      - low
      - The drift bench counts band steps from the measured window; no row fails
-     - pending: drift rows
+     - bench ``drift`` prints the band steps; at ss the ramp takes none (see the review of the
+       first loop)
+
+Review of the first loop
+------------------------
+
+The first transistor loop locked at tt. Its netlists, benches and CI figures were then read as a
+review reads them, with short runs at one corner. The repairs below came from that reading, and
+the last rows are faults met while making them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Loop gain 1.3 to 2.15 times the design value at the lowest pump setting (7.11 µA at
+       1.82 GHz/V at tt, 2.77 GHz/V at ss and -40 °C), giving 3.6 MHz and 3.7 dB at ss
+     - high
+     - Pump settings of 15, 18, 22 and 27 units of a 41-unit mirror (3.66 to 6.59 µA), picked by
+       the gain count difference alone, which holds Icp·R·Kvco/(N + m/4) over the 13 ratios
+       (thresholds 188, 230 and 278 in ``model/icp_table.py``)
+     - benches ``cp`` and ``bias`` at every corner; bench ``model``, where the same-temperature
+       picks give 1.71 to 2.10 MHz and the cross-temperature case is pending (see below);
+       ``tests/test_kvco_survey.py``
+   * - The Johnson-ring counter leaves 52 of 64 states outside the count at N = 12, so a write
+       from 9.xx to 12.00 without a reset can trap DIV near 150 MHz
+     - high
+     - Counter rebuilt from four TSPC flip-flops; every state at or past N - 1 raises TC, which
+       clears the count, and RSTB joins that clear, so the count corrects itself within N cycles
+     - ``tests/test_counter_logic.py`` (all 16 states at N = 9 to 12, switch level); divider
+       test cases from each state at ss and the ratio writes 9.00 to 12.00 and 10.50 to 12.00
+   * - P0 alone drives the output buffer, so the tap spacing errs by 3.05 % of the period at ss
+       and 125 °C on the schematic
+     - high
+     - The output buffer takes PCLK, the tap of the node-2 pair; the osc bench loads the taps
+       with the selector, the wires and the output buffer and its spine, as the core does
+     - project row tap_spacing (bench ``osc``, every corner at -40 and 125 °C), 1.0 to 1.63 %
+   * - No ring node carries a wire load, and the fastest band has 22 % of margin over 600 MHz;
+       bit 0's MIM of 1.14 µm square fails MIM.f
+     - medium
+     - Floorplan in ``doc/ring_floorplan.md``, 10 fF on each ring node, stages 1.6 times wider,
+       MIM unit 1.14 × 1.78 µm with binary weights in area, lighter band switches
+     - rows range_low, range_high, band_step and band_overlap (bench ``osc``) at every corner
+       at -40 and 125 °C
+   * - The regulator bench draws 2 mA where the ring draws 0.2 to 0.8 mA, and the margin falls
+       to 52° at 0.3 mA
+     - medium
+     - The bench loads the regulator with two copies of the ring itself, band 0 at VLO and band
+       63 at VHI, read at their own current and admittance
+     - rows ldo_bandwidth and ldo_margin (bench ``ldo``) at every corner at -40 and 125 °C
+   * - Rows measured away from the core's use: cp_mismatch at one setting, icp_r from a typed
+       mirror ratio, window thresholds and the regulator gain typed into benches, the reset
+       pulse averaged over UP and DN, ring start-up over 25 ns at one band with VREG already up
+     - medium
+     - cp_mismatch at every setting at VLO, VPRE and VHI read from the ladder; icp_r from the
+       pump's own current and the filter's admittance; thresholds read from the ladder and the
+       dropout from the measured gain; the shorter and the longer reset pulse each held; the
+       start-up run from the regulator's enable over 100 ns at bands 0 and 63
+     - benches ``cp``, ``bias``, ``ldo`` and ``pfd`` at every corner; row ring_startup now fails
+       and is pending (regulator start-up, below)
+   * - lock_ppm read over the last 32 cycles while the loop still moves, with no check of a
+       slip or of the correction's sign, and no ff figure
+     - medium
+     - The settling run lasts until the model's residual is under 1 % of the step; the bench
+       prints the spread and the drift between the window's halves, and fails on a slip or a
+       correction of the wrong sign
+     - bench ``loop`` at every corner; ``tests/test_lock_figures.py`` pins the window
+   * - Tests that could not fail: test_print_margins asserted nothing, spice.py had no test,
+       the loop window was not pinned, the band minimum was tested on a monotone table only
+     - medium
+     - Margins asserted in each divider case; tests of the run wrapper's error checks; the
+       window and non-monotone band tables tested in both orders
+     - ``tests/test_divider.py``, ``tests/test_spice.py``, ``tests/test_lock_figures.py``,
+       ``tests/test_bands.py``
+   * - The README's main command ran 35 minutes and then stopped at its plot in a fresh clone
+     - low
+     - The Makefile makes ``build/venv`` from the pinned ``requirements.txt``; ``make loop``
+       runs the two loop runs at tt in minutes, and the whole loop is ``make loop-full``
+     - ``make loop`` and ``make check`` in a fresh clone
+   * - The whole transistor loop takes 50 to 58 minutes a corner
+     - medium
+     - The specification's two runs: a settling run on a ring and divider fitted at the corner,
+       and ten reference cycles on transistors started in lock
+     - bench ``loop``, 6 to 9 minutes a corner; ``make loop-full`` recorded in
+       ``doc/loop_cpu.md``
+   * - A pump setting picked at one temperature extreme and run at the other gives 1.03 MHz,
+       because one band's gain moves about 1.4 to 1 from -40 to 125 °C
+     - high
+     - Open. ICP must follow temperature in the model as the logic's estimate at each band step
+       does, or the ring's gain must move less
+     - bench ``model``; rows bandwidth_low and bandwidth_high pending
+   * - ICP after a band step was one setting off on the tt parameter set
+     - high
+     - The logic estimates the gain at each step from the calibration's counts and the cube of
+       the ring's slow-down since then
+     - bench ``logic``, case ``icp_follows_band_steps``; the law is unconfirmed at ss and ff
+       (pending ``icp_drift_law``)
+   * - Half the pump current put the NMOS cascode in triode at 125 °C (5.1 % mismatch at ff)
+     - high
+     - NMOS mirror widths halved and the lift resistor raised to 31 kΩ
+     - row cp_mismatch (bench ``cp``) at ff and 125 °C
+   * - The gain spread of 2.17 to 1 leaves the 11 % hold 1.4 % of room
+     - medium
+     - Settings and thresholds centred on the pump's measured current at tt
+     - ``tests/test_kvco_survey.py``; survey to repeat on the extracted ring (pending
+       ``icp_table_extracted``)
+   * - The drift window spans about ±13 % of frequency at tt and ±16 % at ss and -40 °C, not
+       the plan's ±6 %, so the ss ramp takes no band step
+     - medium
+     - None yet; the window's fractions or the regulator's gain would have to change
+     - bench ``drift`` prints band_steps at every corner
+   * - The settling run's ring was fitted on the osc circuit, whose taps were loaded unlike the
+       core's, so the transistor loop started 1600 ppm off lock at tt
+     - low
+     - The osc circuit now loads the taps as the core does
+     - bench ``loop`` prints both runs' phase errors

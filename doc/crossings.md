@@ -1,0 +1,42 @@
+# Crossed corners
+
+The sign-off corners pair slow devices with low supply and high temperature, and fast devices with
+high supply and low temperature. The specification's ranges also allow the crossings below, so we
+ran each block's shortest bench there once, outside CI. Every figure is from the schematic. A
+crossing at ss, 1.14 V and -40 °C is the ss corner's own -40 °C run, since every row is held at
+both temperatures at each corner.
+
+| Crossing | Devices | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| slow and cold | ss | 1.14 V | -40 °C | wcs |
+| fast and hot at low supply | ff | 1.14 V | 125 °C | bcs |
+| passives against devices | ss | 1.14 V | -40 and 125 °C | bcs |
+| passives against devices | ff | 1.26 V | -40 and 125 °C | wcs |
+
+## Results
+
+| Block | Bench | Crossing | Figures | Rows |
+|---|---|---|---|---|
+| charge pump | cp | ff, 1.14 V, 125 °C, bcs | mismatch 1.35 %, preset hold 6.6e-4 mV | met |
+| charge pump | cp | ss, 1.14 V, -40 °C, bcs | mismatch 0.27 %, preset hold 1.2e-5 mV | met |
+| charge pump | cp | ss, 1.14 V, 125 °C, bcs | mismatch 0.67 %, preset hold 1.7e-3 mV | met |
+| charge pump | cp | ff, 1.26 V, -40 °C, wcs | mismatch 0.93 %, preset hold 2.4e-5 mV | met |
+| charge pump | cp | ff, 1.26 V, 125 °C, wcs | mismatch 1.66 %, preset hold 5.3e-4 mV | met |
+| regulator | ldo | ff, 1.14 V, 125 °C | bandwidth 102.2 MHz, margin 66.7°, dropout 20.2 mV, 10 kHz noise 63.5 nV/√Hz | met but ldo_noise, which is pending |
+| detector | pfd | ff, 1.14 V, 125 °C | reset pulses 193.0 and 197.6 ps | met |
+| ring | osc | ff, 1.14 V, 125 °C | fmin 303.6 MHz, fmax 1155.6 MHz, step 3.65 %, overlap 13.6 %, duty error 1.95 %, spacing 1.01 %, start 55.3 and 51.8 ns | met but ring_startup, which is pending |
+| divider | divider test, 9.25 | ss, 1.14 V, -40 °C | select margins 126.8 and 142.2 ps | met |
+| divider | divider test, 9.25 and 11.75 | ff, 1.14 V, 125 °C | select margins 93.7 and 243.7 ps | inside the window (the 100 ps budget holds at ss only) |
+| counter | counter alone, 876 MHz, N = 9 and 12 | ss, 1.14 V, -40 °C and ff, 1.14 V, 125 °C | counts right from every start | met |
+
+The pump's crossings ran the whole cp deck by hand with the kit's corner libraries. The regulator,
+detector and ring crossings ran through `signoff sim` with the supply and temperature set on the
+command line. Nothing failed at a crossing that had not failed at a sign-off corner, so no new row
+was added.
+
+## Not run
+
+- The bias, output buffer and window comparator benches were not run at the crossings.
+- The model, loop and drift benches were not run at the crossings. They take 10 to 12 CPU-minutes
+  each, and their inputs come from the block benches above.
+- Passives against devices were run for the pump only.
