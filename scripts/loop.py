@@ -14,12 +14,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+import osc  # noqa: E402
 import spice  # noqa: E402
 from characterise import (BenchError, bits, code_drivers, filter_values,  # noqa: E402,F401
                           locked_setting, parse_values, pump_current, pump_setting)
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["bias", "pfd", "cp", "lpf", "ldo", "ring", "phsel", "counter", "outbuf"]
+BLOCKS = ["bias", "pfd", "cp", "lpf", "ldo", "ring", "phsel", "counter", "outbuf", "wcomp"]
 F_REF = 50e6
 T_REF = 1 / F_REF
 N_INT, M_FRAC = 11, 1
@@ -174,8 +175,9 @@ def loop_deck(corner, setting, first_ref, hold_release, stop):
         "xcore vdd 0 en rstb ref hold preset vset_sel1 vset_sel0 icp1 icp0 b5 b4 b3 b2 b1 b0 "
         "n3 n2 n1 n0 m1 m0 div out wclk hi lo dravik_core",
         *spine(),
-        "* the ring starts by itself from the operating point, as it must at power-up",
+        "* the ring is held at one instant of a cycle, since its balanced state stalls the operating point at -40 C",
         f".ic v(xcore.vctrl)={setting.vctrl:.5f} v({FILTER_NODE})={setting.vctrl:.5f}",
+        osc.kicked(setting.vctrl, corner.vdd, prefix="xcore.", control_nodes=False),
         "",
         *transient_lines(1 / F_TARGET / 50, stop, SAVED),
     ]

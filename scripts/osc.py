@@ -173,17 +173,21 @@ wrdata {name}.txt {' '.join(f'v({vector})' for vector in vectors)}
     return spice.read_wrdata(folder / f"{name}.txt", list(vectors))
 
 
-def kicked(control, vdd):
+def kicked(control, vdd, prefix="", control_nodes=True):
     """Ring nodes held at one instant of a cycle, with the taps on the rails that follow.
 
     A kick on one pair alone leaves the other stages, the selector and the output chain near
-    mid-rail, where the operating point stalls at -40 C.
+    mid-rail, where the operating point stalls at -40 C. PREFIX names the instance that holds
+    the ring and its taps, such as 'xcore.'.
     """
     high = 4 / 3 * control
     ring = {"n1": high, "n1b": 0, "n2": 0, "n2b": high, "n3": high, "n3b": 0, "n4": 0, "n4b": high}
-    return (".ic " + " ".join(f"v(xring.{node})={level:.3f}" for node, level in ring.items()) + "\n"
-            f".nodeset v(P0)={vdd} v(P180)=0 v(P90)={vdd} v(P270)=0\n"
-            f".nodeset v(VCTRL)={control:.4f} v(VREG)={high:.4f}")
+    taps = {"P0": vdd, "P180": 0, "P90": vdd, "P270": 0}
+    lines = [".ic " + " ".join(f"v({prefix}xring.{node})={level:.3f}" for node, level in ring.items()),
+             ".nodeset " + " ".join(f"v({prefix}{tap})={level}" for tap, level in taps.items())]
+    if control_nodes:
+        lines.append(f".nodeset v({prefix}VCTRL)={control:.4f} v({prefix}VREG)={high:.4f}")
+    return "\n".join(lines)
 
 
 def startup(vdd, folder, header, cells, band):
