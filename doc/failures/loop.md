@@ -63,3 +63,16 @@ the settling run's operating point settled at VREG = -107 V, where the regulator
 
 - The quadratic now holds only over the fitted range and a quarter of it either side, and it
   continues as its tangent beyond, so the load is a positive conductance at every VREG.
+
+## Operating point of the transistor run at ff after the ring was widened
+
+With the wider ring stages, the self-correcting counter and the window comparators in the core,
+the ten-cycle transistor run's probe failed its operating point at ff and -40 °C ("trouble with
+node en", time step too small), while the settling run at the same corner passed. The ring's
+balanced state, with the selector and the output chain near mid-rail, is where the solver
+stalls, as the osc bench found.
+
+- The loop deck now holds the ring at one instant of a cycle with the same initial state as the
+  osc bench (`osc.kicked` with the core's instance prefix). The probe at ff then converges and
+  gives a DIV gap of 0.983 UI with the loop held (hand run of `loop.probe` at band 17 and
+  0.737 V).
