@@ -8,7 +8,7 @@ XMENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; logic only
 XMBD IB IB VDD VDD sg13_lv_pmos w=12u l=2u  ; receiving diode for IB_LDO
 XMBM NB IB VDD VDD sg13_lv_pmos w=12u l=2u  ; 1:1 copy
 XMBN NB NB VSS VSS sg13_lv_nmos w=4u l=2u  ; unit NMOS diode
-XMBT TAIL NB VSS VSS sg13_lv_nmos w=4u l=2u m=30  ; 300 uA tail sets the input noise
+XMBT TS NB VSS VSS sg13_lv_nmos w=4u l=2u m=30  ; 300 uA tail sets the input noise
 XMBR PB NB VSS VSS sg13_lv_nmos w=4u l=2u m=2  ; 20 uA into the source reference
 XMSR PB PB SR VDD sg13_lv_pmos w=4u l=0.5u  ; reference for the top sources
 XRSR VDD SR VSS rppd w=1u l=19u  ; 5 kOhm, same 0.1 V drop as the sources
@@ -18,6 +18,9 @@ XRPC PC VCP VSS rppd w=1u l=96u  ; 25 kOhm, leaves 0.25 V for each top source
 XMBP VCN IB VDD VDD sg13_lv_pmos w=12u l=2u  ; 10 uA for the NMOS cascode bias
 XRNC VCN NC VSS rppd w=1u l=77u  ; 20 kOhm, leaves 0.2 V for each mirror device
 XMNC NC NC VSS VSS sg13_lv_nmos w=1u l=0.25u  ; tracks the cascode Vgs at a tenth of its current
+XCPB VDD PB cap_cmim w=26u l=26u  ; 1 pF holds the source gates against the drains' swing at enable
+XCCP VDD VCP cap_cmim w=26u l=26u  ; 1 pF, same for the PMOS cascodes
+XCCN VCN VSS cap_cmim w=26u l=26u  ; 1 pF, same for the NMOS cascodes
 
 * FOLDED-CASCODE OTA
 XMIN FA TAP TAIL VSS sg13_lv_nmos w=200u l=0.5u ng=20  ; weak inversion for gm, large area against flicker
@@ -32,8 +35,8 @@ XMKA CA VCN KA VSS sg13_lv_nmos w=10u l=0.25u ng=2  ; cascode
 XMKB GATE VCN KB VSS sg13_lv_nmos w=10u l=0.25u ng=2  ; cascode
 XMMA KA CA MA VSS sg13_lv_nmos w=10u l=1u ng=2  ; mirror, wide-swing input at CA
 XMMB KB CA MB VSS sg13_lv_nmos w=10u l=1u ng=2  ; matches XMMA
-XRMA MA VSS VSS rppd w=2u l=7.5u  ; 1 kOhm degeneration
-XRMB MB VSS VSS rppd w=2u l=7.5u  ; matches XRMA
+XRMA MA MS VSS rppd w=2u l=7.5u  ; 1 kOhm degeneration
+XRMB MB MS VSS rppd w=2u l=7.5u  ; matches XRMA
 XCC GATE VREG cap_cmim w=55u l=55u  ; Miller capacitor, 4.5 pF for 30 MHz at ss with 3/4 feedback
 
 * FEEDBACK DIVIDER
@@ -47,8 +50,17 @@ XRDB3 D2 VSS VSS rppd w=4u l=12u  ; same unit
 * PASS DEVICE
 XMP VREG GATE VDD VDD sg13_lv_pmos w=120u l=0.13u ng=24  ; 3 mA peak and the divider within 0.2 V dropout, ss and 1.14 V
 
+* START-UP
+XMKP SU ENB VDD VDD sg13_lv_pmos w=0.5u l=0.5u  ; pull-up, loses to XMKN well below the final tap
+XMKN SU TAP VSS VSS sg13_lv_nmos w=4u l=0.5u  ; trips at 0.43 to 0.54 V on the tap over the corners
+XMKS GATE SU KS VSS sg13_lv_nmos w=8u l=0.13u  ; pulls the pass gate down past its threshold
+XRKS KS VSS VSS rppd w=2u l=3u  ; 0.4 kOhm limits the pull-down
+XMKU VDD SU VREG VSS sg13_lv_nmos w=20u l=0.13u  ; follower lifts VREG against the Miller capacitor's pull
+
 * POWER-DOWN
 XMDG GATE EN VDD VDD sg13_lv_pmos w=1u l=0.13u  ; holds the pass device off
-XMDB NB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; stops the tail and bias branches
+XMDT TAIL EN TS VSS sg13_lv_nmos w=40u l=0.13u  ; stops the tail, 10 mV drop at tt
+XMDM MS EN VSS VSS sg13_lv_nmos w=40u l=0.13u  ; stops the folded branches, 2 mV drop at tt
+XMKD SU ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; keeps the pull-down off
 XMDR VREG ENB VSS VSS sg13_lv_nmos w=2u l=0.13u  ; discharges the ring supply
 .ends dravik_ldo
