@@ -138,3 +138,80 @@ The figures come from `signoff sim` of the ldo bench at each corner, on the sche
 Bandwidth and margin are the lower of the two loads, and the margin is always lowest at the light one.
 The 10 kHz noise is the higher of the two loads and stays open. At ff and 125 C the light load raises it
 from 47.8 to 70.9 nV/rtHz.
+
+## Slow start from the enable
+
+The osc bench enables the regulator through a kit inverter with the bias running, VCTRL on VPRE, and
+VREG and every ring node at 0 V. With the first power-down scheme VREG dipped to -0.1 to -0.2 V, began
+to rise only 40 to 55 ns after EN, and overshot to 1.12 V at tt and 125 C. The ring then started 51 to
+80 ns after EN, or not within the 100 ns run at tt and -40 C and at ss. We found four causes.
+
+- XMDB grounded NB while disabled. NB drives 34 of the 4 by 2 um NMOS units (the tail, the source
+  reference and the cascode bias), about 2 pF of gate, and only the 10 uA of XMBM recharged it. The tail,
+  the top sources and the PMOS cascodes therefore came up over 40 to 80 ns.
+- The Miller capacitor holds 1.2 V while disabled (pass gate at VDD, VREG at 0) and about -0.35 V in
+  regulation. Moving 4.5 pF by 1.5 V with the OTA's 250 uA of output current takes about 27 ns, and until
+  the pass device conducts, the falling gate pulls VREG below 0 V through the capacitor.
+- Once the bias stayed on (below), the drains of the top sources and cascodes still fell from VDD when
+  the branches started, and their overlap capacitance kicked PB down by about 0.13 V. With PB low the
+  top sources outran the mirror (CA sat near 1 V), and VREG rose slowly while PB recovered through the
+  20 uA reference.
+- When the tail starts, TAIL falls by about 0.5 V and pulls VCTRL down through the input pair's gate.
+  The bench's control line (10 kOhm and 0.15 pF) let VCTRL fall from 0.665 to 0.50 V at ss and -40 C,
+  and VREG followed it back up for about 20 ns.
+
+We made these changes.
+
+- The bias branches stay on while disabled. Series switches stop the tail (XMDT, in its drain so that
+  NB sees no source step) and the folded branches (XMDM, under both mirror resistors). In the core the
+  bias itself is off while EN is low, so this costs no power-down current there.
+- A start-up stage pulls the pass gate down through 0.4 kOhm and lifts VREG through an NMOS follower
+  while the tap is low. It is released by XMKN when the tap reaches 0.43 to 0.54 V (VREG 0.60 to
+  0.73 V) over the corners, and the OTA takes VREG the rest of the way. Without the follower the gate
+  pull-down alone dragged VREG to -0.49 V at ss and -40 C.
+- PB, VCP and VCN carry 1 pF each to their rail, so the drains' swing at enable barely moves them.
+
+The bench's control line is lighter than the core's, where VCTRL carries the filter's 5 pF ripple
+capacitor. In a hand run at ss and -40 C (band 0) with dravik_lpf on VCTRL, VCTRL dipped by 29 mV and
+VREG was within 1 % of its final value from 20 ns, with no overshoot. The ring nevertheless started
+only at 49.1 ns, because it rested longer in its common-mode state (below). The bench was not changed.
+
+The start times are from `python3 scripts/startup_corners.py`, which runs osc.startup alone at each
+corner and temperature (schematic), and count from EN crossing half VDD. The VREG figures come from the
+same decks with the regulator's nodes recorded.
+
+| Corner | Temp (C) | Start, band 0 (ns) | Start, band 63 (ns) | VREG at 90 % (ns) | VREG peak (V) | VREG final (V) | VREG lowest (V) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | -40 | 19.6 | 13.8 | 12.2 to 13.0 | 0.972 | 0.929 to 0.940 | -0.19 |
+| tt, 1.2 V | 125 | 13.7 | 9.3 | 14.1 to 14.4 | 0.941 | 0.934 to 0.939 | -0.23 |
+| ss, 1.14 V | -40 | 39.8 | 24.3 | 13.6 to 13.8 | 0.927 | 0.881 to 0.883 | -0.18 |
+| ss, 1.14 V | 125 | 24.0 | 15.3 | 16.3 to 18.1 | 0.896 | 0.884 | -0.24 |
+| ff, 1.26 V | -40 | 12.7 | 8.7 | 11.7 to 12.9 | 1.030 | 0.980 to 0.983 | -0.19 |
+| ff, 1.26 V | 125 | 8.1 | 6.0 | 10.4 to 10.5 | 0.993 | 0.986 | -0.21 |
+
+The whole osc bench at tt (`signoff sim signoff/dravik.toml osc --corner tt`, schematic) gives the same
+start-up figures, 19.6 ns at -40 C and 13.7 ns at 125 C, and meets every other osc row there.
+
+- Band 0 at ss and -40 C is the slowest. VREG is near its final value by about 20 ns there, and the
+  ring then rests in its common-mode state for 15 to 25 ns more before the pairs split. That rest grows
+  from rounding error in a symmetric schematic, so it moves from run to run with small changes (39.8 ns
+  in the bench, 49.1 ns with the filter on VCTRL) and is longer than in silicon. It is open, and belongs
+  to the ring's pair latch rather than to the regulator.
+- VREG still dips to -0.18 to -0.24 V for about 2 ns after EN, before the start-up stage turns on. That
+  is below the ring's junction turn-on and harms nothing, but a faster pull-up on SU would trim it.
+- While enabled, the start-up stage draws the small current of XMKP through XMKN, and SU rests at 24 to
+  34 mV in operating points at tt and 27 C, ss and -40 C, and ff and 125 C, so the pull-down and the
+  follower stay off.
+
+The ldo bench after the change, from `signoff sim signoff/dravik.toml ldo` at each corner (schematic):
+
+| Corner | Temp (C) | Bandwidth (MHz) | Margin (deg) | Dropout (mV) | 10 kHz (nV/rtHz) |
+|---|---|---|---|---|---|
+| tt, 1.2 V | -40 | 85.7 | 68.4 | 20.6 | 30.0 |
+| tt, 1.2 V | 125 | 75.2 | 68.6 | 27.0 | 49.5 |
+| ss, 1.14 V | -40 | 61.2 | 70.6 | 17.7 | 31.5 |
+| ss, 1.14 V | 125 | 53.9 | 69.3 | 24.3 | 52.1 |
+| ff, 1.26 V | -40 | 122.5 | 65.5 | 22.3 | 29.0 |
+| ff, 1.26 V | 125 | 97.9 | 68.4 | 28.9 | 57.0 |
+
+Bandwidth, margin and dropout are met at every corner. The 10 kHz noise stays open as before.
