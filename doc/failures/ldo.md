@@ -173,7 +173,7 @@ We made these changes.
 
 The bench's control line is lighter than the core's, where VCTRL carries the filter's 5 pF ripple
 capacitor. In a hand run at ss and -40 C (band 0) with dravik_lpf on VCTRL, VCTRL dipped by 29 mV and
-VREG was within 1 % of its final value from 20 ns, with no overshoot. The ring nevertheless started
+VREG was within 2 % of its final value from 20 ns and overshot by under 10 mV. The ring nevertheless started
 only at 49.1 ns, because it rested longer in its common-mode state (below). The bench was not changed.
 
 The start times are from `python3 scripts/startup_corners.py`, which runs osc.startup alone at each
