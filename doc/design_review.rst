@@ -236,8 +236,8 @@ the last rows are faults met while making them.
        pump's own current and the filter's admittance; thresholds read from the ladder and the
        dropout from the measured gain; the shorter and the longer reset pulse each held; the
        start-up run from the regulator's enable over 100 ns at bands 0 and 63
-     - benches ``cp``, ``bias``, ``ldo`` and ``pfd`` at every corner; row ring_startup now fails
-       and is pending (regulator start-up, below)
+     - benches ``cp``, ``bias``, ``ldo`` and ``pfd`` at every corner; row ring_startup (bench
+       ``osc``) after the regulator's start-up was mended (below)
    * - lock_ppm read over the last 32 cycles while the loop still moves, with no check of a
        slip or of the correction's sign, and no ff figure
      - medium
@@ -294,3 +294,15 @@ the last rows are faults met while making them.
      - low
      - The osc circuit now loads the taps as the core does
      - bench ``loop`` prints both runs' phase errors
+   * - The regulator held VREG below 0 V for 40 to 55 ns after EN, so the ring started 51 ns to
+       over 100 ns after it; the bias nodes were grounded while disabled and the Miller capacitor
+       had to swing 1.5 V
+     - high
+     - Bias branches kept on while disabled with switches in the tail and the folded branches, a
+       start-up pull-down and follower released by the feedback tap, and 1 pF on the bias nodes
+     - row ring_startup (bench ``osc``) at every corner at -40 and 125 °C, 39.8 ns at worst (ss,
+       -40 °C, band 0); ``scripts/startup_corners.py``
+   * - In the core the bias and the regulator share EN, and the bias takes up to 1.35 µs to start
+     - medium
+     - Open: a regulator enable of its own, raised by the sequencer after the bias wait
+     - pending ``core_enable``
