@@ -67,21 +67,28 @@ the prescaler and the monitor logic are not built yet.
 
 ## Use
 
-The main job is the typical closed-loop run on transistors. It writes `doc/lock_tt.png`, the
-lock transient, from its run folder `build/loop_tt/`:
+The main job is the loop bench at the typical corner. It runs the settling run, with the
+transistor bias, detector, pump, filter and regulator around a ring and divider fitted at the
+corner, and then ten reference cycles of the whole loop on transistors started in lock. It prints
+both runs' figures and draws `doc/lock_tt.png` and `doc/model_step_tt.png` from `build/loop_tt/`,
+in about seven minutes:
 
     make loop
 
-The tests are the unit tests of the measurement code, the divider test at all 13 ratios, and the
-whole sign-off:
+The tests are the unit tests of the measurement code, the model and the logic's benches, the
+divider test (nine ratios at ss and two at tt, the counter from its starting states at ss, and two
+ratio writes through the divider reset), and the whole sign-off:
 
     make check
 
-`make check` needs `signoff`, the project's sign-off tool, on the path, together with ngspice 45
-and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. `.ci/run` installs the Python packages into `build/venv` and runs `make check`.
-The loop bench runs about 50 minutes a corner, and the three corners run in parallel.
+Each of the two commands makes `build/venv` from the pinned `requirements.txt` when it is missing
+or older than that file. `make check` needs `signoff`, the project's sign-off tool, on the path,
+together with ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. The last
+line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`. `.ci/run` installs make, patch and
+python3-venv where they are missing and runs `make check`. The whole transistor loop, about an
+hour a corner, is `make loop-full CORNER=tt` and stays outside CI (`doc/loop_cpu.md`). `make
+rtl-check` synthesises the logic with Yosys and fails on a latch or a warning.
 
 ## Repository
 
@@ -89,8 +96,10 @@ The loop bench runs about 50 minutes a corner, and the three corners run in para
 |---|---|
 | cells/ | Leaf blocks, one hand-written SPICE subcircuit each |
 | top/ | `dravik_core.spice`, which wires the leaves with estimated wire loads |
+| rtl/ | `dravik_ctrl` in SystemVerilog, its Gray edge counter and gain estimate, and the generated ICP table |
+| model/ | The sampled loop model and the ICP table |
 | benches/ | Block benches (ngspice decks), the swap script, and behavioural stand-ins under `benches/behavioural/` that never enter the IP |
-| scripts/ | The oscillator and loop benches, the divider measurement, the measurement code and the plots |
-| tests/ | Unit tests of the measurements, the divider test, and planted faults under `tests/faults/` |
+| scripts/ | The oscillator, loop and model benches, block characterisation, the divider measurement, the measurement code and the plots |
+| tests/ | Unit tests, the divider test, the logic's cocotb and Icarus benches, cases, and planted faults under `tests/faults/` |
 | signoff/ | `dravik.toml`, the locked limits and `pending` |
-| doc/ | Design review, loop notes, CPU record, failure notes and plots |
+| doc/ | Design review, notes on each block and bench, CPU record, crossed corners, failure notes and plots |
