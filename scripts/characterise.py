@@ -92,7 +92,7 @@ class Oscillator:
         vdd = self.corner.vdd
         stop = 40 / F_TARGET
         deck = osc.circuit(vdd, self.corner.header, self.corner.cells, f"VCT VSRC 0 {vctrl:.5f}",
-                           osc.code_levels(band, vdd), ".ic v(xring.n1)=0.6 v(xring.n1b)=0.05")
+                           osc.code_levels(band, vdd), osc.kicked(vctrl, vdd))
         deck += "\n".join([
             ".control",
             "set num_threads=1",
@@ -100,14 +100,11 @@ class Oscillator:
             f"meas tran tspan trig v(p0) val={vdd / 2} rise=4 targ v(p0) val={vdd / 2} rise=12",
             "let freq = 8 / tspan",
             "print freq",
-            "print v(vlo)[0] v(vpre)[0] v(vhi)[0]",
             ".endc",
             ".end",
         ]) + "\n"
         log = spice.run(deck, self.corner.folder / "osc", f"osc{self.runs:02d}")
-        values = parse_values(log, ["freq", "v(vlo)[0]", "v(vpre)[0]", "v(vhi)[0]"])
-        self.ladder = (values["v(vlo)[0]"], values["v(vpre)[0]"], values["v(vhi)[0]"])
-        return values["freq"]
+        return parse_values(log, ["freq"])["freq"]
 
     def search(self, vctrl):
         """Six-step successive approximation on the band, then the nearer neighbour."""
@@ -154,11 +151,10 @@ def filter_values(corner):
 
 
 def locked_setting(corner):
-    """Band nearest 562.5 MHz at VPRE, then the VCTRL that gives 562.5 MHz in it."""
+    """Band nearest 562.5 MHz at VPRE, the VCTRL that gives 562.5 MHz in it, and the pump setting."""
     osc_bench = Oscillator(corner)
-    vdd = corner.vdd
-    band, f_pre = osc_bench.search(0.583 * vdd)
-    vlo, vpre, vhi = osc_bench.ladder
+    (vlo, vpre, vhi), _ = start_probes(corner)
+    band, f_pre = osc_bench.search(vpre)
     f_lo = osc_bench.frequency(band, vlo)
     f_hi = osc_bench.frequency(band, vhi)
     gain = (f_hi - f_lo) / (vhi - vlo)
@@ -169,9 +165,9 @@ def locked_setting(corner):
     if not vlo - 0.02 <= vctrl <= vhi + 0.02:
         raise BenchError(f"band {band} needs {vctrl:.4f} V for 562.5 MHz, outside the window")
     icp = pump_setting(gain)
-    return Setting(band, vctrl, icp=icp), {"vlo_v": vlo, "vpre_v": vpre, "vhi_v": vhi,
-                                           "kvco_mhz_per_v": gain / 1e6, "icp_setting": icp,
-                                           "osc_runs": osc_bench.runs}
+    return band, vctrl, icp, {"vlo_v": vlo, "vpre_v": vpre, "vhi_v": vhi,
+                              "kvco_mhz_per_v": gain / 1e6, "icp_setting": icp,
+                              "osc_runs": osc_bench.runs}
 
 
 def pump_setting(kvco):
@@ -332,7 +328,7 @@ def regulator(corner, band, level):
     control = (f"VCT VSRC 0 pwl(0 {level:.5f} {STEP_AT:.4g} {level:.5f} "
                f"{STEP_AT + 50e-12:.4g} {level + STEP_V:.5f})")
     deck = osc.circuit(vdd, corner.header, corner.cells, control, osc.code_levels(band, vdd),
-                       ".ic v(xring.n1)=0.6 v(xring.n1b)=0.05")
+                       osc.kicked(level, vdd))
     deck += "\n".join([
         ".control",
         "set num_threads=1",
@@ -361,9 +357,21 @@ def regulator_fit(t, vctrl, vreg, tap, vdd):
 
 
 # BANDS
-def band_table(corner, levels, start_frequency):
-    """Every band at each level, the lowest first, on the osc bench's sweep."""
-    periods = osc.first_periods(start_frequency)
+def start_probes(corner):
+    """Ladder levels and the frequencies of the slowest and fastest bands at VPRE, from the osc bench's probes."""
+    (levels, slow), (_, fast) = (osc.probe(corner.vdd, corner.folder / "start", corner.header,
+                                           corner.cells, band) for band in osc.START_BANDS)
+    if not levels[0] < levels[1] < levels[2]:
+        raise BenchError(f"bias levels out of order: {levels}")
+    return levels, (slow, fast)
+
+
+def band_table(corner, levels, starts):
+    """Every band at each level, the lowest first, on the osc bench's sweep.
+
+    STARTS holds the frequencies of the slowest and fastest bands at VPRE, which plan the first sweep.
+    """
+    periods = osc.first_periods(*starts)
     margin = osc.FIRST_MARGIN
     table = np.zeros((bands.BANDS, len(levels)))
     for point, level in enumerate(levels):
@@ -386,15 +394,12 @@ def characterise(corner, temps=TEMPS, log=print):
     measured = {}
     for temp in temps:
         hot = heated(corner, temp)
-        levels, _, start_frequency = osc.startup(hot.vdd, hot.folder / "start", hot.header,
-                                                 hot.cells)
-        if not levels[0] < levels[1] < levels[2]:
-            raise BenchError(f"bias levels out of order at {temp:g} C: {levels}")
+        levels, starts = start_probes(hot)
         log(f"{temp:g} C: VLO {levels[0]:.4f} V, VPRE {levels[1]:.4f} V, VHI {levels[2]:.4f} V")
         up, down = pump_table(hot, levels)
         resistance, c1, c2 = filter_values(hot)
         reset_up, reset_down = reset_pulse(hot, levels[1])
-        table = band_table(hot, levels, start_frequency)
+        table = band_table(hot, levels, starts)
         band = search_band(table, F_TARGET)
         gain, pole = regulator(hot, band, levels[1])
         log(f"{temp:g} C: pump setting 1 {up[1][1] * 1e6:.3f} uA up, {down[1][1] * 1e6:.3f} uA down;"

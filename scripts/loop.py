@@ -279,7 +279,8 @@ def main(argv=None):
     standins = [name.strip() for name in args.standins.split(",") if name.strip()]
     corner = Corner(args.corner, args.out, standins)
 
-    setting, osc_figures = locked_setting(corner)
+    band, vctrl, icp, osc_figures = locked_setting(corner)
+    setting = Setting(band, vctrl, icp=icp)
     icp_up, icp_dn = pump_current(corner, setting.vctrl, setting.icp)
     resistance, c1, c2 = filter_values(corner)
     result = run_loop(corner, setting, stop=args.settle_us * 1e-6)

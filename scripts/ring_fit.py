@@ -145,20 +145,6 @@ def capacitance_deck(corner, band, vreg, ports):
     return corner.deck("ring supply capacitance", "\n".join(lines))
 
 
-def ladder_deck(corner):
-    """The osc bench's circuit at its operating point, for the bias ladder's VLO, VPRE and VHI."""
-    deck = osc.circuit(corner.vdd, corner.header, corner.cells, "VCT VSRC 0 0", osc.code_levels(0, corner.vdd),
-                       "")
-    return deck + "\n".join([
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print v(vlo) v(vpre) v(vhi)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
 # MEASUREMENT
 def cycle_figures(t, p0, vreg, current, level):
     """Frequency, mean VREG and mean ring current between two rising edges of P0, over whole cycles."""
@@ -229,8 +215,9 @@ def printed(log, name):
 
 
 def ladder(corner):
-    log = spice.run(ladder_deck(corner), corner.folder / "ring_fit", "ladder")
-    levels = [printed(log, name) for name in ("v(vlo)", "v(vpre)", "v(vhi)")]
+    """VLO, VPRE and VHI from the osc bench's probe of the slowest band."""
+    levels, _ = osc.probe(corner.vdd, corner.folder / "ring_fit", corner.header, corner.cells,
+                          osc.START_BANDS[0])
     if not 0 < levels[0] < levels[1] < levels[2] < corner.vdd:
         raise FitError(f"bias ladder out of order: {levels}")
     return levels

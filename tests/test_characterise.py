@@ -107,3 +107,60 @@ def test_search_takes_the_band_nearest_the_target_at_vpre():
     band = ch.search_band(table, 562.5e6)
     assert abs(table[band, 1] - 562.5e6) <= np.min(np.abs(table[:, 1] - 562.5e6))
     assert ch.search_band(table[::-1], 562.5e6) == 63 - band
+
+
+# START PROBES
+class Probed:
+    def __init__(self, levels, frequencies):
+        self.levels = levels
+        self.frequencies = frequencies
+        self.bands = []
+
+    def __call__(self, vdd, folder, header, cells, band):
+        self.bands.append(band)
+        return list(self.levels[band]), self.frequencies[band]
+
+
+def corner(tmp_path):
+    class Corner:
+        vdd = 1.2
+        folder = tmp_path
+        header = ""
+        cells = ""
+    return Corner()
+
+
+def test_start_probes_take_levels_at_the_slowest_band_and_both_frequencies(tmp_path, monkeypatch):
+    probed = Probed({0: (0.66, 0.70, 0.73), 63: (0.61, 0.65, 0.69)}, {0: 300e6, 63: 900e6})
+    monkeypatch.setattr(ch.osc, "probe", probed)
+    levels, starts = ch.start_probes(corner(tmp_path))
+    assert probed.bands == [0, 63]
+    assert levels == [0.66, 0.70, 0.73]
+    assert starts == (300e6, 900e6)
+
+
+def test_start_probe_levels_out_of_order_fail(tmp_path, monkeypatch):
+    probed = Probed({0: (0.70, 0.66, 0.73), 63: (0.66, 0.70, 0.73)}, {0: 300e6, 63: 900e6})
+    monkeypatch.setattr(ch.osc, "probe", probed)
+    with pytest.raises(ch.BenchError, match="out of order"):
+        ch.start_probes(corner(tmp_path))
+
+
+def test_band_table_plans_the_first_sweep_from_both_probes(tmp_path, monkeypatch):
+    planned = []
+
+    def sweep(vdd, folder, header, cells, point, level, periods, margin):
+        planned.append((point, periods.copy(), margin))
+        frequencies = np.full(64, 500.0 + point)
+        return frequencies, 1 / (frequencies * 1e6), 0.0
+
+    monkeypatch.setattr(ch.osc, "characterise", sweep)
+    table = ch.band_table(corner(tmp_path), [0.66, 0.70, 0.73], (300e6, 900e6))
+    first = planned[0][1]
+    assert first[0] == pytest.approx(1 / 300e6)
+    assert first[-1] == pytest.approx(1 / 900e6)
+    assert planned[0][2] == ch.osc.FIRST_MARGIN
+    assert planned[1][1][0] == pytest.approx(1 / 500e6)
+    assert planned[1][2] == ch.osc.NEXT_MARGIN
+    assert table.shape == (64, 3)
+    assert table[0, 2] == pytest.approx(502e6)
