@@ -11,8 +11,8 @@ it was built, unless a row says otherwise.
 |---|---|---|---|---|---|
 | osc | bias, regulator and ring with the core's tap loads; 64 bands at VLO, VPRE and VHI, the spacing run and the start-up runs, at -40 and 125 °C | 1584 | 1601 | 1594 | ring branch, commit b93c819 |
 | loop | block runs, ring fit, settling run, ten-cycle transistor run | 650 | 578 | 722 | loopfb branch before the ring merge |
-| model | block runs and 64-band sweeps at -40 and 125 °C, then the model over 13 ratios | 614 | 657 | 493 | model branch before the ring merge |
-| drift | the same characterisation, then the logic under cocotb for the 1 ms ramp | 580 | 684 | 523 | cocotb branch before the ring merge |
+| model | block runs and 64-band sweeps at -40 and 125 °C, then the model over 13 ratios | 1040 | 657 before the ring merge | 1151 | merged design, commit a244016 (ss not rerun) |
+| drift | the same characterisation, then the logic under cocotb for the 1 ms ramp | 1071 | 684 before the ring merge | 1174 | merged design, commit a244016 (ss not rerun) |
 | cp | pump currents at every setting and level, and the preset run | 287 | 314 | 276 | pump branch |
 | bias | ladder, pump current times R, start-up | 27 | 30 | 21 | pump branch |
 | ldo | two ring copies, regulator small signal, noise, dropout | about 170 | about 170 | about 170 | ldo branch, 502 s for all six runs |
@@ -27,12 +27,11 @@ it was built, unless a row says otherwise.
 | divider test (`tests/test_divider.py`, 19 cases at tt and ss) | 564 to 587 | counter branch, two runs |
 | unit tests | about 20 | |
 | fault band_unit_weight (reruns row band_step, bench osc, at every corner) | about 4800 | estimate from bench osc |
-| fault pump_diode_half (reruns row bandwidth_high, bench model, at every corner) | about 1800 | estimate from bench model |
 | fault nearest_band_swapped (reruns row logic_bench) | about 78 | estimate from bench logic |
 
-The sum is about 20,600 CPU seconds, or 344 core-minutes, against the plan's 180. On 8 cores that
+The sum is about 21,000 CPU seconds, or 350 core-minutes, against the plan's 180. The pump's planted fault (`tests/faults/pump_diode_half.patch`, aimed at row bandwidth_high) would rerun bench model at every corner, another 55 core-minutes, so its entry waits in `signoff/pending`. On 8 cores that
 is at least 43 minutes of wall time, and more in practice, since the longest single runs (the osc
 sweeps at one temperature, about 13 minutes each) set the tail. The osc bench and its planted
 fault are nearly half of the total, because the taps now carry the selector, the counter and the
 output buffer as in the core. Benches model and drift each sweep every band at both
-temperatures. The budget is not met, and `ci_time` stands in `signoff/pending` until it is.
+temperatures with the same loads. The budget is not met, and `ci_time` stands in `signoff/pending` until it is.

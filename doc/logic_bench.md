@@ -81,11 +81,20 @@ CPU time is the whole run's, characterisation included.
 | ss (1.14 V) | 58, 58 | 0 | 0 | 0.001 UI | 0 | 684 s |
 | ff (1.26 V) | 17, 24 | 7 | 0 | 0.112 UI | 0 | 523 s |
 
+After the ring gained its wire loads, wider stages and the core's tap loads, the same bench gave
+the figures below. ss was not rerun.
+
+| Corner | Band at -40 °C, at 125 °C | Band steps | Slips | Peak phase error | LOL events | CPU |
+|---|---|---|---|---|---|---|
+| tt (1.2 V) | 41, 42 | 1 | 0 | 0.125 UI | 0 | 1071 s |
+| ff (1.26 V) | 16, 23 | 7 | 0 | 0.097 UI | 0 | 1174 s |
+
 The VLO to VHI window spans about ±13 % of frequency at tt and ±16 % at ss at -40 °C, against the
 plan's ±6 %, because the measured gain through the regulator is about twice the planned one. At
 ss the ring slows by only 3.6 % over the ramp, so the loop never reaches VHI and the drift
 tracking takes no step there. The ss figures therefore show the loop holding lock inside one
 band, not a band step.
 
-The characterisation takes about 8 of the 9 to 11 CPU minutes of each drift run, most of it in
-the three sweeps of 64 bands at each temperature.
+The characterisation takes about 8 of the 9 to 11 CPU minutes of each drift run in the first
+table, and about 85 % of the 18 to 20 minutes in the second, most of it in the three sweeps of 64
+bands at each temperature.

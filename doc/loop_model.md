@@ -62,8 +62,10 @@ through the corner's header with its temperature overridden.
 | Reset pulse | UP and DN widths with REF and DIV in phase, into the pump and filter |
 | Band curves | Every band at VLO, VPRE and VHI, on the osc bench's sweep |
 
-The six band sweeps take 55 to 80 s of CPU each, about 400 s of the 490 to 660 s that the bench
-takes a corner.
+The six band sweeps took 55 to 80 s of CPU each, about 400 s of the 490 to 660 s that the bench
+took a corner, before the osc bench's taps carried the selector, the counter and the output buffer
+as in the core. With those loads each sweep takes 2.3 to 3 minutes, and the bench 1040 s at tt and
+1150 s at ff.
 
 ## Cases
 
@@ -86,6 +88,15 @@ its ICP table. The CPU time is the whole bench at that corner.
 | tt | 1.039 | 3.132 | 1.554 | 614 |
 | ss | 1.339 | 2.893 | 1.415 | 657 |
 | ff | 1.033 | 2.722 | 1.794 | 493 |
+
+After the ring gained its wire loads, wider stages and the core's tap loads, the same bench gave
+the figures below (`signoff sim signoff/dravik.toml model --corner CORNER`, schematic blocks,
+model figures). ss was not rerun.
+
+| Corner | bw_min_mhz | bw_max_mhz | peaking_db | CPU s |
+|---|---|---|---|---|
+| tt | 1.090 | 3.135 | 1.515 | 1040 |
+| ff | 1.102 | 2.767 | 1.721 | 1151 |
 
 Row bandwidth_low is missed at every corner and bandwidth_high at tt. Both come from the cases
 that run at the other temperature than the calibration, and the count's error widens them. With
