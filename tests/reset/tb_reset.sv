@@ -39,15 +39,6 @@ module tb_reset;
     // STIMULUS
     int unsigned seed = 7;
 
-    task automatic write(input logic [3:0] address, input logic [7:0] value);
-        @(negedge ref_clk);
-        addr  = address;
-        wdata = value;
-        we    = 1'b1;
-        @(negedge ref_clk);
-        we    = 1'b0;
-    endtask
-
     task automatic run(input int cycles);
         repeat (cycles) begin
             @(negedge ref_clk);

@@ -28,3 +28,12 @@
 
     always #10 ref_clk = ~ref_clk;
     always #7.1 presc_clk = ~presc_clk;
+
+    task automatic write(input logic [3:0] address, input logic [7:0] value);
+        @(negedge ref_clk);
+        addr  = address;
+        wdata = value;
+        we    = 1'b1;
+        @(negedge ref_clk);
+        we    = 1'b0;
+    endtask

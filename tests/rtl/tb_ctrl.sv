@@ -64,15 +64,6 @@ module tb_ctrl;
         step_gain = $itor(dut.gain_delta) * (1024.0 / count) ** 3;
     endfunction
 
-    task automatic write(input logic [3:0] address, input logic [7:0] value);
-        @(negedge ref_clk);
-        addr  = address;
-        wdata = value;
-        we    = 1'b1;
-        @(negedge ref_clk);
-        we    = 1'b0;
-    endtask
-
     task automatic read(input logic [3:0] address, output logic [7:0] value);
         @(negedge ref_clk);
         addr = address;
