@@ -19,51 +19,64 @@ REF ──► PFD ──UP/DN──► CP + replica ──VCTRL──► LDO (OT
 
 ## Results
 
-Every figure below is from the schematic, simulated by `signoff run signoff/dravik.toml` in a
-clean clone of commit 70d052d (the CI run of 2026-12-20). A worst case is taken over the
-corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and 125 °C, unless one corner is
-named. The first group holds the specification's rows, the second the project's own rows for
-block budgets of the plan and cases of its design review.
+Every figure below comes from `signoff run signoff/dravik.toml`, run by `.ci/run` in a clean clone
+of commit 3beb712 with an empty HOME on 2026-12-20. Figures of benches osc, loop and the block
+benches are from the schematic. Figures of benches model and drift come from the sampled loop
+model fed by schematic block runs at the same corner, and the logic's figures from Icarus. A worst
+case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and 125 °C
+where the row asks for both.
 
-| Row | Limit | Figure | Where | Bench |
-|---|---|---|---|---|
-| lock_typical | at most 100 ppm | 1.7 ppm | tt, 27 °C | loop |
-| lock | at most 100 ppm | 1.7 ppm at tt, 35.3 ppm at ss; ff see below | each corner | loop |
-| power | at most 14 mW | 3.72 mW (no monitor yet) | tt, 27 °C | loop |
-| range_low | at most 450 MHz | 406.6 MHz | ff, -40 °C | osc |
-| range_high | at least 600 MHz | 731.7 MHz | ss, 125 °C | osc |
-| band_step | at most 6 % | 5.04 % | ss, -40 °C | osc |
-| band_overlap | at least 3 % | 12.0 % | ff, 125 °C | osc |
-| icp_r | 80 to 100 mV | 86.8 to 98.6 mV | ss -40 °C, ff 125 °C | bias |
-| bias_start | at most 2 µs | 1.35 µs | ss, -40 °C | bias |
-| ldo_bandwidth | at least 30 MHz | 34.5 MHz | ss, 125 °C | ldo |
-| ldo_margin | at least 60° | 70.0° | ff, -40 °C | ldo |
-| ldo_dropout | at most 200 mV | 112 mV | ss, 125 °C | ldo |
-| ldo_noise | at most 7.8 nV/√Hz at 10 kHz | 53.2 nV/√Hz, unmet | ss, 125 °C | ldo |
-| spine_rise, spine_fall | at most 150 ps | 147.1 ps | ss, 125 °C | outbuf |
-| spine_duty | 47 to 53 % | 49.7 % | ss, -40 °C | outbuf |
-| pfd_reset | 150 to 300 ps | 156.1 to 289.2 ps | ff -40 °C, ss 125 °C | pfd |
-| cp_mismatch | at most 2 % | 1.24 % | ff, 125 °C | cp |
-| preset_hold | at most 5 mV | 0.0017 mV | ss, 125 °C | cp |
-| ring_startup | at most 50 ns | 7.7 ns | ss, -40 °C | osc |
-| tap_duty | at most 3 % from 50 % | 1.76 % | ss, -40 °C | osc |
+| Row | Limit | Figure | Where | Bench | Source |
+|---|---|---|---|---|---|
+| lock_typical | at most 100 ppm | 16.9 ppm | tt, 27 °C | loop, settling run | schematic |
+| lock | at most 100 ppm | 16.9, 21.7 and 19.8 ppm | tt, ss, ff | loop, settling run | schematic |
+| model_agreement | at most 20 % | 1.83, 3.29 and 1.52 % | tt, ss, ff | loop, settling run and model | schematic and model |
+| power | at most 14 mW | 4.07 mW, without the monitor | tt, 27 °C | loop, transistor run | schematic |
+| range_low | at most 450 MHz | 412.7 MHz | ff, -40 °C | osc | schematic |
+| range_high | at least 600 MHz | 750.7 MHz | ss, 125 °C | osc | schematic |
+| band_step | at most 6 % | 5.01 % | ss, -40 °C | osc | schematic |
+| band_overlap | at least 3 % | 12.1 % | ff, 125 °C | osc | schematic |
+| bandwidth_low | at least 1.5 MHz | 1.09, 1.39 and 1.08 MHz, unmet | tt, ss, ff | model | model |
+| bandwidth_high | at most 3 MHz | 3.13 MHz, unmet; 2.93 and 2.81 MHz | tt; ss, ff | model | model |
+| peaking | at most 2 dB | 1.74 dB | ff | model | model |
+DRIFT_ROWS
+| logic_bench | no failure | 0 of 47 cases | no corner | logic | Icarus and model |
+| logic_reset | no unknown output | 0 | no corner | reset | Icarus |
+| icp_r | 80 to 100 mV | 86.0 to 99.6 mV | ss -40 °C, ff 125 °C | bias | schematic |
+| bias_start | at most 2 µs | 1.35 µs | ss, -40 °C | bias | schematic |
+| cp_mismatch | at most 2 % | 1.44 % | ff, 125 °C | cp | schematic |
+PRESET_ROW
+| ldo_bandwidth | at least 30 MHz | 53.9 MHz | ss, 125 °C | ldo | schematic |
+| ldo_margin | at least 60° | 65.5° | ff, -40 °C | ldo | schematic |
+| ldo_dropout | at most 200 mV | 28.9 mV | ff, 125 °C | ldo | schematic |
+| ldo_noise | at most 7.8 nV/√Hz at 10 kHz | 57.0 nV/√Hz, unmet | ff, 125 °C | ldo | schematic |
+| pfd_reset, pfd_reset_long | 150 to 300 ps | 155.3 to 292.8 ps | ff -40 °C, ss 125 °C | pfd | schematic |
+WCOMP_ROWS
+| spine_rise, spine_fall | at most 150 ps | 147.1 ps | ss, 125 °C | outbuf | schematic |
+| spine_duty | 47 to 53 % | 48.3 % | ss, -40 °C | outbuf | schematic |
+| ring_startup | at most 50 ns | 39.8 ns | ss, -40 °C, band 0 | osc | schematic |
+| tap_duty | at most 3 % from 50 % | 2.39 % | tt, -40 °C | osc | schematic |
+| tap_spacing | at most 2 % | 1.635 % | ss, 125 °C | osc | schematic |
 
-At tt the loop bench finds band 44, locks VCTRL at 0.700 V, measures the gain through the
-regulator as 1.82 GHz/V and so picks pump setting 0 (7.11 µA up, 7.15 µA down), with the filter
-at 9.95 kΩ, 90.1 pF and 5.01 pF. At ss it finds band 59 at 0.668 V, 1.92 GHz/V and setting 0
-(6.04 µA), with 11.1 kΩ, 99.2 pF and 5.51 pF. Both start 0.10 UI out of phase and settle within
-about 0.5 µs (`doc/lock_tt.png`, drawn from the tt run). In that run the ff loop stopped at the
-probe's operating point, because the ring's nodes were held by .ic to start it. The bench now
-lets the ring start by itself from the operating point, which converges at all three corners
-and starts the ring within about 5 ns (hand runs of the probe deck), and the ff lock figure comes
-from the next CI run. The planted fault that draws the bit 4 band capacitor at the unit size is
-caught by row band_step.
+The loop bench is the specification's two runs. In the settling run the transistor bias, detector,
+pump, filter and regulator close the loop around a ring and divider fitted at the corner, from the
+preset codes with REF 0.1 UI late, until the model's residual is under 1 % of the step. Ten
+reference cycles of the whole loop on transistors, started in lock, then show the count pattern
+(three periods of 11 and one of 12 at 11.25) and a correction of the right sign, and give the
+power. At tt the bench finds band 43, locks VCTRL near 0.699 V with a gain of 1.85 GHz/V through
+the regulator, and the gain count picks pump setting 1 (4.49 µA). The settling run is drawn in
+`doc/lock_tt.png` and compared with the model in `doc/model_step_tt.png`.
 
-Rows not listed here are open and stand in `signoff/pending` with their reasons. They are the
-sampled loop model with its bandwidth, peaking and agreement rows, the jitter estimate, the drawn
-ring and its tap spacing, the drift tracking, the logic with its monitor, reset test and flow, the
-window comparators and the prescaler. The power figure leaves out the frequency monitor, because
-the prescaler and the monitor logic are not built yet.
+Bandwidth misses its limits when the pump setting is picked at one temperature extreme and the
+loop runs at the other, because one band's gain moves about 1.4 to 1 between -40 and 125 °C.
+Picked and run at the same temperature, every corner gives 1.71 to 2.10 MHz. The planted faults
+on the band weights and on the logic's nearest-band choice are caught by rows band_step and
+logic_bench.
+
+Rows not listed here are open and stand in `signoff/pending` with their reasons: the jitter
+estimate, the drawn ring and its tap bench, the frequency monitor and its prescaler, and the
+logic's flow. The power figure leaves out the monitor. CI takes longer than the plan allows, and
+each bench's CPU time is in `doc/bench_cpu.md`.
 
 ## Use
 
