@@ -19,12 +19,15 @@ REF ──► PFD ──UP/DN──► CP + replica ──VCTRL──► LDO (OT
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dravik.toml`, run by `.ci/run` in a clean clone
+Every figure below but the drift rows comes from `signoff run signoff/dravik.toml`, run by `.ci/run` in a clean clone
 of commit 3beb712 with an empty HOME on 2026-12-20. Figures of benches osc, loop and the block
 benches are from the schematic. Figures of benches model and drift come from the sampled loop
 model fed by schematic block runs at the same corner, and the logic's figures from Icarus. A worst
 case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and 125 °C
-where the row asks for both.
+where the row asks for both. That run stopped bench drift at its 20-minute time-out, so the drift
+rows come from `signoff sim signoff/dravik.toml drift` runs of the merged design at tt and ff
+(commit a244016, with the regulator before its start-up repair), and the time-outs are now 40 to
+45 minutes.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -39,19 +42,22 @@ where the row asks for both.
 | bandwidth_low | at least 1.5 MHz | 1.09, 1.39 and 1.08 MHz, unmet | tt, ss, ff | model | model |
 | bandwidth_high | at most 3 MHz | 3.13 MHz, unmet; 2.93 and 2.81 MHz | tt; ss, ff | model | model |
 | peaking | at most 2 dB | 1.74 dB | ff | model | model |
-DRIFT_ROWS
+| drift_slips | no slip | 0 | tt, ff; ss see below | drift | model |
+| drift_phase | at most 0.35 UI | 0.125 UI | tt | drift | model |
+| drift_lock | no LOL | 0 | tt, ff; ss see below | drift | model |
 | logic_bench | no failure | 0 of 47 cases | no corner | logic | Icarus and model |
 | logic_reset | no unknown output | 0 | no corner | reset | Icarus |
 | icp_r | 80 to 100 mV | 86.0 to 99.6 mV | ss -40 °C, ff 125 °C | bias | schematic |
 | bias_start | at most 2 µs | 1.35 µs | ss, -40 °C | bias | schematic |
 | cp_mismatch | at most 2 % | 1.44 % | ff, 125 °C | cp | schematic |
-PRESET_ROW
+| preset_hold | at most 5 mV | 0.0017 mV | ss, 125 °C | cp | schematic |
 | ldo_bandwidth | at least 30 MHz | 53.9 MHz | ss, 125 °C | ldo | schematic |
 | ldo_margin | at least 60° | 65.5° | ff, -40 °C | ldo | schematic |
 | ldo_dropout | at most 200 mV | 28.9 mV | ff, 125 °C | ldo | schematic |
 | ldo_noise | at most 7.8 nV/√Hz at 10 kHz | 57.0 nV/√Hz, unmet | ff, 125 °C | ldo | schematic |
 | pfd_reset, pfd_reset_long | 150 to 300 ps | 155.3 to 292.8 ps | ff -40 °C, ss 125 °C | pfd | schematic |
-WCOMP_ROWS
+| wcomp_offset_hi, wcomp_offset_lo | within ±5 mV, 3σ | about ±3.5 mV over 20 samples | tt, -40 and 125 °C | wcomp | schematic |
+| wcomp_decision | at most 10 ns | 3.0 ns | ss, 125 °C | wcomp | schematic |
 | spine_rise, spine_fall | at most 150 ps | 147.1 ps | ss, 125 °C | outbuf | schematic |
 | spine_duty | 47 to 53 % | 48.3 % | ss, -40 °C | outbuf | schematic |
 | ring_startup | at most 50 ns | 39.8 ns | ss, -40 °C, band 0 | osc | schematic |
