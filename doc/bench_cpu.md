@@ -35,3 +35,14 @@ sweeps at one temperature, about 13 minutes each) set the tail. The osc bench an
 fault are nearly half of the total, because the taps now carry the selector, the counter and the
 output buffer as in the core. Benches model and drift each sweep every band at both
 temperatures with the same loads. The budget is not met, and `ci_time` stands in `signoff/pending` until it is.
+
+In the clean-clone run of commit 3beb712 (`.ci/run`, 2026-12-20) the benches that report their
+own CPU gave the figures below, in CPU seconds of ngspice and the script for one corner. The
+machine ran eight benches at a time, so each took longer in wall time than alone, and bench drift
+stopped at its 20-minute time-out at every corner while characterising at 125 °C.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| osc (ngspice only, both temperatures) | 1691 | 1767 | 1778 |
+| loop | 1020 | 918 | 1033 |
+| model | 1387 | 1534 | 1240 |
