@@ -26,7 +26,8 @@ model fed by schematic block runs at the same corner, and the logic's figures fr
 case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and 125 °C
 where the row asks for both. That run stopped bench drift at its 20-minute time-out, so the drift
 rows come from `signoff sim signoff/dravik.toml drift` runs of the merged design at tt and ff
-(commit a244016, with the regulator before its start-up repair), and the time-outs are now 40 to
+(commit a244016, with the regulator before its start-up repair) and at ss (commit 6e0c4b4 and
+later, where the ramp takes no band step and peaks at 0.001 UI), and the time-outs are now 40 to
 45 minutes.
 
 | Row | Limit | Figure | Where | Bench | Source |
@@ -42,9 +43,9 @@ rows come from `signoff sim signoff/dravik.toml drift` runs of the merged design
 | bandwidth_low | at least 1.5 MHz | 1.09, 1.39 and 1.08 MHz, unmet | tt, ss, ff | model | model |
 | bandwidth_high | at most 3 MHz | 3.13 MHz, unmet; 2.93 and 2.81 MHz | tt; ss, ff | model | model |
 | peaking | at most 2 dB | 1.74 dB | ff | model | model |
-| drift_slips | no slip | 0 | tt, ff; ss see below | drift | model |
+| drift_slips | no slip | 0 | tt, ss, ff | drift | model |
 | drift_phase | at most 0.35 UI | 0.125 UI | tt | drift | model |
-| drift_lock | no LOL | 0 | tt, ff; ss see below | drift | model |
+| drift_lock | no LOL | 0 | tt, ss, ff | drift | model |
 | logic_bench | no failure | 0 of 47 cases | no corner | logic | Icarus and model |
 | logic_reset | no unknown output | 0 | no corner | reset | Icarus |
 | icp_r | 80 to 100 mV | 86.0 to 99.6 mV | ss -40 °C, ff 125 °C | bias | schematic |
