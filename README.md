@@ -26,8 +26,8 @@ model fed by schematic block runs at the same corner, and the logic's figures fr
 case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and 125 °C
 where the row asks for both. That run stopped bench drift at its 20-minute time-out, so the drift
 rows come from `signoff sim signoff/dravik.toml drift` runs of the merged design at tt and ff
-(commit a244016, with the regulator before its start-up repair) and at ss (commit 6e0c4b4 and
-later, where the ramp takes no band step and peaks at 0.001 UI), and the time-outs are now 40 to
+(commit a244016, with the regulator before its start-up repair) and at ss (commit 8506be6, with
+the same circuits as the clean-clone run, where the ramp takes no band step and peaks at 0.001 UI), and the time-outs are now 40 to
 45 minutes.
 
 | Row | Limit | Figure | Where | Bench | Source |
