@@ -25,18 +25,27 @@ both temperatures at each corner.
 | regulator | ldo | ff, 1.14 V, 125 °C | bandwidth 102.2 MHz, margin 66.7°, dropout 20.2 mV, 10 kHz noise 63.5 nV/√Hz | met but ldo_noise, which is pending |
 | detector | pfd | ff, 1.14 V, 125 °C | reset pulses 193.0 and 197.6 ps | met |
 | ring | osc | ff, 1.14 V, 125 °C | fmin 303.6 MHz, fmax 1155.6 MHz, step 3.65 %, overlap 13.6 %, duty error 1.95 %, spacing 1.01 %, start 55.3 and 51.8 ns | met but ring_startup, which is pending |
+| bias | bias | ff, 1.14 V, 125 °C | pump current times R 89.8 mV, start 0.37 µs | met |
+| bias | bias | ss, 1.14 V, -40 °C, bcs | pump current times R 86.0 mV, start 0.95 µs | met |
+| bias | bias | ss, 1.14 V, 125 °C, bcs | pump current times R 87.2 mV, start 0.48 µs | met |
+| bias | bias | ff, 1.26 V, -40 °C, wcs | pump current times R 97.0 mV, start 0.82 µs | met |
+| bias | bias | ff, 1.26 V, 125 °C, wcs | pump current times R 99.8 mV, start 0.47 µs | met, 0.2 mV inside the 100 mV limit |
+| output buffer | outbuf | ff, 1.14 V, 125 °C | rise 133.4 ps, fall 133.9 ps, duty 49.4 % | met |
+| window comparators | wcomp | ff, 1.14 V, 125 °C | offset 3.45 and -3.66 mV (3 sigma of 20 samples), decision 2.38 ns | met |
 | divider | divider test, 9.25 | ss, 1.14 V, -40 °C | select margins 126.8 and 142.2 ps | met |
 | divider | divider test, 9.25 and 11.75 | ff, 1.14 V, 125 °C | select margins 93.7 and 243.7 ps | inside the window (the 100 ps budget holds at ss only) |
 | counter | counter alone, 876 MHz, N = 9 and 12 | ss, 1.14 V, -40 °C and ff, 1.14 V, 125 °C | counts right from every start | met |
 
-The pump's crossings ran the whole cp deck by hand with the kit's corner libraries. The regulator,
-detector and ring crossings ran through `signoff sim` with the supply and temperature set on the
-command line. Nothing failed at a crossing that had not failed at a sign-off corner, so no new row
+The pump's crossings and the bias's crossings of passives against devices ran the whole deck by
+hand with the kit's corner libraries. The regulator, detector, ring, bias, output buffer and
+comparator crossings at ff and 1.14 V ran through `signoff sim` with the supply and temperature
+set on the command line. Nothing failed at a crossing that had not failed at a sign-off corner, so no new row
 was added.
 
 ## Not run
 
-- The bias, output buffer and window comparator benches were not run at the crossings.
+- The output buffer and window comparator benches were not run with passives against devices.
+  The buffer's bench spine is a fixed RC, and neither cell holds a resistor or capacitor of the kit.
 - The model, loop and drift benches were not run at the crossings. They take 10 to 12 CPU-minutes
   each, and their inputs come from the block benches above.
-- Passives against devices were run for the pump only.
+- Passives against devices were run for the pump and the bias only.
