@@ -22,6 +22,21 @@ class ModelError(ValueError):
     pass
 
 
+class Unmeasured(ModelError):
+    pass
+
+
+class BandTable(np.ndarray):
+    """Band frequencies [band][level]; NaN marks an entry the characterisation left out, and
+    reading one raises, so that no comparison or curve takes it silently."""
+
+    def __getitem__(self, key):
+        value = super().__getitem__(key)
+        if np.ndim(value) == 0 and math.isnan(value):
+            raise Unmeasured(f"band table entry {key} was not measured at this corner and temperature")
+        return value
+
+
 # MEASURED BLOCKS
 @dataclass
 class Measured:
@@ -40,6 +55,9 @@ class Measured:
     reset_up_s: float
     reset_dn_s: float
     bands_hz: np.ndarray
+
+    def __post_init__(self):
+        self.bands_hz = np.asarray(self.bands_hz, dtype=float).view(BandTable)
 
     @property
     def levels(self):
@@ -71,9 +89,12 @@ class Measured:
 FIELDS = ("vlo_v", "vpre_v", "vhi_v", "pump_up_a", "pump_dn_a", "r_ohm", "c1_f", "c2_f",
           "ldo_gain", "ldo_pole_hz", "reset_up_s", "reset_dn_s", "bands_hz")
 SHAPES = {"pump_up_a": (3, SETTINGS), "pump_dn_a": (3, SETTINGS), "bands_hz": (BANDS, 3)}
+# Version 2 sets may leave band table entries out (null); version 1 sets, without a version
+# field, hold every entry.
+VERSION = 2
 
 
-def measured_from(record, where):
+def measured_from(record, where, partial=False):
     missing = [name for name in FIELDS if name not in record]
     if missing:
         raise ModelError(f"{where} has no {', '.join(missing)}")
@@ -86,7 +107,8 @@ def measured_from(record, where):
         if value.shape != SHAPES.get(name, ()):
             raise ModelError(f"{where}: {name} has shape {value.shape}, "
                              f"expected {SHAPES.get(name, ())}")
-        if not np.all(np.isfinite(value)) or np.any(value <= 0):
+        known = value[~np.isnan(value)] if partial and name == "bands_hz" else value
+        if not np.all(np.isfinite(known)) or np.any(known <= 0):
             raise ModelError(f"{where}: {name} must be positive and finite")
         values[name] = value if name in SHAPES else float(value)
     measured = Measured(**values)
@@ -123,7 +145,10 @@ class Blocks:
     @classmethod
     def from_dict(cls, record):
         try:
-            at = {float(temp): measured_from(values, f"blocks at {temp} C")
+            version = record.get("version", 1)
+            if version not in (1, VERSION):
+                raise ModelError(f"blocks record has version {version!r}, not 1 or {VERSION}")
+            at = {float(temp): measured_from(values, f"blocks at {temp} C", version == VERSION)
                   for temp, values in record["at"].items()}
             return cls(record["corner"], record["vdd_v"], at, record.get("taps", QUARTERS),
                        record.get("generated", ""))
@@ -144,9 +169,12 @@ class Blocks:
     def to_dict(self):
         at = {}
         for temp, measured in self.measured.items():
-            at[f"{temp:g}"] = {name: np.asarray(getattr(measured, name)).tolist() for name in FIELDS}
-        return {"generated": self.generated, "corner": self.corner, "vdd_v": self.vdd_v,
-                "taps": self.taps, "at": at}
+            values = {name: np.asarray(getattr(measured, name)).tolist() for name in FIELDS}
+            values["bands_hz"] = [[None if math.isnan(value) else value for value in row]
+                                  for row in values["bands_hz"]]
+            at[f"{temp:g}"] = values
+        return {"version": VERSION, "generated": self.generated, "corner": self.corner,
+                "vdd_v": self.vdd_v, "taps": self.taps, "at": at}
 
     def save(self, path):
         Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
@@ -161,7 +189,10 @@ class Blocks:
     def curve(self, band, temp):
         check_band(band)
         measured = self.at(temp)
-        return Tuning(measured.levels, measured.bands_hz[band])
+        frequencies = np.asarray(measured.bands_hz)[band]
+        if np.any(np.isnan(frequencies)):
+            raise Unmeasured(f"band {band} was not measured at every level at {temp:g} C")
+        return Tuning(measured.levels, frequencies)
 
     def frequency(self, band, vctrl, temp):
         return self.curve(band, temp).value(vctrl)

@@ -116,6 +116,70 @@ def test_a_file_that_is_not_json_fails(tmp_path):
         lm.Blocks.load(tmp_path / "absent.json")
 
 
+# UNMEASURED BANDS
+def partial_blocks(tmp_path, bands_left_out):
+    cold, hot = record(), record()
+    for band, level in bands_left_out:
+        hot["bands_hz"][band][level] = None
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps({"version": lm.VERSION, "corner": "tt", "vdd_v": 1.2,
+                                "at": {"-40": cold, "125": hot}}))
+    return lm.Blocks.load(path)
+
+
+def test_a_band_left_out_is_refused_and_its_neighbours_are_not(tmp_path):
+    model = partial_blocks(tmp_path, [(30, 2)])
+    assert model.frequency(31, LEVELS[1], 125) == pytest.approx(562.5e6 * 1.02 ** -13)
+    with pytest.raises(lm.Unmeasured, match="band 30"):
+        model.curve(30, 125)
+    with pytest.raises(lm.Unmeasured, match="band 30"):
+        model.curve(30, 42.5)
+    with pytest.raises(lm.Unmeasured):
+        lm.closed_loop(model, 11, 1, 1, 30, 125)
+
+
+def test_reading_a_left_out_entry_raises_in_a_column_and_in_a_row(tmp_path):
+    model = partial_blocks(tmp_path, [(20, 1)])
+    middle = model.at(125).bands_hz[:, 1]
+    assert middle[21] > middle[19] > 0
+    with pytest.raises(lm.Unmeasured):
+        middle[20] <= 500e6
+    with pytest.raises(lm.Unmeasured):
+        f_lo, f_pre, f_hi = model.at(125).bands_hz[20]
+
+
+def test_a_partial_set_round_trips_with_its_gaps(tmp_path):
+    model = partial_blocks(tmp_path, [(0, 0), (63, 2)])
+    model.save(tmp_path / "again.json")
+    saved = json.loads((tmp_path / "again.json").read_text())
+    assert saved["version"] == lm.VERSION
+    assert saved["at"]["125"]["bands_hz"][0][0] is None
+    again = lm.Blocks.load(tmp_path / "again.json")
+    assert np.isnan(np.asarray(again.measured[125.0].bands_hz)[63, 2])
+    assert again.frequency(1, LEVELS[0], 125) == pytest.approx(model.frequency(1, LEVELS[0], 125))
+
+
+def test_a_gap_in_a_set_without_a_version_fails(tmp_path):
+    broken = record()
+    broken["bands_hz"][5][1] = None
+    with pytest.raises(lm.ModelError, match="bands_hz"):
+        blocks(broken)
+
+
+@pytest.mark.parametrize("version", [3, "2", None])
+def test_an_unknown_version_fails(version):
+    with pytest.raises(lm.ModelError, match="version"):
+        lm.Blocks.from_dict({"version": version, "corner": "tt", "vdd_v": 1.2,
+                             "at": {"27": record()}})
+
+
+def test_a_negative_band_frequency_in_a_partial_set_fails(tmp_path):
+    cold = record()
+    cold["bands_hz"][5][1] = -1.0
+    with pytest.raises(lm.ModelError, match="bands_hz"):
+        lm.Blocks.from_dict({"version": lm.VERSION, "corner": "tt", "vdd_v": 1.2, "at": {"27": cold}})
+
+
 # LINEAR LOOP AGAINST CONTINUOUS TIME
 @pytest.mark.parametrize("icp", [2e-6, 4e-6])
 def test_bandwidth_matches_the_continuous_loop(icp):
