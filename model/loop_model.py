@@ -89,8 +89,8 @@ class Measured:
 FIELDS = ("vlo_v", "vpre_v", "vhi_v", "pump_up_a", "pump_dn_a", "r_ohm", "c1_f", "c2_f",
           "ldo_gain", "ldo_pole_hz", "reset_up_s", "reset_dn_s", "bands_hz")
 SHAPES = {"pump_up_a": (3, SETTINGS), "pump_dn_a": (3, SETTINGS), "bands_hz": (BANDS, 3)}
-# Version 2 sets may leave band table entries out (null); version 1 sets, without a version
-# field, hold every entry.
+# A set that leaves band table entries out (null) is written as version 2. A whole set keeps
+# version 1, which has no version field.
 VERSION = 2
 
 
@@ -173,8 +173,11 @@ class Blocks:
             values["bands_hz"] = [[None if math.isnan(value) else value for value in row]
                                   for row in values["bands_hz"]]
             at[f"{temp:g}"] = values
-        return {"version": VERSION, "generated": self.generated, "corner": self.corner,
-                "vdd_v": self.vdd_v, "taps": self.taps, "at": at}
+        record = {"generated": self.generated, "corner": self.corner, "vdd_v": self.vdd_v,
+                  "taps": self.taps, "at": at}
+        if any(np.any(np.isnan(np.asarray(measured.bands_hz))) for measured in self.measured.values()):
+            record = {"version": VERSION, **record}
+        return record
 
     def save(self, path):
         Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")

@@ -3,6 +3,7 @@
 import copy
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,11 @@ ICP_STEPS_UA = (7, 9, 11, 13)
 ICP_KVCO_DESIGN = 9e-6 * 1e9
 TEMPS = (-40.0, 125.0)
 LEVEL_NODES = ("v(vlo)[0]", "v(vpre)[0]", "v(vhi)[0]")
+BAND_BITS = 6
+# The straight plan between bands 0 and 63 lies within 0.7 % of every band of the saved sets. The
+# first VPRE sweep takes every band that a search with this much more error could read, so a
+# second sweep is rare, and a wider miss only costs that sweep.
+PLAN_ERROR = 0.01
 # The step on VCTRL is small against the window and large against the regulator's ripple
 # after averaging over a ring period.
 STEP_V = 5e-3
@@ -366,48 +372,176 @@ def start_probes(corner):
     return levels, (slow, fast)
 
 
-def band_table(corner, levels, starts):
-    """Every band at each level, the lowest first, on the osc bench's sweep.
+@dataclass
+class Needs:
+    """What the table's readers ask of it: the frequencies the loop locks to, the error of the
+    search's comparisons (relative) and the temperatures where the search runs the ring itself."""
 
-    STARTS holds the frequencies of the slowest and fastest bands at VPRE, which plan the first sweep.
+    targets: tuple
+    tolerance: float = 0.0
+    search_temps: tuple = ()
+
+
+# The model bench's own searches compare the table exactly.
+RATIO_NEEDS = Needs(tuple(loop_model.check_ratio(n, m) * loop_model.F_REF for n, m in loop_model.RATIOS))
+
+
+def search_reads(column, target, tolerance=0.0):
+    """Bands that the six-step search and its nearer-band choice read at VPRE, and the bands it
+    may end on.
+
+    A comparison within TOLERANCE of the target may go either way, so both branches are followed.
+    A branch that reads an unmeasured band (NaN) stops there, and no end is given.
     """
-    periods = osc.first_periods(*starts)
-    margin = osc.FIRST_MARGIN
-    table = np.zeros((bands.BANDS, len(levels)))
-    for point, level in enumerate(levels):
-        table[:, point], periods, _ = osc.characterise(corner.vdd, corner.folder / "bands",
-                                                       corner.header, corner.cells, point, level,
-                                                       periods, margin)
-        margin = osc.NEXT_MARGIN
-    return table * 1e6
+    reads, ends = set(), set()
+    branches = {0}
+    for bit in range(BAND_BITS - 1, -1, -1):
+        taken = set()
+        for band in branches:
+            trial = band | 1 << bit
+            reads.add(trial)
+            frequency = column[trial]
+            if frequency <= target * (1 + tolerance):
+                taken.add(trial)
+            if frequency > target * (1 - tolerance):
+                taken.add(band)
+        branches = taken
+    for band in branches:
+        pair = [band, band + 1] if band < bands.BANDS - 1 else [band]
+        reads.update(pair)
+        distance = np.abs(np.asarray(column)[pair] - target)
+        if len(pair) == 1:
+            ends.add(band)
+            continue
+        if distance[1] < distance[0] + tolerance * target:
+            ends.add(band + 1)
+        if distance[1] >= distance[0] - tolerance * target:
+            ends.add(band)
+    if np.any(np.isnan(np.asarray(column)[sorted(reads)])):
+        return reads, set()
+    return reads, ends
 
 
-def search_band(table, target):
-    """The band nearest TARGET at VPRE, as the logic's search ends."""
-    middle = table[:, 1]
-    return int(np.argmin(np.abs(middle - target)))
+def plan_bands(columns, needs, tolerance):
+    """Bands to measure at VPRE, and bands to measure at every level, from the VPRE frequencies
+    known so far at each temperature (COLUMNS, NaN where unknown).
+
+    The loop may lock to a target in any band between the ends of its searches at the two
+    temperatures, since drift tracking walks from one to the other, so that span is measured
+    whole. Each temperature's parameters blend both, so every band is measured at both. Without
+    NEEDS every band is measured.
+    """
+    if needs is None:
+        every = set(range(bands.BANDS))
+        return every, every
+    pre, whole = set(), set()
+    for target in sorted(set(needs.targets) | {F_TARGET}):
+        ends = []
+        for temp, column in columns.items():
+            reads, found = search_reads(column, target, tolerance)
+            pre |= reads
+            if temp in needs.search_temps:
+                whole |= reads
+            ends.append(found)
+        if all(ends):
+            reached = set().union(*ends)
+            whole |= set(range(min(reached), max(reached) + 1))
+    return pre | whole, whole
+
+
+def sweep_bands(corner, name, control, codes, periods, margin):
+    """Frequency (Hz) of each of CODES at CONTROL on the osc bench's sweep; a band that ran
+    slower than planned is swept again at the period it showed."""
+    periods = np.array(periods, dtype=float)
+    found = {}
+    for attempt in range(osc.RETRIES + 1):
+        measured, short, _, _ = osc.sweep(corner.vdd, corner.folder / "bands", corner.header,
+                                          corner.cells, f"{name}_{attempt}", control, codes,
+                                          periods, margin)
+        found.update(measured)
+        if not short:
+            return {code: frequency * 1e6 for code, frequency in found.items()}
+        periods[sorted(short)] = [short[code] for code in sorted(short)]
+        codes = sorted(short)
+    raise BenchError(f"bands {codes} at {control:.3f} V show no whole cycle")
+
+
+def band_tables(corners, levels, starts, needs=None):
+    """The bands that NEEDS asks for at each temperature, NaN elsewhere.
+
+    VPRE comes first, planned straight between the probes of bands 0 and 63, over the bands
+    that plan points to. Rounds of VPRE follow until the searches read only measured bands,
+    and then VHI and VLO over the whole span, planned from the measured VPRE periods.
+    """
+    tables = {temp: np.full((bands.BANDS, len(loop_model.LEVELS)), np.nan) for temp in corners}
+    plans = {temp: osc.first_periods(*starts[temp]) for temp in corners}
+    tolerance = needs.tolerance if needs else 0.0
+    wanted, _ = plan_bands({temp: 1 / plan for temp, plan in plans.items()}, needs,
+                           tolerance + PLAN_ERROR)
+    for sweep in range(bands.BANDS):
+        for temp, table in tables.items():
+            codes = sorted(band for band in wanted if np.isnan(table[band, 1]))
+            if codes:
+                found = sweep_bands(corners[temp], f"pre{sweep}", levels[temp][1], codes,
+                                    plans[temp], osc.NEXT_MARGIN)
+                table[list(found), 1] = list(found.values())
+        wanted, whole = plan_bands({temp: table[:, 1] for temp, table in tables.items()}, needs,
+                                   tolerance)
+        if not any(np.any(np.isnan(table[sorted(wanted), 1])) for table in tables.values()):
+            break
+    else:
+        raise BenchError("the band searches never read measured bands only")
+
+    codes = sorted(whole)
+    for temp, table in tables.items():
+        periods = 1 / table[:, 1]
+        for point, margin in ((2, osc.NEXT_MARGIN), (0, osc.FIRST_MARGIN)):
+            found = sweep_bands(corners[temp], loop_model.LEVELS[point], levels[temp][point], codes,
+                                periods, margin)
+            table[list(found), point] = list(found.values())
+    return tables
+
+
+def locked_band(table):
+    """The band the search ends on for 562.5 MHz, in which the regulator is measured."""
+    _, ends = search_reads(table[:, 1], F_TARGET)
+    if len(ends) != 1:
+        raise BenchError(f"the search for {F_TARGET / 1e6:g} MHz ends on bands {sorted(ends)}")
+    return ends.pop()
 
 
 # WHOLE CHARACTERISATION
-def characterise(corner, temps=TEMPS, log=print):
-    """Blocks at the corner's process and supply, at each temperature of TEMPS."""
+def characterise(corner, temps=TEMPS, log=print, needs=None):
+    """Blocks at the corner's process and supply, at each temperature of TEMPS.
+
+    NEEDS limits the band table to the bands its readers use (every band without it).
+    """
+    corners, levels, starts, parts = {}, {}, {}, {}
+    for temp in temps:
+        hot = corners[temp] = heated(corner, temp)
+        levels[temp], starts[temp] = start_probes(hot)
+        log(f"{temp:g} C: VLO {levels[temp][0]:.4f} V, VPRE {levels[temp][1]:.4f} V,"
+            f" VHI {levels[temp][2]:.4f} V")
+        parts[temp] = (pump_table(hot, levels[temp]), filter_values(hot),
+                       reset_pulse(hot, levels[temp][1]))
+
+    tables = band_tables(corners, levels, starts, needs)
+
     measured = {}
     for temp in temps:
-        hot = heated(corner, temp)
-        levels, starts = start_probes(hot)
-        log(f"{temp:g} C: VLO {levels[0]:.4f} V, VPRE {levels[1]:.4f} V, VHI {levels[2]:.4f} V")
-        up, down = pump_table(hot, levels)
-        resistance, c1, c2 = filter_values(hot)
-        reset_up, reset_down = reset_pulse(hot, levels[1])
-        table = band_table(hot, levels, starts)
-        band = search_band(table, F_TARGET)
-        gain, pole = regulator(hot, band, levels[1])
+        (up, down), (resistance, c1, c2), (reset_up, reset_down) = parts[temp]
+        table = tables[temp]
+        band = locked_band(table)
+        gain, pole = regulator(corners[temp], band, levels[temp][1])
+        counted = np.sum(~np.isnan(table), axis=0)
+        log(f"{temp:g} C: bands measured {counted[0]} at VLO, {counted[1]} at VPRE,"
+            f" {counted[2]} at VHI")
         log(f"{temp:g} C: pump setting 1 {up[1][1] * 1e6:.3f} uA up, {down[1][1] * 1e6:.3f} uA down;"
             f" R {resistance / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF;"
             f" reset {reset_up * 1e12:.0f}/{reset_down * 1e12:.0f} ps; regulator {gain:.4f},"
             f" pole {pole / 1e6:.1f} MHz at band {band}")
         measured[temp] = loop_model.Measured(
-            vlo_v=levels[0], vpre_v=levels[1], vhi_v=levels[2], pump_up_a=up, pump_dn_a=down,
-            r_ohm=resistance, c1_f=c1, c2_f=c2, ldo_gain=gain, ldo_pole_hz=pole,
+            vlo_v=levels[temp][0], vpre_v=levels[temp][1], vhi_v=levels[temp][2], pump_up_a=up,
+            pump_dn_a=down, r_ohm=resistance, c1_f=c1, c2_f=c2, ldo_gain=gain, ldo_pole_hz=pole,
             reset_up_s=reset_up, reset_dn_s=reset_down, bands_hz=table)
     return loop_model.Blocks(corner.name, corner.vdd, measured)

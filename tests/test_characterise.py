@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 import characterise as ch
+import pll
+from model import loop_model as lm
 
 
 def pump_log(up=7e-6, down=7.1e-6, skip=None):
@@ -101,12 +103,167 @@ def test_cycle_average_takes_out_the_ripple():
     assert np.ptp(averaged) < 2e-4
 
 
-# BANDS
-def test_search_takes_the_band_nearest_the_target_at_vpre():
-    table = np.array([[f * 0.95, f, f * 1.05] for f in 400e6 * 1.02 ** np.arange(64)])
-    band = ch.search_band(table, 562.5e6)
-    assert abs(table[band, 1] - 562.5e6) <= np.min(np.abs(table[:, 1] - 562.5e6))
-    assert ch.search_band(table[::-1], 562.5e6) == 63 - band
+# BAND SEARCH
+def ring_table(slow=300e6, fast=1000e6, scale=1.0):
+    """Bands whose periods fall in equal steps, as the ring's capacitor bands give."""
+    pre = scale / np.linspace(1 / slow, 1 / fast, 64)
+    return np.column_stack([pre * 0.9, pre, pre * 1.1])
+
+
+def test_search_ends_where_the_model_search_ends():
+    table = ring_table()
+    model = lm.Blocks(
+        "tt", 1.2, {27.0: lm.Measured(0.66, 0.70, 0.74, np.full((3, 4), 5e-6), np.full((3, 4), 5e-6),
+                                       1e4, 9e-11, 5e-12, 4 / 3, 4e7, 2e-10, 2e-10, table)})
+    for n, m in lm.RATIOS:
+        reads, ends = ch.search_reads(table[:, 1], (n + m / 4) * lm.F_REF)
+        assert ends == {pll.search(model, n, m, 27.0)}
+        assert len(reads) <= 8
+
+
+def test_search_reads_the_trials_and_the_pair_that_bracket_the_target():
+    table = ring_table()
+    target = table[40, 1] * 1.005
+    reads, ends = ch.search_reads(table[:, 1], target)
+    assert ends == {40}
+    assert reads == {32, 48, 40, 44, 42, 41}
+
+
+@pytest.mark.parametrize("lean, end", [(0.999, 40), (1.001, 41)])
+def test_search_takes_the_nearer_of_the_bracketing_bands(lean, end):
+    column = ring_table()[:, 1]
+    assert ch.search_reads(column, (column[40] + column[41]) / 2 * lean)[1] == {end}
+
+
+def test_a_comparison_within_the_tolerance_follows_both_branches():
+    column = ring_table()[:, 1]
+    target = column[32] * 0.995
+    exact, _ = ch.search_reads(column, target)
+    assert 16 in exact and 48 not in exact
+    both, ends = ch.search_reads(column, target, tolerance=0.01)
+    assert {16, 48} <= both
+    assert {31, 32} <= ends
+
+
+def test_an_unmeasured_band_stops_the_search_without_an_end():
+    column = ring_table()[:, 1]
+    column[48] = np.nan
+    reads, ends = ch.search_reads(column, column[50])
+    assert 48 in reads and ends == set()
+    assert not reads & {56, 52, 50}
+
+
+def test_locked_band_is_the_end_nearest_562_5_mhz():
+    table = ring_table()
+    band = ch.locked_band(table)
+    assert abs(table[band, 1] - 562.5e6) == pytest.approx(np.min(np.abs(table[:, 1] - 562.5e6)))
+    holed = table.copy()
+    holed[32, 1] = np.nan
+    with pytest.raises(ch.BenchError):
+        ch.locked_band(holed)
+
+
+# BAND PLAN
+def test_the_span_runs_from_the_cold_end_to_the_hot_end():
+    cold, hot = ring_table()[:, 1], ring_table(scale=0.88)[:, 1]
+    needs = ch.Needs((562.5e6,))
+    pre, whole = ch.plan_bands({-40.0: cold, 125.0: hot}, needs, 0.0)
+    (_, (cold_end,)), (_, (hot_end,)) = (ch.search_reads(column, 562.5e6) for column in (cold, hot))
+    assert hot_end - cold_end >= 6
+    assert whole == set(range(cold_end, hot_end + 1))
+    assert whole <= pre
+    assert 32 in pre and 32 not in whole
+
+
+def test_the_temperature_that_runs_the_search_measures_its_reads_whole():
+    cold = ring_table()[:, 1]
+    needs = ch.Needs((562.5e6,), search_temps=(-40.0,))
+    _, whole = ch.plan_bands({-40.0: cold, 125.0: cold}, needs, 0.0)
+    assert ch.search_reads(cold, 562.5e6)[0] <= whole
+
+
+def test_without_needs_every_band_is_planned():
+    pre, whole = ch.plan_bands({-40.0: np.full(64, np.nan)}, None, 0.0)
+    assert whole == set(range(64)) == pre
+
+
+class FakeSweep:
+    """osc.sweep on a known table; the corner's folder names its temperature."""
+
+    def __init__(self, tables, levels, slow=()):
+        self.tables, self.levels, self.slow = tables, levels, set(slow)
+        self.calls = []
+
+    def __call__(self, vdd, folder, header, cells, name, control, codes, periods, margin):
+        temp = float(folder.parent.name.removeprefix("temp_"))
+        point = self.levels.index(control)
+        self.calls.append((temp, point, list(codes), np.array(periods)[codes], margin))
+        short = {code: 2 * periods[code] for code in codes if code in self.slow}
+        self.slow -= set(short)
+        found = {code: self.tables[temp][code, point] / 1e6 for code in codes if code not in short}
+        return found, short, 0.0, set()
+
+
+def swept(tmp_path, monkeypatch, tables, needs, slow=()):
+    levels = [0.66, 0.70, 0.74]
+    fake = FakeSweep(tables, levels, slow)
+    monkeypatch.setattr(ch.osc, "sweep", fake)
+    corners = {}
+    for temp in tables:
+        folder = tmp_path / f"temp_{temp:g}"
+        corners[temp] = type("Hot", (), {"vdd": 1.2, "folder": folder, "header": "", "cells": ""})
+    starts = {temp: (table[0, 1], table[63, 1]) for temp, table in tables.items()}
+    return ch.band_tables(corners, {temp: levels for temp in tables}, starts, needs), fake
+
+
+def test_band_tables_measure_the_plan_and_leave_the_rest_unmeasured(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table(), 125.0: ring_table(scale=0.88)}
+    needs = ch.Needs((562.5e6,))
+    measured, fake = swept(tmp_path, monkeypatch, tables, needs)
+    pre, whole = ch.plan_bands({temp: table[:, 1] for temp, table in tables.items()}, needs, 0.0)
+    for temp, table in measured.items():
+        known = ~np.isnan(table)
+        assert table[known] == pytest.approx(tables[temp][known], rel=1e-12)
+        assert set(np.nonzero(known[:, 0])[0]) == whole == set(np.nonzero(known[:, 2])[0])
+        assert pre <= set(np.nonzero(known[:, 1])[0])
+        assert np.sum(known[:, 1]) < 16
+    assert [point for _, point, *_ in fake.calls] == [1, 1, 2, 0, 2, 0]
+
+
+def test_vlo_and_vhi_are_planned_from_the_measured_vpre_periods(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table()}
+    _, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)))
+    first = fake.calls[0]
+    assert first[4] == ch.osc.NEXT_MARGIN
+    plan = ch.osc.first_periods(tables[-40.0][0, 1], tables[-40.0][63, 1])
+    assert first[3] == pytest.approx(plan[first[2]])
+    (_, _, codes, periods, margin), = [call for call in fake.calls if call[1] == 0]
+    assert margin == ch.osc.FIRST_MARGIN
+    assert periods == pytest.approx(1 / tables[-40.0][codes, 1])
+
+
+def test_a_band_slower_than_planned_is_swept_again(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table()}
+    band = ch.locked_band(tables[-40.0])
+    measured, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)), slow=[band])
+    assert measured[-40.0][band, 1] == tables[-40.0][band, 1]
+    retry = [call for call in fake.calls if call[2] == [band] and call[1] == 1][0]
+    assert retry[3][0] == pytest.approx(2 / tables[-40.0][band, 1], rel=0.02)
+
+
+def test_a_plan_far_off_takes_more_vpre_sweeps_and_ends_complete(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table(fast=1200e6)}
+    monkeypatch.setattr(ch, "PLAN_ERROR", 0.0)
+    starts_off = ring_table(fast=800e6)
+
+    def planned(slow, fast):
+        return 1 / starts_off[:, 1]
+
+    monkeypatch.setattr(ch.osc, "first_periods", planned)
+    measured, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)))
+    assert sum(point == 1 for _, point, *_ in fake.calls) > 1
+    pre, _ = ch.plan_bands({-40.0: measured[-40.0][:, 1]}, ch.Needs((562.5e6,)), 0.0)
+    assert not np.any(np.isnan(measured[-40.0][sorted(pre), 1]))
 
 
 # START PROBES
@@ -144,23 +301,3 @@ def test_start_probe_levels_out_of_order_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(ch.osc, "probe", probed)
     with pytest.raises(ch.BenchError, match="out of order"):
         ch.start_probes(corner(tmp_path))
-
-
-def test_band_table_plans_the_first_sweep_from_both_probes(tmp_path, monkeypatch):
-    planned = []
-
-    def sweep(vdd, folder, header, cells, point, level, periods, margin):
-        planned.append((point, periods.copy(), margin))
-        frequencies = np.full(64, 500.0 + point)
-        return frequencies, 1 / (frequencies * 1e6), 0.0
-
-    monkeypatch.setattr(ch.osc, "characterise", sweep)
-    table = ch.band_table(corner(tmp_path), [0.66, 0.70, 0.73], (300e6, 900e6))
-    first = planned[0][1]
-    assert first[0] == pytest.approx(1 / 300e6)
-    assert first[-1] == pytest.approx(1 / 900e6)
-    assert planned[0][2] == ch.osc.FIRST_MARGIN
-    assert planned[1][1][0] == pytest.approx(1 / 500e6)
-    assert planned[1][2] == ch.osc.NEXT_MARGIN
-    assert table.shape == (64, 3)
-    assert table[0, 2] == pytest.approx(502e6)

@@ -157,6 +157,7 @@ def test_a_partial_set_round_trips_with_its_gaps(tmp_path):
     again = lm.Blocks.load(tmp_path / "again.json")
     assert np.isnan(np.asarray(again.measured[125.0].bands_hz)[63, 2])
     assert again.frequency(1, LEVELS[0], 125) == pytest.approx(model.frequency(1, LEVELS[0], 125))
+    assert "version" not in blocks().to_dict()
 
 
 def test_a_gap_in_a_set_without_a_version_fails(tmp_path):

@@ -1,7 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
+import characterise
 import pll
 from model import icp_table
 from model import loop_model as lm
@@ -91,3 +93,40 @@ def test_committed_parameter_sets_say_how_they_were_made_and_load(corner):
     assert model.temps == [-40.0, 125.0]
     band = pll.search(model, 11, 1, 125)
     assert model.at(125).vlo_v < model.curve(band, 125).solve(562.5e6) < model.at(125).vhi_v
+
+
+# BANDS THE BENCH MEASURES
+def restricted(model, needs):
+    """MODEL with every band table entry that the bench would not measure left out."""
+    columns = {temp: np.asarray(measured.bands_hz)[:, 1] for temp, measured in model.measured.items()}
+    pre, whole = characterise.plan_bands(columns, needs, needs.tolerance)
+    record = {"version": lm.VERSION, **model.to_dict()}
+    for temp, measured in model.measured.items():
+        full = np.asarray(measured.bands_hz)
+        table = np.full_like(full, np.nan)
+        table[sorted(whole)] = full[sorted(whole)]
+        table[sorted(pre), 1] = full[sorted(pre), 1]
+        record["at"][f"{temp:g}"]["bands_hz"] = [[None if np.isnan(f) else f for f in row]
+                                                 for row in table]
+    return lm.Blocks.from_dict(record)
+
+
+def test_the_committed_ff_set_gives_the_same_figures_on_the_bands_the_bench_measures():
+    """ff's bands drift farthest with temperature, up to seven bands."""
+    path = lm.Path(__file__).resolve().parent / "cases" / "blocks_ff.json"
+    model = lm.Blocks.load(path)
+    partial = restricted(model, characterise.RATIO_NEEDS)
+    assert np.sum(np.isnan(np.asarray(partial.measured[125.0].bands_hz))) > 64
+    whole = pll.figures(pll.evaluate(model, pll.cases(model)))
+    kept = pll.figures(pll.evaluate(partial, pll.cases(partial)))
+    assert {name: value for name, (value, _) in kept.items()} == \
+        {name: value for name, (value, _) in whole.items()}
+
+
+def test_a_model_that_reads_a_band_left_out_fails():
+    model = blocks()
+    record = model.to_dict()
+    record["version"] = lm.VERSION
+    record["at"]["125"]["bands_hz"][44][1] = None
+    with pytest.raises(lm.Unmeasured):
+        pll.evaluate(*(lambda partial: (partial, pll.cases(partial)))(lm.Blocks.from_dict(record)))
