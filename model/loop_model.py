@@ -183,9 +183,14 @@ class Blocks:
         Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
 
     def at(self, temp):
-        """Parameters at TEMP, linear in temperature between the two measured and beyond them."""
+        """Parameters at TEMP, linear in temperature between the two measured and beyond them.
+
+        At a measured temperature they are its own, so a band measured there alone serves there.
+        """
         if len(self.temps) == 1:
             return self.measured[self.temps[0]]
+        if temp in self.measured:
+            return self.measured[temp]
         low, high = self.temps[0], self.temps[-1]
         return blend(self.measured[low], self.measured[high], (temp - low) / (high - low))
 

@@ -423,30 +423,31 @@ def search_reads(column, target, tolerance=0.0):
 
 
 def plan_bands(columns, needs, tolerance):
-    """Bands to measure at VPRE, and bands to measure at every level, from the VPRE frequencies
-    known so far at each temperature (COLUMNS, NaN where unknown).
+    """Bands to measure at VPRE and bands to measure at every level, at each temperature, from
+    the VPRE frequencies known so far (COLUMNS, NaN where unknown).
 
     The loop may lock to a target in any band between the ends of its searches at the two
-    temperatures, since drift tracking walks from one to the other, so that span is measured
-    whole. Each temperature's parameters blend both, so every band is measured at both. Without
-    NEEDS every band is measured.
+    temperatures, since drift tracking walks from one to the other, and it blends the two
+    temperatures between them, so that span is measured whole at both. Without NEEDS every band
+    is measured.
     """
     if needs is None:
         every = set(range(bands.BANDS))
-        return every, every
-    pre, whole = set(), set()
+        return {temp: every for temp in columns}, {temp: every for temp in columns}
+    reads = {temp: set() for temp in columns}
+    span = set()
     for target in sorted(set(needs.targets) | {F_TARGET}):
         ends = []
         for temp, column in columns.items():
-            reads, found = search_reads(column, target, tolerance)
-            pre |= reads
-            if temp in needs.search_temps:
-                whole |= reads
-            ends.append(found)
+            found, reached = search_reads(column, target, tolerance)
+            reads[temp] |= found
+            ends.append(reached)
         if all(ends):
             reached = set().union(*ends)
-            whole |= set(range(min(reached), max(reached) + 1))
-    return pre | whole, whole
+            span |= set(range(min(reached), max(reached) + 1))
+    whole = {temp: span | (reads[temp] if temp in needs.search_temps else set())
+             for temp in columns}
+    return {temp: reads[temp] | whole[temp] for temp in columns}, whole
 
 
 def sweep_bands(corner, name, control, codes, periods, margin):
@@ -480,20 +481,20 @@ def band_tables(corners, levels, starts, needs=None):
                            tolerance + PLAN_ERROR)
     for sweep in range(bands.BANDS):
         for temp, table in tables.items():
-            codes = sorted(band for band in wanted if np.isnan(table[band, 1]))
+            codes = sorted(band for band in wanted[temp] if np.isnan(table[band, 1]))
             if codes:
                 found = sweep_bands(corners[temp], f"pre{sweep}", levels[temp][1], codes,
                                     plans[temp], osc.NEXT_MARGIN)
                 table[list(found), 1] = list(found.values())
         wanted, whole = plan_bands({temp: table[:, 1] for temp, table in tables.items()}, needs,
                                    tolerance)
-        if not any(np.any(np.isnan(table[sorted(wanted), 1])) for table in tables.values()):
+        if not any(np.any(np.isnan(tables[temp][sorted(codes), 1])) for temp, codes in wanted.items()):
             break
     else:
         raise BenchError("the band searches never read measured bands only")
 
-    codes = sorted(whole)
     for temp, table in tables.items():
+        codes = sorted(whole[temp])
         periods = 1 / table[:, 1]
         for point, margin in ((2, osc.NEXT_MARGIN), (0, osc.FIRST_MARGIN)):
             found = sweep_bands(corners[temp], loop_model.LEVELS[point], levels[temp][point], codes,

@@ -170,21 +170,24 @@ def test_the_span_runs_from_the_cold_end_to_the_hot_end():
     pre, whole = ch.plan_bands({-40.0: cold, 125.0: hot}, needs, 0.0)
     (_, (cold_end,)), (_, (hot_end,)) = (ch.search_reads(column, 562.5e6) for column in (cold, hot))
     assert hot_end - cold_end >= 6
-    assert whole == set(range(cold_end, hot_end + 1))
-    assert whole <= pre
-    assert 32 in pre and 32 not in whole
+    assert whole[-40.0] == whole[125.0] == set(range(cold_end, hot_end + 1))
+    assert whole[-40.0] <= pre[-40.0] and whole[125.0] <= pre[125.0]
+    assert 32 in pre[-40.0] and 32 not in whole[-40.0]
+    assert pre[-40.0] - whole[-40.0] == ch.search_reads(cold, 562.5e6)[0] - whole[-40.0]
 
 
 def test_the_temperature_that_runs_the_search_measures_its_reads_whole():
     cold = ring_table()[:, 1]
     needs = ch.Needs((562.5e6,), search_temps=(-40.0,))
     _, whole = ch.plan_bands({-40.0: cold, 125.0: cold}, needs, 0.0)
-    assert ch.search_reads(cold, 562.5e6)[0] <= whole
+    reads, ends = ch.search_reads(cold, 562.5e6)
+    assert reads <= whole[-40.0]
+    assert whole[125.0] == ends
 
 
 def test_without_needs_every_band_is_planned():
     pre, whole = ch.plan_bands({-40.0: np.full(64, np.nan)}, None, 0.0)
-    assert whole == set(range(64)) == pre
+    assert whole[-40.0] == set(range(64)) == pre[-40.0]
 
 
 class FakeSweep:
@@ -224,8 +227,8 @@ def test_band_tables_measure_the_plan_and_leave_the_rest_unmeasured(tmp_path, mo
     for temp, table in measured.items():
         known = ~np.isnan(table)
         assert table[known] == pytest.approx(tables[temp][known], rel=1e-12)
-        assert set(np.nonzero(known[:, 0])[0]) == whole == set(np.nonzero(known[:, 2])[0])
-        assert pre <= set(np.nonzero(known[:, 1])[0])
+        assert set(np.nonzero(known[:, 0])[0]) == whole[temp] == set(np.nonzero(known[:, 2])[0])
+        assert pre[temp] <= set(np.nonzero(known[:, 1])[0])
         assert np.sum(known[:, 1]) < 16
     assert [point for _, point, *_ in fake.calls] == [1, 1, 2, 0, 2, 0]
 
@@ -263,7 +266,7 @@ def test_a_plan_far_off_takes_more_vpre_sweeps_and_ends_complete(tmp_path, monke
     measured, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)))
     assert sum(point == 1 for _, point, *_ in fake.calls) > 1
     pre, _ = ch.plan_bands({-40.0: measured[-40.0][:, 1]}, ch.Needs((562.5e6,)), 0.0)
-    assert not np.any(np.isnan(measured[-40.0][sorted(pre), 1]))
+    assert not np.any(np.isnan(measured[-40.0][sorted(pre[-40.0]), 1]))
 
 
 # START PROBES

@@ -130,6 +130,7 @@ def partial_blocks(tmp_path, bands_left_out):
 def test_a_band_left_out_is_refused_and_its_neighbours_are_not(tmp_path):
     model = partial_blocks(tmp_path, [(30, 2)])
     assert model.frequency(31, LEVELS[1], 125) == pytest.approx(562.5e6 * 1.02 ** -13)
+    assert model.curve(30, -40).solve(model.frequency(30, 0.71, -40)) == pytest.approx(0.71)
     with pytest.raises(lm.Unmeasured, match="band 30"):
         model.curve(30, 125)
     with pytest.raises(lm.Unmeasured, match="band 30"):

@@ -104,8 +104,8 @@ def restricted(model, needs):
     for temp, measured in model.measured.items():
         full = np.asarray(measured.bands_hz)
         table = np.full_like(full, np.nan)
-        table[sorted(whole)] = full[sorted(whole)]
-        table[sorted(pre), 1] = full[sorted(pre), 1]
+        table[sorted(whole[temp])] = full[sorted(whole[temp])]
+        table[sorted(pre[temp]), 1] = full[sorted(pre[temp]), 1]
         record["at"][f"{temp:g}"]["bands_hz"] = [[None if np.isnan(f) else f for f in row]
                                                  for row in table]
     return lm.Blocks.from_dict(record)
