@@ -363,13 +363,15 @@ def regulator_fit(t, vctrl, vreg, tap, vdd):
 
 
 # BANDS
-def start_probes(corner):
-    """Ladder levels and the frequencies of the slowest and fastest bands at VPRE, from the osc bench's probes."""
-    (levels, slow), (_, fast) = (osc.probe(corner.vdd, corner.folder / "start", corner.header,
-                                           corner.cells, band) for band in osc.START_BANDS)
+def start_probes(corner, probed=osc.START_BANDS):
+    """Ladder levels, from the probe of the first of PROBED, and the frequency at VPRE of each band
+    in PROBED, from the osc bench's probes."""
+    found = {band: osc.probe(corner.vdd, corner.folder / "start", corner.header, corner.cells, band)
+             for band in probed}
+    levels = found[probed[0]][0]
     if not levels[0] < levels[1] < levels[2]:
         raise BenchError(f"bias levels out of order: {levels}")
-    return levels, (slow, fast)
+    return levels, {band: frequency for band, (_, frequency) in found.items()}
 
 
 @dataclass
@@ -470,21 +472,33 @@ def sweep_bands(corner, name, control, codes, periods, margin):
 def band_tables(corners, levels, starts, needs=None):
     """The bands that NEEDS asks for at each temperature, NaN elsewhere.
 
-    VPRE comes first, planned straight between the probes of bands 0 and 63, over the bands
-    that plan points to. Rounds of VPRE follow until the searches read only measured bands,
-    and then VHI and VLO over the whole span, planned from the measured VPRE periods.
+    STARTS holds the VPRE frequencies of the probed bands: bands 0 and 63 at the first
+    temperature, band 0 at the others. VPRE comes first, planned straight between the first
+    temperature's probes and scaled by band 0 at the others, over the bands that plan points
+    to. Rounds of VPRE follow until the searches read only measured bands, and then VHI and VLO
+    over the whole span, planned from the measured VPRE periods.
     """
     tables = {temp: np.full((bands.BANDS, len(loop_model.LEVELS)), np.nan) for temp in corners}
-    plans = {temp: osc.first_periods(*starts[temp]) for temp in corners}
+    first = min(corners)
+    straight = osc.first_periods(starts[first][osc.START_BANDS[0]], starts[first][osc.START_BANDS[1]])
+
+    def expected(temp):
+        """VPRE periods at TEMP: the first temperature's, measured where they are, scaled by band 0."""
+        known = 1 / tables[first][:, 1]
+        scale = starts[first][osc.START_BANDS[0]] / starts[temp][osc.START_BANDS[0]]
+        return np.where(np.isnan(known), straight, known) * scale
+
     tolerance = needs.tolerance if needs else 0.0
-    wanted, _ = plan_bands({temp: 1 / plan for temp, plan in plans.items()}, needs,
-                           tolerance + PLAN_ERROR)
     for sweep in range(bands.BANDS):
         for temp, table in tables.items():
+            if sweep == 0:
+                columns = {other: np.where(np.isnan(tables[other][:, 1]), 1 / expected(other),
+                                           tables[other][:, 1]) for other in tables}
+                wanted, _ = plan_bands(columns, needs, tolerance + PLAN_ERROR)
             codes = sorted(band for band in wanted[temp] if np.isnan(table[band, 1]))
             if codes:
                 found = sweep_bands(corners[temp], f"pre{sweep}", levels[temp][1], codes,
-                                    plans[temp], osc.NEXT_MARGIN)
+                                    expected(temp), osc.NEXT_MARGIN)
                 table[list(found), 1] = list(found.values())
         wanted, whole = plan_bands({temp: table[:, 1] for temp, table in tables.items()}, needs,
                                    tolerance)
@@ -520,7 +534,8 @@ def characterise(corner, temps=TEMPS, log=print, needs=None):
     corners, levels, starts, parts = {}, {}, {}, {}
     for temp in temps:
         hot = corners[temp] = heated(corner, temp)
-        levels[temp], starts[temp] = start_probes(hot)
+        probed = osc.START_BANDS if temp == min(temps) else osc.START_BANDS[:1]
+        levels[temp], starts[temp] = start_probes(hot, probed)
         log(f"{temp:g} C: VLO {levels[temp][0]:.4f} V, VPRE {levels[temp][1]:.4f} V,"
             f" VHI {levels[temp][2]:.4f} V")
         parts[temp] = (pump_table(hot, levels[temp]), filter_values(hot),

@@ -215,7 +215,9 @@ def swept(tmp_path, monkeypatch, tables, needs, slow=()):
     for temp in tables:
         folder = tmp_path / f"temp_{temp:g}"
         corners[temp] = type("Hot", (), {"vdd": 1.2, "folder": folder, "header": "", "cells": ""})
-    starts = {temp: (table[0, 1], table[63, 1]) for temp, table in tables.items()}
+    first = min(tables)
+    starts = {temp: {0: table[0, 1], 63: table[63, 1]} if temp == first else {0: table[0, 1]}
+              for temp, table in tables.items()}
     return ch.band_tables(corners, {temp: levels for temp in tables}, starts, needs), fake
 
 
@@ -245,6 +247,13 @@ def test_vlo_and_vhi_are_planned_from_the_measured_vpre_periods(tmp_path, monkey
     assert periods == pytest.approx(1 / tables[-40.0][codes, 1])
 
 
+def test_the_hot_plan_is_the_cold_measurement_scaled_by_band_0(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table(), 125.0: ring_table(scale=0.88)}
+    _, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)))
+    (_, _, codes, periods, _), = [call for call in fake.calls if call[0] == 125.0 and call[1] == 1]
+    assert periods == pytest.approx(1 / tables[125.0][codes, 1])
+
+
 def test_a_band_slower_than_planned_is_swept_again(tmp_path, monkeypatch):
     tables = {-40.0: ring_table()}
     band = ch.locked_band(tables[-40.0])
@@ -260,6 +269,7 @@ def test_a_plan_far_off_takes_more_vpre_sweeps_and_ends_complete(tmp_path, monke
     starts_off = ring_table(fast=800e6)
 
     def planned(slow, fast):
+        assert (slow, fast) == (tables[-40.0][0, 1], tables[-40.0][63, 1])
         return 1 / starts_off[:, 1]
 
     monkeypatch.setattr(ch.osc, "first_periods", planned)
@@ -296,7 +306,13 @@ def test_start_probes_take_levels_at_the_slowest_band_and_both_frequencies(tmp_p
     levels, starts = ch.start_probes(corner(tmp_path))
     assert probed.bands == [0, 63]
     assert levels == [0.66, 0.70, 0.73]
-    assert starts == (300e6, 900e6)
+    assert starts == {0: 300e6, 63: 900e6}
+
+
+def test_a_single_probe_gives_the_levels_and_its_own_frequency(tmp_path, monkeypatch):
+    probed = Probed({0: (0.66, 0.70, 0.73)}, {0: 300e6})
+    monkeypatch.setattr(ch.osc, "probe", probed)
+    assert ch.start_probes(corner(tmp_path), (0,)) == ([0.66, 0.70, 0.73], {0: 300e6})
 
 
 def test_start_probe_levels_out_of_order_fail(tmp_path, monkeypatch):
