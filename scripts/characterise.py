@@ -1,6 +1,7 @@
 """Block characterisation at a corner: bias ladder, pump, filter, regulator, detector and bands."""
 
 import copy
+import itertools
 import math
 import sys
 from dataclasses import dataclass
@@ -378,15 +379,20 @@ def start_probes(corner, probed=osc.START_BANDS):
 @dataclass
 class Needs:
     """What the table's readers ask of it: the frequencies the loop locks to, the error of the
-    search's comparisons (relative) and the temperatures where the search runs the ring itself."""
+    search's comparisons (relative), the temperatures where the band is searched (every one when
+    empty), whether the search runs the ring in each band it reads, and whether the loop is run
+    across the temperatures between."""
 
     targets: tuple
     tolerance: float = 0.0
     search_temps: tuple = ()
+    ring_search: bool = False
+    ramp: bool = False
 
 
 # The model bench's own searches compare the table exactly.
 RATIO_NEEDS = Needs(tuple(loop_model.check_ratio(n, m) * loop_model.F_REF for n, m in loop_model.RATIOS))
+LO, PRE, HI = range(3)
 
 
 def search_reads(column, target, tolerance=0.0):
@@ -425,32 +431,72 @@ def search_reads(column, target, tolerance=0.0):
     return reads, ends
 
 
-def plan_bands(columns, needs, tolerance):
-    """Bands to measure at VPRE and bands to measure at every level, at each temperature, from
-    the VPRE frequencies known so far (COLUMNS, NaN where unknown).
+def walk(table, start, target, explore):
+    """Drift tracking at one temperature from band START, as far as TABLE tells (NaN unknown).
 
-    The loop may lock to a target in any band between the ends of its searches at the two
-    temperatures, since drift tracking walks from one to the other, and it blends the two
-    temperatures between them, so that span is measured whole at both. Without NEEDS every band
-    is measured.
+    Returns the bands visited, and while a step is still unknown, the level that decides the
+    steps and the bands it must be known in: onward in the direction VPRE points, up to the
+    first band whose VPRE frequency passes the target (none unless EXPLORE). A band with one
+    deciding level measured and holding the target ends the walk.
+    """
+    visited = []
+    band = start
+    for _ in range(bands.BANDS):
+        visited.append(band)
+        low, middle, high = table[band]
+        if high < target and band < bands.BANDS - 1:
+            band += 1
+        elif low > target and band > 0:
+            band -= 1
+        elif not (np.isnan(low) and np.isnan(high)) or not explore:
+            return visited, None, set()
+        else:
+            break
+    else:
+        return visited, None, set()
+    step, level = (1, HI) if middle < target else (-1, LO)
+    path = set()
+    while 0 <= band < bands.BANDS:
+        path.add(band)
+        if not (table[band, PRE] - target) * step < 0:
+            break
+        band += step
+    return visited, level, path
+
+
+def plan_entries(tables, needs, tolerance):
+    """Entries to measure, [level] sets of bands at each temperature, from what TABLES hold so
+    far (NaN where unknown), and among them the entries that decide where drift tracking stops.
+
+    Each search is followed to its ends, then drift tracking from every end at every other
+    temperature. Where the loop is ramped, it blends the two temperatures, so every band it
+    visits is measured at both. Without NEEDS every entry is measured.
     """
     if needs is None:
         every = set(range(bands.BANDS))
-        return {temp: every for temp in columns}, {temp: every for temp in columns}
-    reads = {temp: set() for temp in columns}
-    span = set()
-    for target in sorted(set(needs.targets) | {F_TARGET}):
-        ends = []
-        for temp, column in columns.items():
-            found, reached = search_reads(column, target, tolerance)
-            reads[temp] |= found
-            ends.append(reached)
-        if all(ends):
-            reached = set().union(*ends)
-            span |= set(range(min(reached), max(reached) + 1))
-    whole = {temp: span | (reads[temp] if temp in needs.search_temps else set())
-             for temp in columns}
-    return {temp: reads[temp] | whole[temp] for temp in columns}, whole
+        return ({temp: [every, every, every] for temp in tables},
+                {temp: [set(), set(), set()] for temp in tables})
+    needed = {temp: [set(), set(), set()] for temp in tables}
+    deciding = {temp: [set(), set(), set()] for temp in tables}
+    searches = [(target, pick, True) for target in needs.targets
+                for pick in needs.search_temps or tables]
+    searches += [(F_TARGET, temp, False) for temp in tables]
+    for target, pick, locked in searches:
+        reads, ends = search_reads(tables[pick][:, PRE], target, tolerance)
+        needed[pick][PRE] |= reads
+        if not locked:
+            continue
+        for level in (LO, HI):
+            needed[pick][level] |= ends | (reads if needs.ring_search else set())
+        for start, temp in itertools.product(ends, tables):
+            visited, level, path = walk(tables[temp], start, target, temp != pick)
+            for other in tables if needs.ramp else [temp]:
+                for entries in needed[other]:
+                    entries.update(visited)
+            if level is not None:
+                deciding[temp][level] |= path
+                needed[temp][PRE] |= path
+    return needed, deciding
 
 
 def sweep_bands(corner, name, control, codes, periods, margin):
@@ -471,13 +517,14 @@ def sweep_bands(corner, name, control, codes, periods, margin):
 
 
 def band_tables(corners, levels, starts, needs=None):
-    """The bands that NEEDS asks for at each temperature, NaN elsewhere.
+    """The entries that NEEDS asks for at each temperature, NaN elsewhere.
 
     STARTS holds the VPRE frequencies of the probed bands: bands 0 and 63 at the first
     temperature, band 0 at the others. VPRE comes first, planned straight between the first
     temperature's probes and scaled by band 0 at the others, over the bands that plan points
-    to. Rounds of VPRE follow until the searches read only measured bands, and then VHI and VLO
-    over the whole span, planned from the measured VPRE periods.
+    to. Then each round sweeps whatever is still missing, VPRE before the other levels, and the
+    levels that decide drift tracking's steps before the rest, so that one sweep a level and
+    temperature is the rule. VHI and VLO are planned from the measured VPRE periods.
     """
     tables = {temp: np.full((bands.BANDS, len(loop_model.LEVELS)), np.nan) for temp in corners}
     first = min(corners)
@@ -485,42 +532,51 @@ def band_tables(corners, levels, starts, needs=None):
 
     def expected(temp):
         """VPRE periods at TEMP: the first temperature's, measured where they are, scaled by band 0."""
-        known = 1 / tables[first][:, 1]
+        known = 1 / tables[first][:, PRE]
         scale = starts[first][osc.START_BANDS[0]] / starts[temp][osc.START_BANDS[0]]
         return np.where(np.isnan(known), straight, known) * scale
 
     tolerance = needs.tolerance if needs else 0.0
-    for sweep in range(bands.BANDS):
-        for temp, table in tables.items():
-            if sweep == 0:
-                columns = {other: np.where(np.isnan(tables[other][:, 1]), 1 / expected(other),
-                                           tables[other][:, 1]) for other in tables}
-                wanted, _ = plan_bands(columns, needs, tolerance + PLAN_ERROR)
-            codes = sorted(band for band in wanted[temp] if np.isnan(table[band, 1]))
-            if codes:
-                found = sweep_bands(corners[temp], f"pre{sweep}", levels[temp][1], codes,
-                                    expected(temp), osc.NEXT_MARGIN)
-                table[list(found), 1] = list(found.values())
-        wanted, whole = plan_bands({temp: table[:, 1] for temp, table in tables.items()}, needs,
-                                   tolerance)
-        if not any(np.any(np.isnan(tables[temp][sorted(codes), 1])) for temp, codes in wanted.items()):
-            break
-    else:
-        raise BenchError("the band searches never read measured bands only")
-
     for temp, table in tables.items():
-        codes = sorted(whole[temp])
-        periods = 1 / table[:, 1]
-        for point, margin in ((2, osc.NEXT_MARGIN), (0, osc.FIRST_MARGIN)):
-            found = sweep_bands(corners[temp], loop_model.LEVELS[point], levels[temp][point], codes,
-                                periods, margin)
-            table[list(found), point] = list(found.values())
-    return tables
+        planned = {other: tables[other].copy() for other in tables}
+        for other, plan in planned.items():
+            plan[:, PRE] = np.where(np.isnan(plan[:, PRE]), 1 / expected(other), plan[:, PRE])
+        wanted, _ = plan_entries(planned, needs, tolerance + PLAN_ERROR)
+        sweep_level(corners[temp], table, levels[temp], PRE, wanted[temp][PRE], expected(temp), 0)
+
+    for sweep in range(1, 2 * bands.BANDS):
+        needed, deciding = plan_entries(tables, needs, tolerance)
+        missing = {(temp, point): {band for band in needed[temp][point] | deciding[temp][point]
+                                   if np.isnan(tables[temp][band, point])}
+                   for temp in tables for point in range(len(loop_model.LEVELS))}
+        missing = {key: codes for key, codes in missing.items() if codes}
+        if not missing:
+            return tables
+        if any(point == PRE for _, point in missing):
+            missing = {key: codes for key, codes in missing.items() if key[1] == PRE}
+        elif any(deciding[temp][point] & codes for (temp, point), codes in missing.items()):
+            missing = {(temp, point): codes for (temp, point), codes in missing.items()
+                       if deciding[temp][point] & codes}
+        for (temp, point), codes in missing.items():
+            periods = expected(temp) if point == PRE else 1 / tables[temp][:, PRE]
+            sweep_level(corners[temp], tables[temp], levels[temp], point, codes, periods, sweep)
+    raise BenchError("the band plan never settled")
+
+
+def sweep_level(corner, table, levels, point, codes, periods, sweep):
+    """Fill TABLE's entries of CODES at level POINT; VLO, the slowest, gets the wider margin."""
+    codes = sorted(band for band in codes if np.isnan(table[band, point]))
+    if not codes:
+        return
+    margin = osc.FIRST_MARGIN if point == LO else osc.NEXT_MARGIN
+    found = sweep_bands(corner, f"{loop_model.LEVELS[point]}{sweep}", levels[point], codes, periods,
+                        margin)
+    table[list(found), point] = list(found.values())
 
 
 def locked_band(table):
     """The band the search ends on for 562.5 MHz, in which the regulator is measured."""
-    _, ends = search_reads(table[:, 1], F_TARGET)
+    _, ends = search_reads(table[:, PRE], F_TARGET)
     if len(ends) != 1:
         raise BenchError(f"the search for {F_TARGET / 1e6:g} MHz ends on bands {sorted(ends)}")
     return ends.pop()

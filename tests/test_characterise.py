@@ -164,30 +164,84 @@ def test_locked_band_is_the_end_nearest_562_5_mhz():
 
 
 # BAND PLAN
-def test_the_span_runs_from_the_cold_end_to_the_hot_end():
-    cold, hot = ring_table()[:, 1], ring_table(scale=0.88)[:, 1]
-    needs = ch.Needs((562.5e6,))
-    pre, whole = ch.plan_bands({-40.0: cold, 125.0: hot}, needs, 0.0)
-    (_, (cold_end,)), (_, (hot_end,)) = (ch.search_reads(column, 562.5e6) for column in (cold, hot))
-    assert hot_end - cold_end >= 6
-    assert whole[-40.0] == whole[125.0] == set(range(cold_end, hot_end + 1))
-    assert whole[-40.0] <= pre[-40.0] and whole[125.0] <= pre[125.0]
-    assert 32 in pre[-40.0] and 32 not in whole[-40.0]
-    assert pre[-40.0] - whole[-40.0] == ch.search_reads(cold, 562.5e6)[0] - whole[-40.0]
+def two_temperatures(hot_scale):
+    cold, hot = ring_table(), ring_table(scale=hot_scale)
+    model = lm.Blocks("tt", 1.2, {
+        temp: lm.Measured(0.66, 0.70, 0.74, np.full((3, 4), 5e-6), np.full((3, 4), 5e-6), 1e4, 9e-11,
+                          5e-12, 4 / 3, 4e7, 2e-10, 2e-10, table)
+        for temp, table in ((-40.0, cold), (125.0, hot))})
+    return {-40.0: cold, 125.0: hot}, model
 
 
-def test_the_temperature_that_runs_the_search_measures_its_reads_whole():
-    cold = ring_table()[:, 1]
-    needs = ch.Needs((562.5e6,), search_temps=(-40.0,))
-    _, whole = ch.plan_bands({-40.0: cold, 125.0: cold}, needs, 0.0)
-    reads, ends = ch.search_reads(cold, 562.5e6)
-    assert reads <= whole[-40.0]
-    assert whole[125.0] == ends
+@pytest.mark.parametrize("hot_scale", [0.8, 1.2])
+def test_walk_ends_where_the_model_tracking_ends_in_either_direction(hot_scale):
+    tables, model = two_temperatures(hot_scale)
+    start = pll.search(model, 11, 1, -40.0)
+    visited, level, path = ch.walk(tables[125.0], start, 562.5e6, True)
+    assert level is None and path == set()
+    assert visited[-1] == pll.drifted(model, 11, 1, start, 125.0)
+    assert abs(visited[-1] - start) >= 3
+    assert visited == list(range(start, visited[-1] + np.sign(visited[-1] - start), np.sign(visited[-1] - start)))
+    _, (nearest,) = ch.search_reads(tables[125.0][:, 1], 562.5e6)
+    assert abs(visited[-1] - start) < abs(nearest - start)
 
 
-def test_without_needs_every_band_is_planned():
-    pre, whole = ch.plan_bands({-40.0: np.full(64, np.nan)}, None, 0.0)
-    assert whole[-40.0] == set(range(64)) == pre[-40.0]
+def test_an_unknown_step_asks_for_the_deciding_level_up_to_the_vpre_crossing():
+    tables, _ = two_temperatures(0.8)
+    hot = tables[125.0].copy()
+    hot[:, [0, 2]] = np.nan
+    start = int(np.argmin(np.abs(tables[-40.0][:, 1] - 562.5e6)))
+    visited, level, path = ch.walk(hot, start, 562.5e6, True)
+    crossing = int(np.nonzero(hot[:, 1] >= 562.5e6)[0][0])
+    assert visited == [start] and level == ch.HI
+    assert path == set(range(start, crossing + 1))
+    assert ch.walk(hot, start, 562.5e6, False) == ([start], None, set())
+    faster = tables[-40.0].copy()
+    faster[:, 1] *= 1.2
+    faster[:, [0, 2]] = np.nan
+    assert ch.walk(faster, start, 562.5e6, True)[1] == ch.LO
+
+
+def test_the_model_bench_measures_each_search_and_the_tracking_from_the_other_end():
+    tables, model = two_temperatures(0.8)
+    needed, deciding = ch.plan_entries(tables, ch.Needs((562.5e6,)), 0.0)
+    cold_end = pll.search(model, 11, 1, -40.0)
+    hot_end = pll.search(model, 11, 1, 125.0)
+    walked = set(ch.walk(tables[125.0], cold_end, 562.5e6, True)[0])
+    assert all(cold_end in entries for entries in needed[-40.0])
+    assert all(walked | {hot_end} <= entries for entries in needed[125.0])
+    assert ch.search_reads(tables[-40.0][:, 1], 562.5e6)[0] <= needed[-40.0][ch.PRE]
+    assert 32 in needed[-40.0][ch.PRE] and 32 not in needed[-40.0][ch.HI]
+    assert not needed[125.0][ch.HI] & set(range(max(walked) + 1, hot_end))
+    assert deciding == {temp: [set(), set(), set()] for temp in tables}
+
+
+def test_the_drift_bench_measures_its_search_whole_and_the_ramp_at_both_ends():
+    tables, model = two_temperatures(0.8)
+    needs = ch.Needs((562.5e6,), search_temps=(-40.0,), ring_search=True, ramp=True)
+    needed, _ = ch.plan_entries(tables, needs, 0.0)
+    reads, (start,) = ch.search_reads(tables[-40.0][:, 1], 562.5e6)
+    walked = set(ch.walk(tables[125.0], start, 562.5e6, True)[0])
+    assert needed[-40.0][ch.LO] == needed[-40.0][ch.HI] == reads | walked
+    assert needed[125.0][ch.LO] == needed[125.0][ch.HI] == walked
+    assert ch.search_reads(tables[125.0][:, 1], 562.5e6)[0] <= needed[125.0][ch.PRE]
+
+
+def test_unknown_levels_ask_for_the_deciding_level_before_the_rest():
+    tables, _ = two_temperatures(0.8)
+    unknown = {temp: table.copy() for temp, table in tables.items()}
+    for table in unknown.values():
+        table[:, [0, 2]] = np.nan
+    needs = ch.Needs((562.5e6,), search_temps=(-40.0,), ring_search=True, ramp=True)
+    needed, deciding = ch.plan_entries(unknown, needs, 0.0)
+    assert deciding[-40.0] == [set(), set(), set()]
+    assert deciding[125.0][ch.HI] and not deciding[125.0][ch.LO]
+    assert deciding[125.0][ch.HI] <= needed[125.0][ch.PRE]
+
+
+def test_without_needs_every_entry_is_planned():
+    needed, deciding = ch.plan_entries({-40.0: np.full((64, 3), np.nan)}, None, 0.0)
+    assert needed[-40.0] == [set(range(64))] * 3 and deciding[-40.0] == [set(), set(), set()]
 
 
 class FakeSweep:
@@ -221,18 +275,34 @@ def swept(tmp_path, monkeypatch, tables, needs, slow=()):
     return ch.band_tables(corners, {temp: levels for temp in tables}, starts, needs), fake
 
 
-def test_band_tables_measure_the_plan_and_leave_the_rest_unmeasured(tmp_path, monkeypatch):
+DRIFT_NEEDS = ch.Needs((562.5e6,), 2 / 128, (-40.0,), ring_search=True, ramp=True)
+
+
+@pytest.mark.parametrize("needs", [ch.Needs((450e6, 562.5e6, 600e6)), DRIFT_NEEDS])
+def test_band_tables_measure_the_plan_and_leave_the_rest_unmeasured(tmp_path, monkeypatch, needs):
     tables = {-40.0: ring_table(), 125.0: ring_table(scale=0.88)}
-    needs = ch.Needs((562.5e6,))
     measured, fake = swept(tmp_path, monkeypatch, tables, needs)
-    pre, whole = ch.plan_bands({temp: table[:, 1] for temp, table in tables.items()}, needs, 0.0)
+    needed, _ = ch.plan_entries(tables, needs, needs.tolerance)
+    unknown = {temp: table.copy() for temp, table in tables.items()}
+    for table in unknown.values():
+        table[:, [0, 2]] = np.nan
+    _, deciding = ch.plan_entries(unknown, needs, needs.tolerance)
     for temp, table in measured.items():
         known = ~np.isnan(table)
         assert table[known] == pytest.approx(tables[temp][known], rel=1e-12)
-        assert set(np.nonzero(known[:, 0])[0]) == whole[temp] == set(np.nonzero(known[:, 2])[0])
-        assert pre[temp] <= set(np.nonzero(known[:, 1])[0])
-        assert np.sum(known[:, 1]) < 16
-    assert [point for _, point, *_ in fake.calls] == [1, 1, 2, 0, 2, 0]
+        for point in range(3):
+            assert needed[temp][point] <= set(np.nonzero(known[:, point])[0])
+        for point in (0, 2):
+            assert set(np.nonzero(known[:, point])[0]) <= needed[temp][point] | deciding[temp][point]
+        assert np.sum(known[:, 0]) < 20
+    assert len(fake.calls) == 6
+    assert [point for _, point, *_ in fake.calls[:2]] == [1, 1]
+
+
+def test_the_level_that_decides_tracking_is_swept_first(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table(), 125.0: ring_table(scale=0.88)}
+    _, fake = swept(tmp_path, monkeypatch, tables, DRIFT_NEEDS)
+    assert fake.calls[2][:2] == (125.0, 2)
 
 
 def test_vlo_and_vhi_are_planned_from_the_measured_vpre_periods(tmp_path, monkeypatch):
@@ -275,8 +345,8 @@ def test_a_plan_far_off_takes_more_vpre_sweeps_and_ends_complete(tmp_path, monke
     monkeypatch.setattr(ch.osc, "first_periods", planned)
     measured, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)))
     assert sum(point == 1 for _, point, *_ in fake.calls) > 1
-    pre, _ = ch.plan_bands({-40.0: measured[-40.0][:, 1]}, ch.Needs((562.5e6,)), 0.0)
-    assert not np.any(np.isnan(measured[-40.0][sorted(pre[-40.0]), 1]))
+    needed, _ = ch.plan_entries(measured, ch.Needs((562.5e6,)), 0.0)
+    assert not np.any(np.isnan(measured[-40.0][sorted(needed[-40.0][1]), 1]))
 
 
 # START PROBES

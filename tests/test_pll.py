@@ -98,14 +98,13 @@ def test_committed_parameter_sets_say_how_they_were_made_and_load(corner):
 # BANDS THE BENCH MEASURES
 def restricted(model, needs):
     """MODEL with every band table entry that the bench would not measure left out."""
-    columns = {temp: np.asarray(measured.bands_hz)[:, 1] for temp, measured in model.measured.items()}
-    pre, whole = characterise.plan_bands(columns, needs, needs.tolerance)
+    tables = {temp: np.asarray(measured.bands_hz) for temp, measured in model.measured.items()}
+    needed, _ = characterise.plan_entries(tables, needs, needs.tolerance)
     record = {"version": lm.VERSION, **model.to_dict()}
-    for temp, measured in model.measured.items():
-        full = np.asarray(measured.bands_hz)
+    for temp, full in tables.items():
         table = np.full_like(full, np.nan)
-        table[sorted(whole[temp])] = full[sorted(whole[temp])]
-        table[sorted(pre[temp]), 1] = full[sorted(pre[temp]), 1]
+        for point, codes in enumerate(needed[temp]):
+            table[sorted(codes), point] = full[sorted(codes), point]
         record["at"][f"{temp:g}"]["bands_hz"] = [[None if np.isnan(f) else f for f in row]
                                                  for row in table]
     return lm.Blocks.from_dict(record)

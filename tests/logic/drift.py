@@ -25,7 +25,7 @@ FIGURES = ("slips", "peak_phase_ui", "lol_events", "band_steps")
 # either way.
 COUNT_ERROR = 2
 NEEDS = characterise.Needs((check_ratio(*RATIO) * F_REF,), COUNT_ERROR / SEARCH_CYCLES,
-                           (min(characterise.TEMPS),))
+                           (min(characterise.TEMPS),), ring_search=True, ramp=True)
 
 
 def measured_blocks(corner, saved):
