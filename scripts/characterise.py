@@ -25,9 +25,9 @@ ICP_KVCO_DESIGN = 9e-6 * 1e9
 TEMPS = (-40.0, 125.0)
 LEVEL_NODES = ("v(vlo)[0]", "v(vpre)[0]", "v(vhi)[0]")
 BAND_BITS = 6
-# The straight plan between bands 0 and 63 lies within 0.7 % of every band of the saved sets. The
-# first VPRE sweep takes every band that a search with this much more error could read, so a
-# second sweep is rare, and a wider miss only costs that sweep.
+# The straight plan between bands 0 and 63 lies within 0.8 % of every band of the saved sets and
+# of the present ring at tt. The first VPRE sweep takes every band that a search with this much
+# more error could read, so a second sweep is rare, and a wider miss only costs that sweep.
 PLAN_ERROR = 0.01
 # The step on VCTRL is small against the window and large against the regulator's ripple
 # after averaging over a ring period.
@@ -481,10 +481,10 @@ def plan_entries(tables, needs, tolerance):
     searches = [(target, pick, True) for target in needs.targets
                 for pick in needs.search_temps or tables]
     searches += [(F_TARGET, temp, False) for temp in tables]
-    for target, pick, locked in searches:
+    for target, pick, tracked in searches:
         reads, ends = search_reads(tables[pick][:, PRE], target, tolerance)
         needed[pick][PRE] |= reads
-        if not locked:
+        if not tracked:
             continue
         for level in (LO, HI):
             needed[pick][level] |= ends | (reads if needs.ring_search else set())

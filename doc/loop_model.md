@@ -58,14 +58,50 @@ through the corner's header with its temperature overridden.
 | VLO, VPRE, VHI | Operating point of the bias ladder (osc bench's start-up deck) |
 | Pump up and down currents | Operating points at each of the four settings, VCTRL held at the measured VLO, VPRE and VHI |
 | R, C1, C2 | Filter admittance at 1 kHz and 100 MHz |
-| Regulator gain and pole | A 5 mV step on VCTRL with the ring running in the band nearest 562.5 MHz as the load. VCTRL and VREG are averaged over one ring period and fitted to the first-order equation above by least squares on its integral |
-| Reset pulse | UP and DN widths with REF and DIV in phase, into the pump and filter |
-| Band curves | Every band at VLO, VPRE and VHI, on the osc bench's sweep |
+| Regulator gain and pole | A 5 mV step on VCTRL with the ring running as the load, in the band that the search ends on for 562.5 MHz. VCTRL and VREG are averaged over one ring period and fitted to the first-order equation above by least squares on its integral |
+| Reset pulse | UP and DN widths with REF and DIV in phase, into the pump and filter, at the second pair of edges |
+| Band curves | The bands that the bench reads, at VLO, VPRE and VHI, on the osc bench's sweep (below) |
 
-The six band sweeps took 55 to 80 s of CPU each, about 400 s of the 490 to 660 s that the bench
-took a corner, before the osc bench's taps carried the selector, the counter and the output buffer
-as in the core. With those loads each sweep takes 2.3 to 3 minutes, and the bench 1040 s at tt and
-1150 s at ff.
+### Bands measured
+
+Each bench measures only the band table entries that it reads. Every other entry is left out
+(NaN, and null in a saved set, which is then written as version 2), and reading one raises an
+error that names the band, so no search or curve can take it silently.
+
+- At VPRE, every band that the six-step search and its nearer-band choice read on the way to
+  each target, at each temperature where the band is searched. The model bench searches for the
+  13 ratios at -40 and 125 °C. The drift bench runs the logic's own search for 562.5 MHz at
+  -40 °C, whose 128-cycle counts may each be one edge off, so there a comparison within two
+  counts follows both branches.
+- At every level, the band each search ends on, and every band that drift tracking visits from
+  that end at the other temperature. The drift bench also measures every band its search reads,
+  since the model runs the ring in each, and it measures the visited bands at both temperatures,
+  because the ramp blends the two.
+- At VPRE at both temperatures, the bands that the search for 562.5 MHz reads, which gives the
+  regulator's band.
+
+Tracking is followed on the measured curves. Where its next step is not known yet, the level that
+decides it (VHI for a walk up, VLO for a walk down) is measured first, in the bands from the
+search's end to the band whose VPRE frequency passes the target, and the other levels follow in
+the bands visited. The first VPRE sweep at -40 °C is planned from the probes of bands 0 and 63 and
+at 125 °C from the -40 °C measurement, scaled by band 0's probe there. It takes the bands that
+searches with 1 % more error would read, and a further sweep adds any band that the measured
+searches read beyond them. VHI and VLO are planned from the measured VPRE periods. As a rule this gives
+one sweep a level and temperature, as before, over 2 to 40 bands instead of 64. A set written for the
+logic bench (`--write`) is still measured whole.
+
+We checked that the left-out entries are never read. Restricted to the entries the benches would
+measure, the committed sets `tests/cases/blocks_{tt,ss,ff}.json` and the tt set of a whole run of
+bench model give exactly the same case table, bw_min_mhz, bw_max_mhz and peaking_db in
+`python3 scripts/pll.py model --blocks FILE`, and the same drift figures in
+`python3 tests/logic/drift.py --blocks FILE`. A unit test repeats the model check on the ff set,
+whose bands drift farthest.
+
+A band's frequency depends a little on the band swept before it, since each dwell settles for
+under half a period. Against the whole sweep at tt, the bands of the shorter sweeps read up to
+0.5 % apart (0.1 % rms), which moves the model's figures by up to 0.6 % (table below).
+
+XXXCPU
 
 ## Cases
 

@@ -28,3 +28,16 @@ corners, under the 1.5 MHz of row bandwidth_low, and the reverse reaches 3.03 MH
 - Open. The logic must refresh the setting as the temperature moves (for example a new gain count
   after each band step, or a table indexed by the band's distance from the calibrated one), or
   the ring's gain must move less with temperature. The bench keeps the cross-temperature cases.
+
+## Regulator fit depends on the length of its step run
+
+Refitting the step run of bench model at tt and -40 °C over shorter spans after the step gives a
+gain of 1.333 over 35 ns, 1.347 over 30 ns, 1.375 over 25 ns and 1.445 over 20 ns, while the pole
+falls from 45.7 to 36.7 MHz. Before the step, VREG averaged over a ring period still falls by about
+0.7 mV between 12 and 24 ns, against the 6.7 mV that the step brings, and the fit takes that drift
+as part of the response. The run therefore keeps its 25 ns lead and 35 ns span, which cost about
+40 s of CPU at each temperature.
+
+- Open. A fit that takes out the drift measured before the step, or a lead long enough for VREG
+  to settle, would make the gain and pole independent of the span, and then the run could be
+  shortened.
