@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -127,5 +128,22 @@ def test_a_model_that_reads_a_band_left_out_fails():
     record = model.to_dict()
     record["version"] = lm.VERSION
     record["at"]["125"]["bands_hz"][44][1] = None
+    partial = lm.Blocks.from_dict(record)
     with pytest.raises(lm.Unmeasured):
-        pll.evaluate(*(lambda partial: (partial, pll.cases(partial)))(lm.Blocks.from_dict(record)))
+        pll.evaluate(partial, pll.cases(partial))
+
+
+def test_the_bench_asks_for_its_own_bands_and_a_written_set_for_every_band(monkeypatch, tmp_path):
+    asked = []
+
+    def characterised(corner, log, needs):
+        asked.append(needs)
+        return blocks()
+
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(pll.characterise, "characterise", characterised)
+    monkeypatch.setattr(pll.loop, "Corner", lambda name, out: SimpleNamespace(name=name, folder=tmp_path))
+    assert pll.main(["model"]) == 0
+    assert pll.main(["model", "--write", str(tmp_path / "written.json")]) == 0
+    assert asked == [characterise.RATIO_NEEDS, None]
+    assert lm.Blocks.load(tmp_path / "written.json").corner == "tt"
