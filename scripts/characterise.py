@@ -391,7 +391,8 @@ class Needs:
 
 
 # The model bench's own searches compare the table exactly.
-RATIO_NEEDS = Needs(tuple(loop_model.check_ratio(n, m) * loop_model.F_REF for n, m in loop_model.RATIOS))
+RATIO_NEEDS = Needs(tuple(loop_model.check_ratio(n, m) * loop_model.F_REF
+                          for n, m in loop_model.RATIOS))
 LO, PRE, HI = range(3)
 
 
@@ -528,10 +529,11 @@ def band_tables(corners, levels, starts, needs=None):
     """
     tables = {temp: np.full((bands.BANDS, len(loop_model.LEVELS)), np.nan) for temp in corners}
     first = min(corners)
-    straight = osc.first_periods(starts[first][osc.START_BANDS[0]], starts[first][osc.START_BANDS[1]])
+    slow, fast = (starts[first][band] for band in osc.START_BANDS)
+    straight = osc.first_periods(slow, fast)
 
     def expected(temp):
-        """VPRE periods at TEMP: the first temperature's, measured where they are, scaled by band 0."""
+        """VPRE periods at TEMP: the first temperature's, where measured, scaled by band 0."""
         known = 1 / tables[first][:, PRE]
         scale = starts[first][osc.START_BANDS[0]] / starts[temp][osc.START_BANDS[0]]
         return np.where(np.isnan(known), straight, known) * scale

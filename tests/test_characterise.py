@@ -110,11 +110,18 @@ def ring_table(slow=300e6, fast=1000e6, scale=1.0):
     return np.column_stack([pre * 0.9, pre, pre * 1.1])
 
 
+def model_of(tables):
+    """The loop model on TABLES ({temperature: band table}) with made-up blocks around them."""
+    pump = np.full((3, 4), 5e-6)
+    return lm.Blocks("tt", 1.2, {
+        temp: lm.Measured(0.66, 0.70, 0.74, pump, pump, 1e4, 9e-11, 5e-12, 4 / 3, 4e7, 2e-10,
+                          2e-10, table)
+        for temp, table in tables.items()})
+
+
 def test_search_ends_where_the_model_search_ends():
     table = ring_table()
-    model = lm.Blocks(
-        "tt", 1.2, {27.0: lm.Measured(0.66, 0.70, 0.74, np.full((3, 4), 5e-6), np.full((3, 4), 5e-6),
-                                       1e4, 9e-11, 5e-12, 4 / 3, 4e7, 2e-10, 2e-10, table)})
+    model = model_of({27.0: table})
     for n, m in lm.RATIOS:
         reads, ends = ch.search_reads(table[:, 1], (n + m / 4) * lm.F_REF)
         assert ends == {pll.search(model, n, m, 27.0)}
@@ -165,12 +172,8 @@ def test_locked_band_is_the_end_nearest_562_5_mhz():
 
 # BAND PLAN
 def two_temperatures(hot_scale):
-    cold, hot = ring_table(), ring_table(scale=hot_scale)
-    model = lm.Blocks("tt", 1.2, {
-        temp: lm.Measured(0.66, 0.70, 0.74, np.full((3, 4), 5e-6), np.full((3, 4), 5e-6), 1e4, 9e-11,
-                          5e-12, 4 / 3, 4e7, 2e-10, 2e-10, table)
-        for temp, table in ((-40.0, cold), (125.0, hot))})
-    return {-40.0: cold, 125.0: hot}, model
+    tables = {-40.0: ring_table(), 125.0: ring_table(scale=hot_scale)}
+    return tables, model_of(tables)
 
 
 @pytest.mark.parametrize("hot_scale", [0.8, 1.2])
@@ -181,7 +184,8 @@ def test_walk_ends_where_the_model_tracking_ends_in_either_direction(hot_scale):
     assert level is None and path == set()
     assert visited[-1] == pll.drifted(model, 11, 1, start, 125.0)
     assert abs(visited[-1] - start) >= 3
-    assert visited == list(range(start, visited[-1] + np.sign(visited[-1] - start), np.sign(visited[-1] - start)))
+    step = np.sign(visited[-1] - start)
+    assert visited == list(range(start, visited[-1] + step, step))
     _, (nearest,) = ch.search_reads(tables[125.0][:, 1], 562.5e6)
     assert abs(visited[-1] - start) < abs(nearest - start)
 
@@ -293,7 +297,8 @@ def test_band_tables_measure_the_plan_and_leave_the_rest_unmeasured(tmp_path, mo
         for point in range(3):
             assert needed[temp][point] <= set(np.nonzero(known[:, point])[0])
         for point in (0, 2):
-            assert set(np.nonzero(known[:, point])[0]) <= needed[temp][point] | deciding[temp][point]
+            measured_codes = set(np.nonzero(known[:, point])[0])
+            assert measured_codes <= needed[temp][point] | deciding[temp][point]
         assert np.sum(known[:, 0]) < 20
     assert len(fake.calls) == 6
     assert [point for _, point, *_ in fake.calls[:2]] == [1, 1]

@@ -179,7 +179,8 @@ def test_a_negative_band_frequency_in_a_partial_set_fails(tmp_path):
     cold = record()
     cold["bands_hz"][5][1] = -1.0
     with pytest.raises(lm.ModelError, match="bands_hz"):
-        lm.Blocks.from_dict({"version": lm.VERSION, "corner": "tt", "vdd_v": 1.2, "at": {"27": cold}})
+        lm.Blocks.from_dict({"version": lm.VERSION, "corner": "tt", "vdd_v": 1.2,
+                             "at": {"27": cold}})
 
 
 # LINEAR LOOP AGAINST CONTINUOUS TIME

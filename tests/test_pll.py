@@ -142,7 +142,8 @@ def test_the_bench_asks_for_its_own_bands_and_a_written_set_for_every_band(monke
 
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setattr(pll.characterise, "characterise", characterised)
-    monkeypatch.setattr(pll.loop, "Corner", lambda name, out: SimpleNamespace(name=name, folder=tmp_path))
+    monkeypatch.setattr(pll.loop, "Corner",
+                        lambda name, out: SimpleNamespace(name=name, folder=tmp_path))
     assert pll.main(["model"]) == 0
     assert pll.main(["model", "--write", str(tmp_path / "written.json")]) == 0
     assert asked == [characterise.RATIO_NEEDS, None]
