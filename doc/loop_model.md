@@ -82,13 +82,13 @@ error that names the band, so no search or curve can take it silently.
 
 Tracking is followed on the measured curves. Where its next step is not known yet, the level that
 decides it (VHI for a walk up, VLO for a walk down) is measured first, in the bands from the
-search's end to the band whose VPRE frequency passes the target, and the other levels follow in
-the bands visited. The first VPRE sweep at -40 °C is planned from the probes of bands 0 and 63 and
-at 125 °C from the -40 °C measurement, scaled by band 0's probe there. It takes the bands that
+search's end to the band whose VPRE frequency passes the target, and the other levels follow in the
+bands visited. The first VPRE sweep at -40 °C is planned from the probes of bands 0 and 63 and at
+125 °C from the -40 °C measurement, scaled by band 0's probe there. It takes the bands that
 searches with 1 % more error would read, and a further sweep adds any band that the measured
-searches read beyond them. VHI and VLO are planned from the measured VPRE periods. As a rule this gives
-one sweep a level and temperature, as before, over 2 to 40 bands instead of 64. A set written for the
-logic bench (`--write`) is still measured whole.
+searches read beyond them. VHI and VLO are planned from the measured VPRE periods. As a rule this
+gives one sweep a level and temperature, as before, over 2 to 40 bands instead of 64. A set written
+for the logic bench (`--write`) is still measured whole.
 
 We checked that the left-out entries are never read. Restricted to the entries the benches would
 measure, the committed sets `tests/cases/blocks_{tt,ss,ff}.json` and the tt set of a whole run of
@@ -97,11 +97,38 @@ bench model give exactly the same case table, bw_min_mhz, bw_max_mhz and peaking
 `python3 tests/logic/drift.py --blocks FILE`. A unit test repeats the model check on the ff set,
 whose bands drift farthest.
 
-A band's frequency depends a little on the band swept before it, since each dwell settles for
-under half a period. Against the whole sweep at tt, the bands of the shorter sweeps read up to
-0.5 % apart (0.1 % rms), which moves the model's figures by up to 0.6 % (table below).
+A band's frequency depends a little on the bands swept before it, and each dwell settles for under
+half a period. Against the whole sweep at tt, the bands of the shorter sweeps read up to 0.5 %
+apart (0.1 % rms), which moves the model's figures by up to 0.6 % (table below).
 
-XXXCPU
+The benches' CPU time a corner, both temperatures together, before and after, from `signoff sim
+signoff/dravik.toml BENCH --corner CORNER` on the schematic blocks (model figures). Before is the
+clean-clone run of commit 3beb712 for bench model, and the figures of the CPU record for bench
+drift, which timed out in that run. The tt figures before come from a run of the same tree as the
+clean clone on this machine.
+
+| Bench | Corner | CPU s before | CPU s after | Entries measured, VLO/VPRE/VHI at -40 and 125 °C |
+|---|---|---|---|---|
+| model | tt | 1358 | 553 | 20/23/18, 20/24/21 |
+| model | ss | 1534 | 303 | 11/13/10, 10/15/11 |
+| model | ff | 1240 | 727 | 32/33/28, 31/33/32 |
+| drift | tt | 1071 | 351 | 6/10/6, 3/11/7 |
+| drift | ss | 684, before the ring's loads | 295 | 6/7/6, 2/7/3 |
+| drift | ff | 1174 | 444 | 14/14/14, 10/19/15 |
+
+| Bench | Corner | Figure | Before | After |
+|---|---|---|---|---|
+| model | tt | bw_min_mhz, bw_max_mhz, peaking_db | 1.089, 3.129, 1.517 | 1.086, 3.144, 1.519 |
+| model | ss | bw_min_mhz, bw_max_mhz | 1.39, 2.93 | 1.369, 2.936 |
+| model | ff | bw_min_mhz, bw_max_mhz, peaking_db | 1.08, 2.81, 1.74 | 1.067, 2.780, 1.758 |
+| drift | tt | slips, peak_phase_ui, lol_events, band_steps | 0, 0.125, 0, 1 | 0, 0.123, 0, 1 |
+| drift | ss | slips, peak_phase_ui, lol_events, band_steps | 0, 0.001, 0, 0 | 0, 0.001, 0, 0 |
+| drift | ff | slips, lol_events | 0, 0 | 0, 0 (peak 0.099 UI after 7 band steps) |
+
+Of what remains of bench drift at tt, the two step runs of the regulator take about 80 s, the three
+probes about 60 s and each band about 3 s a level, by the times of the run's files. Bench model at
+tt and ff stays over its share of the CI budget because its 13 ratios reach 20 to 33 bands, each of
+which drift tracking may visit at the other temperature.
 
 ## Cases
 
