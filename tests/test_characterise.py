@@ -251,8 +251,8 @@ def test_without_needs_every_entry_is_planned():
 class FakeSweep:
     """osc.sweep on a known table; the corner's folder names its temperature."""
 
-    def __init__(self, tables, levels, slow=()):
-        self.tables, self.levels, self.slow = tables, levels, set(slow)
+    def __init__(self, tables, levels, slow=(), lost=()):
+        self.tables, self.levels, self.slow, self.lost = tables, levels, set(slow), set(lost)
         self.calls = []
 
     def __call__(self, vdd, folder, header, cells, name, control, codes, periods, margin):
@@ -261,13 +261,14 @@ class FakeSweep:
         self.calls.append((temp, point, list(codes), np.array(periods)[codes], margin))
         short = {code: 2 * periods[code] for code in codes if code in self.slow}
         self.slow -= set(short)
-        found = {code: self.tables[temp][code, point] / 1e6 for code in codes if code not in short}
+        found = {code: self.tables[temp][code, point] / 1e6 for code in codes
+                 if code not in short and code not in self.lost}
         return found, short, 0.0, set()
 
 
-def swept(tmp_path, monkeypatch, tables, needs, slow=()):
+def swept(tmp_path, monkeypatch, tables, needs, slow=(), lost=()):
     levels = [0.66, 0.70, 0.74]
-    fake = FakeSweep(tables, levels, slow)
+    fake = FakeSweep(tables, levels, slow, lost)
     monkeypatch.setattr(ch.osc, "sweep", fake)
     corners = {}
     for temp in tables:
@@ -395,3 +396,10 @@ def test_start_probe_levels_out_of_order_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(ch.osc, "probe", probed)
     with pytest.raises(ch.BenchError, match="out of order"):
         ch.start_probes(corner(tmp_path))
+
+
+def test_a_sweep_that_never_returns_a_band_fails(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table()}
+    band = ch.locked_band(tables[-40.0])
+    with pytest.raises(ch.BenchError, match="never settled"):
+        swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)), lost=[band])
