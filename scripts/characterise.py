@@ -1,8 +1,10 @@
 """Block characterisation at a corner: bias ladder, pump, filter, regulator, detector and bands."""
 
 import copy
+import itertools
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +24,11 @@ ICP_STEPS_UA = (7, 9, 11, 13)
 ICP_KVCO_DESIGN = 9e-6 * 1e9
 TEMPS = (-40.0, 125.0)
 LEVEL_NODES = ("v(vlo)[0]", "v(vpre)[0]", "v(vhi)[0]")
+BAND_BITS = 6
+# The straight plan between bands 0 and 63 lies within 0.8 % of every band of the saved sets and
+# of the present ring at tt. The first VPRE sweep takes every band that a search with this much
+# more error could read, so a second sweep is rare, and a wider miss only costs that sweep.
+PLAN_ERROR = 0.01
 # The step on VCTRL is small against the window and large against the regulator's ripple
 # after averaging over a ring period.
 STEP_V = 5e-3
@@ -273,12 +280,13 @@ def reset_pulse(corner, vctrl):
         "cwvctrl vctrl 0 16f",
         ".control",
         "set num_threads=1",
-        "tran 20p 50n",
-        "* the flip-flops may power up either way, so the edges are taken after 40 ns",
-        f"meas tran tur when v(up)={half} rise=1 from=40n",
-        f"meas tran tuf when v(up)={half} fall=1 from=40n",
-        f"meas tran tdr when v(dn)={half} rise=1 from=40n",
-        f"meas tran tdf when v(dn)={half} fall=1 from=40n",
+        "tran 20p 30n",
+        "* the flip-flops may power up either way, so the widths are taken from the second pair of",
+        "* edges, after the first has reset both",
+        f"meas tran tur when v(up)={half} rise=1 from=20n",
+        f"meas tran tuf when v(up)={half} fall=1 from=20n",
+        f"meas tran tdr when v(dn)={half} rise=1 from=20n",
+        f"meas tran tdf when v(dn)={half} fall=1 from=20n",
         "let up_width = tuf - tur",
         "let dn_width = tdf - tdr",
         "print up_width dn_width",
@@ -357,57 +365,258 @@ def regulator_fit(t, vctrl, vreg, tap, vdd):
 
 
 # BANDS
-def start_probes(corner):
-    """Ladder levels and the frequencies of the slowest and fastest bands at VPRE, from the osc bench's probes."""
-    (levels, slow), (_, fast) = (osc.probe(corner.vdd, corner.folder / "start", corner.header,
-                                           corner.cells, band) for band in osc.START_BANDS)
+def start_probes(corner, probed=osc.START_BANDS):
+    """Ladder levels, from the probe of the first of PROBED, and the frequency at VPRE of each band
+    in PROBED, from the osc bench's probes."""
+    found = {band: osc.probe(corner.vdd, corner.folder / "start", corner.header, corner.cells, band)
+             for band in probed}
+    levels = found[probed[0]][0]
     if not levels[0] < levels[1] < levels[2]:
         raise BenchError(f"bias levels out of order: {levels}")
-    return levels, (slow, fast)
+    return levels, {band: frequency for band, (_, frequency) in found.items()}
 
 
-def band_table(corner, levels, starts):
-    """Every band at each level, the lowest first, on the osc bench's sweep.
+@dataclass
+class Needs:
+    """What the table's readers ask of it: the frequencies the loop locks to, the error of the
+    search's comparisons (relative), the temperatures where the band is searched (every one when
+    empty), whether the search runs the ring in each band it reads, and whether the loop is run
+    across the temperatures between."""
 
-    STARTS holds the frequencies of the slowest and fastest bands at VPRE, which plan the first sweep.
+    targets: tuple
+    tolerance: float = 0.0
+    search_temps: tuple = ()
+    ring_search: bool = False
+    ramp: bool = False
+
+
+# The model bench's own searches compare the table exactly.
+RATIO_NEEDS = Needs(tuple(loop_model.check_ratio(n, m) * loop_model.F_REF
+                          for n, m in loop_model.RATIOS))
+LO, PRE, HI = range(3)
+
+
+def search_reads(column, target, tolerance=0.0):
+    """Bands that the six-step search and its nearer-band choice read at VPRE, and the bands it
+    may end on.
+
+    A comparison within TOLERANCE of the target may go either way, so both branches are followed.
+    A branch that reads an unmeasured band (NaN) stops there, and no end is given.
     """
-    periods = osc.first_periods(*starts)
-    margin = osc.FIRST_MARGIN
-    table = np.zeros((bands.BANDS, len(levels)))
-    for point, level in enumerate(levels):
-        table[:, point], periods, _ = osc.characterise(corner.vdd, corner.folder / "bands",
-                                                       corner.header, corner.cells, point, level,
-                                                       periods, margin)
-        margin = osc.NEXT_MARGIN
-    return table * 1e6
+    reads, ends = set(), set()
+    branches = {0}
+    for bit in range(BAND_BITS - 1, -1, -1):
+        taken = set()
+        for band in branches:
+            trial = band | 1 << bit
+            reads.add(trial)
+            frequency = column[trial]
+            if frequency <= target * (1 + tolerance):
+                taken.add(trial)
+            if frequency > target * (1 - tolerance):
+                taken.add(band)
+        branches = taken
+    for band in branches:
+        pair = [band, band + 1] if band < bands.BANDS - 1 else [band]
+        reads.update(pair)
+        distance = np.abs(np.asarray(column)[pair] - target)
+        if len(pair) == 1:
+            ends.add(band)
+            continue
+        if distance[1] < distance[0] + tolerance * target:
+            ends.add(band + 1)
+        if distance[1] >= distance[0] - tolerance * target:
+            ends.add(band)
+    if np.any(np.isnan(np.asarray(column)[sorted(reads)])):
+        return reads, set()
+    return reads, ends
 
 
-def search_band(table, target):
-    """The band nearest TARGET at VPRE, as the logic's search ends."""
-    middle = table[:, 1]
-    return int(np.argmin(np.abs(middle - target)))
+def walk(table, start, target, explore):
+    """Drift tracking at one temperature from band START, as far as TABLE tells (NaN unknown).
+
+    Returns the bands visited, and while a step is still unknown, the level that decides the
+    steps and the bands it must be known in: onward in the direction VPRE points, up to the
+    first band whose VPRE frequency passes the target (none unless EXPLORE). A band with one
+    deciding level measured and holding the target ends the walk.
+    """
+    visited = []
+    band = start
+    for _ in range(bands.BANDS):
+        visited.append(band)
+        low, middle, high = table[band]
+        if high < target and band < bands.BANDS - 1:
+            band += 1
+        elif low > target and band > 0:
+            band -= 1
+        elif not (np.isnan(low) and np.isnan(high)) or not explore:
+            return visited, None, set()
+        else:
+            break
+    else:
+        return visited, None, set()
+    step, level = (1, HI) if middle < target else (-1, LO)
+    path = set()
+    while 0 <= band < bands.BANDS:
+        path.add(band)
+        if not (table[band, PRE] - target) * step < 0:
+            break
+        band += step
+    return visited, level, path
+
+
+def plan_entries(tables, needs, tolerance):
+    """Entries to measure, [level] sets of bands at each temperature, from what TABLES hold so
+    far (NaN where unknown), and among them the entries that decide where drift tracking stops.
+
+    Each search is followed to its ends, then drift tracking from every end at every other
+    temperature. Where the loop is ramped, it blends the two temperatures, so every band it
+    visits is measured at both. Without NEEDS every entry is measured.
+    """
+    if needs is None:
+        every = set(range(bands.BANDS))
+        return ({temp: [every, every, every] for temp in tables},
+                {temp: [set(), set(), set()] for temp in tables})
+    needed = {temp: [set(), set(), set()] for temp in tables}
+    deciding = {temp: [set(), set(), set()] for temp in tables}
+    searches = [(target, pick, True) for target in needs.targets
+                for pick in needs.search_temps or tables]
+    searches += [(F_TARGET, temp, False) for temp in tables]
+    for target, pick, tracked in searches:
+        reads, ends = search_reads(tables[pick][:, PRE], target, tolerance)
+        needed[pick][PRE] |= reads
+        if not tracked:
+            continue
+        for level in (LO, HI):
+            needed[pick][level] |= ends | (reads if needs.ring_search else set())
+        for start, temp in itertools.product(ends, tables):
+            visited, level, path = walk(tables[temp], start, target, temp != pick)
+            for other in tables if needs.ramp else [temp]:
+                for entries in needed[other]:
+                    entries.update(visited)
+            if level is not None:
+                deciding[temp][level] |= path
+                needed[temp][PRE] |= path
+    return needed, deciding
+
+
+def sweep_bands(corner, name, control, codes, periods, margin):
+    """Frequency (Hz) of each of CODES at CONTROL on the osc bench's sweep; a band that ran
+    slower than planned is swept again at the period it showed."""
+    periods = np.array(periods, dtype=float)
+    found = {}
+    for attempt in range(osc.RETRIES + 1):
+        measured, short, _, _ = osc.sweep(corner.vdd, corner.folder / "bands", corner.header,
+                                          corner.cells, f"{name}_{attempt}", control, codes,
+                                          periods, margin)
+        found.update(measured)
+        if not short:
+            return {code: frequency * 1e6 for code, frequency in found.items()}
+        periods[sorted(short)] = [short[code] for code in sorted(short)]
+        codes = sorted(short)
+    raise BenchError(f"bands {codes} at {control:.3f} V show no whole cycle")
+
+
+def band_tables(corners, levels, starts, needs=None):
+    """The entries that NEEDS asks for at each temperature, NaN elsewhere.
+
+    STARTS holds the VPRE frequencies of the probed bands: bands 0 and 63 at the first
+    temperature, band 0 at the others. VPRE comes first, planned straight between the first
+    temperature's probes and scaled by band 0 at the others, over the bands that plan points
+    to. Then each round sweeps whatever is still missing, VPRE before the other levels, and the
+    levels that decide drift tracking's steps before the rest, so that one sweep a level and
+    temperature is the rule. VHI and VLO are planned from the measured VPRE periods.
+    """
+    tables = {temp: np.full((bands.BANDS, len(loop_model.LEVELS)), np.nan) for temp in corners}
+    first = min(corners)
+    slow, fast = (starts[first][band] for band in osc.START_BANDS)
+    straight = osc.first_periods(slow, fast)
+
+    def expected(temp):
+        """VPRE periods at TEMP: the first temperature's, where measured, scaled by band 0."""
+        known = 1 / tables[first][:, PRE]
+        scale = starts[first][osc.START_BANDS[0]] / starts[temp][osc.START_BANDS[0]]
+        return np.where(np.isnan(known), straight, known) * scale
+
+    tolerance = needs.tolerance if needs else 0.0
+    for temp, table in tables.items():
+        planned = {other: tables[other].copy() for other in tables}
+        for other, plan in planned.items():
+            plan[:, PRE] = np.where(np.isnan(plan[:, PRE]), 1 / expected(other), plan[:, PRE])
+        wanted, _ = plan_entries(planned, needs, tolerance + PLAN_ERROR)
+        sweep_level(corners[temp], table, levels[temp], PRE, wanted[temp][PRE], expected(temp), 0)
+
+    for sweep in range(1, 2 * bands.BANDS):
+        needed, deciding = plan_entries(tables, needs, tolerance)
+        missing = {(temp, point): {band for band in needed[temp][point] | deciding[temp][point]
+                                   if np.isnan(tables[temp][band, point])}
+                   for temp in tables for point in range(len(loop_model.LEVELS))}
+        missing = {key: codes for key, codes in missing.items() if codes}
+        if not missing:
+            return tables
+        if any(point == PRE for _, point in missing):
+            missing = {key: codes for key, codes in missing.items() if key[1] == PRE}
+        elif any(deciding[temp][point] & codes for (temp, point), codes in missing.items()):
+            missing = {(temp, point): codes for (temp, point), codes in missing.items()
+                       if deciding[temp][point] & codes}
+        for (temp, point), codes in missing.items():
+            periods = expected(temp) if point == PRE else 1 / tables[temp][:, PRE]
+            sweep_level(corners[temp], tables[temp], levels[temp], point, codes, periods, sweep)
+    raise BenchError("the band plan never settled")
+
+
+def sweep_level(corner, table, levels, point, codes, periods, sweep):
+    """Fill TABLE's entries of CODES at level POINT; VLO, the slowest, gets the wider margin."""
+    codes = sorted(band for band in codes if np.isnan(table[band, point]))
+    if not codes:
+        return
+    margin = osc.FIRST_MARGIN if point == LO else osc.NEXT_MARGIN
+    found = sweep_bands(corner, f"{loop_model.LEVELS[point]}{sweep}", levels[point], codes, periods,
+                        margin)
+    table[list(found), point] = list(found.values())
+
+
+def locked_band(table):
+    """The band the search ends on for 562.5 MHz, in which the regulator is measured."""
+    _, ends = search_reads(table[:, PRE], F_TARGET)
+    if len(ends) != 1:
+        raise BenchError(f"the search for {F_TARGET / 1e6:g} MHz ends on bands {sorted(ends)}")
+    return ends.pop()
 
 
 # WHOLE CHARACTERISATION
-def characterise(corner, temps=TEMPS, log=print):
-    """Blocks at the corner's process and supply, at each temperature of TEMPS."""
+def characterise(corner, temps=TEMPS, log=print, needs=None):
+    """Blocks at the corner's process and supply, at each temperature of TEMPS.
+
+    NEEDS limits the band table to the bands its readers use (every band without it).
+    """
+    corners, levels, starts, parts = {}, {}, {}, {}
+    for temp in temps:
+        hot = corners[temp] = heated(corner, temp)
+        probed = osc.START_BANDS if temp == min(temps) else osc.START_BANDS[:1]
+        levels[temp], starts[temp] = start_probes(hot, probed)
+        log(f"{temp:g} C: VLO {levels[temp][0]:.4f} V, VPRE {levels[temp][1]:.4f} V,"
+            f" VHI {levels[temp][2]:.4f} V")
+        parts[temp] = (pump_table(hot, levels[temp]), filter_values(hot),
+                       reset_pulse(hot, levels[temp][1]))
+
+    tables = band_tables(corners, levels, starts, needs)
+
     measured = {}
     for temp in temps:
-        hot = heated(corner, temp)
-        levels, starts = start_probes(hot)
-        log(f"{temp:g} C: VLO {levels[0]:.4f} V, VPRE {levels[1]:.4f} V, VHI {levels[2]:.4f} V")
-        up, down = pump_table(hot, levels)
-        resistance, c1, c2 = filter_values(hot)
-        reset_up, reset_down = reset_pulse(hot, levels[1])
-        table = band_table(hot, levels, starts)
-        band = search_band(table, F_TARGET)
-        gain, pole = regulator(hot, band, levels[1])
+        (up, down), (resistance, c1, c2), (reset_up, reset_down) = parts[temp]
+        table = tables[temp]
+        band = locked_band(table)
+        gain, pole = regulator(corners[temp], band, levels[temp][1])
+        counted = np.sum(~np.isnan(table), axis=0)
+        log(f"{temp:g} C: bands measured {counted[0]} at VLO, {counted[1]} at VPRE,"
+            f" {counted[2]} at VHI")
         log(f"{temp:g} C: pump setting 1 {up[1][1] * 1e6:.3f} uA up, {down[1][1] * 1e6:.3f} uA down;"
             f" R {resistance / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF;"
             f" reset {reset_up * 1e12:.0f}/{reset_down * 1e12:.0f} ps; regulator {gain:.4f},"
             f" pole {pole / 1e6:.1f} MHz at band {band}")
         measured[temp] = loop_model.Measured(
-            vlo_v=levels[0], vpre_v=levels[1], vhi_v=levels[2], pump_up_a=up, pump_dn_a=down,
-            r_ohm=resistance, c1_f=c1, c2_f=c2, ldo_gain=gain, ldo_pole_hz=pole,
+            vlo_v=levels[temp][0], vpre_v=levels[temp][1], vhi_v=levels[temp][2], pump_up_a=up,
+            pump_dn_a=down, r_ohm=resistance, c1_f=c1, c2_f=c2, ldo_gain=gain, ldo_pole_hz=pole,
             reset_up_s=reset_up, reset_dn_s=reset_down, bands_hz=table)
     return loop_model.Blocks(corner.name, corner.vdd, measured)

@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 import characterise as ch
+import pll
+from model import loop_model as lm
 
 
 def pump_log(up=7e-6, down=7.1e-6, skip=None):
@@ -101,12 +103,256 @@ def test_cycle_average_takes_out_the_ripple():
     assert np.ptp(averaged) < 2e-4
 
 
-# BANDS
-def test_search_takes_the_band_nearest_the_target_at_vpre():
-    table = np.array([[f * 0.95, f, f * 1.05] for f in 400e6 * 1.02 ** np.arange(64)])
-    band = ch.search_band(table, 562.5e6)
-    assert abs(table[band, 1] - 562.5e6) <= np.min(np.abs(table[:, 1] - 562.5e6))
-    assert ch.search_band(table[::-1], 562.5e6) == 63 - band
+# BAND SEARCH
+def ring_table(slow=300e6, fast=1000e6, scale=1.0):
+    """Bands whose periods fall in equal steps, as the ring's capacitor bands give."""
+    pre = scale / np.linspace(1 / slow, 1 / fast, 64)
+    return np.column_stack([pre * 0.9, pre, pre * 1.1])
+
+
+def model_of(tables):
+    """The loop model on TABLES ({temperature: band table}) with made-up blocks around them."""
+    pump = np.full((3, 4), 5e-6)
+    return lm.Blocks("tt", 1.2, {
+        temp: lm.Measured(0.66, 0.70, 0.74, pump, pump, 1e4, 9e-11, 5e-12, 4 / 3, 4e7, 2e-10,
+                          2e-10, table)
+        for temp, table in tables.items()})
+
+
+def test_search_ends_where_the_model_search_ends():
+    table = ring_table()
+    model = model_of({27.0: table})
+    for n, m in lm.RATIOS:
+        reads, ends = ch.search_reads(table[:, 1], (n + m / 4) * lm.F_REF)
+        assert ends == {pll.search(model, n, m, 27.0)}
+        assert len(reads) <= 8
+
+
+def test_search_reads_the_trials_and_the_pair_that_bracket_the_target():
+    table = ring_table()
+    target = table[40, 1] * 1.005
+    reads, ends = ch.search_reads(table[:, 1], target)
+    assert ends == {40}
+    assert reads == {32, 48, 40, 44, 42, 41}
+
+
+@pytest.mark.parametrize("lean, end", [(0.999, 40), (1.001, 41)])
+def test_search_takes_the_nearer_of_the_bracketing_bands(lean, end):
+    column = ring_table()[:, 1]
+    assert ch.search_reads(column, (column[40] + column[41]) / 2 * lean)[1] == {end}
+
+
+def test_a_comparison_within_the_tolerance_follows_both_branches():
+    column = ring_table()[:, 1]
+    target = column[32] * 0.995
+    exact, _ = ch.search_reads(column, target)
+    assert 16 in exact and 48 not in exact
+    both, ends = ch.search_reads(column, target, tolerance=0.01)
+    assert {16, 48} <= both
+    assert {31, 32} <= ends
+
+
+def test_an_unmeasured_band_stops_the_search_without_an_end():
+    column = ring_table()[:, 1]
+    column[48] = np.nan
+    reads, ends = ch.search_reads(column, column[50])
+    assert 48 in reads and ends == set()
+    assert not reads & {56, 52, 50}
+
+
+def test_locked_band_is_the_end_nearest_562_5_mhz():
+    table = ring_table()
+    band = ch.locked_band(table)
+    assert abs(table[band, 1] - 562.5e6) == pytest.approx(np.min(np.abs(table[:, 1] - 562.5e6)))
+    holed = table.copy()
+    holed[32, 1] = np.nan
+    with pytest.raises(ch.BenchError):
+        ch.locked_band(holed)
+
+
+# BAND PLAN
+def two_temperatures(hot_scale):
+    tables = {-40.0: ring_table(), 125.0: ring_table(scale=hot_scale)}
+    return tables, model_of(tables)
+
+
+@pytest.mark.parametrize("hot_scale", [0.8, 1.2])
+def test_walk_ends_where_the_model_tracking_ends_in_either_direction(hot_scale):
+    tables, model = two_temperatures(hot_scale)
+    start = pll.search(model, 11, 1, -40.0)
+    visited, level, path = ch.walk(tables[125.0], start, 562.5e6, True)
+    assert level is None and path == set()
+    assert visited[-1] == pll.drifted(model, 11, 1, start, 125.0)
+    assert abs(visited[-1] - start) >= 3
+    step = np.sign(visited[-1] - start)
+    assert visited == list(range(start, visited[-1] + step, step))
+    _, (nearest,) = ch.search_reads(tables[125.0][:, 1], 562.5e6)
+    assert abs(visited[-1] - start) < abs(nearest - start)
+
+
+def test_an_unknown_step_asks_for_the_deciding_level_up_to_the_vpre_crossing():
+    tables, _ = two_temperatures(0.8)
+    hot = tables[125.0].copy()
+    hot[:, [0, 2]] = np.nan
+    start = int(np.argmin(np.abs(tables[-40.0][:, 1] - 562.5e6)))
+    visited, level, path = ch.walk(hot, start, 562.5e6, True)
+    crossing = int(np.nonzero(hot[:, 1] >= 562.5e6)[0][0])
+    assert visited == [start] and level == ch.HI
+    assert path == set(range(start, crossing + 1))
+    assert ch.walk(hot, start, 562.5e6, False) == ([start], None, set())
+    faster = tables[-40.0].copy()
+    faster[:, 1] *= 1.2
+    faster[:, [0, 2]] = np.nan
+    assert ch.walk(faster, start, 562.5e6, True)[1] == ch.LO
+
+
+def test_the_model_bench_measures_each_search_and_the_tracking_from_the_other_end():
+    tables, model = two_temperatures(0.8)
+    needed, deciding = ch.plan_entries(tables, ch.Needs((562.5e6,)), 0.0)
+    cold_end = pll.search(model, 11, 1, -40.0)
+    hot_end = pll.search(model, 11, 1, 125.0)
+    walked = set(ch.walk(tables[125.0], cold_end, 562.5e6, True)[0])
+    assert all(cold_end in entries for entries in needed[-40.0])
+    assert all(walked | {hot_end} <= entries for entries in needed[125.0])
+    assert ch.search_reads(tables[-40.0][:, 1], 562.5e6)[0] <= needed[-40.0][ch.PRE]
+    assert 32 in needed[-40.0][ch.PRE] and 32 not in needed[-40.0][ch.HI]
+    assert not needed[125.0][ch.HI] & set(range(max(walked) + 1, hot_end))
+    assert deciding == {temp: [set(), set(), set()] for temp in tables}
+
+
+def test_the_drift_bench_measures_its_search_whole_and_the_ramp_at_both_ends():
+    tables, model = two_temperatures(0.8)
+    needs = ch.Needs((562.5e6,), search_temps=(-40.0,), ring_search=True, ramp=True)
+    needed, _ = ch.plan_entries(tables, needs, 0.0)
+    reads, (start,) = ch.search_reads(tables[-40.0][:, 1], 562.5e6)
+    walked = set(ch.walk(tables[125.0], start, 562.5e6, True)[0])
+    assert needed[-40.0][ch.LO] == needed[-40.0][ch.HI] == reads | walked
+    assert needed[125.0][ch.LO] == needed[125.0][ch.HI] == walked
+    assert ch.search_reads(tables[125.0][:, 1], 562.5e6)[0] <= needed[125.0][ch.PRE]
+
+
+def test_unknown_levels_ask_for_the_deciding_level_before_the_rest():
+    tables, _ = two_temperatures(0.8)
+    unknown = {temp: table.copy() for temp, table in tables.items()}
+    for table in unknown.values():
+        table[:, [0, 2]] = np.nan
+    needs = ch.Needs((562.5e6,), search_temps=(-40.0,), ring_search=True, ramp=True)
+    needed, deciding = ch.plan_entries(unknown, needs, 0.0)
+    assert deciding[-40.0] == [set(), set(), set()]
+    assert deciding[125.0][ch.HI] and not deciding[125.0][ch.LO]
+    assert deciding[125.0][ch.HI] <= needed[125.0][ch.PRE]
+
+
+def test_without_needs_every_entry_is_planned():
+    needed, deciding = ch.plan_entries({-40.0: np.full((64, 3), np.nan)}, None, 0.0)
+    assert needed[-40.0] == [set(range(64))] * 3 and deciding[-40.0] == [set(), set(), set()]
+
+
+class FakeSweep:
+    """osc.sweep on a known table; the corner's folder names its temperature."""
+
+    def __init__(self, tables, levels, slow=(), lost=()):
+        self.tables, self.levels, self.slow, self.lost = tables, levels, set(slow), set(lost)
+        self.calls = []
+
+    def __call__(self, vdd, folder, header, cells, name, control, codes, periods, margin):
+        temp = float(folder.parent.name.removeprefix("temp_"))
+        point = self.levels.index(control)
+        self.calls.append((temp, point, list(codes), np.array(periods)[codes], margin))
+        short = {code: 2 * periods[code] for code in codes if code in self.slow}
+        self.slow -= set(short)
+        found = {code: self.tables[temp][code, point] / 1e6 for code in codes
+                 if code not in short and code not in self.lost}
+        return found, short, 0.0, set()
+
+
+def swept(tmp_path, monkeypatch, tables, needs, slow=(), lost=()):
+    levels = [0.66, 0.70, 0.74]
+    fake = FakeSweep(tables, levels, slow, lost)
+    monkeypatch.setattr(ch.osc, "sweep", fake)
+    corners = {}
+    for temp in tables:
+        folder = tmp_path / f"temp_{temp:g}"
+        corners[temp] = type("Hot", (), {"vdd": 1.2, "folder": folder, "header": "", "cells": ""})
+    first = min(tables)
+    starts = {temp: {0: table[0, 1], 63: table[63, 1]} if temp == first else {0: table[0, 1]}
+              for temp, table in tables.items()}
+    return ch.band_tables(corners, {temp: levels for temp in tables}, starts, needs), fake
+
+
+DRIFT_NEEDS = ch.Needs((562.5e6,), 2 / 128, (-40.0,), ring_search=True, ramp=True)
+
+
+@pytest.mark.parametrize("needs", [ch.Needs((450e6, 562.5e6, 600e6)), DRIFT_NEEDS])
+def test_band_tables_measure_the_plan_and_leave_the_rest_unmeasured(tmp_path, monkeypatch, needs):
+    tables = {-40.0: ring_table(), 125.0: ring_table(scale=0.88)}
+    measured, fake = swept(tmp_path, monkeypatch, tables, needs)
+    needed, _ = ch.plan_entries(tables, needs, needs.tolerance)
+    unknown = {temp: table.copy() for temp, table in tables.items()}
+    for table in unknown.values():
+        table[:, [0, 2]] = np.nan
+    _, deciding = ch.plan_entries(unknown, needs, needs.tolerance)
+    for temp, table in measured.items():
+        known = ~np.isnan(table)
+        assert table[known] == pytest.approx(tables[temp][known], rel=1e-12)
+        for point in range(3):
+            assert needed[temp][point] <= set(np.nonzero(known[:, point])[0])
+        for point in (0, 2):
+            measured_codes = set(np.nonzero(known[:, point])[0])
+            assert measured_codes <= needed[temp][point] | deciding[temp][point]
+        assert np.sum(known[:, 0]) < 20
+    assert len(fake.calls) == 6
+    assert [point for _, point, *_ in fake.calls[:2]] == [1, 1]
+
+
+def test_the_level_that_decides_tracking_is_swept_first(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table(), 125.0: ring_table(scale=0.88)}
+    _, fake = swept(tmp_path, monkeypatch, tables, DRIFT_NEEDS)
+    assert fake.calls[2][:2] == (125.0, 2)
+
+
+def test_vlo_and_vhi_are_planned_from_the_measured_vpre_periods(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table()}
+    _, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)))
+    first = fake.calls[0]
+    assert first[4] == ch.osc.NEXT_MARGIN
+    plan = ch.osc.first_periods(tables[-40.0][0, 1], tables[-40.0][63, 1])
+    assert first[3] == pytest.approx(plan[first[2]])
+    (_, _, codes, periods, margin), = [call for call in fake.calls if call[1] == 0]
+    assert margin == ch.osc.FIRST_MARGIN
+    assert periods == pytest.approx(1 / tables[-40.0][codes, 1])
+
+
+def test_the_hot_plan_is_the_cold_measurement_scaled_by_band_0(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table(), 125.0: ring_table(scale=0.88)}
+    _, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)))
+    (_, _, codes, periods, _), = [call for call in fake.calls if call[0] == 125.0 and call[1] == 1]
+    assert periods == pytest.approx(1 / tables[125.0][codes, 1])
+
+
+def test_a_band_slower_than_planned_is_swept_again(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table()}
+    band = ch.locked_band(tables[-40.0])
+    measured, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)), slow=[band])
+    assert measured[-40.0][band, 1] == tables[-40.0][band, 1]
+    retry = [call for call in fake.calls if call[2] == [band] and call[1] == 1][0]
+    assert retry[3][0] == pytest.approx(2 / tables[-40.0][band, 1], rel=0.02)
+
+
+def test_a_plan_far_off_takes_more_vpre_sweeps_and_ends_complete(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table(fast=1200e6)}
+    monkeypatch.setattr(ch, "PLAN_ERROR", 0.0)
+    starts_off = ring_table(fast=800e6)
+
+    def planned(slow, fast):
+        assert (slow, fast) == (tables[-40.0][0, 1], tables[-40.0][63, 1])
+        return 1 / starts_off[:, 1]
+
+    monkeypatch.setattr(ch.osc, "first_periods", planned)
+    measured, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)))
+    assert sum(point == 1 for _, point, *_ in fake.calls) > 1
+    needed, _ = ch.plan_entries(measured, ch.Needs((562.5e6,)), 0.0)
+    assert not np.any(np.isnan(measured[-40.0][sorted(needed[-40.0][1]), 1]))
 
 
 # START PROBES
@@ -136,7 +382,13 @@ def test_start_probes_take_levels_at_the_slowest_band_and_both_frequencies(tmp_p
     levels, starts = ch.start_probes(corner(tmp_path))
     assert probed.bands == [0, 63]
     assert levels == [0.66, 0.70, 0.73]
-    assert starts == (300e6, 900e6)
+    assert starts == {0: 300e6, 63: 900e6}
+
+
+def test_a_single_probe_gives_the_levels_and_its_own_frequency(tmp_path, monkeypatch):
+    probed = Probed({0: (0.66, 0.70, 0.73)}, {0: 300e6})
+    monkeypatch.setattr(ch.osc, "probe", probed)
+    assert ch.start_probes(corner(tmp_path), (0,)) == ([0.66, 0.70, 0.73], {0: 300e6})
 
 
 def test_start_probe_levels_out_of_order_fail(tmp_path, monkeypatch):
@@ -146,21 +398,8 @@ def test_start_probe_levels_out_of_order_fail(tmp_path, monkeypatch):
         ch.start_probes(corner(tmp_path))
 
 
-def test_band_table_plans_the_first_sweep_from_both_probes(tmp_path, monkeypatch):
-    planned = []
-
-    def sweep(vdd, folder, header, cells, point, level, periods, margin):
-        planned.append((point, periods.copy(), margin))
-        frequencies = np.full(64, 500.0 + point)
-        return frequencies, 1 / (frequencies * 1e6), 0.0
-
-    monkeypatch.setattr(ch.osc, "characterise", sweep)
-    table = ch.band_table(corner(tmp_path), [0.66, 0.70, 0.73], (300e6, 900e6))
-    first = planned[0][1]
-    assert first[0] == pytest.approx(1 / 300e6)
-    assert first[-1] == pytest.approx(1 / 900e6)
-    assert planned[0][2] == ch.osc.FIRST_MARGIN
-    assert planned[1][1][0] == pytest.approx(1 / 500e6)
-    assert planned[1][2] == ch.osc.NEXT_MARGIN
-    assert table.shape == (64, 3)
-    assert table[0, 2] == pytest.approx(502e6)
+def test_a_sweep_that_never_returns_a_band_fails(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table()}
+    band = ch.locked_band(tables[-40.0])
+    with pytest.raises(ch.BenchError, match="never settled"):
+        swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)), lost=[band])
