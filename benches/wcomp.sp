@@ -7,17 +7,17 @@ xdcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=12u l=2u
 xdldo ib_ldo ib_ldo vdd vdd sg13_lv_pmos w=12u l=2u
 
 * CLOCK
-* One decision every 20 ns instead of one in 16 REF cycles, so the sweep stays short. The
+* One decision every 20 ns instead of one in 16 REF cycles, so the search stays short. The
 * precharge needs well under the 10 ns low phase, so each decision starts from the same state.
 vclks clks 0 pulse({vdd} 0 5n 100p 100p 9.9n 20n)
 xdclk clk clks vdd 0 sg13g2_inv_1
 cwclk clk 0 20f
 
-* CONTROL SWEEPS
-* Each copy sees VCTRL swept 6 mV either side of one threshold, up and back down in 1 mV per
-* decision. Copy h finds the trip of HI about VHI, copy l that of LO about VLO.
-vswh ctlh vhi pwl(0 -6m 40n -6m 280n 6m 520n -6m)
-vswl ctll vlo pwl(0 -6m 40n -6m 280n 6m 520n -6m)
+* CONTROL STEPS
+* Each copy sees VCTRL stepped about one threshold between decisions, by the search in the run.
+* Copy h finds the trip of HI about VHI, copy l that of LO about VLO.
+vswh ctlh vhi dc 0
+vswl ctll vlo dc 0
 cwctlh ctlh 0 16f
 cwctll ctll 0 16f
 
@@ -52,27 +52,128 @@ set num_threads=1
 * meas finds vh only if it exists before the first analysis
 let vh = 0.6
 
-tran 50p 530n 0 0.5n
+* SEARCH STATE
+* One entry a copy, h then l. Phase 0 bisects -8 to 8 mV in four decisions, phase 1 sweeps up
+* and phase 2 down in 1 mV steps, phase 3 is done. The up steps lie 0.25 mV above whole
+* millivolts and the down steps 0.25 mV below, so the two trips average to 0.5 mV.
+let phase = vector(2)*0
+let lower = vector(2)*0 - 8m
+let upper = vector(2)*0 + 8m
+let level = vector(2)*0
+let steps = vector(2)*0
+let last = vector(2)*0
+let above = vector(2)*0
+let kup = vector(2)*0 - 1
+let kdown = vector(2)*0 - 1
+let kmax = 18
+
+* ONE STOP A DECISION
+* The run stops 4 ns after each CLK fall, when the output flip-flops hold the decision, and
+* the next level is set before the next CLK rise.
+let k = 0
+while k < kmax
+  let tstop = 19n + 20n*k
+  stop when time = $&tstop
+  let k = k + 1
+end
+let tend = 20n*kmax
+* A 1 ns step limit stopped one mismatch sample at tt and -40 C on a time step too small.
+tran 50p $&tend 0 0.5n
 let vh = v(vdd)[0]/2
 
+let k = 0
+let busy = 1
+while busy
+  let n = length(time) - 1
+  let above[0] = v(fqh)[n] gt vh
+  let above[1] = v(fql)[n] lt vh
+  let i = 0
+  while i < 2
+    if phase[i] = 0
+      if above[i]
+        let upper[i] = level[i]
+      else
+        let lower[i] = level[i]
+      end
+      let steps[i] = steps[i] + 1
+      let level[i] = (lower[i] + upper[i])/2
+      if steps[i] = 4
+        let phase[i] = 1
+        let steps[i] = 0
+        let level[i] = 1m*(0.25 - floor(1.25 - 1e3*lower[i]))
+      end
+    else
+      if phase[i] = 1
+        let steps[i] = steps[i] + 1
+        if above[i]
+          if last[i]
+            let level[i] = level[i] - 2m
+          else
+            let kup[i] = k
+            let phase[i] = 2
+            let steps[i] = 0
+            let level[i] = level[i] + 0.5m
+          end
+        else
+          let level[i] = level[i] + 1m
+        end
+      else
+        if phase[i] = 2
+          let steps[i] = steps[i] + 1
+          if above[i]
+            let level[i] = level[i] - 1m
+          else
+            if last[i]
+              let kdown[i] = k
+              let phase[i] = 3
+            else
+              let level[i] = level[i] + 2m
+            end
+          end
+        end
+      end
+    end
+    if steps[i] gt 6
+      let phase[i] = 3
+    end
+    let last[i] = above[i]
+    let i = i + 1
+  end
+  let k = k + 1
+  let busy = ((phase[0] lt 3) or (phase[1] lt 3)) and (k lt kmax)
+  if busy
+    let leveh = level[0]
+    let levell = level[1]
+    alter vswh dc = $&leveh
+    alter vswl dc = $&levell
+    resume
+  end
+end
+print kup kdown
+
 * DECISIONS AT THE TRIP
-* The latch may power up either way, so edges are taken after the first two clocks. The sampled
-* outputs give the decision that moved each output, and the output's last crossing before its
-* sample gives the decision time, past any glitch of a slow decision. Each trip is the sweep's
-* value at that clock edge. Going up it lies just past the trip point and going down just short
-* of it, so the two average out the sweep's step.
-meas tran qhr when v(fqh)=vh rise=1 from=30n
-meas tran qhf when v(fqh)=vh fall=1 from=30n
-meas tran qlf when v(fql)=vh fall=1 from=30n
-meas tran qlr when v(fql)=vh rise=1 from=30n
-meas tran shr when v(clkb)=vh rise=last to=qhr
-meas tran shf when v(clkb)=vh rise=last to=qhf
-meas tran slf when v(clkb)=vh rise=last to=qlf
-meas tran slr when v(clkb)=vh rise=last to=qlr
-meas tran chr when v(clk)=vh rise=last to=shr
-meas tran chf when v(clk)=vh rise=last to=shf
-meas tran clf when v(clk)=vh rise=last to=slf
-meas tran clr when v(clk)=vh rise=last to=slr
+* In each sweep the decision that moved an output is the first that its flip-flop sampled on
+* the far side of the trip. Its trip is the level at that decision's CLK rise, and the output's
+* last crossing before the sample gives the decision time, past any glitch of a slow decision.
+* Going up the level lies just past the trip point and going down just short of it, so the two
+* average out the step.
+* A sweep that found no trip leaves its start undefined, so the figures fail.
+if (kup[0] ge 0) and (kdown[0] ge 0) and (kup[1] ge 0) and (kdown[1] ge 0)
+  let thru = 20n*kup[0]
+  let thfd = 20n*kdown[0]
+  let tlup = 20n*kup[1]
+  let tldn = 20n*kdown[1]
+else
+  echo no trip found by the search
+end
+meas tran chr when v(clk)=vh rise=1 from=$&thru
+meas tran chf when v(clk)=vh rise=1 from=$&thfd
+meas tran clf when v(clk)=vh rise=1 from=$&tlup
+meas tran clr when v(clk)=vh rise=1 from=$&tldn
+meas tran shr when v(clkb)=vh rise=1 from=chr
+meas tran shf when v(clkb)=vh rise=1 from=chf
+meas tran slf when v(clkb)=vh rise=1 from=clf
+meas tran slr when v(clkb)=vh rise=1 from=clr
 meas tran thr when v(hih)=vh cross=last from=chr to=shr
 meas tran thf when v(hih)=vh cross=last from=chf to=shf
 meas tran tlf when v(lol)=vh cross=last from=clf to=slf

@@ -1,0 +1,84 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "wcomp.sp"
+FIGURES = ["hi_offset_mv", "lo_offset_mv", "hi_hyst_mv", "lo_hyst_mv", "decision_ns"]
+
+
+def control():
+    lines = BENCH.read_text().splitlines()
+    return "\n".join(lines[lines.index(".control"):lines.index(".endc") + 1])
+
+
+def run_search(tmp_path, trip_hi, trip_lo, tau_hi=1e-9, tau_lo=1e-9, hi_sign=1):
+    """The bench's control section around behavioural comparators with known trips.
+
+    Each output tracks its decision with time constant TAU while CLK is high and holds while it
+    is low, and each flip-flop output tracks its comparator while CLK is low. A decision crosses
+    mid-supply ln 2 times TAU after CLK crosses it.
+    """
+    deck = f"""behavioural window comparators
+vsup vdd 0 1.2
+vhi vhi 0 0.735
+vlo vlo 0 0.665
+vswh ctlh vhi dc 0
+vswl ctll vlo dc 0
+vclk clk 0 pulse(0 1.2 5n 100p 100p 9.9n 20n)
+vclkb clkb 0 pulse(1.2 0 5n 100p 100p 9.9n 20n)
+bhih 0 hih i = 1m*(v(clk) > 0.6)*(1.2*({hi_sign}*(v(ctlh) - v(vhi)) > {hi_sign}*{trip_hi}) - v(hih))
+chih hih 0 {tau_hi * 1e-3}
+blol 0 lol i = 1m*(v(clk) > 0.6)*(1.2*(v(ctll) - v(vlo) < {trip_lo}) - v(lol))
+clol lol 0 {tau_lo * 1e-3}
+bfqh 0 fqh i = 1m*(v(clkb) > 0.6)*(v(hih) - v(fqh))
+cfqh fqh 0 0.1p
+bfql 0 fql i = 1m*(v(clkb) > 0.6)*(v(lol) - v(fql))
+cfql fql 0 0.1p
+{control()}
+.end
+"""
+    path = tmp_path / "search.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    log = done.stdout + done.stderr
+    found = {}
+    for line in log.splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in FIGURES:
+            found[words[0].strip()] = float(words[1])
+    if done.returncode != 0 or "rror" in log or set(found) != set(FIGURES):
+        raise RuntimeError(log)
+    return found
+
+
+def test_trips_found_on_the_half_millivolt_grid(tmp_path):
+    found = run_search(tmp_path, 1.6e-3, -2.3e-3)
+    assert found["hi_offset_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert found["lo_offset_mv"] == pytest.approx(-2.5, abs=1e-6)
+    assert found["hi_hyst_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert found["lo_hyst_mv"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_trips_of_opposite_sign(tmp_path):
+    found = run_search(tmp_path, -4.1e-3, 3.4e-3)
+    assert found["hi_offset_mv"] == pytest.approx(-4.0, abs=1e-6)
+    assert found["lo_offset_mv"] == pytest.approx(3.5, abs=1e-6)
+    assert found["hi_hyst_mv"] == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("tau_hi, tau_lo", [(1e-9, 2e-9), (2e-9, 1e-9)])
+def test_decision_time_is_the_slower_copy(tmp_path, tau_hi, tau_lo):
+    found = run_search(tmp_path, 0.6e-3, -0.6e-3, tau_hi, tau_lo)
+    assert found["decision_ns"] == pytest.approx(2 * 0.693, rel=0.1)
+
+
+def test_inverted_comparator_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_search(tmp_path, 1.6e-3, -2.3e-3, hi_sign=-1)
+
+
+def test_trip_out_of_reach_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_search(tmp_path, 20e-3, -2.3e-3)
