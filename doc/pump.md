@@ -93,8 +93,8 @@ tt at 125 °C and N = 12 (1.109, setting 3, two counts below a threshold) and ss
 
 ## Bench results
 
-Figures from `signoff sim signoff/dravik.toml cp --corner C` and `... bias --corner C`, schematic, at
--40 and 125 °C each.
+Figures from `signoff sim signoff/dravik.toml cp cp_preset --corner C` and `... bias --corner C`,
+schematic, at -40 and 125 °C each.
 
 | Corner | Temp (°C) | Worst mismatch (%) | At setting, level | preset_hold (mV) | icp_r (mV) |
 |---|---|---|---|---|---|
@@ -112,6 +112,33 @@ UP and DN current into VPRE times R from the filter's admittance at 100 MHz, ref
 setting's design current, and the setting farthest from 90 mV. At ff and 125 °C it is 0.4 mV inside
 its limit. There the V/R leg's IB_CP times the filter's R is 3.9 % above its design value, and the
 pump's mirror adds 1.4 %.
+
+## Bench cost
+
+The pump's rows come from two benches. Bench cp holds the static pump, whose VCTRL is forced to each
+level of the ladder, and reads the UP and DN currents at every setting from 25 operating points.
+Bench cp_preset runs the pump with its detector and filter for 1.5 µs at each preset level. The
+three transients take nearly all of the time, and they once carried the static pump and its bias
+too, which added about 40 % to each time step. The clock edges set the time step, so a 10 ns step
+limit in place of 1 ns gives the same figures with about a tenth fewer points.
+
+CPU seconds of one corner, both temperatures, from `signoff sim` runs of the same design on the
+same machine (before: bench cp alone; after: benches cp and cp_preset):
+
+| Corner | Before | After |
+|---|---|---|
+| tt | 356 | 178 |
+| ss | 307 | 163 |
+| ff | 329 | 173 |
+
+Every figure is unchanged. The worst mismatch and the four pump currents agree to within 0.001 %
+at each corner and temperature, and preset_hold to within 1 nV.
+
+We kept the 1.5 µs run, so the bench misses the plan's 120 s a corner. With the detector's HOLD tied
+low by hand (a pump left running, setting 1, VLO, tt, 125 °C, schematic), the pull grows from 2.5 mV
+in the first 0.5 µs to 3.2 mV in the last, as C1 charges through R1, so a shorter run would read a
+running pump low. That pull is also under the row's 5 mV, so row preset_hold would not catch such a
+pump at that point.
 
 ## Crossings
 
