@@ -72,3 +72,11 @@ longer and none more than 0.01 ns shorter, and the longest over the samples went
 3.29 ns (sample 11 at 125 °C).
 With a 1 ns step limit the 42 runs took 393 CPU seconds, but sample 18 at -40 °C stopped on a time
 step too small, so the run keeps the 0.5 ns limit of the ramp.
+
+At ss and ff the rows take the nominal run only (`signoff sim signoff/dravik.toml wcomp --corner C
+--samples 0 --at temp=-40,125`, schematic). Both offsets read zero there in both benches.
+
+| Corner | decision_ns, ramp (-40, 125 °C) | decision_ns, search (-40, 125 °C) | CPU s, ramp | CPU s, search |
+|---|---|---|---|---|
+| ss | 2.73, 2.99 | 2.76, 3.03 | 58 | 26 |
+| ff | 1.76, 2.19 | 1.77, 2.21 | 53 | 26 |
