@@ -15,14 +15,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import characterise  # noqa: E402
 import loop  # noqa: E402
 import spice  # noqa: E402
+from model import gain_estimate  # noqa: E402
 from model import icp_table  # noqa: E402
 from model import loop_model  # noqa: E402
 
 # The gain count may be taken at another supply than the loop runs at, and the VLO-VHI window
 # is a fixed fraction of VDD, so the count can be off by the supply tolerance as well as by one
-# edge in each of its two counts.
+# edge in each of its two counts. The bracket slope and the level count that a band step scales
+# are off by as many edges as they have counts.
 SUPPLY_TOLERANCE = 0.05
 COUNT_RESOLUTION = 2
+SLOPE_RESOLUTION = 2
+LEVEL_RESOLUTION = 1
 
 
 class BenchError(RuntimeError):
@@ -35,40 +39,45 @@ class Case:
     m: int
     pick_temp: float
     eval_temp: float
-    searched_band: int
-    band: int
-    delta: int
+    calibration: gain_estimate.Calibration
+    path: tuple
+    count: int
     icp: int
     picked: bool
     bandwidth_hz: float = math.nan
     peaking_db: float = math.nan
 
+    @property
+    def searched_band(self):
+        return self.calibration.band
+
+    @property
+    def band(self):
+        return self.path[-1]
+
     def describe(self):
         how = "as picked" if self.picked else "at the count's error"
+        steps = len(self.path) - 1
+        held = f"count {self.count} after {steps} band steps" if steps else "no band step"
         return (f"N {self.n} m {self.m}, searched at {self.pick_temp:g} C (band {self.searched_band},"
-                f" count {self.delta}), run at {self.eval_temp:g} C in band {self.band},"
-                f" pump setting {self.icp} {how}")
+                f" count {self.calibration.delta}), run at {self.eval_temp:g} C in band {self.band}"
+                f" ({held}), pump setting {self.icp} {how}")
 
 
 # LOGIC'S CHOICES
 def search(blocks, n, m, temp):
-    """Six-step successive approximation at VPRE, then the nearer of the two bracketing bands."""
-    target = loop_model.check_ratio(n, m) * loop_model.F_REF
-    middle = blocks.at(temp).bands_hz[:, 1]
-    band = 0
-    for bit in range(5, -1, -1):
-        trial = band | 1 << bit
-        if middle[trial] <= target:
-            band = trial
-    if band < loop_model.BANDS - 1 and abs(middle[band + 1] - target) < abs(middle[band] - target):
-        band += 1
-    return band
+    """The calibration as the logic counts it at TEMP: band, gain counts and bracket slope."""
+    calibration = gain_estimate.calibrate(blocks.at(temp).bands_hz, n, m)
+    if calibration is None:
+        raise BenchError(f"CAL_FAIL at N {n} m {m}, {temp:g} C")
+    return calibration
 
 
-def drifted(blocks, n, m, band, temp):
-    """The band that drift tracking reaches at TEMP, stepping while VCTRL is outside VLO..VHI."""
+def tracked(blocks, n, m, band, temp):
+    """Bands that drift tracking steps through at TEMP while VCTRL is outside VLO..VHI."""
     target = loop_model.check_ratio(n, m) * loop_model.F_REF
     measured = blocks.at(temp)
+    path = [band]
     for _ in range(loop_model.BANDS):
         vctrl = blocks.curve(band, temp).solve(target)
         if vctrl > measured.vhi_v and band < loop_model.BANDS - 1:
@@ -76,15 +85,48 @@ def drifted(blocks, n, m, band, temp):
         elif vctrl < measured.vlo_v and band > 0:
             band -= 1
         else:
-            return band
+            return path
+        if band in path:
+            break
+        path.append(band)
     raise BenchError(f"drift tracking does not settle at N {n} m {m}, {temp:g} C")
 
 
-def count_settings(delta):
-    """Every setting that a count within its error of DELTA can pick."""
+def drifted(blocks, n, m, band, temp):
+    """The band that drift tracking reaches at TEMP."""
+    return tracked(blocks, n, m, band, temp)[-1]
+
+
+def held_count(calibration, path, delta=0, level=0, slope=0):
+    """Count difference behind the setting held after the last step of PATH.
+
+    DELTA, LEVEL and SLOPE move the calibration's count difference, its VLO and VHI counts and
+    its bracket slope by that many edges.
+    """
+    def moved(value, by, top=gain_estimate.COUNT_MAX):
+        return min(max(value + by, 0), top)
+
+    counts = gain_estimate.Calibration(
+        calibration.band, moved(calibration.count_lo, level), moved(calibration.count_hi, level),
+        moved(calibration.delta, delta), moved(calibration.slope, slope, gain_estimate.SLOPE_MAX))
+    if len(path) == 1:
+        return counts.delta
+    before, after = path[-2], path[-1]
+    return gain_estimate.step_estimate(counts, before, after > before)
+
+
+def count_settings(calibration, path):
+    """Every setting that counts within their error of the calibration's can hold after PATH."""
+    delta = calibration.delta
     low = max(math.floor(delta * (1 - SUPPLY_TOLERANCE)) - COUNT_RESOLUTION, 0)
     high = math.ceil(delta * (1 + SUPPLY_TOLERANCE)) + COUNT_RESOLUTION
-    return sorted({icp_table.pick(value) for value in range(low, high + 1)})
+    offset = path[-2] - calibration.band if len(path) > 1 else 0
+    faster = 1 if offset >= 0 else -1
+    smallest = held_count(calibration, path, delta=low - delta, level=LEVEL_RESOLUTION,
+                          slope=faster * SLOPE_RESOLUTION)
+    largest = held_count(calibration, path, delta=high - delta, level=-LEVEL_RESOLUTION,
+                         slope=-faster * SLOPE_RESOLUTION)
+    return list(range(icp_table.pick(largest), icp_table.pick(smallest) + 1))
 
 
 def cases(blocks):
@@ -92,15 +134,14 @@ def cases(blocks):
     found = []
     for n, m in loop_model.RATIOS:
         for pick_temp in temps:
-            band = search(blocks, n, m, pick_temp)
-            f_lo, _, f_hi = blocks.at(pick_temp).bands_hz[band]
-            delta = icp_table.delta_count(float(f_lo), float(f_hi), n, m)
-            chosen = icp_table.pick(delta)
+            calibration = search(blocks, n, m, pick_temp)
             for eval_temp in temps:
-                running = drifted(blocks, n, m, band, eval_temp)
-                for setting in sorted(set(count_settings(delta)) | {chosen}):
-                    found.append(Case(n, m, pick_temp, eval_temp, band, running, delta, setting,
-                                      setting == chosen))
+                path = tuple(tracked(blocks, n, m, calibration.band, eval_temp))
+                count = held_count(calibration, path)
+                chosen = icp_table.pick(count)
+                for setting in sorted(set(count_settings(calibration, path)) | {chosen}):
+                    found.append(Case(n, m, pick_temp, eval_temp, calibration, path, count,
+                                      setting, setting == chosen))
     return found
 
 
@@ -135,10 +176,11 @@ def figures(found):
 def report(blocks, found):
     print(f"model at {blocks.corner}, {blocks.vdd_v:g} V, from block benches at "
           f"{', '.join(f'{temp:g}' for temp in blocks.temps)} C")
-    print("  N  m  search_C  band  count  icp  run_C  band  bw_MHz  peak_dB")
+    print("  N  m  search_C  band  count  run_C  band  held  icp  bw_MHz  peak_dB")
     for case in found:
-        print(f"{case.n:3d} {case.m:2d} {case.pick_temp:8g} {case.searched_band:5d} {case.delta:6d}"
-              f" {case.icp:3d}{' ' if case.picked else '*'} {case.eval_temp:6g} {case.band:5d}"
+        print(f"{case.n:3d} {case.m:2d} {case.pick_temp:8g} {case.searched_band:5d}"
+              f" {case.calibration.delta:6d} {case.eval_temp:6g} {case.band:5d} {case.count:5d}"
+              f" {case.icp:3d}{' ' if case.picked else '*'}"
               f" {case.bandwidth_hz / 1e6:7.3f} {case.peaking_db:8.3f}")
     print("* a setting that the count's error allows, not the one picked")
     groups = {

@@ -9,7 +9,8 @@ from test_loop_model import blocks, record
 
 
 def case(bandwidth, peaking, n=11):
-    found = pll.Case(n, 1, -40, 125, 44, 45, 20, 1, True)
+    calibration = pll.gain_estimate.Calibration(44, 900, 1170, 270, 3)
+    found = pll.Case(n, 1, -40, 125, calibration, (44, 45), 200, 1, True)
     found.bandwidth_hz, found.peaking_db = bandwidth, peaking
     return found
 
@@ -37,20 +38,52 @@ def test_worst_of_nothing_or_of_a_missing_value_fails():
 # LOGIC'S CHOICES
 def test_count_error_covers_the_settings_either_side_of_a_threshold():
     threshold = icp_table.THRESHOLDS[1]
-    near = pll.count_settings(threshold)
+    near = pll.count_settings(pll.gain_estimate.Calibration(44, 900, 900 + threshold, threshold, 3),
+                              (44,))
     assert icp_table.pick(threshold - 1) in near and icp_table.pick(threshold + 1) in near
     assert len(near) >= 2
     far = (icp_table.THRESHOLDS[1] + icp_table.THRESHOLDS[2]) // 2
-    assert pll.count_settings(far) == [icp_table.pick(far)]
+    assert pll.count_settings(pll.gain_estimate.Calibration(44, 900, 900 + far, far, 3), (44,)) \
+        == [icp_table.pick(far)]
+
+
+def test_count_error_after_steps_grows_with_the_slope_error():
+    calibration = pll.gain_estimate.Calibration(40, 900, 1110, 210, 3)
+    path = tuple(range(40, 47))
+    count = pll.held_count(calibration, path)
+    assert count == pll.gain_estimate.step_estimate(calibration, 45, up=True)
+    assert pll.held_count(calibration, path, slope=1) < count < pll.held_count(calibration, path,
+                                                                               slope=-1)
+    assert pll.held_count(calibration, path, level=10) < count
+    assert pll.held_count(calibration, path, delta=5) > count
+    settings = pll.count_settings(calibration, path)
+    assert settings == list(range(min(settings), max(settings) + 1))
+    assert icp_table.pick(count) in settings and len(settings) > 1
+
+
+def test_setting_after_steps_down_comes_from_the_vlo_count():
+    calibration = pll.gain_estimate.Calibration(40, 900, 1110, 210, 3)
+    assert pll.held_count(calibration, (40, 39, 38)) \
+        == pll.gain_estimate.estimate(210, 900 - 8 * 3)
+    assert pll.held_count(calibration, (40, 41, 42)) \
+        == pll.gain_estimate.estimate(210, 1110 + 8 * 3)
+    assert pll.held_count(calibration, (40,)) == 210
 
 
 def test_search_ends_on_the_band_nearest_the_target():
     model = blocks()
     for n, m in [(9, 0), (11, 1), (12, 0)]:
         target = (n + m / 4) * lm.F_REF
-        band = pll.search(model, n, m, 27)
+        band = pll.search(model, n, m, 27).band
         middle = model.at(27).bands_hz[:, 1]
         assert abs(middle[band] - target) == pytest.approx(min(abs(middle - target)))
+
+
+def test_search_out_of_reach_fails():
+    slow = record()
+    slow["bands_hz"] = [[f * 0.5 for f in row] for row in slow["bands_hz"]]
+    with pytest.raises(pll.BenchError, match="CAL_FAIL"):
+        pll.search(blocks(slow), 12, 0, 27)
 
 
 def test_drift_steps_the_band_until_vctrl_is_in_the_window():
@@ -58,13 +91,15 @@ def test_drift_steps_the_band_until_vctrl_is_in_the_window():
     hot = record()
     hot["bands_hz"] = [[f * 0.88 for f in row] for row in hot["bands_hz"]]
     model = blocks(cold, hot)
-    band = pll.search(model, 11, 1, -40)
+    band = pll.search(model, 11, 1, -40).band
+    path = pll.tracked(model, 11, 1, band, 125)
+    assert path[0] == band and path == list(range(band, path[-1] + 1)) and len(path) > 1
     running = pll.drifted(model, 11, 1, band, 125)
-    assert running > band
+    assert running == path[-1]
     vctrl = model.curve(running, 125).solve(562.5e6)
     assert model.at(125).vlo_v <= vctrl <= model.at(125).vhi_v
     reverse = blocks(hot, cold)
-    band = pll.search(reverse, 11, 1, -40)
+    band = pll.search(reverse, 11, 1, -40).band
     assert pll.drifted(reverse, 11, 1, band, 125) < band
 
 
@@ -89,5 +124,5 @@ def test_committed_parameter_sets_say_how_they_were_made_and_load(corner):
     assert f"scripts/pll.py model --corner {corner} --write tests/cases/blocks_{corner}.json" \
         in model.generated
     assert model.temps == [-40.0, 125.0]
-    band = pll.search(model, 11, 1, 125)
+    band = pll.search(model, 11, 1, 125).band
     assert model.at(125).vlo_v < model.curve(band, 125).solve(562.5e6) < model.at(125).vhi_v

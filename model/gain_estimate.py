@@ -1,0 +1,136 @@
+"""Bit-exact mirror of the logic's calibration counts and its gain estimate at a band step."""
+
+import math
+from dataclasses import dataclass
+
+from model import icp_table
+
+F_REF = icp_table.F_REF
+BANDS = 64
+COUNT_BITS = 12
+COUNT_MAX = (1 << COUNT_BITS) - 1
+SLOPE_MAX = 255
+QUOTIENT_BITS = 22
+SEARCH_CYCLES = 128
+TARGET = SEARCH_CYCLES
+GAIN_CYCLES = icp_table.GAIN_CYCLES
+EXPONENT = 3
+
+
+class EstimateError(ValueError):
+    pass
+
+
+def _whole(value, name, top):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
+        raise EstimateError(f"{name} {value!r} must be a whole number from 0 to {top}")
+    return value
+
+
+# COUNTS
+def edges(frequency, n, m, cycles):
+    """DIV edges of a ring at FREQUENCY in CYCLES REF cycles, as a 12-bit count."""
+    if not (isinstance(frequency, (int, float)) and math.isfinite(frequency) and frequency > 0):
+        raise EstimateError(f"frequency {frequency!r} must be a positive number of Hz")
+    count = math.floor(frequency * cycles / F_REF / icp_table._ratio(n, m))
+    return count & COUNT_MAX
+
+
+def _distance(count):
+    return abs(count - TARGET)
+
+
+@dataclass(frozen=True)
+class Calibration:
+    band: int
+    count_lo: int
+    count_hi: int
+    delta: int
+    slope: int
+
+    @property
+    def setting(self):
+        return icp_table.pick(self.delta)
+
+
+def calibrate(bands_hz, n, m):
+    """Band, gain counts and bracket slope that the search and gain count hold.
+
+    BANDS_HZ gives each band's frequency at VLO, VPRE and VHI. Returns None where the logic
+    raises CAL_FAIL.
+    """
+    if len(bands_hz) != BANDS or any(len(row) != 3 for row in bands_hz):
+        raise EstimateError(f"band table must hold {BANDS} rows of VLO, VPRE and VHI frequencies")
+
+    def count(band, level, cycles=SEARCH_CYCLES):
+        return edges(float(bands_hz[band][level]), n, m, cycles)
+
+    # Six trials at VPRE from bit 5
+    band = 0
+    last = None
+    for bit in range(5, -1, -1):
+        trial = band | 1 << bit
+        last = count(trial, 1)
+        if last < TARGET:
+            band = trial
+    trial_band = band | 1
+    kept = last < TARGET
+
+    # Bracket, or an end band at VHI or VLO
+    if kept and trial_band == BANDS - 1:
+        return _end_band(BANDS - 1, count(BANDS - 1, 2) >= TARGET, bands_hz, n, m)
+    lower = trial_band if kept else trial_band - 1
+    other = count(lower + 1 if kept else lower, 1)
+    count_band, count_above = (last, other) if kept else (other, last)
+    if not kept and lower == 0 and other > TARGET:
+        return _end_band(0, count(0, 0) <= TARGET, bands_hz, n, m)
+    slope = (count_above - count_band) & SLOPE_MAX if count_above > count_band else 0
+    chosen = lower + 1 if _distance(count_above) < _distance(count_band) else lower
+    return _gain_counts(chosen, slope, bands_hz, n, m)
+
+
+def _end_band(band, reached, bands_hz, n, m):
+    return _gain_counts(band, 0, bands_hz, n, m) if reached else None
+
+
+def _gain_counts(band, slope, bands_hz, n, m):
+    count_lo = edges(float(bands_hz[band][0]), n, m, GAIN_CYCLES)
+    count_hi = edges(float(bands_hz[band][2]), n, m, GAIN_CYCLES)
+    delta = count_hi - count_lo if count_hi > count_lo else 0
+    return Calibration(band, count_lo, count_hi, delta, slope)
+
+
+# ESTIMATE AT A BAND STEP
+def slowed_count(count, band, calibrated_band, slope):
+    """Calibration count plus eight times the slope for every band above the calibrated one."""
+    _whole(count, "count", COUNT_MAX)
+    _whole(band, "band", BANDS - 1)
+    _whole(calibrated_band, "calibrated band", BANDS - 1)
+    _whole(slope, "slope", SLOPE_MAX)
+    return min(max(count + (band - calibrated_band) * slope * 8, 0), COUNT_MAX)
+
+
+def divide(value, count):
+    """One pass of the serial divider: VALUE * 1024 // COUNT, saturated to 12 bits."""
+    if count == 0:
+        return COUNT_MAX
+    return min((value << 10) // count, COUNT_MAX)
+
+
+def estimate(delta, count, exponent=EXPONENT):
+    """DELTA * (1024 / COUNT) ** EXPONENT by repeated truncating division."""
+    _whole(delta, "count difference", COUNT_MAX)
+    _whole(count, "count", COUNT_MAX)
+    if exponent not in (1, 2, 3):
+        raise EstimateError(f"exponent {exponent!r} must be 1, 2 or 3")
+    value = delta
+    for _ in range(exponent):
+        value = divide(value, count)
+    return value
+
+
+def step_estimate(calibration, band, up, exponent=EXPONENT):
+    """Count difference that picks ICP at a step up (or down) from BAND."""
+    level_count = calibration.count_hi if up else calibration.count_lo
+    count = slowed_count(level_count, band, calibration.band, calibration.slope)
+    return estimate(calibration.delta, count, exponent)
