@@ -117,8 +117,9 @@ def divide(value, count):
     return min((value << 10) // count, COUNT_MAX)
 
 
-def estimate(delta, count, exponent=EXPONENT):
+def estimate(delta, count, exponent=None):
     """DELTA * (1024 / COUNT) ** EXPONENT by repeated truncating division."""
+    exponent = EXPONENT if exponent is None else exponent
     _whole(delta, "count difference", COUNT_MAX)
     _whole(count, "count", COUNT_MAX)
     if exponent not in (1, 2, 3):
@@ -129,7 +130,7 @@ def estimate(delta, count, exponent=EXPONENT):
     return value
 
 
-def step_estimate(calibration, band, up, exponent=EXPONENT):
+def step_estimate(calibration, band, up, exponent=None):
     """Count difference that picks ICP at a step up (or down) from BAND."""
     level_count = calibration.count_hi if up else calibration.count_lo
     count = slowed_count(level_count, band, calibration.band, calibration.slope)

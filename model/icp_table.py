@@ -42,11 +42,32 @@ def design_delta(setting_ua):
     return held * WINDOW_V * GAIN_CYCLES / (F_REF * setting_ua * 1e-6)
 
 
+# PICK LAW
+# Inside one band the ring's gain falls by about 1.5 times from -40 to 125 C, and the drift window
+# spans more than the frequency move that goes with it, so a setting often runs at the other
+# temperature extreme with no band step to renew it. The pick therefore corrects only half of the
+# count's departure from PIVOT_DELTA, in log, which leaves room for the gain to move either way.
+# PIVOT_DELTA lies between the 125 C counts of the ff and tt parameter sets, which need settings 3
+# and 2 respectively.
+CORRECTION = 0.5
+PIVOT_DELTA = 200
+
+
+def law_delta(design):
+    """Count at which the pick law asks for the current that DESIGN counts would hold exactly."""
+    return PIVOT_DELTA * (design / PIVOT_DELTA) ** (1 / CORRECTION)
+
+
+def target_gain(delta):
+    """Loop gain over its design value that the pick law aims at for count difference DELTA."""
+    return (delta / PIVOT_DELTA) ** (1 - CORRECTION)
+
+
 def _thresholds():
-    """Count differences where the settings on either side are equally far inside GAIN_LIMITS."""
+    """Counts where the settings on either side are equally far inside GAIN_LIMITS of the law."""
     low, high = GAIN_LIMITS
     centres = [design_delta(setting * PUMP_GAIN_TT) for setting in SETTINGS_UA]
-    return tuple(round(math.sqrt(centres[index] * centres[index + 1] * low * high))
+    return tuple(round(law_delta(math.sqrt(centres[index] * centres[index + 1] * low * high)))
                  for index in range(len(centres) - 2, -1, -1))
 
 

@@ -3,6 +3,6 @@
 localparam int ICP_GAIN_CYCLES = 1024;
 
 // setting 3 below THRESHOLD0, 2 below THRESHOLD1, 1 below THRESHOLD2, else 0
-localparam int ICP_THRESHOLD0 = 188;
-localparam int ICP_THRESHOLD1 = 230;
-localparam int ICP_THRESHOLD2 = 278;
+localparam int ICP_THRESHOLD0 = 176;
+localparam int ICP_THRESHOLD1 = 264;
+localparam int ICP_THRESHOLD2 = 388;

@@ -46,13 +46,27 @@ def test_pick_at_thresholds():
     assert icp_table.pick(10 * high) == 0
 
 
+def centre(setting):
+    current = icp_table.SETTINGS_UA[setting] * icp_table.PUMP_GAIN_TT
+    return round(icp_table.law_delta(icp_table.design_delta(current)))
+
+
 def test_pick_centres_and_factor_of_two():
-    for setting, current in enumerate(icp_table.SETTINGS_UA):
-        assert icp_table.pick(round(icp_table.design_delta(current))) == setting
+    assert [centre(setting) for setting in range(4)] == [471, 327, 219, 145]
+    for setting in range(4):
+        assert icp_table.pick(centre(setting)) == setting
     # twice the gain count must not keep the same current
-    middle = round(icp_table.design_delta(icp_table.SETTINGS_UA[1]))
-    assert icp_table.pick(2 * middle) == 0
-    assert icp_table.pick(middle // 2) == 3
+    assert icp_table.pick(2 * centre(1)) == 0
+    assert icp_table.pick(centre(1) // 2) == 3
+
+
+def test_pick_law_corrects_half_the_count_in_log():
+    assert icp_table.law_delta(icp_table.PIVOT_DELTA) == pytest.approx(icp_table.PIVOT_DELTA)
+    assert icp_table.law_delta(1.1 * icp_table.PIVOT_DELTA) == pytest.approx(
+        1.21 * icp_table.PIVOT_DELTA)
+    assert icp_table.target_gain(4 * icp_table.PIVOT_DELTA) == pytest.approx(2)
+    assert icp_table.target_gain(icp_table.PIVOT_DELTA / 4) == pytest.approx(0.5)
+    assert icp_table.THRESHOLDS == (176, 264, 388)
 
 
 @pytest.mark.parametrize("delta", [-1, 2.5, "200", None, True])
@@ -94,10 +108,11 @@ def test_survey_covers_every_corner_and_extreme():
 
 
 @pytest.mark.parametrize("row", survey_rows(), ids=lambda row: "{corner}_{temp}_{n}_{m}".format(**row))
-def test_picked_setting_holds_the_loop_gain(row):
+def test_picked_setting_holds_the_loop_gain_at_the_law(row):
     n, m = int(row["n"]), int(row["m"])
     f_lo, f_hi = float(row["f_lo_mhz"]) * 1e6, float(row["f_hi_mhz"]) * 1e6
-    setting = icp_table.pick(icp_table.delta_count(f_lo, f_hi, n, m))
+    delta = icp_table.delta_count(f_lo, f_hi, n, m)
+    setting = icp_table.pick(delta)
     gain = icp_table.loop_gain(setting, f_lo, f_hi, n, m, float(row["vlo_v"]),
                                float(row["vhi_v"]), float(row["vdd"]))
-    assert 0.89 <= gain <= 1.11
+    assert 0.89 <= gain / icp_table.target_gain(delta) <= 1.11

@@ -48,7 +48,7 @@ def test_count_error_covers_the_settings_either_side_of_a_threshold():
 
 
 def test_count_error_after_steps_grows_with_the_slope_error():
-    calibration = pll.gain_estimate.Calibration(40, 900, 1110, 210, 3)
+    calibration = pll.gain_estimate.Calibration(40, 750, 1050, 300, 3)
     path = tuple(range(40, 47))
     count = pll.held_count(calibration, path)
     assert count == pll.gain_estimate.step_estimate(calibration, 45, up=True)

@@ -158,7 +158,7 @@ module tb_ctrl;
         check(cal_fail && band == 6'd0, "below the bottom band: CAL_FAIL");
 
         // WINDOW COMPARATOR CLOCK
-        restart(40.35, 0.14);
+        restart(40.35, 0.15);
         calibrate("drift start", 40);
         pulses = 0;
         repeat (160) begin
