@@ -15,8 +15,8 @@ GAIN_CYCLES = 1024
 RATIOS = [(n, m) for n in range(9, 13) for m in range(4) if n + m / 4 <= 12]
 
 # DESIGN VALUE
-# The loop holds Icp*Kvco/(N + m/4) at 9 uA at 1 GHz/V over 11.25, which keeps the bandwidth
-# over the 13 ratios. Icp follows VDD through the bias's V/R leg and the VLO-VHI window is a
+# The design loop gain is Icp*Kvco/(N + m/4) of 9 uA at 1 GHz/V over 11.25, held exactly at the
+# pick law's pivot below. Icp follows VDD through the bias's V/R leg and the VLO-VHI window is a
 # fixed fraction of VDD, so the count difference tracks Icp*Kvco/(N + m/4) at any supply.
 DESIGN_ICP_KVCO = 9e-6 * 1e9
 DESIGN_RATIO = 11.25

@@ -47,6 +47,13 @@ the thresholds of rtl/dravik_icp_table.svh, which model/icp_table.py generates (
 the lowest threshold, 0 at or above the highest). VCTRL then settles at VPRE for 256 cycles and
 PRESET and HOLD are released together.
 
+The thresholds are 176, 264 and 388. Inside one band the ring's gain moves by about 1.5 times
+between -40 and 125 °C, and the drift window often holds the loop in its band over that range, so
+no step renews the setting. The table therefore corrects only half of the count's departure from
+200 counts, in log, rather than holding Icp·Kvco at its design value. The model bench's cases and
+the attempts that led to this law are in Sampled loop model, section Attempts on the bandwidth
+rows.
+
 A band step in lock cannot count the gain again without opening the loop, so the logic keeps the
 counts of the calibration and estimates the gain at each step from a law of the characterised band
 curves. A step up leaves band b on target at VHI, so the ring has slowed since the calibration by
@@ -55,7 +62,9 @@ the difference of the two bracket counts, times 8. A step down uses the VLO coun
 In the tt parameter set (tests/cases, characterised at -40 and 125 °C) the count difference at the
 locked frequency falls as the 2.8th to 2.9th power of that slow-down at 9.00, 10.50, 11.25 and
 12.00, so the logic divides the calibrated difference by the slowed count over 1024 three times
-(rtl/dravik_gain_estimate.sv, one quotient bit a cycle). Estimates for the next step up and down are
+(rtl/dravik_gain_estimate.sv, one quotient bit a cycle). Through the logic's own counts, with the
+slope in whole edges of the 128-cycle bracket, the power is 3.0 to 3.4 at tt and 2.1 to 3.6 at ff,
+and the ss set takes no step. Estimates for the next step up and down are
 kept ready, and each is renewed within 140 cycles, well inside the hold-off. ICP is picked from them
 with the same thresholds. After an end-band search there is no bracket, so the slope is taken as
 zero. The logic bench's case icp_follows_band_steps checks the setting at every step of a ramp
@@ -122,4 +131,7 @@ In the self-check a cold start releases PRESET about 3830 cycles (77 µs) after 
 - tests/rtl/tb_ctrl.sv checks the search, the end bands, CAL_FAIL, the gain count, lock, drift,
   loss of lock and the registers against a behavioural DIV, and every count through the Gray
   counter to within one edge. It runs under pytest (tests/test_rtl.py).
+- tests/rtl/tb_gain_estimate.sv forces the calibration's counts, the band and the slope inside
+  dravik_ctrl and compares both band-step estimates with the model's mirror
+  (model/gain_estimate.py) on 41 vectors. It runs under pytest (tests/test_gain_estimate.py).
 - The cocotb logic bench (bench `logic`) closes the loop around the sampled model.

@@ -70,18 +70,61 @@ as in the core. With those loads each sweep takes 2.3 to 3 minutes, and the benc
 ## Cases
 
 For each ratio and for each temperature extreme, the bench repeats the calibration as the logic
-makes it: the six-step search at VPRE with the nearer of the bracketing bands, then the gain count
-at VLO and VHI in that band and the pump setting from the ICP table. It then runs the loop at
-both extremes with that setting held. At the other extreme the loop runs in the band that drift
-tracking reaches, stepping while the locked VCTRL lies outside VLO to VHI. Each case is also run
-with every setting that a count within its error picks: one edge in each of the two counts, and
-5 % for a supply that moves the VDD-proportional window between the count and the run.
+counts it, from the band table at that temperature (`model/gain_estimate.py`). The six trials and
+the bracket count DIV edges over 128 REF cycles at VPRE, and the nearer band of the bracket is
+taken as the logic takes it, by its count. The chosen band is then counted over 1024 cycles at
+VLO and at VHI. The calibration keeps the two counts, their difference, the band and the bracket
+slope (the upper bracket count less the lower, zero after an end-band search).
+
+The loop then runs at both extremes. At the other extreme drift tracking steps the band one at a
+time while the locked VCTRL lies outside VLO to VHI. After the last step the pump setting is the
+one that the logic picks from its band-step estimate: the VHI count for a step up, or the VLO
+count for a step down, plus eight slopes for every band between the calibrated band and the band
+left, clamped to 12 bits, and the count difference divided by that count over 1024 three times
+with the divider's truncation and 12-bit saturation. With no step the calibration's setting stays.
+The mirror matches the RTL bit for bit on 41 vectors from the committed parameter sets and the
+clamps (tests/rtl/tb_gain_estimate.sv under pytest).
+
+Each case is also run with every setting that the counts' error can give. The count difference
+may be off by one edge in each of its two counts and by 5 % for a supply that moves the
+VDD-proportional window between the count and the run. After a step the level count may also be
+off by one edge and the slope by two, each pushed the way that widens the estimate.
 
 ## Results
 
-Model figures from `signoff sim signoff/dravik.toml model --corner CORNER` on the schematic
-blocks, with the pump of 15, 18, 22 and 27 units of a 41-unit mirror (about 3.7 to 6.8 µA) and
-its ICP table. The CPU time is the whole bench at that corner.
+Model figures from `python3 scripts/pll.py model --blocks tests/cases/blocks_CORNER.json` on the
+committed parameter sets (schematic blocks, characterised at -40 and 125 °C), with the pump of 15,
+18, 22 and 27 units of a 41-unit mirror (about 3.7 to 6.8 µA), the band-step estimate of the
+logic and the pick thresholds 176, 264 and 388. Each corner takes about 1 s of CPU once the blocks
+are characterised. Every row is met at every corner.
+
+| Corner | bw_min_mhz | bw_max_mhz | peaking_db |
+|---|---|---|---|
+| tt | 1.538 | 2.973 | 1.220 |
+| ss | 1.612 | 2.893 | 1.415 |
+| ff | 1.545 | 2.218 | 1.379 |
+
+| Corner | Figure | Case |
+|---|---|---|
+| tt | bw_min_mhz, peaking_db | N 11 m 0, searched at -40 °C (band 41, count 262), run at 125 °C in band 42 after one step (estimate 181), setting 2 as picked |
+| tt | bw_max_mhz | N 12 m 0, searched at 125 °C (band 49, count 186), run at -40 °C in band 49 with no step, setting 3 at the count's error |
+| ss | bw_min_mhz | N 11 m 3, searched at -40 °C (band 59, count 328), run at 125 °C in band 59 with no step, setting 1 as picked |
+| ss | bw_max_mhz, peaking_db | N 9 m 2, searched at 125 °C (band 55, count 237), run at -40 °C in band 55 with no step, setting 2 as picked |
+| ff | bw_min_mhz, peaking_db | N 10 m 2, searched at -40 °C (band 12, count 217), run at 125 °C in band 19 after seven steps (estimate 125), setting 3 as picked |
+| ff | bw_max_mhz | N 9 m 1, searched at 125 °C (band 14, count 157), run at -40 °C in band 10 after four steps (estimate 236), setting 2 as picked |
+
+The margins are small. bw_max_mhz at tt sits 0.9 % under its limit and bw_min_mhz at tt 2.5 %
+over its own. The lowest pick threshold has to separate the 125 °C counts of ff (at most 173 with
+their error) from those of tt (186 to 194, which need setting 2), so it has about 3 counts of room
+on the ff side, and the tt count error already reaches setting 3. A new characterisation, the
+extracted ring in particular, can move these counts by more than that.
+
+### Earlier figures
+
+These came from `signoff sim signoff/dravik.toml model --corner CORNER` before the model followed
+the logic's band-step estimate, with the setting picked at calibration held after every step and
+the thresholds 188, 230 and 278 of the earlier pick (schematic blocks, model figures). The CPU
+time is the whole bench at that corner.
 
 | Corner | bw_min_mhz | bw_max_mhz | peaking_db | CPU s |
 |---|---|---|---|---|
@@ -90,34 +133,55 @@ its ICP table. The CPU time is the whole bench at that corner.
 | ff | 1.033 | 2.722 | 1.794 | 493 |
 
 After the ring gained its wire loads, wider stages and the core's tap loads, the same bench gave
-the figures below (`signoff sim signoff/dravik.toml model --corner CORNER`, schematic blocks,
-model figures). ss was not rerun.
+the figures below. ss was not rerun.
 
 | Corner | bw_min_mhz | bw_max_mhz | peaking_db | CPU s |
 |---|---|---|---|---|
 | tt | 1.090 | 3.135 | 1.515 | 1040 |
 | ff | 1.102 | 2.767 | 1.721 | 1151 |
 
-Row bandwidth_low is missed at every corner and bandwidth_high at tt. Both come from the cases
-that run at the other temperature than the calibration, and the count's error widens them. With
-the setting picked and run at the same temperature, every corner stays inside the rows.
+## Attempts on the bandwidth rows
 
-| Corner | Same temperature | Other temperature | At the count's error |
+With the logic's band-step estimate in the model and the earlier thresholds, the committed sets
+gave the figures in the first row below. Through the
+logic's own counts, the count difference in the band reached falls with a power of the slowed
+count from 3.0 to 3.4 at tt and from 2.1 to 3.6 at ff, against the 3 that the divider takes, and
+the ss set takes no step at all. The misses came from elsewhere:
+- at ss every case picked at -40 °C and run at 125 °C stays in its band, since the ss ring slows
+  by only a few percent, while its gain count falls from about 335 to 225. The setting picked cold
+  (0, the smallest) then gives 1.34 to 1.42 MHz;
+- at tt the cases picked at 125 °C and run at -40 °C also take no step, and their count of 186 to
+  194 lies on the threshold of 188, so the count's error reaches setting 3 and 3.02 to 3.13 MHz;
+- at ff a step down after a 125 °C pick ends with an estimate of 222 to 244, and the count's error
+  (chiefly the slope, 2 edges of about 3 scaled by up to 48) reaches 278 and setting 0.
+
+We made three attempts, each evaluated by the same bench on the three committed sets (model).
+
+| Attempt | tt bw, peaking | ss bw, peaking | ff bw, peaking |
 |---|---|---|---|
-| tt | 1.722 to 2.097 MHz, 1.144 dB | 1.250 to 3.031 MHz, 1.382 dB | 1.039 to 3.132 MHz, 1.554 dB |
-| ss | 1.709 to 2.040 MHz, 1.047 dB | 1.339 to 2.829 MHz, 1.355 dB | 1.671 to 2.893 MHz, 1.415 dB |
-| ff | 1.717 to 1.949 MHz, 1.293 dB | 1.255 to 2.722 MHz, 1.574 dB | 1.033 to 1.584 MHz, 1.794 dB |
+| Estimate of the logic, thresholds 188, 230, 278 | 1.538 to 3.132 MHz, 1.224 dB | 1.339 to 2.893 MHz, 1.415 dB | 1.426 to 2.722 MHz, 1.472 dB |
+| 1. Divider exponent 2, same thresholds | 1.538 to 3.132 MHz, 1.224 dB | 1.339 to 2.893 MHz, 1.415 dB | 1.255 to 2.722 MHz, 1.574 dB |
+| 2. Half correction about 209 counts: thresholds 168, 253, 371 | 1.538 to 2.621 MHz, 1.220 dB | 1.612 to 2.893 MHz, 1.415 dB | 1.255 to 2.218 MHz, 1.574 dB |
+| 3. Half correction about 200 counts: thresholds 176, 264, 388 | 1.538 to 2.973 MHz, 1.220 dB | 1.612 to 2.893 MHz, 1.415 dB | 1.545 to 2.218 MHz, 1.379 dB |
 
-The cases that set each figure are listed below.
+1. An exponent of 2 changes only the cases with a step. After seven steps up at ff the estimate
+   rises to about 150 (the band reached counts 146 to 150), the count's error then reaches 188 and
+   setting 2, which gives 1.26 MHz. The no-step misses at tt and ss stay.
+2. A pick that holds Icp·Kvco at its design value leaves no room for the no-step cases. The gain
+   then moves by about 1.5 times inside a band, while the rows allow 2 to 1 in bandwidth and the
+   settings sit 1.2 times apart. The pick law therefore corrects only half of the count's
+   departure from a pivot, in log (`model/icp_table.py`, section PICK LAW). With the pivot at the
+   design count of setting 2 (209), ss and tt are met, but the lowest threshold falls to 168. At
+   ff the 125 °C counts (153 to 162) and the estimates after six or seven steps up (125 to 155)
+   then reach it with their error, up to 173 and 171, and setting 2 gives 1.26 to 1.46 MHz.
+3. The same law with the pivot at 200 counts, between the 125 °C counts of ff and tt, meets every
+   row at every corner. This is the table now generated into rtl/dravik_icp_table.svh. Setting 0
+   is picked only above 388 counts, which none of the three sets reaches.
 
-| Corner | Figure | Case |
-|---|---|---|
-| tt | bw_min_mhz, peaking_db | N 11 m 0, searched at -40 °C (band 41, count 262), run at 125 °C in band 42, setting 0 at the count's error |
-| tt | bw_max_mhz | N 11 m 0, searched at 125 °C (band 46, count 193), run at -40 °C in band 46, setting 3 at the count's error |
-| ss | bw_min_mhz | N 11 m 3, searched at -40 °C (band 59, count 328), run at 125 °C in band 59, setting 0 as picked |
-| ss | bw_max_mhz, peaking_db | N 9 m 2, searched at 125 °C (band 55, count 237), run at -40 °C in band 55, setting 2 at the count's error |
-| ff | bw_min_mhz, peaking_db | N 10 m 2, searched at -40 °C (band 12, count 217), run at 125 °C in band 19, setting 1 at the count's error |
-| ff | bw_max_mhz | N 9 m 1, searched at 125 °C (band 14, count 157), run at -40 °C in band 10, setting 3 as picked |
+A hand run over the same cases searched the thresholds: the lowest from 150 to 199, the middle
+in steps of 2 up to 299 and the highest in steps of 4 up to 419, or never reached. With exponent 3
+the rows were met only with the lowest threshold from 174 to 178, the middle one from 207 to 299
+and the highest at 360 or above. With exponent 1 or 2 no set met them.
 
 ## Parameter sets for the logic bench
 

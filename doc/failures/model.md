@@ -28,3 +28,21 @@ corners, under the 1.5 MHz of row bandwidth_low, and the reverse reaches 3.03 MH
 - Open. The logic must refresh the setting as the temperature moves (for example a new gain count
   after each band step, or a table indexed by the band's distance from the calibrated one), or
   the ring's gain must move less with temperature. The bench keeps the cross-temperature cases.
+
+## The bench held the calibration's setting through band steps
+
+The bench's cases kept the pump setting picked at calibration while drift tracking stepped the
+band, but the logic re-estimates the gain at every step from the calibration's counts and picks
+the setting again. The cases picked at one extreme and run at the other were therefore judged at
+a setting the logic never holds there.
+
+- Fixed. The bench now repeats the logic's counts and its band-step estimate bit for bit
+  (model/gain_estimate.py, checked against the RTL), and the count's error is carried through
+  the estimate. On the committed sets this gave 1.54 to 3.13 MHz at tt, 1.34 to 2.89 MHz at ss and
+  1.43 to 2.72 MHz at ff, still outside rows bandwidth_low and bandwidth_high, now from cases with
+  no band step (tt and ss) and from the slope's error after steps at ff.
+- The open item above is met on the committed sets by the pick law that corrects half of the
+  count's departure from 200 counts (thresholds 176, 264 and 388): 1.54 to 2.97 MHz at tt, 1.61
+  to 2.89 MHz at ss and 1.55 to 2.22 MHz at ff, at most 1.42 dB. The lowest threshold has about
+  3 counts of room against ff's 125 °C counts, so the law must be checked again on every new
+  characterisation.
