@@ -32,7 +32,7 @@ def edges(frequency, n, m, cycles):
     """DIV edges of a ring at FREQUENCY in CYCLES REF cycles, as a 12-bit count."""
     if not (isinstance(frequency, (int, float)) and math.isfinite(frequency) and frequency > 0):
         raise EstimateError(f"frequency {frequency!r} must be a positive number of Hz")
-    count = math.floor(frequency * cycles / F_REF / icp_table._ratio(n, m))
+    count = math.floor(frequency * cycles / F_REF / icp_table.ratio_of(n, m))
     return count & COUNT_MAX
 
 

@@ -74,7 +74,7 @@ def _thresholds():
 THRESHOLDS = _thresholds()
 
 
-def _ratio(n, m):
+def ratio_of(n, m):
     if (n, m) not in RATIOS:
         raise ValueError(f"N = {n}, m = {m} is not one of the 13 ratios")
     return n + m / 4
@@ -82,7 +82,7 @@ def _ratio(n, m):
 
 def delta_count(f_lo, f_hi, n, m):
     """DIV edges in GAIN_CYCLES REF cycles at VHI minus the same at VLO."""
-    ratio = _ratio(n, m)
+    ratio = ratio_of(n, m)
     for frequency in (f_lo, f_hi):
         if not (isinstance(frequency, (int, float)) and math.isfinite(frequency)
                 and frequency > 0):
@@ -102,7 +102,7 @@ def loop_gain(setting, f_lo, f_hi, n, m, vlo, vhi, vdd, pump_gain=PUMP_GAIN_TT):
     """Icp*R*Kvco/(N + m/4) at SETTING over its design value, Icp*R following VDD."""
     kvco = (f_hi - f_lo) / (vhi - vlo)
     icp = SETTINGS_UA[setting] * pump_gain * 1e-6 * vdd / NOMINAL_VDD
-    return icp * kvco / _ratio(n, m) / (DESIGN_ICP_KVCO / DESIGN_RATIO)
+    return icp * kvco / ratio_of(n, m) / (DESIGN_ICP_KVCO / DESIGN_RATIO)
 
 
 # SYSTEMVERILOG INCLUDE

@@ -58,7 +58,8 @@ class Case:
     def describe(self):
         how = "as picked" if self.picked else "at the count's error"
         steps = len(self.path) - 1
-        held = f"count {self.count} after {steps} band steps" if steps else "no band step"
+        held = (f"count {self.count} after {steps} band step{'s' if steps > 1 else ''}" if steps
+                else "no band step")
         return (f"N {self.n} m {self.m}, searched at {self.pick_temp:g} C (band {self.searched_band},"
                 f" count {self.calibration.delta}), run at {self.eval_temp:g} C in band {self.band}"
                 f" ({held}), pump setting {self.icp} {how}")
@@ -121,11 +122,11 @@ def count_settings(calibration, path):
     low = max(math.floor(delta * (1 - SUPPLY_TOLERANCE)) - COUNT_RESOLUTION, 0)
     high = math.ceil(delta * (1 + SUPPLY_TOLERANCE)) + COUNT_RESOLUTION
     offset = path[-2] - calibration.band if len(path) > 1 else 0
-    faster = 1 if offset >= 0 else -1
+    sign = 1 if offset >= 0 else -1
     smallest = held_count(calibration, path, delta=low - delta, level=LEVEL_RESOLUTION,
-                          slope=faster * SLOPE_RESOLUTION)
+                          slope=sign * SLOPE_RESOLUTION)
     largest = held_count(calibration, path, delta=high - delta, level=-LEVEL_RESOLUTION,
-                         slope=-faster * SLOPE_RESOLUTION)
+                         slope=-sign * SLOPE_RESOLUTION)
     return list(range(icp_table.pick(largest), icp_table.pick(smallest) + 1))
 
 
