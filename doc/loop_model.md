@@ -119,6 +119,25 @@ their error) from those of tt (186 to 194, which need setting 2), so it has abou
 on the ff side, and the tt count error already reaches setting 3. A new characterisation, the
 extracted ring in particular, can move these counts by more than that.
 
+The bench then characterised the schematic blocks afresh at each corner with the same table
+(`signoff sim signoff/dravik.toml model --corner CORNER`, model figures). The CPU time is the
+whole bench at that corner.
+
+| Corner | bw_min_mhz | bw_max_mhz | peaking_db | CPU s |
+|---|---|---|---|---|
+| tt | 1.616 | 2.631 | 1.195 | 1364 |
+| ss | 1.674 | 2.932 | 1.513 | 1490 |
+| ff | 1.493 | 2.295 | 1.413 | 1267 |
+
+Row bandwidth_low is missed at ff. The fresh ff blocks count 165 at 125 °C in band 23 at 10.50
+(the committed set counts at most 162), and with its error the count reaches the threshold of 176,
+so setting 2 gives 1.493 MHz at 125 °C (N 10 m 2, searched and run at 125 °C, no band step). The
+fresh tt bands sit about one band lower than the committed set's, and their 125 °C counts are 192
+to 197. In a hand evaluation a pivot of 198 counts (thresholds 178, 267 and 392) met every row on
+the three committed sets and on the fresh ss and ff sets (ff 1.629 to 2.295 MHz), with one or two
+counts of room on either side of the lowest threshold. The fresh tt set was not kept, so it was
+not evaluated with those thresholds.
+
 ### Earlier figures
 
 These came from `signoff sim signoff/dravik.toml model --corner CORNER` before the model followed

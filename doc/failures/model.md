@@ -46,3 +46,16 @@ a setting the logic never holds there.
   to 2.89 MHz at ss and 1.55 to 2.22 MHz at ff, at most 1.42 dB. The lowest threshold has about
   3 counts of room against ff's 125 °C counts, so the law must be checked again on every new
   characterisation.
+
+## The pick law's lowest threshold has too little room
+
+With the pick law about 200 counts, the bench on freshly characterised ff blocks counts 165 at
+125 °C at 10.50 (the committed ff set counts at most 162). With the count's error that reaches
+the threshold of 176, and setting 2 gives 1.493 MHz, under row bandwidth_low (bench model, ff,
+schematic blocks). tt and ss were met on their fresh characterisations.
+
+- Open. The threshold must separate the 125 °C counts of ff from those of tt, which lie only about
+  15 % apart, while the count's error is 5 % and two edges. A pivot of 198 counts met every set
+  evaluated but leaves one or two counts of room. A lasting fix needs the ring's gain to move less
+  with temperature inside a band, or a drift window narrow enough that a band step renews the
+  setting.
