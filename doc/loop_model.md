@@ -96,7 +96,7 @@ Model figures from `python3 scripts/pll.py model --blocks tests/cases/blocks_COR
 committed parameter sets (schematic blocks, characterised at -40 and 125 °C), with the pump of 15,
 18, 22 and 27 units of a 41-unit mirror (about 3.7 to 6.8 µA), the band-step estimate of the
 logic and the pick thresholds 176, 264 and 388. Each corner takes about 1 s of CPU once the blocks
-are characterised. Every row is met at every corner.
+are characterised. On these sets every row is met at every corner.
 
 | Corner | bw_min_mhz | bw_max_mhz | peaking_db |
 |---|---|---|---|
