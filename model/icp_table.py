@@ -15,8 +15,8 @@ GAIN_CYCLES = 1024
 RATIOS = [(n, m) for n in range(9, 13) for m in range(4) if n + m / 4 <= 12]
 
 # DESIGN VALUE
-# The loop holds Icp*Kvco/(N + m/4) at 9 uA at 1 GHz/V over 11.25, which keeps the bandwidth
-# over the 13 ratios. Icp follows VDD through the bias's V/R leg and the VLO-VHI window is a
+# The design loop gain is Icp*Kvco/(N + m/4) of 9 uA at 1 GHz/V over 11.25, held exactly at the
+# pick law's pivot below. Icp follows VDD through the bias's V/R leg and the VLO-VHI window is a
 # fixed fraction of VDD, so the count difference tracks Icp*Kvco/(N + m/4) at any supply.
 DESIGN_ICP_KVCO = 9e-6 * 1e9
 DESIGN_RATIO = 11.25
@@ -42,18 +42,39 @@ def design_delta(setting_ua):
     return held * WINDOW_V * GAIN_CYCLES / (F_REF * setting_ua * 1e-6)
 
 
+# PICK LAW
+# Inside one band the ring's gain falls by about 1.5 times from -40 to 125 C, and the drift window
+# spans more than the frequency move that goes with it, so a setting often runs at the other
+# temperature extreme with no band step to renew it. The pick therefore corrects only half of the
+# count's departure from PIVOT_DELTA, in log, which leaves room for the gain to move either way.
+# PIVOT_DELTA lies between the 125 C counts of the ff and tt parameter sets, which need settings 3
+# and 2 respectively.
+CORRECTION = 0.5
+PIVOT_DELTA = 200
+
+
+def law_delta(design):
+    """Count at which the pick law asks for the current that DESIGN counts would hold exactly."""
+    return PIVOT_DELTA * (design / PIVOT_DELTA) ** (1 / CORRECTION)
+
+
+def target_gain(delta):
+    """Loop gain over its design value that the pick law aims at for count difference DELTA."""
+    return (delta / PIVOT_DELTA) ** (1 - CORRECTION)
+
+
 def _thresholds():
-    """Count differences where the settings on either side are equally far inside GAIN_LIMITS."""
+    """Counts where the settings on either side are equally far inside GAIN_LIMITS of the law."""
     low, high = GAIN_LIMITS
     centres = [design_delta(setting * PUMP_GAIN_TT) for setting in SETTINGS_UA]
-    return tuple(round(math.sqrt(centres[index] * centres[index + 1] * low * high))
+    return tuple(round(law_delta(math.sqrt(centres[index] * centres[index + 1] * low * high)))
                  for index in range(len(centres) - 2, -1, -1))
 
 
 THRESHOLDS = _thresholds()
 
 
-def _ratio(n, m):
+def ratio_of(n, m):
     if (n, m) not in RATIOS:
         raise ValueError(f"N = {n}, m = {m} is not one of the 13 ratios")
     return n + m / 4
@@ -61,7 +82,7 @@ def _ratio(n, m):
 
 def delta_count(f_lo, f_hi, n, m):
     """DIV edges in GAIN_CYCLES REF cycles at VHI minus the same at VLO."""
-    ratio = _ratio(n, m)
+    ratio = ratio_of(n, m)
     for frequency in (f_lo, f_hi):
         if not (isinstance(frequency, (int, float)) and math.isfinite(frequency)
                 and frequency > 0):
@@ -81,7 +102,7 @@ def loop_gain(setting, f_lo, f_hi, n, m, vlo, vhi, vdd, pump_gain=PUMP_GAIN_TT):
     """Icp*R*Kvco/(N + m/4) at SETTING over its design value, Icp*R following VDD."""
     kvco = (f_hi - f_lo) / (vhi - vlo)
     icp = SETTINGS_UA[setting] * pump_gain * 1e-6 * vdd / NOMINAL_VDD
-    return icp * kvco / _ratio(n, m) / (DESIGN_ICP_KVCO / DESIGN_RATIO)
+    return icp * kvco / ratio_of(n, m) / (DESIGN_ICP_KVCO / DESIGN_RATIO)
 
 
 # SYSTEMVERILOG INCLUDE

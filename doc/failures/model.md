@@ -41,3 +41,34 @@ as part of the response. The run therefore keeps its 25 ns lead and 35 ns span, 
 - Open. A fit that takes out the drift measured before the step, or a lead long enough for VREG
   to settle, would make the gain and pole independent of the span, and then the run could be
   shortened.
+
+## The bench held the calibration's setting through band steps
+
+The bench's cases kept the pump setting picked at calibration while drift tracking stepped the
+band, but the logic re-estimates the gain at every step from the calibration's counts and picks
+the setting again. The cases picked at one extreme and run at the other were therefore judged at
+a setting the logic never holds there.
+
+- Fixed. The bench now repeats the logic's counts and its band-step estimate bit for bit
+  (model/gain_estimate.py, checked against the RTL), and the count's error is carried through
+  the estimate. On the committed sets this gave 1.54 to 3.13 MHz at tt, 1.34 to 2.89 MHz at ss and
+  1.43 to 2.72 MHz at ff, still outside rows bandwidth_low and bandwidth_high, now from cases with
+  no band step (tt and ss) and from the slope's error after steps at ff.
+- The open item above is met on the committed sets by the pick law that corrects half of the
+  count's departure from 200 counts (thresholds 176, 264 and 388): 1.54 to 2.97 MHz at tt, 1.61
+  to 2.89 MHz at ss and 1.55 to 2.22 MHz at ff, at most 1.42 dB. The lowest threshold has about
+  3 counts of room against ff's 125 °C counts, so the law must be checked again on every new
+  characterisation.
+
+## The pick law's lowest threshold has too little room
+
+With the pick law about 200 counts, the bench on freshly characterised ff blocks counts 165 at
+125 °C at 10.50 (the committed ff set counts at most 162). With the count's error that reaches
+the threshold of 176, and setting 2 gives 1.493 MHz, under row bandwidth_low (bench model, ff,
+schematic blocks). tt and ss were met on their fresh characterisations.
+
+- Open. The threshold must separate the 125 °C counts of ff from those of tt, which lie only about
+  15 % apart, while the count's error is 5 % and two edges. A pivot of 198 counts met every set
+  evaluated but leaves one or two counts of room. A lasting fix needs the ring's gain to move less
+  with temperature inside a band, or a drift window narrow enough that a band step renews the
+  setting.
