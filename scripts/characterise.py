@@ -16,7 +16,7 @@ import bands  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
 import spice  # noqa: E402
-from model import loop_model  # noqa: E402
+from model import gain_estimate, loop_model  # noqa: E402
 
 F_REF = 50e6
 F_TARGET = F_REF * 11.25
@@ -390,9 +390,10 @@ class Needs:
     ramp: bool = False
 
 
-# The model bench's own searches compare the table exactly.
+# The model bench searches as the logic does, on whole counts of DIV edges in 128 REF cycles, so
+# a band within one count of the target may fall on either side of it.
 RATIO_NEEDS = Needs(tuple(loop_model.check_ratio(n, m) * loop_model.F_REF
-                          for n, m in loop_model.RATIOS))
+                          for n, m in loop_model.RATIOS), 1 / gain_estimate.SEARCH_CYCLES)
 LO, PRE, HI = range(3)
 
 

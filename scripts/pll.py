@@ -248,6 +248,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, characterise.BenchError, loop_model.ModelError, spice.SpiceError) as failure:
+    except (BenchError, characterise.BenchError, loop_model.ModelError, gain_estimate.EstimateError,
+            spice.SpiceError) as failure:
         print(f"pll bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

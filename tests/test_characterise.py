@@ -121,11 +121,31 @@ def model_of(tables):
 
 def test_search_ends_where_the_model_search_ends():
     table = ring_table()
-    model = model_of({27.0: table})
+    tolerance = ch.RATIO_NEEDS.tolerance
     for n, m in lm.RATIOS:
-        reads, ends = ch.search_reads(table[:, 1], (n + m / 4) * lm.F_REF)
-        assert ends == {pll.search(model, n, m, 27.0)}
-        assert len(reads) <= 8
+        reads, ends = ch.search_reads(table[:, 1], (n + m / 4) * lm.F_REF, tolerance)
+        kept = np.full_like(table, np.nan)
+        for band in reads | ends:
+            kept[band] = table[band]
+        model = model_of({27.0: kept})
+        assert pll.search(model, n, m, 27.0).band in ends
+        assert pll.search(model_of({27.0: table}), n, m, 27.0).band in ends
+        assert len(reads) <= 12
+
+
+def test_search_on_counts_needs_the_tolerance():
+    table = ring_table()
+    target = 9 * lm.F_REF
+    table[31, 1] = target * (1 + 0.5 / 128)
+    for tolerance, works in ((0.0, False), (ch.RATIO_NEEDS.tolerance, True)):
+        reads, _ = ch.search_reads(table[:, 1], target, tolerance)
+        kept = np.full_like(table, np.nan)
+        kept[sorted(reads)] = table[sorted(reads)]
+        if works:
+            assert pll.search(model_of({27.0: kept}), 9, 0, 27.0).band in reads
+        else:
+            with pytest.raises(lm.Unmeasured):
+                pll.search(model_of({27.0: kept}), 9, 0, 27.0)
 
 
 def test_search_reads_the_trials_and_the_pair_that_bracket_the_target():
@@ -179,7 +199,7 @@ def two_temperatures(hot_scale):
 @pytest.mark.parametrize("hot_scale", [0.8, 1.2])
 def test_walk_ends_where_the_model_tracking_ends_in_either_direction(hot_scale):
     tables, model = two_temperatures(hot_scale)
-    start = pll.search(model, 11, 1, -40.0)
+    start = pll.search(model, 11, 1, -40.0).band
     visited, level, path = ch.walk(tables[125.0], start, 562.5e6, True)
     assert level is None and path == set()
     assert visited[-1] == pll.drifted(model, 11, 1, start, 125.0)
@@ -209,8 +229,8 @@ def test_an_unknown_step_asks_for_the_deciding_level_up_to_the_vpre_crossing():
 def test_the_model_bench_measures_each_search_and_the_tracking_from_the_other_end():
     tables, model = two_temperatures(0.8)
     needed, deciding = ch.plan_entries(tables, ch.Needs((562.5e6,)), 0.0)
-    cold_end = pll.search(model, 11, 1, -40.0)
-    hot_end = pll.search(model, 11, 1, 125.0)
+    cold_end = pll.search(model, 11, 1, -40.0).band
+    hot_end = pll.search(model, 11, 1, 125.0).band
     walked = set(ch.walk(tables[125.0], cold_end, 562.5e6, True)[0])
     assert all(cold_end in entries for entries in needed[-40.0])
     assert all(walked | {hot_end} <= entries for entries in needed[125.0])
