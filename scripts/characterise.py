@@ -74,12 +74,23 @@ def parse_values(log, names):
 
 # OSCILLATOR, PUMP AND FILTER AT THE CORNER
 class Oscillator:
-    """Frequency of one band at one control voltage, on the osc bench's circuit."""
+    """Frequency of one band at one control voltage, on the osc bench's circuit.
 
-    def __init__(self, corner):
+    FLOORS holds (band, vctrl, frequency) rows from other runs, such as the bias ladder's probe.
+    They only plan how long a run must be.
+    """
+
+    # The frequency comes from rises 4 to 12 of P0 after the kick. The first rise comes within
+    # a period and the early periods run about 1.5 % long, so two spare periods hold them.
+    FIRST_RISE, LAST_RISE = 4, 12
+    SPARE_PERIODS = 2
+    FULL_RUN = 40 / F_TARGET
+
+    def __init__(self, corner, floors=()):
         self.corner = corner
         self.runs = 0
         self.known = {}
+        self.floors = {(band, round(vctrl, 5)): frequency for band, vctrl, frequency in floors}
 
     def frequency(self, band, vctrl):
         key = (band, round(vctrl, 5))
@@ -88,23 +99,36 @@ class Oscillator:
         return self.known[key]
 
     def simulate(self, band, vctrl):
-        self.runs += 1
+        """The planned run, and a run of the full length when that one holds too few rises."""
+        planned = self.run_length(band, vctrl, {**self.floors, **self.known})
+        for stop in dict.fromkeys([planned, self.FULL_RUN]):
+            self.runs += 1
+            edges = self.rises(band, vctrl, stop)
+            if len(edges) >= self.LAST_RISE:
+                first, last = edges[self.FIRST_RISE - 1], edges[self.LAST_RISE - 1]
+                return (self.LAST_RISE - self.FIRST_RISE) / (last - first)
+        raise BenchError(f"band {band} at {vctrl:.4f} V gave {len(edges)} rising edges in "
+                         f"{self.FULL_RUN * 1e9:.0f} ns, {self.LAST_RISE} are needed")
+
+    def rises(self, band, vctrl, stop):
         vdd = self.corner.vdd
-        stop = 40 / F_TARGET
+        step = 1 / F_TARGET / 50
         deck = osc.circuit(vdd, self.corner.header, self.corner.cells, f"VCT VSRC 0 {vctrl:.5f}",
                            osc.code_levels(band, vdd), osc.kicked(vctrl, vdd))
         deck += "\n".join([
             ".control",
             "set num_threads=1",
-            f"tran {1 / F_TARGET / 50:.4g} {stop:.4g} 0 {1 / F_TARGET / 50:.4g}",
-            f"meas tran tspan trig v(p0) val={vdd / 2} rise=4 targ v(p0) val={vdd / 2} rise=12",
-            "let freq = 8 / tspan",
-            "print freq",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+            "wrdata p0.txt v(p0)",
             ".endc",
             ".end",
         ]) + "\n"
-        log = spice.run(deck, self.corner.folder / "osc", f"osc{self.runs:02d}")
-        return parse_values(log, ["freq"])["freq"]
+        folder = self.corner.folder / "osc" / f"run{self.runs:02d}"
+        spice.run(deck, folder, "osc")
+        wave = spice.read_wrdata(folder / "p0.txt", ["v(p0)"])
+        return measure.rising_edges(wave["time"], wave["v(p0)"], vdd / 2)
 
     def search(self, vctrl):
         """Six-step successive approximation on the band, then the nearer neighbour."""
@@ -119,6 +143,21 @@ class Oscillator:
             if abs(high - F_TARGET) < abs(low - F_TARGET):
                 return band + 1, high
         return band, low
+
+    @classmethod
+    def run_length(cls, band, vctrl, known):
+        """Length of a run that holds LAST_RISE rises of BAND at VCTRL.
+
+        A band runs faster than every band below it, so the fastest lower band known at the same
+        control voltage bounds its period. Without one the run takes the full length.
+        """
+        lower = [frequency for (other, level), frequency in known.items()
+                 if other < band and level == round(vctrl, 5)]
+        if not lower:
+            return cls.FULL_RUN
+        if max(lower) <= 0:
+            raise BenchError(f"a known frequency below band {band} is not positive")
+        return min((cls.LAST_RISE + cls.SPARE_PERIODS) / max(lower), cls.FULL_RUN)
 
 
 def pump_current(corner, vctrl, icp):
@@ -152,8 +191,8 @@ def filter_values(corner):
 
 def locked_setting(corner):
     """Band nearest 562.5 MHz at VPRE, the VCTRL that gives 562.5 MHz in it, and the pump setting."""
-    osc_bench = Oscillator(corner)
-    (vlo, vpre, vhi), _ = start_probes(corner)
+    (vlo, vpre, vhi), (slowest, _) = start_probes(corner)
+    osc_bench = Oscillator(corner, [(0, vpre, slowest)])
     band, f_pre = osc_bench.search(vpre)
     f_lo = osc_bench.frequency(band, vlo)
     f_hi = osc_bench.frequency(band, vhi)

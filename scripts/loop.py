@@ -91,9 +91,10 @@ class Corner:
         self.standins = list(standins)
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def deck(self, title, body):
+    def deck(self, title, body, options=""):
         core = ROOT / "top" / "dravik_core.spice"
-        return (f"{title}\n{self.header}\n{self.cells}.include {core}\n.options method=trap\n\n"
+        return (f"{title}\n{self.header}\n{self.cells}.include {core}\n"
+                f".options {' '.join(['method=trap', options]).strip()}\n\n"
                 f"{body}\n.end\n")
 
 
@@ -166,7 +167,7 @@ def transient_lines(step, stop, saved, data="loop.dat"):
     ]
 
 
-def loop_deck(corner, setting, first_ref, hold_release, stop):
+def loop_deck(corner, setting, first_ref, hold_release, stop, options=""):
     """The whole loop from preset codes and VCTRL; FIRST_REF None holds REF and the loop open."""
     lines = [
         *loop_sources(corner, setting, first_ref, hold_release, stop),
@@ -183,7 +184,7 @@ def loop_deck(corner, setting, first_ref, hold_release, stop):
     ]
     title = (f"whole loop at band {setting.band}, N {setting.n} m {setting.m}, "
              f"stand-ins: {', '.join(corner.standins) or 'none'}")
-    return corner.deck(title, "\n".join(lines))
+    return corner.deck(title, "\n".join(lines), options)
 
 
 # ANALYSIS
@@ -214,14 +215,20 @@ def analyse(ref_edges, div_edges, out_edges, first_ref):
 
 
 # RUNS
-def probe(corner, setting):
-    """DIV edge that starts a run, from a probe with the loop held open, and the next edge's gap in UI."""
-    probe_stop = RESET_RELEASE + PROBE_CYCLES * T_REF
-    deck = loop_deck(corner, setting, None, probe_stop + 1e-9, probe_stop)
+def probe_edges(corner, setting, cycles=PROBE_CYCLES, options=""):
+    """DIV edges after the hold lead, from a probe of CYCLES reference cycles past the reset with
+    the loop held open and the run's simulator OPTIONS."""
+    probe_stop = RESET_RELEASE + cycles * T_REF
+    deck = loop_deck(corner, setting, None, probe_stop + 1e-9, probe_stop, options)
     spice.run(deck, corner.folder / "probe", "probe", timeout=4 * 3600)
     data = spice.read_wrdata(corner.folder / "probe" / "loop.dat", SAVED)
     div = measure.rising_edges(data["time"], data["v(div)"], corner.vdd / 2)
-    div = div[div > RESET_RELEASE + HOLD_LEAD + 1e-9]
+    return div[div > RESET_RELEASE + HOLD_LEAD + 1e-9]
+
+
+def probe(corner, setting):
+    """DIV edge that starts a run, from a probe with the loop held open, and the next edge's gap in UI."""
+    div = probe_edges(corner, setting)
     if len(div) < 2:
         raise BenchError(f"the open-loop probe gave {len(div)} divider edges")
     return div[0], (div[1] - div[0]) / T_REF

@@ -105,10 +105,10 @@ def main(argv=None):
     corner = loop.Corner(args.corner, args.out)
 
     # BAND AND FIT
-    levels = ring_fit.ladder(corner)
-    oscillator = characterise.Oscillator(corner)
-    band, _ = oscillator.search(levels[1])
-    fit = ring_fit.characterise(corner, band, levels, loop.F_TARGET, WORKERS)
+    levels, slowest = ring_fit.ladder(corner)
+    oscillator = characterise.Oscillator(corner, [(0, levels[1], slowest)])
+    band, f_band = oscillator.search(levels[1])
+    fit = ring_fit.characterise(corner, band, levels, loop.F_TARGET, f_band, WORKERS)
     f_lo, _, f_hi = fit.level_frequencies()
     delta = icp_table.delta_count(float(f_lo), float(f_hi), loop.N_INT, loop.M_FRAC)
     setting = loop.Setting(band, fit.vctrl_lock, icp=icp_table.pick(delta))

@@ -10,10 +10,13 @@ import measure
 import osc
 import spice
 
-POINTS = 5
+# VLO, VPRE and VHI. The quadratics through them pass within 0.015 % of two more points halfway
+# between, at tt.
+POINTS = 3
 # The ring's period settles within 0.1 % by its 12th cycle from the kick, so the count starts there
-PERIODS = 30
-FIRST_EDGE, LAST_EDGE = 12, 24
+FIRST_EDGE, LAST_EDGE = 12, 20
+# A run lasts two periods past the last edge counted, at the frequency planned for it
+SPARE_PERIODS = 2
 AC_HZ = 10e6
 # The locked VREG may lie a quarter of the measured span outside it before the fit is refused
 REACH = 0.25
@@ -95,7 +98,7 @@ def netlist_text(corner):
     return "\n".join(text)
 
 
-def point_deck(corner, band, vctrl):
+def point_deck(corner, band, vctrl, stop):
     """The osc bench's circuit, with a zero-volt source in series with the ring's supply."""
     vdd = corner.vdd
     deck = osc.circuit(vdd, corner.header, corner.cells, f"VCT VSRC 0 {vctrl:.5f}",
@@ -116,7 +119,7 @@ def point_deck(corner, band, vctrl):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
-        f"tran {step:.4g} {PERIODS * 50 * step:.4g} 0 {step:.4g}",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         "wrdata point.dat v(p0) v(vreg) i(vring_supply)",
         ".endc",
         ".end",
@@ -193,10 +196,23 @@ def fit(band, points, target, csupply):
 
 
 # RUNS
-def measure_point(corner, band, vctrl, index):
+def run_length(expected):
+    """Length of a run that holds LAST_EDGE rising edges of a ring at EXPECTED Hz."""
+    if not expected > 0:
+        raise FitError(f"a run cannot be planned at {expected} Hz")
+    return (LAST_EDGE + SPARE_PERIODS) / expected
+
+
+def measure_point(corner, band, vctrl, index, expected):
+    """One fit point from a run planned at EXPECTED Hz, run again twice as long when the ring is slower."""
     folder = corner.folder / "ring_fit" / f"point{index}"
-    spice.run(point_deck(corner, band, vctrl), folder, "point")
-    wave = spice.read_wrdata(folder / "point.dat", ["v(p0)", "v(vreg)", "i(vring_supply)"])
+    stop = run_length(expected)
+    for _ in range(2):
+        spice.run(point_deck(corner, band, vctrl, stop), folder, "point")
+        wave = spice.read_wrdata(folder / "point.dat", ["v(p0)", "v(vreg)", "i(vring_supply)"])
+        if len(measure.rising_edges(wave["time"], wave["v(p0)"], corner.vdd / 2)) >= LAST_EDGE:
+            break
+        stop *= 2
     frequency, vreg, current = cycle_figures(wave["time"], wave["v(p0)"], wave["v(vreg)"],
                                              wave["i(vring_supply)"], corner.vdd / 2)
     return vctrl, vreg, frequency, current
@@ -215,12 +231,12 @@ def printed(log, name):
 
 
 def ladder(corner):
-    """VLO, VPRE and VHI from the osc bench's probe of the slowest band."""
-    levels, _ = osc.probe(corner.vdd, corner.folder / "ring_fit", corner.header, corner.cells,
-                          osc.START_BANDS[0])
+    """VLO, VPRE and VHI, and the slowest band's frequency at VPRE, from the osc bench's probe."""
+    levels, slowest = osc.probe(corner.vdd, corner.folder / "ring_fit", corner.header,
+                                corner.cells, osc.START_BANDS[0])
     if not 0 < levels[0] < levels[1] < levels[2] < corner.vdd:
         raise FitError(f"bias ladder out of order: {levels}")
-    return levels
+    return levels, slowest
 
 
 def supply_capacitance(corner, band, vreg):
@@ -230,12 +246,18 @@ def supply_capacitance(corner, band, vreg):
     return printed(log, "c_supply")
 
 
-def characterise(corner, band, levels, target, workers=2):
-    """Five transistor runs at BAND, at VLO, VPRE, VHI and halfway between them, then the supply
-    capacitance at the locked VREG."""
-    controls = np.interp(np.linspace(0, 2, POINTS), [0, 1, 2], levels)
+def characterise(corner, band, levels, target, expected, workers=2):
+    """Transistor runs at BAND at VLO, VPRE and VHI, then the supply capacitance at the locked VREG.
+
+    EXPECTED is the band's frequency at VPRE from the search. The runs at VPRE and VHI are
+    planned from it, and the run at VLO from the line through their results.
+    """
+    vlo, vpre, vhi = levels
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        points = list(pool.map(lambda item: measure_point(corner, band, item[1], item[0]),
-                               enumerate(controls)))
+        middle, top = pool.map(lambda item: measure_point(corner, band, item[1], item[0], expected),
+                               [(1, vpre), (2, vhi)])
+    slope = (top[2] - middle[2]) / (vhi - vpre)
+    bottom = measure_point(corner, band, vlo, 0, middle[2] - slope * (vpre - vlo))
+    points = [bottom, middle, top]
     rough = fit(band, points, target, 1e-12)
     return fit(band, points, target, supply_capacitance(corner, band, rough.v0))

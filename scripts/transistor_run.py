@@ -9,6 +9,13 @@ import spice
 
 CYCLES = 10
 POWER_CYCLES = 8
+# The first DIV edge after the hold lead comes within a DIV period, about one reference period,
+# so a probe of 1.5 reference cycles past the reset holds it. A slower ring gets the longer probe.
+ANCHOR_CYCLES = 1.5
+# reltol 3e-3 takes a fifth of the Newton iterations out of the run and moves power_mw by 0.01 % at
+# tt, where the default reltol is itself 0.5 % from a run at 1e-4. The probe runs with the same
+# options, so that its DIV edge is the run's.
+OPTIONS = "reltol=3e-3"
 
 
 def analyse(t, data, vdd, first_ref, n, m):
@@ -32,17 +39,25 @@ def analyse(t, data, vdd, first_ref, n, m):
     }
 
 
+def anchor(corner, setting):
+    """First DIV edge after the hold lead, from the short probe or, failing that, the long one."""
+    for cycles in (ANCHOR_CYCLES, loop.PROBE_CYCLES):
+        div = loop.probe_edges(corner, setting, cycles, OPTIONS)
+        if len(div):
+            return div[0]
+    raise lock_figures.LockError("the open-loop probe gave no divider edge")
+
+
 def run(corner, setting, step_ui=loop.STEP_UI):
     """Probe for the DIV edge with the loop held, then ten cycles with REF STEP_UI behind it."""
     started = time.time()
-    anchor, gap = loop.probe(corner, setting)
-    first_ref = anchor + step_ui * loop.T_REF
+    first_div = anchor(corner, setting)
+    first_ref = first_div + step_ui * loop.T_REF
     stop = first_ref + (CYCLES + 0.5) * loop.T_REF
-    deck = loop.loop_deck(corner, setting, first_ref, anchor - loop.HOLD_LEAD, stop)
+    deck = loop.loop_deck(corner, setting, first_ref, first_div - loop.HOLD_LEAD, stop, OPTIONS)
     folder = corner.folder / "transistor"
     spice.run(deck, folder, "transistor", timeout=4 * 3600)
     data = spice.read_wrdata(folder / "loop.dat", loop.SAVED)
     result = analyse(data["time"], data, corner.vdd, first_ref, setting.n, setting.m)
-    result["probe_gap_ui"] = gap
     result["wall_s"] = time.time() - started
     return result

@@ -164,3 +164,64 @@ def test_band_table_plans_the_first_sweep_from_both_probes(tmp_path, monkeypatch
     assert planned[1][2] == ch.osc.NEXT_MARGIN
     assert table.shape == (64, 3)
     assert table[0, 2] == pytest.approx(502e6)
+
+
+# OSCILLATOR RUN LENGTH
+Osc = ch.Oscillator
+
+
+def test_a_run_is_planned_from_the_fastest_band_below():
+    known = {(0, 0.7): 300e6, (32, 0.7): 450e6, (48, 0.7): 630e6, (40, 0.68): 520e6}
+    stop = Osc.run_length(40, 0.7, known)
+    assert stop == pytest.approx((Osc.LAST_RISE + Osc.SPARE_PERIODS) / 450e6)
+    swapped = {(0, 0.7): 450e6, (32, 0.7): 300e6}
+    assert Osc.run_length(40, 0.7, swapped) == pytest.approx(stop)
+
+
+def test_a_band_with_nothing_known_below_takes_the_full_run():
+    assert Osc.run_length(0, 0.7, {(0, 0.7): 300e6}) == Osc.FULL_RUN
+    assert Osc.run_length(40, 0.7, {(32, 0.68): 450e6}) == Osc.FULL_RUN
+    assert Osc.run_length(40, 0.7, {(32, 0.7): 100e6}) == Osc.FULL_RUN
+
+
+def test_a_band_below_with_no_frequency_fails():
+    with pytest.raises(ch.BenchError):
+        Osc.run_length(40, 0.7, {(32, 0.7): 0.0})
+
+
+def rising(frequency, stop, first=0.4):
+    """Rise times of a clock at FREQUENCY, the first at FIRST of a period, until STOP."""
+    return (first + np.arange(int(stop * frequency + 1))) / frequency
+
+
+def oscillator(monkeypatch, frequency, floors):
+    runs = []
+
+    def rises(self, band, vctrl, stop):
+        runs.append(stop)
+        edges = rising(frequency, stop)
+        return edges[edges < stop]
+
+    monkeypatch.setattr(Osc, "rises", rises)
+    return Osc(corner=None, floors=floors), runs
+
+
+def test_the_frequency_comes_from_rises_four_to_twelve(monkeypatch):
+    bench, runs = oscillator(monkeypatch, 560e6, [(0, 0.7, 300e6)])
+    assert bench.frequency(32, 0.7) == pytest.approx(560e6, rel=1e-9)
+    assert runs == [pytest.approx(14 / 300e6)]
+    assert bench.frequency(32, 0.7) == pytest.approx(560e6, rel=1e-9)
+    assert bench.runs == 1
+
+
+def test_a_band_slower_than_planned_runs_again_at_full_length(monkeypatch):
+    bench, runs = oscillator(monkeypatch, 200e6, [(0, 0.7, 450e6)])
+    assert bench.frequency(32, 0.7) == pytest.approx(200e6, rel=1e-9)
+    assert runs == [pytest.approx(14 / 450e6), Osc.FULL_RUN]
+
+
+def test_a_ring_too_slow_for_the_full_run_fails(monkeypatch):
+    bench, runs = oscillator(monkeypatch, 100e6, [])
+    with pytest.raises(ch.BenchError, match="rising edges"):
+        bench.frequency(32, 0.7)
+    assert runs == [Osc.FULL_RUN]

@@ -102,3 +102,75 @@ def test_printed_values_are_read_and_garbled_ones_fail():
         ring_fit.printed(log, "v(vhi)")
     with pytest.raises(ring_fit.FitError):
         ring_fit.printed("c_supply = nan(ind)x\n", "c_supply")
+
+
+# RUN PLANNING
+def test_a_run_holds_the_edges_counted_and_two_spare_periods():
+    assert ring_fit.run_length(500e6) == pytest.approx(22 / 500e6)
+    with pytest.raises(ring_fit.FitError):
+        ring_fit.run_length(0.0)
+
+
+class FakeCorner:
+    vdd = 1.2
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def fake_ring(monkeypatch, frequency):
+    """spice.run and read_wrdata of a ring at FREQUENCY that runs until the deck's stop time."""
+    stops = []
+
+    def run(deck, folder, name):
+        tran = [line for line in deck.splitlines() if line.startswith("tran ")][0]
+        stops.append(float(tran.split()[2]))
+
+    def read(path, names):
+        t = np.linspace(0, stops[-1], int(stops[-1] * frequency * 200) + 2)
+        return {"time": t, "v(p0)": square(frequency, t - 0.1e-9), "v(vreg)": np.full_like(t, 0.93),
+                "i(vring_supply)": np.full_like(t, 0.42e-3)}
+
+    monkeypatch.setattr(ring_fit, "point_deck", lambda corner, band, vctrl, stop: f"tran 1p {stop:.6g}\n")
+    monkeypatch.setattr(ring_fit.spice, "run", run)
+    monkeypatch.setattr(ring_fit.spice, "read_wrdata", read)
+    return stops
+
+
+def test_a_point_is_read_from_a_run_planned_at_its_frequency(monkeypatch, tmp_path):
+    stops = fake_ring(monkeypatch, 550e6)
+    vctrl, vreg, frequency, current = ring_fit.measure_point(FakeCorner(tmp_path), 44, 0.7, 1, 550e6)
+    assert (vctrl, vreg, current) == pytest.approx((0.7, 0.93, 0.42e-3))
+    assert frequency == pytest.approx(550e6, rel=1e-3)
+    assert stops == [pytest.approx(22 / 550e6, rel=1e-5)]
+
+
+def test_a_ring_slower_than_planned_runs_again_twice_as_long(monkeypatch, tmp_path):
+    stops = fake_ring(monkeypatch, 400e6)
+    frequency = ring_fit.measure_point(FakeCorner(tmp_path), 44, 0.7, 1, 550e6)[2]
+    assert frequency == pytest.approx(400e6, rel=1e-3)
+    assert stops == [pytest.approx(22 / 550e6, rel=1e-5), pytest.approx(44 / 550e6, rel=1e-5)]
+
+
+def test_a_ring_far_slower_than_planned_fails(monkeypatch, tmp_path):
+    fake_ring(monkeypatch, 200e6)
+    with pytest.raises(ring_fit.FitError):
+        ring_fit.measure_point(FakeCorner(tmp_path), 44, 0.7, 1, 550e6)
+
+
+def test_the_low_point_is_planned_from_the_line_through_the_others(monkeypatch):
+    table = points()[[0, 2, 4]]
+    planned = {}
+
+    def measure_point(corner, band, vctrl, index, expected):
+        planned[index] = expected
+        return tuple(table[index])
+
+    monkeypatch.setattr(ring_fit, "measure_point", measure_point)
+    monkeypatch.setattr(ring_fit, "supply_capacitance", lambda corner, band, vreg: 0.14e-12)
+    levels = table[:, 0]
+    fit = ring_fit.characterise(None, 44, levels, TARGET, 560e6)
+    slope = (table[2, 2] - table[1, 2]) / (levels[2] - levels[1])
+    assert planned[1] == planned[2] == 560e6
+    assert planned[0] == pytest.approx(table[1, 2] - slope * (levels[1] - levels[0]))
+    assert fit.level_frequencies() == pytest.approx(table[:, 2])

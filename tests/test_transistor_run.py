@@ -66,3 +66,33 @@ def test_a_run_short_of_ten_cycles_fails():
     cut = {name: values[keep] for name, values in data.items()}
     with pytest.raises(ValueError):
         transistor_run.analyse(t[keep], cut, VDD, first_ref, 11, 1)
+
+
+# ANCHOR
+def probes(monkeypatch, edges_by_cycles):
+    asked = []
+
+    def probe_edges(corner, setting, cycles, options):
+        asked.append(cycles)
+        return np.array(edges_by_cycles.get(cycles, []))
+
+    monkeypatch.setattr(transistor_run.loop, "probe_edges", probe_edges)
+    return asked
+
+
+def test_the_short_probe_gives_the_anchor(monkeypatch):
+    asked = probes(monkeypatch, {transistor_run.ANCHOR_CYCLES: [16.1e-9]})
+    assert transistor_run.anchor(None, None) == pytest.approx(16.1e-9)
+    assert asked == [transistor_run.ANCHOR_CYCLES]
+
+
+def test_a_slow_divider_gets_the_long_probe(monkeypatch):
+    asked = probes(monkeypatch, {transistor_run.loop.PROBE_CYCLES: [36.1e-9, 56.1e-9]})
+    assert transistor_run.anchor(None, None) == pytest.approx(36.1e-9)
+    assert asked == [transistor_run.ANCHOR_CYCLES, transistor_run.loop.PROBE_CYCLES]
+
+
+def test_no_divider_edge_fails(monkeypatch):
+    probes(monkeypatch, {})
+    with pytest.raises(transistor_run.lock_figures.LockError):
+        transistor_run.anchor(None, None)
