@@ -32,6 +32,7 @@ HOLD_LEAD = 3e-9
 STEP_UI = 0.1
 # two DIV edges after the hold lead, whatever the counter's phase at reset
 PROBE_CYCLES = 3
+ANCHOR_AFTER = RESET_RELEASE + HOLD_LEAD + 1e-9
 SETTLE = 2.5e-6
 WINDOW_CYCLES = 32
 LOCK_PPM = 100
@@ -151,8 +152,11 @@ def loop_sources(corner, setting, first_ref, hold_release, stop):
     ]
 
 
-def transient_lines(step, stop, saved, data="loop.dat"):
-    """Control block of a loop run: one thread, full digits, the SAVED vectors to DATA."""
+def transient_lines(step, stop, saved, data="loop.dat", halt=""):
+    """Control block of a loop run: one thread, full digits, the SAVED vectors to DATA.
+
+    HALT is a 'stop when' line that ends the run early when its condition is met.
+    """
     return [
         ".control",
         "set num_threads=1",
@@ -160,6 +164,7 @@ def transient_lines(step, stop, saved, data="loop.dat"):
         "set wr_vecnames",
         "option numdgt=10",
         f"save {' '.join(saved)}",
+        *([halt] if halt else []),
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         f"wrdata {data} {' '.join(saved)}",
         "rusage all",
@@ -167,7 +172,7 @@ def transient_lines(step, stop, saved, data="loop.dat"):
     ]
 
 
-def loop_deck(corner, setting, first_ref, hold_release, stop, options=""):
+def loop_deck(corner, setting, first_ref, hold_release, stop, options="", halt=""):
     """The whole loop from preset codes and VCTRL; FIRST_REF None holds REF and the loop open."""
     lines = [
         *loop_sources(corner, setting, first_ref, hold_release, stop),
@@ -180,7 +185,7 @@ def loop_deck(corner, setting, first_ref, hold_release, stop, options=""):
         f".ic v(xcore.vctrl)={setting.vctrl:.5f} v({FILTER_NODE})={setting.vctrl:.5f}",
         osc.kicked(setting.vctrl, corner.vdd, prefix="xcore.", control_nodes=False),
         "",
-        *transient_lines(1 / F_TARGET / 50, stop, SAVED),
+        *transient_lines(1 / F_TARGET / 50, stop, SAVED, halt=halt),
     ]
     title = (f"whole loop at band {setting.band}, N {setting.n} m {setting.m}, "
              f"stand-ins: {', '.join(corner.standins) or 'none'}")
@@ -215,15 +220,20 @@ def analyse(ref_edges, div_edges, out_edges, first_ref):
 
 
 # RUNS
-def probe_edges(corner, setting, cycles=PROBE_CYCLES, options=""):
+def probe_edges(corner, setting, cycles=PROBE_CYCLES, options="", first=False):
     """DIV edges after the hold lead, from a probe of CYCLES reference cycles past the reset with
-    the loop held open and the run's simulator OPTIONS."""
+    the loop held open and the run's simulator OPTIONS.
+
+    With FIRST the probe ends at the first time point after the hold lead where DIV is above
+    half VDD. That is the first rising edge, unless DIV was already high when the lead ended.
+    """
     probe_stop = RESET_RELEASE + cycles * T_REF
-    deck = loop_deck(corner, setting, None, probe_stop + 1e-9, probe_stop, options)
+    halt = f"stop when time > {ANCHOR_AFTER:.6g} when v(div) > {corner.vdd / 2:g}" if first else ""
+    deck = loop_deck(corner, setting, None, probe_stop + 1e-9, probe_stop, options, halt)
     spice.run(deck, corner.folder / "probe", "probe", timeout=4 * 3600)
     data = spice.read_wrdata(corner.folder / "probe" / "loop.dat", SAVED)
     div = measure.rising_edges(data["time"], data["v(div)"], corner.vdd / 2)
-    return div[div > RESET_RELEASE + HOLD_LEAD + 1e-9]
+    return div[div > ANCHOR_AFTER]
 
 
 def probe(corner, setting):

@@ -118,7 +118,7 @@ def probe(corner, setting, fit):
     spice.run(settling_deck(corner, setting, fit, None, stop + 1e-9, stop), folder, "probe")
     data = spice.read_wrdata(folder / "settling.dat", SAVED)
     div = measure.rising_edges(data["time"], data["v(div)"], corner.vdd / 2)
-    div = div[div > loop.RESET_RELEASE + loop.HOLD_LEAD + 1e-9]
+    div = div[div > loop.ANCHOR_AFTER]
     if len(div) < 1:
         raise SettlingError("the settling probe gave no divider edge")
     return div[0]

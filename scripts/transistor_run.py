@@ -10,7 +10,8 @@ import spice
 CYCLES = 10
 POWER_CYCLES = 8
 # The first DIV edge after the hold lead comes within a DIV period, about one reference period,
-# so a probe of 1.5 reference cycles past the reset holds it. A slower ring gets the longer probe.
+# so a probe of 1.5 reference cycles past the reset holds it. The probe stops at that edge, and
+# when DIV was high as the lead ended, or the ring is slower, the longer probe runs.
 ANCHOR_CYCLES = 1.5
 # reltol 3e-3 takes a fifth of the Newton iterations out of the run and moves power_mw by 0.01 % at
 # tt, where the default reltol is itself 0.5 % from a run at 1e-4. The probe runs with the same
@@ -40,9 +41,9 @@ def analyse(t, data, vdd, first_ref, n, m):
 
 
 def anchor(corner, setting):
-    """First DIV edge after the hold lead, from the short probe or, failing that, the long one."""
-    for cycles in (ANCHOR_CYCLES, loop.PROBE_CYCLES):
-        div = loop.probe_edges(corner, setting, cycles, OPTIONS)
+    """First DIV edge after the hold lead, from the probe that stops at it or, failing that, the long one."""
+    for cycles, first in ((ANCHOR_CYCLES, True), (loop.PROBE_CYCLES, False)):
+        div = loop.probe_edges(corner, setting, cycles, OPTIONS, first)
         if len(div):
             return div[0]
     raise lock_figures.LockError("the open-loop probe gave no divider edge")

@@ -119,3 +119,10 @@ def test_pump_setting_follows_oscillator_gain():
 def test_pump_setting_needs_a_gain():
     with pytest.raises(loop.BenchError):
         loop.pump_setting(0.0)
+
+
+def test_a_halted_run_stops_before_its_transient():
+    halt = "stop when time > 1.4e-08 when v(div) > 0.6"
+    lines = loop.transient_lines(35e-12, 40e-9, ["v(div)"], halt=halt)
+    assert lines.index(halt) == lines.index("tran 3.5e-11 4e-08 0 3.5e-11") - 1
+    assert not any(line.startswith("stop") for line in loop.transient_lines(35e-12, 40e-9, ["v(div)"]))

@@ -72,24 +72,24 @@ def test_a_run_short_of_ten_cycles_fails():
 def probes(monkeypatch, edges_by_cycles):
     asked = []
 
-    def probe_edges(corner, setting, cycles, options):
-        asked.append(cycles)
+    def probe_edges(corner, setting, cycles, options, first):
+        asked.append((cycles, first))
         return np.array(edges_by_cycles.get(cycles, []))
 
     monkeypatch.setattr(transistor_run.loop, "probe_edges", probe_edges)
     return asked
 
 
-def test_the_short_probe_gives_the_anchor(monkeypatch):
+def test_the_probe_that_stops_at_the_edge_gives_the_anchor(monkeypatch):
     asked = probes(monkeypatch, {transistor_run.ANCHOR_CYCLES: [16.1e-9]})
     assert transistor_run.anchor(None, None) == pytest.approx(16.1e-9)
-    assert asked == [transistor_run.ANCHOR_CYCLES]
+    assert asked == [(transistor_run.ANCHOR_CYCLES, True)]
 
 
-def test_a_slow_divider_gets_the_long_probe(monkeypatch):
+def test_a_divider_high_as_the_lead_ends_gets_the_long_probe(monkeypatch):
     asked = probes(monkeypatch, {transistor_run.loop.PROBE_CYCLES: [36.1e-9, 56.1e-9]})
     assert transistor_run.anchor(None, None) == pytest.approx(36.1e-9)
-    assert asked == [transistor_run.ANCHOR_CYCLES, transistor_run.loop.PROBE_CYCLES]
+    assert asked == [(transistor_run.ANCHOR_CYCLES, True), (transistor_run.loop.PROBE_CYCLES, False)]
 
 
 def test_no_divider_edge_fails(monkeypatch):
