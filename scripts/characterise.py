@@ -137,12 +137,55 @@ class Oscillator:
             trial = band | 1 << bit
             if self.frequency(trial, vctrl) <= F_TARGET:
                 band = trial
-        low = self.frequency(band, vctrl)
+        return self.nearer(band, vctrl)
+
+    def nearer(self, band, vctrl):
+        """BAND or the band above, whichever runs nearer 562.5 MHz."""
+        below = self.frequency(band, vctrl)
         if band < 63:
-            high = self.frequency(band + 1, vctrl)
-            if abs(high - F_TARGET) < abs(low - F_TARGET):
-                return band + 1, high
-        return band, low
+            above = self.frequency(band + 1, vctrl)
+            if abs(above - F_TARGET) < abs(below - F_TARGET):
+                return band + 1, above
+        return band, below
+
+    def nearest(self, vctrl):
+        """The band that search() ends at on a ring whose frequency rises with the band, from fewer runs.
+
+        The search ends at the highest band at or below 562.5 MHz (band 0 when there is none) and
+        takes the nearer of it and the band above, so only that pair has to be found. After band
+        32, the search's own first step, each run goes where the period, taken as straight in the
+        band between the known bands nearest 562.5 MHz, meets it. Should the runs show a band
+        slower than one below it, the search itself runs instead.
+        """
+        level = round(vctrl, 5)
+        self.frequency(32, vctrl)
+        while True:
+            measured = {band: f for (band, at), f in self.known.items() if at == level}
+            low = max([band for band, f in measured.items() if f <= F_TARGET], default=-1)
+            high = min([band for band, f in measured.items() if f > F_TARGET], default=64)
+            if high < low:
+                return self.search(vctrl)
+            if high == low + 1:
+                break
+            self.frequency(self.guess(level, low, high), vctrl)
+        return self.nearer(max(low, 0), vctrl)
+
+    def guess(self, level, low, high):
+        """The band strictly between LOW and HIGH where the straight period meets 562.5 MHz."""
+        known = {band: f for (band, at), f in {**self.floors, **self.known}.items() if at == level}
+        slower = sorted(band for band, f in known.items() if f <= F_TARGET)
+        faster = sorted(band for band, f in known.items() if f > F_TARGET)
+        pair = ([slower[-1], faster[0]] if slower and faster
+                else slower[-2:] if len(slower) >= 2 else faster[:2])
+        if len(pair) < 2:
+            estimate = (low + high) / 2
+        else:
+            (b1, f1), (b2, f2) = [(band, known[band]) for band in pair]
+            if f1 == f2:
+                estimate = (low + high) / 2
+            else:
+                estimate = b1 + (1 / F_TARGET - 1 / f1) / (1 / f2 - 1 / f1) * (b2 - b1)
+        return int(min(max(math.floor(estimate), low + 1), high - 1))
 
     @classmethod
     def run_length(cls, band, vctrl, known):

@@ -107,7 +107,7 @@ def main(argv=None):
     # BAND AND FIT
     levels, slowest = ring_fit.ladder(corner)
     oscillator = characterise.Oscillator(corner, [(0, levels[1], slowest)])
-    band, f_band = oscillator.search(levels[1])
+    band, f_band = oscillator.nearest(levels[1])
     fit = ring_fit.characterise(corner, band, levels, loop.F_TARGET, f_band, WORKERS)
     f_lo, _, f_hi = fit.level_frequencies()
     delta = icp_table.delta_count(float(f_lo), float(f_hi), loop.N_INT, loop.M_FRAC)

@@ -5,6 +5,8 @@ import pytest
 
 import characterise as ch
 
+F_TARGET = ch.F_TARGET
+
 
 def pump_log(up=7e-6, down=7.1e-6, skip=None):
     lines = []
@@ -225,3 +227,62 @@ def test_a_ring_too_slow_for_the_full_run_fails(monkeypatch):
     with pytest.raises(ch.BenchError, match="rising edges"):
         bench.frequency(32, 0.7)
     assert runs == [Osc.FULL_RUN]
+
+
+# BAND NEAREST 562.5 MHZ
+def table_oscillator(monkeypatch, table, floors=()):
+    """An oscillator whose band frequencies come from TABLE, counting the bands it runs."""
+    asked = []
+
+    def simulate(self, band, vctrl):
+        asked.append(band)
+        return table[band]
+
+    monkeypatch.setattr(Osc, "simulate", simulate)
+    return Osc(corner=None, floors=floors), asked
+
+
+def ring_table(slowest=280e6, fastest=760e6, bow=0.0):
+    """Band frequencies with the period straight in the band, bent by BOW."""
+    bands = np.arange(64)
+    period = 1 / slowest + (1 / fastest - 1 / slowest) * bands / 63
+    return 1 / (period * (1 + bow * np.sin(np.pi * bands / 63)))
+
+
+@pytest.mark.parametrize("slowest, fastest, bow", [
+    (280e6, 760e6, 0.0), (280e6, 760e6, 0.05), (280e6, 760e6, -0.05), (400e6, 900e6, 0.02),
+    (200e6, 580e6, 0.0), (570e6, 900e6, 0.0), (300e6, 560e6, 0.0), (290e6, 700e6, -0.1)])
+def test_the_nearest_band_is_the_one_the_search_finds(monkeypatch, slowest, fastest, bow):
+    table = ring_table(slowest, fastest, bow)
+    bench, asked = table_oscillator(monkeypatch, table, [(0, 0.7, table[0] * 0.98)])
+    found = bench.nearest(0.7)
+    cheap = len(asked)
+    searched, _ = table_oscillator(monkeypatch, table)
+    assert found == searched.search(0.7)
+    assert cheap <= 5
+
+
+def test_a_ring_straight_in_period_takes_three_runs(monkeypatch):
+    table = ring_table()
+    bench, asked = table_oscillator(monkeypatch, table, [(0, 0.7, table[0])])
+    band, _ = bench.nearest(0.7)
+    assert asked == [32, band - 1, band] or asked == [32, band, band + 1]
+
+
+def test_a_target_between_two_bands_takes_the_nearer(monkeypatch):
+    table = ring_table()
+    table[40], table[41] = F_TARGET - 1e6, F_TARGET + 3e6
+    bench, _ = table_oscillator(monkeypatch, np.maximum.accumulate(table))
+    assert bench.nearest(0.7)[0] == 40
+    table[40], table[41] = F_TARGET - 3e6, F_TARGET + 1e6
+    bench, _ = table_oscillator(monkeypatch, np.maximum.accumulate(table))
+    assert bench.nearest(0.7)[0] == 41
+
+
+def test_a_band_slower_than_one_below_hands_over_to_the_search(monkeypatch):
+    table = ring_table()
+    table[33] = 300e6
+    table[45] = 500e6
+    bench, asked = table_oscillator(monkeypatch, table, [(0, 0.7, table[0])])
+    searched, _ = table_oscillator(monkeypatch, table)
+    assert bench.nearest(0.7) == searched.search(0.7)

@@ -16,11 +16,28 @@ The whole transistor loop stays as `make loop-full CORNER=tt`, outside CI.
 ## Band, fit and pump setting
 
 The bench reads VLO, VPRE and VHI from the bias ladder at the operating point of the osc bench's
-circuit, and searches the band at VPRE as the logic does (six steps and the nearer neighbour).
-Five transistor runs of the osc bench's circuit at that band then set VCTRL to VLO, VPRE, VHI and
-halfway between them. Each gives the frequency of P0 over twelve cycles from the twelfth, by which
-the period has settled, and the mean VREG and mean ring current over the same cycles. The current
-is taken through a zero-volt source in series with the ring's VREG, so it is the ring's alone.
+circuit, and finds the band at VPRE that the logic's search (six steps and the nearer neighbour)
+would find. On a ring whose frequency rises with the band, that search ends at the highest band
+at or below 562.5 MHz and takes the nearer of it and the band above, so the bench measures only
+that pair. It runs band 32, the search's first step, and then the band where the period, taken
+as straight in the band between the two known bands nearest 562.5 MHz, meets the target. It
+goes on until two neighbouring bands bracket 562.5 MHz, which at tt takes three runs in all
+(bands 32, 42 and 43) where the search took six. Should a band run slower than one below it, the
+bench runs the search itself.
+
+Each run reads the band's frequency from rises 4 to 12 of P0 after the kick. It lasts two periods
+past the twelfth rise at the frequency of the fastest lower band already known at VPRE, since no
+band runs slower than the bands below it, and the ladder's probe gives band 0 to start with. A
+run that still holds fewer than twelve rises is run again for 40 periods at 562.5 MHz, the length
+every run used to take. A band therefore reads the same frequency as before, to ten digits at tt.
+
+Three transistor runs of the osc bench's circuit at that band then set VCTRL to VLO, VPRE and
+VHI. Each gives the frequency of P0 over eight cycles from the twelfth, by which the period has
+settled, and the mean VREG and mean ring current over the same cycles. The current is taken
+through a zero-volt source in series with the ring's VREG, so it is the ring's alone. The runs at
+VPRE and VHI last two periods past the twentieth rise at the band's frequency from the search,
+and the run at VLO at the frequency that the line through those two points gives there. A run
+with too few rises is run again twice as long.
 
 Quadratics in VREG are fitted to the frequency, the current and VCTRL. The locked VREG is where
 the frequency is 562.5 MHz, and the locked VCTRL follows from it. The ring's supply capacitance
@@ -63,8 +80,11 @@ given the run's own step from its first cycle to that mean.
 
 ## Transistor run
 
-A probe of three reference cycles with the loop held open finds the DIV edge, and the run starts
-REF 0.1 UI after it. It lasts ten reference cycles. The output cycles at the end of the spine
+A probe with the loop held open finds the first DIV edge after the hold lead, and the run starts
+REF 0.1 UI after it. The probe stops at that edge (a `stop when` condition on DIV after the
+lead), or at 1.5 reference cycles past the reset. When DIV was already high as the lead ended, or
+the probe saw no edge, a probe of three reference cycles runs instead. The run lasts ten
+reference cycles. Probe and run both use reltol 3e-3 (see CPU time below). The output cycles at the end of the spine
 between DIV edges must follow N + m/4: each period N or N + 1 cycles, and every four in a row
 4N + m (three periods of 11 and one of 12 for 11.25). The correction is read as in the settling
 run. power_mw is the mean supply power over the last eight cycles. The frequency monitor is not
