@@ -108,7 +108,10 @@ def main(argv=None):
     levels, slowest = ring_fit.ladder(corner)
     oscillator = characterise.Oscillator(corner, [(0, levels[1], slowest)])
     band, f_band = oscillator.nearest(levels[1])
+    searched = loop.cpu_seconds()
     fit = ring_fit.characterise(corner, band, levels, loop.F_TARGET, f_band, WORKERS)
+    print(f"CPU seconds: {searched:.0f} to band {band} in {oscillator.runs} runs, "
+          f"{loop.cpu_seconds() - searched:.0f} for the ring fit")
     f_lo, _, f_hi = fit.level_frequencies()
     delta = icp_table.delta_count(float(f_lo), float(f_hi), loop.N_INT, loop.M_FRAC)
     setting = loop.Setting(band, fit.vctrl_lock, icp=icp_table.pick(delta))

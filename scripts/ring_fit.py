@@ -10,11 +10,13 @@ import measure
 import osc
 import spice
 
-# VLO, VPRE and VHI. The quadratics through them pass within 0.015 % of two more points halfway
+# VLO, VPRE and VHI. The quadratics through them pass within 0.01 % of two more points halfway
 # between, at tt.
 POINTS = 3
-# The ring's period settles within 0.1 % by its 12th cycle from the kick, so the count starts there
-FIRST_EDGE, LAST_EDGE = 12, 20
+# The ring's period settles within 0.1 % by its 12th cycle from the kick, so the count starts there.
+# VREG still falls by a few tenths of a millivolt over the next cycles at ss, so the count runs
+# for twelve cycles.
+FIRST_EDGE, LAST_EDGE = 12, 24
 # A run lasts two periods past the last edge counted, at the frequency planned for it
 SPARE_PERIODS = 2
 AC_HZ = 10e6

@@ -106,7 +106,7 @@ def test_printed_values_are_read_and_garbled_ones_fail():
 
 # RUN PLANNING
 def test_a_run_holds_the_edges_counted_and_two_spare_periods():
-    assert ring_fit.run_length(500e6) == pytest.approx(22 / 500e6)
+    assert ring_fit.run_length(500e6) == pytest.approx(26 / 500e6)
     with pytest.raises(ring_fit.FitError):
         ring_fit.run_length(0.0)
 
@@ -142,14 +142,14 @@ def test_a_point_is_read_from_a_run_planned_at_its_frequency(monkeypatch, tmp_pa
     vctrl, vreg, frequency, current = ring_fit.measure_point(FakeCorner(tmp_path), 44, 0.7, 1, 550e6)
     assert (vctrl, vreg, current) == pytest.approx((0.7, 0.93, 0.42e-3))
     assert frequency == pytest.approx(550e6, rel=1e-3)
-    assert stops == [pytest.approx(22 / 550e6, rel=1e-5)]
+    assert stops == [pytest.approx(26 / 550e6, rel=1e-5)]
 
 
 def test_a_ring_slower_than_planned_runs_again_twice_as_long(monkeypatch, tmp_path):
     stops = fake_ring(monkeypatch, 400e6)
     frequency = ring_fit.measure_point(FakeCorner(tmp_path), 44, 0.7, 1, 550e6)[2]
     assert frequency == pytest.approx(400e6, rel=1e-3)
-    assert stops == [pytest.approx(22 / 550e6, rel=1e-5), pytest.approx(44 / 550e6, rel=1e-5)]
+    assert stops == [pytest.approx(26 / 550e6, rel=1e-5), pytest.approx(52 / 550e6, rel=1e-5)]
 
 
 def test_a_ring_far_slower_than_planned_fails(monkeypatch, tmp_path):

@@ -32,10 +32,10 @@ run that still holds fewer than twelve rises is run again for 40 periods at 562.
 every run used to take. A band therefore reads the same frequency as before, to ten digits at tt.
 
 Three transistor runs of the osc bench's circuit at that band then set VCTRL to VLO, VPRE and
-VHI. Each gives the frequency of P0 over eight cycles from the twelfth, by which the period has
+VHI. Each gives the frequency of P0 over twelve cycles from the twelfth, by which the period has
 settled, and the mean VREG and mean ring current over the same cycles. The current is taken
 through a zero-volt source in series with the ring's VREG, so it is the ring's alone. The runs at
-VPRE and VHI last two periods past the twentieth rise at the band's frequency from the search,
+VPRE and VHI last two periods past the twenty-fourth rise at the band's frequency from the search,
 and the run at VLO at the frequency that the line through those two points gives there. A run
 with too few rises is run again twice as long.
 
