@@ -21,9 +21,9 @@ would find. On a ring whose frequency rises with the band, that search ends at t
 at or below 562.5 MHz and takes the nearer of it and the band above, so the bench measures only
 that pair. It runs band 32, the search's first step, and then the band where the period, taken
 as straight in the band between the two known bands nearest 562.5 MHz, meets the target. It
-goes on until two neighbouring bands bracket 562.5 MHz, which at tt takes three runs in all
-(bands 32, 42 and 43) where the search took six. Should a band run slower than one below it, the
-bench runs the search itself.
+goes on until two neighbouring bands bracket 562.5 MHz, which took three runs at each corner
+(bands 32, 42 and 43 at tt) where the search took six. Should a band run slower than one below
+it, the bench runs the search itself.
 
 Each run reads the band's frequency from rises 4 to 12 of P0 after the kick. It lasts two periods
 past the twelfth rise at the frequency of the fastest lower band already known at VPRE, since no
@@ -93,47 +93,86 @@ built yet, so that figure leaves it out.
 ## Results
 
 Every figure is from the schematic, at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C) and ff (1.26 V,
--40 °C), made by `signoff sim signoff/dravik.toml loop --corner CORNER`. The fit figures come from
-the transistor runs on the osc bench's circuit and the block runs, the others from the run named.
+-40 °C), made by `signoff sim signoff/dravik.toml loop --corner CORNER` on the circuits of
+commit 3beb712. The fit figures come from the transistor runs on the osc bench's circuit and the
+block runs, the others from the run named.
 
 | Figure | Run | tt | ss | ff |
 |---|---|---|---|---|
-| Band | fit | 44 | 59 | 17 |
-| Locked VCTRL | fit | 0.7000 V | 0.6674 V | 0.7370 V |
-| Gain through the regulator | fit | 1815 MHz/V | 1908 MHz/V | 1586 MHz/V |
-| Gain count difference, pump setting | fit | 233, 1 | 230, 1 | 216, 2 |
+| Band | search | 43 | 58 | 16 |
+| Locked VCTRL | fit | 0.6990 V | 0.6697 V | 0.7359 V |
+| Gain through the regulator | fit | 1849 MHz/V | 1914 MHz/V | 1608 MHz/V |
+| Gain count difference, pump setting | fit | 237, 1 | 230, 1 | 219, 2 |
 | Pump up and down at lock | block runs | 4.49, 4.51 µA | 3.83, 3.85 µA | 6.48, 6.52 µA |
-| Ring current, supply capacitance | fit | 0.422 mA, 0.138 pF | 0.266 mA, 0.079 pF | 0.685 mA, 0.228 pF |
-| Cycles to a 1 % model residual, then the window | model | 123 + 32 | 142 + 32 | 102 + 32 |
-| lock_ppm | settling | 17.1 | 9.8 | 19.1 |
-| Phase error spread over the window | settling | 0.00055 UI | 0.00032 UI | 0.00061 UI |
-| Drift between the window's halves | settling | -0.00032 UI | -0.00015 UI | -0.00032 UI |
+| Ring current, supply capacitance | fit | 0.679 mA, 0.221 pF | 0.432 mA, 0.129 pF | 1.101 mA, 0.364 pF |
+| Cycles to a 1 % model residual, then the window | model | 122 + 32 | 141 + 32 | 101 + 32 |
+| lock_ppm | settling | 17.3 | 21.9 | 20.4 |
+| Phase error spread over the window | settling | 0.00055 UI | 0.00071 UI | 0.00065 UI |
+| Drift between the window's halves | settling | -0.00031 UI | -0.00039 UI | -0.00034 UI |
 | Slips | settling | 0 | 0 | 0 |
-| Correction, VCTRL move in two cycles from -0.10 UI | settling | right, -2.53 mV | right, -2.21 mV | right, -3.56 mV |
-| model_error_pct | settling and model | 1.68 % | 1.23 % | 1.07 % |
-| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | the same | the same |
-| Correction, VCTRL move in two cycles from -0.10 UI | transistor | right, -2.20 mV | right, -1.76 mV | right, -3.56 mV |
-| Phase error after ten cycles | transistor | -0.0057 UI | +0.0004 UI | -0.0020 UI |
+| Correction, VCTRL move in two cycles from -0.10 UI | settling | right, -2.49 mV | right, -2.18 mV | right, -3.50 mV |
+| model_error_pct | settling and model | 1.94 % | 3.25 % | 1.52 % |
+| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | 11 12 11 11 11 12 11 11 11 12 | as at tt |
+| Correction, VCTRL move in two cycles from -0.10 UI | transistor | right, -2.48 mV | right, -2.13 mV | right, -3.48 mV |
+| Phase error after ten cycles | transistor | -0.0061 UI | -0.0109 UI | +0.0011 UI |
 | Slips | transistor | 0 | 0 | 0 |
-| power_mw (no frequency monitor yet) | transistor | 3.67 | 3.17 | 4.47 |
-| Bench wall time | | 437 s | 363 s | 519 s |
-| Bench CPU time | | 650 s | 578 s | 722 s |
+| power_mw (no frequency monitor yet) | transistor | 4.063 | 3.422 | 5.095 |
+| Bench CPU time |  | 752 s | 626 s | 702 s |
 
 The lock figure is the residual of the loop's slow pole, which the window still sees as a drift of
-about 0.0003 UI. Over the same ten cycles the transistor run moves towards lock a little faster than the
-settling run, by at most 0.008 UI at tt, 0.017 UI at ss and 0.003 UI at ff (about 7, 16 and 3 % of
-the step). Most of it is a start away from lock. With the loop held at the fitted VCTRL, the ring
-in the core ran 1623 ppm slow at tt (the tt run of `make loop`) and 580 ppm slow at ff (the ff
-signoff run), because the osc bench's circuit loads the taps with an inverter and 8 fF each
-rather than with the selector and the output buffer. A ring 1600 ppm slow adds 0.0016 UI a cycle
-to the phase error. The fit moves with the osc bench's circuit, so a circuit that loads the taps
-as the core does removes this offset. The runs were made one corner at a time on a
-machine shared with other simulations, with the two runs of each bench in parallel.
+about 0.0003 UI. Over the same ten cycles the transistor run moves towards lock a little faster
+than the settling run at tt and ff, by at most 0.0039 UI and 0.0044 UI, and a little slower at
+ss, by at most 0.0019 UI (about 4 % of the step or less). The runs were made one corner at a
+time on a machine shared with other simulations, with the two runs of each bench in parallel.
 
-`make loop` runs the bench at tt into `build/loop_tt/` (6.6 minutes, with the same figures as
-the signoff run at tt) and draws the settling run's lock transient (`doc/lock_tt.png`) and the
-model's step response against it (`doc/model_step_tt.png`) from that folder's `phase_error.csv`,
-with `scripts/plot_lock.py` and `scripts/plot_model_step.py`.
+`make loop` runs the bench at tt into `build/loop_tt/` and draws the settling run's lock transient
+(`doc/lock_tt.png`) and the model's step response against it (`doc/model_step_tt.png`) from that
+folder's `phase_error.csv`, with `scripts/plot_lock.py` and `scripts/plot_model_step.py`. The two
+plots are from an earlier run and were not drawn again.
+
+## CPU time
+
+The bench took 920 to 1030 CPU seconds a corner. We cut the runs that measured more than their
+figures need and checked each cut against the run it replaced. The settling run is unchanged.
+
+| Part | Before | Now |
+|---|---|---|
+| Band search at VPRE | six runs of 40 periods at 562.5 MHz, about 240 s | three runs, each two periods past its twelfth rise, 87 to 96 s with the ladder probe |
+| Ring fit | five runs of 30 periods, about 160 s | three runs, each two periods past its 24th rise, 80 to 116 s |
+| Transistor run's probe | 70 ns, 92 s | stops at the first DIV edge after the lead (about 17 ns), 12 to 34 s |
+| Transistor run | reltol 1e-3, 219 s | reltol 3e-3, 155 to 232 s |
+| Settling probe and run | 207 s | the same deck, 214 to 240 s |
+| Ladder probe, pump, filter, detector and regulator step | about 90 s | the same runs |
+| Whole bench, tt / ss / ff | 1030 / 918 / 1033 s | 752 / 626 / 702 s |
+
+The tt figure before is from a run of this bench on the same machine. The ss and ff figures
+before are from the clean-clone run of commit 3beb712, with eight benches at a time. CPU seconds
+of one run move by up to a quarter with the load of the machine (the same settling deck took 185
+and 233 s in two runs at tt), so the parts are given as measured in the runs above.
+
+The checks, at tt unless they say otherwise:
+
+- Band search. A run planned from a lower band reads the same frequency as the 40-period run, to
+  ten digits for each of the six bands that the search ran (449.915, 634.234, 527.068, 576.559,
+  551.463 and 564.726 MHz). The pair found from bands 32, 42 and 43 is the search's band 43.
+  Runs of the search itself at ss and ff gave bands 58 and 16, which the pair also gives.
+- Ring fit. Against the five-point fit of the runs before, the three-point fit moves the locked
+  VCTRL by 7 µV and the gain by 0.01 %. Counting only eight cycles (12 to 20) moved the locked
+  VCTRL by 12 µV at tt but more at ss, where VREG is still settling, and raised model_error_pct
+  at ss from 3.29 to 4.03 % and lock_ppm from 21.7 to 23.6 ppm, so the count stays at twelve
+  cycles.
+- Transistor run options. Against reltol 1e-3 and a tighter run at 1e-4, reltol 3e-3 gives
+  power_mw 4.0674 mW against 4.0677 and 4.0460 mW, the same count pattern, correction sign and
+  slips, and a phase error after ten cycles of -0.0060 UI against -0.0091 and -0.0203 UI. It
+  takes 31,000 Newton iterations against 39,300 and 99,900.
+- Settling run options, tried and left out. The lock figure moves with the solver's tolerance by
+  more than the cut is worth: 16.9 ppm at reltol 1e-3, 18.2 ppm at 1e-4, 15.3 ppm at 3e-3 and
+  11.6 ppm at 2e-3, with model_error_pct from 1.64 to 1.86 %. A 2 ns step ceiling keeps 16.7 ppm
+  but saves only 6 % of the iterations, since the edges of REF, DIV and the detector set the
+  step.
+
+The target of 400 CPU seconds a corner is not met. The settling run, the transistor run and its
+probe take about 470 s of the 752 s at tt.
 
 ## Limits
 
