@@ -14,9 +14,11 @@ POWER_CYCLES = 8
 # when DIV was high as the lead ended, or the ring is slower, the longer probe runs.
 ANCHOR_CYCLES = 1.5
 # reltol 3e-3 takes a fifth of the Newton iterations out of the run and moves power_mw by 0.01 % at
-# tt, where the default reltol is itself 0.5 % from a run at 1e-4. The probe runs with the same
+# tt, where the default reltol is itself 0.5 % from a run at 1e-4. Both gmin steppings fail on the
+# operating point at tt and ff before source stepping finds it, so the run goes to source stepping
+# at once, which finds the same point in a third of the iterations. The probe runs with the same
 # options, so that its DIV edge is the run's.
-OPTIONS = "reltol=3e-3"
+OPTIONS = "reltol=3e-3 gminsteps=0"
 
 
 def analyse(t, data, vdd, first_ref, n, m):

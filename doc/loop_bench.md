@@ -84,7 +84,8 @@ A probe with the loop held open finds the first DIV edge after the hold lead, an
 REF 0.1 UI after it. The probe stops at that edge (a `stop when` condition on DIV after the
 lead), or at 1.5 reference cycles past the reset. When DIV was already high as the lead ended, or
 the probe saw no edge, a probe of three reference cycles runs instead. The run lasts ten
-reference cycles. Probe and run both use reltol 3e-3 (see CPU time below). The output cycles at the end of the spine
+reference cycles. Probe and run both use reltol 3e-3 and find their operating point by
+source stepping at once (see CPU time below). The output cycles at the end of the spine
 between DIV edges must follow N + m/4: each period N or N + 1 cycles, and every four in a row
 4N + m (three periods of 11 and one of 12 for 11.25). The correction is read as in the settling
 run. power_mw is the mean supply power over the last eight cycles. The frequency monitor is not
@@ -165,6 +166,11 @@ The checks, at tt unless they say otherwise:
   power_mw 4.0674 mW against 4.0677 and 4.0460 mW, the same count pattern, correction sign and
   slips, and a phase error after ten cycles of -0.0060 UI against -0.0091 and -0.0203 UI. It
   takes 31,000 Newton iterations against 39,300 and 99,900.
+- Operating point of the transistor run and its probe. At tt and ff dynamic and true gmin
+  stepping fail before source stepping converges, about 2,300 Newton iterations for each run.
+  With gminsteps=0 source stepping starts at once and finds the same point, with VREG and the
+  DIV edge equal to nine digits, in about 830 iterations. At ss dynamic gmin stepping had
+  converged, and source stepping lands 34 µV higher on VREG and moves the DIV edge by 0.6 ps.
 - Settling run options, tried and left out. The lock figure moves with the solver's tolerance by
   more than the cut is worth: 16.9 ppm at reltol 1e-3, 18.2 ppm at 1e-4, 15.3 ppm at 3e-3 and
   11.6 ppm at 2e-3, with model_error_pct from 1.64 to 1.86 %. A 2 ns step ceiling keeps 16.7 ppm
