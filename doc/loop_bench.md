@@ -115,14 +115,14 @@ block runs, the others from the run named.
 | model_error_pct | settling and model | 1.94 % | 3.25 % | 1.52 % |
 | Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | 11 12 11 11 11 12 11 11 11 12 | as at tt |
 | Correction, VCTRL move in two cycles from -0.10 UI | transistor | right, -2.48 mV | right, -2.13 mV | right, -3.48 mV |
-| Phase error after ten cycles | transistor | -0.0061 UI | -0.0109 UI | +0.0011 UI |
+| Phase error after ten cycles | transistor | -0.0061 UI | -0.0108 UI | +0.0008 UI |
 | Slips | transistor | 0 | 0 | 0 |
-| power_mw (no frequency monitor yet) | transistor | 4.063 | 3.422 | 5.095 |
-| Bench CPU time |  | 752 s | 626 s | 702 s |
+| power_mw (no frequency monitor yet) | transistor | 4.064 | 3.422 | 5.096 |
+| Bench CPU time |  | 610 s | 486 s | 562 s |
 
 The lock figure is the residual of the loop's slow pole, which the window still sees as a drift of
 about 0.0003 UI. Over the same ten cycles the transistor run moves towards lock a little faster
-than the settling run at tt and ff, by at most 0.0039 UI and 0.0044 UI, and a little slower at
+than the settling run at tt and ff, by at most 0.0039 UI and 0.0042 UI, and a little slower at
 ss, by at most 0.0019 UI (about 4 % of the step or less). The runs were made one corner at a
 time on a machine shared with other simulations, with the two runs of each bench in parallel.
 
@@ -138,18 +138,28 @@ figures need and checked each cut against the run it replaced. The settling run 
 
 | Part | Before | Now |
 |---|---|---|
-| Band search at VPRE | six runs of 40 periods at 562.5 MHz, about 240 s | three runs, each two periods past its twelfth rise, 87 to 96 s with the ladder probe |
-| Ring fit | five runs of 30 periods, about 160 s | three runs, each two periods past its 24th rise, 80 to 116 s |
-| Transistor run's probe | 70 ns, 92 s | stops at the first DIV edge after the lead (about 17 ns), 12 to 34 s |
-| Transistor run | reltol 1e-3, 219 s | reltol 3e-3, 155 to 232 s |
-| Settling probe and run | 207 s | the same deck, 214 to 240 s |
-| Ladder probe, pump, filter, detector and regulator step | about 90 s | the same runs |
-| Whole bench, tt / ss / ff | 1030 / 918 / 1033 s | 752 / 626 / 702 s |
+| Band search at VPRE | six runs of 40 periods at 562.5 MHz, about 240 s | three runs, each two periods past its twelfth rise, 76 to 78 s with the ladder probe |
+| Ring fit | five runs of 30 periods, about 160 s | three runs, each two periods past its 24th rise, 63 to 83 s |
+| Transistor run's probe | 70 ns, 92 s | stops at the first DIV edge after the lead (about 17 ns), source stepping at once, 11 to 19 s |
+| Transistor run | reltol 1e-3, 219 s | reltol 3e-3, source stepping at once, 121 to 169 s |
+| Settling probe and run | 207 s | the same deck, 172 to 220 s |
+| Pump, filter, detector and regulator step | about 75 s | the same runs, 42 to 54 s |
+| Whole bench, tt / ss / ff | 1030 / 918 / 1033 s | 610 / 486 / 562 s |
 
 The tt figure before is from a run of this bench on the same machine. The ss and ff figures
 before are from the clean-clone run of commit 3beb712, with eight benches at a time. CPU seconds
 of one run move by up to a quarter with the load of the machine (the same settling deck took 185
-and 233 s in two runs at tt), so the parts are given as measured in the runs above.
+to 233 s in four runs at tt), so the parts are given as measured in the runs of the table above,
+made while the machine was less loaded than in the run before.
+
+The row figures against the runs before (tt from this bench, ss and ff from the clean-clone
+run) are:
+
+| Figure | tt before, now | ss before, now | ff before, now |
+|---|---|---|---|
+| lock_ppm | 16.9, 17.3 | 21.7, 21.9 | 19.8, 20.4 |
+| model_error_pct | 1.83, 1.94 % | 3.29, 3.25 % | 1.52, 1.52 % |
+| power_mw | 4.068, 4.064 | | |
 
 The checks, at tt unless they say otherwise:
 
@@ -178,7 +188,7 @@ The checks, at tt unless they say otherwise:
   step.
 
 The target of 400 CPU seconds a corner is not met. The settling run, the transistor run and its
-probe take about 470 s of the 752 s at tt.
+probe take 408 s of the 610 s at tt, and the settling run alone about 220 s.
 
 ## Limits
 
