@@ -81,12 +81,23 @@ def parse_values(log, names):
 
 # OSCILLATOR, PUMP AND FILTER AT THE CORNER
 class Oscillator:
-    """Frequency of one band at one control voltage, on the osc bench's circuit."""
+    """Frequency of one band at one control voltage, on the osc bench's circuit.
 
-    def __init__(self, corner):
+    FLOORS holds (band, vctrl, frequency) rows from other runs, such as the bias ladder's probe.
+    They only plan how long a run must be.
+    """
+
+    # The frequency comes from rises 4 to 12 of P0 after the kick. The first rise comes within
+    # a period and the early periods run about 1.5 % long, so two spare periods hold them.
+    FIRST_RISE, LAST_RISE = 4, 12
+    SPARE_PERIODS = 2
+    FULL_RUN = 40 / F_TARGET
+
+    def __init__(self, corner, floors=()):
         self.corner = corner
         self.runs = 0
         self.known = {}
+        self.floors = {(band, round(vctrl, 5)): frequency for band, vctrl, frequency in floors}
 
     def frequency(self, band, vctrl):
         key = (band, round(vctrl, 5))
@@ -95,23 +106,36 @@ class Oscillator:
         return self.known[key]
 
     def simulate(self, band, vctrl):
-        self.runs += 1
+        """The planned run, and a run of the full length when that one holds too few rises."""
+        planned = self.run_length(band, vctrl, {**self.floors, **self.known})
+        for stop in dict.fromkeys([planned, self.FULL_RUN]):
+            self.runs += 1
+            edges = self.rises(band, vctrl, stop)
+            if len(edges) >= self.LAST_RISE:
+                first, last = edges[self.FIRST_RISE - 1], edges[self.LAST_RISE - 1]
+                return (self.LAST_RISE - self.FIRST_RISE) / (last - first)
+        raise BenchError(f"band {band} at {vctrl:.4f} V gave {len(edges)} rising edges in "
+                         f"{self.FULL_RUN * 1e9:.0f} ns, {self.LAST_RISE} are needed")
+
+    def rises(self, band, vctrl, stop):
         vdd = self.corner.vdd
-        stop = 40 / F_TARGET
+        step = 1 / F_TARGET / 50
         deck = osc.circuit(vdd, self.corner.header, self.corner.cells, f"VCT VSRC 0 {vctrl:.5f}",
                            osc.code_levels(band, vdd), osc.kicked(vctrl, vdd))
         deck += "\n".join([
             ".control",
             "set num_threads=1",
-            f"tran {1 / F_TARGET / 50:.4g} {stop:.4g} 0 {1 / F_TARGET / 50:.4g}",
-            f"meas tran tspan trig v(p0) val={vdd / 2} rise=4 targ v(p0) val={vdd / 2} rise=12",
-            "let freq = 8 / tspan",
-            "print freq",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+            "wrdata p0.txt v(p0)",
             ".endc",
             ".end",
         ]) + "\n"
-        log = spice.run(deck, self.corner.folder / "osc", f"osc{self.runs:02d}")
-        return parse_values(log, ["freq"])["freq"]
+        folder = self.corner.folder / "osc" / f"run{self.runs:02d}"
+        spice.run(deck, folder, "osc")
+        wave = spice.read_wrdata(folder / "p0.txt", ["v(p0)"])
+        return measure.rising_edges(wave["time"], wave["v(p0)"], vdd / 2)
 
     def search(self, vctrl):
         """Six-step successive approximation on the band, then the nearer neighbour."""
@@ -120,12 +144,70 @@ class Oscillator:
             trial = band | 1 << bit
             if self.frequency(trial, vctrl) <= F_TARGET:
                 band = trial
-        low = self.frequency(band, vctrl)
+        return self.nearer(band, vctrl)
+
+    def nearer(self, band, vctrl):
+        """BAND or the band above, whichever runs nearer 562.5 MHz."""
+        below = self.frequency(band, vctrl)
         if band < 63:
-            high = self.frequency(band + 1, vctrl)
-            if abs(high - F_TARGET) < abs(low - F_TARGET):
-                return band + 1, high
-        return band, low
+            above = self.frequency(band + 1, vctrl)
+            if abs(above - F_TARGET) < abs(below - F_TARGET):
+                return band + 1, above
+        return band, below
+
+    def nearest(self, vctrl):
+        """The band that search() ends at on a ring whose frequency rises with the band, from fewer runs.
+
+        The search ends at the highest band at or below 562.5 MHz (band 0 when there is none) and
+        takes the nearer of it and the band above, so only that pair has to be found. After band
+        32, the search's own first step, each run goes where the period, taken as straight in the
+        band between the known bands nearest 562.5 MHz, meets it. Should the runs show a band
+        slower than one below it, the search itself runs instead.
+        """
+        level = round(vctrl, 5)
+        self.frequency(32, vctrl)
+        while True:
+            measured = {band: f for (band, at), f in self.known.items() if at == level}
+            low = max([band for band, f in measured.items() if f <= F_TARGET], default=-1)
+            high = min([band for band, f in measured.items() if f > F_TARGET], default=64)
+            if high < low:
+                return self.search(vctrl)
+            if high == low + 1:
+                break
+            self.frequency(self.guess(level, low, high), vctrl)
+        return self.nearer(max(low, 0), vctrl)
+
+    def guess(self, level, low, high):
+        """The band strictly between LOW and HIGH where the straight period meets 562.5 MHz."""
+        known = {band: f for (band, at), f in {**self.floors, **self.known}.items() if at == level}
+        slower = sorted(band for band, f in known.items() if f <= F_TARGET)
+        faster = sorted(band for band, f in known.items() if f > F_TARGET)
+        pair = ([slower[-1], faster[0]] if slower and faster
+                else slower[-2:] if len(slower) >= 2 else faster[:2])
+        if len(pair) < 2:
+            estimate = (low + high) / 2
+        else:
+            (b1, f1), (b2, f2) = [(band, known[band]) for band in pair]
+            if f1 == f2:
+                estimate = (low + high) / 2
+            else:
+                estimate = b1 + (1 / F_TARGET - 1 / f1) / (1 / f2 - 1 / f1) * (b2 - b1)
+        return int(min(max(math.floor(estimate), low + 1), high - 1))
+
+    @classmethod
+    def run_length(cls, band, vctrl, known):
+        """Length of a run that holds LAST_RISE rises of BAND at VCTRL.
+
+        A band runs faster than every band below it, so the fastest lower band known at the same
+        control voltage bounds its period. Without one the run takes the full length.
+        """
+        lower = [frequency for (other, level), frequency in known.items()
+                 if other < band and level == round(vctrl, 5)]
+        if not lower:
+            return cls.FULL_RUN
+        if max(lower) <= 0:
+            raise BenchError(f"a known frequency below band {band} is not positive")
+        return min((cls.LAST_RISE + cls.SPARE_PERIODS) / max(lower), cls.FULL_RUN)
 
 
 def pump_current(corner, vctrl, icp):
@@ -159,8 +241,8 @@ def filter_values(corner):
 
 def locked_setting(corner):
     """Band nearest 562.5 MHz at VPRE, the VCTRL that gives 562.5 MHz in it, and the pump setting."""
-    osc_bench = Oscillator(corner)
-    (vlo, vpre, vhi), _ = start_probes(corner)
+    (vlo, vpre, vhi), (slowest, _) = start_probes(corner)
+    osc_bench = Oscillator(corner, [(0, vpre, slowest)])
     band, f_pre = osc_bench.search(vpre)
     f_lo = osc_bench.frequency(band, vlo)
     f_hi = osc_bench.frequency(band, vhi)

@@ -7,6 +7,8 @@ import characterise as ch
 import pll
 from model import loop_model as lm
 
+F_TARGET = ch.F_TARGET
+
 
 def pump_log(up=7e-6, down=7.1e-6, skip=None):
     lines = []
@@ -423,3 +425,123 @@ def test_a_sweep_that_never_returns_a_band_fails(tmp_path, monkeypatch):
     band = ch.locked_band(tables[-40.0])
     with pytest.raises(ch.BenchError, match="never settled"):
         swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)), lost=[band])
+
+
+# OSCILLATOR RUN LENGTH
+Osc = ch.Oscillator
+
+
+def test_a_run_is_planned_from_the_fastest_band_below():
+    known = {(0, 0.7): 300e6, (32, 0.7): 450e6, (48, 0.7): 630e6, (40, 0.68): 520e6}
+    stop = Osc.run_length(40, 0.7, known)
+    assert stop == pytest.approx((Osc.LAST_RISE + Osc.SPARE_PERIODS) / 450e6)
+    swapped = {(0, 0.7): 450e6, (32, 0.7): 300e6}
+    assert Osc.run_length(40, 0.7, swapped) == pytest.approx(stop)
+
+
+def test_a_band_with_nothing_known_below_takes_the_full_run():
+    assert Osc.run_length(0, 0.7, {(0, 0.7): 300e6}) == Osc.FULL_RUN
+    assert Osc.run_length(40, 0.7, {(32, 0.68): 450e6}) == Osc.FULL_RUN
+    assert Osc.run_length(40, 0.7, {(32, 0.7): 100e6}) == Osc.FULL_RUN
+
+
+def test_a_band_below_with_no_frequency_fails():
+    with pytest.raises(ch.BenchError):
+        Osc.run_length(40, 0.7, {(32, 0.7): 0.0})
+
+
+def rising(frequency, stop, first=0.4):
+    """Rise times of a clock at FREQUENCY, the first at FIRST of a period, until STOP."""
+    return (first + np.arange(int(stop * frequency + 1))) / frequency
+
+
+def oscillator(monkeypatch, frequency, floors):
+    runs = []
+
+    def rises(self, band, vctrl, stop):
+        runs.append(stop)
+        edges = rising(frequency, stop)
+        return edges[edges < stop]
+
+    monkeypatch.setattr(Osc, "rises", rises)
+    return Osc(corner=None, floors=floors), runs
+
+
+def test_the_frequency_comes_from_rises_four_to_twelve(monkeypatch):
+    bench, runs = oscillator(monkeypatch, 560e6, [(0, 0.7, 300e6)])
+    assert bench.frequency(32, 0.7) == pytest.approx(560e6, rel=1e-9)
+    assert runs == [pytest.approx(14 / 300e6)]
+    assert bench.frequency(32, 0.7) == pytest.approx(560e6, rel=1e-9)
+    assert bench.runs == 1
+
+
+def test_a_band_slower_than_planned_runs_again_at_full_length(monkeypatch):
+    bench, runs = oscillator(monkeypatch, 200e6, [(0, 0.7, 450e6)])
+    assert bench.frequency(32, 0.7) == pytest.approx(200e6, rel=1e-9)
+    assert runs == [pytest.approx(14 / 450e6), Osc.FULL_RUN]
+
+
+def test_a_ring_too_slow_for_the_full_run_fails(monkeypatch):
+    bench, runs = oscillator(monkeypatch, 100e6, [])
+    with pytest.raises(ch.BenchError, match="rising edges"):
+        bench.frequency(32, 0.7)
+    assert runs == [Osc.FULL_RUN]
+
+
+# BAND NEAREST 562.5 MHZ
+def table_oscillator(monkeypatch, table, floors=()):
+    """An oscillator whose band frequencies come from TABLE, counting the bands it runs."""
+    asked = []
+
+    def simulate(self, band, vctrl):
+        asked.append(band)
+        return table[band]
+
+    monkeypatch.setattr(Osc, "simulate", simulate)
+    return Osc(corner=None, floors=floors), asked
+
+
+def ring_speeds(slowest=280e6, fastest=760e6, bow=0.0):
+    """Band frequencies with the period straight in the band, bent by BOW."""
+    bands = np.arange(64)
+    period = 1 / slowest + (1 / fastest - 1 / slowest) * bands / 63
+    return 1 / (period * (1 + bow * np.sin(np.pi * bands / 63)))
+
+
+@pytest.mark.parametrize("slowest, fastest, bow", [
+    (280e6, 760e6, 0.0), (280e6, 760e6, 0.05), (280e6, 760e6, -0.05), (400e6, 900e6, 0.02),
+    (200e6, 580e6, 0.0), (570e6, 900e6, 0.0), (300e6, 560e6, 0.0), (290e6, 700e6, -0.1)])
+def test_the_nearest_band_is_the_one_the_search_finds(monkeypatch, slowest, fastest, bow):
+    table = ring_speeds(slowest, fastest, bow)
+    bench, asked = table_oscillator(monkeypatch, table, [(0, 0.7, table[0] * 0.98)])
+    found = bench.nearest(0.7)
+    cheap = len(asked)
+    searched, _ = table_oscillator(monkeypatch, table)
+    assert found == searched.search(0.7)
+    assert cheap <= 5
+
+
+def test_a_ring_straight_in_period_takes_three_runs(monkeypatch):
+    table = ring_speeds()
+    bench, asked = table_oscillator(monkeypatch, table, [(0, 0.7, table[0])])
+    band, _ = bench.nearest(0.7)
+    assert asked == [32, band - 1, band] or asked == [32, band, band + 1]
+
+
+def test_a_target_between_two_bands_takes_the_nearer(monkeypatch):
+    table = ring_speeds()
+    table[40], table[41] = F_TARGET - 1e6, F_TARGET + 3e6
+    bench, _ = table_oscillator(monkeypatch, np.maximum.accumulate(table))
+    assert bench.nearest(0.7)[0] == 40
+    table[40], table[41] = F_TARGET - 3e6, F_TARGET + 1e6
+    bench, _ = table_oscillator(monkeypatch, np.maximum.accumulate(table))
+    assert bench.nearest(0.7)[0] == 41
+
+
+def test_a_band_slower_than_one_below_hands_over_to_the_search(monkeypatch):
+    table = ring_speeds()
+    table[33] = 300e6
+    table[45] = 500e6
+    bench, asked = table_oscillator(monkeypatch, table, [(0, 0.7, table[0])])
+    searched, _ = table_oscillator(monkeypatch, table)
+    assert bench.nearest(0.7) == searched.search(0.7)
