@@ -211,3 +211,34 @@ def spacing_error_pct(t, taps, level, start, stop):
     if worst is None:
         raise BandError(f"no whole cycle of the four taps between {start:.4e} and {stop:.4e} s")
     return float(worst)
+
+
+# SWITCHED CAPACITANCE
+def carry_dnl(capacitance, bits=6):
+    """Step of every carry 2^k - 1 to 2^k in units of the average step, less one.
+
+    CAPACITANCE maps codes to values. The average step is (C(top) - C(0)) / top, so the sign of
+    the bank's slope cancels.
+    """
+    top = 2 ** bits - 1
+    needed = sorted({0, top} | {2 ** k - 1 for k in range(bits)} | {2 ** k for k in range(bits)})
+    missing = [code for code in needed if code not in capacitance]
+    if missing:
+        raise BandError(f"no capacitance at codes {missing}")
+    values = {code: float(capacitance[code]) for code in needed}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise BandError("a capacitance is not finite")
+    step = (values[top] - values[0]) / top
+    if step == 0:
+        raise BandError("the bank does not change between its end codes")
+    return {k: (values[2 ** k] - values[2 ** k - 1]) / step - 1 for k in range(bits)}
+
+
+def worst(values):
+    """The value farthest from zero, with its sign."""
+    values = [float(value) for value in values]
+    if not values:
+        raise BandError("no values to take the worst of")
+    if not np.all(np.isfinite(values)):
+        raise BandError("a value is not finite")
+    return max(values, key=abs)
