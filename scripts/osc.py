@@ -4,6 +4,7 @@ import argparse
 import os
 import resource
 import sys
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -22,15 +23,20 @@ PAIRS = tuple(f"n{k}" for k in range(1, 5))
 # Nets that leave the ring and the selector, with their wire loads read from the core
 LOADED = ("P0", "P90", "P180", "P270", "PCLK", "CKSEL")
 START_BANDS = (0, 63)
-START_NS = 100
+# A start within the row's 50 ns still shows the four settled half cycles that the measurement
+# asks for before the run ends at 60 ns; a later start gets no figure.
+START_NS = 60
 PROBE_NS = 30
 EN_NS = 1
 RELEASE_NS = 2
 # Each pair must reach this difference, about two thirds of the lowest VREG, to count as started
 START_SWING = 0.6
 SPACING_RATIO = (11, 1)
-SPACING_PERIODS = 60
-SPACING_SKIP = 12
+# The window holds four DIV cycles of 11.25 periods, so the selector takes each tap once. The
+# counter leaves reset at 2 ns and gives its first DIV edge near 10 ns.
+SPACING_PERIODS = 48
+SPACING_SKIP = 2
+SPACING_LEAD_NS = 4
 LEAD_NS = 10
 SETTLE_PERIODS = 0.4
 MEASURE_PERIODS = 1.3
@@ -41,11 +47,40 @@ NEXT_MARGIN = 1.08
 # step and overlap rows barely see it, and it is on the safe side for fmax.
 TMAX = "50p"
 TRTOL = 4
+OPTIONS = f"method=trap trtol={TRTOL}"
 RETRIES = 3
 # A code change of three bits or more (a carry into bit 2 and up) leaves the ring slow for about
 # a period while the newly connected capacitors' floating plates discharge, so those bands settle
 # for one more period for every bit past the second.
 CARRY_PERIODS = 1.0
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Simulator options, time step ceiling, and the settling and measuring spans of a band sweep in periods."""
+
+    options: str = OPTIONS
+    tmax: str = TMAX
+    settle: float = SETTLE_PERIODS
+    measure: float = MEASURE_PERIODS
+    carry: float = CARRY_PERIODS
+    # Bands planned at SPLIT times the shortest period or more, when SPLIT is set, run apart under
+    # the ceiling SLOW_TMAX.
+    split: float = 0.0
+    slow_tmax: str = TMAX
+
+
+# A looser truncation error under a 30 ps ceiling runs about twice as fast as trtol 4 under 50 ps.
+# The ceiling keeps the fast bands near 40 steps a period, where the looser error alone would
+# read band 63 2.5 % slow.
+QUICK = Timing("method=trap trtol=7 reltol=3e-3", "30p", settle=0.25, carry=0.5, split=5 / 3,
+               slow_tmax="50p")
+# The probes only plan the sweeps, and the start-up runs time a swing to a tenth of a
+# nanosecond, so both take the looser error without the tighter ceiling.
+PLAN = Timing(QUICK.options)
+PLAN_PROBE_NS = 15
+PROBED_MARGIN = 1.02
+MEASURED_MARGIN = 1.02
 
 
 def corner():
@@ -85,7 +120,7 @@ def spine(start="OUT", sections=5):
     return "\n".join(lines)
 
 
-def circuit(vdd, header, cells, control, bits, kick, enable=None, divider=None):
+def circuit(vdd, header, cells, control, bits, kick, enable=None, divider=None, options=OPTIONS):
     """Bias, regulator and ring with the core's tap loads.
 
     ENABLE is a source for ENS, the input of the regulator's enable inverter, and DIVIDER a ratio
@@ -112,7 +147,7 @@ def circuit(vdd, header, cells, control, bits, kick, enable=None, divider=None):
 {cells}
 * The MIM plates behind open band switches float at -40 C, where the switches barely leak, and
 * stall the operating point. A 1 TOhm shunt on every node fixes them and is far too weak to matter.
-.options method=trap trtol={TRTOL} rshunt=1e12
+.options {options} rshunt=1e12
 VDD VDD 0 {vdd}
 .nodeset v(VLO)={0.554 * vdd:.4f} v(VPRE)={0.583 * vdd:.4f} v(VHI)={0.6125 * vdd:.4f}
 
@@ -158,19 +193,34 @@ def code_levels(code, vdd):
     return [0 if code >> i & 1 else vdd for i in range(6)]
 
 
-def record(deck, folder, name, stop, vectors, timeout=3600):
-    """Run DECK for STOP seconds and read back v() of each of VECTORS."""
+def record(deck, folder, name, stop, vectors, timeout=3600, tmax=TMAX):
+    """Run DECK for STOP seconds, log its CPU time and read back v() of each of VECTORS."""
     deck += f"""
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p {stop:.4e} 0 {TMAX}
+tran 10p {stop:.4e} 0 {tmax}
 wrdata {name}.txt {' '.join(f'v({vector})' for vector in vectors)}
 .endc
 .end
 """
+    before = cpu_seconds()
     spice.run(deck, folder, name, timeout=timeout)
-    return spice.read_wrdata(folder / f"{name}.txt", list(vectors))
+    print(f"osc: {name} took {cpu_seconds() - before:.1f} CPU seconds", file=sys.stderr)
+    return distinct_times(spice.read_wrdata(folder / f"{name}.txt", list(vectors)))
+
+
+def distinct_times(wave):
+    """WAVE with the last point of each run of equal time stamps.
+
+    Where ngspice cuts its step below a femtosecond, wrdata's ten digits print the same time more
+    than once. A time that goes backwards is still an error.
+    """
+    steps = np.diff(wave["time"])
+    if np.any(steps < 0):
+        raise spice.SpiceError("time goes backwards in the simulation's output")
+    keep = np.append(steps > 0, True)
+    return {name: values[keep] for name, values in wave.items()}
 
 
 def kicked(control, vdd, prefix="", control_nodes=True):
@@ -190,7 +240,7 @@ def kicked(control, vdd, prefix="", control_nodes=True):
     return "\n".join(lines)
 
 
-def startup(vdd, folder, header, cells, band):
+def startup(vdd, folder, header, cells, band, timing=Timing()):
     """Start of the ring at BAND as the regulator's enable rises, VCTRL on VPRE.
 
     Returns the time from EN crossing half VDD until the last pair holds START_SWING.
@@ -198,9 +248,9 @@ def startup(vdd, folder, header, cells, band):
     nodes = [f"xring.{node}{side}" for node in PAIRS for side in ("", "b")]
     rest = ".ic " + " ".join(f"v({node})=0" for node in nodes)
     enable = f"VENS ENS 0 PWL(0 {vdd} {EN_NS}n {vdd} {EN_NS + 0.05}n 0)"
-    deck = circuit(vdd, header, cells, "XRPRE VPRE VSRC 0 rppd w=1u l=0.5u", code_levels(band, vdd),
-                   rest, enable=enable)
-    wave = record(deck, folder, f"start{band}", START_NS * 1e-9, ["en", "vreg"] + nodes)
+    deck = circuit(vdd, header, cells, ladder_control("VPRE"), code_levels(band, vdd),
+                   rest, enable=enable, options=timing.options)
+    wave = record(deck, folder, f"start{band}", START_NS * 1e-9, ["en", "vreg"] + nodes, tmax=timing.tmax)
     enabled = measure.rising_edges(wave["time"], wave["en"], vdd / 2)
     if len(enabled) != 1:
         raise spice.SpiceError(f"EN rose {len(enabled)} times in the start-up run")
@@ -208,13 +258,19 @@ def startup(vdd, folder, header, cells, band):
                                 START_SWING, enabled[0]) for pair in PAIRS)
 
 
-def probe(vdd, folder, header, cells, band):
-    """Bias levels, and the frequency of BAND with VCTRL on VPRE, from the kicked ring."""
-    deck = circuit(vdd, header, cells, "XRPRE VPRE VSRC 0 rppd w=1u l=0.5u", code_levels(band, vdd),
-                   kicked(0.583 * vdd, vdd))
+def ladder_control(node):
+    """VCTRL held on a ladder level through the filter's resistor, as PRESET holds it."""
+    return f"XR{node[1:]} {node} VSRC 0 rppd w=1u l=0.5u"
+
+
+def probe(vdd, folder, header, cells, band, ladder="VPRE", span=PROBE_NS, timing=Timing()):
+    """Bias levels, and the frequency of BAND with VCTRL on the LADDER level, from the kicked ring."""
+    deck = circuit(vdd, header, cells, ladder_control(ladder), code_levels(band, vdd),
+                   kicked(0.583 * vdd, vdd), options=timing.options)
     # The levels come from the first time point, because an operating point of its own would have
     # to find the ring's unstable balance, which stalls at ss and -40 C.
-    wave = record(deck, folder, f"probe{band}", PROBE_NS * 1e-9, ["p0"] + LADDER)
+    run = f"probe{band}" if ladder == "VPRE" else f"probe{band}_{ladder.lower()}"
+    wave = record(deck, folder, run, span * 1e-9, ["p0"] + LADDER, tmax=timing.tmax)
     edges = measure.rising_edges(wave["time"], wave["p0"], vdd / 2)
     return [float(wave[name][0]) for name in LADDER], measure.frequency(edges, skip=1)
 
@@ -224,17 +280,24 @@ def first_periods(slow, fast):
     return np.linspace(1 / slow, 1 / fast, bands.BANDS)
 
 
-def spacing(vdd, folder, header, cells, band, control):
-    """Worst quarter spacing at the taps (% of the period), at BAND with the divider rotating."""
+def spacing(vdd, folder, header, cells, band, control, timing=Timing(), periods=SPACING_PERIODS,
+            skip=SPACING_SKIP, lead=SPACING_LEAD_NS):
+    """Worst quarter spacing at the taps (% of the period), at BAND with the divider rotating.
+
+    The window runs from SKIP periods after LEAD ns to PERIODS periods after it.
+    """
     deck = circuit(vdd, header, cells, f"VCT VSRC 0 {control:.5f}", code_levels(band, vdd),
-                   kicked(control, vdd), divider=SPACING_RATIO)
+                   kicked(control, vdd), divider=SPACING_RATIO, options=timing.options)
     period = 1 / (bands.TARGET_MHZ * 1e6)
-    stop = (LEAD_NS * 1e-9 + SPACING_PERIODS * period) * 1.1
-    wave = record(deck, folder, "spacing", stop, list(TAPS) + ["div"])
-    begin = LEAD_NS * 1e-9 + SPACING_SKIP * period
-    pointer_cycles = len(measure.rising_edges(wave["time"], wave["div"], vdd / 2))
-    if pointer_cycles < 4:
-        raise spice.SpiceError(f"the divider gave {pointer_cycles} DIV edges, too few to rotate the selector")
+    # the band nearest the target runs within half a step of it
+    stop = lead * 1e-9 + periods * period * 1.05
+    wave = record(deck, folder, "spacing", stop, list(TAPS) + ["div"], tmax=timing.tmax)
+    begin = lead * 1e-9 + skip * period
+    turns = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
+    turns = turns[turns > begin]
+    if len(turns) < 4:
+        raise spice.SpiceError(f"the divider gave {len(turns)} DIV edges in the window, "
+                               "too few to rotate the selector through every tap")
     error = bands.spacing_error_pct(wave["time"], [wave[tap] for tap in TAPS], vdd / 2,
                                     begin, wave["time"][-1])
     frequency = bands.window_frequency(wave["time"], [wave["p0"]], vdd / 2, begin, wave["time"][-1])
@@ -256,30 +319,30 @@ def band_sources(codes, dwell, vdd, lead):
     return starts, lines
 
 
-def settle_periods(codes):
+def settle_periods(codes, timing=Timing()):
     """Settling time of each band in its own periods, longer after a carry."""
     before = [codes[0]] + list(codes[:-1])
     changed = np.array([bin(code ^ last).count("1") for last, code in zip(before, codes)])
-    return SETTLE_PERIODS + CARRY_PERIODS * np.maximum(changed - 2, 0)
+    return timing.settle + timing.carry * np.maximum(changed - 2, 0)
 
 
-def sweep(vdd, folder, header, cells, name, control, codes, periods, margin):
+def sweep(vdd, folder, header, cells, name, control, codes, periods, margin, timing=Timing()):
     """CODES in turn at one control voltage.
 
     Returns the frequency (MHz) of each band measured, the bands whose window held no whole cycle
     with a longer period for them, the worst duty error (%) and the taps that gave a duty.
     """
-    settle = settle_periods(codes)
-    dwell = (settle + MEASURE_PERIODS) * margin * periods[codes]
+    settle = settle_periods(codes, timing)
+    dwell = (settle + timing.measure) * margin * periods[codes]
     lead = LEAD_NS * 1e-9
     starts, sources = band_sources(codes, dwell, vdd, lead)
     stop = starts[-1] + dwell[-1]
     deck = circuit(vdd, header, cells, f"VCT VSRC 0 {control:.5f}", code_levels(codes[0], vdd),
-                   kicked(control, vdd))
+                   kicked(control, vdd), options=timing.options)
     lines = deck.splitlines()
     for i, source in enumerate(sources):
         lines = [source if line.startswith(f"VBS{i} ") else line for line in lines]
-    wave = record("\n".join(lines), folder, name, stop, list(TAPS), timeout=3000)
+    wave = record("\n".join(lines), folder, name, stop, list(TAPS), timeout=3000, tmax=timing.tmax)
     taps = [wave[tap] for tap in TAPS]
     frequencies = {}
     duty_error = 0.0
@@ -325,7 +388,20 @@ def seen_period(wave, vdd, start, end, planned):
     return 2 * planned
 
 
-def characterise(vdd, folder, header, cells, point, control, periods, margin):
+def parts(periods, timing):
+    """Bands in the order swept, in one run or two, each with its time step ceiling.
+
+    The slower part keeps at least as many steps a period under its ceiling as the faster part.
+    """
+    codes = list(range(bands.BANDS))
+    if not timing.split:
+        return [(codes, timing.tmax)]
+    slow = [code for code in codes if periods[code] >= timing.split * periods.min()]
+    fast = [code for code in codes if code not in slow]
+    return [(part, tmax) for part, tmax in ((slow, timing.slow_tmax), (fast, timing.tmax)) if part]
+
+
+def characterise(vdd, folder, header, cells, point, control, periods, margin, timing=Timing()):
     """Sweep one control voltage, then sweep again the bands that ran slower than planned.
 
     A band far off the plan (a wrong capacitor weight, for one) must still be measured, so that the
@@ -335,57 +411,76 @@ def characterise(vdd, folder, header, cells, point, control, periods, margin):
     found = {}
     duty_error = 0.0
     timed = set()
-    codes = list(range(bands.BANDS))
-    for attempt in range(RETRIES + 1):
-        frequencies, short, error, seen = sweep(vdd, folder, header, cells, f"sweep{point}_{attempt}",
-                                                control, codes, periods, margin)
-        found.update(frequencies)
-        duty_error = max(duty_error, error)
-        timed |= seen
-        if not short:
-            break
-        for code, period in short.items():
-            periods[code] = period
-        codes = sorted(short)
-        print(f"osc: {len(short)} bands at {control:.3f} V ran slower than planned, sweeping them again",
-              file=sys.stderr)
-    else:
-        raise spice.SpiceError(f"bands {codes} at {control:.3f} V show no whole cycle")
+    for number, (codes, tmax) in enumerate(parts(periods, timing)):
+        run = f"sweep{point}" if number == 0 else f"sweep{point}_part{number}"
+        ceiling = replace(timing, tmax=tmax, split=0.0)
+        for attempt in range(RETRIES + 1):
+            frequencies, short, error, seen = sweep(vdd, folder, header, cells, f"{run}_{attempt}",
+                                                    control, codes, periods, margin, ceiling)
+            found.update(frequencies)
+            duty_error = max(duty_error, error)
+            timed |= seen
+            if not short:
+                break
+            for code, period in short.items():
+                periods[code] = period
+            codes = sorted(short)
+            print(f"osc: {len(short)} bands at {control:.3f} V ran slower than planned, sweeping them again",
+                  file=sys.stderr)
+        else:
+            raise spice.SpiceError(f"bands {codes} at {control:.3f} V show no whole cycle")
     if timed != set(TAPS):
         raise spice.SpiceError(f"taps {sorted(set(TAPS) - timed)} never gave a whole cycle")
     table = np.array([found[code] for code in range(bands.BANDS)])
     return table, 1 / (table * 1e6), duty_error
 
 
+def plan(vdd, folder, header, cells):
+    """Ladder levels, and the expected periods at VLO and VHI from probes of bands 0 and 63 there.
+
+    The period is straight in the band code within about 0.5 %, so two probes at a control
+    plan its sweep.
+    """
+    probed = {(ladder, band): probe(vdd, folder, header, cells, band, ladder, PLAN_PROBE_NS, PLAN)
+              for ladder in ("VLO", "VHI") for band in START_BANDS}
+    levels = probed["VLO", START_BANDS[0]][0]
+    if np.any(np.diff(levels) <= 0):
+        raise spice.SpiceError(f"bias levels out of order: {levels}")
+    periods = {ladder: first_periods(probed[ladder, START_BANDS[0]][1], probed[ladder, START_BANDS[-1]][1])
+               for ladder in ("VLO", "VHI")}
+    return levels, periods
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dwell", type=float, default=1.0,
                         help="scale on every band's dwell, to check that the short dwell has settled")
+    parser.add_argument("--options", default=QUICK.options,
+                        help="simulator options of every run, to check against tighter ones")
+    parser.add_argument("--tmax", default=QUICK.tmax, help="time step ceiling of every run")
     args = parser.parse_args()
+    timing = replace(QUICK, options=args.options, tmax=args.tmax)
 
     vdd, folder, header, cells = corner()
     folder.mkdir(parents=True, exist_ok=True)
-    probed = [probe(vdd, folder, header, cells, band) for band in START_BANDS]
-    controls = probed[0][0]
-    if np.any(np.diff(controls) <= 0):
-        raise spice.SpiceError(f"bias levels out of order: {controls}")
+    controls, planned = plan(vdd, folder, header, cells)
 
-    # The lowest control runs first, planned from the probes at VPRE. It is the slowest,
-    # so its measured periods plan the other two.
+    # VLO and VHI run first from their own probes, and VPRE between them from their measured
+    # periods, whose geometric mean is within about 0.5 % of its own.
     table = np.zeros((bands.BANDS, len(controls)))
-    periods = first_periods(probed[0][1], probed[-1][1])
-    margin = FIRST_MARGIN * args.dwell
+    measured = {}
     duty_error = 0.0
-    for point, control in enumerate(controls):
-        table[:, point], measured, error = characterise(vdd, folder, header, cells, point,
-                                                        control, periods, margin)
+    for point, periods, margin in ((0, planned["VLO"], PROBED_MARGIN), (2, planned["VHI"], PROBED_MARGIN),
+                                   (1, None, MEASURED_MARGIN)):
+        if periods is None:
+            periods = np.sqrt(measured[0] * measured[2])
+        table[:, point], measured[point], error = characterise(
+            vdd, folder, header, cells, point, controls[point], periods, margin * args.dwell, timing)
         duty_error = max(duty_error, error)
-        periods = measured
-        margin = NEXT_MARGIN * args.dwell
     bands.write_table(folder / "tuning.csv", controls, table)
 
     band, _ = bands.kvco(controls, table)
-    spacing_error, spacing_frequency = spacing(vdd, folder, header, cells, band, controls[1])
+    spacing_error, spacing_frequency = spacing(vdd, folder, header, cells, band, controls[1], timing)
 
     figures = bands.figures(controls, table)
     figures["duty_err_pct"] = duty_error
@@ -401,7 +496,7 @@ def main():
     settle = {}
     for band in START_BANDS:
         try:
-            settle[band] = startup(vdd, folder, header, cells, band)
+            settle[band] = startup(vdd, folder, header, cells, band, PLAN)
         except bands.BandError as late:
             print(f"osc: band {band} did not start within {START_NS} ns of EN: {late}", file=sys.stderr)
     if len(settle) == len(START_BANDS):
