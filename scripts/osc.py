@@ -78,7 +78,8 @@ QUICK = Timing("method=trap trtol=7 reltol=3e-3", "30p", settle=0.25, carry=0.5,
 # The probes only plan the sweeps, and the start-up runs time a swing to a tenth of a
 # nanosecond, so both take the looser error without the tighter ceiling.
 PLAN = Timing(QUICK.options)
-PLAN_PROBE_NS = 15
+# Band 0 runs near 150 MHz at ss, 125 C and VLO, and its probe must hold three periods past the kick.
+PLAN_PROBE_NS = {0: 30, 63: 15}
 PROBED_MARGIN = 1.02
 MEASURED_MARGIN = 1.02
 
@@ -441,7 +442,7 @@ def plan(vdd, folder, header, cells):
     The period is straight in the band code within about 0.5 %, so two probes at a control
     plan its sweep.
     """
-    probed = {(ladder, band): probe(vdd, folder, header, cells, band, ladder, PLAN_PROBE_NS, PLAN)
+    probed = {(ladder, band): probe(vdd, folder, header, cells, band, ladder, PLAN_PROBE_NS[band], PLAN)
               for ladder in ("VLO", "VHI") for band in START_BANDS}
     levels = probed["VLO", START_BANDS[0]][0]
     if np.any(np.diff(levels) <= 0):

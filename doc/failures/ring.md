@@ -280,3 +280,12 @@ Every range, step, overlap, spacing and duty row is met. Band 63 at ss and 125 C
 by the regulator's start. The bench now takes 13 to 14 min of CPU at each temperature, about 26 min a
 corner, against about 20 min before, because the selector, the counter and the output buffer add about
 160 devices and the start-up runs are four times longer.
+
+## Tap spacing under a 50 ps step ceiling
+
+Under trtol 4 and a 50 ps ceiling the spacing run's error alternated between about 1.2 % and 0.75 %
+from one DIV cycle to the next, at tt, -40 °C and band 41. A run with trtol 1 under a 5 ps ceiling gave
+0.99 to 1.02 % in every cycle, so the pattern came from the time step, and row tap_spacing read up to
+0.3 % high. A 20 ps ceiling with trtol 7 and reltol 3e-3 gave 0.98 to 1.03 %. The spacing run now takes those
+options under a 30 ps ceiling, and bench osc reads 1.03 % there.
+The note on the oscillator bench has the runs.
