@@ -57,7 +57,7 @@ CARRY_PERIODS = 1.0
 
 @dataclass(frozen=True)
 class Timing:
-    """Simulator options, time step ceiling, and the settling and measuring spans of a band sweep in periods."""
+    """Simulator options, step ceiling, and a band sweep's settling and measuring spans in periods."""
 
     options: str = OPTIONS
     tmax: str = TMAX
@@ -70,9 +70,9 @@ class Timing:
     slow_tmax: str = TMAX
 
 
-# A looser truncation error under a 30 ps ceiling runs about twice as fast as trtol 4 under 50 ps.
-# The ceiling keeps the fast bands near 40 steps a period, where the looser error alone would
-# read band 63 2.5 % slow.
+# A looser truncation error under a 30 ps ceiling runs the fast bands about twice as fast as trtol 4
+# under 50 ps. The ceiling keeps band 63 near 30 steps a period, where the looser error alone
+# would read it 2.5 % slow.
 QUICK = Timing("method=trap trtol=7 reltol=3e-3", "30p", settle=0.25, carry=0.5, split=5 / 3,
                slow_tmax="50p")
 # The probes only plan the sweeps, and the start-up runs time a swing to a tenth of a

@@ -36,7 +36,8 @@ def test_plan_takes_each_control_from_its_own_probes(monkeypatch, tmp_path):
     assert np.all(np.diff(periods["VLO"]) < 0)
     assert {(band, ladder) for band, ladder, _, _ in probes.calls} == {
         (0, "VLO"), (63, "VLO"), (0, "VHI"), (63, "VHI")}
-    assert all(span == osc.PLAN_PROBE_NS[band] and timing == osc.PLAN for band, _, span, timing in probes.calls)
+    for band, _, span, timing in probes.calls:
+        assert span == osc.PLAN_PROBE_NS[band] and timing == osc.PLAN
     assert osc.PLAN_PROBE_NS[0] > osc.PLAN_PROBE_NS[63]
 
 
