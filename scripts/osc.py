@@ -64,17 +64,14 @@ class Timing:
     settle: float = SETTLE_PERIODS
     measure: float = MEASURE_PERIODS
     carry: float = CARRY_PERIODS
-    # Bands planned at SPLIT times the shortest period or more, when SPLIT is set, run apart under
-    # the ceiling SLOW_TMAX.
-    split: float = 0.0
-    slow_tmax: str = TMAX
+    # With STEPS set, a sweep's ceiling is its shortest planned period over STEPS, at most TMAX.
+    steps: float = 0.0
 
 
 # A looser truncation error under a 30 ps ceiling runs the fast bands about twice as fast as trtol 4
-# under 50 ps. The ceiling keeps band 63 near 30 steps a period, where the looser error alone
-# would read it 2.5 % slow.
-QUICK = Timing("method=trap trtol=7 reltol=3e-3", "30p", settle=0.25, carry=0.5, split=5 / 3,
-               slow_tmax="50p")
+# under 50 ps. Each sweep's ceiling keeps its fastest band at 30 steps a period, where the looser
+# error alone would read band 63 2.5 % slow at tt. The spacing run keeps the 30 ps ceiling.
+QUICK = Timing("method=trap trtol=7 reltol=3e-3", "30p", settle=0.25, carry=0.5, steps=30)
 # The probes only plan the sweeps, and the start-up runs time a swing to a tenth of a
 # nanosecond, so both take the looser error without the tighter ceiling.
 PLAN = Timing(QUICK.options)
@@ -389,17 +386,12 @@ def seen_period(wave, vdd, start, end, planned):
     return 2 * planned
 
 
-def parts(periods, timing):
-    """Bands in the order swept, in one run or two, each with its time step ceiling.
-
-    The slower part keeps at least as many steps a period under its ceiling as the faster part.
-    """
-    codes = list(range(bands.BANDS))
-    if not timing.split:
-        return [(codes, timing.tmax)]
-    slow = [code for code in codes if periods[code] >= timing.split * periods.min()]
-    fast = [code for code in codes if code not in slow]
-    return [(part, tmax) for part, tmax in ((slow, timing.slow_tmax), (fast, timing.tmax)) if part]
+def ceiling(periods, timing):
+    """The time step ceiling of a sweep whose bands are planned at PERIODS."""
+    if not timing.steps:
+        return timing.tmax
+    limit = float(timing.tmax.rstrip("p"))
+    return f"{min(limit, np.min(periods) * 1e12 / timing.steps):.1f}p"
 
 
 def characterise(vdd, folder, header, cells, point, control, periods, margin, timing=Timing()):
@@ -409,27 +401,26 @@ def characterise(vdd, folder, header, cells, point, control, periods, margin, ti
     step row rather than the bench reports it.
     """
     periods = periods.copy()
+    timing = replace(timing, tmax=ceiling(periods, timing), steps=0.0)
     found = {}
     duty_error = 0.0
     timed = set()
-    for number, (codes, tmax) in enumerate(parts(periods, timing)):
-        run = f"sweep{point}" if number == 0 else f"sweep{point}_part{number}"
-        ceiling = replace(timing, tmax=tmax, split=0.0)
-        for attempt in range(RETRIES + 1):
-            frequencies, short, error, seen = sweep(vdd, folder, header, cells, f"{run}_{attempt}",
-                                                    control, codes, periods, margin, ceiling)
-            found.update(frequencies)
-            duty_error = max(duty_error, error)
-            timed |= seen
-            if not short:
-                break
-            for code, period in short.items():
-                periods[code] = period
-            codes = sorted(short)
-            print(f"osc: {len(short)} bands at {control:.3f} V ran slower than planned, sweeping them again",
-                  file=sys.stderr)
-        else:
-            raise spice.SpiceError(f"bands {codes} at {control:.3f} V show no whole cycle")
+    codes = list(range(bands.BANDS))
+    for attempt in range(RETRIES + 1):
+        frequencies, short, error, seen = sweep(vdd, folder, header, cells, f"sweep{point}_{attempt}",
+                                                control, codes, periods, margin, timing)
+        found.update(frequencies)
+        duty_error = max(duty_error, error)
+        timed |= seen
+        if not short:
+            break
+        for code, period in short.items():
+            periods[code] = period
+        codes = sorted(short)
+        print(f"osc: {len(short)} bands at {control:.3f} V ran slower than planned, sweeping them again",
+              file=sys.stderr)
+    else:
+        raise spice.SpiceError(f"bands {codes} at {control:.3f} V show no whole cycle")
     if timed != set(TAPS):
         raise spice.SpiceError(f"taps {sorted(set(TAPS) - timed)} never gave a whole cycle")
     table = np.array([found[code] for code in range(bands.BANDS)])

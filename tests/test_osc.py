@@ -82,19 +82,14 @@ def test_time_going_backwards_fails():
         osc.distinct_times(wave)
 
 
-def test_plain_timing_sweeps_every_band_in_one_run():
-    periods = np.linspace(4e-9, 1e-9, 64)
-    assert osc.parts(periods, osc.Timing()) == [(list(range(64)), osc.TMAX)]
+def test_plain_timing_keeps_its_ceiling():
+    assert osc.ceiling(np.linspace(4e-9, 1e-9, 64), osc.Timing()) == osc.TMAX
 
 
-def test_split_puts_the_slow_bands_under_the_wider_ceiling():
-    periods = np.linspace(4e-9, 1e-9, 64)
-    (slow, slow_tmax), (fast, fast_tmax) = osc.parts(periods, osc.QUICK)
-    assert slow_tmax == osc.QUICK.slow_tmax and fast_tmax == osc.QUICK.tmax
-    assert slow + fast == list(range(64))
-    assert periods[slow[-1]] >= 5 / 3 * 1e-9 > periods[fast[0]]
+def test_ceiling_follows_the_fastest_band():
+    assert osc.ceiling(np.linspace(4e-9, 0.6e-9, 64), osc.QUICK) == "20.0p"
+    assert osc.ceiling(np.linspace(1e-9, 0.75e-9, 64)[::-1], osc.QUICK) == "25.0p"
 
 
-def test_split_with_every_band_fast_keeps_one_run():
-    periods = np.linspace(1.5e-9, 1e-9, 64)
-    assert osc.parts(periods, osc.QUICK) == [(list(range(64)), osc.QUICK.tmax)]
+def test_ceiling_never_passes_the_timing_ceiling():
+    assert osc.ceiling(np.linspace(8e-9, 4e-9, 64), osc.QUICK) == "30.0p"

@@ -10,7 +10,7 @@ own CPU time.
 | Run | What it gives | Simulated |
 |---|---|---|
 | probes | ladder levels, and bands 0 and 63 at VLO and at VHI, which plan the sweeps | 30 ns at band 0, 15 ns at band 63 |
-| sweep at VLO, VHI, then VPRE | every band's frequency and every tap's duty | 64 bands, each 0.25 periods to settle and 1.3 to measure, 0.5 more per changed bit past the second, in two runs |
+| sweep at VLO, VHI, then VPRE | every band's frequency and every tap's duty | 64 bands, each 0.25 periods to settle and 1.3 to measure, 0.5 more per changed bit past the second |
 | spacing | quarter spacing with the selector rotating at N = 11, m = 1 | 4 ns, then 48 periods at 562.5 MHz |
 | start-up at bands 0 and 63 | time from EN until every pair holds 0.6 V | 60 ns each |
 
@@ -21,9 +21,8 @@ past its window is swept again, as before.
 
 ### Simulator options
 
-The sweeps and the spacing run take trtol 7 and reltol 3e-3 under a 30 ps ceiling. Each sweep
-runs the bands whose planned period is at least 5/3 of its shortest apart, under a 50 ps ceiling,
-so that both runs keep at least as many steps a period as the fastest band. The probes and the
+The sweeps and the spacing run take trtol 7 and reltol 3e-3. Each sweep's ceiling is its
+shortest planned period over 30, at most 30 ps, and the spacing run's is 30 ps. The probes and the
 start-up runs take the looser options under the 50 ps ceiling, since they only plan the sweeps or
 time a swing to a tenth of a nanosecond. Before, every run took trtol 4 under 50 ps. We checked
 the options on short runs at tt and -40 °C against trtol 1 under a 5 ps ceiling: bands 56 to 63
@@ -33,16 +32,18 @@ at VHI, bands 0 to 7 at VLO, and 27 periods of the spacing run at band 41.
 |---|---|---|---|---|---|---|
 | trtol 1, 5 ps (reference) | 1214.2 MHz | 259.24 MHz | 1.88 % | 0.99 to 1.02 % | 51 s | 117 s |
 | trtol 4, 50 ps (before) | -0.43 % | -0.08 % | 2.50 % | 0.72 to 1.28 % | 29 s | 36 s |
-| trtol 7, reltol 3e-3, 50 ps (now, slow bands) | -2.5 % | -0.11 % | 2.61 % | | 15 s | 20 s |
-| trtol 7, reltol 3e-3, 30 ps (now, fast bands) | -1.1 % | -0.05 % | 2.42 % | 1.03 % in the whole bench | 14 s | 24 s |
+| trtol 7, reltol 3e-3, 50 ps (probes, start-up) | -2.5 % | -0.11 % | 2.61 % | | 15 s | 20 s |
+| trtol 7, reltol 3e-3, 30 ps (now) | -1.1 % | -0.05 % | 2.42 % | 1.03 % in the whole bench | 14 s | 24 s |
 | trtol 7, reltol 3e-3, 20 ps | -0.35 % | -0.02 % | 2.08 % | 0.98 to 1.03 % | 17 s | 46 s |
 
 Under the 50 ps ceiling the spacing error alternates between about 1.2 % and 0.75 % from one DIV
 cycle to the next. The reference shows no such pattern, so the old figure of tap_spacing was up
 to 0.3 % high. Under 50 ps with the looser options the step from band 62 to band 63 read 3.2 %
-against the reference's 4.2 %, so the fast part of a sweep keeps about 30 steps a period at
-band 63. The pair of bands on either side of the split comes from two runs, whose errors differ
-by a few tenths of a percent. Where ngspice cuts its step below a femtosecond the output repeats a time stamp, and the bench
+against the reference's 4.2 %, so each sweep keeps 30 steps a period at its fastest band. Its
+error then grows smoothly towards the fast end, and a step reads at most about 0.2 % low there.
+We tried running the slower bands of each sweep apart under 50 ps. That left a jump of up to 0.9 %
+in the step between the two runs and saved no CPU time that the machine's load did not hide, so
+each sweep is one run. Where ngspice cuts its step below a femtosecond the output repeats a time stamp, and the bench
 keeps the last point of such a run.
 
 ### Settling
