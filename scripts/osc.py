@@ -70,8 +70,9 @@ class Timing:
 
 # A looser truncation error under a 30 ps ceiling runs the fast bands about twice as fast as trtol 4
 # under 50 ps. Each sweep's ceiling keeps its fastest band at 30 steps a period, where the looser
-# error alone would read band 63 2.5 % slow at tt. The spacing run keeps the 30 ps ceiling.
-QUICK = Timing("method=trap trtol=7 reltol=3e-3", "30p", settle=0.25, carry=0.5, steps=30)
+# error alone would read band 63 2.5 % slow at tt.
+QUICK = Timing("method=trap trtol=7 reltol=3e-3", "50p", settle=0.25, carry=0.5, steps=30)
+SPACING_TMAX = "30p"
 # The probes only plan the sweeps, and the start-up runs time a swing to a tenth of a
 # nanosecond, so both take the looser error without the tighter ceiling.
 PLAN = Timing(QUICK.options)
@@ -449,7 +450,7 @@ def main():
                         help="scale on every band's dwell, to check that the short dwell has settled")
     parser.add_argument("--options", default=QUICK.options,
                         help="simulator options of every run, to check against tighter ones")
-    parser.add_argument("--tmax", default=QUICK.tmax, help="time step ceiling of every run")
+    parser.add_argument("--tmax", default=QUICK.tmax, help="the highest time step ceiling of a sweep")
     args = parser.parse_args()
     timing = replace(QUICK, options=args.options, tmax=args.tmax)
 
@@ -472,7 +473,8 @@ def main():
     bands.write_table(folder / "tuning.csv", controls, table)
 
     band, _ = bands.kvco(controls, table)
-    spacing_error, spacing_frequency = spacing(vdd, folder, header, cells, band, controls[1], timing)
+    spacing_error, spacing_frequency = spacing(vdd, folder, header, cells, band, controls[1],
+                                               replace(timing, tmax=SPACING_TMAX))
 
     figures = bands.figures(controls, table)
     figures["duty_err_pct"] = duty_error

@@ -92,4 +92,4 @@ def test_ceiling_follows_the_fastest_band():
 
 
 def test_ceiling_never_passes_the_timing_ceiling():
-    assert osc.ceiling(np.linspace(8e-9, 4e-9, 64), osc.QUICK) == "30.0p"
+    assert osc.ceiling(np.linspace(8e-9, 4e-9, 64), osc.QUICK) == "50.0p"
