@@ -58,50 +58,49 @@ largest step lies.
 
 ### CPU and figures before and after
 
-The two runs at ff and -40 °C ran at the same time on the shared machine, so their ratio is the
-fairest measure of the cut. CPU time on this machine moves by up to 40 % with its load: one sweep
-deck took 98 s in one run and 135 s when run again later. The old figures are from the bench as
-it stood at commit 82b2bc0, the new from the bench as this note describes it, both on the
-schematic.
+CPU time on this machine moves by up to 40 % with its load: one sweep deck took 98 s in one run
+and 135 s when run again later. The old figures are from the bench as it stood at commit
+82b2bc0, the new from the bench as this note describes it, both on the schematic. The runs at tt
+and 125 °C took the sweeps at VLO and VPRE under 30 ps, where the bench now takes about 37 and
+33 ps. The number of time points written is a measure of the work that the load does not move.
 
-| Run, ff, -40 °C | CPU before | CPU after | Time points before | Time points after |
-|---|---|---|---|---|
-| probes | 57 s | 38 s | | |
-| three sweeps | 576 s | 281 s | | |
-| spacing | 145 s | 63 s | | |
-| start-up runs | 166 s | 40 s | | |
-| whole bench | 944 s | 415 s | 51,012 | 22,133 |
-
-The new bench's band 0 probes lasted 15 ns in the runs at -40 °C. They now last 30 ns, since band
-0 at ss, 125 °C and VLO runs near 150 MHz, which adds about 8 s; the runs at 125 °C had them.
+| Run, ff, -40 °C | CPU before | CPU after |
+|---|---|---|
+| probes | 57 s | 48 s |
+| three sweeps | 576 s | 259 s |
+| spacing | 145 s | 50 s |
+| start-up runs | 166 s | 34 s |
+| whole bench | 944 s | 391 s |
 
 | Corner, temperature | CPU before | CPU after | Time points before | Time points after |
 |---|---|---|---|---|
-| tt, -40 °C | 894 s | 464 s | 51,633 | 27,051 |
-| tt, 125 °C | 832 s | 384 s | 49,027 | 29,264 |
-| ss, 125 °C | 842 s | 460 s | 56,089 | 37,836 |
-| ff, -40 °C | 944 s | 415 s | 51,012 | 22,133 |
+| tt, -40 °C | 894 s | 382 s | 51,633 | 33,447 |
+| tt, 125 °C | 832 s | 425 s | 49,027 | 37,530 |
+| ss, 125 °C | 842 s | 380 s | 56,089 | 35,875 |
+| ff, -40 °C | 944 s | 391 s | 51,012 | 31,945 |
 
-A corner with both temperatures took 848 s at tt on this machine's load, against 1726 s before.
-At the ratio of the simultaneous runs, 0.44, the bench's 1691 to 1778 s a corner in the
-clean-clone record becomes about 750 to 780 s; at the ratios of the other pairs, 0.49 to 0.55, it
-would be 830 to 980 s. The ss runs at -40 °C and the ff runs at 125 °C were not made.
+A version that swept the slower bands apart ran at the same time as the old bench at ff and
+-40 °C and took 0.44 of its CPU time. At tt both temperatures together now take 807 s
+against 1726 s before. The ss runs at -40 °C and the ff runs at 125 °C were not made.
 
 | Figure | tt, -40 °C | tt, 125 °C | ss, 125 °C | ff, -40 °C |
 |---|---|---|---|---|
-| fmin_mhz | 259.07 → 258.94 | 242.10 → 242.15 | 152.28 → 152.25 | 412.71 → 413.15 |
-| fmax_mhz | 1208.5 → 1204.1 | 1031.5 → 1028.5 | 750.7 → 750.8 | 1653.4 → 1637.5 |
-| band_step_pct | 4.360 → 4.301 | 4.123 → 4.096 | 4.758 → 4.683 | 3.814 → 4.039 |
-| band_overlap_pct | 23.03 → 22.60 | 14.91 → 14.76 | 19.43 → 19.42 | 17.87 → 17.69 |
-| duty_err_pct | 2.386 → 2.370 | 1.912 → 1.753 | 1.976 → 1.947 | 2.317 → 2.523 |
-| spacing_err_pct | 1.284 → 1.030 | 1.256 → 1.171 | 1.635 → 1.517 | 1.000 → 0.746 |
+| fmin_mhz | 259.07 → 259.18 | 242.10 → 242.26 | 152.28 → 152.25 | 412.71 → 413.38 |
+| fmax_mhz | 1208.5 → 1202.1 | 1031.5 → 1027.3 | 750.7 → 747.2 | 1653.4 → 1647.9 |
+| band_step_pct | 4.360 → 4.338 | 4.123 → 4.233 | 4.758 → 4.764 | 3.814 → 3.629 |
+| band_overlap_pct | 23.03 → 22.88 | 14.91 → 14.77 | 19.43 → 19.29 | 17.87 → 18.44 |
+| duty_err_pct | 2.386 → 2.377 | 1.912 → 1.862 | 1.976 → 2.057 | 2.317 → 2.383 |
+| spacing_err_pct | 1.284 → 1.030 | 1.256 → 1.171 | 1.635 → 1.616 | 1.000 → 0.746 |
 | startup_ns | 19.64 → 19.65 | 13.69 → 13.70 | 23.99 → 24.00 | 12.70 → 12.73 |
 
-The spacing error falls by 0.08 to 0.25 %, since the old ceiling's alternating pattern set it. The
-other figures move by less than the two benches' own errors against the reference: fmax reads up
-to 1 % lower, and the largest step and the duty error move by up to 0.23 % either way, mostly at
-the fast end, where a band change leaves the ring up to 1 % slow for half a period and both
-benches measure within a period and a half of it.
+The spacing error falls by 0.02 to 0.25 %, since the old ceiling's alternating pattern set it. At
+ss and 125 °C the spacing run took band 59 at 575.7 MHz, since the VPRE table put it nearest
+562.5 MHz, where the old bench took band 58.
+
+The other figures move by less than the two benches' own errors against the reference: fmax reads
+up to 0.5 % lower, and the largest step moves by up to 0.2 % either way, at the fast end, where a
+band change leaves the ring up to 1 % slow for half a period and both benches measure within a
+period and a half of it.
 
 ## Band capacitor bench
 
