@@ -4,7 +4,7 @@ import copy
 import itertools
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -583,6 +583,11 @@ def plan_entries(tables, needs, tolerance):
     return needed, deciding
 
 
+# The osc bench's looser error and step ceiling, with the full settling after each band change,
+# since a sparse sweep jumps across several bits between the bands it reads.
+SWEEP_TIMING = replace(osc.QUICK, settle=osc.Timing().settle, carry=osc.Timing().carry)
+
+
 def sweep_bands(corner, name, control, codes, periods, margin):
     """Frequency (Hz) of each of CODES at CONTROL on the osc bench's sweep; a band that ran
     slower than planned is swept again at the period it showed."""
@@ -591,7 +596,7 @@ def sweep_bands(corner, name, control, codes, periods, margin):
     for attempt in range(osc.RETRIES + 1):
         measured, short, _, _ = osc.sweep(corner.vdd, corner.folder / "bands", corner.header,
                                           corner.cells, f"{name}_{attempt}", control, codes,
-                                          periods, margin)
+                                          periods, margin, SWEEP_TIMING)
         found.update(measured)
         if not short:
             return {code: frequency * 1e6 for code, frequency in found.items()}

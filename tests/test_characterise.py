@@ -277,7 +277,7 @@ class FakeSweep:
         self.tables, self.levels, self.slow, self.lost = tables, levels, set(slow), set(lost)
         self.calls = []
 
-    def __call__(self, vdd, folder, header, cells, name, control, codes, periods, margin):
+    def __call__(self, vdd, folder, header, cells, name, control, codes, periods, margin, timing=None):
         temp = float(folder.parent.name.removeprefix("temp_"))
         point = self.levels.index(control)
         self.calls.append((temp, point, list(codes), np.array(periods)[codes], margin))
