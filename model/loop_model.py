@@ -327,10 +327,11 @@ class Modes:
 class Loop:
     """The loop at one corner, driven by REF edges; time starts at 0 on a DIV edge."""
 
-    def __init__(self, blocks, temp):
+    def __init__(self, blocks, temp, band=32):
         self.blocks = blocks
         self.n, self.m = 11, 1
-        self.band = 32
+        check_band(band)
+        self.band = int(band)
         self.icp = 1
         self.level = None
         self.held = False
@@ -543,9 +544,8 @@ def pair_errors(ref_edges, div_edges):
 
 def phase_step(blocks, n, m, icp, band, temp, step_ui, cycles):
     """From lock, every REF edge from the first on comes STEP_UI late; DIV minus REF per cycle (UI)."""
-    loop = Loop(blocks, temp)
+    loop = Loop(blocks, temp, band)
     loop.set_ratio(n, m)
-    loop.set_band(band)
     loop.set_icp(icp)
     loop.place_in_lock()
     refs = [(k + step_ui) * T_REF for k in range(1, cycles + 2)]

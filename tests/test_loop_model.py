@@ -1,5 +1,7 @@
 import json
 import math
+from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -334,3 +336,16 @@ def test_temperature_can_move_during_a_run():
         loop.advance(k * lm.T_REF)
     assert loop.vctrl > LEVELS[1]
     assert abs(loop.phase_error_ui) < 0.05
+
+
+def test_a_step_needs_only_the_band_it_runs_in():
+    blocks = lm.Blocks.load(Path(__file__).parent / "cases" / "blocks_tt.json")
+    measured = blocks.at(-40.0)
+    band = 40
+    kept = np.full((lm.BANDS, 3), np.nan)
+    kept[band] = np.asarray(measured.bands_hz)[band]
+    only = lm.Blocks(blocks.corner, blocks.vdd_v, {-40.0: replace(measured, bands_hz=kept)})
+    errors = lm.phase_step(only, 11, 1, 1, band, -40.0, 0.1, 40)
+    assert errors == pytest.approx(lm.phase_step(blocks, 11, 1, 1, band, -40.0, 0.1, 40))
+    with pytest.raises(lm.Unmeasured):
+        lm.phase_step(only, 11, 1, 1, band + 1, -40.0, 0.1, 40)
