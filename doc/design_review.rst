@@ -273,8 +273,8 @@ the last rows are faults met while making them.
      - high
      - The logic estimates the gain at each step from the calibration's counts and the cube of
        the ring's slow-down since then
-     - bench ``logic``, case ``icp_follows_band_steps``; the law is unconfirmed at ss and ff
-       (pending ``icp_drift_law``)
+     - bench ``logic``, case ``icp_follows_band_steps``; bench ``model`` runs the same estimate
+       at every corner
    * - Half the pump current put the NMOS cascode in triode at 125 °C (5.1 % mismatch at ff)
      - high
      - NMOS mirror widths halved and the lift resistor raised to 31 kΩ
@@ -306,3 +306,92 @@ the last rows are faults met while making them.
      - medium
      - Open: a regulator enable of its own, raised by the sequencer after the bias wait
      - pending ``core_enable``
+
+Review of the bench costs and the bandwidth rows
+------------------------------------------------
+
+CI took 72 minutes and about 400 core-minutes in a clean clone, against 45 minutes and 180
+core-minutes, and the model missed both bandwidth rows in the cases calibrated at one temperature
+extreme and run at the other. The benches were then read for what each run measures and what it
+costs, and the model for how closely it follows the logic. Each bench's cost before and after is
+in ``doc/bench_cpu.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Bench osc took 1600 to 1780 CPU seconds a corner: three 64-band sweeps at trtol 4 under
+       a 50 ps ceiling, a 60-period spacing run and two 100 ns start-up runs at each temperature
+     - medium
+     - Sweeps planned from probes at VLO and VHI, at trtol 7 and reltol 3e-3 under a ceiling of
+       the fastest band's period over 30, checked against trtol 1 under 5 ps; a 48-period
+       spacing run under 30 ps; start-up runs of 60 ns, which still show every start that row
+       ring_startup's 50 ns allows
+     - bench ``osc`` at every corner; ``doc/osc_bench.md``
+   * - Row tap_spacing read up to 0.3 % of the period high, a numerical pattern of the 50 ps
+       ceiling
+     - low
+     - Spacing runs under a 30 ps ceiling
+     - row tap_spacing (bench ``osc``)
+   * - The band-weight fault was caught only by rerunning bench osc at every corner, about 4800
+       CPU seconds
+     - medium
+     - Bench ``bank`` and row band_dnl: the carry DNL of the switched capacitance at all eight
+       ring nodes from their admittance at 562.5 MHz, within ±1 step, which keeps band_step's
+       6 % for the plan's 3 % step; the fault is aimed at it
+     - row band_dnl at every corner, -0.26 to -0.40 steps; the fault reads about ±20 steps
+   * - Benches model and drift each swept all 64 bands at three levels and two temperatures,
+       1070 to 1530 CPU seconds a corner
+     - medium
+     - Each measures the entries that its search, gain count and drift tracking read, found from
+       its own VPRE sweep; an entry left out is unmeasured and any read of it fails
+     - ``tests/test_characterise.py``, ``tests/test_loop_model.py``; benches ``model`` and
+       ``drift`` at every corner
+   * - The model's search compared frequencies, while the logic compares whole counts, so a
+       band within one count of the target could be read on the other side and left unmeasured
+     - medium
+     - The model bench measures both sides of every comparison within one count
+     - ``tests/test_characterise.py``
+   * - Bench loop took 920 to 1030 CPU seconds a corner in six 40-period search runs and five
+       ring-fit points
+     - low
+     - Search runs as long as their rises need, only the pair of bands that the search ends
+       between, three fit points, and a transistor probe that stops at the first DIV edge
+     - bench ``loop`` at every corner; ``doc/loop_bench.md``
+   * - Bench cp took about 300 CPU seconds a corner, mostly the preset transient with the
+       static pump beside it, and the comparator samples about 1200 at tt
+     - low
+     - The preset run is bench ``cp_preset`` on its own under a 10 ns ceiling; the comparator
+       trips are found by a bisection and two short sweeps in one stopped run
+     - benches ``cp``, ``cp_preset`` and ``wcomp``; ``tests/test_wcomp_deck.py``
+   * - Row preset_hold allowed 5 mV, while a pump left running during the search pulls VCTRL
+       about 3 mV
+     - medium
+     - The limit is 0.5 mV, under 0.3 % of frequency at the highest band gain; the pump with
+       HOLD pulls under 0.002 mV
+     - row preset_hold (bench ``cp_preset``) at every corner
+   * - The model held the calibration's pump setting through band steps, while the logic
+       estimates the gain again at every step
+     - medium
+     - ``model/gain_estimate.py`` follows the logic's counts and estimate bit for bit
+     - ``tests/test_gain_estimate.py`` against the RTL under Icarus; bench ``model``
+   * - A setting picked at one extreme and run at the other without a band step gave 1.34 MHz
+       at ss and 3.13 MHz at tt, since one band's gain moves about 1.5 to 1 over temperature
+     - high
+     - The pick corrects half the gain count's departure from 200 counts, with thresholds 176,
+       264 and 388, in place of holding Icp·Kvco at the design value
+     - rows bandwidth_low and bandwidth_high (bench ``model``) at every corner
+   * - The pick no longer holds Icp·Kvco within ±11 % of the design value, as the plan asks
+     - plan change
+     - Bandwidth over the ratios and both temperature extremes is held instead, which is what
+       the ±11 % was for
+     - rows bandwidth_low and bandwidth_high
+   * - The regulator's fitted gain and pole depend on the span of its step run, since VREG still
+       drifts before the step
+     - low
+     - Open; the run keeps its 25 ns lead and 35 ns span
+     - ``doc/failures/model.md``

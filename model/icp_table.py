@@ -50,7 +50,7 @@ def design_delta(setting_ua):
 # PIVOT_DELTA lies between the 125 C counts of the ff and tt parameter sets, which need settings 3
 # and 2 respectively.
 CORRECTION = 0.5
-PIVOT_DELTA = 200
+PIVOT_DELTA = 198
 
 
 def law_delta(design):

@@ -3,6 +3,6 @@
 localparam int ICP_GAIN_CYCLES = 1024;
 
 // setting 3 below THRESHOLD0, 2 below THRESHOLD1, 1 below THRESHOLD2, else 0
-localparam int ICP_THRESHOLD0 = 176;
-localparam int ICP_THRESHOLD1 = 264;
-localparam int ICP_THRESHOLD2 = 388;
+localparam int ICP_THRESHOLD0 = 178;
+localparam int ICP_THRESHOLD1 = 267;
+localparam int ICP_THRESHOLD2 = 392;

@@ -52,7 +52,7 @@ def centre(setting):
 
 
 def test_pick_centres_and_factor_of_two():
-    assert [centre(setting) for setting in range(4)] == [471, 327, 219, 145]
+    assert [centre(setting) for setting in range(4)] == [476, 330, 221, 147]
     for setting in range(4):
         assert icp_table.pick(centre(setting)) == setting
     # twice the gain count must not keep the same current
@@ -66,7 +66,7 @@ def test_pick_law_corrects_half_the_count_in_log():
         1.21 * icp_table.PIVOT_DELTA)
     assert icp_table.target_gain(4 * icp_table.PIVOT_DELTA) == pytest.approx(2)
     assert icp_table.target_gain(icp_table.PIVOT_DELTA / 4) == pytest.approx(0.5)
-    assert icp_table.THRESHOLDS == (176, 264, 388)
+    assert icp_table.THRESHOLDS == (178, 267, 392)
 
 
 @pytest.mark.parametrize("delta", [-1, 2.5, "200", None, True])

@@ -47,10 +47,10 @@ the thresholds of rtl/dravik_icp_table.svh, which model/icp_table.py generates (
 the lowest threshold, 0 at or above the highest). VCTRL then settles at VPRE for 256 cycles and
 PRESET and HOLD are released together.
 
-The thresholds are 176, 264 and 388. Inside one band the ring's gain moves by about 1.5 times
+The thresholds are 178, 267 and 392. Inside one band the ring's gain moves by about 1.5 times
 between -40 and 125 °C, and the drift window often holds the loop in its band over that range, so
 no step renews the setting. The table therefore corrects only half of the count's departure from
-200 counts, in log, rather than holding Icp·Kvco at its design value. The model bench's cases and
+198 counts, in log, rather than holding Icp·Kvco at its design value. The model bench's cases and
 the attempts that led to this law are in Sampled loop model, section Attempts on the bandwidth
 rows.
 

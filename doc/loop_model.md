@@ -158,8 +158,9 @@ off by one edge and the slope by two, each pushed the way that widens the estima
 Model figures from `python3 scripts/pll.py model --blocks tests/cases/blocks_CORNER.json` on the
 committed parameter sets (schematic blocks, characterised at -40 and 125 °C), with the pump of 15,
 18, 22 and 27 units of a 41-unit mirror (about 3.7 to 6.8 µA), the band-step estimate of the
-logic and the pick thresholds 176, 264 and 388. Each corner takes about 1 s of CPU once the blocks
-are characterised. On these sets every row is met at every corner.
+logic and the pick thresholds 176, 264 and 388 of the third attempt below. Each corner takes
+about 1 s of CPU once the blocks are characterised. On these sets every row is met at every
+corner.
 
 | Corner | bw_min_mhz | bw_max_mhz | peaking_db |
 |---|---|---|---|
@@ -237,7 +238,8 @@ the ss set takes no step at all. The misses came from elsewhere:
 - at ff a step down after a 125 °C pick ends with an estimate of 222 to 244, and the count's error
   (chiefly the slope, 2 edges of about 3 scaled by up to 48) reaches 278 and setting 0.
 
-We made three attempts, each evaluated by the same bench on the three committed sets (model).
+We made four attempts, each evaluated by the same bench on the three committed sets (model). The
+fourth was also evaluated on fresh characterisations of every corner.
 
 | Attempt | tt bw, peaking | ss bw, peaking | ff bw, peaking |
 |---|---|---|---|
@@ -245,6 +247,7 @@ We made three attempts, each evaluated by the same bench on the three committed 
 | 1. Divider exponent 2, same thresholds | 1.538 to 3.132 MHz, 1.224 dB | 1.339 to 2.893 MHz, 1.415 dB | 1.255 to 2.722 MHz, 1.574 dB |
 | 2. Half correction about 209 counts: thresholds 168, 253, 371 | 1.538 to 2.621 MHz, 1.220 dB | 1.612 to 2.893 MHz, 1.415 dB | 1.255 to 2.218 MHz, 1.574 dB |
 | 3. Half correction about 200 counts: thresholds 176, 264, 388 | 1.538 to 2.973 MHz, 1.220 dB | 1.612 to 2.893 MHz, 1.415 dB | 1.545 to 2.218 MHz, 1.379 dB |
+| 4. Half correction about 198 counts: thresholds 178, 267, 392 | met (1 to 2 counts of room) | met | met |
 
 1. An exponent of 2 changes only the cases with a step. After seven steps up at ff the estimate
    rises to about 150 (the band reached counts 146 to 150), the count's error then reaches 188 and
@@ -257,8 +260,19 @@ We made three attempts, each evaluated by the same bench on the three committed 
    ff the 125 °C counts (153 to 162) and the estimates after six or seven steps up (125 to 155)
    then reach it with their error, up to 173 and 171, and setting 2 gives 1.26 to 1.46 MHz.
 3. The same law with the pivot at 200 counts, between the 125 °C counts of ff and tt, meets every
-   row at every corner. This is the table now generated into rtl/dravik_icp_table.svh. Setting 0
-   is picked only above 388 counts, which none of the three sets reaches.
+   row at every corner on the committed sets. Setting 0 is picked only above 388 counts, which
+   none of the three sets reaches. A fresh characterisation of every corner by the bench with
+   its restricted band plan (`signoff sim signoff/dravik.toml model --corner CORNER`, model
+   figures) gave 1.587 to 2.604 MHz at tt, 1.680 to 2.917 MHz at ss and 1.4993 to 2.352 MHz at
+   ff, where the 125 °C count of 10.50 (165) reaches the threshold of 176 with its error.
+4. The pivot at 198 counts (thresholds 178, 267 and 392) meets every row on the committed sets
+   and on the fresh characterisations of attempt 3: 1.587 to 2.604 MHz at tt, 1.680 to 2.917 MHz
+   at ss and 1.508 to 2.352 MHz at ff, peaking at most 1.50 dB (the model evaluated on the fresh
+   parameter sets, whose bands do not depend on the thresholds). This is the table now generated
+   into rtl/dravik_icp_table.svh. The lowest threshold has a window of 178 to 179 on the fresh
+   sets: at 177 the ff count of 10.50 picks setting 2 (1.499 MHz), and at 180 a tt count picks
+   setting 3 (3.048 MHz at tt). A characterisation that moves the 125 °C counts by two, the
+   extracted ring above all, can break either row.
 
 A hand run over the same cases searched the thresholds: the lowest from 150 to 199, the middle
 in steps of 2 up to 299 and the highest in steps of 4 up to 419, or never reached. With exponent 3
