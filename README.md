@@ -19,51 +19,48 @@ REF ──► PFD ──UP/DN──► CP + replica ──VCTRL──► LDO (OT
 
 ## Results
 
-Every figure below but the drift rows comes from `signoff run signoff/dravik.toml`, run by `.ci/run` in a clean clone
-of commit 3beb712 with an empty HOME on 2026-12-20. Figures of benches osc, loop and the block
-benches are from the schematic. Figures of benches model and drift come from the sampled loop
-model fed by schematic block runs at the same corner, and the logic's figures from Icarus. A worst
-case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and 125 °C
-where the row asks for both. That run stopped bench drift at its 20-minute time-out, so the drift
-rows come from `signoff sim signoff/dravik.toml drift` runs of the merged design at tt and ff
-(commit a244016, with the regulator before its start-up repair) and at ss (commit 8506be6, with
-the same circuits as the clean-clone run, where the ramp takes no band step and peaks at 0.001 UI), and the time-outs are now 40 to
-45 minutes.
+Every figure below comes from `signoff run signoff/dravik.toml`, run by `.ci/run` in a clean
+clone of commit 4f7f3d9 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
+the block benches are from the schematic. Figures of benches model and drift come from the sampled
+loop model fed by schematic block runs at the same corner, and the logic's figures from Icarus. A
+worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and
+125 °C where the row asks for both.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| lock_typical | at most 100 ppm | 16.9 ppm | tt, 27 °C | loop, settling run | schematic |
-| lock | at most 100 ppm | 16.9, 21.7 and 19.8 ppm | tt, ss, ff | loop, settling run | schematic |
-| model_agreement | at most 20 % | 1.83, 3.29 and 1.52 % | tt, ss, ff | loop, settling run and model | schematic and model |
-| power | at most 14 mW | 4.07 mW, without the monitor | tt, 27 °C | loop, transistor run | schematic |
-| range_low | at most 450 MHz | 412.7 MHz | ff, -40 °C | osc | schematic |
-| range_high | at least 600 MHz | 750.7 MHz | ss, 125 °C | osc | schematic |
-| band_step | at most 6 % | 5.01 % | ss, -40 °C | osc | schematic |
+| lock_typical | at most 100 ppm | 15.6 ppm | tt, 27 °C | loop, settling run | schematic |
+| lock | at most 100 ppm | 15.6, 18.7 and 20.4 ppm | tt, ss, ff | loop, settling run | schematic |
+| model_agreement | at most 20 % | 1.74, 2.95 and 1.52 % | tt, ss, ff | loop, settling run and model | schematic and model |
+| power | at most 14 mW | 4.06 mW, without the monitor | tt, 27 °C | loop, transistor run | schematic |
+| range_low | at most 450 MHz | 413.4 MHz | ff, -40 °C | osc | schematic |
+| range_high | at least 600 MHz | 747.2 MHz | ss, 125 °C | osc | schematic |
+| band_step | at most 6 % | 4.76 % | ss, 125 °C | osc | schematic |
 | band_overlap | at least 3 % | 12.1 % | ff, 125 °C | osc | schematic |
-| bandwidth_low | at least 1.5 MHz | 1.09, 1.39 and 1.08 MHz, unmet | tt, ss, ff | model | model |
-| bandwidth_high | at most 3 MHz | 3.13 MHz, unmet; 2.93 and 2.81 MHz | tt; ss, ff | model | model |
-| peaking | at most 2 dB | 1.74 dB | ff | model | model |
+| bandwidth_low | at least 1.5 MHz | 1.587, 1.680 and 1.508 MHz | tt, ss, ff | model | model |
+| bandwidth_high | at most 3 MHz | 2.604, 2.917 and 2.352 MHz | tt, ss, ff | model | model |
+| peaking | at most 2 dB | 1.50 dB | ss | model | model |
 | drift_slips | no slip | 0 | tt, ss, ff | drift | model |
-| drift_phase | at most 0.35 UI | 0.125 UI | tt | drift | model |
+| drift_phase | at most 0.35 UI | 0.138 UI | tt | drift | model |
 | drift_lock | no LOL | 0 | tt, ss, ff | drift | model |
 | logic_bench | no failure | 0 of 47 cases | no corner | logic | Icarus and model |
 | logic_reset | no unknown output | 0 | no corner | reset | Icarus |
+| band_dnl | within ±1 step | -0.40 step | ff, -40 °C | bank | schematic |
 | icp_r | 80 to 100 mV | 86.0 to 99.6 mV | ss -40 °C, ff 125 °C | bias | schematic |
 | bias_start | at most 2 µs | 1.35 µs | ss, -40 °C | bias | schematic |
 | cp_mismatch | at most 2 % | 1.44 % | ff, 125 °C | cp | schematic |
-| preset_hold | at most 5 mV | 0.0017 mV | ss, 125 °C | cp | schematic |
+| preset_hold | at most 0.5 mV | 0.0017 mV | ss, 125 °C | cp_preset | schematic |
 | ldo_bandwidth | at least 30 MHz | 53.9 MHz | ss, 125 °C | ldo | schematic |
 | ldo_margin | at least 60° | 65.5° | ff, -40 °C | ldo | schematic |
 | ldo_dropout | at most 200 mV | 28.9 mV | ff, 125 °C | ldo | schematic |
 | ldo_noise | at most 7.8 nV/√Hz at 10 kHz | 57.0 nV/√Hz, unmet | ff, 125 °C | ldo | schematic |
 | pfd_reset, pfd_reset_long | 150 to 300 ps | 155.3 to 292.8 ps | ff -40 °C, ss 125 °C | pfd | schematic |
-| wcomp_offset_hi, wcomp_offset_lo | within ±5 mV, 3σ | about ±3.5 mV over 20 samples | tt, -40 and 125 °C | wcomp | schematic |
-| wcomp_decision | at most 10 ns | 3.0 ns | ss, 125 °C | wcomp | schematic |
+| wcomp_offset_hi, wcomp_offset_lo | within ±5 mV, 3σ | -3.42 to 3.32 mV and -3.56 to 3.31 mV over 20 samples | tt, 125 °C | wcomp | schematic |
+| wcomp_decision | at most 10 ns | 3.03 ns | ss, 125 °C | wcomp | schematic |
 | spine_rise, spine_fall | at most 150 ps | 147.1 ps | ss, 125 °C | outbuf | schematic |
 | spine_duty | 47 to 53 % | 48.3 % | ss, -40 °C | outbuf | schematic |
-| ring_startup | at most 50 ns | 39.8 ns | ss, -40 °C, band 0 | osc | schematic |
-| tap_duty | at most 3 % from 50 % | 2.39 % | tt, -40 °C | osc | schematic |
-| tap_spacing | at most 2 % | 1.635 % | ss, 125 °C | osc | schematic |
+| ring_startup | at most 50 ns | 39.8 ns | ss, -40 °C | osc | schematic |
+| tap_duty | at most 3 % from 50 % | 2.38 % | ff, -40 °C | osc | schematic |
+| tap_spacing | at most 2 % | 1.62 % | ss, 125 °C | osc | schematic |
 
 The loop bench is the specification's two runs. In the settling run the transistor bias, detector,
 pump, filter and regulator close the loop around a ring and divider fitted at the corner, from the
@@ -71,19 +68,22 @@ preset codes with REF 0.1 UI late, until the model's residual is under 1 % of th
 reference cycles of the whole loop on transistors, started in lock, then show the count pattern
 (three periods of 11 and one of 12 at 11.25) and a correction of the right sign, and give the
 power. At tt the bench finds band 43, locks VCTRL near 0.699 V with a gain of 1.85 GHz/V through
-the regulator, and the gain count picks pump setting 1 (4.49 µA). The settling run is drawn in
-`doc/lock_tt.png` and compared with the model in `doc/model_step_tt.png`.
+the regulator, and the gain count (237) picks pump setting 2. The settling run is drawn in
+`doc/lock_tt.png` and compared with the model in `doc/model_step_tt.png`, both from an earlier
+run of the same circuits.
 
-Bandwidth misses its limits when the pump setting is picked at one temperature extreme and the
-loop runs at the other, because one band's gain moves about 1.4 to 1 between -40 and 125 °C.
-Picked and run at the same temperature, every corner gives 1.71 to 2.10 MHz. The planted faults
-on the band weights and on the logic's nearest-band choice are caught by rows band_step and
-logic_bench.
+The model follows the logic's own counts: the search and gain count at one temperature extreme,
+drift tracking to the other with the logic's gain estimate at every band step, and every pump
+setting that the counts' error allows. The pump setting corrects half of the gain count's
+departure from 198 counts. The margins are thin: the lowest threshold has a window of two counts
+at ff and tt (doc/loop_model.md). The planted faults on the band weights, the logic's nearest-band
+choice and the pump's mirror diode are caught by rows band_dnl, logic_bench and bandwidth_high.
 
 Rows not listed here are open and stand in `signoff/pending` with their reasons: the jitter
 estimate, the drawn ring and its tap bench, the frequency monitor and its prescaler, and the
-logic's flow. The power figure leaves out the monitor. CI takes longer than the plan allows, and
-each bench's CPU time is in `doc/bench_cpu.md`.
+logic's flow. The power figure leaves out the monitor. The clean-clone run took 37 minutes on 8
+cores and about 192 core-minutes, against the plan's 180, and each bench's CPU time is in
+`doc/bench_cpu.md`.
 
 ## Use
 
@@ -91,7 +91,7 @@ The main job is the loop bench at the typical corner. It runs the settling run, 
 transistor bias, detector, pump, filter and regulator around a ring and divider fitted at the
 corner, and then ten reference cycles of the whole loop on transistors started in lock. It prints
 both runs' figures and draws `doc/lock_tt.png` and `doc/model_step_tt.png` from `build/loop_tt/`,
-in about seven minutes:
+in under ten minutes:
 
     make loop
 

@@ -3,46 +3,56 @@
 CI runs `make check`: the unit tests, the divider test with one ngspice process a core, and then
 `signoff run signoff/dravik.toml`, which runs every bench at tt, ss and ff, each at -40 and
 125 °C where its rows ask for both, and then reruns the row of each planted fault at every
-corner. Every ngspice run has one thread. The figures below are CPU seconds of one bench at one
-corner, both temperatures together, from `signoff sim` runs of that bench on the schematic while
-it was built, unless a row says otherwise.
+corner. Every ngspice run has one thread.
 
-| Bench | What it runs | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| osc | bias, regulator and ring with the core's tap loads; 64 bands at VLO, VPRE and VHI, the spacing run and the start-up runs, at -40 and 125 °C | 1584 | 1601 | 1594 | ring branch, commit b93c819 |
-| loop | block runs, ring fit, settling run, ten-cycle transistor run | 650 | 578 | 722 | loopfb branch before the ring merge |
-| model | block runs and 64-band sweeps at -40 and 125 °C, then the model over 13 ratios | 1040 | 657 before the ring merge | 1151 | merged design, commit a244016 (ss not rerun) |
-| drift | the same characterisation, then the logic under cocotb for the 1 ms ramp | 1071 | 684 before the ring merge | 1174 | merged design, commit a244016 (ss not rerun) |
-| cp | pump currents at every setting and level, and the preset run | 287 | 314 | 276 | pump branch |
-| bias | ladder, pump current times R, start-up | 27 | 30 | 21 | pump branch |
-| ldo | two ring copies, regulator small signal, noise, dropout | about 170 | about 170 | about 170 | ldo branch, 502 s for all six runs |
-| pfd | reset pulses and gain near zero phase | about 84 | about 84 | about 84 | ldo branch, 252 s for all six runs |
-| wcomp | offset sweep and decision time; 20 mismatch samples at tt | 1198 with samples | about 50 | about 50 | ldo branch, 46 runs |
-| outbuf | inverter chain into the 1 pF spine | under 60 | under 60 | under 60 | not timed separately |
-| logic | 47 cocotb cases of dravik_ctrl around the model, no corners | 78 | | | cocotb branch |
-| reset | Icarus reset test, no corners | 1 | | | logic branch |
+## Clean-clone run
 
-| Other work in CI | CPU seconds | Source |
-|---|---|---|
-| divider test (`tests/test_divider.py`, 19 cases at tt and ss) | 564 to 587 | counter branch, two runs |
-| unit tests | about 20 | |
-| fault band_unit_weight (reruns row band_step, bench osc, at every corner) | about 4800 | estimate from bench osc |
-| fault nearest_band_swapped (reruns row logic_bench) | about 78 | estimate from bench logic |
+`.ci/run` in a clean clone of commit 4f7f3d9 with an empty HOME (2026-12-21) took 2225 s of wall
+time on 8 cores. The machine's CPU time over the run, read from /proc/stat with nothing else
+running, was 11,546 s, or about 192 core-minutes, against the plan's 180. The unit and divider
+tests took 112 s of wall time, the specification rows 1206 s and the three faults 882 s.
 
-The sum is about 21,000 CPU seconds, or 350 core-minutes, against the plan's 180. The pump's planted fault (`tests/faults/pump_diode_half.patch`, aimed at row bandwidth_high) would rerun bench model at every corner, another 55 core-minutes, so its entry waits in `signoff/pending`. On 8 cores that
-is at least 43 minutes of wall time, and more in practice, since the longest single runs (the osc
-sweeps at one temperature, about 13 minutes each) set the tail. The osc bench and its planted
-fault are nearly half of the total, because the taps now carry the selector, the counter and the
-output buffer as in the core. Benches model and drift each sweep every band at both
-temperatures with the same loads. The budget is not met, and `ci_time` stands in `signoff/pending` until it is.
+The benches that report their own CPU gave the figures below, in CPU seconds for one corner, both
+temperatures together. The machine ran eight benches at a time, and the loop bench runs its ring
+fit in parallel on top, so each took longer than alone.
 
-In the clean-clone run of commit 3beb712 (`.ci/run`, 2026-12-20) the benches that report their
-own CPU gave the figures below, in CPU seconds of ngspice and the script for one corner. The
-machine ran eight benches at a time, so each took longer in wall time than alone, and bench drift
-stopped at its 20-minute time-out at every corner while characterising at 125 °C.
+| Bench | tt | ss | ff | What it reports |
+|---|---|---|---|---|
+| osc | 915 | 1006 | 945 | ngspice, both temperatures |
+| loop | 702 | 667 | 733 | ngspice and the script |
+| model | 429 | 297 | 547 | ngspice and the script |
+| drift | 289 | 247 | 414 | ngspice, the script and cocotb |
+| bank | 39 | 39 | 29 | ngspice, both temperatures |
 
-| Bench | tt | ss | ff |
+The fault pump_diode_half reruns bench model at every corner, about 1270 s more, and the fault
+band_unit_weight reruns bench bank, about 110 s. The deck benches report no CPU of their own. Their
+figures come from `signoff sim` runs of each bench alone while it was built, and add up to about
+2100 s over the three corners:
+
+| Bench | tt | ss | ff | Source |
+|---|---|---|---|---|
+| cp and cp_preset | 178 | 163 | 173 | `doc/pump.md` |
+| wcomp (20 samples at tt) | 434 | 26 | 26 | `doc/wcomp.md` |
+| ldo | about 170 | about 170 | about 170 | ldo branch, 502 s for six runs |
+| pfd | about 84 | about 84 | about 84 | ldo branch, 252 s for six runs |
+| outbuf | under 60 | under 60 | under 60 | not timed separately |
+| bias | 27 | 30 | 21 | pump branch |
+| logic | 72 | | | 47 cocotb cases, no corner |
+
+## Where the time went
+
+Before this run CI took 72 minutes and about 400 core-minutes. The benches were cut as below;
+each bench's own note has its checks against tighter runs.
+
+| Bench | Before, a corner | After, alone | Cut |
 |---|---|---|---|
-| osc (ngspice only, both temperatures) | 1691 | 1767 | 1778 |
-| loop | 1020 | 918 | 1033 |
-| model | 1387 | 1534 | 1240 |
+| osc | 1600 to 1780 | about 800 | sweeps planned from probes at VLO and VHI, looser error under a ceiling of the fastest band's period over 30, shorter spacing and start-up runs (`doc/osc_bench.md`) |
+| model | 1240 to 1530 | 270 to 530 | only the band entries that the search, the gain count and drift tracking read (`doc/loop_model.md`) |
+| drift | 1070 to 1170 | 250 to 410 | the same, for the ramp at 562.5 MHz |
+| loop | 920 to 1030 | 490 to 610 | the pair of bands that the search ends between, three fit points, a short transistor probe (`doc/loop_bench.md`) |
+| cp | about 300 | 163 to 178 | the preset run in bench cp_preset without the static pump |
+| wcomp | 1200 at tt | 434 at tt | trips found by a bisection and two short sweeps in one stopped run |
+| fault band_unit_weight | about 4800 in all | about 110 in all | aimed at row band_dnl (bench bank) |
+
+The budget is still missed by about 12 core-minutes, while the pump fault's rerun of bench
+model alone costs about 21. `ci_time` stands in `signoff/pending` until it is met.
