@@ -32,6 +32,9 @@ both temperatures at each corner.
 | bias | bias | ff, 1.26 V, 125 °C, wcs | pump current times R 99.8 mV, start 0.47 µs | met, 0.2 mV inside the 100 mV limit |
 | output buffer | outbuf | ff, 1.14 V, 125 °C | rise 133.4 ps, fall 133.9 ps, duty 49.4 % | met |
 | window comparators | wcomp | ff, 1.14 V, 125 °C | offset 3.45 and -3.66 mV (3 sigma of 20 samples), decision 2.38 ns | met |
+| loop | loop, settling and transistor runs | ff, 1.14 V, 125 °C | lock 22.4 ppm, model agreement 1.99 %, power 4.34 mW (band 37, count 176, setting 3) | met |
+| loop model | model | ff, 1.14 V, -40 and 125 °C | bandwidth 1.435 to 3.017 MHz, peaking 1.45 dB (model) | bandwidth_low and bandwidth_high missed |
+| drift | drift | ff, 1.14 V, -40 to 125 °C | 0 slips, 0 LOL, peak 0.090 UI (model) | met |
 | divider | divider test, 9.25 | ss, 1.14 V, -40 °C | select margins 126.8 and 142.2 ps | met |
 | divider | divider test, 9.25 and 11.75 | ff, 1.14 V, 125 °C | select margins 93.7 and 243.7 ps | inside the window (the 100 ps budget holds at ss only) |
 | counter | counter alone, 876 MHz, N = 9 and 12 | ss, 1.14 V, -40 °C and ff, 1.14 V, 125 °C | counts right from every start | met |
@@ -39,13 +42,19 @@ both temperatures at each corner.
 The pump's crossings and the bias's crossings of passives against devices ran the whole deck by
 hand with the kit's corner libraries. The regulator, detector, ring, bias, output buffer and
 comparator crossings at ff and 1.14 V ran through `signoff sim` with the supply and temperature
-set on the command line. Nothing failed at a crossing that had not failed at a sign-off corner, so no new row
-was added.
+set on the command line, as did the loop, model and drift benches at ff and 1.14 V (commit 1a9ea7c).
+
+The model misses both bandwidth rows with ff devices at 1.14 V. The gain counts fall with the
+supply, and the ICP pick law's lowest threshold has a window of two counts between the ff and tt
+counts at 1.26 and 1.2 V (Sampled loop model, section Attempts on the bandwidth rows), so the
+crossing moves counts past it. Row bandwidth_low and row bandwidth_high therefore stand as a
+listed crossing case in signoff/pending (`crossing_bandwidth`) until the pick holds the bandwidth
+over supply as well. Nothing else failed at a crossing that had not failed at a sign-off corner.
 
 ## Not run
 
 - The output buffer and window comparator benches were not run with passives against devices.
   The buffer's bench spine is a fixed RC, and neither cell holds a resistor or capacitor of the kit.
-- The model, loop and drift benches were not run at the crossings. They take 10 to 12 CPU-minutes
-  each, and their inputs come from the block benches above.
+- The model, loop and drift benches were run at ff and 1.14 V only, not with passives against
+  devices, which `signoff sim` cannot set.
 - Passives against devices were run for the pump and the bias only.
