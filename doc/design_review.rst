@@ -395,3 +395,9 @@ in ``doc/bench_cpu.md``.
      - low
      - Open; the run keeps its 25 ns lead and 35 ns span
      - ``doc/failures/model.md``
+   * - With ff devices at 1.14 V, a crossing outside the sign-off corners, the model gives 1.435
+       to 3.017 MHz, since the gain counts move past the pick's lowest threshold, whose window is
+       two counts wide
+     - high
+     - Open; the pick must hold the bandwidth over supply as well as process and temperature
+     - ``doc/crossings.md``; pending ``crossing_bandwidth``
