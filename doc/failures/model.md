@@ -72,3 +72,14 @@ schematic blocks). tt and ss were met on their fresh characterisations.
   evaluated but leaves one or two counts of room. A lasting fix needs the ring's gain to move less
   with temperature inside a band, or a drift window narrow enough that a band step renews the
   setting.
+
+## Bandwidth at the ff crossing with a low supply
+
+With ff devices at 1.14 V (`signoff sim signoff/dravik.toml model --corner ff --at vdd=1.14`,
+schematic blocks, model figures) the bandwidth runs from 1.435 to 3.017 MHz, outside both rows.
+The sign-off corners pass because the pick law's lowest threshold, 178 counts, sits in a window of
+two counts between the ff and tt gain counts at 125 °C, and a lower supply moves the counts across
+it.
+
+- Open. The pick has to hold the bandwidth over supply as well, for instance by a finer pump
+  step near the lowest settings or a drift window that renews the setting more often.
