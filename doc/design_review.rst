@@ -393,7 +393,7 @@ in ``doc/bench_cpu.md``.
    * - The regulator's fitted gain and pole depend on the span of its step run, since VREG still
        drifts before the step
      - low
-     - Open; the run keeps its 25 ns lead and 35 ns span
+     - Open; the run keeps its 25 ns run-in and 35 ns span
      - ``doc/failures/model.md``
    * - With ff devices at 1.14 V, a crossing outside the sign-off corners, the model gives 1.435
        to 3.017 MHz, since the gain counts move past the pick's lowest threshold, whose window is

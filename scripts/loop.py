@@ -28,11 +28,11 @@ F_TARGET = F_REF * (N_INT + M_FRAC / 4)
 ICP_SETTING = 1
 EDGE = 100e-12
 RESET_RELEASE = 10e-9
-HOLD_LEAD = 3e-9
+HOLD_SPAN = 3e-9
 STEP_UI = 0.1
-# two DIV edges after the hold lead, whatever the counter's phase at reset
+# two DIV edges after the held span, whatever the counter's phase at reset
 PROBE_CYCLES = 3
-ANCHOR_AFTER = RESET_RELEASE + HOLD_LEAD + 1e-9
+ANCHOR_AFTER = RESET_RELEASE + HOLD_SPAN + 1e-9
 SETTLE = 2.5e-6
 WINDOW_CYCLES = 32
 LOCK_PPM = 100
@@ -221,11 +221,11 @@ def analyse(ref_edges, div_edges, out_edges, first_ref):
 
 # RUNS
 def probe_edges(corner, setting, cycles=PROBE_CYCLES, options="", first=False):
-    """DIV edges after the hold lead, from a probe of CYCLES reference cycles past the reset with
+    """DIV edges after the held span, from a probe of CYCLES reference cycles past the reset with
     the loop held open and the run's simulator OPTIONS.
 
-    With FIRST the probe ends at the first time point after the hold lead where DIV is above
-    half VDD. That is the first rising edge, unless DIV was already high when the lead ended.
+    With FIRST the probe ends at the first time point after the held span where DIV is above
+    half VDD. That is the first rising edge, unless DIV was already high when the held span ended.
     """
     probe_stop = RESET_RELEASE + cycles * T_REF
     halt = f"stop when time > {ANCHOR_AFTER:.6g} when v(div) > {corner.vdd / 2:g}" if first else ""
@@ -248,7 +248,7 @@ def run_loop(corner, setting, step_ui=STEP_UI, stop=SETTLE):
     """A probe with the loop held open finds the DIV edge, then REF starts STEP_UI behind it."""
     anchor, gap = probe(corner, setting)
     first_ref = anchor + step_ui * T_REF
-    deck = loop_deck(corner, setting, first_ref, anchor - HOLD_LEAD, stop)
+    deck = loop_deck(corner, setting, first_ref, anchor - HOLD_SPAN, stop)
     started = time.time()
     spice.run(deck, corner.folder / "loop", "loop", timeout=4 * 3600)
     wall = time.time() - started

@@ -36,8 +36,8 @@ SPACING_RATIO = (11, 1)
 # counter leaves reset at 2 ns and gives its first DIV edge near 10 ns.
 SPACING_PERIODS = 48
 SPACING_SKIP = 2
-SPACING_LEAD_NS = 4
-LEAD_NS = 10
+SPACING_RUN_IN_NS = 4
+RUN_IN_NS = 10
 SETTLE_PERIODS = 0.4
 MEASURE_PERIODS = 1.3
 FIRST_MARGIN = 1.15
@@ -280,18 +280,18 @@ def first_periods(slow, fast):
 
 
 def spacing(vdd, folder, header, cells, band, control, timing=Timing(), periods=SPACING_PERIODS,
-            skip=SPACING_SKIP, lead=SPACING_LEAD_NS):
+            skip=SPACING_SKIP, run_in=SPACING_RUN_IN_NS):
     """Worst quarter spacing at the taps (% of the period), at BAND with the divider rotating.
 
-    The window runs from SKIP periods after LEAD ns to PERIODS periods after it.
+    The window runs from SKIP periods after RUN_IN ns to PERIODS periods after it.
     """
     deck = circuit(vdd, header, cells, f"VCT VSRC 0 {control:.5f}", code_levels(band, vdd),
                    kicked(control, vdd), divider=SPACING_RATIO, options=timing.options)
     period = 1 / (bands.TARGET_MHZ * 1e6)
     # the band nearest the target runs within half a step of it
-    stop = lead * 1e-9 + periods * period * 1.05
+    stop = run_in * 1e-9 + periods * period * 1.05
     wave = record(deck, folder, "spacing", stop, list(TAPS) + ["div"], tmax=timing.tmax)
-    begin = lead * 1e-9 + skip * period
+    begin = run_in * 1e-9 + skip * period
     turns = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
     turns = turns[turns > begin]
     if len(turns) < 4:
@@ -303,9 +303,9 @@ def spacing(vdd, folder, header, cells, band, control, timing=Timing(), periods=
     return error, frequency
 
 
-def band_sources(codes, dwell, vdd, lead):
+def band_sources(codes, dwell, vdd, run_in):
     """PWL sources stepping through CODES, one per bit, with 50 ps edges."""
-    starts = np.concatenate([[0.0], np.cumsum(dwell)[:-1]]) + lead
+    starts = np.concatenate([[0.0], np.cumsum(dwell)[:-1]]) + run_in
     lines = []
     for i in range(6):
         points = [(0.0, code_levels(codes[0], vdd)[i])]
@@ -333,8 +333,8 @@ def sweep(vdd, folder, header, cells, name, control, codes, periods, margin, tim
     """
     settle = settle_periods(codes, timing)
     dwell = (settle + timing.measure) * margin * periods[codes]
-    lead = LEAD_NS * 1e-9
-    starts, sources = band_sources(codes, dwell, vdd, lead)
+    run_in = RUN_IN_NS * 1e-9
+    starts, sources = band_sources(codes, dwell, vdd, run_in)
     stop = starts[-1] + dwell[-1]
     deck = circuit(vdd, header, cells, f"VCT VSRC 0 {control:.5f}", code_levels(codes[0], vdd),
                    kicked(control, vdd), options=timing.options)

@@ -112,7 +112,7 @@ def settling_deck(corner, setting, fit, first_ref, hold_release, stop):
 
 
 def probe(corner, setting, fit):
-    """First DIV edge after the hold lead, with REF held and the loop open."""
+    """First DIV edge after the held span, with REF held and the loop open."""
     stop = loop.RESET_RELEASE + loop.PROBE_CYCLES * loop.T_REF
     folder = corner.folder / "settling_probe"
     spice.run(settling_deck(corner, setting, fit, None, stop + 1e-9, stop), folder, "probe")
@@ -146,7 +146,7 @@ def run(corner, setting, fit, cycles, step_ui=loop.STEP_UI):
     anchor = probe(corner, setting, fit)
     first_ref = anchor + step_ui * loop.T_REF
     stop = first_ref + (cycles + 0.5) * loop.T_REF
-    deck = settling_deck(corner, setting, fit, first_ref, anchor - loop.HOLD_LEAD, stop)
+    deck = settling_deck(corner, setting, fit, first_ref, anchor - loop.HOLD_SPAN, stop)
     folder = corner.folder / "settling"
     spice.run(deck, folder, "settling", timeout=4 * 3600)
     data = spice.read_wrdata(folder / "settling.dat", SAVED)

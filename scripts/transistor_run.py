@@ -9,9 +9,9 @@ import spice
 
 CYCLES = 10
 POWER_CYCLES = 8
-# The first DIV edge after the hold lead comes within a DIV period, about one reference period,
+# The first DIV edge after the held span comes within a DIV period, about one reference period,
 # so a probe of 1.5 reference cycles past the reset holds it. The probe stops at that edge, and
-# when DIV was high as the lead ended, or the ring is slower, the longer probe runs.
+# when DIV was high as the held span ended, or the ring is slower, the longer probe runs.
 ANCHOR_CYCLES = 1.5
 # reltol 3e-3 takes a fifth of the Newton iterations out of the run and moves power_mw by 0.01 % at
 # tt, where the default reltol is itself 0.5 % from a run at 1e-4. Both gmin steppings fail on the
@@ -43,7 +43,7 @@ def analyse(t, data, vdd, first_ref, n, m):
 
 
 def anchor(corner, setting):
-    """First DIV edge after the hold lead, from the probe that stops at it or, failing that, the long one."""
+    """First DIV edge after the held span, from the probe that stops at it or, failing that, the long one."""
     for cycles, first in ((ANCHOR_CYCLES, True), (loop.PROBE_CYCLES, False)):
         div = loop.probe_edges(corner, setting, cycles, OPTIONS, first)
         if len(div):
@@ -57,7 +57,7 @@ def run(corner, setting, step_ui=loop.STEP_UI):
     first_div = anchor(corner, setting)
     first_ref = first_div + step_ui * loop.T_REF
     stop = first_ref + (CYCLES + 0.5) * loop.T_REF
-    deck = loop.loop_deck(corner, setting, first_ref, first_div - loop.HOLD_LEAD, stop, OPTIONS)
+    deck = loop.loop_deck(corner, setting, first_ref, first_div - loop.HOLD_SPAN, stop, OPTIONS)
     folder = corner.folder / "transistor"
     spice.run(deck, folder, "transistor", timeout=4 * 3600)
     data = spice.read_wrdata(folder / "loop.dat", loop.SAVED)

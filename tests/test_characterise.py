@@ -63,14 +63,14 @@ def test_missing_or_absurd_reset_widths_fail(log):
 
 
 # REGULATOR
-def rippled_step(gain=4 / 3, pole=40e6, period=1.8e-9, ripple=3e-3, lead=0.0):
+def rippled_step(gain=4 / 3, pole=40e6, period=1.8e-9, ripple=3e-3, delay=0.0):
     t = np.arange(0, ch.STEP_AT + ch.STEP_SPAN, 5e-12)
     rate = 2 * math.pi * pole
     after = np.clip(t - ch.STEP_AT, 0, None)
     vctrl = 0.7 + ch.STEP_V * (after > 0)
     vreg = gain * 0.7 + gain * ch.STEP_V * (1 - np.exp(-rate * after)) * (after > 0)
     vreg = vreg + ripple * np.sin(2 * np.pi * t / period + 0.3)
-    tap = 0.6 + 0.6 * np.sin(2 * np.pi * (t - lead) / period)
+    tap = 0.6 + 0.6 * np.sin(2 * np.pi * (t - delay) / period)
     return t, vctrl, vreg, tap
 
 

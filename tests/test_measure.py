@@ -80,8 +80,8 @@ def test_phase_error_sign_and_size():
     early = ref - 3e-9
     _, lag, missing = phase_errors(ref, late)
     assert np.allclose(lag, 2e-9) and missing == 0
-    _, lead, _ = phase_errors(ref, early[1:])
-    assert np.allclose(lead[1:], -3e-9)
+    _, early_error, _ = phase_errors(ref, early[1:])
+    assert np.allclose(early_error[1:], -3e-9)
 
 
 def test_phase_error_counts_missing_divider_edges():

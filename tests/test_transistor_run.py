@@ -86,7 +86,7 @@ def test_the_probe_that_stops_at_the_edge_gives_the_anchor(monkeypatch):
     assert asked == [(transistor_run.ANCHOR_CYCLES, True)]
 
 
-def test_a_divider_high_as_the_lead_ends_gets_the_long_probe(monkeypatch):
+def test_a_divider_high_as_the_held_span_ends_gets_the_long_probe(monkeypatch):
     asked = probes(monkeypatch, {transistor_run.loop.PROBE_CYCLES: [36.1e-9, 56.1e-9]})
     assert transistor_run.anchor(None, None) == pytest.approx(36.1e-9)
     assert asked == [(transistor_run.ANCHOR_CYCLES, True), (transistor_run.loop.PROBE_CYCLES, False)]

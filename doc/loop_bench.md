@@ -80,10 +80,10 @@ given the run's own step from its first cycle to that mean.
 
 ## Transistor run
 
-A probe with the loop held open finds the first DIV edge after the hold lead, and the run starts
+A probe with the loop held open finds the first DIV edge after the held span, and the run starts
 REF 0.1 UI after it. The probe stops at that edge (a `stop when` condition on DIV after the
-lead), or at 1.5 reference cycles past the reset. When DIV was already high as the lead ended, or
-the probe saw no edge, a probe of three reference cycles runs instead. The run lasts ten
+held span), or at 1.5 reference cycles past the reset. When DIV was already high as the held
+span ended, or the probe saw no edge, a probe of three reference cycles runs instead. The run lasts ten
 reference cycles. Probe and run both use reltol 3e-3 and find their operating point by
 source stepping at once (see CPU time below). The output cycles at the end of the spine
 between DIV edges must follow N + m/4: each period N or N + 1 cycles, and every four in a row
@@ -140,7 +140,7 @@ figures need and checked each cut against the run it replaced. The settling run 
 |---|---|---|
 | Band search at VPRE | six runs of 40 periods at 562.5 MHz, about 240 s | three runs, each two periods past its twelfth rise, 76 to 78 s with the ladder probe |
 | Ring fit | five runs of 30 periods, about 160 s | three runs, each two periods past its 24th rise, 63 to 83 s |
-| Transistor run's probe | 70 ns, 92 s | stops at the first DIV edge after the lead (about 17 ns), source stepping at once, 11 to 19 s |
+| Transistor run's probe | 70 ns, 92 s | stops at the first DIV edge after the held span (about 17 ns), source stepping at once, 11 to 19 s |
 | Transistor run | reltol 1e-3, 219 s | reltol 3e-3, source stepping at once, 121 to 169 s |
 | Settling probe and run | 207 s | the same deck, 172 to 220 s |
 | Pump, filter, detector and regulator step | about 75 s | the same runs, 42 to 54 s |

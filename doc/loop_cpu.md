@@ -21,4 +21,4 @@ The loop run is about 70 k time points (T/50 of 562.5 MHz, with more at the edge
 run is still over the 30 minutes a corner past which the specification has two runs serve in
 its place, so the loop bench in CI is now those two runs (`scripts/loop_bench.py`, described in
 the note on the loop bench). The probe of the runs above lasted 90 ns. It now lasts three reference
-cycles past the divider reset, which still holds two DIV edges after the hold lead.
+cycles past the divider reset, which still holds two DIV edges after the held span.

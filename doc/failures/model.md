@@ -35,10 +35,10 @@ Refitting the step run of bench model at tt and -40 °C over shorter spans after
 gain of 1.333 over 35 ns, 1.347 over 30 ns, 1.375 over 25 ns and 1.445 over 20 ns, while the pole
 falls from 45.7 to 36.7 MHz. Before the step, VREG averaged over a ring period still falls by about
 0.7 mV between 12 and 24 ns, against the 6.7 mV that the step brings, and the fit takes that drift
-as part of the response. The run therefore keeps its 25 ns lead and 35 ns span, which cost about
+as part of the response. The run therefore keeps its 25 ns run-in and 35 ns span, which cost about
 40 s of CPU at each temperature.
 
-- Open. A fit that takes out the drift measured before the step, or a lead long enough for VREG
+- Open. A fit that takes out the drift measured before the step, or a run-in long enough for VREG
   to settle, would make the gain and pole independent of the span, and then the run could be
   shortened.
 
