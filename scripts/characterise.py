@@ -16,12 +16,11 @@ import bands  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
 import spice  # noqa: E402
-from model import gain_estimate, loop_model  # noqa: E402
+from model import gain_estimate, icp_table, loop_model  # noqa: E402
 
 F_REF = 50e6
-F_TARGET = F_REF * 11.25
-ICP_STEPS_UA = (7, 9, 11, 13)
-ICP_KVCO_DESIGN = 9e-6 * 1e9
+RATIO = (11, 1)
+F_TARGET = F_REF * (RATIO[0] + RATIO[1] / 4)
 TEMPS = (-40.0, 125.0)
 LEVEL_NODES = ("v(vlo)[0]", "v(vpre)[0]", "v(vhi)[0]")
 BAND_BITS = 6
@@ -253,18 +252,19 @@ def locked_setting(corner):
     vctrl += (F_TARGET - osc_bench.frequency(band, vctrl)) / gain
     if not vlo - 0.02 <= vctrl <= vhi + 0.02:
         raise BenchError(f"band {band} needs {vctrl:.4f} V for 562.5 MHz, outside the window")
-    icp = pump_setting(gain)
+    delta, icp = gain_setting(f_lo, f_hi)
     return band, vctrl, icp, {"vlo_v": vlo, "vpre_v": vpre, "vhi_v": vhi,
-                              "kvco_mhz_per_v": gain / 1e6, "icp_setting": icp,
-                              "osc_runs": osc_bench.runs}
+                              "kvco_mhz_per_v": gain / 1e6, "gain_count_delta": delta,
+                              "icp_setting": icp, "osc_runs": osc_bench.runs}
 
 
-def pump_setting(kvco):
-    """The pump setting whose Icp times KVCO lies nearest the design's 9 uA at 1 GHz/V."""
-    if kvco <= 0:
-        raise BenchError("the oscillator gain must be positive")
-    error = [abs(np.log(step * 1e-6 * kvco / ICP_KVCO_DESIGN)) for step in ICP_STEPS_UA]
-    return int(np.argmin(error))
+def gain_setting(f_lo, f_hi):
+    """The logic's gain count difference at 11.25 from the band's frequencies at VLO and VHI,
+    and the pump setting that it picks."""
+    if not f_hi > f_lo > 0:
+        raise BenchError(f"the band must run faster at VHI ({f_hi:.4g} Hz) than at VLO ({f_lo:.4g} Hz)")
+    delta = icp_table.delta_count(float(f_lo), float(f_hi), *RATIO)
+    return delta, icp_table.pick(delta)
 
 
 # CORNER AT EACH TEMPERATURE

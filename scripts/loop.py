@@ -17,7 +17,7 @@ import measure  # noqa: E402
 import osc  # noqa: E402
 import spice  # noqa: E402
 from characterise import (BenchError, bits, code_drivers, filter_values,  # noqa: E402,F401
-                          locked_setting, parse_values, pump_current, pump_setting)
+                          locked_setting, parse_values, pump_current)
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bias", "pfd", "cp", "lpf", "ldo", "ring", "phsel", "counter", "outbuf", "wcomp"]

@@ -17,7 +17,7 @@ import ring_fit  # noqa: E402
 import settling  # noqa: E402
 import spice  # noqa: E402
 import transistor_run  # noqa: E402
-from model import icp_table, loop_model  # noqa: E402
+from model import loop_model  # noqa: E402
 
 WORKERS = 2
 
@@ -113,8 +113,8 @@ def main(argv=None):
     print(f"CPU seconds: {searched:.0f} to band {band} in {oscillator.runs} runs, "
           f"{loop.cpu_seconds() - searched:.0f} for the ring fit")
     f_lo, _, f_hi = fit.level_frequencies()
-    delta = icp_table.delta_count(float(f_lo), float(f_hi), loop.N_INT, loop.M_FRAC)
-    setting = loop.Setting(band, fit.vctrl_lock, icp=icp_table.pick(delta))
+    delta, icp = characterise.gain_setting(f_lo, f_hi)
+    setting = loop.Setting(band, fit.vctrl_lock, icp=icp)
 
     # BOTH RUNS
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

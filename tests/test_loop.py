@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import characterise
 import loop
 
 CYCLES = 60
@@ -109,16 +110,23 @@ def test_unknown_standin_fails():
 
 
 # PUMP SETTING
-def test_pump_setting_follows_oscillator_gain():
-    assert loop.pump_setting(1.0e9) == 1
-    assert loop.pump_setting(1.8e9) == 0
-    assert loop.pump_setting(0.70e9) == 3
-    assert loop.pump_setting(0.82e9) == 2
+def count_frequency(count):
+    """A frequency in the middle of COUNT's bin of the 1024-cycle gain count at 11.25."""
+    return (count + 0.5) * 11.25 * 50e6 / 1024
 
 
-def test_pump_setting_needs_a_gain():
-    with pytest.raises(loop.BenchError):
-        loop.pump_setting(0.0)
+def test_pump_setting_is_the_logic_pick_of_the_gain_count():
+    assert characterise.gain_setting(count_frequency(910), count_frequency(1147)) == (237, 2)
+    assert characterise.gain_setting(count_frequency(910), count_frequency(1060)) == (150, 3)
+    assert characterise.gain_setting(count_frequency(910), count_frequency(1210)) == (300, 1)
+    assert characterise.gain_setting(count_frequency(910), count_frequency(1310)) == (400, 0)
+
+
+def test_pump_setting_needs_a_band_that_tunes_up():
+    with pytest.raises(characterise.BenchError):
+        characterise.gain_setting(count_frequency(1147), count_frequency(910))
+    with pytest.raises(characterise.BenchError):
+        characterise.gain_setting(0.0, count_frequency(910))
 
 
 def test_a_halted_run_stops_before_its_transient():
