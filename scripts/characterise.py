@@ -583,26 +583,18 @@ def plan_entries(tables, needs, tolerance):
     return needed, deciding
 
 
-# The osc bench's looser error and step ceiling, with the full settling after each band change,
-# since a sparse sweep jumps across several bits between the bands it reads.
-SWEEP_TIMING = replace(osc.QUICK, settle=osc.Timing().settle, carry=osc.Timing().carry)
+# The osc bench's looser error with the full settling after each band change, since a sparse
+# sweep jumps across several bits between the bands it reads. The flat 50 ps ceiling keeps 30
+# steps a period up to about 670 MHz, where the bands that the loop locks in and tracks lie; the
+# faster bands enter only the search's comparisons, far from their target.
+SWEEP_TIMING = replace(osc.QUICK, settle=osc.Timing().settle, carry=osc.Timing().carry, steps=0.0)
 
 
 def sweep_bands(corner, name, control, codes, periods, margin):
-    """Frequency (Hz) of each of CODES at CONTROL on the osc bench's sweep; a band that ran
-    slower than planned is swept again at the period it showed."""
-    periods = np.array(periods, dtype=float)
-    found = {}
-    for attempt in range(osc.RETRIES + 1):
-        measured, short, _, _ = osc.sweep(corner.vdd, corner.folder / "bands", corner.header,
-                                          corner.cells, f"{name}_{attempt}", control, codes,
-                                          periods, margin, SWEEP_TIMING)
-        found.update(measured)
-        if not short:
-            return {code: frequency * 1e6 for code, frequency in found.items()}
-        periods[sorted(short)] = [short[code] for code in sorted(short)]
-        codes = sorted(short)
-    raise BenchError(f"bands {codes} at {control:.3f} V show no whole cycle")
+    """Frequency (Hz) of each of CODES at CONTROL on the osc bench's sweep."""
+    found, _, _ = osc.sweep_whole(corner.vdd, corner.folder / "bands", corner.header, corner.cells,
+                                  name, control, codes, periods, margin, SWEEP_TIMING)
+    return {code: frequency * 1e6 for code, frequency in found.items()}
 
 
 def band_tables(corners, levels, starts, needs=None):

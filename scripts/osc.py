@@ -395,33 +395,41 @@ def ceiling(periods, timing):
     return f"{min(limit, np.min(periods) * 1e12 / timing.steps):.1f}p"
 
 
-def characterise(vdd, folder, header, cells, point, control, periods, margin, timing=Timing()):
-    """Sweep one control voltage, then sweep again the bands that ran slower than planned.
+def sweep_whole(vdd, folder, header, cells, name, control, codes, periods, margin, timing):
+    """Sweep CODES at one control voltage, then sweep again the bands that ran slower than planned.
 
-    A band far off the plan (a wrong capacitor weight, for one) must still be measured, so that the
-    step row rather than the bench reports it.
+    Returns the frequency (MHz) of every code, the worst duty error (%) and the taps that gave a
+    duty.
     """
-    periods = periods.copy()
-    timing = replace(timing, tmax=ceiling(periods, timing), steps=0.0)
+    periods = np.array(periods, dtype=float)
     found = {}
     duty_error = 0.0
     timed = set()
-    codes = list(range(bands.BANDS))
     for attempt in range(RETRIES + 1):
-        frequencies, short, error, seen = sweep(vdd, folder, header, cells, f"sweep{point}_{attempt}",
+        frequencies, short, error, seen = sweep(vdd, folder, header, cells, f"{name}_{attempt}",
                                                 control, codes, periods, margin, timing)
         found.update(frequencies)
         duty_error = max(duty_error, error)
         timed |= seen
         if not short:
-            break
+            return found, duty_error, timed
         for code, period in short.items():
             periods[code] = period
         codes = sorted(short)
         print(f"osc: {len(short)} bands at {control:.3f} V ran slower than planned, sweeping them again",
               file=sys.stderr)
-    else:
-        raise spice.SpiceError(f"bands {codes} at {control:.3f} V show no whole cycle")
+    raise spice.SpiceError(f"bands {codes} at {control:.3f} V show no whole cycle")
+
+
+def characterise(vdd, folder, header, cells, point, control, periods, margin, timing=Timing()):
+    """Every band at one control voltage, swept until each shows a whole cycle.
+
+    A band far off the plan (a wrong capacitor weight, for one) must still be measured, so that the
+    step row rather than the bench reports it.
+    """
+    timing = replace(timing, tmax=ceiling(periods, timing), steps=0.0)
+    found, duty_error, timed = sweep_whole(vdd, folder, header, cells, f"sweep{point}", control,
+                                           list(range(bands.BANDS)), periods, margin, timing)
     if timed != set(TAPS):
         raise spice.SpiceError(f"taps {sorted(set(TAPS) - timed)} never gave a whole cycle")
     table = np.array([found[code] for code in range(bands.BANDS)])
