@@ -93,11 +93,6 @@ def tracked(blocks, n, m, band, temp):
     raise BenchError(f"drift tracking does not settle at N {n} m {m}, {temp:g} C")
 
 
-def drifted(blocks, n, m, band, temp):
-    """The band that drift tracking reaches at TEMP."""
-    return tracked(blocks, n, m, band, temp)[-1]
-
-
 def held_count(calibration, path, delta=0, level=0, slope=0):
     """Count difference behind the setting held after the last step of PATH.
 

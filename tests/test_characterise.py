@@ -204,7 +204,7 @@ def test_walk_ends_where_the_model_tracking_ends_in_either_direction(hot_scale):
     start = pll.search(model, 11, 1, -40.0).band
     visited, level, path = ch.walk(tables[125.0], start, 562.5e6, True)
     assert level is None and path == set()
-    assert visited[-1] == pll.drifted(model, 11, 1, start, 125.0)
+    assert visited[-1] == pll.tracked(model, 11, 1, start, 125.0)[-1]
     assert abs(visited[-1] - start) >= 3
     step = np.sign(visited[-1] - start)
     assert visited == list(range(start, visited[-1] + step, step))

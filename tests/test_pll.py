@@ -97,13 +97,13 @@ def test_drift_steps_the_band_until_vctrl_is_in_the_window():
     band = pll.search(model, 11, 1, -40).band
     path = pll.tracked(model, 11, 1, band, 125)
     assert path[0] == band and path == list(range(band, path[-1] + 1)) and len(path) > 1
-    running = pll.drifted(model, 11, 1, band, 125)
+    running = pll.tracked(model, 11, 1, band, 125)[-1]
     assert running == path[-1]
     vctrl = model.curve(running, 125).solve(562.5e6)
     assert model.at(125).vlo_v <= vctrl <= model.at(125).vhi_v
     reverse = blocks(hot, cold)
     band = pll.search(reverse, 11, 1, -40).band
-    assert pll.drifted(reverse, 11, 1, band, 125) < band
+    assert pll.tracked(reverse, 11, 1, band, 125)[-1] < band
 
 
 # WHOLE EVALUATION
