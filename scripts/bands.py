@@ -214,6 +214,14 @@ def spacing_error_pct(t, taps, level, start, stop):
 
 
 # SWITCHED CAPACITANCE
+def carry_codes(bits=6):
+    """Codes 0 and the top, and both codes of every carry 2^k - 1 to 2^k."""
+    codes = {0, 2 ** bits - 1}
+    for k in range(bits):
+        codes |= {2 ** k - 1, 2 ** k}
+    return sorted(codes)
+
+
 def carry_dnl(capacitance, bits=6):
     """Step of every carry 2^k - 1 to 2^k in units of the average step, less one.
 
@@ -221,7 +229,7 @@ def carry_dnl(capacitance, bits=6):
     the bank's slope cancels.
     """
     top = 2 ** bits - 1
-    needed = sorted({0, top} | {2 ** k - 1 for k in range(bits)} | {2 ** k for k in range(bits)})
+    needed = carry_codes(bits)
     missing = [code for code in needed if code not in capacitance]
     if missing:
         raise BandError(f"no capacitance at codes {missing}")

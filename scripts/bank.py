@@ -19,14 +19,6 @@ COUPLING = "100n"
 PORT_OHMS = 1000
 
 
-def carry_codes(bits=BITS):
-    """Codes 0 and the top, and both codes of every carry 2^k - 1 to 2^k."""
-    codes = {0, 2 ** bits - 1}
-    for k in range(bits):
-        codes |= {2 ** k - 1, 2 ** k}
-    return sorted(codes)
-
-
 def ports():
     lines = ["* PORTS"]
     for number, node in enumerate(NODES, start=1):
@@ -42,8 +34,7 @@ def deck(vdd, header, cells, codes):
     ring nodes are grounded through their ports and the ring's loop is open.
     """
     text = osc.circuit(vdd, header, cells, "XRPRE VPRE VSRC 0 rppd w=1u l=0.5u",
-                       osc.code_levels(codes[0], vdd),
-                       osc.core_loads(("VREG", "VCTRL", "VPRE")) + "\n" + ports())
+                       osc.code_levels(codes[0], vdd), ports())
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         control += [f"alter vbs{i} = {level:g}" for i, level in enumerate(osc.code_levels(code, vdd))]
@@ -80,7 +71,7 @@ def capacitance(admittance, frequency=FREQUENCY):
 def main():
     vdd, folder, header, cells = osc.corner()
     folder.mkdir(parents=True, exist_ok=True)
-    codes = carry_codes()
+    codes = bands.carry_codes(BITS)
     spice.run(deck(vdd, header, cells, codes), folder, "bank", timeout=900)
     table = {code: capacitance(read_admittance(folder / f"code{code}.txt")) for code in codes}
 

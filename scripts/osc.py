@@ -20,8 +20,9 @@ CELLS = ("dravik_bias", "dravik_ldo", "dravik_ring", "dravik_phsel", "dravik_cou
 LADDER = ["vlo", "vpre", "vhi"]
 TAPS = ("p0", "p90", "p180", "p270")
 PAIRS = tuple(f"n{k}" for k in range(1, 5))
-# Nets that leave the ring and the selector, with their wire loads read from the core
-LOADED = ("P0", "P90", "P180", "P270", "PCLK", "CKSEL")
+# Nets of the core in this circuit, with the wire loads that the core puts on them
+LOADED = ("P0", "P90", "P180", "P270", "PCLK", "CKSEL", "TC", "VREG", "VCTRL", "VLO", "VPRE", "VHI",
+          "IB_CP", "IB_LDO", "IB_WC")
 START_BANDS = (0, 63)
 # A start within the row's 50 ns still shows the four settled half cycles that the measurement
 # asks for before the run ends at 60 ns; a later start gets no figure.

@@ -19,7 +19,7 @@ def binary_bank(weights=(1, 2, 4, 8, 16, 32), fixed=40e-15, falling=True):
 
 
 def test_carry_codes():
-    assert bank.carry_codes() == [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63]
+    assert bands.carry_codes() == [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63]
 
 
 def test_exact_binary_bank_has_no_dnl():

@@ -4,7 +4,8 @@
 
 Bench `osc` (`scripts/osc.py`) holds the bias, the regulator and the ring with the core's tap
 loads: the selector, the counter in the spacing run, the output buffer with its spine, and the
-core's wire loads. It runs once at -40 °C and once at 125 °C at each corner. Every run logs its
+core's wire loads on every core net in the circuit (the taps, PCLK, CKSEL, TC, VREG, VCTRL, the
+ladder and the bias lines). It runs once at -40 °C and once at 125 °C at each corner. Every run logs its
 own CPU time.
 
 | Run | What it gives | Simulated |
