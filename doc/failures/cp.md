@@ -71,3 +71,12 @@ diode-side cascode went into triode, as in the first self-biased cascode.
 - The lift resistor went from 15 to 31 kOhm, so the feed legs keep their 0.1 to 0.2 V lift at the
   lower currents.
 - The worst case is still setting 0 at VHI, 1.65 % at ff and 125 C, against 2 %.
+
+## Row preset_hold would pass a pump left running
+
+With HOLD tied low at the detector, so that the pump runs through the band search (setting 1,
+VLO, tt, 125 °C), the preset buffer still holds VCTRL within 3.2 mV over the 1.5 µs run, under
+the row's 5 mV. The row could not tell a working HOLD from a broken one.
+
+- The limit is now 0.5 mV, under 0.3 % of frequency at the highest band gain. The pump with HOLD
+  pulls under 0.002 mV at every corner (bench cp_preset).

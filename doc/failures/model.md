@@ -83,3 +83,19 @@ it.
 
 - Open. The pick has to hold the bandwidth over supply as well, for instance by a finer pump
   step near the lowest settings or a drift window that renews the setting more often.
+
+## The model's step response read band 32
+
+The loop model's constructor took the tuning curve of band 32 before the band was set, so the
+loop bench's step response, which measures only the band it locks in, stopped on an unmeasured
+entry once the tables became partial.
+
+- The loop takes its band when it is made, and a test runs a step on a table that holds one band.
+
+## A search on counts reads bands the frequency search skips
+
+The logic compares whole counts of DIV edges in 128 REF cycles, so a band up to one count above
+the target counts as below it. A band plan that followed the frequency comparison left such a
+band's neighbour unmeasured, and the model's search stopped on it.
+
+- The model bench follows both sides of every comparison within one count of the target.

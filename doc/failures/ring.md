@@ -289,3 +289,13 @@ from one DIV cycle to the next, at tt, -40 °C and band 41. A run with trtol 1 u
 0.3 % high. A 20 ps ceiling with trtol 7 and reltol 3e-3 gave 0.98 to 1.03 %. The spacing run now takes those
 options under a 30 ps ceiling, and bench osc reads 1.03 % there.
 The note on the oscillator bench has the runs.
+
+## Oscillator circuit without the supply and bias wires
+
+The oscillator circuit, which benches osc, model, drift and loop use for the ring, put the core's
+wire loads on the taps, PCLK and CKSEL only. VREG (20 fF), VCTRL (16 fF), TC, the ladder and the
+bias lines had none, so the regulator's step and the ring's start-up ran on lighter nodes than in
+the core. Bench bank added three of them by hand.
+
+- The circuit now reads the core's wire load for every core net it holds, and bench bank takes
+  them from it.
