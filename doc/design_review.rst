@@ -401,3 +401,13 @@ in ``doc/bench_cpu.md``.
      - high
      - Open; the pick must hold the bandwidth over supply as well as process and temperature
      - ``doc/crossings.md``; pending ``crossing_bandwidth``
+   * - The oscillator circuit of benches osc, model, drift and loop carried no wire load on VREG,
+       VCTRL, TC, the ladder or the bias lines
+     - medium
+     - Every core net in the circuit takes the core's wire load
+     - benches ``osc``, ``bank``, ``model``, ``drift`` and ``loop`` at every corner
+   * - The whole transistor loop (``make loop-full``) picked the pump setting from the first
+       pump's currents, 7 to 13 µA, not from the gain count
+     - medium
+     - It picks from the gain count as the logic does, the same function as bench loop
+     - ``tests/test_loop.py``
