@@ -20,7 +20,7 @@ REF ──► PFD ──UP/DN──► CP + replica ──VCTRL──► LDO (OT
 ## Results
 
 Every figure below comes from `signoff run signoff/dravik.toml`, run by `.ci/run` in a clean
-clone of commit 4f7f3d9 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
+clone of commit 1689916 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
 the block benches are from the schematic. Figures of benches model and drift come from the sampled
 loop model fed by schematic block runs at the same corner, and the logic's figures from Icarus. A
 worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and
@@ -28,19 +28,19 @@ worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), ea
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| lock_typical | at most 100 ppm | 15.6 ppm | tt, 27 °C | loop, settling run | schematic |
-| lock | at most 100 ppm | 15.6, 18.7 and 20.4 ppm | tt, ss, ff | loop, settling run | schematic |
-| model_agreement | at most 20 % | 1.74, 2.95 and 1.52 % | tt, ss, ff | loop, settling run and model | schematic and model |
+| lock_typical | at most 100 ppm | 15.7 ppm | tt, 27 °C | loop, settling run | schematic |
+| lock | at most 100 ppm | 15.7, 18.3 and 19.7 ppm | tt, ss, ff | loop, settling run | schematic |
+| model_agreement | at most 20 % | 1.80, 2.96 and 1.49 % | tt, ss, ff | loop, settling run and model | schematic and model |
 | power | at most 14 mW | 4.06 mW, without the monitor | tt, 27 °C | loop, transistor run | schematic |
-| range_low | at most 450 MHz | 413.4 MHz | ff, -40 °C | osc | schematic |
-| range_high | at least 600 MHz | 747.2 MHz | ss, 125 °C | osc | schematic |
-| band_step | at most 6 % | 4.76 % | ss, 125 °C | osc | schematic |
-| band_overlap | at least 3 % | 12.1 % | ff, 125 °C | osc | schematic |
-| bandwidth_low | at least 1.5 MHz | 1.587, 1.680 and 1.508 MHz | tt, ss, ff | model | model |
-| bandwidth_high | at most 3 MHz | 2.604, 2.917 and 2.352 MHz | tt, ss, ff | model | model |
-| peaking | at most 2 dB | 1.50 dB | ss | model | model |
+| range_low | at most 450 MHz | 413.3 MHz | ff, -40 °C | osc | schematic |
+| range_high | at least 600 MHz | 748.8 MHz | ss, 125 °C | osc | schematic |
+| band_step | at most 6 % | 5.33 % | ss, -40 °C | osc | schematic |
+| band_overlap | at least 3 % | 12.3 % | ff, 125 °C | osc | schematic |
+| bandwidth_low | at least 1.5 MHz | 1.558, 1.656 and 1.516 MHz | tt, ss, ff | model | model |
+| bandwidth_high | at most 3 MHz | 2.611, 2.916 and 2.396 MHz | tt, ss, ff | model | model |
+| peaking | at most 2 dB | 1.48 dB | ss | model | model |
 | drift_slips | no slip | 0 | tt, ss, ff | drift | model |
-| drift_phase | at most 0.35 UI | 0.138 UI | tt | drift | model |
+| drift_phase | at most 0.35 UI | 0.145 UI | tt | drift | model |
 | drift_lock | no LOL | 0 | tt, ss, ff | drift | model |
 | logic_bench | no failure | 0 of 47 cases | no corner | logic | Icarus and model |
 | logic_reset | no unknown output | 0 | no corner | reset | Icarus |
@@ -58,9 +58,9 @@ worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), ea
 | wcomp_decision | at most 10 ns | 3.03 ns | ss, 125 °C | wcomp | schematic |
 | spine_rise, spine_fall | at most 150 ps | 147.1 ps | ss, 125 °C | outbuf | schematic |
 | spine_duty | 47 to 53 % | 48.3 % | ss, -40 °C | outbuf | schematic |
-| ring_startup | at most 50 ns | 39.8 ns | ss, -40 °C | osc | schematic |
-| tap_duty | at most 3 % from 50 % | 2.38 % | ff, -40 °C | osc | schematic |
-| tap_spacing | at most 2 % | 1.62 % | ss, 125 °C | osc | schematic |
+| ring_startup | at most 50 ns | 40.7 ns | ss, -40 °C | osc | schematic |
+| tap_duty | at most 3 % from 50 % | 2.39 % | ss, -40 °C | osc | schematic |
+| tap_spacing | at most 2 % | 1.61 % | ss, 125 °C | osc | schematic |
 
 The loop bench is the specification's two runs. In the settling run the transistor bias, detector,
 pump, filter and regulator close the loop around a ring and divider fitted at the corner, from the
@@ -82,8 +82,8 @@ choice and the pump's mirror diode are caught by rows band_dnl, logic_bench and 
 
 Rows not listed here are open and stand in `signoff/pending` with their reasons: the jitter
 estimate, the drawn ring and its tap bench, the frequency monitor and its prescaler, and the
-logic's flow. The power figure leaves out the monitor. The clean-clone run took 37 minutes on 8
-cores and about 192 core-minutes, against the plan's 180, and each bench's CPU time is in
+logic's flow. The power figure leaves out the monitor. The clean-clone run took 42 minutes on 8
+cores and about 218 core-minutes, against the plan's 180, and each bench's CPU time is in
 `doc/bench_cpu.md`.
 
 ## Use

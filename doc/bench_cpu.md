@@ -7,10 +7,13 @@ corner. Every ngspice run has one thread.
 
 ## Clean-clone run
 
-`.ci/run` in a clean clone of commit 4f7f3d9 with an empty HOME (2026-12-21) took 2225 s of wall
+`.ci/run` in a clean clone of commit 1689916 with an empty HOME (2026-12-21) took 2515 s of wall
 time on 8 cores. The machine's CPU time over the run, read from /proc/stat with nothing else
-running, was 11,546 s, or about 192 core-minutes, against the plan's 180. The unit and divider
-tests took 112 s of wall time, the specification rows 1206 s and the three faults 882 s.
+running, was 13,065 s, or about 218 core-minutes, against the plan's 180. The unit and divider
+tests took 169 s of wall time, the specification rows 1368 s and the three faults 952 s. An
+earlier clean-clone run the same night, of commit 4f7f3d9 without the supply and bias wires on
+the oscillator circuit, took 2225 s and 192 core-minutes, and its unit and divider tests, which
+did not change between the two, took 112 s.
 
 The benches that report their own CPU gave the figures below, in CPU seconds for one corner, both
 temperatures together. The machine ran eight benches at a time, and the loop bench runs its ring
@@ -18,13 +21,13 @@ fit in parallel on top, so each took longer than alone.
 
 | Bench | tt | ss | ff | What it reports |
 |---|---|---|---|---|
-| osc | 915 | 1006 | 945 | ngspice, both temperatures |
-| loop | 702 | 667 | 733 | ngspice and the script |
-| model | 429 | 297 | 547 | ngspice and the script |
-| drift | 289 | 247 | 414 | ngspice, the script and cocotb |
-| bank | 39 | 39 | 29 | ngspice, both temperatures |
+| osc | 1107 | 1158 | 1071 | ngspice, both temperatures |
+| loop | 755 | 736 | 810 | ngspice and the script |
+| model | 476 | 314 | 641 | ngspice and the script |
+| drift | 329 | 283 | 444 | ngspice, the script and cocotb |
+| bank | 44 | 57 | 34 | ngspice, both temperatures |
 
-The fault pump_diode_half reruns bench model at every corner, about 1270 s more, and the fault
+The fault pump_diode_half reruns bench model at every corner, about 1430 s more, and the fault
 band_unit_weight reruns bench bank, about 110 s. The deck benches report no CPU of their own. Their
 figures come from `signoff sim` runs of each bench alone while it was built, and add up to about
 2100 s over the three corners:
@@ -54,5 +57,5 @@ each bench's own note has its checks against tighter runs.
 | wcomp | 1200 at tt | 434 at tt | trips found by a bisection and two short sweeps in one stopped run |
 | fault band_unit_weight | about 4800 in all | about 110 in all | aimed at row band_dnl (bench bank) |
 
-The budget is still missed by about 12 core-minutes, while the pump fault's rerun of bench
-model alone costs about 21. `ci_time` stands in `signoff/pending` until it is met.
+The budget is still missed by about 38 core-minutes in the last run (12 in the one before),
+while the pump fault's rerun of bench model alone costs about 24. `ci_time` stands in `signoff/pending` until it is met.
