@@ -304,8 +304,10 @@ the last rows are faults met while making them.
        -40 °C, band 0); ``scripts/startup_corners.py``
    * - In the core the bias and the regulator share EN, and the bias takes up to 1.35 µs to start
      - medium
-     - Open: a regulator enable of its own, raised by the sequencer after the bias wait
-     - pending ``core_enable``
+     - EN_LDO, a regulator enable of its own in dravik_core, raised by the sequencer when BIAS
+       ends, 2.56 µs after EN
+     - ``tests/rtl/tb_ctrl.sv`` (unit test ``test_rtl``) checks the order; row ring_startup
+       (bench ``osc``) times the regulator's enable with the bias running
 
 Review of the bench costs and the bandwidth rows
 ------------------------------------------------

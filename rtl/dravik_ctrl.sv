@@ -12,6 +12,7 @@ module dravik_ctrl (
     input  logic       we,
     output logic [7:0] rdata,
     output logic       en,
+    output logic       en_ldo,
     output logic [5:0] band,
     output logic [3:0] n,
     output logic [1:0] m,
@@ -319,6 +320,7 @@ module dravik_ctrl (
             band_slope      <= 8'd0;
             released        <= 1'b0;
             en              <= 1'b0;
+            en_ldo          <= 1'b0;
             band            <= 6'd32;
             icp             <= 2'd0;
             preset          <= 1'b1;
@@ -385,10 +387,12 @@ module dravik_ctrl (
                         timer <= 11'(BIAS_CYCLES - 1);
                     end
 
+                // The regulator starts only once the bias has had its 2.56 us
                 STATE_BIAS:
                     if (wait_done) begin
-                        state <= STATE_PRESET;
-                        timer <= 11'(PRESET_CYCLES - 1);
+                        state  <= STATE_PRESET;
+                        en_ldo <= 1'b1;
+                        timer  <= 11'(PRESET_CYCLES - 1);
                     end
 
                 STATE_PRESET: begin
@@ -577,6 +581,7 @@ module dravik_ctrl (
                 counting  <= 1'b0;
                 released  <= 1'b0;
                 en        <= 1'b0;
+                en_ldo    <= 1'b0;
                 preset    <= 1'b1;
                 hold      <= 1'b1;
                 vset_sel  <= LEVEL_PRE;

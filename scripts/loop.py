@@ -134,7 +134,8 @@ def spine(start="out", sections=5):
 def loop_sources(corner, setting, first_ref, hold_release, stop):
     """Supplies, codes, RSTB, HOLD and REF of a loop run; FIRST_REF None holds REF."""
     vdd = corner.vdd
-    levels = {"en": True, "wclk": False, "preset": False, "vset_sel1": False, "vset_sel0": True,
+    levels = {"en": True, "en_ldo": True, "wclk": False, "preset": False, "vset_sel1": False,
+              "vset_sel0": True,
               **bits("icp", setting.icp, 2), **bits("b", setting.band, 6),
               **bits("n", setting.n, 4), **bits("m", setting.m, 2)}
     ref = (reference_source(first_ref, stop, vdd) if first_ref is not None
@@ -178,7 +179,7 @@ def loop_deck(corner, setting, first_ref, hold_release, stop, options="", halt="
         *loop_sources(corner, setting, first_ref, hold_release, stop),
         "",
         "* CORE AND LOAD",
-        "xcore vdd 0 en rstb ref hold preset vset_sel1 vset_sel0 icp1 icp0 b5 b4 b3 b2 b1 b0 "
+        "xcore vdd 0 en en_ldo rstb ref hold preset vset_sel1 vset_sel0 icp1 icp0 b5 b4 b3 b2 b1 b0 "
         "n3 n2 n1 n0 m1 m0 div out wclk hi lo dravik_core",
         *spine(),
         "* the ring is held at one instant of a cycle, since its balanced state stalls the operating point at -40 C",

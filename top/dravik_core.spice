@@ -1,4 +1,4 @@
-.subckt dravik_core VDD VSS EN RSTB REF HOLD PRESET VSET_SEL1 VSET_SEL0 ICP1 ICP0
+.subckt dravik_core VDD VSS EN EN_LDO RSTB REF HOLD PRESET VSET_SEL1 VSET_SEL0 ICP1 ICP0
 + B5 B4 B3 B2 B1 B0 N3 N2 N1 N0 M1 M0 DIV OUT WCLK HI LO
 
 * BIAS
@@ -10,7 +10,7 @@ xcp VDD VSS IB_CP UP UPB DN DNB ICP1 ICP0 PRESET VSET_SEL1 VSET_SEL0 VLO VPRE VH
 xlpf VCTRL VSS dravik_lpf
 
 * REGULATOR AND RING
-xldo VDD VSS EN IB_LDO VCTRL VREG dravik_ldo
+xldo VDD VSS EN_LDO IB_LDO VCTRL VREG dravik_ldo
 xring VREG VDD VSS B5 B4 B3 B2 B1 B0 P0 P90 P180 P270 PCLK dravik_ring
 
 * PHASE-ROTATING DIVIDER
@@ -53,6 +53,9 @@ cw_ibwc IB_WC VSS 20f
 cw_vlo VLO VSS 20f
 cw_vpre VPRE VSS 20f
 cw_vhi VHI VSS 20f
+* enables from the logic, 100 um each
+cw_en EN VSS 20f
+cw_en_ldo EN_LDO VSS 20f
 * comparator clock and results to the logic, 100 um each
 cw_wclk WCLK VSS 20f
 cw_hi HI VSS 20f

@@ -31,6 +31,7 @@ FS = 1e-15
 @dataclass
 class Outputs:
     en: int
+    en_ldo: int
     band: int
     n: int
     m: int
@@ -137,7 +138,7 @@ class Closure:
         self.cycles += 1
         reference = (self.cycles + 1) * T_REF
         edges = self.loop.advance(reference)
-        running = outputs.en and outputs.div_rst_n and not self.div_stopped
+        running = outputs.en_ldo and outputs.div_rst_n and not self.div_stopped
         delivered = edges if running else []
 
         # DIV EDGES
@@ -155,7 +156,7 @@ class Closure:
             dut.div_kick.value = 1 - int(dut.div_kick.value)
 
         # PRESCALER AND COMPARATORS
-        dut.presc_half.value = 4 / frequency * 1e9 if outputs.en else 0.0
+        dut.presc_half.value = 4 / frequency * 1e9 if outputs.en_ldo else 0.0
         measured = self.loop.measured
         dut.vctrl.value = self.loop.vctrl
         dut.vlo.value = measured.vlo_v

@@ -66,7 +66,7 @@ module dravik_bench #(
 
   // CONTROLLER
   wire [7:0] rdata;
-  wire en, preset, hold, div_rst_n;
+  wire en, en_ldo, preset, hold, div_rst_n;
   wire [5:0] band;
   wire [3:0] n;
   wire [1:0] m, icp, vset_sel;
@@ -75,7 +75,7 @@ module dravik_bench #(
   dravik_ctrl ctrl (
     .ref_clk(ref_clk), .rst_n(rst_n), .div_clk(div_clk), .presc_clk(presc_clk),
     .hi(hi), .lo(lo), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-    .en(en), .band(band), .n(n), .m(m), .icp(icp), .preset(preset), .hold(hold),
+    .en(en), .en_ldo(en_ldo), .band(band), .n(n), .m(m), .icp(icp), .preset(preset), .hold(hold),
     .vset_sel(vset_sel), .div_rst_n(div_rst_n), .wcomp_clk(wcomp_clk),
     .locked(locked), .lol(lol), .cal_fail(cal_fail), .freq_alarm(freq_alarm)
   );

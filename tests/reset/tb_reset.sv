@@ -14,20 +14,20 @@ module tb_reset;
     end
 
     // OUTPUT CHECK
-    localparam int OUTPUTS = 15;
+    localparam int OUTPUTS = 16;
 
     logic [OUTPUTS-1:0] unknown_seen = '0;
     logic               checking     = 1'b0;
 
     function automatic logic [OUTPUTS-1:0] unknown_now();
-        unknown_now = {$isunknown(rdata), $isunknown(en), $isunknown(band), $isunknown(n),
+        unknown_now = {$isunknown(rdata), $isunknown(en), $isunknown(en_ldo), $isunknown(band), $isunknown(n),
                        $isunknown(m), $isunknown(icp), $isunknown(preset), $isunknown(hold),
                        $isunknown(vset_sel), $isunknown(div_rst_n), $isunknown(wcomp_clk),
                        $isunknown(locked), $isunknown(lol), $isunknown(cal_fail),
                        $isunknown(freq_alarm)};
     endfunction
 
-    always @(rdata, en, band, n, m, icp, preset, hold, vset_sel, div_rst_n, wcomp_clk,
+    always @(rdata, en, en_ldo, band, n, m, icp, preset, hold, vset_sel, div_rst_n, wcomp_clk,
              locked, lol, cal_fail, freq_alarm, checking)
         if (checking)
             unknown_seen = unknown_seen | unknown_now();

@@ -10,6 +10,7 @@
 
     logic [7:0] rdata;
     logic       en;
+    logic       en_ldo;
     logic [5:0] band;
     logic [3:0] n;
     logic [1:0] m;

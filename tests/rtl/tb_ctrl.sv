@@ -131,6 +131,17 @@ module tb_ctrl;
         target = 40.35;
         gain   = 0.06;
 
+        // ENABLES
+        restart(40.35, 0.14);
+        wait_state(3'd1, 4);
+        @(negedge ref_clk);
+        check(en && !en_ldo, "bias enabled first, regulator still off");
+        repeat (120) @(negedge ref_clk);
+        check(dut.state == 3'd1 && !en_ldo, "regulator off through the bias wait");
+        wait_state(3'd2, 20);
+        @(negedge ref_clk);
+        check(en && en_ldo, "regulator enabled after the bias wait");
+
         // SEARCH AND GAIN
         restart(40.35, 0.14);
         calibrate("mid band", 40);
@@ -258,7 +269,7 @@ module tb_ctrl;
         // DISABLE
         write(4'h0, 8'h00);
         @(negedge ref_clk);
-        check(!en && preset && hold && !div_rst_n && dut.state == 3'd0, "disabled");
+        check(!en && !en_ldo && preset && hold && !div_rst_n && dut.state == 3'd0, "disabled");
 
         check(counts > 80, "edge counts checked");
         $display("failures = %0d", failures);

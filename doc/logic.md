@@ -16,13 +16,17 @@ The state is read back in STATUS bits 7:5.
 | Code | State | PRESET, HOLD | VSET_SEL | Leaves when |
 |---|---|---|---|---|
 | 0 | IDLE | high | VPRE | enable is set (EN is low only here) |
-| 1 | BIAS | high | VPRE | 128 cycles have passed |
+| 1 | BIAS | high | VPRE | 128 cycles have passed. EN_LDO is raised on leaving |
 | 2 | PRESET | high | VPRE | 256 cycles have passed. DIV_RST_N is low for the first 16 |
 | 3 | SEARCH | high | VPRE, then VHI or VLO for an end band | the band is chosen, or CAL_FAIL |
 | 4 | GAIN | high | VLO, VHI, then VPRE | both gain counts are done and VCTRL has settled at VPRE |
 | 5 | ACQUIRE | low | VPRE | four good windows in a row |
 | 6 | LOCKED | low | VPRE | a slip |
 | 7 | FAIL | high | VPRE | restart, an accepted ratio or disable |
+
+EN starts the bias when the sequencer leaves IDLE, and EN_LDO starts the regulator only when it
+leaves BIAS, since the bias takes up to 1.35 µs to start and the regulator's start-up (row
+ring_startup) assumes a running bias. Both fall when enable is cleared.
 
 After reset CTRL holds enable and drift_enable, so the loop starts at 562.5 MHz without a write.
 A restart, an accepted RATIO write or a change of manual_band sends every state from PRESET on
