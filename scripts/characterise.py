@@ -31,8 +31,13 @@ PLAN_ERROR = 0.01
 # The step on VCTRL is small against the window and large against the regulator's ripple
 # after averaging over a ring period.
 STEP_V = 5e-3
+# Under the osc bench's quick options the fitted pole stays within 2.2 % of the one under the
+# full options (tt, both temperatures) at about 0.55 of the CPU time, and the model's figures move
+# by 0.6 % for 20 % in the pole. VCTRL and VREG settle for about 20 ns after the kick, so a shorter
+# lead or span moves the pole by up to 30 %.
 STEP_AT = 25e-9
 STEP_SPAN = 35e-9
+STEP_TIMING = osc.QUICK
 
 
 class BenchError(RuntimeError):
@@ -362,7 +367,7 @@ def reset_pulse(corner, vctrl):
         "cwvctrl vctrl 0 16f",
         ".control",
         "set num_threads=1",
-        "tran 20p 30n",
+        "tran 20p 24n",
         "* the flip-flops may power up either way, so the widths are taken from the second pair of",
         "* edges, after the first has reset both",
         f"meas tran tur when v(up)={half} rise=1 from=20n",
@@ -418,13 +423,13 @@ def regulator(corner, band, level):
     control = (f"VCT VSRC 0 pwl(0 {level:.5f} {STEP_AT:.4g} {level:.5f} "
                f"{STEP_AT + 50e-12:.4g} {level + STEP_V:.5f})")
     deck = osc.circuit(vdd, corner.header, corner.cells, control, osc.code_levels(band, vdd),
-                       osc.kicked(level, vdd))
+                       osc.kicked(level, vdd), options=STEP_TIMING.options)
     deck += "\n".join([
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 10p {STEP_AT + STEP_SPAN:.4g} 0 {osc.TMAX}",
+        f"tran 10p {STEP_AT + STEP_SPAN:.4g} 0 {STEP_TIMING.tmax}",
         "wrdata step.txt v(vctrl) v(vreg) v(p0)",
         ".endc",
         ".end",
@@ -449,8 +454,13 @@ def regulator_fit(t, vctrl, vreg, tap, vdd):
 # BANDS
 def start_probes(corner, probed=osc.START_BANDS):
     """Ladder levels, from the probe of the first of PROBED, and the frequency at VPRE of each band
-    in PROBED, from the osc bench's probes."""
-    found = {band: osc.probe(corner.vdd, corner.folder / "start", corner.header, corner.cells, band)
+    in PROBED, from the osc bench's planning probes.
+
+    The frequencies only plan the sweeps. The levels come from the first time point, which the
+    looser options leave unchanged to the last digit printed (tt, -40 C).
+    """
+    found = {band: osc.probe(corner.vdd, corner.folder / "start", corner.header, corner.cells, band,
+                             span=osc.PLAN_PROBE_NS[band], timing=osc.PLAN)
              for band in probed}
     levels = found[probed[0]][0]
     if not levels[0] < levels[1] < levels[2]:
@@ -583,11 +593,14 @@ def plan_entries(tables, needs, tolerance):
     return needed, deciding
 
 
-# The osc bench's looser error with the full settling after each band change, since a sparse
-# sweep jumps across several bits between the bands it reads. The flat 50 ps ceiling keeps 30
-# steps a period up to about 670 MHz, where the bands that the loop locks in and tracks lie; the
-# faster bands enter only the search's comparisons, far from their target.
-SWEEP_TIMING = replace(osc.QUICK, settle=osc.Timing().settle, carry=osc.Timing().carry, steps=0.0)
+# The osc bench's quick sweep. Its shorter settling holds for a sparse sweep in rising order too.
+# Against 2 periods of settling and 1 more a bit past the second, 24 bands at VPRE (tt, -40 C)
+# read within 0.21 % (0.10 % rms), against 0.15 % (0.07 % rms) with the full settling, at 0.73 of
+# its CPU time. An order that changes fewer bits but jumps across 16 bands left two bands 1.4 %
+# slow, so the bands keep their rising order. The flat 50 ps ceiling keeps 30 steps a period up
+# to about 670 MHz, where the bands that the loop locks in and tracks lie; the faster bands enter
+# only the search's comparisons, far from their target.
+SWEEP_TIMING = replace(osc.QUICK, steps=0.0)
 
 
 def sweep_bands(corner, name, control, codes, periods, margin):

@@ -98,6 +98,28 @@ def test_regulator_step_without_a_running_ring_fails():
         ch.regulator_fit(t, vctrl, vreg, np.zeros_like(t), vdd=1.2)
 
 
+def test_regulator_runs_its_step_under_the_quick_options(tmp_path, monkeypatch):
+    decks = []
+    t, vctrl, vreg, tap = rippled_step(pole=30e6)
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        folder.mkdir(parents=True, exist_ok=True)
+        with open(folder / "step.txt", "w") as data:
+            data.write("time vctrl vreg p0\n")
+            data.writelines(f"{row[0]:.6e} {row[1]:.6e} {row[2]:.6e} {row[3]:.6e}\n"
+                            for row in zip(t, vctrl, vreg, tap))
+        return ""
+
+    monkeypatch.setattr(ch.spice, "run", run)
+    hot = type("Hot", (), {"vdd": 1.2, "folder": tmp_path, "header": "", "cells": ""})
+    gain, pole = ch.regulator(hot, 41, 0.7)
+    assert gain == pytest.approx(4 / 3, rel=0.02)
+    assert pole == pytest.approx(30e6, rel=0.1)
+    assert f".options {ch.osc.QUICK.options} " in decks[0]
+    assert f"tran 10p {ch.STEP_AT + ch.STEP_SPAN:.4g} 0 {ch.osc.QUICK.tmax}" in decks[0]
+
+
 def test_cycle_average_takes_out_the_ripple():
     t = np.arange(0, 20e-9, 1e-12)
     v = 0.9 + 0.01 * np.sin(2 * np.pi * t / 1.7e-9)
@@ -276,8 +298,10 @@ class FakeSweep:
     def __init__(self, tables, levels, slow=(), lost=()):
         self.tables, self.levels, self.slow, self.lost = tables, levels, set(slow), set(lost)
         self.calls = []
+        self.timings = []
 
     def __call__(self, vdd, folder, header, cells, name, control, codes, periods, margin, timing=None):
+        self.timings.append(timing)
         temp = float(folder.parent.name.removeprefix("temp_"))
         point = self.levels.index(control)
         self.calls.append((temp, point, list(codes), np.array(periods)[codes], margin))
@@ -383,9 +407,12 @@ class Probed:
         self.levels = levels
         self.frequencies = frequencies
         self.bands = []
+        self.runs = []
 
-    def __call__(self, vdd, folder, header, cells, band):
+    def __call__(self, vdd, folder, header, cells, band, ladder="VPRE", span=ch.osc.PROBE_NS,
+                 timing=ch.osc.Timing()):
         self.bands.append(band)
+        self.runs.append((ladder, span, timing))
         return list(self.levels[band]), self.frequencies[band]
 
 
@@ -407,6 +434,13 @@ def test_start_probes_take_levels_at_the_slowest_band_and_both_frequencies(tmp_p
     assert starts == {0: 300e6, 63: 900e6}
 
 
+def test_start_probes_are_the_osc_benchs_planning_probes_at_vpre(tmp_path, monkeypatch):
+    probed = Probed({0: (0.66, 0.70, 0.73), 63: (0.61, 0.65, 0.69)}, {0: 300e6, 63: 900e6})
+    monkeypatch.setattr(ch.osc, "probe", probed)
+    ch.start_probes(corner(tmp_path))
+    assert probed.runs == [("VPRE", 30, ch.osc.PLAN), ("VPRE", 15, ch.osc.PLAN)]
+
+
 def test_a_single_probe_gives_the_levels_and_its_own_frequency(tmp_path, monkeypatch):
     probed = Probed({0: (0.66, 0.70, 0.73)}, {0: 300e6})
     monkeypatch.setattr(ch.osc, "probe", probed)
@@ -418,6 +452,15 @@ def test_start_probe_levels_out_of_order_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(ch.osc, "probe", probed)
     with pytest.raises(ch.BenchError, match="out of order"):
         ch.start_probes(corner(tmp_path))
+
+
+def test_bands_are_swept_in_rising_order_with_the_quick_settling(tmp_path, monkeypatch):
+    tables = {-40.0: ring_table()}
+    _, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)))
+    assert all(codes == sorted(codes) for _, _, codes, _, _ in fake.calls)
+    assert fake.timings and all(timing == ch.SWEEP_TIMING for timing in fake.timings)
+    assert ch.SWEEP_TIMING.settle == ch.osc.QUICK.settle and ch.SWEEP_TIMING.carry == ch.osc.QUICK.carry
+    assert ch.SWEEP_TIMING.options == ch.osc.QUICK.options and ch.SWEEP_TIMING.steps == 0
 
 
 def test_a_sweep_that_never_returns_a_band_fails(tmp_path, monkeypatch):
