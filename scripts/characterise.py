@@ -558,13 +558,25 @@ def walk(table, start, target, explore):
     return visited, level, path
 
 
+def tracking_reads(visited):
+    """[level] sets of the bands that the model's tracking reads along VISITED: the level that
+    decides each step, VHI as well in the first band of a walk down, and the last band whole."""
+    reads = [{visited[-1]} for _ in loop_model.LEVELS]
+    for band, after in zip(visited, visited[1:]):
+        reads[HI if after > band else LO].add(band)
+    if len(visited) > 1 and visited[1] < visited[0]:
+        reads[HI].add(visited[0])
+    return reads
+
+
 def plan_entries(tables, needs, tolerance):
     """Entries to measure, [level] sets of bands at each temperature, from what TABLES hold so
     far (NaN where unknown), and among them the entries that decide where drift tracking stops.
 
     Each search is followed to its ends, then drift tracking from every end at every other
     temperature. Where the loop is ramped, it blends the two temperatures, so every band it
-    visits is measured at both. Without NEEDS every entry is measured.
+    visits is measured whole at both. Otherwise only the entries that the model's tracking reads
+    are measured. Without NEEDS every entry is measured.
     """
     if needs is None:
         every = set(range(bands.BANDS))
@@ -584,9 +596,13 @@ def plan_entries(tables, needs, tolerance):
             needed[pick][level] |= ends | (reads if needs.ring_search else set())
         for start, temp in itertools.product(ends, tables):
             visited, level, path = walk(tables[temp], start, target, temp != pick)
-            for other in tables if needs.ramp else [temp]:
-                for entries in needed[other]:
-                    entries.update(visited)
+            if needs.ramp:
+                for other in tables:
+                    for entries in needed[other]:
+                        entries.update(visited)
+            else:
+                for entries, codes in zip(needed[temp], tracking_reads(visited)):
+                    entries.update(codes)
             if level is not None:
                 deciding[temp][level] |= path
                 needed[temp][PRE] |= path

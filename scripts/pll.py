@@ -27,6 +27,7 @@ SUPPLY_TOLERANCE = 0.05
 COUNT_RESOLUTION = 2
 SLOPE_RESOLUTION = 2
 LEVEL_RESOLUTION = 1
+LO, HI = 0, 2
 
 
 class BenchError(RuntimeError):
@@ -75,20 +76,31 @@ def search(blocks, n, m, temp):
 
 
 def tracked(blocks, n, m, band, temp):
-    """Bands that drift tracking steps through at TEMP while VCTRL is outside VLO..VHI."""
+    """Bands that drift tracking steps through at TEMP while VCTRL is outside VLO..VHI.
+
+    On a band's rising curve VCTRL lies above VHI exactly where the band runs slower than the
+    target at VHI, and below VLO where it runs faster at VLO, so each step reads that level
+    alone. Once the walk has a direction it reads the other level only in the band it ends in,
+    whose whole curve then gives VCTRL.
+    """
     target = loop_model.check_ratio(n, m) * loop_model.F_REF
     measured = blocks.at(temp)
+    table = measured.bands_hz
     path = [band]
+    step = 0
     for _ in range(loop_model.BANDS):
-        vctrl = blocks.curve(band, temp).solve(target)
-        if vctrl > measured.vhi_v and band < loop_model.BANDS - 1:
-            band += 1
-        elif vctrl < measured.vlo_v and band > 0:
-            band -= 1
+        if step >= 0 and band < loop_model.BANDS - 1 and table[band, HI] < target:
+            step = 1
+        elif step <= 0 and band > 0 and table[band, LO] > target:
+            step = -1
         else:
-            return path
-        if band in path:
+            vctrl = blocks.curve(band, temp).solve(target)
+            if (measured.vlo_v <= vctrl <= measured.vhi_v
+                    or (vctrl > measured.vhi_v and band == loop_model.BANDS - 1)
+                    or (vctrl < measured.vlo_v and band == 0)):
+                return path
             break
+        band += step
         path.append(band)
     raise BenchError(f"drift tracking does not settle at N {n} m {m}, {temp:g} C")
 

@@ -255,13 +255,52 @@ def test_the_model_bench_measures_each_search_and_the_tracking_from_the_other_en
     needed, deciding = ch.plan_entries(tables, ch.Needs((562.5e6,)), 0.0)
     cold_end = pll.search(model, 11, 1, -40.0).band
     hot_end = pll.search(model, 11, 1, 125.0).band
-    walked = set(ch.walk(tables[125.0], cold_end, 562.5e6, True)[0])
+    walked = ch.walk(tables[125.0], cold_end, 562.5e6, True)[0]
+    assert len(walked) > 2 and walked[-1] > walked[0]
     assert all(cold_end in entries for entries in needed[-40.0])
-    assert all(walked | {hot_end} <= entries for entries in needed[125.0])
+    assert all({walked[-1], hot_end} <= entries for entries in needed[125.0])
+    assert set(walked) <= needed[125.0][ch.HI]
+    assert not needed[125.0][ch.LO] & set(walked[:-1])
     assert ch.search_reads(tables[-40.0][:, 1], 562.5e6)[0] <= needed[-40.0][ch.PRE]
     assert 32 in needed[-40.0][ch.PRE] and 32 not in needed[-40.0][ch.HI]
     assert not needed[125.0][ch.HI] & set(range(max(walked) + 1, hot_end))
     assert deciding == {temp: [set(), set(), set()] for temp in tables}
+
+
+@pytest.mark.parametrize("visited, reads", [
+    ([40], [{40}, {40}, {40}]),
+    ([40, 41, 42], [{42}, {42}, {40, 41, 42}]),
+    ([40, 39, 38], [{40, 39, 38}, {38}, {40, 38}]),
+])
+def test_tracking_reads_the_deciding_level_of_each_step_and_the_last_band_whole(visited, reads):
+    assert ch.tracking_reads(visited) == reads
+
+
+@pytest.mark.parametrize("hot_scale", [0.8, 1.2])
+def test_the_model_tracks_on_the_entries_the_plan_keeps(hot_scale):
+    tables, model = two_temperatures(hot_scale)
+    start = pll.search(model, 11, 1, -40.0).band
+    visited = pll.tracked(model, 11, 1, start, 125.0)
+    kept = np.full_like(tables[125.0], np.nan)
+    for point, codes in enumerate(ch.tracking_reads(visited)):
+        kept[sorted(codes), point] = tables[125.0][sorted(codes), point]
+    partial = model_of({-40.0: tables[-40.0], 125.0: kept})
+    assert pll.tracked(partial, 11, 1, start, 125.0) == visited
+    kept[visited[1], ch.LO if hot_scale < 1 else ch.HI] = np.nan
+    assert pll.tracked(model_of({-40.0: tables[-40.0], 125.0: kept}), 11, 1, start, 125.0) == visited
+    kept[visited[1], ch.HI if hot_scale < 1 else ch.LO] = np.nan
+    with pytest.raises(lm.Unmeasured):
+        pll.tracked(model_of({-40.0: tables[-40.0], 125.0: kept}), 11, 1, start, 125.0)
+
+
+def test_tracking_that_turns_back_fails():
+    tables, model = two_temperatures(0.8)
+    start = pll.search(model, 11, 1, -40.0).band
+    visited = pll.tracked(model, 11, 1, start, 125.0)
+    gapped = tables[125.0].copy()
+    gapped[visited[-1]] *= 1.02 * 562.5e6 / gapped[visited[-1], ch.LO]
+    with pytest.raises(pll.BenchError, match="does not settle"):
+        pll.tracked(model_of({-40.0: tables[-40.0], 125.0: gapped}), 11, 1, start, 125.0)
 
 
 def test_the_drift_bench_measures_its_search_whole_and_the_ramp_at_both_ends():

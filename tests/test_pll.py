@@ -158,6 +158,17 @@ def test_the_committed_ff_set_gives_the_same_figures_on_the_bands_the_bench_meas
         {name: value for name, (value, _) in whole.items()}
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_the_other_committed_sets_give_the_same_case_table_on_the_bands_the_bench_measures(corner):
+    path = lm.Path(__file__).resolve().parent / "cases" / f"blocks_{corner}.json"
+    model = lm.Blocks.load(path)
+    partial = restricted(model, characterise.RATIO_NEEDS)
+    whole = pll.evaluate(model, pll.cases(model))
+    kept = pll.evaluate(partial, pll.cases(partial))
+    assert [(case.path, case.icp, case.bandwidth_hz, case.peaking_db) for case in kept] == \
+        [(case.path, case.icp, case.bandwidth_hz, case.peaking_db) for case in whole]
+
+
 def test_a_model_that_reads_a_band_left_out_fails():
     model = blocks()
     record = model.to_dict()
