@@ -27,7 +27,6 @@ SUPPLY_TOLERANCE = 0.05
 COUNT_RESOLUTION = 2
 SLOPE_RESOLUTION = 2
 LEVEL_RESOLUTION = 1
-LO, HI = 0, 2
 
 
 class BenchError(RuntimeError):
@@ -89,9 +88,9 @@ def tracked(blocks, n, m, band, temp):
     path = [band]
     step = 0
     for _ in range(loop_model.BANDS):
-        if step >= 0 and band < loop_model.BANDS - 1 and table[band, HI] < target:
+        if step >= 0 and band < loop_model.BANDS - 1 and table[band, characterise.HI] < target:
             step = 1
-        elif step <= 0 and band > 0 and table[band, LO] > target:
+        elif step <= 0 and band > 0 and table[band, characterise.LO] > target:
             step = -1
         else:
             vctrl = blocks.curve(band, temp).solve(target)

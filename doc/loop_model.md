@@ -55,10 +55,10 @@ through the corner's header with its temperature overridden.
 
 | Parameter | How it is measured |
 |---|---|
-| VLO, VPRE, VHI | Operating point of the bias ladder (osc bench's start-up deck) |
+| VLO, VPRE, VHI | Operating point of the bias ladder, the first time point of the osc bench's planning probe of band 0 |
 | Pump up and down currents | Operating points at each of the four settings, VCTRL held at the measured VLO, VPRE and VHI |
 | R, C1, C2 | Filter admittance at 1 kHz and 100 MHz |
-| Regulator gain and pole | A 5 mV step on VCTRL with the ring running as the load, in the band that the search ends on for 562.5 MHz. VCTRL and VREG are averaged over one ring period and fitted to the first-order equation above by least squares on its integral |
+| Regulator gain and pole | A 5 mV step on VCTRL with the ring running as the load, in the band that the search ends on for 562.5 MHz, 25 ns after the kick and followed for 35 ns under the osc bench's quick options. VCTRL and VREG are averaged over one ring period and fitted to the first-order equation above by least squares on its integral |
 | Reset pulse | UP and DN widths with REF and DIV in phase, into the pump and filter, at the second pair of edges |
 | Band curves | The bands that the bench reads, at VLO, VPRE and VHI, on the osc bench's sweep (below) |
 
@@ -73,10 +73,13 @@ error that names the band, so no search or curve can take it silently.
   13 ratios at -40 and 125 °C. The drift bench runs the logic's own search for 562.5 MHz at
   -40 °C, whose 128-cycle counts may each be one edge off, so there a comparison within two
   counts follows both branches.
-- At every level, the band each search ends on, and every band that drift tracking visits from
-  that end at the other temperature. The drift bench also measures every band its search reads,
-  since the model runs the ring in each, and it measures the visited bands at both temperatures,
-  because the ramp blends the two.
+- At every level, the band each search ends on, and the band that drift tracking ends in from
+  that end at the other temperature. A band's VCTRL lies above VHI exactly where it runs slower
+  than the target at VHI, and below VLO where it runs faster at VLO, so in the bands that tracking
+  passes on the way the model bench measures only that level (and VHI as well in the first band
+  of a walk down, which the model reads first). The drift bench also measures every band its
+  search reads, since the model runs the ring in each, and it measures every visited band whole
+  at both temperatures, because the ramp blends the two.
 - At VPRE at both temperatures, the bands that the search for 562.5 MHz reads, which gives the
   regulator's band.
 
@@ -125,10 +128,80 @@ clean clone on this machine.
 | drift | ss | slips, peak_phase_ui, lol_events, band_steps | 0, 0.001, 0, 0 | 0, 0.001, 0, 0 |
 | drift | ff | slips, lol_events | 0, 0 | 0, 0 (peak 0.099 UI after 7 band steps) |
 
-Of what remains of bench drift at tt, the two step runs of the regulator take about 80 s, the three
+After that cut, the two step runs of the regulator took about 80 s of bench drift at tt, the three
 probes about 60 s and each band about 3 s a level, by the times of the run's files. Bench model at
-tt and ff stays over its share of the CI budget because its 13 ratios reach 20 to 33 bands, each of
+tt and ff stayed over its share of the CI budget because its 13 ratios reach 20 to 33 bands, each of
 which drift tracking may visit at the other temperature.
+
+### Run lengths
+
+A later cut shortened the runs that every bench of the characterisation makes, and bench model
+left out the levels that tracking does not read in the bands it passes (above). Tracking on the
+deciding level alone gives the same case tables as before on the three committed sets, whole and
+restricted to the entries the bench now measures, and unit tests repeat the restricted check. We
+checked each shorter run against a tighter one at tt.
+
+- The start probes are the osc bench's planning probes, band 0 for 30 ns and band 63 for 15 ns
+  under its quick options. Their frequencies only plan the sweeps, and the ladder levels from
+  their first time point are the same to the last digit printed (tt, -40 °C).
+- The band sweeps settle as the osc bench's quick sweep does, for 0.25 periods plus 0.5 for every
+  changed bit past the second, instead of 0.4 plus 1.0. Against a sweep that settles for 2 periods
+  plus 1 a bit, the 24 VPRE bands of bench model at -40 °C read within 0.21 % (0.10 % rms), and
+  within 0.15 % (0.07 % rms) with the longer settling. That sweep took 27 CPU s against 37 s.
+- The regulator's step runs under the quick options. In bench model at tt its pole moved from
+  44.9 to 44.0 MHz at -40 °C and from 36.6 to 36.4 MHz at 125 °C, and the step at 125 °C took 21
+  CPU s against 40 s. The model's figures move by 0.6 % for 20 % in the pole. A shorter lead or
+  span moves the fitted pole by up to 30 %, since VCTRL and VREG settle for about 20 ns after the
+  kick.
+- The detector's run ends at 24 ns, 2 ns after the second pair of edges, with the same widths.
+
+We also tried sweeping a sparse set of bands in an order that changes fewer bits from band to band.
+The bit count then fell, but the jumps of 16 bands in that order (31 to 47, for one) left those bands
+1.4 % slow with the short settling and 0.8 % slow with the long one, so the bands stay in rising
+order.
+
+The whole of bench model at tt was also run with the sweeps settling for 2 periods plus 1 a bit,
+as a reference, and evaluated with the regulator values of each run it is compared with. Against
+it the bandwidths of the 78 cases differ by 1.47 % rms (5.2 % at most) before the cut and by
+1.18 % rms (3.7 % at most) after it, and the gain counts by 1.4 and 1.5 edges rms. bw_min_mhz,
+bw_max_mhz and peaking_db read 1.584, 2.605 and 1.210 in the reference. A gain count moves by one
+edge for 0.1 % in a level's frequency, which is about the spread of the sweeps themselves, so the
+cases move by a few percent with any change in what a sweep holds. Leaving out the three VLO
+entries at 125 °C alone moved the cases at tt by 0.23 % rms (0.9 % at most).
+
+The CPU time of each bench a corner, both temperatures together, from `signoff sim
+signoff/dravik.toml BENCH --corner CORNER` on the schematic blocks (model figures). The load on
+the machine moved a run's CPU time by up to a quarter while these ran, so where both are given
+the runs before and after went side by side (drift at ff started 2.5 minutes apart). The CI
+column is the clean-clone run of 1689916. The tt pair of bench model ran before the tracking
+change, whose own run at tt took 357 s under a heavier load. The pump_diode_half fault, applied to
+a copy of the tree, gave 4.771 MHz in bench model at ss (row bandwidth_high missed, as it must be)
+in 188 s.
+
+| Bench | Corner | CPU s in CI | CPU s before | CPU s after | Entries measured after, VLO/VPRE/VHI at -40 and 125 °C |
+|---|---|---|---|---|---|
+| model | tt | 476 | 414 | 292 | 21/24/21, 18/25/21 |
+| model | ss | 314 | | 206 | 11/13/10, 10/15/11 |
+| model | ff | 641 | 566 | 396 | 33/34/30, 24/38/33 |
+| drift | tt | 329 | 297 | 211 | 6/7/6, 2/11/6 |
+| drift | ss | 283 | | 225 | 6/7/6, 2/7/3 |
+| drift | ff | 444 | 477 | 364 | 14/14/14, 10/19/15 |
+
+| Bench | Corner | Figure | Before | After |
+|---|---|---|---|---|
+| model | tt | bw_min_mhz, bw_max_mhz, peaking_db | 1.558, 2.611, 1.221 | 1.582, 2.616, 1.211 |
+| model | ss | bw_min_mhz, bw_max_mhz, peaking_db | 1.656, 2.916, 1.48 | 1.665, 2.919, 1.479 |
+| model | ff | bw_min_mhz, bw_max_mhz, peaking_db | 1.516, 2.396, 1.400 | 1.558, 2.432, 1.377 |
+| drift | tt | slips, peak_phase_ui, lol_events, band_steps | 0, 0.145, 0, 1 | 0, 0.144, 0, 1 |
+| drift | ss | slips, peak_phase_ui, lol_events, band_steps | 0, 0.001, 0, 0 | 0, 0.001, 0, 0 |
+| drift | ff | slips, peak_phase_ui, lol_events, band_steps | 0, 0.107, 0, 7 | 0, 0.103, 0, 7 |
+
+The ss figures before are those of the CI run. At ff the cases after four to seven band steps move
+most, by up to 18 % in bandwidth and seven edges in the held count, because the band-step
+estimate scales the bracket slope by eight for every band passed. What remains of bench model at
+tt is about 190 s in the six sweeps, 32 s in the three probes and 70 s in the regulator, pump,
+filter and detector runs and the model itself. Each sweep still begins with the osc bench's 10 ns
+run-in, about a tenth of its length.
 
 ## Cases
 
