@@ -118,12 +118,14 @@ let ftest = tone[2]
 print vlo_v vhi_v
 
 * RING CURRENT AND ADMITTANCE
-* Two tone periods after 30 ns of start, under a Hann window so that the ring's own ripple does
+* Two tone periods after 20 ns of start, under a Hann window so that the ring's own ripple does
 * not leak into the tone. The tone's phasors give the admittance Y = G + jwC, and the means give
-* the ring's operating current and supply.
-tran 20p 70n 0 40p
+* the ring's operating current and supply. By 20 ns both copies run and their regulators have
+* settled. Under a 20 ps step limit this window reads both capacitances 0.5 % below a window
+* from 60 ns and the other terms within 0.1 %.
+tran 20p 60n 0 40p
 let wt = 2*pi*ftest*time
-let hann = 1 - cos(2*pi*ftest*(time - 30e-9)/2)
+let hann = 1 - cos(2*pi*ftest*(time - 20e-9)/2)
 let ia = i(vmra)
 let ib = i(vmrb)
 let ias = ia*hann*sin(wt)
@@ -138,22 +140,22 @@ let cas = v(ctla)*hann*sin(wt)
 let cac = v(ctla)*hann*cos(wt)
 let cbs = v(ctlb)*hann*sin(wt)
 let cbc = v(ctlb)*hann*cos(wt)
-meas tran ima avg ia from=30n to=70n
-meas tran vma avg v(vrega) from=30n to=70n
-meas tran imb avg ib from=30n to=70n
-meas tran vmb avg v(vregb) from=30n to=70n
-meas tran pias integ ias from=30n to=70n
-meas tran piac integ iac from=30n to=70n
-meas tran pvas integ vas from=30n to=70n
-meas tran pvac integ vac from=30n to=70n
-meas tran pibs integ ibs from=30n to=70n
-meas tran pibc integ ibc from=30n to=70n
-meas tran pvbs integ vbs from=30n to=70n
-meas tran pvbc integ vbc from=30n to=70n
-meas tran pcas integ cas from=30n to=70n
-meas tran pcac integ cac from=30n to=70n
-meas tran pcbs integ cbs from=30n to=70n
-meas tran pcbc integ cbc from=30n to=70n
+meas tran ima avg ia from=20n to=60n
+meas tran vma avg v(vrega) from=20n to=60n
+meas tran imb avg ib from=20n to=60n
+meas tran vmb avg v(vregb) from=20n to=60n
+meas tran pias integ ias from=20n to=60n
+meas tran piac integ iac from=20n to=60n
+meas tran pvas integ vas from=20n to=60n
+meas tran pvac integ vac from=20n to=60n
+meas tran pibs integ ibs from=20n to=60n
+meas tran pibc integ ibc from=20n to=60n
+meas tran pvbs integ vbs from=20n to=60n
+meas tran pvbc integ vbc from=20n to=60n
+meas tran pcas integ cas from=20n to=60n
+meas tran pcac integ cac from=20n to=60n
+meas tran pcbs integ cbs from=20n to=60n
+meas tran pcbc integ cbc from=20n to=60n
 let va2 = pvas^2 + pvac^2
 let vb2 = pvbs^2 + pvbc^2
 let ring_light = ima
@@ -256,7 +258,7 @@ print ldo_bw_mhz ldo_pm_deg noise_10k_nv
 * DROPOUT AT THE HEAVIEST CURRENT
 * Dropout is VDD - VREG where VREG falls 20 mV short of the measured gain times a rising VCTRL.
 alter iring2 dc = ring_heavy
-dc vctl2 0.5 1.0 1m
+dc vctl2 0.5 1.0 2m
 let gap = ldo_gain*v(ctl2) - v(vreg2)
 meas dc vdrop find v(vreg2) when gap=0.02 rise=1
 let dropout_mv = (vsup_v - vdrop)*1e3

@@ -1,20 +1,22 @@
 Dravik detector: reset pulse, dead zone and hold
 
-.param dly=0 hold=0
-
 * SUPPLIES
 * The detector and the pump have their own sources so that each one's power can be read.
 vsup vdd 0 {vdd}
 vpfd vddpfd 0 {vdd}
 vcp vddcp 0 {vdd}
 
-* REFERENCE AND DIVIDER CLOCKS
-* 100 ps source edges through kit inverters, which invert them. DIV lags REF by dly.
+* REFERENCE, DIVIDER AND HOLD
+* 100 ps source edges through kit inverters, which invert them. REF rises every 20 ns from 2 ns.
+* DIV rises with REF at 2 and 22 ns, 20 ps after it at 42 ns and 3 ns after it at 62 ns.
+* HOLD rises at 50 ns, between the last two pairs of edges.
 vrefs refs 0 pulse({vdd} 0 2n 100p 100p 9.9n 20n)
-vdivs divs 0 pulse({vdd} 0 {2n+dly} 100p 100p 9.9n 20n)
+vdivs divs 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0 32n 0 32.1n {vdd}
++ 42.02n {vdd} 42.12n 0 52n 0 52.1n {vdd} 65n {vdd} 65.1n 0)
+vholds holds 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 xdref ref refs vdd 0 sg13g2_inv_1
 xddiv div divs vdd 0 sg13g2_inv_1
-vhold hold 0 {hold*vdd}
+xdhold hold holds vdd 0 sg13g2_inv_1
 
 xdut vddpfd 0 ref div hold up upb dn dnb dravik_pfd
 
@@ -45,18 +47,20 @@ set num_threads=1
 * meas finds vh only if it exists before the first analysis
 let vh = 0.6
 
-* IN PHASE
-* Edges are taken after 40 ns, because the flip-flops may power up either way.
-tran 20p 90n
+* ONE RUN FOR THE THREE CASES
+* The flip-flops may power up either way, so the first pair of edges only clears them.
+tran 20p 70n
 let vh = v(vdd)[0]/2
-meas tran tur when v(up)=vh rise=1 from=40n
-meas tran tuf when v(up)=vh fall=1 from=40n
-meas tran tdr when v(dn)=vh rise=1 from=40n
-meas tran tdf when v(dn)=vh fall=1 from=40n
-meas tran tubf when v(upb)=vh fall=1 from=40n
-meas tran tdbf when v(dnb)=vh fall=1 from=40n
-meas tran ipfd avg i(vpfd) from=22n to=82n
-meas tran icp avg i(vcp) from=22n to=82n
+
+* IN PHASE
+meas tran tur when v(up)=vh rise=1 from=20n
+meas tran tuf when v(up)=vh fall=1 from=20n
+meas tran tdr when v(dn)=vh rise=1 from=20n
+meas tran tdf when v(dn)=vh fall=1 from=20n
+meas tran tubf when v(upb)=vh fall=1 from=20n
+meas tran tdbf when v(dnb)=vh fall=1 from=20n
+meas tran ipfd avg i(vpfd) from=20n to=40n
+meas tran icp avg i(vcp) from=20n to=40n
 let up0_ps = (tuf - tur)*1e12
 let dn0_ps = (tdf - tdr)*1e12
 * The shorter pulse must outlast the pump's switch turn-on, and the longer must stay short.
@@ -80,27 +84,20 @@ print pfd_power_uw
 print cp_power_uw
 
 * DIV 20 PS LATE
-alterparam dly=20p
-reset
-tran 20p 90n
-meas tran tur when v(up)=vh rise=1 from=40n
-meas tran tuf when v(up)=vh fall=1 from=40n
-meas tran tdr when v(dn)=vh rise=1 from=40n
-meas tran tdf when v(dn)=vh fall=1 from=40n
-let up20_ps = (tuf - tur)*1e12
-let dn20_ps = (tdf - tdr)*1e12
+meas tran tur20 when v(up)=vh rise=1 from=40n
+meas tran tuf20 when v(up)=vh fall=1 from=40n
+meas tran tdr20 when v(dn)=vh rise=1 from=40n
+meas tran tdf20 when v(dn)=vh fall=1 from=40n
+let up20_ps = (tuf20 - tur20)*1e12
+let dn20_ps = (tdf20 - tdr20)*1e12
 let gain20_ps = up20_ps - dn20_ps
 print up20_ps
 print dn20_ps
 print gain20_ps
 
 * HOLD WITH 3 NS OF PHASE ERROR
-alterparam dly=3n
-alterparam hold=1
-reset
-tran 20p 90n
-meas tran upmax max v(up) from=10n to=90n
-meas tran dnmax max v(dn) from=10n to=90n
+meas tran upmax max v(up) from=52n to=70n
+meas tran dnmax max v(dn) from=52n to=70n
 let hold_out_mv = 1e3*max(upmax, dnmax)
 print hold_out_mv
 .endc

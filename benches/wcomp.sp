@@ -55,7 +55,8 @@ let vh = 0.6
 * SEARCH STATE
 * One entry a copy, h then l. Phase 0 bisects -8 to 8 mV in four decisions, phase 1 sweeps up
 * and phase 2 down in 1 mV steps, phase 3 is done. The up steps lie 0.25 mV above whole
-* millivolts and the down steps 0.25 mV below, so the two trips average to 0.5 mV.
+* millivolts and the down steps 0.25 mV below, so the two trips average to 0.5 mV. Each sweep
+* starts next to the decision before it when that one lies on the sweep's own side of the trip.
 let phase = vector(2)*0
 let lower = vector(2)*0 - 8m
 let upper = vector(2)*0 + 8m
@@ -100,7 +101,7 @@ while busy
       if steps[i] = 4
         let phase[i] = 1
         let steps[i] = 0
-        let level[i] = 1m*(0.25 - floor(1.25 - 1e3*lower[i]))
+        let level[i] = 1m*(1.25 - above[i] - floor(1.25 - 1e3*lower[i]))
       end
     else
       if phase[i] = 1
@@ -112,7 +113,7 @@ while busy
             let kup[i] = k
             let phase[i] = 2
             let steps[i] = 0
-            let level[i] = level[i] + 0.5m
+            let level[i] = level[i] - 0.5m
           end
         else
           let level[i] = level[i] + 1m

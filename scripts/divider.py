@@ -31,6 +31,11 @@ REF_FREQ = 50e6
 REF_BEFORE = 1
 RESET_REF = 2
 
+# Time steps a tap period. The select margins are read from interpolated edges, so the ratio
+# runs take more steps than the write and state runs, which only sample logic levels.
+MARGIN_STEPS = 35
+LOGIC_STEPS = 25
+
 
 class DividerError(RuntimeError):
     pass
@@ -199,6 +204,8 @@ def _pins(n, m):
 
 
 def _control(stop, period, steps, waves):
+    # The first Newton attempt at the operating point never converges on the latches, so the
+    # solver goes straight to gmin stepping.
     return [
         "",
         ".control",
@@ -206,6 +213,7 @@ def _control(stop, period, steps, waves):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
+        "option noopiter",
         f"tran 5p {stop:.6e} 0 {period / steps:.4e}",
         "wrdata waves.txt " + " ".join(waves),
         ".endc",
@@ -237,12 +245,30 @@ def _taps(freq):
     return lines + [""]
 
 
+# RUN LENGTHS
+
+def first_div(n, reset_cycles=2):
+    """CKSEL rises from the release of RSTB up to the one that first raises DIV, at switch level."""
+    samples = counter_logic.run(counter_logic.counter(), n, counter_logic.states()[0],
+                                reset_cycles + 2 * n, reset_cycles)
+    levels = [div for _, div in samples]
+    for index in range(reset_cycles, len(levels)):
+        if levels[index] and not levels[index - 1]:
+            return index - reset_cycles + 1
+    raise DividerError(f"DIV never rises after reset at N = {n}")
+
+
+def _stop(release, n, m, periods, period):
+    """Run end: counted DIV periods, plus a period for CKSEL's phase and one for the last window."""
+    return release + (first_div(n) + 2 + periods * (n + m / 4)) * period
+
+
 # DECKS
 
-def deck(n, m, corner="tt", vdd=1.2, temp=27, freq=587.5e6, periods=PERIODS, steps=50):
+def deck(n, m, corner="tt", vdd=1.2, temp=27, freq=587.5e6, periods=PERIODS, steps=MARGIN_STEPS):
     period = 1 / freq
     release = 2 * period
-    stop = release + (n + 3) * period + periods * (n + m / 4) * period
+    stop = _stop(release, n, m, periods, period)
     level = {1: "tie_high", 0: "tie_low"}
     pins = [level[bit] for bit in _pins(n, m)]
     lines = _header(f"divider ratio {n}+{m}/4 at {corner}", corner, vdd, temp,
@@ -254,7 +280,7 @@ def deck(n, m, corner="tt", vdd=1.2, temp=27, freq=587.5e6, periods=PERIODS, ste
 
 
 def change_deck(before, after, corner="tt", vdd=1.2, temp=27, freq=587.5e6, periods=PERIODS,
-                steps=50):
+                steps=LOGIC_STEPS):
     """Ratio BEFORE, then AFTER written as the control logic does it.
 
     The ratio pins change on a reference edge that also pulls RSTB low, and RSTB
@@ -263,7 +289,7 @@ def change_deck(before, after, corner="tt", vdd=1.2, temp=27, freq=587.5e6, peri
     period = 1 / freq
     write = (REF_BEFORE + 1) / REF_FREQ
     release = write + RESET_REF / REF_FREQ
-    stop = release + (after[0] + 3) * period + periods * (after[0] + after[1] / 4) * period
+    stop = _stop(release, *after, periods, period)
     first, second = _pins(*before), _pins(*after)
     names = ["N3", "N2", "N1", "N0", "M1", "M0"]
     lines = _header(f"divider ratio change {before} to {after} at {corner}", corner, vdd, temp,
@@ -278,7 +304,7 @@ def change_deck(before, after, corner="tt", vdd=1.2, temp=27, freq=587.5e6, peri
     return "\n".join(lines + _control(stop, period, steps, WAVES)), write, release
 
 
-def state_deck(n, starts, corner="tt", vdd=1.2, temp=27, freq=587.5e6, steps=50):
+def state_deck(n, starts, corner="tt", vdd=1.2, temp=27, freq=587.5e6, steps=LOGIC_STEPS):
     """One counter for each starting state, all clocked alike from their own CKSEL driver.
 
     Each counter starts from its state by .ic with CKSEL low and runs 2N + 3 cycles.

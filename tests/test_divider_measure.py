@@ -265,3 +265,31 @@ def test_run_all_keeps_each_failure_to_its_own_key():
     assert divider.outcome(outcomes, "good") == 3
     with pytest.raises(DividerError):
         divider.outcome(outcomes, "bad")
+
+
+# RUN LENGTHS
+
+@pytest.mark.parametrize("levels, expected", [
+    ([0, 0, 0, 1, 1, 0], 2),
+    ([1, 1, 1, 0, 0, 1], 4),
+    ([0, 0, 0, 0, 0, 0, 1], 5),
+])
+def test_first_div_counts_rises_after_the_release(monkeypatch, levels, expected):
+    monkeypatch.setattr(divider.counter_logic, "run",
+                        lambda *arguments: [(0, level) for level in levels])
+    assert divider.first_div(9) == expected
+
+
+def test_first_div_without_a_rise_fails(monkeypatch):
+    monkeypatch.setattr(divider.counter_logic, "run", lambda *arguments: [(0, 0)] * 20)
+    with pytest.raises(DividerError):
+        divider.first_div(9)
+
+
+def test_runs_cover_the_counted_periods():
+    for n in range(9, 13):
+        assert 1 <= divider.first_div(n) <= n + 1
+    text, release = divider.deck(11, 3)
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
+    period = 1 / 587.5e6
+    assert stop == pytest.approx(release + (divider.first_div(11) + 2 + 5 * 11.75) * period, rel=1e-5)

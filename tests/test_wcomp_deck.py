@@ -1,15 +1,7 @@
-import subprocess
-from pathlib import Path
-
 import pytest
+from deck_control import control, run_figures
 
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "wcomp.sp"
 FIGURES = ["hi_offset_mv", "lo_offset_mv", "hi_hyst_mv", "lo_hyst_mv", "decision_ns"]
-
-
-def control():
-    lines = BENCH.read_text().splitlines()
-    return "\n".join(lines[lines.index(".control"):lines.index(".endc") + 1])
 
 
 def run_search(tmp_path, trip_hi, trip_lo, tau_hi=1e-9, tau_lo=1e-9, hi_sign=1):
@@ -35,22 +27,10 @@ bfqh 0 fqh i = 1m*(v(clkb) > 0.6)*(v(hih) - v(fqh))
 cfqh fqh 0 0.1p
 bfql 0 fql i = 1m*(v(clkb) > 0.6)*(v(lol) - v(fql))
 cfql fql 0 0.1p
-{control()}
+{control("wcomp.sp")}
 .end
 """
-    path = tmp_path / "search.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=120)
-    log = done.stdout + done.stderr
-    found = {}
-    for line in log.splitlines():
-        words = line.split("=")
-        if len(words) == 2 and words[0].strip() in FIGURES:
-            found[words[0].strip()] = float(words[1])
-    if done.returncode != 0 or "rror" in log or set(found) != set(FIGURES):
-        raise RuntimeError(log)
-    return found
+    return run_figures(tmp_path, deck, FIGURES, "search.sp")
 
 
 def test_trips_found_on_the_half_millivolt_grid(tmp_path):

@@ -39,7 +39,7 @@ tests/test_counter_logic.py reads the netlist at switch level and runs it from a
 It asserts TC within N + 1 cycles, every later count exactly N and DIV high for N - 4 cycles. The same
 reading of the earlier Johnson ring finds the 52 trapped states of N = 12.
 
-tests/test_divider.py simulates the schematic at 587.5 MHz (one ngspice run at a time):
+tests/test_divider.py simulates the schematic at 587.5 MHz, with DIVIDER_WORKERS ngspice runs at a time:
 
 | Cases | Corner | What is asserted |
 |---|---|---|
@@ -53,18 +53,45 @@ The starting states form a Latin square over the high count and the Johnson coun
 from each high count, the four lengths together start from all 16 states, and the cleared state is added
 at every N. Each counter has its own CKSEL driver and starts by .ic while CKSEL is low.
 
+## Run lengths and time steps
+
+- The ratio runs take 35 time steps a tap period, since the select margins come from interpolated
+  edges. The write and state runs read only logic levels and glitches, and take 25.
+- A ratio or write run ends two periods after its five counted DIV periods. The count starts at the
+  first DIV rise after RSTB is released, which the switch-level reading of the netlist places at the
+  fourth CKSEL rise at every N. The runs used to allow N + 3 periods for it.
+- The operating point goes straight to gmin stepping. The first Newton attempt never converges on the
+  latches, and skipping it halves the operating point's iterations.
+
+The time step was checked on 11.75 at ss, the ratio with the most advances (schematic, select margins
+after the window opens and before it closes):
+
+| Steps a period | After opening (ps) | Before closing (ps) |
+|---|---|---|
+| 100 | 128.3 | 141.1 |
+| 50 | 131.4 | 138.6 |
+| 35 | 133.0 | 133.7 |
+| 25 | 134.5 | 122.1 |
+
+Newton iterations of one run at ss, the earlier settings against these: 16,845 and 11,296 for 11.75,
+25,465 and 16,326 for the write 9.00 to 12.00, and 5,593 and 3,434 for the counter from five states
+at N = 12. Thirty steps a period gave the ratio run no fewer iterations, since the truncation error
+then rejects steps, and a looser reltol of 2e-3 saved it 1 %.
+
 ## Results
 
-Schematic, one ngspice run at a time, from tests/test_divider.py and from `python3 scripts/divider.py`:
+Schematic, from tests/test_divider.py and from `python3 scripts/divider.py`. The rows at ss and -40 °C,
+at ff and for the counter at other frequencies were run at 50 steps a period and N + 3 periods to the
+first DIV rise:
 
 | Run | Figure |
 |---|---|
-| ratio cases at ss | 131.4 ps after the window opens, 138.6 ps before it closes (smallest) |
-| ratio cases at tt | 95.1 ps and 216.2 ps |
+| ratio cases at ss | 132.5 ps after the window opens, 133.5 ps before it closes (smallest; 131.4 and 138.6 ps at 50 steps a period) |
+| ratio cases at tt | 94.9 ps and 208.6 ps (95.1 and 216.2 ps at 50 steps a period) |
 | 9.25 at ss, -40 °C | 126.8 ps and 142.2 ps |
 | 9.25 at ff, -40 °C | 74.4 ps and 273.7 ps |
 | 9.25 and 11.75 at ff, 1.14 V and 125 °C | 93.7 ps and 243.7 ps |
 | counter alone at 876 MHz, N = 9 and 12 | correct from every start at tt, ss, ff, ss at -40 °C and ff at 1.14 V and 125 °C |
 | counter alone at 1.15 GHz, every N | correct from every start at ss, both temperatures |
 | counter alone at 1.4 GHz, ss | N = 9 correct at 125 °C, N = 12 stops at both temperatures |
-| tests/test_divider.py | 19 cases, 564 and 587 CPU seconds in two runs (454 to 457 at ss, 107 to 135 at tt) |
+| tests/test_divider.py | 19 cases, 457 CPU seconds with two workers, against 730 for the earlier steps and run lengths in a run twenty minutes later |

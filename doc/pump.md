@@ -117,41 +117,35 @@ pump's mirror adds 1.4 %.
 
 The pump's rows come from two benches. Bench cp holds the static pump, whose VCTRL is forced to each
 level of the ladder, and reads the UP and DN currents at every setting from 25 operating points.
-Bench cp_preset runs the pump with its detector and filter for 1.5 µs at each preset level. The
-three transients take nearly all of the time, and they once carried the static pump and its bias
-too, which added about 40 % to each time step. The clock edges set the time step, so a 10 ns step
-limit in place of 1 ns gives the same figures with about a tenth fewer points.
+Bench cp_preset runs the pump with its detector and filter for 0.6 µs at each preset level and reads
+the pull from 0.1 to 0.6 µs. REF and DIV come back to the same relative phase every 0.5 µs (25 and 22
+periods), so the window sees each alignment of their edges once. The clock edges set the time step,
+so a 10 ns step limit in place of 1 ns gives the same figures with about a tenth fewer points.
 
-CPU seconds of one corner, both temperatures, from `signoff sim` runs of the same design on the
-same machine (before: bench cp alone; after: benches cp and cp_preset):
+The run once lasted 1.5 µs and read its last 0.5 µs, for fear of a slow pull through R1 onto C1. A
+3.5 µs run of the held pump (code 0, tt, 125 °C, schematic) shows none. Each run starts from the
+operating point with the preset applied, and the offset that the held pump's leakage sets there is
+already the whole pull:
 
-| Corner | Before | After |
-|---|---|---|
-| tt | 356 | 178 |
-| ss | 307 | 163 |
-| ff | 329 | 173 |
+| Window (µs) | Largest pull (µV) |
+|---|---|
+| 0 to 0.5 | 0.8556 |
+| 0.1 to 0.6 | 0.8556 |
+| 1.0 to 1.5 | 0.8559 |
+| 3.0 to 3.5 | 0.8560 |
 
-Every figure is unchanged. The worst mismatch and the four pump currents agree to within 0.001 %
-at each corner and temperature, and preset_hold to within 1 nV.
+The first 0.1 µs is kept as a margin. A pump left running (HOLD tied low by hand, setting 1, VLO, tt,
+125 °C, schematic) pulls 2.5 mV in the first 0.5 µs and 3.2 mV after 1 µs, as C1 charges through R1.
+The short window reads such a pump about a fifth low, still five times the row's 0.5 mV.
 
-We kept the 1.5 µs run, so the bench misses the plan's 120 s a corner. With the detector's HOLD tied
-low by hand (a pump left running, setting 1, VLO, tt, 125 °C, schematic), the pull grows from 2.5 mV
-in the first 0.5 µs to 3.2 mV in the last, as C1 charges through R1, so a shorter run would read a
-running pump low. That pull is also under the row's 5 mV, so row preset_hold would not catch such a
-pump at that point.
+CPU seconds of bench cp_preset at tt, both temperatures, from `signoff sim` runs of the same design
+on the same machine, a few minutes apart:
 
-## Crossings
+| Run | CPU s | preset_hold at -40 °C (mV) | at 125 °C (mV) |
+|---|---|---|---|
+| 1.5 µs, window 1.0 to 1.5 µs | 193 | 1.404e-5 | 8.559e-4 |
+| 0.6 µs, window 0.1 to 0.6 µs | 54 | 1.428e-5 | 8.556e-4 |
 
-We ran the whole cp deck once at each crossing that the ranges allow, by hand with the kit's corner
-libraries in the header (schematic). Slow and cold (ss, 1.14 V, -40 °C) is the ss row at -40 °C above.
-
-| Devices | Passives | VDD (V) | Temp (°C) | Worst mismatch (%) | At setting, level | preset_hold (mV) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| ff | bcs | 1.14 | 125 | 1.35 | 3, VHI | 6.6e-4 | 158 |
-| ss | bcs | 1.14 | -40 | 0.27 | 0, VHI | 1.2e-5 | 172 |
-| ss | bcs | 1.14 | 125 | 0.67 | 1, VHI | 1.7e-3 | 142 |
-| ff | wcs | 1.26 | -40 | 0.93 | 0, VHI | 2.4e-5 | 219 |
-| ff | wcs | 1.26 | 125 | 1.66 | 0, VHI | 5.3e-4 | 131 |
-
-Every crossing meets both rows. Fast devices with slow passives at 125 °C give the largest mismatch we
-have seen, 1.66 % at setting 0.
+The levels move alike: preset_lo_mv, preset_pre_mv and preset_hi_mv change by about 2 % at -40 °C
+and 0.04 % at 125 °C. An earlier pair of runs (bench cp alone with the preset runs, then benches cp
+and cp_preset) gave 356 and 178 CPU seconds at tt with every figure unchanged.

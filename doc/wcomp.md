@@ -19,10 +19,11 @@ The trip of each copy is found by a search in the run. The run stops 4 ns after 
 the next CLK rise.
 
 - Four decisions bisect -8 to 8 mV about the threshold, which leaves a 1 mV bracket.
-- VCTRL then sweeps up in 1 mV steps from at least 1 mV below the bracket until the sampled output
-  changes, on levels 0.25 mV above whole millivolts.
-- It then sweeps down from 0.5 mV above that level, 0.25 mV below whole millivolts, until the
-  output changes back.
+- VCTRL then sweeps up in 1 mV steps, on levels 0.25 mV above whole millivolts, until the sampled
+  output changes. It starts 0.25 mV above the bracket's lower end when the last bisection decision
+  lay there, below the trip, and 0.75 mV below that end otherwise.
+- It then sweeps down from 0.5 mV below that level, 0.25 mV below whole millivolts, until the
+  output changes back. The decision before, at the up sweep's last level, lay above the trip.
 
 The offset is the mean of the two levels at which the output moved, less the threshold, so it
 falls on a 0.5 mV grid. Their difference is printed as hi_hyst_mv and lo_hyst_mv. For a comparator
@@ -42,6 +43,19 @@ unprinted, so the rows fail rather than pass.
 tests/test_wcomp_deck.py runs the deck's control section around behavioural comparators with known
 trips and decision times, of both signs, and checks that an inverted comparator and a trip out of
 reach fail.
+
+## Sweeps started beside the bisection
+
+Each sweep used to begin with a decision that only set which side the comparator came from: the up
+sweep 0.75 mV below the bracket and the down sweep 0.5 mV above the level that moved the output.
+Where the decision before already lies on that side, the sweep now starts one level closer. A run
+takes 6 to 9 decisions instead of 8 to 10, 336 in all over the 42 runs at tt instead of 402.
+
+Both searches were run by `signoff sim signoff/dravik.toml wcomp --corner tt --samples 20 --at
+temp=-40,125` (schematic), a few minutes apart. Every sampled and nominal offset and hysteresis is
+the same in both, 168 figures, so the 3σ bands below are unchanged. The decision times move by
+-0.021 to +0.007 ns, and the longest over the samples is 3.29 ns in both (sample 11 at 125 °C). The
+CPU seconds of the whole command went from 541 to 360.
 
 ## Earlier sweep
 
