@@ -230,15 +230,16 @@ meas ac phcross_heavy find gph at=fcross_heavy
 let bw_heavy_mhz = bw_heavy/1e6
 let pm_heavy_deg = 180 + phcross_heavy
 print bw_heavy_mhz pm_heavy_deg
-noise v(vreg) vctl lin 1 1meg 1meg
-let noise_nv = onoise_spectrum*1e9
-print noise_nv
-noise v(vreg) vctl lin 1 10k 10k
-let noise_heavy_nv = onoise_spectrum*1e9
-print noise_heavy_nv
+* One sweep gives the density at 10 kHz, its first point, and at 1 MHz, its 41st, and the total.
+* The total lands in a plot of its own, after the spectrum's.
 noise v(vreg) vctl dec 20 10k 25meg 1
 let noise_eq_nv = onoise_total/sqrt(25e6-10e3)*1e9
 print noise_eq_nv
+setplot previous
+let noise_heavy_nv = onoise_spectrum[0]*1e9
+let noise_nv = onoise_spectrum[40]*1e9
+print noise_nv
+print noise_heavy_nv
 
 * FIGURES
 let ldo_bw_mhz = bw_heavy_mhz

@@ -10,9 +10,11 @@ regulator on the bias's other 10 µA sink carries the heavier ring's current for
 
 ## Run length
 
-The transient ran 70 ns and read 30 to 70 ns. It now runs 60 ns and reads 20 to 60 ns, and the
-dropout sweep takes 2 mV steps instead of 1 mV. The window was placed from a 130 ns run under a
-20 ps step limit (tt, 125 °C, schematic), read over windows of the same length:
+The transient ran 70 ns and read 30 to 70 ns. It now runs 60 ns and reads 20 to 60 ns. The dropout
+sweep takes 2 mV steps instead of 1 mV, and the heavier load's noise at 10 kHz and 1 MHz is read
+from the points of the sweep that gives noise_eq_nv instead of from two runs of one point each. The
+window was placed from a 130 ns run under a 20 ps step limit (tt, 125 °C, schematic), read over
+windows of the same length:
 
 | Window start (ns) | Ia (mA) | Ra (kΩ) | Ca (pF) | Ib (mA) | Rb (kΩ) | Cb (pF) |
 |---|---|---|---|---|---|---|
@@ -57,5 +59,8 @@ an hour apart on the same machine:
 | pm_heavy_deg | 71.19 | 71.03 | 71.03 | 70.32 |
 | noise_eq_nv | 5.33 | 5.33 | 7.51 | 7.52 |
 
-The bench took 169 CPU seconds before and 108 after, both temperatures. The transient is about four
-fifths of the time, and the AC, noise and dropout analyses the rest.
+Run side by side, one ngspice process each, the bench took 178 CPU seconds before and 160 after,
+both temperatures. At 125 °C the transient took 62.0 s before and 53.9 s after (9,900 and 8,517
+Newton iterations), the dropout sweep 7.8 and 4.7 s, and the two noise runs that the sweep now
+serves 4.8 s. The transient is about three quarters of what is left. Runs of the bench alone half
+an hour apart gave 169 and 108 CPU seconds, most of that difference being the host's load.
