@@ -54,8 +54,22 @@ takes 6 to 9 decisions instead of 8 to 10, 336 in all over the 42 runs at tt ins
 Both searches were run by `signoff sim signoff/dravik.toml wcomp --corner tt --samples 20 --at
 temp=-40,125` (schematic), a few minutes apart. Every sampled and nominal offset and hysteresis is
 the same in both, 168 figures, so the 3σ bands below are unchanged. The decision times move by
--0.021 to +0.007 ns, and the longest over the samples is 3.29 ns in both (sample 11 at 125 °C). The
-CPU seconds of the whole command went from 541 to 360.
+-0.021 to +0.007 ns, and the longest over the samples is 3.29 ns in both (sample 11 at 125 °C). Run
+side by side, one ngspice process each, the whole command took 569 CPU seconds before and 487 after.
+
+## Length of the low phase
+
+A shorter low phase does not serve. With CLK low for 7.5 ns instead of 10 ns (17.5 ns a decision,
+the level still set 6 ns before each rise), 15 of the 80 sampled trips moved by 0.5 mV and the
+decision times fell by 0.08 to 1.23 ns, so a decision still carries part of the one before.
+
+A longer one shows the same. With CLK low for 30 ns (40 ns a decision; nominal and samples 1 to 6
+at tt, both temperatures, schematic), 6 of the 28 trips moved by 0.5 or 1.0 mV against the 20 ns
+bench, HI's trip in sample 2 at 125 °C from -3.0 to -2.0 mV, and the nominal decision took 2.63
+and 3.12 ns at -40 and 125 °C instead of 2.18 and 2.49 ns. The longest sampled decision there was
+3.25 ns. In the core CLK stays low for about 310 ns. The 20 ns bench may therefore read decisions
+short, by up to 0.65 ns against the 30 ns low phase, and trips up to 1 mV off. Both rows keep a wide
+margin, but the bench's clock should be checked against a long low phase over all 20 samples.
 
 ## Earlier sweep
 
