@@ -94,4 +94,4 @@ first DIV rise:
 | counter alone at 876 MHz, N = 9 and 12 | correct from every start at tt, ss, ff, ss at -40 °C and ff at 1.14 V and 125 °C |
 | counter alone at 1.15 GHz, every N | correct from every start at ss, both temperatures |
 | counter alone at 1.4 GHz, ss | N = 9 correct at 125 °C, N = 12 stops at both temperatures |
-| tests/test_divider.py | 19 cases, 457 and 436 CPU seconds in two runs with two workers, against 730 for the earlier steps and run lengths in a run between them |
+| tests/test_divider.py | 19 cases, 446 CPU seconds with one worker, against 636 for the earlier steps and run lengths run beside it |

@@ -24,7 +24,8 @@ windows of the same length:
 | 60 | 0.5674 | 0.4918 | 0.788 | 0.7620 | 0.4405 | 0.182 |
 
 From 20 ns on both copies run and their regulators have settled. The capacitances read 0.5 % low
-there and every other term within 0.1 %. A one-period window does not serve: the mean leaks into
+there and every other term within 0.1 %. At ss and -40 °C, where the rings run slowest, the same
+check gives Cb within 0.6 % and every other term within 0.2 %. A one-period window does not serve: the mean leaks into
 the tone, and even with the mean taken out Ca moved between 0.37 and 1.06 pF.
 
 ## Heavy copy at the 40 ps step limit

@@ -146,6 +146,9 @@ on the same machine, a few minutes apart:
 | 1.5 µs, window 1.0 to 1.5 µs | 193 | 1.404e-5 | 8.559e-4 |
 | 0.6 µs, window 0.1 to 0.6 µs | 54 | 1.428e-5 | 8.556e-4 |
 
-The levels move alike: preset_lo_mv, preset_pre_mv and preset_hi_mv change by about 2 % at -40 °C
-and 0.04 % at 125 °C. An earlier pair of runs (bench cp alone with the preset runs, then benches cp
-and cp_preset) gave 356 and 178 CPU seconds at tt with every figure unchanged.
+Started side by side, one ngspice process each, the two took 165 and 81 CPU seconds, the longer
+run finishing alone on a lighter machine. The levels move alike: preset_lo_mv, preset_pre_mv and
+preset_hi_mv change by about 2 % at -40 °C and 0.04 % at 125 °C. At ss the bench now reads 9.9e-6
+and 1.69e-3 mV, and at ff 2.5e-5 and 5.3e-4 mV (-40 and 125 °C). An earlier pair of runs (bench cp
+alone with the preset runs, then benches cp and cp_preset) gave 356 and 178 CPU seconds at tt with
+every figure unchanged.

@@ -108,3 +108,6 @@ At ss and ff the rows take the nominal run only (`signoff sim signoff/dravik.tom
 |---|---|---|---|---|
 | ss | 2.73, 2.99 | 2.76, 3.03 | 58 | 26 |
 | ff | 1.76, 2.19 | 1.77, 2.21 | 53 | 26 |
+
+With the sweeps started beside the bisection the nominal runs give 2.77 and 3.02 ns at ss and 1.77 and
+2.21 ns at ff, both offsets still zero, in 17 and 21 CPU seconds.
