@@ -19,10 +19,11 @@ The trip of each copy is found by a search in the run. The run stops 4 ns after 
 the next CLK rise.
 
 - Four decisions bisect -8 to 8 mV about the threshold, which leaves a 1 mV bracket.
-- VCTRL then sweeps up in 1 mV steps from at least 1 mV below the bracket until the sampled output
-  changes, on levels 0.25 mV above whole millivolts.
-- It then sweeps down from 0.5 mV above that level, 0.25 mV below whole millivolts, until the
-  output changes back.
+- VCTRL then sweeps up in 1 mV steps, on levels 0.25 mV above whole millivolts, until the sampled
+  output changes. It starts 0.25 mV above the bracket's lower end when the last bisection decision
+  lay there, below the trip, and 0.75 mV below that end otherwise.
+- It then sweeps down from 0.5 mV below that level, 0.25 mV below whole millivolts, until the
+  output changes back. The decision before, at the up sweep's last level, lay above the trip.
 
 The offset is the mean of the two levels at which the output moved, less the threshold, so it
 falls on a 0.5 mV grid. Their difference is printed as hi_hyst_mv and lo_hyst_mv. For a comparator
@@ -42,6 +43,33 @@ unprinted, so the rows fail rather than pass.
 tests/test_wcomp_deck.py runs the deck's control section around behavioural comparators with known
 trips and decision times, of both signs, and checks that an inverted comparator and a trip out of
 reach fail.
+
+## Sweeps started beside the bisection
+
+Each sweep used to begin with a decision that only set which side the comparator came from: the up
+sweep 0.75 mV below the bracket and the down sweep 0.5 mV above the level that moved the output.
+Where the decision before already lies on that side, the sweep now starts one level closer. A run
+takes 6 to 9 decisions instead of 8 to 10, 336 in all over the 42 runs at tt instead of 402.
+
+Both searches were run by `signoff sim signoff/dravik.toml wcomp --corner tt --samples 20 --at
+temp=-40,125` (schematic), a few minutes apart. Every sampled and nominal offset and hysteresis is
+the same in both, 168 figures, so the 3σ bands below are unchanged. The decision times move by
+-0.021 to +0.007 ns, and the longest over the samples is 3.29 ns in both (sample 11 at 125 °C). Run
+side by side, one ngspice process each, the whole command took 569 CPU seconds before and 487 after.
+
+## Length of the low phase
+
+A shorter low phase does not serve. With CLK low for 7.5 ns instead of 10 ns (17.5 ns a decision,
+the level still set 6 ns before each rise), 15 of the 80 sampled trips moved by 0.5 mV and the
+decision times fell by 0.08 to 1.23 ns, so a decision still carries part of the one before.
+
+A longer one shows the same. With CLK low for 30 ns (40 ns a decision; nominal and samples 1 to 6
+at tt, both temperatures, schematic), 6 of the 28 trips moved by 0.5 or 1.0 mV against the 20 ns
+bench, HI's trip in sample 2 at 125 °C from -3.0 to -2.0 mV, and the nominal decision took 2.63
+and 3.12 ns at -40 and 125 °C instead of 2.18 and 2.49 ns. The longest sampled decision there was
+3.25 ns. In the core CLK stays low for about 310 ns. The 20 ns bench may therefore read decisions
+short, by up to 0.65 ns against the 30 ns low phase, and trips up to 1 mV off. Both rows keep a wide
+margin, but the bench's clock should be checked against a long low phase over all 20 samples.
 
 ## Earlier sweep
 
@@ -80,3 +108,6 @@ At ss and ff the rows take the nominal run only (`signoff sim signoff/dravik.tom
 |---|---|---|---|---|
 | ss | 2.73, 2.99 | 2.76, 3.03 | 58 | 26 |
 | ff | 1.76, 2.19 | 1.77, 2.21 | 53 | 26 |
+
+With the sweeps started beside the bisection the nominal runs give 2.77 and 3.02 ns at ss and 1.77 and
+2.21 ns at ff, both offsets still zero, in 17 and 21 CPU seconds.
