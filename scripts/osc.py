@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 from dataclasses import dataclass, replace
@@ -20,6 +21,7 @@ CELLS = ("dravik_bias", "dravik_ldo", "dravik_ring", "dravik_phsel", "dravik_cou
 LADDER = ["vlo", "vpre", "vhi"]
 TAPS = ("p0", "p90", "p180", "p270")
 PAIRS = tuple(f"n{k}" for k in range(1, 5))
+RING_NODES = tuple(f"xring.{pair}{side}" for pair in PAIRS for side in ("", "b"))
 # Nets of the core in this circuit, with the wire loads that the core puts on them
 LOADED = ("P0", "P90", "P180", "P270", "PCLK", "CKSEL", "TC", "VREG", "VCTRL", "VLO", "VPRE", "VHI",
           "IB_CP", "IB_LDO", "IB_WC")
@@ -33,9 +35,10 @@ RELEASE_NS = 2
 # Each pair must reach this difference, about two thirds of the lowest VREG, to count as started
 START_SWING = 0.6
 SPACING_RATIO = (11, 1)
-# The window holds four DIV cycles of 11.25 periods, so the selector takes each tap once. The
-# counter leaves reset at 2 ns and gives its first DIV edge near 10 ns.
-SPACING_PERIODS = 48
+# The counter leaves reset at 2 ns and gives its first rising DIV edge near 9.4 ns, and the selector
+# takes the next tap at each falling DIV edge. A window to 40 periods after the run-in holds four
+# rising DIV edges, and each of the four taps for at least eight periods.
+SPACING_PERIODS = 40
 SPACING_SKIP = 2
 SPACING_RUN_IN_NS = 4
 RUN_IN_NS = 10
@@ -67,6 +70,11 @@ class Timing:
     carry: float = CARRY_PERIODS
     # With STEPS set, a sweep's ceiling is its shortest planned period over STEPS, at most TMAX.
     steps: float = 0.0
+    # .nodeset lines that start the operating point near an earlier run's
+    nodeset: str = ""
+    # With RING set, a band is timed on the ring's eight phases, and each tap's duty on one high
+    # interval, so its window needs 1.125 periods where the four taps' rising edges need 1.25.
+    ring: bool = False
 
 
 # A looser truncation error under a 30 ps ceiling runs the fast bands about twice as fast as trtol 4
@@ -79,8 +87,22 @@ SPACING_TMAX = "30p"
 PLAN = Timing(QUICK.options)
 # Band 0 runs near 150 MHz at ss, 125 C and VLO, and its probe must hold three periods past the kick.
 PLAN_PROBE_NS = {0: 30, 63: 15}
+# Band 0's period is about 3.5 times band 63's, so its probe and start-up runs take twice the
+# ceiling. Its start at tt and -40 C reads 19.75 ns under 100 ps, 19.67 ns under 50 ps and 19.69 ns
+# under 25 ps.
+PLAN_TMAX = {0: "100p", 63: PLAN.tmax}
 PROBED_MARGIN = 1.02
-MEASURED_MARGIN = 1.02
+# The VHI and VPRE plans come from measured periods and run 0.4 to 1.5 % long at tt.
+MEASURED_MARGIN = 1.0
+# VHI is planned from VLO's measured periods scaled to its own probe of band 63. The ratio of the
+# two periods falls by about 2.5 % from band 0 to band 63, so the slow bands are planned long.
+PROBES = (("VLO", 0), ("VLO", 63), ("VHI", 63))
+# Each sweep runs in a slow and a fast part under ceilings of their fastest planned periods over
+# 30, so the slow bands take fewer steps. The parts share a band, and every step and overlap is
+# taken from a pair of bands in one part, since the ceiling's error jumps by up to 0.8 % between them.
+PART_NAMES = ("slow", "fast")
+# The slow part's ceiling may pass 50 ps, since the error follows the steps a period.
+SWEEP = replace(QUICK, tmax="100p", measure=1.17, ring=True)
 
 
 def corner():
@@ -201,12 +223,15 @@ set wr_singlescale
 set wr_vecnames
 tran 10p {stop:.4e} 0 {tmax}
 wrdata {name}.txt {' '.join(f'v({vector})' for vector in vectors)}
+rusage traniter tranpoints
 .endc
 .end
 """
     before = cpu_seconds()
-    spice.run(deck, folder, name, timeout=timeout)
-    print(f"osc: {name} took {cpu_seconds() - before:.1f} CPU seconds", file=sys.stderr)
+    log = spice.run(deck, folder, name, timeout=timeout)
+    iterations = re.search(r"Transient iterations = (\d+)", log)
+    count = f" and {iterations.group(1)} iterations" if iterations else ""
+    print(f"osc: {name} took {cpu_seconds() - before:.1f} CPU seconds{count}", file=sys.stderr)
     return distinct_times(spice.read_wrdata(folder / f"{name}.txt", list(vectors)))
 
 
@@ -240,12 +265,54 @@ def kicked(control, vdd, prefix="", control_nodes=True):
     return "\n".join(lines)
 
 
+def kick_lines(control, vdd, timing):
+    """The kick, and the timing's nodesets for the other nodes."""
+    return "\n".join(part for part in (kicked(control, vdd), timing.nodeset) if part)
+
+
+def operating_point(log):
+    """Node voltages (V) of the operating point that the log of a transient lists first."""
+    if "Initial Transient Solution" not in log:
+        raise spice.SpiceError("the log lists no operating point")
+    levels = {}
+    lines = log.split("Initial Transient Solution", 1)[1].splitlines()
+    heading = next((index for index, line in enumerate(lines) if line.split()[:1] == ["Node"]), None)
+    for line in lines[heading + 2:] if heading is not None else []:
+        parts = line.split()
+        if len(parts) != 2:
+            break
+        try:
+            level = float(parts[1])
+        except ValueError:
+            break
+        if not parts[0].endswith("#branch"):
+            levels[parts[0]] = level
+    if not levels:
+        raise spice.SpiceError("the log's operating point lists no node")
+    return levels
+
+
+def held_nodes(deck):
+    """Nodes that the .ic and .nodeset lines of DECK name, in lower case."""
+    held = set()
+    for line in deck.lower().splitlines():
+        if line.startswith((".ic ", ".nodeset ")):
+            held |= {term.split(")")[0] for term in line.split("v(")[1:]}
+    return held
+
+
+def nodesets(levels, held):
+    """.nodeset lines for every node of LEVELS but HELD, eight nodes a line."""
+    free = [f"v({node})={level:.6g}" for node, level in levels.items() if node not in held]
+    return "\n".join(".nodeset " + " ".join(free[index:index + 8]) for index in range(0, len(free), 8))
+
+
 def startup(vdd, folder, header, cells, band, timing=Timing()):
     """Start of the ring at BAND as the regulator's enable rises, VCTRL on VPRE.
 
     Returns the time from EN crossing half VDD until the last pair holds START_SWING.
     """
-    nodes = [f"xring.{node}{side}" for node in PAIRS for side in ("", "b")]
+    nodes = list(RING_NODES)
     rest = ".ic " + " ".join(f"v({node})=0" for node in nodes)
     enable = f"VENS ENS 0 PWL(0 {vdd} {EN_NS}n {vdd} {EN_NS + 0.05}n 0)"
     deck = circuit(vdd, header, cells, ladder_control("VPRE"), code_levels(band, vdd),
@@ -266,13 +333,16 @@ def ladder_control(node):
 def probe(vdd, folder, header, cells, band, ladder="VPRE", span=PROBE_NS, timing=Timing()):
     """Bias levels, and the frequency of BAND with VCTRL on the LADDER level, from the kicked ring."""
     deck = circuit(vdd, header, cells, ladder_control(ladder), code_levels(band, vdd),
-                   kicked(0.583 * vdd, vdd), options=timing.options)
+                   kick_lines(0.583 * vdd, vdd, timing), options=timing.options)
     # The levels come from the first time point, because an operating point of its own would have
     # to find the ring's unstable balance, which stalls at ss and -40 C.
-    run = f"probe{band}" if ladder == "VPRE" else f"probe{band}_{ladder.lower()}"
-    wave = record(deck, folder, run, span * 1e-9, ["p0"] + LADDER, tmax=timing.tmax)
+    wave = record(deck, folder, probe_name(band, ladder), span * 1e-9, ["p0"] + LADDER, tmax=timing.tmax)
     edges = measure.rising_edges(wave["time"], wave["p0"], vdd / 2)
     return [float(wave[name][0]) for name in LADDER], measure.frequency(edges, skip=1)
+
+
+def probe_name(band, ladder):
+    return f"probe{band}" if ladder == "VPRE" else f"probe{band}_{ladder.lower()}"
 
 
 def first_periods(slow, fast):
@@ -338,12 +408,14 @@ def sweep(vdd, folder, header, cells, name, control, codes, periods, margin, tim
     starts, sources = band_sources(codes, dwell, vdd, run_in)
     stop = starts[-1] + dwell[-1]
     deck = circuit(vdd, header, cells, f"VCT VSRC 0 {control:.5f}", code_levels(codes[0], vdd),
-                   kicked(control, vdd), options=timing.options)
+                   kick_lines(control, vdd, timing), options=timing.options)
     lines = deck.splitlines()
     for i, source in enumerate(sources):
         lines = [source if line.startswith(f"VBS{i} ") else line for line in lines]
-    wave = record("\n".join(lines), folder, name, stop, list(TAPS), timeout=3000, tmax=timing.tmax)
+    vectors = list(TAPS) + list(RING_NODES) if timing.ring else list(TAPS)
+    wave = record("\n".join(lines), folder, name, stop, vectors, timeout=3000, tmax=timing.tmax)
     taps = [wave[tap] for tap in TAPS]
+    phases, level = (ring_phases(wave), 0.0) if timing.ring else (taps, vdd / 2)
     frequencies = {}
     duty_error = 0.0
     short = {}
@@ -352,8 +424,10 @@ def sweep(vdd, folder, header, cells, name, control, codes, periods, margin, tim
         begin = start + settle[index] * margin * periods[code]
         end = start + dwell[index]
         try:
-            frequencies[code] = bands.window_frequency(wave["time"], taps, vdd / 2, begin, end) / 1e6
-            duties = tap_duties(wave, vdd, begin, end)
+            frequency = bands.window_frequency(wave["time"], phases, level, begin, end)
+            duties = (high_shares(wave, vdd, begin, end, frequency) if timing.ring
+                      else tap_duties(wave, vdd, begin, end))
+            frequencies[code] = frequency / 1e6
         except bands.BandError:
             short[code] = seen_period(wave, vdd, start, end, periods[code])
             continue
@@ -376,6 +450,33 @@ def tap_duties(wave, vdd, begin, end):
             continue
     if not duties:
         raise bands.BandError(f"no tap has a whole cycle between {begin:.4e} and {end:.4e} s")
+    return duties
+
+
+def ring_phases(wave):
+    """The ring's eight phases, each a pair difference or its negative, rising through 0 V once a cycle."""
+    phases = []
+    for pair in PAIRS:
+        difference = wave[f"xring.{pair}"] - wave[f"xring.{pair}b"]
+        phases += [difference, -difference]
+    return phases
+
+
+def high_shares(wave, vdd, begin, end, frequency):
+    """Duty (%) of every tap with a whole high interval in the window, at least one tap, from its
+    high intervals there and the band's FREQUENCY (Hz).
+    """
+    duties = {}
+    for tap in TAPS:
+        rises = measure.rising_edges(wave["time"], wave[tap], vdd / 2)
+        falls = measure.falling_edges(wave["time"], wave[tap], vdd / 2)
+        falls = falls[falls <= end]
+        highs = [falls[falls > rise][0] - rise for rise in rises[(rises >= begin) & (rises <= end)]
+                 if np.any(falls > rise)]
+        if highs:
+            duties[tap] = 100 * np.mean(highs) * frequency
+    if not duties:
+        raise bands.BandError(f"no tap has a whole high interval between {begin:.4e} and {end:.4e} s")
     return duties
 
 
@@ -422,35 +523,105 @@ def sweep_whole(vdd, folder, header, cells, name, control, codes, periods, margi
     raise spice.SpiceError(f"bands {codes} at {control:.3f} V show no whole cycle")
 
 
-def characterise(vdd, folder, header, cells, point, control, periods, margin, timing=Timing()):
-    """Every band at one control voltage, swept until each shows a whole cycle.
+def split_band(periods):
+    """The band that a sweep's two parts share, planned nearest the geometric mean of the end periods."""
+    periods = np.asarray(periods, dtype=float)
+    middle = int(np.argmin(np.abs(periods - np.sqrt(periods[0] * periods[-1]))))
+    return min(max(middle, 1), bands.BANDS - 2)
+
+
+def sweep_parts(split):
+    """The codes of a sweep's slow and fast parts, which share band SPLIT."""
+    return list(range(split + 1)), list(range(split, bands.BANDS))
+
+
+def characterise(vdd, folder, header, cells, point, control, periods, margin, parts, timing=SWEEP):
+    """Every band at one control voltage, each part of PARTS swept under its own ceiling until each
+    band shows a whole cycle.
 
     A band far off the plan (a wrong capacitor weight, for one) must still be measured, so that the
-    step row rather than the bench reports it.
+    step row rather than the bench reports it. Returns the frequency (MHz) of every band, where a
+    band in two parts takes the faster part's, each part's own frequencies, and the worst duty
+    error (%).
     """
-    timing = replace(timing, tmax=ceiling(periods, timing), steps=0.0)
-    found, duty_error, timed = sweep_whole(vdd, folder, header, cells, f"sweep{point}", control,
-                                           list(range(bands.BANDS)), periods, margin, timing)
+    periods = np.asarray(periods, dtype=float)
+    column = np.zeros(bands.BANDS)
+    own = []
+    duty_error = 0.0
+    timed = set()
+    for index, codes in enumerate(parts):
+        name = f"sweep{point}_{PART_NAMES[index]}" if len(parts) > 1 else f"sweep{point}"
+        part_timing = replace(timing, tmax=ceiling(periods[codes], timing), steps=0.0)
+        found, error, seen = sweep_whole(vdd, folder, header, cells, name, control, codes, periods,
+                                         margin, part_timing)
+        own.append(np.array([found[code] for code in codes]))
+        if index:
+            print(f"osc: band {codes[0]} at {control:.3f} V reads {column[codes[0]]:.2f} MHz in the "
+                  f"{PART_NAMES[index - 1]} part and {own[-1][0]:.2f} MHz in the {PART_NAMES[index]}",
+                  file=sys.stderr)
+        column[codes] = own[-1]
+        duty_error = max(duty_error, error)
+        timed |= seen
     if timed != set(TAPS):
         raise spice.SpiceError(f"taps {sorted(set(TAPS) - timed)} never gave a whole cycle")
-    table = np.array([found[code] for code in range(bands.BANDS)])
-    return table, 1 / (table * 1e6), duty_error
+    return column, own, duty_error
+
+
+def paired_figures(parts, tables):
+    """Largest step (%) and smallest overlap (%) of adjacent bands, each pair from one part's runs.
+
+    PARTS holds each part's codes in order, and TABLES its frequencies, a row a code and a column
+    a control voltage, lowest first. Every pair of adjacent bands must lie in some part.
+    """
+    steps, overlaps, pairs = [], [], set()
+    for codes, table in zip(parts, tables):
+        table = np.asarray(table, dtype=float)
+        if table.ndim != 2 or table.shape[0] != len(codes) or table.shape[0] < 2 or table.shape[1] < 2:
+            raise bands.BandError(f"a part of {len(codes)} bands has a table of shape {table.shape}")
+        if not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise bands.BandError("a part's table holds a frequency that is not finite and positive")
+        if np.any(np.diff(codes) != 1):
+            raise bands.BandError(f"a part's codes {codes[0]}..{codes[-1]} are not consecutive")
+        steps.append((np.abs(np.diff(table, axis=0)) / table[:-1]).max())
+        overlaps.append(((table[:-1, -1] - table[1:, 0]) / table[1:, 0]).min())
+        pairs |= set(codes[:-1])
+    missing = sorted(set(range(bands.BANDS - 1)) - pairs)
+    if missing:
+        raise bands.BandError(f"no part holds bands {missing[0]} and {missing[0] + 1} together")
+    return {"band_step_pct": 100 * max(steps), "band_overlap_pct": 100 * min(overlaps)}
 
 
 def plan(vdd, folder, header, cells):
-    """Ladder levels, and the expected periods at VLO and VHI from probes of bands 0 and 63 there.
+    """Ladder levels, the expected periods at VLO from probes of bands 0 and 63 there, the
+    frequency of band 63 at VHI, and nodesets from the first probe's operating point.
 
-    The period is straight in the band code within about 0.5 %, so two probes at a control
-    plan its sweep.
+    The period is straight in the band code within about 1.5 %, so two probes plan the sweep at
+    VLO.
     """
-    probed = {(ladder, band): probe(vdd, folder, header, cells, band, ladder, PLAN_PROBE_NS[band], PLAN)
-              for ladder in ("VLO", "VHI") for band in START_BANDS}
+    probed = {}
+    timing = PLAN
+    for ladder, band in PROBES:
+        probed[ladder, band] = probe(vdd, folder, header, cells, band, ladder, PLAN_PROBE_NS[band],
+                                     replace(timing, tmax=PLAN_TMAX[band]))
+        if not timing.nodeset:
+            # The ladder's resistor and VSRC are not in the sweeps' circuits.
+            name = probe_name(band, ladder)
+            source = ladder_control(ladder).split()[0].lower()
+            solved = operating_point((folder / f"{name}.log").read_text())
+            levels = {node: level for node, level in solved.items() if not node.startswith(f"{source}.")}
+            hint = nodesets(levels, held_nodes((folder / f"{name}.sp").read_text()) | {"vsrc"})
+            timing = replace(PLAN, nodeset=hint)
     levels = probed["VLO", START_BANDS[0]][0]
     if np.any(np.diff(levels) <= 0):
         raise spice.SpiceError(f"bias levels out of order: {levels}")
-    periods = {ladder: first_periods(probed[ladder, START_BANDS[0]][1], probed[ladder, START_BANDS[-1]][1])
-               for ladder in ("VLO", "VHI")}
-    return levels, periods
+    periods = first_periods(probed["VLO", START_BANDS[0]][1], probed["VLO", START_BANDS[-1]][1])
+    return levels, periods, probed["VHI", START_BANDS[-1]][1], timing.nodeset
+
+
+def scaled_periods(measured, fast):
+    """MEASURED periods scaled so the last band runs at FAST."""
+    measured = np.asarray(measured, dtype=float)
+    return measured / (measured[-1] * fast)
 
 
 def main():
@@ -459,33 +630,46 @@ def main():
                         help="scale on every band's dwell, to check that the short dwell has settled")
     parser.add_argument("--options", default=QUICK.options,
                         help="simulator options of every run, to check against tighter ones")
-    parser.add_argument("--tmax", default=QUICK.tmax, help="the highest time step ceiling of a sweep")
+    parser.add_argument("--tmax", default=SWEEP.tmax, help="the highest time step ceiling of a sweep")
+    parser.add_argument("--whole", action="store_true",
+                        help="sweep every band in one run under the fast part's ceiling, to check the parts")
     args = parser.parse_args()
-    timing = replace(QUICK, options=args.options, tmax=args.tmax)
+    timing = replace(SWEEP, options=args.options, tmax=args.tmax)
 
     vdd, folder, header, cells = corner()
     folder.mkdir(parents=True, exist_ok=True)
-    controls, planned = plan(vdd, folder, header, cells)
+    controls, planned, fast, hint = plan(vdd, folder, header, cells)
+    # Every sweep's operating point starts from the first probe's, which saves the gmin steps
+    # that most of them would take. The start-up runs hold the ring at rest and the spacing run
+    # has the counter, so both find their own.
+    timing = replace(timing, nodeset=hint)
+    parts = (list(range(bands.BANDS)),) if args.whole else sweep_parts(split_band(planned))
 
-    # VLO and VHI run first from their own probes, and VPRE between them from their measured
-    # periods, whose geometric mean is within about 0.5 % of its own.
+    # VLO runs first from its probes, then VHI from VLO's measured periods, and VPRE from the
+    # geometric mean of the two, which is within about 0.9 % of its own.
     table = np.zeros((bands.BANDS, len(controls)))
-    measured = {}
+    own = [np.zeros((len(codes), len(controls))) for codes in parts]
     duty_error = 0.0
-    for point, periods, margin in ((0, planned["VLO"], PROBED_MARGIN), (2, planned["VHI"], PROBED_MARGIN),
-                                   (1, None, MEASURED_MARGIN)):
-        if periods is None:
-            periods = np.sqrt(measured[0] * measured[2])
-        table[:, point], measured[point], error = characterise(
-            vdd, folder, header, cells, point, controls[point], periods, margin * args.dwell, timing)
+    for point, margin in ((0, PROBED_MARGIN), (2, MEASURED_MARGIN), (1, MEASURED_MARGIN)):
+        if point == 0:
+            periods = planned
+        elif point == 2:
+            periods = scaled_periods(1 / (table[:, 0] * 1e6), fast)
+        else:
+            periods = 1e-6 / np.sqrt(table[:, 0] * table[:, 2])
+        table[:, point], columns, error = characterise(
+            vdd, folder, header, cells, point, controls[point], periods, margin * args.dwell, parts, timing)
+        for part, column in zip(own, columns):
+            part[:, point] = column
         duty_error = max(duty_error, error)
     bands.write_table(folder / "tuning.csv", controls, table)
 
     band, _ = bands.kvco(controls, table)
     spacing_error, spacing_frequency = spacing(vdd, folder, header, cells, band, controls[1],
-                                               replace(timing, tmax=SPACING_TMAX))
+                                               replace(timing, tmax=SPACING_TMAX, nodeset=""))
 
     figures = bands.figures(controls, table)
+    figures.update(paired_figures(parts, own))
     figures["duty_err_pct"] = duty_error
     figures["spacing_err_pct"] = spacing_error
     for name, value in figures.items():
@@ -499,7 +683,7 @@ def main():
     settle = {}
     for band in START_BANDS:
         try:
-            settle[band] = startup(vdd, folder, header, cells, band, PLAN)
+            settle[band] = startup(vdd, folder, header, cells, band, replace(PLAN, tmax=PLAN_TMAX[band]))
         except bands.BandError as late:
             print(f"osc: band {band} did not start within {START_NS} ns of EN: {late}", file=sys.stderr)
     if len(settle) == len(START_BANDS):

@@ -1,10 +1,29 @@
 import numpy as np
 import pytest
 
+import bands
+import measure
 import osc
 import spice
 
 LEVELS = [0.665, 0.70, 0.735]
+
+
+OPERATING_POINT = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.2
+xbias.ng                              0.381115
+vsrc                                   0.66493
+xrlo.dt                                      0
+p0                                         1.2
+xring.n1                              0.886646
+vdd#branch                         -0.00204217
+
+No. of Data Rows : 633
+"""
 
 
 class Probes:
@@ -18,27 +37,75 @@ class Probes:
     def __call__(self, vdd, folder, header, cells, band, ladder="VPRE", span=osc.PROBE_NS,
                  timing=osc.Timing()):
         self.calls.append((band, ladder, span, timing))
+        name = osc.probe_name(band, ladder)
+        (folder / f"{name}.log").write_text(OPERATING_POINT)
+        (folder / f"{name}.sp").write_text(".ic v(xring.n1)=0.887\n.nodeset v(P0)=1.2\n")
         return list(self.levels), self.frequencies[ladder, band]
 
 
 FREQUENCIES = {("VLO", 0): 250e6, ("VLO", 63): 900e6, ("VHI", 0): 330e6, ("VHI", 63): 1200e6}
 
 
-def test_plan_takes_each_control_from_its_own_probes(monkeypatch, tmp_path):
+def test_plan_probes_both_ends_at_vlo_and_the_fast_end_at_vhi(monkeypatch, tmp_path):
     probes = Probes(FREQUENCIES)
     monkeypatch.setattr(osc, "probe", probes)
-    levels, periods = osc.plan(1.2, tmp_path, "", "")
+    levels, periods, fast, hint = osc.plan(1.2, tmp_path, "", "")
     assert levels == LEVELS
-    assert periods["VLO"][0] == pytest.approx(1 / 250e6)
-    assert periods["VLO"][-1] == pytest.approx(1 / 900e6)
-    assert periods["VHI"][0] == pytest.approx(1 / 330e6)
-    assert periods["VHI"][-1] == pytest.approx(1 / 1200e6)
-    assert np.all(np.diff(periods["VLO"]) < 0)
-    assert {(band, ladder) for band, ladder, _, _ in probes.calls} == {
-        (0, "VLO"), (63, "VLO"), (0, "VHI"), (63, "VHI")}
+    assert periods[0] == pytest.approx(1 / 250e6)
+    assert periods[-1] == pytest.approx(1 / 900e6)
+    assert np.all(np.diff(periods) < 0)
+    assert fast == 1200e6
+    assert sorted((band, ladder) for band, ladder, _, _ in probes.calls) == [
+        (0, "VLO"), (63, "VHI"), (63, "VLO")]
     for band, _, span, timing in probes.calls:
-        assert span == osc.PLAN_PROBE_NS[band] and timing == osc.PLAN
+        assert span == osc.PLAN_PROBE_NS[band] and timing.options == osc.PLAN.options
+        assert timing.tmax == osc.PLAN_TMAX[band]
     assert osc.PLAN_PROBE_NS[0] > osc.PLAN_PROBE_NS[63]
+    assert hint == ".nodeset v(vdd)=1.2 v(xbias.ng)=0.381115"
+
+
+def test_probes_after_the_first_start_from_its_operating_point(monkeypatch, tmp_path):
+    probes = Probes(FREQUENCIES)
+    monkeypatch.setattr(osc, "probe", probes)
+    *_, hint = osc.plan(1.2, tmp_path, "", "")
+    assert [timing.nodeset for *_, timing in probes.calls] == ["", hint, hint]
+
+
+def test_operating_point_reads_node_voltages_and_skips_currents():
+    levels = osc.operating_point("Circuit: osc bench\n\n" + OPERATING_POINT)
+    assert levels == {"vdd": 1.2, "xbias.ng": 0.381115, "vsrc": 0.66493, "xrlo.dt": 0.0, "p0": 1.2,
+                      "xring.n1": 0.886646}
+
+
+@pytest.mark.parametrize("log", ["", "Initial Transient Solution\n---\n\nNo. of Data Rows : 3\n",
+                                 OPERATING_POINT.replace("vdd                                        1.2",
+                                                         "vdd  garbled")])
+def test_operating_point_missing_or_garbled_fails(log):
+    with pytest.raises(spice.SpiceError):
+        osc.operating_point(log)
+
+
+def test_held_nodes_come_from_ic_and_nodeset_lines():
+    deck = osc.circuit(1.2, "* header", "", "VCT VSRC 0 0.7", osc.code_levels(5, 1.2), osc.kicked(0.7, 1.2))
+    held = osc.held_nodes(deck)
+    assert {"xring.n1", "xring.n4b", "p0", "p270", "vctrl", "vreg", "vlo", "pclk", "xout.a1"} <= held
+    assert "vdd" not in held and "xbias.ng" not in held
+
+
+def test_nodesets_leave_held_nodes_out_and_fold_every_eight():
+    levels = {f"n{index}": index / 10 for index in range(10)}
+    lines = osc.nodesets(levels, {"n3"}).splitlines()
+    assert len(lines) == 2
+    first = (0, 1, 2, 4, 5, 6, 7, 8)
+    assert lines[0] == ".nodeset " + " ".join(f"v(n{index})={index / 10:g}" for index in first)
+    assert lines[1] == ".nodeset v(n9)=0.9"
+
+
+def test_kick_lines_add_the_nodesets_after_the_kick():
+    plain = osc.kick_lines(0.7, 1.2, osc.Timing())
+    assert plain == osc.kicked(0.7, 1.2)
+    hinted = osc.kick_lines(0.7, 1.2, osc.Timing(nodeset=".nodeset v(n1)=0.5"))
+    assert hinted == plain + "\n.nodeset v(n1)=0.5"
 
 
 @pytest.mark.parametrize("levels", [[0.70, 0.665, 0.735], [0.665, 0.735, 0.70], [0.70, 0.70, 0.735]])
@@ -46,6 +113,93 @@ def test_plan_with_levels_out_of_order_fails(monkeypatch, tmp_path, levels):
     monkeypatch.setattr(osc, "probe", Probes(FREQUENCIES, levels))
     with pytest.raises(spice.SpiceError, match="out of order"):
         osc.plan(1.2, tmp_path, "", "")
+
+
+def test_scaled_periods_keep_the_shape_and_meet_the_fast_probe():
+    measured = np.linspace(4e-9, 1e-9, 64)
+    scaled = osc.scaled_periods(measured, 1250e6)
+    assert scaled[-1] == pytest.approx(0.8e-9)
+    assert scaled[0] == pytest.approx(3.2e-9)
+    assert scaled / measured == pytest.approx(np.full(64, 0.8))
+
+
+def test_split_band_lies_at_the_geometric_mean_of_the_ends():
+    periods = np.linspace(4e-9, 1e-9, 64)
+    split = osc.split_band(periods)
+    assert split == 42
+    assert periods[split] == pytest.approx(2e-9, rel=0.03)
+    assert osc.split_band(periods[::-1]) == 21
+
+
+def test_split_band_leaves_two_bands_in_each_part():
+    assert osc.split_band(np.array([1.0] * 63 + [1e-6])) >= 1
+    assert osc.split_band(np.array([1e6] + [1.0] * 63)) <= 62
+
+
+def test_parts_share_the_split_band_and_cover_every_code():
+    slow, fast = osc.sweep_parts(42)
+    assert slow == list(range(43)) and fast == list(range(42, 64))
+
+
+def fake_tables(split=42, jump=1.0):
+    """Parts of a tuning table whose fast part reads JUMP times the slow part's scale."""
+    codes = np.arange(64)
+    table = np.outer(250 * 1.02 ** codes, [1.0, 1.1, 1.2])
+    parts = osc.sweep_parts(split)
+    return parts, [table[parts[0]], table[parts[1]] * jump], table
+
+
+def test_paired_figures_match_the_whole_table():
+    parts, tables, table = fake_tables()
+    figures = osc.paired_figures(parts, tables)
+    assert figures["band_step_pct"] == pytest.approx(2.0)
+    assert figures["band_overlap_pct"] == pytest.approx((1.2 / 1.02 - 1) * 100)
+    whole = bands.figures([0.66, 0.70, 0.74], table)
+    assert figures["band_step_pct"] == pytest.approx(whole["band_step_pct"])
+    assert figures["band_overlap_pct"] == pytest.approx(whole["band_overlap_pct"])
+
+
+@pytest.mark.parametrize("jump", [0.99, 1.01])
+def test_paired_figures_skip_the_jump_between_parts(jump):
+    parts, tables, _ = fake_tables(jump=jump)
+    figures = osc.paired_figures(parts, tables)
+    assert figures["band_step_pct"] == pytest.approx(2.0)
+    assert figures["band_overlap_pct"] == pytest.approx((1.2 / 1.02 - 1) * 100)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_paired_figures_find_the_worst_in_either_part(order):
+    parts, tables, _ = fake_tables()
+    part = tables[order]
+    part[5, 1] *= 1.04
+    part[9, 0] *= 1.01
+    figures = osc.paired_figures(parts, tables)
+    assert figures["band_step_pct"] == pytest.approx((1.04 * 1.02 - 1) * 100)
+    assert figures["band_overlap_pct"] == pytest.approx((1.2 / (1.02 * 1.01) - 1) * 100)
+
+
+def test_paired_figures_with_a_pair_in_no_part_fail():
+    parts, tables, table = fake_tables()
+    parts = (parts[0], parts[1][1:])
+    with pytest.raises(bands.BandError, match="bands 42 and 43"):
+        osc.paired_figures(parts, [tables[0], tables[1][1:]])
+
+
+@pytest.mark.parametrize("garble", ["nan", "shape", "zero", "gap"])
+def test_paired_figures_with_a_garbled_part_fail(garble):
+    parts, tables, _ = fake_tables()
+    parts = list(parts)
+    if garble == "nan":
+        tables[1][3, 2] = np.nan
+    elif garble == "shape":
+        tables[1] = tables[1][:-1]
+    elif garble == "zero":
+        tables[0][7, 0] = 0.0
+    else:
+        parts[0] = parts[0][:10] + parts[0][11:]
+        tables[0] = np.delete(tables[0], 10, axis=0)
+    with pytest.raises(bands.BandError):
+        osc.paired_figures(parts, tables)
 
 
 def test_settle_grows_past_two_changed_bits():
@@ -93,3 +247,76 @@ def test_ceiling_follows_the_fastest_band():
 
 def test_ceiling_never_passes_the_timing_ceiling():
     assert osc.ceiling(np.linspace(8e-9, 4e-9, 64), osc.QUICK) == "50.0p"
+
+
+
+def oscillating(stop, period, duty=50.0, vdd=1.2):
+    """Taps a quarter period apart with 20 ps edges and DUTY, and the ring's four pairs an eighth apart."""
+    time = np.arange(0.0, stop + 2e-12, 2e-12)
+    wave = {"time": time}
+    offset = np.cos(np.pi * duty / 100)
+    for index, tap in enumerate(osc.TAPS):
+        phase = 2 * np.pi * (time / period - index / 4)
+        wave[tap] = vdd / 2 * (1 + np.clip(10 * (np.sin(phase) + offset), -1, 1))
+    for index, pair in enumerate(osc.PAIRS):
+        difference = 0.8 * np.sin(2 * np.pi * (time / period - index / 8))
+        wave[f"xring.{pair}"] = 0.45 + difference / 2
+        wave[f"xring.{pair}b"] = 0.45 - difference / 2
+    return wave
+
+
+def short_sweep(monkeypatch, tmp_path, ring, period=1.01e-9, duty=50.0):
+    runs = []
+
+    def record(deck, folder, name, stop, vectors, timeout=3600, tmax=osc.TMAX):
+        runs.append(list(vectors))
+        return oscillating(stop, period, duty)
+
+    monkeypatch.setattr(osc, "record", record)
+    timing = osc.Timing(osc.QUICK.options, settle=0.25, measure=1.13, carry=0.0, ring=ring)
+    periods = np.full(64, 1e-9)
+    return osc.sweep(1.2, tmp_path, "", "", "sweep", 0.7, list(range(16)), periods, 1.02, timing), runs
+
+
+def test_ring_phases_time_every_band_in_a_short_window(monkeypatch, tmp_path):
+    (found, short, duty_error, timed), runs = short_sweep(monkeypatch, tmp_path, True)
+    assert runs == [list(osc.TAPS) + list(osc.RING_NODES)]
+    assert not short and sorted(found) == list(range(16))
+    assert np.array(list(found.values())) == pytest.approx(1e3 / 1.01, rel=1e-3)
+    assert duty_error < 0.2
+    assert timed == set(osc.TAPS)
+
+
+def test_taps_alone_miss_bands_in_the_same_window(monkeypatch, tmp_path):
+    (found, short, _, _), runs = short_sweep(monkeypatch, tmp_path, False)
+    assert runs == [list(osc.TAPS)]
+    assert short
+    assert np.array(list(found.values())) == pytest.approx(1e3 / 1.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("duty", [46.0, 53.0])
+def test_ring_timing_reads_the_taps_duty(monkeypatch, tmp_path, duty):
+    (found, _, duty_error, _), _ = short_sweep(monkeypatch, tmp_path, True, duty=duty)
+    assert duty_error == pytest.approx(abs(duty - 50), abs=0.1)
+    (_, _, tap_error, _), _ = short_sweep(monkeypatch, tmp_path, False, period=0.95e-9, duty=duty)
+    assert tap_error == pytest.approx(abs(duty - 50), abs=0.1)
+
+
+def test_ring_phases_rise_an_eighth_of_a_period_apart():
+    wave = oscillating(4e-9, 1e-9)
+    rises = sorted(measure.rising_edges(wave["time"], phase, 0.0)[0] for phase in osc.ring_phases(wave))
+    assert np.diff(rises) == pytest.approx(np.full(7, 0.125e-9), abs=2e-12)
+
+
+def test_high_shares_without_a_whole_high_interval_fail():
+    wave = oscillating(4e-9, 1e-9)
+    with pytest.raises(bands.BandError, match="high interval"):
+        osc.high_shares(wave, 1.2, 1.0e-9, 1.2e-9, 1e9)
+    shares = osc.high_shares(wave, 1.2, 1.0e-9, 2.0e-9, 1e9)
+    assert 2 <= len(shares) <= 3
+    assert np.array(list(shares.values())) == pytest.approx(50, abs=0.2)
+
+
+def test_the_bench_alone_times_bands_on_the_ring():
+    assert osc.SWEEP.ring and not osc.QUICK.ring and not osc.Timing().ring
+    assert osc.SWEEP.options == osc.QUICK.options and osc.SWEEP.steps == osc.QUICK.steps
