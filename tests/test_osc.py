@@ -320,3 +320,47 @@ def test_high_shares_without_a_whole_high_interval_fail():
 def test_the_bench_alone_times_bands_on_the_ring():
     assert osc.SWEEP.ring and not osc.QUICK.ring and not osc.Timing().ring
     assert osc.SWEEP.options == osc.QUICK.options and osc.SWEEP.steps == osc.QUICK.steps
+
+
+class PartSweeps:
+    """Stand-in for osc.sweep_whole that reads each part a little differently."""
+
+    def __init__(self, taps=osc.TAPS):
+        self.calls = []
+        self.taps = set(taps)
+
+    def __call__(self, vdd, folder, header, cells, name, control, codes, periods, margin, timing):
+        self.calls.append((name, list(codes), timing.tmax, margin))
+        scale = 1.0 if len(self.calls) == 1 else 1.007
+        return {code: scale * 1e-6 / periods[code] for code in codes}, 1.0, self.taps
+
+
+def test_characterise_sweeps_each_part_under_its_own_ceiling(monkeypatch, tmp_path):
+    sweeps = PartSweeps()
+    monkeypatch.setattr(osc, "sweep_whole", sweeps)
+    periods = np.linspace(4e-9, 1e-9, 64)
+    parts = osc.sweep_parts(osc.split_band(periods))
+    column, own, duty_error = osc.characterise(1.2, tmp_path, "", "", 0, 0.66, periods, 1.02, parts)
+    assert [name for name, *_ in sweeps.calls] == ["sweep0_slow", "sweep0_fast"]
+    assert [codes for _, codes, _, _ in sweeps.calls] == [list(range(43)), list(range(42, 64))]
+    assert [tmax for _, _, tmax, _ in sweeps.calls] == ["66.7p", "33.3p"]
+    assert column[41] == pytest.approx(1e-6 / periods[41])
+    assert column[42] == pytest.approx(1.007e-6 / periods[42])
+    assert own[0][-1] == pytest.approx(1e-6 / periods[42])
+    assert own[1][0] == pytest.approx(1.007e-6 / periods[42])
+    assert duty_error == 1.0
+
+
+def test_characterise_in_one_run_keeps_the_old_name(monkeypatch, tmp_path):
+    sweeps = PartSweeps()
+    monkeypatch.setattr(osc, "sweep_whole", sweeps)
+    periods = np.linspace(4e-9, 1e-9, 64)
+    osc.characterise(1.2, tmp_path, "", "", 2, 0.74, periods, 1.0, (list(range(64)),))
+    assert [(name, tmax) for name, _, tmax, _ in sweeps.calls] == [("sweep2", "33.3p")]
+
+
+def test_characterise_with_a_tap_never_timed_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(osc, "sweep_whole", PartSweeps(osc.TAPS[:3]))
+    periods = np.linspace(4e-9, 1e-9, 64)
+    with pytest.raises(spice.SpiceError, match="p270"):
+        osc.characterise(1.2, tmp_path, "", "", 0, 0.66, periods, 1.02, osc.sweep_parts(42))
