@@ -17,7 +17,7 @@ logs its own CPU time and Newton iterations.
 
 The sweep at VLO is planned from its two probes, since the period is straight in the band code
 within about 1.5 %. The sweep at VHI is planned from VLO's measured periods, scaled so that band
-63 meets its probe at VHI. The ratio of the two periods is flat within 0.2 % up to band 60 and
+63 meets its probe at VHI. The ratio of the two periods is flat within 0.3 % up to band 60 and
 falls by 1.5 % at band 63, so the other bands are planned 1.1 to 1.5 % long at tt. The sweep at
 VPRE is planned from the geometric mean of the two measured tables, which is 0.4 to 0.9 % slower
 than VPRE itself. These two sweeps take no margin on their plans, and the one at VLO takes 2 %. A
@@ -31,7 +31,7 @@ an overlap of -7.3 % in 409 CPU seconds.
 Each sweep runs in two parts. The slow part runs from band 0 to the band planned nearest the
 geometric mean of the end periods (band 41 at tt), and the fast part from that band to band 63.
 Each part's ceiling is its shortest planned period over 30, so the slow bands get a ceiling near
-twice the fast part's and every band keeps at least 30 steps a period.
+twice the fast part's and each part's fastest band keeps 30 steps a period.
 
 The ceiling's error follows the steps a period, so it jumps where the parts meet. Band 41 at tt
 and -40 °C reads 489.2 MHz at the slow part's end and 492.7 MHz at the fast part's start, 0.7 %
@@ -41,8 +41,8 @@ the fast part.
 
 The number of time points alone overstates the saving. A slow band under the larger ceiling takes
 about 5.5 Newton iterations a point where a fast one takes 4.1, and its edges still cut the step.
-Bands 0 to 9 at VLO took 6970, 5970, 5220 and 4850 iterations under ceilings of 36.6, 50, 68.5 and
-100 ps. Looser options in the slow part gave little: reltol 5e-3 and trtol 12 each saved about
+The first 60 ns of the slow part at VLO (tt, -40 °C) took 6970, 5970, 5220 and 4850 iterations
+under ceilings of 36.6, 50, 68.5 and 100 ps. Looser options in the slow part gave little: reltol 5e-3 and trtol 12 each saved about
 6 %, and gear took 24 % more.
 
 ### Timing on the ring's phases
@@ -72,8 +72,8 @@ takes the next tap at each falling DIV edge, near 21.8, 41.7, 61.6 and 81.5 ns a
 now ends 40 periods after the 4 ns run-in, near 78.7 ns, where it ended after 48. It still holds
 four rising DIV edges and each of the four taps for at least eight periods. Cut at 78.7 ns, the
 old runs' waveforms at tt give the same spacing error at both temperatures (1.0296 and 1.1623 %).
-A 40 ps ceiling saved a third of the run but let the error of single cycles scatter by 0.1 %, and
-the worst read 1.114 % against 1.030 % at -40 °C, so the run keeps 30 ps.
+A 40 ps ceiling saved a quarter of the run's time points but let the error of single cycles
+scatter by 0.1 %, and the worst read 1.114 % against 1.030 % at -40 °C, so the run keeps 30 ps.
 
 ### Simulator options
 
