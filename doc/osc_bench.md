@@ -42,8 +42,8 @@ the fast part.
 The number of time points alone overstates the saving. A slow band under the larger ceiling takes
 about 5.5 Newton iterations a point where a fast one takes 4.1, and its edges still cut the step.
 The first 60 ns of the slow part at VLO (tt, -40 °C) took 6970, 5970, 5220 and 4850 iterations
-under ceilings of 36.6, 50, 68.5 and 100 ps. Looser options in the slow part gave little: reltol 5e-3 and trtol 12 each saved about
-6 %, and gear took 24 % more.
+under ceilings of 36.6, 50, 68.5 and 100 ps. Looser options in the slow part gave little: reltol
+5e-3 and trtol 12 each saved about 6 % of its iterations, and gear took 24 % more.
 
 ### Timing on the ring's phases
 
