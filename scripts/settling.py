@@ -18,7 +18,7 @@ STANDIN_PORTS = ["VREG", "VDD", "VSS", "DIV"]
 SAVED = ["v(ref)", "v(div)", "v(xcore.vctrl)", "v(xcore.vreg)"]
 # No net toggles at the ring's rate, so the step only has to follow the pump's pulses and the
 # regulator. REF and DIV edges are breakpoints.
-MAX_STEP = loop.T_REF / 40
+MAX_STEP = loop.T_REF / 20
 
 
 class SettlingError(RuntimeError):

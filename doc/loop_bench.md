@@ -58,7 +58,9 @@ those blocks touched go with them. The stand-in holds:
 - a load on VREG that draws the fitted ring current, with the measured supply capacitance.
 
 Digital events fall at their computed times, so the DIV edges do not depend on the time step.
-The step is at most 0.5 ns, since nothing toggles at the ring's rate.
+The step is at most 1 ns, since nothing toggles at the ring's rate. ngspice holds trtol at 1 in a
+deck with XSPICE devices, and the run keeps it there and the default reltol, since the pump's
+charge in each cycle needs them (see CPU time below).
 
 The run's length comes from the sampled model (`scripts/model_step.py`), built from block runs at
 the corner's own temperature: the pump at every setting at VLO, VPRE and VHI, the filter, the
@@ -95,35 +97,35 @@ built yet, so that figure leaves it out.
 
 Every figure is from the schematic, at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C) and ff (1.26 V,
 -40 °C), made by `signoff sim signoff/dravik.toml loop --corner CORNER` on the circuits of
-commit 3beb712. The fit figures come from the transistor runs on the osc bench's circuit and the
+commit 4ccc3e2. The fit figures come from the transistor runs on the osc bench's circuit and the
 block runs, the others from the run named.
 
 | Figure | Run | tt | ss | ff |
 |---|---|---|---|---|
 | Band | search | 43 | 58 | 16 |
-| Locked VCTRL | fit | 0.6990 V | 0.6697 V | 0.7359 V |
-| Gain through the regulator | fit | 1849 MHz/V | 1914 MHz/V | 1608 MHz/V |
-| Gain count difference, pump setting | fit | 237, 1 | 230, 1 | 219, 2 |
-| Pump up and down at lock | block runs | 4.49, 4.51 µA | 3.83, 3.85 µA | 6.48, 6.52 µA |
-| Ring current, supply capacitance | fit | 0.679 mA, 0.221 pF | 0.432 mA, 0.129 pF | 1.101 mA, 0.364 pF |
-| Cycles to a 1 % model residual, then the window | model | 122 + 32 | 141 + 32 | 101 + 32 |
-| lock_ppm | settling | 17.3 | 21.9 | 20.4 |
-| Phase error spread over the window | settling | 0.00055 UI | 0.00071 UI | 0.00065 UI |
-| Drift between the window's halves | settling | -0.00031 UI | -0.00039 UI | -0.00034 UI |
+| Locked VCTRL | fit | 0.6990 V | 0.6696 V | 0.7359 V |
+| Gain through the regulator | fit | 1849 MHz/V | 1915 MHz/V | 1608 MHz/V |
+| Gain count difference, pump setting | fit | 237, 2 | 230, 2 | 219, 2 |
+| Pump up and down at lock | block runs | 5.48, 5.51 µA | 4.68, 4.71 µA | 6.48, 6.52 µA |
+| Ring current, supply capacitance | fit | 0.679 mA, 0.221 pF | 0.432 mA, 0.129 pF | 1.100 mA, 0.364 pF |
+| Cycles to a 1 % model residual, then the window | model | 115 + 32 | 131 + 32 | 101 + 32 |
+| lock_ppm | settling | 16.2 | 18.4 | 20.3 |
+| Phase error spread over the window | settling | 0.00052 UI | 0.00059 UI | 0.00065 UI |
+| Drift between the window's halves | settling | -0.00029 UI | -0.00028 UI | -0.00034 UI |
 | Slips | settling | 0 | 0 | 0 |
-| Correction, VCTRL move in two cycles from -0.10 UI | settling | right, -2.49 mV | right, -2.18 mV | right, -3.50 mV |
-| model_error_pct | settling and model | 1.94 % | 3.25 % | 1.52 % |
-| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | 11 12 11 11 11 12 11 11 11 12 | as at tt |
-| Correction, VCTRL move in two cycles from -0.10 UI | transistor | right, -2.48 mV | right, -2.13 mV | right, -3.48 mV |
-| Phase error after ten cycles | transistor | -0.0061 UI | -0.0108 UI | +0.0008 UI |
+| Correction, VCTRL move in two cycles from -0.10 UI | settling | right, -3.03 mV | right, -2.65 mV | right, -3.51 mV |
+| model_error_pct | settling and model | 1.86 % | 2.97 % | 1.44 % |
+| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | 11 12 11 11 11 12 11 11 11 12 | 11 11 12 11 11 11 12 11 11 11 |
+| Correction, VCTRL move in two cycles from -0.10 UI | transistor | right, -3.01 mV | right, -2.59 mV | right, -3.47 mV |
+| Phase error after ten cycles | transistor | +0.0059 UI | +0.0031 UI | +0.0012 UI |
 | Slips | transistor | 0 | 0 | 0 |
-| power_mw (no frequency monitor yet) | transistor | 4.064 | 3.422 | 5.096 |
-| Bench CPU time |  | 610 s | 486 s | 562 s |
+| power_mw (no frequency monitor yet) | transistor | 4.060 | 3.423 | 5.100 |
+| Bench CPU time |  | 677 s | 664 s | 764 s |
 
 The lock figure is the residual of the loop's slow pole, which the window still sees as a drift of
 about 0.0003 UI. Over the same ten cycles the transistor run moves towards lock a little faster
-than the settling run at tt and ff, by at most 0.0039 UI and 0.0042 UI, and a little slower at
-ss, by at most 0.0019 UI (about 4 % of the step or less). The runs were made one corner at a
+than the settling run at tt and ff, by at most 0.0037 UI and 0.0043 UI, and a little slower at
+ss, by at most 0.0016 UI (about 4 % of the step or less). The runs were made one corner at a
 time on a machine shared with other simulations, with the two runs of each bench in parallel.
 
 `make loop` runs the bench at tt into `build/loop_tt/` and draws the settling run's lock transient
@@ -134,7 +136,8 @@ plots are from an earlier run and were not drawn again.
 ## CPU time
 
 The bench took 920 to 1030 CPU seconds a corner. We cut the runs that measured more than their
-figures need and checked each cut against the run it replaced. The settling run is unchanged.
+figures need and checked each cut against the run it replaced. The settling run kept its deck
+until its step ceiling went from 0.5 to 1 ns (see its time points below).
 
 | Part | Before | Now |
 |---|---|---|
@@ -181,14 +184,86 @@ The checks, at tt unless they say otherwise:
   With gminsteps=0 source stepping starts at once and finds the same point, with VREG and the
   DIV edge equal to nine digits, in about 830 iterations. At ss dynamic gmin stepping had
   converged, and source stepping lands 34 µV higher on VREG and moves the DIV edge by 0.6 ps.
-- Settling run options, tried and left out. The lock figure moves with the solver's tolerance by
-  more than the cut is worth: 16.9 ppm at reltol 1e-3, 18.2 ppm at 1e-4, 15.3 ppm at 3e-3 and
-  11.6 ppm at 2e-3, with model_error_pct from 1.64 to 1.86 %. A 2 ns step ceiling keeps 16.7 ppm
-  but saves only 6 % of the iterations, since the edges of REF, DIV and the detector set the
-  step.
+- Settling run options. See the next section.
 
-The target of 400 CPU seconds a corner is not met. The settling run, the transistor run and its
-probe take 408 s of the 610 s at tt, and the settling run alone about 220 s.
+### Settling run's time points
+
+At tt the settling run at reltol 1e-3 and a 0.5 ns ceiling took 21,367 time points, 5,030
+rejected points and 97,384 Newton iterations over its 147 reference cycles. In each reference
+cycle about 60 points fall around the REF and DIV rises and the detector's reset pulse, about 20
+at each of the REF and DIV falls, and one at each ceiling step in between. A breakpoint of the
+REF source or of the bridge that drives DIV cuts the step to under a picosecond, and the step
+then doubles back to the ceiling. ngspice holds trtol at 1 in a deck with XSPICE devices (its log
+says so), and the rejected points come from that truncation test at the switching gates, since
+a looser trtol or chgtol takes most of them out.
+
+Each way below was checked against the same deck at reltol 1e-4, over the first 40 reference
+cycles at tt (where the default reltol moves DIV by up to 7.4 ps) or over the whole run at each
+corner. Only the 1 ns ceiling is taken. The pump's charge in each cycle sets the loop's phase, and
+every looser tolerance moved it by more than the default does.
+
+| Change | Newton iterations | Against reltol 1e-4 |
+|---|---|---|
+| 1 ns ceiling (taken) | -5.5 %, -5.5 %, -1.3 % at tt, ss, ff | DIV within 9.1 ps over 40 cycles; the row figures below |
+| reltol 3e-3 and 1 ns | -30 %, -33 %, -29 % at tt, ss, ff | lock_ppm 20.4, 7.1 and 30.0 ppm against 17.9, 18.9 and 18.6 (15.7, 18.1 and 19.7 at the default); model_error_pct 1.86, 3.53 and 2.10 % against 1.70, 2.80 and 1.57 % |
+| reltol 3e-3 and 0.5 ns | -26 % at tt | lock_ppm 16.7 ppm, but drift -0.00012 UI against -0.00030 UI |
+| trtol 7 or 3 (`set xtrtol`) | -29 % or -23 % | DIV 125 ps or 27 ps off in 40 cycles |
+| chgtol 1e-13 | -33 % | DIV 95 ps off in 40 cycles |
+| REF and DIV falling over 1 ns, or DIV alone | +12 % or +4 % | |
+| REF high only as long as DIV, so that the two falls share points | -5 % with reltol 3e-3 | DIV within 24 ps with reltol 3e-3, as without it |
+| REF from a source without breakpoints (tanh of a sine, or a sine through two more kit inverters) | | timestep too small at node EN after 18 and 28 cycles |
+| method=gear | +26 % | DIV within 10.4 ps |
+| vntol 1e-5 or abstol 1e-10, with reltol 3e-3 | -2 % or -0.5 % | |
+
+Now is the bench run of the Results table. Before is the same deck at the 0.5 ns ceiling: at tt
+the bench run before the change, at ss and ff the settling deck of an earlier bench run, whose
+figures lie within 0.3 ppm and 0.01 % of the clean-clone run's. The run at reltol 1e-4 takes
+the same deck as before.
+
+| Figure | Run | tt | ss | ff |
+|---|---|---|---|---|
+| lock_ppm | reltol 1e-4, 0.5 ns | 17.86 | 18.93 | 18.62 |
+| | default, 0.5 ns (before) | 15.72 | 18.05 | 19.65 |
+| | default, 1 ns (now) | 16.19 | 18.42 | 20.28 |
+| model_error_pct | reltol 1e-4, 0.5 ns | 1.70 | 2.80 | 1.57 |
+| | default, 0.5 ns (before) | 1.80 | 2.96 | 1.50 |
+| | default, 1 ns (now) | 1.86 | 2.97 | 1.44 |
+| Spread over the window, UI | reltol 1e-4 | 0.00057 | 0.00060 | 0.00060 |
+| | before, now | 0.00050, 0.00052 | 0.00058, 0.00059 | 0.00063, 0.00065 |
+| Drift between the window's halves, UI | reltol 1e-4 | -0.00030 | -0.00032 | -0.00031 |
+| | before, now | -0.00028, -0.00029 | -0.00027, -0.00028 | -0.00033, -0.00034 |
+| Newton iterations | before, now | 97,384, 91,996 | 104,569, 98,766 | 86,812, 85,648 |
+
+### Transistor run
+
+Its step sits at its ceiling, a 562.5 MHz period over 50, which the fit's runs share so that the
+ring runs at its fitted frequency. At tt that is 6,643 accepted points in 228 ns with about 4.7
+iterations each, and the tolerances only move the iterations. Over the first 60 ns, reltol 5e-3
+or 1e-2 took 3 % or 5 % of them out, and vntol 1e-5, abstol 1e-10 or chgtol 1e-13 under 3 %. The
+run stays as it was. Its ten reference cycles are the specification's. Power over any four DIV
+periods of the run at tt, one whole N + m/4 pattern, lies within 0.4 % of the eight-cycle figure
+(4.046 to 4.076 mW against 4.060 mW), and the count check needs four periods, so a shorter run
+would serve both figures if that number changed.
+
+### Where the time goes
+
+CPU seconds of one run move with the machine's load by more than this cut, so the runs above are
+compared by their Newton iterations. The bench runs of the Results table, made one corner at a
+time while the load grew, took (ngspice's analysis time for the runs):
+
+| Part | tt before | tt | ss | ff |
+|---|---|---|---|---|
+| Ladder probe and band search | 101 s | 82 s | 73 s | 122 s |
+| Ring fit | 104 s | 88 s | 84 s | 128 s |
+| Settling probe and run | 188 s | 232 s | 222 s | 203 s |
+| Transistor probe and run | 192 s | 216 s | 223 s | 243 s |
+| Whole bench, with the block runs of the model step | 630 s | 677 s | 664 s | 764 s |
+
+In the clean-clone run of commit 1689916 the bench took 755, 736 and 810 s at tt, ss and ff,
+and the target of 500 s a corner is not met. The settling run and the transistor run with its
+probe take about two thirds of the bench, and neither has a tolerance or a length to give (see
+above). The ladder probe, the band search, the ring fit's runs and the block runs use the osc
+bench's circuit and the characterisation's decks, so cuts there reach this bench too.
 
 ## Limits
 
