@@ -7,9 +7,9 @@ xdcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=12u l=2u
 xdldo ib_ldo ib_ldo vdd vdd sg13_lv_pmos w=12u l=2u
 
 * CLOCK
-* One decision every 20 ns instead of one in 16 REF cycles, so the search stays short. The
-* precharge needs well under the 10 ns low phase, so each decision starts from the same state.
-vclks clks 0 pulse({vdd} 0 5n 100p 100p 9.9n 20n)
+* The logic's register raises CLK on every 16th REF rise and lowers it 8 REF cycles later,
+* 160 ns high and 160 ns low, one decision a period as in the core.
+vclks clks 0 pulse({vdd} 0 5n 100p 100p 159.9n 320n)
 xdclk clk clks vdd 0 sg13g2_inv_1
 cwclk clk 0 20f
 
@@ -37,11 +37,17 @@ cwhil hil 0 20f
 cwlol lol 0 20f
 
 * OUTPUT LOADS
-* A flip-flop of the logic on each output that moves. It samples on the fall of CLK, half a
-* reference period after the rise, which is when HI and LO must be valid.
-xclkb clkb clk vdd 0 sg13g2_inv_1
-xfh fqh fqbh clkb hih vdd vdd 0 sg13g2_dfrbp_1
-xfl fql fqbl clkb lol vdd vdd 0 sg13g2_dfrbp_1
+* The logic's first synchroniser flip-flop on each output that moves, clocked by REF. REF falls
+* 9.7 ns after each CLK rise and rises again 10 ns later to take the decision, as in the core,
+* but stays high for the rest of the period, since its other edges would only clock a settled
+* output and would take much of the run's time.
+* Keep the REF inverter after the comparators. A mismatch sample draws device by device in
+* netlist order, and one placed before them gave the comparators other draws.
+vrefs refs 0 pulse(0 {vdd} 14.7n 100p 100p 9.9n 320n)
+xdref ref refs vdd 0 sg13g2_inv_1
+cwref ref 0 20f
+xfh fqh fqbh ref hih vdd vdd 0 sg13g2_dfrbp_1
+xfl fql fqbl ref lol vdd vdd 0 sg13g2_dfrbp_1
 
 * Tighter truncation error: at the default, the first decision at tt and -40 C and two mismatch
 * samples at 125 C stopped on a time step too small, and gear did not cure it.
@@ -51,15 +57,18 @@ xfl fql fqbl clkb lol vdd vdd 0 sg13g2_dfrbp_1
 set num_threads=1
 * meas finds vh only if it exists before the first analysis
 let vh = 0.6
+* Steps grow to the ceiling between the clock edges. A 20 ns ceiling stopped one mismatch sample
+* at tt and -40 C on a time step too small at a CLK rise.
+let tmax = 10n
 
 * SEARCH STATE
-* One entry a copy, h then l. Phase 0 bisects -8 to 8 mV in four decisions, phase 1 sweeps up
+* One entry a copy, h then l. Phase 0 bisects -4 to 4 mV in three decisions, phase 1 sweeps up
 * and phase 2 down in 1 mV steps, phase 3 is done. The up steps lie 0.25 mV above whole
 * millivolts and the down steps 0.25 mV below, so the two trips average to 0.5 mV. Each sweep
 * starts next to the decision before it when that one lies on the sweep's own side of the trip.
 let phase = vector(2)*0
-let lower = vector(2)*0 - 8m
-let upper = vector(2)*0 + 8m
+let lower = vector(2)*0 - 4m
+let upper = vector(2)*0 + 4m
 let level = vector(2)*0
 let steps = vector(2)*0
 let last = vector(2)*0
@@ -69,17 +78,17 @@ let kdown = vector(2)*0 - 1
 let kmax = 18
 
 * ONE STOP A DECISION
-* The run stops 4 ns after each CLK fall, when the output flip-flops hold the decision, and
-* the next level is set before the next CLK rise.
+* The run stops 4 ns after the REF rise that samples each decision, and the next level is set
+* there, so it holds through the whole low phase before the next CLK rise.
+let period = 320n
 let k = 0
 while k < kmax
-  let tstop = 19n + 20n*k
+  let tstop = 29n + period*k
   stop when time = $&tstop
   let k = k + 1
 end
-let tend = 20n*kmax
-* A 1 ns step limit stopped one mismatch sample at tt and -40 C on a time step too small.
-tran 50p $&tend 0 0.5n
+let tend = period*kmax
+tran 50p $&tend 0 $&tmax
 let vh = v(vdd)[0]/2
 
 let k = 0
@@ -98,7 +107,7 @@ while busy
       end
       let steps[i] = steps[i] + 1
       let level[i] = (lower[i] + upper[i])/2
-      if steps[i] = 4
+      if steps[i] = 3
         let phase[i] = 1
         let steps[i] = 0
         let level[i] = 1m*(1.25 - above[i] - floor(1.25 - 1e3*lower[i]))
@@ -160,10 +169,10 @@ print kup kdown
 * average out the step.
 * A sweep that found no trip leaves its start undefined, so the figures fail.
 if (kup[0] ge 0) and (kdown[0] ge 0) and (kup[1] ge 0) and (kdown[1] ge 0)
-  let thru = 20n*kup[0]
-  let thfd = 20n*kdown[0]
-  let tlup = 20n*kup[1]
-  let tldn = 20n*kdown[1]
+  let thru = period*kup[0]
+  let thfd = period*kdown[0]
+  let tlup = period*kup[1]
+  let tldn = period*kdown[1]
 else
   echo no trip found by the search
 end
@@ -171,10 +180,10 @@ meas tran chr when v(clk)=vh rise=1 from=$&thru
 meas tran chf when v(clk)=vh rise=1 from=$&thfd
 meas tran clf when v(clk)=vh rise=1 from=$&tlup
 meas tran clr when v(clk)=vh rise=1 from=$&tldn
-meas tran shr when v(clkb)=vh rise=1 from=chr
-meas tran shf when v(clkb)=vh rise=1 from=chf
-meas tran slf when v(clkb)=vh rise=1 from=clf
-meas tran slr when v(clkb)=vh rise=1 from=clr
+meas tran shr when v(ref)=vh rise=1 from=chr
+meas tran shf when v(ref)=vh rise=1 from=chf
+meas tran slf when v(ref)=vh rise=1 from=clf
+meas tran slr when v(ref)=vh rise=1 from=clr
 meas tran thr when v(hih)=vh cross=last from=chr to=shr
 meas tran thf when v(hih)=vh cross=last from=chf to=shf
 meas tran tlf when v(lol)=vh cross=last from=clf to=slf

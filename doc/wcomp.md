@@ -9,16 +9,21 @@ inverters load both latch nodes, since a gate input on one of them gave about 5 
 
 ## Bench
 
-benches/wcomp.sp runs the bias, a clock through a kit inverter and two copies of the cell. Copy h
-has VCTRL stepped about VHI and copy l about VLO, each output that moves drives a kit flip-flop that
-samples on the fall of CLK, and every line carries its wire load. The clock makes one decision
-every 20 ns, high for 10 ns, instead of one in 16 REF cycles.
+benches/wcomp.sp runs the bias, two clocks through kit inverters and two copies of the cell. Copy h
+has VCTRL stepped about VHI and copy l about VLO, and every line carries its wire load. CLK is the
+core's, raised by the logic's register on every 16th REF rise and lowered 8 REF cycles later, so
+each decision follows a full 160 ns precharge. Each output that moves drives a kit flip-flop clocked
+by REF, the logic's first synchroniser stage, which takes the decision at the REF rise 20 ns after
+the one that set CLK. REF falls and rises as in the core for the 20 ns after each CLK rise and stays
+high for the rest of the period, as its other edges would only clock a settled output and would take
+much of the run's time.
 
-The trip of each copy is found by a search in the run. The run stops 4 ns after every CLK fall
-(ngspice `stop` and `resume`), reads the sampled outputs and sets the next level of each copy before
-the next CLK rise.
+The trip of each copy is found by a search in the run. The run stops 4 ns after every sampling REF
+rise (ngspice `stop` and `resume`), reads the sampled outputs and sets the next level of each copy,
+which then holds for the rest of the period and the whole low phase.
 
-- Four decisions bisect -8 to 8 mV about the threshold, which leaves a 1 mV bracket.
+- Three decisions bisect -4 to 4 mV about the threshold, which leaves a 1 mV bracket. A trip
+  beyond it is found by the sweeps, which reach 9 mV either side.
 - VCTRL then sweeps up in 1 mV steps, on levels 0.25 mV above whole millivolts, until the sampled
   output changes. It starts 0.25 mV above the bracket's lower end when the last bisection decision
   lay there, below the trip, and 0.75 mV below that end otherwise.
@@ -57,19 +62,53 @@ the same in both, 168 figures, so the 3σ bands below are unchanged. The decisio
 -0.021 to +0.007 ns, and the longest over the samples is 3.29 ns in both (sample 11 at 125 °C). Run
 side by side, one ngspice process each, the whole command took 569 CPU seconds before and 487 after.
 
-## Length of the low phase
+## Decision clock of the core
 
-A shorter low phase does not serve. With CLK low for 7.5 ns instead of 10 ns (17.5 ns a decision,
-the level still set 6 ns before each rise), 15 of the 80 sampled trips moved by 0.5 mV and the
-decision times fell by 0.08 to 1.23 ns, so a decision still carries part of the one before.
+The bench used to make one decision every 20 ns, with CLK high for 10 ns and the output flip-flops
+clocked on its fall. That low phase is too short for the precharge. With it lengthened to 30 ns, 6
+of 28 trips moved by 0.5 or 1.0 mV and the nominal decisions grew from 2.18 and 2.49 ns to 2.63
+and 3.12 ns, and with it shortened to 7.5 ns, 15 of 80 trips moved. The bench now runs the
+core's clock, and the flip-flops sample on REF as the logic does.
 
-A longer one shows the same. With CLK low for 30 ns (40 ns a decision; nominal and samples 1 to 6
-at tt, both temperatures, schematic), 6 of the 28 trips moved by 0.5 or 1.0 mV against the 20 ns
-bench, HI's trip in sample 2 at 125 °C from -3.0 to -2.0 mV, and the nominal decision took 2.63
-and 3.12 ns at -40 and 125 °C instead of 2.18 and 2.49 ns. The longest sampled decision there was
-3.25 ns. In the core CLK stays low for about 310 ns. The 20 ns bench may therefore read decisions
-short, by up to 0.65 ns against the 30 ns low phase, and trips up to 1 mV off. Both rows keep a wide
-margin, but the bench's clock should be checked against a long low phase over all 20 samples.
+Both benches were run by `signoff sim signoff/dravik.toml wcomp --corner tt --samples 20 --at
+temp=-40,125` (schematic), the 20 ns bench as hand copies of the same 42 runs, one after the
+other on the same load. Both use the same mismatch draws.
+
+| | 20 ns clock | Core's clock |
+|---|---|---|
+| hi_offset_mv, 3σ band (-40 °C) | -2.71 to 2.66 | -2.58 to 2.53 |
+| hi_offset_mv, 3σ band (125 °C) | -3.42 to 3.32 | -2.60 to 2.75 |
+| lo_offset_mv, 3σ band (-40 °C) | -3.22 to 2.82 | -3.22 to 2.82 |
+| lo_offset_mv, 3σ band (125 °C) | -3.56 to 3.31 | -3.46 to 3.21 |
+| decision_ns, nominal (-40, 125 °C) | 2.19, 2.50 | 2.63, 3.12 |
+| decision_ns, longest sampled | 3.29 (sample 11, 125 °C) | 3.39 (sample 16, -40 °C) |
+| decisions in all | 336 | 291 |
+| CPU seconds | 439 (ngspice only) | 539 (whole command) |
+
+14 of the 80 sampled trips moved, 11 of them toward zero, all by 0.5 mV but HI in sample 2 at
+125 °C, from -3.0 to -2.0 mV. The decision times of the 42 runs changed by -0.21 to +0.92 ns. The
+rows' worse 3σ ends are now 2.75 mV for HI and -3.46 mV for LO.
+
+At ss and ff the nominal runs (`--samples 0`) give both offsets zero, as before, and these decision
+times.
+
+| Corner | decision_ns, 20 ns clock (-40, 125 °C) | decision_ns, core's clock (-40, 125 °C) | CPU s, core's clock |
+|---|---|---|---|
+| ss | 2.77, 3.02 | 3.67, 3.85 | 22 |
+| ff | 1.77, 2.21 | 1.79, 2.43 | 24 |
+
+The long idle spans are cheap, since the steps grow to the 10 ns ceiling between the clock edges,
+which are breakpoints of the sources. Each decision still costs about 250 time points, mostly at the
+CLK edges and the REF edges. With REF toggling through the whole period and the four-decision
+bisection, the nominal run at -40 °C took 47 CPU seconds at a 2 ns ceiling, against 14 with REF held
+and a 20 ns ceiling, with the same figures. The three-decision bisection then saved one decision a
+run. With a 20 ns ceiling sample 20 at -40 °C stopped on a time step too small at a CLK rise, so the
+run keeps 10 ns. Against a 0.5 ns ceiling, sample 16 at -40 °C and sample 2 at 125 °C give the same
+trips and decision times within 0.001 ns.
+
+The REF inverter follows the comparators in the deck. A mismatch sample draws device by device in
+netlist order, and with the inverter placed before them every sample drew other values for the
+comparators, which moved 67 of the 80 trips.
 
 ## Earlier sweep
 
