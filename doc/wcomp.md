@@ -106,6 +106,9 @@ run. With a 20 ns ceiling sample 20 at -40 °C stopped on a time step too small 
 run keeps 10 ns. Against a 0.5 ns ceiling, sample 16 at -40 °C and sample 2 at 125 °C give the same
 trips and decision times within 0.001 ns.
 
+With trtol=2 instead of 1 the 42 runs at tt took 438 CPU seconds instead of 539, but two trips
+moved by 0.5 mV and every decision read 0.002 to 0.05 ns shorter, so the run keeps trtol=1.
+
 The REF inverter follows the comparators in the deck. A mismatch sample draws device by device in
 netlist order, and with the inverter placed before them every sample drew other values for the
 comparators, which moved 67 of the 80 trips.
