@@ -413,3 +413,61 @@ in ``doc/bench_cpu.md``.
      - medium
      - It picks from the gain count as the logic does, the same function as bench loop
      - ``tests/test_loop.py``
+
+Second review of the bench costs
+--------------------------------
+
+The clean clone of commit 1689916 still took about 218 core-minutes against 180. Each bench was
+then read again for the spans and options its figures need, with every cut checked against a
+tighter run. Each bench's note has the checks, and ``doc/bench_cpu.md`` the costs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Bench osc ran the slowest bands of each sweep under the fastest band's ceiling, which
+       they do not need
+     - low
+     - Each sweep runs in a slow and a fast part under its own ceiling, and every adjacent pair
+       of band_step and band_overlap comes from one part; bands are timed on the ring's eight
+       phases over 1.17 periods; three probes plan the sweeps
+     - bench ``osc`` at every corner; ``doc/osc_bench.md``
+   * - Benches model and drift settled each band for up to 2.4 periods, probed for 30 ns at
+       band 63, and measured every level in the bands that tracking passes
+     - low
+     - The osc bench's settling of 0.25 periods and 0.5 a changed bit, its planning probes,
+       and only the level that decides each tracking step in the bands passed; the band error is
+       0.21 % at most against a sweep settling two periods and one a bit
+     - benches ``model`` and ``drift`` at every corner; ``tests/test_characterise.py``,
+       ``tests/test_pll.py``
+   * - Bench cp_preset ran three 1.5 µs transients and bench pfd three 90 ns runs
+     - low
+     - The preset hold is read from 0.1 to 0.6 µs, since a 3.5 µs run of the held pump shows no
+       slow pull; one 70 ns detector run holds the in-phase, late and held cases
+     - rows preset_hold, pfd_reset and pfd_reset_long at every corner; ``doc/pump.md``,
+       ``doc/pfd.md``
+   * - The settling run's solver tolerance moves the lock figure: reltol 3e-3 read 7.1 to
+       30.0 ppm against 17.9 to 18.9 ppm at reltol 1e-4, and ngspice holds trtol at 1 in a deck
+       with XSPICE devices
+     - low
+     - The run keeps the default reltol and takes a 1 ns ceiling, within 2.6 ppm of the
+       tighter run at every corner
+     - rows lock and model_agreement (bench ``loop``); ``doc/loop_bench.md``
+   * - The regulator bench's heavier ring load reads 0.44 to 0.57 kΩ and 0.006 to 0.42 pF in
+       runs that differ only in length under the 40 ps ceiling (0.440 kΩ and 0.181 pF under
+       20 ps), which moves ldo_bandwidth at tt and 125 °C between 75.2 and 77.5 MHz
+     - low
+     - Open; a larger tone or a 20 ps ceiling in the load's admittance run
+     - pending ``ldo_load_fit``
+   * - The window comparator bench clocked its comparators every 20 ns with a 10 ns low phase
+       and sampled the outputs on CLK's fall, while the logic drives WCLK 160 ns high and 160 ns
+       low and samples HI and LO on REF; decisions read up to 0.9 ns short and trips up to 1 mV
+       off
+     - low
+     - The bench takes the core's clock and a kit flip-flop on REF at each output that moves
+     - rows wcomp_offset_hi, wcomp_offset_lo and wcomp_decision at every corner;
+       ``doc/wcomp.md``

@@ -215,3 +215,12 @@ The ldo bench after the change, from `signoff sim signoff/dravik.toml ldo` at ea
 | ff, 1.26 V | 125 | 97.9 | 68.4 | 28.9 | 57.0 |
 
 Bandwidth, margin and dropout are met at every corner. The 10 kHz noise stays open as before.
+
+## Heavier load's fit not repeatable
+
+Bench ldo fits the ring's heavier load as a resistor and capacitor from a small tone in a
+transient under a 40 ps ceiling. Runs that differ only in length gave 0.44 to 0.57 kΩ and 0.006 to
+0.42 pF, where a 20 ps ceiling gives 0.440 kΩ and 0.181 pF, and ldo_bandwidth at tt and 125 °C
+moved between 75.2 and 77.5 MHz. The row keeps its margin over 30 MHz. A larger tone or the 20 ps
+ceiling should steady the fit; neither has been tried, and `ldo_load_fit` stands in
+`signoff/pending`.

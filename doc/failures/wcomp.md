@@ -50,3 +50,15 @@ is taken at the decision that moved the output, with VCTRL within one 1 mV sweep
 The mean plus or minus three deviations lies within -3.6 and 3.3 mV, against 5 mV. Without mismatch
 both offsets read zero at every corner, so the kick-back on the ladder taps moves neither trip by as
 much as the sweep's resolution.
+
+## Bench clock unlike the core's
+
+The bench clocked both comparators every 20 ns with a 10 ns low phase, so that a trip search
+stayed short, and sampled the outputs with flip-flops on the fall of CLK. The logic drives WCLK
+160 ns high and 160 ns low, and samples HI and LO on REF through two flip-flops. A 30 ns low phase
+already moved 6 of 28 trips by 0.5 to 1.0 mV and lengthened the decision from 2.18 and 2.49 ns
+to 2.63 and 3.12 ns at tt, so the 10 ns phase had not precharged the comparator fully.
+
+The bench now takes the core's clock and a kit flip-flop on REF at each output that moves. At tt
+with 20 samples 14 of 80 trips moved, 11 of them towards zero, and the longest decision at ss and
+125 °C is 3.85 ns against 10 ns (`doc/wcomp.md`).
