@@ -419,7 +419,8 @@ Second review of the bench costs
 
 The clean clone of commit 1689916 still took about 218 core-minutes against 180. Each bench was
 then read again for the spans and options its figures need, with every cut checked against a
-tighter run. Each bench's note has the checks, and ``doc/bench_cpu.md`` the costs.
+tighter run. Each bench's note has the checks, and ``doc/bench_cpu.md`` the costs. The clean
+clone of commit bc54c39 then took 27 minutes and about 150 core-minutes.
 
 .. list-table::
    :header-rows: 1

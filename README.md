@@ -20,7 +20,7 @@ REF ──► PFD ──UP/DN──► CP + replica ──VCTRL──► LDO (OT
 ## Results
 
 Every figure below comes from `signoff run signoff/dravik.toml`, run by `.ci/run` in a clean
-clone of commit 1689916 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
+clone of commit bc54c39 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
 the block benches are from the schematic. Figures of benches model and drift come from the sampled
 loop model fed by schematic block runs at the same corner, and the logic's figures from Icarus. A
 worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and
@@ -28,19 +28,19 @@ worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), ea
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| lock_typical | at most 100 ppm | 15.7 ppm | tt, 27 °C | loop, settling run | schematic |
-| lock | at most 100 ppm | 15.7, 18.3 and 19.7 ppm | tt, ss, ff | loop, settling run | schematic |
-| model_agreement | at most 20 % | 1.80, 2.96 and 1.49 % | tt, ss, ff | loop, settling run and model | schematic and model |
+| lock_typical | at most 100 ppm | 16.3 ppm | tt, 27 °C | loop, settling run | schematic |
+| lock | at most 100 ppm | 16.3, 18.4 and 19.8 ppm | tt, ss, ff | loop, settling run | schematic |
+| model_agreement | at most 20 % | 1.81, 2.99 and 1.42 % | tt, ss, ff | loop, settling run and model | schematic and model |
 | power | at most 14 mW | 4.06 mW, without the monitor | tt, 27 °C | loop, transistor run | schematic |
-| range_low | at most 450 MHz | 413.3 MHz | ff, -40 °C | osc | schematic |
-| range_high | at least 600 MHz | 748.8 MHz | ss, 125 °C | osc | schematic |
-| band_step | at most 6 % | 5.33 % | ss, -40 °C | osc | schematic |
-| band_overlap | at least 3 % | 12.3 % | ff, 125 °C | osc | schematic |
-| bandwidth_low | at least 1.5 MHz | 1.558, 1.656 and 1.516 MHz | tt, ss, ff | model | model |
-| bandwidth_high | at most 3 MHz | 2.611, 2.916 and 2.396 MHz | tt, ss, ff | model | model |
+| range_low | at most 450 MHz | 412.8 MHz | ff, -40 °C | osc | schematic |
+| range_high | at least 600 MHz | 748.0 MHz | ss, 125 °C | osc | schematic |
+| band_step | at most 6 % | 4.97 % | ss, -40 °C | osc | schematic |
+| band_overlap | at least 3 % | 12.1 % | ff, 125 °C | osc | schematic |
+| bandwidth_low | at least 1.5 MHz | 1.582, 1.665 and 1.558 MHz | tt, ss, ff | model | model |
+| bandwidth_high | at most 3 MHz | 2.616, 2.919 and 2.432 MHz | tt, ss, ff | model | model |
 | peaking | at most 2 dB | 1.48 dB | ss | model | model |
 | drift_slips | no slip | 0 | tt, ss, ff | drift | model |
-| drift_phase | at most 0.35 UI | 0.145 UI | tt | drift | model |
+| drift_phase | at most 0.35 UI | 0.144 UI | tt | drift | model |
 | drift_lock | no LOL | 0 | tt, ss, ff | drift | model |
 | logic_bench | no failure | 0 of 47 cases | no corner | logic | Icarus and model |
 | logic_reset | no unknown output | 0 | no corner | reset | Icarus |
@@ -49,17 +49,17 @@ worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), ea
 | bias_start | at most 2 µs | 1.35 µs | ss, -40 °C | bias | schematic |
 | cp_mismatch | at most 2 % | 1.44 % | ff, 125 °C | cp | schematic |
 | preset_hold | at most 0.5 mV | 0.0017 mV | ss, 125 °C | cp_preset | schematic |
-| ldo_bandwidth | at least 30 MHz | 53.9 MHz | ss, 125 °C | ldo | schematic |
+| ldo_bandwidth | at least 30 MHz | 54.0 MHz | ss, 125 °C | ldo | schematic |
 | ldo_margin | at least 60° | 65.5° | ff, -40 °C | ldo | schematic |
 | ldo_dropout | at most 200 mV | 28.9 mV | ff, 125 °C | ldo | schematic |
 | ldo_noise | at most 7.8 nV/√Hz at 10 kHz | 57.0 nV/√Hz, unmet | ff, 125 °C | ldo | schematic |
-| pfd_reset, pfd_reset_long | 150 to 300 ps | 155.3 to 292.8 ps | ff -40 °C, ss 125 °C | pfd | schematic |
-| wcomp_offset_hi, wcomp_offset_lo | within ±5 mV, 3σ | -3.42 to 3.32 mV and -3.56 to 3.31 mV over 20 samples | tt, 125 °C | wcomp | schematic |
-| wcomp_decision | at most 10 ns | 3.03 ns | ss, 125 °C | wcomp | schematic |
+| pfd_reset, pfd_reset_long | 150 to 300 ps | 155.3 to 292.9 ps | ff -40 °C, ss 125 °C | pfd | schematic |
+| wcomp_offset_hi, wcomp_offset_lo | within ±5 mV, 3σ | -2.60 to 2.75 mV and -3.46 to 3.21 mV over 20 samples | tt, 125 °C | wcomp | schematic |
+| wcomp_decision | at most 10 ns | 3.85 ns | ss, 125 °C | wcomp | schematic |
 | spine_rise, spine_fall | at most 150 ps | 147.1 ps | ss, 125 °C | outbuf | schematic |
 | spine_duty | 47 to 53 % | 48.3 % | ss, -40 °C | outbuf | schematic |
 | ring_startup | at most 50 ns | 40.7 ns | ss, -40 °C | osc | schematic |
-| tap_duty | at most 3 % from 50 % | 2.39 % | ss, -40 °C | osc | schematic |
+| tap_duty | at most 3 % from 50 % | 2.56 % | tt, -40 °C | osc | schematic |
 | tap_spacing | at most 2 % | 1.61 % | ss, 125 °C | osc | schematic |
 
 The loop bench is the specification's two runs. In the settling run the transistor bias, detector,
@@ -77,14 +77,15 @@ drift tracking to the other with the logic's gain estimate at every band step, a
 setting that the counts' error allows. The pump setting corrects half of the gain count's
 departure from 198 counts. The margins are thin: the lowest threshold has a window of two counts
 at ff and tt (doc/loop_model.md), and with ff devices at 1.14 V, a crossing outside the sign-off
-corners, the model gives 1.435 to 3.017 MHz (doc/crossings.md, pending `crossing_bandwidth`). The planted faults on the band weights, the logic's nearest-band
-choice and the pump's mirror diode are caught by rows band_dnl, logic_bench and bandwidth_high.
+corners, the model gives 1.435 to 3.017 MHz (doc/crossings.md, pending `crossing_bandwidth`). The
+planted faults on the band weights, the logic's nearest-band choice and the pump's mirror diode
+are caught by rows band_dnl, logic_bench and bandwidth_high.
 
 Rows not listed here are open and stand in `signoff/pending` with their reasons: the jitter
 estimate, the drawn ring and its tap bench, the frequency monitor and its prescaler, and the
-logic's flow. The power figure leaves out the monitor. The clean-clone run took 42 minutes on 8
-cores and about 218 core-minutes, against the plan's 180, and each bench's CPU time is in
-`doc/bench_cpu.md`.
+logic's flow. The power figure leaves out the monitor. The clean-clone run took 27 minutes on 8
+cores and about 150 core-minutes, within the plan's 45 minutes and 180 core-minutes, and each
+bench's CPU time is in `doc/bench_cpu.md`.
 
 ## Use
 

@@ -7,55 +7,57 @@ corner. Every ngspice run has one thread.
 
 ## Clean-clone run
 
-`.ci/run` in a clean clone of commit 1689916 with an empty HOME (2026-12-21) took 2515 s of wall
-time on 8 cores. The machine's CPU time over the run, read from /proc/stat with nothing else
-running, was 13,065 s, or about 218 core-minutes, against the plan's 180. The unit and divider
-tests took 169 s of wall time, the specification rows 1368 s and the three faults 952 s. An
-earlier clean-clone run the same night, of commit 4f7f3d9 without the supply and bias wires on
-the oscillator circuit, took 2225 s and 192 core-minutes, and its unit and divider tests, which
-did not change between the two, took 112 s.
+`.ci/run` in a clean clone of commit bc54c39 with an empty HOME (2026-12-21) took 1641 s of wall
+time on 8 cores, against the plan's 45 minutes. The machine's CPU time over the run, read from
+/proc/stat with nothing else running, was 9012 s, or about 150 core-minutes, against the plan's
+180. The unit and divider tests took 120 s of wall time, the specification rows 950 s and the
+three faults 543 s. The run before this round's cuts, of commit 1689916, took 2515 s and about
+218 core-minutes.
 
 The benches that report their own CPU gave the figures below, in CPU seconds for one corner, both
 temperatures together. The machine ran eight benches at a time, and the loop bench runs its ring
-fit in parallel on top, so each took longer than alone.
+fit in parallel on top.
 
 | Bench | tt | ss | ff | What it reports |
 |---|---|---|---|---|
-| osc | 1107 | 1158 | 1071 | ngspice, both temperatures |
-| loop | 755 | 736 | 810 | ngspice and the script |
-| model | 476 | 314 | 641 | ngspice and the script |
-| drift | 329 | 283 | 444 | ngspice, the script and cocotb |
-| bank | 44 | 57 | 34 | ngspice, both temperatures |
+| osc | 743 | 784 | 764 | ngspice, both temperatures |
+| loop | 654 | 649 | 703 | ngspice and the script |
+| model | 327 | 213 | 364 | ngspice and the script |
+| drift | 162 | 148 | 276 | ngspice, the script and cocotb |
+| bank | 35 | 48 | 35 | ngspice, both temperatures |
 
-The fault pump_diode_half reruns bench model at every corner, about 1430 s more, and the fault
-band_unit_weight reruns bench bank, about 110 s. The deck benches report no CPU of their own. Their
-figures come from `signoff sim` runs of each bench alone while it was built, and add up to about
-2100 s over the three corners:
+The fault pump_diode_half reruns bench model at every corner, 243, 187 and 351 s, and the fault
+band_unit_weight reruns bench bank, 101 s in all. The deck benches report no CPU of their own.
+Their figures come from `signoff sim` runs of each bench alone while it was cut, and add up to
+about 1500 s over the three corners:
 
 | Bench | tt | ss | ff | Source |
 |---|---|---|---|---|
-| cp and cp_preset | 178 | 163 | 173 | `doc/pump.md` |
-| wcomp (20 samples at tt) | 434 | 26 | 26 | `doc/wcomp.md` |
-| ldo | about 170 | about 170 | about 170 | ldo branch, 502 s for six runs |
-| pfd | about 84 | about 84 | about 84 | ldo branch, 252 s for six runs |
-| outbuf | under 60 | under 60 | under 60 | not timed separately |
-| bias | 27 | 30 | 21 | pump branch |
+| cp_preset and pfd | about 90 | 117 | 101 | `doc/pump.md`, `doc/pfd.md` |
+| cp | 9 | | | |
+| ldo | 124 to 160 | 158 | 154 | `doc/ldo.md` |
+| wcomp (20 samples at tt) | 539 | 22 | 24 | `doc/wcomp.md` |
+| outbuf | 5 | | | |
+| bias | 20 | | | |
 | logic | 72 | | | 47 cocotb cases, no corner |
+
+CPU time on this machine moves by up to 25 % from run to run with the host's load, so each
+bench's cut was measured against the old bench run beside it, and by its time points and Newton
+iterations.
 
 ## Where the time went
 
-Before this run CI took 72 minutes and about 400 core-minutes. The benches were cut as below;
-each bench's own note has its checks against tighter runs.
-
-| Bench | Before, a corner | After, alone | Cut |
+| Bench | A corner before | After, alone | Cut |
 |---|---|---|---|
-| osc | 1600 to 1780 | about 800 | sweeps planned from probes at VLO and VHI, looser error under a ceiling of the fastest band's period over 30, shorter spacing and start-up runs (`doc/osc_bench.md`) |
-| model | 1240 to 1530 | 270 to 530 | only the band entries that the search, the gain count and drift tracking read (`doc/loop_model.md`) |
-| drift | 1070 to 1170 | 250 to 410 | the same, for the ramp at 562.5 MHz |
-| loop | 920 to 1030 | 490 to 610 | the pair of bands that the search ends between, three fit points, a short transistor probe (`doc/loop_bench.md`) |
-| cp | about 300 | 163 to 178 | the preset run in bench cp_preset without the static pump |
-| wcomp | 1200 at tt | 434 at tt | trips found by a bisection and two short sweeps in one stopped run |
-| fault band_unit_weight | about 4800 in all | about 110 in all | aimed at row band_dnl (bench bank) |
+| osc | 1071 to 1158 in CI | 648 to 927 | each sweep in a slow and a fast part under its own ceiling, bands timed on the ring's eight phases, three probes, operating points from the first probe, a 40-period spacing window (`doc/osc_bench.md`) |
+| model | 314 to 641 in CI | 206 to 396 | the osc bench's band settling and planning probes, and only the deciding level in the bands that tracking passes (`doc/loop_model.md`) |
+| drift | 283 to 444 in CI | 211 to 364 | the same settling and probes |
+| loop | 736 to 810 in CI | 664 to 764 | a 1 ns ceiling in the settling run; its tolerances and the transistor run stay, since looser ones moved the lock figure (`doc/loop_bench.md`) |
+| cp_preset | 141 at tt | 54 | the hold read from 0.1 to 0.6 µs |
+| pfd | 94 at tt | 33 | one 70 ns run for the three cases |
+| ldo | 138 at tt | 124 to 160 | the window from 20 ns and one noise sweep |
+| wcomp | 434 at tt | 539 | the core's decision clock, 160 ns high and 160 ns low, which costs more (`doc/wcomp.md`) |
+| divider test | 538 in all | 446 | time steps and run lengths by what each case reads (`doc/counter.md`) |
 
-The budget is still missed by about 38 core-minutes in the last run (12 in the one before),
-while the pump fault's rerun of bench model alone costs about 24. `ci_time` stands in `signoff/pending` until it is met.
+The budget now holds with about 30 core-minutes to spare for the drawn ring's and the monitor's
+benches.
