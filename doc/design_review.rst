@@ -399,9 +399,10 @@ in ``doc/bench_cpu.md``.
      - ``doc/failures/model.md``
    * - With ff devices at 1.14 V, a crossing outside the sign-off corners, the model gives 1.435
        to 3.017 MHz, since the gain counts move past the pick's lowest threshold, whose window is
-       two counts wide
+       two counts wide; with ss devices and bcs passives at 1.14 V it reaches 3.107 MHz
      - high
-     - Open; the pick must hold the bandwidth over supply as well as process and temperature
+     - Open; the pick must hold the bandwidth over supply and passives as well as process and
+       temperature
      - ``doc/crossings.md``; pending ``crossing_bandwidth``
    * - The oscillator circuit of benches osc, model, drift and loop carried no wire load on VREG,
        VCTRL, TC, the ladder or the bias lines

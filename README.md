@@ -77,7 +77,8 @@ drift tracking to the other with the logic's gain estimate at every band step, a
 setting that the counts' error allows. The pump setting corrects half of the gain count's
 departure from 198 counts. The margins are thin: the lowest threshold has a window of two counts
 at ff and tt (doc/loop_model.md), and with ff devices at 1.14 V, a crossing outside the sign-off
-corners, the model gives 1.435 to 3.017 MHz (doc/crossings.md, pending `crossing_bandwidth`). The
+corners, the model gives 1.435 to 3.017 MHz, and with ss devices and bcs passives at 1.14 V up to
+3.107 MHz (doc/crossings.md, pending `crossing_bandwidth`). The
 planted faults on the band weights, the logic's nearest-band choice and the pump's mirror diode
 are caught by rows band_dnl, logic_bench and bandwidth_high.
 

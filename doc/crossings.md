@@ -38,23 +38,44 @@ both temperatures at each corner.
 | divider | divider test, 9.25 | ss, 1.14 V, -40 °C | select margins 126.8 and 142.2 ps | met |
 | divider | divider test, 9.25 and 11.75 | ff, 1.14 V, 125 °C | select margins 93.7 and 243.7 ps | inside the window (the 100 ps budget holds at ss only) |
 | counter | counter alone, 876 MHz, N = 9 and 12 | ss, 1.14 V, -40 °C and ff, 1.14 V, 125 °C | counts right from every start | met |
+| ring | osc | ss, 1.14 V, -40 °C, bcs | fmin 169.7 MHz, fmax 820.4 MHz, step 4.22 %, overlap 33.2 %, duty error 2.41 %, spacing 1.35 %, start 35.1 ns | met |
+| ring | osc | ss, 1.14 V, 125 °C, bcs | fmin 174.9 MHz, fmax 745.8 MHz, step 4.02 %, overlap 20.6 %, duty error 1.90 %, spacing 1.57 %, start 19.4 ns | met |
+| ring | osc | ff, 1.26 V, -40 °C, wcs | fmin 358.9 MHz, fmax 1649.2 MHz, step 4.53 %, overlap 16.9 %, duty error 2.41 %, spacing 0.73 %, start 17.3 ns | met |
+| ring | osc | ff, 1.26 V, 125 °C, wcs | fmin 313.9 MHz, fmax 1342.6 MHz, step 4.31 %, overlap 11.3 %, duty error 1.85 %, spacing 0.81 %, start 10.1 ns | met |
+| band capacitors | bank | ss, 1.14 V, bcs, and ff, 1.26 V, wcs, -40 and 125 °C | DNL -0.30 to -0.37 step | met |
+| regulator | ldo | ss, 1.14 V, -40 and 125 °C, bcs | bandwidth 81.1 to 96.0 MHz, margin 66.7 to 67.1°, dropout 19.3 to 26.9 mV, 10 kHz noise 31.8 and 53.6 nV/√Hz | met but ldo_noise, which is pending |
+| regulator | ldo | ff, 1.26 V, -40 and 125 °C, wcs | bandwidth 66.9 to 82.8 MHz, margin 68.8 to 70.6°, dropout 21.1 to 26.4 mV, 10 kHz noise 28.5 and 51.3 nV/√Hz | met but ldo_noise, which is pending |
+| loop model | model | ss, 1.14 V, -40 and 125 °C, bcs | bandwidth 1.622 to 3.107 MHz, peaking 1.36 dB (model) | bandwidth_high missed |
+| loop model | model | ff, 1.26 V, -40 and 125 °C, wcs | bandwidth 1.554 to 2.269 MHz, peaking 1.09 dB (model) | met |
+| loop | loop, settling and transistor runs | ss, 1.14 V, 125 °C, bcs | lock 23.8 ppm, model agreement 1.44 %, power 3.66 mW (band 58, count 238, setting 2) | met |
+| loop | loop, settling and transistor runs | ff, 1.26 V, -40 °C, wcs | lock 14.8 ppm, model agreement 1.94 %, power 4.88 mW (band 24, count 217, setting 2) | met |
+| drift | drift | ss, 1.14 V, bcs, -40 to 125 °C | 0 slips, 0 LOL, peak 0.0008 UI (model) | met |
+| drift | drift | ff, 1.26 V, wcs, -40 to 125 °C | 0 slips, 0 LOL, peak 0.147 UI after 6 band steps (model) | met |
 
 The pump's crossings and the bias's crossings of passives against devices ran the whole deck by
 hand with the kit's corner libraries. The regulator, detector, ring, bias, output buffer and
 comparator crossings at ff and 1.14 V ran through `signoff sim` with the supply and temperature
 set on the command line, as did the loop, model and drift benches at ff and 1.14 V (commit 1a9ea7c).
+The ring, band capacitor, regulator, model, loop and drift crossings of passives against devices
+ran each bench's own command or deck by hand on commit bc54c39, with a header that takes the
+kit's device, resistor and capacitor libraries from different corners. The loop bench ran at one
+temperature a crossing, 125 °C with ss devices and -40 °C with ff devices, as at the sign-off
+corners.
 
 The model misses both bandwidth rows with ff devices at 1.14 V. The gain counts fall with the
 supply, and the ICP pick law's lowest threshold has a window of two counts between the ff and tt
 counts at 1.26 and 1.2 V (Sampled loop model, section Attempts on the bandwidth rows), so the
-crossing moves counts past it. Row bandwidth_low and row bandwidth_high therefore stand as a
-listed crossing case in signoff/pending (`crossing_bandwidth`) until the pick holds the bandwidth
-over supply as well. Nothing else failed at a crossing that had not failed at a sign-off corner.
+crossing moves counts past it. With ss devices and bcs passives at 1.14 V the model gives up to
+3.107 MHz, in N = 10, m = 1, searched at 125 °C in band 55 (count 238, setting 2) and run at
+-40 °C in the same band, so row bandwidth_high is missed there too. Both stand as a listed
+crossing case in signoff/pending (`crossing_bandwidth`) until the pick holds the bandwidth over
+supply and passives as well. Nothing else failed at a crossing that had not failed at a sign-off
+corner.
 
 ## Not run
 
 - The output buffer and window comparator benches were not run with passives against devices.
   The buffer's bench spine is a fixed RC, and neither cell holds a resistor or capacitor of the kit.
-- The model, loop and drift benches were run at ff and 1.14 V only, not with passives against
-  devices, which `signoff sim` cannot set.
-- Passives against devices were run for the pump and the bias only.
+- The detector and the divider hold no resistor or capacitor of the kit, and were not run with
+  passives against devices.
+- The loop bench ran at one temperature for each crossing of passives against devices.
