@@ -86,7 +86,8 @@ Rows not listed here are open and stand in `signoff/pending` with their reasons:
 estimate, the drawn ring and its tap bench, the frequency monitor and its prescaler, and the
 logic's flow. The power figure leaves out the monitor. The clean-clone run took 27 minutes on 8
 cores and about 150 core-minutes, within the plan's 45 minutes and 180 core-minutes, and each
-bench's CPU time is in `doc/bench_cpu.md`.
+bench's CPU time is in `doc/bench_cpu.md`. A second clean-clone run, of commit 1e5ea65, gave the
+same figures in 25 minutes and about 138 core-minutes.
 
 ## Use
 
