@@ -41,19 +41,28 @@ def fmax(controls, table):
     return table[:, -1].max()
 
 
+def adjacent_steps(table):
+    """Step from each band to the next at each control voltage, as a share of the slower band."""
+    return np.abs(table[1:, :] - table[:-1, :]) / table[:-1, :]
+
+
+def adjacent_overlaps(table):
+    """Overlap of each band at the top of the window with the next band at its bottom."""
+    top = table[:-1, -1]
+    bottom = table[1:, 0]
+    return (top - bottom) / bottom
+
+
 def step_pct(controls, table):
     """Largest step between adjacent bands at the same control voltage, in % of the slower band."""
     controls, table = checked(controls, table)
-    steps = np.abs(table[1:, :] - table[:-1, :]) / table[:-1, :]
-    return 100 * steps.max()
+    return 100 * adjacent_steps(table).max()
 
 
 def overlap_pct(controls, table):
     """Smallest overlap of band k at the top of the window with band k+1 at its bottom."""
     controls, table = checked(controls, table)
-    top = table[:-1, -1]
-    bottom = table[1:, 0]
-    return 100 * np.min((top - bottom) / bottom)
+    return 100 * adjacent_overlaps(table).min()
 
 
 def kvco(controls, table, target=TARGET_MHZ):

@@ -582,8 +582,8 @@ def paired_figures(parts, tables):
             raise bands.BandError("a part's table holds a frequency that is not finite and positive")
         if np.any(np.diff(codes) != 1):
             raise bands.BandError(f"a part's codes {codes[0]}..{codes[-1]} are not consecutive")
-        steps.append((np.abs(np.diff(table, axis=0)) / table[:-1]).max())
-        overlaps.append(((table[:-1, -1] - table[1:, 0]) / table[1:, 0]).min())
+        steps.append(bands.adjacent_steps(table).max())
+        overlaps.append(bands.adjacent_overlaps(table).min())
         pairs |= set(codes[:-1])
     missing = sorted(set(range(bands.BANDS - 1)) - pairs)
     if missing:
