@@ -24,7 +24,7 @@ PAIRS = tuple(f"n{k}" for k in range(1, 5))
 RING_NODES = tuple(f"xring.{pair}{side}" for pair in PAIRS for side in ("", "b"))
 # Nets of the core in this circuit, with the wire loads that the core puts on them
 LOADED = ("P0", "P90", "P180", "P270", "PCLK", "CKSEL", "TC", "VREG", "VCTRL", "VLO", "VPRE", "VHI",
-          "IB_CP", "IB_LDO", "IB_WC")
+          "IB_CP", "IB_LDO", "IB_WC", "EN_LDO")
 START_BANDS = (0, 63)
 # A start within the row's 50 ns still shows the four settled half cycles that the measurement
 # asks for before the run ends at 60 ns; a later start gets no figure.
@@ -185,8 +185,8 @@ XCCT VCTRL 0 cap_cmim w=10u l=10u
 
 * REGULATOR
 {enable or "VENS ENS 0 0"}
-XEN EN ENS VDD 0 sg13g2_inv_1
-xldo VDD 0 EN IB_LDO VCTRL VREG dravik_ldo
+XEN EN_LDO ENS VDD 0 sg13g2_inv_1
+xldo VDD 0 EN_LDO IB_LDO VCTRL VREG dravik_ldo
 
 * BAND INPUTS
 {bit_lines}
@@ -310,17 +310,18 @@ def nodesets(levels, held):
 def startup(vdd, folder, header, cells, band, timing=Timing()):
     """Start of the ring at BAND as the regulator's enable rises, VCTRL on VPRE.
 
-    Returns the time from EN crossing half VDD until the last pair holds START_SWING.
+    Returns the time from EN_LDO crossing half VDD until the last pair holds START_SWING.
     """
     nodes = list(RING_NODES)
     rest = ".ic " + " ".join(f"v({node})=0" for node in nodes)
     enable = f"VENS ENS 0 PWL(0 {vdd} {EN_NS}n {vdd} {EN_NS + 0.05}n 0)"
     deck = circuit(vdd, header, cells, ladder_control("VPRE"), code_levels(band, vdd),
                    rest, enable=enable, options=timing.options)
-    wave = record(deck, folder, f"start{band}", START_NS * 1e-9, ["en", "vreg"] + nodes, tmax=timing.tmax)
-    enabled = measure.rising_edges(wave["time"], wave["en"], vdd / 2)
+    wave = record(deck, folder, f"start{band}", START_NS * 1e-9, ["en_ldo", "vreg"] + nodes,
+                  tmax=timing.tmax)
+    enabled = measure.rising_edges(wave["time"], wave["en_ldo"], vdd / 2)
     if len(enabled) != 1:
-        raise spice.SpiceError(f"EN rose {len(enabled)} times in the start-up run")
+        raise spice.SpiceError(f"EN_LDO rose {len(enabled)} times in the start-up run")
     return max(bands.swing_time(wave["time"], wave[f"xring.{pair}"] - wave[f"xring.{pair}b"],
                                 START_SWING, enabled[0]) for pair in PAIRS)
 
@@ -685,7 +686,7 @@ def main():
         try:
             settle[band] = startup(vdd, folder, header, cells, band, replace(PLAN, tmax=PLAN_TMAX[band]))
         except bands.BandError as late:
-            print(f"osc: band {band} did not start within {START_NS} ns of EN: {late}", file=sys.stderr)
+            print(f"osc: band {band} did not start within {START_NS} ns of EN_LDO: {late}", file=sys.stderr)
     if len(settle) == len(START_BANDS):
         print(spice.figure_line("startup_ns", max(settle.values()) * 1e9))
     print("osc: start-up " + ", ".join(f"band {b} {s * 1e9:.1f} ns" for b, s in settle.items()),
