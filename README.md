@@ -20,7 +20,7 @@ REF ──► PFD ──UP/DN──► CP + replica ──VCTRL──► LDO (OT
 ## Results
 
 Every figure below comes from `signoff run signoff/dravik.toml`, run by `.ci/run` in a clean
-clone of commit bc54c39 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
+clone of commit 1dc96e7 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
 the block benches are from the schematic. Figures of benches model and drift come from the sampled
 loop model fed by schematic block runs at the same corner, and the logic's figures from Icarus. A
 worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and
@@ -28,19 +28,19 @@ worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), ea
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| lock_typical | at most 100 ppm | 16.3 ppm | tt, 27 °C | loop, settling run | schematic |
-| lock | at most 100 ppm | 16.3, 18.4 and 19.8 ppm | tt, ss, ff | loop, settling run | schematic |
-| model_agreement | at most 20 % | 1.81, 2.99 and 1.42 % | tt, ss, ff | loop, settling run and model | schematic and model |
+| lock_typical | at most 100 ppm | 16.1 ppm | tt, 27 °C | loop, settling run | schematic |
+| lock | at most 100 ppm | 16.1, 18.9 and 19.8 ppm | tt, ss, ff | loop, settling run | schematic |
+| model_agreement | at most 20 % | 1.77, 2.97 and 1.46 % | tt, ss, ff | loop, settling run and model | schematic and model |
 | power | at most 14 mW | 4.06 mW, without the monitor | tt, 27 °C | loop, transistor run | schematic |
 | range_low | at most 450 MHz | 412.8 MHz | ff, -40 °C | osc | schematic |
 | range_high | at least 600 MHz | 748.0 MHz | ss, 125 °C | osc | schematic |
-| band_step | at most 6 % | 4.97 % | ss, -40 °C | osc | schematic |
+| band_step | at most 6 % | 5.08 % | ss, -40 °C | osc | schematic |
 | band_overlap | at least 3 % | 12.1 % | ff, 125 °C | osc | schematic |
-| bandwidth_low | at least 1.5 MHz | 1.582, 1.665 and 1.558 MHz | tt, ss, ff | model | model |
-| bandwidth_high | at most 3 MHz | 2.616, 2.919 and 2.432 MHz | tt, ss, ff | model | model |
+| bandwidth_low | at least 1.5 MHz | 1.590, 1.655 and 1.607 MHz | tt, ss, ff | model | model |
+| bandwidth_high | at most 3 MHz | 2.607, 2.920 and 2.312 MHz | tt, ss, ff | model | model |
 | peaking | at most 2 dB | 1.48 dB | ss | model | model |
 | drift_slips | no slip | 0 | tt, ss, ff | drift | model |
-| drift_phase | at most 0.35 UI | 0.144 UI | tt | drift | model |
+| drift_phase | at most 0.35 UI | 0.138 UI | tt | drift | model |
 | drift_lock | no LOL | 0 | tt, ss, ff | drift | model |
 | logic_bench | no failure | 0 of 47 cases | no corner | logic | Icarus and model |
 | logic_reset | no unknown output | 0 | no corner | reset | Icarus |
@@ -59,7 +59,7 @@ worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), ea
 | spine_rise, spine_fall | at most 150 ps | 147.1 ps | ss, 125 °C | outbuf | schematic |
 | spine_duty | 47 to 53 % | 48.3 % | ss, -40 °C | outbuf | schematic |
 | ring_startup | at most 50 ns | 40.7 ns | ss, -40 °C | osc | schematic |
-| tap_duty | at most 3 % from 50 % | 2.56 % | tt, -40 °C | osc | schematic |
+| tap_duty | at most 3 % from 50 % | 2.57 % | ff, -40 °C | osc | schematic |
 | tap_spacing | at most 2 % | 1.61 % | ss, 125 °C | osc | schematic |
 
 The loop bench is the specification's two runs. In the settling run the transistor bias, detector,
@@ -84,10 +84,9 @@ are caught by rows band_dnl, logic_bench and bandwidth_high.
 
 Rows not listed here are open and stand in `signoff/pending` with their reasons: the jitter
 estimate, the drawn ring and its tap bench, the frequency monitor and its prescaler, and the
-logic's flow. The power figure leaves out the monitor. The clean-clone run took 27 minutes on 8
-cores and about 150 core-minutes, within the plan's 45 minutes and 180 core-minutes, and each
-bench's CPU time is in `doc/bench_cpu.md`. A second clean-clone run, of commit 1e5ea65, gave the
-same figures in 25 minutes and about 138 core-minutes.
+logic's flow. The power figure leaves out the monitor. The clean-clone run took 28 minutes on 8
+cores and about 156 core-minutes, within the plan's 45 minutes and 180 core-minutes, and each
+bench's CPU time is in `doc/bench_cpu.md`.
 
 ## Use
 

@@ -12,8 +12,10 @@ time on 8 cores, against the plan's 45 minutes. The machine's CPU time over the 
 /proc/stat with nothing else running, was 9012 s, or about 150 core-minutes, against the plan's
 180. The unit and divider tests took 120 s of wall time, the specification rows 950 s and the
 three faults 543 s. A second clean-clone run, of commit 1e5ea65, which changes only documents and
-the pending list, gave the same figures in 1512 s and about 138 core-minutes. The run before this
-round's cuts, of commit 1689916, took 2515 s and about 218 core-minutes.
+the pending list, gave the same figures in 1512 s and about 138 core-minutes. A third, of commit
+1dc96e7, where the oscillator circuit's regulator enable carries the core's wire load, took 1664 s
+and about 156 core-minutes; README.md's figures come from it. The run before this round's cuts,
+of commit 1689916, took 2515 s and about 218 core-minutes.
 
 The benches that report their own CPU gave the figures below, in CPU seconds for one corner, both
 temperatures together. The machine ran eight benches at a time, and the loop bench runs its ring
