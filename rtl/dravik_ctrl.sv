@@ -36,7 +36,7 @@ module dravik_ctrl (
     localparam int DIV_RESET_CYCLES = 16;
     localparam int SEARCH_SETTLE    = 16;   // after a band change at VPRE
     localparam int SEARCH_CYCLES    = 128;
-    localparam int LEVEL_SETTLE     = 64;   // after a change of VSET_SEL
+    localparam int LEVEL_SETTLE     = ICP_LEVEL_SETTLE;  // after a change of VSET_SEL
     localparam int RELEASE_SETTLE   = 256;  // back at VPRE before release
     localparam int SAMPLE_PHASE     = 4;    // of the 16-cycle comparator period
     localparam int LOCK_WINDOWS     = 4;
