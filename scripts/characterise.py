@@ -245,7 +245,8 @@ def filter_values(corner):
 
 def locked_setting(corner):
     """Band nearest 562.5 MHz at VPRE, the VCTRL that gives 562.5 MHz in it, and the pump setting."""
-    (vlo, vpre, vhi), (slowest, _) = start_probes(corner)
+    (vlo, vpre, vhi), found = start_probes(corner)
+    slowest = found[min(found)]
     osc_bench = Oscillator(corner, [(0, vpre, slowest)])
     band, f_pre = osc_bench.search(vpre)
     f_lo = osc_bench.frequency(band, vlo)
