@@ -5,8 +5,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
 
-from expect import (corner_temps, expected_bands, expected_icp, ideal_icp,  # noqa: E402
-                    load_blocks)
+from expect import (PUMP_CASES, calibration, corner_temps, expected_bands,  # noqa: E402
+                    expected_icp, ideal_icp, load_blocks, picked_icp, threshold_margin)
 from model import icp_table  # noqa: E402
 from model import loop_model as lm  # noqa: E402
 
@@ -102,3 +102,47 @@ def test_corner_temperatures_come_from_the_limits():
 def test_a_missing_parameter_set_fails():
     with pytest.raises(lm.ModelError):
         load_blocks("nokit")
+
+
+# EXACT PICK
+@pytest.mark.parametrize("delta, margin", [(178, 0), (177, 0), (170, 7), (186, 8), (260, 6),
+                                           (275, 8), (391, 0), (392, 0), (400, 8)])
+def test_the_margin_is_the_distance_to_the_nearer_threshold(delta, margin):
+    assert icp_table.THRESHOLDS == (178, 267, 392)
+    assert threshold_margin(delta) == margin
+
+
+def test_the_margin_takes_the_nearer_threshold_in_either_order():
+    # 230 lies 37 edges above 178 and 36 below 267, 250 lies 72 above and 16 below
+    assert threshold_margin(230) == 36
+    assert threshold_margin(215) == 37
+    assert threshold_margin(250) == 16
+
+
+def test_a_garbled_count_has_no_margin():
+    with pytest.raises(TypeError):
+        threshold_margin(None)
+
+
+@pytest.mark.parametrize("delta", [150, 220, 330, 420])
+def test_the_exact_pick_is_the_table_pick_of_the_band_count(delta):
+    picked = picked_icp(blocks(kvco=kvco_for(delta + 0.5)), 44, 11, 1, TEMP)
+    assert picked == icp_table.pick(delta)
+    assert picked == {150: 3, 220: 2, 330: 1, 420: 0}[delta]
+
+
+def test_the_mirror_calibrates_on_the_band_and_counts_of_the_set():
+    found = calibration(blocks(kvco=kvco_for(330.5)), 11, 1, TEMP)
+    assert found.band == 44
+    # two floored counts of a 330.5-edge difference
+    assert found.delta in (330, 331)
+    assert found.setting == 1
+
+
+def test_a_set_that_cannot_reach_gives_no_calibration():
+    assert calibration(blocks(scale=1.04 ** 44 * 1.2), 11, 1, TEMP) is None
+
+
+def test_pump_cases_name_sets_that_exist():
+    for name, temp in PUMP_CASES.values():
+        assert temp in load_blocks(name).temps

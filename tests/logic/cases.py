@@ -1,17 +1,18 @@
-"""Cases of the logic bench: dravik_ctrl closed around the sampled loop model."""
-
 import cocotb
 
 from closure import (CAL_FAIL_BIT, RATIO, REFUSED_BIT, START_LIMIT, STATUS, check, cold_start,
                      locked_run)
-from expect import (corner_temps, expected_bands, expected_icp, ideal_icp, load_blocks,
-                    ratio_code)
-from model import icp_table
+from expect import (COUNT_MARGIN, PUMP_CASES, PUMP_RATIOS, calibration, corner_temps,
+                    expected_bands, expected_icp, ideal_icp, load_blocks, picked_icp, ratio_code,
+                    threshold_margin)
+from model import gain_estimate, icp_table
 from tracking import count_slips
 
 SETTLED_CYCLES = 256     # watched after LOCKED
 STOPPED_CYCLES = 4000    # watched with DIV stopped
 FAST_RAMP_CYCLES = 12500  # -40 to 125 C in a quarter of the drift ramp's time
+RAMP_SET = "ff"           # the corner whose ring slows most over the ramp
+RAMP_STEPS = 5            # band steps the ramp must take at least
 RATIOS = {n + m / 4: (n, m) for n, m in icp_table.RATIOS}
 TEMPS = corner_temps()
 
@@ -134,23 +135,71 @@ async def gain_count_picks_within_one_setting(dut):
     check(abs(bench.now.icp - ideal) <= 1, f"ICP {bench.now.icp}, ideal {ideal}")
 
 
+# PUMP SETTING AWAY FROM THE CORNERS' OWN
+@cocotb.test()
+@cocotb.parametrize(condition=list(PUMP_CASES), ratio=[n + m / 4 for n, m in PUMP_RATIOS])
+async def gain_count_picks_exact_setting(dut, condition, ratio):
+    name, temp = PUMP_CASES[condition]
+    n, m = RATIOS[ratio]
+    blocks = load_blocks(name)
+    mirror = calibration(blocks, n, m, temp)
+    check(mirror is not None, f"the {name} set does not reach {ratio:.2f} at {temp:g} C")
+    check(threshold_margin(mirror.delta) >= COUNT_MARGIN,
+          f"the {name} set counts {mirror.delta} at {ratio:.2f} and {temp:g} C, within "
+          f"{COUNT_MARGIN} of a threshold")
+
+    bench = await locked_run(dut, blocks, temp, n, m)
+    await check_lock(bench, n, m, temp)
+    picked = picked_icp(blocks, bench.now.band, n, m, temp)
+    check(bench.now.icp == picked, f"ICP {bench.now.icp} at {ratio:.2f}, {temp:g} C in band "
+                                   f"{bench.now.band}, the table picks {picked}")
+
+
 # ICP THROUGH DRIFT
+def held_calibration(dut):
+    """Counts the logic holds from its calibration, read inside dravik_ctrl."""
+    ctrl = dut.ctrl
+    return gain_estimate.Calibration(int(ctrl.calibrated_band.value), int(ctrl.count_lo.value),
+                                     int(ctrl.count_hi.value), int(ctrl.gain_delta.value),
+                                     int(ctrl.band_slope.value))
+
+
 @cocotb.test()
 async def icp_follows_band_steps(dut):
-    blocks = load_blocks("tt")
+    blocks = load_blocks(RAMP_SET)
     cold, hot = min(blocks.temps), max(blocks.temps)
     n, m = 11, 1
     bench = await locked_run(dut, blocks, cold, n, m)
     await check_lock(bench, n, m, cold)
+
+    # the held counts against the mirror's in the same band, each off by less than an edge
+    held = held_calibration(dut)
+    measured = blocks.at(cold)
+    mirror = [gain_estimate.edges(blocks.frequency(held.band, level, cold), n, m,
+                                  gain_estimate.GAIN_CYCLES)
+              for level in (measured.vlo_v, measured.vhi_v)]
+    check(held.band == bench.now.band, f"calibrated band {held.band}, band {bench.now.band}")
+    check(abs(held.count_lo - mirror[0]) <= 1 and abs(held.count_hi - mirror[1]) <= 1
+          and held.delta == held.count_hi - held.count_lo,
+          f"held counts {held}, the set gives {mirror[0]} and {mirror[1]}")
+    check(bench.now.icp == held.setting, f"ICP {bench.now.icp} after calibration, count "
+                                         f"{held.delta} picks {held.setting}")
     steps = []
 
     def watch(before, after):
         if after.band == before.band:
             return
-        steps.append(after.band)
+        estimate = gain_estimate.step_estimate(held, before.band, after.band > before.band)
+        steps.append((after.band, after.icp))
+        wanted = icp_table.pick(estimate)
+        check(after.icp == wanted, f"ICP {after.icp} after the step to band {after.band}, "
+                                   f"the estimate {estimate} picks {wanted}")
         settings = expected_icp(blocks, after.band, n, m, bench.loop.temp)
         check(after.icp in settings, f"ICP {after.icp} after the step to band {after.band} at "
                                      f"{bench.loop.temp:.1f} C, expected one of {sorted(settings)}")
 
     await bench.ramp(cold, hot, FAST_RAMP_CYCLES, watch)
-    check(steps, "no band step through the ramp")
+    check(len(steps) >= RAMP_STEPS, f"{len(steps)} band steps through the ramp, "
+                                    f"{RAMP_STEPS} are needed")
+    check(len({held.setting} | {icp for _, icp in steps}) > 1,
+          f"the pump held setting {held.setting} through every step")

@@ -1,5 +1,3 @@
-"""What the logic must choose for a parameter set: bands, pump settings, corner temperatures."""
-
 import math
 import sys
 import tomllib
@@ -8,12 +6,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from model import icp_table  # noqa: E402
+from model import gain_estimate, icp_table  # noqa: E402
 from model.loop_model import Blocks  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 LIMITS = ROOT / "signoff" / "dravik.limits.toml"
 SEARCH_CYCLES = 128
+# Each of the two gain counts is off by less than one edge, so a count this far from every
+# threshold has one right setting.
+COUNT_MARGIN = 8
+
+# PUMP CASES
+# Conditions inside the specification's ranges whose gain counts lie well inside a setting other
+# than the one the corners' own temperatures give: parameter set and temperature.
+PUMP_CASES = {
+    "slow_cold": ("ss", -40.0),
+    "fast_hot": ("ff", 125.0),
+}
+PUMP_RATIOS = ((9, 0), (11, 1), (12, 0))
 
 
 def ratio_code(n, m):
@@ -53,6 +63,22 @@ def band_delta(blocks, band, n, m, temp):
     measured = blocks.at(temp)
     return icp_table.delta_count(blocks.frequency(band, measured.vlo_v, temp),
                                  blocks.frequency(band, measured.vhi_v, temp), n, m)
+
+
+def picked_icp(blocks, band, n, m, temp):
+    """The table's own pick for the band's count difference."""
+    return icp_table.pick(max(band_delta(blocks, band, n, m, temp), 0))
+
+
+def threshold_margin(delta):
+    """Edges that count difference DELTA may move either way before the pick changes."""
+    return min(delta - threshold if delta >= threshold else threshold - 1 - delta
+               for threshold in icp_table.THRESHOLDS)
+
+
+def calibration(blocks, n, m, temp):
+    """The logic's calibration on the set at TEMP, from the model's bit-exact mirror."""
+    return gain_estimate.calibrate(blocks.at(temp).bands_hz, n, m)
 
 
 def expected_icp(blocks, band, n, m, temp, spread=2):

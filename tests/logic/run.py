@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Logic bench: builds dravik_ctrl in Icarus, runs the cases around the model and prints failures."""
-
 import argparse
 import os
 import resource
@@ -17,7 +15,7 @@ from cocotb_tools.runner import get_runner  # noqa: E402
 
 from model.loop_model import T_REF  # noqa: E402
 
-SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [HERE / "dravik_bench.sv"]
+RTL = ROOT / "rtl"
 TOPLEVEL = "dravik_bench"
 
 
@@ -31,11 +29,18 @@ def work_folder(name):
     return folder
 
 
-def simulate(module, folder, testcase=None, extra_env=None):
+def sources(rtl):
+    found = sorted(Path(rtl).glob("*.sv"))
+    if not found:
+        raise BenchError(f"no SystemVerilog sources in {rtl}")
+    return found + [HERE / "dravik_bench.sv"]
+
+
+def simulate(module, folder, testcase=None, extra_env=None, rtl=RTL):
     """Build the wrapper and run MODULE's cases; returns (name, message or None) for each case."""
     runner = get_runner("icarus")
     build_dir = folder / "sim_build"
-    runner.build(sources=SOURCES, includes=[ROOT / "rtl"], hdl_toplevel=TOPLEVEL,
+    runner.build(sources=sources(rtl), includes=[Path(rtl)], hdl_toplevel=TOPLEVEL,
                  parameters={"REF_HALF_NS": T_REF / 2 * 1e9}, timescale=("1ns", "1fs"),
                  build_dir=build_dir, always=True, log_file=folder / "build.log")
     env = {"COCOTB_TRUST_INERTIAL_WRITES": "1", "COCOTB_RANDOM_SEED": "1"}
@@ -69,11 +74,16 @@ def cpu_seconds():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="logic bench: dravik_ctrl in Icarus around the "
+                                                 "loop model, printing its failed cases")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    parser.add_argument("--rtl", default=str(RTL), help="folder of the logic's sources")
+    parser.add_argument("--out", help="run folder (build/logic unless signoff sets one)")
     args = parser.parse_args(argv)
 
-    outcomes = simulate("cases", work_folder("logic"), testcase=args.case)
+    folder = Path(args.out) if args.out else work_folder("logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    outcomes = simulate("cases", folder, testcase=args.case, rtl=args.rtl)
     for name, message in outcomes:
         print(f"case {name}: {'pass' if message is None else 'FAIL, ' + message}")
     failures = sum(message is not None for _, message in outcomes)
