@@ -39,12 +39,51 @@ them, and a unit test checks that the committed sets are what it writes.
 | stopped_divider_raises_lol | tt | DIV stopped in lock: LOL within 64 cycles, no LOCKED over the next 4000 |
 | invalid_ratio_is_refused | tt | six invalid RATIO writes in lock each set ratio_refused, RATIO reads back 11.25, and band, ICP, N, m, lock and the divider reset do not move |
 | gain_count_picks_within_one_setting | tt with the tuning slope scaled so that the search's band counts exactly on a pick threshold | pump setting within one of the setting that brings the loop gain nearest its design value |
-| icp_follows_band_steps | tt, ramped from -40 to 125 °C in 0.25 ms | after every band step the pump setting is one that the table gives for the new band at that temperature |
+| gain_count_picks_exact_setting (6 cases) | ss at -40 °C and ff at 125 °C, at 9.00, 11.25 and 12.00 | lock as in a cold start, and exactly the table's pick for the band's count difference |
+| icp_follows_band_steps | ff at 11.25, ramped from -40 to 125 °C in 0.25 ms | the counts held inside dravik_ctrl within one edge of the set's own, exactly the table's pick at calibration and, at every band step, exactly the pick of the step estimate of model/gain_estimate.py from those counts; at least five band steps and more than one setting |
 
 A band is right when its VPRE frequency is at most two counts of the 128-cycle search farther from
 the target than the nearest band's, because each count is off by less than one edge. Where no
 band reaches, only CAL_FAIL is right. A pump setting is right when the table picks it for the
-band's count difference at VLO and VHI within two counts.
+band's count difference at VLO and VHI within two counts. Every count of the corners' cold starts
+lies at least 26 edges from a threshold, so this admits one setting there.
+
+### Pump setting
+
+At its own temperature every corner's count gives setting 2 (tt at 27 °C, ss at 125 °C and ff at
+-40 °C, 209 to 240 counts), so the cold starts alone would pass a pump tied to setting 2. The
+sets of ss and ff also hold their other temperature extreme, measured by the same block benches,
+and there the gain counts lie well inside settings 1 and 3. The cases on them expect the table's
+exact pick, and a unit test (tests/test_logic_cases.py) holds every such count, for every band
+the search may end on, at least 8 edges from a threshold, so a regenerated set that drifts onto a
+threshold fails there rather than in the bench. The counts below are the model's bit-exact mirror
+of the logic's search and gain count (model/gain_estimate.py) on the committed sets.
+
+| Condition | Set | Supply | Temperature | Ratio | Band | Count | Setting |
+|---|---|---|---|---|---|---|---|
+| slow and cold | ss | 1.14 V | -40 °C | 9.00 | 52 | 339 | 1 |
+| slow and cold | ss | 1.14 V | -40 °C | 11.25 | 58 | 328 | 1 |
+| slow and cold | ss | 1.14 V | -40 °C | 12.00 | 60 | 331 | 1 |
+| fast and hot | ff | 1.26 V | 125 °C | 9.00 | 12 | 157 | 3 |
+| fast and hot | ff | 1.26 V | 125 °C | 11.25 | 28 | 159 | 3 |
+| fast and hot | ff | 1.26 V | 125 °C | 12.00 | 32 | 158 | 3 |
+
+The thresholds are 178, 267 and 392 counts. Both sets are regenerated with the corners' own
+command, `python3 scripts/pll.py model --corner ss --write tests/cases/blocks_ss.json` (and
+`--corner ff`), so the cases follow the block benches with no set of their own.
+
+No condition inside the specification's ranges counts above 392 on the schematic ring, so no
+case sees setting 0. The highest count is 340 (ss, 1.14 V, -40 °C, 9.25). The kit's sf devices
+(slow NMOS, fast PMOS) with wcs passives at 1.14 V and -40 °C count 279 at 11.25 in band 47, from
+one search and two counts on the osc bench's circuit, run once outside CI. The loop runs at the
+crossings of doc/crossings.md count 176 to 238. A tie to setting 0 still fails every cold start,
+each of which expects setting 2.
+
+The ramp runs the ff set, whose ring slows most over the ramp. On the set's own curves the
+mirror calibrates at -40 °C in band 17 with 215 counts (setting 2), and the seven steps to band 24
+give estimates of 161 down to 126 counts, all setting 3. The check at each step uses the counts that the logic itself holds, so
+a count one edge off the set's cannot move the expected pick, and it also keeps the earlier check
+that the setting is one the table gives for the new band's own count at that temperature.
 
 ## Drift bench
 
@@ -64,10 +103,19 @@ run goes on at 125 °C until 256 cycles have passed since the last band step.
 
 ## Results
 
-`signoff sim signoff/dravik.toml logic` on the committed parameter sets ran all 47 cases with no
-failure (logic.failures = 0), in 78 s of CPU time. With tests/faults/nearest_band_swapped.patch
-applied to a copy, the same bench failed 18 cases, 13 of them cold starts that ended in the
-farther band of the bracket.
+The logic bench ran on commit cfbfefd, through `signoff sim signoff/dravik.toml logic` and with
+`python3 tests/logic/run.py --rtl COPY` on patched copies of rtl/. Its figures come from Icarus and
+the model on the committed parameter sets.
+
+| Logic | Cases | Failures | Failed cases |
+|---|---|---|---|
+| rtl/ as it stands | 53 | 0 | none |
+| tests/faults/pump_tied.patch (the planted fault) | 53 | 7 | the six exact picks and the ff ramp, at its first band step |
+| tests/faults/nearest_band_swapped.patch | 53 | 19 | 13 cold starts, 2 exact picks and 4 cases on tt at 9.00 or 11.25, each in the farther band of the bracket |
+
+The bench took 119 s of CPU time on a 2.0 GHz Xeon shared with other runs, against 117 s for the
+earlier 47 cases run beside it. The swapped nearest band is kept as a unit test
+(tests/test_logic_faults.py), which runs three cold starts on a patched copy and on rtl/ itself.
 
 The drift figures below come from `signoff sim signoff/dravik.toml drift --corner CORNER` on the
 schematic blocks. They are model figures on parameters characterised at each corner. The tt and

@@ -28,3 +28,18 @@ the gain has fallen by 16 % by the first step rather than 4 %.
 A ratio write during the bias wait sent the sequencer straight to PRESET, so the search could
 start before the bias had settled. A restart is now taken only from PRESET on, and the self-check
 writes a ratio in BIAS and checks that the wait continues.
+
+## Pump setting unseen by the logic bench
+
+A copy of dravik_ctrl with ICP tied to setting 2 passed all 47 cases of the logic bench. Every
+cold start ran a corner's set at the corner's own temperature, where every count gives setting 2,
+and the ramp ran the tt set, whose one band step also keeps setting 2. The gain-count case sits on
+a threshold by design and admits the settings on both sides of it.
+
+- The ss set at -40 °C and the ff set at 125 °C, both measured by the corners' own block benches,
+  count well inside settings 1 and 3, and six cases on them expect the table's exact pick.
+- The ramp now runs the ff set, which steps seven bands and moves from setting 2 to 3, and checks
+  each step against the step estimate of the counts the logic holds.
+- With the pump tied to setting 2 the bench fails 7 of 53 cases, and the tie is the logic's
+  planted fault. No condition inside the specification's ranges reaches setting 0 on the
+  schematic ring, so no case picks it.
