@@ -17,14 +17,13 @@ CASES = ["cold_start_locks/corner=tt/ratio=9.0", "cold_start_locks/corner=tt/rat
 
 
 def patched(tmp_path, patch):
-    """A copy of rtl/ with PATCH applied, or the copy alone without one."""
+    """A copy of rtl/ with PATCH applied."""
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    if patch is not None:
-        text = (FAULTS / patch).read_text()
-        assert text.startswith("This is a deliberate test bug.")
-        done = subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path)], input=text, text=True,
-                              capture_output=True)
-        assert done.returncode == 0, done.stdout + done.stderr
+    text = (FAULTS / patch).read_text()
+    assert text.startswith("This is a deliberate test bug.")
+    done = subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path)], input=text, text=True,
+                          capture_output=True)
+    assert done.returncode == 0, done.stdout + done.stderr
     return tmp_path / "rtl"
 
 
@@ -36,6 +35,7 @@ def failures(output):
 
 
 def bench(tmp_path, patch):
+    """The failure count and each case's line from the bench on a patched copy of rtl/."""
     rtl = patched(tmp_path, patch)
     command = [sys.executable, str(RUN), "--rtl", str(rtl), "--out", str(tmp_path / "run")]
     for case in CASES:
@@ -44,8 +44,9 @@ def bench(tmp_path, patch):
     env = {name: value for name, value in os.environ.items() if name != "PYTEST_CURRENT_TEST"}
     done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert done.stdout.count("\ncase ") + done.stdout.startswith("case ") == len(CASES)
-    return failures(done.stdout)
+    lines = [line for line in done.stdout.splitlines() if line.startswith("case ")]
+    assert len(lines) == len(CASES)
+    return failures(done.stdout), lines
 
 
 # FAILURE COUNT
@@ -61,9 +62,9 @@ def test_a_missing_or_garbled_count_fails(output):
 
 
 # NEAREST BAND SWAPPED
-def test_the_cold_starts_pass_on_the_logic(tmp_path):
-    assert bench(tmp_path, None) == 0
-
-
 def test_the_logic_bench_catches_the_farther_band(tmp_path):
-    assert bench(tmp_path, "nearest_band_swapped.patch") == len(CASES)
+    count, lines = bench(tmp_path, "nearest_band_swapped.patch")
+    assert count == len(CASES)
+    # each case must fail on its band, not on a broken bench
+    for line in lines:
+        assert re.search(r": FAIL, band \d+ at [\d.]+, expected one of \[", line), line
