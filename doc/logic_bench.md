@@ -115,7 +115,8 @@ the model on the committed parameter sets.
 
 The bench took 119 s of CPU time on a 2.0 GHz Xeon shared with other runs, against 117 s for the
 earlier 47 cases run beside it. The swapped nearest band is kept as a unit test
-(tests/test_logic_faults.py), which runs three cold starts on a patched copy and on rtl/ itself.
+(tests/test_logic_faults.py), which runs three cold starts on a patched copy and requires each
+to fail on its band.
 
 The drift figures below come from `signoff sim signoff/dravik.toml drift --corner CORNER` on the
 schematic blocks. They are model figures on parameters characterised at each corner. The tt and
