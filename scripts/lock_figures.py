@@ -1,10 +1,12 @@
-"""Lock figures from REF, DIV and output edge times: window, slips, count pattern and correction sign."""
-
 import numpy as np
 
 import measure
 
 WINDOW_CYCLES = 32
+# REF cycles in each half of the comparator clock's period
+CLOCK_HALF = 8
+# guard about each threshold, the comparator's offset budget, inside which a decision is not judged
+DECISION_GUARD = 5e-3
 # VCTRL is read after the second reference cycle, before a fast loop can swing back past its start
 CORRECTION_CYCLE = 1
 
@@ -130,6 +132,24 @@ def early_correction(lags, vctrl, vctrl_before):
     return correction(lags[0], vctrl_before, after), (after - vctrl_before) * 1e3
 
 
+def pulse_correction(lag_ui, t, vctrl, first_ref, until, period):
+    """Sign of the first pump pulse's move of VCTRL and the move (mV), read from half a PERIOD
+    before FIRST_REF to UNTIL.
+
+    With DIV early (negative LAG_UI) the pulse ends at the REF edge and its reset, so a read just
+    after the edge holds all of it, before anything later in the cycle can move VCTRL. With DIV
+    late the pulse runs past the edge, and the read fails.
+    """
+    if not lag_ui < 0:
+        raise LockError("the first pulse is read whole only when DIV leads REF")
+    t, vctrl = measure.checked(t, vctrl)
+    start = first_ref - period / 2
+    if not (t[0] <= start and first_ref < until <= min(t[-1], first_ref + period / 4)):
+        raise LockError("the first pulse's read must end within a quarter period after its REF edge")
+    before, after = np.interp([start, until], t, vctrl)
+    return correction(lag_ui, before, after), (after - before) * 1e3
+
+
 def mid_cycle(ref, t, v):
     """V half a reference period after each REF edge, clear of the pump's pulses."""
     ref = edge_vector(ref, "REF")
@@ -139,3 +159,62 @@ def mid_cycle(ref, t, v):
     if reads[-1] > t[-1] or ref[0] - period / 2 < t[0]:
         raise LockError("the waveform does not cover the reads")
     return np.interp(reads, t, v), np.interp(ref[0] - period / 2, t, v)
+
+
+# COMPARATOR CLOCK
+def clock_delays(ref, rises, falls, first_rise, end, half=CLOCK_HALF):
+    """Delay (s) of each comparator clock edge after the REF rise that launched it.
+
+    WCLK must rise after REF rise FIRST_RISE and after every 2 HALF rises from there, and fall
+    HALF rises after each rise, each edge within a quarter period of its REF rise. Every edge
+    due at a REF rise a quarter period or more before END must be there, and no other.
+    """
+    ref = edge_vector(ref, "REF")
+    if len(ref) < 2:
+        raise LockError("the comparator clock needs two REF edges")
+    period = np.median(np.diff(ref))
+    judged = ref <= end - period / 4
+    delays = []
+    for name, edges, offset in (("rise", rises, 0), ("fall", falls, half)):
+        edges = edge_vector(edges, f"WCLK {name}")
+        index = np.searchsorted(ref, edges) - 1
+        if np.any(index < 0):
+            raise LockError(f"a WCLK {name} comes before the first REF rise")
+        kept = judged[index]
+        index, late = index[kept], edges[kept] - ref[index[kept]]
+        due = [i for i in np.nonzero(judged)[0]
+               if i >= first_rise + offset and (i - first_rise - offset) % (2 * half) == 0]
+        if index.tolist() != due:
+            raise LockError(f"WCLK {name}s follow REF rises {index.tolist()}, the logic's follow {due}")
+        if np.any(late > period / 4):
+            raise LockError(f"a WCLK {name} comes {late.max() * 1e9:.2f} ns after its REF rise")
+        delays.append(late)
+    return delays[0], delays[1]
+
+
+def decisions(t, vctrl, hi, lo, rises, period, vdd):
+    """VCTRL half a reference PERIOD before each WCLK rise, before the clock can kick it, and HI
+    and LO half a period after, as the logic's next REF rise samples them."""
+    rises = edge_vector(rises, "WCLK rise")
+    t, vctrl = measure.checked(t, vctrl)
+    _, hi = measure.checked(t, hi)
+    _, lo = measure.checked(t, lo)
+    if len(rises) and (rises[0] - period / 2 < t[0] or rises[-1] + period / 2 > t[-1]):
+        raise LockError("the waveforms do not cover the comparator's decisions")
+    before = np.interp(rises - period / 2, t, vctrl)
+    return (before, np.interp(rises + period / 2, t, hi) > vdd / 2,
+            np.interp(rises + period / 2, t, lo) > vdd / 2)
+
+
+def wrong_decisions(vctrl, hi, lo, vlo, vhi, guard=DECISION_GUARD):
+    """Decisions where HI differs from VCTRL above VHI, or LO from VCTRL below VLO, with VCTRL
+    more than GUARD from that threshold."""
+    if not vlo < vhi:
+        raise LockError(f"VLO ({vlo:.4f} V) must lie below VHI ({vhi:.4f} V)")
+    vctrl = np.asarray(vctrl, dtype=float)
+    hi, lo = np.asarray(hi, dtype=bool), np.asarray(lo, dtype=bool)
+    if not len(vctrl) == len(hi) == len(lo):
+        raise LockError("each decision needs VCTRL, HI and LO")
+    wrong_hi = (np.abs(vctrl - vhi) > guard) & (hi != (vctrl > vhi))
+    wrong_lo = (np.abs(vctrl - vlo) > guard) & (lo != (vctrl < vlo))
+    return int(np.count_nonzero(wrong_hi | wrong_lo))

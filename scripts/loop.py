@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Whole transistor loop at 562.5 MHz: blocks measured at the corner, then the closed loop from its locked codes."""
-
 import argparse
 import os
 import resource
@@ -14,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+from lock_figures import CLOCK_HALF  # noqa: E402
 import osc  # noqa: E402
 import spice  # noqa: E402
 from characterise import (BenchError, bits, code_drivers, filter_values,  # noqa: E402,F401
@@ -36,7 +35,8 @@ ANCHOR_AFTER = RESET_RELEASE + HOLD_SPAN + 1e-9
 SETTLE = 2.5e-6
 WINDOW_CYCLES = 32
 LOCK_PPM = 100
-SAVED = ["v(ref)", "v(div)", "v(spine5)", "v(xcore.vctrl)", "v(xcore.vreg)", "i(vdd)"]
+SAVED = ["v(ref)", "v(div)", "v(spine5)", "v(xcore.vctrl)", "v(xcore.vreg)", "v(wclk)", "v(hi)",
+         "v(lo)", "i(vdd)"]
 FILTER_NODE = "xcore.xlpf.nz"
 
 
@@ -131,10 +131,42 @@ def spine(start="out", sections=5):
     return lines
 
 
-def loop_sources(corner, setting, first_ref, hold_release, stop):
-    """Supplies, codes, RSTB, HOLD and REF of a loop run; FIRST_REF None holds REF."""
+def comparator_clock(first_ref, first_rise, stop, vdd):
+    """WCLK from a kit flip-flop on REF, as the logic's register makes it, and a kit flip-flop on
+    HI and on LO, as the logic samples them.
+
+    WCLK is low as the run starts, rises one flip-flop delay after REF rise FIRST_RISE (counted
+    from FIRST_REF) and turns over every CLOCK_HALF REF rises after. The flip-flop's D changes at
+    the REF fall before. FIRST_REF None holds REF, so WCLK stays low.
+    """
+    if first_rise < 0:
+        raise BenchError("the comparator clock's first rise must be a REF rise of the run")
+    points = [(0.0, vdd)]
+    if first_ref is not None:
+        change = first_ref + (first_rise - 0.5) * T_REF
+        high = True
+        while change < stop:
+            before, after = (vdd, 0) if high else (0, vdd)
+            points += [(change - EDGE / 2, before), (change + EDGE / 2, after)]
+            change += CLOCK_HALF * T_REF
+            high = not high
+    body = " ".join(f"{when:.6g} {level:g}" for when, level in points)
+    source = f"pwl({body})" if len(points) > 1 else f"{vdd}"
+    return [
+        f"vwclk wclk_src 0 {source}",
+        "xdrv_wclk wclk_d wclk_src vdd_drv 0 sg13g2_inv_1",
+        "xdrv_ref_logic ref_logic ref_src vdd_drv 0 sg13g2_inv_1",
+        "xlogic_wclk wclk wclk_n ref_logic wclk_d rstb vdd_drv 0 sg13g2_dfrbp_1",
+        "xlogic_hi hi_sync hi_sync_n ref_logic hi rstb vdd_drv 0 sg13g2_dfrbp_1",
+        "xlogic_lo lo_sync lo_sync_n ref_logic lo rstb vdd_drv 0 sg13g2_dfrbp_1",
+    ]
+
+
+def loop_sources(corner, setting, first_ref, hold_release, stop, wclk_rise=0):
+    """Supplies, codes, RSTB, HOLD, REF and the comparator clock of a loop run; FIRST_REF None holds
+    REF. WCLK first rises after REF rise WCLK_RISE of the run."""
     vdd = corner.vdd
-    levels = {"en": True, "en_ldo": True, "wclk": False, "preset": False, "vset_sel1": False,
+    levels = {"en": True, "en_ldo": True, "preset": False, "vset_sel1": False,
               "vset_sel0": True,
               **bits("icp", setting.icp, 2), **bits("b", setting.band, 6),
               **bits("n", setting.n, 4), **bits("m", setting.m, 2)}
@@ -150,6 +182,9 @@ def loop_sources(corner, setting, first_ref, hold_release, stop):
         *step_source("rstb", False, RESET_RELEASE, vdd),
         *step_source("hold", True, hold_release, vdd),
         *ref,
+        "",
+        "* COMPARATOR CLOCK AND SAMPLES",
+        *comparator_clock(first_ref, wclk_rise, stop, vdd),
     ]
 
 
@@ -173,10 +208,10 @@ def transient_lines(step, stop, saved, data="loop.dat", halt=""):
     ]
 
 
-def loop_deck(corner, setting, first_ref, hold_release, stop, options="", halt=""):
+def loop_deck(corner, setting, first_ref, hold_release, stop, options="", halt="", wclk_rise=0):
     """The whole loop from preset codes and VCTRL; FIRST_REF None holds REF and the loop open."""
     lines = [
-        *loop_sources(corner, setting, first_ref, hold_release, stop),
+        *loop_sources(corner, setting, first_ref, hold_release, stop, wclk_rise),
         "",
         "* CORE AND LOAD",
         "xcore vdd 0 en en_ldo rstb ref hold preset vset_sel1 vset_sel0 icp1 icp0 b5 b4 b3 b2 b1 b0 "
@@ -289,7 +324,7 @@ def report(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="whole transistor loop at 562.5 MHz")
     parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     parser.add_argument("--out", help="run folder of a hand run")
     parser.add_argument("--standins", default="",

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Loop bench: the settling run on the fitted ring and divider, and ten cycles of the whole transistor loop."""
-
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -45,11 +43,25 @@ def settling_side(corner, setting, fit, levels):
 
 
 # REPORT
-def correction_text(result):
-    cycles = lock_figures.CORRECTION_CYCLE + 1
-    return (f"VCTRL moved {result['vctrl_change_mv']:+.3f} mV in the first {cycles} cycles from a "
+def correction_text(result, span):
+    return (f"VCTRL moved {result['vctrl_change_mv']:+.3f} mV {span} from a "
             f"{result['lags_ui'][0]:+.4f} UI error, correction "
             f"{'right' if result['correction'] > 0 else 'WRONG'}")
+
+
+def print_comparator(run, result, levels):
+    rises, falls = result["wclk_rise_delays"], result["wclk_fall_delays"]
+    print(f"{run}: WCLK rose {len(rises)} and fell {len(falls)} times, each after its REF rise, "
+          f"by {rises.mean() * 1e12:.0f} ps rising and {falls.mean() * 1e12:.0f} ps falling")
+    print(f"{run}: comparator decisions, VCTRL half a cycle before the WCLK rise against "
+          f"VLO {levels[0]:.4f} V and VHI {levels[2]:.4f} V")
+    print("  time_us  vctrl_v  HI LO")
+    for when, volts, hi, lo in zip(result["wclk_rises"], *result["decisions"]):
+        print(f"  {when * 1e6:7.4f}  {volts:.5f}  {int(hi):2d} {int(lo):2d}")
+
+
+def wrong_decisions(result, levels):
+    return lock_figures.wrong_decisions(*result["decisions"], levels[0], levels[2])
 
 
 def print_settling(result):
@@ -66,7 +78,8 @@ def print_settling(result):
           f"of the step")
     print(f"settling run window: {window['ppm']:+.2f} ppm, mean {window['mean_ui']:+.5f} UI, "
           f"spread {window['spread_ui']:.5f} UI, drift {window['drift_ui']:+.5f} UI")
-    print(f"settling run: {result['slips']} slips; {correction_text(result)}")
+    print(f"settling run: {result['slips']} slips; "
+          f"{correction_text(result, 'up to the first WCLK rise')}")
 
 
 def print_transistor(result, n, m):
@@ -78,7 +91,9 @@ def print_transistor(result, n, m):
         print(f"{index:5d}  {when * 1e6:7.4f}  {lag:+.5f}  {volts}  {count}")
     print(f"transistor run: output cycles per DIV period {' '.join(map(str, result['counts']))} "
           f"against N + m/4 = {n + m / 4:g}: {result['pattern_error'] or 'right'}")
-    print(f"transistor run: {result['slips']} slips; {correction_text(result)}; error at the end "
+    cycles = lock_figures.CORRECTION_CYCLE + 1
+    print(f"transistor run: {result['slips']} slips; "
+          f"{correction_text(result, f'in the first {cycles} cycles')}; error at the end "
           f"{result['lags_ui'][-1]:+.4f} UI")
 
 
@@ -98,7 +113,8 @@ def failures(settled, short):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="loop bench: the settling run and ten cycles of the whole transistor loop")
     parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     parser.add_argument("--out", help="run folder of a hand run")
     args = parser.parse_args(argv)
@@ -124,7 +140,9 @@ def main(argv=None):
 
     settling.write_cycles(corner.folder / "phase_error.csv", settled)
     print_settling(settled)
+    print_comparator("settling run", settled, levels)
     print_transistor(short, setting.n, setting.m)
+    print_comparator("transistor run", short, levels)
 
     window = settled["window"]
     measured = settled["blocks"].at(corner.temp)
@@ -141,11 +159,16 @@ def main(argv=None):
         "settling_spread_ui": window["spread_ui"], "settling_drift_ui": window["drift_ui"],
         "settling_slips": settled["slips"], "settling_correction": settled["correction"],
         "settling_wall_s": settled["wall_s"],
+        "settling_wclk_rises": len(settled["wclk_rise_delays"]),
+        "settling_wrong_decisions": wrong_decisions(settled, levels),
+        "wclk_delay_ps": settled["wclk_rise_delays"].mean() * 1e12,
         "transistor_initial_ui": short["lags_ui"][0], "transistor_final_ui": short["lags_ui"][-1],
         "transistor_long_periods": int(sum(short["counts"] > setting.n)),
         "transistor_periods": len(short["counts"]),
         "transistor_vctrl_change_mv": short["vctrl_change_mv"],
         "transistor_correction": short["correction"], "transistor_slips": short["slips"],
+        "transistor_wclk_rise_ns": (short["wclk_rises"][0] - short["times"][0]) * 1e9,
+        "transistor_wrong_decisions": wrong_decisions(short, levels),
         "power_mw": short["power_mw"], "transistor_wall_s": short["wall_s"],
         "bench_cpu_s": loop.cpu_seconds(),
     }

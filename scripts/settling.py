@@ -1,5 +1,3 @@
-"""Settling run: transistor bias, detector, pump, filter and regulator around the fitted ring and divider."""
-
 import time
 from pathlib import Path
 
@@ -15,10 +13,13 @@ STANDIN = ROOT / "benches" / "behavioural" / "fitted_ring_divider.spice"
 CORE = ROOT / "top" / "dravik_core.spice"
 REPLACED = ("dravik_ring", "dravik_phsel", "dravik_counter", "dravik_outbuf")
 STANDIN_PORTS = ["VREG", "VDD", "VSS", "DIV"]
-SAVED = ["v(ref)", "v(div)", "v(xcore.vctrl)", "v(xcore.vreg)"]
+SAVED = ["v(ref)", "v(div)", "v(xcore.vctrl)", "v(xcore.vreg)", "v(wclk)", "v(hi)", "v(lo)"]
 # No net toggles at the ring's rate, so the step only has to follow the pump's pulses and the
 # regulator. REF and DIV edges are breakpoints.
 MAX_STEP = loop.T_REF / 20
+# The run starts where the logic releases the loop, and the logic's comparator clock first rises
+# after the first REF rise from there.
+WCLK_RISE = 0
 
 
 class SettlingError(RuntimeError):
@@ -96,7 +97,7 @@ def settling_deck(corner, setting, fit, first_ref, hold_release, stop):
     """Settling deck; FIRST_REF None holds REF and the loop open, as the probe needs."""
     core, ports = settling_core(CORE.read_text(), fit.params())
     lines = [
-        *loop.loop_sources(corner, setting, first_ref, hold_release, stop),
+        *loop.loop_sources(corner, setting, first_ref, hold_release, stop, WCLK_RISE),
         "",
         "* CORE WITH THE FITTED RING AND DIVIDER",
         instance_line(ports),
@@ -125,18 +126,27 @@ def probe(corner, setting, fit):
 
 
 # RUN AND ANALYSIS
-def analyse(t, ref_wave, div_wave, vctrl_wave, vdd, first_ref, ratio, target):
-    ref = measure.rising_edges(t, ref_wave, vdd / 2)
+def analyse(t, data, vdd, first_ref, ratio, target):
+    ref = measure.rising_edges(t, data["v(ref)"], vdd / 2)
     ref = ref[ref >= first_ref - 1e-12]
-    div = measure.rising_edges(t, div_wave, vdd / 2)
+    div = measure.rising_edges(t, data["v(div)"], vdd / 2)
     matched, lags = lock_figures.matched_lags(ref, div)
     window = lock_figures.window(ref, div, ratio, target)
-    vctrl, vctrl_before = lock_figures.mid_cycle(ref[:-1], t, vctrl_wave)
-    correction, change = lock_figures.early_correction(lags, vctrl, vctrl_before)
+    vctrl, _ = lock_figures.mid_cycle(ref[:-1], t, data["v(xcore.vctrl)"])
+    rises = measure.rising_edges(t, data["v(wclk)"], vdd / 2)
+    falls = measure.falling_edges(t, data["v(wclk)"], vdd / 2)
+    rise_delays, fall_delays = lock_figures.clock_delays(ref, rises, falls, WCLK_RISE, t[-1])
+    # The comparator clock's first rise follows the first REF edge and can move VCTRL by more
+    # than the pump does in a cycle, so the correction is read up to that rise.
+    correction, change = lock_figures.pulse_correction(lags[0], t, data["v(xcore.vctrl)"], ref[0],
+                                                       rises[0], loop.T_REF)
     return {
         "times": ref, "lags_ui": lags, "vctrl": vctrl, "window": window,
         "slips": lock_figures.slips(ref, div, first_ref),
         "correction": correction, "vctrl_change_mv": change,
+        "wclk_rises": rises, "wclk_rise_delays": rise_delays, "wclk_fall_delays": fall_delays,
+        "decisions": lock_figures.decisions(t, data["v(xcore.vctrl)"], data["v(hi)"],
+                                            data["v(lo)"], rises, loop.T_REF, vdd),
     }
 
 
@@ -150,8 +160,8 @@ def run(corner, setting, fit, cycles, step_ui=loop.STEP_UI):
     folder = corner.folder / "settling"
     spice.run(deck, folder, "settling", timeout=4 * 3600)
     data = spice.read_wrdata(folder / "settling.dat", SAVED)
-    result = analyse(data["time"], data["v(ref)"], data["v(div)"], data["v(xcore.vctrl)"],
-                     corner.vdd, first_ref, setting.n + setting.m / 4, fit.target)
+    result = analyse(data["time"], data, corner.vdd, first_ref, setting.n + setting.m / 4,
+                     fit.target)
     result["wall_s"] = time.time() - started
     return result
 

@@ -1,5 +1,3 @@
-"""Ten reference cycles of the whole transistor loop, started in lock with REF a small known offset late."""
-
 import time
 
 import lock_figures
@@ -9,6 +7,10 @@ import spice
 
 CYCLES = 10
 POWER_CYCLES = 8
+# The run starts three REF cycles before a comparator clock rise (the logic's window count at 13),
+# so the correction is read before the clock moves VCTRL and the power window of the last eight
+# cycles holds the rise. The fall would come after REF rise 11, past the run's end.
+WCLK_RISE = 3
 # The first DIV edge after the held span comes within a DIV period, about one reference period,
 # so a probe of 1.5 reference cycles past the reset holds it. The probe stops at that edge, and
 # when DIV was high as the held span ended, or the ring is slower, the longer probe runs.
@@ -33,8 +35,15 @@ def analyse(t, data, vdd, first_ref, n, m):
     vctrl, vctrl_before = lock_figures.mid_cycle(ref[:-1], t, data["v(xcore.vctrl)"])
     correction, change = lock_figures.early_correction(lags, vctrl, vctrl_before)
     start, stop = ref[-1 - POWER_CYCLES], ref[-1]
+    rises = measure.rising_edges(t, data["v(wclk)"], vdd / 2)
+    falls = measure.falling_edges(t, data["v(wclk)"], vdd / 2)
+    rise_delays, fall_delays = lock_figures.clock_delays(ref, rises, falls, WCLK_RISE, t[-1])
+    decided = lock_figures.decisions(t, data["v(xcore.vctrl)"], data["v(hi)"], data["v(lo)"],
+                                     rises, loop.T_REF, vdd)
     return {
         "times": ref, "lags_ui": lags, "vctrl": vctrl, "counts": counts,
+        "wclk_rises": rises, "wclk_rise_delays": rise_delays, "wclk_fall_delays": fall_delays,
+        "decisions": decided,
         "pattern_error": lock_figures.pattern_error(counts, n, m),
         "slips": lock_figures.slips(ref, div, first_ref),
         "correction": correction, "vctrl_change_mv": change,
@@ -57,7 +66,8 @@ def run(corner, setting, step_ui=loop.STEP_UI):
     first_div = anchor(corner, setting)
     first_ref = first_div + step_ui * loop.T_REF
     stop = first_ref + (CYCLES + 0.5) * loop.T_REF
-    deck = loop.loop_deck(corner, setting, first_ref, first_div - loop.HOLD_SPAN, stop, OPTIONS)
+    deck = loop.loop_deck(corner, setting, first_ref, first_div - loop.HOLD_SPAN, stop, OPTIONS,
+                          wclk_rise=WCLK_RISE)
     folder = corner.folder / "transistor"
     spice.run(deck, folder, "transistor", timeout=4 * 3600)
     data = spice.read_wrdata(folder / "loop.dat", loop.SAVED)

@@ -182,3 +182,119 @@ def test_the_correction_is_read_early_before_a_fast_loop_swings_back():
     sign, change = lock.early_correction(lags, vctrl, 0.700)
     assert sign == 1
     assert change == pytest.approx(-5.0)
+
+
+# COMPARATOR CLOCK
+def clock(ref, first_rise, delay=150e-12, half=lock.CLOCK_HALF):
+    rises = ref[first_rise::2 * half] + delay
+    falls = ref[first_rise + half::2 * half] + delay
+    return rises, falls
+
+
+def test_clock_delays_follow_the_logic_register():
+    ref = reference(40)
+    rises, falls = clock(ref, 2)
+    rise_delays, fall_delays = lock.clock_delays(ref, rises, falls, 2, ref[-1] + T_REF / 2)
+    assert np.allclose(rise_delays, 150e-12) and len(rise_delays) == 3
+    assert np.allclose(fall_delays, 150e-12) and len(fall_delays) == 2
+
+
+def test_a_clock_a_cycle_late_fails():
+    ref = reference(40)
+    rises, falls = clock(ref, 3)
+    with pytest.raises(lock.LockError, match="follow REF rises"):
+        lock.clock_delays(ref, rises, falls, 2, ref[-1] + T_REF / 2)
+
+
+def test_swapped_clock_edges_fail():
+    ref = reference(40)
+    rises, falls = clock(ref, 2)
+    with pytest.raises(lock.LockError):
+        lock.clock_delays(ref, falls, rises, 2, ref[-1] + T_REF / 2)
+
+
+def test_a_missing_clock_rise_fails():
+    ref = reference(40)
+    rises, falls = clock(ref, 0)
+    with pytest.raises(lock.LockError):
+        lock.clock_delays(ref, rises[1:], falls, 0, ref[-1] + T_REF / 2)
+
+
+def test_a_clock_edge_on_the_reference_fall_fails():
+    ref = reference(40)
+    rises, falls = clock(ref, 0, delay=T_REF / 2)
+    with pytest.raises(lock.LockError, match="after its REF rise"):
+        lock.clock_delays(ref, rises, falls, 0, ref[-1] + T_REF / 2)
+
+
+def test_an_edge_due_after_the_run_is_not_asked_for():
+    ref = reference(11)
+    rises, falls = clock(ref, 2)
+    assert len(falls) == 1
+    _, fall_delays = lock.clock_delays(ref, rises, falls[:0], 2, ref[-1] + 1e-9)
+    assert len(fall_delays) == 0
+
+
+# DECISIONS
+def decision_run(vctrl_level, hi_high, lo_high):
+    t = np.arange(0, 400e-9, 1e-10)
+    rise = 200e-9
+    vctrl = np.where(t < rise, vctrl_level, vctrl_level - 0.05)
+    hi = np.where(t > rise + 1e-9, 1.2 * hi_high, 0.0)
+    lo = np.where(t > rise + 1e-9, 1.2 * lo_high, 0.0)
+    return t, vctrl, hi, lo, np.array([rise])
+
+
+def test_decisions_read_vctrl_before_the_kick_and_the_outputs_after():
+    before, hi, lo = lock.decisions(*decision_run(0.75, True, False), T_REF, 1.2)
+    assert before == pytest.approx([0.75])
+    assert hi.tolist() == [True] and lo.tolist() == [False]
+
+
+def test_decisions_past_the_waveform_fail():
+    t, vctrl, hi, lo, _ = decision_run(0.7, False, False)
+    with pytest.raises(lock.LockError):
+        lock.decisions(t, vctrl, hi, lo, np.array([395e-9]), T_REF, 1.2)
+
+
+@pytest.mark.parametrize("vctrl, hi, lo, wrong", [
+    (0.700, False, False, 0), (0.750, True, False, 0), (0.640, False, True, 0),
+    (0.700, True, False, 1), (0.700, False, True, 1), (0.750, False, False, 1),
+    (0.640, True, False, 1), (0.738, False, False, 0), (0.662, False, False, 0)])
+def test_wrong_decisions_are_counted_outside_the_guard(vctrl, hi, lo, wrong):
+    assert lock.wrong_decisions([vctrl], [hi], [lo], 0.665, 0.735) == wrong
+
+
+def test_decision_thresholds_in_the_wrong_order_fail():
+    with pytest.raises(lock.LockError):
+        lock.wrong_decisions([0.7], [False], [False], 0.735, 0.665)
+    with pytest.raises(lock.LockError):
+        lock.wrong_decisions([0.7, 0.7], [False], [False], 0.665, 0.735)
+
+
+# FIRST PULSE
+def pulse_run(step_mv, kick_mv=-50.0):
+    t = np.arange(0, 60e-9, 1e-11)
+    first_ref, rise = 20e-9, 20.3e-9
+    vctrl = 0.7 + step_mv * 1e-3 * ((t > 18e-9) & (t < first_ref)) * (t - 18e-9) / 2e-9
+    vctrl = vctrl + step_mv * 1e-3 * (t >= first_ref) + kick_mv * 1e-3 * (t > rise + 5e-11)
+    return t, vctrl, first_ref, rise
+
+
+def test_the_first_pulse_is_read_before_the_clock_moves_vctrl():
+    t, vctrl, first_ref, rise = pulse_run(-1.5)
+    sign, change = lock.pulse_correction(-0.1, t, vctrl, first_ref, rise, T_REF)
+    assert sign == 1 and change == pytest.approx(-1.5, abs=0.01)
+
+
+def test_a_first_pulse_the_wrong_way_is_read_under_a_kick_the_right_way():
+    t, vctrl, first_ref, rise = pulse_run(1.5)
+    assert lock.pulse_correction(-0.1, t, vctrl, first_ref, rise, T_REF)[0] == -1
+
+
+def test_a_late_divider_or_a_late_read_fails():
+    t, vctrl, first_ref, rise = pulse_run(-1.5)
+    with pytest.raises(lock.LockError):
+        lock.pulse_correction(0.1, t, vctrl, first_ref, rise, T_REF)
+    with pytest.raises(lock.LockError):
+        lock.pulse_correction(-0.1, t, vctrl, first_ref, first_ref + T_REF / 2, T_REF)

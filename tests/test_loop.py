@@ -134,3 +134,54 @@ def test_a_halted_run_stops_before_its_transient():
     lines = loop.transient_lines(35e-12, 40e-9, ["v(div)"], halt=halt)
     assert lines.index(halt) == lines.index("tran 3.5e-11 4e-08 0 3.5e-11") - 1
     assert not any(line.startswith("stop") for line in loop.transient_lines(35e-12, 40e-9, ["v(div)"]))
+
+
+# COMPARATOR CLOCK
+def clock_changes(first_ref, first_rise, stop):
+    lines = loop.comparator_clock(first_ref, first_rise, stop, 1.2)
+    values = [float(x) for x in lines[0].split("pwl(")[1].rstrip(")").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    # the source is turned over by the inverter, so D rises where the source falls
+    return measure_falls(times, levels), measure_rises(times, levels), lines
+
+
+def measure_rises(times, levels):
+    import measure
+    return measure.rising_edges(times, levels, 0.6)
+
+
+def test_the_clock_register_input_changes_at_the_reference_fall_before_each_edge():
+    first_ref = 20e-9
+    d_rises, d_falls, lines = clock_changes(first_ref, 2, first_ref + 40 * loop.T_REF)
+    assert np.allclose(d_rises, first_ref + loop.T_REF * np.array([1.5, 17.5, 33.5]), atol=1e-15)
+    assert np.allclose(d_falls, first_ref + loop.T_REF * np.array([9.5, 25.5]), atol=1e-15)
+    register = [line for line in lines if line.startswith("xlogic_wclk")]
+    assert register == ["xlogic_wclk wclk wclk_n ref_logic wclk_d rstb vdd_drv 0 sg13g2_dfrbp_1"]
+
+
+def test_hi_and_lo_each_load_a_flip_flop_on_the_reference():
+    lines = loop.comparator_clock(20e-9, 0, 100e-9, 1.2)
+    loads = [line.split() for line in lines if line.split()[0] in ("xlogic_hi", "xlogic_lo")]
+    assert [(words[3], words[4], words[-1]) for words in loads] == [
+        ("ref_logic", "hi", "sg13g2_dfrbp_1"), ("ref_logic", "lo", "sg13g2_dfrbp_1")]
+
+
+def test_a_held_reference_holds_the_clock_low():
+    lines = loop.comparator_clock(None, 0, 100e-9, 1.2)
+    assert lines[0] == "vwclk wclk_src 0 1.2"
+
+
+def test_a_clock_rise_before_the_run_fails():
+    with pytest.raises(loop.BenchError):
+        loop.comparator_clock(20e-9, -1, 100e-9, 1.2)
+
+
+def test_the_loop_no_longer_ties_the_clock():
+    setting = loop.Setting(43, 0.699, icp=2)
+
+    class Held:
+        vdd = 1.2
+
+    lines = loop.loop_sources(Held(), setting, 20e-9, 15e-9, 100e-9)
+    assert not any(line.startswith("rset_wclk") for line in lines)
+    assert sum(line.split()[1:2] == ["wclk"] for line in lines) == 1

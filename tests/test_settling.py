@@ -55,11 +55,16 @@ def test_a_settled_run_reads_its_window_and_correction():
         return np.interp(t, times, levels)
 
     vctrl = 0.7 - 3e-3 * (t > first_ref)
-    result = settling.analyse(t, square(refs, period / 2), square(divs, 3.5e-9), vctrl, 1.2,
-                              first_ref, 11.25, 562.5e6)
+    data = {"v(ref)": square(refs, period / 2), "v(div)": square(divs, 3.5e-9),
+            "v(xcore.vctrl)": vctrl, "v(wclk)": square(refs[::16] + 2e-10, 8 * period),
+            "v(hi)": np.zeros_like(t), "v(lo)": square(refs[:1] + 1e-9, 100e-9)}
+    result = settling.analyse(t, data, 1.2, first_ref, 11.25, 562.5e6)
     assert result["lags_ui"][0] == pytest.approx(-0.1, abs=1e-4)
     assert result["window"]["ppm"] == pytest.approx(0, abs=0.1)
     assert result["window"]["spread_ui"] == pytest.approx(0, abs=1e-4)
     assert result["window"]["mean_ui"] == pytest.approx(0.004, abs=1e-4)
     assert result["correction"] == 1
     assert result["slips"] == 0
+    assert len(result["wclk_rise_delays"]) == 3 and len(result["wclk_fall_delays"]) == 3
+    assert result["wclk_rise_delays"] == pytest.approx(2e-10, abs=1e-12)
+    assert result["decisions"][2].tolist() == [True, False, False]

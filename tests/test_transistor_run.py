@@ -20,10 +20,12 @@ def square(rises, high, t):
     return np.interp(t, times, levels)
 
 
-def run_data(ratio=11.25, vctrl_step=-2e-3, supply_ma=3.0):
-    t = np.arange(0, 260e-9, 2e-12)
+def run_data(ratio=11.25, vctrl_step=-2e-3, supply_ma=3.0, wclk_rise=transistor_run.WCLK_RISE):
+    # the run ends half a cycle after its eleventh REF rise
+    t = np.arange(0, 240e-9, 2e-12)
     first_ref = 30e-9
     refs = first_ref + T_REF * np.arange(11)
+    wclk = 0.15e-9 + refs[wclk_rise]
     divs = first_ref - 0.1 * T_REF + ratio * T_RING * np.arange(12)
     ring = 0.3 * T_RING + T_RING * np.arange(int(260e-9 / T_RING))
     data = {
@@ -31,6 +33,9 @@ def run_data(ratio=11.25, vctrl_step=-2e-3, supply_ma=3.0):
         "v(div)": square(divs, 2 * T_RING, t),
         "v(spine5)": square(ring, T_RING / 2, t),
         "v(xcore.vctrl)": 0.7 + vctrl_step * (t > first_ref),
+        "v(wclk)": square([wclk], 8 * T_REF, t),
+        "v(hi)": square([wclk + 1e-9], T_REF, t),
+        "v(lo)": np.zeros_like(t),
         "i(vdd)": np.full_like(t, -supply_ma * 1e-3),
     }
     return t, data, first_ref
@@ -47,6 +52,23 @@ def test_a_loop_in_lock_reads_right():
     assert result["vctrl_change_mv"] == pytest.approx(-2.0)
     assert result["slips"] == 0
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-6)
+    assert result["wclk_rise_delays"] == pytest.approx([0.15e-9], abs=1e-12)
+    assert len(result["wclk_fall_delays"]) == 0
+    vctrl, hi, lo = result["decisions"]
+    assert vctrl == pytest.approx([0.698]) and hi.tolist() == [True] and lo.tolist() == [False]
+
+
+def test_a_comparator_clock_that_never_rises_fails():
+    t, data, first_ref = run_data()
+    data["v(wclk)"] = np.zeros_like(t)
+    with pytest.raises(transistor_run.lock_figures.LockError):
+        transistor_run.analyse(t, data, VDD, first_ref, 11, 1)
+
+
+def test_a_comparator_clock_a_cycle_early_fails():
+    t, data, first_ref = run_data(wclk_rise=transistor_run.WCLK_RISE - 1)
+    with pytest.raises(transistor_run.lock_figures.LockError):
+        transistor_run.analyse(t, data, VDD, first_ref, 11, 1)
 
 
 def test_a_correction_the_wrong_way_is_read():
