@@ -50,9 +50,9 @@ def correction_text(result, span):
 
 
 def print_comparator(run, result, levels):
-    rises, falls = result["wclk_rise_delays"], result["wclk_fall_delays"]
-    print(f"{run}: WCLK rose {len(rises)} and fell {len(falls)} times, each after its REF rise, "
-          f"by {rises.mean() * 1e12:.0f} ps rising and {falls.mean() * 1e12:.0f} ps falling")
+    delays = [f"{len(edges)} times, {edges.mean() * 1e12:.0f} ps after its REF rises" if len(edges)
+              else "no time" for edges in (result["wclk_rise_delays"], result["wclk_fall_delays"])]
+    print(f"{run}: WCLK rose {delays[0]}, and fell {delays[1]}")
     print(f"{run}: comparator decisions, VCTRL half a cycle before the WCLK rise against "
           f"VLO {levels[0]:.4f} V and VHI {levels[2]:.4f} V")
     print("  time_us  vctrl_v  HI LO")
