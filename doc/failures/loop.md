@@ -76,3 +76,40 @@ stalls, as the osc bench found.
   osc bench (`osc.kicked` with the core's instance prefix). The probe at ff then converges and
   gives a DIV gap of 0.983 UI with the loop held (hand run of `loop.probe` at band 17 and
   0.737 V).
+
+## Settling run's correction read taken by the comparator kick
+
+With the comparator clock running as the logic runs it, WCLK first rises just after the first
+REF edge of the settling run. The present comparator then pulls VCTRL down by about 38 mV within
+a nanosecond, so VCTRL read half a period after the second REF edge had moved -39.4 mV against
+the pump's -1.5 mV (tt). For the bench's step, with DIV early, a fall is the right way, so the
+check would have passed whatever the pump did.
+
+- The settling run now reads its correction from half a period before the first REF edge to the
+  first WCLK rise, which holds the first pump pulse and none of the clock's kick. The ten-cycle
+  run starts three REF cycles before a WCLK rise and keeps its two-cycle read.
+
+## Output count moved by the comparator clock's fall
+
+The first ten-cycle run with the comparator clock put its rise after REF rise 2 and its fall
+after REF rise 10, inside the run's last half cycle. The fall lifted VCTRL by 64 mV, the ring's
+period fell from 1.78 to 1.45 ns within a cycle, and the spine edge that had sat 30 ps after a
+DIV edge moved 11 ps before it. The last period then counted 12 output cycles where 11 were due,
+and the count check failed (45, 45, 45, 45, 45, 45 and 46 cycles in four periods). The divider
+had counted right; the spine and the selected tap are a fixed number of quarter periods apart,
+and that time shrinks with the period.
+
+- The run now starts three REF cycles before the WCLK rise, so the fall comes after the run's
+  end. A kick of this size can still move a spine edge across a DIV edge that sits within a few
+  tens of picoseconds of it, which the comparator with isolated inputs removes.
+
+## Comparator kick against the model
+
+With the present dravik_wcomp clocked in the loop, each WCLK rise pulls VCTRL down about 53 mV and
+each fall lifts it about 64 mV, since the input pairs' gate charge comes from the filter. At tt
+the settling run's phase error then swings over 0.60 UI in its last 32 cycles (0.0005 UI with the
+clock held), and the ten-cycle run moves from -0.07 to +0.40 UI in the five cycles after the
+rise. The model carries no kick, so model_error_pct reads 378 %.
+
+- The comparator is being redesigned with its inputs isolated from the latch (design review,
+  finding 16). Row model_agreement stands in signoff/pending until then.
