@@ -8,8 +8,11 @@ signoff gives. Every figure says which run made it.
 
 | Run | Transistors | Behavioural | Length | Figures |
 |---|---|---|---|---|
-| settling | bias, detector, pump, filter, regulator, the core's wire loads | ring, selector, counter and output buffer, fitted at the corner | until the model's residual is under 1 % of the step, then 32 cycles | lock_ppm, spread, drift, slips, correction, model_error_pct |
+| settling | bias, detector, pump, filter, regulator, window comparators, the core's wire loads | ring, selector, counter and output buffer, fitted at the corner | until the model's residual is under 1 % of the step, then 32 cycles | lock_ppm, spread, drift, slips, correction, model_error_pct |
 | transistor | every block (`top/dravik_core.spice` and the 1 pF spine) | none | ten reference cycles from lock | cycles per DIV period, correction, slips, power_mw |
+
+In both runs, and in the whole transistor loop, the window comparators are clocked as the logic
+clocks them, and the logic's flip-flops sample HI and LO (see Comparator clock below).
 
 The whole transistor loop stays as `make loop-full CORNER=tt`, outside CI.
 
@@ -73,7 +76,11 @@ The last 32 reference cycles give lock_ppm, the output frequency error against 5
 times the DIV frequency), the spread of the phase error and its drift between the window's two
 halves. The bench fails on a slip, which is any change of the REF count minus the DIV count read
 half a period after each REF edge, and on a correction of the wrong sign, which is VCTRL moving
-the way that grows the first phase error, read half a period after the second REF edge.
+the way that grows the first phase error. The comparator clock first rises just after the first
+REF edge, and the present comparator then moves VCTRL by tens of millivolts, far more than the
+pump does in a cycle. The settling run therefore reads its correction as the first pump pulse,
+from half a period before the first REF edge to the first WCLK rise, when the pulse of a DIV
+edge that leads has all but ended and the clock has not yet moved VCTRL.
 
 model_error_pct is the largest difference between the model's and the run's responses to the same
 step, as a share of the step. Each response is taken about the mean of its last 32 cycles, since
@@ -89,15 +96,51 @@ span ended, or the probe saw no edge, a probe of three reference cycles runs ins
 reference cycles. Probe and run both use reltol 3e-3 and find their operating point by
 source stepping at once (see CPU time below). The output cycles at the end of the spine
 between DIV edges must follow N + m/4: each period N or N + 1 cycles, and every four in a row
-4N + m (three periods of 11 and one of 12 for 11.25). The correction is read as in the settling
-run. power_mw is the mean supply power over the last eight cycles. The frequency monitor is not
-built yet, so that figure leaves it out.
+4N + m (three periods of 11 and one of 12 for 11.25). The correction is VCTRL's move from half a
+period before the first REF edge to half a period after the second. power_mw is the mean supply
+power over the last eight cycles. The frequency monitor is not built yet, so that figure leaves
+it out.
+
+The run starts at the logic's window count 13, an arbitrary point of the comparator period, so
+WCLK is low and rises one flip-flop delay after the fourth REF edge (REF rise 3). The correction
+is read before that rise. The count pattern and the phase error of the last seven cycles, and
+power_mw, whose eight cycles hold the rise and seven cycles of the clock's high half, include the
+comparators' decision and its kick. The clock's fall would come after REF rise 11, past the run's
+end.
+
+## Comparator clock
+
+The logic raises its wcomp_clk register on the first REF rise after it releases PRESET and turns
+it over every eight REF rises, so WCLK is high for 160 ns and low for 160 ns with each edge one
+flip-flop delay after a REF rise. The benches make WCLK the same way:
+
+- WCLK is the output of a kit flip-flop (sg13g2_dfrbp_1) clocked by REF, into the core's 20 fF
+  wire on its WCLK port. Its D comes from a source through a kit inverter and changes at the REF
+  fall before each edge. The flip-flop's reset is RSTB, so WCLK is low as each run starts.
+- HI and LO each drive the D input of a kit flip-flop clocked by REF, the logic's first
+  synchroniser stage, behind the core's 20 fF wires.
+- The three flip-flops take their clock from a second kit inverter on REF's source, as the
+  logic's clock tree does, so REF into the detector carries no extra load.
+- The flip-flops and their inverters run from the drivers' supply, outside power_mw, since they
+  are the logic's.
+
+In the settling run and the whole transistor loop, WCLK first rises after the first REF edge of
+the run, which is where the logic releases the loop. The ten-cycle run starts at the window
+count given above. With REF held, as in the probes, WCLK stays low. The settling and ten-cycle
+runs check from their own waveforms that WCLK rose and fell after exactly the REF rises that the
+logic's register gives, each within a quarter period of its REF rise, and fail otherwise.
+
+The bench prints each decision with VCTRL half a period before the WCLK rise, HI and LO half a
+period after it, and the number of decisions that disagree with VCTRL's place against the
+ladder's VLO and VHI by more than the comparator's 5 mV offset budget (settling_wrong_decisions,
+transistor_wrong_decisions). These figures are for the record. The comparator's own rows judge it
+on bench wcomp.
 
 ## Results
 
-Every figure is from the schematic, at tt (1.2 V, 27 °C), ss (1.14 V, 125 °C) and ff (1.26 V,
--40 °C), made by `signoff sim signoff/dravik.toml loop --corner CORNER` on the circuits of
-commit 4ccc3e2. The fit figures come from the transistor runs on the osc bench's circuit and the
+Every figure in the first table is from the schematic with WCLK held low, at tt (1.2 V, 27 °C),
+ss (1.14 V, 125 °C) and ff (1.26 V, -40 °C), made by `signoff sim signoff/dravik.toml loop
+--corner CORNER` on the circuits of commit 4ccc3e2. The fit figures come from the transistor runs on the osc bench's circuit and the
 block runs, the others from the run named.
 
 | Figure | Run | tt | ss | ff |
@@ -131,9 +174,48 @@ time on a machine shared with other simulations, with the two runs of each bench
 `make loop` runs the bench at tt into `build/loop_tt/` and draws the settling run's lock transient
 (`doc/lock_tt.png`) and the model's step response against it (`doc/model_step_tt.png`) from that
 folder's `phase_error.csv`, with `scripts/plot_lock.py` and `scripts/plot_model_step.py`. The two
-plots are from an earlier run and were not drawn again.
+plots were drawn by `make loop` on commit 05466f1, with the comparator clock running.
+
+### With the comparator clock running
+
+With the comparators clocked as the logic clocks them, on the present dravik_wcomp, `signoff sim
+signoff/dravik.toml loop --corner tt` on commit cec1ea1 gives the figures below (schematic, tt,
+1.2 V, 27 °C). The band, the fit and the pump setting are those of the first table. The
+comparator's kick is the whole change: VCTRL falls about 53 mV at each WCLK rise and rises about
+64 mV at each fall, and the model carries neither.
+
+| Figure | Run | WCLK held low (4ccc3e2) | WCLK running (cec1ea1) |
+|---|---|---|---|
+| lock_ppm | settling | 16.2 | 6.87 |
+| Phase error spread over the window | settling | 0.00052 UI | 0.604 UI |
+| Drift between the window's halves | settling | -0.00029 UI | -0.00015 UI |
+| Slips | settling | 0 | 0 |
+| Correction | settling | right, -3.03 mV in two cycles | right, -1.53 mV in the first pulse |
+| model_error_pct | settling and model | 1.86 % | 378 % |
+| VCTRL before each decision | settling | | 0.6990 V, then 0.6936 to 0.6937 V |
+| HI and LO of each decision | settling | | 1 and 0 in all ten, HI wrong in all ten |
+| WCLK after its REF rise | settling, transistor | | 281 ps, 286 ps |
+| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | 11 11 12 11 11 11 12 11 11 11 |
+| Correction, two cycles | transistor | right, -3.01 mV | right, -3.00 mV |
+| VCTRL half a cycle after the WCLK rise | transistor | | 0.6423 V, from 0.6953 V |
+| Largest phase error, error after ten cycles | transistor | 0.10 UI, +0.0059 UI | +0.405 UI, +0.384 UI |
+| power_mw (no frequency monitor yet) | transistor | 4.060 | 3.908 |
+| Bench CPU time | | 677 s | 949 s |
+
+The loop holds lock through the kicks, with no slip, but its phase error swings by 0.6 UI in each
+comparator period, so row model_agreement is missed until the comparator with isolated inputs
+lands. lock_ppm stays within its row, since the window of 32 cycles holds exactly two comparator
+periods and the phase that each kick takes is returned within its period. The lower power comes
+mostly from the lower VCTRL, and so the lower ring current, after the WCLK rise.
 
 ## CPU time
+
+With the comparator clock running, the bench took 949 CPU seconds at tt (the run of the second
+results table). The settling run took 103,243 Newton iterations, 12 % more than with the clock
+held, for the comparators' decisions and the kicks that follow them, and 396 s. The transistor
+run took 30,760 iterations, as before, and 264 s. The three flip-flops and two inverters of the
+logic add 108 devices to each run, which costs in every iteration, the more so in the settling
+run, whose other transistors are fewer. The figures below are with the clock held low.
 
 The bench took 920 to 1030 CPU seconds a corner. We cut the runs that measured more than their
 figures need and checked each cut against the run it replaced. The settling run kept its deck
@@ -271,3 +353,11 @@ bench's circuit and the characterisation's decks, so cuts there reach this bench
   transistor run has it.
 - The stand-in draws the ring's mean current, without its ripple at the ring's rate.
 - The supply capacitance is the small-signal value at the ring's balanced point.
+- The settling run's correction is read over the first pump pulse alone, which holds the whole
+  pulse only while DIV leads REF, as it does after the bench's step. A run whose DIV lags at the
+  start fails that read.
+- The ten-cycle run counts output cycles at the spine. A kick as large as the present
+  comparator's can move a spine edge across a DIV edge that sits within a few tens of
+  picoseconds of it (doc/failures/loop.md), so its WCLK fall is kept past the run's end.
+- The whole transistor loop (`make loop-full`) clocks the comparators as the settling run does,
+  but its runs in the note on its CPU time were made with WCLK held low.
