@@ -67,22 +67,64 @@ XMAO DUMP AX VDD VDD sg13_lv_pmos w=2u l=1u ; same as XMAL
 XMAT ATAIL NA VSS VSS sg13_lv_nmos w=1.5u l=2u m=2 ; tail at twice the pump current
 XCDUMP DUMP VSS cap_cmim w=12u l=12u ; 0.2 pF dominant pole of the buffer
 
-* PRESET DECODE
+* LEVEL DECODE
+* The selects alone pick the tap, so the buffer's input already sits on it when PRESET rises.
 * Code 3 selects VHI, as code 2 does.
 XIS1 SEL1B VSET_SEL1 VDD VSS sg13g2_inv_1
 XIS0 SEL0B VSET_SEL0 VDD VSS sg13g2_inv_1
-XNLO LOB PRESET SEL1B SEL0B VDD VSS sg13g2_nand3_1
-XNPRE PREB PRESET SEL1B VSET_SEL0 VDD VSS sg13g2_nand3_1
-XNHI HIB PRESET VSET_SEL1 VDD VSS sg13g2_nand2_1
+XNLO LOB SEL1B SEL0B VDD VSS sg13g2_nand2_1
+XNPRE PREB SEL1B VSET_SEL0 VDD VSS sg13g2_nand2_1
 XILO LO LOB VDD VSS sg13g2_inv_1
 XIPRE PRE PREB VDD VSS sg13g2_inv_1
-XIHI HI HIB VDD VSS sg13g2_inv_1
 
-* PRESET SWITCHES
-XMLN VCTRL LO VLO VSS sg13_lv_nmos w=4u l=0.13u ; wide, neither device has much drive at 0.7 V
-XMLP VCTRL LOB VLO VDD sg13_lv_pmos w=4u l=0.13u
-XMPN VCTRL PRE VPRE VSS sg13_lv_nmos w=4u l=0.13u
-XMPP VCTRL PREB VPRE VDD sg13_lv_pmos w=4u l=0.13u
-XMHN VCTRL HI VHI VSS sg13_lv_nmos w=4u l=0.13u
-XMHP VCTRL HIB VHI VDD sg13_lv_pmos w=4u l=0.13u
+* LEVEL SWITCHES
+* The ladder sees only these switches and the buffer's gate, so no charging current drags a tap.
+XMLN BIN LO VLO VSS sg13_lv_nmos w=0.5u l=0.13u ; charges only a gate, small for low kick into the tap
+XMLP BIN LOB VLO VDD sg13_lv_pmos w=0.5u l=0.13u
+XMPN BIN PRE VPRE VSS sg13_lv_nmos w=0.5u l=0.13u
+XMPP BIN PREB VPRE VDD sg13_lv_pmos w=0.5u l=0.13u
+XMHN BIN VSET_SEL1 VHI VSS sg13_lv_nmos w=0.5u l=0.13u
+XMHP BIN SEL1B VHI VDD sg13_lv_pmos w=0.5u l=0.13u
+Cbin BIN VSS 5f ; input line from the three switches, 25 um
+
+* PRESET TIMING
+* The output switch and the feedback from VCTRL open one and two gate delays after PRESET
+* falls, and the feedback from the buffer's own output closes after that.
+XIPA PRB PRESET VDD VSS sg13g2_inv_1
+XIPB PRD PRB VDD VSS sg13g2_inv_1
+XIPC OWNB PRD VDD VSS sg13g2_inv_1
+XIPD OWN OWNB VDD VSS sg13g2_inv_1
+
+* PRESET BUFFER BIAS
+* A stacked diode gives the sink's cascode gate, so the sink's lower device sits at the diode's
+* drain voltage and copies the leg whatever VCTRL.
+XMBP BC IB VDD VDD sg13_lv_pmos w=4u l=8u m=5 ; 1.22 uA, same unit as the pump legs
+XMBC BC BC BN VSS sg13_lv_nmos w=2u l=1u ; cascode diode
+XMBN BN BN VSS VSS sg13_lv_nmos w=2u l=8u ; unit of the buffer's mirrors, long against DIBL
+
+* PRESET BUFFER
+* Two-stage unity-gain amplifier. While PRESET is high its loop runs through the output switch
+* to VCTRL, so the switch's resistance leaves no error, and one buffer sets all three levels, so
+* its offset cancels in VHI - VLO. Outside the preset it follows the tap on its own output, so
+* the open switches see only the drift window across them and release moves nothing inside it.
+XMIT BT BN VSS VSS sg13_lv_nmos w=2u l=8u m=2 ; tail, 2.44 uA
+XMIF BD FB BT VSS sg13_lv_nmos w=8u l=4u ; feedback input, weak inversion so its tail keeps headroom at VLO
+XMII BX BIN BT VSS sg13_lv_nmos w=8u l=4u ; same as XMIF
+XMLD BD BD VDD VDD sg13_lv_pmos w=8u l=2u ; mirror load, wide so the input pair keeps its drain voltage at VHI, ss and 125 C
+XMLX BX BD VDD VDD sg13_lv_pmos w=8u l=2u ; same as XMLD
+XMOP BOUT BX VDD VDD sg13_lv_pmos w=8u l=2u m=10 ; 12 uA at the load's density, so no systematic offset
+XMONC BOUT BC BS VSS sg13_lv_nmos w=2u l=1u m=10 ; sink cascode, same as XMBC
+XMON BS BN VSS VSS sg13_lv_nmos w=2u l=8u m=10 ; 12 uA sink, above the 7.4 uA that a full window step draws
+XCC BOUT BX cap_cmim w=26u l=26u ; 1 pF Miller capacitor, 2.9 MHz crossing against the 5 pF load pole
+
+* FEEDBACK SELECT
+XMFVN FB PRD VCTRL VSS sg13_lv_nmos w=0.5u l=0.13u ; drives only a gate
+XMFVP FB PRB VCTRL VDD sg13_lv_pmos w=0.5u l=0.13u
+XMFON FB OWNB BOUT VSS sg13_lv_nmos w=0.5u l=0.13u
+XMFOP FB OWN BOUT VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* OUTPUT SWITCH
+XMSON VCTRL PRD BOUT VSS sg13_lv_nmos w=4u l=0.13u ; wide, inside the buffer's loop
+XMSOP VCTRL PRB BOUT VDD sg13_lv_pmos w=4u l=0.13u
+Cbout BOUT VSS 5f ; buffer output to the switch, 25 um
 .ends dravik_cp

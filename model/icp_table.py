@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Pump settings and the gain-count thresholds that choose among them."""
 
 import argparse
 import math
@@ -12,8 +11,10 @@ INCLUDE = ROOT / "rtl" / "dravik_icp_table.svh"
 
 F_REF = 50e6
 GAIN_CYCLES = 1024
-# REF cycles from a change of the preset level to the start of a gain count
-LEVEL_SETTLE_CYCLES = 64
+# REF cycles from a change of the preset level to the start of a gain count. The preset buffer
+# brings VCTRL within 0.5 % of the window in 2.9 us at worst (ss, 125 C, bench cp_preset), and
+# 256 cycles give 5.12 us.
+LEVEL_SETTLE_CYCLES = 256
 RATIOS = [(n, m) for n in range(9, 13) for m in range(4) if n + m / 4 <= 12]
 
 # DESIGN VALUE
@@ -123,7 +124,7 @@ def include_text():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Pump settings and the gain-count thresholds.")
     parser.add_argument("--out", default=str(INCLUDE))
     args = parser.parse_args(argv)
     Path(args.out).write_text(include_text())

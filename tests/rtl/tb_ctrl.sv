@@ -64,6 +64,18 @@ module tb_ctrl;
         step_gain = $itor(dut.gain_delta) * (1024.0 / count) ** 3;
     endfunction
 
+    // The estimator's own arithmetic: three floored divisions, each clamped to 12 bits. Each floor
+    // can lose up to one count before the next multiplies it, so at the bench's 1.18 ratio the
+    // real-valued product above can sit 3.6 counts away.
+    function automatic int floored_gain(input logic up);
+        int count;
+        int value;
+        count = up ? dut.count_hi : dut.count_lo;
+        value = dut.gain_delta;
+        repeat (3) value = (value * 1024 / count > 4095) ? 4095 : value * 1024 / count;
+        floored_gain = value;
+    endfunction
+
     task automatic read(input logic [3:0] address, output logic [7:0] value);
         @(negedge ref_clk);
         addr = address;
@@ -179,8 +191,8 @@ module tb_ctrl;
         check(pulses == 160, "comparator clock runs");
 
         // DRIFT TRACKING
-        check(($itor(dut.gain_up) - step_gain(1'b1, 0)) ** 2 <= 9.0, "drift: gain estimate for a step up");
-        check(($itor(dut.gain_down) - step_gain(1'b0, 0)) ** 2 <= 9.0, "drift: gain estimate for a step down");
+        check(dut.gain_up == floored_gain(1'b1), "drift: gain estimate for a step up");
+        check(dut.gain_down == floored_gain(1'b0), "drift: gain estimate for a step down");
         band_locked = band;
         icp_locked = icp;
         @(negedge wcomp_clk);
