@@ -1,7 +1,9 @@
+import math
 import subprocess
 from pathlib import Path
 
 import pytest
+from deck_control import run_figures
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
@@ -107,3 +109,117 @@ def test_bias_design_currents_follow_the_table():
                 if text.startswith("compose design values"))
     currents = [float(word) * 1e6 for word in line.split()[3:]]
     assert currents == pytest.approx(list(icp_table.SETTINGS_UA), rel=1e-5)
+
+
+# PRESET SPAN
+SPAN_FIGURES = ["preset_span_pct", "preset_lo_start_pct", "preset_hi_start_pct",
+                "preset_settle_lo_us", "preset_settle_hi_us", "preset_settle_pre_us",
+                "preset_settle_us", "preset_release_mv", "preset_release_peak_mv",
+                "preset_window_mv"]
+
+
+def span_section():
+    lines = (BENCHES / "cp_preset.sp").read_text().splitlines()
+    start = lines.index("* SPAN RUN")
+    return "\n".join(lines[start:lines.index(".endc")])
+
+
+def run_span(tmp_path, offset_lo=0.0, offset_hi=0.0, tau_lo=0.5e-6, tau_hi=0.5e-6, kick=0.0,
+             sources=("vrefs", "vdivs", "vsel1s", "vsel0s", "vpresets")):
+    """The span run around a preset that settles exponentially on each selected level.
+
+    Each level is the ladder's plus its OFFSET, reached with time constant TAU from the
+    selects' inverted codes, and held once PRESET falls. KICK volts across 1 pF into the 1 nF
+    on VCTRL at the release moves VCTRL by KICK/1001.
+    """
+    drives = {
+        "vrefs": "vrefs refs 0 pulse(1.2 0 5n 100p 100p 9.9n 20n)",
+        "vdivs": "vdivs divs 0 pulse(1.2 0 7n 100p 100p 11.264n 22.727n)",
+        "vsel1s": "vsel1s sel1s 0 pwl(0 1.2 1 1.2)",
+        "vsel0s": "vsel0s sel0s 0 pwl(0 1.2 1 1.2)",
+        "vpresets": "vpresets presets 0 pwl(0 0 1 0)",
+    }
+    netlist = "\n".join(drives[name] for name in sources)
+    deck = f"""behavioural preset
+.param vdd=1.2
+.csparam vddc={{vdd}}
+{netlist}
+rrefs refs 0 1k
+rdivs divs 0 1k
+vlo vlo 0 0.665
+vpre vpre 0 0.700
+vhi vhi 0 0.735
+bsel1 sel1 0 v = v(sel1s) < 0.6
+bsel0 sel0 0 v = v(sel0s) < 0.6
+bheld held 0 v = v(presets) < 0.6
+btarget target 0 v = v(sel1) > 0.5 ? v(vhi) + {offset_hi} : (v(sel0) > 0.5 ? v(vpre) : v(vlo) + {offset_lo})
+btau tau 0 v = v(sel1) > 0.5 ? {tau_hi} : (v(sel0) > 0.5 ? {tau_lo} : {tau_lo})
+bpreset 0 vctrl i = v(held)*(v(target) - v(vctrl))*1n/v(tau)
+cctrl vctrl 0 1n
+bkick kick 0 v = {kick}*(v(presets) > 0.6)
+ckick kick vctrl 1p
+.ic v(vctrl)=0.700
+.control
+{span_section()}
+.endc
+.end
+"""
+    return run_figures(tmp_path, deck, SPAN_FIGURES, "span.sp")
+
+
+def test_span_error_known_answer(tmp_path):
+    found = run_span(tmp_path, offset_hi=0.7e-3)
+    assert found["preset_span_pct"] == pytest.approx(1.0, rel=0.01)
+    assert found["preset_hi_start_pct"] == pytest.approx(1.0, rel=0.01)
+    assert found["preset_lo_start_pct"] == pytest.approx(0.0, abs=0.01)
+    assert found["preset_window_mv"] == pytest.approx(70.0, rel=1e-6)
+
+
+def test_span_error_sign_follows_the_low_level(tmp_path):
+    found = run_span(tmp_path, offset_lo=0.7e-3)
+    assert found["preset_span_pct"] == pytest.approx(-1.0, rel=0.01)
+    assert found["preset_lo_start_pct"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_span_common_offset_cancels(tmp_path):
+    found = run_span(tmp_path, offset_lo=0.7e-3, offset_hi=0.7e-3)
+    assert found["preset_span_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+# A step of S settles into the 0.35 mV band after tau ln(S/0.35 mV): 35 mV from VPRE to VLO,
+# 70 mV from VLO to VHI and 35 mV back to VPRE. Time points are at most 20 ns apart.
+@pytest.mark.parametrize("tau_lo, tau_hi, worst", [(0.5e-6, 0.25e-6, "lo"), (0.25e-6, 0.5e-6, "hi")])
+def test_settle_times_and_the_worst_in_both_orders(tmp_path, tau_lo, tau_hi, worst):
+    found = run_span(tmp_path, tau_lo=tau_lo, tau_hi=tau_hi)
+    settle_lo = tau_lo * math.log(100) * 1e6
+    settle_hi = tau_hi * math.log(200) * 1e6
+    assert found["preset_settle_lo_us"] == pytest.approx(settle_lo, abs=0.03)
+    assert found["preset_settle_hi_us"] == pytest.approx(settle_hi, abs=0.03)
+    assert found["preset_settle_pre_us"] == pytest.approx(tau_lo * math.log(100) * 1e6, abs=0.03)
+    expected = {"lo": settle_lo, "hi": settle_hi}[worst]
+    assert found["preset_settle_us"] == pytest.approx(expected, abs=0.03)
+
+
+@pytest.mark.parametrize("kick", [1.2, -1.2])
+def test_release_step_known_answer(tmp_path, kick):
+    found = run_span(tmp_path, kick=kick)
+    assert found["preset_release_mv"] == pytest.approx(kick / 1001 * 1e3, rel=0.01)
+    assert found["preset_release_peak_mv"] == pytest.approx(abs(kick) / 1001 * 1e3, rel=0.01)
+
+
+def test_span_fails_without_a_select_source(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_span(tmp_path, sources=("vrefs", "vdivs", "vsel1s", "vpresets"))
+
+
+def test_span_timing_follows_the_logic():
+    import re
+    import sys
+    sys.path.insert(0, str(BENCHES.parent / "model"))
+    import icp_table
+    text = (BENCHES / "cp_preset.sp").read_text()
+    rtl = (BENCHES.parent / "rtl" / "dravik_ctrl.sv").read_text()
+    release = int(re.search(r"RELEASE_SETTLE\s*=\s*(\d+);", rtl).group(1))
+    assert f"let level_settle = {icp_table.LEVEL_SETTLE_CYCLES}" in text
+    assert f"let count_cycles = {icp_table.GAIN_CYCLES}" in text
+    assert f"let release_settle = {release}" in text
