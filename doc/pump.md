@@ -91,19 +91,91 @@ tt at 125 °C and N = 12 (1.109, setting 3, two counts below a threshold) and ss
 - The survey is on the schematic ring. The extracted ring runs slower, and its gain spread must be
   measured again before the thresholds are trusted, because the spread leaves little room.
 
+## Preset
+
+While PRESET is high a unity-gain buffer holds VCTRL at the ladder tap that VSET_SEL selects (VLO, VPRE
+or VHI). The tap reaches the buffer's input through small transmission gates, so the ladder sees only
+those switches and one gate and no charging current drags a tap. The buffer drives VCTRL through a wide
+transmission gate and takes its feedback from VCTRL itself through a small one, so the switch's
+resistance leaves no error. One buffer serves all three levels, so its offset cancels in VHI − VLO,
+which is what the gain count reads. C1 still charges through R, but VCTRL is held while it does.
+
+| Part | Devices | Reason |
+|---|---|---|
+| Level switches | three gates of 0.5/0.13 µm pairs, decoded from VSET_SEL alone | charge only the input gate, and the input already sits on the tap when PRESET rises |
+| Bias | 5 pump units (1.22 µA) into a stacked NMOS diode | the upper diode sets the sink's cascode gate |
+| Input stage | NMOS pair 8/4 µm on a 2.44 µA tail, PMOS mirror 8/2 µm | weak inversion keeps the tail in saturation at VLO at ss and -40 °C, and the wide loads keep the pair's drains up at VHI at ss and 125 °C |
+| Output stage | PMOS 10 × 8/2 µm at the load's current density, cascoded NMOS sink of 12.2 µA | no systematic offset, and the sink covers the 7.4 µA that a full-window step draws through R |
+| Compensation | 1 pF MIM from the output to the second stage's gate | about 2.9 MHz crossing, below the 5 pF C2 pole |
+| Output switch | 4/0.13 µm pair | inside the buffer's loop |
+
+The sink's cascode gate comes from the stacked diode, so the sink's lower device sits at the diode's
+drain voltage whatever VCTRL. With a plain mirror the sink ran 40 % above its ratio at VCTRL and the
+buffer's offset was 0.55 mV. The mirrors are 8 µm long for the same reason. The offset is now −0.03 to
++0.13 mV at the three corners and both temperatures (operating point, schematic), and it moves by at most
+0.025 mV across the window.
+
+Four kit inverters time the release. The output switch and the feedback from VCTRL open one and two gate
+delays after PRESET falls, and the feedback from the buffer's own output closes after that. Outside the
+preset the buffer keeps running and follows the selected tap (VPRE in lock) on its own output. The open
+output switch then has only VCTRL's distance from VPRE across it, so it leaks little, and the release
+changes nothing inside the buffer. The buffer draws 15.9 µA throughout, 19 µW at 1.2 V. When PRESET rises
+again, the output node meets VCTRL at whatever distance the loop left it, and the buffer's 1.2 pF
+output shares its charge with C2 before it pulls VCTRL to the new level. The sequencer then waits
+PRESET_CYCLES anyway.
+
+Seen from VCTRL, the preset is the tap plus the offset above, behind an output impedance that is
+inductive rather than resistive (the Miller loop, Cc/(gm1·gm2)). Under C1's exponential charging current
+it reads as −0.22 to −0.52 kΩ from -40 to 125 °C at every corner, which is about 0.2 to 0.5 mH with
+R·C1, so VCTRL runs slightly past the level while C1 charges. A model can take the preset as the level
+with no series resistance, with C1 charging through R alone (time constant R·C1, 0.9 µs at tt).
+
+### Gain count timing
+
+The logic counts 1024 REF cycles at VLO and then at VHI, each after LEVEL_SETTLE cycles at the new
+level, and settles RELEASE_SETTLE cycles at VPRE before PRESET falls. LEVEL_SETTLE is 256 cycles
+(5.12 µs), set in model/icp_table.py, which writes it into rtl/dravik_icp_table.svh. Bench cp_preset runs
+that sequence with the selects and PRESET through kit inverters and the ladder in dravik_bias. It reads
+VCTRL averaged over each count and, from the same run, the ladder's levels at rest before the first
+step. The span error is (VHI count mean − VLO count mean) against VHI − VLO at rest. The settle time is
+the last time after a select change that VCTRL is more than 0.5 % of the window from the ladder's level.
+
+| Corner | Temp (°C) | preset_span (%) | VCTRL at the VLO, VHI count start (% of window) | Worst settle (µs) | preset_hold (mV) | Release step, peak (mV) |
+|---|---|---|---|---|---|---|
+| tt | -40 | −0.003 | 0.044, 0.030 | 1.48 | 0.019 | 0.10, 0.35 |
+| tt | 125 | 0.011 | 0.142, 0.157 | 2.49 | 0.101 | 0.11, 0.34 |
+| ss | -40 | 0.022 | −0.111, −0.065 | 2.15 | 0.029 | 0.26, 0.26 |
+| ss | 125 | 0.018 | 0.051, 0.110 | 2.86 | 0.061 | 0.29, 0.29 |
+| ff | -40 | −0.030 | 0.128, 0.067 | 1.23 | 0.050 | 0.02, 0.37 |
+| ff | 125 | −0.000 | 0.204, 0.185 | 2.10 | 0.135 | 0.03, 0.36 |
+
+Figures from `signoff sim signoff/dravik.toml cp_preset --corner C`, schematic. The slowest settling is
+the step from VLO to VHI at ss and 125 °C (wcs passives), 2.86 µs, so LEVEL_SETTLE has 2.26 µs of
+margin there. The release step is VCTRL 0.5 µs after PRESET falls less VCTRL just before. Most of it is
+what C1 still lags behind VPRE after the 256 cycles of RELEASE_SETTLE (wcs passives at ss), and the
+injection itself leaves 0.02 to 0.03 mV at ff. The peak decays through R into C1 within about 0.1 µs.
+preset_hold now includes the buffer's offset, since it is read against the tap.
+
+PRESET_CYCLES and RELEASE_SETTLE stay at 256. From VCTRL and C1 at 0 V, with the bias already running,
+the buffer brings VCTRL within 2 mV of VPRE in 3.0 µs and within 0.5 % of the window in 5.1 µs at ss
+and 125 °C, and in 1.2 and 2.7 µs at ff and -40 °C (a scratch run of the bench's circuit, schematic).
+The first search count starts 5.44 µs into PRESET_CYCLES, after the bias wait of 2.56 µs, and the
+search resolves about 0.8 % of frequency, some 1.6 mV at the highest band gain. RELEASE_SETTLE leaves C1
+at most 0.29 mV from VPRE when PRESET falls (the release step above).
+
 ## Bench results
 
-Figures from `signoff sim signoff/dravik.toml cp cp_preset --corner C` and `... bias --corner C`,
-schematic, at -40 and 125 °C each.
+Figures from `signoff sim signoff/dravik.toml cp --corner C` and `... bias --corner C`, schematic, at
+-40 and 125 °C each.
 
-| Corner | Temp (°C) | Worst mismatch (%) | At setting, level | preset_hold (mV) | icp_r (mV) |
-|---|---|---|---|---|---|
-| tt | -40 | 0.62 | 0, VHI | 1.5e-5 | 91.6 |
-| tt | 125 | 1.13 | 3, VHI | 8.6e-4 | 93.4 |
-| ss | -40 | 0.32 | 0, VHI | 1.0e-5 | 86.0 |
-| ss | 125 | 0.73 | 2, VHI | 1.7e-3 | 87.5 |
-| ff | -40 | 0.86 | 0, VHI | 2.5e-5 | 97.1 |
-| ff | 125 | 1.44 | 3, VHI | 5.3e-4 | 99.6 |
+| Corner | Temp (°C) | Worst mismatch (%) | At setting, level | icp_r (mV) |
+|---|---|---|---|---|
+| tt | -40 | 0.62 | 0, VHI | 91.6 |
+| tt | 125 | 1.14 | 3, VHI | 93.4 |
+| ss | -40 | 0.32 | 0, VHI | 86.0 |
+| ss | 125 | 0.74 | 2, VHI | 87.5 |
+| ff | -40 | 0.86 | 0, VHI | 97.1 |
+| ff | 125 | 1.45 | 3, VHI | 99.6 |
 
 The mismatch is measured at every setting with VCTRL at VLO, VPRE and VHI, which the deck reads from the
 ladder's operating point, and each pair is taken against its setting's UP current at VPRE. VHI, where
@@ -117,38 +189,19 @@ pump's mirror adds 1.4 %.
 
 The pump's rows come from two benches. Bench cp holds the static pump, whose VCTRL is forced to each
 level of the ladder, and reads the UP and DN currents at every setting from 25 operating points.
-Bench cp_preset runs the pump with its detector and filter for 0.6 µs at each preset level and reads
-the pull from 0.1 to 0.6 µs. REF and DIV come back to the same relative phase every 0.5 µs (25 and 22
-periods), so the window sees each alignment of their edges once. The clock edges set the time step,
-so a 10 ns step limit in place of 1 ns gives the same figures with about a tenth fewer points.
 
-The run once lasted 1.5 µs and read its last 0.5 µs, for fear of a slow pull through R1 onto C1. A
-3.5 µs run of the held pump (code 0, tt, 125 °C, schematic) shows none. Each run starts from the
-operating point with the preset applied, and the offset that the held pump's leakage sets there is
-already the whole pull:
+Bench cp_preset first runs the pump with its detector and filter for 0.6 µs at each preset level and
+reads the pull from 0.1 to 0.6 µs. REF and DIV come back to the same relative phase every 0.5 µs (25
+and 22 periods), so the window sees each alignment of their edges once. The clock edges set the time
+step, and a 10 ns limit between them gives the 1 ns limit's figures. Each run starts from the operating
+point with the preset applied, which is already the settled preset. A pump left running (HOLD tied low
+by hand, setting 1, VLO, tt, 125 °C) pulls VCTRL 16.6 mV off VLO within 1.1 µs: the buffer takes the
+pump's mean current, but each cycle's charge lands on C2 faster than its loop answers.
 
-| Window (µs) | Largest pull (µV) |
-|---|---|
-| 0 to 0.5 | 0.8556 |
-| 0.1 to 0.6 | 0.8556 |
-| 1.0 to 1.5 | 0.8559 |
-| 3.0 to 3.5 | 0.8560 |
+The span run then covers 57 µs of the logic's sequence with REF and DIV held low, since HOLD keeps the
+detector's outputs idle and the hold runs already cover the clocks. Its sources set their first edge
+past the run's end, because a held pulse source still puts a breakpoint at every edge time and kept
+the step near 40 ps. Under a 20 ns ceiling it takes about 3000 time points.
 
-The first 0.1 µs is kept as a margin. A pump left running (HOLD tied low by hand, setting 1, VLO, tt,
-125 °C, schematic) pulls 2.5 mV in the first 0.5 µs and 3.2 mV after 1 µs, as C1 charges through R1.
-The short window reads such a pump about a fifth low, still five times the row's 0.5 mV.
-
-CPU seconds of bench cp_preset at tt, both temperatures, from `signoff sim` runs of the same design
-on the same machine, a few minutes apart:
-
-| Run | CPU s | preset_hold at -40 °C (mV) | at 125 °C (mV) |
-|---|---|---|---|
-| 1.5 µs, window 1.0 to 1.5 µs | 193 | 1.404e-5 | 8.559e-4 |
-| 0.6 µs, window 0.1 to 0.6 µs | 54 | 1.428e-5 | 8.556e-4 |
-
-Started side by side, one ngspice process each, the two took 165 and 81 CPU seconds, the longer
-run finishing alone on a lighter machine. The levels move alike: preset_lo_mv, preset_pre_mv and
-preset_hi_mv change by about 2 % at -40 °C and 0.04 % at 125 °C. At ss the bench now reads 9.9e-6
-and 1.69e-3 mV, and at ff 2.5e-5 and 5.3e-4 mV (-40 and 125 °C). An earlier pair of runs (bench cp
-alone with the preset runs, then benches cp and cp_preset) gave 356 and 178 CPU seconds at tt with
-every figure unchanged.
+At tt the bench takes 118 CPU seconds for both temperatures, about 19 of each for the span run, and at
+ss and ff 137 and 118 (`/usr/bin/time` of `signoff sim`, Intel Xeon at 2.0 GHz).

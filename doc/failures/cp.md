@@ -80,3 +80,46 @@ the row's 5 mV. The row could not tell a working HOLD from a broken one.
 
 - The limit is now 0.5 mV, under 0.3 % of frequency at the highest band gain. The pump with HOLD
   pulls under 0.002 mV at every corner (bench cp_preset).
+
+## The gain count started before the preset had settled
+
+The preset switches tied VCTRL straight to a ladder tap, so C1 charged through R, the switch and the
+tap's own 10 kOhm, and its current dragged the whole ladder. After 64 REF cycles (1.28 µs) VCTRL was
+10.1 mV above VLO at rest at the start of the low count and 19.6 mV below VHI at rest at the start of
+the high one, and it settled only after about 10 µs. The span run of bench cp_preset (tt, 27 °C,
+schematic) read the counted span 3.96 % low with 64 cycles and still 0.55 % low with 256, against pick
+thresholds two counts of about 240 wide.
+
+- VCTRL is now driven by a unity-gain buffer whose input takes the tap through small switches, and
+  LEVEL_SETTLE is 256 cycles. The span error is within 0.03 % at every corner and both temperatures,
+  and the slowest settling is 2.86 µs (ss, 125 °C).
+
+## Preset buffer offset from the sink's drain voltage
+
+The first buffer's 12 uA sink was a plain mirror of a diode at 0.3 V while it worked at VCTRL, about
+0.7 V. The lv NMOS's DIBL in weak inversion put the sink about 40 % above its ratio, the second stage's
+gate moved 11 mV to carry it, and with a first-stage gain of about 21 the buffer's offset was 0.55 mV
+(tt, 27 °C). That is more than the 0.35 mV that the count start allows, and it reads as a pull in row
+preset_hold. Making the devices longer alone brought it to 0.25 mV, and at ss and 125 °C with VCTRL at
+VHI the input pair's drains fell to 0.1 V above the tail, which lifted the offset to 1.1 mV.
+
+- The sink is cascoded from a stacked diode, so its lower device sits at the diode's drain voltage.
+- The mirrors are 8 µm long, and the PMOS loads are 8/2 µm, so the input pair keeps its drain voltage
+  at VHI at ss and 125 °C. The offset is −0.03 to +0.13 mV over the corners.
+
+## Release kicked VCTRL through the feedback device
+
+The first buffer shut down its tail and output stage when PRESET fell. The tail node then rose, and
+the feedback device's gate capacitance to it carried about 2.6 fC onto VCTRL, a 0.5 to 1.5 mV peak on
+C2 at ff and 125 °C. Before that, the Miller capacitor's swing at shutdown also reached VCTRL while
+the output switch was still opening.
+
+- The buffer now stays on outside the preset and follows the tap on its own output, through a second
+  feedback switch that closes after the output switch has opened. Release changes no bias inside it, and
+  the open output switch sees only VCTRL's distance from VPRE. The peak is 0.26 to 0.37 mV.
+
+## A held clock source kept the span run's step at 40 ps
+
+Holding REF and DIV by giving their pulse sources equal levels still left a breakpoint at every edge
+time, and the 57 µs span run took 628 CPU seconds at tt. The held sources now put their first edge
+past the run's end, and the run takes about 19 CPU seconds.
