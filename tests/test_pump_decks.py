@@ -223,3 +223,53 @@ def test_span_timing_follows_the_logic():
     assert f"let level_settle = {icp_table.LEVEL_SETTLE_CYCLES}" in text
     assert f"let count_cycles = {icp_table.GAIN_CYCLES}" in text
     assert f"let release_settle = {release}" in text
+
+
+# PRESET HOLD
+HOLD_FIGURES = ["preset_err_mv", "preset_lo_mv", "preset_pre_mv", "preset_hi_mv"]
+
+
+def run_hold(tmp_path, offsets, levels=("vlo", "vpre", "vhi"), ladder=True):
+    """The hold runs around a preset that sits at LEVELS[code] plus OFFSETS[code] volts."""
+    taps = "vlo vlo 0 0.665\nvpre vpre 0 0.700\nvhi vhi 0 0.735" if ladder else "vlo vlo 0 0.665"
+    lines = (BENCHES / "cp_preset.sp").read_text().splitlines()
+    hold = "\n".join(lines[lines.index(".control"):lines.index("* SPAN RUN")])
+    deck = f"""behavioural hold
+.param vdd=1.2
+.csparam vddc={{vdd}}
+vrefs refs 0 pulse(1.2 0 5n 100p 100p 9.9n 20n)
+vdivs divs 0 pulse(1.2 0 7n 100p 100p 11.264n 22.727n)
+vsel1s sel1s 0 pwl(0 1.2 1 1.2)
+vsel0s sel0s 0 pwl(0 1.2 1 1.2)
+rrefs refs 0 1k
+rdivs divs 0 1k
+{taps}
+bsel1 sel1 0 v = v(sel1s) < 0.6
+bsel0 sel0 0 v = v(sel0s) < 0.6
+bctrl vctrl 0 v = v(sel1) > 0.5 ? v({levels[2]}) + {offsets[2]} : (v(sel0) > 0.5 ? v({levels[1]}) + {offsets[1]} : v({levels[0]}) + {offsets[0]})
+{hold}
+.endc
+.end
+"""
+    return run_figures(tmp_path, deck, HOLD_FIGURES, "hold.sp")
+
+
+@pytest.mark.parametrize("offsets, worst", [((0.1e-3, -0.2e-3, 0.3e-3), 0.3),
+                                            ((0.3e-3, 0.2e-3, -0.1e-3), 0.3)])
+def test_hold_levels_and_the_worst_in_both_orders(tmp_path, offsets, worst):
+    found = run_hold(tmp_path, offsets)
+    assert found["preset_lo_mv"] == pytest.approx(abs(offsets[0]) * 1e3, rel=1e-3)
+    assert found["preset_pre_mv"] == pytest.approx(abs(offsets[1]) * 1e3, rel=1e-3)
+    assert found["preset_hi_mv"] == pytest.approx(abs(offsets[2]) * 1e3, rel=1e-3)
+    assert found["preset_err_mv"] == pytest.approx(worst, rel=1e-3)
+
+
+def test_hold_sees_a_swapped_level(tmp_path):
+    found = run_hold(tmp_path, (0, 0, 0), levels=("vpre", "vpre", "vhi"))
+    assert found["preset_lo_mv"] == pytest.approx(35.0, rel=1e-3)
+    assert found["preset_err_mv"] == pytest.approx(35.0, rel=1e-3)
+
+
+def test_hold_fails_without_the_ladder(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_hold(tmp_path, (0, 0, 0), levels=("vlo", "vlo", "vlo"), ladder=False)
