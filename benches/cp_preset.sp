@@ -86,8 +86,8 @@ print preset_hi_mv
 * SPAN RUN
 * The logic's gain count: VPRE, then VLO for the level settle and the count, VHI for the same,
 * then VPRE for the release settle before PRESET falls. HOLD is high throughout, so the detector's
-* outputs stay idle, and REF and DIV are held low to keep the run short; the clocks' pull is the
-* hold runs' figure above. A held pulse source still sets a breakpoint at every edge time, which
+* outputs stay idle. REF and DIV do not run, which keeps the run short, and the hold runs above
+* cover the clocks' pull. A held pulse source still sets a breakpoint at every edge time, which
 * kept the step near 40 ps, so their first edge is moved out past the run.
 setplot const
 let cycle = 20n
