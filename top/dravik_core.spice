@@ -53,6 +53,27 @@ cw_ibwc IB_WC VSS 20f
 cw_vlo VLO VSS 20f
 cw_vpre VPRE VSS 20f
 cw_vhi VHI VSS 20f
+* codes and controls from the logic, 100 um each
+cw_ref REF VSS 20f
+cw_hold HOLD VSS 20f
+cw_preset PRESET VSS 20f
+cw_vset_sel1 VSET_SEL1 VSS 20f
+cw_vset_sel0 VSET_SEL0 VSS 20f
+cw_icp1 ICP1 VSS 20f
+cw_icp0 ICP0 VSS 20f
+cw_rstb RSTB VSS 20f
+cw_b5 B5 VSS 20f
+cw_b4 B4 VSS 20f
+cw_b3 B3 VSS 20f
+cw_b2 B2 VSS 20f
+cw_b1 B1 VSS 20f
+cw_b0 B0 VSS 20f
+cw_n3 N3 VSS 20f
+cw_n2 N2 VSS 20f
+cw_n1 N1 VSS 20f
+cw_n0 N0 VSS 20f
+cw_m1 M1 VSS 20f
+cw_m0 M0 VSS 20f
 * enables from the logic, 100 um each
 cw_en EN VSS 20f
 cw_en_ldo EN_LDO VSS 20f
