@@ -3,28 +3,51 @@ Dravik bias: reference currents, ladder taps and start-up
 .csparam vddc={vdd}
 
 * SUPPLY AND ENABLE
-* Both ramp from 0 V with every node discharged (uic), the hardest start.
+* The supply ramps from 0 V with every node discharged (uic), the hardest start. EN comes from
+* a kit flip-flop clocked by REF through a kit inverter, as the logic's register drives it. Its
+* reset is released at 150 ns and its D input rises at 200 ns, so EN rises at the REF rise near
+* 220 ns. REF stops after 20 cycles, since later edges would only clock a settled flip-flop.
 vsup vdd 0 pwl 0 0 100n {vdd}
-ven en 0 pwl 0 0 200n 0 300n {vdd}
+vrefs refs 0 pulse(0 {vdd} 110n 100p 100p 9.9n 20n 20)
+xdref ref refs vdd 0 sg13g2_inv_1
+vrsts rsts 0 pwl 0 0 100n {vdd} 150n {vdd} 150.1n 0
+xdrst rstb rsts vdd 0 sg13g2_inv_1
+vreqs reqs 0 pwl 0 0 100n {vdd} 200n {vdd} 200.1n 0
+xdreq req reqs vdd 0 sg13g2_inv_1
+xfen en enb ref req rstb vdd 0 sg13g2_dfrbp_1
 
 xdut vdd 0 en vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias
 
-* RECEIVING DIODES
-vmcp vdd scp 0
-xdcp ib_cp ib_cp scp scp sg13_lv_pmos w=12u l=2u
-vmldo vdd sldo 0
-xdldo ib_ldo ib_ldo sldo sldo sg13_lv_pmos w=12u l=2u
+* PUMP
+* Setting 0 with the detector's outputs idle and PRESET low, each from a kit inverter, and
+* VCTRL on the core's filter.
+xtlow low vdd vdd 0 sg13g2_inv_1
+xthigh high 0 vdd 0 sg13g2_inv_1
+xcp vdd 0 ib_cp low high low high low low low low low vlo vpre vhi vctrl dravik_cp
+xlpfc vctrl 0 dravik_lpf
+
+* REGULATOR
+* EN_LDO stays low, since the logic raises it only 2.56 us after EN.
+xldo vdd 0 low ib_ldo vctrl vreg dravik_ldo
+
+* WINDOW COMPARATORS' RECEIVING DIODE
 vmwc vdd swc 0
 xdwc ib_wc ib_wc swc swc sg13_lv_pmos w=12u l=2u
 
 * WIRE LOADS
-* 100 um bias lines, as in the core netlist
+* as in the core netlist
+cwen en 0 20f
+cwref ref 0 20f
 cwcp ib_cp 0 20f
 cwldo ib_ldo 0 20f
 cwwc ib_wc 0 20f
 cwlo vlo 0 20f
 cwpre vpre 0 20f
 cwhi vhi 0 20f
+cwvctrl vctrl 0 16f
+cwvreg vreg 0 20f
+cwlow low 0 3f
+cwhigh high 0 3f
 
 * PUMP ON A STEADY SUPPLY
 * A second bias feeds the pump, with VCTRL held by vhold at the ladder's VPRE, so the output
@@ -49,30 +72,27 @@ xlpf top 0 dravik_lpf
 
 .control
 set num_threads=1
-tran 1n 4u uic
+tran 1n 4u 0 10n uic
 
-meas tran icp_end avg i(vmcp) from=3.5u to=4u
-meas tran ildo_end avg i(vmldo) from=3.5u to=4u
+* START
+* The pump's own bias node is timed to its last exit from a band of 1 % about its final value.
 meas tran iwc_end avg i(vmwc) from=3.5u to=4u
 meas tran vlo_end avg v(vlo) from=3.5u to=4u
 meas tran vpre_end avg v(vpre) from=3.5u to=4u
 meas tran vhi_end avg v(vhi) from=3.5u to=4u
 meas tran vsup_end avg v(vdd) from=3.5u to=4u
+meas tran vcp_end avg v(ib_cp) from=3.5u to=4u
 let vhalf = vsup_end/2
 meas tran ten when v(en)=vhalf rise=1
-let ilow = 0.95*icp_end
-meas tran tlow when i(vmcp)=ilow rise=last
+let outside = abs(v(ib_cp) - vcp_end) gt 0.01*vcp_end
+meas tran tsettle when outside=0.5 fall=last
 
 * FIGURES
-let ib_cp_ua = icp_end*1e6
-let ib_ldo_ua = ildo_end*1e6
 let ib_wc_ua = iwc_end*1e6
 let vlo = vlo_end
 let vpre = vpre_end
 let vhi = vhi_end
-let start_us = (tlow-ten)*1e6
-print ib_cp_ua
-print ib_ldo_ua
+let start_us = (tsettle - ten)*1e6
 print ib_wc_ua
 print vlo
 print vpre

@@ -1,212 +1,314 @@
-Dravik window comparators: trip points and decision time
+Dravik window comparators: trips, decision time, kick and decisions beside the trips
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 xbias vdd 0 vdd vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias
-xdcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=12u l=2u
-xdldo ib_ldo ib_ldo vdd vdd sg13_lv_pmos w=12u l=2u
+xdldo ib_ldo ib_ldo vdd vdd sg13_lv_pmos w=12u l=2u  ; the regulator's receiving diode
 
-* CLOCK
-* The logic's register raises CLK on every 16th REF rise and lowers it 8 REF cycles later,
-* 160 ns high and 160 ns low, one decision a period as in the core.
-vclks clks 0 pulse({vdd} 0 5n 100p 100p 159.9n 320n)
-xdclk clk clks vdd 0 sg13g2_inv_1
-cwclk clk 0 20f
+* HELD PUMP
+* The detector's outputs idle, setting 0 and PRESET low, each from a kit inverter as from the logic.
+xtlow low vdd vdd 0 sg13g2_inv_1
+xthigh high 0 vdd 0 sg13g2_inv_1
+xcp vdd 0 ib_cp low high low high low low low low low vlo vpre vhi vctrl dravik_cp
 
-* CONTROL STEPS
-* Each copy sees VCTRL stepped about one threshold between decisions, by the search in the run.
-* Copy h finds the trip of HI about VHI, copy l that of LO about VLO.
-vswh ctlh vhi dc 0
-vswl ctll vlo dc 0
-cwctlh ctlh 0 16f
-cwctll ctll 0 16f
+* FILTER
+xlpf vctrl 0 dravik_lpf
+
+* CONTROL LEVEL
+* vset sets VCTRL through rset, at first near VPRE from the ladder's design fraction, after that
+* from the ladder as measured. Each decision has a 12 us slot. For most of it rset is 100 Ohm,
+* so C2 follows vset at once and C1 settles through the filter's R, about 10 time constants at
+* ss, to within a few microvolts of the largest step. 400 ns before WCLK rises rset becomes 1 MOhm, and at the kick's nanoseconds
+* C2 (about 30 Ohm at 1 GHz) and C1 behind R swamp it, so VCTRL sees the filter's own impedance.
+* The regulator's input is left off VCTRL, since its gate capacitance would only absorb part of
+* the kick.
+vset set 0 {0.583*vdd}
+rset set vctrl 100
 
 * COMPARATORS
-* Copy l takes its IB from VDD, as only one copy is on the bias's IB_WC sink.
-xh vdd 0 ib_wc clk ctlh vlo vhi hih loh dravik_wcomp
-xl vdd 0 vdd clk ctll vlo vhi hil lol dravik_wcomp
+vmwc vdd vddwc 0
+xdut vddwc 0 ib_wc wclk vctrl vlo vhi hi lo dravik_wcomp
 
-* WIRE LOADS
-* 100 um bias lines and outputs, as in the core netlist
-cwib ib_wc 0 20f
-cwlo vlo 0 20f
-cwhi vhi 0 20f
-cwhih hih 0 20f
-cwloh loh 0 20f
-cwhil hil 0 20f
-cwlol lol 0 20f
+* CLOCK
+* The logic's register raises WCLK on a REF rise and lowers it 8 REF cycles later, 160 ns high.
+* It rises 240 ns before the end of each slot, so the slot's long low phase holds the level.
+vclks clks 0 pulse({vdd} 0 11.76u 100p 100p 159.9n 12u)
+xdclk wclk clks vdd 0 sg13g2_inv_1
 
 * OUTPUT LOADS
-* The logic's first synchroniser flip-flop on each output that moves, clocked by REF. REF falls
-* 9.7 ns after each CLK rise and rises again 10 ns later to take the decision, as in the core,
-* but stays high for the rest of the period, since its other edges would only clock a settled
-* output and would take much of the run's time.
+* The logic's first synchroniser flip-flop on each output, clocked by REF. REF falls 9.7 ns after
+* the WCLK rise and rises again 10 ns later to take the decision, as in the core, and stays high
+* for the rest of the slot, since its other edges would only clock a settled output.
 * Keep the REF inverter after the comparators. A mismatch sample draws device by device in
-* netlist order, and one placed before them gave the comparators other draws.
-vrefs refs 0 pulse(0 {vdd} 14.7n 100p 100p 9.9n 320n)
+* netlist order, so a device placed before them gives the comparators other draws.
+vrefs refs 0 pulse(0 {vdd} 11.7697u 100p 100p 9.9n 12u)
 xdref ref refs vdd 0 sg13g2_inv_1
-cwref ref 0 20f
-xfh fqh fqbh ref hih vdd vdd 0 sg13g2_dfrbp_1
-xfl fql fqbl ref lol vdd vdd 0 sg13g2_dfrbp_1
+xfh fqh fqbh ref hi vdd vdd 0 sg13g2_dfrbp_1
+xfl fql fqbl ref lo vdd vdd 0 sg13g2_dfrbp_1
 
-* Tighter truncation error: at the default, the first decision at tt and -40 C and two mismatch
-* samples at 125 C stopped on a time step too small, and gear did not cure it.
-.options trtol=1
+* TIME MARKS
+* Unloaded. Its corners are breakpoints, which force time points at the stop 400 ns before each
+* WCLK rise and 0.1 ns after each WCLK and REF edge. Without them the first step after an edge
+* could reach 0.3 ns and resolve the latch wrongly, as the idle phase lets the steps grow. The
+* corners 100 to 103 ns into each slot, where the level is set, keep the steps short while C2
+* follows the new level. Trapezoidal integration does not damp a mode much faster than its
+* step, so C2 through rset would otherwise ring about the level for the whole slot. Corners at
+* a slot's very start were not kept as breakpoints.
+vmark mark 0 pwl(0 0 100n 0 100.1n 1 100.3n 0 101n 1 103n 0 11600n 0 11760n 1 11760.1n 0
++ 11769.7n 1 11769.8n 0 11779.7n 1 11779.8n 0 11920n 1 11920.1n 0 12000n 0) r=0
+
+* WIRE LOADS
+* as in the core netlist
+cwvctrl vctrl 0 16f
+cwlo vlo 0 20f
+cwpre vpre 0 20f
+cwhi vhi 0 20f
+cwibwc ib_wc 0 20f
+cwibcp ib_cp 0 20f
+cwibldo ib_ldo 0 20f
+cwwclk wclk 0 20f
+cwhiout hi 0 20f
+cwloout lo 0 20f
+cwref ref 0 20f
+cwlow low 0 3f
+cwhigh high 0 3f
 
 .control
 set num_threads=1
-* meas finds vh only if it exists before the first analysis
 let vh = 0.6
-* Steps grow to the ceiling between the clock edges. A 20 ns ceiling stopped one mismatch sample
-* at tt and -40 C on a time step too small at a CLK rise.
-let tmax = 10n
+let slot = 12u
+let most = 30
+let tmax = 1u
 
-* SEARCH STATE
-* One entry a copy, h then l. Phase 0 bisects -4 to 4 mV in three decisions, phase 1 sweeps up
-* and phase 2 down in 1 mV steps, phase 3 is done. The up steps lie 0.25 mV above whole
-* millivolts and the down steps 0.25 mV below, so the two trips average to 0.5 mV. Each sweep
-* starts next to the decision before it when that one lies on the sweep's own side of the trip.
-let phase = vector(2)*0
+* SLOTS
+* VCTRL lies near VPRE first, then HI's trip is searched, then VCTRL lies 1 mV below and above
+* its bracket and 10 mV above VHI, then LO's trip is searched, and VCTRL lies 1 mV above and
+* below its bracket and 10 mV below VLO. Each search bisects -4 to 4 mV in four decisions, which leaves
+* the trip inside a 0.5 mV bracket whose ends are levels measured at the WCLK rise. A bracket
+* that still ends on -4 or 4 mV, which no decision tried, is widened outward by 1 mV a decision
+* until the output changes. The levels aimed at steer the search, so a level that lands off its
+* aim can't stall it. Every slot gives the kick figures, and every slot outside the
+* searches gives a decision checked against the side of the threshold that VCTRL lies on.
 let lower = vector(2)*0 - 4m
 let upper = vector(2)*0 + 4m
-let level = vector(2)*0
+let aimed_lower = vector(2)*0 - 4m
+let aimed_upper = vector(2)*0 + 4m
+let aimed = 0
+let lowseen = vector(2)*0
+let highseen = vector(2)*0
 let steps = vector(2)*0
-let last = vector(2)*0
-let above = vector(2)*0
-let kup = vector(2)*0 - 1
-let kdown = vector(2)*0 - 1
-let kmax = 18
+let kicks = vector(30)*0
+let ladder = vector(30)*0
+let decision = vector(2)*0 - 1
+let rest = vector(3)*0
+let wrong = 0
+let found = 1
+let phase = 0
+let kind = 2
+let check = 0
+let checked = 1
+let want_hi = 0
+let want_lo = 0
+let timed = 0
 
-* ONE STOP A DECISION
-* The run stops 4 ns after the REF rise that samples each decision, and the next level is set
-* there, so it holds through the whole low phase before the next CLK rise.
-let period = 320n
+* STOPS
+* One stop 400 ns before each WCLK rise, where rset opens, and one 100 ns into the next slot,
+* where the slot is measured and the next level is set.
 let k = 0
-while k < kmax
-  let tstop = 29n + period*k
-  stop when time = $&tstop
+while k < most
+  let topen = slot*(k + 1) - 400n
+  let tend = slot*(k + 1) + 100n
+  stop when time = $&topen
+  stop when time = $&tend
   let k = k + 1
 end
-let tend = period*kmax
-tran 50p $&tend 0 $&tmax
-let vh = v(vdd)[0]/2
+let tfinal = slot*most + 200n
+tran 50p $&tfinal 0 $&tmax
 
 let k = 0
 let busy = 1
 while busy
+  * HOLD
+  alter rset = 1meg
+  resume
+
+  * DECISION
   let n = length(time) - 1
-  let above[0] = v(fqh)[n] gt vh
-  let above[1] = v(fql)[n] lt vh
-  let i = 0
-  while i < 2
-    if phase[i] = 0
-      if above[i]
-        let upper[i] = level[i]
-      else
-        let lower[i] = level[i]
-      end
-      let steps[i] = steps[i] + 1
-      let level[i] = (lower[i] + upper[i])/2
-      if steps[i] = 3
-        let phase[i] = 1
-        let steps[i] = 0
-        let level[i] = 1m*(1.25 - above[i] - floor(1.25 - 1e3*lower[i]))
-      end
-    else
-      if phase[i] = 1
-        let steps[i] = steps[i] + 1
-        if above[i]
-          if last[i]
-            let level[i] = level[i] - 2m
-          else
-            let kup[i] = k
-            let phase[i] = 2
-            let steps[i] = 0
-            let level[i] = level[i] - 0.5m
-          end
-        else
-          let level[i] = level[i] + 1m
-        end
-      else
-        if phase[i] = 2
-          let steps[i] = steps[i] + 1
-          if above[i]
-            let level[i] = level[i] - 1m
-          else
-            if last[i]
-              let kdown[i] = k
-              let phase[i] = 3
-            else
-              let level[i] = level[i] + 2m
-            end
-          end
-        end
-      end
-    end
-    if steps[i] gt 6
-      let phase[i] = 3
-    end
-    let last[i] = above[i]
-    let i = i + 1
+  let tstart = slot*(k + 1) - 400n
+  if k = 0
+    meas tran supply find i(vmwc) at=11.5u
+    let vh = v(vdd)[0]/2
+    let rest[0] = v(vhi)[0]
+    let rest[1] = v(vlo)[0]
+    let rest[2] = v(vpre)[0]
   end
+  meas tran tup when v(wclk)=vh rise=1 from=tstart
+  meas tran tdown when v(wclk)=vh fall=1 from=tup
+  meas tran tsample when v(ref)=vh rise=1 from=tup
+  let taken_hi = v(fqh)[n] gt vh
+  let taken_lo = v(fql)[n] gt vh
+  let dhi = v(vctrl) - v(vhi)
+  let dlo = v(vctrl) - v(vlo)
+  meas tran mhi find dhi at=tup
+  meas tran mlo find dlo at=tup
+
+  * KICK
+  * Each move is the largest departure from the value 1 ns before the edge, less the drift that
+  * the 20 ns before it show, over the 40 ns after the edge for VCTRL and over the 10 ns that the
+  * decision may take for VLO and VHI.
+  let t0 = tup - 1n
+  let ta = t0 - 20n
+  let t1 = tdown - 1n
+  let tb = t1 - 20n
+  let t0w = tup + 40n
+  let t1w = tdown + 40n
+  let tw = tup + 10n
+  meas tran c0 find v(vctrl) at=t0
+  meas tran ca find v(vctrl) at=ta
+  meas tran c1 find v(vctrl) at=t1
+  meas tran cb find v(vctrl) at=tb
+  meas tran l0 find v(vlo) at=t0
+  meas tran la find v(vlo) at=ta
+  meas tran h0 find v(vhi) at=t0
+  meas tran ha find v(vhi) at=ta
+  let move_up = abs(v(vctrl) - c0 - (c0 - ca)/20n*(time - t0))
+  let move_down = abs(v(vctrl) - c1 - (c1 - cb)/20n*(time - t1))
+  let move_lo = abs(v(vlo) - l0 - (l0 - la)/20n*(time - t0))
+  let move_hi = abs(v(vhi) - h0 - (h0 - ha)/20n*(time - t0))
+  meas tran kup max move_up from=t0 to=t0w
+  meas tran kdown max move_down from=t1 to=t1w
+  meas tran klo max move_lo from=t0 to=tw
+  meas tran khi max move_hi from=t0 to=tw
+  let kicks[k] = kup*(kup ge kdown) + kdown*(kdown gt kup)
+  let ladder[k] = klo*(klo ge khi) + khi*(khi gt klo)
+
+  * DECISION TIME
+  * Taken where the output rises, 1 mV beyond its trip, at its last mid-supply crossing before
+  * the sample, past any glitch of a slow decision. A measured instant keeps only six digits,
+  * 0.1 ns late in the run, so the time is measured as one interval.
+  if timed = 1
+    meas tran took trig v(wclk) val=vh rise=1 from=tstart targ v(hi) val=vh cross=last from=tup to=tsample
+    let decision[0] = took
+  end
+  if timed = 2
+    meas tran took trig v(wclk) val=vh rise=1 from=tstart targ v(lo) val=vh cross=last from=tup to=tsample
+    let decision[1] = took
+  end
+  if checked
+    let wrong = wrong + (taken_hi ne want_hi) + (taken_lo ne want_lo)
+  end
+
+  * SEARCH
+  * LO is above its trip when it is low.
+  if (kind = 0) or (kind = 3)
+    let i = (kind = 3)
+    let moved = taken_hi*(i = 0) + (1 - taken_lo)*(i = 1)
+    let measured = mhi*(i = 0) + mlo*(i = 1)
+    if moved
+      let upper[i] = measured
+      let aimed_upper[i] = aimed
+      let highseen[i] = 1
+    else
+      let lower[i] = measured
+      let aimed_lower[i] = aimed
+      let lowseen[i] = 1
+    end
+    let steps[i] = steps[i] + 1
+    if (steps[i] ge 4) and lowseen[i] and highseen[i]
+      let phase = kind + 1
+      let check = 0
+    end
+    if steps[i] gt 10
+      let found = 0
+      echo no trip found by the search
+    end
+  end
+
+  * NEXT LEVEL
+  let checked = 1
+  let timed = 0
+  let want_hi = 0
+  let want_lo = 0
+  let target = rest[2]
+  let kind = phase
+  if (phase = 0) or (phase = 3)
+    let i = (phase = 3)
+    let checked = 0
+    if steps[i] lt 4
+      let aimed = (aimed_lower[i] + aimed_upper[i])/2
+    else
+      if highseen[i]
+        let aimed = aimed_upper[i] - 1m
+      else
+        let aimed = aimed_lower[i] + 1m
+      end
+    end
+    let target = rest[i] + aimed
+  end
+  if phase = 1
+    if check = 0
+      let target = rest[0] + lower[0] - 1m
+    end
+    if check = 1
+      let target = rest[0] + upper[0] + 1m
+      let want_hi = 1
+      let timed = 1
+    end
+    if check = 2
+      let target = rest[0] + 10m
+      let want_hi = 1
+    end
+  end
+  if phase = 4
+    if check = 0
+      let target = rest[1] + upper[1] + 1m
+    end
+    if check = 1
+      let target = rest[1] + lower[1] - 1m
+      let want_lo = 1
+      let timed = 2
+    end
+    if check = 2
+      let target = rest[1] - 10m
+      let want_lo = 1
+    end
+  end
+  if (phase = 1) or (phase = 4)
+    let check = check + 1
+    if check = 3
+      let phase = phase + 2 - (phase = 4)
+    end
+  end
+
+  * The run stops unfinished after the last slot.
   let k = k + 1
-  let busy = ((phase[0] lt 3) or (phase[1] lt 3)) and (k lt kmax)
+  let busy = (kind lt 5) and found and (k lt most)
   if busy
-    let leveh = level[0]
-    let levell = level[1]
-    alter vswh dc = $&leveh
-    alter vswl dc = $&levell
+    alter vset dc = $&target
+    alter rset = 100
     resume
   end
 end
-print kup kdown
-
-* DECISIONS AT THE TRIP
-* In each sweep the decision that moved an output is the first that its flip-flop sampled on
-* the far side of the trip. Its trip is the level at that decision's CLK rise, and the output's
-* last crossing before the sample gives the decision time, past any glitch of a slow decision.
-* Going up the level lies just past the trip point and going down just short of it, so the two
-* average out the step.
-* A sweep that found no trip leaves its start undefined, so the figures fail.
-if (kup[0] ge 0) and (kdown[0] ge 0) and (kup[1] ge 0) and (kdown[1] ge 0)
-  let thru = period*kup[0]
-  let thfd = period*kdown[0]
-  let tlup = period*kup[1]
-  let tldn = period*kdown[1]
-else
-  echo no trip found by the search
-end
-meas tran chr when v(clk)=vh rise=1 from=$&thru
-meas tran chf when v(clk)=vh rise=1 from=$&thfd
-meas tran clf when v(clk)=vh rise=1 from=$&tlup
-meas tran clr when v(clk)=vh rise=1 from=$&tldn
-meas tran shr when v(ref)=vh rise=1 from=chr
-meas tran shf when v(ref)=vh rise=1 from=chf
-meas tran slf when v(ref)=vh rise=1 from=clf
-meas tran slr when v(ref)=vh rise=1 from=clr
-meas tran thr when v(hih)=vh cross=last from=chr to=shr
-meas tran thf when v(hih)=vh cross=last from=chf to=shf
-meas tran tlf when v(lol)=vh cross=last from=clf to=slf
-meas tran tlr when v(lol)=vh cross=last from=clr to=slr
-let dh = v(ctlh) - v(vhi)
-let dl = v(ctll) - v(vlo)
-meas tran dhr find dh at=chr
-meas tran dhf find dh at=chf
-meas tran dlf find dl at=clf
-meas tran dlr find dl at=clr
 
 * FIGURES
-let hi_offset_mv = (dhr + dhf)/2*1e3
-let lo_offset_mv = (dlf + dlr)/2*1e3
-let hi_hyst_mv = (dhr - dhf)*1e3
-let lo_hyst_mv = (dlf - dlr)*1e3
-let times = vector(4)
-let times[0] = thr - chr
-let times[1] = thf - chf
-let times[2] = tlf - clf
-let times[3] = tlr - clr
-let decision_ns = vecmax(times)*1e9
-print hi_offset_mv lo_offset_mv hi_hyst_mv lo_hyst_mv
-print decision_ns
+* The offset is the middle of the bracket's measured ends. A search that never closed leaves
+* the figures unprinted, so the rows fail.
+if found and (phase = 5)
+  let hi_offset_mv = (lower[0] + upper[0])/2*1e3
+  let lo_offset_mv = (lower[1] + upper[1])/2*1e3
+  let hi_bracket_mv = (upper[0] - lower[0])*1e3
+  let lo_bracket_mv = (upper[1] - lower[1])*1e3
+  let decision_ns = vecmax(decision)*1e9
+  let kick_vctrl_mv = vecmax(kicks)*1e3
+  let kick_ladder_mv = vecmax(ladder)*1e3
+  let wrong_decisions = wrong
+  let decisions = k
+  let wcomp_ua = supply*1e6
+  print hi_offset_mv lo_offset_mv hi_bracket_mv lo_bracket_mv
+  print decision_ns
+  print kick_vctrl_mv kick_ladder_mv
+  print wrong_decisions decisions
+  print wcomp_ua
+end
 .endc
 .end

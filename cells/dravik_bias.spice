@@ -32,6 +32,11 @@ XRL3 VHI VPRE VSS rppd w=1u l=4.25u  ; 0.0292 of the ladder
 XRL2 VPRE VLO VSS rppd w=1u l=4.25u  ; 0.0292 of the ladder
 XRL1 VLO VSS VSS rppd w=1u l=85.1u  ; 0.554 of the ladder, 40 kOhm in all
 
+* TAP DECOUPLING
+XCLO VLO VSS cap_cmim w=36u l=36u  ; 2 pF takes a comparator's kick with under 0.5 mV
+XCPRE VPRE VSS cap_cmim w=36u l=36u  ; 2 pF, same for the preset tap
+XCHI VHI VSS cap_cmim w=36u l=36u  ; 2 pF, same as XCLO
+
 * V/R LEG AMPLIFIER
 XMAT AT NG VSS VSS sg13_lv_nmos w=1u l=2u  ; tail, 2.5 uA from the core for a low loop crossover
 XMAP XA VR AT VSS sg13_lv_nmos w=4u l=1u  ; input pair, sized for offset

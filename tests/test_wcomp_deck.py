@@ -1,33 +1,67 @@
 import pytest
-from deck_control import control, run_figures
+from deck_control import BENCHES, control, run_figures
 
-FIGURES = ["hi_offset_mv", "lo_offset_mv", "hi_hyst_mv", "lo_hyst_mv", "decision_ns"]
+FIGURES = ["hi_offset_mv", "lo_offset_mv", "decision_ns", "kick_vctrl_mv", "kick_ladder_mv",
+           "wrong_decisions"]
 
 
-def run_search(tmp_path, trip_hi, trip_lo, tau_hi=1e-9, tau_lo=1e-9, hi_sign=1):
-    """The bench's control section around behavioural comparators with known trips.
+def time_marks():
+    lines = (BENCHES / "wcomp.sp").read_text().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith("vmark "))
+    end = next(i for i in range(start + 1, len(lines)) if not lines[i].startswith("+"))
+    return "\n".join(lines[start:end])
 
-    Each output tracks its decision with time constant TAU for the first 10 ns that CLK is high
-    and holds otherwise, as the level moves later in the high phase, and each flip-flop output
-    tracks its comparator while REF is low. A decision crosses mid-supply ln 2 times TAU after CLK
-    crosses it.
+
+def run_bench(tmp_path, trip_hi=1.6e-3, trip_lo=-2.3e-3, tau_hi=1e-9, tau_lo=1e-9, hi_sign=1,
+              kick_up=0.0, kick_down=0.0, kick_hi=0.0, kick_lo=0.0, drift=0.0, hi_ceiling=1.0):
+    """The bench's control section around behavioural comparators with known trips and kicks.
+
+    Each output tracks its decision with time constant TAU for the first 10 ns that WCLK is high
+    and holds otherwise, and each flip-flop output tracks its comparator while REF is low. HI is
+    set only while VCTRL lies less than HI_CEILING above VHI. A kick is a charge of 1 ns at an
+    edge that flows back 5 ns later, KICK_UP and KICK_DOWN on VCTRL at WCLK's rise and fall,
+    KICK_HI and KICK_LO on the taps at its rise, each given as the peak move in volts. VCTRL has
+    the filter's 5 pF, 10 kOhm and 90 pF. DRIFT is a steady current into VCTRL, in volts a
+    microsecond on the 95 pF.
     """
+    def charge(name, node, move, capacitance, delay):
+        current = move * capacitance / 1e-9
+        return (f"v{name} {name} 0 pulse(0 1 {delay} 10p 10p 1n 12u)\n"
+                f"v{name}b {name}b 0 pulse(0 1 {delay + 5e-9} 10p 10p 1n 12u)\n"
+                f"b{name} 0 {node} i = {current}*(v({name}) - v({name}b))\n")
+
     deck = f"""behavioural window comparators
 vsup vdd 0 1.2
-vhi vhi 0 0.735
-vlo vlo 0 0.665
-vswh ctlh vhi dc 0
-vswl ctll vlo dc 0
-vclk clk 0 pulse(0 1.2 5n 100p 100p 159.9n 320n)
-vref ref 0 pulse(1.2 0 14.7n 100p 100p 9.9n 320n)
-vdecide decide 0 pulse(0 1.2 5n 100p 100p 9.9n 320n)
-bhih 0 hih i = 1m*(v(decide) > 0.6)*(1.2*({hi_sign}*(v(ctlh) - v(vhi)) > {hi_sign}*{trip_hi}) - v(hih))
-chih hih 0 {tau_hi * 1e-3}
-blol 0 lol i = 1m*(v(decide) > 0.6)*(1.2*(v(ctll) - v(vlo) < {trip_lo}) - v(lol))
-clol lol 0 {tau_lo * 1e-3}
-bfqh 0 fqh i = 1m*(v(ref) < 0.6)*(v(hih) - v(fqh))
+vmwc vdd vddwc 0
+rwc vddwc 0 40k
+vhis his 0 0.735
+rhi his vhi 10k
+chi vhi 0 2p
+vlos los 0 0.665
+rlo los vlo 10k
+clo vlo 0 2p
+vpre vpre 0 0.7
+vset set 0 0.7
+rset set vctrl 100
+cctrl vctrl 0 5p
+rzero vctrl zero 10k
+cintegral zero 0 90p
+bdrift 0 vctrl i = {drift * 95e-12 / 1e-6}
+vwclk wclk 0 pulse(0 1.2 11.76u 100p 100p 159.9n 12u)
+vref ref 0 pulse(1.2 0 11.7697u 100p 100p 9.9n 12u)
+vdecide decide 0 pulse(0 1.2 11.76u 100p 100p 9.9n 12u)
+{time_marks()}
+{charge("kup", "vctrl", kick_up, 5e-12, 11.7601e-6)}
+{charge("kdown", "vctrl", kick_down, 5e-12, 11.9201e-6)}
+{charge("khi", "vhi", kick_hi, 2e-12, 11.7601e-6)}
+{charge("klo", "vlo", kick_lo, 2e-12, 11.7601e-6)}
+bhi 0 hi i = 1m*(v(decide) > 0.6)*(1.2*({hi_sign}*(v(vctrl) - v(vhi)) > {hi_sign}*{trip_hi})*(v(vctrl) - v(vhi) < {hi_ceiling}) - v(hi))
+chi_out hi 0 {tau_hi * 1e-3}
+blo 0 lo i = 1m*(v(decide) > 0.6)*(1.2*(v(vctrl) - v(vlo) < {trip_lo}) - v(lo))
+clo_out lo 0 {tau_lo * 1e-3}
+bfqh 0 fqh i = 1m*(v(ref) < 0.6)*(v(hi) - v(fqh))
 cfqh fqh 0 0.1p
-bfql 0 fql i = 1m*(v(ref) < 0.6)*(v(lol) - v(fql))
+bfql 0 fql i = 1m*(v(ref) < 0.6)*(v(lo) - v(fql))
 cfql fql 0 0.1p
 {control("wcomp.sp")}
 .end
@@ -35,38 +69,59 @@ cfql fql 0 0.1p
     return run_figures(tmp_path, deck, FIGURES, "search.sp")
 
 
-def test_trips_found_on_the_half_millivolt_grid(tmp_path):
-    found = run_search(tmp_path, 1.6e-3, -2.3e-3)
-    assert found["hi_offset_mv"] == pytest.approx(1.5, abs=1e-6)
-    assert found["lo_offset_mv"] == pytest.approx(-2.5, abs=1e-6)
-    assert found["hi_hyst_mv"] == pytest.approx(1.5, abs=1e-6)
-    assert found["lo_hyst_mv"] == pytest.approx(1.5, abs=1e-6)
+def test_trips_found_in_half_millivolt_brackets(tmp_path):
+    found = run_bench(tmp_path)
+    assert found["hi_offset_mv"] == pytest.approx(1.75, abs=0.02)
+    assert found["lo_offset_mv"] == pytest.approx(-2.25, abs=0.02)
+    assert found["wrong_decisions"] == 0
 
 
 def test_trips_of_opposite_sign(tmp_path):
-    found = run_search(tmp_path, -4.1e-3, 3.4e-3)
-    assert found["hi_offset_mv"] == pytest.approx(-4.0, abs=1e-6)
-    assert found["lo_offset_mv"] == pytest.approx(3.5, abs=1e-6)
-    assert found["hi_hyst_mv"] == pytest.approx(0.5, abs=1e-6)
+    found = run_bench(tmp_path, -3.1e-3, 3.4e-3)
+    assert found["hi_offset_mv"] == pytest.approx(-3.25, abs=0.02)
+    assert found["lo_offset_mv"] == pytest.approx(3.25, abs=0.02)
 
 
-def test_trips_beyond_the_bisection_found_by_the_sweeps(tmp_path):
-    found = run_search(tmp_path, 6.4e-3, -5.6e-3)
-    assert found["hi_offset_mv"] == pytest.approx(6.5, abs=1e-6)
-    assert found["lo_offset_mv"] == pytest.approx(-5.5, abs=1e-6)
+def test_trips_beyond_the_bisection_found_by_widening(tmp_path):
+    found = run_bench(tmp_path, 6.4e-3, -5.6e-3)
+    assert found["hi_offset_mv"] == pytest.approx(6.0, abs=0.02)
+    assert found["lo_offset_mv"] == pytest.approx(-6.0, abs=0.02)
 
 
 @pytest.mark.parametrize("tau_hi, tau_lo", [(1e-9, 2e-9), (2e-9, 1e-9)])
-def test_decision_time_is_the_slower_copy(tmp_path, tau_hi, tau_lo):
-    found = run_search(tmp_path, 0.6e-3, -0.6e-3, tau_hi, tau_lo)
+def test_decision_time_is_the_slower_output(tmp_path, tau_hi, tau_lo):
+    found = run_bench(tmp_path, tau_hi=tau_hi, tau_lo=tau_lo)
     assert found["decision_ns"] == pytest.approx(2 * 0.693, rel=0.1)
+
+
+@pytest.mark.parametrize("kick_up, kick_down", [(0.2e-3, 0.1e-3), (0.1e-3, 0.2e-3)])
+def test_vctrl_kick_is_the_larger_edge(tmp_path, kick_up, kick_down):
+    found = run_bench(tmp_path, kick_up=kick_up, kick_down=kick_down)
+    assert found["kick_vctrl_mv"] == pytest.approx(0.2, rel=0.05)
+
+
+def test_vctrl_kick_has_the_drift_removed(tmp_path):
+    found = run_bench(tmp_path, kick_up=0.2e-3, drift=1e-3)
+    assert found["kick_vctrl_mv"] == pytest.approx(0.2, rel=0.05)
+
+
+@pytest.mark.parametrize("kick_hi, kick_lo", [(1.0e-3, 0.4e-3), (0.4e-3, 1.0e-3)])
+def test_ladder_kick_is_the_larger_tap(tmp_path, kick_hi, kick_lo):
+    found = run_bench(tmp_path, kick_hi=kick_hi, kick_lo=kick_lo)
+    assert found["kick_ladder_mv"] == pytest.approx(1.0, rel=0.1)
+    assert found["kick_vctrl_mv"] < 0.02
+
+
+def test_decision_on_the_wrong_side_is_counted(tmp_path):
+    found = run_bench(tmp_path, hi_ceiling=5e-3)
+    assert found["wrong_decisions"] == 1
 
 
 def test_inverted_comparator_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        run_search(tmp_path, 1.6e-3, -2.3e-3, hi_sign=-1)
+        run_bench(tmp_path, hi_sign=-1)
 
 
 def test_trip_out_of_reach_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        run_search(tmp_path, 20e-3, -2.3e-3)
+        run_bench(tmp_path, 20e-3)
