@@ -73,6 +73,10 @@ cwref ref 0 20f
 cwlow low 0 3f
 cwhigh high 0 3f
 
+* Tighter truncation error: at the default, two mismatch samples at tt and 125 C stopped on a
+* time step too small at a WCLK rise.
+.options trtol=3
+
 .control
 set num_threads=1
 let vh = 0.6

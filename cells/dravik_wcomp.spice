@@ -17,25 +17,26 @@ XLO VDD VSS NB CLKI VLO VCTRL LO dravik_wcomp_half
 .subckt dravik_wcomp_half VDD VSS NB CLK INP INN Q
 
 * PREAMPLIFIER
-* The inputs see only the gates of a pair that never switches. The cascodes, whose gates sit at
-* VDD, keep the latch's kick on AP and AN off the pair's drains, so little of it reaches VCTRL
-* or the ladder taps through the pair's gate-drain capacitance.
+* The inputs see only the gates of a pair that never switches. The loads are diodes with a
+* weaker cross-coupled pair beside them, which raises the gain to about 15 while the outputs sit
+* one PMOS gate drive below VDD, low enough that the latch's pair runs near weak inversion and
+* its own offset refers to the input divided by the gain.
 XMPT PT NB VSS VSS sg13_lv_nmos w=4u l=1u  ; tail, half the diode's current
-XMP1 DN1 INP PT VSS sg13_lv_nmos w=20u l=2u ng=4  ; area for the offset, weak inversion for gain
-XMP2 DP1 INN PT VSS sg13_lv_nmos w=20u l=2u ng=4  ; matches XMP1
-XMC1 AN VDD DN1 VSS sg13_lv_nmos w=1u l=0.5u  ; cascode, narrow so its source sits low enough for it to stay saturated at ff and 125 C
-XMC2 AP VDD DP1 VSS sg13_lv_nmos w=1u l=0.5u  ; matches XMC1
-XRL1 VDD AN VSS rppd w=1u l=155u  ; 40 kOhm, the whole tail drops at most 0.35 V, so the cascodes stay saturated
-XRL2 VDD AP VSS rppd w=1u l=155u  ; matches XRL1
-XCA1 AN VSS cap_cmim w=16u l=16u  ; 0.4 pF soaks the latch's kick, so the cascode stays saturated, 16 ns pole with XRL1
-XCA2 AP VSS cap_cmim w=16u l=16u  ; matches XCA1
+XMP1 AN INP PT VSS sg13_lv_nmos w=40u l=2u ng=8  ; area for the offset, weak inversion for gain
+XMP2 AP INN PT VSS sg13_lv_nmos w=40u l=2u ng=8  ; matches XMP1
+XML1 AN AN VDD VDD sg13_lv_pmos w=10u l=4u  ; diode load, 0.2 V of gate drive keeps AN above the pair's saturation, long for matching
+XML2 AP AP VDD VDD sg13_lv_pmos w=10u l=4u  ; matches XML1
+XMX1 AN AP VDD VDD sg13_lv_pmos w=7.5u l=4u  ; cross-coupled, 0.75 of the diode, so no hysteresis
+XMX2 AP AN VDD VDD sg13_lv_pmos w=7.5u l=4u  ; matches XMX1
+XCA1 AN VSS cap_cmim w=32u l=32u  ; 1.6 pF soaks the latch's kick before the pair's gate-drain capacitance passes it on
+XCA2 AP VSS cap_cmim w=32u l=32u  ; matches XCA1
 
 * STRONGARM
 XMT TL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u  ; tail, fast common-source discharge
-XM1 DP AP TL VSS sg13_lv_nmos w=8u l=0.5u  ; its offset is divided by the preamplifier's gain of about 4
+XM1 DP AP TL VSS sg13_lv_nmos w=8u l=0.5u  ; small for a small kick, its offset is divided by the preamplifier's gain
 XM2 DN AN TL VSS sg13_lv_nmos w=8u l=0.5u  ; matches XM1
-XM3 XP XN DP VSS sg13_lv_nmos w=2u l=0.5u  ; latch, long against its own offset
-XM4 XN XP DN VSS sg13_lv_nmos w=2u l=0.5u  ; matches XM3
+XM3 XP XN DP VSS sg13_lv_nmos w=8u l=1u  ; latch, its offset refers to the input at a fifth
+XM4 XN XP DN VSS sg13_lv_nmos w=8u l=1u  ; matches XM3
 XM5 XP XN VDD VDD sg13_lv_pmos w=1u l=0.5u  ; latch, long against its own offset
 XM6 XN XP VDD VDD sg13_lv_pmos w=1u l=0.5u  ; matches XM5
 

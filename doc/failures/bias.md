@@ -31,6 +31,15 @@ segments, and the taps are now 0.5541, 0.5834 and 0.6128 of VDD at tt.
 
 ## Slow start at ss and -40 C
 
-Start-up from 0 V takes 1.35 us at ss and -40 C against 2 us, and about 0.6 us elsewhere. The core current
-is lowest there (6.8 uA), so the V/R amplifier's tail is 1.7 uA, and it slews the 1.35 pF output node down
-from VDD. This is left as it is, with 0.65 us of margin.
+Start-up from 0 V is slowest at ss and -40 C, where the core current is lowest (6.8 uA), so the V/R
+amplifier's tail is 1.7 uA, and it slews the 1.35 pF output node down from VDD. This is left as it
+is, with the margin below.
+
+## Start timed on the wrong load
+
+The bench loaded IB_CP and IB_LDO with small PMOS diodes, raised EN from an ideal source over 100 ns,
+and timed IB_CP's current to within 5 %. At ss, 1.14 V and -40 C the pump's own mirror on IB_CP
+settles later than the diode did (within 2 mV at 1.91 us against 1.36 us), because its gate line
+carries the whole mirror array. The bench now loads IB_CP with dravik_cp at setting 0 and IB_LDO with
+dravik_ldo, drives EN from a kit flip-flop clocked by REF through a kit inverter with the core's
+20 fF, and times the pump's bias node to its last exit from a band of 1 % about its final voltage.
