@@ -103,6 +103,25 @@ just after each clock edge. Without them the step that follows a long idle phase
 clock edge in 0.3 ns and resolve the latch wrongly, and C2 through 100 Ω rings about its level
 under the trapezoidal rule.
 
+## Results
+
+From `signoff sim signoff/dravik.toml wcomp --corner C` at commit bb9b488 on the schematic, with 20 mismatch samples
+at tt and the nominal run at ss and ff. The offsets at tt are the 3σ band of the samples (mean
+plus and minus three standard deviations); the nominal runs read ±0.25 mV, the middle of a
+0.5 mV bracket about a trip at zero.
+
+| Corner | Temp (°C) | HI offset, 3σ (mV) | LO offset, 3σ (mV) | Decision (ns) | VCTRL move (mV) | Tap move (mV) | Supply (µA) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | -40 | -1.83 to 1.98 | -2.33 to 2.83 | 2.02 | 0.12 | 0.17 | 23.9 |
+| tt, 1.2 V | 125 | -3.17 to 3.48 | -3.04 to 3.85 | 3.15 | 0.16 | 0.17 | 44.8 |
+| ss, 1.14 V | -40 | | | 2.52 | 0.08 | 0.12 | 18.4 |
+| ss, 1.14 V | 125 | | | 3.67 | 0.11 | 0.12 | 36.2 |
+| ff, 1.26 V | -40 | | | 1.73 | 0.18 | 0.23 | 30.6 |
+| ff, 1.26 V | 125 | | | 2.84 | 0.23 | 0.23 | 55.5 |
+
+Every checked decision was on the right side, in the nominal runs and in all 40 samples. The
+supply current is the cell's with WCLK low, IB_WC included, about 54 µW at tt and 125 °C.
+
 tests/test_wcomp_deck.py runs the deck's control section around behavioural comparators with
 known trips, decision times and kicks on a filter of the same values, and checks trips of both
 signs and beyond the bisection, the larger of two edges and of two taps in both orders, the

@@ -33,7 +33,8 @@ segments, and the taps are now 0.5541, 0.5834 and 0.6128 of VDD at tt.
 
 Start-up from 0 V is slowest at ss and -40 C, where the core current is lowest (6.8 uA), so the V/R
 amplifier's tail is 1.7 uA, and it slews the 1.35 pF output node down from VDD. This is left as it
-is, with the margin below.
+is. With the core's load and drive the pump's bias node is within 1 % of its final voltage 1.77 us
+after EN at ss and -40 C, against 2 us, and 0.77 to 1.27 us at the other corners (below).
 
 ## Start timed on the wrong load
 
@@ -43,3 +44,13 @@ settles later than the diode did (within 2 mV at 1.91 us against 1.36 us), becau
 carries the whole mirror array. The bench now loads IB_CP with dravik_cp at setting 0 and IB_LDO with
 dravik_ldo, drives EN from a kit flip-flop clocked by REF through a kit inverter with the core's
 20 fF, and times the pump's bias node to its last exit from a band of 1 % about its final voltage.
+
+| Corner | bias_start at -40 C (us) | bias_start at 125 C (us) |
+|---|---|---|
+| tt, 1.2 V | 1.27 | 0.96 |
+| ss, 1.14 V | 1.77 | 1.20 |
+| ff, 1.26 V | 0.94 | 0.77 |
+
+The figures are from `signoff sim signoff/dravik.toml bias --corner C` at commit bb9b488 on the schematic, with the
+bench as described above.
+
