@@ -18,7 +18,7 @@ XLO VDD VSS NB CLKI VLO VCTRL LO dravik_wcomp_half
 
 * PREAMPLIFIER
 * The inputs see only the gates of a pair that never switches. The loads are diodes with a
-* weaker cross-coupled pair beside them, which raises the gain to about 15 while the outputs sit
+* weaker cross-coupled pair beside them, which raises the gain to about 10 while the outputs sit
 * one PMOS gate drive below VDD, low enough that the latch's pair runs near weak inversion and
 * its own offset refers to the input divided by the gain.
 XMPT PT NB VSS VSS sg13_lv_nmos w=4u l=1u  ; tail, half the diode's current

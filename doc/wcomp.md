@@ -12,13 +12,14 @@ Each half is a continuous-time preamplifier ahead of a StrongARM latch.
 - The preamplifier is an NMOS pair (40/2 µm, eight fingers) in weak inversion, for offset and
   gain, loaded by PMOS diodes (10/4 µm) with a cross-coupled PMOS pair (7.5/4 µm) beside them.
   The cross-coupled pair cancels 0.75 of the diodes' conductance, which raises the gain to about
-  15 without hysteresis. The outputs sit one PMOS gate drive below VDD (about 0.65 V), and a diode
+  10 without hysteresis. The outputs sit one PMOS gate drive below VDD (about 0.65 V), and a diode
   load compresses, so the pair stays saturated even when it is driven hard, as the LO half is
   whenever VCTRL sits near VHI.
 - A 1.6 pF MIM capacitor on each preamplifier output takes the charge that the latch's input
   pair throws back at the clock edges, so only a small swing reaches the pair's gate-drain
-  capacitance and from there VCTRL or a tap. The inputs change slowly, so the slow pole this
-  makes costs nothing.
+  capacitance and from there VCTRL or a tap. The preamplifier then follows its input with a
+  time constant of about 0.33 µs, so a decision sees VCTRL as it was about one WCLK period
+  earlier. VCTRL moves far more slowly than that in lock and while it drifts.
 - The StrongARM latch (8/0.5 µm inputs, 8/1 µm NMOS latch) precharges all four internal nodes
   while WCLK is low. Its inputs sit near weak inversion at the preamplifier's output level, so
   its own offset is small, and it refers to the input divided by the gain. A NOR set-reset latch
@@ -27,7 +28,7 @@ Each half is a continuous-time preamplifier ahead of a StrongARM latch.
 - IB_WC is received by a PMOS diode, copied once into an NMOS diode, and each tail takes half
   of it.
 
-At a gain of about 10, a 5 mV source in series with one gate moved the trip at tt and 125 °C by
+At the gain of the cross-coupled pair's first size, a 5 mV source in series with one gate moved the trip at tt and 125 °C by
 0.5 mV for the latch's input device and about 1 mV for its NMOS latch device or a load diode
 (bench wcomp, schematic, the trip read to 0.5 mV). With the first preamplifier, resistor loads
 with cascodes at a gain of about 2.5 and the latch's inputs near 1.1 V, the latch device moved
@@ -121,6 +122,14 @@ plus and minus three standard deviations); the nominal runs read ±0.25 mV, the 
 
 Every checked decision was on the right side, in the nominal runs and in all 40 samples. The
 supply current is the cell's with WCLK low, IB_WC included, about 54 µW at tt and 125 °C.
+
+A hand deck of the bench's circuit at tt and -40 °C, with VCTRL driven through 100 Ω, gives the
+preamplifier's gain as 10.1 and its time constant as 0.33 µs after a 5 mV step. With WCLK at the
+core's 320 ns period and VCTRL held 1 mV above or 1.5 mV below VHI, eight decisions in a row are
+right, and each leaves the preamplifier's output at most 0.25 mV off its settled value at the next
+rise, 0.025 mV at the input. The bench's long low phase therefore hides no memory between
+decisions. It is needed because C1 must settle at each new level, and the core's 160 ns low phase
+would make every slot cost 37 decisions.
 
 tests/test_wcomp_deck.py runs the deck's control section around behavioural comparators with
 known trips, decision times and kicks on a filter of the same values, and checks trips of both

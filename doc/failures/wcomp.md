@@ -102,7 +102,7 @@ with its outputs near 0.65 V, and 4/1 µm latch NMOS devices, and the same 5 mV 
 1.0 and 0.5 mV. Its offsets still reached 5.75 and 6.33 mV at 3σ for LO (σ 1.75 and 1.95 mV at
 -40 and 125 °C), so every matched pair's area was then doubled or quadrupled. That left
 4.22 and 5.06 mV at 125 °C (σ 1.34 and 1.52 mV), and the cross-coupled pair now cancels 0.75 of
-the diodes' conductance instead of 0.6, for a gain of about 15. Without cascodes
+the diodes' conductance instead of 0.6, for a gain of 10.1 at tt and -40 °C. Without cascodes
 the latch's kick reaches the pair's drains, and the wider pair passes more of it, so the output
 capacitors are now 1.6 pF (VCTRL moves at most 0.23 mV at ff).
 
