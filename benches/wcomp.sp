@@ -18,10 +18,10 @@ xlpf vctrl 0 dravik_lpf
 * vset sets VCTRL through rset, at first near VPRE from the ladder's design fraction, after that
 * from the ladder as measured. Each decision has a 12 us slot. For most of it rset is 100 Ohm,
 * so C2 follows vset at once and C1 settles through the filter's R, about 10 time constants at
-* ss, to within a few microvolts of the largest step. 400 ns before WCLK rises rset becomes 1 MOhm, and at the kick's nanoseconds
-* C2 (about 30 Ohm at 1 GHz) and C1 behind R swamp it, so VCTRL sees the filter's own impedance.
-* The regulator's input is left off VCTRL, since its gate capacitance would only absorb part of
-* the kick.
+* ss, to within a few microvolts of the largest step. 400 ns before WCLK rises rset becomes
+* 1 MOhm, and at the kick's nanoseconds C2 (about 30 Ohm at 1 GHz) and C1 behind R swamp it, so
+* VCTRL sees the filter's own impedance. The regulator's input is left off VCTRL, since its gate
+* capacitance would only absorb part of the kick.
 vset set 0 {0.583*vdd}
 rset set vctrl 100
 
@@ -31,7 +31,9 @@ xdut vddwc 0 ib_wc wclk vctrl vlo vhi hi lo dravik_wcomp
 
 * CLOCK
 * The logic's register raises WCLK on a REF rise and lowers it 8 REF cycles later, 160 ns high.
-* It rises 240 ns before the end of each slot, so the slot's long low phase holds the level.
+* It rises 240 ns before the end of each slot. The core's low phase is 160 ns, but here the
+* slot's long low phase lets C1 settle at each new level. At the core's period the preamplifier
+* carries under 0.03 mV from one decision to the next (doc/wcomp.md).
 vclks clks 0 pulse({vdd} 0 11.76u 100p 100p 159.9n 12u)
 xdclk wclk clks vdd 0 sg13g2_inv_1
 
@@ -87,12 +89,12 @@ let tmax = 1u
 * SLOTS
 * VCTRL lies near VPRE first, then HI's trip is searched, then VCTRL lies 1 mV below and above
 * its bracket and 10 mV above VHI, then LO's trip is searched, and VCTRL lies 1 mV above and
-* below its bracket and 10 mV below VLO. Each search bisects -4 to 4 mV in four decisions, which leaves
-* the trip inside a 0.5 mV bracket whose ends are levels measured at the WCLK rise. A bracket
-* that still ends on -4 or 4 mV, which no decision tried, is widened outward by 1 mV a decision
-* until the output changes. The levels aimed at steer the search, so a level that lands off its
-* aim can't stall it. Every slot gives the kick figures, and every slot outside the
-* searches gives a decision checked against the side of the threshold that VCTRL lies on.
+* below its bracket and 10 mV below VLO. Each search bisects -4 to 4 mV in four decisions,
+* which leaves the trip inside a 0.5 mV bracket whose ends are levels measured at the WCLK rise.
+* A bracket that still ends on -4 or 4 mV, which no decision tried, is widened outward by 1 mV
+* a decision until the output changes. The levels aimed at steer the search, so a level that
+* lands off its aim can't stall it. Every slot gives the kick figures, and every slot outside
+* the searches gives a decision checked against the side of the threshold that VCTRL lies on.
 let lower = vector(2)*0 - 4m
 let upper = vector(2)*0 + 4m
 let aimed_lower = vector(2)*0 - 4m

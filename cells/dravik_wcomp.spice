@@ -24,16 +24,16 @@ XLO VDD VSS NB CLKI VLO VCTRL LO dravik_wcomp_half
 XMPT PT NB VSS VSS sg13_lv_nmos w=4u l=1u  ; tail, half the diode's current
 XMP1 AN INP PT VSS sg13_lv_nmos w=40u l=2u ng=8  ; area for the offset, weak inversion for gain
 XMP2 AP INN PT VSS sg13_lv_nmos w=40u l=2u ng=8  ; matches XMP1
-XML1 AN AN VDD VDD sg13_lv_pmos w=10u l=4u  ; diode load, 0.2 V of gate drive keeps AN above the pair's saturation, long for matching
+XML1 AN AN VDD VDD sg13_lv_pmos w=10u l=4u  ; diode load, long for matching, 0.2 V of gate drive
 XML2 AP AP VDD VDD sg13_lv_pmos w=10u l=4u  ; matches XML1
 XMX1 AN AP VDD VDD sg13_lv_pmos w=7.5u l=4u  ; cross-coupled, 0.75 of the diode, so no hysteresis
 XMX2 AP AN VDD VDD sg13_lv_pmos w=7.5u l=4u  ; matches XMX1
-XCA1 AN VSS cap_cmim w=32u l=32u  ; 1.6 pF soaks the latch's kick before the pair's gate-drain capacitance passes it on
+XCA1 AN VSS cap_cmim w=32u l=32u  ; 1.6 pF soaks the latch's kick before the pair passes it on
 XCA2 AP VSS cap_cmim w=32u l=32u  ; matches XCA1
 
 * STRONGARM
 XMT TL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u  ; tail, fast common-source discharge
-XM1 DP AP TL VSS sg13_lv_nmos w=8u l=0.5u  ; small for a small kick, its offset is divided by the preamplifier's gain
+XM1 DP AP TL VSS sg13_lv_nmos w=8u l=0.5u  ; small for a small kick, offset divided by the preamplifier's gain
 XM2 DN AN TL VSS sg13_lv_nmos w=8u l=0.5u  ; matches XM1
 XM3 XP XN DP VSS sg13_lv_nmos w=8u l=1u  ; latch, its offset refers to the input at a fifth
 XM4 XN XP DN VSS sg13_lv_nmos w=8u l=1u  ; matches XM3

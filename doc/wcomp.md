@@ -28,11 +28,11 @@ Each half is a continuous-time preamplifier ahead of a StrongARM latch.
 - IB_WC is received by a PMOS diode, copied once into an NMOS diode, and each tail takes half
   of it.
 
-At the gain of the cross-coupled pair's first size, a 5 mV source in series with one gate moved the trip at tt and 125 °C by
-0.5 mV for the latch's input device and about 1 mV for its NMOS latch device or a load diode
-(bench wcomp, schematic, the trip read to 0.5 mV). With the first preamplifier, resistor loads
-with cascodes at a gain of about 2.5 and the latch's inputs near 1.1 V, the latch device moved
-it by 3.75 mV (doc/failures/wcomp.md).
+At the gain of the cross-coupled pair's first size, a 5 mV source in series with one gate moved the
+trip at tt and 125 °C by 0.5 mV for the latch's input device and about 1 mV for its NMOS latch
+device or a load diode (bench wcomp, schematic, the trip read to 0.5 mV). With the first
+preamplifier, resistor loads with cascodes at a gain of about 2.5 and the latch's inputs near 1.1 V,
+the latch device moved it by 3.75 mV (doc/failures/wcomp.md).
 
 We chose the preamplifier over a sampled input. A sampled input needs a switch and a sampling
 capacitor on VCTRL and on each tap, and every sample then moves charge of its own into them
@@ -106,10 +106,10 @@ under the trapezoidal rule.
 
 ## Results
 
-From `signoff sim signoff/dravik.toml wcomp --corner C` at commit bb9b488 on the schematic, with 20 mismatch samples
-at tt and the nominal run at ss and ff. The offsets at tt are the 3σ band of the samples (mean
-plus and minus three standard deviations); the nominal runs read ±0.25 mV, the middle of a
-0.5 mV bracket about a trip at zero.
+From `signoff sim signoff/dravik.toml wcomp --corner C` at commit bb9b488 on the schematic, with 20
+mismatch samples at tt and the nominal run at ss and ff. The offsets at tt are the 3σ band of the
+samples (mean plus and minus three standard deviations). The nominal runs read ±0.25 mV, the middle
+of a 0.5 mV bracket about a trip at zero.
 
 | Corner | Temp (°C) | HI offset, 3σ (mV) | LO offset, 3σ (mV) | Decision (ns) | VCTRL move (mV) | Tap move (mV) | Supply (µA) |
 |---|---|---|---|---|---|---|---|
