@@ -1,5 +1,3 @@
-"""Bit-exact mirror of the logic's calibration counts and its gain estimate at a band step."""
-
 import math
 from dataclasses import dataclass
 
@@ -53,17 +51,35 @@ class Calibration:
         return icp_table.pick(self.delta)
 
 
-def calibrate(bands_hz, n, m):
+LEVEL_INDEX = {"lo": 0, "pre": 1, "hi": 2}
+GAIN_PLAN = (("lo", GAIN_CYCLES), ("hi", GAIN_CYCLES))
+END_PLANS = {BANDS - 1: (("hi", SEARCH_CYCLES),) + GAIN_PLAN,
+             0: (("lo", SEARCH_CYCLES),) + GAIN_PLAN}
+
+
+def calibrate(bands_hz, n, m, counted=None):
     """Band, gain counts and bracket slope that the search and gain count hold.
 
-    BANDS_HZ gives each band's frequency at VLO, VPRE and VHI. Returns None where the logic
-    raises CAL_FAIL.
+    BANDS_HZ gives each band's frequency at VLO, VPRE and VHI. COUNTED(band, plan) gives the
+    mean frequency that each count of PLAN, a list of (level, REF cycles) taken after the preset
+    moves to the level, sees; without it each count sees the table's value at its level.
+    Returns None where the logic raises CAL_FAIL.
     """
     if len(bands_hz) != BANDS or any(len(row) != 3 for row in bands_hz):
         raise EstimateError(f"band table must hold {BANDS} rows of VLO, VPRE and VHI frequencies")
+    if counted is None:
+        def counted(band, plan):
+            return [float(bands_hz[band][LEVEL_INDEX[level]]) for level, _ in plan]
 
     def count(band, level, cycles=SEARCH_CYCLES):
         return edges(float(bands_hz[band][level]), n, m, cycles)
+
+    def level_counts(band, plan):
+        frequencies = counted(band, plan)
+        if len(frequencies) != len(plan):
+            raise EstimateError(f"{len(frequencies)} frequencies for a plan of {len(plan)} counts")
+        return [edges(float(frequency), n, m, cycles)
+                for frequency, (_, cycles) in zip(frequencies, plan)]
 
     # Six trials at VPRE from bit 5
     band = 0
@@ -78,24 +94,25 @@ def calibrate(bands_hz, n, m):
 
     # Bracket, or an end band at VHI or VLO
     if kept and trial_band == BANDS - 1:
-        return _end_band(BANDS - 1, count(BANDS - 1, 2) >= TARGET, bands_hz, n, m)
+        return _end_band(BANDS - 1, level_counts(BANDS - 1, END_PLANS[BANDS - 1]))
     lower = trial_band if kept else trial_band - 1
     other = count(lower + 1 if kept else lower, 1)
     count_band, count_above = (last, other) if kept else (other, last)
     if not kept and lower == 0 and other > TARGET:
-        return _end_band(0, count(0, 0) <= TARGET, bands_hz, n, m)
+        return _end_band(0, level_counts(0, END_PLANS[0]))
     slope = (count_above - count_band) & SLOPE_MAX if count_above > count_band else 0
     chosen = lower + 1 if _distance(count_above) < _distance(count_band) else lower
-    return _gain_counts(chosen, slope, bands_hz, n, m)
+    return _gain_counts(chosen, level_counts(chosen, GAIN_PLAN), slope)
 
 
-def _end_band(band, reached, bands_hz, n, m):
-    return _gain_counts(band, 0, bands_hz, n, m) if reached else None
+def _end_band(band, counts):
+    recount, count_lo, count_hi = counts
+    reached = recount >= TARGET if band == BANDS - 1 else recount <= TARGET
+    return _gain_counts(band, [count_lo, count_hi], 0) if reached else None
 
 
-def _gain_counts(band, slope, bands_hz, n, m):
-    count_lo = edges(float(bands_hz[band][0]), n, m, GAIN_CYCLES)
-    count_hi = edges(float(bands_hz[band][2]), n, m, GAIN_CYCLES)
+def _gain_counts(band, counts, slope):
+    count_lo, count_hi = counts
     delta = count_hi - count_lo if count_hi > count_lo else 0
     return Calibration(band, count_lo, count_hi, delta, slope)
 

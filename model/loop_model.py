@@ -1,5 +1,3 @@
-"""Sampled loop model of Dravik, stepped one reference cycle at a time from measured block parameters."""
-
 import json
 import math
 from dataclasses import dataclass
@@ -9,13 +7,19 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq, minimize_scalar
 
+from model import icp_table
+
 F_REF = 50e6
 T_REF = 1 / F_REF
 BANDS = 64
 SETTINGS = 4
 LEVELS = ("lo", "pre", "hi")
+REACH = ("floor", "top")
 RATIOS = [(n, m) for n in range(9, 13) for m in range(4) if n + m / 4 <= 12]
 QUARTERS = (0.0, 0.25, 0.5, 0.75)
+# The top of the tuning range is where VREG meets the supply less the dropout. It is computed
+# in the record, so it agrees with the limit to rounding only.
+TOP_TOLERANCE_V = 1e-6
 
 
 class ModelError(ValueError):
@@ -40,24 +44,39 @@ class BandTable(np.ndarray):
 # MEASURED BLOCKS
 @dataclass
 class Measured:
-    """Block parameters at one temperature. Pump currents are [level][setting] at VLO, VPRE, VHI."""
+    """Block parameters at one temperature.
+
+    Pump currents are [level][setting] at VLO, VPRE and VHI, and at the compliance levels
+    outside the window. The reach levels bound the tuning curves below VLO and above VHI, and
+    reach_hz holds each band's frequency there (NaN where not measured).
+    """
 
     vlo_v: float
     vpre_v: float
     vhi_v: float
     pump_up_a: np.ndarray
     pump_dn_a: np.ndarray
+    compliance_v: np.ndarray
+    compliance_up_a: np.ndarray
+    compliance_dn_a: np.ndarray
     r_ohm: float
     c1_f: float
     c2_f: float
+    preset_ohm: float
     ldo_gain: float
     ldo_pole_hz: float
+    dropout_v: float
     reset_up_s: float
     reset_dn_s: float
     bands_hz: np.ndarray
+    reach_v: np.ndarray
+    reach_hz: np.ndarray
 
     def __post_init__(self):
         self.bands_hz = np.asarray(self.bands_hz, dtype=float).view(BandTable)
+        self.reach_hz = np.asarray(self.reach_hz, dtype=float)
+        self.reach_v = np.asarray(self.reach_v, dtype=float)
+        self.compliance_v = np.asarray(self.compliance_v, dtype=float)
 
     @property
     def levels(self):
@@ -75,26 +94,41 @@ class Measured:
     def reset_s(self):
         return (self.reset_up_s + self.reset_dn_s) / 2
 
+    @property
+    def vreg_max_v(self):
+        """The supply less the dropout, at the top of the tuning range."""
+        return self.ldo_gain * float(self.reach_v[1])
+
     def level(self, name):
         return self.levels[LEVELS.index(name)]
 
     def pump(self, setting, vctrl):
-        """Up and down currents at SETTING, linear between the window's levels and held past them."""
+        """Up and down currents at SETTING, linear between the measured levels.
+
+        The compliance levels run from rail to rail, so VCTRL never lies beyond them.
+        """
         check_setting(setting)
-        levels = self.levels
-        return (float(np.interp(vctrl, levels, self.pump_up_a[:, setting])),
-                float(np.interp(vctrl, levels, self.pump_dn_a[:, setting])))
+        levels = np.concatenate([self.compliance_v, self.levels])
+        order = np.argsort(levels)
+        up = np.concatenate([self.compliance_up_a, self.pump_up_a])[order, setting]
+        dn = np.concatenate([self.compliance_dn_a, self.pump_dn_a])[order, setting]
+        levels = levels[order]
+        return float(np.interp(vctrl, levels, up)), float(np.interp(vctrl, levels, dn))
 
 
-FIELDS = ("vlo_v", "vpre_v", "vhi_v", "pump_up_a", "pump_dn_a", "r_ohm", "c1_f", "c2_f",
-          "ldo_gain", "ldo_pole_hz", "reset_up_s", "reset_dn_s", "bands_hz")
-SHAPES = {"pump_up_a": (3, SETTINGS), "pump_dn_a": (3, SETTINGS), "bands_hz": (BANDS, 3)}
-# A set that leaves band table entries out (null) is written as version 2. A whole set keeps
-# version 1, which has no version field.
-VERSION = 2
+FIELDS = ("vlo_v", "vpre_v", "vhi_v", "pump_up_a", "pump_dn_a", "compliance_v", "compliance_up_a",
+          "compliance_dn_a", "r_ohm", "c1_f", "c2_f", "preset_ohm", "ldo_gain", "ldo_pole_hz",
+          "dropout_v", "reset_up_s", "reset_dn_s", "bands_hz", "reach_v", "reach_hz")
+SHAPES = {"pump_up_a": (3, SETTINGS), "pump_dn_a": (3, SETTINGS), "bands_hz": (BANDS, 3),
+          "reach_v": (2,), "reach_hz": (BANDS, 2)}
+# Version 3 added the regulator's dropout, the pump's compliance, the tuning curves' reach and
+# the preset's source resistance. Any band entry may be left out (null).
+VERSION = 3
+GAPS = ("bands_hz", "reach_hz")
+SIGNED = ("compliance_up_a", "compliance_dn_a")
 
 
-def measured_from(record, where, partial=False):
+def measured_from(record, where):
     missing = [name for name in FIELDS if name not in record]
     if missing:
         raise ModelError(f"{where} has no {', '.join(missing)}")
@@ -104,16 +138,27 @@ def measured_from(record, where, partial=False):
             value = np.asarray(record[name], dtype=float)
         except (TypeError, ValueError) as garbled:
             raise ModelError(f"{where}: {name} is not numeric") from garbled
-        if value.shape != SHAPES.get(name, ()):
-            raise ModelError(f"{where}: {name} has shape {value.shape}, "
-                             f"expected {SHAPES.get(name, ())}")
-        known = value[~np.isnan(value)] if partial and name == "bands_hz" else value
-        if not np.all(np.isfinite(known)) or np.any(known <= 0):
+        shape = SHAPES.get(name, ())
+        if name == "compliance_v":
+            shape = value.shape if value.ndim == 1 and len(value) >= 2 else "two levels or more"
+        if name in SIGNED:
+            shape = (len(values["compliance_v"]), SETTINGS)
+        if value.shape != shape:
+            raise ModelError(f"{where}: {name} has shape {value.shape}, expected {shape}")
+        known = value[~np.isnan(value)] if name in GAPS else value
+        if not np.all(np.isfinite(known)) or (name not in SIGNED and np.any(known < 0)) \
+                or (name not in SIGNED + ("compliance_v", "dropout_v") and np.any(known == 0)):
             raise ModelError(f"{where}: {name} must be positive and finite")
-        values[name] = value if name in SHAPES else float(value)
+        values[name] = value if name in SHAPES or value.ndim else float(value)
     measured = Measured(**values)
     if not measured.vlo_v < measured.vpre_v < measured.vhi_v:
         raise ModelError(f"{where}: the levels must rise from VLO to VHI")
+    floor, top = measured.reach_v
+    if not (floor < measured.vlo_v and measured.vhi_v < top):
+        raise ModelError(f"{where}: the reach {floor:.4f} to {top:.4f} V must lie outside the window")
+    inside = (measured.compliance_v >= measured.vlo_v) & (measured.compliance_v <= measured.vhi_v)
+    if np.any(inside):
+        raise ModelError(f"{where}: compliance levels must lie outside VLO to VHI")
     return measured
 
 
@@ -146,14 +191,28 @@ class Blocks:
     def from_dict(cls, record):
         try:
             version = record.get("version", 1)
-            if version not in (1, VERSION):
-                raise ModelError(f"blocks record has version {version!r}, not 1 or {VERSION}")
-            at = {float(temp): measured_from(values, f"blocks at {temp} C", version == VERSION)
+            if version != VERSION:
+                fields = set(next(iter(record["at"].values()), {}))
+                missing = [name for name in FIELDS if name not in fields]
+                raise ModelError(f"blocks record has version {version!r}, not {VERSION}"
+                                 + (f"; it has no {', '.join(missing)}" if missing else "")
+                                 + "; generate it again with the command its 'generated' text names")
+            at = {float(temp): measured_from(values, f"blocks at {temp} C")
                   for temp, values in record["at"].items()}
-            return cls(record["corner"], record["vdd_v"], at, record.get("taps", QUARTERS),
-                       record.get("generated", ""))
+            blocks = cls(record["corner"], record["vdd_v"], at, record.get("taps", QUARTERS),
+                         record.get("generated", ""))
         except (KeyError, TypeError, AttributeError) as garbled:
             raise ModelError(f"blocks record is incomplete: {garbled}") from garbled
+        for temp, measured in blocks.measured.items():
+            top = (blocks.vdd_v - measured.dropout_v) / measured.ldo_gain
+            if abs(measured.reach_v[1] - top) > TOP_TOLERANCE_V:
+                raise ModelError(f"blocks at {temp:g} C: the reach tops out at "
+                                 f"{measured.reach_v[1]:.5f} V, not at the {top:.5f} V where VREG "
+                                 f"meets the supply less the dropout")
+            if measured.compliance_v.min() > 0 or measured.compliance_v.max() < blocks.vdd_v:
+                raise ModelError(f"blocks at {temp:g} C: the pump's compliance must be measured "
+                                 f"from 0 V to the supply")
+        return blocks
 
     @classmethod
     def load(cls, path):
@@ -170,14 +229,12 @@ class Blocks:
         at = {}
         for temp, measured in self.measured.items():
             values = {name: np.asarray(getattr(measured, name)).tolist() for name in FIELDS}
-            values["bands_hz"] = [[None if math.isnan(value) else value for value in row]
-                                  for row in values["bands_hz"]]
+            for name in GAPS:
+                values[name] = [[None if math.isnan(value) else value for value in row]
+                                for row in values[name]]
             at[f"{temp:g}"] = values
-        record = {"generated": self.generated, "corner": self.corner, "vdd_v": self.vdd_v,
-                  "taps": self.taps, "at": at}
-        if any(np.any(np.isnan(np.asarray(measured.bands_hz))) for measured in self.measured.values()):
-            record = {"version": VERSION, **record}
-        return record
+        return {"version": VERSION, "generated": self.generated, "corner": self.corner,
+                "vdd_v": self.vdd_v, "taps": self.taps, "at": at}
 
     def save(self, path):
         Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
@@ -200,45 +257,83 @@ class Blocks:
         frequencies = np.asarray(measured.bands_hz)[band]
         if np.any(np.isnan(frequencies)):
             raise Unmeasured(f"band {band} was not measured at every level at {temp:g} C")
-        return Tuning(measured.levels, frequencies)
+        return Tuning(measured.levels, frequencies, measured.reach_v, measured.reach_hz[band], band)
 
     def frequency(self, band, vctrl, temp):
         return self.curve(band, temp).value(vctrl)
 
 
 class Tuning:
-    """A band's frequency against VCTRL: the parabola through VLO, VPRE and VHI, straight past them."""
+    """A band's frequency against VCTRL: the parabola through VLO, VPRE and VHI, and beyond each
+    end a parabola that keeps the slope there and meets the measured reach level. A reach level
+    that was not measured ends the curve at the window."""
 
-    def __init__(self, levels, frequencies):
+    def __init__(self, levels, frequencies, reach=None, reach_frequencies=None, band=None):
         (x0, x1, x2), (f0, f1, f2) = levels, frequencies
         left, right = (f1 - f0) / (x1 - x0), (f2 - f1) / (x2 - x1)
+        self.band = band
         self.middle = x1
         self.f_middle = f1
         self.curvature = (right - left) / (x2 - x0)
         self.slope_middle = left + self.curvature * (x1 - x0)
+        self.window = (x0, x2)
         self.low, self.high = x0, x2
+        self.outer = {}
+        reach = (math.nan, math.nan) if reach is None else reach
+        reach_frequencies = (math.nan, math.nan) if reach_frequencies is None else reach_frequencies
+        for edge, level, frequency in zip((x0, x2), reach, reach_frequencies):
+            if math.isnan(frequency):
+                continue
+            span = level - edge
+            start, slope = self._inner(edge), self._inner_slope(edge)
+            self.outer[edge] = (start, slope, (frequency - start - slope * span) / (span * span))
+            if level < x0:
+                self.low = level
+            else:
+                self.high = level
 
     def _inner(self, u):
         d = u - self.middle
         return self.f_middle + self.slope_middle * d + self.curvature * d * d
 
-    def slope(self, u):
-        u = min(max(u, self.low), self.high)
+    def _inner_slope(self, u):
         return self.slope_middle + 2 * self.curvature * (u - self.middle)
 
+    def _check(self, u):
+        if not self.low - 1e-12 <= u <= self.high + 1e-12:
+            raise ModelError(f"band {self.band} read at {u:.4f} V, outside its measured range "
+                             f"{self.low:.4f} to {self.high:.4f} V")
+
+    def _piece(self, u):
+        x0, x2 = self.window
+        edge = x0 if u < x0 else x2 if u > x2 else None
+        return edge, (u - edge if edge is not None else 0.0)
+
+    def slope(self, u):
+        self._check(u)
+        edge, d = self._piece(u)
+        if edge is None:
+            return self._inner_slope(u)
+        _, slope, bend = self.outer[edge]
+        return slope + 2 * bend * d
+
     def value(self, u):
-        edge = min(max(u, self.low), self.high)
-        return self._inner(edge) + self.slope(edge) * (u - edge)
+        self._check(u)
+        edge, d = self._piece(u)
+        if edge is None:
+            return self._inner(u)
+        start, slope, bend = self.outer[edge]
+        return start + slope * d + bend * d * d
 
     def solve(self, frequency):
-        """VCTRL at which the band runs at FREQUENCY."""
-        if self.slope(self.low) <= 0 or self.slope(self.high) <= 0:
-            raise ModelError("the band's frequency does not rise with VCTRL across the window")
-        for edge in (self.low, self.high):
-            beyond = (frequency - self._inner(edge)) / self.slope(edge)
-            if (edge == self.low and beyond < 0) or (edge == self.high and beyond > 0):
-                return edge + beyond
-        return brentq(lambda u: self._inner(u) - frequency, self.low, self.high, xtol=1e-9)
+        """VCTRL at which the band runs at FREQUENCY, inside the measured range."""
+        x0, x2 = self.window
+        if self._inner_slope(x0) <= 0 or self._inner_slope(x2) <= 0:
+            raise ModelError(f"band {self.band}'s frequency does not rise with VCTRL across the window")
+        if not self.value(self.low) <= frequency <= self.value(self.high):
+            raise ModelError(f"band {self.band} does not reach {frequency / 1e6:.3f} MHz inside its "
+                             f"measured range {self.low:.4f} to {self.high:.4f} V")
+        return brentq(lambda u: self.value(u) - frequency, self.low, self.high, xtol=1e-9)
 
 
 def check_band(band):
@@ -269,13 +364,17 @@ def filter_matrix(measured):
 
 
 def preset_matrix(measured):
-    """VCTRL tied to a level: C1 charges through R and VREG follows."""
-    r, c1 = measured.r_ohm, measured.c1_f
-    rate = 2 * math.pi * measured.ldo_pole_hz
+    """VCTRL driven through the preset's source resistance; the input is the level (V)."""
+    return preset_system(measured.r_ohm, measured.c1_f, measured.c2_f, measured.preset_ohm,
+                         measured.ldo_gain, measured.ldo_pole_hz)
+
+
+def preset_system(r, c1, c2, source, ldo_gain, ldo_pole_hz):
+    rate = 2 * math.pi * ldo_pole_hz
     a = np.array([[-1 / (r * c1), 1 / (r * c1), 0],
-                  [0, 0, 0],
-                  [0, measured.ldo_gain * rate, -rate]])
-    return a, np.zeros(3)
+                  [1 / (r * c2), -1 / (r * c2) - 1 / (source * c2), 0],
+                  [0, ldo_gain * rate, -rate]])
+    return a, np.array([0, 1 / (source * c2), 0])
 
 
 def phi(rate, dt):
@@ -343,6 +442,7 @@ class Loop:
         self.last_ref = None
         self.last_div = 0.0
         self.phase_error_ui = 0.0
+        self.divider_running = True
         self._temp = temp
         self._configure()
         vpre = self.measured.vpre_v
@@ -352,7 +452,8 @@ class Loop:
     def _configure(self):
         self.measured = self.blocks.at(self._temp)
         self.modes = Modes(*filter_matrix(self.measured))
-        self.preset_modes = Modes(*preset_matrix(self.measured))
+        self.preset_modes = (None if math.isnan(self.measured.preset_ohm)
+                             else Modes(*preset_matrix(self.measured)))
         self.tuning = self.blocks.curve(self.band, self._temp)
 
     @property
@@ -372,6 +473,10 @@ class Loop:
     def vreg(self):
         return self.state[2]
 
+    @property
+    def ring_hz(self):
+        return self.tuning.value(self.vreg / self.measured.ldo_gain)
+
     def set_ratio(self, n, m):
         """Takes effect from the next DIV edge."""
         check_ratio(n, m)
@@ -389,7 +494,18 @@ class Loop:
     def preset(self, level):
         if level is not None and level not in LEVELS:
             raise ModelError(f"preset level {level!r} is not one of {LEVELS} or None")
+        if level is not None and self.preset_modes is None:
+            raise ModelError("the preset's source resistance was not measured for this set")
         self.level = level
+
+    def run_divider(self, flag):
+        """A stopped divider gives no DIV edges; on restart it counts from the pattern's start."""
+        flag = bool(flag)
+        if flag and not self.divider_running:
+            self.phase = 0.0
+            self.pointer = 0
+            self.target = self._next_target()
+        self.divider_running = flag
 
     def hold(self, flag):
         self.held = bool(flag)
@@ -454,14 +570,20 @@ class Loop:
 
     # RING AND FILTER
     def _segment(self, dt, current):
-        """State, and ring cycles gained, after DT; the ring is linear in VREG about its start."""
+        """State, and ring cycles gained, after DT; the ring is linear in VREG about its start.
+
+        VREG stops at the supply less the dropout, where the ring runs at the top of its curve.
+        """
         modes = self.modes
         if self.level is not None:
-            modes = self.preset_modes
-            self.state[1] = self.measured.level(self.level)
+            modes, current = self.preset_modes, self.measured.level(self.level)
         state, integral = modes.step(self.state, dt, current)
         gain = self.measured.ldo_gain
-        start = self.state[2] / gain
+        limit = self.measured.vreg_max_v
+        if state[2] > limit:
+            state[2] = limit
+            integral = min(integral, limit * dt)
+        start = min(self.state[2], limit) / gain
         cycles = (self.tuning.value(start) * dt
                   + self.tuning.slope(start) * (integral / gain - start * dt))
         return state, max(cycles, 0.0)
@@ -506,7 +628,10 @@ class Loop:
                 if moment is not None and moment < when:
                     when, kind = moment, name
             current = self._current()
-            crossing, whole = self._crossing(when - self.time, current)
+            if self.divider_running:
+                crossing, whole = self._crossing(when - self.time, current)
+            else:
+                crossing, whole = None, self._segment(when - self.time, current)
             if crossing is not None:
                 self._evolve(crossing, current)
                 self.phase = 0.0
@@ -516,6 +641,8 @@ class Loop:
                 continue
             self._evolve(when - self.time, current, whole)
             self.time = when
+            if not self.divider_running:
+                self.phase = 0.0
             if kind == "ref":
                 break
             setattr(self, kind, None)
@@ -525,6 +652,36 @@ class Loop:
                 self.dn = False
         self._reference_edge()
         return edges
+
+
+# GAIN COUNTS BEHIND THE PRESET
+def level_counts(blocks, band, temp, plan, settle=None):
+    """Mean ring frequency over each count of PLAN, a list of (level, REF cycles).
+
+    The preset starts settled at VPRE, moves to each level in turn through its source
+    resistance, and each count starts SETTLE REF cycles after the move, as the logic's gain
+    count and end-band recount do.
+    """
+    settle = icp_table.LEVEL_SETTLE_CYCLES if settle is None else settle
+    measured = blocks.at(temp)
+    tuning = blocks.curve(band, temp)
+    modes = Modes(*preset_matrix(measured))
+    gain = measured.ldo_gain
+    state = [measured.vpre_v, measured.vpre_v, gain * measured.vpre_v]
+    found = []
+    for level, cycles in plan:
+        if level not in LEVELS:
+            raise ModelError(f"preset level {level!r} is not one of {LEVELS}")
+        target = measured.level(level)
+        ring = 0.0
+        for k in range(settle + cycles):
+            start = state[2] / gain
+            state, integral = modes.step(state, T_REF, target)
+            if k >= settle:
+                ring += (tuning.value(start) * T_REF
+                         + tuning.slope(start) * (integral / gain - start * T_REF))
+        found.append(ring / (cycles * T_REF))
+    return found
 
 
 def pair_errors(ref_edges, div_edges):

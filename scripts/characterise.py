@@ -1,5 +1,3 @@
-"""Block characterisation at a corner: bias ladder, pump, filter, regulator, detector and bands."""
-
 import copy
 import itertools
 import math
@@ -8,6 +6,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -38,6 +37,22 @@ STEP_V = 5e-3
 STEP_AT = 25e-9
 STEP_SPAN = 35e-9
 STEP_TIMING = osc.QUICK
+# The pump is read from rail to rail outside the window, since a loop that loses the ring's
+# range drives VCTRL to either rail.
+COMPLIANCE_FRACTIONS = (0.0, 0.15, 0.3, 0.45, 0.7, 0.8, 0.9, 1.0)
+# With VCTRL at the supply the regulator's pass device is fully on. VREG creeps up for tens
+# of nanoseconds after the slew, so its final value is extrapolated from three equal windows
+# at the end of the run, which must show a settling geometric tail.
+DROPOUT_SPAN = 20e-9
+DROPOUT_KICK = 0.97
+DROPOUT_WINDOW = 5e-9
+DROPOUT_REMAINING_V = 5e-3
+DROPOUT_FLAT_V = 0.5e-3
+# The preset step covers the first gain count and its settling at each level, which is the
+# span the model's counts read. The fit must follow the step within this share of it.
+PRESET_START = 0.2e-6
+PRESET_SEGMENT = (icp_table.LEVEL_SETTLE_CYCLES + icp_table.GAIN_CYCLES) / F_REF
+PRESET_FIT_ERROR = 0.05
 
 
 class BenchError(RuntimeError):
@@ -214,6 +229,10 @@ class Oscillator:
         return min((cls.LAST_RISE + cls.SPARE_PERIODS) / max(lower), cls.FULL_RUN)
 
 
+def compliance_levels(vdd):
+    return [fraction * vdd for fraction in COMPLIANCE_FRACTIONS]
+
+
 def pump_current(corner, vctrl, icp):
     """Up and down currents of the pump at setting ICP into a source held at VCTRL."""
     up, down = pump_table(corner, [vctrl])
@@ -289,8 +308,11 @@ def bias_loads():
 
 
 # PUMP
-def pump_table(corner, levels):
-    """Up and down currents at every setting into VCTRL held at each of LEVELS."""
+def pump_table(corner, levels, checked=None):
+    """Up and down currents at every setting into VCTRL held at each of LEVELS.
+
+    The first CHECKED levels (all without it) must give currents that rise with the setting.
+    """
     vdd = corner.vdd
     codes = {"en": True, "preset": False, "vsel1": False, "vsel0": True,
              "up": False, "upb": True, "dn": False, "dnb": True, "icp1": False, "icp0": False}
@@ -318,11 +340,12 @@ def pump_table(corner, levels):
                 lines += ["op", f"let {name} = {sign}i(vhold)", f"print {name}"]
     lines.append(".endc")
     log = run_deck(corner, "pump currents at every setting and window level", lines, "pump")
-    return read_pump(log, len(levels))
+    return read_pump(log, len(levels), checked)
 
 
-def read_pump(log, count):
-    """Up and down currents [level][setting] from the pump deck's log."""
+def read_pump(log, count, checked=None):
+    """Up and down currents [level][setting] from the pump deck's log; the first CHECKED
+    levels must give currents of the right sign that rise with the setting."""
     names = [f"{direction}_{level}_{setting}" for level in range(count)
              for setting in range(loop_model.SETTINGS) for direction in ("up", "dn")]
     values = parse_values(log, names)
@@ -331,6 +354,7 @@ def read_pump(log, count):
                                   for level in range(count)])
              for direction in ("up", "dn")}
     for direction, currents in table.items():
+        currents = currents[:checked]
         if np.any(currents <= 0):
             raise BenchError(f"pump {direction} currents have the wrong sign: {currents}")
         if np.any(np.diff(currents, axis=1) <= 0):
@@ -451,6 +475,149 @@ def regulator_fit(t, vctrl, vreg, tap, vdd):
     return first_order_fit(grid, control, supply, STEP_AT - 2 * period)
 
 
+def dropout(corner, band):
+    """Supply less VREG with VCTRL at the supply, the ring running at BAND as its load.
+
+    The ring starts from a kick at about the VREG it will reach, so only the regulator's own
+    creep is left to wait for.
+    """
+    vdd = corner.vdd
+    deck = osc.circuit(vdd, corner.header, corner.cells, f"VCT VSRC 0 {vdd:.5f}",
+                       osc.code_levels(band, vdd),
+                       osc.kicked(DROPOUT_KICK * vdd * 3 / 4, vdd, control_nodes=False),
+                       options=STEP_TIMING.options)
+    deck += "\n".join([
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 10p {DROPOUT_SPAN:.4g} 0 {STEP_TIMING.tmax}",
+        "wrdata top.txt v(vreg) v(p0)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    folder = corner.folder / "dropout"
+    spice.run(deck, folder, "top")
+    wave = spice.read_wrdata(folder / "top.txt", ["vreg", "p0"])
+    return dropout_fit(wave["time"], wave["vreg"], wave["p0"], vdd)
+
+
+def dropout_fit(t, vreg, tap, vdd):
+    """Supply less the final VREG, extrapolated from its means over three windows at the end."""
+    end = t[-1]
+    edges = measure.rising_edges(t, tap, vdd / 2)
+    late = edges[edges > end - DROPOUT_WINDOW]
+    if len(late) < 3:
+        raise BenchError("the ring does not run with VCTRL at the supply")
+    period = float(np.mean(np.diff(late)))
+    grid, supply = cycle_average(t, vreg, period, period / 40)
+    first, middle, last = (np.mean(supply[(grid > end - k * DROPOUT_WINDOW)
+                                          & (grid <= end - (k - 1) * DROPOUT_WINDOW)])
+                           for k in (3, 2, 1))
+    rise, then = middle - first, last - middle
+    if abs(then) <= DROPOUT_FLAT_V:
+        final = last
+    elif not 0 < then / rise < 1:
+        raise BenchError(f"VREG does not settle with VCTRL at the supply: window means {first:.4f},"
+                         f" {middle:.4f} and {last:.4f} V")
+    else:
+        final = last + then * then / (rise - then)
+    if final - last > DROPOUT_REMAINING_V:
+        raise BenchError(f"VREG is still {(final - last) * 1e3:.1f} mV from its final value at the end")
+    if not 0 <= vdd - final < vdd / 2:
+        raise BenchError(f"VREG of {final:.4f} V at the supply of {vdd:.4f} V makes no sense")
+    return float(vdd - final)
+
+
+# PRESET
+def preset_step(corner, filter_parts):
+    """Source resistance behind the preset, fitted to VCTRL's settling from VPRE to VLO and then
+    to VHI, with the pump and bias on transistors driving the filter."""
+    vdd = corner.vdd
+    first, second = PRESET_START, PRESET_START + PRESET_SEGMENT
+    stop = second + PRESET_SEGMENT
+
+    def select(name, levels):
+        points = " ".join(f"{when:.6g} {value}" for when, value in levels)
+        return [f"vsel{name}s sel{name}s 0 pwl({points})",
+                f"xdsel{name} vsel{name} sel{name}s vdd 0 sg13g2_inv_1"]
+
+    codes = {"en": True, "preset": True, "up": False, "upb": True, "dn": False, "dnb": True,
+             "icp1": False, "icp0": True}
+    # the selects pass through inverters, so the sources hold the inverted code: PRE, LO, HI
+    lines = [
+        f"vdd vdd 0 {vdd}",
+        *code_drivers(codes, vdd),
+        *select(1, [(0, vdd), (second, vdd), (second + 1e-10, 0)]),
+        *select(0, [(0, 0), (first, 0), (first + 1e-10, vdd)]),
+        "xbias vdd 0 en vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias",
+        *bias_loads(),
+        "xcp vdd 0 ib_cp up upb dn dnb icp1 icp0 preset vsel1 vsel0 vlo vpre vhi vctrl dravik_cp",
+        "xlpf vctrl 0 dravik_lpf",
+        "* wire loads as in the core netlist",
+        "cwib ib_cp 0 20f",
+        "cwvctrl vctrl 0 16f",
+        *[f"cw{net} {net} 0 20f" for net in ("vlo", "vpre", "vhi")],
+        *[f"cwsel{bit} vsel{bit} 0 3f" for bit in (1, 0)],
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1n {stop:.6g} 0 20n",
+        "wrdata preset.txt v(vctrl) v(vlo) v(vpre) v(vhi)",
+        ".endc",
+    ]
+    deck = corner.deck("preset step from VPRE to VLO to VHI", "\n".join(lines))
+    folder = corner.folder / "preset"
+    spice.run(deck, folder, "preset")
+    wave = spice.read_wrdata(folder / "preset.txt", ["vctrl", "vlo", "vpre", "vhi"])
+    rest = [float(wave[name][0]) for name in ("vlo", "vpre", "vhi")]
+    return preset_fit(wave["time"], wave["vctrl"], rest, [first, second], *filter_parts)
+
+
+def preset_trajectory(times, source, rest, moves, r, c1, c2):
+    """VCTRL at TIMES behind SOURCE ohms, from VPRE settled, moving to VLO and then VHI."""
+    modes = loop_model.Modes(*loop_model.preset_system(r, c1, c2, source, 1.0, 1e9))
+    state = [rest[1], rest[1], rest[1]]
+    now = 0.0
+    found = []
+    for when in times:
+        level = rest[1] if when < moves[0] else rest[0] if when < moves[1] else rest[2]
+        for edge in moves:
+            if now < edge <= when:
+                previous = rest[1] if edge == moves[0] else rest[0]
+                state, _ = modes.step(state, edge - now, previous)
+                now = edge
+        if when > now:
+            state, _ = modes.step(state, when - now, level)
+            now = when
+        found.append(state[1])
+    return np.array(found)
+
+
+def preset_fit(t, vctrl, rest, moves, r, c1, c2):
+    """Source resistance whose trajectory follows VCTRL best, by least squares on log R."""
+    t, vctrl = np.asarray(t, dtype=float), np.asarray(vctrl, dtype=float)
+    if len(t) < 20 or t[-1] <= moves[1] or np.any(np.diff(t) < 0):
+        raise BenchError("the preset step holds too few time points")
+    if not rest[0] < rest[1] < rest[2]:
+        raise BenchError(f"the ladder's levels are out of order: {rest}")
+    grid = np.linspace(t[0], t[-1], 2000)
+    seen = np.interp(grid, t, vctrl)
+
+    def error(log_source):
+        return float(np.sqrt(np.mean((preset_trajectory(grid, math.exp(log_source), rest, moves,
+                                                        r, c1, c2) - seen) ** 2)))
+
+    best = minimize_scalar(error, bounds=(math.log(10.0), math.log(1e7)), method="bounded",
+                           options={"xatol": 1e-3})
+    step = rest[2] - rest[0]
+    if best.fun > PRESET_FIT_ERROR * step:
+        raise BenchError(f"the preset's settling is not a source resistance: the best fit is off "
+                         f"by {best.fun * 1e3:.2f} mV rms against a {step * 1e3:.1f} mV step")
+    return math.exp(best.x)
+
+
 # BANDS
 def start_probes(corner, probed=osc.START_BANDS):
     """Ladder levels, from the probe of the first of PROBED, and the frequency at VPRE of each band
@@ -472,14 +639,16 @@ def start_probes(corner, probed=osc.START_BANDS):
 class Needs:
     """What the table's readers ask of it: the frequencies the loop locks to, the error of the
     search's comparisons (relative), the temperatures where the band is searched (every one when
-    empty), whether the search runs the ring in each band it reads, and whether the loop is run
-    across the temperatures between."""
+    empty), whether the search runs the ring in each band it reads, whether the loop is run
+    across the temperatures between, and whether the bands it tracks through are read beyond
+    the window."""
 
     targets: tuple
     tolerance: float = 0.0
     search_temps: tuple = ()
     ring_search: bool = False
     ramp: bool = False
+    reach: bool = False
 
 
 # The model bench searches as the logic does, on whole counts of DIV edges in 128 REF cycles, so
@@ -609,6 +778,56 @@ def plan_entries(tables, needs, tolerance):
     return needed, deciding
 
 
+def reach_bands(tables, needs):
+    """Bands whose curves are read beyond the window: every band measured whole without NEEDS,
+    else the bands that drift tracking passes through from each search's ends, where NEEDS
+    asks for the reach."""
+    if needs is None:
+        return {temp: set(np.nonzero(np.all(~np.isnan(table), axis=1))[0].tolist())
+                for temp, table in tables.items()}
+    reached = {temp: set() for temp in tables}
+    if not needs.reach:
+        return reached
+    for target, pick in itertools.product(needs.targets, needs.search_temps or tables):
+        _, ends = search_reads(tables[pick][:, PRE], target, needs.tolerance)
+        for start, temp in itertools.product(ends, tables):
+            visited, _, _ = walk(tables[temp], start, target, False)
+            for other in tables:
+                reached[other].update(visited)
+    return reached
+
+
+def reach_levels(levels, vdd, dropout_v, gain):
+    """Floor and top of the tuning curves: half a window below VLO, and the VCTRL at which VREG
+    meets the supply less the dropout.
+
+    A band step moves the frequency by at most about half the window's span (band_step against
+    the window's 12 %), so after a step VCTRL settles inside the window, and the floor leaves
+    as much again for the loop's transient. A whole window below VLO the sweep found no whole
+    cycle in bands 52 to 63 at ss and -40 C.
+    """
+    vlo, _, vhi = levels
+    return vlo - (vhi - vlo) / 2, (vdd - dropout_v) / gain
+
+
+def sweep_reach(corner, table, levels, reach, codes):
+    """Each band of CODES at the reach levels, planned straight from VLO and VHI."""
+    found = np.full((bands.BANDS, 2), np.nan)
+    codes = sorted(codes)
+    if not codes:
+        return found
+    vlo, _, vhi = levels
+    slope = (table[:, HI] - table[:, LO]) / (vhi - vlo)
+    for index, (level, edge) in enumerate(zip(reach, (LO, HI))):
+        planned = table[:, edge] + slope * (level - levels[edge])
+        if np.any(planned[codes] <= 0):
+            raise BenchError(f"the plan at {level:.4f} V gives a band no frequency")
+        frequencies = sweep_bands(corner, f"{loop_model.REACH[index]}", level, codes, 1 / planned,
+                                  osc.FIRST_MARGIN)
+        found[list(frequencies), index] = list(frequencies.values())
+    return found
+
+
 # The osc bench's quick sweep. Its shorter settling holds for a sparse sweep in rising order too.
 # Against 2 periods of settling and 1 more a bit past the second, 24 bands at VPRE (tt, -40 C)
 # read within 0.21 % (0.10 % rms), against 0.15 % (0.07 % rms) with the full settling, at 0.73 of
@@ -710,22 +929,35 @@ def characterise(corner, temps=TEMPS, log=print, needs=None):
                        reset_pulse(hot, levels[temp][1]))
 
     tables = band_tables(corners, levels, starts, needs)
+    reached = reach_bands(tables, needs)
 
     measured = {}
     for temp in temps:
         (up, down), (resistance, c1, c2), (reset_up, reset_down) = parts[temp]
+        compliance = compliance_levels(corner.vdd)
+        beyond_up, beyond_down = pump_table(corners[temp], compliance, checked=0)
+        source = preset_step(corners[temp], (resistance, c1, c2))
         table = tables[temp]
         band = locked_band(table)
         gain, pole = regulator(corners[temp], band, levels[temp][1])
+        lost = dropout(corners[temp], band)
+        reach = reach_levels(levels[temp], corner.vdd, lost, gain)
+        reach_table = sweep_reach(corners[temp], table, levels[temp], reach, reached[temp])
         counted = np.sum(~np.isnan(table), axis=0)
         log(f"{temp:g} C: bands measured {counted[0]} at VLO, {counted[1]} at VPRE,"
-            f" {counted[2]} at VHI")
+            f" {counted[2]} at VHI, {len(reached[temp])} at {reach[0]:.4f} and {reach[1]:.4f} V")
         log(f"{temp:g} C: pump setting 1 {up[1][1] * 1e6:.3f} uA up, {down[1][1] * 1e6:.3f} uA down;"
             f" R {resistance / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF;"
             f" reset {reset_up * 1e12:.0f}/{reset_down * 1e12:.0f} ps; regulator {gain:.4f},"
-            f" pole {pole / 1e6:.1f} MHz at band {band}")
+            f" pole {pole / 1e6:.1f} MHz, dropout {lost * 1e3:.1f} mV at band {band};"
+            f" preset source {source / 1e3:.2f} kOhm")
+        log(f"{temp:g} C: pump setting 1 at " + ", ".join(
+            f"{level:.3f} V {u * 1e6:.3f}/{d * 1e6:.3f} uA"
+            for level, u, d in zip(compliance, beyond_up[:, 1], beyond_down[:, 1])))
         measured[temp] = loop_model.Measured(
             vlo_v=levels[temp][0], vpre_v=levels[temp][1], vhi_v=levels[temp][2], pump_up_a=up,
-            pump_dn_a=down, r_ohm=resistance, c1_f=c1, c2_f=c2, ldo_gain=gain, ldo_pole_hz=pole,
-            reset_up_s=reset_up, reset_dn_s=reset_down, bands_hz=table)
+            pump_dn_a=down, compliance_v=compliance, compliance_up_a=beyond_up,
+            compliance_dn_a=beyond_down, r_ohm=resistance, c1_f=c1, c2_f=c2, preset_ohm=source,
+            ldo_gain=gain, ldo_pole_hz=pole, dropout_v=lost, reset_up_s=reset_up,
+            reset_dn_s=reset_down, bands_hz=table, reach_v=reach, reach_hz=reach_table)
     return loop_model.Blocks(corner.name, corner.vdd, measured)

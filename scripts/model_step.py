@@ -1,5 +1,3 @@
-"""The sampled loop model at the loop bench's corner and band, and its response to a reference phase step."""
-
 import sys
 from pathlib import Path
 
@@ -21,18 +19,24 @@ class StepError(ValueError):
 def corner_blocks(corner, fit, levels):
     """Block parameters at the corner's own temperature, with the tuning curve of the chosen band only.
 
-    The other bands are left unmeasured (NaN), because the step response never leaves the band.
+    The other bands and the reach are left unmeasured (NaN), because the step response never
+    leaves the band's window, and so is the preset, which it never uses.
     """
-    up, down = characterise.pump_table(corner, levels)
+    compliance = characterise.compliance_levels(corner.vdd)
+    up, down = characterise.pump_table(corner, list(levels) + compliance, checked=3)
     resistance, c1, c2 = characterise.filter_values(corner)
     reset_up, reset_down = characterise.reset_pulse(corner, levels[1])
     gain, pole = characterise.regulator(corner, fit.band, levels[1])
+    lost = characterise.dropout(corner, fit.band)
     bands = np.full((loop_model.BANDS, 3), np.nan)
     bands[fit.band] = fit.level_frequencies()
     measured = loop_model.Measured(
-        vlo_v=levels[0], vpre_v=levels[1], vhi_v=levels[2], pump_up_a=up, pump_dn_a=down,
-        r_ohm=resistance, c1_f=c1, c2_f=c2, ldo_gain=gain, ldo_pole_hz=pole,
-        reset_up_s=reset_up, reset_dn_s=reset_down, bands_hz=bands)
+        vlo_v=levels[0], vpre_v=levels[1], vhi_v=levels[2], pump_up_a=up[:3], pump_dn_a=down[:3],
+        compliance_v=compliance, compliance_up_a=up[3:], compliance_dn_a=down[3:],
+        r_ohm=resistance, c1_f=c1, c2_f=c2, preset_ohm=np.nan, ldo_gain=gain, ldo_pole_hz=pole,
+        dropout_v=lost, reset_up_s=reset_up, reset_dn_s=reset_down, bands_hz=bands,
+        reach_v=characterise.reach_levels(levels, corner.vdd, lost, gain),
+        reach_hz=np.full((loop_model.BANDS, 2), np.nan))
     return loop_model.Blocks(corner.name, corner.vdd, {corner.temp: measured})
 
 

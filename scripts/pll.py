@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""The loop's blocks measured at the corner, then the sampled loop model over the 13 ratios."""
 
 import argparse
 import math
@@ -67,8 +66,13 @@ class Case:
 
 # LOGIC'S CHOICES
 def search(blocks, n, m, temp):
-    """The calibration as the logic counts it at TEMP: band, gain counts and bracket slope."""
-    calibration = gain_estimate.calibrate(blocks.at(temp).bands_hz, n, m)
+    """The calibration as the logic counts it at TEMP: band, gain counts and bracket slope.
+
+    The gain counts and an end band's recount see VCTRL move behind the preset.
+    """
+    calibration = gain_estimate.calibrate(
+        blocks.at(temp).bands_hz, n, m,
+        counted=lambda band, plan: loop_model.level_counts(blocks, band, temp, plan))
     if calibration is None:
         raise BenchError(f"CAL_FAIL at N {n} m {m}, {temp:g} C")
     return calibration
@@ -83,8 +87,7 @@ def tracked(blocks, n, m, band, temp):
     whose whole curve then gives VCTRL.
     """
     target = loop_model.check_ratio(n, m) * loop_model.F_REF
-    measured = blocks.at(temp)
-    table = measured.bands_hz
+    table = blocks.at(temp).bands_hz
     path = [band]
     step = 0
     for _ in range(loop_model.BANDS):
@@ -93,10 +96,9 @@ def tracked(blocks, n, m, band, temp):
         elif step <= 0 and band > 0 and table[band, characterise.LO] > target:
             step = -1
         else:
-            vctrl = blocks.curve(band, temp).solve(target)
-            if (measured.vlo_v <= vctrl <= measured.vhi_v
-                    or (vctrl > measured.vhi_v and band == loop_model.BANDS - 1)
-                    or (vctrl < measured.vlo_v and band == 0)):
+            low, high = table[band, characterise.LO], table[band, characterise.HI]
+            if (low <= target <= high or (target > high and band == loop_model.BANDS - 1)
+                    or (target < low and band == 0)):
                 return path
             break
         band += step
@@ -240,7 +242,8 @@ def run_model(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="the loop's blocks measured at the corner, then the sampled loop model over the 13 ratios")
     modes = parser.add_subparsers(dest="mode", required=True)
     model = modes.add_parser("model", help="block benches at the corner, then the model")
     model.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])

@@ -1,5 +1,3 @@
-"""Cycle slips, phase error through band steps and loss-of-lock events of a tracking run."""
-
 import numpy as np
 
 from measure import MeasureError, phase_errors
@@ -64,3 +62,31 @@ def count_rises(samples):
         raise MeasureError("a flag sample must be 0 or 1")
     values = values.astype(int)
     return int(values[0] + np.count_nonzero(np.diff(values) == 1))
+
+
+def window_misses(vctrl, vlo, vhi, allowed):
+    """Hold-offs that end with VCTRL still outside VLO to VHI, from one sample a reference cycle.
+
+    A stretch outside the window may last ALLOWED cycles, the comparator samples that agree on
+    a step and the hold-off after it. Every further ALLOWED cycles of the same stretch count
+    again, so a loop whose tracking never steps misses once for each hold-off it lets pass.
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    if vctrl.ndim != 1 or len(vctrl) == 0 or not np.all(np.isfinite(vctrl)):
+        raise MeasureError("VCTRL needs a vector of finite samples")
+    bounds = []
+    for name, level in (("VLO", vlo), ("VHI", vhi)):
+        level = np.broadcast_to(np.asarray(level, dtype=float), vctrl.shape) \
+            if np.ndim(level) == 0 or np.shape(level) == vctrl.shape else None
+        if level is None or not np.all(np.isfinite(level)):
+            raise MeasureError(f"{name} needs a finite level or one a VCTRL sample")
+        bounds.append(level)
+    low, high = bounds
+    if np.any(low >= high):
+        raise MeasureError("VLO must lie below VHI")
+    if isinstance(allowed, bool) or not isinstance(allowed, int) or allowed < 1:
+        raise MeasureError(f"the allowance {allowed!r} must be a whole number of cycles, 1 or more")
+    outside = np.concatenate([[False], (vctrl < low) | (vctrl > high), [False]])
+    changes = np.flatnonzero(np.diff(outside.astype(int)))
+    lengths = changes[1::2] - changes[::2]
+    return int(np.sum(lengths // allowed))

@@ -50,6 +50,78 @@ def test_pump_settings_out_of_order_fail():
         ch.read_pump(log, 3)
 
 
+def test_compliance_levels_are_read_without_the_window_checks():
+    log = pump_log().replace("up_2_0 = 7.000000e-06", "up_2_0 = -2.0e-10")
+    up, _ = ch.read_pump(log, 3, checked=2)
+    assert up[2][0] == pytest.approx(-2e-10)
+    with pytest.raises(ch.BenchError, match="sign"):
+        ch.read_pump(log, 3)
+    with pytest.raises(ch.BenchError, match="dn_2_3"):
+        ch.read_pump(pump_log(skip="dn_2_3"), 3, checked=0)
+
+
+def test_compliance_reaches_both_rails_outside_the_window():
+    levels = ch.compliance_levels(1.26)
+    assert levels[0] == 0 and levels[-1] == pytest.approx(1.26)
+    assert not any(0.554 * 1.26 <= level <= 0.6125 * 1.26 for level in levels)
+
+
+# REGULATOR LIMIT
+def settling_vreg(final, tail, tau=4e-9, span=20e-9, period=1.8e-9):
+    t = np.arange(0, span, 5e-12)
+    vreg = final - tail * np.exp(-t / tau) + 0.01 * np.sin(2 * np.pi * t / period)
+    tap = np.where(np.sin(2 * np.pi * t / period) > 0, 1.2, 0.0)
+    return t, vreg, tap
+
+
+def test_dropout_is_the_supply_less_the_final_vreg():
+    t, vreg, tap = settling_vreg(1.17, 0.02)
+    assert ch.dropout_fit(t, vreg, tap, 1.2) == pytest.approx(0.03, abs=3e-4)
+    t, vreg, tap = settling_vreg(1.17, 0.0)
+    assert ch.dropout_fit(t, vreg, tap, 1.2) == pytest.approx(0.03, abs=2e-4)
+
+
+def test_dropout_that_has_not_settled_fails():
+    t, vreg, tap = settling_vreg(1.17, 0.2, 20e-9)
+    with pytest.raises(ch.BenchError, match="still"):
+        ch.dropout_fit(t, vreg, tap, 1.2)
+    with pytest.raises(ch.BenchError, match="VREG"):
+        ch.dropout_fit(t, 1.0 + 0.1 * t / t[-1], tap, 1.2)
+    with pytest.raises(ch.BenchError, match="does not settle"):
+        ch.dropout_fit(t, 1.1 + 0.01 * np.cos(t / 5e-9 * np.pi), tap, 1.2)
+
+
+def test_dropout_without_a_running_ring_fails():
+    t, vreg, _ = settling_vreg(1.17, 0.0)
+    with pytest.raises(ch.BenchError, match="ring"):
+        ch.dropout_fit(t, vreg, np.zeros_like(t), 1.2)
+
+
+# PRESET
+REST = (0.665, 0.700, 0.735)
+MOVES = (0.2e-6, 22e-6)
+
+
+@pytest.mark.parametrize("source", [3e3, 11e3, 40e3])
+def test_preset_fit_finds_the_source_resistance(source):
+    t = np.linspace(0, 44e-6, 3000)
+    vctrl = ch.preset_trajectory(t, source, REST, MOVES, 1e4, 9e-11, 5e-12)
+    assert vctrl[0] == pytest.approx(REST[1])
+    assert vctrl[np.searchsorted(t, 21.9e-6)] == pytest.approx(REST[0], abs=2e-3)
+    assert ch.preset_fit(t, vctrl, REST, MOVES, 1e4, 9e-11, 5e-12) == pytest.approx(source, rel=0.02)
+
+
+def test_preset_fit_fails_on_a_step_that_is_not_a_settling():
+    t = np.linspace(0, 44e-6, 3000)
+    vctrl = np.where(t < MOVES[1], REST[1] + 0.02, REST[0])
+    with pytest.raises(ch.BenchError, match="source resistance"):
+        ch.preset_fit(t, vctrl, REST, MOVES, 1e4, 9e-11, 5e-12)
+    with pytest.raises(ch.BenchError):
+        ch.preset_fit(t[:10], vctrl[:10], REST, MOVES, 1e4, 9e-11, 5e-12)
+    with pytest.raises(ch.BenchError, match="order"):
+        ch.preset_fit(t, vctrl, REST[::-1], MOVES, 1e4, 9e-11, 5e-12)
+
+
 # DETECTOR
 def test_reset_widths_are_read():
     assert ch.read_reset("up_width = 2.0e-10\ndn_width = 2.1e-10\n") == (2.0e-10, 2.1e-10)
@@ -137,9 +209,14 @@ def ring_table(slow=300e6, fast=1000e6, scale=1.0):
 def model_of(tables):
     """The loop model on TABLES ({temperature: band table}) with made-up blocks around them."""
     pump = np.full((3, 4), 5e-6)
+    beyond = np.full((2, 4), 5e-6)
     return lm.Blocks("tt", 1.2, {
-        temp: lm.Measured(0.66, 0.70, 0.74, pump, pump, 1e4, 9e-11, 5e-12, 4 / 3, 4e7, 2e-10,
-                          2e-10, table)
+        temp: lm.Measured(
+            vlo_v=0.66, vpre_v=0.70, vhi_v=0.74, pump_up_a=pump, pump_dn_a=pump,
+            compliance_v=[0.0, 1.2], compliance_up_a=beyond, compliance_dn_a=beyond, r_ohm=1e4,
+            c1_f=9e-11, c2_f=5e-12, preset_ohm=1e4, ldo_gain=4 / 3, ldo_pole_hz=4e7,
+            dropout_v=0.03, reset_up_s=2e-10, reset_dn_s=2e-10, bands_hz=table,
+            reach_v=[0.58, 0.8775], reach_hz=np.full((lm.BANDS, 2), np.nan))
         for temp, table in tables.items()})
 
 
@@ -627,3 +704,30 @@ def test_a_band_slower_than_one_below_hands_over_to_the_search(monkeypatch):
     bench, asked = table_oscillator(monkeypatch, table, [(0, 0.7, table[0])])
     searched, _ = table_oscillator(monkeypatch, table)
     assert bench.nearest(0.7) == searched.search(0.7)
+
+
+# REACH OF THE TUNING CURVES
+def test_reach_runs_half_a_window_below_vlo_and_up_to_where_vreg_meets_its_limit():
+    floor, top = ch.reach_levels((0.665, 0.700, 0.735), 1.26, 0.03, 1.35)
+    assert floor == pytest.approx(0.63)
+    assert top == pytest.approx((1.26 - 0.03) / 1.35)
+
+
+@pytest.mark.parametrize("hot_scale", [0.8, 1.2])
+def test_the_drift_bench_reads_the_reach_only_in_the_bands_tracking_passes(hot_scale):
+    tables, _ = two_temperatures(hot_scale)
+    needs = ch.Needs((562.5e6,), search_temps=(-40.0,), ring_search=True, ramp=True, reach=True)
+    _, (start,) = ch.search_reads(tables[-40.0][:, 1], 562.5e6)
+    walked = set(ch.walk(tables[125.0], start, 562.5e6, False)[0])
+    reached = ch.reach_bands(tables, needs)
+    assert reached[-40.0] == reached[125.0] == walked | {start}
+    assert len(walked) > 3
+    assert ch.reach_bands(tables, ch.RATIO_NEEDS) == {-40.0: set(), 125.0: set()}
+
+
+def test_a_whole_set_reads_the_reach_in_every_band_measured_whole():
+    tables, _ = two_temperatures(0.8)
+    tables[125.0][7, ch.HI] = np.nan
+    reached = ch.reach_bands(tables, None)
+    assert reached[-40.0] == set(range(64))
+    assert reached[125.0] == set(range(64)) - {7}

@@ -85,6 +85,46 @@ def test_end_bands_have_no_slope_and_fail_out_of_reach():
     assert ge.calibrate(table(-8), 11, 1) is None
 
 
+def test_gain_counts_take_what_the_counts_see_behind_the_preset():
+    plans = []
+
+    def short(band, plan):
+        plans.append((band, tuple(plan)))
+        f_lo, _, f_hi = table(40.4)[band]
+        return [f_lo * 1.01 if level == "lo" else f_hi * 0.99 for level, _ in plan]
+
+    calibration = ge.calibrate(table(40.4), 11, 1, counted=short)
+    assert plans == [(41, ge.GAIN_PLAN)]
+    assert ge.GAIN_PLAN == (("lo", 1024), ("hi", 1024))
+    f_lo, _, f_hi = table(40.4)[41]
+    assert calibration.count_lo == ge.edges(f_lo * 1.01, 11, 1, 1024) == 910
+    assert calibration.count_hi == ge.edges(f_hi * 0.99, 11, 1, 1024) == 1159
+    assert calibration.delta == 249 and calibration.band == 41 and calibration.slope == 3
+
+
+def test_an_end_band_recount_sees_its_own_count_first():
+    seen = []
+
+    def recount(band, plan):
+        seen.append((band, [level for level, _ in plan], [cycles for _, cycles in plan]))
+        f_lo, _, f_hi = table(64.5)[band]
+        return [f_hi * 0.5, f_lo, f_hi]
+
+    assert ge.calibrate(table(64.5), 11, 1, counted=recount) is None
+    assert seen == [(63, ["hi", "lo", "hi"], [128, 1024, 1024])]
+    seen.clear()
+    bottom = ge.calibrate(table(-1), 11, 1,
+                          counted=lambda band, plan: seen.append(plan) or [1.0, 500e6, 600e6])
+    assert [level for level, _ in seen[0]] == ["lo", "lo", "hi"]
+    assert bottom.band == 0 and bottom.delta == math.floor(600e6 * 1024 / 50e6 / 11.25) - \
+        math.floor(500e6 * 1024 / 50e6 / 11.25)
+
+
+def test_a_count_source_that_gives_the_wrong_number_fails():
+    with pytest.raises(ge.EstimateError):
+        ge.calibrate(table(40.4), 11, 1, counted=lambda band, plan: [600e6])
+
+
 def test_calibration_refuses_a_garbled_table():
     with pytest.raises(ge.EstimateError):
         ge.calibrate(table(40.4)[:63], 11, 1)

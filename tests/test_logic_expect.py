@@ -22,10 +22,13 @@ def blocks(step=1.04, scale=1.0, kvco=1.8e9):
         bands.append([f_pre * (1 + kvco / TARGET * (v - LEVELS[1])) for v in LEVELS])
     record = {"vlo_v": LEVELS[0], "vpre_v": LEVELS[1], "vhi_v": LEVELS[2],
               "pump_up_a": [[5e-6] * 4] * 3, "pump_dn_a": [[5e-6] * 4] * 3,
-              "r_ohm": 10e3, "c1_f": 90e-12, "c2_f": 5e-12, "ldo_gain": 4 / 3,
-              "ldo_pole_hz": 40e6, "reset_up_s": 2e-10, "reset_dn_s": 2e-10, "bands_hz": bands}
-    return lm.Blocks.from_dict({"corner": "tt", "vdd_v": 1.2, "at": {"-40": record,
-                                                                      "125": record}})
+              "compliance_v": [0.0, 1.2], "compliance_up_a": [[5e-6] * 4, [0.0] * 4],
+              "compliance_dn_a": [[0.0] * 4, [5e-6] * 4], "r_ohm": 10e3, "c1_f": 90e-12,
+              "c2_f": 5e-12, "preset_ohm": 10e3, "ldo_gain": 4 / 3, "ldo_pole_hz": 40e6,
+              "dropout_v": 0.03, "reset_up_s": 2e-10, "reset_dn_s": 2e-10, "bands_hz": bands,
+              "reach_v": [0.63, (1.2 - 0.03) / (4 / 3)], "reach_hz": [[None, None]] * lm.BANDS}
+    return lm.Blocks.from_dict({"version": lm.VERSION, "corner": "tt", "vdd_v": 1.2,
+                                "at": {"-40": record, "125": record}})
 
 
 # BANDS

@@ -16,23 +16,41 @@ R, C1, C2 = 10e3, 90e-12, 5e-12
 GAIN = 4 / 3
 
 
-def record(kvco=KVCO, icp=ICP, pole=40e6, mismatch=0.0, curvature=0.0, reset=200e-12):
-    bands = []
-    for band in range(lm.BANDS):
+COMPLIANCE = (0.0, 0.18, 0.36, 0.54, 0.84, 0.96, 1.08, 1.2)
+DROPOUT = 0.03
+FLOOR, TOP = LEVELS[0] - (LEVELS[2] - LEVELS[0]), (1.2 - DROPOUT) / GAIN
+SOURCE = 12e3
+
+
+def record(kvco=KVCO, icp=ICP, pole=40e6, mismatch=0.0, curvature=0.0, reset=200e-12,
+           source=SOURCE):
+    """A synthetic set: bands 2 % apart, straight tuning (or CURVATURE about VPRE), and a pump
+    whose current falls straight to zero within 0.3 V of either rail."""
+    def tuned(band, v):
         f_pre = 562.5e6 * 1.02 ** (band - 44)
-        bands.append([f_pre + kvco * (v - LEVELS[1]) + curvature * (v - LEVELS[1]) ** 2
-                      for v in LEVELS])
+        return f_pre + kvco * (v - LEVELS[1]) + curvature * (v - LEVELS[1]) ** 2
+
+    def pump(k, scale):
+        return [[icp * scale * 2 ** (setting / 2) * k(v) for setting in range(4)] for v in COMPLIANCE]
+
     return {"vlo_v": LEVELS[0], "vpre_v": LEVELS[1], "vhi_v": LEVELS[2],
             "pump_up_a": [[icp * (1 + mismatch) * 2 ** (k / 2) for k in range(4)]] * 3,
             "pump_dn_a": [[icp * 2 ** (k / 2) for k in range(4)]] * 3,
-            "r_ohm": R, "c1_f": C1, "c2_f": C2, "ldo_gain": GAIN, "ldo_pole_hz": pole,
-            "reset_up_s": reset, "reset_dn_s": reset, "bands_hz": bands}
+            "compliance_v": list(COMPLIANCE),
+            "compliance_up_a": pump(lambda v: min(1.0, (1.2 - v) / 0.3), 1 + mismatch),
+            "compliance_dn_a": pump(lambda v: min(1.0, v / 0.3), 1.0),
+            "r_ohm": R, "c1_f": C1, "c2_f": C2, "preset_ohm": source, "ldo_gain": GAIN,
+            "ldo_pole_hz": pole, "dropout_v": DROPOUT, "reset_up_s": reset, "reset_dn_s": reset,
+            "bands_hz": [[tuned(band, v) for v in LEVELS] for band in range(lm.BANDS)],
+            "reach_v": [FLOOR, TOP],
+            "reach_hz": [[tuned(band, v) for v in (FLOOR, TOP)] for band in range(lm.BANDS)]}
 
 
 def blocks(cold=None, hot=None, **values):
     cold = cold or record(**values)
     hot = hot or cold
-    return lm.Blocks.from_dict({"corner": "tt", "vdd_v": 1.2, "at": {"-40": cold, "125": hot}})
+    return lm.Blocks.from_dict({"version": lm.VERSION, "corner": "tt", "vdd_v": 1.2,
+                                "at": {"-40": cold, "125": hot}})
 
 
 def continuous_bandwidth(icp, kvco, ratio, pole=None):
@@ -50,13 +68,32 @@ def continuous_bandwidth(icp, kvco, ratio, pole=None):
 
 
 # TUNING CURVE
-def test_curve_passes_through_the_three_levels_and_extends_straight():
-    curve = lm.Tuning(LEVELS, (500e6, 560e6, 640e6))
+def test_curve_passes_through_the_window_and_the_reach_and_stops_there():
+    curve = lm.Tuning(LEVELS, (500e6, 560e6, 640e6), (0.6, 0.9), (400e6, 800e6), band=7)
     assert [curve.value(v) for v in LEVELS] == pytest.approx([500e6, 560e6, 640e6])
-    slope = curve.slope(LEVELS[2])
-    assert curve.value(LEVELS[2] + 0.01) == pytest.approx(640e6 + 0.01 * slope)
+    assert curve.value(0.6) == pytest.approx(400e6)
+    assert curve.value(0.9) == pytest.approx(800e6)
+    for edge in (LEVELS[0], LEVELS[2]):
+        assert curve.slope(edge - 1e-7) == pytest.approx(curve.slope(edge + 1e-7), rel=1e-4)
+        assert curve.value(edge + 1e-6) > curve.value(edge - 1e-6)
     assert curve.solve(600e6) == pytest.approx(
         brentq(lambda v: curve.value(v) - 600e6, LEVELS[0], LEVELS[2]))
+    assert curve.value(curve.solve(750e6)) == pytest.approx(750e6)
+    for outside in (0.599, 0.901):
+        with pytest.raises(lm.ModelError, match=r"band 7 read at .* outside its measured range"):
+            curve.value(outside)
+    with pytest.raises(lm.ModelError, match="band 7"):
+        curve.solve(850e6)
+
+
+def test_a_curve_without_its_reach_ends_at_the_window():
+    curve = lm.Tuning(LEVELS, (500e6, 560e6, 640e6), (0.6, 0.9), (float("nan"), 800e6), band=3)
+    assert curve.value(0.9) == pytest.approx(800e6)
+    with pytest.raises(lm.ModelError, match="0.6650 to 0.9000"):
+        curve.value(LEVELS[0] - 0.001)
+    bare = lm.Tuning(LEVELS, (500e6, 560e6, 640e6))
+    with pytest.raises(lm.ModelError):
+        bare.value(LEVELS[2] + 0.001)
 
 
 def test_a_band_that_does_not_tune_is_refused():
@@ -160,21 +197,44 @@ def test_a_partial_set_round_trips_with_its_gaps(tmp_path):
     again = lm.Blocks.load(tmp_path / "again.json")
     assert np.isnan(np.asarray(again.measured[125.0].bands_hz)[63, 2])
     assert again.frequency(1, LEVELS[0], 125) == pytest.approx(model.frequency(1, LEVELS[0], 125))
-    assert "version" not in blocks().to_dict()
 
 
-def test_a_gap_in_a_set_without_a_version_fails(tmp_path):
+@pytest.mark.parametrize("version", [None, 1, 2, 4, "3"])
+def test_a_record_of_another_version_fails_and_names_what_it_lacks(version):
+    old = {name: value for name, value in record().items()
+           if name not in ("dropout_v", "preset_ohm", "reach_v", "reach_hz")}
+    with pytest.raises(lm.ModelError, match="version") as failure:
+        lm.Blocks.from_dict({**({} if version is None else {"version": version}),
+                             "corner": "tt", "vdd_v": 1.2, "at": {"27": old}})
+    assert "preset_ohm, dropout_v" in str(failure.value)
+    assert "reach_hz" in str(failure.value)
+
+
+@pytest.mark.parametrize("name", ["dropout_v", "preset_ohm", "reach_v", "reach_hz",
+                                  "compliance_up_a"])
+def test_a_record_without_a_limit_fails(name):
     broken = record()
-    broken["bands_hz"][5][1] = None
-    with pytest.raises(lm.ModelError, match="bands_hz"):
+    del broken[name]
+    with pytest.raises(lm.ModelError, match=name):
         blocks(broken)
 
 
-@pytest.mark.parametrize("version", [3, "2", None])
-def test_an_unknown_version_fails(version):
-    with pytest.raises(lm.ModelError, match="version"):
-        lm.Blocks.from_dict({"version": version, "corner": "tt", "vdd_v": 1.2,
-                             "at": {"27": record()}})
+def test_a_reach_that_does_not_top_out_at_the_dropout_fails():
+    broken = record()
+    broken["reach_v"] = [FLOOR, TOP + 0.01]
+    with pytest.raises(lm.ModelError, match="dropout"):
+        blocks(broken)
+
+
+def test_a_compliance_short_of_the_rails_fails():
+    broken = record()
+    broken["compliance_v"] = [0.1] + list(COMPLIANCE[1:])
+    with pytest.raises(lm.ModelError, match="compliance"):
+        blocks(broken)
+    inside = record()
+    inside["compliance_v"] = list(COMPLIANCE[:4]) + [0.7] + list(COMPLIANCE[5:])
+    with pytest.raises(lm.ModelError, match="compliance"):
+        blocks(inside)
 
 
 def test_a_negative_band_frequency_in_a_partial_set_fails(tmp_path):
@@ -271,7 +331,7 @@ def test_divider_period_is_the_ratio_in_ring_cycles():
         assert period == pytest.approx((n + m / 4) / f_ring, rel=1e-6)
 
 
-def test_preset_levels_move_the_divider_count():
+def test_preset_levels_move_the_divider_count_once_settled():
     model = blocks()
     counts = {}
     for level in ("lo", "hi"):
@@ -279,9 +339,37 @@ def test_preset_levels_move_the_divider_count():
         loop.set_band(44)
         loop.hold(True)
         loop.preset(level)
-        counts[level] = sum(len(loop.advance(k * lm.T_REF)) for k in range(1, 1025))
+        for k in range(1, 1025):
+            loop.advance(k * lm.T_REF)
+        counts[level] = sum(len(loop.advance(k * lm.T_REF)) for k in range(1025, 2049))
     assert counts["hi"] - counts["lo"] == pytest.approx(
         1024 / 11.25 * KVCO * (LEVELS[2] - LEVELS[0]) / 50e6, abs=3)
+
+
+def settled_share(source, settle, cycles):
+    """Share of a level step still missing at VCTRL, on average over a count. VCTRL takes
+    R / (R + source) of the step at once, through C2, and the rest with C1's time constant."""
+    tau = ((R + source) * C1 + source * C2) / lm.T_REF
+    slow = source / (R + source)
+    return slow * math.exp(-settle / tau) * tau / cycles * (1 - math.exp(-cycles / tau))
+
+
+@pytest.mark.parametrize("source", [2e3, 12e3, 40e3])
+def test_gain_counts_see_the_preset_settle(source):
+    model = blocks(source=source)
+    lo, hi = lm.level_counts(model, 44, 27, [("lo", 1024), ("hi", 1024)], settle=64)
+    f_lo, _, f_hi = model.at(27).bands_hz[44]
+    assert lo - f_lo == pytest.approx((f_hi - f_lo) * 0.5 * settled_share(source, 64, 1024),
+                                      rel=0.1)
+    # the count at VHI starts from about VLO, twice as far as VLO's count started from VPRE
+    assert f_hi - hi == pytest.approx(2 * (lo - f_lo), rel=0.15)
+    settled = lm.level_counts(model, 44, 27, [("lo", 1024)], settle=4000)[0]
+    assert settled == pytest.approx(f_lo, rel=1e-6)
+
+
+def test_gain_counts_refuse_an_unknown_level():
+    with pytest.raises(lm.ModelError):
+        lm.level_counts(blocks(), 44, 27, [("mid", 1024)])
 
 
 def test_a_reference_edge_in_the_past_fails():
@@ -314,15 +402,74 @@ def test_hold_keeps_the_pump_off_and_release_lets_it_act():
     assert loop.vctrl != pytest.approx(start, abs=1e-4)
 
 
-def test_preset_ties_vctrl_and_c1_follows_through_r():
-    loop = lm.Loop(blocks(), 27)
+@pytest.mark.parametrize("source", [3e3, 30e3])
+def test_preset_drives_vctrl_through_its_source_and_c1_follows(source):
+    loop = lm.Loop(blocks(source=source), 27)
     loop.preset("hi")
-    cycles = round(R * C1 / lm.T_REF)
+    tau = (R + source) * (C1 + C2)
+    cycles = round(tau / lm.T_REF)
     for k in range(1, cycles + 1):
         loop.advance(k * lm.T_REF)
-    assert loop.vctrl == pytest.approx(LEVELS[2])
-    assert loop.state[0] == pytest.approx(LEVELS[2] - (LEVELS[2] - LEVELS[1]) / math.e, abs=1e-4)
+    step = LEVELS[2] - LEVELS[1]
+    assert loop.state[0] == pytest.approx(LEVELS[2] - step / math.e, abs=0.04 * step)
+    assert LEVELS[1] < loop.state[0] < loop.vctrl < LEVELS[2]
+    assert loop.vctrl - loop.state[0] == pytest.approx(
+        (LEVELS[2] - loop.state[0]) * R / (R + source), rel=0.05)
+    for k in range(cycles + 1, 12 * cycles):
+        loop.advance(k * lm.T_REF)
+    assert loop.vctrl == pytest.approx(LEVELS[2], abs=1e-6)
     assert loop.vreg == pytest.approx(GAIN * LEVELS[2], rel=1e-3)
+
+
+def test_a_set_without_the_preset_refuses_a_preset():
+    measured = blocks().at(27)
+    model = lm.Blocks("tt", 1.2, {27.0: replace(measured, preset_ohm=float("nan"))})
+    loop = lm.Loop(model, 27)
+    with pytest.raises(lm.ModelError, match="preset"):
+        loop.preset("lo")
+
+
+# LIMITS OF THE BLOCKS
+def test_pump_follows_its_compliance_between_the_measured_levels():
+    measured = blocks().at(27)
+    assert measured.pump(0, 0.70) == pytest.approx((ICP, ICP))
+    assert measured.pump(0, 1.02) == pytest.approx((ICP * 0.6, ICP))
+    assert measured.pump(0, 0.12) == pytest.approx((ICP, ICP * 0.4))
+    assert measured.pump(2, 1.2) == pytest.approx((0.0, 2 * ICP))
+    assert measured.pump(2, 0.0) == pytest.approx((2 * ICP, 0.0))
+
+
+def test_vreg_stops_at_the_supply_less_the_dropout():
+    loop = lm.Loop(blocks(), 27)
+    loop.set_band(0)
+    assert loop.tuning.value(TOP) < 562.5e6
+    for k in range(1, 3000):
+        loop.advance((k + 0.3) * lm.T_REF)
+    assert loop.vctrl > TOP + 0.05
+    assert loop.vreg == pytest.approx(1.2 - DROPOUT, abs=1e-9)
+    assert loop.ring_hz == pytest.approx(loop.tuning.value(TOP))
+    edges = loop.advance(3000.3 * lm.T_REF) + loop.advance(3001.3 * lm.T_REF)
+    assert len(edges) <= 2
+
+
+def test_a_ring_below_its_measured_range_fails():
+    loop = lm.Loop(blocks(), 27)
+    loop.set_band(60)
+    with pytest.raises(lm.ModelError, match="band 60 read at"):
+        for k in range(1, 3000):
+            loop.advance((k + 0.7) * lm.T_REF)
+
+
+def test_a_stopped_divider_gives_the_detector_no_edge():
+    loop = lm.Loop(blocks(), 27)
+    loop.set_band(44)
+    loop.place_in_lock()
+    start = loop.vctrl
+    loop.run_divider(False)
+    assert all(loop.advance(k * lm.T_REF) == [] for k in range(1, 11))
+    assert loop.vctrl > start + 0.01
+    loop.run_divider(True)
+    assert sum(len(loop.advance(k * lm.T_REF)) for k in range(11, 21)) >= 9
 
 
 def test_temperature_can_move_during_a_run():

@@ -8,7 +8,7 @@ import characterise
 import pll
 from model import icp_table
 from model import loop_model as lm
-from test_loop_model import blocks, record
+from test_loop_model import blocks, record, settled_share
 
 
 def case(bandwidth, peaking, n=11):
@@ -80,6 +80,17 @@ def test_search_ends_on_the_band_nearest_the_target():
         band = pll.search(model, n, m, 27).band
         middle = model.at(27).bands_hz[:, 1]
         assert abs(middle[band] - target) == pytest.approx(min(abs(middle - target)))
+
+
+@pytest.mark.parametrize("source", [3e3, 40e3])
+def test_the_gain_count_sees_the_preset_settle(source):
+    settled = pll.search(blocks(source=1.0), 11, 1, 27)
+    slow = pll.search(blocks(source=source), 11, 1, 27)
+    assert slow.band == settled.band
+    assert slow.count_lo >= settled.count_lo and slow.count_hi < settled.count_hi
+    # the count at VLO misses its share of half the window, the count at VHI of all of it
+    share = settled_share(source, icp_table.LEVEL_SETTLE_CYCLES, 1024)
+    assert settled.delta - slow.delta == pytest.approx(1.5 * share * settled.delta, abs=2)
 
 
 def test_search_out_of_reach_fails():

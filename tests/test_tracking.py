@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from tracking import count_rises, count_slips, step_peaks
+from tracking import count_rises, count_slips, step_peaks, window_misses
 
 T_REF = 20e-9
 
@@ -122,3 +122,55 @@ def test_a_low_flag_has_no_event():
 def test_garbled_flag_samples_fail(samples):
     with pytest.raises(MeasureError):
         count_rises(samples)
+
+
+# WINDOW MISSES
+VLO, VHI = 0.665, 0.735
+ALLOWED = 320
+
+
+def stretch(before, outside, after, level=0.75):
+    return np.concatenate([np.full(before, 0.70), np.full(outside, level), np.full(after, 0.70)])
+
+
+def test_a_stretch_within_the_allowance_is_no_miss():
+    assert window_misses(stretch(100, ALLOWED - 1, 100), VLO, VHI, ALLOWED) == 0
+    assert window_misses(stretch(100, 300, 100, level=0.60), VLO, VHI, ALLOWED) == 0
+
+
+def test_a_stretch_past_the_allowance_misses_once_a_hold_off():
+    assert window_misses(stretch(100, ALLOWED, 100), VLO, VHI, ALLOWED) == 1
+    assert window_misses(stretch(100, 2 * ALLOWED + 5, 100, level=0.60), VLO, VHI, ALLOWED) == 2
+
+
+def test_tracking_that_never_steps_misses_to_the_end():
+    drifting = np.linspace(0.70, 0.80, 5000)
+    outside = np.count_nonzero(drifting > VHI)
+    assert window_misses(drifting, VLO, VHI, ALLOWED) == outside // ALLOWED > 5
+
+
+def test_each_stretch_counts_on_its_own_in_either_order():
+    long_high = stretch(0, 700, 50)
+    short_low = stretch(0, 200, 50, level=0.6)
+    assert window_misses(np.concatenate([long_high, short_low]), VLO, VHI, ALLOWED) == 2
+    assert window_misses(np.concatenate([short_low, long_high]), VLO, VHI, ALLOWED) == 2
+    joined = np.concatenate([stretch(0, 200, 0), stretch(0, 200, 0, level=0.6)])
+    assert window_misses(joined, VLO, VHI, ALLOWED) == 1
+
+
+def test_thresholds_may_move_with_each_sample():
+    vctrl = np.full(1000, 0.74)
+    vhi = np.where(np.arange(1000) < 500, 0.735, 0.745)
+    assert window_misses(vctrl, VLO, vhi, ALLOWED) == 1
+    assert window_misses(vctrl, VLO, vhi[::-1], ALLOWED) == 1
+    assert window_misses(vctrl, VLO, 0.745, ALLOWED) == 0
+
+
+@pytest.mark.parametrize("vctrl, vlo, vhi, allowed", [
+    ([], VLO, VHI, ALLOWED), ([0.7, float("nan")], VLO, VHI, ALLOWED),
+    ([[0.7, 0.7]], VLO, VHI, ALLOWED), ([0.7, 0.7], VHI, VLO, ALLOWED),
+    ([0.7, 0.7], [VLO], VHI, ALLOWED), ([0.7, 0.7], VLO, None, ALLOWED),
+    ([0.7, 0.7], VLO, VHI, 0), ([0.7, 0.7], VLO, VHI, 320.0), ([0.7, 0.7], VLO, VHI, True)])
+def test_a_missing_or_garbled_input_fails(vctrl, vlo, vhi, allowed):
+    with pytest.raises(MeasureError):
+        window_misses(vctrl, vlo, vhi, allowed)

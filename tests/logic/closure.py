@@ -1,5 +1,3 @@
-"""dravik_ctrl under cocotb with its loops closed around the sampled loop model."""
-
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -53,6 +51,8 @@ class Record:
     div_edges: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
     vctrl: list = field(default_factory=list)
+    vlo: list = field(default_factory=list)
+    vhi: list = field(default_factory=list)
 
 
 class Closure:
@@ -137,14 +137,14 @@ class Closure:
         self.apply(outputs)
         self.cycles += 1
         reference = (self.cycles + 1) * T_REF
-        edges = self.loop.advance(reference)
         running = outputs.en_ldo and outputs.div_rst_n and not self.div_stopped
-        delivered = edges if running else []
+        self.loop.run_divider(running)
+        delivered = self.loop.advance(reference)
 
         # DIV EDGES
         if len(delivered) > EDGE_SLOTS:
             raise AssertionError(f"{len(delivered)} DIV edges in one reference cycle")
-        frequency = max(self.loop.tuning.value(self.loop.vctrl), 1e6)
+        frequency = max(self.loop.ring_hz, 1e6)
         delays = [(self.origin_fs + edge / FS - now_fs) * FS * 1e9 for edge in delivered]
         if delays and delays[0] <= 0:
             raise AssertionError(f"DIV edge {delays[0]:.3f} ns in the past")
@@ -167,6 +167,8 @@ class Closure:
         self.record.div_edges.extend(delivered)
         self.record.outputs.append(outputs)
         self.record.vctrl.append(self.loop.vctrl)
+        self.record.vlo.append(measured.vlo_v)
+        self.record.vhi.append(measured.vhi_v)
         self.now = outputs
         return outputs
 

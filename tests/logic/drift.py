@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Drift bench: the loop's blocks characterised at the corner, then the 1 ms ramp around the logic."""
 
 import argparse
 import json
@@ -19,13 +18,13 @@ from drift_case import RATIO  # noqa: E402
 from expect import SEARCH_CYCLES  # noqa: E402
 from model.loop_model import F_REF, Blocks, ModelError, check_ratio  # noqa: E402
 
-FIGURES = ("slips", "peak_phase_ui", "lol_events", "band_steps")
+FIGURES = ("slips", "peak_phase_ui", "lol_events", "band_steps", "window_misses")
 # The logic searches at the cold end, where the model runs the ring in every band it tries.
 # Its counts are off by less than one edge each, so a comparison within two counts may go
 # either way.
 COUNT_ERROR = 2
 NEEDS = characterise.Needs((check_ratio(*RATIO) * F_REF,), COUNT_ERROR / SEARCH_CYCLES,
-                           (min(characterise.TEMPS),), ring_search=True, ramp=True)
+                           (min(characterise.TEMPS),), ring_search=True, ramp=True, reach=True)
 
 
 def measured_blocks(corner, saved):
@@ -43,7 +42,8 @@ def measured_blocks(corner, saved):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="drift bench: the loop's blocks at the corner, then the 1 ms ramp around the logic")
     parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     parser.add_argument("--out", help="run folder of a hand run")
     parser.add_argument("--blocks", help="ramp a saved parameter set instead (hand runs only)")

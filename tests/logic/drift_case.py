@@ -1,5 +1,3 @@
-"""Temperature ramp at 562.5 MHz with the logic tracking the band, on the corner's measured blocks."""
-
 import json
 import os
 
@@ -7,12 +5,17 @@ import cocotb
 
 from closure import locked_run
 from model.loop_model import T_REF, Blocks
-from tracking import count_rises, count_slips, step_peaks
+from tracking import count_rises, count_slips, step_peaks, window_misses
 
 RATIO = (11, 1)
 SETTLE_CYCLES = 512
 RAMP_S = 1e-3
 HOLDOFF_CYCLES = 256     # the logic's settling time after a band step
+SAMPLE_CYCLES = 16       # between window comparator samples
+DRIFT_SAMPLES = 3        # agreeing samples before a band step
+# A crossing waits up to one sample period for its first sample, then the agreeing samples and
+# the hold-off, before VCTRL must be back inside the window.
+WINDOW_ALLOWANCE = HOLDOFF_CYCLES + (DRIFT_SAMPLES + 1) * SAMPLE_CYCLES
 TAIL_CYCLES = 2 * HOLDOFF_CYCLES
 TAIL_LIMIT = 4096
 
@@ -58,6 +61,8 @@ async def drift_ramp(dut):
         "band_steps": len(steps),
         "cal_fail": any(out.cal_fail for out in outputs),
         "vctrl_range_v": [min(bench.record.vctrl[start:]), max(bench.record.vctrl[start:])],
+        "window_misses": window_misses(bench.record.vctrl[start:], bench.record.vlo[start:],
+                                       bench.record.vhi[start:], WINDOW_ALLOWANCE),
     }
     with open(os.environ["DRIFT_RESULT"], "w") as handle:
         json.dump(result, handle, indent=1)

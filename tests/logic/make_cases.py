@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Parameter sets of the logic bench's special cases, derived from the corners' measured sets."""
 
 import argparse
 import sys
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from expect import CASES, corner_temps  # noqa: E402
+from expect import CASES, corner_temps, expected_bands  # noqa: E402
 from model import icp_table  # noqa: E402
 from model.loop_model import Blocks  # noqa: E402
 
@@ -25,7 +24,8 @@ def ratio_frequency(index):
 def scaled(blocks, scale, why):
     record = blocks.to_dict()
     for values in record["at"].values():
-        values["bands_hz"] = (np.array(values["bands_hz"]) * scale).tolist()
+        for name in ("bands_hz", "reach_hz"):
+            values[name] = (np.array(values[name], dtype=float) * scale).tolist()
     record["generated"] = (f"tests/logic/make_cases.py from blocks_{blocks.corner}.json: every band "
                            f"frequency times {scale:.4f}, {why}")
     return Blocks.from_dict(record)
@@ -54,13 +54,13 @@ def end_band(blocks):
 
 
 def gain_edge(blocks):
-    """Tuning slopes scaled about VPRE so that the band nearest 562.5 MHz sits on a pick threshold."""
+    """Tuning slopes scaled about VPRE so that the lowest band the search may end on for 562.5 MHz
+    sits on a pick threshold."""
     n, m = GAIN_RATIO
     ratio = n + m / 4
     temp = corner_temps()[blocks.corner]
-    target = ratio * icp_table.F_REF
     measured = blocks.at(temp)
-    band = int(np.argmin(np.abs(measured.bands_hz[:, 1] - target)))
+    band = min(expected_bands(blocks, n, m, temp))
     low, high = blocks.frequency(band, measured.vlo_v, temp), blocks.frequency(
         band, measured.vhi_v, temp)
     delta = (high - low) * icp_table.GAIN_CYCLES / icp_table.F_REF / ratio
@@ -68,9 +68,10 @@ def gain_edge(blocks):
     scale = threshold / delta
     record = blocks.to_dict()
     for values in record["at"].values():
-        bands = np.array(values["bands_hz"])
+        bands = np.array(values["bands_hz"], dtype=float)
         middle = bands[:, 1:2]
-        values["bands_hz"] = (middle + (bands - middle) * scale).tolist()
+        for name in ("bands_hz", "reach_hz"):
+            values[name] = (middle + (np.array(values[name], dtype=float) - middle) * scale).tolist()
     record["generated"] = (f"tests/logic/make_cases.py from blocks_{blocks.corner}.json: tuning "
                            f"about VPRE times {scale:.4f}, so band {band} counts {threshold} "
                            f"at {ratio:.2f} and {temp:g} C")
@@ -87,7 +88,8 @@ def made(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="parameter sets of the logic bench's special cases, from the corners' measured sets")
     parser.add_argument("--out", default=str(CASES))
     args = parser.parse_args(argv)
     for name in CASE_SETS:

@@ -21,13 +21,61 @@ exponential at run time. The events are the REF and DIV edges and the ends of th
 - The detector sets UP on a REF edge and DN on a DIV edge. Once both are set, UP and DN end after
   the measured in-phase widths of UP and DN. HOLD keeps both cleared.
 - The pump drives its measured up or down current at the chosen setting, interpolated in VCTRL
-  between VLO, VPRE and VHI, so the mismatch is the measured one.
+  between VLO, VPRE and VHI and, outside the window, between its compliance levels from 0 V to
+  the supply, so the mismatch and the loss of current near either rail are the measured ones.
+- VREG stops at the supply less the regulator's measured dropout. While it is held there the
+  ring runs at the top of its curve, whatever VCTRL does.
 - The ring runs at F(VREG / g), where F is the band's measured curve: the parabola through its
-  frequencies at VLO, VPRE and VHI, and straight beyond them. Its phase is the integral of F over
-  each interval, with F linear in VREG about the interval's start.
+  frequencies at VLO, VPRE and VHI, and beyond each end a parabola that keeps the slope there and
+  meets the band's measured frequency at the reach level (below). Its phase is the integral of F
+  over each interval, with F linear in VREG about the interval's start. F is never read outside
+  the measured range, and a read there stops the run with an error that names the band, the
+  control voltage and the range.
 - The next DIV edge is where that phase reaches N plus the m tap advances past the last edge. The
-  tap phases are ideal quarters, because the tap bench on the extracted ring is not built yet.
-- PRESET ties VCTRL to VLO, VPRE or VHI, and C1 then charges through R.
+  tap phases are ideal quarters, because the tap bench on the extracted ring is not built yet. A
+  divider held in reset gives no edge, to the logic or to the model's detector, and starts the
+  pattern again when released.
+- PRESET drives VCTRL from the selected level through the preset's measured source resistance Rp,
+  so C2 follows at once and C1 through R:
+
+      C2 dVCTRL/dt = (VLEVEL - VCTRL) / Rp - (VCTRL - V1) / R
+
+## Limits of the blocks
+
+A loop that tracks the wrong way, or not at all, drives VCTRL out of the window until the ring can
+go no further. The model therefore carries what the blocks do there, each measured by the
+characterisation at the corner and temperature.
+
+| Limit | Measured as | Used as |
+|---|---|---|
+| Regulator dropout | VREG with VCTRL at the supply, the ring running in the band the search ends on for 562.5 MHz as its load, extrapolated from three 5 ns means over the last 15 ns of a 20 ns run | VREG at most the supply less the dropout |
+| Pump compliance | Up and down currents at every setting at 0, 0.15, 0.3, 0.45, 0.7, 0.8, 0.9 and 1.0 of the supply | Interpolated between the levels, with the window's three |
+| Tuning reach | Each band that the run can reach at two more control levels, the floor half a window (VHI - VLO) below VLO, and the top where g·VCTRL meets the supply less the dropout | The curves' ends |
+| Preset source | VCTRL's settling from VPRE to VLO and then to VHI, 21.8 µs each, with the transistor bias, pump and filter, fitted by least squares to the equation above | Rp in the preset |
+
+The ring reads its curve at VREG / g, which the dropout holds at or below the top, so the top is
+never passed. The floor lies half a window below VLO. A band step moves the frequency by at most
+about half the window's span (the band_step row against the window's 12 %), so after a step VCTRL
+settles inside the window, and the floor leaves as much again for the loop's transient. Only a run
+far outside the loop's working range (a stalled loop, or tracking that runs away downward) reaches
+the floor, where it stops with an error rather than run on an invented curve. A whole window below
+VLO the sweep found no whole cycle in bands 52 to 63 at ss and -40 °C.
+
+The bench model measures the reach in no band, since its cases lock inside the window. The drift
+bench measures it in the bands that tracking passes through from the search's end, at both
+temperatures, and a set written for the logic bench measures it in every band.
+
+## Gain counts behind the preset
+
+The logic moves the preset to VLO, waits LEVEL_SETTLE_CYCLES (`model/icp_table.py`, the same
+constant the RTL includes), counts DIV edges for 1024 cycles, then does the same at VHI. An end
+band's recount first counts 128 cycles at VHI (band 63) or VLO (band 0) after the same wait. The
+model's calibration takes each count from VCTRL's trajectory behind Rp from VPRE, settled by the
+search, and not from the band table's value at the level (`loop_model.level_counts`, passed to
+`gain_estimate.calibrate`). With the present preset, about 11 kΩ at tt, the time constant
+(R + Rp) C1 is about 1.9 µs, or 96 REF cycles, so a count that starts 64 cycles after the move
+still sees part of the step. The cocotb bench sees the same settling, because the model's preset
+drives its own VCTRL.
 
 Parameters between the two measured temperatures are linear in temperature, so `Loop.temp` can be
 ramped during a run.
@@ -56,17 +104,20 @@ through the corner's header with its temperature overridden.
 | Parameter | How it is measured |
 |---|---|
 | VLO, VPRE, VHI | Operating point of the bias ladder, the first time point of the osc bench's planning probe of band 0 |
-| Pump up and down currents | Operating points at each of the four settings, VCTRL held at the measured VLO, VPRE and VHI |
+| Pump up and down currents | Operating points at each of the four settings, VCTRL held at the measured VLO, VPRE and VHI and at the compliance levels |
 | R, C1, C2 | Filter admittance at 1 kHz and 100 MHz |
 | Regulator gain and pole | A 5 mV step on VCTRL with the ring running as the load, in the band that the search ends on for 562.5 MHz, 25 ns after the kick and followed for 35 ns under the osc bench's quick options. VCTRL and VREG are averaged over one ring period and fitted to the first-order equation above by least squares on its integral |
 | Reset pulse | UP and DN widths with REF and DIV in phase, into the pump and filter, at the second pair of edges |
-| Band curves | The bands that the bench reads, at VLO, VPRE and VHI, on the osc bench's sweep (below) |
+| Band curves | The bands that the bench reads, at VLO, VPRE and VHI, on the osc bench's sweep (below), and at the reach levels in the bands the run can reach |
+| Dropout, preset source | As in the section on limits |
 
 ### Bands measured
 
 Each bench measures only the band table entries that it reads. Every other entry is left out
-(NaN, and null in a saved set, which is then written as version 2), and reading one raises an
-error that names the band, so no search or curve can take it silently.
+(NaN, and null in a saved set), and reading one raises an error that names the band, so no search
+or curve can take it silently. A saved set is version 3, which added the dropout, the compliance,
+the reach and the preset source. Loading a set of another version fails and names the fields it
+lacks.
 
 - At VPRE, every band that the six-step search and its nearer-band choice read on the way to
   each target, at each temperature where the band is searched. The model bench searches for the
@@ -209,7 +260,7 @@ For each ratio and for each temperature extreme, the bench repeats the calibrati
 counts it, from the band table at that temperature (`model/gain_estimate.py`). The six trials and
 the bracket count DIV edges over 128 REF cycles at VPRE, and the nearer band of the bracket is
 taken as the logic takes it, by its count. The chosen band is then counted over 1024 cycles at
-VLO and at VHI. The calibration keeps the two counts, their difference, the band and the bracket
+VLO and at VHI, each behind the preset's settling as described above. The calibration keeps the two counts, their difference, the band and the bracket
 slope (the upper bracket count less the lower, zero after an end-band search).
 
 The loop then runs at both extremes. At the other extreme drift tracking steps the band one at a
@@ -358,3 +409,15 @@ and the highest at 360 or above. With exponent 1 or 2 no set met them.
 measured set of each corner for the logic bench, which has no corners of its own. It runs the
 same characterisation on a hand-run header (`scripts/spice.py`), and each file names the command
 that made it.
+
+The sets are regenerated whenever a block that the characterisation measures changes, and the
+derived sets of the logic bench's special cases after them:
+
+    python3 scripts/pll.py model --corner tt --write tests/cases/blocks_tt.json
+    python3 scripts/pll.py model --corner ss --write tests/cases/blocks_ss.json
+    python3 scripts/pll.py model --corner ff --write tests/cases/blocks_ff.json
+    python3 tests/logic/make_cases.py
+
+A whole set measures every band at VLO, VPRE and VHI and at the reach levels, at -40 and 125 °C.
+It took about 25 minutes of wall time a corner on this machine with two corners running side by
+side.

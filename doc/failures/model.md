@@ -99,3 +99,60 @@ the target counts as below it. A band plan that followed the frequency compariso
 band's neighbour unmeasured, and the model's search stopped on it.
 
 - The model bench follows both sides of every comparison within one count of the target.
+
+## The model let the loop run past what the blocks can do
+
+A copy of the logic that stepped the band down with VCTRL above VHI walked from band 17 to band 0
+at ff and drove VCTRL to 0.952 V, which put VREG at 1.255 V on a 1.26 V supply, with no slip and
+no loss of lock. With tracking switched off VCTRL ended 49 mV above VHI and every drift row still
+passed. The model extended each tuning curve as a straight line past VHI, held the pump current at
+its VLO and VHI values beyond them and put no limit on VREG.
+
+- VREG stops at the supply less the measured dropout, the pump follows its measured compliance
+  to both rails, and a curve is read only over its measured range (doc/loop_model.md).
+- Row drift_window_misses counts the hold-offs that end with VCTRL outside the window, so
+  tracking that never steps fails a row too.
+
+## The model's preset was instant
+
+The model tied VCTRL to the preset level at once, so a gain count that began before C1 had
+charged through R and the preset's source was counted as if settled, and a count read low on
+transistors went unseen.
+
+- The preset drives VCTRL through its measured source resistance, and the model's calibration
+  counts from VCTRL's trajectory over the settle time and the 1024-cycle count.
+
+## A stopped divider still reached the model's detector
+
+The logic bench stopped delivering DIV edges to the logic while the model's own detector went on
+seeing them, so the pump kept correcting a loop whose divider had stopped.
+
+- The model's divider stops with the logic's (Loop.run_divider).
+
+## The dropout run did not settle
+
+The first dropout run stepped VCTRL from VPRE to the supply and read VREG 20 ns later. VREG was
+still rising by 6.9 mV between the last two 10 ns windows at tt and -40 °C, because the regulator
+creeps for tens of nanoseconds after its slew.
+
+- The run now starts with VCTRL at the supply and the ring kicked near the VREG it will reach,
+  and the final VREG is extrapolated from three equal windows that must show a settling tail.
+  At tt and -40 °C both ways give 29.8 mV, and the run takes 17 CPU s instead of 39.
+
+## Tracking in the model solved past the window
+
+The model's drift tracking decided whether a band held the target by solving the band's curve
+for VCTRL, which read past VLO and VHI on the straight extension. Once a curve ends at its
+measured range, that solve failed for every band that does not hold the target.
+
+- Tracking decides from the band's frequencies at VLO and VHI, which is what the window
+  comparators see.
+
+## The tuning floor a whole window below VLO
+
+The first floor of the tuning curves lay one window (VHI - VLO) below VLO. At ss and -40 °C the
+sweep at 0.565 V found no whole cycle in bands 52 to 63 after four tries, and the characterisation
+stopped.
+
+- The floor is half a window below VLO, which still covers a band step and the loop's transient.
+  Bands 50 to 63 run there at 299 to 490 MHz at ss and -40 °C.
