@@ -279,6 +279,55 @@ off by one edge and the slope by two, each pushed the way that widens the estima
 
 ## Results
 
+### With the limits and the preset's settling
+
+The whole sets of commit 026c11b (`python3 scripts/pll.py model --corner CORNER --write
+tests/cases/blocks_CORNER.json`, schematic blocks, model figures) measured the limits below. The
+dropout is taken in the band the search ends on for 562.5 MHz, and the pump currents are those of
+setting 1. The tt set was measured with its floor a whole window below VLO, before the floor moved
+to half a window.
+
+| Corner, °C | Dropout | Preset source | Reach | Up current at 0.9 VDD, down at 0.15 VDD |
+|---|---|---|---|---|
+| tt, -40 | 29.7 mV | 11.39 kΩ | 0.594 to 0.875 V | 96 %, 96 % of the window's |
+| tt, 125 | 30.7 mV | 10.90 kΩ | 0.595 to 0.873 V | 89 %, 84 % |
+| ss, -40 | 26.4 mV | 15.65 kΩ | 0.598 to 0.824 V | 96 %, 96 % |
+| ss, 125 | 27.7 mV | 13.11 kΩ | 0.598 to 0.814 V | 88 %, 84 % |
+| ff, -40 | 31.3 mV | 9.44 kΩ | 0.661 to 0.923 V | 96 %, 96 % |
+| ff, 125 | 31.8 mV | 9.40 kΩ | 0.662 to 0.935 V | 90 %, 84 % |
+
+Both currents fall to zero at their rail. With the preset's settling in the gain counts the
+model gives the figures below on the same sets.
+
+| Corner | bw_min_mhz | bw_max_mhz | peaking_db |
+|---|---|---|---|
+| tt | 1.566 | 3.120 | 1.217 |
+| ss | 1.657 | 2.925 | 1.489 |
+| ff | 1.601 | 2.321 | 1.354 |
+
+Row bandwidth_high is missed at tt. N 11 m 2, searched at 125 °C in band 47, counts 186 behind
+the preset, and its count's error reaches setting 3, which gives 3.120 MHz at -40 °C. A count
+taken after 64 cycles of settling reads about 4 % low at tt (section on gain counts), which moves
+the 125 °C counts toward the lowest threshold. A preset that settles within the wait removes this
+shift. The bench itself at tt (`signoff sim signoff/dravik.toml model --corner tt`, 367 CPU s)
+gives 1.590 to 3.117 MHz and 1.206 dB, its widest case N 12 m 0 counting 188 at 125 °C, and
+bench drift at tt (320 CPU s) gives no slip, 0.138 UI, no loss of lock, one band step and no
+window miss.
+
+The drift ramp on the ff set (`python3 tests/logic/drift.py --corner ff --blocks
+tests/cases/blocks_ff.json`) gives no slip, 0.121 UI, no loss of lock, seven band steps and no
+window miss. The patched copies of the logic (tests/faults, run by tests/test_tracking_faults.py)
+fail on the same set:
+
+| Copy | slips | peak_phase_ui | lol_events | band_steps | window_misses |
+|---|---|---|---|---|---|
+| Tracking reversed | 287 | 0.5 | 1 | 23 | 49 |
+| Tracking off | 0 | 0.002 | 0 | 0 | 71 |
+
+With tracking off only row drift_window_misses sees the fault.
+
+### Before the limits
+
 Model figures from `python3 scripts/pll.py model --blocks tests/cases/blocks_CORNER.json` on the
 committed parameter sets (schematic blocks, characterised at -40 and 125 °C), with the pump of 15,
 18, 22 and 27 units of a 41-unit mirror (about 3.7 to 6.8 µA), the band-step estimate of the
