@@ -167,3 +167,14 @@ against row bandwidth_high (model, whole tt set of commit 026c11b).
 - Open. The preset is being buffered so that VCTRL settles within the wait, with a longer
   LEVEL_SETTLE_CYCLES. The row stands in signoff/pending until the sets are measured again on
   that preset.
+
+## The logic bench's gain picks with the preset's settling
+
+Once the model's preset settles through its measured source, the logic's own gain counts in the
+cocotb bench read low as well, and two cases of bench logic pick one setting above the one
+expected from the settled band table (ICP 2 in band 43 at 11.25 where 1 is expected, and 3 after
+a step to band 42 where 2 is expected).
+
+- Open, with row bandwidth_high at tt. The logic counts what the transistors would show; the
+  fix is the preset's settling within the wait, and the expectations must then follow the counts
+  behind the preset (`loop_model.level_counts`).
