@@ -82,7 +82,7 @@ def test_search_ends_on_the_band_nearest_the_target():
         assert abs(middle[band] - target) == pytest.approx(min(abs(middle - target)))
 
 
-@pytest.mark.parametrize("source", [3e3, 40e3])
+@pytest.mark.parametrize("source", [20e3, 60e3])
 def test_the_gain_count_sees_the_preset_settle(source):
     settled = pll.search(blocks(source=1.0), 11, 1, 27)
     slow = pll.search(blocks(source=source), 11, 1, 27)
