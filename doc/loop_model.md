@@ -281,16 +281,15 @@ off by one edge and the slope by two, each pushed the way that widens the estima
 
 ### With the limits and the preset's settling
 
-The whole sets of commit 026c11b (`python3 scripts/pll.py model --corner CORNER --write
+The whole sets in tests/cases (`python3 scripts/pll.py model --corner CORNER --write
 tests/cases/blocks_CORNER.json`, schematic blocks, model figures) measured the limits below. The
 dropout is taken in the band the search ends on for 562.5 MHz, and the pump currents are those of
-setting 1. The tt set was measured with its floor a whole window below VLO, before the floor moved
-to half a window.
+setting 1.
 
 | Corner, °C | Dropout | Preset source | Reach | Up current at 0.9 VDD, down at 0.15 VDD |
 |---|---|---|---|---|
-| tt, -40 | 29.7 mV | 11.39 kΩ | 0.594 to 0.875 V | 96 %, 96 % of the window's |
-| tt, 125 | 30.7 mV | 10.90 kΩ | 0.595 to 0.873 V | 89 %, 84 % |
+| tt, -40 | 29.7 mV | 11.39 kΩ | 0.630 to 0.875 V | 96 %, 96 % of the window's |
+| tt, 125 | 30.7 mV | 10.90 kΩ | 0.630 to 0.873 V | 89 %, 84 % |
 | ss, -40 | 26.4 mV | 15.65 kΩ | 0.598 to 0.824 V | 96 %, 96 % |
 | ss, 125 | 27.7 mV | 13.11 kΩ | 0.598 to 0.814 V | 88 %, 84 % |
 | ff, -40 | 31.3 mV | 9.44 kΩ | 0.661 to 0.923 V | 96 %, 96 % |
@@ -468,5 +467,5 @@ derived sets of the logic bench's special cases after them:
     python3 tests/logic/make_cases.py
 
 A whole set measures every band at VLO, VPRE and VHI and at the reach levels, at -40 and 125 °C.
-It took about 25 minutes of wall time a corner on this machine with two corners running side by
-side.
+It took 17 to 26 minutes of wall time and 1030 to 1570 CPU s a corner on this machine, with two
+corners running side by side.

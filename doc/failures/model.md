@@ -162,7 +162,7 @@ stopped.
 With the gain counts taken behind the measured preset (about 11 kΩ at tt, so (R + Rp) C1 is 96
 REF cycles against the 64-cycle wait), the counts read about 4 % low. At tt, N 11 m 2 searched at
 125 °C counts 186, and its count's error reaches setting 3, which gives 3.120 MHz at -40 °C
-against row bandwidth_high (model, whole tt set of commit 026c11b).
+against row bandwidth_high (model, the whole tt set in tests/cases).
 
 - Open. The preset is being buffered so that VCTRL settles within the wait, with a longer
   LEVEL_SETTLE_CYCLES. The row stands in signoff/pending until the sets are measured again on
