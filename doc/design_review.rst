@@ -473,3 +473,76 @@ clone of commit bc54c39 then took 27 minutes and about 150 core-minutes.
      - The bench takes the core's clock and a kit flip-flop on REF at each output that moves
      - rows wcomp_offset_hi, wcomp_offset_lo and wcomp_decision at every corner;
        ``doc/wcomp.md``
+
+Review of the calibration path
+------------------------------
+
+The logic, the model and every corner had landed with each dynamic row met. The cells, the logic,
+the model and the benches were then read again with short runs at one corner, on the committed
+block sets and on copies of the logic with one behaviour changed. The comparators disturbed the
+loop they watch, the gain count started before its preset had settled, and the drift and logic
+rows passed whatever the tracking or the pump pick did. The repairs below are all in the
+calibration path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Comparator kick: at tt the StrongARM's 20 µm by 2 µm input pairs pulled VHI from 0.735
+       to 0.389 V and VLO to 0.333 V through the ladder's 10 kΩ taps at the clock's rise, VCTRL
+       fell 52 mV and VREG 70 mV, and with VCTRL at 0.649 V, below VLO, the comparators gave
+       HI = 1 and LO = 0. The bench tied VCTRL to VHI and the loop runs held WCLK low, so
+       nothing saw it
+     - high
+     - A continuous-time preamplifier (gain about 10) ahead of each latch, with a MIM capacitor
+       on each preamplifier output, so each input sees a gate that never switches; 2 pF of MIM
+       on each ladder tap. Bench wcomp drives VCTRL from the filter with the pump held and the
+       taps from the ladder at their own impedances, clocked as the logic clocks it, and every
+       transistor loop run clocks the comparators from the release on
+     - rows wcomp_kick_vctrl (0.5 mV), wcomp_kick_ladder (1.5 mV), wcomp_wrong_decisions,
+       wcomp_offset_hi, wcomp_offset_lo and wcomp_decision (bench ``wcomp``) at every corner;
+       rows lock, model_agreement and power (bench ``loop``) with WCLK running
+   * - Gain count before the preset settles: the count started 64 REF cycles after a level
+       change while C1 charged through R and the preset switch from a 10 kΩ tap and dragged the
+       ladder, so the counted span was 67.6 mV, not 70.4 mV, and the count read 4 % low at tt
+     - medium
+     - A preset buffer in dravik_cp drives VCTRL from the selected tap, which then sees only a
+       gate, and one buffer serves all three levels so its offset cancels in the span; the count
+       waits 256 REF cycles, against 2.86 µs of settling at ss and 125 °C. The model presets
+       VCTRL through its measured source and counts over the logic's own wait
+     - row preset_span (bench ``cp_preset``) at every corner; row preset_hold; the model's gain
+       counts in benches ``model``, ``drift`` and ``logic``; ``tests/test_pll.py``,
+       ``tests/test_loop_model.py``
+   * - Drift rows that can't fail: at ff a copy that steps the band the wrong way drove VCTRL to
+       0.952 V with no slip and no loss of lock, and with tracking off VCTRL ended 49 mV above
+       VHI with every drift row met. The model read tuning curves as straight lines past VHI,
+       held the pump's current past its compliance and put no limit on VREG
+     - high
+     - VREG stops at the supply less the regulator's measured dropout, the pump follows its
+       measured compliance from rail to rail, and a tuning curve is measured from half a window
+       below VLO to the VCTRL where VREG meets its limit and read nowhere else. A stopped divider
+       stops in the model's detector. Bench drift counts window misses, stretches outside the
+       window longer than three samples and a hold-off
+     - row drift_window_misses (bench ``drift``) at every corner; ``tests/test_tracking_faults.py``
+       runs the ramp at ff on the patched copies ``tracking_reversed`` (287 slips, 49 misses)
+       and ``tracking_off`` (71 misses)
+   * - Logic bench blind to the pump: a copy with ICP tied to setting 2 passed all 47 cases,
+       since every set and ramp wanted setting 2 or sat where "within one" admitted it
+     - high
+     - Cases at the other temperature of the ss and ff sets, whose counts sit well inside
+       settings 1 and 3, expect the table's exact pick, and the ramp runs the ff set through
+       seven band steps and checks the logic's estimate at each. No condition inside the
+       specification's ranges counts above 392 on the schematic ring, so setting 0 has no case
+     - bench ``logic`` (53 cases); fault ``pump_tied`` on row logic_bench;
+       ``tests/test_logic_faults.py`` for the swapped nearest band; pending
+       ``logic_pump_setting_0``
+   * - Bias bench load: at ss, 1.14 V and -40 °C the pump's mirror on IB_CP settles at 1.91 µs
+       against 1.36 µs with the bench's diode, and EN rose from an ideal ramp
+     - low
+     - IB_CP drives dravik_cp at setting 0, IB_LDO the regulator, EN comes from a kit flip-flop
+       with its wire, and bias_start times the pump's own bias node to 1 %
+     - row bias_start (bench ``bias``) at every corner
