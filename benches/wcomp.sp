@@ -15,26 +15,34 @@ xcp vdd 0 ib_cp low high low high low low low low low vlo vpre vhi vctrl dravik_
 xlpf vctrl 0 dravik_lpf
 
 * CONTROL LEVEL
-* vset sets VCTRL through rset, at first near VPRE from the ladder's design fraction, after that
-* from the ladder as measured. Each decision has a 12 us slot. For most of it rset is 100 Ohm,
-* so C2 follows vset at once and C1 settles through the filter's R, about 10 time constants at
-* ss, to within a few microvolts of the largest step. 400 ns before WCLK rises rset becomes
-* 1 MOhm, and at the kick's nanoseconds C2 (about 30 Ohm at 1 GHz) and C1 behind R swamp it, so
-* VCTRL sees the filter's own impedance. The regulator's input is left off VCTRL, since its gate
-* capacitance would only absorb part of the kick.
-vset set 0 {0.583*vdd}
-rset set vctrl 100
+* VCTRL is moved by charge pushed into it, so between pushes it sees only the filter, as from
+* the held pump. Each slot has a push from 320 ns and a trim from 2.05 us, each a trapezoid of
+* current with 390 ns edges and a 20 ns top (a zero top would read as the default). Their
+* corners are breakpoints, so the trapezoidal rule delivers the charge exactly, and the slow
+* edges let VCTRL and C1 arrive together with no fast mode excited. Each charge is the step
+* asked for times the filter's capacitance, measured from the pushes before, and the trim takes
+* out the push's error of about 1 %. VCTRL starts near VPRE from the ladder's design fraction,
+* held there only for the operating point.
+.param slot=4.8u
+.ic v(vctrl)={0.583*vdd}
+vcharge pq 0 0
+vtrim tq 0 0
+vshape shape 0 pulse(0 1 320n 390n 390n 20n {slot})
+vtshape tshape 0 pulse(0 1 2.05u 390n 390n 20n {slot})
+bpush 0 vctrl i = 1e-12*(v(pq)*v(shape) + v(tq)*v(tshape))/410n
 
 * COMPARATORS
 vmwc vdd vddwc 0
 xdut vddwc 0 ib_wc wclk vctrl vlo vhi hi lo dravik_wcomp
 
 * CLOCK
-* The logic's register raises WCLK on a REF rise and lowers it 8 REF cycles later, 160 ns high.
-* It rises 240 ns before the end of each slot. The core's low phase is 160 ns, but here the
-* slot's long low phase lets C1 settle at each new level. At the core's period the preamplifier
-* carries under 0.03 mV from one decision to the next (doc/wcomp.md).
-vclks clks 0 pulse({vdd} 0 11.76u 100p 100p 159.9n 12u)
+* The logic's register raises WCLK on a REF rise and lowers it 8 REF cycles later, 160 ns high
+* as in the core. It rises 240 ns before the end of each slot. The low phase is the rest of the
+* slot, 4.64 us against the core's 160 ns, because every decision is at a new level and the
+* preamplifier follows a new level with a time constant of 0.33 us. No two decisions share a
+* level, so none can run at the core's period. At that period the preamplifier carries under
+* 0.03 mV from one decision to the next (doc/wcomp.md).
+vclks clks 0 pulse({vdd} 0 {slot - 240n} 100p 100p 159.9n {slot})
 xdclk wclk clks vdd 0 sg13g2_inv_1
 
 * OUTPUT LOADS
@@ -43,21 +51,17 @@ xdclk wclk clks vdd 0 sg13g2_inv_1
 * for the rest of the slot, since its other edges would only clock a settled output.
 * Keep the REF inverter after the comparators. A mismatch sample draws device by device in
 * netlist order, so a device placed before them gives the comparators other draws.
-vrefs refs 0 pulse(0 {vdd} 11.7697u 100p 100p 9.9n 12u)
+vrefs refs 0 pulse(0 {vdd} {slot - 230.3n} 100p 100p 9.9n {slot})
 xdref ref refs vdd 0 sg13g2_inv_1
 xfh fqh fqbh ref hi vdd vdd 0 sg13g2_dfrbp_1
 xfl fql fqbl ref lo vdd vdd 0 sg13g2_dfrbp_1
 
 * TIME MARKS
-* Unloaded. Its corners are breakpoints, which force time points at the stop 400 ns before each
-* WCLK rise and 0.1 ns after each WCLK and REF edge. Without them the first step after an edge
-* could reach 0.3 ns and resolve the latch wrongly, as the idle phase lets the steps grow. The
-* corners 100 to 103 ns into each slot, where the level is set, keep the steps short while C2
-* follows the new level. Trapezoidal integration does not damp a mode much faster than its
-* step, so C2 through rset would otherwise ring about the level for the whole slot. Corners at
-* a slot's very start were not kept as breakpoints.
-vmark mark 0 pwl(0 0 100n 0 100.1n 1 100.3n 0 101n 1 103n 0 11600n 0 11760n 1 11760.1n 0
-+ 11769.7n 1 11769.8n 0 11779.7n 1 11779.8n 0 11920n 1 11920.1n 0 12000n 0) r=0
+* Unloaded, for slots of 4.8 us. Its corners are breakpoints at each WCLK and REF edge and
+* 0.1 ns after it. The sources' own corners are not always kept after a stop, and a step that
+* then crosses a WCLK rise resolves the latch wrongly.
+vmark mark 0 pwl(0 0 100n 0 1830n 1 4560n 0 4560.1n 1 4569.7n 0 4569.8n 1 4579.7n 0 4579.8n 1
++ 4720n 0 4720.1n 1 4800n 0) r=0
 
 * WIRE LOADS
 * as in the core netlist
@@ -75,16 +79,17 @@ cwref ref 0 20f
 cwlow low 0 3f
 cwhigh high 0 3f
 
-* Tighter truncation error: at the default, two mismatch samples at tt and 125 C stopped on a
-* time step too small at a WCLK rise.
-.options trtol=3
-
 .control
 set num_threads=1
 let vh = 0.6
-let slot = 12u
+let slot = 4.8u
 let most = 30
-let tmax = 1u
+* No step is longer than a stop's window
+let tmax = 200n
+* The filter's capacitance before it is measured, C1 and C2 with the loads on VCTRL
+let filter = 96p
+let pushed = 0
+let before = 0
 
 * SLOTS
 * VCTRL lies near VPRE first, then HI's trip is searched, then VCTRL lies 1 mV below and above
@@ -118,14 +123,21 @@ let want_lo = 0
 let timed = 0
 
 * STOPS
-* One stop 400 ns before each WCLK rise, where rset opens, and one 100 ns into the next slot,
-* where the slot is measured and the next level is set.
+* Each slot has a stop in the 220 ns from 100 ns, where the slot before is measured and the
+* next push is set, and one in the 220 ns from 1.83 us, where the push's step is measured and the
+* trim is set. Each stops at the first point in its window, which no step can cross, and the
+* push and the trim start at the windows' ends. A stop on an exact time was sometimes passed
+* over, as breakpoints were, and a run that misses one fails. Each stop is deleted once met, so
+* that the next point in its window does not meet it again; the push stop of slot k is number
+* 2k - 1 and its trim stop 2k.
 let k = 0
 while k < most
-  let topen = slot*(k + 1) - 400n
-  let tend = slot*(k + 1) + 100n
-  stop when time = $&topen
-  stop when time = $&tend
+  let tend = slot*(k + 1) + 100n - 1p
+  let tlate = tend + 220n
+  stop when time > $&tend when time < $&tlate
+  let ttrim = slot*(k + 1) + 1.83u - 1p
+  let tlate = ttrim + 220n
+  stop when time > $&ttrim when time < $&tlate
   let k = k + 1
 end
 let tfinal = slot*most + 200n
@@ -134,15 +146,17 @@ tran 50p $&tfinal 0 $&tmax
 let k = 0
 let busy = 1
 while busy
-  * HOLD
-  alter rset = 1meg
-  resume
-
   * DECISION
   let n = length(time) - 1
   let tstart = slot*(k + 1) - 400n
+  let tend = slot*(k + 1) + 100n
+  if (time[n] lt tend - 1n) or (time[n] gt tend + 220n)
+    let found = 0
+    echo the run stopped away from a slot's start
+  end
   if k = 0
-    meas tran supply find i(vmwc) at=11.5u
+    let tidle = slot - 500n
+    meas tran supply find i(vmwc) at=tidle
     let vh = v(vdd)[0]/2
     let rest[0] = v(vhi)[0]
     let rest[1] = v(vlo)[0]
@@ -290,8 +304,32 @@ while busy
   let k = k + 1
   let busy = (kind lt 5) and found and (k lt most)
   if busy
-    alter vset dc = $&target
-    alter rset = 100
+    let before = v(vctrl)[n]
+    let pushed = (target - before)*filter
+    let picocoulombs = pushed*1e12
+    alter vcharge dc = $&picocoulombs
+    alter vtrim dc = 0
+    let met = 2*k - 1
+    delete $&met
+    resume
+
+    * TRIM
+    * The filter's capacitance is the push's charge over the step it made, once C1 has settled.
+    let n = length(time) - 1
+    let ttrim = slot*k + 1.83u
+    if (time[n] lt ttrim - 1n) or (time[n] gt ttrim + 220n)
+      let found = 0
+      echo the run stopped away from a trim
+    end
+    let landed = v(vctrl)[n]
+    if abs(landed - before) gt 2m
+      let filter = pushed/(landed - before)
+    end
+    let trimmed = (target - landed)*filter*1e12
+    alter vcharge dc = 0
+    alter vtrim dc = $&trimmed
+    let met = 2*k
+    delete $&met
     resume
   end
 end

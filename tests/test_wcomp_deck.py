@@ -1,3 +1,5 @@
+import re
+
 import pytest
 from deck_control import BENCHES, control, run_figures
 
@@ -5,11 +7,24 @@ FIGURES = ["hi_offset_mv", "lo_offset_mv", "decision_ns", "kick_vctrl_mv", "kick
            "wrong_decisions"]
 
 
-def time_marks():
+STIMULUS = (".param slot", "vcharge ", "vtrim ", "vshape ", "vtshape ", "bpush ", "vclks ",
+            "vrefs ", "vmark ")
+SLOT = float(re.search(r"^\.param slot=([\d.]+)u$", (BENCHES / "wcomp.sp").read_text(),
+                        re.M).group(1)) * 1e-6
+RISE = SLOT - 240e-9
+FALL = SLOT - 80e-9
+
+
+def stimulus():
     lines = (BENCHES / "wcomp.sp").read_text().splitlines()
-    start = next(i for i, line in enumerate(lines) if line.startswith("vmark "))
-    end = next(i for i in range(start + 1, len(lines)) if not lines[i].startswith("+"))
-    return "\n".join(lines[start:end])
+    kept = []
+    for start, line in enumerate(lines):
+        if line.startswith(STIMULUS):
+            end = start + 1
+            while end < len(lines) and lines[end].startswith("+"):
+                end += 1
+            kept.extend(lines[start:end])
+    return "\n".join(kept)
 
 
 def run_bench(tmp_path, trip_hi=1.6e-3, trip_lo=-2.3e-3, tau_hi=1e-9, tau_lo=1e-9, hi_sign=1,
@@ -21,16 +36,18 @@ def run_bench(tmp_path, trip_hi=1.6e-3, trip_lo=-2.3e-3, tau_hi=1e-9, tau_lo=1e-
     set only while VCTRL lies less than HI_CEILING above VHI. A kick is a charge of 1 ns at an
     edge that flows back 5 ns later, KICK_UP and KICK_DOWN on VCTRL at WCLK's rise and fall,
     KICK_HI and KICK_LO on the taps at its rise, each given as the peak move in volts. VCTRL has
-    the filter's 5 pF, 10 kOhm and 90 pF. DRIFT is a steady current into VCTRL, in volts a
-    microsecond on the 95 pF.
+    the filter's 5 pF, 10 kOhm and 90 pF, held at VPRE for the first nanosecond only. DRIFT is a
+    steady current into VCTRL from 100 ns before each WCLK rise to 60 ns after its fall, in volts
+    a microsecond on the 95 pF. The pushes, clocks and time marks are the bench's own lines.
     """
     def charge(name, node, move, capacitance, delay):
         current = move * capacitance / 1e-9
-        return (f"v{name} {name} 0 pulse(0 1 {delay} 10p 10p 1n 12u)\n"
-                f"v{name}b {name}b 0 pulse(0 1 {delay + 5e-9} 10p 10p 1n 12u)\n"
+        return (f"v{name} {name} 0 pulse(0 1 {delay} 10p 10p 1n {SLOT})\n"
+                f"v{name}b {name}b 0 pulse(0 1 {delay + 5e-9} 10p 10p 1n {SLOT})\n"
                 f"b{name} 0 {node} i = {current}*(v({name}) - v({name}b))\n")
 
     deck = f"""behavioural window comparators
+.param vdd=1.2
 vsup vdd 0 1.2
 vmwc vdd vddwc 0
 rwc vddwc 0 40k
@@ -41,20 +58,20 @@ vlos los 0 0.665
 rlo los vlo 10k
 clo vlo 0 2p
 vpre vpre 0 0.7
-vset set 0 0.7
-rset set vctrl 100
+bhold vctrl vpre i = 1m*(v(vctrl) - v(vpre))*(time < 1n)
 cctrl vctrl 0 5p
 rzero vctrl zero 10k
 cintegral zero 0 90p
-bdrift 0 vctrl i = {drift * 95e-12 / 1e-6}
-vwclk wclk 0 pulse(0 1.2 11.76u 100p 100p 159.9n 12u)
-vref ref 0 pulse(1.2 0 11.7697u 100p 100p 9.9n 12u)
-vdecide decide 0 pulse(0 1.2 11.76u 100p 100p 9.9n 12u)
-{time_marks()}
-{charge("kup", "vctrl", kick_up, 5e-12, 11.7601e-6)}
-{charge("kdown", "vctrl", kick_down, 5e-12, 11.9201e-6)}
-{charge("khi", "vhi", kick_hi, 2e-12, 11.7601e-6)}
-{charge("klo", "vlo", kick_lo, 2e-12, 11.7601e-6)}
+vdrifting drifting 0 pulse(0 1 {RISE - 100e-9} 1n 1n {FALL - RISE + 160e-9} {SLOT})
+bdrift 0 vctrl i = {drift * 95e-12 / 1e-6}*v(drifting)
+{stimulus()}
+bwclk wclk 0 v = 1.2 - v(clks)
+bref ref 0 v = 1.2 - v(refs)
+vdecide decide 0 pulse(0 1.2 {RISE} 100p 100p 9.9n {SLOT})
+{charge("kup", "vctrl", kick_up, 5e-12, RISE + 0.1e-9)}
+{charge("kdown", "vctrl", kick_down, 5e-12, FALL + 0.1e-9)}
+{charge("khi", "vhi", kick_hi, 2e-12, RISE + 0.1e-9)}
+{charge("klo", "vlo", kick_lo, 2e-12, RISE + 0.1e-9)}
 bhi 0 hi i = 1m*(v(decide) > 0.6)*(1.2*({hi_sign}*(v(vctrl) - v(vhi)) > {hi_sign}*{trip_hi})*(v(vctrl) - v(vhi) < {hi_ceiling}) - v(hi))
 chi_out hi 0 {tau_hi * 1e-3}
 blo 0 lo i = 1m*(v(decide) > 0.6)*(1.2*(v(vctrl) - v(vlo) < {trip_lo}) - v(lo))

@@ -61,11 +61,28 @@ inverter, 160 ns high, and a kit flip-flop on each output samples it on REF 20 n
 WCLK rise. The regulator's input is left off VCTRL, which can only overstate the kick, since
 its gate capacitance would absorb part of it.
 
-VCTRL is set by a source through a resistor. Each decision has a 12 µs slot. For most of it the
-resistor is 100 Ω, so C2 follows the source and C1 settles through the filter's R for about ten
-time constants. 400 ns before WCLK rises the resistor becomes 1 MΩ, so at the kick's
-nanoseconds VCTRL sees only the filter. The level of every decision is measured at the WCLK rise
-and nothing in the figures rests on the level asked for.
+VCTRL is moved by charge pushed into it from a current source, so between pushes it sees only
+the filter, as it does from the held pump, and no switch or resistor is ever in series with it.
+Each decision has a 4.8 µs slot.
+
+- A push starts 100 ns into the slot. Its current is a trapezoid with 390 ns edges, so VCTRL and
+  C1 arrive together through R and no fast mode of C2 is excited. Its corners are breakpoints,
+  and the trapezoidal rule then delivers the charge exactly.
+- The charge is the step asked for times the filter's capacitance. That capacitance is measured
+  in the run, as each push's charge over the step it made, once C1 has settled.
+- A trim of the same shape starts 2 µs into the slot and takes out the push's error, about 1 %
+  of the step. The level then holds for 1.8 µs, more than five time constants of the
+  preamplifier, before WCLK rises 240 ns before the end of the slot.
+
+The level of every decision is measured 1 ns before the WCLK rise, and nothing in the figures
+rests on the level asked for. The trim only keeps each bracket close to 0.5 mV.
+
+WCLK is high for 160 ns, as in the core. Its low phase is the rest of the slot, 4.64 µs against
+the core's 160 ns, because every decision of the bench is at a new level and the preamplifier
+follows a new level with a time constant of 0.33 µs. A decision at the core's 320 ns period
+after a level change would see the level before it. No two decisions of the bench share a level,
+so no stretch of the run holds a level for the core's period. The memory that the core's period
+leaves between decisions was measured by hand (Results).
 
 A run makes 15 decisions in this order.
 
@@ -98,11 +115,11 @@ decision of the run, so they span the window and 10 mV either side of it.
 | hi_bracket_mv, lo_bracket_mv | none | width of each trip's bracket |
 | wcomp_ua | none | cell's supply current with WCLK low |
 
-The run stops unfinished after the last decision. A search that never closes leaves the figures
-unprinted, so the rows fail. Unloaded time marks force time points where the level is set and
-just after each clock edge. Without them the step that follows a long idle phase can cross a
-clock edge in 0.3 ns and resolve the latch wrongly, and C2 through 100 Ω rings about its level
-under the trapezoidal rule.
+The run stops unfinished after the last decision. A search that never closes, or a run that misses
+the stop of a slot or a trim by more than 20 ns, leaves the figures unprinted, so the rows fail. An unloaded source puts
+breakpoints at each stop and at each WCLK and REF edge and 0.1 ns after it, since the clock
+sources' own corners are not always kept after a stop. Without them the first step after a WCLK
+rise can cross the whole edge and resolve the latch wrongly.
 
 ## Results
 
@@ -128,8 +145,7 @@ preamplifier's gain as 10.1 and its time constant as 0.33 µs after a 5 mV step.
 core's 320 ns period and VCTRL held 1 mV above or 1.5 mV below VHI, eight decisions in a row are
 right, and each leaves the preamplifier's output at most 0.25 mV off its settled value at the next
 rise, 0.025 mV at the input. The bench's long low phase therefore hides no memory between
-decisions. It is needed because C1 must settle at each new level, and the core's 160 ns low phase
-would make every slot cost 37 decisions.
+decisions.
 
 tests/test_wcomp_deck.py runs the deck's control section around behavioural comparators with
 known trips, decision times and kicks on a filter of the same values, and checks trips of both

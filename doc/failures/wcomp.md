@@ -106,3 +106,25 @@ the diodes' conductance instead of 0.6, for a gain of 10.1 at tt and -40 °C. Wi
 the latch's kick reaches the pair's drains, and the wider pair passes more of it, so the output
 capacitors are now 1.6 pF (VCTRL moves at most 0.23 mV at ff).
 
+
+## Charge of a smooth push
+
+The bench first moved VCTRL by a raised cosine of current. The solver's steps across it were tens
+of nanoseconds, and the trapezoidal rule's sum of the current then missed its integral by up to
+8 %, differently in each slot, so the filter's capacitance measured from one push was wrong for
+the next. A push of 80 mV landed 7 mV off its aim (bench wcomp, tt, 125 °C, schematic). The
+current is now a trapezoid whose corners are breakpoints, which the rule integrates exactly, and
+a trim later in the slot takes out what is left, about 1 % of the step from the pump's and the
+preamplifier's own capacitance.
+
+## Clock edge crossed in one step
+
+With the push and the slot of 4.8 µs, the clock and REF sources' own corners were not kept as
+breakpoints after some stops. At tt and -40 °C one step crossed a whole WCLK rise, the latch
+resolved wrongly, and HI was set with VCTRL 69 mV below VHI (bench wcomp, schematic). An unloaded
+source now puts breakpoints at each edge and 0.1 ns after it, as the old bench did.
+
+## Control vector named like a node
+
+A control vector named after the push's source node replaced the node's own vector in the plot,
+and the next push read it as its charge. The node and the vector now have different names.
