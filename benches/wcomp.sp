@@ -16,20 +16,22 @@ xlpf vctrl 0 dravik_lpf
 
 * CONTROL LEVEL
 * VCTRL is moved by charge pushed into it, so between pushes it sees only the filter, as from
-* the held pump. Each slot has a push from 320 ns and a trim from 2.05 us, each a trapezoid of
-* current with 390 ns edges and a 20 ns top (a zero top would read as the default). Their
-* corners are breakpoints, so the trapezoidal rule delivers the charge exactly, and the slow
-* edges let VCTRL and C1 arrive together with no fast mode excited. Each charge is the step
-* asked for times the filter's capacitance, measured from the pushes before, and the trim takes
-* out the push's error of about 1 %. VCTRL starts near VPRE from the ladder's design fraction,
-* held there only for the operating point.
+* the held pump. Each slot has a push from 320 ns and a trim from 2.05 us, each a triangle of
+* current 780 ns long, made as the difference of two ramps 390 ns apart that both fall at the
+* WCLK fall. Its corners are breakpoints, so the trapezoidal rule delivers the charge exactly,
+* and the slow edges let VCTRL and C1 arrive together with no fast mode excited. Each charge is
+* the step asked for times the filter's capacitance, measured from the pushes before, and the
+* trim takes out the push's error of about 1 %. VCTRL starts near VPRE from the ladder's design
+* fraction, held there only for the operating point.
 .param slot=4.8u
 .ic v(vctrl)={0.583*vdd}
 vcharge pq 0 0
 vtrim tq 0 0
-vshape shape 0 pulse(0 1 320n 390n 390n 20n {slot})
-vtshape tshape 0 pulse(0 1 2.05u 390n 390n 20n {slot})
-bpush 0 vctrl i = 1e-12*(v(pq)*v(shape) + v(tq)*v(tshape))/410n
+vpushup pushup 0 pulse(0 1 320n 390n 100p 4010n {slot})
+vpushdown pushdown 0 pulse(0 1 710n 390n 100p 3620n {slot})
+vtrimup trimup 0 pulse(0 1 2050n 390n 100p 2280n {slot})
+vtrimdown trimdown 0 pulse(0 1 2440n 390n 100p 1890n {slot})
+bpush 0 vctrl i = 1e-12*(v(pq)*(v(pushup) - v(pushdown)) + v(tq)*(v(trimup) - v(trimdown)))/390n
 
 * COMPARATORS
 vmwc vdd vddwc 0
@@ -60,7 +62,7 @@ xfl fql fqbl ref lo vdd vdd 0 sg13g2_dfrbp_1
 * Unloaded, for slots of 4.8 us. Its corners are breakpoints at each WCLK and REF edge and
 * 0.1 ns after it. The sources' own corners are not always kept after a stop, and a step that
 * then crosses a WCLK rise resolves the latch wrongly.
-vmark mark 0 pwl(0 0 100n 0 1830n 1 4560n 0 4560.1n 1 4569.7n 0 4569.8n 1 4579.7n 0 4579.8n 1
+vmark mark 0 pwl(0 0 4560n 0 4560.1n 1 4569.7n 0 4569.8n 1 4579.7n 0 4579.8n 1
 + 4720n 0 4720.1n 1 4800n 0) r=0
 
 * WIRE LOADS

@@ -7,8 +7,8 @@ FIGURES = ["hi_offset_mv", "lo_offset_mv", "decision_ns", "kick_vctrl_mv", "kick
            "wrong_decisions"]
 
 
-STIMULUS = (".param slot", "vcharge ", "vtrim ", "vshape ", "vtshape ", "bpush ", "vclks ",
-            "vrefs ", "vmark ")
+STIMULUS = (".param slot", "vcharge ", "vtrim ", "vpushup ", "vpushdown ", "vtrimup ",
+            "vtrimdown ", "bpush ", "vclks ", "vrefs ", "vmark ")
 SLOT = float(re.search(r"^\.param slot=([\d.]+)u$", (BENCHES / "wcomp.sp").read_text(),
                         re.M).group(1)) * 1e-6
 RISE = SLOT - 240e-9
