@@ -130,7 +130,7 @@ let timed = 0
 * trim is set. Each stops at the first point in its window, which no step can cross, and the
 * push and the trim start at the windows' ends. A stop on an exact time was sometimes passed
 * over, as breakpoints were, and a run that misses one fails. Each stop is deleted once met, so
-* that the next point in its window does not meet it again; the push stop of slot k is number
+* that the next point in its window does not meet it again. The push stop of slot k is number
 * 2k - 1 and its trim stop 2k.
 let k = 0
 while k < most
@@ -156,9 +156,13 @@ while busy
     let found = 0
     echo the run stopped away from a slot's start
   end
-  if k = 0
-    let tidle = slot - 500n
+  * The supply is read in the second slot, since the operating point can leave a set-reset
+  * latch between its states, drawing current until the first decision.
+  if k = 1
+    let tidle = 2*slot - 500n
     meas tran supply find i(vmwc) at=tidle
+  end
+  if k = 0
     let vh = v(vdd)[0]/2
     let rest[0] = v(vhi)[0]
     let rest[1] = v(vlo)[0]

@@ -65,14 +65,18 @@ VCTRL is moved by charge pushed into it from a current source, so between pushes
 the filter, as it does from the held pump, and no switch or resistor is ever in series with it.
 Each decision has a 4.8 µs slot.
 
-- A push starts 100 ns into the slot. Its current is a trapezoid with 390 ns edges, so VCTRL and
-  C1 arrive together through R and no fast mode of C2 is excited. Its corners are breakpoints,
-  and the trapezoidal rule then delivers the charge exactly.
+- A push starts 320 ns into the slot. Its current is a triangle 780 ns long, so VCTRL and C1
+  arrive together through R and no fast mode of C2 is excited. The triangle is the difference
+  of two ramps 390 ns apart, so it has only three corners. They are breakpoints, and the
+  trapezoidal rule then delivers the charge exactly.
 - The charge is the step asked for times the filter's capacitance. That capacitance is measured
   in the run, as each push's charge over the step it made, once C1 has settled.
-- A trim of the same shape starts 2 µs into the slot and takes out the push's error, about 1 %
-  of the step. The level then holds for 1.8 µs, more than five time constants of the
+- A trim of the same shape starts 2.05 µs into the slot and takes out the push's error, about
+  1 % of the step. The level then holds for 1.73 µs, more than five time constants of the
   preamplifier, before WCLK rises 240 ns before the end of the slot.
+- The run stops twice a slot to set the push and the trim, each time at the first time point of
+  a 220 ns window that ends where the current starts. The step ceiling of 200 ns keeps a point
+  inside every window.
 
 The level of every decision is measured 1 ns before the WCLK rise, and nothing in the figures
 rests on the level asked for. The trim only keeps each bracket close to 0.5 mV.
@@ -115,27 +119,27 @@ decision of the run, so they span the window and 10 mV either side of it.
 | hi_bracket_mv, lo_bracket_mv | none | width of each trip's bracket |
 | wcomp_ua | none | cell's supply current with WCLK low |
 
-The run stops unfinished after the last decision. A search that never closes, or a run that misses
-the stop of a slot or a trim by more than 20 ns, leaves the figures unprinted, so the rows fail. An unloaded source puts
-breakpoints at each stop and at each WCLK and REF edge and 0.1 ns after it, since the clock
-sources' own corners are not always kept after a stop. Without them the first step after a WCLK
-rise can cross the whole edge and resolve the latch wrongly.
+The run stops unfinished after the last decision. A search that never closes, or a stop that
+falls outside its window, leaves the figures unprinted, so the rows fail. An unloaded source puts
+breakpoints at each WCLK and REF edge and 0.1 ns after it, since the clock sources' own corners
+are not always kept after a stop. Without them the first step after a WCLK rise can cross the
+whole edge and resolve the latch wrongly.
 
 ## Results
 
-From `signoff sim signoff/dravik.toml wcomp --corner C` at commit bb9b488 on the schematic, with 20
+From `signoff sim signoff/dravik.toml wcomp --corner C` at commit 62311f2 on the schematic, with 20
 mismatch samples at tt and the nominal run at ss and ff. The offsets at tt are the 3σ band of the
 samples (mean plus and minus three standard deviations). The nominal runs read ±0.25 mV, the middle
 of a 0.5 mV bracket about a trip at zero.
 
 | Corner | Temp (°C) | HI offset, 3σ (mV) | LO offset, 3σ (mV) | Decision (ns) | VCTRL move (mV) | Tap move (mV) | Supply (µA) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V | -40 | -1.83 to 1.98 | -2.33 to 2.83 | 2.02 | 0.12 | 0.17 | 23.9 |
-| tt, 1.2 V | 125 | -3.17 to 3.48 | -3.04 to 3.85 | 3.15 | 0.16 | 0.17 | 44.8 |
-| ss, 1.14 V | -40 | | | 2.52 | 0.08 | 0.12 | 18.4 |
-| ss, 1.14 V | 125 | | | 3.67 | 0.11 | 0.12 | 36.2 |
-| ff, 1.26 V | -40 | | | 1.73 | 0.18 | 0.23 | 30.6 |
-| ff, 1.26 V | 125 | | | 2.84 | 0.23 | 0.23 | 55.5 |
+| tt, 1.2 V | -40 | -3.20 to 2.80 | -2.05 to 2.01 | 1.98 | 0.12 | 0.16 | 23.9 |
+| tt, 1.2 V | 125 | -4.45 to 3.99 | -3.12 to 3.29 | 3.18 | 0.16 | 0.17 | 44.8 |
+| ss, 1.14 V | -40 | | | 2.46 | 0.08 | 0.12 | 18.4 |
+| ss, 1.14 V | 125 | | | 3.45 | 0.11 | 0.12 | 36.2 |
+| ff, 1.26 V | -40 | | | 1.71 | 0.18 | 0.23 | 30.6 |
+| ff, 1.26 V | 125 | | | 2.86 | 0.23 | 0.23 | 55.5 |
 
 Every checked decision was on the right side, in the nominal runs and in all 40 samples. The
 supply current is the cell's with WCLK low, IB_WC included, about 54 µW at tt and 125 °C.
@@ -147,7 +151,8 @@ right, and each leaves the preamplifier's output at most 0.25 mV off its settled
 rise, 0.025 mV at the input. The bench's long low phase therefore hides no memory between
 decisions.
 
-tests/test_wcomp_deck.py runs the deck's control section around behavioural comparators with
-known trips, decision times and kicks on a filter of the same values, and checks trips of both
+tests/test_wcomp_deck.py runs the deck's control section, pushes, clocks and time marks around
+behavioural comparators with known trips, decision times and kicks on a filter of the same
+values, and checks trips of both
 signs and beyond the bisection, the larger of two edges and of two taps in both orders, the
 drift's removal, a wrong decision, and that an inverted comparator and a trip out of reach fail.

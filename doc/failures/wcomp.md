@@ -113,9 +113,8 @@ The bench first moved VCTRL by a raised cosine of current. The solver's steps ac
 of nanoseconds, and the trapezoidal rule's sum of the current then missed its integral by up to
 8 %, differently in each slot, so the filter's capacitance measured from one push was wrong for
 the next. A push of 80 mV landed 7 mV off its aim (bench wcomp, tt, 125 °C, schematic). The
-current is now a trapezoid whose corners are breakpoints, which the rule integrates exactly, and
-a trim later in the slot takes out what is left, about 1 % of the step from the pump's and the
-preamplifier's own capacitance.
+current is now a triangle whose corners are breakpoints, which the rule integrates exactly, and
+a trim later in the slot takes out what is left, about 1 % of the step.
 
 ## Clock edge crossed in one step
 
@@ -128,3 +127,10 @@ source now puts breakpoints at each edge and 0.1 ns after it, as the old bench d
 
 A control vector named after the push's source node replaced the node's own vector in the plot,
 and the next push read it as its charge. The node and the vector now have different names.
+
+## Stop passed over
+
+A stop on an exact time, `stop when time = t`, was passed over once at ss and -40 °C, and the run
+went on with the push of the slot before. A stop on a window, `time > t` with `time < t + w`,
+meets again at the next point inside the window. Each stop now has a 220 ns window that the
+200 ns step ceiling can't cross, and it is deleted once met.
