@@ -127,7 +127,7 @@ whole edge and resolve the latch wrongly.
 
 ## Results
 
-From `signoff sim signoff/dravik.toml wcomp --corner C` at commit 62311f2 on the schematic, with 20
+From `signoff sim signoff/dravik.toml wcomp --corner C` at commit e57db87 on the schematic, with 20
 mismatch samples at tt and the nominal run at ss and ff. The offsets at tt are the 3σ band of the
 samples (mean plus and minus three standard deviations). The nominal runs read ±0.25 mV, the middle
 of a 0.5 mV bracket about a trip at zero.
@@ -135,14 +135,16 @@ of a 0.5 mV bracket about a trip at zero.
 | Corner | Temp (°C) | HI offset, 3σ (mV) | LO offset, 3σ (mV) | Decision (ns) | VCTRL move (mV) | Tap move (mV) | Supply (µA) |
 |---|---|---|---|---|---|---|---|
 | tt, 1.2 V | -40 | -3.20 to 2.80 | -2.05 to 2.01 | 1.98 | 0.12 | 0.16 | 23.9 |
-| tt, 1.2 V | 125 | -4.45 to 3.99 | -3.12 to 3.29 | 3.18 | 0.16 | 0.17 | 44.8 |
-| ss, 1.14 V | -40 | | | 2.46 | 0.08 | 0.12 | 18.4 |
+| tt, 1.2 V | 125 | -4.45 to 3.99 | -3.12 to 3.29 | 3.18 | 0.16 | 0.17 | 44.9 |
+| ss, 1.14 V | -40 | | | 2.46 | 0.08 | 0.12 | 18.5 |
 | ss, 1.14 V | 125 | | | 3.45 | 0.11 | 0.12 | 36.2 |
-| ff, 1.26 V | -40 | | | 1.71 | 0.18 | 0.23 | 30.6 |
-| ff, 1.26 V | 125 | | | 2.86 | 0.23 | 0.23 | 55.5 |
+| ff, 1.26 V | -40 | | | 1.71 | 0.18 | 0.23 | 30.8 |
+| ff, 1.26 V | 125 | | | 2.86 | 0.23 | 0.23 | 55.6 |
 
 Every checked decision was on the right side, in the nominal runs and in all 40 samples. The
-supply current is the cell's with WCLK low, IB_WC included, about 54 µW at tt and 125 °C.
+supply current is the cell's with WCLK low after the first decision, IB_WC included, about
+54 µW at tt and 125 °C. Before the first decision the operating point can leave a set-reset latch
+between its states, which drew 17 µA more in one sample at -40 °C.
 
 A hand deck of the bench's circuit at tt and -40 °C, with VCTRL driven through 100 Ω, gives the
 preamplifier's gain as 10.1 and its time constant as 0.33 µs after a 5 mV step. With WCLK at the

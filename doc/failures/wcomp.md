@@ -134,3 +134,11 @@ A stop on an exact time, `stop when time = t`, was passed over once at ss and -4
 went on with the push of the slot before. A stop on a window, `time > t` with `time < t + w`,
 meets again at the next point inside the window. Each stop now has a 220 ns window that the
 200 ns step ceiling can't cross, and it is deleted once met.
+
+## Supply read before the first decision
+
+The bench read the cell's supply current before the first decision. In one mismatch sample at tt
+and -40 °C the operating point had left a set-reset latch between its states, and the cell drew
+41.5 µA until the first WCLK rise, against 24.5 µA after it (bench wcomp, schematic). Silicon
+powers up with the latch on one side, and the first decision resolves it in the bench too. The
+supply is now read in the second slot.
