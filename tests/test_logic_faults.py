@@ -11,9 +11,44 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "tests" / "logic" / "run.py"
 FAULTS = ROOT / "tests" / "faults"
 
-# Cold starts whose nearer band is clear of the farther one by more than the count's error
-CASES = ["cold_start_locks/corner=tt/ratio=9.0", "cold_start_locks/corner=tt/ratio=11.25",
-         "cold_start_locks/corner=ss/ratio=9.0"]
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+sys.path.insert(0, str(ROOT))
+
+from expect import corner_temps, expected_bands, load_blocks  # noqa: E402
+from model import icp_table  # noqa: E402
+
+CASE_COUNT = 3
+
+
+def farther_band(blocks, n, m, temp):
+    """The band of the search's bracketing pair that lies farther from the target at VPRE, or None
+    where the search ends on an end band."""
+    target = (n + m / 4) * icp_table.F_REF
+    vpre = blocks.at(temp).vpre_v
+    frequencies = [blocks.frequency(band, vpre, temp) for band in range(64)]
+    slow = [band for band in range(64) if frequencies[band] < target]
+    if not slow or slow[-1] == 63:
+        return None
+    pair = (slow[-1], slow[-1] + 1)
+    nearer = min(pair, key=lambda band: abs(frequencies[band] - target))
+    return pair[0] if nearer == pair[1] else pair[1]
+
+
+def clear_cases():
+    """Cold starts whose farther band lies outside the bands the bench accepts, in the bench's
+    order of corners and ratios."""
+    temps = corner_temps()
+    found = []
+    for corner in ("tt", "ss", "ff"):
+        blocks = load_blocks(corner)
+        for n, m in icp_table.RATIOS:
+            farther = farther_band(blocks, n, m, temps[corner])
+            if farther is not None and farther not in expected_bands(blocks, n, m, temps[corner]):
+                found.append(f"cold_start_locks/corner={corner}/ratio={n + m / 4}")
+    return found
+
+
+CASES = clear_cases()[:CASE_COUNT]
 
 
 def patched(tmp_path, patch):
@@ -62,6 +97,10 @@ def test_a_missing_or_garbled_count_fails(output):
 
 
 # NEAREST BAND SWAPPED
+def test_the_saved_sets_hold_enough_clear_cases():
+    assert len(CASES) == CASE_COUNT
+
+
 def test_the_logic_bench_catches_the_farther_band(tmp_path):
     count, lines = bench(tmp_path, "nearest_band_swapped.patch")
     assert count == len(CASES)

@@ -41,8 +41,9 @@ when its count is below 128, which ends on band B, the highest band found slow. 
 the pair B, B+1 that the last trial did not count is then counted, and the band whose count is
 nearer 128 is taken (B on a tie). If band 63 counts slow, or band 0 counts above 128, that band is
 counted again with VCTRL at VHI or VLO. CAL_FAIL is asserted, with PRESET held, only if it still
-misses. A settle of 16 cycles comes before each count at VPRE and 64 cycles before each count
-after VSET_SEL changes.
+misses. A settle of 16 cycles comes before each count at VPRE and 256 cycles
+(LEVEL_SETTLE, generated with the pump table by `model/icp_table.py`) before each count after
+VSET_SEL changes, which covers the preset buffer's settling at the slowest corner.
 
 ## Gain count and pump setting
 
@@ -123,7 +124,7 @@ Unused addresses read 0.
 | Agreeing samples for a band step | 3 |
 | Hold-off after a band step | 256 |
 
-In the self-check a cold start releases PRESET about 3830 cycles (77 µs) after reset.
+In the self-check a cold start releases PRESET about 4220 cycles (84 µs) after reset.
 
 ## Checks
 
