@@ -1,6 +1,7 @@
 import json
 import math
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -108,12 +109,17 @@ class Measured:
         The compliance levels run from rail to rail, so VCTRL never lies beyond them.
         """
         check_setting(setting)
+        levels, up, dn = self._pump_curves
+        return (float(np.interp(vctrl, levels, up[:, setting])),
+                float(np.interp(vctrl, levels, dn[:, setting])))
+
+    @cached_property
+    def _pump_curves(self):
         levels = np.concatenate([self.compliance_v, self.levels])
         order = np.argsort(levels)
-        up = np.concatenate([self.compliance_up_a, self.pump_up_a])[order, setting]
-        dn = np.concatenate([self.compliance_dn_a, self.pump_dn_a])[order, setting]
-        levels = levels[order]
-        return float(np.interp(vctrl, levels, up)), float(np.interp(vctrl, levels, dn))
+        up = np.concatenate([self.compliance_up_a, self.pump_up_a])[order]
+        dn = np.concatenate([self.compliance_dn_a, self.pump_dn_a])[order]
+        return levels[order], up, dn
 
 
 FIELDS = ("vlo_v", "vpre_v", "vhi_v", "pump_up_a", "pump_dn_a", "compliance_v", "compliance_up_a",
