@@ -528,8 +528,8 @@ calibration path.
        stops in the model's detector. Bench drift counts window misses, stretches outside the
        window longer than three samples and a hold-off
      - row drift_window_misses (bench ``drift``) at every corner; ``tests/test_tracking_faults.py``
-       runs the ramp at ff on the patched copies ``tracking_reversed`` (287 slips, 49 misses)
-       and ``tracking_off`` (71 misses)
+       runs the ramp at ff on the patched copies ``tracking_reversed`` (332 slips, 54 misses)
+       and ``tracking_off`` (72 misses)
    * - Logic bench blind to the pump: a copy with ICP tied to setting 2 passed all 47 cases,
        since every set and ramp wanted setting 2 or sat where "within one" admitted it
      - high

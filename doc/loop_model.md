@@ -72,9 +72,9 @@ constant the RTL includes), counts DIV edges for 1024 cycles, then does the same
 band's recount first counts 128 cycles at VHI (band 63) or VLO (band 0) after the same wait. The
 model's calibration takes each count from VCTRL's trajectory behind Rp from VPRE, settled by the
 search, and not from the band table's value at the level (`loop_model.level_counts`, passed to
-`gain_estimate.calibrate`). With the present preset, about 11 kΩ at tt, the time constant
-(R + Rp) C1 is about 1.9 µs, or 96 REF cycles, so a count that starts 64 cycles after the move
-still sees part of the step. The cocotb bench sees the same settling, because the model's preset
+`gain_estimate.calibrate`). With the buffered preset, 1.6 to 2.2 kΩ at tt, the
+time constant (R + Rp) C1 is about 1.1 µs, or 55 REF cycles, and the 256-cycle wait leaves the
+counts within a fraction of an edge of the settled ones. The cocotb bench sees the same settling, because the model's preset
 drives its own VCTRL.
 
 Parameters between the two measured temperatures are linear in temperature, so `Loop.temp` can be
@@ -288,30 +288,27 @@ setting 1.
 
 | Corner, °C | Dropout | Preset source | Reach | Up current at 0.9 VDD, down at 0.15 VDD |
 |---|---|---|---|---|
-| tt, -40 | 29.7 mV | 11.39 kΩ | 0.630 to 0.875 V | 96 %, 96 % of the window's |
-| tt, 125 | 30.7 mV | 10.90 kΩ | 0.630 to 0.873 V | 89 %, 84 % |
-| ss, -40 | 26.4 mV | 15.65 kΩ | 0.598 to 0.824 V | 96 %, 96 % |
-| ss, 125 | 27.7 mV | 13.11 kΩ | 0.598 to 0.814 V | 88 %, 84 % |
-| ff, -40 | 31.3 mV | 9.44 kΩ | 0.661 to 0.923 V | 96 %, 96 % |
-| ff, 125 | 31.8 mV | 9.40 kΩ | 0.662 to 0.935 V | 90 %, 84 % |
+| tt, -40 | 29.7 mV | 1.62 kΩ | 0.630 to 0.877 V | 96 %, 96 % of the window's |
+| tt, 125 | 30.7 mV | 2.15 kΩ | 0.630 to 0.873 V | 89 %, 84 % |
+| ss, -40 | 26.4 mV | 1.89 kΩ | 0.598 to 0.825 V | 96 %, 96 % |
+| ss, 125 | 27.7 mV | 2.43 kΩ | 0.598 to 0.814 V | 88 %, 84 % |
+| ff, -40 | 31.3 mV | 1.42 kΩ | 0.661 to 0.924 V | 96 %, 96 % |
+| ff, 125 | 31.8 mV | 1.92 kΩ | 0.662 to 0.935 V | 90 %, 84 % |
 
 Both currents fall to zero at their rail. With the preset's settling in the gain counts the
 model gives the figures below on the same sets.
 
 | Corner | bw_min_mhz | bw_max_mhz | peaking_db |
 |---|---|---|---|
-| tt | 1.566 | 3.120 | 1.217 |
-| ss | 1.657 | 2.925 | 1.489 |
-| ff | 1.601 | 2.321 | 1.354 |
+| tt | 1.585 | 2.626 | 1.208 |
+| ss | 1.672 | 2.914 | 1.477 |
+| ff | 1.573 | 2.229 | 1.369 |
 
-Row bandwidth_high is missed at tt. N 11 m 2, searched at 125 °C in band 47, counts 186 behind
-the preset, and its count's error reaches setting 3, which gives 3.120 MHz at -40 °C. A count
-taken after 64 cycles of settling reads about 4 % low at tt (section on gain counts), which moves
-the 125 °C counts toward the lowest threshold. A preset that settles within the wait removes this
-shift. The bench itself at tt (`signoff sim signoff/dravik.toml model --corner tt`, 367 CPU s)
-gives 1.590 to 3.117 MHz and 1.206 dB, its widest case N 12 m 0 counting 188 at 125 °C, and
-bench drift at tt (320 CPU s) gives no slip, 0.138 UI, no loss of lock, one band step and no
-window miss.
+The preset source is the fit of a Thevenin source to the buffered preset's step (the buffer's
+output looks inductive under C1's charging current, and a resistance of 1.4 to 2.4 kΩ follows it
+best). With it, (R + Rp) C1 is at most 1.34 µs (67 REF cycles, ss and 125 °C), so a count that
+starts 256 cycles after the move sees under 0.4 % of the step at its start and about 0.03 % over
+the count.
 
 The drift ramp on the ff set (`python3 tests/logic/drift.py --corner ff --blocks
 tests/cases/blocks_ff.json`) gives no slip, 0.121 UI, no loss of lock, seven band steps and no
@@ -320,8 +317,8 @@ fail on the same set:
 
 | Copy | slips | peak_phase_ui | lol_events | band_steps | window_misses |
 |---|---|---|---|---|---|
-| Tracking reversed | 287 | 0.5 | 1 | 23 | 49 |
-| Tracking off | 0 | 0.002 | 0 | 0 | 71 |
+| Tracking reversed | 332 | 0.5 | 1 | 23 | 54 |
+| Tracking off | 0 | 0.002 | 0 | 0 | 72 |
 
 With tracking off only row drift_window_misses sees the fault.
 
