@@ -20,7 +20,7 @@ REF ──► PFD ──UP/DN──► CP + replica ──VCTRL──► LDO (OT
 ## Results
 
 Every figure below comes from `signoff run signoff/dravik.toml`, run by `.ci/run` in a clean
-clone of commit 1dc96e7 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
+clone of commit b5d6d73 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
 the block benches are from the schematic. Figures of benches model and drift come from the sampled
 loop model fed by schematic block runs at the same corner, and the logic's figures from Icarus. A
 worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and
@@ -28,49 +28,56 @@ worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), ea
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| lock_typical | at most 100 ppm | 16.1 ppm | tt, 27 °C | loop, settling run | schematic |
-| lock | at most 100 ppm | 16.1, 18.9 and 19.8 ppm | tt, ss, ff | loop, settling run | schematic |
-| model_agreement | at most 20 % | 1.77, 2.97 and 1.46 % | tt, ss, ff | loop, settling run and model | schematic and model |
-| power | at most 14 mW | 4.06 mW, without the monitor | tt, 27 °C | loop, transistor run | schematic |
+| lock_typical | at most 100 ppm | 17.2 ppm | tt, 27 °C | loop, settling run | schematic |
+| lock | at most 100 ppm | 17.2, 21.5 and 17.5 ppm | tt, ss, ff | loop, settling run | schematic |
+| model_agreement | at most 20 % | 2.43, 3.69 and 1.89 % | tt, ss, ff | loop, settling run and model | schematic and model |
+| power | at most 14 mW | 4.10 mW, without the monitor | tt, 27 °C | loop, transistor run | schematic |
 | range_low | at most 450 MHz | 412.8 MHz | ff, -40 °C | osc | schematic |
-| range_high | at least 600 MHz | 748.0 MHz | ss, 125 °C | osc | schematic |
-| band_step | at most 6 % | 5.08 % | ss, -40 °C | osc | schematic |
-| band_overlap | at least 3 % | 12.1 % | ff, 125 °C | osc | schematic |
-| bandwidth_low | at least 1.5 MHz | 1.590, 1.655 and 1.607 MHz | tt, ss, ff | model | model |
-| bandwidth_high | at most 3 MHz | 2.607, 2.920 and 2.312 MHz | tt, ss, ff | model | model |
-| peaking | at most 2 dB | 1.48 dB | ss | model | model |
+| range_high | at least 600 MHz | 748.4 MHz | ss, 125 °C | osc | schematic |
+| band_step | at most 6 % | 5.04 % | ss, -40 °C | osc | schematic |
+| band_overlap | at least 3 % | 12.0 % | ff, 125 °C | osc | schematic |
+| bandwidth_low | at least 1.5 MHz | 1.567, 1.648 and 1.548 MHz | tt, ss, ff | model | model |
+| bandwidth_high | at most 3 MHz | 2.619, 2.911 and 2.245 MHz | tt, ss, ff | model | model |
+| peaking | at most 2 dB | 1.47 dB | ss | model | model |
 | drift_slips | no slip | 0 | tt, ss, ff | drift | model |
-| drift_phase | at most 0.35 UI | 0.138 UI | tt | drift | model |
+| drift_phase | at most 0.35 UI | 0.147 UI | tt | drift | model |
 | drift_lock | no LOL | 0 | tt, ss, ff | drift | model |
-| logic_bench | no failure | 0 of 47 cases | no corner | logic | Icarus and model |
+| drift_window_misses | none | 0 | tt, ss, ff | drift | model |
+| logic_bench | no failure | 0 of 53 cases | no corner | logic | Icarus and model |
 | logic_reset | no unknown output | 0 | no corner | reset | Icarus |
 | band_dnl | within ±1 step | -0.40 step | ff, -40 °C | bank | schematic |
 | icp_r | 80 to 100 mV | 86.0 to 99.6 mV | ss -40 °C, ff 125 °C | bias | schematic |
-| bias_start | at most 2 µs | 1.35 µs | ss, -40 °C | bias | schematic |
-| cp_mismatch | at most 2 % | 1.44 % | ff, 125 °C | cp | schematic |
-| preset_hold | at most 0.5 mV | 0.0017 mV | ss, 125 °C | cp_preset | schematic |
+| bias_start | at most 2 µs | 1.81 µs | ss, -40 °C | bias | schematic |
+| cp_mismatch | at most 2 % | 1.45 % | ff, 125 °C | cp | schematic |
+| preset_hold | at most 0.5 mV | 0.135 mV | ff, 125 °C | cp_preset | schematic |
+| preset_span | within ±1 % | 0.074 % | ff, -40 °C | cp_preset | schematic |
 | ldo_bandwidth | at least 30 MHz | 54.0 MHz | ss, 125 °C | ldo | schematic |
 | ldo_margin | at least 60° | 65.5° | ff, -40 °C | ldo | schematic |
 | ldo_dropout | at most 200 mV | 28.9 mV | ff, 125 °C | ldo | schematic |
 | ldo_noise | at most 7.8 nV/√Hz at 10 kHz | 57.0 nV/√Hz, unmet | ff, 125 °C | ldo | schematic |
 | pfd_reset, pfd_reset_long | 150 to 300 ps | 155.3 to 292.9 ps | ff -40 °C, ss 125 °C | pfd | schematic |
-| wcomp_offset_hi, wcomp_offset_lo | within ±5 mV, 3σ | -2.60 to 2.75 mV and -3.46 to 3.21 mV over 20 samples | tt, 125 °C | wcomp | schematic |
-| wcomp_decision | at most 10 ns | 3.85 ns | ss, 125 °C | wcomp | schematic |
+| wcomp_offset_hi, wcomp_offset_lo | within ±5 mV, 3σ | worst -4.45 mV (HI) and 3.29 mV (LO) over 20 samples | tt, 125 °C | wcomp | schematic |
+| wcomp_decision | at most 10 ns | 3.45 ns | ss, 125 °C | wcomp | schematic |
+| wcomp_kick_vctrl | at most 0.5 mV | 0.233 mV | ff, 125 °C | wcomp | schematic |
+| wcomp_kick_ladder | at most 1.5 mV | 0.232 mV | ff, -40 °C | wcomp | schematic |
+| wcomp_wrong_decisions | none | 0, every sample | tt, ss, ff | wcomp | schematic |
 | spine_rise, spine_fall | at most 150 ps | 147.1 ps | ss, 125 °C | outbuf | schematic |
 | spine_duty | 47 to 53 % | 48.3 % | ss, -40 °C | outbuf | schematic |
-| ring_startup | at most 50 ns | 40.7 ns | ss, -40 °C | osc | schematic |
-| tap_duty | at most 3 % from 50 % | 2.57 % | ff, -40 °C | osc | schematic |
-| tap_spacing | at most 2 % | 1.61 % | ss, 125 °C | osc | schematic |
+| ring_startup | at most 50 ns | 40.0 ns | ss, -40 °C | osc | schematic |
+| tap_duty | at most 3 % from 50 % | 2.51 % | ff, -40 °C | osc | schematic |
+| tap_spacing | at most 2 % | 1.62 % | ss, 125 °C | osc | schematic |
 
 The loop bench is the specification's two runs. In the settling run the transistor bias, detector,
-pump, filter and regulator close the loop around a ring and divider fitted at the corner, from the
-preset codes with REF 0.1 UI late, until the model's residual is under 1 % of the step. Ten
+pump, filter, regulator and window comparators close the loop around a ring and divider fitted at
+the corner, from the preset codes with REF 0.1 UI late, until the model's residual is under 1 % of
+the step. In both runs the comparators are clocked as the logic clocks them, from the release on. Ten
 reference cycles of the whole loop on transistors, started in lock, then show the count pattern
 (three periods of 11 and one of 12 at 11.25) and a correction of the right sign, and give the
 power. At tt the bench finds band 43, locks VCTRL near 0.699 V with a gain of 1.85 GHz/V through
 the regulator, and the gain count (237) picks pump setting 2. The settling run is drawn in
-`doc/lock_tt.png` and compared with the model in `doc/model_step_tt.png`, both from an earlier
-run of the same circuits.
+`doc/lock_tt.png` and compared with the model in `doc/model_step_tt.png`, both drawn by
+`scripts/plot_lock.py` and `scripts/plot_model_step.py` from the loop bench's `phase_error.csv` at
+tt in the same clean-clone run.
 
 The model follows the logic's own counts: the search and gain count at one temperature extreme,
 drift tracking to the other with the logic's gain estimate at every band step, and every pump
@@ -79,14 +86,19 @@ departure from 198 counts. The margins are thin: the lowest threshold has a wind
 at ff and tt (doc/loop_model.md), and with ff devices at 1.14 V, a crossing outside the sign-off
 corners, the model gives 1.435 to 3.017 MHz, and with ss devices and bcs passives at 1.14 V up to
 3.107 MHz (doc/crossings.md, pending `crossing_bandwidth`). The
-planted faults on the band weights, the logic's nearest-band choice and the pump's mirror diode
-are caught by rows band_dnl, logic_bench and bandwidth_high.
+planted faults on the band weights, the logic's pump pick tied to one setting and the pump's
+mirror diode are aimed at rows band_dnl, logic_bench and bandwidth_high. The model limits VREG
+to the supply less the regulator's measured dropout, takes the pump through its measured
+compliance, reads each tuning curve only inside its measured reach, and presets VCTRL through the
+preset buffer's measured source over the logic's own wait; copies of the logic that track the
+wrong way or not at all fail the drift rows at ff (`tests/test_tracking_faults.py`).
 
 Rows not listed here are open and stand in `signoff/pending` with their reasons: the jitter
 estimate, the drawn ring and its tap bench, the frequency monitor and its prescaler, and the
-logic's flow. The power figure leaves out the monitor. The clean-clone run took 28 minutes on 8
-cores and about 156 core-minutes, within the plan's 45 minutes and 180 core-minutes, and each
-bench's CPU time is in `doc/bench_cpu.md`.
+logic's flow. The power figure leaves out the monitor. The clean-clone run took 65.5 minutes on 8
+cores and about 309 core-minutes (with the host's steal time left out), over the plan's 45
+minutes and 150 core-minutes, so a 2-core machine would not finish it within CI's 120 minutes
+(pending `ci_time`); each bench's CPU time is in `doc/bench_cpu.md`.
 
 ## Use
 

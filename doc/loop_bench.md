@@ -77,10 +77,11 @@ times the DIV frequency), the spread of the phase error and its drift between th
 halves. The bench fails on a slip, which is any change of the REF count minus the DIV count read
 half a period after each REF edge, and on a correction of the wrong sign, which is VCTRL moving
 the way that grows the first phase error. The comparator clock first rises just after the first
-REF edge, and the present comparator then moves VCTRL by tens of millivolts, far more than the
-pump does in a cycle. The settling run therefore reads its correction as the first pump pulse,
-from half a period before the first REF edge to the first WCLK rise, when the pulse of a DIV
-edge that leads has all but ended and the clock has not yet moved VCTRL.
+REF edge. The settling run reads its correction as the first pump pulse, from half a period
+before the first REF edge to the first WCLK rise, when the pulse of a DIV edge that leads has all
+but ended and the clock has not yet moved VCTRL, so the sign is the pump's alone. The first
+comparator, whose input pairs moved VCTRL by tens of millivolts at each clock edge, made this
+necessary, and the read is kept so that a comparator fault cannot pass for a right correction.
 
 model_error_pct is the largest difference between the model's and the run's responses to the same
 step, as a share of the step. Each response is taken about the mean of its last 32 cycles, since
@@ -174,48 +175,43 @@ time on a machine shared with other simulations, with the two runs of each bench
 `make loop` runs the bench at tt into `build/loop_tt/` and draws the settling run's lock transient
 (`doc/lock_tt.png`) and the model's step response against it (`doc/model_step_tt.png`) from that
 folder's `phase_error.csv`, with `scripts/plot_lock.py` and `scripts/plot_model_step.py`. The two
-plots were drawn by `make loop` on commit 05466f1, with the comparator clock running.
+plots now in doc/ were drawn by the same scripts from the bench's `phase_error.csv` at tt in the
+clean-clone CI run of commit b5d6d73, with the comparator clock running.
 
 ### With the comparator clock running
 
-With the comparators clocked as the logic clocks them, on the present dravik_wcomp, `signoff sim
-signoff/dravik.toml loop --corner tt` on commit cec1ea1 gives the figures below (schematic, tt,
-1.2 V, 27 °C). The band, the fit and the pump setting are those of the first table. The
-comparator's kick is the whole change: VCTRL falls about 53 mV at each WCLK rise and rises about
-64 mV at each fall, and the model carries neither.
+The clean-clone CI run of commit b5d6d73 ran the bench at every corner with the comparators
+clocked as the logic clocks them, on the comparator with its preamplifier (schematic, tt 1.2 V
+27 °C, ss 1.14 V 125 °C, ff 1.26 V -40 °C).
 
-| Figure | Run | WCLK held low (4ccc3e2) | WCLK running (cec1ea1) |
-|---|---|---|---|
-| lock_ppm | settling | 16.2 | 6.87 |
-| Phase error spread over the window | settling | 0.00052 UI | 0.604 UI |
-| Drift between the window's halves | settling | -0.00029 UI | -0.00015 UI |
-| Slips | settling | 0 | 0 |
-| Correction | settling | right, -3.03 mV in two cycles | right, -1.53 mV in the first pulse |
-| model_error_pct | settling and model | 1.86 % | 378 % |
-| VCTRL before each decision | settling | | 0.6990 V, then 0.6936 to 0.6937 V |
-| HI and LO of each decision | settling | | 1 and 0 in all ten, HI wrong in all ten |
-| WCLK after its REF rise | settling, transistor | | 281 ps, 286 ps |
-| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | 11 11 12 11 11 11 12 11 11 11 |
-| Correction, two cycles | transistor | right, -3.01 mV | right, -3.00 mV |
-| VCTRL half a cycle after the WCLK rise | transistor | | 0.6423 V, from 0.6953 V |
-| Largest phase error, error after ten cycles | transistor | 0.10 UI, +0.0059 UI | +0.405 UI, +0.384 UI |
-| power_mw (no frequency monitor yet) | transistor | 4.060 | 3.908 |
-| Bench CPU time | | 677 s | 949 s |
+| Figure | Run | tt | ss | ff |
+|---|---|---|---|---|
+| Band, gain count, pump setting | search and fit | 43, 237, 2 | 58, 230, 2 | 16, 219, 2 |
+| Cycles to a 1 % model residual plus the window | model | 147 | 163 | 133 |
+| lock_ppm | settling | 17.2 | 21.5 | 17.5 |
+| Phase error spread over the window | settling | 0.0014 UI | 0.0013 UI | 0.0013 UI |
+| model_error_pct | settling and model | 2.43 % | 3.69 % | 1.89 % |
+| Wrong comparator decisions | settling, transistor | 0, 0 | 0, 0 | 0, 0 |
+| WCLK after its REF rise | settling | 225 ps | 311 ps | 160 ps |
+| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | 11 12 11 11 11 12 11 11 11 12 | 11 11 12 11 11 11 12 11 11 11 |
+| Phase error after ten cycles | transistor | +0.0063 UI | +0.0044 UI | +0.0021 UI |
+| Slips | both | 0 | 0 | 0 |
+| power_mw (no frequency monitor yet) | transistor | 4.095 | 3.466 | 5.156 |
+| Bench CPU time | | 1389 s | 1344 s | 1477 s |
 
-The loop holds lock through the kicks, with no slip, but its phase error swings by 0.6 UI in each
-comparator period, so row model_agreement is missed until the comparator with isolated inputs
-lands. lock_ppm stays within its row, since the window of 32 cycles holds exactly two comparator
-periods and the phase that each kick takes is returned within its period. The lower power comes
-mostly from the lower VCTRL, and so the lower ring current, after the WCLK rise.
+The comparator now moves VCTRL by under 0.25 mV at an edge (bench wcomp), so the spread over the
+window stays near a thousandth of a UI and the model agrees within 4 %. With the first comparator,
+whose input pairs sat on VCTRL and the taps, the same run swung 0.6 UI in each comparator period
+(doc/failures/loop.md).
 
 ## CPU time
 
-With the comparator clock running, the bench took 949 CPU seconds at tt (the run of the second
-results table). The settling run took 103,243 Newton iterations, 12 % more than with the clock
-held, for the comparators' decisions and the kicks that follow them, and 396 s. The transistor
-run took 30,760 iterations, as before, and 264 s. The three flip-flops and two inverters of the
-logic add 108 devices to each run, which costs in every iteration, the more so in the settling
-run, whose other transistors are fewer. The figures below are with the clock held low.
+In the clean-clone CI run of commit b5d6d73 the bench took 1344 to 1477 CPU seconds a corner
+(Intel Xeon at 2.00 GHz, eight benches at a time). The comparator clock, the three kit
+flip-flops and two inverters that model the logic (108 devices), the comparator's preamplifiers
+and the pump's preset buffer add to every iteration of both runs, the more so in the settling
+run, whose other transistors are fewer. On the same machine the older bench's other parts also
+ran about 1.5 times slower than in the record below, which was made with the clock held low.
 
 The bench took 920 to 1030 CPU seconds a corner. We cut the runs that measured more than their
 figures need and checked each cut against the run it replaced. The settling run kept its deck
