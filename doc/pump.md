@@ -149,7 +149,9 @@ the last time after a select change that VCTRL is more than 0.5 % of the window 
 | ff | -40 | −0.030 | 0.128, 0.067 | 1.23 | 0.050 | 0.02, 0.37 |
 | ff | 125 | −0.000 | 0.204, 0.185 | 2.10 | 0.135 | 0.03, 0.36 |
 
-Figures from `signoff sim signoff/dravik.toml cp_preset --corner C`, schematic. The slowest settling is
+Figures from `signoff sim signoff/dravik.toml cp_preset --corner C` on commit c97ee26, schematic. The
+clean-clone CI run of commit b5d6d73, whose core and bias carry more wire loads and the ladder's
+decoupling, read preset_span at most 0.074 % (ff, -40 °C) and preset_hold at most 0.135 mV. The slowest settling is
 the step from VLO to VHI at ss and 125 °C (wcs passives), 2.86 µs, so LEVEL_SETTLE has 2.26 µs of
 margin there. The release step is VCTRL 0.5 µs after PRESET falls less VCTRL just before. Most of it is
 what C1 still lags behind VPRE after the 256 cycles of RELEASE_SETTLE (wcs passives at ss), and the
