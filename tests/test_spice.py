@@ -1,10 +1,8 @@
-import os
-import stat
-
 import numpy as np
 import pytest
 
 import spice
+from conftest import fake_tools
 
 CLEAN = "Circuit: deck\nNote: Simulation executed from .control section\nfreq = 5.625e+08\n"
 
@@ -12,17 +10,7 @@ CLEAN = "Circuit: deck\nNote: Simulation executed from .control section\nfreq = 
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     """An ngspice stand-in that prints a chosen log and exits with a chosen code, and a kit with OSDI files."""
-    osdi = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    osdi.mkdir(parents=True)
-    for name in spice.OSDI:
-        (osdi / name).write_text("")
-    binary = tmp_path / "bin"
-    binary.mkdir()
-    program = binary / "ngspice"
-    program.write_text('#!/bin/sh\ncat "$FAKE_LOG"\nexit "${FAKE_EXIT:-0}"\n')
-    program.chmod(program.stat().st_mode | stat.S_IXUSR)
-    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    fake_tools(tmp_path, monkeypatch, 'cat "$FAKE_LOG"\nexit "${FAKE_EXIT:-0}"\n')
 
     def run(log, code=0):
         path = tmp_path / "log.txt"

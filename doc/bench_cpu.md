@@ -49,3 +49,16 @@ than when that record was made. On top of that the calibration path added work:
 The largest parts, in the order they could be cut: the pump table's operating points (a DC sweep
 per setting and direction in place of 88 separate points), the settling run's new devices, and
 bench model's rerun under fault pump_diode_half.
+
+## Runs shared within a sign-off
+
+`make signoff` points DRAVIK_RUN_CACHE at build/run_cache, emptied first, and scripts/spice.py
+then runs a deck only once in the sign-off. The key (scripts/run_cache.py) holds the deck's own
+lines, the digest of every project file it includes or names, and the text of only those
+subcircuits that its instances reach, at any depth. Kit files and ngspice are keyed by path, size
+and time. So benches model and drift share their block runs at each temperature (start probes,
+pump table, filter, detector, preset, regulator step and dropout), and the rerun of bench model
+under fault pump_diode_half simulates again only the decks that reach dravik_cp. A second bench
+that asks for a deck in flight waits for it. A hand run, with the variable unset, stores nothing.
+At tt, benches model and drift run together took 498 CPU seconds this way against 665 apart
+(`signoff sim signoff/dravik.toml model drift --corner tt -j 2`, same figures).
