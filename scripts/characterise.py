@@ -40,6 +40,12 @@ STEP_TIMING = osc.QUICK
 # The pump is read from rail to rail outside the window, since a loop that loses the ring's
 # range drives VCTRL to either rail.
 COMPLIANCE_FRACTIONS = (0.0, 0.15, 0.3, 0.45, 0.7, 0.8, 0.9, 1.0)
+# The pump deck's levels are written with five decimals.
+HELD_ERROR_V = 1e-5
+# A DC sweep's later points stop Newton at the default tolerance, which left the currents up to
+# 7e-5 from the separate operating points' at tt and -40 C. At this tolerance they agree within
+# 2e-7 at the same cost.
+PUMP_RELTOL = 1e-6
 # With VCTRL at the supply the regulator's pass device is fully on. VREG creeps up for tens
 # of nanoseconds after the slew, so its final value is extrapolated from three equal windows
 # at the end of the run, which must show a settling geometric tail.
@@ -53,6 +59,11 @@ DROPOUT_FLAT_V = 0.5e-3
 PRESET_START = 0.2e-6
 PRESET_SEGMENT = (icp_table.LEVEL_SETTLE_CYCLES + icp_table.GAIN_CYCLES) / F_REF
 PRESET_FIT_ERROR = 0.05
+# VCTRL settles within a few microseconds of each move and then sits flat, so the run's steps
+# are set by the ceiling. A 100 ns ceiling in place of 20 ns moves the fitted source by 0.4 %
+# at -40 C and 0.2 % at 125 C (tt) at a third of the CPU time. The fit's error barely changes
+# within 1 % of the source, and each move fitted alone gives sources 1.7 % apart at -40 C.
+PRESET_TMAX = 100e-9
 
 
 class BenchError(RuntimeError):
@@ -317,39 +328,63 @@ def pump_table(corner, levels, checked=None):
     vdd = corner.vdd
     codes = {"en": True, "preset": False, "vsel1": False, "vsel0": True,
              "up": False, "upb": True, "dn": False, "dnb": True, "icp1": False, "icp0": False}
+    order = sorted(range(len(levels)), key=lambda index: levels[index])
     lines = [
         f"vdd vdd 0 {vdd}",
         *code_drivers(codes, vdd),
         "xbias vdd 0 en vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias",
         *bias_loads(),
         "xcp vdd 0 ib_cp up upb dn dnb icp1 icp0 preset vsel1 vsel0 vlo vpre vhi vctrl dravik_cp",
-        f"vhold vctrl 0 {levels[0]:.5f}",
+        *held_levels([levels[index] for index in order]),
+        f".options reltol={PUMP_RELTOL:g}",
         ".control",
         "set num_threads=1",
     ]
-    for level_index, level in enumerate(levels):
-        lines.append(f"alter vhold dc={level:.5f}")
-        for setting in range(loop_model.SETTINGS):
-            for bit, high in bits("icp", setting, 2).items():
-                lines.append(f"alter vset_{bit} dc={vdd if high else 0}")
-            for direction, sign in (("up", ""), ("dn", "-")):
-                on = {"up": direction == "up", "dn": direction == "dn"}
-                for switch in ("up", "dn"):
-                    lines.append(f"alter vset_{switch} dc={vdd if on[switch] else 0}")
-                    lines.append(f"alter vset_{switch}b dc={0 if on[switch] else vdd}")
+    for setting in range(loop_model.SETTINGS):
+        for bit, high in bits("icp", setting, 2).items():
+            lines.append(f"alter vset_{bit} dc={vdd if high else 0}")
+        for direction, sign in (("up", ""), ("dn", "-")):
+            on = {"up": direction == "up", "dn": direction == "dn"}
+            for switch in ("up", "dn"):
+                lines.append(f"alter vset_{switch} dc={vdd if on[switch] else 0}")
+                lines.append(f"alter vset_{switch}b dc={0 if on[switch] else vdd}")
+            lines.append(f"dc vstep 0 {len(levels)} 1")
+            for point, level_index in enumerate(order):
                 name = f"{direction}_{level_index}_{setting}"
-                lines += ["op", f"let {name} = {sign}i(vhold)", f"print {name}"]
+                lines += [f"let {name} = {sign}i(vhold)[{point}]",
+                          f"let at_{name} = v(vctrl)[{point}]",
+                          f"print {name} at_{name}"]
     lines.append(".endc")
-    log = run_deck(corner, "pump currents at every setting and window level", lines, "pump")
-    return read_pump(log, len(levels), checked)
+    log = run_deck(corner, "pump currents at every setting and level", lines, "pump")
+    return read_pump(log, levels, checked)
 
 
-def read_pump(log, count, checked=None):
-    """Up and down currents [level][setting] from the pump deck's log; the first CHECKED
-    levels must give currents of the right sign that rise with the setting."""
+def held_levels(levels):
+    """VCTRL held at LEVELS (rising) in turn as a DC sweep of VSTEP runs over 0, 1, 2 and on.
+
+    Each point of the sweep starts from the last one's solution, so only its first point is a
+    cold operating point. The last level is repeated, since a table needs two points and a sweep
+    of one point gives scalars that can't be indexed.
+    """
+    steps = list(enumerate(levels)) + [(len(levels), levels[-1])]
+    table = ", ".join(f"{step}, {level:.5f}" for step, level in steps)
+    return ["vstep step 0 0",
+            f"bhold held 0 v = pwl(v(step), {table})",
+            "vhold vctrl held 0"]
+
+
+def read_pump(log, levels, checked=None):
+    """Up and down currents [level][setting] from the pump deck's log; each must have been read
+    with VCTRL at its level, and the first CHECKED levels must give currents of the right sign
+    that rise with the setting."""
+    count = len(levels)
     names = [f"{direction}_{level}_{setting}" for level in range(count)
              for setting in range(loop_model.SETTINGS) for direction in ("up", "dn")]
-    values = parse_values(log, names)
+    values = parse_values(log, names + [f"at_{name}" for name in names])
+    for name in names:
+        level = levels[int(name.split("_")[1])]
+        if abs(values[f"at_{name}"] - level) > HELD_ERROR_V:
+            raise BenchError(f"{name} was read at {values[f'at_{name}']:.5f} V, not {level:.5f} V")
     table = {direction: np.array([[values[f"{direction}_{level}_{setting}"]
                                    for setting in range(loop_model.SETTINGS)]
                                   for level in range(count)])
@@ -447,22 +482,30 @@ def regulator(corner, band, level):
     vdd = corner.vdd
     control = (f"VCT VSRC 0 pwl(0 {level:.5f} {STEP_AT:.4g} {level:.5f} "
                f"{STEP_AT + 50e-12:.4g} {level + STEP_V:.5f})")
-    deck = osc.circuit(vdd, corner.header, corner.cells, control, osc.code_levels(band, vdd),
-                       osc.kicked(level, vdd), options=STEP_TIMING.options)
+    wave = ring_wave(corner, ("ldo", "step"), control, band, osc.kicked(level, vdd),
+                     STEP_AT + STEP_SPAN, ["vctrl", "vreg", "p0"])
+    return regulator_fit(wave["time"], wave["vctrl"], wave["vreg"], wave["p0"], vdd)
+
+
+def ring_wave(corner, run, control, band, kick, stop, nodes):
+    """NODES over STOP seconds of the ring at BAND with its regulator under the quick options,
+    VCTRL from the CONTROL source; RUN names the folder and the deck."""
+    vdd = corner.vdd
+    deck = osc.circuit(vdd, corner.header, corner.cells, control, osc.code_levels(band, vdd), kick,
+                       options=STEP_TIMING.options)
     deck += "\n".join([
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 10p {STEP_AT + STEP_SPAN:.4g} 0 {STEP_TIMING.tmax}",
-        "wrdata step.txt v(vctrl) v(vreg) v(p0)",
+        f"tran 10p {stop:.4g} 0 {STEP_TIMING.tmax}",
+        f"wrdata {run[1]}.txt " + " ".join(f"v({node})" for node in nodes),
         ".endc",
         ".end",
     ]) + "\n"
-    folder = corner.folder / "ldo"
-    spice.run(deck, folder, "step")
-    wave = spice.read_wrdata(folder / "step.txt", ["vctrl", "vreg", "p0"])
-    return regulator_fit(wave["time"], wave["vctrl"], wave["vreg"], wave["p0"], vdd)
+    folder = corner.folder / run[0]
+    spice.run(deck, folder, run[1])
+    return spice.read_wrdata(folder / f"{run[1]}.txt", nodes)
 
 
 def regulator_fit(t, vctrl, vreg, tap, vdd):
@@ -483,23 +526,9 @@ def dropout(corner, band):
     creep is left to wait for.
     """
     vdd = corner.vdd
-    deck = osc.circuit(vdd, corner.header, corner.cells, f"VCT VSRC 0 {vdd:.5f}",
-                       osc.code_levels(band, vdd),
-                       osc.kicked(DROPOUT_KICK * vdd * 3 / 4, vdd, control_nodes=False),
-                       options=STEP_TIMING.options)
-    deck += "\n".join([
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 10p {DROPOUT_SPAN:.4g} 0 {STEP_TIMING.tmax}",
-        "wrdata top.txt v(vreg) v(p0)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    folder = corner.folder / "dropout"
-    spice.run(deck, folder, "top")
-    wave = spice.read_wrdata(folder / "top.txt", ["vreg", "p0"])
+    kick = osc.kicked(DROPOUT_KICK * vdd * 3 / 4, vdd, control_nodes=False)
+    wave = ring_wave(corner, ("dropout", "top"), f"VCT VSRC 0 {vdd:.5f}", band, kick, DROPOUT_SPAN,
+                     ["vreg", "p0"])
     return dropout_fit(wave["time"], wave["vreg"], wave["p0"], vdd)
 
 
@@ -564,7 +593,7 @@ def preset_step(corner, filter_parts):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1n {stop:.6g} 0 20n",
+        f"tran 1n {stop:.6g} 0 {PRESET_TMAX:.4g}",
         "wrdata preset.txt v(vctrl) v(vlo) v(vpre) v(vhi)",
         ".endc",
     ]
@@ -920,14 +949,15 @@ def characterise(corner, temps=TEMPS, log=print, needs=None):
     NEEDS limits the band table to the bands its readers use (every band without it).
     """
     corners, levels, starts, parts = {}, {}, {}, {}
+    compliance = compliance_levels(corner.vdd)
     for temp in temps:
         hot = corners[temp] = heated(corner, temp)
         probed = osc.START_BANDS if temp == min(temps) else osc.START_BANDS[:1]
         levels[temp], starts[temp] = start_probes(hot, probed)
         log(f"{temp:g} C: VLO {levels[temp][0]:.4f} V, VPRE {levels[temp][1]:.4f} V,"
             f" VHI {levels[temp][2]:.4f} V")
-        parts[temp] = (pump_table(hot, levels[temp]), filter_values(hot),
-                       reset_pulse(hot, levels[temp][1]))
+        up, down = pump_table(hot, list(levels[temp]) + compliance, checked=len(levels[temp]))
+        parts[temp] = ((up, down), filter_values(hot), reset_pulse(hot, levels[temp][1]))
 
     tables = band_tables(corners, levels, starts, needs)
     reached = reach_bands(tables, needs)
@@ -935,8 +965,8 @@ def characterise(corner, temps=TEMPS, log=print, needs=None):
     measured = {}
     for temp in temps:
         (up, down), (resistance, c1, c2), (reset_up, reset_down) = parts[temp]
-        compliance = compliance_levels(corner.vdd)
-        beyond_up, beyond_down = pump_table(corners[temp], compliance, checked=0)
+        count = len(levels[temp])
+        up, down, beyond_up, beyond_down = up[:count], down[:count], up[count:], down[count:]
         source = preset_step(corners[temp], (resistance, c1, c2))
         table = tables[temp]
         band = locked_band(table)

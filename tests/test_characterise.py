@@ -10,20 +10,25 @@ from model import loop_model as lm
 F_TARGET = ch.F_TARGET
 
 
-def pump_log(up=7e-6, down=7.1e-6, skip=None):
+LEVELS = [0.665, 0.700, 0.735]
+
+
+def pump_log(up=7e-6, down=7.1e-6, skip=None, levels=LEVELS):
     lines = []
-    for level in range(3):
+    for level, held in enumerate(levels):
         for setting in range(4):
             for direction, value in (("up", up), ("dn", down)):
                 name = f"{direction}_{level}_{setting}"
                 if name != skip:
                     lines.append(f"{name} = {value * (1 + setting / 4):.6e}")
+                if f"at_{name}" != skip:
+                    lines.append(f"at_{name} = {held:.10e}")
     return "\n".join(lines) + "\n"
 
 
 # PUMP
 def test_pump_table_is_read_per_level_and_setting():
-    up, down = ch.read_pump(pump_log(), 3)
+    up, down = ch.read_pump(pump_log(), LEVELS)
     assert up.shape == down.shape == (3, 4)
     assert up[2][3] == pytest.approx(7e-6 * 1.75)
     assert down[0][0] == pytest.approx(7.1e-6)
@@ -31,33 +36,85 @@ def test_pump_table_is_read_per_level_and_setting():
 
 def test_pump_value_missing_fails():
     with pytest.raises(ch.BenchError, match="dn_1_2"):
-        ch.read_pump(pump_log(skip="dn_1_2"), 3)
+        ch.read_pump(pump_log(skip="dn_1_2"), LEVELS)
+
+
+def test_pump_held_level_missing_fails():
+    with pytest.raises(ch.BenchError, match="at_up_2_0"):
+        ch.read_pump(pump_log(skip="at_up_2_0"), LEVELS)
 
 
 def test_pump_value_garbled_fails():
     with pytest.raises(ch.BenchError):
-        ch.read_pump(pump_log().replace("up_0_1 = ", "up_0_1 = x"), 3)
+        ch.read_pump(pump_log().replace("up_0_1 = ", "up_0_1 = x"), LEVELS)
+    with pytest.raises(ch.BenchError):
+        ch.read_pump(pump_log().replace("at_dn_1_3 = ", "at_dn_1_3 = x"), LEVELS)
+
+
+def test_pump_read_at_another_level_fails():
+    swapped = [LEVELS[1], LEVELS[0], LEVELS[2]]
+    with pytest.raises(ch.BenchError, match="up_0_0 was read at 0.70000 V, not 0.66500 V"):
+        ch.read_pump(pump_log(levels=swapped), LEVELS)
+    with pytest.raises(ch.BenchError, match="not 0.73500 V"):
+        ch.read_pump(pump_log(levels=[0.665, 0.700, 0.7351]), LEVELS)
+    ch.read_pump(pump_log(levels=[0.665, 0.700, 0.735004]), LEVELS)
 
 
 def test_pump_current_of_the_wrong_sign_fails():
     with pytest.raises(ch.BenchError, match="sign"):
-        ch.read_pump(pump_log(down=-7e-6), 3)
+        ch.read_pump(pump_log(down=-7e-6), LEVELS)
 
 
 def test_pump_settings_out_of_order_fail():
     log = pump_log().replace("up_1_3 = ", "up_1_3 = 1e-7 ; ")
     with pytest.raises(ch.BenchError):
-        ch.read_pump(log, 3)
+        ch.read_pump(log, LEVELS)
 
 
 def test_compliance_levels_are_read_without_the_window_checks():
     log = pump_log().replace("up_2_0 = 7.000000e-06", "up_2_0 = -2.0e-10")
-    up, _ = ch.read_pump(log, 3, checked=2)
+    up, _ = ch.read_pump(log, LEVELS, checked=2)
     assert up[2][0] == pytest.approx(-2e-10)
     with pytest.raises(ch.BenchError, match="sign"):
-        ch.read_pump(log, 3)
+        ch.read_pump(log, LEVELS)
     with pytest.raises(ch.BenchError, match="dn_2_3"):
-        ch.read_pump(pump_log(skip="dn_2_3"), 3, checked=0)
+        ch.read_pump(pump_log(skip="dn_2_3"), LEVELS, checked=0)
+
+
+def test_pump_deck_reads_a_single_level(tmp_path):
+    up, down = ch.pump_table(stand_in_corner(tmp_path), [0.6])
+    assert up.shape == down.shape == (1, 4)
+    assert up[0] == pytest.approx(up[0][0] * np.array([1, 9 / 7, 11 / 7, 13 / 7]), rel=1e-4)
+    assert down[0] == pytest.approx(up[0], rel=1e-4)
+
+
+def test_held_levels_step_through_the_levels_in_rising_order():
+    lines = ch.held_levels([0.0, 0.3, 0.66493])
+    assert lines[0] == "vstep step 0 0"
+    assert lines[1] == "bhold held 0 v = pwl(v(step), 0, 0.00000, 1, 0.30000, 2, 0.66493, 3, 0.66493)"
+    assert lines[2] == "vhold vctrl held 0"
+
+
+def stand_in_corner(tmp_path):
+    import loop
+    return loop.Corner("tt", tmp_path, standins=("bias", "cp"))
+
+
+# The stand-in pump gives 7, 9, 11 and 13 units by setting, each fading out within 150 mV of the
+# rail it drives toward, so its currents are known up to the bias.
+def test_pump_deck_reads_each_level_in_the_order_given(tmp_path):
+    levels = [1.2, 0.6, 0.0, 0.3]
+    up, down = ch.pump_table(stand_in_corner(tmp_path), levels, checked=0)
+    unit = up[1][0] / 7
+    assert unit > 0
+    assert up[1] == pytest.approx([7 * unit, 9 * unit, 11 * unit, 13 * unit], rel=1e-4)
+    assert down[1] == pytest.approx(up[1], rel=1e-4)
+    assert up[3] == pytest.approx(up[1], rel=1e-4)
+    fade = 0.5 * (1 + math.tanh(-0.15 / 0.03))
+    assert up[0] == pytest.approx(up[1] * fade, rel=1e-2)
+    assert down[2] == pytest.approx(up[1] * fade, rel=1e-2)
+    assert down[0] == pytest.approx(up[1], rel=1e-4)
+    assert up[2] == pytest.approx(up[1], rel=1e-4)
 
 
 def test_compliance_reaches_both_rails_outside_the_window():
@@ -109,6 +166,22 @@ def test_preset_fit_finds_the_source_resistance(source):
     assert vctrl[0] == pytest.approx(REST[1])
     assert vctrl[np.searchsorted(t, 21.9e-6)] == pytest.approx(REST[0], abs=2e-3)
     assert ch.preset_fit(t, vctrl, REST, MOVES, 1e4, 9e-11, 5e-12) == pytest.approx(source, rel=0.02)
+
+
+def test_preset_step_runs_under_its_ceiling(tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        raise ch.spice.SpiceError("stopped after the deck")
+
+    monkeypatch.setattr(ch.spice, "run", run)
+    hot = type("Hot", (), {"vdd": 1.2, "folder": tmp_path,
+                           "deck": lambda self, title, body: body})()
+    with pytest.raises(ch.spice.SpiceError, match="stopped"):
+        ch.preset_step(hot, (10e3, 90e-12, 5e-12))
+    stop = ch.PRESET_START + 2 * ch.PRESET_SEGMENT
+    assert f"tran 1n {stop:.6g} 0 1e-07" in decks[0]
 
 
 def test_preset_fit_fails_on_a_step_that_is_not_a_settling():
@@ -190,6 +263,28 @@ def test_regulator_runs_its_step_under_the_quick_options(tmp_path, monkeypatch):
     assert pole == pytest.approx(30e6, rel=0.1)
     assert f".options {ch.osc.QUICK.options} " in decks[0]
     assert f"tran 10p {ch.STEP_AT + ch.STEP_SPAN:.4g} 0 {ch.osc.QUICK.tmax}" in decks[0]
+
+
+def test_dropout_runs_the_ring_at_the_supply_under_the_quick_options(tmp_path, monkeypatch):
+    decks = []
+    t, vreg, tap = settling_vreg(1.17, 0.02)
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        folder.mkdir(parents=True, exist_ok=True)
+        with open(folder / f"{name}.txt", "w") as data:
+            data.write("time vreg p0\n")
+            data.writelines(f"{row[0]:.6e} {row[1]:.6e} {row[2]:.6e}\n" for row in zip(t, vreg, tap))
+        return ""
+
+    monkeypatch.setattr(ch.spice, "run", run)
+    hot = type("Hot", (), {"vdd": 1.2, "folder": tmp_path, "header": "", "cells": ""})
+    assert ch.dropout(hot, 41) == pytest.approx(0.03, abs=3e-4)
+    assert "VCT VSRC 0 1.20000" in decks[0]
+    assert f".options {ch.osc.QUICK.options} " in decks[0]
+    assert f"tran 10p {ch.DROPOUT_SPAN:.4g} 0 {ch.osc.QUICK.tmax}" in decks[0]
+    assert "wrdata top.txt v(vreg) v(p0)" in decks[0]
+    assert (tmp_path / "dropout" / "top.txt").is_file()
 
 
 def test_cycle_average_takes_out_the_ripple():
