@@ -27,6 +27,21 @@ fit and its two runs in parallel on top.
 | bank | 48 | 68 | 58 | ngspice, both temperatures |
 | logic | 173 | | | 53 cocotb cases, no corner |
 
+Benches model and drift at tt were run again with `signoff sim signoff/dravik.toml BENCH --corner
+tt -j 2` on the schematic blocks, before (commit 19e47c7) and after (commit 16c90f6) the pump
+table's DC sweeps and the preset step's wider ceiling, each beside one other bench. Every row
+figure and every printed block parameter stayed the same, and so did the case table of bench
+model.
+
+| Bench | tt before, CPU s | tt after, CPU s | Row figures before and after |
+|---|---|---|---|
+| model | 380 | 238 | bw_min_mhz 1.567, bw_max_mhz 2.619, peaking_db 1.216 |
+| drift | 302 | 201 | 0 slips, 0.147 UI, no loss of lock, one band step, no window miss |
+
+The unchanged band sweeps and probes of bench model took 224 CPU s in the run before and 173 s in
+the run after, so part of the difference is the machine's load. Without them the rest of the
+bench took 157 s before and 65 s after.
+
 The fault pump_diode_half reruns bench model at every corner (665, 533 and 757 s at tt, ss and ff), band_unit_weight
 reruns bench bank (172 s in all) and pump_tied reruns bench logic (162 s). The deck benches
 (wcomp with 20 mismatch samples at tt, cp_preset, cp, ldo, pfd, outbuf, bias) report no CPU of
@@ -39,13 +54,14 @@ not change (bench osc 1129 to 1181 s a corner against 743 to 784 s), so the mach
 than when that record was made. On top of that the calibration path added work:
 
 - Benches model and drift measure the pump at eight compliance levels from rail to rail at every
-  setting (88 operating points, about 55 s a temperature at tt), the preset's step, the
-  regulator's dropout and, in drift, the tuning reach of the tracked bands.
+  setting, the preset's step, the regulator's dropout and, in drift, the tuning reach of the
+  tracked bands. In the clean-clone run the pump took 88 separate operating points, about 55 s a
+  temperature at tt. It now takes one DC sweep a setting and direction, about 14 s for both
+  temperatures.
 - Bench loop carries the comparators with their preamplifiers, the pump's preset buffer and the
   logic's three kit flip-flops in both runs.
 - Bench wcomp makes 15 decisions a run (about 24 s a run, 42 runs at tt), and the unit tests run
   the drift ramp on two patched copies of the logic (about 50 s each).
 
-The largest parts, in the order they could be cut: the pump table's operating points (a DC sweep
-per setting and direction in place of 88 separate points), the settling run's new devices, and
-bench model's rerun under fault pump_diode_half.
+The largest parts left, in the order they could be cut: the settling run's new devices and bench
+model's rerun under fault pump_diode_half.

@@ -104,7 +104,7 @@ through the corner's header with its temperature overridden.
 | Parameter | How it is measured |
 |---|---|
 | VLO, VPRE, VHI | Operating point of the bias ladder, the first time point of the osc bench's planning probe of band 0 |
-| Pump up and down currents | Operating points at each of the four settings, VCTRL held at the measured VLO, VPRE and VHI and at the compliance levels |
+| Pump up and down currents | One DC sweep for each of the four settings and each direction, VCTRL held in rising order at the measured VLO, VPRE and VHI and at the compliance levels, each point starting from the last |
 | R, C1, C2 | Filter admittance at 1 kHz and 100 MHz |
 | Regulator gain and pole | A 5 mV step on VCTRL with the ring running as the load, in the band that the search ends on for 562.5 MHz, 25 ns after the kick and followed for 35 ns under the osc bench's quick options. VCTRL and VREG are averaged over one ring period and fitted to the first-order equation above by least squares on its integral |
 | Reset pulse | UP and DN widths with REF and DIV in phase, into the pump and filter, at the second pair of edges |
@@ -194,7 +194,9 @@ checked each shorter run against a tighter one at tt.
 
 - The start probes are the osc bench's planning probes, band 0 for 30 ns and band 63 for 15 ns
   under its quick options. Their frequencies only plan the sweeps, and the ladder levels from
-  their first time point are the same to the last digit printed (tt, -40 °C).
+  their first time point are the same to the last digit printed (tt, -40 °C). Band 0 keeps the
+  50 ps ceiling. Under 100 ps it took a fifth fewer iterations, but its frequency moved by 0.6 %,
+  and the sweeps planned from it read bands up to 0.3 % apart from before.
 - The band sweeps settle as the osc bench's quick sweep does, for 0.25 periods plus 0.5 for every
   changed bit past the second, instead of 0.4 plus 1.0. Against a sweep that settles for 2 periods
   plus 1 a bit, the 24 VPRE bands of bench model at -40 °C read within 0.21 % (0.10 % rms), and
@@ -205,6 +207,28 @@ checked each shorter run against a tighter one at tt.
   span moves the fitted pole by up to 30 %, since VCTRL and VREG settle for about 20 ns after the
   kick.
 - The detector's run ends at 24 ns, 2 ns after the second pair of edges, with the same widths.
+  Its 20 ps ceiling stays, since 50 ps widens the pulses by 9 to 12 ps at tt and -40 °C.
+- The pump deck sweeps VCTRL over the window's levels and the compliance levels together, one
+  DC sweep a setting and direction, so 8 of its 88 points are cold operating points where every
+  point was one before. Under reltol 1e-6 the currents above 10 nA agree with the separate
+  points within 1.2e-7 of their value at tt, both temperatures, and the eight near 0.2 nA at the
+  rails within 1e-12 A, ngspice's current tolerance. At the default tolerance a sweep's later
+  points were up to 7e-5 off. The deck took about 10 CPU s at -40 °C and 4 s at 125 °C, against
+  41 s and 11 s for the two decks it replaces.
+- The preset step runs under a 100 ns ceiling in place of 20 ns. VCTRL settles within a few
+  microseconds of each move and then sits flat, where the ceiling alone sets the steps. The
+  fitted source moved from 1.617 to 1.623 kΩ at -40 °C and from 2.151 to 2.154 kΩ at 125 °C (tt),
+  and the run took 2.5 CPU s against 7.7 s. The fit's rms error changes by under 0.01 % across 1 %
+  of the source, and fitting each move alone gives sources 1.7 % apart at -40 °C.
+- The regulator's step and the dropout keep the osc bench's 50 ps ceiling. Under 100 ps the pole
+  moved by 6 % at tt and -40 °C, and the dropout run took more Newton iterations.
+
+The figures on the ceilings of band 0's probe, the detector, the preset, the regulator and the
+dropout and on the pump deck come from the decks of bench model's run at tt on commit 19e47c7 (`signoff sim signoff/dravik.toml model --corner tt`,
+schematic blocks), run again by hand with only the one change, and the sweeps behind the probe's
+figure from a whole run of the bench. With the pump, preset and shared ring-run changes (commit
+16c90f6) bench model at tt gives the same case table and figures as before, and every printed
+block parameter the same to its last digit (doc/bench_cpu.md).
 
 We also tried sweeping a sparse set of bands in an order that changes fewer bits from band to band.
 The bit count then fell, but the jumps of 16 bands in that order (31 to 47, for one) left those bands
