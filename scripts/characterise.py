@@ -26,7 +26,6 @@ BAND_BITS = 6
 # The straight plan between bands 0 and 63 lies within 0.8 % of every band of the saved sets and
 # of the present ring at tt. The first VPRE sweep takes every band that a search with this much
 # more error could read, so a second sweep is rare, and a wider miss only costs that sweep.
-PLAN_ERROR = 0.01
 # The step on VCTRL is small against the window and large against the regulator's ripple
 # after averaging over a ring period.
 STEP_V = 5e-3
@@ -296,7 +295,12 @@ def gain_setting(f_lo, f_hi):
 def heated(corner, temp):
     """The corner with its .temp overridden and a run folder of its own."""
     copied = copy.copy(corner)
-    copied.header = f"{corner.header}\n.temp {temp:g}\n"
+    # In place of the corner's own .temp, so that a deck here reads as the osc bench's at TEMP
+    lines = [f".temp {temp:g}" if line.lower().startswith(".temp") else line
+             for line in corner.header.splitlines()]
+    if f".temp {temp:g}" not in lines:
+        lines.append(f".temp {temp:g}")
+    copied.header = "\n".join(lines) + "\n"
     copied.folder = Path(corner.folder) / f"temp_{temp:g}"
     copied.folder.mkdir(parents=True, exist_ok=True)
     return copied
@@ -846,63 +850,11 @@ def sweep_bands(corner, name, control, codes, periods, margin):
     return {code: frequency * 1e6 for code, frequency in found.items()}
 
 
-def band_tables(corners, levels, starts, needs=None):
-    """The entries that NEEDS asks for at each temperature, NaN elsewhere.
-
-    STARTS holds the VPRE frequencies of the probed bands: bands 0 and 63 at the first
-    temperature, band 0 at the others. VPRE comes first, planned straight between the first
-    temperature's probes and scaled by band 0 at the others, over the bands that plan points
-    to. Then each round sweeps whatever is still missing, VPRE before the other levels, and the
-    levels that decide drift tracking's steps before the rest, so that one sweep a level and
-    temperature is the rule. VHI and VLO are planned from the measured VPRE periods.
-    """
-    tables = {temp: np.full((bands.BANDS, len(loop_model.LEVELS)), np.nan) for temp in corners}
-    first = min(corners)
-    slow, fast = (starts[first][band] for band in osc.START_BANDS)
-    straight = osc.first_periods(slow, fast)
-
-    def expected(temp):
-        """VPRE periods at TEMP: the first temperature's, where measured, scaled by band 0."""
-        known = 1 / tables[first][:, PRE]
-        scale = starts[first][osc.START_BANDS[0]] / starts[temp][osc.START_BANDS[0]]
-        return np.where(np.isnan(known), straight, known) * scale
-
-    tolerance = needs.tolerance if needs else 0.0
-    for temp, table in tables.items():
-        planned = {other: tables[other].copy() for other in tables}
-        for other, plan in planned.items():
-            plan[:, PRE] = np.where(np.isnan(plan[:, PRE]), 1 / expected(other), plan[:, PRE])
-        wanted, _ = plan_entries(planned, needs, tolerance + PLAN_ERROR)
-        sweep_level(corners[temp], table, levels[temp], PRE, wanted[temp][PRE], expected(temp), 0)
-
-    for sweep in range(1, 2 * bands.BANDS):
-        needed, deciding = plan_entries(tables, needs, tolerance)
-        missing = {(temp, point): {band for band in needed[temp][point] | deciding[temp][point]
-                                   if np.isnan(tables[temp][band, point])}
-                   for temp in tables for point in range(len(loop_model.LEVELS))}
-        missing = {key: codes for key, codes in missing.items() if codes}
-        if not missing:
-            return tables
-        if any(point == PRE for _, point in missing):
-            missing = {key: codes for key, codes in missing.items() if key[1] == PRE}
-        elif any(deciding[temp][point] & codes for (temp, point), codes in missing.items()):
-            missing = {(temp, point): codes for (temp, point), codes in missing.items()
-                       if deciding[temp][point] & codes}
-        for (temp, point), codes in missing.items():
-            periods = expected(temp) if point == PRE else 1 / tables[temp][:, PRE]
-            sweep_level(corners[temp], tables[temp], levels[temp], point, codes, periods, sweep)
-    raise BenchError("the band plan never settled")
-
-
-def sweep_level(corner, table, levels, point, codes, periods, sweep):
-    """Fill TABLE's entries of CODES at level POINT; VLO, the slowest, gets the wider margin."""
-    codes = sorted(band for band in codes if np.isnan(table[band, point]))
-    if not codes:
-        return
-    margin = osc.FIRST_MARGIN if point == LO else osc.NEXT_MARGIN
-    found = sweep_bands(corner, f"{loop_model.LEVELS[point]}{sweep}", levels[point], codes, periods,
-                        margin)
-    table[list(found), point] = list(found.values())
+def tuning(corner):
+    """Ladder levels and every band's frequency (Hz) at each, from the osc bench's own sweeps."""
+    controls, table, _, _, _, _ = osc.tuning(corner.vdd, corner.folder / "bands", corner.header,
+                                             corner.cells)
+    return list(controls), table * 1e6
 
 
 def locked_band(table):
@@ -917,19 +869,18 @@ def locked_band(table):
 def characterise(corner, temps=TEMPS, log=print, needs=None):
     """Blocks at the corner's process and supply, at each temperature of TEMPS.
 
-    NEEDS limits the band table to the bands its readers use (every band without it).
+    Every band is measured at the three levels by the osc bench's sweeps. NEEDS limits the
+    reach sweeps to the bands its readers use (every band without it).
     """
-    corners, levels, starts, parts = {}, {}, {}, {}
+    corners, levels, tables, parts = {}, {}, {}, {}
     for temp in temps:
         hot = corners[temp] = heated(corner, temp)
-        probed = osc.START_BANDS if temp == min(temps) else osc.START_BANDS[:1]
-        levels[temp], starts[temp] = start_probes(hot, probed)
+        levels[temp], tables[temp] = tuning(hot)
         log(f"{temp:g} C: VLO {levels[temp][0]:.4f} V, VPRE {levels[temp][1]:.4f} V,"
             f" VHI {levels[temp][2]:.4f} V")
         parts[temp] = (pump_table(hot, levels[temp]), filter_values(hot),
                        reset_pulse(hot, levels[temp][1]))
 
-    tables = band_tables(corners, levels, starts, needs)
     reached = reach_bands(tables, needs)
 
     measured = {}

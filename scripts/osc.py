@@ -625,26 +625,18 @@ def scaled_periods(measured, fast):
     return measured / (measured[-1] * fast)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dwell", type=float, default=1.0,
-                        help="scale on every band's dwell, to check that the short dwell has settled")
-    parser.add_argument("--options", default=QUICK.options,
-                        help="simulator options of every run, to check against tighter ones")
-    parser.add_argument("--tmax", default=SWEEP.tmax, help="the highest time step ceiling of a sweep")
-    parser.add_argument("--whole", action="store_true",
-                        help="sweep every band in one run under the fast part's ceiling, to check the parts")
-    args = parser.parse_args()
-    timing = replace(SWEEP, options=args.options, tmax=args.tmax)
+def tuning(vdd, folder, header, cells, timing=SWEEP, whole=False, dwell=1.0):
+    """Every band at VLO, VPRE and VHI: the levels, the table (MHz, a column a level), each part's
+    own columns, the parts, the worst duty error (%), and the timing with the first probe's nodesets.
 
-    vdd, folder, header, cells = corner()
-    folder.mkdir(parents=True, exist_ok=True)
+    Benches model and drift take their tables from this too, so within a sign-off its runs are
+    shared with this bench's at the same corner and temperature.
+    """
     controls, planned, fast, hint = plan(vdd, folder, header, cells)
     # Every sweep's operating point starts from the first probe's, which saves the gmin steps
-    # that most of them would take. The start-up runs hold the ring at rest and the spacing run
-    # has the counter, so both find their own.
+    # that most of them would take.
     timing = replace(timing, nodeset=hint)
-    parts = (list(range(bands.BANDS)),) if args.whole else sweep_parts(split_band(planned))
+    parts = (list(range(bands.BANDS)),) if whole else sweep_parts(split_band(planned))
 
     # VLO runs first from its probes, then VHI from VLO's measured periods, and VPRE from the
     # geometric mean of the two, which is within about 0.9 % of its own.
@@ -659,10 +651,31 @@ def main():
         else:
             periods = 1e-6 / np.sqrt(table[:, 0] * table[:, 2])
         table[:, point], columns, error = characterise(
-            vdd, folder, header, cells, point, controls[point], periods, margin * args.dwell, parts, timing)
+            vdd, folder, header, cells, point, controls[point], periods, margin * dwell, parts, timing)
         for part, column in zip(own, columns):
             part[:, point] = column
         duty_error = max(duty_error, error)
+    return controls, table, own, parts, duty_error, timing
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dwell", type=float, default=1.0,
+                        help="scale on every band's dwell, to check that the short dwell has settled")
+    parser.add_argument("--options", default=QUICK.options,
+                        help="simulator options of every run, to check against tighter ones")
+    parser.add_argument("--tmax", default=SWEEP.tmax, help="the highest time step ceiling of a sweep")
+    parser.add_argument("--whole", action="store_true",
+                        help="sweep every band in one run under the fast part's ceiling, to check the parts")
+    args = parser.parse_args()
+
+    vdd, folder, header, cells = corner()
+    folder.mkdir(parents=True, exist_ok=True)
+    # The start-up runs hold the ring at rest and the spacing run has the counter, so both find
+    # their own operating points.
+    controls, table, own, parts, duty_error, timing = tuning(
+        vdd, folder, header, cells, replace(SWEEP, options=args.options, tmax=args.tmax), args.whole,
+        args.dwell)
     bands.write_table(folder / "tuning.csv", controls, table)
 
     band, _ = bands.kvco(controls, table)

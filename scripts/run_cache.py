@@ -16,6 +16,7 @@ from pathlib import Path
 VERSION = "1"
 INCLUDES = (".include", ".inc", ".lib")
 KEPT = ".keep.json"
+FIXED = "defined in"
 
 
 class CacheError(RuntimeError):
@@ -37,6 +38,15 @@ def logical_lines(text):
 def instance_target(line):
     words = [word for word in line.split() if "=" not in word]
     return words[-1].lower() if len(words) > 1 else None
+
+
+def defined_names(path):
+    names = []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.append(words[1].lower())
+    return names
 
 
 def file_stamp(path):
@@ -76,7 +86,8 @@ class Netlist:
                 if head == ".ends":
                     depth -= 1
                     if depth == 0:
-                        self.subckts.setdefault(name, []).append("\n".join(body))
+                        # ngspice keeps the first definition of a name and ignores the others
+                        self.subckts.setdefault(name, "\n".join(body))
                 continue
             if head in INCLUDES and len(line.split()) > 1:
                 self.include(line, source)
@@ -91,7 +102,14 @@ class Netlist:
         if not path.is_file():
             raise CacheError(f"{source} includes {words[1]}, which is not a file")
         if self.is_fixed(path):
-            self.top.append(f"{words[0].lower()} {file_stamp(path)} {' '.join(words[2:])}")
+            # A kit file read again redefines nothing, so a second include is left out. Its
+            # subcircuits come first, so a later copy of one (a kit cell in the cells file) is
+            # ignored by ngspice and left out of the key.
+            stamp = f"{words[0].lower()} {file_stamp(path)} {' '.join(words[2:])}"
+            if stamp not in self.top:
+                self.top.append(stamp)
+                for name in defined_names(path):
+                    self.subckts.setdefault(name, f"{FIXED} {stamp}")
         elif path not in self.files:
             self.files[path] = True
             self.top.append(f"{words[0].lower()} {path.name}")
@@ -103,12 +121,15 @@ class Netlist:
             target = instance_target(pending.pop())
             if target and target not in names and target in self.subckts:
                 names.add(target)
-                for body in self.subckts[target]:
-                    pending += [line for line in body.splitlines()[1:] if line[0].lower() == "x"]
+                if self.subckts[target].startswith(FIXED):
+                    continue
+                body = self.subckts[target].splitlines()[1:]
+                pending += [line for line in body if line[0].lower() == "x"]
         return sorted(names)
 
     def read_files(self):
-        """Digests of other files that the hashed text names, such as a PWL or a d_cosim source."""
+        """Digests of other files that the hashed text names, such as a PWL or a d_cosim source,
+        each under the name the text gives it."""
         found = {}
         words = re.split(r"[\s=()'\",]+", "\n".join(self.top + [self.subckts_text()]))
         for word in words:
@@ -120,11 +141,11 @@ class Netlist:
                     continue
             except (OSError, ValueError):
                 continue
-            found[str(path)] = file_stamp(path) if self.is_fixed(path) else file_digest(path)
+            found[word] = file_stamp(path) if self.is_fixed(path) else file_digest(path)
         return found
 
     def subckts_text(self):
-        return "\n".join(body for name in self.reached() for body in self.subckts[name])
+        return "\n".join(self.subckts[name] for name in self.reached())
 
 
 def deck_key(deck, folder, fixed_roots, context=""):

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -408,113 +409,42 @@ def test_without_needs_every_entry_is_planned():
     assert needed[-40.0] == [set(range(64))] * 3 and deciding[-40.0] == [set(), set(), set()]
 
 
-class FakeSweep:
-    """osc.sweep on a known table; the corner's folder names its temperature."""
-
-    def __init__(self, tables, levels, slow=(), lost=()):
-        self.tables, self.levels, self.slow, self.lost = tables, levels, set(slow), set(lost)
-        self.calls = []
-        self.timings = []
-
-    def __call__(self, vdd, folder, header, cells, name, control, codes, periods, margin, timing=None):
-        self.timings.append(timing)
-        temp = float(folder.parent.name.removeprefix("temp_"))
-        point = self.levels.index(control)
-        self.calls.append((temp, point, list(codes), np.array(periods)[codes], margin))
-        short = {code: 2 * periods[code] for code in codes if code in self.slow}
-        self.slow -= set(short)
-        found = {code: self.tables[temp][code, point] / 1e6 for code in codes
-                 if code not in short and code not in self.lost}
-        return found, short, 0.0, set()
+# BAND TABLES
+OSC_HEADER = """* tt temp=-40
+.lib models.lib mos_tt
+.option seed=1 method=trap
+.temp -40
+.param vdd=1.2
+"""
 
 
-def swept(tmp_path, monkeypatch, tables, needs, slow=(), lost=()):
-    levels = [0.66, 0.70, 0.74]
-    fake = FakeSweep(tables, levels, slow, lost)
-    monkeypatch.setattr(ch.osc, "sweep", fake)
-    corners = {}
-    for temp in tables:
-        folder = tmp_path / f"temp_{temp:g}"
-        corners[temp] = type("Hot", (), {"vdd": 1.2, "folder": folder, "header": "", "cells": ""})
-    first = min(tables)
-    starts = {temp: {0: table[0, 1], 63: table[63, 1]} if temp == first else {0: table[0, 1]}
-              for temp, table in tables.items()}
-    return ch.band_tables(corners, {temp: levels for temp in tables}, starts, needs), fake
+def test_a_heated_corner_reads_as_the_osc_benchs_header_at_that_temperature():
+    corner = type("Corner", (), {"folder": Path("."), "header": OSC_HEADER.replace("-40", "27")})()
+    hot = ch.heated(corner, -40.0)
+    assert [line for line in hot.header.splitlines() if not line.startswith("*")] == \
+        [line for line in OSC_HEADER.splitlines() if not line.startswith("*")]
+    assert ch.heated(corner, 125.0).header.count(".temp") == 1
 
 
-DRIFT_NEEDS = ch.Needs((562.5e6,), 2 / 128, (-40.0,), ring_search=True, ramp=True)
+def test_a_header_without_a_temperature_gets_one(tmp_path):
+    corner = type("Corner", (), {"folder": tmp_path, "header": ".lib models.lib mos_tt"})()
+    assert ch.heated(corner, 125.0).header.splitlines()[-1] == ".temp 125"
 
 
-@pytest.mark.parametrize("needs", [ch.Needs((450e6, 562.5e6, 600e6)), DRIFT_NEEDS])
-def test_band_tables_measure_the_plan_and_leave_the_rest_unmeasured(tmp_path, monkeypatch, needs):
-    tables = {-40.0: ring_table(), 125.0: ring_table(scale=0.88)}
-    measured, fake = swept(tmp_path, monkeypatch, tables, needs)
-    needed, _ = ch.plan_entries(tables, needs, needs.tolerance)
-    unknown = {temp: table.copy() for temp, table in tables.items()}
-    for table in unknown.values():
-        table[:, [0, 2]] = np.nan
-    _, deciding = ch.plan_entries(unknown, needs, needs.tolerance)
-    for temp, table in measured.items():
-        known = ~np.isnan(table)
-        assert table[known] == pytest.approx(tables[temp][known], rel=1e-12)
-        for point in range(3):
-            assert needed[temp][point] <= set(np.nonzero(known[:, point])[0])
-        for point in (0, 2):
-            measured_codes = set(np.nonzero(known[:, point])[0])
-            assert measured_codes <= needed[temp][point] | deciding[temp][point]
-        assert np.sum(known[:, 0]) < 20
-    assert len(fake.calls) == 6
-    assert [point for _, point, *_ in fake.calls[:2]] == [1, 1]
+def test_tables_are_the_osc_benchs_in_hertz(tmp_path, monkeypatch):
+    table = ring_table() / 1e6
+    calls = []
 
+    def fake(vdd, folder, header, cells):
+        calls.append((vdd, folder, header, cells))
+        return [0.66, 0.70, 0.74], table, [], [], 0.0, None
 
-def test_the_level_that_decides_tracking_is_swept_first(tmp_path, monkeypatch):
-    tables = {-40.0: ring_table(), 125.0: ring_table(scale=0.88)}
-    _, fake = swept(tmp_path, monkeypatch, tables, DRIFT_NEEDS)
-    assert fake.calls[2][:2] == (125.0, 2)
-
-
-def test_vlo_and_vhi_are_planned_from_the_measured_vpre_periods(tmp_path, monkeypatch):
-    tables = {-40.0: ring_table()}
-    _, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)))
-    first = fake.calls[0]
-    assert first[4] == ch.osc.NEXT_MARGIN
-    plan = ch.osc.first_periods(tables[-40.0][0, 1], tables[-40.0][63, 1])
-    assert first[3] == pytest.approx(plan[first[2]])
-    (_, _, codes, periods, margin), = [call for call in fake.calls if call[1] == 0]
-    assert margin == ch.osc.FIRST_MARGIN
-    assert periods == pytest.approx(1 / tables[-40.0][codes, 1])
-
-
-def test_the_hot_plan_is_the_cold_measurement_scaled_by_band_0(tmp_path, monkeypatch):
-    tables = {-40.0: ring_table(), 125.0: ring_table(scale=0.88)}
-    _, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)))
-    (_, _, codes, periods, _), = [call for call in fake.calls if call[0] == 125.0 and call[1] == 1]
-    assert periods == pytest.approx(1 / tables[125.0][codes, 1])
-
-
-def test_a_band_slower_than_planned_is_swept_again(tmp_path, monkeypatch):
-    tables = {-40.0: ring_table()}
-    band = ch.locked_band(tables[-40.0])
-    measured, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)), slow=[band])
-    assert measured[-40.0][band, 1] == tables[-40.0][band, 1]
-    retry = [call for call in fake.calls if call[2] == [band] and call[1] == 1][0]
-    assert retry[3][0] == pytest.approx(2 / tables[-40.0][band, 1], rel=0.02)
-
-
-def test_a_plan_far_off_takes_more_vpre_sweeps_and_ends_complete(tmp_path, monkeypatch):
-    tables = {-40.0: ring_table(fast=1200e6)}
-    monkeypatch.setattr(ch, "PLAN_ERROR", 0.0)
-    starts_off = ring_table(fast=800e6)
-
-    def planned(slow, fast):
-        assert (slow, fast) == (tables[-40.0][0, 1], tables[-40.0][63, 1])
-        return 1 / starts_off[:, 1]
-
-    monkeypatch.setattr(ch.osc, "first_periods", planned)
-    measured, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)))
-    assert sum(point == 1 for _, point, *_ in fake.calls) > 1
-    needed, _ = ch.plan_entries(measured, ch.Needs((562.5e6,)), 0.0)
-    assert not np.any(np.isnan(measured[-40.0][sorted(needed[-40.0][1]), 1]))
+    monkeypatch.setattr(ch.osc, "tuning", fake)
+    hot = type("Hot", (), {"vdd": 1.2, "folder": tmp_path, "header": "H", "cells": "C"})()
+    levels, measured = ch.tuning(hot)
+    assert levels == [0.66, 0.70, 0.74]
+    assert measured == pytest.approx(table * 1e6)
+    assert calls == [(1.2, tmp_path / "bands", "H", "C")]
 
 
 # START PROBES
@@ -570,20 +500,9 @@ def test_start_probe_levels_out_of_order_fail(tmp_path, monkeypatch):
         ch.start_probes(corner(tmp_path))
 
 
-def test_bands_are_swept_in_rising_order_with_the_quick_settling(tmp_path, monkeypatch):
-    tables = {-40.0: ring_table()}
-    _, fake = swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)))
-    assert all(codes == sorted(codes) for _, _, codes, _, _ in fake.calls)
-    assert fake.timings and all(timing == ch.SWEEP_TIMING for timing in fake.timings)
+def test_reach_sweeps_take_the_quick_settling():
     assert ch.SWEEP_TIMING.settle == ch.osc.QUICK.settle and ch.SWEEP_TIMING.carry == ch.osc.QUICK.carry
     assert ch.SWEEP_TIMING.options == ch.osc.QUICK.options and ch.SWEEP_TIMING.steps == 0
-
-
-def test_a_sweep_that_never_returns_a_band_fails(tmp_path, monkeypatch):
-    tables = {-40.0: ring_table()}
-    band = ch.locked_band(tables[-40.0])
-    with pytest.raises(ch.BenchError, match="never settled"):
-        swept(tmp_path, monkeypatch, tables, ch.Needs((562.5e6,)), lost=[band])
 
 
 # OSCILLATOR RUN LENGTH

@@ -18,15 +18,16 @@ r1 a b 2k
 """
 
 
-def deck(cells, extra=""):
-    return f"title\n.include {cells}\nv1 a 0 1\nxdut a 0 outer\n{extra}.control\nop\n.endc\n.end\n"
+def deck(cells, extra="", before=""):
+    return (f"title\n{before}.include {cells}\nv1 a 0 1\nxdut a 0 outer\n{extra}.control\nop\n.endc\n"
+            ".end\n")
 
 
-def key_of(tmp_path, name, cells_text, extra=""):
+def key_of(tmp_path, name, cells_text, extra="", before=""):
     folder = tmp_path / name
     folder.mkdir()
     (folder / "cells.spice").write_text(cells_text)
-    return run_cache.deck_key(deck(folder / "cells.spice", extra), folder, [tmp_path / "kit"])
+    return run_cache.deck_key(deck(folder / "cells.spice", extra, before), folder, [tmp_path / "kit"])
 
 
 # KEY
@@ -54,6 +55,33 @@ def test_a_changed_data_file_named_in_the_deck_changes_the_key(tmp_path):
         (tmp_path / "shared.pwl").write_text(f"0 0 1n {level}\n")
         keys.append(key_of(tmp_path, name, CELLS, f"vp p 0 pwl file={tmp_path / 'shared.pwl'}\n"))
     assert keys[0] != keys[1]
+
+
+def test_a_kit_file_included_twice_keys_as_once(tmp_path):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "cells.spice").write_text(".subckt kitcell a\n.ends kitcell\n")
+    include = f".include {kit / 'cells.spice'}\n"
+    once = key_of(tmp_path, "a", CELLS, include)
+    assert key_of(tmp_path, "b", CELLS, include * 2) == once
+    assert key_of(tmp_path, "c", CELLS, f".lib {kit / 'cells.spice'} fast\n") != once
+
+
+def test_a_second_definition_of_a_name_is_ignored_as_ngspice_ignores_it(tmp_path):
+    again = CELLS + ".subckt inner a b\nr1 a b 5k\n.ends inner\n"
+    assert key_of(tmp_path, "a", CELLS) == key_of(tmp_path, "b", again)
+    first = ".subckt inner a b\nr1 a b 5k\n.ends inner\n" + CELLS
+    assert key_of(tmp_path, "c", first) != key_of(tmp_path, "d", CELLS)
+
+
+def test_a_copy_of_a_kit_cell_after_the_kit_is_ignored(tmp_path):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "cells.spice").write_text(".subckt inner a b\nr1 a b 1k\n.ends inner\n")
+    include = f".include {kit / 'cells.spice'}\n"
+    copied = CELLS.replace("r1 a b 1k", "r1 a b 9k")
+    assert key_of(tmp_path, "a", CELLS, before=include) == key_of(tmp_path, "b", copied, before=include)
+    assert key_of(tmp_path, "c", CELLS) != key_of(tmp_path, "d", copied)
 
 
 def test_a_missing_include_fails(tmp_path):
