@@ -71,10 +71,16 @@ model's rerun under fault pump_diode_half.
 `make signoff` points DRAVIK_RUN_CACHE at build/run_cache, emptied first, and scripts/spice.py
 then runs a deck only once in the sign-off. The key (scripts/run_cache.py) holds the deck's own
 lines, the digest of every project file it includes or names, and the text of only those
-subcircuits that its instances reach, at any depth. Kit files and ngspice are keyed by path, size
-and time. So benches model and drift share their block runs at each temperature (start probes,
-pump table, filter, detector, preset, regulator step and dropout), and the rerun of bench model
-under fault pump_diode_half simulates again only the decks that reach dravik_cp. A second bench
-that asks for a deck in flight waits for it. A hand run, with the variable unset, stores nothing.
-At tt, benches model and drift run together took 498 CPU seconds this way against 665 apart
-(`signoff sim signoff/dravik.toml model drift --corner tt -j 2`, same figures).
+subcircuits that its instances reach, at any depth, taking the first definition of a name as
+ngspice does. Kit files and ngspice are keyed by path, size and time. Benches model and drift take
+their band tables from the osc bench's own probes and sweeps, so the three benches share those
+runs at each corner and temperature, and model and drift share their block runs too (pump table,
+filter, detector, preset, regulator step and dropout). The rerun of bench model under fault
+pump_diode_half simulates again only the decks that reach dravik_cp. A second bench that asks for
+a deck in flight waits for it. A hand run, with the variable unset, stores nothing.
+
+At tt, benches osc, model and drift run together this way took 775 CPU seconds, against 1318 for
+the three run apart before (`signoff sim signoff/dravik.toml osc model drift --corner tt -j 4`).
+The osc figures are the same to the last digit. Bench model reads bw_min_mhz 1.615, bw_max_mhz
+2.630 and peaking_db 1.196 on the osc bench's sweeps, against 1.567, 2.619 and 1.216 on its own
+(doc/loop_model.md), and bench drift a peak phase of 0.137 UI against 0.147 UI.

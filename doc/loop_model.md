@@ -108,175 +108,52 @@ through the corner's header with its temperature overridden.
 | R, C1, C2 | Filter admittance at 1 kHz and 100 MHz |
 | Regulator gain and pole | A 5 mV step on VCTRL with the ring running as the load, in the band that the search ends on for 562.5 MHz, 25 ns after the kick and followed for 35 ns under the osc bench's quick options. VCTRL and VREG are averaged over one ring period and fitted to the first-order equation above by least squares on its integral |
 | Reset pulse | UP and DN widths with REF and DIV in phase, into the pump and filter, at the second pair of edges |
-| Band curves | The bands that the bench reads, at VLO, VPRE and VHI, on the osc bench's sweep (below), and at the reach levels in the bands the run can reach |
+| Band curves | Every band at VLO, VPRE and VHI, on the osc bench's own probes and sweeps (below), and at the reach levels in the bands the run can reach |
 | Dropout, preset source | As in the section on limits |
 
 ### Bands measured
 
-Each bench measures only the band table entries that it reads. Every other entry is left out
-(NaN, and null in a saved set), and reading one raises an error that names the band, so no search
-or curve can take it silently. A saved set is version 3, which added the dropout, the compliance,
-the reach and the preset source. Loading a set of another version fails and names the fields it
-lacks.
+Every band is measured at VLO, VPRE and VHI at both temperatures by the osc bench's own probes and
+sweeps (`osc.tuning`), in decks equal to the osc bench's at that corner and temperature, so within
+a sign-off the osc, model and drift benches make those runs once between them (doc/bench_cpu.md).
+The ladder levels are the first time point of the probe of band 0 at VLO. Beyond the window the
+reach sweeps measure only the bands that a reader can reach: the bands that drift tracking visits
+from the end of each search at the other temperature. Every other reach entry is left out (NaN,
+and null in a saved set), and reading one raises an error that names the band. A saved set is
+version 3, which added the dropout, the compliance, the reach and the preset source. Loading a set
+of another version fails and names the fields it lacks.
 
-- At VPRE, every band that the six-step search and its nearer-band choice read on the way to
-  each target, at each temperature where the band is searched. The model bench searches for the
-  13 ratios at -40 and 125 °C. The drift bench runs the logic's own search for 562.5 MHz at
-  -40 °C, whose 128-cycle counts may each be one edge off, so there a comparison within two
-  counts follows both branches.
-- At every level, the band each search ends on, and the band that drift tracking ends in from
-  that end at the other temperature. A band's VCTRL lies above VHI exactly where it runs slower
-  than the target at VHI, and below VLO where it runs faster at VLO, so in the bands that tracking
-  passes on the way the model bench measures only that level (and VHI as well in the first band
-  of a walk down, which the model reads first). The drift bench also measures every band its
-  search reads, since the model runs the ring in each, and it measures every visited band whole
-  at both temperatures, because the ramp blends the two.
-- At VPRE at both temperatures, the bands that the search for 562.5 MHz reads, which gives the
-  regulator's band.
-
-Tracking is followed on the measured curves. Where its next step is not known yet, the level that
-decides it (VHI for a walk up, VLO for a walk down) is measured first, in the bands from the
-search's end to the band whose VPRE frequency passes the target, and the other levels follow in the
-bands visited. The first VPRE sweep at -40 °C is planned from the probes of bands 0 and 63 and at
-125 °C from the -40 °C measurement, scaled by band 0's probe there. It takes the bands that
-searches with 1 % more error would read, and a further sweep adds any band that the measured
-searches read beyond them. VHI and VLO are planned from the measured VPRE periods. As a rule this
-gives one sweep a level and temperature, as before, over 2 to 40 bands instead of 64. A set written
-for the logic bench (`--write`) is still measured whole.
-
-We checked that the left-out entries are never read. Restricted to the entries the benches would
-measure, the committed sets `tests/cases/blocks_{tt,ss,ff}.json` and the tt set of a whole run of
-bench model give exactly the same case table, bw_min_mhz, bw_max_mhz and peaking_db in
-`python3 scripts/pll.py model --blocks FILE`, and the same drift figures in
-`python3 tests/logic/drift.py --blocks FILE`. A unit test repeats the model check on the ff set,
-whose bands drift farthest.
-
-A band's frequency depends a little on the bands swept before it, and each dwell settles for under
-half a period. Against the whole sweep at tt, the bands of the shorter sweeps read up to 0.5 %
-apart (0.1 % rms), which moves the model's figures by up to 0.6 % (table below).
-
-The benches' CPU time a corner, both temperatures together, before and after, from `signoff sim
-signoff/dravik.toml BENCH --corner CORNER` on the schematic blocks (model figures). Before is the
-clean-clone run of commit 3beb712 for bench model, and the figures of the CPU record for bench
-drift, which timed out in that run. The tt figures before come from a run of the same tree as the
-clean clone on this machine.
-
-| Bench | Corner | CPU s before | CPU s after | Entries measured, VLO/VPRE/VHI at -40 and 125 °C |
-|---|---|---|---|---|
-| model | tt | 1358 | 553 | 20/23/18, 20/24/21 |
-| model | ss | 1534 | 303 | 11/13/10, 10/15/11 |
-| model | ff | 1240 | 727 | 32/33/28, 31/33/32 |
-| drift | tt | 1071 | 351 | 6/10/6, 3/11/7 |
-| drift | ss | 684, before the ring's loads | 295 | 6/7/6, 2/7/3 |
-| drift | ff | 1174 | 444 | 14/14/14, 10/19/15 |
-
-| Bench | Corner | Figure | Before | After |
-|---|---|---|---|---|
-| model | tt | bw_min_mhz, bw_max_mhz, peaking_db | 1.089, 3.129, 1.517 | 1.086, 3.144, 1.519 |
-| model | ss | bw_min_mhz, bw_max_mhz | 1.39, 2.93 | 1.369, 2.936 |
-| model | ff | bw_min_mhz, bw_max_mhz, peaking_db | 1.08, 2.81, 1.74 | 1.067, 2.780, 1.758 |
-| drift | tt | slips, peak_phase_ui, lol_events, band_steps | 0, 0.125, 0, 1 | 0, 0.123, 0, 1 |
-| drift | ss | slips, peak_phase_ui, lol_events, band_steps | 0, 0.001, 0, 0 | 0, 0.001, 0, 0 |
-| drift | ff | slips, lol_events | 0, 0 | 0, 0 (peak 0.099 UI after 7 band steps) |
-
-After that cut, the two step runs of the regulator took about 80 s of bench drift at tt, the three
-probes about 60 s and each band about 3 s a level, by the times of the run's files. Bench model at
-tt and ff stayed over its share of the CI budget because its 13 ratios reach 20 to 33 bands, each of
-which drift tracking may visit at the other temperature.
+Against the sweeps that the model bench planned for itself before, which settled each band as the
+quick sweep does and timed it on the taps, the osc bench's sweeps time each band on the ring's
+eight phases over 1.17 periods. At tt bench model then reads bw_min_mhz 1.615, bw_max_mhz 2.630
+and peaking_db 1.196 against 1.567, 2.619 and 1.216 (`signoff sim signoff/dravik.toml osc model
+drift --corner tt`, schematic blocks, model figures). A gain count moves by one edge for 0.1 % in
+a level's frequency, which is about the spread of the sweeps themselves, so the cases move by a
+few percent with any change in what a sweep holds.
 
 ### Run lengths
 
-A later cut shortened the runs that every bench of the characterisation makes, and bench model
-left out the levels that tracking does not read in the bands it passes (above). Tracking on the
-deciding level alone gives the same case tables as before on the three committed sets, whole and
-restricted to the entries the bench now measures, and unit tests repeat the restricted check. We
-checked each shorter run against a tighter one at tt.
+- The probes are the osc bench's planning probes, band 0 for 30 ns and band 63 for 15 ns under its
+  quick options. Band 0 keeps the 50 ps ceiling. Under 100 ps it took a fifth fewer iterations,
+  but its frequency moved by 0.6 %, and the sweeps planned from it read bands up to 0.3 % apart.
+- The regulator's step runs under the quick options. The model's figures move by 0.6 % for 20 %
+  in the pole. A shorter lead or span moves the fitted pole by up to 30 %, since VCTRL and VREG
+  settle for about 20 ns after the kick. The step and the dropout keep the osc bench's 50 ps
+  ceiling. Under 100 ps the pole moved by 6 % at tt and -40 °C.
+- The detector's run ends at 24 ns, 2 ns after the second pair of edges. Its 20 ps ceiling stays,
+  since 50 ps widens the pulses by 9 to 12 ps at tt and -40 °C.
+- The pump deck sweeps VCTRL over the window's levels and the compliance levels together, one DC
+  sweep a setting and direction, so 8 of its 88 points are cold operating points. Under reltol
+  1e-6 the currents above 10 nA agree with separate operating points within 1.2e-7 of their value
+  at tt, both temperatures, and the eight near 0.2 nA at the rails within 1e-12 A, ngspice's
+  current tolerance. At the default tolerance a sweep's later points were up to 7e-5 off.
+- The preset step runs under a 100 ns ceiling, since VCTRL settles within a few microseconds of
+  each move and then sits flat. Against a 20 ns ceiling the fitted source moved from 1.617 to
+  1.623 kΩ at -40 °C and from 2.151 to 2.154 kΩ at 125 °C (tt), within the fit's own error.
 
-- The start probes are the osc bench's planning probes, band 0 for 30 ns and band 63 for 15 ns
-  under its quick options. Their frequencies only plan the sweeps, and the ladder levels from
-  their first time point are the same to the last digit printed (tt, -40 °C). Band 0 keeps the
-  50 ps ceiling. Under 100 ps it took a fifth fewer iterations, but its frequency moved by 0.6 %,
-  and the sweeps planned from it read bands up to 0.3 % apart from before.
-- The band sweeps settle as the osc bench's quick sweep does, for 0.25 periods plus 0.5 for every
-  changed bit past the second, instead of 0.4 plus 1.0. Against a sweep that settles for 2 periods
-  plus 1 a bit, the 24 VPRE bands of bench model at -40 °C read within 0.21 % (0.10 % rms), and
-  within 0.15 % (0.07 % rms) with the longer settling. That sweep took 27 CPU s against 37 s.
-- The regulator's step runs under the quick options. In bench model at tt its pole moved from
-  44.9 to 44.0 MHz at -40 °C and from 36.6 to 36.4 MHz at 125 °C, and the step at 125 °C took 21
-  CPU s against 40 s. The model's figures move by 0.6 % for 20 % in the pole. A shorter lead or
-  span moves the fitted pole by up to 30 %, since VCTRL and VREG settle for about 20 ns after the
-  kick.
-- The detector's run ends at 24 ns, 2 ns after the second pair of edges, with the same widths.
-  Its 20 ps ceiling stays, since 50 ps widens the pulses by 9 to 12 ps at tt and -40 °C.
-- The pump deck sweeps VCTRL over the window's levels and the compliance levels together, one
-  DC sweep a setting and direction, so 8 of its 88 points are cold operating points where every
-  point was one before. Under reltol 1e-6 the currents above 10 nA agree with the separate
-  points within 1.2e-7 of their value at tt, both temperatures, and the eight near 0.2 nA at the
-  rails within 1e-12 A, ngspice's current tolerance. At the default tolerance a sweep's later
-  points were up to 7e-5 off. The deck took about 10 CPU s at -40 °C and 4 s at 125 °C, against
-  41 s and 11 s for the two decks it replaces.
-- The preset step runs under a 100 ns ceiling in place of 20 ns. VCTRL settles within a few
-  microseconds of each move and then sits flat, where the ceiling alone sets the steps. The
-  fitted source moved from 1.617 to 1.623 kΩ at -40 °C and from 2.151 to 2.154 kΩ at 125 °C (tt),
-  and the run took 2.5 CPU s against 7.7 s. The fit's rms error changes by under 0.01 % across 1 %
-  of the source, and fitting each move alone gives sources 1.7 % apart at -40 °C.
-- The regulator's step and the dropout keep the osc bench's 50 ps ceiling. Under 100 ps the pole
-  moved by 6 % at tt and -40 °C, and the dropout run took more Newton iterations.
-
-The figures on the ceilings of band 0's probe, the detector, the preset, the regulator and the
-dropout and on the pump deck come from the decks of bench model's run at tt on commit 19e47c7 (`signoff sim signoff/dravik.toml model --corner tt`,
-schematic blocks), run again by hand with only the one change, and the sweeps behind the probe's
-figure from a whole run of the bench. With the pump, preset and shared ring-run changes (commit
-16c90f6) bench model at tt gives the same case table and figures as before, and every printed
-block parameter the same to its last digit (doc/bench_cpu.md).
-
-We also tried sweeping a sparse set of bands in an order that changes fewer bits from band to band.
-The bit count then fell, but the jumps of 16 bands in that order (31 to 47, for one) left those bands
-1.4 % slow with the short settling and 0.8 % slow with the long one, so the bands stay in rising
-order.
-
-The whole of bench model at tt was also run with the sweeps settling for 2 periods plus 1 a bit,
-as a reference, and evaluated with the regulator values of each run it is compared with. Against
-it the bandwidths of the 78 cases differ by 1.47 % rms (5.2 % at most) before the cut and by
-1.18 % rms (3.7 % at most) after it, and the gain counts by 1.4 and 1.5 edges rms. bw_min_mhz,
-bw_max_mhz and peaking_db read 1.584, 2.605 and 1.210 in the reference. A gain count moves by one
-edge for 0.1 % in a level's frequency, which is about the spread of the sweeps themselves, so the
-cases move by a few percent with any change in what a sweep holds. Leaving out the three VLO
-entries at 125 °C alone moved the cases at tt by 0.23 % rms (0.9 % at most).
-
-The CPU time of each bench a corner, both temperatures together, from `signoff sim
-signoff/dravik.toml BENCH --corner CORNER` on the schematic blocks (model figures). The load on
-the machine moved a run's CPU time by up to a quarter while these ran, so where both are given
-the runs before and after went side by side (drift at ff started 2.5 minutes apart). The CI
-column is the clean-clone run of 1689916. The tt pair of bench model ran before the tracking
-change, whose own run at tt took 357 s under a heavier load. The pump_diode_half fault, applied to
-a copy of the tree, gave 4.771 MHz in bench model at ss (row bandwidth_high missed, as it must be)
-in 188 s.
-
-| Bench | Corner | CPU s in CI | CPU s before | CPU s after | Entries measured after, VLO/VPRE/VHI at -40 and 125 °C |
-|---|---|---|---|---|---|
-| model | tt | 476 | 414 | 292 | 21/24/21, 18/25/21 |
-| model | ss | 314 | | 206 | 11/13/10, 10/15/11 |
-| model | ff | 641 | 566 | 396 | 33/34/30, 24/38/33 |
-| drift | tt | 329 | 297 | 211 | 6/7/6, 2/11/6 |
-| drift | ss | 283 | | 225 | 6/7/6, 2/7/3 |
-| drift | ff | 444 | 477 | 364 | 14/14/14, 10/19/15 |
-
-| Bench | Corner | Figure | Before | After |
-|---|---|---|---|---|
-| model | tt | bw_min_mhz, bw_max_mhz, peaking_db | 1.558, 2.611, 1.221 | 1.582, 2.616, 1.211 |
-| model | ss | bw_min_mhz, bw_max_mhz, peaking_db | 1.656, 2.916, 1.48 | 1.665, 2.919, 1.479 |
-| model | ff | bw_min_mhz, bw_max_mhz, peaking_db | 1.516, 2.396, 1.400 | 1.558, 2.432, 1.377 |
-| drift | tt | slips, peak_phase_ui, lol_events, band_steps | 0, 0.145, 0, 1 | 0, 0.144, 0, 1 |
-| drift | ss | slips, peak_phase_ui, lol_events, band_steps | 0, 0.001, 0, 0 | 0, 0.001, 0, 0 |
-| drift | ff | slips, peak_phase_ui, lol_events, band_steps | 0, 0.107, 0, 7 | 0, 0.103, 0, 7 |
-
-The ss figures before are those of the CI run. At ff the cases after four to seven band steps move
-most, by up to 18 % in bandwidth and seven edges in the held count, because the band-step
-estimate scales the bracket slope by eight for every band passed. What remains of bench model at
-tt is about 190 s in the six sweeps, 32 s in the three probes and 70 s in the regulator, pump,
-filter and detector runs and the model itself. Each sweep still begins with the osc bench's 10 ns
-run-in, about a tenth of its length.
+The figures on the ceilings and the pump deck come from the decks of bench model's run at tt on
+commit 19e47c7 (`signoff sim signoff/dravik.toml model --corner tt`, schematic blocks), run again
+by hand with only the one change.
 
 ## Cases
 

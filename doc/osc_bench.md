@@ -6,7 +6,9 @@ Bench `osc` (`scripts/osc.py`) holds the bias, the regulator and the ring with t
 loads: the selector, the counter in the spacing run, the output buffer with its spine, and the
 core's wire loads on every core net in the circuit (the taps, PCLK, CKSEL, TC, VREG, VCTRL, the
 ladder and the bias lines). It runs once at -40 °C and once at 125 °C at each corner. Every run
-logs its own CPU time and Newton iterations.
+logs its own CPU time and Newton iterations. Benches model and drift take their band tables from
+the same probes and sweeps (`osc.tuning`), so in a sign-off each of those runs is made once for
+the three benches.
 
 | Run | What it gives | Simulated |
 |---|---|---|
