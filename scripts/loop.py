@@ -103,12 +103,15 @@ class Corner:
 def step_source(name, start_high, when, vdd):
     """One step at WHEN through a kit inverter, which turns the source over."""
     before, after = (0, vdd) if start_high else (vdd, 0)
-    return [f"v{name} {name}_src 0 pwl(0 {before} {when:.6g} {before} {when + EDGE:.6g} {after})",
+    return [f"v{name} {name}_src 0 pwl(0 {before} {when:.12g} {before} {when + EDGE:.12g} {after})",
             f"xdrv_{name} {name} {name}_src vdd_drv 0 sg13g2_inv_1"]
 
 
 def reference_source(first_rise, stop, vdd):
-    """REF from a PWL source with 100 ps edges through a kit inverter, first rising at FIRST_RISE."""
+    """REF from a PWL source with 100 ps edges through a kit inverter, first rising at FIRST_RISE.
+
+    Times carry twelve digits, since six would round the edges past 1 us to 10 ps.
+    """
     points = [(0.0, vdd)]
     rise = first_rise
     while rise < stop:
@@ -117,7 +120,7 @@ def reference_source(first_rise, stop, vdd):
             if when > points[-1][0]:
                 points.append((when, level))
         rise += T_REF
-    body = " ".join(f"{when:.6g} {level:g}" for when, level in points)
+    body = " ".join(f"{when:.12g} {level:g}" for when, level in points)
     return [f"vref ref_src 0 pwl({body})", "xdrv_ref ref ref_src vdd_drv 0 sg13g2_inv_1"]
 
 
@@ -150,7 +153,7 @@ def comparator_clock(first_ref, first_rise, stop, vdd):
             points += [(change - EDGE / 2, before), (change + EDGE / 2, after)]
             change += CLOCK_HALF * T_REF
             high = not high
-    body = " ".join(f"{when:.6g} {level:g}" for when, level in points)
+    body = " ".join(f"{when:.12g} {level:g}" for when, level in points)
     source = f"pwl({body})" if len(points) > 1 else f"{vdd}"
     return [
         f"vwclk wclk_src 0 {source}",
@@ -256,6 +259,11 @@ def analyse(ref_edges, div_edges, out_edges, first_ref):
 
 
 # RUNS
+def first_div_halt(vdd):
+    """A 'stop when' line for the first time point after the held span where DIV is high."""
+    return f"stop when time > {ANCHOR_AFTER:.6g} when v(div) > {vdd / 2:g}"
+
+
 def probe_edges(corner, setting, cycles=PROBE_CYCLES, options="", first=False):
     """DIV edges after the held span, from a probe of CYCLES reference cycles past the reset with
     the loop held open and the run's simulator OPTIONS.
@@ -264,7 +272,7 @@ def probe_edges(corner, setting, cycles=PROBE_CYCLES, options="", first=False):
     half VDD. That is the first rising edge, unless DIV was already high when the held span ended.
     """
     probe_stop = RESET_RELEASE + cycles * T_REF
-    halt = f"stop when time > {ANCHOR_AFTER:.6g} when v(div) > {corner.vdd / 2:g}" if first else ""
+    halt = first_div_halt(corner.vdd) if first else ""
     deck = loop_deck(corner, setting, None, probe_stop + 1e-9, probe_stop, options, halt)
     spice.run(deck, corner.folder / "probe", "probe", timeout=4 * 3600)
     data = spice.read_wrdata(corner.folder / "probe" / "loop.dat", SAVED)

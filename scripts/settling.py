@@ -93,8 +93,9 @@ def instance_line(ports):
 
 
 # DECK
-def settling_deck(corner, setting, fit, first_ref, hold_release, stop):
-    """Settling deck; FIRST_REF None holds REF and the loop open, as the probe needs."""
+def settling_deck(corner, setting, fit, first_ref, hold_release, stop, halt=""):
+    """Settling deck; FIRST_REF None holds REF and the loop open, as the probe needs, and HALT is
+    a 'stop when' line that ends the run early."""
     core, ports = settling_core(CORE.read_text(), fit.params())
     lines = [
         *loop.loop_sources(corner, setting, first_ref, hold_release, stop, WCLK_RISE),
@@ -104,7 +105,7 @@ def settling_deck(corner, setting, fit, first_ref, hold_release, stop):
         *fit.models(setting.n, setting.m),
         f".ic v(xcore.vctrl)={fit.vctrl_lock:.5f} v({loop.FILTER_NODE})={fit.vctrl_lock:.5f}",
         "",
-        *loop.transient_lines(MAX_STEP, stop, SAVED, "settling.dat"),
+        *loop.transient_lines(MAX_STEP, stop, SAVED, "settling.dat", halt),
     ]
     title = (f"settling run at band {setting.band}, N {setting.n} m {setting.m}, "
              f"transistor bias, detector, pump, filter and regulator, fitted ring and divider")
@@ -113,16 +114,21 @@ def settling_deck(corner, setting, fit, first_ref, hold_release, stop):
 
 
 def probe(corner, setting, fit):
-    """First DIV edge after the held span, with REF held and the loop open."""
+    """First DIV edge after the held span, with REF held and the loop open.
+
+    The probe stops at the first time point after the held span where DIV is high, which is
+    that edge unless DIV was already high there. Then the probe runs its whole length.
+    """
     stop = loop.RESET_RELEASE + loop.PROBE_CYCLES * loop.T_REF
     folder = corner.folder / "settling_probe"
-    spice.run(settling_deck(corner, setting, fit, None, stop + 1e-9, stop), folder, "probe")
-    data = spice.read_wrdata(folder / "settling.dat", SAVED)
-    div = measure.rising_edges(data["time"], data["v(div)"], corner.vdd / 2)
-    div = div[div > loop.ANCHOR_AFTER]
-    if len(div) < 1:
-        raise SettlingError("the settling probe gave no divider edge")
-    return div[0]
+    for halt in (loop.first_div_halt(corner.vdd), ""):
+        spice.run(settling_deck(corner, setting, fit, None, stop + 1e-9, stop, halt), folder, "probe")
+        data = spice.read_wrdata(folder / "settling.dat", SAVED)
+        div = measure.rising_edges(data["time"], data["v(div)"], corner.vdd / 2)
+        div = div[div > loop.ANCHOR_AFTER]
+        if len(div):
+            return div[0]
+    raise SettlingError("the settling probe gave no divider edge")
 
 
 # RUN AND ANALYSIS

@@ -21,6 +21,10 @@ ANCHOR_CYCLES = 1.5
 # at once, which finds the same point in a third of the iterations. The probe runs with the same
 # options, so that its DIV edge is the run's.
 OPTIONS = "reltol=3e-3 gminsteps=0"
+# The run ends 0.3 of a reference period past its last REF edge, which holds a DIV edge lagging
+# that edge by up to 0.3 UI and leaves the edge inside the span where the comparator clock is
+# judged (a quarter period before the end).
+TAIL = 0.3
 
 
 def analyse(t, data, vdd, first_ref, n, m):
@@ -65,7 +69,7 @@ def run(corner, setting, step_ui=loop.STEP_UI):
     started = time.time()
     first_div = anchor(corner, setting)
     first_ref = first_div + step_ui * loop.T_REF
-    stop = first_ref + (CYCLES + 0.5) * loop.T_REF
+    stop = first_ref + (CYCLES + TAIL) * loop.T_REF
     deck = loop.loop_deck(corner, setting, first_ref, first_div - loop.HOLD_SPAN, stop, OPTIONS,
                           wclk_rise=WCLK_RISE)
     folder = corner.folder / "transistor"

@@ -99,6 +99,14 @@ def test_reference_edges_fall_where_asked():
     assert np.allclose(falls, [7e-9, 27e-9, 47e-9], atol=1e-15)
 
 
+def test_reference_edges_keep_their_period_past_a_microsecond():
+    lines = loop.reference_source(22.2147e-9, 3e-6, 1.2)
+    values = [float(x) for x in lines[0].split("pwl(")[1].rstrip(")").split()]
+    falls = measure_falls(np.array(values[0::2]), np.array(values[1::2]))
+    assert np.allclose(falls, 22.2147e-9 + 20e-9 * np.arange(len(falls)), rtol=0, atol=1e-15)
+    assert len(falls) == 149
+
+
 def measure_falls(times, levels):
     import measure
     return measure.falling_edges(times, levels, 0.6)

@@ -68,3 +68,42 @@ def test_a_settled_run_reads_its_window_and_correction():
     assert len(result["wclk_rise_delays"]) == 3 and len(result["wclk_fall_delays"]) == 3
     assert result["wclk_rise_delays"] == pytest.approx(2e-10, abs=1e-12)
     assert result["decisions"][2].tolist() == [True, False, False]
+
+
+# PROBE
+def probe_runs(monkeypatch, divider_rises):
+    """The probe with each run's DIV rising at the times given, one list a run, and the halts it asked for."""
+    import numpy as np
+    from types import SimpleNamespace
+
+    halts, waves = [], []
+    t = np.arange(0, 70e-9, 5e-12)
+    for rises in divider_rises:
+        level = np.zeros_like(t)
+        for rise in rises:
+            level[(t >= rise) & (t < rise + 3.5e-9)] = 1.2
+        waves.append({"time": t, "v(div)": level})
+
+    monkeypatch.setattr(settling, "settling_deck", lambda *args: args[-1])
+    monkeypatch.setattr(settling.spice, "run", lambda deck, folder, name: halts.append(deck))
+    monkeypatch.setattr(settling.spice, "read_wrdata", lambda path, names: waves[len(halts) - 1])
+    corner = SimpleNamespace(folder=Path("unused"), vdd=1.2)
+    return halts, lambda: settling.probe(corner, None, None)
+
+
+def test_the_probe_stops_at_the_first_divider_edge(monkeypatch):
+    halts, probe = probe_runs(monkeypatch, [[5e-9, 21.3e-9]])
+    assert probe() == pytest.approx(21.3e-9, abs=1e-11)
+    assert len(halts) == 1 and "stop when" in halts[0]
+
+
+def test_a_divider_high_past_the_held_span_gets_the_whole_probe(monkeypatch):
+    halts, probe = probe_runs(monkeypatch, [[12e-9], [12e-9, 32e-9, 52e-9]])
+    assert probe() == pytest.approx(32e-9, abs=1e-11)
+    assert len(halts) == 2 and "stop when" in halts[0] and halts[1] == ""
+
+
+def test_a_probe_without_a_divider_edge_fails(monkeypatch):
+    _, probe = probe_runs(monkeypatch, [[], []])
+    with pytest.raises(settling.SettlingError):
+        probe()

@@ -90,6 +90,28 @@ def test_a_run_short_of_ten_cycles_fails():
         transistor_run.analyse(t[keep], cut, VDD, first_ref, 11, 1)
 
 
+def tail_cut(t, data, first_ref):
+    keep = t <= first_ref + (transistor_run.CYCLES + transistor_run.TAIL) * T_REF
+    return t[keep], {name: values[keep] for name, values in data.items()}
+
+
+def test_a_run_that_ends_its_tail_past_the_last_ref_edge_reads_right():
+    t, data, first_ref = run_data()
+    result = transistor_run.analyse(*tail_cut(t, data, first_ref), VDD, first_ref, 11, 1)
+    assert len(result["times"]) == transistor_run.CYCLES + 1
+    assert len(result["counts"]) == transistor_run.CYCLES
+    assert result["pattern_error"] == ""
+    assert result["power_mw"] == pytest.approx(3.6, rel=1e-6)
+
+
+def test_a_clock_fall_at_the_last_ref_edge_is_judged_in_the_tail():
+    t, data, first_ref = run_data()
+    data["v(wclk)"] = square([0.15e-9 + first_ref + transistor_run.WCLK_RISE * T_REF],
+                             7 * T_REF, t)
+    with pytest.raises(transistor_run.lock_figures.LockError):
+        transistor_run.analyse(*tail_cut(t, data, first_ref), VDD, first_ref, 11, 1)
+
+
 # ANCHOR
 def probes(monkeypatch, edges_by_cycles):
     asked = []

@@ -26,7 +26,8 @@ that pair. It runs band 32, the search's first step, and then the band where the
 as straight in the band between the two known bands nearest 562.5 MHz, meets the target. It
 goes on until two neighbouring bands bracket 562.5 MHz, which took three runs at each corner
 (bands 32, 42 and 43 at tt) where the search took six. Should a band run slower than one below
-it, the bench runs the search itself.
+it, the bench runs the search itself. The ladder's probe runs band 0 for 20 ns. Its frequency only
+sets how long the run of band 32 lasts, and 20 ns hold four or more of band 0's rises.
 
 Each run reads the band's frequency from rises 4 to 12 of P0 after the kick. It lasts two periods
 past the twelfth rise at the frequency of the fastest lower band already known at VPRE, since no
@@ -66,11 +67,14 @@ deck with XSPICE devices, and the run keeps it there and the default reltol, sin
 charge in each cycle needs them (see CPU time below).
 
 The run's length comes from the sampled model (`scripts/model_step.py`), built from block runs at
-the corner's own temperature: the pump at every setting at VLO, VPRE and VHI, the filter, the
-detector's reset pulse, the regulator's gain and pole into the ring at the chosen band, and the
-band's curve from the fit. The run lasts until the model's response to the 0.1 UI step stays
-within 1 % of the step, and 32 cycles more. A probe with the loop held open finds the first DIV
-edge, and REF starts 0.1 UI after it.
+the corner's own temperature: the pump at every setting at VLO, VPRE and VHI and at the two rails,
+the filter, the detector's reset pulse, the regulator's gain and pole into the ring at the chosen
+band, and the band's curve from the fit. The step keeps VCTRL inside VLO to VHI, where the model's
+pump curve runs between the window levels alone, so the compliance levels between the window and
+the rails would not change the response. The run lasts until the model's response to the 0.1 UI
+step stays within 1 % of the step, and 32 cycles more. A probe with the loop held open finds the
+first DIV edge, and REF starts 0.1 UI after it. The probe stops at that edge, or runs three
+reference cycles when DIV was already high as the held span ended.
 
 The last 32 reference cycles give lock_ppm, the output frequency error against 562.5 MHz (N + m/4
 times the DIV frequency), the spread of the phase error and its drift between the window's two
@@ -94,7 +98,9 @@ A probe with the loop held open finds the first DIV edge after the held span, an
 REF 0.1 UI after it. The probe stops at that edge (a `stop when` condition on DIV after the
 held span), or at 1.5 reference cycles past the reset. When DIV was already high as the held
 span ended, or the probe saw no edge, a probe of three reference cycles runs instead. The run lasts ten
-reference cycles. Probe and run both use reltol 3e-3 and find their operating point by
+reference cycles and 0.3 of a period more, which holds a DIV edge up to 0.3 UI behind the last REF
+edge and keeps that edge in the span where the comparator clock is judged. Probe and run both use
+reltol 3e-3 and find their operating point by
 source stepping at once (see CPU time below). The output cycles at the end of the spine
 between DIV edges must follow N + m/4: each period N or N + 1 cycles, and every four in a row
 4N + m (three periods of 11 and one of 12 for 11.25). The correction is VCTRL's move from half a
@@ -315,33 +321,77 @@ the same deck as before.
 ### Transistor run
 
 Its step sits at its ceiling, a 562.5 MHz period over 50, which the fit's runs share so that the
-ring runs at its fitted frequency. At tt that is 6,643 accepted points in 228 ns with about 4.7
+ring runs at its fitted frequency. At tt that is 6,520 accepted points in 224 ns with about 4.7
 iterations each, and the tolerances only move the iterations. Over the first 60 ns, reltol 5e-3
-or 1e-2 took 3 % or 5 % of them out, and vntol 1e-5, abstol 1e-10 or chgtol 1e-13 under 3 %. The
-run stays as it was. Its ten reference cycles are the specification's. Power over any four DIV
-periods of the run at tt, one whole N + m/4 pattern, lies within 0.4 % of the eight-cycle figure
-(4.046 to 4.076 mW against 4.060 mW), and the count check needs four periods, so a shorter run
-would serve both figures if that number changed.
+or 1e-2 took 3 % or 5 % of them out, and vntol 1e-5, abstol 1e-10 or chgtol 1e-13 under 3 %. Its
+options stay. Its ten reference cycles are the specification's, and it ends 0.3 of a period after
+the last of them. Power over any four DIV periods of the run at tt, one whole N + m/4 pattern,
+lies within 0.4 % of the eight-cycle figure (4.046 to 4.076 mW against 4.060 mW), and the count
+check needs four periods, so a shorter run would serve both figures if that number changed.
 
 ### Where the time goes
 
-CPU seconds of one run move with the machine's load by more than this cut, so the runs above are
-compared by their Newton iterations. The bench runs of the Results table, made one corner at a
-time while the load grew, took (ngspice's analysis time for the runs):
+The bench alone at tt (`signoff sim signoff/dravik.toml loop --corner tt -j 2`, schematic, with
+other simulations running on the machine) took 786 CPU seconds on the code of commit 19e47c7 and
+674 s with the cuts below. The same transistor probe deck took 25.5 s in the first of these runs
+and 15.9 s in the second, so CPU seconds move by a third with the machine's load, and the runs
+are compared by their Newton iterations and points.
 
-| Part | tt before | tt | ss | ff |
+| Run | Before | Now | Cut |
+|---|---|---|---|
+| Ladder probe | 4,475 iterations | 2,981 | 20 ns of band 0 in place of 30 ns |
+| Band search, three runs of the osc circuit, with the ladder probe | 63 s | 79 s | none |
+| Ring fit, three runs and the AC run | 88 s | 78 s | none |
+| Pump deck of the model step | 88 operating points, 30.4 s | 40 points, 13.3 s | the rails in place of eight compliance levels |
+| Settling probe | 1,643 iterations, 247 points | 1,036, 90 | stops at the first DIV edge |
+| Settling run | 103,596 iterations, 20,760 points | 103,536, 20,760 | none |
+| Transistor probe | 2,925 iterations, 475 points | 2,925, 475 | none |
+| Transistor run | 31,733 iterations, 6,643 points | 31,123, 6,520 | ends 0.3 of a period past its last REF edge |
+
+The pump figures are from the bench's deck run by hand, the old and the new one after the other.
+The first 24 operating points, at VLO, VPRE and VHI, are the same in both decks and give the same
+currents to eleven digits. Against the run before, the cuts take about 30 CPU seconds of work
+out of the bench at tt, about 4 %. At ss the bench alone took 679 CPU seconds with the cuts. The
+row figures before and after them (schematic; tt from the two bench runs above, ss before from
+the clean-clone CI run of commit b5d6d73, whose circuits and scripts are those of 19e47c7) are:
+
+| Figure | Run | tt before, now | ss before, now |
+|---|---|---|---|
+| lock_ppm | settling | 17.19, 16.98 | 21.5, 21.97 |
+| model_error_pct | settling and model | 2.434, 2.426 % | 3.69, 3.70 % |
+| power_mw | transistor | 4.0952, 4.0966 | 3.466, 3.4656 |
+| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11, the same | 11 12 11 11 11 12 11 11 11 12, the same |
+| Correction, VCTRL move in two cycles | transistor | right, -3.054 mV, the same | not in the record; right, -2.66 mV |
+| Slips, wrong comparator decisions | both | 0, 0 | 0, 0 |
+
+The REF source's edge times now carry twelve digits, where six rounded every edge past 1 µs by
+4.7 ps at tt, and that step of the reference moved lock_ppm by 0.2 ppm, within the 1.3 ppm that
+the bench's options lie from a run at reltol 1e-4 (below). power_mw moved by 0.03 %, against the
+0.5 % between the run's reltol and 1e-4. The settling run and the transistor run with its probe
+are about three quarters of the bench and have no points to give at the accuracy that their
+figures need.
+
+The settling run takes about 141 accepted and 42 rejected points in each reference cycle: about
+70 in the 1.5 ns after the REF rise, where the detector's pulses, the pump and the logic's
+flip-flops switch, about 22 at the DIV fall and 24 at the REF fall, where the detector's and the
+flip-flops' clock stages switch, and one a nanosecond in between. At the edges the truncation
+test at trtol 1 holds the step at 15 to 25 ps, and a breakpoint of the REF source or the DIV
+bridge cuts it to a few picoseconds for three or four points. A limit of 40 Newton iterations a
+point (itl4) leaves every count unchanged over the first 35 cycles, so the rejected points are
+truncation rejections. Whole runs of the bench's settling deck at tt (hand runs, schematic) give:
+
+| Settling run at tt | Newton iterations | lock_ppm | model_error_pct | DIV against reltol 1e-4 |
 |---|---|---|---|---|
-| Ladder probe and band search | 101 s | 82 s | 73 s | 122 s |
-| Ring fit | 104 s | 88 s | 84 s | 128 s |
-| Settling probe and run | 188 s | 232 s | 222 s | 203 s |
-| Transistor probe and run | 192 s | 216 s | 223 s | 243 s |
-| Whole bench, with the block runs of the model step | 630 s | 677 s | 664 s | 764 s |
+| reltol 1e-4 | 204,161 | 18.50 | 2.32 % | |
+| the bench's options | 103,596 | 17.19 | 2.43 % | within 6.5 ps |
+| 2 ns ceiling | 102,725 | 17.02 | 2.45 % | within 10.4 ps |
+| `set xtrtol=2` | 84,295 | 14.67 | 2.54 % | within 18.6 ps |
+| `set xtrtol=3` | 74,437 | 5.53 | 2.51 % | within 17.6 ps |
 
-In the clean-clone run of commit 1689916 the bench took 755, 736 and 810 s at tt, ss and ff,
-and the target of 500 s a corner is not met. The settling run and the transistor run with its
-probe take about two thirds of the bench, and neither has a tolerance or a length to give (see
-above). The ladder probe, the band search, the ring fit's runs and the block runs use the osc
-bench's circuit and the characterisation's decks, so cuts there reach this bench too.
+The model_error_pct of the hand runs takes the bench's model response, scaled to each run's own
+step. A looser truncation test takes up to 28 % of the iterations out, but moves lock_ppm three
+to ten times as far from the tight run as the bench's options do, and the ceiling is not what
+sets the count. The run keeps its options.
 
 ## Limits
 
