@@ -23,9 +23,6 @@ AC_HZ = 10e6
 # The locked VREG may lie a quarter of the measured span outside it before the fit is refused
 REACH = 0.25
 TABLE_POINTS = 21
-# The ladder probe's frequency of band 0 only plans how long the band search's first run lasts,
-# so the probe runs 20 ns, which hold four or more of band 0's rises at every corner.
-LADDER_NS = 20
 
 
 class FitError(ValueError):
@@ -238,7 +235,7 @@ def printed(log, name):
 def ladder(corner):
     """VLO, VPRE and VHI, and the slowest band's frequency at VPRE, from the osc bench's probe."""
     levels, slowest = osc.probe(corner.vdd, corner.folder / "ring_fit", corner.header,
-                                corner.cells, osc.START_BANDS[0], span=LADDER_NS)
+                                corner.cells, osc.START_BANDS[0])
     if not 0 < levels[0] < levels[1] < levels[2] < corner.vdd:
         raise FitError(f"bias ladder out of order: {levels}")
     return levels, slowest

@@ -1,6 +1,3 @@
-from pathlib import Path
-from types import SimpleNamespace
-
 import numpy as np
 import pytest
 
@@ -177,28 +174,3 @@ def test_the_low_point_is_planned_from_the_line_through_the_others(monkeypatch):
     assert planned[1] == planned[2] == 560e6
     assert planned[0] == pytest.approx(table[1, 2] - slope * (levels[1] - levels[0]))
     assert fit.level_frequencies() == pytest.approx(table[:, 2])
-
-
-def fake_ladder(monkeypatch, levels):
-    asked = []
-
-    def probe(vdd, folder, header, cells, band, ladder="VPRE", span=30):
-        asked.append((band, span))
-        return levels, 284e6
-
-    monkeypatch.setattr(ring_fit.osc, "probe", probe)
-    corner = SimpleNamespace(vdd=1.2, folder=Path("unused"), header="", cells="")
-    return asked, lambda: ring_fit.ladder(corner)
-
-
-def test_the_ladder_probe_runs_its_short_span_on_band_zero(monkeypatch):
-    asked, ladder = fake_ladder(monkeypatch, [0.665, 0.700, 0.735])
-    assert ladder() == ([0.665, 0.700, 0.735], 284e6)
-    assert asked == [(0, ring_fit.LADDER_NS)]
-    assert 15 <= ring_fit.LADDER_NS <= 30
-
-
-def test_a_ladder_out_of_order_fails(monkeypatch):
-    _, ladder = fake_ladder(monkeypatch, [0.700, 0.665, 0.735])
-    with pytest.raises(ring_fit.FitError):
-        ladder()

@@ -21,7 +21,7 @@ fit and its two runs in parallel on top.
 | Bench | tt | ss | ff | What it reports |
 |---|---|---|---|---|
 | osc | 1129 | 1181 | 1133 | ngspice, both temperatures |
-| loop | 674 | 1344 | 1477 | ngspice and the script; tt from the bench alone with the cuts of the loop bench note, 786 s before them |
+| loop | 741 | 1344 | 1477 | ngspice and the script; tt from the bench alone with the cuts of the loop bench note (674 s in a run with a shorter ladder probe), 786 s before them |
 | model | 623 | 507 | 779 | ngspice and the script |
 | drift | 545 | 540 | 741 | ngspice, the script and cocotb |
 | bank | 48 | 68 | 58 | ngspice, both temperatures |

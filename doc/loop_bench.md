@@ -26,8 +26,7 @@ that pair. It runs band 32, the search's first step, and then the band where the
 as straight in the band between the two known bands nearest 562.5 MHz, meets the target. It
 goes on until two neighbouring bands bracket 562.5 MHz, which took three runs at each corner
 (bands 32, 42 and 43 at tt) where the search took six. Should a band run slower than one below
-it, the bench runs the search itself. The ladder's probe runs band 0 for 20 ns. Its frequency only
-sets how long the run of band 32 lasts, and 20 ns hold four or more of band 0's rises.
+it, the bench runs the search itself.
 
 Each run reads the band's frequency from rises 4 to 12 of P0 after the kick. It lasts two periods
 past the twelfth rise at the frequency of the fastest lower band already known at VPRE, since no
@@ -333,14 +332,16 @@ check needs four periods, so a shorter run would serve both figures if that numb
 
 The bench alone at tt (`signoff sim signoff/dravik.toml loop --corner tt -j 2`, schematic, with
 other simulations running on the machine) took 786 CPU seconds on the code of commit 19e47c7 and
-674 s with the cuts below. The same transistor probe deck took 25.5 s in the first of these runs
-and 15.9 s in the second, so CPU seconds move by a third with the machine's load, and the runs
-are compared by their Newton iterations and points.
+741 s with the cuts below. A run that also shortened the ladder probe from 30 to 20 ns took
+674 s. The same transistor probe deck took 25.5 s in the first run and 15.9 s in that one, so
+CPU seconds move by a third with the machine's load, and the runs are compared by their Newton
+iterations and points, which do not move from one run of a deck to the next. The columns give
+the first run and the run of 674 s. The ladder probe keeps its 30 ns, since 20 ns held only three
+of band 0's rises at ss.
 
 | Run | Before | Now | Cut |
 |---|---|---|---|
-| Ladder probe | 4,475 iterations | 2,981 | 20 ns of band 0 in place of 30 ns |
-| Band search, three runs of the osc circuit, with the ladder probe | 63 s | 79 s | none |
+| Ladder probe and band search, three runs of the osc circuit | 63 s | 79 s, with the 20 ns probe | none |
 | Ring fit, three runs and the AC run | 88 s | 78 s | none |
 | Pump deck of the model step | 88 operating points, 30.4 s | 40 points, 13.3 s | the rails in place of eight compliance levels |
 | Settling probe | 1,643 iterations, 247 points | 1,036, 90 | stops at the first DIV edge |
@@ -350,10 +351,11 @@ are compared by their Newton iterations and points.
 
 The pump figures are from the bench's deck run by hand, the old and the new one after the other.
 The first 24 operating points, at VLO, VPRE and VHI, are the same in both decks and give the same
-currents to eleven digits. Against the run before, the cuts take about 30 CPU seconds of work
-out of the bench at tt, about 4 %. At ss the bench alone took 679 CPU seconds with the cuts. The
-row figures before and after them (schematic; tt from the two bench runs above, ss before from
-the clean-clone CI run of commit b5d6d73, whose circuits and scripts are those of 19e47c7) are:
+currents to eleven digits. Counted by iterations, the cuts take about 25 CPU seconds of work
+out of the bench at tt, about 3 %. At ss the bench alone took 821 s with the cuts, and 679 s
+with the 20 ns probe as well. The row figures before and after them (schematic; tt from the bench runs above, ss
+before from the clean-clone CI run of commit b5d6d73, whose circuits and scripts are those of
+19e47c7; every run with the cuts gave the same figures) are:
 
 | Figure | Run | tt before, now | ss before, now |
 |---|---|---|---|
