@@ -20,11 +20,9 @@ def corner_blocks(corner, fit, levels):
     """Block parameters at the corner's own temperature, with the tuning curve of the chosen band only.
 
     The other bands and the reach are left unmeasured (NaN), because the step response never
-    leaves the band's window, and so is the preset, which it never uses. For the same reason the
-    pump's compliance is taken at the two rails alone: inside the window its curve runs between
-    the window levels, which the pump deck measures first, so the response is the same.
+    leaves the band's window, and so is the preset, which it never uses.
     """
-    compliance = rails(corner.vdd)
+    compliance = characterise.compliance_levels(corner.vdd)
     up, down = characterise.pump_table(corner, list(levels) + compliance, checked=3)
     resistance, c1, c2 = characterise.filter_values(corner)
     reset_up, reset_down = characterise.reset_pulse(corner, levels[1])
@@ -40,12 +38,6 @@ def corner_blocks(corner, fit, levels):
         reach_v=characterise.reach_levels(levels, corner.vdd, lost, gain),
         reach_hz=np.full((loop_model.BANDS, 2), np.nan))
     return loop_model.Blocks(corner.name, corner.vdd, {corner.temp: measured})
-
-
-def rails(vdd):
-    """The first and last of the compliance levels, 0 V and the supply."""
-    levels = characterise.compliance_levels(vdd)
-    return [levels[0], levels[-1]]
 
 
 def response(blocks, setting, temp, step_ui, cycles):

@@ -51,29 +51,3 @@ def test_a_response_of_the_wrong_sign_is_twice_the_step():
 def test_responses_of_unequal_length_fail():
     with pytest.raises(model_step.StepError):
         model_step.step_error_pct(decay(100), decay(90), 32)
-
-
-# PUMP AT THE RAILS
-def test_the_rails_are_the_first_and_last_compliance_levels():
-    assert model_step.rails(1.2) == pytest.approx([0.0, 1.2])
-    assert model_step.rails(1.14) == pytest.approx([0.0, 1.14])
-
-
-def test_the_step_response_needs_the_compliance_at_the_rails_alone():
-    import test_loop_model
-    from types import SimpleNamespace
-
-    full = test_loop_model.record()
-    ends = [0, -1]
-    railed = dict(full, compliance_v=[full["compliance_v"][i] for i in ends],
-                  compliance_up_a=[full["compliance_up_a"][i] for i in ends],
-                  compliance_dn_a=[full["compliance_dn_a"][i] for i in ends])
-    setting = SimpleNamespace(n=11, m=1, icp=1, band=44)
-    both = [test_loop_model.blocks(record) for record in (full, railed)]
-    first, second = [model_step.response(blocks, setting, -40.0, STEP, 200) for blocks in both]
-    assert np.array_equal(first, second)
-    assert abs(first[0]) > STEP / 2
-
-    # outside the window the two pump curves differ, so the response does not read them
-    down = [blocks.at(-40.0).pump(1, 0.3)[1] for blocks in both]
-    assert down[1] < 0.6 * down[0]

@@ -66,11 +66,9 @@ deck with XSPICE devices, and the run keeps it there and the default reltol, sin
 charge in each cycle needs them (see CPU time below).
 
 The run's length comes from the sampled model (`scripts/model_step.py`), built from block runs at
-the corner's own temperature: the pump at every setting at VLO, VPRE and VHI and at the two rails,
-the filter, the detector's reset pulse, the regulator's gain and pole into the ring at the chosen
-band, and the band's curve from the fit. The step keeps VCTRL inside VLO to VHI, where the model's
-pump curve runs between the window levels alone, so the compliance levels between the window and
-the rails would not change the response. The run lasts until the model's response to the 0.1 UI
+the corner's own temperature: the pump at every setting at VLO, VPRE and VHI and at the
+compliance levels, the filter, the detector's reset pulse, the regulator's gain and pole into the
+ring at the chosen band, and the band's curve from the fit. The run lasts until the model's response to the 0.1 UI
 step stays within 1 % of the step, and 32 cycles more. A probe with the loop held open finds the
 first DIV edge, and REF starts 0.1 UI after it. The probe stops at that edge, or runs three
 reference cycles when DIV was already high as the held span ended.
@@ -330,57 +328,15 @@ check needs four periods, so a shorter run would serve both figures if that numb
 
 ### Where the time goes
 
-The bench alone at tt (`signoff sim signoff/dravik.toml loop --corner tt -j 2`, schematic, with
-other simulations running on the machine) took 786 CPU seconds on the code of commit 19e47c7 and
-741 s with the cuts below. A run that also shortened the ladder probe from 30 to 20 ns took
-674 s. The same transistor probe deck took 25.5 s in the first run and 15.9 s in that one, so
-CPU seconds move by a third with the machine's load, and the runs are compared by their Newton
-iterations and points, which do not move from one run of a deck to the next. The columns give
-the first run and the run of 674 s. The ladder probe keeps its 30 ns, since 20 ns held only three
-of band 0's rises at ss.
-
-| Run | Before | Now | Cut |
-|---|---|---|---|
-| Ladder probe and band search, three runs of the osc circuit | 63 s | 79 s, with the 20 ns probe | none |
-| Ring fit, three runs and the AC run | 88 s | 78 s | none |
-| Pump deck of the model step | 88 operating points, 30.4 s | 40 points, 13.3 s | the rails in place of eight compliance levels |
-| Settling probe | 1,643 iterations, 247 points | 1,036, 90 | stops at the first DIV edge |
-| Settling run | 103,596 iterations, 20,760 points | 103,536, 20,760 | none |
-| Transistor probe | 2,925 iterations, 475 points | 2,925, 475 | none |
-| Transistor run | 31,733 iterations, 6,643 points | 31,123, 6,520 | ends 0.3 of a period past its last REF edge |
-
-The pump figures are from the bench's deck run by hand, the old and the new one after the other.
-The first 24 operating points, at VLO, VPRE and VHI, are the same in both decks and give the same
-currents to eleven digits. Counted by iterations, the cuts take about 25 CPU seconds of work
-out of the bench at tt, about 3 %. At ss the bench alone took 821 s with the cuts, and 679 s
-with the 20 ns probe as well. The row figures before and after them (schematic; tt from the bench runs above, ss
-before from the clean-clone CI run of commit b5d6d73, whose circuits and scripts are those of
-19e47c7; every run with the cuts gave the same figures) are:
-
-| Figure | Run | tt before, now | ss before, now |
-|---|---|---|---|
-| lock_ppm | settling | 17.19, 16.98 | 21.5, 21.97 |
-| model_error_pct | settling and model | 2.434, 2.426 % | 3.69, 3.70 % |
-| power_mw | transistor | 4.0952, 4.0966 | 3.466, 3.4656 |
-| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11, the same | 11 12 11 11 11 12 11 11 11 12, the same |
-| Correction, VCTRL move in two cycles | transistor | right, -3.054 mV, the same | not in the record; right, -2.66 mV |
-| Slips, wrong comparator decisions | both | 0, 0 | 0, 0 |
-
-The REF source's edge times now carry twelve digits, where six rounded every edge past 1 µs by
-4.7 ps at tt, and that step of the reference moved lock_ppm by 0.2 ppm, within the 1.3 ppm that
-the bench's options lie from a run at reltol 1e-4 (below). power_mw moved by 0.03 %, against the
-0.5 % between the run's reltol and 1e-4. The settling run and the transistor run with its probe
-are about three quarters of the bench and have no points to give at the accuracy that their
-figures need.
-
-The settling run takes about 141 accepted and 42 rejected points in each reference cycle: about
-70 in the 1.5 ns after the REF rise, where the detector's pulses, the pump and the logic's
-flip-flops switch, about 22 at the DIV fall and 24 at the REF fall, where the detector's and the
-flip-flops' clock stages switch, and one a nanosecond in between. At the edges the truncation
-test at trtol 1 holds the step at 15 to 25 ps, and a breakpoint of the REF source or the DIV
-bridge cuts it to a few picoseconds for three or four points. A limit of 40 Newton iterations a
-point (itl4) leaves every count unchanged over the first 35 cycles, so the rejected points are
-truncation rejections. Whole runs of the bench's settling deck at tt (hand runs, schematic) give:
+The settling run and the transistor run with its probe are about three quarters of the bench's
+CPU time. The settling run takes about 141 accepted and 42 rejected points in each reference
+cycle: about 70 in the 1.5 ns after the REF rise, where the detector's pulses, the pump and the
+logic's flip-flops switch, about 22 at the DIV fall and 24 at the REF fall, where the detector's
+and the flip-flops' clock stages switch, and one a nanosecond in between. At the edges the
+truncation test, which ngspice holds at trtol 1 in a deck with XSPICE devices, keeps the step at
+15 to 25 ps. A limit of 40 Newton iterations a point leaves every count unchanged over the first
+35 cycles, so the rejected points are truncation rejections. Whole runs of the bench's settling
+deck at tt (hand runs, schematic, commit 19e47c7) give:
 
 | Settling run at tt | Newton iterations | lock_ppm | model_error_pct | DIV against reltol 1e-4 |
 |---|---|---|---|---|
@@ -390,10 +346,16 @@ truncation rejections. Whole runs of the bench's settling deck at tt (hand runs,
 | `set xtrtol=2` | 84,295 | 14.67 | 2.54 % | within 18.6 ps |
 | `set xtrtol=3` | 74,437 | 5.53 | 2.51 % | within 17.6 ps |
 
-The model_error_pct of the hand runs takes the bench's model response, scaled to each run's own
-step. A looser truncation test takes up to 28 % of the iterations out, but moves lock_ppm three
-to ten times as far from the tight run as the bench's options do, and the ceiling is not what
-sets the count. The run keeps its options.
+A looser truncation test takes up to 28 % of the iterations out, but moves lock_ppm three to ten
+times as far from the tight run as the bench's options do, and the ceiling is not what sets the
+count, so the run keeps its options. The settling probe stops at the first DIV edge (1,036
+iterations against 1,643 for its full length), and the transistor run ends 0.3 of a period past
+its last REF edge, the least that keeps that edge in the span where the comparator clock is
+judged.
+
+The sources write their edge times with twelve digits. With six, every REF edge past 1 µs was
+rounded by up to 5 ps, a step of the reference that moved lock_ppm by 0.2 ppm at tt (17.19 to
+16.98 ppm; `signoff sim signoff/dravik.toml loop --corner tt`, schematic).
 
 ## Limits
 
