@@ -21,6 +21,7 @@ QUARTERS = (0.0, 0.25, 0.5, 0.75)
 # The top of the tuning range is where VREG meets the supply less the dropout. It is computed
 # in the record, so it agrees with the limit to rounding only.
 TOP_TOLERANCE_V = 1e-6
+ROUNDING_V = 1e-12
 
 
 class ModelError(ValueError):
@@ -306,13 +307,15 @@ class Tuning:
         return self.slope_middle + 2 * self.curvature * (u - self.middle)
 
     def _check(self, u):
-        if not self.low - 1e-12 <= u <= self.high + 1e-12:
+        if not self.low - ROUNDING_V <= u <= self.high + ROUNDING_V:
             raise ModelError(f"band {self.band} read at {u:.4f} V, outside its measured range "
                              f"{self.low:.4f} to {self.high:.4f} V")
 
     def _piece(self, u):
+        # A preset that settles onto a window level can land a rounding error past it, where a
+        # curve without its reach has no outer piece.
         x0, x2 = self.window
-        edge = x0 if u < x0 else x2 if u > x2 else None
+        edge = x0 if u < x0 - ROUNDING_V else x2 if u > x2 + ROUNDING_V else None
         return edge, (u - edge if edge is not None else 0.0)
 
     def slope(self, u):

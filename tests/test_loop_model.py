@@ -96,6 +96,15 @@ def test_a_curve_without_its_reach_ends_at_the_window():
         bare.value(LEVELS[2] + 0.001)
 
 
+def test_a_read_a_rounding_error_past_the_window_takes_the_window_edge():
+    bare = lm.Tuning(LEVELS, (500e6, 560e6, 640e6), band=3)
+    for edge, past in ((LEVELS[0], -1e-13), (LEVELS[2], 1e-13)):
+        assert bare.value(edge + past) == pytest.approx(bare.value(edge), rel=1e-9)
+        assert bare.slope(edge + past) == pytest.approx(bare.slope(edge), rel=1e-6)
+        with pytest.raises(lm.ModelError, match="band 3 read at"):
+            bare.value(edge + 1e3 * past)
+
+
 def test_a_band_that_does_not_tune_is_refused():
     with pytest.raises(lm.ModelError):
         lm.Tuning(LEVELS, (560e6, 555e6, 550e6)).solve(556e6)
