@@ -20,7 +20,7 @@ REF ──► PFD ──UP/DN──► CP + replica ──VCTRL──► LDO (OT
 ## Results
 
 Every figure below comes from `signoff run signoff/dravik.toml`, run by `.ci/run` in a clean
-clone of commit b5d6d73 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
+clone of commit d8aea67 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
 the block benches are from the schematic. Figures of benches model and drift come from the sampled
 loop model fed by schematic block runs at the same corner, and the logic's figures from Icarus. A
 worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and
@@ -28,19 +28,19 @@ worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), ea
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| lock_typical | at most 100 ppm | 17.2 ppm | tt, 27 °C | loop, settling run | schematic |
-| lock | at most 100 ppm | 17.2, 21.5 and 17.5 ppm | tt, ss, ff | loop, settling run | schematic |
-| model_agreement | at most 20 % | 2.43, 3.69 and 1.89 % | tt, ss, ff | loop, settling run and model | schematic and model |
+| lock_typical | at most 100 ppm | 17.0 ppm | tt, 27 °C | loop, settling run | schematic |
+| lock | at most 100 ppm | 17.0, 22.0 and 18.3 ppm | tt, ss, ff | loop, settling run | schematic |
+| model_agreement | at most 20 % | 2.43, 3.70 and 1.88 % | tt, ss, ff | loop, settling run and model | schematic and model |
 | power | at most 14 mW | 4.10 mW, without the monitor | tt, 27 °C | loop, transistor run | schematic |
 | range_low | at most 450 MHz | 412.8 MHz | ff, -40 °C | osc | schematic |
 | range_high | at least 600 MHz | 748.4 MHz | ss, 125 °C | osc | schematic |
 | band_step | at most 6 % | 5.04 % | ss, -40 °C | osc | schematic |
 | band_overlap | at least 3 % | 12.0 % | ff, 125 °C | osc | schematic |
-| bandwidth_low | at least 1.5 MHz | 1.567, 1.648 and 1.548 MHz | tt, ss, ff | model | model |
-| bandwidth_high | at most 3 MHz | 2.619, 2.911 and 2.245 MHz | tt, ss, ff | model | model |
-| peaking | at most 2 dB | 1.47 dB | ss | model | model |
+| bandwidth_low | at least 1.5 MHz | 1.615, 1.678 and 1.677 MHz | tt, ss, ff | model | model |
+| bandwidth_high | at most 3 MHz | 2.630, 2.941 and 2.190 MHz | tt, ss, ff | model | model |
+| peaking | at most 2 dB | 1.50 dB | ss | model | model |
 | drift_slips | no slip | 0 | tt, ss, ff | drift | model |
-| drift_phase | at most 0.35 UI | 0.147 UI | tt | drift | model |
+| drift_phase | at most 0.35 UI | 0.137 UI | tt | drift | model |
 | drift_lock | no LOL | 0 | tt, ss, ff | drift | model |
 | drift_window_misses | none | 0 | tt, ss, ff | drift | model |
 | logic_bench | no failure | 0 of 53 cases | no corner | logic | Icarus and model |
@@ -95,10 +95,10 @@ wrong way or not at all fail the drift rows at ff (`tests/test_tracking_faults.p
 
 Rows not listed here are open and stand in `signoff/pending` with their reasons: the jitter
 estimate, the drawn ring and its tap bench, the frequency monitor and its prescaler, and the
-logic's flow. The power figure leaves out the monitor. The clean-clone run took 65.5 minutes on 8
-cores and about 309 core-minutes (with the host's steal time left out), over the plan's 45
-minutes and 150 core-minutes, so a 2-core machine would not finish it within CI's 120 minutes
-(pending `ci_time`); each bench's CPU time is in `doc/bench_cpu.md`.
+logic's flow. The power figure leaves out the monitor. The clean-clone run took 16.8 minutes on 8
+cores and 102 core-minutes, within the plan's 45 minutes and 150 core-minutes. Decks that two
+benches, or a planted fault's rerun, simulate alike run once a sign-off, and each bench's CPU time
+is in `doc/bench_cpu.md`.
 
 ## Use
 

@@ -26,8 +26,8 @@ would find. On a ring whose frequency rises with the band, that search ends at t
 at or below 562.5 MHz and takes the nearer of it and the band above, so the bench measures only
 that pair. It runs band 32, the search's first step, and then the band where the period, taken
 as straight in the band between the two known bands nearest 562.5 MHz, meets the target. It
-goes on until two neighbouring bands bracket 562.5 MHz, which took three runs at each corner
-(bands 32, 42 and 43 at tt) where the search took six. Should a band run slower than one below
+goes on until two neighbouring bands bracket 562.5 MHz, which took four runs at tt and ss and
+five at ff (bands 32, 40, 42 and 43 at tt) where the search took six. Should a band run slower than one below
 it, the bench runs the search itself.
 
 Each run reads the band's frequency from rises 4 to 12 of P0 after the kick. It lasts two periods
@@ -182,11 +182,11 @@ time on a machine shared with other simulations, with the two runs of each bench
 (`doc/lock_tt.png`) and the model's step response against it (`doc/model_step_tt.png`) from that
 folder's `phase_error.csv`, with `scripts/plot_lock.py` and `scripts/plot_model_step.py`. The two
 plots now in doc/ were drawn by the same scripts from the bench's `phase_error.csv` at tt in the
-clean-clone CI run of commit b5d6d73, with the comparator clock running.
+clean-clone CI run of commit d8aea67, with the comparator clock running.
 
 ### With the comparator clock running
 
-The clean-clone CI run of commit b5d6d73 ran the bench at every corner with the comparators
+The clean-clone CI run of commit d8aea67 ran the bench at every corner with the comparators
 clocked as the logic clocks them, on the comparator with its preamplifier (schematic, tt 1.2 V
 27 °C, ss 1.14 V 125 °C, ff 1.26 V -40 °C).
 
@@ -194,16 +194,16 @@ clocked as the logic clocks them, on the comparator with its preamplifier (schem
 |---|---|---|---|---|
 | Band, gain count, pump setting | search and fit | 43, 237, 2 | 58, 230, 2 | 16, 219, 2 |
 | Cycles to a 1 % model residual plus the window | model | 147 | 163 | 133 |
-| lock_ppm | settling | 17.2 | 21.5 | 17.5 |
+| lock_ppm | settling | 17.0 | 22.0 | 18.3 |
 | Phase error spread over the window | settling | 0.0014 UI | 0.0013 UI | 0.0013 UI |
-| model_error_pct | settling and model | 2.43 % | 3.69 % | 1.89 % |
+| model_error_pct | settling and model | 2.43 % | 3.70 % | 1.88 % |
 | Wrong comparator decisions | settling, transistor | 0, 0 | 0, 0 | 0, 0 |
 | WCLK after its REF rise | settling | 225 ps | 311 ps | 160 ps |
 | Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | 11 12 11 11 11 12 11 11 11 12 | 11 11 12 11 11 11 12 11 11 11 |
 | Phase error after ten cycles | transistor | +0.0063 UI | +0.0044 UI | +0.0021 UI |
 | Slips | both | 0 | 0 | 0 |
-| power_mw (no frequency monitor yet) | transistor | 4.095 | 3.466 | 5.156 |
-| Bench CPU time | | 1389 s | 1344 s | 1477 s |
+| power_mw (no frequency monitor yet) | transistor | 4.097 | 3.466 | 5.152 |
+| Bench CPU time | | 594 s | 574 s | 604 s |
 
 The comparator now moves VCTRL by under 0.25 mV at an edge (bench wcomp), so the spread over the
 window stays near a thousandth of a UI and the model agrees within 4 %. With the first comparator,
@@ -212,8 +212,9 @@ whose input pairs sat on VCTRL and the taps, the same run swung 0.6 UI in each c
 
 ## CPU time
 
-In the clean-clone CI run of commit b5d6d73 the bench took 1344 to 1477 CPU seconds a corner
-(Intel Xeon at 2.00 GHz, eight benches at a time). The comparator clock, the three kit
+In the clean-clone CI run of commit d8aea67 the bench took 574 to 604 CPU seconds a corner
+(AMD EPYC, eight benches at a time), and 1344 to 1477 s in that of commit b5d6d73 on an Intel
+Xeon at 2.00 GHz. The comparator clock, the three kit
 flip-flops and two inverters that model the logic (108 devices), the comparator's preamplifiers
 and the pump's preset buffer add to every iteration of both runs, the more so in the settling
 run, whose other transistors are fewer. On the same machine the older bench's other parts also

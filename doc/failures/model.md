@@ -164,9 +164,10 @@ REF cycles against the 64-cycle wait), the counts read about 4 % low. At tt, N 1
 125 °C counts 186, and its count's error reaches setting 3, which gives 3.120 MHz at -40 °C
 against row bandwidth_high (model, the whole tt set in tests/cases).
 
-- Open. The preset is being buffered so that VCTRL settles within the wait, with a longer
-  LEVEL_SETTLE_CYCLES. The row stands in signoff/pending until the sets are measured again on
-  that preset.
+- dravik_cp now drives VCTRL from the selected tap through a preset buffer, and
+  LEVEL_SETTLE_CYCLES is 256. On the sets measured on that preset, bench model reads 2.630, 2.941
+  and 2.190 MHz at most at tt, ss and ff, under row bandwidth_high (clean-clone run of commit
+  d8aea67).
 
 ## The logic bench's gain picks with the preset's settling
 
@@ -175,6 +176,18 @@ cocotb bench read low as well, and two cases of bench logic pick one setting abo
 expected from the settled band table (ICP 2 in band 43 at 11.25 where 1 is expected, and 3 after
 a step to band 42 where 2 is expected).
 
-- Open, with row bandwidth_high at tt. The logic counts what the transistors would show; the
-  fix is the preset's settling within the wait, and the expectations must then follow the counts
-  behind the preset (`loop_model.level_counts`).
+- The logic counts what the transistors would show. With the buffered preset settling within the
+  256-cycle wait and the corner sets measured again on it, the bench's 53 cases pass (clean-clone
+  run of commit d8aea67).
+
+## A preset that settles onto VLO read past the curve
+
+Once benches model and drift took every band from the osc bench's sweeps, bench model at ff
+stopped with a KeyError in `Tuning.value` (clean-clone run of commit 1b453cd). A gain count at
+band 0 presets VCTRL to VLO, and after 256 REF cycles the preset's settling left VCTRL a
+rounding error below VLO. The range check allowed 1e-12 V past the window, but the choice of
+piece did not, so it asked for an outer piece that a curve without its reach lacks.
+
+- Both now use the same 1e-12 V (ROUNDING_V), so a read within it takes the window's own
+  quadratic, and a read further out still fails with the band's name.
+- A unit test reads a bare curve 1e-13 V past each edge and 1e-10 V past it.
