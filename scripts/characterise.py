@@ -23,9 +23,6 @@ F_TARGET = F_REF * (RATIO[0] + RATIO[1] / 4)
 TEMPS = (-40.0, 125.0)
 LEVEL_NODES = ("v(vlo)[0]", "v(vpre)[0]", "v(vhi)[0]")
 BAND_BITS = 6
-# The straight plan between bands 0 and 63 lies within 0.8 % of every band of the saved sets and
-# of the present ring at tt. The first VPRE sweep takes every band that a search with this much
-# more error could read, so a second sweep is rare, and a wider miss only costs that sweep.
 # The step on VCTRL is small against the window and large against the regulator's ripple
 # after averaging over a ring period.
 STEP_V = 5e-3
@@ -673,15 +670,11 @@ def start_probes(corner, probed=osc.START_BANDS):
 class Needs:
     """What the table's readers ask of it: the frequencies the loop locks to, the error of the
     search's comparisons (relative), the temperatures where the band is searched (every one when
-    empty), whether the search runs the ring in each band it reads, whether the loop is run
-    across the temperatures between, and whether the bands it tracks through are read beyond
-    the window."""
+    empty), and whether the bands it tracks through are read beyond the window."""
 
     targets: tuple
     tolerance: float = 0.0
     search_temps: tuple = ()
-    ring_search: bool = False
-    ramp: bool = False
     reach: bool = False
 
 
@@ -728,88 +721,21 @@ def search_reads(column, target, tolerance=0.0):
     return reads, ends
 
 
-def walk(table, start, target, explore):
-    """Drift tracking at one temperature from band START, as far as TABLE tells (NaN unknown).
-
-    Returns the bands visited, and while a step is still unknown, the level that decides the
-    steps and the bands it must be known in: onward in the direction VPRE points, up to the
-    first band whose VPRE frequency passes the target (none unless EXPLORE). A band with one
-    deciding level measured and holding the target ends the walk.
-    """
+def walk(table, start, target):
+    """The bands that drift tracking at one temperature visits from band START, as far as TABLE
+    tells (a band with a level unmeasured, NaN, ends the walk)."""
     visited = []
     band = start
     for _ in range(bands.BANDS):
         visited.append(band)
-        low, middle, high = table[band]
+        low, _, high = table[band]
         if high < target and band < bands.BANDS - 1:
             band += 1
         elif low > target and band > 0:
             band -= 1
-        elif not (np.isnan(low) and np.isnan(high)) or not explore:
-            return visited, None, set()
         else:
             break
-    else:
-        return visited, None, set()
-    step, level = (1, HI) if middle < target else (-1, LO)
-    path = set()
-    while 0 <= band < bands.BANDS:
-        path.add(band)
-        if not (table[band, PRE] - target) * step < 0:
-            break
-        band += step
-    return visited, level, path
-
-
-def tracking_reads(visited):
-    """[level] sets of the bands that the model's tracking reads along VISITED: the level that
-    decides each step, VHI as well in the first band of a walk down, and the last band whole."""
-    reads = [{visited[-1]} for _ in loop_model.LEVELS]
-    for band, after in zip(visited, visited[1:]):
-        reads[HI if after > band else LO].add(band)
-    if len(visited) > 1 and visited[1] < visited[0]:
-        reads[HI].add(visited[0])
-    return reads
-
-
-def plan_entries(tables, needs, tolerance):
-    """Entries to measure, [level] sets of bands at each temperature, from what TABLES hold so
-    far (NaN where unknown), and among them the entries that decide where drift tracking stops.
-
-    Each search is followed to its ends, then drift tracking from every end at every other
-    temperature. Where the loop is ramped, it blends the two temperatures, so every band it
-    visits is measured whole at both. Otherwise only the entries that the model's tracking reads
-    are measured. Without NEEDS every entry is measured.
-    """
-    if needs is None:
-        every = set(range(bands.BANDS))
-        return ({temp: [every, every, every] for temp in tables},
-                {temp: [set(), set(), set()] for temp in tables})
-    needed = {temp: [set(), set(), set()] for temp in tables}
-    deciding = {temp: [set(), set(), set()] for temp in tables}
-    searches = [(target, pick, True) for target in needs.targets
-                for pick in needs.search_temps or tables]
-    searches += [(F_TARGET, temp, False) for temp in tables]
-    for target, pick, tracked in searches:
-        reads, ends = search_reads(tables[pick][:, PRE], target, tolerance)
-        needed[pick][PRE] |= reads
-        if not tracked:
-            continue
-        for level in (LO, HI):
-            needed[pick][level] |= ends | (reads if needs.ring_search else set())
-        for start, temp in itertools.product(ends, tables):
-            visited, level, path = walk(tables[temp], start, target, temp != pick)
-            if needs.ramp:
-                for other in tables:
-                    for entries in needed[other]:
-                        entries.update(visited)
-            else:
-                for entries, codes in zip(needed[temp], tracking_reads(visited)):
-                    entries.update(codes)
-            if level is not None:
-                deciding[temp][level] |= path
-                needed[temp][PRE] |= path
-    return needed, deciding
+    return visited
 
 
 def reach_bands(tables, needs):
@@ -825,7 +751,7 @@ def reach_bands(tables, needs):
     for target, pick in itertools.product(needs.targets, needs.search_temps or tables):
         _, ends = search_reads(tables[pick][:, PRE], target, needs.tolerance)
         for start, temp in itertools.product(ends, tables):
-            visited, _, _ = walk(tables[temp], start, target, False)
+            visited = walk(tables[temp], start, target)
             for other in tables:
                 reached[other].update(visited)
     return reached

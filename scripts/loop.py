@@ -100,18 +100,21 @@ class Corner:
 
 
 # STIMULUS
+def instant(when):
+    """A time in a deck. Twelve digits, since six would round the edges past 1 us to 10 ps."""
+    return f"{when:.12g}"
+
+
 def step_source(name, start_high, when, vdd):
     """One step at WHEN through a kit inverter, which turns the source over."""
     before, after = (0, vdd) if start_high else (vdd, 0)
-    return [f"v{name} {name}_src 0 pwl(0 {before} {when:.12g} {before} {when + EDGE:.12g} {after})",
+    return [f"v{name} {name}_src 0 pwl(0 {before} {instant(when)} {before} {instant(when + EDGE)} "
+            f"{after})",
             f"xdrv_{name} {name} {name}_src vdd_drv 0 sg13g2_inv_1"]
 
 
 def reference_source(first_rise, stop, vdd):
-    """REF from a PWL source with 100 ps edges through a kit inverter, first rising at FIRST_RISE.
-
-    Times carry twelve digits, since six would round the edges past 1 us to 10 ps.
-    """
+    """REF from a PWL source with 100 ps edges through a kit inverter, first rising at FIRST_RISE."""
     points = [(0.0, vdd)]
     rise = first_rise
     while rise < stop:
@@ -120,7 +123,7 @@ def reference_source(first_rise, stop, vdd):
             if when > points[-1][0]:
                 points.append((when, level))
         rise += T_REF
-    body = " ".join(f"{when:.12g} {level:g}" for when, level in points)
+    body = " ".join(f"{instant(when)} {level:g}" for when, level in points)
     return [f"vref ref_src 0 pwl({body})", "xdrv_ref ref ref_src vdd_drv 0 sg13g2_inv_1"]
 
 
@@ -153,7 +156,7 @@ def comparator_clock(first_ref, first_rise, stop, vdd):
             points += [(change - EDGE / 2, before), (change + EDGE / 2, after)]
             change += CLOCK_HALF * T_REF
             high = not high
-    body = " ".join(f"{when:.12g} {level:g}" for when, level in points)
+    body = " ".join(f"{instant(when)} {level:g}" for when, level in points)
     source = f"pwl({body})" if len(points) > 1 else f"{vdd}"
     return [
         f"vwclk wclk_src 0 {source}",
@@ -204,7 +207,7 @@ def transient_lines(step, stop, saved, data="loop.dat", halt=""):
         "option numdgt=10",
         f"save {' '.join(saved)}",
         *([halt] if halt else []),
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        f"tran {step:.4g} {instant(stop)} 0 {step:.4g}",
         f"wrdata {data} {' '.join(saved)}",
         "rusage all",
         ".endc",

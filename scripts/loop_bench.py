@@ -121,7 +121,6 @@ def main(argv=None):
     corner = loop.Corner(args.corner, args.out)
 
     # BAND AND FIT
-    # Band 0 runs faster at VPRE than at VLO, so its VLO frequency still bounds the search's runs.
     levels, slowest = ring_fit.ladder(corner)
     oscillator = characterise.Oscillator(corner, [(0, levels[1], slowest)])
     band, f_band = oscillator.nearest(levels[1])

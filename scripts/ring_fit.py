@@ -1,7 +1,7 @@
 """Ring frequency, supply current and supply capacitance at one band, measured on transistors for the fitted stand-in."""
 
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -233,15 +233,9 @@ def printed(log, name):
 
 
 def ladder(corner):
-    """VLO, VPRE and VHI, and band 0's frequency at VLO, from the osc bench's first planning probe.
-
-    It is the same run as that bench's, so at a corner whose temperature the osc bench also runs
-    (ss and ff), the probe and the block runs on its levels are shared within a sign-off.
-    """
-    band = osc.START_BANDS[0]
-    levels, slowest = osc.probe(corner.vdd, corner.folder / "ring_fit", corner.header, corner.cells,
-                                band, "VLO", osc.PLAN_PROBE_NS[band],
-                                replace(osc.PLAN, tmax=osc.PLAN_TMAX[band]))
+    """VLO, VPRE and VHI, and the slowest band's frequency at VPRE, from the osc bench's probe."""
+    levels, slowest = osc.probe(corner.vdd, corner.folder / "ring_fit", corner.header,
+                                corner.cells, osc.START_BANDS[0])
     if not 0 < levels[0] < levels[1] < levels[2] < corner.vdd:
         raise FitError(f"bias ladder out of order: {levels}")
     return levels, slowest

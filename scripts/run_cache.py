@@ -12,7 +12,9 @@ from pathlib import Path
 # blocks at the same corner, and a planted fault reruns a bench whose decks mostly leave the
 # patched cell out. Such a deck's results are taken from its first run. The key holds the deck,
 # every project file it reads, and only the subcircuits that it instantiates, so a deck that
-# reaches a changed cell, at any depth, is run again.
+# reaches a changed cell, at any depth, is run again. The store's path is absolute, so a fault's
+# copy of the project reads and writes the same store: its decks that reach the patched cell key
+# differently and are simulated, and the others are the very decks of the unpatched run.
 VERSION = "1"
 INCLUDES = (".include", ".inc", ".lib")
 KEPT = ".keep.json"
@@ -64,7 +66,7 @@ class Netlist:
         self.fixed_roots = [Path(root).resolve() for root in fixed_roots]
         self.top = []
         self.subckts = {}
-        self.files = {}
+        self.files = set()
 
     def is_fixed(self, path):
         return any(root == path or root in path.parents for root in self.fixed_roots)
@@ -111,7 +113,7 @@ class Netlist:
                 for name in defined_names(path):
                     self.subckts.setdefault(name, f"{FIXED} {stamp}")
         elif path not in self.files:
-            self.files[path] = True
+            self.files.add(path)
             self.top.append(f"{words[0].lower()} {path.name}")
             self.read(path.read_text(), str(path))
 

@@ -1,8 +1,6 @@
 import time
 from pathlib import Path
 
-import numpy as np
-
 import lock_figures
 import loop
 import measure

@@ -397,73 +397,13 @@ def two_temperatures(hot_scale):
 def test_walk_ends_where_the_model_tracking_ends_in_either_direction(hot_scale):
     tables, model = two_temperatures(hot_scale)
     start = pll.search(model, 11, 1, -40.0).band
-    visited, level, path = ch.walk(tables[125.0], start, 562.5e6, True)
-    assert level is None and path == set()
+    visited = ch.walk(tables[125.0], start, 562.5e6)
     assert visited[-1] == pll.tracked(model, 11, 1, start, 125.0)[-1]
     assert abs(visited[-1] - start) >= 3
     step = np.sign(visited[-1] - start)
     assert visited == list(range(start, visited[-1] + step, step))
     _, (nearest,) = ch.search_reads(tables[125.0][:, 1], 562.5e6)
     assert abs(visited[-1] - start) < abs(nearest - start)
-
-
-def test_an_unknown_step_asks_for_the_deciding_level_up_to_the_vpre_crossing():
-    tables, _ = two_temperatures(0.8)
-    hot = tables[125.0].copy()
-    hot[:, [0, 2]] = np.nan
-    start = int(np.argmin(np.abs(tables[-40.0][:, 1] - 562.5e6)))
-    visited, level, path = ch.walk(hot, start, 562.5e6, True)
-    crossing = int(np.nonzero(hot[:, 1] >= 562.5e6)[0][0])
-    assert visited == [start] and level == ch.HI
-    assert path == set(range(start, crossing + 1))
-    assert ch.walk(hot, start, 562.5e6, False) == ([start], None, set())
-    faster = tables[-40.0].copy()
-    faster[:, 1] *= 1.2
-    faster[:, [0, 2]] = np.nan
-    assert ch.walk(faster, start, 562.5e6, True)[1] == ch.LO
-
-
-def test_the_model_bench_measures_each_search_and_the_tracking_from_the_other_end():
-    tables, model = two_temperatures(0.8)
-    needed, deciding = ch.plan_entries(tables, ch.Needs((562.5e6,)), 0.0)
-    cold_end = pll.search(model, 11, 1, -40.0).band
-    hot_end = pll.search(model, 11, 1, 125.0).band
-    walked = ch.walk(tables[125.0], cold_end, 562.5e6, True)[0]
-    assert len(walked) > 2 and walked[-1] > walked[0]
-    assert all(cold_end in entries for entries in needed[-40.0])
-    assert all({walked[-1], hot_end} <= entries for entries in needed[125.0])
-    assert set(walked) <= needed[125.0][ch.HI]
-    assert not needed[125.0][ch.LO] & set(walked[:-1])
-    assert ch.search_reads(tables[-40.0][:, 1], 562.5e6)[0] <= needed[-40.0][ch.PRE]
-    assert 32 in needed[-40.0][ch.PRE] and 32 not in needed[-40.0][ch.HI]
-    assert not needed[125.0][ch.HI] & set(range(max(walked) + 1, hot_end))
-    assert deciding == {temp: [set(), set(), set()] for temp in tables}
-
-
-@pytest.mark.parametrize("visited, reads", [
-    ([40], [{40}, {40}, {40}]),
-    ([40, 41, 42], [{42}, {42}, {40, 41, 42}]),
-    ([40, 39, 38], [{40, 39, 38}, {38}, {40, 38}]),
-])
-def test_tracking_reads_the_deciding_level_of_each_step_and_the_last_band_whole(visited, reads):
-    assert ch.tracking_reads(visited) == reads
-
-
-@pytest.mark.parametrize("hot_scale", [0.8, 1.2])
-def test_the_model_tracks_on_the_entries_the_plan_keeps(hot_scale):
-    tables, model = two_temperatures(hot_scale)
-    start = pll.search(model, 11, 1, -40.0).band
-    visited = pll.tracked(model, 11, 1, start, 125.0)
-    kept = np.full_like(tables[125.0], np.nan)
-    for point, codes in enumerate(ch.tracking_reads(visited)):
-        kept[sorted(codes), point] = tables[125.0][sorted(codes), point]
-    partial = model_of({-40.0: tables[-40.0], 125.0: kept})
-    assert pll.tracked(partial, 11, 1, start, 125.0) == visited
-    kept[visited[1], ch.LO if hot_scale < 1 else ch.HI] = np.nan
-    assert pll.tracked(model_of({-40.0: tables[-40.0], 125.0: kept}), 11, 1, start, 125.0) == visited
-    kept[visited[1], ch.HI if hot_scale < 1 else ch.LO] = np.nan
-    with pytest.raises(lm.Unmeasured):
-        pll.tracked(model_of({-40.0: tables[-40.0], 125.0: kept}), 11, 1, start, 125.0)
 
 
 def test_tracking_that_turns_back_fails():
@@ -474,34 +414,6 @@ def test_tracking_that_turns_back_fails():
     gapped[visited[-1]] *= 1.02 * 562.5e6 / gapped[visited[-1], ch.LO]
     with pytest.raises(pll.BenchError, match="does not settle"):
         pll.tracked(model_of({-40.0: tables[-40.0], 125.0: gapped}), 11, 1, start, 125.0)
-
-
-def test_the_drift_bench_measures_its_search_whole_and_the_ramp_at_both_ends():
-    tables, model = two_temperatures(0.8)
-    needs = ch.Needs((562.5e6,), search_temps=(-40.0,), ring_search=True, ramp=True)
-    needed, _ = ch.plan_entries(tables, needs, 0.0)
-    reads, (start,) = ch.search_reads(tables[-40.0][:, 1], 562.5e6)
-    walked = set(ch.walk(tables[125.0], start, 562.5e6, True)[0])
-    assert needed[-40.0][ch.LO] == needed[-40.0][ch.HI] == reads | walked
-    assert needed[125.0][ch.LO] == needed[125.0][ch.HI] == walked
-    assert ch.search_reads(tables[125.0][:, 1], 562.5e6)[0] <= needed[125.0][ch.PRE]
-
-
-def test_unknown_levels_ask_for_the_deciding_level_before_the_rest():
-    tables, _ = two_temperatures(0.8)
-    unknown = {temp: table.copy() for temp, table in tables.items()}
-    for table in unknown.values():
-        table[:, [0, 2]] = np.nan
-    needs = ch.Needs((562.5e6,), search_temps=(-40.0,), ring_search=True, ramp=True)
-    needed, deciding = ch.plan_entries(unknown, needs, 0.0)
-    assert deciding[-40.0] == [set(), set(), set()]
-    assert deciding[125.0][ch.HI] and not deciding[125.0][ch.LO]
-    assert deciding[125.0][ch.HI] <= needed[125.0][ch.PRE]
-
-
-def test_without_needs_every_entry_is_planned():
-    needed, deciding = ch.plan_entries({-40.0: np.full((64, 3), np.nan)}, None, 0.0)
-    assert needed[-40.0] == [set(range(64))] * 3 and deciding[-40.0] == [set(), set(), set()]
 
 
 # BAND TABLES
@@ -730,9 +642,9 @@ def test_reach_runs_half_a_window_below_vlo_and_up_to_where_vreg_meets_its_limit
 @pytest.mark.parametrize("hot_scale", [0.8, 1.2])
 def test_the_drift_bench_reads_the_reach_only_in_the_bands_tracking_passes(hot_scale):
     tables, _ = two_temperatures(hot_scale)
-    needs = ch.Needs((562.5e6,), search_temps=(-40.0,), ring_search=True, ramp=True, reach=True)
+    needs = ch.Needs((562.5e6,), search_temps=(-40.0,), reach=True)
     _, (start,) = ch.search_reads(tables[-40.0][:, 1], 562.5e6)
-    walked = set(ch.walk(tables[125.0], start, 562.5e6, False)[0])
+    walked = set(ch.walk(tables[125.0], start, 562.5e6))
     reached = ch.reach_bands(tables, needs)
     assert reached[-40.0] == reached[125.0] == walked | {start}
     assert len(walked) > 3

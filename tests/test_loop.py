@@ -107,6 +107,13 @@ def test_reference_edges_keep_their_period_past_a_microsecond():
     assert len(falls) == 149
 
 
+def test_a_run_past_a_microsecond_stops_where_asked():
+    stop = 2.9723456e-6
+    lines = loop.transient_lines(1e-9, stop, ["v(ref)"], "run.dat")
+    (tran,) = [line for line in lines if line.startswith("tran ")]
+    assert float(tran.split()[2]) == pytest.approx(stop, rel=0, abs=1e-15)
+
+
 def measure_falls(times, levels):
     import measure
     return measure.falling_edges(times, levels, 0.6)

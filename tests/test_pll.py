@@ -1,7 +1,6 @@
 import math
 from types import SimpleNamespace
 
-import numpy as np
 import pytest
 
 import characterise
@@ -143,43 +142,6 @@ def test_committed_parameter_sets_say_how_they_were_made_and_load(corner):
 
 
 # BANDS THE BENCH MEASURES
-def restricted(model, needs):
-    """MODEL with every band table entry that the bench would not measure left out."""
-    tables = {temp: np.asarray(measured.bands_hz) for temp, measured in model.measured.items()}
-    needed, _ = characterise.plan_entries(tables, needs, needs.tolerance)
-    record = {"version": lm.VERSION, **model.to_dict()}
-    for temp, full in tables.items():
-        table = np.full_like(full, np.nan)
-        for point, codes in enumerate(needed[temp]):
-            table[sorted(codes), point] = full[sorted(codes), point]
-        record["at"][f"{temp:g}"]["bands_hz"] = [[None if np.isnan(f) else f for f in row]
-                                                 for row in table]
-    return lm.Blocks.from_dict(record)
-
-
-def test_the_committed_ff_set_gives_the_same_figures_on_the_bands_the_bench_measures():
-    """ff's bands drift farthest with temperature, up to seven bands."""
-    path = lm.Path(__file__).resolve().parent / "cases" / "blocks_ff.json"
-    model = lm.Blocks.load(path)
-    partial = restricted(model, characterise.RATIO_NEEDS)
-    assert np.sum(np.isnan(np.asarray(partial.measured[125.0].bands_hz))) > 64
-    whole = pll.figures(pll.evaluate(model, pll.cases(model)))
-    kept = pll.figures(pll.evaluate(partial, pll.cases(partial)))
-    assert {name: value for name, (value, _) in kept.items()} == \
-        {name: value for name, (value, _) in whole.items()}
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_the_other_committed_sets_give_the_same_case_table_on_the_bands_the_bench_measures(corner):
-    path = lm.Path(__file__).resolve().parent / "cases" / f"blocks_{corner}.json"
-    model = lm.Blocks.load(path)
-    partial = restricted(model, characterise.RATIO_NEEDS)
-    whole = pll.evaluate(model, pll.cases(model))
-    kept = pll.evaluate(partial, pll.cases(partial))
-    assert [(case.path, case.icp, case.bandwidth_hz, case.peaking_db) for case in kept] == \
-        [(case.path, case.icp, case.bandwidth_hz, case.peaking_db) for case in whole]
-
-
 def test_a_model_that_reads_a_band_left_out_fails():
     model = blocks()
     record = model.to_dict()

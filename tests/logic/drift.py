@@ -19,12 +19,11 @@ from expect import SEARCH_CYCLES  # noqa: E402
 from model.loop_model import F_REF, Blocks, ModelError, check_ratio  # noqa: E402
 
 FIGURES = ("slips", "peak_phase_ui", "lol_events", "band_steps", "window_misses")
-# The logic searches at the cold end, where the model runs the ring in every band it tries.
-# Its counts are off by less than one edge each, so a comparison within two counts may go
-# either way.
+# The logic searches at the cold end. Its counts are off by less than one edge each, so a
+# comparison within two counts may go either way.
 COUNT_ERROR = 2
 NEEDS = characterise.Needs((check_ratio(*RATIO) * F_REF,), COUNT_ERROR / SEARCH_CYCLES,
-                           (min(characterise.TEMPS),), ring_search=True, ramp=True, reach=True)
+                           (min(characterise.TEMPS),), reach=True)
 
 
 def measured_blocks(corner, saved):

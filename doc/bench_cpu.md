@@ -56,9 +56,6 @@ for a deck in flight waits for it. A hand run, with the variable unset, stores n
   the three benches share those runs at each corner and temperature.
 - Benches model and drift share their block runs (pump table, filter, detector, preset, regulator
   step and dropout).
-- The loop bench reads the ladder from the osc bench's first planning probe, so at ss and ff,
-  whose temperatures the osc bench also runs, it shares that probe and the block runs on its
-  levels with benches osc and model.
 - The rerun of bench model under fault pump_diode_half simulates again only the decks that reach
   dravik_cp (the pump table, the detector and the preset). In the run of d8aea67 it read 4.25 to
   4.80 MHz in row bandwidth_high, which it must miss.

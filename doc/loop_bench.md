@@ -19,21 +19,18 @@ The whole transistor loop stays as `make loop-full CORNER=tt`, outside CI.
 ## Band, fit and pump setting
 
 The bench reads VLO, VPRE and VHI from the bias ladder at the operating point of the osc bench's
-first planning probe (band 0 at VLO), the same run as that bench's, so at ss and ff, whose
-temperatures the osc bench also runs, the probe and the block runs planned on its levels are
-shared with benches osc and model within a sign-off (doc/bench_cpu.md). It then finds the band at VPRE that the logic's search (six steps and the nearer neighbour)
+circuit, and finds the band at VPRE that the logic's search (six steps and the nearer neighbour)
 would find. On a ring whose frequency rises with the band, that search ends at the highest band
 at or below 562.5 MHz and takes the nearer of it and the band above, so the bench measures only
 that pair. It runs band 32, the search's first step, and then the band where the period, taken
 as straight in the band between the two known bands nearest 562.5 MHz, meets the target. It
-goes on until two neighbouring bands bracket 562.5 MHz, which took four runs at tt and ss and
-five at ff (bands 32, 40, 42 and 43 at tt) where the search took six. Should a band run slower than one below
+goes on until two neighbouring bands bracket 562.5 MHz, which took three runs at each corner
+(bands 32, 42 and 43 at tt) where the search took six. Should a band run slower than one below
 it, the bench runs the search itself.
 
 Each run reads the band's frequency from rises 4 to 12 of P0 after the kick. It lasts two periods
 past the twelfth rise at the frequency of the fastest lower band already known at VPRE, since no
-band runs slower than the bands below it, and the ladder's probe gives band 0 at VLO to start
-with, a bound on its frequency at VPRE. A
+band runs slower than the bands below it, and the ladder's probe gives band 0 to start with. A
 run that still holds fewer than twelve rises is run again for 40 periods at 562.5 MHz, the length
 every run used to take. A band therefore reads the same frequency as before, to ten digits at tt.
 
