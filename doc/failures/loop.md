@@ -111,5 +111,17 @@ the settling run's phase error then swings over 0.60 UI in its last 32 cycles (0
 clock held), and the ten-cycle run moves from -0.07 to +0.40 UI in the five cycles after the
 rise. The model carries no kick, so model_error_pct reads 378 %.
 
-- The comparator is being redesigned with its inputs isolated from the latch (design review,
-  finding 16). Row model_agreement stands in signoff/pending until then.
+- dravik_wcomp now has a preamplifier ahead of each latch and the ladder's taps carry 2 pF (design
+  review, finding 16). Each decision moves VCTRL by under 0.25 mV (bench wcomp), and
+  model_agreement is met at every corner (doc/loop_bench.md).
+
+## Reference edges rounded past a microsecond
+
+The loop decks wrote the PWL times of REF, WCLK and the step sources with six significant digits.
+Past 1 µs that rounds each time to 10 ps, so the reference's edges moved by up to 5 ps from one
+cycle to the next, a step of the reference that the settling run follows. At tt lock_ppm read
+17.19 ppm with it and 16.98 ppm without (schematic, `signoff sim signoff/dravik.toml loop --corner
+tt`).
+
+- Every time in the loop decks, the transient's stop among them, is written with twelve digits
+  (`loop.instant`). Unit tests check REF's falls past 3 µs and a stop past a microsecond to 1 fs.
