@@ -8,38 +8,38 @@ corner. Every ngspice run has one thread. The machine is an 8-core AMD EPYC (fam
 
 ## Clean-clone run
 
-`.ci/run` in a clean clone of commit d8aea67 with an empty HOME (2026-12-21) took 1008 s (16.8
-minutes) of wall time on 8 cores and 6133 CPU seconds (102 core-minutes), read from /proc/stat
+`.ci/run` in a clean clone of commit 1b91514 with an empty HOME (2026-12-21) took 1104 s (18.4
+minutes) of wall time on 8 cores and 7003 CPU seconds (117 core-minutes), read from /proc/stat
 (user, nice, system, irq and softirq) over the run with nothing else running. The process tree
-of `.ci/run` itself used 6108 s. The unit and divider tests took 2.8 minutes of wall time, the
-specification rows 12.3 minutes and the faults 1.2 minutes. The plan allows 45 minutes and 150
-core-minutes. Spread over two cores the same work is about 51 minutes, before the waits at the
+of `.ci/run` itself used 6976 s. The unit and divider tests took 2.4 minutes of wall time, the
+specification rows 14.3 minutes and the faults 1.2 minutes. The plan allows 45 minutes and 150
+core-minutes. Spread over two cores the same work is about 58 minutes, before the waits at the
 end of the run.
 
-The same machine's speed moves from run to run. A clean-clone run of commit 1b453cd, with the
-same benches but for the loop's shared probe and a model error at ff that cut bench model short
-there, took 23.0 minutes and 8800 CPU seconds, and its loop bench took 1.4 to 1.45 times the CPU
-time it took in the run above.
+The same machine's speed moves from run to run. A clean-clone run of commit d8aea67, whose loop
+bench read the ladder from another probe, took 16.8 minutes and 6133 CPU seconds with the same
+figures. One of commit 1b453cd, before the model's fix at ff, took 23.0 minutes and 8800 CPU
+seconds, and its loop bench took 1.4 times the CPU time that it took in the run of d8aea67.
 
 The benches that report their own CPU gave the figures below, in CPU seconds for one corner, both
-temperatures together, in the run of d8aea67. The machine ran eight benches at a time, and the
+temperatures together, in the run of 1b91514. The machine ran eight benches at a time, and the
 loop bench runs its ring fit and its two runs in parallel on top. A run that took its results
 from another bench's identical run (below) counts only in the bench that made it.
 
 | Bench | tt | ss | ff | What it reports |
 |---|---|---|---|---|
-| osc | 460 | 442 | 486 | ngspice, both temperatures |
-| loop | 594 | 574 | 604 | ngspice and the script |
-| model | 90 | 145 | 65 | ngspice and the script |
-| drift | 50 | 49 | 78 | ngspice, the script and cocotb |
-| bank | 24 | 29 | 21 | ngspice, both temperatures |
+| osc | 414 | 465 | 519 | ngspice, both temperatures |
+| loop | 734 | 724 | 738 | ngspice and the script |
+| model | 174 | 132 | 68 | ngspice and the script |
+| drift | 48 | 54 | 90 | ngspice, the script and cocotb |
+| bank | 21 | 37 | 30 | ngspice, both temperatures |
 
 The deck benches report no CPU of their own. Run alone at tt on commit 19e47c7 with the same
 decks (`signoff sim signoff/dravik.toml BENCH --corner tt`, both temperatures, user and system
 time of the command), they took: wcomp 837 s (20 mismatch samples at each temperature and the two
 nominal runs), ldo 162 s, cp_preset 93 s, bias 44 s, pfd 33 s, cp 22 s, outbuf 5 s, and the
 logic bench 76 s (53 cocotb cases, no corner). The divider test took 438 CPU seconds in 84 s with
-eight workers, and the other unit tests about 130 s. All three faults together took 72 s of wall
+eight workers, and the other unit tests about 130 s. All three faults together took 73 s of wall
 time, since the rerun of bench model under pump_diode_half simulates again only the decks that
 reach dravik_cp.
 
@@ -49,7 +49,9 @@ reach dravik_cp.
 then runs a deck only once in the sign-off. The key (scripts/run_cache.py) holds the deck's own
 lines, the digest of every project file it includes or names, and the text of only those
 subcircuits that its instances reach, at any depth, taking the first definition of a name as
-ngspice does. Kit files and ngspice are keyed by path, size and time. A second bench that asks
+ngspice does. Kit files and ngspice are keyed by path, size and time. The store's path is
+absolute, so a fault's copy of the project uses the same store, where its decks that reach the
+patched cell key differently and are simulated. A second bench that asks
 for a deck in flight waits for it. A hand run, with the variable unset, stores nothing.
 
 - Benches model and drift take their band tables from the osc bench's own probes and sweeps, so
@@ -57,10 +59,10 @@ for a deck in flight waits for it. A hand run, with the variable unset, stores n
 - Benches model and drift share their block runs (pump table, filter, detector, preset, regulator
   step and dropout).
 - The rerun of bench model under fault pump_diode_half simulates again only the decks that reach
-  dravik_cp (the pump table, the detector and the preset). In the run of d8aea67 it read 4.25 to
-  4.80 MHz in row bandwidth_high, which it must miss.
+  dravik_cp (the pump table, the detector and the preset). In the run of 1b91514 it read 4.25 to
+  4.80 MHz in row bandwidth_high (model), which it must miss.
 
-The run of d8aea67 took 154 runs from another bench's identical run. At tt, benches osc, model
+The run of 1b91514 took 152 runs from another bench's identical run. At tt, benches osc, model
 and drift run together this way took 775 CPU seconds, against 1318 for the three run apart
 before (`signoff sim signoff/dravik.toml osc model drift --corner tt -j 4`). The osc figures are
 the same to the last digit, and bench model reads its bandwidths on the osc bench's sweeps

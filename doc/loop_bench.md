@@ -179,11 +179,11 @@ time on a machine shared with other simulations, with the two runs of each bench
 (`doc/lock_tt.png`) and the model's step response against it (`doc/model_step_tt.png`) from that
 folder's `phase_error.csv`, with `scripts/plot_lock.py` and `scripts/plot_model_step.py`. The two
 plots now in doc/ were drawn by the same scripts from the bench's `phase_error.csv` at tt in the
-clean-clone CI run of commit d8aea67, with the comparator clock running.
+clean-clone CI run of commit 1b91514, with the comparator clock running.
 
 ### With the comparator clock running
 
-The clean-clone CI run of commit d8aea67 ran the bench at every corner with the comparators
+The clean-clone CI run of commit 1b91514 ran the bench at every corner with the comparators
 clocked as the logic clocks them, on the comparator with its preamplifier (schematic, tt 1.2 V
 27 °C, ss 1.14 V 125 °C, ff 1.26 V -40 °C).
 
@@ -200,7 +200,7 @@ clocked as the logic clocks them, on the comparator with its preamplifier (schem
 | Phase error after ten cycles | transistor | +0.0063 UI | +0.0044 UI | +0.0021 UI |
 | Slips | both | 0 | 0 | 0 |
 | power_mw (no frequency monitor yet) | transistor | 4.097 | 3.466 | 5.152 |
-| Bench CPU time | | 594 s | 574 s | 604 s |
+| Bench CPU time | | 734 s | 724 s | 738 s |
 
 The comparator now moves VCTRL by under 0.25 mV at an edge (bench wcomp), so the spread over the
 window stays near a thousandth of a UI and the model agrees within 4 %. With the first comparator,
@@ -209,7 +209,7 @@ whose input pairs sat on VCTRL and the taps, the same run swung 0.6 UI in each c
 
 ## CPU time
 
-In the clean-clone CI run of commit d8aea67 the bench took 574 to 604 CPU seconds a corner
+In the clean-clone CI run of commit 1b91514 the bench took 724 to 738 CPU seconds a corner
 (AMD EPYC, eight benches at a time), and 1344 to 1477 s in that of commit b5d6d73 on an Intel
 Xeon at 2.00 GHz. The comparator clock, the three kit
 flip-flops and two inverters that model the logic (108 devices), the comparator's preamplifiers

@@ -165,9 +165,9 @@ REF cycles against the 64-cycle wait), the counts read about 4 % low. At tt, N 1
 against row bandwidth_high (model, the whole tt set in tests/cases).
 
 - dravik_cp now drives VCTRL from the selected tap through a preset buffer, and
-  LEVEL_SETTLE_CYCLES is 256. On the sets measured on that preset, bench model reads 2.630, 2.941
+  LEVEL_SETTLE_CYCLES is 256. On the sets measured on that preset, bench model (model figures) reads 2.630, 2.941
   and 2.190 MHz at most at tt, ss and ff, under row bandwidth_high (clean-clone run of commit
-  d8aea67).
+  1b91514).
 
 ## The logic bench's gain picks with the preset's settling
 
@@ -178,7 +178,7 @@ a step to band 42 where 2 is expected).
 
 - The logic counts what the transistors would show. With the buffered preset settling within the
   256-cycle wait and the corner sets measured again on it, the bench's 53 cases pass (clean-clone
-  run of commit d8aea67).
+  run of commit 1b91514).
 
 ## A preset that settles onto VLO read past the curve
 
