@@ -29,7 +29,7 @@ divider: $(READY)
 # A deck that two benches (or a planted fault's rerun) simulate alike runs once a sign-off
 signoff: $(READY)
 	rm -rf build/run_cache
-	PATH="$(SIGNOFF_PATH)" DRAVIK_RUN_CACHE="$(CURDIR)/build/run_cache" signoff run signoff/dravik.toml
+	PATH="$(SIGNOFF_PATH)" OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 DRAVIK_RUN_CACHE="$(CURDIR)/build/run_cache" signoff run signoff/dravik.toml
 
 # the loop bench's two runs at one corner, the settling run's lock transient and the model's step
 loop: $(READY)

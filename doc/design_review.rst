@@ -546,3 +546,30 @@ calibration path.
      - IB_CP drives dravik_cp at setting 0, IB_LDO the regulator, EN comes from a kit flip-flop
        with its wire, and bias_start times the pump's own bias node to 1 %
      - row bias_start (bench ``bias``) at every corner
+
+Review of the bandwidth over the ramp and the settling run
+----------------------------------------------------------
+
+With the calibration path repaired, the model bench and the loop bench were read again. Both
+judged the loop in states that the core only passes through: the bandwidth at the two ends of
+the temperature range, and the settling at the fitted ring's own lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The bandwidth rows look only at the temperature extremes. At tt, ratio 10.25, calibrated
+       at -40 °C and heated, the logic holds its band and setting 1 until VCTRL reaches VHI just
+       below 120 °C, and the bandwidth there is about 1.32 MHz, while the two ends alone give
+       1.5 MHz or more
+     - high
+     - Bench model calibrates every ratio at each end and ramps the die to the other in 1 °C
+       steps, with the band and setting that the logic holds at each degree and every setting
+       that the count's error allows. The gain control itself is not yet mended (doc/loop_gain.md)
+     - row bandwidth_low (bench ``model``, pending: 1.324 MHz at tt);
+       ``tests/test_pll.py``, ``test_the_ramp_finds_the_loop_leaving_bandwidth_low_inside_the_range``
+       on tests/cases/blocks_tt_ramp.json; pending ``gain_control``

@@ -746,9 +746,14 @@ class Linear:
         return float(abs(self.response([frequency])[0]))
 
 
-def linearise(blocks, n, m, icp, band, temp):
+def linearise(blocks, n, m, icp, band, temp, scale=1.0):
     """Charge Icp*(DIV - REF) into C2 at each REF edge, then a whole cycle of the filter,
-    regulator and ring; the DIV edge moves by the ring's extra cycles over the period."""
+    regulator and ring; the DIV edge moves by the ring's extra cycles over the period.
+
+    SCALE multiplies the setting's measured currents, for a pump that the design has not built.
+    """
+    if not (math.isfinite(scale) and scale > 0):
+        raise ModelError(f"pump scale {scale!r} must be a positive number")
     ratio = check_ratio(n, m)
     measured = blocks.at(temp)
     tuning = blocks.curve(band, temp)
@@ -756,7 +761,7 @@ def linearise(blocks, n, m, icp, band, temp):
     vctrl = tuning.solve(f_out)
     kvco = tuning.slope(vctrl)
     up, dn = measured.pump(icp, vctrl)
-    current = (up + dn) / 2
+    current = scale * (up + dn) / 2
 
     a, b = filter_matrix(measured)
     block = np.zeros((6, 6))
@@ -778,9 +783,9 @@ def linearise(blocks, n, m, icp, band, temp):
     return Linear(jump, drive, vctrl, kvco, current)
 
 
-def closed_loop(blocks, n, m, icp, band, temp):
+def closed_loop(blocks, n, m, icp, band, temp, scale=1.0):
     """-3 dB bandwidth (Hz) and peaking (dB) of REF phase to DIV phase, from the linearised loop."""
-    linear = linearise(blocks, n, m, icp, band, temp)
+    linear = linearise(blocks, n, m, icp, band, temp, scale)
     if np.max(np.abs(np.linalg.eigvals(linear.jump))) >= 1:
         raise ModelError(f"the loop is unstable at N {n} m {m}, pump {icp}, band {band}, {temp} C")
     grid = np.logspace(3, math.log10(F_REF / 2), 1200)

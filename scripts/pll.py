@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import argparse
+import csv
 import math
 import os
 import resource
@@ -26,6 +27,9 @@ SUPPLY_TOLERANCE = 0.05
 COUNT_RESOLUTION = 2
 SLOPE_RESOLUTION = 2
 LEVEL_RESOLUTION = 1
+# The die's temperature ramps through the range, and the logic holds its band and setting at each
+# degree of it.
+TEMP_STEP = 1.0
 
 
 class BenchError(RuntimeError):
@@ -54,13 +58,17 @@ class Case:
     def band(self):
         return self.path[-1]
 
+    @property
+    def heated(self):
+        return self.eval_temp > self.pick_temp
+
     def describe(self):
         how = "as picked" if self.picked else "at the count's error"
         steps = len(self.path) - 1
         held = (f"count {self.count} after {steps} band step{'s' if steps > 1 else ''}" if steps
                 else "no band step")
         return (f"N {self.n} m {self.m}, searched at {self.pick_temp:g} C (band {self.searched_band},"
-                f" count {self.calibration.delta}), run at {self.eval_temp:g} C in band {self.band}"
+                f" count {self.calibration.delta}), held to {self.eval_temp:g} C in band {self.band}"
                 f" ({held}), pump setting {self.icp} {how}")
 
 
@@ -124,8 +132,8 @@ def held_count(calibration, path, delta=0, level=0, slope=0):
     return gain_estimate.step_estimate(counts, before, after > before)
 
 
-def count_settings(calibration, path):
-    """Every setting that counts within their error of the calibration's can hold after PATH."""
+def count_range(calibration, path):
+    """Lowest and highest count that the logic can hold after PATH, within the counts' error."""
     delta = calibration.delta
     low = max(math.floor(delta * (1 - SUPPLY_TOLERANCE)) - COUNT_RESOLUTION, 0)
     high = math.ceil(delta * (1 + SUPPLY_TOLERANCE)) + COUNT_RESOLUTION
@@ -135,22 +143,52 @@ def count_settings(calibration, path):
                           slope=sign * SLOPE_RESOLUTION)
     largest = held_count(calibration, path, delta=high - delta, level=-LEVEL_RESOLUTION,
                          slope=-sign * SLOPE_RESOLUTION)
+    return smallest, largest
+
+
+def count_settings(calibration, path):
+    """Every setting that counts within their error of the calibration's can hold after PATH."""
+    smallest, largest = count_range(calibration, path)
     return list(range(icp_table.pick(largest), icp_table.pick(smallest) + 1))
 
 
-def cases(blocks):
-    temps = blocks.temps
+def ramp(start, end, step=TEMP_STEP):
+    """Temperatures from START to END in STEP degrees, both ends included."""
+    if step <= 0:
+        raise BenchError(f"temperature step {step!r} must be positive")
+    count = round(abs(end - start) / step)
+    if not math.isclose(count * step, abs(end - start), abs_tol=1e-9):
+        raise BenchError(f"{start:g} to {end:g} C is not a whole number of {step:g} C steps")
+    sign = 1 if end >= start else -1
+    return [start + sign * index * step for index in range(count + 1)]
+
+
+def held(blocks, step=TEMP_STEP, ratios=None):
+    """Each ratio calibrated at one temperature extreme and held over the ramp to the other.
+
+    Yields (n, m, calibration, temperature, path): at each temperature drift tracking moves the
+    band on from where it was, and the logic holds the setting that its last band step (or the
+    calibration) picked.
+    """
+    cold, hot = blocks.temps[0], blocks.temps[-1]
+    for n, m in ratios or loop_model.RATIOS:
+        for start, end in ((cold, hot), (hot, cold)):
+            calibration = search(blocks, n, m, start)
+            path = [calibration.band]
+            for temp in ramp(start, end, step):
+                path += tracked(blocks, n, m, path[-1], temp)[1:]
+                yield n, m, start, calibration, temp, tuple(path)
+
+
+def cases(blocks, step=TEMP_STEP, ratios=None):
+    """Every point of the ramps at the setting picked and at each that the count's error allows."""
     found = []
-    for n, m in loop_model.RATIOS:
-        for pick_temp in temps:
-            calibration = search(blocks, n, m, pick_temp)
-            for eval_temp in temps:
-                path = tuple(tracked(blocks, n, m, calibration.band, eval_temp))
-                count = held_count(calibration, path)
-                chosen = icp_table.pick(count)
-                for setting in sorted(set(count_settings(calibration, path)) | {chosen}):
-                    found.append(Case(n, m, pick_temp, eval_temp, calibration, path, count,
-                                      setting, setting == chosen))
+    for n, m, start, calibration, temp, path in held(blocks, step, ratios):
+        count = held_count(calibration, path)
+        chosen = icp_table.pick(count)
+        for setting in sorted(set(count_settings(calibration, path)) | {chosen}):
+            found.append(Case(n, m, start, temp, calibration, path, count, setting,
+                              setting == chosen))
     return found
 
 
@@ -182,21 +220,34 @@ def figures(found):
             "peaking_db": (peaked.peaking_db, peaked)}
 
 
+def ramps(found):
+    """Cases grouped by ratio and starting temperature, in the order they were made."""
+    grouped = {}
+    for case in found:
+        grouped.setdefault((case.n, case.m, case.pick_temp), []).append(case)
+    return grouped
+
+
 def report(blocks, found):
     print(f"model at {blocks.corner}, {blocks.vdd_v:g} V, from block benches at "
-          f"{', '.join(f'{temp:g}' for temp in blocks.temps)} C")
-    print("  N  m  search_C  band  count  run_C  band  held  icp  bw_MHz  peak_dB")
-    for case in found:
-        print(f"{case.n:3d} {case.m:2d} {case.pick_temp:8g} {case.searched_band:5d}"
-              f" {case.calibration.delta:6d} {case.eval_temp:6g} {case.band:5d} {case.count:5d}"
-              f" {case.icp:3d}{' ' if case.picked else '*'}"
-              f" {case.bandwidth_hz / 1e6:7.3f} {case.peaking_db:8.3f}")
+          f"{', '.join(f'{temp:g}' for temp in blocks.temps)} C, each ratio calibrated at one end"
+          f" and held over the ramp to the other in {TEMP_STEP:g} C steps")
+    print("  N  m  search_C  band  count  bands   bw_min_MHz (C, band, icp)    "
+          "bw_max_MHz (C, band, icp)    peak_dB")
+    for (n, m, start), group in ramps(found).items():
+        low, high = (worst(group, "bandwidth_hz", largest) for largest in (False, True))
+        peaked = worst(group, "peaking_db", largest=True)
+        bands = sorted({case.band for case in group})
+        print(f"{n:3d} {m:2d} {start:8g} {group[0].searched_band:5d} {group[0].calibration.delta:6d}"
+              f"  {bands[0]:2d}-{bands[-1]:2d}"
+              f"  {low.bandwidth_hz / 1e6:6.3f} ({low.eval_temp:4g}, {low.band:2d}, {low.icp}"
+              f"{' ' if low.picked else '*'})"
+              f"     {high.bandwidth_hz / 1e6:6.3f} ({high.eval_temp:4g}, {high.band:2d}, {high.icp}"
+              f"{' ' if high.picked else '*'})     {peaked.peaking_db:6.3f}")
     print("* a setting that the count's error allows, not the one picked")
     groups = {
-        "picked and run at the same temperature":
-            [case for case in found if case.picked and case.pick_temp == case.eval_temp],
-        "picked at one extreme, run at the other":
-            [case for case in found if case.picked and case.pick_temp != case.eval_temp],
+        "calibrated cold and heated": [case for case in found if case.picked and case.heated],
+        "calibrated hot and cooled": [case for case in found if case.picked and not case.heated],
         "at the count's error": [case for case in found if not case.picked],
     }
     for name, group in groups.items():
@@ -204,6 +255,18 @@ def report(blocks, found):
             worst_of = {key: value for key, (value, _) in figures(group).items()}
             print(f"{name}: bandwidth {worst_of['bw_min_mhz']:.3f} to {worst_of['bw_max_mhz']:.3f} MHz,"
                   f" peaking up to {worst_of['peaking_db']:.3f} dB")
+
+
+def write_ramp(path, found):
+    with open(path, "w", newline="") as table:
+        out = csv.writer(table)
+        out.writerow(["n", "m", "search_c", "searched_band", "count_delta", "temp_c", "band", "held_count",
+                      "icp", "picked", "bandwidth_mhz", "peaking_db"])
+        for case in found:
+            out.writerow([case.n, case.m, f"{case.pick_temp:g}", case.searched_band,
+                          case.calibration.delta, f"{case.eval_temp:g}", case.band, case.count,
+                          case.icp, int(case.picked), f"{case.bandwidth_hz / 1e6:.5f}",
+                          f"{case.peaking_db:.4f}"])
 
 
 def cpu_seconds():
@@ -234,6 +297,7 @@ def run_model(args):
 
     found = evaluate(blocks, cases(blocks))
     report(blocks, found)
+    write_ramp(corner.folder / "ramp.csv", found)
     for name, (value, case) in figures(found).items():
         print(f"{name} set by {case.describe()}")
         print(spice.figure_line(name, value))

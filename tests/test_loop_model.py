@@ -505,3 +505,14 @@ def test_a_step_needs_only_the_band_it_runs_in():
     assert errors == pytest.approx(lm.phase_step(blocks, 11, 1, 1, band, -40.0, 0.1, 40))
     with pytest.raises(lm.Unmeasured):
         lm.phase_step(only, 11, 1, 1, band + 1, -40.0, 0.1, 40)
+
+
+def test_a_scaled_pump_widens_the_loop_and_a_bad_scale_fails():
+    model = blocks()
+    base, _ = lm.closed_loop(model, 11, 1, 1, 44, 27)
+    double, _ = lm.closed_loop(model, 11, 1, 1, 44, 27, 2.0)
+    assert 1.6 < double / base < 2.4
+    assert lm.closed_loop(model, 11, 1, 1, 44, 27, 1.0)[0] == base
+    for bad in (0.0, -1.0, math.nan):
+        with pytest.raises(lm.ModelError, match="scale"):
+            lm.closed_loop(model, 11, 1, 1, 44, 27, bad)

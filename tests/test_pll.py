@@ -117,15 +117,60 @@ def test_drift_steps_the_band_until_vctrl_is_in_the_window():
 
 
 # WHOLE EVALUATION
-def test_every_ratio_is_run_at_both_temperatures_with_the_choice_of_the_other():
-    found = pll.evaluate(blocks(), pll.cases(blocks()))
+def test_the_ramp_runs_either_way_in_whole_steps():
+    assert pll.ramp(-40, 125) == [float(temp) for temp in range(-40, 126)]
+    assert pll.ramp(125, -40) == [float(temp) for temp in range(125, -41, -1)]
+    assert pll.ramp(-40, 125, 55) == [-40, 15, 70, 125]
+    with pytest.raises(pll.BenchError, match="whole number"):
+        pll.ramp(-40, 125, 50)
+    with pytest.raises(pll.BenchError, match="positive"):
+        pll.ramp(-40, 125, 0)
+
+
+def test_every_ratio_is_held_over_the_ramp_from_either_end():
+    found = pll.evaluate(blocks(), pll.cases(blocks(), step=55))
     pairs = {(c.n, c.m, c.pick_temp, c.eval_temp) for c in found}
-    assert len(pairs) == 13 * 4
+    assert len(pairs) == 13 * 2 * 4
+    assert {c.pick_temp for c in found} == {-40, 125}
+    assert all(c.eval_temp >= c.pick_temp if c.pick_temp == -40 else c.eval_temp <= c.pick_temp
+               for c in found)
     assert all(sum(c.picked for c in found if (c.n, c.m, c.pick_temp, c.eval_temp) == pair) == 1
                for pair in pairs)
     figures = pll.figures(found)
     assert figures["bw_min_mhz"][0] <= figures["bw_max_mhz"][0]
     assert all(math.isfinite(c.bandwidth_hz) for c in found)
+
+
+def test_the_setting_is_renewed_only_at_a_band_step_on_the_ramp():
+    cold = record()
+    hot = record()
+    hot["bands_hz"] = [[f * 0.88 for f in row] for row in hot["bands_hz"]]
+    model = blocks(cold, hot)
+    found = [c for c in pll.cases(model, step=5, ratios=[(11, 1)]) if c.picked and c.pick_temp == -40]
+    assert [c.eval_temp for c in found] == pll.ramp(-40, 125, 5)
+    paths = [c.path for c in found]
+    assert all(later[:len(earlier)] == earlier for earlier, later in zip(paths, paths[1:]))
+    assert len(paths[-1]) > 2
+    for earlier, later in zip(found, found[1:]):
+        if later.path == earlier.path:
+            assert later.count == earlier.count
+        else:
+            assert later.count == pll.held_count(later.calibration, later.path)
+    assert found[0].count == found[0].calibration.delta
+
+
+def test_the_ramp_finds_the_loop_leaving_bandwidth_low_inside_the_range():
+    # tt, N 10 m 1, calibrated at -40 C: the band and setting are held until a band step near
+    # 114 C, and the gain has fallen by then while both ends of the range meet the row
+    model = lm.Blocks.load(lm.Path(__file__).resolve().parent / "cases" / "blocks_tt_ramp.json")
+    found = pll.evaluate(model, [c for c in pll.cases(model, ratios=[(10, 1)])
+                                 if c.picked and c.pick_temp == -40])
+    narrowest = pll.worst(found, "bandwidth_hz", largest=False)
+    assert narrowest.searched_band == narrowest.band == 37 and narrowest.icp == 1
+    assert 100 <= narrowest.eval_temp <= 124
+    assert narrowest.bandwidth_hz == pytest.approx(1.324e6, rel=0.01)
+    ends = [c for c in found if c.eval_temp in (-40, 125)]
+    assert min(c.bandwidth_hz for c in ends) >= 1.5e6
 
 
 # COMMITTED PARAMETER SETS

@@ -164,8 +164,9 @@ taken as the logic takes it, by its count. The chosen band is then counted over 
 VLO and at VHI, each behind the preset's settling as described above. The calibration keeps the two counts, their difference, the band and the bracket
 slope (the upper bracket count less the lower, zero after an end-band search).
 
-The loop then runs at both extremes. At the other extreme drift tracking steps the band one at a
-time while the locked VCTRL lies outside VLO to VHI. After the last step the pump setting is the
+The die then ramps from the calibration's extreme to the other in 1 °C steps, and the loop is
+evaluated at every degree (doc/loop_gain.md). At each degree drift tracking steps the band one at
+a time, from where it was, while the locked VCTRL lies outside VLO to VHI. After the last step the pump setting is the
 one that the logic picks from its band-step estimate: the VHI count for a step up, or the VLO
 count for a step down, plus eight slopes for every band between the calibrated band and the band
 left, clamped to 12 bits, and the count difference divided by that count over 1024 three times
@@ -179,6 +180,9 @@ VDD-proportional window between the count and the run. After a step the level co
 off by one edge and the slope by two, each pushed the way that widens the estimate.
 
 ## Results
+
+The figures below came from the bench before it ramped the temperature, at the two extremes
+alone. The ramp's figures and the attempts on the gain control over it are in doc/loop_gain.md.
 
 ### With the limits and the preset's settling
 
