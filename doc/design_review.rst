@@ -573,3 +573,136 @@ the temperature range, and the settling at the fitted ring's own lock.
      - row bandwidth_low (bench ``model``, pending: 1.324 MHz at tt);
        ``tests/test_pll.py``, ``test_the_ramp_finds_the_loop_leaving_bandwidth_low_inside_the_range``
        on tests/cases/blocks_tt_ramp.json; pending ``gain_control``
+
+Review of the loop-gain control
+-------------------------------
+
+The proposed control (24 pump settings 5 % apart and a third comparison at VPRE that adds two
+settings) was worked through on the committed parameter sets with the model, plus two scratch
+ngspice runs of the present dravik_cp at the top current. Nothing was built, and the 1.056 margin
+of the third attempt is not a figure that the core would reach. It rests on an ideal comparator
+at VPRE, on ideal 5 % pump steps and on a bench that cannot see either. A two-setting step in
+lock does not kick the phase by itself. The model gives at most 196 µUI for a +22 % step in the
+middle of the ramp. In the present cell a switched leg's UP and DN currents stay within 0.6 % of
+each other while the leg turns on, and they put at most 0.005 pC on VCTRL.
+
+Figures come from the model on the committed parameter sets of the three corners and from two
+short schematic runs of the present dravik_cp (one leg switched at tt and 27 °C, and the DC
+mismatch at the top current at 125 °C and at ff and -40 °C). Those scripts and decks were
+scratch work and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The VPRE bit follows the comparator's offset, not the temperature. At ss the locked
+       VCTRL moves only 6.0 to 12 mV over the whole 165 °C ramp, and 17 of the 26 ramps move
+       less than 10 mV (N 9 m 3 from 125 °C moves 6.0 mV), against the 5 mV 3σ that rows
+       wcomp_offset_hi and wcomp_offset_lo allow. After the search VCTRL also locks 0.06 to
+       9.4 mV from VPRE (median 1.7 to 2.2 mV), on the side that the bracket's rounding picked.
+       The term is then on at calibration in 5, 10 and 11 of the 26 ramps at tt, ss and ff,
+       which says nothing about the temperature. At ss a 3σ part can hold the +2 settings over
+       the whole ramp, or never get them. A 10 % pump error moves the bandwidth by 8 to 10 %
+       (1.462 to 1.610 MHz at ss, N 10 m 1, 125 °C), and the third attempt is only 5.6 % inside
+       1.5 and 3 MHz
+     - high
+     - Trim the VPRE half at calibration. While RELEASE_SETTLE holds VCTRL at VPRE, search a
+       small offset trim in the preamplifier (about ±6 mV in 0.5 mV steps) until the bit
+       flips. Then make the term relative to the release, adding the settings only once VCTRL
+       has moved a set distance above where it locked. Evaluate the law with the trip at the
+       trim's residue and the hysteresis, in both signs. If no law keeps the ss cases inside
+       the limits with that spread, the term cannot serve at ss, and a measure of the
+       temperature's change since calibration is needed instead
+     - pending: not built
+   * - The plan fixes no hysteresis or filter for the VPRE bit. In lock VCTRL sits still at a
+       fixed temperature, and during the ramp it crosses VPRE at 6.2 to 88 µV/µs, which is 2 to
+       28 µV for each 320 ns sample. A part whose lock point falls within the comparator's
+       noise of its trip gets a random bit on every sample. The noise is a hand estimate of
+       about 40 µV rms (preamplifier pair, latch over its gain of 10, VPRE tap's 9.7 kΩ). VPRE
+       is also 0.583 of VDD and VCTRL is not, so each millivolt of supply noise below 1 MHz
+       moves the trip by 0.58 mV. Each flip moves ICP by two settings. In the present cell a leg
+       that turns on settles to 1 % in 0.54 µs and one that turns off settles in 0.01 µs, so at
+       one flip a sample the current never settles. Its average then sits between the two
+       settings
+     - medium
+     - Give the logic a filter for the VPRE bit like the band step's. The term changes only
+       after 8 agreeing samples and then holds for a hold-off of at least 1024 REF cycles. Give
+       the half an analog hysteresis of at least ±1 mV, above the noise and the supply's
+       share. Change ICP on the falling edge of REF, while the pump is idle. Add a case to the
+       logic bench that parks VCTRL at the trip with seeded noise and counts the ICP changes
+       per millisecond
+     - pending: not built
+   * - Rows that cannot fail. The ramp bench and the attempts read the VPRE term at the exact
+       VPRE with no offset, noise or hysteresis, and they take the pump settings as ideal
+       multiples of setting 0. The margin left is 1.056 against 1.053, which is 0.3 %. Moving
+       the trip by 5 mV at ss is worth most of the ramp, and a 10 % current error is worth 8 to
+       10 % of bandwidth, so neither is inside that margin. The drift and logic benches close
+       the loop around the model's ideal comparator, so a logic with no filter on the VPRE bit
+       passes them
+     - high
+     - The ramp bench reads the term with the trip at VPRE ± the trim's residue ± the
+       hysteresis and keeps the worst of both signs. It takes the pump's currents from the cp
+       bench at all 24 settings, as the count's error is taken now. The model's comparators get
+       a fixed-seed offset of both signs and a seeded noise. A copy of the logic with the VPRE
+       filter removed must fail a logic or drift row
+     - pending: not built
+   * - The 5 % steps are not made by one mirror of whole units. With the present 0.244 µA unit,
+       3.2 µA is 13.1 units, and the 24 settings rounded to units give only 22 distinct currents
+       with steps from 0 to 9.1 %. With a 0.16 µA unit (a 62-unit diode on 10 µA) the steps
+       still run from 3.0 to 8.3 %, so the two-setting term is 6 to 14 %. The attempt assumed
+       exactly 5 % and 10 %
+     - medium
+     - Choose the unit and the diode so that every rounded step lies within 5 ± 0.5 %, which
+       needs about 100 units at the lowest setting and 307 at the top (twice that with the DN
+       feed copies, at 32 µm² of gate a unit), or else a coarse and a fine mirror.
+       Search the law on the rounded currents, then on the cp bench's measured ones
+     - pending: not built
+   * - The top current 9.8 µA is 1.49 times the present top, 6.59 µA. The NMOS sink (XMNOB,
+       XMNDB, w=1.5u l=2u) and XRLIFT (31 kΩ, 0.30 V at 9.8 µA against the 0.20 V its comment
+       allows) are not sized for it. In a scratch DC run of the present cell at code 3 with IB
+       from an ideal sink raised 1.487 times, the DN current ran 1.75 % below UP at ss, 1.14 V,
+       125 °C and VHI, against 0.3 % above it at the present current. The row cp_mismatch allows 2 %,
+       and the bench already reads up to 1.45 % with the real bias
+     - medium
+     - Scale the NMOS mirror, its cascode bias and XRLIFT with the top current, and keep the
+       drop on XRLIFT at 0.2 V. The cp bench measures mismatch and compliance at all 24
+       settings and at every level, with the 23 switched legs in place
+     - pending: not built
+   * - The setting is 2 bits everywhere it is carried: ICP[1:0] in dravik_ctrl, pick() and
+       the ICP register field, ICP1 and ICP0 on dravik_core with their wire loads,
+       model.loop_model.SETTINGS = 4 and the pump arrays (3, 4) of every saved set (version 3),
+       the characterisation's 8 sweeps, and the fault pump_tied. The plan names none of these.
+       Twenty-four settings need 5 bits, and the sweeps grow to 48 a temperature, which bench
+       model's CPU time must carry
+     - medium
+     - Widen ICP to 5 bits through the register (ICP 4:0), the core ports and the pump's decode.
+       Move the saved sets to version 4. Record the characterisation's CPU time against CI's
+       budget, or sweep the settings in one DC run each way
+     - pending: not built
+   * - The comparator's kick on VCTRL is limited as a voltage peak (wcomp_kick_vctrl, 0.5 mV),
+       but the phase follows the charge left on C2. In the model a 0.23 mV step on VCTRL gives
+       a peak phase error of 1.0 to 2.2 mUI (19 to 44 ps) at N 11 m 1 at -40 °C, and 0.5 mV
+       gives 2.1 to 4.7 mUI. A third half on VCTRL adds its own kick, and a kick whose sign
+       follows the decision turns a chattering bit into phase modulation every 320 ns. The new
+       half also throws its kick onto VPRE, which sets IB_CP through the V/R leg and feeds the
+       preset buffer, and wcomp_kick_ladder measures only VLO and VHI
+     - low
+     - Bench wcomp measures all three halves together, with the VPRE tap in the ladder figure.
+       It also measures the charge that each edge leaves on VCTRL 40 ns after it, to be held
+       against the phase that the loop row allows
+     - pending: not built
+   * - After a band step VCTRL does not land in the other half of the new band. At tt it lands
+       25.6 to 29.3 mV above VPRE after every step up (15 steps), and at ff 28.9 to 33.9 mV
+       above after a step up and 30.4 to 35.2 mV below after a step down (140 steps). From the
+       first step on, the term is therefore a constant two settings added to an estimate that
+       already follows the ring's slow-down, and it tracks nothing in the later bands. The plan
+       and the logic bench do not say what the pick after a step must be
+     - low
+     - State the pick after a band step (estimate alone, or estimate plus the term) and search
+       the law for calibration counts and step estimates separately. The logic bench checks
+       the exact pick after each step with the bit both ways
+     - pending: not built
