@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Closed loop at the typical corner with a chosen mix of behavioural stand-ins and transistor cells."""
 
 import argparse
 import sys
@@ -26,7 +25,7 @@ def parse_cells(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='closed loop at the typical corner with a chosen mix of behavioural stand-ins and transistor cells')
     parser.add_argument("--cells", default="", help="blocks taken from cells/, e.g. pfd,cp or all")
     parser.add_argument("--name", help="run folder name under build/loop_swap/")
     parser.add_argument("--vctrl", type=float, default=0.70, help="preset control voltage")

@@ -1,5 +1,3 @@
-"""Band figures of the oscillator from its table of frequencies (band x control voltage)."""
-
 import csv
 from pathlib import Path
 

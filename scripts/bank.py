@@ -1,5 +1,3 @@
-"""Band capacitor bench: differential nonlinearity of the switched capacitance at every ring node."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""The divider counter's next-state logic, read from its netlist at switch level."""
-
 import itertools
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Divider benches: the selector and counter at each ratio, from each counter state, and across a ratio write."""
-
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -515,7 +513,7 @@ def outcome(outcomes, key):
 def main():
     import argparse
 
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='divider benches: the selector and counter at each ratio, from each counter state, and across a ratio write')
     parser.add_argument("kind", choices=["ratio", "states", "change"])
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--freq", type=float, default=587.5e6)

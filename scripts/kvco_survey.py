@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Oscillator gain from VLO to VHI in the band nearest each target at VPRE, from osc bench tables."""
 
 import argparse
 import re
@@ -47,11 +46,11 @@ def survey(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='oscillator gain from VLO to VHI in the band nearest each target at VPRE, from osc bench tables')
     parser.add_argument("runs", nargs="+", help="osc run folders, each with tuning.csv")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    lines = [f"# written by scripts/kvco_survey.py from signoff sim osc runs, schematic",
+    lines = ["# written by scripts/kvco_survey.py from signoff sim osc runs, schematic",
              ",".join(COLUMNS)]
     for folder in args.runs:
         for row in survey(folder):

@@ -1,5 +1,3 @@
-"""Edge times, frequency, phase error and power from simulated waveforms."""
-
 import numpy as np
 
 

@@ -1,5 +1,3 @@
-"""Oscillator bench: bias, regulator and ring over 64 bands at VLO, VPRE and VHI, with the core's tap loads."""
-
 import argparse
 import os
 import re
@@ -659,7 +657,7 @@ def tuning(vdd, folder, header, cells, timing=SWEEP, whole=False, dwell=1.0):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="oscillator bench: bias, regulator and ring over 64 bands at VLO, VPRE and VHI, with the core's tap loads")
     parser.add_argument("--dwell", type=float, default=1.0,
                         help="scale on every band's dwell, to check that the short dwell has settled")
     parser.add_argument("--options", default=QUICK.options,

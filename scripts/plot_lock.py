@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Lock transient plot from a loop run's phase_error.csv (writes a small PNG)."""
 
 import sys
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Phase-step response of the model against the settling run, from the run folder's phase_error.csv."""
 
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Tuning curves of every fourth band from the osc bench's tuning.csv."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -14,7 +12,7 @@ import bands  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="tuning curves of every fourth band from the osc bench's tuning.csv")
     parser.add_argument("tables", nargs="+", help="tuning.csv files, one for each temperature")
     parser.add_argument("--label", nargs="+", help="legend name of each table, e.g. 27 C")
     parser.add_argument("--run", default="osc bench, tt", help="run named in the title")

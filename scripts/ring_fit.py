@@ -1,5 +1,3 @@
-"""Ring frequency, supply current and supply capacitance at one band, measured on transistors for the fitted stand-in."""
-
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path

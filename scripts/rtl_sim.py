@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Run an Icarus testbench of dravik_ctrl and print the one figure it reports."""
 
 import argparse
 import os
@@ -57,7 +56,7 @@ def simulate(testbench, name, work, rtl=ROOT / "rtl"):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='run an Icarus testbench of dravik_ctrl and print the one figure it reports')
     parser.add_argument("testbench", type=Path)
     parser.add_argument("name", help="figure that the testbench prints as 'NAME = N'")
     parser.add_argument("--work", type=Path,

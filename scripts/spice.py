@@ -1,5 +1,3 @@
-"""Running ngspice on the kit from Python, and reading back what it wrote."""
-
 import os
 import shutil
 import subprocess

@@ -1,5 +1,3 @@
-"""Start-up of the ring from the regulator's enable, alone, at each corner and temperature."""
-
 import argparse
 import resource
 import sys
@@ -27,7 +25,7 @@ def one(corner, temp, band, out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="start-up of the ring from the regulator's enable, alone, at each corner and temperature")
     parser.add_argument("--corner", choices=sorted(SUPPLY), action="append")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=osc.ROOT / "build/startup")

@@ -1,5 +1,3 @@
-"""Switch-level evaluation of a hand-written transistor subcircuit."""
-
 import re
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""A bench's control section run around behavioural stand-ins, and the figures it prints."""
-
 import subprocess
 from pathlib import Path
 
