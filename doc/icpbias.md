@@ -27,7 +27,8 @@ top/dravik_core.spice.
   10 kΩ and 1 pF low-pass (16 MHz) filters the sink's gate.
 - The leg has no feedback loop, so it has no state with zero current. No device sits on VDD.
 
-The tracking depends on the diode's finger width in the model. The leg alone gives a spread of 1.165
+The tracking depends on the diode's finger width in the model. A DC run of the leg alone at the same nine
+corners and temperatures (a scratch deck, not kept) gives a spread of 1.165
 with one 40 µm finger and above 1.23 with 20 µm or 4 µm fingers at the same total width. That dependence
 comes from the kit's width scaling, so the choice rests on the model's fit at 40 µm.
 
