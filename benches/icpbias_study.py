@@ -180,9 +180,11 @@ def spread(points, table):
 
 
 def read_points(path):
+    """Lock points of a record written by scripts/gain_law_survey.py --lock-points."""
     try:
-        points = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as bad:
+        record = json.loads(Path(path).read_text())
+        points = record["points"]
+    except (OSError, ValueError, KeyError, TypeError) as bad:
         raise StudyError(f"lock points {path} are unreadable: {bad}") from bad
     if not points or any(len(point) != 6 or point[0] not in CORNERS for point in points):
         raise StudyError(f"lock points {path} are not [corner, temp, ratio, vreg, need, vctrl]")

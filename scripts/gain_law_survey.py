@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 
 import argparse
+import csv
+import json
 import math
 import sys
 from dataclasses import dataclass
@@ -19,6 +21,8 @@ from model import loop_model  # noqa: E402
 SETTING0_UA = 15 * 10.0 / 41
 GRID_UA = tuple(float(value) for value in np.geomspace(2.5, 11.0, 14))
 BANDWIDTH_LIMITS_HZ = (1.5e6, 3.0e6)
+# the middle of the limits with a 5 % margin on each, 1.58 to 2.85 MHz
+CENTRE_HZ = math.sqrt(1.58e6 * 2.85e6)
 
 
 class SurveyError(ValueError):
@@ -39,6 +43,8 @@ class Point:
     above: bool
     bandwidth_hz: tuple
     peaking_db: tuple
+    vctrl: float = math.nan
+    vreg: float = math.nan
 
     def _read(self, values, current_ua, log):
         if not GRID_UA[0] <= current_ua <= GRID_UA[-1]:
@@ -58,6 +64,17 @@ class Point:
     def peaking(self, current_ua):
         return self._read(self.peaking_db, current_ua, log=False)
 
+    def needed_ua(self, bandwidth_hz=CENTRE_HZ):
+        """Pump current that gives BANDWIDTH_HZ, read between the grid currents."""
+        values = np.log(np.asarray(self.bandwidth_hz, dtype=float))
+        if not np.all(np.diff(values) > 0):
+            raise SurveyError(f"the bandwidth at {self.corner}, N {self.n} m {self.m}, "
+                              f"{self.temp:g} C does not rise with the pump current")
+        if not values[0] <= math.log(bandwidth_hz) <= values[-1]:
+            raise SurveyError(f"{bandwidth_hz / 1e6:.3f} MHz lies outside the grid's bandwidths "
+                              f"at {self.corner}, N {self.n} m {self.m}, {self.temp:g} C")
+        return float(np.exp(np.interp(math.log(bandwidth_hz), values, np.log(GRID_UA))))
+
 
 # POINTS OF THE RAMP
 def points(blocks, step):
@@ -70,7 +87,63 @@ def points(blocks, step):
                  for current in GRID_UA]
         found.append(Point(blocks.corner, n, m, start, temp, path[-1], counts,
                            vctrl > measured.vpre_v, tuple(bw for bw, _ in loops),
-                           tuple(peak for _, peak in loops)))
+                           tuple(peak for _, peak in loops), vctrl, vctrl * measured.ldo_gain))
+    return found
+
+
+def lock_points(found):
+    """[corner, temp, N + m/4, VREG, needed current over setting 0's, VCTRL] of every point."""
+    return [[point.corner, point.temp, point.n + point.m / 4, round(point.vreg, 6),
+             round(point.needed_ua() / SETTING0_UA, 6), round(point.vctrl, 6)] for point in found]
+
+
+# A PUMP THAT FOLLOWS VREG
+def read_tracking(path, setting_column="up_vpre_ua"):
+    """{(corner, temp): (VREG, mean of UP and DN at VPRE in A)} from a pump bias study table."""
+    path = Path(path)
+    if not path.is_file():
+        raise SurveyError(f"no pump bias table {path}")
+    grouped = {}
+    with open(path, newline="") as table:
+        rows = csv.DictReader(line for line in table if not line.startswith("#"))
+        for row in rows:
+            try:
+                key = (row["corner"], float(row["temp_c"]))
+                current = (float(row[setting_column]) + float(row["dn_vpre_ua"])) / 2 * 1e-6
+                grouped.setdefault(key, []).append((float(row["vreg_v"]), current))
+            except (KeyError, TypeError, ValueError) as garbled:
+                raise SurveyError(f"{path}: a row is garbled ({garbled})") from garbled
+    if not grouped:
+        raise SurveyError(f"{path} holds no currents")
+    return {key: tuple(np.array(column) for column in zip(*sorted(rows)))
+            for key, rows in grouped.items()}
+
+
+def tracked_current(table, corner, temp, vreg):
+    """The table's current at VREG, linear in VREG and piecewise linear in temperature."""
+    temps = sorted(known for name, known in table if name == corner)
+    if len(temps) < 2 or not temps[0] <= temp <= temps[-1]:
+        raise SurveyError(f"{corner} at {temp:g} C lies outside the table's temperatures {temps}")
+    values = []
+    for known in temps:
+        grid, current = table[corner, known]
+        if not grid[0] <= vreg <= grid[-1]:
+            raise SurveyError(f"VREG {vreg:.4f} V lies outside the table at {corner}, {known:g} C")
+        values.append(float(np.interp(vreg, grid, current)))
+    return float(np.interp(temp, temps, values))
+
+
+def tracking_ramp(blocks, step, table, setting):
+    """Bandwidth and peaking of every ramp point with the pump at SETTING fed by the tracking
+    bias: the model's pump current at that setting is scaled to the table's at the locked VREG."""
+    found = []
+    for n, m, start, calibration, temp, path in pll.held(blocks, step):
+        measured = blocks.at(temp)
+        vctrl = blocks.curve(path[-1], temp).solve(loop_model.check_ratio(n, m) * loop_model.F_REF)
+        present = sum(measured.pump(setting, vctrl)) / 2
+        scale = tracked_current(table, blocks.corner, temp, vctrl * measured.ldo_gain) / present
+        bandwidth, peaking = loop_model.closed_loop(blocks, n, m, setting, path[-1], temp, scale)
+        found.append((blocks.corner, n, m, start, temp, path[-1], bandwidth, peaking))
     return found
 
 
@@ -153,7 +226,28 @@ def main(argv=None):
     parser.add_argument("--shift", type=int, default=0, help="settings added above VPRE")
     parser.add_argument("--currents", help="the settings' currents in uA, with commas between "
                                            "them, in place of a geometric set")
+    parser.add_argument("--lock-points", help="write each point's locked VREG and needed current "
+                                              "to this file, and survey no law")
+    parser.add_argument("--tracking", help="a pump bias study table: judge the pump fed by it at "
+                                           "--setting instead of a law of the count")
+    parser.add_argument("--setting", type=int, default=1, help="the setting the tracking table holds")
     args = parser.parse_args(argv)
+
+    if args.tracking:
+        table = read_tracking(args.tracking)
+        judged_points = []
+        for path in args.blocks:
+            judged_points += tracking_ramp(loop_model.Blocks.load(path), args.step, table,
+                                           args.setting)
+        print(f"{len(judged_points)} points, pump at setting {args.setting} fed by {args.tracking}")
+        for corner in sorted({point[0] for point in judged_points}) + [None]:
+            chosen = [point for point in judged_points if corner in (None, point[0])]
+            narrowest = min(point[6] for point in chosen)
+            widest = max(point[6] for point in chosen)
+            margin = min(narrowest / BANDWIDTH_LIMITS_HZ[0], BANDWIDTH_LIMITS_HZ[1] / widest)
+            print(f"{corner or 'all'}: margin {margin:.4f}, bandwidth {narrowest / 1e6:.3f} to "
+                  f"{widest / 1e6:.3f} MHz, peaking up to {max(point[7] for point in chosen):.3f} dB")
+        return 0
 
     if args.currents:
         try:
@@ -167,6 +261,14 @@ def main(argv=None):
     found = []
     for path in args.blocks:
         found += points(loop_model.Blocks.load(path), args.step)
+    if args.lock_points:
+        command = "python3 scripts/gain_law_survey.py " + " ".join(argv if argv is not None
+                                                                  else sys.argv[1:])
+        record = {"generated": f"Generated by `{command.strip()}`; not edited by hand.",
+                  "columns": ["corner", "temp_c", "ratio", "vreg_v", "need", "vctrl_v"],
+                  "points": lock_points(found)}
+        Path(args.lock_points).write_text(json.dumps(record) + "\n")
+        return 0
     margin, law = best_margin(found, settings, args.shift)
     narrowest, widest, peaking = judged(found, law, settings, args.shift)
     steps = [count for count in range(1, len(law)) if law[count] != law[count - 1]]

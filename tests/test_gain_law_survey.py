@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 import gain_law_survey as survey
@@ -90,3 +91,66 @@ def test_points_follow_the_ramp_and_the_bandwidth_rises_with_the_current():
         assert loop.bandwidth(GRID[0]) < loop.bandwidth(GRID[-1])
         bandwidth, _ = lm.closed_loop(blocks(), loop.n, loop.m, 0, loop.band, loop.temp)
         assert loop.bandwidth(survey.SETTING0_UA) == pytest.approx(bandwidth, rel=0.02)
+
+
+# LOCK POINTS
+def test_the_needed_current_is_read_between_the_grid_currents():
+    loop = point((200, 200), 0.4e6)
+    assert loop.needed_ua(2.12e6) == pytest.approx(5.3, rel=1e-6)
+    assert loop.needed_ua() == pytest.approx(survey.CENTRE_HZ / 0.4e6, rel=1e-6)
+    with pytest.raises(survey.SurveyError, match="outside"):
+        loop.needed_ua(20e6)
+    loop.bandwidth_hz = loop.bandwidth_hz[::-1]
+    with pytest.raises(survey.SurveyError, match="rise"):
+        loop.needed_ua(2.12e6)
+
+
+def test_lock_points_carry_the_locked_vreg_and_the_needed_current():
+    loop = point((200, 200), 0.4e6)
+    loop.vctrl, loop.vreg = 0.70, 0.94
+    (row,) = survey.lock_points([loop])
+    assert row[:4] == ["tt", 27.0, 11.25, 0.94]
+    assert row[4] == pytest.approx(survey.CENTRE_HZ / 0.4e6 / survey.SETTING0_UA, rel=1e-5)
+    assert row[5] == 0.70
+
+
+# TRACKING BIAS
+TRACKING = ("# made by hand for a test\n"
+            "corner,temp_c,vreg_v,up_vpre_ua,dn_vpre_ua\n"
+            "tt,-40,0.8,4.0,4.2\ntt,-40,1.0,6.0,6.2\ntt,125,0.8,5.0,5.2\ntt,125,1.0,7.0,7.2\n")
+
+
+def test_the_tracking_table_is_read_linear_in_vreg_and_temperature(tmp_path):
+    path = tmp_path / "study.csv"
+    path.write_text(TRACKING)
+    table = survey.read_tracking(path)
+    assert survey.tracked_current(table, "tt", -40, 0.9) == pytest.approx(5.1e-6)
+    assert survey.tracked_current(table, "tt", 42.5, 0.8) == pytest.approx(4.6e-6)
+    for corner, temp, vreg in (("tt", 126, 0.9), ("tt", 0, 1.01), ("ss", 0, 0.9)):
+        with pytest.raises(survey.SurveyError, match="outside"):
+            survey.tracked_current(table, corner, temp, vreg)
+
+
+def test_a_missing_or_garbled_tracking_table_fails(tmp_path):
+    with pytest.raises(survey.SurveyError, match="no pump bias table"):
+        survey.read_tracking(tmp_path / "none.csv")
+    path = tmp_path / "study.csv"
+    path.write_text(TRACKING.replace("6.0,6.2", "six,6.2"))
+    with pytest.raises(survey.SurveyError, match="garbled"):
+        survey.read_tracking(path)
+
+
+def test_the_tracking_pump_scales_the_model_to_the_table(tmp_path):
+    model = blocks()
+    present = sum(model.at(-40).pump(1, model.at(-40).vpre_v)) / 2
+    grid = np.array([0.0, 2.0])
+    for factor in (1.0, 2.0):
+        table = {("tt", temp): (grid, np.full(2, factor * present)) for temp in (-40.0, 125.0)}
+        ramp = survey.tracking_ramp(model, 55, table, 1)
+        assert len(ramp) == 13 * 2 * 4
+        corner, n, m, start, temp, band, bandwidth, _ = ramp[0]
+        reference, _ = lm.closed_loop(model, n, m, 1, band, temp)
+        if factor == 1.0:
+            assert bandwidth == pytest.approx(reference, rel=1e-9)
+        else:
+            assert 1.6 < bandwidth / reference < 2.4

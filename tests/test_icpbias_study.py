@@ -55,10 +55,13 @@ def test_no_points_fail():
 
 def test_garbled_points_fail(tmp_path):
     path = tmp_path / "points.json"
-    path.write_text('[["tt", -40, 9, 0.9]]')
+    path.write_text('{"points": [["tt", -40, 9, 0.9]]}')
     with pytest.raises(study.StudyError):
         study.read_points(path)
     path.write_text("[[")
+    with pytest.raises(study.StudyError):
+        study.read_points(path)
+    path.write_text('[["tt", -40, 9, 0.9, 1.2, 0.7]]')
     with pytest.raises(study.StudyError):
         study.read_points(path)
     with pytest.raises(study.StudyError):

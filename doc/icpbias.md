@@ -28,7 +28,8 @@ top/dravik_core.spice.
 - The leg has no feedback loop, so it has no state with zero current. No device sits on VDD.
 
 The tracking depends on the diode's finger width in the model. A DC run of the leg alone at the same nine
-corners and temperatures (a scratch deck, not kept) gives a spread of 1.165
+corners and temperatures (a scratch deck, not kept), against the lock points of an earlier survey that
+took the needed current as proportional to the bandwidth, gives a spread of 1.165
 with one 40 µm finger and above 1.23 with 20 µm or 4 µm fingers at the same total width. That dependence
 comes from the kit's width scaling, so the choice rests on the model's fit at 40 µm.
 
@@ -46,14 +47,29 @@ in VREG and piecewise linearly in temperature between the three simulated temper
 
 | Measure of I | Spread | Geometric mean of need/I |
 |---|---|---|
-| Icp·R, the pump current times the filter rppd's value at the same corner and temperature over 10 kΩ | 1.187 | 0.986 |
-| Pump current alone | 1.440 | 0.987 |
+| Icp·R, the pump current times the filter rppd's value at the same corner and temperature over 10 kΩ | 1.206 | 0.983 |
+| Pump current alone | 1.463 | 0.985 |
 | Constant current, for comparison | 2.376 | |
 
 The loop's bandwidth follows Icp·R, and the filter resistor moves with the same corner and temperature as
 R_b, so the first row is the figure that sets the bandwidth. The second row assumes a filter resistor that
 stays at 10 kΩ. The geometric mean near 1 puts the band's centre at the 2.12 MHz target. The 1.80 budget
-for everything else (mismatch, the count, settings) keeps 1.52 to 1 for those.
+for everything else (mismatch, the count, settings) keeps 1.49 to 1 for those.
+
+The lock points (the locked VREG of every point of bench model's ramp in 5 °C steps on the committed
+parameter sets, and the pump current that gives 2.12 MHz there) are written by
+`scripts/gain_law_survey.py --lock-points`. The same script runs the whole ramp with the pump at setting 1
+fed by this table (`python3 scripts/gain_law_survey.py tests/cases/blocks_tt.json
+tests/cases/blocks_ss.json tests/cases/blocks_ff.json --tracking tests/cases/icpbias_study.csv
+--setting 1`, model with the schematic leg's DC currents). Over the 13 ratios, both directions and the
+three corners the bandwidth then runs 1.841 to 2.290 MHz with peaking at most 1.25 dB, against 1.324 to
+2.914 MHz for the present pump and law (doc/loop_gain.md).
+
+| Corner | Bandwidth over the ramp (MHz) | Peaking at most (dB) |
+|---|---|---|
+| tt | 1.970 to 2.185 | 1.08 |
+| ss | 2.012 to 2.290 | 1.08 |
+| ff | 1.841 to 2.142 | 1.25 |
 
 | Corner | Temp (°C) | UP at VPRE over the sweep (µA) | UP at the lock points (µA) | Worst mismatch (%) | VREG supply (µA) | Current at VREG = 0.80 V (µA) |
 |---|---|---|---|---|---|---|

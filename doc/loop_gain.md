@@ -65,7 +65,7 @@ VCTRL is above VPRE. The margin is the factor by which both limits could close i
 | 2. Twelve settings 10 % apart, one more above VPRE | 1.561 to 2.881 MHz | 1.041 |
 | 3. Twenty-four settings 5 % apart, two more above VPRE | 1.584 to 2.838 MHz | 1.056 |
 
-A 5 % margin on both limits needs 1.053. Only the third attempt reaches it, with 0.3 % to spare,
+A 5 % margin on both limits needs 1.053. Of these laws only the third reaches it, with 0.3 % to spare,
 and only with an ideal comparison at VPRE and ideal pump steps.
 
 1. A third comparison at VPRE in dravik_wcomp, clocked with the others, tells the logic which half
@@ -91,16 +91,27 @@ before the settings' steps and the count's error, against the 1.80 to 1 that the
 The plan's section Loop notes that the ring's gain depends on VREG less the threshold voltage. At
 the locked VREG of every point of the survey, the pump current that gives 2.12 MHz (the middle of
 the margin) is close to a multiple of VREG less a threshold, whatever the corner, temperature and
-ratio. The spread of the needed current over such a current is 1.235 for VREG less the
-source-gate voltage of a minimum-length sg13_lv_pmos diode at 1 µA (one operating point a corner
-and temperature, schematic), and 1.166 for VREG less 0.54 times that voltage less 0.39 V, against
-2.38 for a fixed current. This bias needs no count and no comparison, so neither the count's error
-nor the setting's steps add to it. It is the way forward for the gain control, and a schematic
-study of its bias leg is the next step.
+ratio, while a fixed current spreads by 2.38 to 1 against it.
+
+The cell dravik_icpbias (doc/icpbias.md) makes that current. A PMOS diode and an rppd R_b from VREG
+set (VREG - VSG)/R_b, and a mirror sinks it from the pump's input in place of the bias's IB_CP. With
+its DC currents from the schematic (benches/icpbias_study.py, tests/cases/icpbias_study.csv) and
+the pump held at setting 1, the whole ramp of the survey gives:
+
+| Law | Bandwidth over the three corners | Margin |
+|---|---|---|
+| 4. Pump fed by dravik_icpbias, setting 1, no count | 1.841 to 2.290 MHz, peaking at most 1.25 dB | 1.228 |
+
+(`python3 scripts/gain_law_survey.py tests/cases/blocks_tt.json tests/cases/blocks_ss.json
+tests/cases/blocks_ff.json --tracking tests/cases/icpbias_study.csv --setting 1`, model with the
+schematic leg's DC currents.) No count and no comparison enter it, so neither the count's error
+nor the settings' steps add to the spread, and R_b follows the filter resistor over the resistor
+corners. The leg is a study. It is not in the core, and its review (doc/design_review.rst, section
+Review of the pump bias that follows VREG) lists what the core needs before it is.
 
 ## What is built
 
-The ramp bench and the survey are built. No gain control that meets the rows over the ramp is
-built, and neither are the logic cases that would follow the pump across a band. Until they are,
-row bandwidth_low stands in signoff/pending with its figure, and so do the control (gain_control)
-and its logic cases (logic_gain_cases).
+The ramp bench, the survey and the pump bias leg with its DC study are built. No gain control that
+meets the rows over the ramp is in the core, and neither are the logic cases that would follow the
+pump across a band. Until they are, row bandwidth_low stands in signoff/pending with its figure,
+and so do the control (gain_control) and its logic cases (logic_gain_cases).
