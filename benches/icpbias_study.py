@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import gain_law_survey  # noqa: E402
 import spice  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -153,16 +154,10 @@ def start_current(start, floor=START_FLOOR):
 # SPREAD
 def interpolate(table, corner, temp, vreg):
     """Current of TABLE[(corner, temp)] = (vreg, current) at VREG, linear in temperature."""
-    temps = sorted(t for c, t in table if c == corner)
-    if len(temps) < 2 or not temps[0] <= temp <= temps[-1]:
-        raise StudyError(f"{corner} at {temp} C lies outside the simulated temperatures {temps}")
-    values = []
-    for simulated in temps:
-        grid, current = table[corner, simulated]
-        if not grid[0] <= vreg <= grid[-1]:
-            raise StudyError(f"VREG {vreg:.4f} V lies outside the sweep at {corner} {simulated} C")
-        values.append(np.interp(vreg, grid, current))
-    return float(np.interp(temp, temps, values))
+    try:
+        return gain_law_survey.tracked_current(table, corner, temp, vreg)
+    except gain_law_survey.SurveyError as outside:
+        raise StudyError(str(outside)) from outside
 
 
 def spread(points, table):
