@@ -706,3 +706,169 @@ scratch work and are not kept.
        the law for calibration counts and step estimates separately. The logic bench checks
        the exact pick after each step with the bit both ways
      - pending: not built
+
+Review of the pump bias that follows the ring's gain
+----------------------------------------------------
+
+We reran the plan's survey with the tracking table (model, committed parameter sets, 1.841 to 2.290 MHz in 5 °C and in
+1 °C steps), a scratch copy of it with the logic's pick, scaled currents and no count check, and hand cases from the kit's
+mismatch parameters and the study's CSV. Schematic start-up transients of dravik_bias, dravik_ldo, dravik_icpbias,
+dravik_cp and dravik_lpf, with VCTRL held at 0 V until EN_LDO and VREG unloaded or on 500 Ω and 1 pF for the ring, ran at
+tt 27 °C 1.2 V, ss -40 °C 1.14 V, ff 125 °C 1.26 V and mos_fs -40 °C 1.14 V, and were not kept. No loop, ring, mismatch or
+signoff bench was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The logic still picks the pump setting from the gain count. The note says so, and nothing
+       in the plan changes dravik_ctrl. The survey judges setting 1 at every point, but the core
+       would run the new bias at the logic's pick. Over the same ramps with pick() applied to the
+       held count, and the tracked current scaled by the setting's units, the model gives 2.019 to
+       3.036 MHz at tt and 2.292 to 3.128 MHz at ff. That misses row bandwidth_high at both
+       corners. The logic picks setting 2 or 3 at every ff point and setting 2 at 638 of the 884 tt
+       points
+     - high
+     - Hold ICP at setting 1 in dravik_ctrl, both at calibration and at every band step. Keep the
+       manual ICP write. Rewrite the logic cases that expect ICP to follow the count.
+       icp_follows_band_steps requires more than one setting over the steps, so it fails once
+       the setting is fixed. The survey's figure stands only for that logic
+     - pending: not built
+   * - The preset buffer (XMBP, and from it the tail XMIT and the sink XMON) now runs from IB,
+       which is zero whenever EN_LDO is low. In IDLE, in the 128 BIAS cycles and after a disable,
+       XMDR grounds VREG, so VREG, IB and the preset are all at zero and only leakage sets VCTRL.
+       The 2.56 µs during which the old bias already held VCTRL at VPRE is lost. We held VCTRL at
+       0 V until EN_LDO rose. VCTRL then came within 0.5 % of the window about VPRE 6.8 µs after
+       EN_LDO at tt (7.2 µs with the load) and 7.1 to 7.2 µs at ss -40 °C 1.14 V. The first search
+       count starts 5.44 µs after EN_LDO, when VCTRL was still 1.4 to 1.9 mV off. At mos_fs
+       -40 °C 1.14 V with the load, VCTRL was at 14 mV when the first count started and reached
+       VPRE 13 µs after EN_LDO, so the first three approximation steps counted a ring sitting on
+       the regulator's start-up floor. No run stayed at zero. The only reason is that the
+       regulator's start-up circuit holds VREG near 0.53 V with VCTRL at 0 V, which leaves the
+       leg a little current. Unloaded, VREG relaxed between 0.35 and 0.65 V, and ngspice stopped
+       on a too-small time step (tt at 5.0 µs, mos_fs at 11.7 µs)
+     - high
+     - Bias the preset buffer from dravik_bias's IB_CP through a second input of dravik_cp (the
+       V/R leg stays in the cell), or give dravik_icpbias a floor current from dravik_bias. The
+       search must not start before VCTRL is at VPRE. Add a row for the time from EN_LDO, with
+       VCTRL at 0 V, to VCTRL within 0.5 % of the window about VPRE, against the PRESET timing
+       less SEARCH_SETTLE. It runs at every corner and once at the mos_fs and mos_sf crossings,
+       with the ring or its measured load on VREG
+     - pending: not built
+   * - Every deck that gives dravik_cp its IB takes it from dravik_bias's IB_CP at a fixed
+       current. These are benches/cp.sp (cp_mismatch), cp_preset.sp (preset_hold, preset_span),
+       bias.sp (icp_r, bias_start), pfd.sp (the reset rows and the pump's power) and wcomp.sp (the
+       held pump), together with characterise.py's pump table, reset pulse and preset step,
+       which set the model's pump. Once the cell is in the core, each of these rows passes
+       whether dravik_icpbias is right, wrong or missing. Nothing in signoff runs the study,
+       top/dravik_core.spice does not yet hold the cell, and the osc bench leaves off VREG the
+       leg's 15 to 23 µA
+     - high
+     - Put dravik_icpbias into the core. Every deck then feeds dravik_cp as the core does, from
+       the cell on the VREG of a dravik_ldo that follows the deck's VCTRL, with the 20 fF line.
+       The model's pump table becomes this measurement at the corner at every VCTRL level, so
+       the study's committed CSV is no longer the source
+     - pending: not built
+   * - Row icp_r (80 to 100 mV, with Icp·R moving only with VDD and resistor matching) cannot
+       hold for the new bias, because the new bias moves Icp·R with process and temperature on
+       purpose. Take the study CSV at the regulator's VREG with VCTRL at VPRE, at setting 1,
+       times the filter R and referred to 9 µA. This gives 74.1 mV at ss -40 °C, 96.8 mV at tt
+       -40 °C, 115.3 mV at ss 125 °C, 123.8 mV at ff -40 °C, 137.1 mV at tt 125 °C and 161.0 mV
+       at ff 125 °C. Driven as the core drives it, the row fails at five of six points. Left on
+       dravik_bias, it measures a current that the pump no longer gets. bias_start has the same
+       problem, since it times IB_CP at dravik_cp
+     - high
+     - The row cannot be eased. The plan must amend the architecture's budget for dravik_bias
+       and dravik_cp through review. icp_r and bias_start then stay on the V/R leg only where
+       that leg still feeds something in the core (the preset buffer above). New rows hold the
+       tracked current (Icp·R against VREG at VLO, VPRE and VHI, and its start-up time from
+       EN_LDO)
+     - pending: not built
+   * - Fault pump_diode_half cannot move bandwidth_high under the plan's model path. The survey
+       sets scale = table current / the model's pump at setting 1, so a doubled pump in the cp
+       bench halves the scale and the bandwidth does not change. The table comes from the
+       committed CSV, which the patched copy does not rerun. When the tracked current is really
+       doubled, the model gives 3.54 to 4.09 MHz over the three corners, well past 3 MHz. That is
+       only true if the model measures it
+     - high
+     - Measure the model's pump with dravik_icpbias driving the patched dravik_cp at the corner
+       (see the bench row above), with no committed table in bench model. Rerun the fault at
+       every corner and record that it fails bandwidth_high
+     - pending: not built
+   * - Fault pump_tied stops making sense. With the setting held at 1 in the logic, the patch's
+       context (``icp <= pick(gain_count);`` at calibration and at the band step) is gone, so the
+       patch does not apply and the fault cannot run, which counts as a failure. If the pick
+       lines stay and are ignored, the fault tests nothing
+     - medium
+     - Replace it with a logic fault that matters at a fixed setting, for example a band step
+       that writes setting 2. A logic case must check that ICP stays at 1 through calibration,
+       band steps and restarts. Keep the old entry listed until the new one is in
+     - pending: not built
+   * - With a fixed setting, nothing compares the pump with the ring's gain any more, so a gain
+       error goes straight into the bandwidth. In the survey with the tracked current times
+       0.8, ff gives 1.461 to 1.700 MHz and misses bandwidth_low. ff reaches 1.5 MHz at about
+       0.82 and the 5 % margin (1.58 MHz) at about 0.86. Times 1.25, the widest point is
+       2.758 MHz. An extracted ring whose gain is 18 % below the schematic's fit is therefore not
+       corrected. The same is true of a leg current that is 18 % low
+     - medium
+     - Keep the gain count as a check. A law of the count on top of the tracked current (steps to
+       setting 0 or 2 only outside the range that setting 1 covers) can be searched by the
+       survey, or CAL_FAIL can be raised there. Run the model on the extracted ring's parameter
+       set before the count is dropped
+     - pending: not built
+   * - No mismatch run was made of the leg. From the kit's parameters (PMOS 2.2 mV·µm, NMOS
+       3.9 mV·µm), by hand, XMPD against XMPC (40 × 0.26 µm each) gives 0.96 mV. In weak
+       inversion, at about 25 per volt, that is about 2.4 % on the copy. XMND against XMNO
+       (8 and 15 units of 1 × 2 µm) gives 1.2 mV, about 1.8 % at 15 per volt. Together with R_b
+       (230 µm) against the filter R (38.65 µm), which match only in their corner, that comes to
+       about 3 % rms and 9 % at 3 sigma, half of ff's 18 % low-side margin
+     - medium
+     - Run the leg and the pump at 20 fixed seeds at every corner. The survey then takes ff's
+       narrowest point at the 3-sigma low current. If the margin is short, enlarge XMPD, XMPC
+       and the sink, or move the leg into moderate inversion
+     - pending: not built
+   * - The tracking rests on a fit of the kit's width scaling. A 40 µm single finger gives a
+       spread of 1.165, and 20 µm or 4 µm fingers at the same total width give above 1.23. A
+       drawn device folded into fingers, which LVS would still match, loses a third of the
+       margin the note claims. The diode tracks a PMOS threshold only, while the ring's gain
+       follows its own mix of devices. The skewed corners mos_fs and mos_sf separate the two, and
+       neither is run
+     - medium
+     - Keep ng=1 and w=40u as the layout's rule, and check it in LVS by size. Run the survey at
+       the 20 µm and 4 µm spreads, and run the study and the ring's gain at mos_fs and mos_sf,
+       to show what the bandwidth rows keep
+     - pending: not built
+   * - The study ran at 1.2 V only, but the model's ss set is at 1.14 V and its ff set at 1.26 V, so
+       the survey mixes supplies. At 1.14 V the IB node (VDD less the pump diode's VSG) loses
+       60 mV of headroom over the sink's output cascode. At ss -40 °C the regulator's VREG with
+       VCTRL at VLO is 0.852 V, only 2 mV inside the study's 0.85 V sweep start
+     - medium
+     - Run the study at each corner's own supply and at fast, hot and 1.14 V, with the sweep
+       taken down to the regulator's start-up floor. The survey then reads the table at the
+       set's supply
+     - pending: not built
+   * - The preset buffer loses bias at the low end of the window. IB with VCTRL at VLO (the gain
+       count's VLO level) is 6.48 µA at ss -40 °C by the CSV. The buffer was sized on 10 µA, so
+       its 12.2 µA sink becomes about 7.9 µA, against the 7.4 µA that a full window step draws.
+       preset_hold, preset_span and the preset settle behind LEVEL_SETTLE are measured on the
+       old bias
+     - medium
+     - The preset buffer on dravik_bias (second row) removes this. Otherwise cp_preset must run
+       on the new bias at every corner, and LEVEL_SETTLE must follow its settle
+     - pending: not built
+   * - During a pump pulse VCTRL steps by Icp·R (about 55 mV at tt), and VREG by 1.34 times that.
+       The leg follows VREG through its Y node and the 16 MHz gate filter (a pole near 10 MHz by
+       hand). In acquisition and after band steps, pulses longer than about 15 ns therefore run
+       UP about 0.9 µA (17 % at tt 27 °C, at 12.7 µA/V) high and DN as much low. The model holds
+       the pump fixed at each point, so the drift rows do not see this. The regulator's ripple at
+       450 to 600 MHz and its noise on VREG reach IB only through the same filters, and nothing
+       has simulated them
+     - low
+     - The model takes the pump current from VREG through the leg's measured poles. Compare the
+       ten-cycle transistor run, and a 0.3 UI phase step, with the cell in the core. A transient
+       with the ring on VREG reads the ripple on IB
+     - pending: not built

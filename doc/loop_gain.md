@@ -107,7 +107,12 @@ tests/cases/blocks_ff.json --tracking tests/cases/icpbias_study.csv --setting 1`
 schematic leg's DC currents.) No count and no comparison enter it, so neither the count's error
 nor the settings' steps add to the spread, and R_b follows the filter resistor over the resistor
 corners. The leg is a study. It is not in the core, and its review (doc/design_review.rst, section
-Review of the pump bias that follows VREG) lists what the core needs before it is.
+Review of the pump bias that follows the ring's gain) lists what the core needs before it is: the
+logic must hold the pump at one setting, the preset buffer must keep its bias from dravik_bias so
+that start-up does not wait on VREG, every bench that feeds dravik_cp must feed it as the core
+will, the plan's Icp·R budget (row icp_r) must be amended, the planted pump fault must move the
+model's own characterisation, and the leg needs a mismatch run, the skewed corners and both
+supply ends.
 
 ## What is built
 
