@@ -537,6 +537,23 @@ class Loop:
         self._reference_edge()
         self._divider_edge(self.time)
 
+    def release(self, v1, vctrl, vreg):
+        """The filter's zero node at V1, VCTRL and VREG, and a DIV edge at this instant with no REF
+        edge before it, as the logic releases the loop after the divider's first edge."""
+        for name, value in (("V1", v1), ("VCTRL", vctrl), ("VREG", vreg)):
+            if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value)
+                    and 0 < value < self.blocks.vdd_v):
+                raise ModelError(f"{name} {value!r} V does not lie between the rails")
+        self.state = [float(v1), float(vctrl), float(vreg)]
+        self.phase = 0.0
+        self.pointer = 0
+        self.target = self._next_target()
+        self.last_ref = None
+        self.phase_error_ui = 0.0
+        self.up = self.dn = False
+        self.up_off = self.dn_off = None
+        self._divider_edge(self.time)
+
     # PHASE DETECTOR
     def _reference_edge(self):
         self.last_ref = self.time
@@ -716,6 +733,28 @@ def phase_step(blocks, n, m, icp, band, temp, step_ui, cycles):
     loop.place_in_lock()
     refs = [(k + step_ui) * T_REF for k in range(1, cycles + 2)]
     divs = []
+    for ref in refs:
+        divs.extend(loop.advance(ref))
+    errors = pair_errors(refs, divs)
+    if len(errors) < cycles:
+        raise ModelError(f"the loop slipped: {cycles - len(errors)} REF edges had no DIV edge near")
+    return errors[:cycles]
+
+
+def released(blocks, n, m, icp, band, temp, state, lag_ui, cycles):
+    """DIV minus REF (UI) for each of CYCLES reference cycles from a DIV edge with the filter and
+    regulator at STATE (V1, VCTRL, VREG) and the first REF edge LAG_UI after it (LAG_UI < 0,
+    DIV leading, as the DIV edge starts the run)."""
+    if not (math.isfinite(lag_ui) and -0.5 < lag_ui < 0):
+        raise ModelError(f"the first phase error {lag_ui!r} UI must lie between -0.5 and 0, DIV leading")
+    if len(state) != 3:
+        raise ModelError("the state is V1, VCTRL and VREG")
+    loop = Loop(blocks, temp, band)
+    loop.set_ratio(n, m)
+    loop.set_icp(icp)
+    loop.release(*state)
+    refs = [(k - lag_ui) * T_REF for k in range(cycles + 1)]
+    divs = [0.0]
     for ref in refs:
         divs.extend(loop.advance(ref))
     errors = pair_errors(refs, divs)

@@ -1,8 +1,13 @@
+import math
+
 import numpy as np
 
 import measure
 
-WINDOW_CYCLES = 32
+# Lock is judged over at least three R*C1 of the filter as measured, and never fewer than
+# 135 reference cycles, three R*C1 of the design values
+WINDOW_CYCLES = 135
+WINDOW_TIME_CONSTANTS = 3
 # REF cycles in each half of the comparator clock's period
 CLOCK_HALF = 8
 # guard about each threshold, the comparator's offset budget, inside which a decision is not judged
@@ -42,6 +47,14 @@ def matched_lags(ref, div):
     return nearest, lags / period
 
 
+def window_cycles(r_ohm, c1_f, period):
+    """Reference cycles of the judged window: WINDOW_TIME_CONSTANTS R*C1, at least WINDOW_CYCLES."""
+    for name, value in (("R", r_ohm), ("C1", c1_f), ("the period", period)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise LockError(f"{name} {value!r} must be a positive number")
+    return max(WINDOW_CYCLES, math.ceil(WINDOW_TIME_CONSTANTS * r_ohm * c1_f / period))
+
+
 def window(ref, div, ratio, target, cycles=WINDOW_CYCLES):
     """Output frequency error against TARGET and phase-error statistics over the last CYCLES reference cycles.
 
@@ -66,11 +79,12 @@ def window(ref, div, ratio, target, cycles=WINDOW_CYCLES):
     }
 
 
-def slips(ref, div, start):
-    """Changes of REF count minus DIV count after START, read half a reference period after each REF edge.
+def wraps(ref, div, start):
+    """REF edges from START (counted from 0 there) after which REF count minus DIV count has
+    changed, read half a reference period after each REF edge.
 
     Reading between the edges keeps a DIV edge that falls just before or just after its REF edge
-    from counting as a slip.
+    from counting as a wrap.
     """
     ref = edge_vector(ref, "REF")
     div = edge_vector(div, "DIV")
@@ -81,7 +95,12 @@ def slips(ref, div, start):
     if len(reads) < 2:
         raise LockError("no REF edges after the start of the count")
     difference = (np.searchsorted(ref, reads) - np.searchsorted(div, reads))
-    return int(np.count_nonzero(np.diff(difference)))
+    return np.nonzero(np.diff(difference))[0] + 1
+
+
+def slips(ref, div, start):
+    """Changes of REF count minus DIV count after START (see wraps)."""
+    return len(wraps(ref, div, start))
 
 
 def cycles_per_period(div, out):
@@ -148,6 +167,27 @@ def pulse_correction(lag_ui, t, vctrl, first_ref, until, period):
         raise LockError("the first pulse's read must end within a quarter period after its REF edge")
     before, after = np.interp([start, until], t, vctrl)
     return correction(lag_ui, before, after), (after - before) * 1e3
+
+
+def start_state(t, waves, edge, out=None, periods=4):
+    """Each of WAVES at the DIV EDGE that starts a run, or, given the output's rising edges OUT,
+    its mean over the last PERIODS whole output cycles before EDGE, which takes out a ripple
+    at the ring's rate."""
+    names = list(waves)
+    if not names:
+        raise LockError("the start state needs a waveform")
+    checked = {name: measure.checked(t, waves[name]) for name in names}
+    t = checked[names[0]][0]
+    if not t[0] < edge <= t[-1]:
+        raise LockError(f"the start at {edge:.4e} s lies outside the run")
+    if out is None:
+        return {name: float(np.interp(edge, *checked[name])) for name in names}
+    out = edge_vector(out, "output")
+    before = out[out <= edge]
+    if len(before) < periods + 1:
+        raise LockError(f"{len(before)} output edges before the start, {periods + 1} are needed")
+    start, stop = before[-periods - 1], before[-1]
+    return {name: measure.window_mean(*checked[name], start, stop) for name in names}
 
 
 def mid_cycle(ref, t, v):

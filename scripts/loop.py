@@ -35,9 +35,9 @@ ANCHOR_AFTER = RESET_RELEASE + HOLD_SPAN + 1e-9
 SETTLE = 2.5e-6
 WINDOW_CYCLES = 32
 LOCK_PPM = 100
-SAVED = ["v(ref)", "v(div)", "v(spine5)", "v(xcore.vctrl)", "v(xcore.vreg)", "v(wclk)", "v(hi)",
-         "v(lo)", "i(vdd)"]
 FILTER_NODE = "xcore.xlpf.nz"
+SAVED = ["v(ref)", "v(div)", "v(spine5)", "v(xcore.vctrl)", "v(xcore.vreg)", "v(wclk)", "v(hi)",
+         "v(lo)", "i(vdd)", f"v({FILTER_NODE})"]
 
 
 @dataclass

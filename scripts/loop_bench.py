@@ -26,20 +26,30 @@ class BenchError(RuntimeError):
 
 # SETTLING SIDE
 def settling_side(corner, setting, fit, levels):
-    """The model at the corner sets the run's length, then the settling run and the comparison."""
+    """The model from the logic's release sets the run's length, then the settling run and the
+    model's prediction of it from the run's own start."""
     blocks = model_step.corner_blocks(corner, fit, levels)
-    planned = model_step.response(blocks, setting, corner.temp, loop.STEP_UI,
-                                  model_step.LONGEST_CYCLES)
-    cycles = model_step.settled_cycle(planned, loop.STEP_UI) + lock_figures.WINDOW_CYCLES
-    result = settling.run(corner, setting, fit, cycles)
-
-    lags = result["lags_ui"]
-    step = result["window"]["mean_ui"] - lags[0]
-    model = model_step.response(blocks, setting, corner.temp, step, len(lags))
-    result.update(
-        blocks=blocks, cycles=cycles, model_ui=model,
-        model_error_pct=model_step.step_error_pct(lags, model, lock_figures.WINDOW_CYCLES))
+    measured = blocks.at(corner.temp)
+    planned = model_step.released(blocks, setting, corner.temp, model_step.release_state(measured),
+                                  -settling.RELEASE_UI, model_step.LONGEST_CYCLES)
+    acquired = model_step.acquired_cycle(planned)
+    window = lock_figures.window_cycles(measured.r_ohm, measured.c1_f, loop.T_REF)
+    result = settling.run(corner, setting, fit, measured.vpre_v, acquired, window)
+    result["blocks"] = blocks
+    result["offset_ui"] = result["window"]["mean_ui"]
+    result.update(predicted(result, blocks, setting, corner.temp, fit, result["offset_ui"]))
     return result
+
+
+def predicted(result, blocks, setting, temp, fit, offset):
+    """The model's errors for a run from the run's own start state and first error, and the
+    largest difference in % of that error."""
+    start = result["start"]
+    state = model_step.run_state(fit, blocks.at(temp), start[f"v({loop.FILTER_NODE})"],
+                                 start["v(xcore.vctrl)"], start["v(xcore.vreg)"])
+    model = model_step.prediction(blocks, setting, temp, state, result["lags_ui"], offset)
+    return {"model_state": state, "model_ui": model,
+            "model_error_pct": model_step.error_pct(result["lags_ui"], model)}
 
 
 # REPORT
@@ -66,29 +76,42 @@ def wrong_decisions(result, levels):
 
 def print_settling(result):
     print("SETTLING RUN (transistor bias, detector, pump, filter and regulator; fitted ring and divider)")
+    print_state("settling run", result)
     print("cycle  time_us  phase_error_ui  model_ui  vctrl_v")
     for index, (when, lag, model, volts) in enumerate(zip(result["times"], result["lags_ui"],
                                                           result["model_ui"], result["vctrl"])):
         print(f"{index:5d}  {when * 1e6:7.4f}  {lag:+.5f}  {model:+.5f}  {volts:.5f}")
     window = result["window"]
-    settled = result["cycles"] - lock_figures.WINDOW_CYCLES
-    print(f"settling run: {result['cycles']} cycles, {settled} until the model's residual stays under "
-          f"{model_step.RESIDUAL:.0%} of the step and then the {lock_figures.WINDOW_CYCLES}-cycle window")
+    print(f"settling run: {result['cycles']} cycles, acquired at cycle {result['acquired']}, where the "
+          f"model's residual stays under {model_step.RESIDUAL:.0%} of the initial error, then the "
+          f"{result['window_cycles']}-cycle window")
     print(f"model against the settling run: largest difference {result['model_error_pct']:.2f} % "
-          f"of the step")
+          f"of the initial error")
     print(f"settling run window: {window['ppm']:+.2f} ppm, mean {window['mean_ui']:+.5f} UI, "
           f"spread {window['spread_ui']:.5f} UI, drift {window['drift_ui']:+.5f} UI")
-    print(f"settling run: {result['slips']} slips; "
-          f"{correction_text(result, 'up to the first WCLK rise')}")
+    before = ", ".join(str(cycle) for cycle in result["wraps_before"]) or "none"
+    print(f"settling run: wraps before acquisition at cycles {before}; {result['slips']} slips "
+          f"after it; {correction_text(result, 'up to the first WCLK rise')}")
+
+
+def print_state(run, result):
+    start, state = result["start"], result["model_state"]
+    print(f"{run}: at its first DIV edge V1 {start[f'v({loop.FILTER_NODE})']:.5f} V, VCTRL "
+          f"{start['v(xcore.vctrl)']:.5f} V, VREG {start['v(xcore.vreg)']:.5f} V, which the model "
+          f"takes as VREG {state[2]:.5f} V; first error {result['lags_ui'][0]:+.5f} UI")
 
 
 def print_transistor(result, n, m):
     print("TRANSISTOR RUN (every block on transistors, ten cycles from lock)")
-    print("cycle  time_us  phase_error_ui  vctrl_v  output cycles to the next DIV edge")
-    for index, (when, lag) in enumerate(zip(result["times"], result["lags_ui"])):
+    print_state("transistor run", result)
+    print("cycle  time_us  phase_error_ui  model_ui  vctrl_v  output cycles to the next DIV edge")
+    for index, (when, lag, model) in enumerate(zip(result["times"], result["lags_ui"],
+                                                   result["model_ui"])):
         volts = f"{result['vctrl'][index]:.5f}" if index < len(result["vctrl"]) else "       "
         count = str(result["counts"][index]) if index < len(result["counts"]) else ""
-        print(f"{index:5d}  {when * 1e6:7.4f}  {lag:+.5f}  {volts}  {count}")
+        print(f"{index:5d}  {when * 1e6:7.4f}  {lag:+.5f}  {model:+.5f}  {volts}  {count}")
+    print(f"model against the transistor run: largest difference {result['model_error_pct']:.2f} % "
+          f"of the initial error")
     print(f"transistor run: output cycles per DIV period {' '.join(map(str, result['counts']))} "
           f"against N + m/4 = {n + m / 4:g}: {result['pattern_error'] or 'right'}")
     cycles = lock_figures.CORRECTION_CYCLE + 1
@@ -100,7 +123,7 @@ def print_transistor(result, n, m):
 def failures(settled, short):
     found = []
     if settled["slips"]:
-        found.append(f"the settling run slipped {settled['slips']} cycles")
+        found.append(f"the settling run slipped {settled['slips']} cycles after acquisition")
     if settled["correction"] < 0:
         found.append("the settling run corrected the phase error the wrong way")
     if short["slips"]:
@@ -137,6 +160,11 @@ def main(argv=None):
         short_job = pool.submit(transistor_run.run, corner, setting)
         settled = settling_side(corner, setting, fit, levels)
         short = short_job.result()
+    # The transistor run is too short to show the loop's static phase error, so the settling
+    # run's, on the same detector, pump, filter and regulator, stands in for it
+    short.update(predicted(short, settled["blocks"], setting, corner.temp, fit,
+                           settled["offset_ui"]))
+    model_error = max(settled["model_error_pct"], short["model_error_pct"])
 
     settling.write_cycles(corner.folder / "phase_error.csv", settled)
     print_settling(settled)
@@ -154,9 +182,14 @@ def main(argv=None):
         "ring_supply_pf": fit.csupply * 1e12, "icp_up_ua": icp_up * 1e6, "icp_dn_ua": icp_dn * 1e6,
         "r_kohm": measured.r_ohm / 1e3, "c1_pf": measured.c1_f * 1e12, "c2_pf": measured.c2_f * 1e12,
         "ldo_gain": measured.ldo_gain, "ldo_pole_mhz": measured.ldo_pole_hz / 1e6,
-        "settling_cycles": settled["cycles"], "model_error_pct": settled["model_error_pct"],
-        "settling_initial_ui": settled["lags_ui"][0], "lock_ppm": abs(window["ppm"]),
+        "settling_cycles": settled["cycles"], "settling_acquired_cycles": settled["acquired"],
+        "settling_window_cycles": settled["window_cycles"], "model_error_pct": model_error,
+        "model_error_settling_pct": settled["model_error_pct"],
+        "model_error_transistor_pct": short["model_error_pct"],
+        "settling_initial_ui": settled["lags_ui"][0], "settling_offset_ui": settled["offset_ui"],
+        "lock_ppm": abs(window["ppm"]),
         "settling_spread_ui": window["spread_ui"], "settling_drift_ui": window["drift_ui"],
+        "settling_wraps_before": len(settled["wraps_before"]),
         "settling_slips": settled["slips"], "settling_correction": settled["correction"],
         "settling_wall_s": settled["wall_s"],
         "settling_wclk_rises": len(settled["wclk_rise_delays"]),

@@ -40,45 +40,66 @@ def corner_blocks(corner, fit, levels):
     return loop_model.Blocks(corner.name, corner.vdd, {corner.temp: measured})
 
 
-def response(blocks, setting, temp, step_ui, cycles):
-    """DIV minus REF in UI for each reference cycle after REF falls STEP_UI late, from lock."""
-    return loop_model.phase_step(blocks, setting.n, setting.m, setting.icp, setting.band, temp,
-                                 step_ui, cycles)
+def release_state(measured):
+    """V1, VCTRL and VREG as the logic releases the loop: the filter at VPRE, VREG settled to it."""
+    return (measured.vpre_v, measured.vpre_v, measured.ldo_gain * measured.vpre_v)
 
 
-def settled_cycle(errors, step_ui, residual=RESIDUAL):
-    """First cycle from which the error stays within RESIDUAL of the step around its final value.
+def run_state(fit, measured, v1, vctrl, vreg):
+    """A run's V1, VCTRL and VREG in the model's terms.
 
-    The response must then hold for its last quarter, or it has not settled.
+    The model reads the ring's frequency from VREG over the regulator's gain, which the fit's
+    curve gives against VCTRL. A run's VREG stands a few millivolts off the gain times VCTRL,
+    so it goes in as the gain times the VCTRL at which the fit's runs held that VREG.
     """
+    return (v1, vctrl, measured.ldo_gain * fit.control(vreg))
+
+
+def released(blocks, setting, temp, state, lag_ui, cycles):
+    """DIV minus REF (UI) for each reference cycle from a DIV edge with the filter at STATE and
+    the first REF edge LAG_UI after it, LAG_UI negative."""
+    return loop_model.released(blocks, setting.n, setting.m, setting.icp, setting.band, temp,
+                               state, lag_ui, cycles)
+
+
+def acquired_cycle(errors, residual=RESIDUAL):
+    """First cycle from which the error stays within RESIDUAL of the initial error around its
+    final value: the loop has acquired there."""
     errors = np.asarray(errors, dtype=float)
     if len(errors) < 2 or not np.all(np.isfinite(errors)):
-        raise StepError("the step response needs two finite cycles")
-    if step_ui <= 0:
-        raise StepError("the step must be positive")
-    outside = np.nonzero(np.abs(errors - errors[-1]) >= residual * step_ui)[0]
+        raise StepError("the response needs two finite cycles")
+    initial = abs(errors[0] - errors[-1])
+    if initial == 0:
+        raise StepError("the response starts with no error")
+    outside = np.nonzero(np.abs(errors - errors[-1]) >= residual * initial)[0]
     settled = int(outside[-1]) + 1 if len(outside) else 0
     if settled > 3 * len(errors) // 4:
         raise StepError(f"the response settles only at cycle {settled} of {len(errors)}")
     return settled
 
 
-def step_error_pct(run, model, window):
-    """Largest difference of two step responses about their own final values, in % of the step.
+def prediction(blocks, setting, temp, state, lags, offset):
+    """The model's DIV minus REF for each of a run's cycles LAGS, from the run's state at its
+    first DIV edge.
 
-    Each response is taken about the mean of its last WINDOW cycles, which removes a static phase
-    offset that the model does not carry, and the step is the run's own distance from that mean
-    at its first cycle.
+    OFFSET is the loop's static phase error, which the model does not carry. The loop acts on
+    the error about it, so the model starts at the run's first error less OFFSET, and OFFSET is
+    added back to what it gives.
     """
+    lags = np.asarray(lags, dtype=float)
+    if len(lags) < 2 or not np.all(np.isfinite(lags)) or not np.isfinite(offset):
+        raise StepError("a prediction needs two finite errors and a finite offset")
+    return released(blocks, setting, temp, state, float(lags[0] - offset), len(lags)) + offset
+
+
+def error_pct(run, model):
+    """Largest difference of the model's errors from the run's, in % of the run's first error."""
     run = np.asarray(run, dtype=float)
     model = np.asarray(model, dtype=float)
-    if len(run) != len(model) or len(run) <= window:
-        raise StepError("the responses must be equally long and longer than the window")
+    if len(run) != len(model) or len(run) < 2:
+        raise StepError("the run and the model must give equally many errors, two or more")
     if not (np.all(np.isfinite(run)) and np.all(np.isfinite(model))):
-        raise StepError("a response holds a value that is not finite")
-    run = run - np.mean(run[-window:])
-    model = model - np.mean(model[-window:])
-    step = abs(run[0])
-    if step == 0:
+        raise StepError("an error is not finite")
+    if run[0] == 0:
         raise StepError("the run starts with no phase error")
-    return 100 * float(np.max(np.abs(run - model))) / step
+    return 100 * float(np.max(np.abs(run - model))) / abs(run[0])

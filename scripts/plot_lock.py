@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Lock transient plot from a loop run's phase_error.csv (writes a small PNG)."""
-
 import sys
 
 import matplotlib
@@ -10,8 +8,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 TITLES = {
-    "settling": "Lock from a 0.1 UI reference step, settling run: transistor bias, detector, pump,\n"
-                "filter and regulator with the fitted ring and divider (schematic)",
+    "settling": "Lock from the logic's release (VCTRL at VPRE, REF 0.37 UI after DIV), settling run:\n"
+                "transistor bias, detector, pump, filter and regulator, fitted ring and divider (schematic)",
     "transistor": "Lock from a 0.1 UI reference step, whole transistor loop (schematic)",
 }
 

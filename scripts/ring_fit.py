@@ -52,6 +52,15 @@ class RingFit:
         """Frequencies at VLO, VPRE and VHI, the first, middle and last points."""
         return np.array([self.points[0][2], self.points[POINTS // 2][2], self.points[-1][2]])
 
+    def control(self, vreg):
+        """VCTRL at which the fit's runs held VREG, from the quadratic through its points, inside
+        the fit's reach."""
+        low, high = self.reach()
+        if not (np.isfinite(vreg) and low <= vreg <= high):
+            raise FitError(f"VREG {vreg!r} V lies outside the fit's reach {low:.4f} to {high:.4f} V")
+        table = np.asarray(self.points, dtype=float)
+        return float(np.polynomial.Polynomial.fit(table[:, 1], table[:, 0], 2)(vreg))
+
     def reach(self):
         """VREG range where the fit holds: the measured span and a quarter of it either side."""
         vreg = np.array([point[1] for point in self.points])

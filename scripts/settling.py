@@ -1,6 +1,8 @@
 import time
 from pathlib import Path
 
+import numpy as np
+
 import lock_figures
 import loop
 import measure
@@ -11,7 +13,13 @@ STANDIN = ROOT / "benches" / "behavioural" / "fitted_ring_divider.spice"
 CORE = ROOT / "top" / "dravik_core.spice"
 REPLACED = ("dravik_ring", "dravik_phsel", "dravik_counter", "dravik_outbuf")
 STANDIN_PORTS = ["VREG", "VDD", "VSS", "DIV"]
-SAVED = ["v(ref)", "v(div)", "v(xcore.vctrl)", "v(xcore.vreg)", "v(wclk)", "v(hi)", "v(lo)"]
+SAVED = ["v(ref)", "v(div)", "v(xcore.vctrl)", "v(xcore.vreg)", "v(wclk)", "v(hi)", "v(lo)",
+         f"v({loop.FILTER_NODE})"]
+# V1, VCTRL and VREG of the start state, as the model takes them
+STATE = [f"v({loop.FILTER_NODE})", "v(xcore.vctrl)", "v(xcore.vreg)"]
+# The first REF edge comes this far after the DIV edge that the probe finds, a phase the loop
+# must pull in from well away from lock without the detector wrapping
+RELEASE_UI = 0.37
 # No net toggles at the ring's rate, so the step only has to follow the pump's pulses and the
 # regulator. REF and DIV edges are breakpoints.
 MAX_STEP = loop.T_REF / 20
@@ -91,9 +99,9 @@ def instance_line(ports):
 
 
 # DECK
-def settling_deck(corner, setting, fit, first_ref, hold_release, stop, halt=""):
-    """Settling deck; FIRST_REF None holds REF and the loop open, as the probe needs, and HALT is
-    a 'stop when' line that ends the run early."""
+def settling_deck(corner, setting, fit, start_v, first_ref, hold_release, stop, halt=""):
+    """Settling deck from VCTRL and the filter's C1 at START_V; FIRST_REF None holds REF and the
+    loop open, as the probe needs, and HALT is a 'stop when' line that ends the run early."""
     core, ports = settling_core(CORE.read_text(), fit.params())
     lines = [
         *loop.loop_sources(corner, setting, first_ref, hold_release, stop, WCLK_RISE),
@@ -101,7 +109,7 @@ def settling_deck(corner, setting, fit, first_ref, hold_release, stop, halt=""):
         "* CORE WITH THE FITTED RING AND DIVIDER",
         instance_line(ports),
         *fit.models(setting.n, setting.m),
-        f".ic v(xcore.vctrl)={fit.vctrl_lock:.5f} v({loop.FILTER_NODE})={fit.vctrl_lock:.5f}",
+        f".ic v(xcore.vctrl)={start_v:.5f} v({loop.FILTER_NODE})={start_v:.5f}",
         "",
         *loop.transient_lines(MAX_STEP, stop, SAVED, "settling.dat", halt),
     ]
@@ -111,7 +119,7 @@ def settling_deck(corner, setting, fit, first_ref, hold_release, stop, halt=""):
             f".options method=trap\n\n" + "\n".join(lines) + "\n.end\n")
 
 
-def probe(corner, setting, fit):
+def probe(corner, setting, fit, start_v):
     """First DIV edge after the held span, with REF held and the loop open.
 
     The probe stops at the first time point after the held span where DIV is high, which is
@@ -120,7 +128,8 @@ def probe(corner, setting, fit):
     stop = loop.RESET_RELEASE + loop.PROBE_CYCLES * loop.T_REF
     folder = corner.folder / "settling_probe"
     for halt in (loop.first_div_halt(corner.vdd), ""):
-        spice.run(settling_deck(corner, setting, fit, None, stop + 1e-9, stop, halt), folder, "probe")
+        spice.run(settling_deck(corner, setting, fit, start_v, None, stop + 1e-9, stop, halt),
+                  folder, "probe")
         data = spice.read_wrdata(folder / "settling.dat", SAVED)
         div = measure.rising_edges(data["time"], data["v(div)"], corner.vdd / 2)
         div = div[div > loop.ANCHOR_AFTER]
@@ -130,12 +139,17 @@ def probe(corner, setting, fit):
 
 
 # RUN AND ANALYSIS
-def analyse(t, data, vdd, first_ref, ratio, target):
+def analyse(t, data, vdd, first_ref, ratio, target, window_cycles, acquired):
+    """Lags, lock over the last WINDOW_CYCLES, the first correction, the comparator clock, and
+    the wraps before and after the ACQUIRED reference cycle."""
     ref = measure.rising_edges(t, data["v(ref)"], vdd / 2)
     ref = ref[ref >= first_ref - 1e-12]
+    if not 0 <= acquired <= len(ref) - 1 - window_cycles:
+        raise SettlingError(f"the run holds {len(ref)} REF edges, too few for acquisition at cycle "
+                            f"{acquired} and a window of {window_cycles} cycles")
     div = measure.rising_edges(t, data["v(div)"], vdd / 2)
     matched, lags = lock_figures.matched_lags(ref, div)
-    window = lock_figures.window(ref, div, ratio, target)
+    window = lock_figures.window(ref, div, ratio, target, window_cycles)
     vctrl, _ = lock_figures.mid_cycle(ref[:-1], t, data["v(xcore.vctrl)"])
     rises = measure.rising_edges(t, data["v(wclk)"], vdd / 2)
     falls = measure.falling_edges(t, data["v(wclk)"], vdd / 2)
@@ -144,9 +158,12 @@ def analyse(t, data, vdd, first_ref, ratio, target):
     # than the pump does in a cycle, so the correction is read up to that rise.
     correction, change = lock_figures.pulse_correction(lags[0], t, data["v(xcore.vctrl)"], ref[0],
                                                        rises[0], loop.T_REF)
+    wraps = lock_figures.wraps(ref, div, first_ref)
     return {
         "times": ref, "lags_ui": lags, "vctrl": vctrl, "window": window,
-        "slips": lock_figures.slips(ref, div, first_ref),
+        "window_cycles": window_cycles, "acquired": acquired,
+        "wraps_before": wraps[wraps <= acquired], "slips": int(np.count_nonzero(wraps > acquired)),
+        "start": lock_figures.start_state(t, {name: data[name] for name in STATE}, matched[0]),
         "correction": correction, "vctrl_change_mv": change,
         "wclk_rises": rises, "wclk_rise_delays": rise_delays, "wclk_fall_delays": fall_delays,
         "decisions": lock_figures.decisions(t, data["v(xcore.vctrl)"], data["v(hi)"],
@@ -154,18 +171,21 @@ def analyse(t, data, vdd, first_ref, ratio, target):
     }
 
 
-def run(corner, setting, fit, cycles, step_ui=loop.STEP_UI):
-    """Probe for the DIV edge, then CYCLES reference cycles with REF STEP_UI behind it."""
+def run(corner, setting, fit, start_v, acquired, window_cycles, step_ui=RELEASE_UI):
+    """Probe for the DIV edge with VCTRL and C1 at START_V, then ACQUIRED and WINDOW_CYCLES
+    reference cycles with the first REF edge STEP_UI after it."""
     started = time.time()
-    anchor = probe(corner, setting, fit)
+    anchor = probe(corner, setting, fit, start_v)
     first_ref = anchor + step_ui * loop.T_REF
+    cycles = acquired + window_cycles
     stop = first_ref + (cycles + 0.5) * loop.T_REF
-    deck = settling_deck(corner, setting, fit, first_ref, anchor - loop.HOLD_SPAN, stop)
+    deck = settling_deck(corner, setting, fit, start_v, first_ref, anchor - loop.HOLD_SPAN, stop)
     folder = corner.folder / "settling"
     spice.run(deck, folder, "settling", timeout=4 * 3600)
     data = spice.read_wrdata(folder / "settling.dat", SAVED)
     result = analyse(data["time"], data, corner.vdd, first_ref, setting.n + setting.m / 4,
-                     fit.target)
+                     fit.target, window_cycles, acquired)
+    result["cycles"] = cycles
     result["wall_s"] = time.time() - started
     return result
 

@@ -44,8 +44,10 @@ def analyse(t, data, vdd, first_ref, n, m):
     rise_delays, fall_delays = lock_figures.clock_delays(ref, rises, falls, WCLK_RISE, t[-1])
     decided = lock_figures.decisions(t, data["v(xcore.vctrl)"], data["v(hi)"], data["v(lo)"],
                                      rises, loop.T_REF, vdd)
+    state = [f"v({loop.FILTER_NODE})", "v(xcore.vctrl)", "v(xcore.vreg)"]
     return {
         "times": ref, "lags_ui": lags, "vctrl": vctrl, "counts": counts,
+        "start": lock_figures.start_state(t, {name: data[name] for name in state}, matched[0], out),
         "wclk_rises": rises, "wclk_rise_delays": rise_delays, "wclk_fall_delays": fall_delays,
         "decisions": decided,
         "pattern_error": lock_figures.pattern_error(counts, n, m),

@@ -6,7 +6,7 @@ import lock_figures as lock
 T_REF = 20e-9
 RATIO = 11.25
 TARGET = 562.5e6
-CYCLES = 60
+CYCLES = 200
 
 
 def reference(cycles=CYCLES):
@@ -43,11 +43,11 @@ def test_window_reads_the_frequency_error_and_its_sign():
         assert lock.window(ref, div, RATIO, TARGET)["ppm"] == pytest.approx(ppm, rel=1e-3)
 
 
-def test_window_is_the_last_32_reference_cycles():
+def test_window_is_the_last_135_reference_cycles():
     ref = reference()
     div = ref.copy()
     first = len(ref) - 1 - lock.WINDOW_CYCLES
-    assert lock.WINDOW_CYCLES == 32
+    assert lock.WINDOW_CYCLES == 135
 
     before = div.copy()
     before[: first] -= 0.2 * T_REF
@@ -56,7 +56,22 @@ def test_window_is_the_last_32_reference_cycles():
     inside = div.copy()
     inside[first] -= 0.01 * T_REF
     moved = lock.window(ref, inside, RATIO, TARGET)
-    assert moved["ppm"] == pytest.approx(-0.01 / 32 / (1 + 0.01 / 32) * 1e6, rel=1e-3)
+    assert moved["ppm"] == pytest.approx(-0.01 / 135 / (1 + 0.01 / 135) * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("r_ohm, c1_f, cycles", [(10e3, 90e-12, 135), (10e3, 100e-12, 150),
+                                                 (12e3, 90e-12, 162), (5e3, 90e-12, 135),
+                                                 (10.01e3, 90e-12, 136)])
+def test_the_window_is_three_r_c1_and_never_under_135_cycles(r_ohm, c1_f, cycles):
+    assert lock.window_cycles(r_ohm, c1_f, T_REF) == cycles
+
+
+@pytest.mark.parametrize("r_ohm, c1_f, period", [(0.0, 90e-12, T_REF), (10e3, -90e-12, T_REF),
+                                                 (float("nan"), 90e-12, T_REF),
+                                                 (10e3, None, T_REF), (10e3, 90e-12, 0.0)])
+def test_a_garbled_filter_gives_no_window(r_ohm, c1_f, period):
+    with pytest.raises(lock.LockError):
+        lock.window_cycles(r_ohm, c1_f, period)
 
 
 def test_spread_and_drift_over_the_window_halves():
@@ -64,13 +79,13 @@ def test_spread_and_drift_over_the_window_halves():
     lags = np.zeros(len(ref))
     lags[-16:] = 0.03
     lags[-33:-16] = 0.01
-    figures = lock.window(ref, ref + lags * T_REF, RATIO, TARGET)
+    figures = lock.window(ref, ref + lags * T_REF, RATIO, TARGET, 32)
     assert figures["spread_ui"] == pytest.approx(0.02)
     assert figures["drift_ui"] == pytest.approx(0.02)
     assert figures["mean_ui"] == pytest.approx((17 * 0.01 + 16 * 0.03) / 33)
 
     lags[-33:-16], lags[-16:] = 0.03, 0.01
-    assert lock.window(ref, ref + lags * T_REF, RATIO, TARGET)["drift_ui"] == pytest.approx(-0.02)
+    assert lock.window(ref, ref + lags * T_REF, RATIO, TARGET, 32)["drift_ui"] == pytest.approx(-0.02)
 
 
 def test_a_run_shorter_than_the_window_fails():
@@ -93,6 +108,15 @@ def test_a_missing_and_an_extra_divider_edge_are_slips():
     assert lock.slips(ref, np.sort(np.append(div, div[40] + 0.3 * T_REF)), ref[0]) == 1
     both = np.sort(np.append(np.delete(div, 30), div[40] + 0.3 * T_REF))
     assert lock.slips(ref, both, ref[0]) == 2
+
+
+def test_wraps_are_placed_at_their_reference_cycle():
+    ref = reference()
+    div = ref + 0.01 * T_REF
+    assert lock.wraps(ref, np.delete(div, 30), ref[0]).tolist() == [30]
+    assert lock.wraps(ref, np.delete(div, 30), ref[10]).tolist() == [20]
+    extra = np.sort(np.append(np.delete(div, 30), div[40] + 0.3 * T_REF))
+    assert lock.wraps(ref, extra, ref[0]).tolist() == [30, 40]
 
 
 def test_slips_before_the_start_are_not_counted():
@@ -298,3 +322,42 @@ def test_a_late_divider_or_a_late_read_fails():
         lock.pulse_correction(0.1, t, vctrl, first_ref, rise, T_REF)
     with pytest.raises(lock.LockError):
         lock.pulse_correction(-0.1, t, vctrl, first_ref, first_ref + T_REF / 2, T_REF)
+
+
+# START STATE
+def test_the_start_state_is_read_at_the_divider_edge():
+    t = np.linspace(0, 100e-9, 10001)
+    waves = {"v1": 0.69 + 0 * t, "vctrl": 0.7 + 1e5 * t}
+    state = lock.start_state(t, waves, 40e-9)
+    assert state == {"v1": pytest.approx(0.69), "vctrl": pytest.approx(0.704)}
+
+
+def test_the_start_state_over_whole_output_cycles_takes_out_the_ripple():
+    period = 1 / TARGET
+    t = np.linspace(0, 100e-9, 200001)
+    out = 0.3e-9 + period * np.arange(50)
+    ripple = 0.933 + 6e-3 * np.sin(2 * np.pi * (t - 0.3e-9) / period) + 2e-3 * np.cos(
+        4 * np.pi * (t - 0.3e-9) / period)
+    state = lock.start_state(t, {"vreg": ripple}, 40e-9, out)
+    assert state["vreg"] == pytest.approx(0.933, abs=2e-6)
+    assert lock.start_state(t, {"vreg": ripple}, 40e-9)["vreg"] != pytest.approx(0.933, abs=1e-3)
+
+
+@pytest.mark.parametrize("edge, out", [(120e-9, None), (-1e-9, None), (3e-9, "few"),
+                                       (40e-9, "backwards")])
+def test_a_start_outside_the_run_or_without_its_cycles_fails(edge, out):
+    t = np.linspace(0, 100e-9, 1001)
+    edges = {None: None, "few": 0.3e-9 + 1.78e-9 * np.arange(50),
+             "backwards": (0.3e-9 + 1.78e-9 * np.arange(50))[::-1]}[out]
+    with pytest.raises(lock.LockError):
+        lock.start_state(t, {"vreg": 0.93 + 0 * t}, edge, edges)
+
+
+def test_a_garbled_start_waveform_fails():
+    t = np.linspace(0, 100e-9, 1001)
+    wave = 0.93 + 0 * t
+    wave[500] = np.nan
+    with pytest.raises(lock.measure.MeasureError):
+        lock.start_state(t, {"vreg": wave}, 40e-9)
+    with pytest.raises(lock.LockError):
+        lock.start_state(t, {}, 40e-9)

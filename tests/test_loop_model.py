@@ -505,3 +505,55 @@ def test_a_step_needs_only_the_band_it_runs_in():
     assert errors == pytest.approx(lm.phase_step(blocks, 11, 1, 1, band, -40.0, 0.1, 40))
     with pytest.raises(lm.Unmeasured):
         lm.phase_step(only, 11, 1, 1, band + 1, -40.0, 0.1, 40)
+
+
+# RELEASE
+def lock_state(model, band=44):
+    vctrl = model.curve(band, 27).solve(562.5e6)
+    return vctrl, vctrl, GAIN * vctrl
+
+
+def test_a_release_in_lock_follows_the_step_from_lock():
+    model = blocks()
+    released = lm.released(model, 11, 1, 1, 44, 27, lock_state(model), -0.1, 150)
+    assert released[0] == pytest.approx(-0.1, abs=1e-9)
+    assert released == pytest.approx(lm.phase_step(model, 11, 1, 1, 44, 27, 0.1, 150), abs=1e-4)
+
+
+def test_a_ring_released_fast_runs_ahead_by_its_frequency_error():
+    model = blocks()
+    vctrl = model.curve(45, 27).solve(562.5e6)
+    assert vctrl == pytest.approx(0.7 - 0.02 * 562.5e6 / KVCO, rel=1e-6)
+    errors = lm.released(model, 11, 1, 1, 45, 27, (0.7, 0.7, GAIN * 0.7), -0.01, 400)
+    # 2 % fast: the first DIV period is a fiftieth of a cycle short, less the first pulse's pull
+    assert errors[1] - errors[0] == pytest.approx(-0.02 / 1.02, abs=1.5e-3)
+    assert abs(errors[-1]) < 1e-3
+
+
+def test_c1_below_vctrl_pulls_the_ring_slower():
+    model = blocks()
+    v1, vctrl, vreg = lock_state(model)
+    even = lm.released(model, 11, 1, 1, 44, 27, (v1, vctrl, vreg), -0.1, 20)
+    low = lm.released(model, 11, 1, 1, 44, 27, (v1 - 10e-3, vctrl, vreg), -0.1, 20)
+    assert np.all(low[2:] > even[2:])
+
+
+def test_release_starts_a_down_pulse_until_the_first_reference_edge():
+    model = blocks()
+    loop = lm.Loop(model, 27, 44)
+    start = lock_state(model)
+    loop.release(*start)
+    assert loop.dn and not loop.up
+    loop.advance(0.37 * lm.T_REF)
+    # setting 1 drives ICP times the square root of two, onto C2 at first, a little through R
+    on_c2 = -ICP * math.sqrt(2) * 0.37 * lm.T_REF / C2
+    assert 0.95 * on_c2 < loop.vctrl - start[1] < 0.8 * on_c2
+
+
+@pytest.mark.parametrize("state, lag", [((0.7, 0.7, 0.93), 0.1), ((0.7, 0.7, 0.93), 0.0),
+                                        ((0.7, 0.7, 0.93), -0.6), ((0.7, 0.7), -0.1),
+                                        ((0.7, float("nan"), 0.93), -0.1), ((0.7, 1.5, 0.93), -0.1),
+                                        ((0.7, 0.7, 0.93), float("nan"))])
+def test_a_release_from_a_wrong_or_garbled_start_fails(state, lag):
+    with pytest.raises(lm.ModelError):
+        lm.released(blocks(), 11, 1, 1, 44, 27, state, lag, 10)

@@ -174,3 +174,18 @@ def test_the_low_point_is_planned_from_the_line_through_the_others(monkeypatch):
     assert planned[1] == planned[2] == 560e6
     assert planned[0] == pytest.approx(table[1, 2] - slope * (levels[1] - levels[0]))
     assert fit.level_frequencies() == pytest.approx(table[:, 2])
+
+
+def test_control_gives_the_vctrl_of_a_vreg_off_the_gain():
+    table = points()
+    table[:, 1] += 5e-3
+    fit = ring_fit.fit(44, table, TARGET, 0.14e-12)
+    assert fit.control(4 / 3 * 0.7 + 5e-3) == pytest.approx(0.7, abs=1e-9)
+    assert fit.control(4 / 3 * 0.68 + 5e-3) == pytest.approx(0.68, abs=1e-9)
+
+
+@pytest.mark.parametrize("vreg", [0.5, 1.2, float("nan")])
+def test_control_outside_the_reach_fails(vreg):
+    fit = ring_fit.fit(44, points(), TARGET, 0.14e-12)
+    with pytest.raises(ring_fit.FitError):
+        fit.control(vreg)

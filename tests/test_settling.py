@@ -37,14 +37,21 @@ def test_a_core_without_its_subckt_fails():
 
 
 # ANALYSIS
-def test_a_settled_run_reads_its_window_and_correction():
+PERIOD = 20e-9
+FIRST_REF = 30e-9
+
+
+def run_data(wrap=None, cycles=40):
+    """A run acquiring from -0.37 UI in 13 cycles or, from cycle WRAP, sliding a whole cycle
+    ahead in six."""
     import numpy as np
-    period = 20e-9
-    t = np.arange(0, 900e-9, 5e-12)
-    first_ref = 30e-9
-    refs = first_ref + period * np.arange(41)
-    lags = np.clip(-0.1 + 0.03 * np.arange(41), None, 0.004) * period
-    divs = refs + lags
+    t = np.arange(0, FIRST_REF + (cycles + 2) * PERIOD, 5e-12)
+    refs = FIRST_REF + PERIOD * np.arange(cycles + 1)
+    if wrap is None:
+        divs = refs + np.clip(-0.37 + 0.03 * np.arange(cycles + 1), None, 0.004) * PERIOD
+    else:
+        count = np.arange(cycles + 3)
+        divs = FIRST_REF + PERIOD * (count - 0.37 - 0.63 * np.clip((count - wrap) / 6, 0, 1))
 
     def square(rises, high):
         corners = [(0.0, 0.0)]
@@ -54,20 +61,75 @@ def test_a_settled_run_reads_its_window_and_correction():
         times, levels = zip(*corners)
         return np.interp(t, times, levels)
 
-    vctrl = 0.7 - 3e-3 * (t > first_ref)
-    data = {"v(ref)": square(refs, period / 2), "v(div)": square(divs, 3.5e-9),
-            "v(xcore.vctrl)": vctrl, "v(wclk)": square(refs[::16] + 2e-10, 8 * period),
-            "v(hi)": np.zeros_like(t), "v(lo)": square(refs[:1] + 1e-9, 100e-9)}
-    result = settling.analyse(t, data, 1.2, first_ref, 11.25, 562.5e6)
-    assert result["lags_ui"][0] == pytest.approx(-0.1, abs=1e-4)
+    vctrl = 0.7 - 3e-3 * (t > FIRST_REF)
+    data = {"v(ref)": square(refs, PERIOD / 2), "v(div)": square(divs, 3.5e-9),
+            "v(xcore.vctrl)": vctrl, "v(wclk)": square(refs[::16] + 2e-10, 8 * PERIOD),
+            "v(hi)": np.zeros_like(t), "v(lo)": square(refs[:1] + 1e-9, 100e-9),
+            "v(xcore.vreg)": 0.93 + 0 * t, "v(xcore.xlpf.nz)": 0.7 + 1e-3 * (t > 20e-9)}
+    return t, data
+
+
+def test_a_settled_run_reads_its_window_correction_and_start():
+    t, data = run_data()
+    result = settling.analyse(t, data, 1.2, FIRST_REF, 11.25, 562.5e6, 20, 20)
+    assert result["lags_ui"][0] == pytest.approx(-0.37, abs=1e-4)
     assert result["window"]["ppm"] == pytest.approx(0, abs=0.1)
     assert result["window"]["spread_ui"] == pytest.approx(0, abs=1e-4)
     assert result["window"]["mean_ui"] == pytest.approx(0.004, abs=1e-4)
     assert result["correction"] == 1
-    assert result["slips"] == 0
+    assert result["slips"] == 0 and len(result["wraps_before"]) == 0
+    assert result["start"] == {"v(xcore.xlpf.nz)": pytest.approx(0.701),
+                               "v(xcore.vctrl)": pytest.approx(0.7),
+                               "v(xcore.vreg)": pytest.approx(0.93)}
     assert len(result["wclk_rise_delays"]) == 3 and len(result["wclk_fall_delays"]) == 3
     assert result["wclk_rise_delays"] == pytest.approx(2e-10, abs=1e-12)
     assert result["decisions"][2].tolist() == [True, False, False]
+
+
+def test_a_window_of_the_lock_cycles_asked_for():
+    t, data = run_data()
+    assert settling.analyse(t, data, 1.2, FIRST_REF, 11.25, 562.5e6, 30, 10)["window"][
+        "start"] == pytest.approx(FIRST_REF + 10 * PERIOD)
+
+
+def test_a_wrap_before_acquisition_is_kept_apart_and_one_after_is_a_slip():
+    t, data = run_data(wrap=5)
+    early = settling.analyse(t, data, 1.2, FIRST_REF, 11.25, 562.5e6, 20, 20)
+    assert early["wraps_before"].tolist() == [6] and early["slips"] == 0
+    late = settling.analyse(t, data, 1.2, FIRST_REF, 11.25, 562.5e6, 30, 5)
+    assert len(late["wraps_before"]) == 0 and late["slips"] == 1
+
+
+@pytest.mark.parametrize("window, acquired", [(30, 20), (41, 0), (20, -1)])
+def test_a_run_too_short_for_its_acquisition_and_window_fails(window, acquired):
+    t, data = run_data()
+    with pytest.raises(settling.SettlingError):
+        settling.analyse(t, data, 1.2, FIRST_REF, 11.25, 562.5e6, window, acquired)
+
+
+def test_a_run_without_its_filter_node_fails():
+    t, data = run_data()
+    del data["v(xcore.xlpf.nz)"]
+    with pytest.raises(KeyError):
+        settling.analyse(t, data, 1.2, FIRST_REF, 11.25, 562.5e6, 20, 20)
+
+
+# DECK
+def test_the_deck_starts_vctrl_and_c1_where_it_is_told():
+    import numpy as np
+    from types import SimpleNamespace
+
+    import ring_fit
+    vctrl = np.array([0.665, 0.7, 0.735])
+    vreg = 4 / 3 * vctrl
+    table = np.column_stack([vctrl, vreg, 562.5e6 + 1.4e9 * (vreg - 0.93), 0.42e-3 + 6.7e-3 * vreg])
+    fit = ring_fit.fit(43, table, 562.5e6, 0.14e-12)
+    corner = SimpleNamespace(vdd=1.2, header="* header", cells="")
+    setting = settling.loop.Setting(43, fit.vctrl_lock, icp=2)
+    deck = settling.settling_deck(corner, setting, fit, 0.70009, 30e-9, 27e-9, 100e-9)
+    ic = [line for line in deck.splitlines() if line.startswith(".ic")]
+    assert ic == [f".ic v(xcore.vctrl)=0.70009 v({settling.loop.FILTER_NODE})=0.70009"]
+    assert f"{fit.vctrl_lock:.5f}" not in ic[0]
 
 
 # PROBE
@@ -88,7 +150,7 @@ def probe_runs(monkeypatch, divider_rises):
     monkeypatch.setattr(settling.spice, "run", lambda deck, folder, name: halts.append(deck))
     monkeypatch.setattr(settling.spice, "read_wrdata", lambda path, names: waves[len(halts) - 1])
     corner = SimpleNamespace(folder=Path("unused"), vdd=1.2)
-    return halts, lambda: settling.probe(corner, None, None)
+    return halts, lambda: settling.probe(corner, None, None, 0.7)
 
 
 def test_the_probe_stops_at_the_first_divider_edge(monkeypatch):

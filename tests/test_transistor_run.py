@@ -37,6 +37,9 @@ def run_data(ratio=11.25, vctrl_step=-2e-3, supply_ma=3.0, wclk_rise=transistor_
         "v(hi)": square([wclk + 1e-9], T_REF, t),
         "v(lo)": np.zeros_like(t),
         "i(vdd)": np.full_like(t, -supply_ma * 1e-3),
+        # VREG ripples at the ring's rate about 0.933 V, out of step with the output edges
+        "v(xcore.vreg)": 0.933 + 6e-3 * np.sin(2 * np.pi * (t - 0.1 * T_RING) / T_RING),
+        "v(xcore.xlpf.nz)": np.full_like(t, 0.7005),
     }
     return t, data, first_ref
 
@@ -56,6 +59,21 @@ def test_a_loop_in_lock_reads_right():
     assert len(result["wclk_fall_delays"]) == 0
     vctrl, hi, lo = result["decisions"]
     assert vctrl == pytest.approx([0.698]) and hi.tolist() == [True] and lo.tolist() == [False]
+
+
+def test_the_start_state_is_the_first_divider_edge_with_vreg_over_whole_ring_cycles():
+    t, data, first_ref = run_data()
+    start = transistor_run.analyse(t, data, VDD, first_ref, 11, 1)["start"]
+    assert start["v(xcore.vreg)"] == pytest.approx(0.933, abs=1e-5)
+    assert start["v(xcore.vctrl)"] == pytest.approx(0.7)
+    assert start["v(xcore.xlpf.nz)"] == pytest.approx(0.7005)
+
+
+def test_a_run_without_the_filter_node_fails():
+    t, data, first_ref = run_data()
+    del data["v(xcore.xlpf.nz)"]
+    with pytest.raises(KeyError):
+        transistor_run.analyse(t, data, VDD, first_ref, 11, 1)
 
 
 def test_a_comparator_clock_that_never_rises_fails():
