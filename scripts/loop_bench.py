@@ -164,7 +164,7 @@ def main(argv=None):
     # run's, on the same detector, pump, filter and regulator, stands in for it
     short.update(predicted(short, settled["blocks"], setting, corner.temp, fit,
                            settled["offset_ui"]))
-    model_error = max(settled["model_error_pct"], short["model_error_pct"])
+    model_error = model_step.agreement(settled["model_error_pct"], short["model_error_pct"])
 
     settling.write_cycles(corner.folder / "phase_error.csv", settled)
     print_settling(settled)

@@ -103,3 +103,12 @@ def error_pct(run, model):
     if run[0] == 0:
         raise StepError("the run starts with no phase error")
     return 100 * float(np.max(np.abs(run - model))) / abs(run[0])
+
+
+def agreement(settling_pct, transistor_pct):
+    """model_error_pct, the larger of the two runs' differences from the model."""
+    values = (settling_pct, transistor_pct)
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) and value >= 0
+               for value in values):
+        raise StepError(f"the runs' differences {values} must be finite and not negative")
+    return float(max(values))

@@ -140,3 +140,15 @@ def test_the_setting_reaches_the_model():
     fast = model_step.released(model, SimpleNamespace(**{**SETTING.__dict__, "icp": 3}), 27, state,
                                INITIAL, 6)
     assert np.all(fast[1:] > slow[1:])
+
+
+# AGREEMENT OF BOTH RUNS
+def test_model_error_is_the_larger_of_the_two_runs_in_either_order():
+    assert model_step.agreement(2.94, 1.47) == 2.94
+    assert model_step.agreement(1.47, 2.94) == 2.94
+
+
+@pytest.mark.parametrize("pair", [(np.nan, 1.0), (1.0, -0.5), (None, 1.0), (1.0, float("inf"))])
+def test_a_missing_or_garbled_part_gives_no_model_error(pair):
+    with pytest.raises(model_step.StepError):
+        model_step.agreement(*pair)

@@ -2,17 +2,21 @@
 
 The whole loop on transistors takes 50 to 58 minutes a corner (see the note on the CPU time of
 the whole transistor loop), over the 30 minutes past which the specification lets two runs serve
-in its place. Bench loop (`scripts/loop_bench.py`) is those two runs. Both run at N = 11, m = 1
-(562.5 MHz) from the preset codes and the locked VCTRL, with REF 0.1 UI late, at the corner that
-signoff gives. Every figure says which run made it.
+in its place. Bench loop (`scripts/loop_bench.py`) is those two runs, both at N = 11, m = 1
+(562.5 MHz) at the corner that signoff gives. The settling run starts where the logic releases
+the loop and runs until it has locked and then over the judged window. The transistor run starts
+in lock with REF 0.1 UI late and lasts ten cycles. The model predicts each run from the run's own
+start. Every figure says which run made it.
 
-| Run | Transistors | Behavioural | Length | Figures |
-|---|---|---|---|---|
-| settling | bias, detector, pump, filter, regulator, window comparators, the core's wire loads | ring, selector, counter and output buffer, fitted at the corner | until the model's residual is under 1 % of the step, then 32 cycles | lock_ppm, spread, drift, slips, correction, model_error_pct |
-| transistor | every block (`top/dravik_core.spice` and the 1 pF spine) | none | ten reference cycles from lock | cycles per DIV period, correction, slips, power_mw |
+| Run | Transistors | Behavioural | Start | Length | Figures |
+|---|---|---|---|---|---|
+| settling | bias, detector, pump, filter, regulator, window comparators, the core's wire loads | ring, selector, counter and output buffer, fitted at the corner | VCTRL and C1 at VPRE, REF 0.37 UI after DIV | to acquisition in the model, then at least three R·C1 (135 cycles or more) | lock_ppm, spread, drift, wraps, slips, correction, model_error_settling_pct |
+| transistor | every block (`top/dravik_core.spice` and the 1 pF spine) | none | VCTRL and C1 at the fitted lock, REF 0.1 UI after DIV | ten reference cycles | cycles per DIV period, correction, slips, power_mw, model_error_transistor_pct |
 
-In both runs, and in the whole transistor loop, the window comparators are clocked as the logic
-clocks them, and the logic's flip-flops sample HI and LO (see Comparator clock below).
+model_error_pct, which row model_agreement reads, is the larger of model_error_settling_pct and
+model_error_transistor_pct. In both runs, and in the whole transistor loop, the window comparators
+are clocked as the logic clocks them, and the logic's flip-flops sample HI and LO (see Comparator
+clock below).
 
 The whole transistor loop stays as `make loop-full CORNER=tt`, outside CI.
 
@@ -65,29 +69,43 @@ The step is at most 1 ns, since nothing toggles at the ring's rate. ngspice hold
 deck with XSPICE devices, and the run keeps it there and the default reltol, since the pump's
 charge in each cycle needs them (see CPU time below).
 
-The run's length comes from the sampled model (`scripts/model_step.py`), built from block runs at
-the corner's own temperature: the pump at every setting at VLO, VPRE and VHI and at the
-compliance levels, the filter, the detector's reset pulse, the regulator's gain and pole into the
-ring at the chosen band, and the band's curve from the fit. The run lasts until the model's response to the 0.1 UI
-step stays within 1 % of the step, and 32 cycles more. A probe with the loop held open finds the
-first DIV edge, and REF starts 0.1 UI after it. The probe stops at that edge, or runs three
-reference cycles when DIV was already high as the held span ended.
+### Start
 
-The last 32 reference cycles give lock_ppm, the output frequency error against 562.5 MHz (N + m/4
-times the DIV frequency), the spread of the phase error and its drift between the window's two
-halves. The bench fails on a slip, which is any change of the REF count minus the DIV count read
-half a period after each REF edge, and on a correction of the wrong sign, which is VCTRL moving
-the way that grows the first phase error. The comparator clock first rises just after the first
-REF edge. The settling run reads its correction as the first pump pulse, from half a period
-before the first REF edge to the first WCLK rise, when the pulse of a DIV edge that leads has all
-but ended and the clock has not yet moved VCTRL, so the sign is the pump's alone. The first
-comparator, whose input pairs moved VCTRL by tens of millivolts at each clock edge, made this
-necessary, and the read is kept so that a comparator fault cannot pass for a right correction.
+The run starts as the logic releases the loop. VCTRL and the filter's C1 node start at VPRE as
+the bench reads it from the ladder, the band is the one the search finds at VPRE, and the pump
+setting is `icp_table.pick` of the gain count difference from the fit. A probe with the loop held
+open finds the first DIV edge after the held span, and the first REF edge comes 0.37 UI after it,
+so DIV leads by 0.37 UI. The probe stops at that edge, or runs three reference cycles when DIV was
+already high as the held span ended. The comparator clock first rises just after the first REF
+edge, as the logic's register raises it after the release.
 
-model_error_pct is the largest difference between the model's and the run's responses to the same
-step, as a share of the step. Each response is taken about the mean of its last 32 cycles, since
-the run settles to a small static phase offset that the model does not carry, and the model is
-given the run's own step from its first cycle to that mean.
+### Acquisition and length
+
+The sampled model (`scripts/model_step.py`) plans the run. It is built from block runs at the
+corner's own temperature: the pump at every setting at VLO, VPRE and VHI and at the compliance
+levels, the filter, the detector's reset pulse, the regulator's gain and pole into the ring at the
+chosen band, and the band's curve from the fit. `Loop.release` starts it from the same state as
+the run: C1 and VCTRL at VPRE, VREG at the regulator's gain times VPRE, a DIV edge at time zero and
+the first REF edge 0.37 UI after it.
+
+We call the loop acquired at the first cycle after which the model's error stays within 1 % of its
+initial error about its final value (`model_step.acquired_cycle`). The run lasts to that cycle and
+then over the judged window, three R·C1 of the filter as the block runs measure it, and never
+fewer than 135 reference cycles, which is three R·C1 of the design values
+(`lock_figures.window_cycles`). Nothing else sets its length.
+
+### Figures and failures
+
+The judged window gives lock_ppm, the output frequency error against 562.5 MHz (N + m/4 times
+the DIV frequency), the spread of the phase error and its drift between the window's two halves.
+A wrap is a change of the REF count minus the DIV count, read half a period after each REF edge.
+Wraps up to the acquisition cycle are printed with their cycles (settling_wraps_before), and a
+wrap after it is a slip and fails the bench. A first correction of the wrong sign also fails it.
+The correction is read as the first pump pulse, from half a period before the first REF edge to
+the first WCLK rise, when the pulse of a DIV edge that leads has all but ended and the clock has
+not yet moved VCTRL, so the sign is the pump's alone. The first comparator, whose input pairs
+moved VCTRL by tens of millivolts at each clock edge, made this necessary, and the read is kept so
+that a comparator fault cannot pass for a right correction.
 
 ## Transistor run
 
@@ -111,6 +129,32 @@ is read before that rise. The count pattern and the phase error of the last seve
 power_mw, whose eight cycles hold the rise and seven cycles of the clock's high half, include the
 comparators' decision and its kick. The clock's fall would come after REF rise 11, past the run's
 end.
+
+## The model against both runs
+
+For each run the model starts from the run's own state at the run's first DIV edge, read from the
+run's waveforms: the filter's C1 node, VCTRL and VREG, the run's band and pump setting, and the
+run's first DIV-minus-REF error. It then predicts the error at every REF edge of the run
+(`model_step.prediction`), and the figure is the largest difference in % of the run's first
+error (`model_step.error_pct`).
+
+- The model reads the ring's frequency from VREG over the regulator's gain, against a curve
+  measured with VCTRL at the ladder's levels. A run's VREG stands a few millivolts above the gain
+  times VCTRL, so it goes into the model as the gain times the VCTRL at which the fit's runs held
+  that VREG (`RingFit.control`).
+- In the transistor run VREG ripples by about ±6 mV at the ring's rate, so its start value is the
+  mean over the last four whole output cycles before the first DIV edge, taken between output
+  edges at the end of the spine. The settling run's stand-in draws its mean current, and its
+  VREG is read at the edge.
+- The loop settles to a static phase error of about +0.008 UI that the model does not carry
+  (the detector's and pump's own offset). The settling run measures it as the mean over its
+  judged window. The loop acts on the error about it, so the model starts from the run's first
+  error less that offset and the offset is added back to what it gives. The ten-cycle run is too
+  short to show its own offset, and it takes the settling run's, which comes from the same
+  detector, pump, filter and regulator on transistors.
+
+model_error_settling_pct covers every cycle of the settling run, and model_error_transistor_pct
+the ten errors of the transistor run that follow its first.
 
 ## Comparator clock
 
@@ -142,72 +186,53 @@ on bench wcomp.
 
 ## Results
 
-Every figure in the first table is from the schematic with WCLK held low, at tt (1.2 V, 27 °C),
-ss (1.14 V, 125 °C) and ff (1.26 V, -40 °C), made by `signoff sim signoff/dravik.toml loop
---corner CORNER` on the circuits of commit 4ccc3e2. The fit figures come from the transistor runs on the osc bench's circuit and the
-block runs, the others from the run named.
+Every figure below is from the schematic with the comparators clocked, made by `signoff sim
+signoff/dravik.toml loop --corner CORNER -j 2` on commit 8dca54d, one corner at a time on a
+machine shared with other simulations: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C) and ff (1.26 V,
+-40 °C). The fit figures come from the transistor runs on the osc bench's circuit and the block
+runs, the others from the run named.
 
 | Figure | Run | tt | ss | ff |
 |---|---|---|---|---|
-| Band | search | 43 | 58 | 16 |
-| Locked VCTRL | fit | 0.6990 V | 0.6696 V | 0.7359 V |
-| Gain through the regulator | fit | 1849 MHz/V | 1915 MHz/V | 1608 MHz/V |
-| Gain count difference, pump setting | fit | 237, 2 | 230, 2 | 219, 2 |
-| Pump up and down at lock | block runs | 5.48, 5.51 µA | 4.68, 4.71 µA | 6.48, 6.52 µA |
-| Ring current, supply capacitance | fit | 0.679 mA, 0.221 pF | 0.432 mA, 0.129 pF | 1.100 mA, 0.364 pF |
-| Cycles to a 1 % model residual, then the window | model | 115 + 32 | 131 + 32 | 101 + 32 |
-| lock_ppm | settling | 16.2 | 18.4 | 20.3 |
-| Phase error spread over the window | settling | 0.00052 UI | 0.00059 UI | 0.00065 UI |
-| Drift between the window's halves | settling | -0.00029 UI | -0.00028 UI | -0.00034 UI |
-| Slips | settling | 0 | 0 | 0 |
-| Correction, VCTRL move in two cycles from -0.10 UI | settling | right, -3.03 mV | right, -2.65 mV | right, -3.51 mV |
-| model_error_pct | settling and model | 1.86 % | 2.97 % | 1.44 % |
-| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | 11 12 11 11 11 12 11 11 11 12 | 11 11 12 11 11 11 12 11 11 11 |
-| Correction, VCTRL move in two cycles from -0.10 UI | transistor | right, -3.01 mV | right, -2.59 mV | right, -3.47 mV |
-| Phase error after ten cycles | transistor | +0.0059 UI | +0.0031 UI | +0.0012 UI |
-| Slips | transistor | 0 | 0 | 0 |
-| power_mw (no frequency monitor yet) | transistor | 4.060 | 3.423 | 5.100 |
-| Bench CPU time |  | 677 s | 664 s | 764 s |
+| Band, gain count difference, pump setting | search and fit | 43, 237, 2 | SS_BAND | FF_BAND |
+| VPRE, locked VCTRL | ladder, fit | 0.7001 V, 0.6990 V | SS_V | FF_V |
+| R·C1 as measured, judged window | filter run | 896 ns, 135 cycles | SS_RC | FF_RC |
+| Acquisition, then the window | model | 97 + 135 cycles | SS_CYC | FF_CYC |
+| First error | settling | -0.3753 UI | SS_E0 | FF_E0 |
+| First correction, VCTRL move to the first WCLK rise | settling | right, -6.30 mV | SS_COR | FF_COR |
+| Wraps before acquisition, slips after it | settling | 0, 0 | SS_SLIP | FF_SLIP |
+| lock_ppm | settling | 26.7 | SS_PPM | FF_PPM |
+| Spread, drift between the window's halves | settling | 0.0043 UI, -0.0014 UI | SS_SPR | FF_SPR |
+| Static phase error, the window's mean | settling | +0.0079 UI | SS_OFF | FF_OFF |
+| model_error_settling_pct | settling and model | 2.94 % | SS_MS | FF_MS |
+| model_error_transistor_pct | transistor and model | 1.47 % | SS_MT | FF_MT |
+| model_error_pct | the larger | 2.94 % | SS_M | FF_M |
+| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | SS_CNT | FF_CNT |
+| Correction, VCTRL move in two cycles from -0.105 UI | transistor | right, -3.05 mV | SS_TCOR | FF_TCOR |
+| Phase error after ten cycles, slips | transistor | +0.0063 UI, 0 | SS_TEND | FF_TEND |
+| power_mw (no frequency monitor yet) | transistor | 4.097 | SS_PW | FF_PW |
+| Bench CPU time (bench_cpu_s) | | 912 s | SS_CPU | FF_CPU |
 
-The lock figure is the residual of the loop's slow pole, which the window still sees as a drift of
-about 0.0003 UI. Over the same ten cycles the transistor run moves towards lock a little faster
-than the settling run at tt and ff, by at most 0.0037 UI and 0.0043 UI, and a little slower at
-ss, by at most 0.0016 UI (about 4 % of the step or less). The runs were made one corner at a
-time on a machine shared with other simulations, with the two runs of each bench in parallel.
+The window starts once the model's residual is under 1 % of the 0.37 UI start, so lock_ppm is
+about that residual, 0.0037 UI, spread over the window's 135 cycles (27 ppm). The spread holds the
+same residual and the comparators' kicks, which move the error by about 0.0006 UI between the
+clock's high and low halves of eight cycles each (tt). The largest difference from the model falls in the first ten cycles of the settling run,
+where the run pulls in a little faster than the model (0.011 UI at cycle 6 at tt).
 
 `make loop` runs the bench at tt into `build/loop_tt/` and draws the settling run's lock transient
-(`doc/lock_tt.png`) and the model's step response against it (`doc/model_step_tt.png`) from that
+(`doc/lock_tt.png`) and the model's prediction against it (`doc/model_step_tt.png`) from that
 folder's `phase_error.csv`, with `scripts/plot_lock.py` and `scripts/plot_model_step.py`. The two
-plots now in doc/ were drawn by the same scripts from the bench's `phase_error.csv` at tt in the
-clean-clone CI run of commit 1b91514, with the comparator clock running.
-
-### With the comparator clock running
-
-The clean-clone CI run of commit 1b91514 ran the bench at every corner with the comparators
-clocked as the logic clocks them, on the comparator with its preamplifier (schematic, tt 1.2 V
-27 °C, ss 1.14 V 125 °C, ff 1.26 V -40 °C).
-
-| Figure | Run | tt | ss | ff |
-|---|---|---|---|---|
-| Band, gain count, pump setting | search and fit | 43, 237, 2 | 58, 230, 2 | 16, 219, 2 |
-| Cycles to a 1 % model residual plus the window | model | 147 | 163 | 133 |
-| lock_ppm | settling | 17.0 | 22.0 | 18.3 |
-| Phase error spread over the window | settling | 0.0014 UI | 0.0013 UI | 0.0013 UI |
-| model_error_pct | settling and model | 2.43 % | 3.70 % | 1.88 % |
-| Wrong comparator decisions | settling, transistor | 0, 0 | 0, 0 | 0, 0 |
-| WCLK after its REF rise | settling | 225 ps | 311 ps | 160 ps |
-| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | 11 12 11 11 11 12 11 11 11 12 | 11 11 12 11 11 11 12 11 11 11 |
-| Phase error after ten cycles | transistor | +0.0063 UI | +0.0044 UI | +0.0021 UI |
-| Slips | both | 0 | 0 | 0 |
-| power_mw (no frequency monitor yet) | transistor | 4.097 | 3.466 | 5.152 |
-| Bench CPU time | | 734 s | 724 s | 738 s |
-
-The comparator now moves VCTRL by under 0.25 mV at an edge (bench wcomp), so the spread over the
-window stays near a thousandth of a UI and the model agrees within 4 %. With the first comparator,
-whose input pairs sat on VCTRL and the taps, the same run swung 0.6 UI in each comparator period
-(doc/failures/loop.md).
+plots now in doc/ were drawn by the same scripts from the `phase_error.csv` of the tt run named
+above (schematic).
 
 ## CPU time
+
+The settling run from the release lasts 232 cycles at tt, where the run from lock with a 0.1 UI
+step lasted 147, and the bench took 912 CPU seconds at tt against 734 s in the clean-clone run of
+commit 1b91514. The settling run's length is the model's acquisition and the judged window, and
+nothing else. The figures in the rest of this section come from the settling run as it was
+defined then, from lock with a 0.1 UI step and a 32-cycle window, and the options they chose
+still hold for the run from the release.
 
 In the clean-clone CI run of commit 1b91514 the bench took 724 to 738 CPU seconds a corner
 (AMD EPYC, eight benches at a time), and 1344 to 1477 s in that of commit b5d6d73 on an Intel
@@ -361,12 +386,16 @@ rounded by up to 5 ps, a step of the reference that moved lock_ppm by 0.2 ppm at
 ## Limits
 
 - The stand-in's quarter phases are ideal, so the settling run has no tap spacing error. The
-  transistor run has it.
+  transistor run has it, and the model, which takes ideal quarters in both predictions, leaves
+  it in model_error_transistor_pct.
 - The stand-in draws the ring's mean current, without its ripple at the ring's rate.
 - The supply capacitance is the small-signal value at the ring's balanced point.
 - The settling run's correction is read over the first pump pulse alone, which holds the whole
-  pulse only while DIV leads REF, as it does after the bench's step. A run whose DIV lags at the
-  start fails that read.
+  pulse only while DIV leads REF, as it does at both runs' starts. A run whose DIV lags at the
+  start fails that read, and the model's start (`loop_model.released`) refuses it too.
+- The ten-cycle run's prediction takes the settling run's static phase error, not its own.
+- The whole transistor loop (`scripts/loop.py`) still judges lock over its last 32 cycles, since
+  its 2.5 µs run holds no more.
 - The ten-cycle run counts output cycles at the spine. A kick as large as the present
   comparator's can move a spine edge across a DIV edge that sits within a few tens of
   picoseconds of it (doc/failures/loop.md), so its WCLK fall is kept past the run's end.

@@ -125,3 +125,24 @@ tt`).
 
 - Every time in the loop decks, the transient's stop among them, is written with twelve digits
   (`loop.instant`). Unit tests check REF's falls past 3 µs and a stop past a microsecond to 1 fs.
+
+## The model's start read from an instant of VREG
+
+Started from the ten-cycle run's VREG at its first DIV edge, the model took VREG 4.4 mV above its
+mean. VREG ripples by about ±6 mV at the ring's rate, so an instant reads anywhere in that swing,
+and 4.4 mV through the regulator's gain is 3.3 mV of VCTRL, a 1 % frequency error at the start.
+The run's VREG also stands about 4.4 mV above the regulator's gain times VCTRL at any instant,
+which the model's curve, measured against VCTRL, already holds.
+
+- The start value is the mean over the last four whole output cycles before the DIV edge, and
+  the model takes it as the gain times the VCTRL at which the fit's runs held that VREG.
+
+## The model's prediction without the loop's static phase error
+
+The loop settles to about +0.008 UI at tt, an offset of the detector and pump that the model
+does not carry. Started from the ten-cycle run's own first error, the model then missed the run
+by 8 % of that error over the ten cycles (the clean-clone run of commit 1b91514 at tt, against a
+model built from that run's fit), where the run's pull-in agrees to within 1.5 %.
+
+- The model starts from the run's first error less the offset that the settling run's window
+  measures, and the offset is added back to its prediction.
