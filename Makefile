@@ -31,7 +31,7 @@ signoff: $(READY)
 	rm -rf build/run_cache
 	PATH="$(SIGNOFF_PATH)" DRAVIK_RUN_CACHE="$(CURDIR)/build/run_cache" signoff run signoff/dravik.toml
 
-# the loop bench's two runs at one corner, the settling run's lock transient and the model's step
+# the loop bench's two runs at one corner, the settling run's lock transient and the model's prediction of it
 loop: $(READY)
 	$(PYTHON) scripts/loop_bench.py --corner $(CORNER) --out build/loop_$(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/loop_$(CORNER)/phase_error.csv doc/lock_$(CORNER).png settling

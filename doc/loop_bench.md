@@ -146,8 +146,8 @@ error (`model_step.error_pct`).
   mean over the last four whole output cycles before the first DIV edge, taken between output
   edges at the end of the spine. The settling run's stand-in draws its mean current, and its
   VREG is read at the edge.
-- The loop settles to a static phase error of about +0.008 UI that the model does not carry
-  (the detector's and pump's own offset). The settling run measures it as the mean over its
+- The loop settles to a static phase error of about +0.008 UI that the model does not carry,
+  since the block runs do not measure its cause. The settling run measures it as the mean over its
   judged window. The loop acts on the error about it, so the model starts from the run's first
   error less that offset and the offset is added back to what it gives. The ten-cycle run is too
   short to show its own offset, and it takes the settling run's, which comes from the same

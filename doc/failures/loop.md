@@ -139,8 +139,8 @@ which the model's curve, measured against VCTRL, already holds.
 
 ## The model's prediction without the loop's static phase error
 
-The loop settles to about +0.008 UI at tt, an offset of the detector and pump that the model
-does not carry. Started from the ten-cycle run's own first error, the model then missed the run
+The loop settles to a static phase error of about +0.008 UI at tt, which the model does not
+carry. Started from the ten-cycle run's own first error, the model then missed the run
 by 8 % of that error over the ten cycles (the clean-clone run of commit 1b91514 at tt, against a
 model built from that run's fit), where the run's pull-in agrees to within 1.5 %.
 
