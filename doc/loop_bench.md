@@ -139,9 +139,10 @@ run's first DIV-minus-REF error. It then predicts the error at every REF edge of
 error (`model_step.error_pct`).
 
 - The model reads the ring's frequency from VREG over the regulator's gain, against a curve
-  measured with VCTRL at the ladder's levels. A run's VREG stands a few millivolts above the gain
-  times VCTRL, so it goes into the model as the gain times the VCTRL at which the fit's runs held
-  that VREG (`RingFit.control`).
+  measured with VCTRL at the ladder's levels. The regulator's gain is its small-signal gain, and
+  a run's VREG stands off the gain times VCTRL (4 mV above it at tt, 24 mV below it at ss), so
+  VREG goes into the model as the gain times the VCTRL at which the fit's runs held that VREG
+  (`RingFit.control`).
 - In the transistor run VREG ripples by about ±6 mV at the ring's rate, so its start value is the
   mean over the last four whole output cycles before the first DIV edge, taken between output
   edges at the end of the spine. The settling run's stand-in draws its mean current, and its
@@ -187,37 +188,40 @@ on bench wcomp.
 ## Results
 
 Every figure below is from the schematic with the comparators clocked, made by `signoff sim
-signoff/dravik.toml loop --corner CORNER -j 2` on commit 8dca54d, one corner at a time on a
-machine shared with other simulations: tt (1.2 V, 27 °C), ss (1.14 V, 125 °C) and ff (1.26 V,
--40 °C). The fit figures come from the transistor runs on the osc bench's circuit and the block
-runs, the others from the run named.
+signoff/dravik.toml loop --corner CORNER -j 2`, one corner at a time on a machine shared with
+other simulations, at tt and ss on commit 8dca54d and at ff on commit 2b8a72e, whose bench
+differs only in taking model_error_pct through `model_step.agreement`. The corners are tt
+(1.2 V, 27 °C), ss (1.14 V, 125 °C) and ff (1.26 V, -40 °C). The fit figures come from the
+transistor runs on the osc bench's circuit and the block runs, the others from the run named.
 
 | Figure | Run | tt | ss | ff |
 |---|---|---|---|---|
-| Band, gain count difference, pump setting | search and fit | 43, 237, 2 | SS_BAND | FF_BAND |
-| VPRE, locked VCTRL | ladder, fit | 0.7001 V, 0.6990 V | SS_V | FF_V |
-| R·C1 as measured, judged window | filter run | 896 ns, 135 cycles | SS_RC | FF_RC |
-| Acquisition, then the window | model | 97 + 135 cycles | SS_CYC | FF_CYC |
-| First error | settling | -0.3753 UI | SS_E0 | FF_E0 |
-| First correction, VCTRL move to the first WCLK rise | settling | right, -6.30 mV | SS_COR | FF_COR |
-| Wraps before acquisition, slips after it | settling | 0, 0 | SS_SLIP | FF_SLIP |
-| lock_ppm | settling | 26.7 | SS_PPM | FF_PPM |
-| Spread, drift between the window's halves | settling | 0.0043 UI, -0.0014 UI | SS_SPR | FF_SPR |
-| Static phase error, the window's mean | settling | +0.0079 UI | SS_OFF | FF_OFF |
-| model_error_settling_pct | settling and model | 2.94 % | SS_MS | FF_MS |
-| model_error_transistor_pct | transistor and model | 1.47 % | SS_MT | FF_MT |
-| model_error_pct | the larger | 2.94 % | SS_M | FF_M |
-| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | SS_CNT | FF_CNT |
-| Correction, VCTRL move in two cycles from -0.105 UI | transistor | right, -3.05 mV | SS_TCOR | FF_TCOR |
-| Phase error after ten cycles, slips | transistor | +0.0063 UI, 0 | SS_TEND | FF_TEND |
-| power_mw (no frequency monitor yet) | transistor | 4.097 | SS_PW | FF_PW |
-| Bench CPU time (bench_cpu_s) | | 912 s | SS_CPU | FF_CPU |
+| Band, gain count difference, pump setting | search and fit | 43, 237, 2 | 58, 230, 2 | 16, 219, 2 |
+| VPRE, locked VCTRL | ladder, fit | 0.7001 V, 0.6990 V | 0.6645 V, 0.6696 V | 0.7358 V, 0.7359 V |
+| R·C1 as measured, judged window | filter run | 896 ns, 135 cycles | 1103 ns, 166 cycles | 721 ns, 135 cycles |
+| Acquisition, then the window | model | 97 + 135 cycles | 189 + 166 cycles | 102 + 135 cycles |
+| First error | settling | -0.3753 UI | -0.3768 UI | -0.3740 UI |
+| First correction, VCTRL move to the first WCLK rise | settling | right, -6.30 mV | right, -4.94 mV | right, -8.13 mV |
+| Wraps before acquisition, slips after it | settling | 0, 0 | 0, 0 | 0, 0 |
+| lock_ppm | settling | 26.7 | 19.2 | 28.0 |
+| Spread, drift between the window's halves | settling | 0.0043 UI, -0.0014 UI | 0.0041 UI, -0.0016 UI | 0.0039 UI, -0.0012 UI |
+| Static phase error, the window's mean | settling | +0.0079 UI | +0.0129 UI | +0.0043 UI |
+| model_error_settling_pct | settling and model | 2.94 % | 3.18 % | 2.66 % |
+| model_error_transistor_pct | transistor and model | 1.47 % | 1.97 % | 3.60 % |
+| model_error_pct | the larger | 2.94 % | 3.18 % | 3.60 % |
+| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | 11 12 11 11 11 12 11 11 11 12 | 11 11 12 11 11 11 12 11 11 11 |
+| Correction, VCTRL move in its first two cycles | transistor | right, -3.05 mV | right, -2.66 mV | right, -3.53 mV |
+| First error, error after ten cycles, slips | transistor | -0.1053 UI, +0.0063 UI, 0 | -0.1068 UI, +0.0044 UI, 0 | -0.1042 UI, +0.0021 UI, 0 |
+| power_mw (no frequency monitor yet) | transistor | 4.097 | 3.466 | 5.152 |
+| Bench CPU time (bench_cpu_s) | | 912 s | 1157 s | 1009 s |
 
 The window starts once the model's residual is under 1 % of the 0.37 UI start, so lock_ppm is
-about that residual, 0.0037 UI, spread over the window's 135 cycles (27 ppm). The spread holds the
-same residual and the comparators' kicks, which move the error by about 0.0006 UI between the
-clock's high and low halves of eight cycles each (tt). The largest difference from the model falls in the first ten cycles of the settling run,
-where the run pulls in a little faster than the model (0.011 UI at cycle 6 at tt).
+about that residual spread over the window (0.0037 UI over 135 cycles is 27 ppm at tt). The
+spread holds the same residual and the comparators' kicks, which move the error by about
+0.0006 UI between the clock's high and low halves of eight cycles each at tt. The largest
+difference from the model falls in the pull-in. At tt the run pulls in a little faster than the
+model (0.011 UI at cycle 6), and at ss it overshoots a little further (0.012 UI at cycle 20, on a
+peak of +0.173 UI). The ten-cycle run agrees within 4 % at each corner.
 
 `make loop` runs the bench at tt into `build/loop_tt/` and draws the settling run's lock transient
 (`doc/lock_tt.png`) and the model's prediction against it (`doc/model_step_tt.png`) from that
@@ -227,12 +231,13 @@ above (schematic).
 
 ## CPU time
 
-The settling run from the release lasts 232 cycles at tt, where the run from lock with a 0.1 UI
-step lasted 147, and the bench took 912 CPU seconds at tt against 734 s in the clean-clone run of
-commit 1b91514. The settling run's length is the model's acquisition and the judged window, and
-nothing else. The figures in the rest of this section come from the settling run as it was
-defined then, from lock with a 0.1 UI step and a 32-cycle window, and the options they chose
-still hold for the run from the release.
+The settling run from the release lasts 232, 355 and 237 cycles at tt, ss and ff, where the run
+from lock with a 0.1 UI step lasted 147, 163 and 133. The bench took 912, 1157 and 1009 CPU
+seconds in the runs of the Results table, against 734, 724 and 738 s in the clean-clone run of
+commit 1b91514, with the settling run at 504, 726 and 513 s of wall time. The settling run's
+length is the model's acquisition and the judged window, and nothing else. The figures in the
+rest of this section come from the settling run as it was defined then, from lock with a 0.1 UI
+step and a 32-cycle window, and the options they chose still hold for the run from the release.
 
 In the clean-clone CI run of commit 1b91514 the bench took 724 to 738 CPU seconds a corner
 (AMD EPYC, eight benches at a time), and 1344 to 1477 s in that of commit b5d6d73 on an Intel
