@@ -573,6 +573,21 @@ the temperature range, and the settling at the fitted ring's own lock.
      - row bandwidth_low (bench ``model``, pending: 1.324 MHz at tt);
        ``tests/test_pll.py``, ``test_the_ramp_finds_the_loop_leaving_bandwidth_low_inside_the_range``
        on tests/cases/blocks_tt_ramp.json; pending ``gain_control``
+   * - The settling run starts in lock and the model compares with itself. Its .ic put VCTRL at
+       the fitted ring's lock voltage, so only a 0.1 UI step was left, its lock figure was the
+       model's own residual for that step, its 32-cycle window was shorter than R·C1, and
+       model_agreement compared the model with a run whose ring and divider are the model's fit
+     - medium
+     - The settling run starts where the logic releases the loop: VCTRL and C1 at VPRE, the band
+       of the logic's search, the pump setting it picks and REF 0.37 UI after DIV. It runs until
+       the model's residual is under 1 % of the initial error and then judges lock over the
+       larger of 135 cycles and three R·C1, failing on a wrap after acquisition or a first
+       correction of the wrong sign. The model, started from each run's own state, predicts the
+       settling run and each of the ten cycles of the transistor run, and model_error_pct is the
+       larger of the two comparisons
+     - rows lock, lock_typical and model_agreement (bench ``loop``) at every corner;
+       ``tests/test_model_step.py``, ``tests/test_lock_figures.py``, ``tests/test_settling.py``
+       and ``tests/test_loop_model.py``, where a model started with the step reversed fails
 
 Review of the loop-gain control
 -------------------------------
