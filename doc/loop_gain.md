@@ -26,17 +26,17 @@ about 20 CPU seconds a corner to the bench.
 | Corner | bw_min_mhz | bw_max_mhz | peaking_db | Narrowest point |
 |---|---|---|---|---|
 | tt | 1.324 | 2.630 | 1.344 | N 10 m 1, calibrated at -40 °C in band 37 with setting 1, held to 114 °C |
-| ss | 1.672 | 2.914 | 1.477 | N 10 m 3, calibrated at -40 °C in band 56 with setting 1, held to 125 °C |
-| ff | 1.482 | 2.532 | 1.427 | N 9 m 3, calibrated at -40 °C in band 5 with setting 2, held to 56 °C |
+| ss | 1.678 | 2.941 | 1.504 | N 12 m 0, calibrated at -40 °C in band 59 with setting 1, held to 125 °C |
+| ff | 1.483 | 2.481 | 1.425 | N 9 m 0, calibrated at -40 °C in band 0 with setting 2, held to 76 °C |
 
-The tt row is bench model's own run at tt (`signoff sim signoff/dravik.toml model --corner tt`,
-schematic blocks, model figures, 624 CPU s), whose blocks equal the whole set
-tests/cases/blocks_tt_ramp.json to the figures shown. The ss and ff rows come from the model on the
-committed sets (`python3 scripts/pll.py model --blocks tests/cases/blocks_CORNER.json`). The
-narrowest point is always just before a band step, where the setting picked for the other end of
-the band still holds. At the two ends alone the same tt blocks give 1.5 MHz or more. Row
-bandwidth_low is missed at tt and ff, and bandwidth_high keeps its limit but not a 5 % margin at
-ss (2.914 MHz against 2.85).
+These are bench model's own runs at each corner (`signoff sim signoff/dravik.toml model --corner
+CORNER` on commit 5de0850 at tt and 3b0ddc3 at ss and ff, which run the same bench; schematic
+blocks, model figures, 624, 587 and 539 CPU s). The tt blocks equal the whole set
+tests/cases/blocks_tt_ramp.json to the figures shown, and `doc/ramp_bandwidth.png` draws the three
+runs. The narrowest point is always just before a band step, or at the end of the range, where the
+setting picked for the other end of the band still holds. At the two ends alone the same tt
+blocks give 1.5 MHz or more. Row bandwidth_low is missed at tt and ff, and bandwidth_high keeps
+its limit but not a 5 % margin at ss (2.941 MHz against 2.85).
 
 ### Bands between the measured temperatures
 
@@ -59,7 +59,7 @@ VCTRL is above VPRE. The margin is the factor by which both limits could close i
 
 | Law | Bandwidth over the three corners | Margin |
 |---|---|---|
-| Present pump and thresholds (bench model, 1 °C steps) | 1.324 to 2.914 MHz | 0.883 |
+| Present pump and thresholds (bench model, 1 °C steps) | 1.324 to 2.941 MHz | 0.883 |
 | Present pump, best law of the count | 1.490 to 2.916 MHz | 0.993 |
 | 1. Present pump, one setting more above VPRE | 1.576 to 2.916 MHz | 1.029 |
 | 2. Twelve settings 10 % apart, one more above VPRE | 1.561 to 2.881 MHz | 1.041 |
