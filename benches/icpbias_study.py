@@ -5,6 +5,7 @@ import json
 import math
 import re
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,72 +18,155 @@ import gain_law_survey  # noqa: E402
 import spice  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+SKEWED = ("fs", "sf")
 TEMPS = (-40, 27, 125)
 LEVELS = ("vlo", "vpre", "vhi")
-SWEEP = (0.85, 1.05, 0.01)
-START_SWEEP = (0.0, 1.05, 0.01)
+SWEEP = (0.75, 1.1, 0.01)
+START_SWEEP = (0.0, 1.1, 0.01)
 START_FLOOR = 0.8
 SETTING_ZERO_UA = 3.66
 R_DESIGN = 10e3
 CELLS = ("dravik_bias", "dravik_cp", "dravik_icpbias")
+LIMITS = ROOT / "signoff/dravik.limits.toml"
+SUPPLY_RANGE = (1.14, 1.26)
+CROSSINGS = {"ff": (1.14,), "fs": (1.2, 1.14), "sf": (1.2, 1.14)}
+MISMATCH_RUN = ("tt", 1.2, 27)
+MISMATCH_VREG = 0.94
+SAMPLES = 20
+SKEW_POINTS = (0.85, 0.94, 1.0)
+FIRST_SEED = 1
 COLUMNS = ["corner", "temp_c", "vreg_v"] + [f"{edge}_{level}_ua" for level in LEVELS
                                             for edge in ("up", "dn")] \
     + ["vreg_supply_ua", "r_filter_kohm", "mismatch_pct"]
+CROSSING_COLUMNS = COLUMNS[:1] + ["vdd_v"] + COLUMNS[1:]
+SAMPLE_COLUMNS = ["seed", "up_vpre_ua", "dn_vpre_ua", "ib_up_ua", "ib_dn_ua", "r_filter_kohm"]
 
 
 class StudyError(RuntimeError):
     pass
 
 
+# SUPPLIES
+def signoff_supplies(path=LIMITS):
+    """{process: VDD} of the sign-off corners in a limits file."""
+    try:
+        corners = tomllib.loads(Path(path).read_text())["corner"]
+        found = {}
+        for corner in corners:
+            process, vdd = corner["process"], float(corner["vdd"])
+            if found.setdefault(process, vdd) != vdd:
+                raise StudyError(f"{path} gives {process} two supplies")
+    except (OSError, ValueError, KeyError, TypeError) as bad:
+        raise StudyError(f"the corners of {path} are unreadable: {bad}") from bad
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise StudyError(f"{path} has no corner for {', '.join(missing)}")
+    return {corner: found[corner] for corner in CORNERS}
+
+
+def parse_supply(text):
+    """'ff=1.26,1.14' as ('ff', (1.26, 1.14)); the first supply of tt, ss or ff feeds the survey."""
+    corner, _, values = text.partition("=")
+    corner = corner.strip()
+    if corner not in CORNERS + SKEWED:
+        raise StudyError(f"supply '{text}' names no corner of {CORNERS + SKEWED}")
+    try:
+        supplies = tuple(float(value) for value in values.split(","))
+    except ValueError as garbled:
+        raise StudyError(f"supply '{text}' is not CORNER=VDD[,VDD]") from garbled
+    for vdd in supplies:
+        if not SUPPLY_RANGE[0] - 1e-9 <= vdd <= SUPPLY_RANGE[1] + 1e-9:
+            raise StudyError(f"supply {vdd} V lies outside {SUPPLY_RANGE[0]} to {SUPPLY_RANGE[1]} V")
+    if len(set(supplies)) != len(supplies):
+        raise StudyError(f"supply '{text}' names one supply twice")
+    return corner, supplies
+
+
+def supply_plan(signoff, chosen=()):
+    """{corner: supplies}: each sign-off corner at its own supply first, then the crossings,
+    with any CHOSEN (corner, supplies) in place of a corner's list."""
+    plan = {corner: (vdd,) + tuple(extra for extra in CROSSINGS.get(corner, ()) if extra != vdd)
+            for corner, vdd in signoff.items()}
+    plan.update({corner: CROSSINGS[corner] for corner in SKEWED})
+    plan.update(dict(chosen))
+    return plan
+
+
+def runs(plan):
+    """(corner, VDD, temperature) of every run, and those that feed the survey's table."""
+    every = [(corner, vdd, temp) for corner, supplies in plan.items() for vdd in supplies
+             for temp in TEMPS]
+    survey = [(corner, plan[corner][0], temp) for corner in CORNERS if plan.get(corner)
+              for temp in TEMPS]
+    return every, survey
+
+
 # DECK
-def deck(corner, temp, header):
-    """The leg driving the real pump at setting 1, VREG swept by a DC source, VCTRL forced."""
+def header(corner, vdd, temp, seed=None):
+    """The kit's corner, and with SEED the same corner with the kit's mismatch switched on."""
+    text = spice.corner_header(corner, vdd=vdd, temp=temp)
+    if seed is None:
+        return text
+    lines = [line + "_mismatch" if line.startswith(".lib ") else line
+             for line in text.splitlines()]
+    return "\n".join(lines + [f".option seed={seed}", ""])
+
+
+def _circuit(title, model_lines, vreg, probe):
     stdcells = spice.kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    lines = [f"Pump current from the threshold leg, {corner} {temp} C", header,
-             f".include {stdcells}",
-             *[f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in CELLS],
-             "",
-             "vsup vdd 0 {vdd}",
-             "vreg vreg 0 0.95",
-             "",
-             "* LADDER",
-             "* The bias cell gives VLO, VPRE and VHI; its pump output feeds a copy of the pump's diode.",
-             "xbd vdd 0 vdd vlo vpre vhi ibcp ibldo ibwc dravik_bias",
-             "xrcp ibcp ibcp vdd vdd sg13_lv_pmos w=4u l=8u m=41",
-             "xrld ibldo ibldo vdd vdd sg13_lv_pmos w=12u l=2u",
-             "xrwd ibwc ibwc vdd vdd sg13_lv_pmos w=12u l=2u",
-             "",
-             "* PUMP AT SETTING 1",
-             "xleg vreg 0 ib dravik_icpbias",
-             "cwib ib 0 20f",
-             "vup sup 0 0",
-             "vupb supb 0 {vdd}",
-             "vdn sdn 0 0",
-             "vdnb sdnb 0 {vdd}",
-             "vicp1 sicp1 0 0",
-             "vicp0 sicp0 0 {vdd}",
-             "vforce vforced 0 {vdd/2}",
-             "xcp vdd 0 ib sup supb sdn sdnb sicp1 sicp0 0 0 0 vlo vpre vhi vforced dravik_cp",
-             "",
-             "* FILTER RESISTOR PROBE",
-             "xrt rt 0 0 rppd w=1u l=38.65u",
-             "vrt rt 0 1",
-             "",
-             ".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "setplot const",
-             "let levels = vector(3)",
-             "let vhigh = 0",
-             "op",
-             "let rfilter = 1/abs(i(vrt))",
-             "print rfilter",
-             "let const.vhigh = v(vdd)",
-             "let const.levels[0] = v(vlo)",
-             "let const.levels[1] = v(vpre)",
-             "let const.levels[2] = v(vhi)",
-             "setplot const"]
+    leg = ["xleg vreg 0 ibleg dravik_icpbias", "vib ib ibleg 0"] if probe \
+        else ["xleg vreg 0 ib dravik_icpbias"]
+    return [title, model_lines,
+            f".include {stdcells}",
+            *[f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in CELLS],
+            "",
+            "vsup vdd 0 {vdd}",
+            f"vreg vreg 0 {vreg}",
+            "",
+            "* LADDER",
+            "* The bias cell gives VLO, VPRE and VHI; its pump output feeds a copy of the pump's diode.",
+            "xbd vdd 0 vdd vlo vpre vhi ibcp ibldo ibwc dravik_bias",
+            "xrcp ibcp ibcp vdd vdd sg13_lv_pmos w=4u l=8u m=41",
+            "xrld ibldo ibldo vdd vdd sg13_lv_pmos w=12u l=2u",
+            "xrwd ibwc ibwc vdd vdd sg13_lv_pmos w=12u l=2u",
+            "",
+            "* PUMP AT SETTING 1",
+            *leg,
+            "cwib ib 0 20f",
+            "vup sup 0 0",
+            "vupb supb 0 {vdd}",
+            "vdn sdn 0 0",
+            "vdnb sdnb 0 {vdd}",
+            "vicp1 sicp1 0 0",
+            "vicp0 sicp0 0 {vdd}",
+            "vforce vforced 0 {vdd/2}",
+            "xcp vdd 0 ib sup supb sdn sdnb sicp1 sicp0 0 0 0 vlo vpre vhi vforced dravik_cp",
+            "",
+            "* FILTER RESISTOR PROBE",
+            "xrt rt 0 0 rppd w=1u l=38.65u",
+            "vrt rt 0 1",
+            "",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "setplot const",
+            "let levels = vector(3)",
+            "let vhigh = 0",
+            "op",
+            "let rfilter = 1/abs(i(vrt))",
+            "print rfilter",
+            "let const.vhigh = v(vdd)",
+            "let const.levels[0] = v(vlo)",
+            "let const.levels[1] = v(vpre)",
+            "let const.levels[2] = v(vhi)",
+            "setplot const"]
+
+
+def deck(corner, temp, model_lines):
+    """The leg driving the real pump at setting 1, VREG swept by a DC source, VCTRL forced."""
+    lines = _circuit(f"Pump current from the threshold leg, {corner} {temp} C", model_lines, 0.95,
+                     probe=False)
     for index, level in enumerate(LEVELS):
         lines += [f"let vset = const.levels[{index}]",
                   "alter vforce dc = $&vset",
@@ -96,6 +180,19 @@ def deck(corner, temp, header):
     return "\n".join(lines)
 
 
+def mismatch_deck(seed, model_lines, vreg=MISMATCH_VREG):
+    """One mismatch sample: UP and DN at VPRE and the leg's IB, at one VREG."""
+    lines = _circuit(f"Pump current from the threshold leg, mismatch sample {seed}", model_lines,
+                     vreg, probe=True)
+    lines += ["let vset = const.levels[1]", "alter vforce dc = $&vset"]
+    for edge in ("up", "dn"):
+        sign = "" if edge == "up" else "-"
+        lines += [*_steer(up=edge == "up"), "op",
+                  f"let pump_{edge} = {sign}i(vforce)", f"print pump_{edge}",
+                  f"let leg_{edge} = i(vib)", f"print leg_{edge}", "setplot const"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
 def _steer(up):
     high, low = "const.vhigh", "0"
     return [f"let vsw = {high if up else low}", "alter vup dc = $&vsw",
@@ -105,14 +202,32 @@ def _steer(up):
 
 
 # READING
-def read_resistor(log):
-    found = re.findall(r"^rfilter\s*=\s*(\S+)", log, flags=re.MULTILINE)
+def read_value(log, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, flags=re.MULTILINE)
     if len(found) != 1:
-        raise StudyError("the log holds no single filter resistor value")
-    value = float(found[0])
-    if not math.isfinite(value) or value <= 0:
-        raise StudyError(f"filter resistor {found[0]} is not a resistance")
+        raise StudyError(f"the log holds no single value of {name}")
+    try:
+        value = float(found[0])
+    except ValueError as garbled:
+        raise StudyError(f"{name} = {found[0]} is not a number") from garbled
+    if not math.isfinite(value):
+        raise StudyError(f"{name} = {found[0]} is not finite")
     return value
+
+
+def read_resistor(log):
+    value = read_value(log, "rfilter")
+    if value <= 0:
+        raise StudyError(f"filter resistor {value} is not a resistance")
+    return value
+
+
+def read_sample(log):
+    """Pump UP and DN at VPRE, the leg's IB with each, and the filter resistor (A, A, A, A, Ohm)."""
+    values = [read_value(log, name) for name in ("pump_up", "pump_dn", "leg_up", "leg_dn")]
+    if any(value <= 0 for value in values):
+        raise StudyError("a sample's pump or leg current is not positive")
+    return (*values, read_resistor(log))
 
 
 def read_sweeps(folder):
@@ -174,6 +289,25 @@ def spread(points, table):
     return float(ratios.max() / ratios.min()), float(np.exp(np.mean(np.log(ratios))))
 
 
+def sample_spread(values):
+    """Mean and 3 sigma of the samples (sample deviation), the latter in % of the mean."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise StudyError("a spread needs at least two finite samples")
+    mean = float(values.mean())
+    if mean <= 0:
+        raise StudyError("the samples' mean is not positive")
+    return mean, float(300 * values.std(ddof=1) / mean)
+
+
+def lock_room(points, vreg):
+    """Least distance (V) of a lock point's VREG from either end of the swept VREG."""
+    if not points:
+        raise StudyError("no lock points")
+    locked = np.array([point[3] for point in points])
+    return float(min(locked.min() - vreg[0], vreg[-1] - locked.max()))
+
+
 def read_points(path):
     """Lock points of a record written by scripts/gain_law_survey.py --lock-points."""
     try:
@@ -187,19 +321,26 @@ def read_points(path):
 
 
 # RUNS
-def simulate(corner, temp, work):
-    folder = Path(work) / f"{corner}_{temp}"
-    log = spice.run(deck(corner, temp, spice.corner_header(corner, temp=temp)), folder, "icpbias")
+def simulate(corner, vdd, temp, work):
+    folder = Path(work) / f"{corner}_{vdd:.2f}_{temp}"
+    log = spice.run(deck(corner, temp, header(corner, vdd, temp)), folder, "icpbias")
     vreg, sweeps, start = read_sweeps(folder)
     return {"vreg": vreg, "sweeps": sweeps, "start": start, "rfilter": read_resistor(log)}
 
 
-def rows(results):
+def simulate_sample(seed, work):
+    corner, vdd, temp = MISMATCH_RUN
+    folder = Path(work) / f"mismatch_{seed}"
+    log = spice.run(mismatch_deck(seed, header(corner, vdd, temp, seed=seed)), folder, "icpbias")
+    return read_sample(log)
+
+
+def rows(results, with_supply=False):
     table = []
-    for (corner, temp), result in sorted(results.items()):
+    for (corner, vdd, temp), result in sorted(results.items()):
         worst = mismatch(result["sweeps"])
         for index, vreg in enumerate(result["vreg"]):
-            row = [corner, temp, round(float(vreg), 4)]
+            row = [corner] + ([vdd] if with_supply else []) + [temp, round(float(vreg), 4)]
             for level in LEVELS:
                 for edge in ("up", "dn"):
                     row.append(round(result["sweeps"][edge, level][1][index] * 1e6, 4))
@@ -210,47 +351,121 @@ def rows(results):
     return table
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Pump current from the threshold leg against VREG")
-    parser.add_argument("--points", default=str(ROOT / "tests/cases/icpbias_lock_points.json"))
-    parser.add_argument("--work", default=str(ROOT / "build/icpbias_study"))
-    parser.add_argument("--write", help="CSV of UP and DN currents")
-    args = parser.parse_args(argv)
+def write_table(path, command, columns, table):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by `{command}` from the schematic; not edited by hand.\n")
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        writer.writerows(table)
 
-    points = read_points(args.points)
-    runs = [(corner, temp) for corner in CORNERS for temp in TEMPS]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        done = list(pool.map(lambda run: simulate(*run, args.work), runs))
-    results = dict(zip(runs, done))
 
+def report(results, survey, points):
+    """Figures of the survey's table, one line a run, and the skewed corners against tt."""
+    table = {(corner, temp): results[corner, vdd, temp] for corner, vdd, temp in survey}
     design = {key: (result["vreg"], result["sweeps"]["up", "vpre"][1] * 1e6 / SETTING_ZERO_UA)
-              for key, result in results.items()}
+              for key, result in table.items()}
     scaled = {key: (result["vreg"], result["sweeps"]["up", "vpre"][1] * 1e6 / SETTING_ZERO_UA
-                    * result["rfilter"] / R_DESIGN) for key, result in results.items()}
+                    * result["rfilter"] / R_DESIGN) for key, result in table.items()}
     raw_spread, raw_centre = spread(points, design)
     product_spread, product_centre = spread(points, scaled)
-
     print(spice.figure_line("spread_current", raw_spread))
     print(spice.figure_line("centre_current", raw_centre))
     print(spice.figure_line("spread_current_r", product_spread))
     print(spice.figure_line("centre_current_r", product_centre))
-    for (corner, temp), result in sorted(results.items()):
+    print(spice.figure_line("lock_room_v", lock_room(points, next(iter(table.values()))["vreg"])))
+
+    for (corner, vdd, temp), result in sorted(results.items()):
         up = result["sweeps"]["up", "vpre"][1] * 1e6
         dn = result["sweeps"]["dn", "vpre"][1] * 1e6
         supply = max(sweep[2].max() for sweep in result["sweeps"].values()) * 1e6
-        print(f"{corner} {temp:>4} C  UP {up.min():.3f}..{up.max():.3f} uA  "
+        locked = ""
+        if (corner, vdd, temp) in survey:
+            near = [point[3] for point in points if point[0] == corner
+                    and abs(point[1] - temp) <= 2.5]
+            currents = [np.interp(vreg, result["vreg"], up) for vreg in near]
+            locked = f"  at lock {min(currents):.3f}..{max(currents):.3f} uA" if near else ""
+        print(f"{corner} {vdd:.2f} V {temp:>4} C  UP {up.min():.3f}..{up.max():.3f} uA{locked}  "
               f"DN {dn.min():.3f}..{dn.max():.3f} uA  mismatch {mismatch(result['sweeps']).max():.3f} %  "
               f"VREG supply {supply:.2f} uA  start {start_current(result['start']) * 1e6:.3f} uA")
 
+    for (corner, vdd, temp), result in sorted(results.items()):
+        reference = results.get(("tt", vdd, temp))
+        if corner == "tt" or reference is None:
+            continue
+        ratios = []
+        for vreg in SKEW_POINTS:
+            own = up_at(result, vreg)
+            ratios.append(f"{vreg:.2f} V {own * 1e6:.3f} uA ({own / up_at(reference, vreg):.3f} of tt)")
+        print(f"{corner} against tt at {vdd:.2f} V {temp:>4} C  " + "  ".join(ratios))
+
+
+def up_at(result, vreg):
+    """UP current at VPRE (A) of one run at VREG."""
+    return float(np.interp(vreg, result["vreg"], result["sweeps"]["up", "vpre"][1]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Pump current from the threshold leg against VREG")
+    parser.add_argument("--points", default=str(ROOT / "tests/cases/icpbias_lock_points.json"))
+    parser.add_argument("--limits", default=str(LIMITS), help="sign-off corners and their supplies")
+    parser.add_argument("--supply", action="append", default=[], type=_supply_argument,
+                        help="CORNER=VDD[,VDD] in place of that corner's supplies; the first of "
+                        "tt, ss or ff feeds the survey's table")
+    parser.add_argument("--samples", type=int, default=SAMPLES,
+                        help=f"mismatch samples at {MISMATCH_RUN[0]}, {MISMATCH_RUN[2]} C, "
+                        f"{MISMATCH_VREG} V, seeds from {FIRST_SEED}; 0 runs none")
+    parser.add_argument("--work", default=str(ROOT / "build/icpbias_study"))
+    parser.add_argument("--write", help="CSV of UP and DN currents at the sign-off supplies")
+    parser.add_argument("--write-crossings", help="CSV of the other supplies and skewed corners")
+    parser.add_argument("--write-samples", help="CSV of the mismatch samples")
+    args = parser.parse_args(argv)
+    if args.samples == 1 or args.samples < 0:
+        raise StudyError("a mismatch spread needs 0 or at least 2 samples")
+
+    points = read_points(args.points)
+    plan = supply_plan(signoff_supplies(args.limits), args.supply)
+    every, survey = runs(plan)
+    if len(survey) != len(CORNERS) * len(TEMPS):
+        raise StudyError("the survey's table needs a supply at tt, ss and ff")
+    seeds = list(range(FIRST_SEED, FIRST_SEED + args.samples))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = list(pool.map(lambda run: simulate(*run, args.work), every))
+        samples = list(pool.map(lambda seed: simulate_sample(seed, args.work), seeds))
+    results = dict(zip(every, done))
+    report(results, survey, points)
+
+    if samples:
+        columns = np.array(samples)
+        for name, index in (("pump_up", 0), ("pump_dn", 1), ("leg_ib", 2)):
+            mean, sigma3 = sample_spread(columns[:, index])
+            print(spice.figure_line(f"{name}_mean_ua", mean * 1e6))
+            print(spice.figure_line(f"{name}_3sigma_pct", sigma3))
+        mean, sigma3 = sample_spread((columns[:, 0] + columns[:, 1]) / 2)
+        print(spice.figure_line("pump_3sigma_pct", sigma3))
+        mean, sigma3 = sample_spread((columns[:, 0] + columns[:, 1]) / 2 * columns[:, 4])
+        print(spice.figure_line("pump_r_3sigma_pct", sigma3))
+
+    command = "python3 benches/icpbias_study.py " + " ".join(argv if argv is not None
+                                                             else sys.argv[1:])
     if args.write:
-        command = "python3 benches/icpbias_study.py " + " ".join(argv if argv is not None
-                                                                 else sys.argv[1:])
-        with open(args.write, "w", newline="") as handle:
-            handle.write(f"# {command.strip()}\n")
-            writer = csv.writer(handle)
-            writer.writerow(COLUMNS)
-            writer.writerows(rows(results))
+        write_table(args.write, command.strip(), COLUMNS,
+                    rows({run: results[run] for run in survey}))
+    if args.write_crossings:
+        write_table(args.write_crossings, command.strip(), CROSSING_COLUMNS,
+                    rows({run: result for run, result in results.items() if run not in survey},
+                         with_supply=True))
+    if args.write_samples:
+        write_table(args.write_samples, command.strip(), SAMPLE_COLUMNS,
+                    [[seed] + [round(value * 1e6, 4) for value in sample[:4]]
+                     + [round(sample[4] / 1e3, 4)] for seed, sample in zip(seeds, samples)])
     return 0
+
+
+def _supply_argument(text):
+    try:
+        return parse_supply(text)
+    except StudyError as bad:
+        raise argparse.ArgumentTypeError(str(bad)) from bad
 
 
 if __name__ == "__main__":

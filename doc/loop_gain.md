@@ -95,12 +95,12 @@ ratio, while a fixed current spreads by 2.38 to 1 against it.
 
 The cell dravik_icpbias (doc/icpbias.md) makes that current. A PMOS diode and an rppd R_b from VREG
 set (VREG - VSG)/R_b, and a mirror sinks it from the pump's input in place of the bias's IB_CP. With
-its DC currents from the schematic (benches/icpbias_study.py, tests/cases/icpbias_study.csv) and
-the pump held at setting 1, the whole ramp of the survey gives:
+its DC currents from the schematic at each corner's own supply (benches/icpbias_study.py,
+tests/cases/icpbias_study.csv) and the pump held at setting 1, the whole ramp of the survey gives:
 
 | Law | Bandwidth over the three corners | Margin |
 |---|---|---|
-| 4. Pump fed by dravik_icpbias, setting 1, no count | 1.841 to 2.290 MHz, peaking at most 1.25 dB | 1.228 |
+| 4. Pump fed by dravik_icpbias, setting 1, no count | 1.845 to 2.282 MHz, peaking at most 1.25 dB | 1.230 |
 
 (`python3 scripts/gain_law_survey.py tests/cases/blocks_tt.json tests/cases/blocks_ss.json
 tests/cases/blocks_ff.json --tracking tests/cases/icpbias_study.csv --setting 1`, model with the
