@@ -845,7 +845,8 @@ signoff bench was run.
      - Run the leg and the pump at 20 fixed seeds at every corner. The survey then takes ff's
        narrowest point at the 3-sigma low current. If the margin is short, enlarge XMPD, XMPC
        and the sink, or move the leg into moderate inversion
-     - pending: not built
+     - 20 mismatch samples of the leg with dravik_cp at tt and 27 °C (benches/icpbias_study.py,
+       doc/icpbias.md): 11.9 % at 3σ in the mean of UP and DN; in the core, pending
    * - The tracking rests on a fit of the kit's width scaling. A 40 µm single finger gives a
        spread of 1.165, and 20 µm or 4 µm fingers at the same total width give above 1.23. A
        drawn device folded into fingers, which LVS would still match, loses a third of the
@@ -856,7 +857,8 @@ signoff bench was run.
      - Keep ng=1 and w=40u as the layout's rule, and check it in LVS by size. Run the survey at
        the 20 µm and 4 µm spreads, and run the study and the ring's gain at mos_fs and mos_sf,
        to show what the bandwidth rows keep
-     - pending: not built
+     - mos_fs and mos_sf at 1.2 and 1.14 V against tt, 4 to 8 % low and high
+       (benches/icpbias_study.py); the bandwidth there and a drawn device, pending
    * - The study ran at 1.2 V only, but the model's ss set is at 1.14 V and its ff set at 1.26 V, so
        the survey mixes supplies. At 1.14 V the IB node (VDD less the pump diode's VSG) loses
        60 mV of headroom over the sink's output cascode. At ss -40 °C the regulator's VREG with
@@ -865,7 +867,8 @@ signoff bench was run.
      - Run the study at each corner's own supply and at fast, hot and 1.14 V, with the sweep
        taken down to the regulator's start-up floor. The survey then reads the table at the
        set's supply
-     - pending: not built
+     - benches/icpbias_study.py at each corner's supply, ff also at 1.14 V, VREG 0.75 to 1.10 V,
+       every lock point 0.08 V or more inside (survey 1.845 to 2.282 MHz, model)
    * - The preset buffer loses bias at the low end of the window. IB with VCTRL at VLO (the gain
        count's VLO level) is 6.48 µA at ss -40 °C by the CSV. The buffer was sized on 10 µA, so
        its 12.2 µA sink becomes about 7.9 µA, against the 7.4 µA that a full window step draws.
