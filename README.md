@@ -20,7 +20,7 @@ REF ──► PFD ──UP/DN──► CP + replica ──VCTRL──► LDO (OT
 ## Results
 
 Every figure below comes from `signoff run signoff/dravik.toml`, run by `.ci/run` in a clean
-clone of commit 1b91514 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
+clone of commit 4e83b02 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
 the block benches are from the schematic. Figures of benches model and drift come from the sampled
 loop model fed by schematic block runs at the same corner, and the logic's figures from Icarus. A
 worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and
@@ -28,17 +28,17 @@ worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), ea
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| lock_typical | at most 100 ppm | 17.0 ppm | tt, 27 °C | loop, settling run | schematic |
-| lock | at most 100 ppm | 17.0, 22.0 and 18.3 ppm | tt, ss, ff | loop, settling run | schematic |
-| model_agreement | at most 20 % | 2.43, 3.70 and 1.88 % | tt, ss, ff | loop, settling run and model | schematic and model |
+| lock_typical | at most 100 ppm | 26.7 ppm | tt, 27 °C | loop, settling run from the release | schematic |
+| lock | at most 100 ppm | 26.7, 19.2 and 28.0 ppm | tt, ss, ff | loop, settling run from the release | schematic |
+| model_agreement | at most 20 % | 2.94, 3.18 and 3.60 % | tt, ss, ff | loop, the larger of the settling run's and the transistor run's comparison with the model | schematic and model |
 | power | at most 14 mW | 4.10 mW, without the monitor | tt, 27 °C | loop, transistor run | schematic |
 | range_low | at most 450 MHz | 412.8 MHz | ff, -40 °C | osc | schematic |
 | range_high | at least 600 MHz | 748.4 MHz | ss, 125 °C | osc | schematic |
 | band_step | at most 6 % | 5.04 % | ss, -40 °C | osc | schematic |
 | band_overlap | at least 3 % | 12.0 % | ff, 125 °C | osc | schematic |
-| bandwidth_low | at least 1.5 MHz | 1.615, 1.678 and 1.677 MHz | tt, ss, ff | model | model |
-| bandwidth_high | at most 3 MHz | 2.630, 2.941 and 2.190 MHz | tt, ss, ff | model | model |
-| peaking | at most 2 dB | 1.50 dB | ss | model | model |
+| bandwidth_low | at least 1.5 MHz | 1.324, 1.678 and 1.483 MHz, unmet | tt, ss, ff, over the temperature ramp | model | model |
+| bandwidth_high | at most 3 MHz | 2.630, 2.941 and 2.481 MHz | tt, ss, ff, over the temperature ramp | model | model |
+| peaking | at most 2 dB | 1.50 dB | ss, over the temperature ramp | model | model |
 | drift_slips | no slip | 0 | tt, ss, ff | drift | model |
 | drift_phase | at most 0.35 UI | 0.137 UI | tt | drift | model |
 | drift_lock | no LOL | 0 | tt, ss, ff | drift | model |
@@ -69,36 +69,44 @@ worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), ea
 
 The loop bench is the specification's two runs. In the settling run the transistor bias, detector,
 pump, filter, regulator and window comparators close the loop around a ring and divider fitted at
-the corner, from the preset codes with REF 0.1 UI late, until the model's residual is under 1 % of
-the step. In both runs the comparators are clocked as the logic clocks them, from the release on. Ten
-reference cycles of the whole loop on transistors, started in lock, then show the count pattern
-(three periods of 11 and one of 12 at 11.25) and a correction of the right sign, and give the
-power. At tt the bench finds band 43, locks VCTRL near 0.699 V with a gain of 1.85 GHz/V through
-the regulator, and the gain count (237) picks pump setting 2. The settling run is drawn in
-`doc/lock_tt.png` and compared with the model in `doc/model_step_tt.png`, both drawn by
-`scripts/plot_lock.py` and `scripts/plot_model_step.py` from the loop bench's `phase_error.csv` at
-tt in the same clean-clone run.
+the corner. It starts where the logic releases the loop, with VCTRL and C1 at VPRE, the band of the
+logic's search, the pump setting that the logic picks and REF 0.37 UI after DIV, and runs until the
+model's residual is under 1 % of that error, then judges lock over at least three R·C1 (135
+cycles). In both runs the comparators are clocked as the logic clocks them, from the release on.
+Ten reference cycles of the whole loop on transistors, started in lock with REF 0.1 UI late, then
+show the count pattern (three periods of 11 and one of 12 at 11.25) and a correction of the right
+sign, and give the power. The model, started from each run's own state, predicts both runs, and
+model_agreement is the larger difference. At tt the bench finds band 43, locks VCTRL near 0.699 V
+with a gain of 1.85 GHz/V through the regulator, and the gain count (237) picks pump setting 2. The
+settling run is drawn in `doc/lock_tt.png` and compared with the model in `doc/model_step_tt.png`,
+both drawn by `scripts/plot_lock.py` and `scripts/plot_model_step.py` from the loop bench's
+`phase_error.csv` at tt in the same clean-clone run (`doc/loop_bench.md`).
 
 The model follows the logic's own counts: the search and gain count at one temperature extreme,
-drift tracking to the other with the logic's gain estimate at every band step, and every pump
-setting that the counts' error allows. The pump setting corrects half of the gain count's
-departure from 198 counts. The margins are thin: the lowest threshold has a window of two counts
-at ff and tt (doc/loop_model.md), and with ff devices at 1.14 V, a crossing outside the sign-off
-corners, the model gives 1.435 to 3.017 MHz, and with ss devices and bcs passives at 1.14 V up to
-3.107 MHz (doc/crossings.md, pending `crossing_bandwidth`). The
-planted faults on the band weights, the logic's pump pick tied to one setting and the pump's
-mirror diode are aimed at rows band_dnl, logic_bench and bandwidth_high. The model limits VREG
-to the supply less the regulator's measured dropout, takes the pump through its measured
-compliance, reads each tuning curve only inside its measured reach, and presets VCTRL through the
-preset buffer's measured source over the logic's own wait; copies of the logic that track the
-wrong way or not at all fail the drift rows at ff (`tests/test_tracking_faults.py`).
+then a ramp of the die to the other in 1 °C steps with drift tracking and the logic's gain estimate
+at every band step, and every pump setting that the counts' error allows. Over the ramp the loop
+leaves bandwidth_low at tt and ff, because the logic holds its band and pump setting while the
+ring's gain falls by up to 1.6 times across a band (`doc/loop_gain.md`, drawn in
+`doc/ramp_bandwidth.png` from the same run). Of the pump laws surveyed (`scripts/gain_law_survey.py`),
+those of the gain count and of VCTRL's half of the window can't hold the ss ring, whose window
+position hardly moves with temperature. A pump bias whose current follows VREG less a PMOS
+threshold (`cells/dravik_icpbias.spice`, `doc/icpbias.md`) gives 1.845 to 2.282 MHz over the ramp at
+a fixed setting, in the model with the schematic leg's DC currents. It is a study: its review lists
+what the core needs before it can carry it, and the control stands in `signoff/pending`
+(`gain_control`). The planted faults on the band weights, the logic's pump pick tied to one setting
+and the pump's mirror diode are aimed at rows band_dnl, logic_bench and bandwidth_high. The model
+limits VREG to the supply less the regulator's measured dropout, takes the pump through its
+measured compliance, reads each tuning curve only inside its measured reach, and presets VCTRL
+through the preset buffer's measured source over the logic's own wait; copies of the logic that
+track the wrong way or not at all fail the drift rows at ff (`tests/test_tracking_faults.py`).
 
 Rows not listed here are open and stand in `signoff/pending` with their reasons: the jitter
 estimate, the drawn ring and its tap bench, the frequency monitor and its prescaler, and the
-logic's flow. The power figure leaves out the monitor. The clean-clone run took 18.4 minutes on 8
-cores and 117 core-minutes, within the plan's 45 minutes and 150 core-minutes. Decks that two
-benches, or a planted fault's rerun, simulate alike run once a sign-off, and each bench's CPU time
-is in `doc/bench_cpu.md`.
+logic's flow, as do bandwidth_low and the gain control. The power figure leaves out the monitor.
+The clean-clone run took 27.6 minutes on 8 cores while other simulations shared the machine, and
+its process tree used 8385 CPU seconds (140 core-minutes), within the plan's 45 minutes and 150
+core-minutes. Decks that two benches, or a planted fault's rerun, simulate alike run once a
+sign-off, and each bench's CPU time is in `doc/bench_cpu.md`.
 
 ## Use
 
@@ -129,7 +137,7 @@ rtl-check` synthesises the logic with Yosys and fails on a latch or a warning.
 
 | Folder | Contents |
 |---|---|
-| cells/ | Leaf blocks, one hand-written SPICE subcircuit each |
+| cells/ | Leaf blocks, one hand-written SPICE subcircuit each; `dravik_icpbias` is a study of the pump bias and not yet in the core |
 | top/ | `dravik_core.spice`, which wires the leaves with estimated wire loads |
 | rtl/ | `dravik_ctrl` in SystemVerilog, its Gray edge counter and gain estimate, and the generated ICP table |
 | model/ | The sampled loop model and the ICP table |

@@ -8,31 +8,35 @@ corner. Every ngspice run has one thread. The machine is an 8-core AMD EPYC (fam
 
 ## Clean-clone run
 
-`.ci/run` in a clean clone of commit 1b91514 with an empty HOME (2026-12-21) took 1104 s (18.4
-minutes) of wall time on 8 cores and 7003 CPU seconds (117 core-minutes), read from /proc/stat
-(user, nice, system, irq and softirq) over the run with nothing else running. The process tree
-of `.ci/run` itself used 6976 s. The unit and divider tests took 2.4 minutes of wall time, the
-specification rows 14.3 minutes and the faults 1.2 minutes. The plan allows 45 minutes and 150
-core-minutes. Spread over two cores the same work is about 58 minutes, before the waits at the
-end of the run.
-
-The same machine's speed moves from run to run. A clean-clone run of commit d8aea67, whose loop
-bench read the ladder from another probe, took 16.8 minutes and 6133 CPU seconds with the same
-figures. One of commit 1b453cd, before the model's fix at ff, took 23.0 minutes and 8800 CPU
-seconds, and its loop bench took 1.4 times the CPU time that it took in the run of d8aea67.
+`.ci/run` in a clean clone of commit 4e83b02 with an empty HOME (2026-12-21) took 1658 s (27.6
+minutes) of wall time on 8 cores, and its process tree used 8385 CPU seconds (140 core-minutes).
+Another simulation of up to two ngspice processes shared the machine for part of the run, so
+/proc/stat read 9224 s over it and the wall time is longer than the run alone would take. The
+unit and divider tests took 3.4 minutes of wall time and the faults 80 s. The plan allows 45
+minutes and 150 core-minutes, so about 7 % is left, and the machine's speed moves from run to
+run: a clean-clone run of commit 1b91514, before the settling run started from the release, took
+18.4 minutes and 7003 CPU seconds, and one of commit 1b453cd took 23.0 minutes and 8800 CPU
+seconds. Spread over two cores the run of 4e83b02 is about 70 minutes, before the waits at the end.
 
 The benches that report their own CPU gave the figures below, in CPU seconds for one corner, both
-temperatures together, in the run of 1b91514. The machine ran eight benches at a time, and the
+temperatures together, in the run of 4e83b02. The machine ran eight benches at a time, and the
 loop bench runs its ring fit and its two runs in parallel on top. A run that took its results
 from another bench's identical run (below) counts only in the bench that made it.
 
 | Bench | tt | ss | ff | What it reports |
 |---|---|---|---|---|
-| osc | 414 | 465 | 519 | ngspice, both temperatures |
-| loop | 734 | 724 | 738 | ngspice and the script |
-| model | 174 | 132 | 68 | ngspice and the script |
-| drift | 48 | 54 | 90 | ngspice, the script and cocotb |
-| bank | 21 | 37 | 30 | ngspice, both temperatures |
+| osc | 543 | 589 | 625 | ngspice, both temperatures |
+| loop | 926 | 1150 | 932 | ngspice and the script |
+| model | 157 | 145 | 67 | ngspice and the script, the ramp's 13 ratios both ways in 1 °C steps included |
+| drift | 54 | 53 | 118 | ngspice, the script and cocotb |
+| bank | 20 | 35 | 32 | ngspice, both temperatures |
+
+The loop bench grew by 180 to 430 s a corner when its settling run came to start from the release
+and judge 135 cycles or more (doc/loop_bench.md). The model's ramp costs about 20 s a corner, with
+the numerical library held to one thread (`make signoff` sets OMP_NUM_THREADS and
+OPENBLAS_NUM_THREADS to 1): with its default threads the same evaluation took six times the CPU
+for the same wall time. The osc bench read 20 to 30 % more than in the run of 1b91514 with the same
+decks, which is the machine's speed and the shared load.
 
 The deck benches report no CPU of their own. Run alone at tt on commit 19e47c7 with the same
 decks (`signoff sim signoff/dravik.toml BENCH --corner tt`, both temperatures, user and system
