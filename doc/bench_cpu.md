@@ -63,8 +63,8 @@ for a deck in flight waits for it. A hand run, with the variable unset, stores n
 - Benches model and drift share their block runs (pump table, filter, detector, preset, regulator
   step and dropout).
 - The rerun of bench model under fault pump_diode_half simulates again only the decks that reach
-  dravik_cp (the pump table, the detector and the preset). In the run of 1b91514 it read 4.25 to
-  4.80 MHz in row bandwidth_high (model), which it must miss.
+  dravik_cp (the pump table, the detector and the preset). In the run of 4e83b02, over the
+  ramp, it read 4.62 to 4.80 MHz in row bandwidth_high (model), which it must miss.
 
 The run of 1b91514 took 152 runs from another bench's identical run. At tt, benches osc, model
 and drift run together this way took 775 CPU seconds, against 1318 for the three run apart
