@@ -34,6 +34,7 @@ both temperatures at each corner.
 | window comparators | wcomp | ff, 1.14 V, 125 °C | offset 3.45 and -3.66 mV (3 sigma of 20 samples), decision 2.38 ns | met |
 | loop | loop, settling and transistor runs | ff, 1.14 V, 125 °C | lock 22.4 ppm, model agreement 1.99 %, power 4.34 mW (band 37, count 176, setting 3) | met |
 | loop model | model | ff, 1.14 V, -40 and 125 °C | bandwidth 1.435 to 3.017 MHz, peaking 1.45 dB (model) | bandwidth_low and bandwidth_high missed |
+| loop model over the ramp | model | ff, 1.14 V, -40 to 125 °C in 1 °C steps | bandwidth 1.262 to 3.027 MHz, peaking 1.58 dB (model; `signoff sim signoff/dravik.toml model --corner ff --at vdd=1.14` on commit 4e83b02, 438 CPU s) | bandwidth_low and bandwidth_high missed |
 | drift | drift | ff, 1.14 V, -40 to 125 °C | 0 slips, 0 LOL, peak 0.090 UI (model) | met |
 | divider | divider test, 9.25 | ss, 1.14 V, -40 °C | select margins 126.8 and 142.2 ps | met |
 | divider | divider test, 9.25 and 11.75 | ff, 1.14 V, 125 °C | select margins 93.7 and 243.7 ps | inside the window (the 100 ps budget holds at ss only) |
