@@ -5,9 +5,10 @@ inside one band from -40 to 125 °C, and a pump setting picked at calibration ca
 dravik_icpbias gives the pump an input current proportional to (VREG − VSG)/R_b, where VSG is that of a
 PMOS diode, so Icp·Kvco/(N + m/4) holds far better over process, temperature and ratio.
 
-It is a cell of its own rather than a part of dravik_cp. The pump, its bench and row cp_mismatch stay as
-they are, and the cell replaces the bias's IB_CP at the core level by one net. It is not yet in
-top/dravik_core.spice.
+It is a cell of its own rather than a part of dravik_cp, and it is not yet in top/dravik_core.spice. Its
+review (doc/design_review.rst, section Review of the pump bias that follows the ring's gain) found that
+it can't simply take the place of the bias's IB_CP: the preset buffer and the cascode bias in dravik_cp
+must keep IB_CP, or start-up waits on VREG, so the pump's legs need an input of their own.
 
 ## Design
 
@@ -80,7 +81,7 @@ fed by this table (`python3 scripts/gain_law_survey.py tests/cases/blocks_tt.jso
 tests/cases/blocks_ss.json tests/cases/blocks_ff.json --tracking tests/cases/icpbias_study.csv
 --setting 1`, model with the schematic leg's DC currents). Each parameter set and its table share one
 supply. Over the 13 ratios, both directions and the three corners the bandwidth then runs 1.845 to
-2.282 MHz with peaking at most 1.25 dB, against 1.324 to 2.914 MHz for the present pump and law
+2.282 MHz with peaking at most 1.25 dB, against 1.324 to 2.941 MHz for the present pump and law
 (doc/loop_gain.md).
 
 | Corner | Bandwidth over the ramp (MHz) | Peaking at most (dB) |
