@@ -20,7 +20,7 @@ REF ──► PFD ──UP/DN──► CP + replica ──VCTRL──► LDO (OT
 ## Results
 
 Every figure below comes from `signoff run signoff/dravik.toml`, run by `.ci/run` in a clean
-clone of commit 4e83b02 with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
+clone of commit edc55fa with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
 the block benches are from the schematic. Figures of benches model and drift come from the sampled
 loop model fed by schematic block runs at the same corner, and the logic's figures from Icarus. A
 worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and
@@ -103,9 +103,10 @@ track the wrong way or not at all fail the drift rows at ff (`tests/test_trackin
 Rows not listed here are open and stand in `signoff/pending` with their reasons: the jitter
 estimate, the drawn ring and its tap bench, the frequency monitor and its prescaler, and the
 logic's flow, as do bandwidth_low and the gain control. The power figure leaves out the monitor.
-The clean-clone run took 27.6 minutes on 8 cores while other simulations shared the machine, and
-its process tree used 8385 CPU seconds (140 core-minutes), within the plan's 45 minutes and 150
-core-minutes. Decks that two benches, or a planted fault's rerun, simulate alike run once a
+The clean-clone run took 16.8 minutes on 8 cores,
+and its process tree used 5294 CPU seconds (88 core-minutes), within the plan's 45 minutes and 150
+core-minutes. The machine's speed moves from run to run: a run of the same benches on commit
+4e83b02, with other simulations sharing the machine, used 8385 CPU seconds (140 core-minutes). Decks that two benches, or a planted fault's rerun, simulate alike run once a
 sign-off, and each bench's CPU time is in `doc/bench_cpu.md`.
 
 ## Use

@@ -8,35 +8,38 @@ corner. Every ngspice run has one thread. The machine is an 8-core AMD EPYC (fam
 
 ## Clean-clone run
 
-`.ci/run` in a clean clone of commit 4e83b02 with an empty HOME (2026-12-21) took 1658 s (27.6
-minutes) of wall time on 8 cores, and its process tree used 8385 CPU seconds (140 core-minutes).
-Another simulation of up to two ngspice processes shared the machine for part of the run, so
-/proc/stat read 9224 s over it and the wall time is longer than the run alone would take. The
-unit and divider tests took 3.4 minutes of wall time and the faults 80 s. The plan allows 45
-minutes and 150 core-minutes, so about 7 % is left, and the machine's speed moves from run to
-run: a clean-clone run of commit 1b91514, before the settling run started from the release, took
-18.4 minutes and 7003 CPU seconds, and one of commit 1b453cd took 23.0 minutes and 8800 CPU
-seconds. Spread over two cores the run of 4e83b02 is about 70 minutes, before the waits at the end.
+`.ci/run` in a clean clone of commit edc55fa with an empty HOME (2026-12-21) took 1005 s (16.8
+minutes) of wall time on 8 cores with nothing else running, and its process tree used 5294 CPU
+seconds (88 core-minutes); /proc/stat read 5319 s over the run. The unit and divider tests took
+2.2 minutes of wall time and the faults 61 s. The plan allows 45 minutes and 150 core-minutes.
+Spread over two cores the same work is about 45 minutes, before the waits at the end of the run.
+
+The machine is a virtual machine whose speed moves from run to run by more than the benches
+differ. A clean-clone run of commit 4e83b02, with the same benches and figures, took 27.6 minutes
+and 8385 CPU seconds of its process tree (140 core-minutes) while another simulation of up to two
+ngspice processes shared the machine. Runs of earlier commits took 6133 to 8800 CPU seconds with
+fewer benches. On the slow side the budget keeps about 7 % in hand.
 
 The benches that report their own CPU gave the figures below, in CPU seconds for one corner, both
-temperatures together, in the run of 4e83b02. The machine ran eight benches at a time, and the
-loop bench runs its ring fit and its two runs in parallel on top. A run that took its results
-from another bench's identical run (below) counts only in the bench that made it.
+temperatures together, in the runs of edc55fa and, in brackets, of 4e83b02. The machine ran eight
+benches at a time, and the loop bench runs its ring fit and its two runs in parallel on top. A run
+that took its results from another bench's identical run (below) counts only in the bench that made
+it.
 
 | Bench | tt | ss | ff | What it reports |
 |---|---|---|---|---|
-| osc | 543 | 589 | 625 | ngspice, both temperatures |
-| loop | 926 | 1150 | 932 | ngspice and the script |
-| model | 157 | 145 | 67 | ngspice and the script, the ramp's 13 ratios both ways in 1 °C steps included |
-| drift | 54 | 53 | 118 | ngspice, the script and cocotb |
-| bank | 20 | 35 | 32 | ngspice, both temperatures |
+| osc | 355 (543) | 366 (589) | 390 (625) | ngspice, both temperatures |
+| loop | 559 (926) | 674 (1150) | 581 (932) | ngspice and the script |
+| model | 95 (157) | 91 (145) | 59 (67) | ngspice and the script, the ramp's 13 ratios both ways in 1 °C steps included |
+| drift | 38 (54) | 40 (53) | 63 (118) | ngspice, the script and cocotb |
+| bank | 15 (20) | 22 (35) | 18 (32) | ngspice, both temperatures |
 
-The loop bench grew by 180 to 430 s a corner when its settling run came to start from the release
-and judge 135 cycles or more (doc/loop_bench.md). The model's ramp costs about 20 s a corner, with
+The settling run from the release is 232 to 355 cycles long, where the run from lock was 133 to
+163 (doc/loop_bench.md), and it raised the loop bench by 180 to 430 s a corner in runs at the same
+machine speed. The model's ramp costs about 20 s a corner, with
 the numerical library held to one thread (`make signoff` sets OMP_NUM_THREADS and
 OPENBLAS_NUM_THREADS to 1): with its default threads the same evaluation took six times the CPU
-for the same wall time. The osc bench read 20 to 30 % more than in the run of 1b91514 with the same
-decks, which is the machine's speed and the shared load.
+for the same wall time.
 
 The deck benches report no CPU of their own. Run alone at tt on commit 19e47c7 with the same
 decks (`signoff sim signoff/dravik.toml BENCH --corner tt`, both temperatures, user and system
@@ -63,8 +66,8 @@ for a deck in flight waits for it. A hand run, with the variable unset, stores n
 - Benches model and drift share their block runs (pump table, filter, detector, preset, regulator
   step and dropout).
 - The rerun of bench model under fault pump_diode_half simulates again only the decks that reach
-  dravik_cp (the pump table, the detector and the preset). In the run of 4e83b02, over the
-  ramp, it read 4.62 to 4.80 MHz in row bandwidth_high (model), which it must miss.
+  dravik_cp (the pump table, the detector and the preset). In the runs of 4e83b02 and edc55fa,
+  over the ramp, it read 4.62 to 4.80 MHz in row bandwidth_high (model), which it must miss.
 
 The run of 1b91514 took 152 runs from another bench's identical run. At tt, benches osc, model
 and drift run together this way took 775 CPU seconds, against 1318 for the three run apart
