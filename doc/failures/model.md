@@ -191,3 +191,17 @@ piece did not, so it asked for an outer piece that a curve without its reach lac
 - Both now use the same 1e-12 V (ROUNDING_V), so a read within it takes the window's own
   quadratic, and a read further out still fails with the band's name.
 - A unit test reads a bare curve 1e-13 V past each edge and 1e-10 V past it.
+
+## Bandwidth inside a band, over the temperature ramp
+
+With the step estimate and the half-correction law, the bench met both bandwidth rows at the two
+temperature extremes. Once it ramped the die in 1 °C steps (bench model, schematic blocks, model
+figures), the loop left bandwidth_low at tt (1.324 MHz, N 10 m 1, calibrated at -40 °C and held in
+band 37 to 114 °C) and at ff (1.483 MHz). The logic renews the setting only at a band step, and the
+tt ring holds one band from -40 °C to about 115 °C while its gain falls by about 1.5 times. The
+extremes hid it, because the step that follows renews the setting.
+
+- Open. Laws of the gain count and of VCTRL's half of the window reach the rows only on paper,
+  since the ss ring's window position hardly moves with temperature (doc/loop_gain.md). A pump bias
+  that follows VREG less a PMOS threshold holds 1.845 to 2.282 MHz over the ramp in the model and is
+  a study (doc/icpbias.md). The row stands in signoff/pending.
