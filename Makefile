@@ -4,6 +4,10 @@ PYTHON := $(VENV)/bin/python
 READY := $(VENV)/.requirements
 # signoff starts the benches' commands as python3, which must be the environment's
 SIGNOFF_PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# one thread for the numerical library too: its default threads multiply the CPU time of the
+# model's small solves for no gain in wall time, and CI's budget counts every core
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: all check test unit divider signoff loop loop-full rtl-check clean
 
@@ -29,7 +33,7 @@ divider: $(READY)
 # A deck that two benches (or a planted fault's rerun) simulate alike runs once a sign-off
 signoff: $(READY)
 	rm -rf build/run_cache
-	PATH="$(SIGNOFF_PATH)" OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 DRAVIK_RUN_CACHE="$(CURDIR)/build/run_cache" signoff run signoff/dravik.toml
+	PATH="$(SIGNOFF_PATH)" DRAVIK_RUN_CACHE="$(CURDIR)/build/run_cache" signoff run signoff/dravik.toml
 
 # the loop bench's two runs at one corner, the settling run's lock transient and the model's prediction of it
 loop: $(READY)

@@ -732,13 +732,7 @@ def phase_step(blocks, n, m, icp, band, temp, step_ui, cycles):
     loop.set_icp(icp)
     loop.place_in_lock()
     refs = [(k + step_ui) * T_REF for k in range(1, cycles + 2)]
-    divs = []
-    for ref in refs:
-        divs.extend(loop.advance(ref))
-    errors = pair_errors(refs, divs)
-    if len(errors) < cycles:
-        raise ModelError(f"the loop slipped: {cycles - len(errors)} REF edges had no DIV edge near")
-    return errors[:cycles]
+    return driven(loop, refs, [], cycles)
 
 
 def released(blocks, n, m, icp, band, temp, state, lag_ui, cycles):
@@ -754,7 +748,13 @@ def released(blocks, n, m, icp, band, temp, state, lag_ui, cycles):
     loop.set_icp(icp)
     loop.release(*state)
     refs = [(k - lag_ui) * T_REF for k in range(cycles + 1)]
-    divs = [0.0]
+    return driven(loop, refs, [0.0], cycles)
+
+
+def driven(loop, refs, divs, cycles):
+    """DIV minus REF (UI) for the first CYCLES of REFS, the loop advanced edge by edge from the
+    DIV edges DIVS it has already given."""
+    divs = list(divs)
     for ref in refs:
         divs.extend(loop.advance(ref))
     errors = pair_errors(refs, divs)

@@ -77,11 +77,15 @@ class Point:
 
 
 # POINTS OF THE RAMP
+def locked_vctrl(blocks, n, m, band, temp):
+    return blocks.curve(band, temp).solve(loop_model.check_ratio(n, m) * loop_model.F_REF)
+
+
 def points(blocks, step):
     found = []
     for n, m, start, calibration, temp, path in pll.held(blocks, step):
         measured = blocks.at(temp)
-        vctrl = blocks.curve(path[-1], temp).solve(loop_model.check_ratio(n, m) * loop_model.F_REF)
+        vctrl = locked_vctrl(blocks, n, m, path[-1], temp)
         counts = tuple(sorted(pll.count_range(calibration, path)))
         loops = [loop_model.closed_loop(blocks, n, m, 0, path[-1], temp, current / SETTING0_UA)
                  for current in GRID_UA]
@@ -139,7 +143,7 @@ def tracking_ramp(blocks, step, table, setting):
     found = []
     for n, m, start, calibration, temp, path in pll.held(blocks, step):
         measured = blocks.at(temp)
-        vctrl = blocks.curve(path[-1], temp).solve(loop_model.check_ratio(n, m) * loop_model.F_REF)
+        vctrl = locked_vctrl(blocks, n, m, path[-1], temp)
         present = sum(measured.pump(setting, vctrl)) / 2
         scale = tracked_current(table, blocks.corner, temp, vctrl * measured.ldo_gain) / present
         bandwidth, peaking = loop_model.closed_loop(blocks, n, m, setting, path[-1], temp, scale)

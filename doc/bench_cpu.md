@@ -37,7 +37,7 @@ it.
 The settling run from the release is 232 to 355 cycles long, where the run from lock was 133 to
 163 (doc/loop_bench.md), and it raised the loop bench by 180 to 430 s a corner in runs at the same
 machine speed. The model's ramp costs about 20 s a corner, with
-the numerical library held to one thread (`make signoff` sets OMP_NUM_THREADS and
+the numerical library held to one thread (the Makefile sets OMP_NUM_THREADS and
 OPENBLAS_NUM_THREADS to 1): with its default threads the same evaluation took six times the CPU
 for the same wall time.
 
