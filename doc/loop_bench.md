@@ -226,8 +226,10 @@ peak of +0.173 UI). The ten-cycle run agrees within 4 % at each corner.
 `make loop` runs the bench at tt into `build/loop_tt/` and draws the settling run's lock transient
 (`doc/lock_tt.png`) and the model's prediction against it (`doc/model_step_tt.png`) from that
 folder's `phase_error.csv`, with `scripts/plot_lock.py` and `scripts/plot_model_step.py`. The two
-plots now in doc/ were drawn by the same scripts from the `phase_error.csv` of the tt run named
-above (schematic).
+plots now in doc/ were drawn by the same scripts from the `phase_error.csv` of bench loop at tt in
+the clean-clone CI run of commit 4e83b02 (schematic), whose figures equal those of the tt run above.
+The clean-clone runs of 4e83b02 and edc55fa gave every figure of the table but the CPU time to the
+digits shown.
 
 ## CPU time
 
