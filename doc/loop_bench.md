@@ -228,8 +228,8 @@ peak of +0.173 UI). The ten-cycle run agrees within 4 % at each corner.
 folder's `phase_error.csv`, with `scripts/plot_lock.py` and `scripts/plot_model_step.py`. The two
 plots now in doc/ were drawn by the same scripts from the `phase_error.csv` of bench loop at tt in
 the clean-clone CI run of commit 4e83b02 (schematic), whose figures equal those of the tt run above.
-The clean-clone runs of 4e83b02 and edc55fa gave every figure of the table but the CPU time to the
-digits shown.
+The clean-clone run of 93ab5e0 gave every figure of the table but the CPU time to the digits shown,
+and that of 4e83b02 the same band, count, setting, window, lock_ppm and model figures.
 
 ## CPU time
 
