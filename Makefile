@@ -30,10 +30,8 @@ unit: $(READY)
 divider: $(READY)
 	$(PYTHON) -m pytest -q tests/test_divider.py
 
-# A deck that two benches (or a planted fault's rerun) simulate alike runs once a sign-off
 signoff: $(READY)
-	rm -rf build/run_cache
-	PATH="$(SIGNOFF_PATH)" DRAVIK_RUN_CACHE="$(CURDIR)/build/run_cache" signoff run signoff/dravik.toml
+	PATH="$(SIGNOFF_PATH)" signoff run signoff/dravik.toml
 
 # the loop bench's two runs at one corner, the settling run's lock transient and the model's prediction of it
 loop: $(READY)

@@ -1,19 +1,25 @@
-.subckt dravik_cp VDD VSS IB UP UPB DN DNB ICP1 ICP0 PRESET VSET_SEL1 VSET_SEL0 VLO VPRE VHI VCTRL
+.subckt dravik_cp VDD VSS IB IBT UP UPB DN DNB ICP1 ICP0 PRESET VSET_SEL1 VSET_SEL0 VLO VPRE VHI VCTRL
+
+* FIXED BIAS
+* IB from dravik_bias feeds the cascode bias and the preset buffer, so both are up before VREG.
+XMPD IB IB VDD VDD sg13_lv_pmos w=4u l=8u m=41 ; 0.244 uA a unit at 10 uA
+Cib IB VSS 30f ; bias gate line to the cascode bias and the preset buffer, 150 um
 
 * PMOS MIRROR
+* IBT from dravik_icpbias follows the ring's gain and feeds the legs alone.
 * Every PMOS source is a multiple of one unit (w=4u l=8u), so the legs ratio exactly.
 * The settings are 15, 18, 22 and 27 units. Three legs switch in as a thermometer, so each
 * setting sits about 1.22 times above the one below.
-XMPD IB IB VDD VDD sg13_lv_pmos w=4u l=8u m=41 ; 0.244 uA a unit, which puts setting 0 inside the gain band at ss -40 C
-XMPU0 PSRC IB VDD VDD sg13_lv_pmos w=4u l=8u m=15 ; base leg, long for output resistance
+XMPDT IBT IBT VDD VDD sg13_lv_pmos w=4u l=8u m=41 ; same unit as the legs, 1.875 times the leg current in 41 units
+XMPU0 PSRC IBT VDD VDD sg13_lv_pmos w=4u l=8u m=15 ; base leg, long for output resistance
 XMPUA PSRC PBA VDD VDD sg13_lv_pmos w=4u l=8u m=3 ; on from setting 1
 XMPUB PSRC PBB VDD VDD sg13_lv_pmos w=4u l=8u m=4 ; on from setting 2
 XMPUC PSRC PBC VDD VDD sg13_lv_pmos w=4u l=8u m=5 ; on at setting 3
-XMPF0 PFEED IB VDD VDD sg13_lv_pmos w=4u l=8u m=15 ; feed legs copy the UP legs
+XMPF0 PFEED IBT VDD VDD sg13_lv_pmos w=4u l=8u m=15 ; feed legs copy the UP legs
 XMPFA PFEED PBA VDD VDD sg13_lv_pmos w=4u l=8u m=3
 XMPFB PFEED PBB VDD VDD sg13_lv_pmos w=4u l=8u m=4
 XMPFC PFEED PBC VDD VDD sg13_lv_pmos w=4u l=8u m=5
-Cib IB VSS 30f ; bias gate line over the mirror array, 150 um
+Cibt IBT VSS 30f ; tracked gate line over the mirror array, 150 um
 
 * LEG DECODE
 XIICP1 ICP1B ICP1 VDD VSS sg13g2_inv_1
@@ -24,14 +30,14 @@ XIENC ENC ENCB VDD VSS sg13g2_inv_1
 
 * LEG SELECT
 * A switched leg is turned off at its gate, so no series switch takes headroom.
-XMTAN PBA ENA IB VSS sg13_lv_nmos w=0.5u l=0.13u ; gate line only, carries no DC current
-XMTAP PBA ENAB IB VDD sg13_lv_pmos w=0.5u l=0.13u ; gate line only
+XMTAN PBA ENA IBT VSS sg13_lv_nmos w=0.5u l=0.13u ; gate line only, carries no DC current
+XMTAP PBA ENAB IBT VDD sg13_lv_pmos w=0.5u l=0.13u ; gate line only
 XMOA PBA ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; parks the leg gate at VDD
-XMTBN PBB ICP1 IB VSS sg13_lv_nmos w=0.5u l=0.13u
-XMTBP PBB ICP1B IB VDD sg13_lv_pmos w=0.5u l=0.13u
+XMTBN PBB ICP1 IBT VSS sg13_lv_nmos w=0.5u l=0.13u
+XMTBP PBB ICP1B IBT VDD sg13_lv_pmos w=0.5u l=0.13u
 XMOB PBB ICP1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMTCN PBC ENC IB VSS sg13_lv_nmos w=0.5u l=0.13u
-XMTCP PBC ENCB IB VDD sg13_lv_pmos w=0.5u l=0.13u
+XMTCN PBC ENC IBT VSS sg13_lv_nmos w=0.5u l=0.13u
+XMTCP PBC ENCB IBT VDD sg13_lv_pmos w=0.5u l=0.13u
 XMOC PBC ENC VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * NMOS MIRROR

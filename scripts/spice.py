@@ -6,10 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-import run_cache
-
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-CACHE_VARIABLE = "DRAVIK_RUN_CACHE"
 
 
 class SpiceError(RuntimeError):
@@ -59,37 +56,13 @@ def run(deck, folder, name="run", timeout=3600):
 
     ngspice exits 0 after many failures (a failed meas, a singular matrix in one
     step of a sweep), so its log is searched too, and any error fails the run.
-    With DRAVIK_RUN_CACHE set, a deck already run in the same sign-off run is
-    taken from there (scripts/run_cache.py).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
-    cache = os.environ.get(CACHE_VARIABLE)
-    if not cache:
-        return _simulate(deck_path, folder, name, timeout)
-
-    context = (folder / ".spiceinit").read_text() + run_cache.file_stamp(_ngspice())
-    try:
-        key = run_cache.deck_key(deck, folder, [kit_root(), _ngspice().parent.parent], context)
-    except run_cache.CacheError as unreadable:
-        raise SpiceError(f"{deck_path}: {unreadable}") from unreadable
-    with run_cache.claimed(Path(cache), key) as entry:
-        try:
-            log = run_cache.fetch(entry, folder)
-        except (run_cache.CacheError, OSError, ValueError) as broken:
-            raise SpiceError(f"{deck_path}: its stored run is unreadable: {broken}") from broken
-        if log is not None:
-            (folder / f"{name}.log").write_text(log)
-            print(f"spice: {deck_path} was run before in this sign-off; its results are reused",
-                  file=sys.stderr)
-            return log
-        before = run_cache.snapshot(folder)
-        log = _simulate(deck_path, folder, name, timeout)
-        run_cache.store(entry, folder, before, log, {f"{name}.sp", f"{name}.log", ".spiceinit"})
-        return log
+    return _simulate(deck_path, folder, name, timeout)
 
 
 def _ngspice():

@@ -6,11 +6,12 @@ xbias VDD VSS EN VLO VPRE VHI IB_CP IB_LDO IB_WC dravik_bias
 
 * DETECTOR AND PUMP
 xpfd VDD VSS REF DIV HOLD UP UPB DN DNB dravik_pfd
-xcp VDD VSS IB_CP UP UPB DN DNB ICP1 ICP0 PRESET VSET_SEL1 VSET_SEL0 VLO VPRE VHI VCTRL dravik_cp
+xcp VDD VSS IB_CP IBT UP UPB DN DNB ICP1 ICP0 PRESET VSET_SEL1 VSET_SEL0 VLO VPRE VHI VCTRL dravik_cp
 xlpf VCTRL VSS dravik_lpf
 
-* REGULATOR AND RING
+* REGULATOR, PUMP BIAS AND RING
 xldo VDD VSS EN_LDO IB_LDO VCTRL VREG dravik_ldo
+xicpbias VREG VSS IBT dravik_icpbias
 xring VREG VDD VSS B5 B4 B3 B2 B1 B0 P0 P90 P180 P270 PCLK dravik_ring
 
 * PHASE-ROTATING DIVIDER
@@ -50,6 +51,8 @@ cw_dnb DNB VSS 3f
 cw_ibcp IB_CP VSS 20f
 cw_ibldo IB_LDO VSS 20f
 cw_ibwc IB_WC VSS 20f
+* tracked pump bias from the leg beside the regulator, 100 um
+cw_ibt IBT VSS 20f
 cw_vlo VLO VSS 20f
 cw_vpre VPRE VSS 20f
 cw_vhi VHI VSS 20f
