@@ -77,6 +77,26 @@ def _thresholds():
 THRESHOLDS = _thresholds()
 
 
+# GAIN CHECK
+# The pump runs at FIXED_SETTING from the tracked bias. The gain count stays as a check: a count
+# below CHECK_LOW (a ring slower to tune than the tracked current allows for) takes the next
+# setting up, and a count above CHECK_HIGH the next setting down.
+FIXED_SETTING = 1
+CHECK_LOW = 150
+CHECK_HIGH = 392
+
+
+def check(delta):
+    """Setting for count difference DELTA under the gain check."""
+    if isinstance(delta, bool) or not isinstance(delta, int) or delta < 0:
+        raise ValueError(f"count difference {delta!r} must be a whole number of edges, 0 or more")
+    if delta < CHECK_LOW:
+        return FIXED_SETTING + 1
+    if delta > CHECK_HIGH:
+        return FIXED_SETTING - 1
+    return FIXED_SETTING
+
+
 def ratio_of(n, m):
     if (n, m) not in RATIOS:
         raise ValueError(f"N = {n}, m = {m} is not one of the 13 ratios")
@@ -120,6 +140,13 @@ def include_text():
     ]
     for index, threshold in enumerate(THRESHOLDS):
         lines.append(f"localparam int ICP_THRESHOLD{index} = {threshold};")
+    lines += [
+        "",
+        "// gain check: the fixed setting inside CHECK_LOW to CHECK_HIGH, one up below, one down above",
+        f"localparam int ICP_FIXED_SETTING = {FIXED_SETTING};",
+        f"localparam int ICP_CHECK_LOW = {CHECK_LOW};",
+        f"localparam int ICP_CHECK_HIGH = {CHECK_HIGH};",
+    ]
     return "\n".join(lines) + "\n"
 
 

@@ -7,3 +7,8 @@ localparam int ICP_LEVEL_SETTLE = 256;
 localparam int ICP_THRESHOLD0 = 178;
 localparam int ICP_THRESHOLD1 = 267;
 localparam int ICP_THRESHOLD2 = 392;
+
+// gain check: the fixed setting inside CHECK_LOW to CHECK_HIGH, one up below, one down above
+localparam int ICP_FIXED_SETTING = 1;
+localparam int ICP_CHECK_LOW = 150;
+localparam int ICP_CHECK_HIGH = 392;
