@@ -78,11 +78,16 @@ module dravik_ctrl (
         STEP_SETTLE      = 3'd5
     } step_t;
 
-    function automatic logic [1:0] pick(input logic [11:0] delta);
-        if (delta >= 12'(ICP_THRESHOLD2))      pick = 2'd0;
-        else if (delta >= 12'(ICP_THRESHOLD1)) pick = 2'd1;
-        else if (delta >= 12'(ICP_THRESHOLD0)) pick = 2'd2;
-        else                                   pick = 2'd3;
+    // The pump runs at the fixed setting from its tracked bias. The gain count only checks it:
+    // a ring slower to tune than the bias allows for takes one setting up, a faster one one down.
+    localparam logic [1:0] FIXED_SETTING = 2'(ICP_FIXED_SETTING);
+    localparam logic [1:0] SETTING_UP    = (ICP_FIXED_SETTING < 3) ? 2'(ICP_FIXED_SETTING + 1) : 2'd3;
+    localparam logic [1:0] SETTING_DOWN  = (ICP_FIXED_SETTING > 0) ? 2'(ICP_FIXED_SETTING - 1) : 2'd0;
+
+    function automatic logic [1:0] checked(input logic [11:0] delta);
+        if (delta < 12'(ICP_CHECK_LOW))       checked = SETTING_UP;
+        else if (delta > 12'(ICP_CHECK_HIGH)) checked = SETTING_DOWN;
+        else                                  checked = FIXED_SETTING;
     endfunction
 
     function automatic logic [11:0] distance(input logic [11:0] count);
@@ -195,10 +200,6 @@ module dravik_ctrl (
     logic         last_kept;
     logic [11:0]  last_count;
     logic [11:0]  count_lo;
-    logic [11:0]  count_hi;
-    logic [11:0]  gain_delta;       // VHI count minus VLO count
-    logic [5:0]   calibrated_band;
-    logic [7:0]   band_slope;       // bracket count difference, 128 cycles
     logic         released;
 
     logic         wait_done;
@@ -238,6 +239,8 @@ module dravik_ctrl (
     logic step_down;
     logic release_now;
     logic enter_preset;
+    logic manual_next;
+    logic icp_to_fixed;
 
     assign slip        = released && div_edges != 4'd1;
     assign strobe      = released && window_count[3:0] == 4'(SAMPLE_PHASE);
@@ -262,45 +265,10 @@ module dravik_ctrl (
                               || (state == STATE_ACQUIRE && lol && strobe && outside)
                               || (state == STATE_LOCKED && slip && sample_outside));
 
-    // GAIN AT A BAND STEP
-    // The gain cannot be counted again in lock, so it is estimated from the calibration's counts
-    // and the ring's slow-down since then, which a step at VHI or VLO reveals. In the tt band
-    // curves characterised at -40 and 125 C the count difference falls as about its cube.
-    logic signed [7:0]  band_offset;
-    logic signed [18:0] band_shift;
-    logic signed [19:0] slowed_hi;
-    logic signed [19:0] slowed_lo;
-    logic [11:0]        count_up;
-    logic [11:0]        count_down;
-    logic [11:0]        gain_up;
-    logic [11:0]        gain_down;
-
-    function automatic logic [11:0] clamp(input logic signed [19:0] count);
-        clamp = (count < 0) ? 12'd0 : (count > 20'sd4095 ? 12'hfff : count[11:0]);
-    endfunction
-
-    assign band_offset = $signed({2'b00, band}) - $signed({2'b00, calibrated_band});
-    assign band_shift  = 19'(band_offset * $signed({1'b0, band_slope, 3'b000}));
-    assign slowed_hi   = $signed({8'd0, count_hi}) + 20'(band_shift);
-    assign slowed_lo   = $signed({8'd0, count_lo}) + 20'(band_shift);
-    assign count_up    = clamp(slowed_hi);
-    assign count_down  = clamp(slowed_lo);
-
-    dravik_gain_estimate estimate_up (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .delta    (gain_delta),
-        .count    (count_up),
-        .estimate (gain_up)
-    );
-
-    dravik_gain_estimate estimate_down (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .delta    (gain_delta),
-        .count    (count_down),
-        .estimate (gain_down)
-    );
+    // The sequencer sets the fixed setting again when it starts and at every entry to PRESET,
+    // unless the mode that the write leaves is manual
+    assign manual_next  = write_ctrl ? wdata[2] : manual_band;
+    assign icp_to_fixed = !manual_next && ((state == STATE_IDLE && ctrl_enable) || enter_preset);
 
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
@@ -314,15 +282,11 @@ module dravik_ctrl (
             last_kept       <= 1'b0;
             last_count      <= 12'd0;
             count_lo        <= 12'd0;
-            count_hi        <= 12'd0;
-            gain_delta      <= 12'd0;
-            calibrated_band <= 6'd0;
-            band_slope      <= 8'd0;
             released        <= 1'b0;
             en              <= 1'b0;
             en_ldo          <= 1'b0;
             band            <= 6'd32;
-            icp             <= 2'd0;
+            icp             <= FIXED_SETTING;
             preset          <= 1'b1;
             hold            <= 1'b1;
             vset_sel        <= LEVEL_PRE;
@@ -442,8 +406,6 @@ module dravik_ctrl (
                             end
 
                             STEP_BRACKET: begin
-                                band_slope <= (count_above > count_band)
-                                              ? 8'(count_above - count_band) : 8'd0;
                                 if (!last_kept && search_band == 6'd0 && result > TARGET) begin
                                     step     <= STEP_END_BAND;
                                     vset_sel <= LEVEL_LO;
@@ -459,7 +421,6 @@ module dravik_ctrl (
                             end
 
                             default: begin
-                                band_slope <= 8'd0;
                                 if (band == 6'd63 ? result < TARGET : result > TARGET) begin
                                     state    <= STATE_FAIL;
                                     cal_fail <= 1'b1;
@@ -482,13 +443,10 @@ module dravik_ctrl (
                         vset_sel <= LEVEL_HI;
                         timer    <= 11'(LEVEL_SETTLE - 1);
                     end else if (count_done) begin
-                        count_hi        <= result;
-                        gain_delta      <= gain_count;
-                        calibrated_band <= band;
-                        icp             <= pick(gain_count);
-                        step       <= STEP_SETTLE;
-                        vset_sel   <= LEVEL_PRE;
-                        timer      <= 11'(RELEASE_SETTLE - 1);
+                        icp      <= checked(gain_count);
+                        step     <= STEP_SETTLE;
+                        vset_sel <= LEVEL_PRE;
+                        timer    <= 11'(RELEASE_SETTLE - 1);
                     end
 
                 STATE_ACQUIRE:
@@ -527,7 +485,6 @@ module dravik_ctrl (
 
                         if (step_up || step_down) begin
                             band    <= step_up ? band + 6'd1 : band - 6'd1;
-                            icp     <= pick(step_up ? gain_up : gain_down);
                             holdoff <= 9'(HOLDOFF_CYCLES);
                         end
                     end
@@ -564,6 +521,10 @@ module dravik_ctrl (
                 cal_fail     <= 1'b0;
                 window_count <= 6'd0;
             end
+
+            // FIXED PUMP SETTING
+            if (icp_to_fixed)
+                icp <= FIXED_SETTING;
 
             // MANUAL WRITES
             if (manual_band && we && addr == ADDR_BAND)

@@ -5,8 +5,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
 
-from expect import (PUMP_CASES, calibration, corner_temps, expected_bands,  # noqa: E402
-                    expected_icp, ideal_icp, load_blocks, picked_icp, threshold_margin)
+from expect import (band_delta, calibration, check_margin, checked_icp,  # noqa: E402
+                    corner_temps, expected_bands, expected_icp, load_blocks)
+from make_cases import mean_delta  # noqa: E402
 from model import icp_table  # noqa: E402
 from model import loop_model as lm  # noqa: E402
 
@@ -72,29 +73,38 @@ def kvco_for(delta, ratio=11.25):
     return delta * icp_table.F_REF * ratio / icp_table.GAIN_CYCLES / (LEVELS[2] - LEVELS[0])
 
 
-def test_a_count_between_thresholds_has_one_setting():
-    low, high = icp_table.THRESHOLDS[1], icp_table.THRESHOLDS[2]
-    middle = (low + high) // 2
+def test_a_count_inside_the_bounds_has_the_fixed_setting_alone():
+    middle = (icp_table.CHECK_LOW + icp_table.CHECK_HIGH) // 2
     settings = expected_icp(blocks(kvco=kvco_for(middle + 0.5)), 44, 11, 1, TEMP)
-    assert settings == {icp_table.pick(middle)}
+    assert settings == {icp_table.FIXED_SETTING}
 
 
-def test_a_count_on_a_threshold_allows_both_settings():
-    threshold = icp_table.THRESHOLDS[1]
-    settings = expected_icp(blocks(kvco=kvco_for(threshold + 0.5)), 44, 11, 1, TEMP)
-    assert settings == {icp_table.pick(threshold - 1), icp_table.pick(threshold)}
+@pytest.mark.parametrize("bound, pair", [("CHECK_LOW", (1, 0)), ("CHECK_HIGH", (0, -1))])
+def test_a_count_on_a_bound_allows_both_settings(bound, pair):
+    count = getattr(icp_table, bound)
+    settings = expected_icp(blocks(kvco=kvco_for(count + 0.5)), 44, 11, 1, TEMP)
+    assert settings == {icp_table.FIXED_SETTING + step for step in pair}
 
 
-@pytest.mark.parametrize("setting", range(4))
-def test_the_ideal_setting_brings_the_gain_nearest_its_design(setting):
-    delta = icp_table.design_delta(icp_table.SETTINGS_UA[setting])
-    assert ideal_icp(blocks(kvco=kvco_for(delta)), 44, 11, 1, TEMP) == setting
+@pytest.mark.parametrize("offset, step", [(-30, 1), (30, 0)])
+def test_a_count_beyond_the_low_bound_takes_the_setting_above(offset, step):
+    delta = icp_table.CHECK_LOW + offset
+    assert checked_icp(blocks(kvco=kvco_for(delta + 0.5)), 44, 11, 1, TEMP) \
+        == icp_table.FIXED_SETTING + step
 
 
-def test_a_higher_gain_takes_a_lower_setting():
-    low = ideal_icp(blocks(kvco=1.2e9), 44, 11, 1, TEMP)
-    high = ideal_icp(blocks(kvco=2.4e9), 44, 11, 1, TEMP)
-    assert high < low
+@pytest.mark.parametrize("offset, step", [(30, -1), (-30, 0)])
+def test_a_count_beyond_the_high_bound_takes_the_setting_below(offset, step):
+    delta = icp_table.CHECK_HIGH + offset
+    assert checked_icp(blocks(kvco=kvco_for(delta + 0.5)), 44, 11, 1, TEMP) \
+        == icp_table.FIXED_SETTING + step
+
+
+def test_the_count_follows_the_ratio():
+    # the same band counts 11.25/9 times the edges at 9.00
+    tuning = blocks(kvco=kvco_for(300.5))
+    assert band_delta(tuning, 44, 11, 1, TEMP) in (300, 301)
+    assert band_delta(tuning, 44, 9, 0, TEMP) in (375, 376)
 
 
 # INPUTS
@@ -107,31 +117,48 @@ def test_a_missing_parameter_set_fails():
         load_blocks("nokit")
 
 
-# EXACT PICK
-@pytest.mark.parametrize("delta, margin", [(178, 0), (177, 0), (170, 7), (186, 8), (260, 6),
-                                           (275, 8), (391, 0), (392, 0), (400, 8)])
-def test_the_margin_is_the_distance_to_the_nearer_threshold(delta, margin):
-    assert icp_table.THRESHOLDS == (178, 267, 392)
-    assert threshold_margin(delta) == margin
+# CHECK MARGIN
+@pytest.mark.parametrize("delta, margin", [(150, 0), (149, 0), (142, 7), (158, 8), (200, 50),
+                                           (392, 0), (393, 0), (384, 8), (401, 8), (0, 149)])
+def test_the_margin_is_the_distance_to_the_nearer_bound(delta, margin, monkeypatch):
+    monkeypatch.setattr(icp_table, "CHECK_LOW", 150)
+    monkeypatch.setattr(icp_table, "CHECK_HIGH", 392)
+    assert check_margin(delta) == margin
 
 
-def test_the_margin_takes_the_nearer_threshold_in_either_order():
-    # 230 lies 37 edges above 178 and 36 below 267, 250 lies 72 above and 16 below
-    assert threshold_margin(230) == 36
-    assert threshold_margin(215) == 37
-    assert threshold_margin(250) == 16
+def test_the_margin_takes_the_nearer_bound_in_either_order(monkeypatch):
+    # 260 lies 110 above 150 and 132 below 392, 300 lies 150 above and 92 below
+    monkeypatch.setattr(icp_table, "CHECK_LOW", 150)
+    monkeypatch.setattr(icp_table, "CHECK_HIGH", 392)
+    assert check_margin(260) == 110
+    assert check_margin(300) == 92
 
 
 def test_a_garbled_count_has_no_margin():
     with pytest.raises(TypeError):
-        threshold_margin(None)
+        check_margin(None)
 
 
-@pytest.mark.parametrize("delta", [150, 220, 330, 420])
-def test_the_exact_pick_is_the_table_pick_of_the_band_count(delta):
-    picked = picked_icp(blocks(kvco=kvco_for(delta + 0.5)), 44, 11, 1, TEMP)
-    assert picked == icp_table.pick(delta)
-    assert picked == {150: 3, 220: 2, 330: 1, 420: 0}[delta]
+def test_the_bench_reads_the_check_from_the_table(monkeypatch):
+    tuning = blocks(kvco=kvco_for(200.5))
+    assert checked_icp(tuning, 44, 11, 1, TEMP) == icp_table.FIXED_SETTING
+    monkeypatch.setattr(icp_table, "CHECK_LOW", 210)
+    assert checked_icp(tuning, 44, 11, 1, TEMP) == icp_table.FIXED_SETTING + 1
+    monkeypatch.setattr(icp_table, "CHECK_HIGH", 190)
+    monkeypatch.setattr(icp_table, "CHECK_LOW", 100)
+    assert checked_icp(tuning, 44, 11, 1, TEMP) == icp_table.FIXED_SETTING - 1
+
+
+# MEAN COUNT OF THE CHECK SETS
+def test_the_mean_count_is_the_unrounded_count_of_the_band():
+    assert mean_delta(blocks(kvco=kvco_for(300.5)), 11, 1, TEMP) == pytest.approx(300.5)
+
+
+def test_the_mean_count_averages_every_band_the_search_may_end_on():
+    # 1 % steps about 562.5 MHz leave bands 43 to 46 right, each with its own count
+    tuning = blocks(step=1.01, scale=1 / 1.0045, kvco=kvco_for(300.0))
+    counts = [band_delta(tuning, band, 11, 1, TEMP) for band in (43, 44, 45, 46)]
+    assert min(counts) < mean_delta(tuning, 11, 1, TEMP) < max(counts) + 1
 
 
 def test_the_mirror_calibrates_on_the_band_and_counts_of_the_set():
@@ -139,13 +166,7 @@ def test_the_mirror_calibrates_on_the_band_and_counts_of_the_set():
     assert found.band == 44
     # two floored counts of a 330.5-edge difference
     assert found.delta in (330, 331)
-    assert found.setting == 1
 
 
 def test_a_set_that_cannot_reach_gives_no_calibration():
     assert calibration(blocks(scale=1.04 ** 44 * 1.2), 11, 1, TEMP) is None
-
-
-def test_pump_cases_name_sets_that_exist():
-    for name, temp in PUMP_CASES.values():
-        assert temp in load_blocks(name).temps

@@ -1,20 +1,24 @@
 import cocotb
 
-from closure import (CAL_FAIL_BIT, RATIO, REFUSED_BIT, START_LIMIT, STATUS, check, cold_start,
-                     locked_run)
-from expect import (COUNT_MARGIN, PUMP_CASES, PUMP_RATIOS, calibration, corner_temps,
-                    expected_bands, expected_icp, ideal_icp, load_blocks, picked_icp, ratio_code,
-                    threshold_margin)
-from model import gain_estimate, icp_table
+from closure import (CAL_FAIL_BIT, CTRL, DRIFT_ENABLE, ENABLE, ICP, MANUAL_BAND, RATIO,
+                     REFUSED_BIT, RESTART, START_LIMIT, STATUS, check, cold_start, locked_run)
+from expect import (COUNT_MARGIN, calibration, check_margin, corner_temps, expected_bands,
+                    expected_icp, load_blocks, ratio_code)
+from make_cases import check_set, check_temp
+from model import icp_table
 from tracking import count_slips
 
 SETTLED_CYCLES = 256     # watched after LOCKED
 STOPPED_CYCLES = 4000    # watched with DIV stopped
 FAST_RAMP_CYCLES = 12500  # -40 to 125 C in a quarter of the drift ramp's time
-RAMP_SET = "ff"           # the corner whose ring slows most over the ramp
 RAMP_STEPS = 5            # band steps the ramp must take at least
 RATIOS = {n + m / 4: (n, m) for n, m in icp_table.RATIOS}
 TEMPS = corner_temps()
+FIXED = icp_table.FIXED_SETTING
+
+# Conditions inside the specification's ranges away from the corners' own temperatures
+EXTREMES = {"slow_cold": ("ss", -40.0), "fast_hot": ("ff", 125.0)}
+CHECK_RATIOS = ((9, 0), (11, 1), (12, 0))
 
 
 async def check_lock(bench, n, m, temp):
@@ -36,11 +40,45 @@ async def check_lock(bench, n, m, temp):
     check(slips == 0, f"{slips} slips while LOCKED at {ratio}")
 
 
-async def locked_case(dut, name, corner, n, m):
-    """Cold start on parameter set NAME at the corner's temperature, checked in lock."""
-    temp = TEMPS[corner]
-    bench = await locked_run(dut, load_blocks(name), temp, n, m)
+async def locked_case(dut, blocks, temp, n, m):
+    """Cold start on parameter set BLOCKS at TEMP, checked in lock."""
+    bench = await locked_run(dut, blocks, temp, n, m)
     await check_lock(bench, n, m, temp)
+    return bench
+
+
+def checked_setting(blocks, n, m, temp):
+    """The check's setting for the mirror's calibration, which must lie clear of both bounds."""
+    mirror = calibration(blocks, n, m, temp)
+    ratio = f"{n + m / 4:.2f}"
+    check(mirror is not None, f"the {blocks.corner} set does not reach {ratio} at {temp:g} C")
+    check(check_margin(mirror.delta) >= COUNT_MARGIN,
+          f"the set counts {mirror.delta} at {ratio} and {temp:g} C, within {COUNT_MARGIN} of a "
+          f"bound of the check")
+    return icp_table.check(mirror.delta)
+
+
+async def relock_at_fixed_setting(bench, address, data, n, m, temp):
+    """Write DATA to ADDRESS in lock: ICP at the fixed setting from the write until the gain
+    count ends, then the check's setting, and lock again."""
+    start = len(bench.record.outputs)
+    await bench.put(address, data)
+    check(not bench.now.locked, f"LOCKED held through the write of {data:#04x} to {address}")
+    taken = await bench.until(lambda out: out.locked or out.cal_fail, START_LIMIT)
+    check(taken is not None, f"no relock after the write of {data:#04x} to {address}")
+    check((bench.now.n, bench.now.m) == (n, m), f"divider at {bench.now.n}, {bench.now.m}")
+
+    # the write acts at the first REF edge of put(), seen in its second output
+    outputs = bench.record.outputs[start + 1:]
+    released = next(k for k, out in enumerate(outputs) if not out.preset)
+    last_high = max((k for k in range(released) if outputs[k].vset_sel == 2), default=None)
+    check(last_high is not None, "no count at VHI between the write and the release")
+    held = {out.icp for out in outputs[:last_high + 1]}
+    check(held == {FIXED}, f"ICP {sorted(held)} from the write to the gain count's end, "
+                           f"expected the fixed setting {FIXED}")
+    await check_lock(bench, n, m, temp)
+    check(bench.now.icp == outputs[last_high + 1].icp,
+          f"ICP moved from {outputs[last_high + 1].icp} to {bench.now.icp} after the gain count")
     return bench
 
 
@@ -48,7 +86,14 @@ async def locked_case(dut, name, corner, n, m):
 @cocotb.test()
 @cocotb.parametrize(corner=["tt", "ss", "ff"], ratio=list(RATIOS))
 async def cold_start_locks(dut, corner, ratio):
-    await locked_case(dut, corner, corner, *RATIOS[ratio])
+    await locked_case(dut, load_blocks(corner), TEMPS[corner], *RATIOS[ratio])
+
+
+@cocotb.test()
+@cocotb.parametrize(condition=list(EXTREMES), ratio=[n + m / 4 for n, m in CHECK_RATIOS])
+async def cold_start_at_the_other_extreme_locks(dut, condition, ratio):
+    name, temp = EXTREMES[condition]
+    await locked_case(dut, load_blocks(name), temp, *RATIOS[ratio])
 
 
 # CALIBRATION AT THE END BANDS
@@ -77,27 +122,22 @@ async def unreachable_bottom_ratio_fails_calibration(dut):
 
 @cocotb.test()
 async def end_band_reaching_above_vpre_locks(dut):
-    await locked_case(dut, "end_band", "ss", 12, 0)
+    await locked_case(dut, load_blocks("end_band"), TEMPS["ss"], 12, 0)
 
 
 # RATIO CHANGE WITHOUT RESET
 @cocotb.test()
 async def ratio_change_relocks(dut):
     temp = TEMPS["tt"]
-    bench = await locked_case(dut, "tt", "tt", 9, 0)
+    bench = await locked_case(dut, load_blocks("tt"), temp, 9, 0)
     for n, m in ((12, 0), (9, 0)):
-        await bench.put(RATIO, ratio_code(n, m))
-        check(not bench.now.locked, f"LOCKED held through the write of {n + m / 4:.2f}")
-        taken = await bench.until(lambda out: out.locked or out.cal_fail, START_LIMIT)
-        check(taken is not None, f"no relock at {n + m / 4:.2f}")
-        check((bench.now.n, bench.now.m) == (n, m), f"divider at {bench.now.n}, {bench.now.m}")
-        await check_lock(bench, n, m, temp)
+        await relock_at_fixed_setting(bench, RATIO, ratio_code(n, m), n, m, temp)
 
 
 # STOPPED DIVIDER
 @cocotb.test()
 async def stopped_divider_raises_lol(dut):
-    bench = await locked_case(dut, "tt", "tt", 11, 1)
+    bench = await locked_case(dut, load_blocks("tt"), TEMPS["tt"], 11, 1)
     bench.div_stopped = True
     stop = len(bench.record.outputs)
     taken = await bench.until(lambda out: out.lol, 64)
@@ -110,7 +150,7 @@ async def stopped_divider_raises_lol(dut):
 # REFUSED RATIO
 @cocotb.test()
 async def invalid_ratio_is_refused(dut):
-    bench = await locked_case(dut, "tt", "tt", 11, 1)
+    bench = await locked_case(dut, load_blocks("tt"), TEMPS["tt"], 11, 1)
     before = bench.now
     start = len(bench.record.outputs)
     for n, m in ((12, 1), (12, 3), (8, 3), (13, 0), (0, 0), (15, 3)):
@@ -127,79 +167,91 @@ async def invalid_ratio_is_refused(dut):
         check(out.locked and out.div_rst_n and not out.lol, f"lock disturbed: {out}")
 
 
-# GAIN COUNT
+# GAIN CHECK
 @cocotb.test()
-async def gain_count_picks_within_one_setting(dut):
-    bench = await locked_case(dut, "gain_edge", "tt", 11, 1)
-    ideal = ideal_icp(bench.blocks, bench.now.band, 11, 1, TEMPS["tt"])
-    check(abs(bench.now.icp - ideal) <= 1, f"ICP {bench.now.icp}, ideal {ideal}")
-
-
-# PUMP SETTING AWAY FROM THE CORNERS' OWN
-@cocotb.test()
-@cocotb.parametrize(condition=list(PUMP_CASES), ratio=[n + m / 4 for n, m in PUMP_RATIOS])
-async def gain_count_picks_exact_setting(dut, condition, ratio):
-    name, temp = PUMP_CASES[condition]
+@cocotb.parametrize(gain_set=["slow_gain", "fast_gain"],
+                    ratio=[n + m / 4 for n, m in CHECK_RATIOS])
+async def gain_check_steps_one_setting(dut, gain_set, ratio):
     n, m = RATIOS[ratio]
-    blocks = load_blocks(name)
-    mirror = calibration(blocks, n, m, temp)
-    check(mirror is not None, f"the {name} set does not reach {ratio:.2f} at {temp:g} C")
-    check(threshold_margin(mirror.delta) >= COUNT_MARGIN,
-          f"the {name} set counts {mirror.delta} at {ratio:.2f} and {temp:g} C, within "
-          f"{COUNT_MARGIN} of a threshold")
+    blocks = check_set(gain_set, n, m)
+    temp = check_temp(gain_set)
+    wanted = checked_setting(blocks, n, m, temp)
+    check(abs(wanted - FIXED) == 1, f"the {gain_set} set's count gives setting {wanted}, not one "
+                                    f"step from {FIXED}")
+    bench = await locked_case(dut, blocks, temp, n, m)
+    check(bench.now.icp == wanted, f"ICP {bench.now.icp} at {ratio:.2f} in band {bench.now.band}, "
+                                   f"the check gives {wanted}")
+    icp = await bench.get(ICP)
+    check(icp == wanted, f"ICP reads {icp:#04x}, the setting in use is {wanted}")
 
-    bench = await locked_run(dut, blocks, temp, n, m)
-    await check_lock(bench, n, m, temp)
-    picked = picked_icp(blocks, bench.now.band, n, m, temp)
-    check(bench.now.icp == picked, f"ICP {bench.now.icp} at {ratio:.2f}, {temp:g} C in band "
-                                   f"{bench.now.band}, the table picks {picked}")
+
+@cocotb.test()
+async def restart_and_ratio_write_take_the_fixed_setting(dut):
+    n, m = 11, 1
+    blocks = check_set("fast_gain", n, m)
+    temp = check_temp("fast_gain")
+    wanted = checked_setting(blocks, n, m, temp)
+    check(wanted != FIXED, f"the set's count gives the fixed setting {FIXED}")
+    bench = await locked_case(dut, blocks, temp, n, m)
+    check(bench.now.icp == wanted, f"ICP {bench.now.icp} after calibration, the check gives {wanted}")
+    await relock_at_fixed_setting(bench, CTRL, ENABLE | DRIFT_ENABLE | RESTART, n, m, temp)
+    check(bench.now.icp == wanted, f"ICP {bench.now.icp} after the restart, the check gives {wanted}")
+    await relock_at_fixed_setting(bench, RATIO, ratio_code(12, 0), 12, 0, temp)
+    await relock_at_fixed_setting(bench, RATIO, ratio_code(n, m), n, m, temp)
+    check(bench.now.icp == wanted, f"ICP {bench.now.icp} back at {n + m / 4:.2f}, the check "
+                                   f"gives {wanted}")
+
+
+# MANUAL PUMP SETTING
+@cocotb.test()
+async def manual_icp_write_holds(dut):
+    n, m = 11, 1
+    temp = TEMPS["tt"]
+    bench = await locked_case(dut, load_blocks("tt"), temp, n, m)
+    automatic = bench.now.icp
+    chosen = (automatic + 2) % 4
+
+    # an ICP write in automatic mode is ignored
+    await bench.put(ICP, chosen)
+    check(bench.now.icp == automatic, f"ICP {bench.now.icp} after a write in automatic mode")
+
+    # manual mode restarts without a search, keeps the band, and takes the written setting
+    band = bench.now.band
+    await bench.put(CTRL, ENABLE | MANUAL_BAND)
+    await bench.put(ICP, chosen)
+    check(bench.now.icp == chosen, f"ICP {bench.now.icp} after the manual write of {chosen}")
+    taken = await bench.until(lambda out: out.locked, START_LIMIT)
+    check(taken is not None, f"no lock in manual mode at setting {chosen}")
+    start = len(bench.record.outputs)
+    await bench.run(SETTLED_CYCLES)
+    held = bench.record.outputs[start:]
+    check(all(out.icp == chosen and out.band == band and out.locked for out in held),
+          f"manual setting {chosen} and band {band} not held in lock")
+    icp = await bench.get(ICP)
+    check(icp == chosen, f"ICP reads {icp:#04x}, {chosen} was written")
+
+    # leaving manual mode takes the fixed setting and calibrates again
+    await relock_at_fixed_setting(bench, CTRL, ENABLE | DRIFT_ENABLE, n, m, temp)
 
 
 # ICP THROUGH DRIFT
-def held_calibration(dut):
-    """Counts the logic holds from its calibration, read inside dravik_ctrl."""
-    ctrl = dut.ctrl
-    return gain_estimate.Calibration(int(ctrl.calibrated_band.value), int(ctrl.count_lo.value),
-                                     int(ctrl.count_hi.value), int(ctrl.gain_delta.value),
-                                     int(ctrl.band_slope.value))
-
-
 @cocotb.test()
-async def icp_follows_band_steps(dut):
-    blocks = load_blocks(RAMP_SET)
-    cold, hot = min(blocks.temps), max(blocks.temps)
+@cocotb.parametrize(ramp_set=["ff", "slow_ramp"])
+async def icp_holds_through_band_steps(dut, ramp_set):
     n, m = 11, 1
-    bench = await locked_run(dut, blocks, cold, n, m)
-    await check_lock(bench, n, m, cold)
-
-    # the held counts against the mirror's in the same band, each off by less than an edge
-    held = held_calibration(dut)
-    measured = blocks.at(cold)
-    mirror = [gain_estimate.edges(blocks.frequency(held.band, level, cold), n, m,
-                                  gain_estimate.GAIN_CYCLES)
-              for level in (measured.vlo_v, measured.vhi_v)]
-    check(held.band == bench.now.band, f"calibrated band {held.band}, band {bench.now.band}")
-    check(abs(held.count_lo - mirror[0]) <= 1 and abs(held.count_hi - mirror[1]) <= 1
-          and held.delta == held.count_hi - held.count_lo,
-          f"held counts {held}, the set gives {mirror[0]} and {mirror[1]}")
-    check(bench.now.icp == held.setting, f"ICP {bench.now.icp} after calibration, count "
-                                         f"{held.delta} picks {held.setting}")
+    blocks = load_blocks(ramp_set) if ramp_set == "ff" else check_set(ramp_set, n, m)
+    cold, hot = min(blocks.temps), max(blocks.temps)
+    wanted = checked_setting(blocks, n, m, cold)
+    bench = await locked_case(dut, blocks, cold, n, m)
+    check(bench.now.icp == wanted, f"ICP {bench.now.icp} after calibration, the check gives {wanted}")
     steps = []
 
     def watch(before, after):
-        if after.band == before.band:
-            return
-        estimate = gain_estimate.step_estimate(held, before.band, after.band > before.band)
-        steps.append((after.band, after.icp))
-        wanted = icp_table.pick(estimate)
-        check(after.icp == wanted, f"ICP {after.icp} after the step to band {after.band}, "
-                                   f"the estimate {estimate} picks {wanted}")
-        settings = expected_icp(blocks, after.band, n, m, bench.loop.temp)
-        check(after.icp in settings, f"ICP {after.icp} after the step to band {after.band} at "
-                                     f"{bench.loop.temp:.1f} C, expected one of {sorted(settings)}")
+        if after.band != before.band:
+            steps.append(after.band)
+        check(after.icp == wanted, f"ICP {after.icp} after {len(steps)} band steps, in band "
+                                   f"{after.band}; calibrated at {wanted}")
 
     await bench.ramp(cold, hot, FAST_RAMP_CYCLES, watch)
     check(len(steps) >= RAMP_STEPS, f"{len(steps)} band steps through the ramp, "
                                     f"{RAMP_STEPS} are needed")
-    check(len({held.setting} | {icp for _, icp in steps}) > 1,
-          f"the pump held setting {held.setting} through every step")

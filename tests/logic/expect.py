@@ -1,4 +1,3 @@
-import math
 import sys
 import tomllib
 from pathlib import Path
@@ -12,18 +11,9 @@ from model.loop_model import Blocks  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 LIMITS = ROOT / "signoff" / "dravik.limits.toml"
 SEARCH_CYCLES = 128
-# Each of the two gain counts is off by less than one edge, so a count this far from every
-# threshold has one right setting.
+# Each of the two gain counts is off by less than one edge, so a count this far from both bounds
+# of the check has one right setting.
 COUNT_MARGIN = 8
-
-# PUMP CASES
-# Conditions inside the specification's ranges whose gain counts lie well inside a setting other
-# than the one the corners' own temperatures give: parameter set and temperature.
-PUMP_CASES = {
-    "slow_cold": ("ss", -40.0),
-    "fast_hot": ("ff", 125.0),
-}
-PUMP_RATIOS = ((9, 0), (11, 1), (12, 0))
 
 
 def ratio_code(n, m):
@@ -65,15 +55,17 @@ def band_delta(blocks, band, n, m, temp):
                                  blocks.frequency(band, measured.vhi_v, temp), n, m)
 
 
-def picked_icp(blocks, band, n, m, temp):
-    """The table's own pick for the band's count difference."""
-    return icp_table.pick(max(band_delta(blocks, band, n, m, temp), 0))
+def checked_icp(blocks, band, n, m, temp):
+    """The gain check's own setting for the band's count difference."""
+    return icp_table.check(max(band_delta(blocks, band, n, m, temp), 0))
 
 
-def threshold_margin(delta):
-    """Edges that count difference DELTA may move either way before the pick changes."""
-    return min(delta - threshold if delta >= threshold else threshold - 1 - delta
-               for threshold in icp_table.THRESHOLDS)
+def check_margin(delta):
+    """Edges that count difference DELTA may move either way before the check's setting changes."""
+    low, high = icp_table.CHECK_LOW, icp_table.CHECK_HIGH
+    below = delta - low if delta >= low else low - 1 - delta
+    above = high - delta if delta <= high else delta - high - 1
+    return min(below, above)
 
 
 def calibration(blocks, n, m, temp):
@@ -82,16 +74,6 @@ def calibration(blocks, n, m, temp):
 
 
 def expected_icp(blocks, band, n, m, temp, spread=2):
-    """Settings the table gives for the band's count difference, give or take SPREAD counts."""
+    """Settings the gain check gives for the band's count difference, give or take SPREAD counts."""
     delta = band_delta(blocks, band, n, m, temp)
-    return {icp_table.pick(max(value, 0)) for value in range(delta - spread, delta + spread + 1)}
-
-
-def ideal_icp(blocks, band, n, m, temp):
-    """Setting that brings the loop gain nearest its design value."""
-    measured = blocks.at(temp)
-    f_lo = blocks.frequency(band, measured.vlo_v, temp)
-    f_hi = blocks.frequency(band, measured.vhi_v, temp)
-    gains = [icp_table.loop_gain(setting, f_lo, f_hi, n, m, measured.vlo_v, measured.vhi_v,
-                                 blocks.vdd_v) for setting in range(len(icp_table.SETTINGS_UA))]
-    return min(range(len(gains)), key=lambda setting: abs(math.log(gains[setting])))
+    return {icp_table.check(max(value, 0)) for value in range(delta - spread, delta + spread + 1)}

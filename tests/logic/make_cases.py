@@ -13,7 +13,6 @@ from model import icp_table  # noqa: E402
 from model.loop_model import Blocks  # noqa: E402
 
 SHORTFALL = 0.9          # reach of the end band over the ratio it misses
-GAIN_RATIO = (11, 1)
 
 
 def ratio_frequency(index):
@@ -53,19 +52,8 @@ def end_band(blocks):
                   f"so that band 63 reaches 600 MHz only above VPRE at {temp:g} C")
 
 
-def gain_edge(blocks):
-    """Tuning slopes scaled about VPRE so that the lowest band the search may end on for 562.5 MHz
-    sits on a pick threshold."""
-    n, m = GAIN_RATIO
-    ratio = n + m / 4
-    temp = corner_temps()[blocks.corner]
-    measured = blocks.at(temp)
-    band = min(expected_bands(blocks, n, m, temp))
-    low, high = blocks.frequency(band, measured.vlo_v, temp), blocks.frequency(
-        band, measured.vhi_v, temp)
-    delta = (high - low) * icp_table.GAIN_CYCLES / icp_table.F_REF / ratio
-    threshold = min(icp_table.THRESHOLDS, key=lambda value: abs(value - delta))
-    scale = threshold / delta
+def tuned(blocks, scale, why):
+    """The set with every band's tuning about VPRE times SCALE, so the search keeps its bands."""
     record = blocks.to_dict()
     for values in record["at"].values():
         bands = np.array(values["bands_hz"], dtype=float)
@@ -73,13 +61,53 @@ def gain_edge(blocks):
         for name in ("bands_hz", "reach_hz"):
             values[name] = (middle + (np.array(values[name], dtype=float) - middle) * scale).tolist()
     record["generated"] = (f"tests/logic/make_cases.py from blocks_{blocks.corner}.json: tuning "
-                           f"about VPRE times {scale:.4f}, so band {band} counts {threshold} "
-                           f"at {ratio:.2f} and {temp:g} C")
+                           f"about VPRE times {scale:.4f}, {why}")
     return Blocks.from_dict(record)
 
 
 CASE_SETS = {"slow_bands": ("ss", slow_bands), "fast_bands": ("ff", fast_bands),
-             "end_band": ("ss", end_band), "gain_edge": ("tt", gain_edge)}
+             "end_band": ("ss", end_band)}
+
+# GAIN CHECK SETS
+# A corner's set with its tuning scaled so that the gain count lies CHECK_SPAN beyond a bound of
+# the check at one ratio and temperature. The bench makes them in memory from the committed set,
+# so they follow the corner's characterisation and the check's bounds.
+CHECK_SPAN = 0.15
+CHECK_SETS = {"slow_gain": ("tt", "low"), "fast_gain": ("tt", "high"),
+              "slow_ramp": ("ff", "low")}
+
+
+def check_temp(name):
+    """Temperature at which a check set counts: the corner's own, or the cold end for the ramp."""
+    corner, _ = CHECK_SETS[name]
+    blocks = Blocks.load(CASES / f"blocks_{corner}.json")
+    return min(blocks.temps) if name == "slow_ramp" else corner_temps()[corner]
+
+
+def mean_delta(blocks, n, m, temp):
+    """Gain count, unrounded, averaged over the bands the search may end on."""
+    measured = blocks.at(temp)
+    bands = expected_bands(blocks, n, m, temp)
+    if not bands:
+        raise ValueError(f"the {blocks.corner} set does not reach {n + m / 4:.2f} at {temp:g} C")
+    deltas = [(blocks.frequency(band, measured.vhi_v, temp)
+               - blocks.frequency(band, measured.vlo_v, temp))
+              * icp_table.GAIN_CYCLES / icp_table.F_REF / (n + m / 4) for band in bands]
+    return sum(deltas) / len(deltas)
+
+
+def check_set(name, n, m):
+    """Check set NAME scaled at ratio N + m/4."""
+    corner, side = CHECK_SETS[name]
+    blocks = Blocks.load(CASES / f"blocks_{corner}.json")
+    temp = check_temp(name)
+    if side == "low":
+        target, where = icp_table.CHECK_LOW * (1 - CHECK_SPAN), "below CHECK_LOW"
+    else:
+        target, where = icp_table.CHECK_HIGH * (1 + CHECK_SPAN), "above CHECK_HIGH"
+    scale = target / mean_delta(blocks, n, m, temp)
+    return tuned(blocks, scale, f"so the gain count at {n + m / 4:.2f} and {temp:g} C is "
+                                f"{target:.1f}, {where}")
 
 
 def made(name):

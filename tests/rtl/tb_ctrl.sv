@@ -50,31 +50,16 @@ module tb_ctrl;
         end
     endtask
 
+    // The gain check: one setting up below CHECK_LOW, one down above CHECK_HIGH
     function automatic logic [1:0] expected_icp(input real delta);
-        if (delta >= ICP_THRESHOLD2)      expected_icp = 2'd0;
-        else if (delta >= ICP_THRESHOLD1) expected_icp = 2'd1;
-        else if (delta >= ICP_THRESHOLD0) expected_icp = 2'd2;
-        else                              expected_icp = 2'd3;
+        if (delta < ICP_CHECK_LOW)       expected_icp = 2'(ICP_FIXED_SETTING + 1);
+        else if (delta > ICP_CHECK_HIGH) expected_icp = 2'(ICP_FIXED_SETTING - 1);
+        else                             expected_icp = 2'(ICP_FIXED_SETTING);
     endfunction
 
-    // Count difference expected after a step from OFFSET bands above the calibrated one
-    function automatic real step_gain(input logic up, input int offset);
-        real count;
-        count = $itor(up ? dut.count_hi : dut.count_lo) + $itor(offset) * 8.0 * $itor(dut.band_slope);
-        step_gain = $itor(dut.gain_delta) * (1024.0 / count) ** 3;
-    endfunction
-
-    // The estimator's own arithmetic: three floored divisions, each clamped to 12 bits. Each floor
-    // can lose up to one count before the next multiplies it, so at the bench's 1.18 ratio the
-    // real-valued product above can sit 3.6 counts away.
-    function automatic int floored_gain(input logic up);
-        int count;
-        int value;
-        count = up ? dut.count_hi : dut.count_lo;
-        value = dut.gain_delta;
-        repeat (3) value = (value * 1024 / count > 4095) ? 4095 : value * 1024 / count;
-        floored_gain = value;
-    endfunction
+    // Tuning gains that put the count difference well below CHECK_LOW and above CHECK_HIGH near band 40
+    real low_gain;
+    real high_gain;
 
     task automatic read(input logic [3:0] address, output logic [7:0] value);
         @(negedge ref_clk);
@@ -140,11 +125,15 @@ module tb_ctrl;
     int         pulses;
 
     initial begin
-        target = 40.35;
-        gain   = 0.06;
+        target    = 40.35;
+        gain      = 0.06;
+        low_gain  = 0.8 * ICP_CHECK_LOW / 2048.0;
+        high_gain = 1.2 * ICP_CHECK_HIGH / 2048.0;
 
         // ENABLES
         restart(40.35, 0.14);
+        @(negedge ref_clk);
+        check(icp == 2'(ICP_FIXED_SETTING), "fixed pump setting at reset");
         wait_state(3'd1, 4);
         @(negedge ref_clk);
         check(en && !en_ldo, "bias enabled first, regulator still off");
@@ -181,8 +170,9 @@ module tb_ctrl;
         check(cal_fail && band == 6'd0, "below the bottom band: CAL_FAIL");
 
         // WINDOW COMPARATOR CLOCK
-        restart(40.35, 0.15);
+        restart(40.35, high_gain);
         calibrate("drift start", 40);
+        check(icp == 2'(ICP_FIXED_SETTING - 1), "drift start: a fast ring takes the setting below");
         pulses = 0;
         repeat (160) begin
             @(posedge wcomp_clk);
@@ -191,8 +181,6 @@ module tb_ctrl;
         check(pulses == 160, "comparator clock runs");
 
         // DRIFT TRACKING
-        check(dut.gain_up == floored_gain(1'b1), "drift: gain estimate for a step up");
-        check(dut.gain_down == floored_gain(1'b0), "drift: gain estimate for a step down");
         band_locked = band;
         icp_locked = icp;
         @(negedge wcomp_clk);
@@ -201,7 +189,7 @@ module tb_ctrl;
         check(band == band_locked, "drift: no step after two samples");
         @(negedge wcomp_clk);
         check(band == band_locked + 6'd1, "drift: step up after three samples");
-        check(icp == expected_icp(step_gain(1'b1, 0)) && icp != icp_locked, "drift: ICP after the step up");
+        check(icp == icp_locked, "drift: ICP kept through the step up");
         repeat (12) @(negedge wcomp_clk);
         check(band == band_locked + 6'd1, "drift: hold-off");
         repeat (8) @(negedge wcomp_clk);
@@ -212,7 +200,7 @@ module tb_ctrl;
         check(band == band_locked + 6'd2, "drift: hold-off after the second step");
         repeat (4) @(negedge wcomp_clk);
         check(band == band_locked + 6'd1, "drift: step down");
-        check(icp == expected_icp(step_gain(1'b0, 2)) && icp == 2'd0, "drift: ICP after the step down");
+        check(icp == icp_locked, "drift: ICP kept through the step down");
         lo = 1'b0;
         check(locked && !lol, "drift: lock kept");
 
@@ -234,11 +222,13 @@ module tb_ctrl;
         skip = 1'b1;
         repeat (8) @(posedge ref_clk);
         check(dut.state == 3'd2 && preset, "slip outside the window: search restarts");
+        check(icp == 2'(ICP_FIXED_SETTING), "slip outside the window: fixed pump setting");
         hi = 1'b0;
 
         // RATIO REGISTER
-        restart(40.35, 0.06);
+        restart(40.35, low_gain);
         calibrate("ratio start", 40);
+        check(icp == 2'(ICP_FIXED_SETTING + 1), "ratio start: a slow ring takes the setting above");
         read(4'h1, value);
         check(value == 8'h1b, "RATIO reset value 11.25");
         write(4'h1, 8'h1c);
@@ -250,6 +240,7 @@ module tb_ctrl;
         check(n == 4'd11 && m == 2'd1, "8.00 refused");
         write(4'h1, 8'h39);
         check(n == 4'd9 && m == 2'd3 && !div_rst_n && preset, "9.75 accepted: divider reset and search");
+        check(icp == 2'(ICP_FIXED_SETTING), "9.75 accepted: fixed pump setting");
         write(4'h3, 8'h10);
         read(4'h3, value);
         check(!value[4], "ratio_refused cleared");
@@ -257,6 +248,7 @@ module tb_ctrl;
         calibrate("after a ratio write", 40);
         write(4'h0, 8'h0b);
         check(dut.state == 3'd2 && preset && !locked, "restart bit: search again");
+        check(icp == 2'(ICP_FIXED_SETTING), "restart bit: fixed pump setting");
         read(4'h0, value);
         check(value == 8'h03, "restart bit reads 0");
         follow = 1'b0;
@@ -274,14 +266,27 @@ module tb_ctrl;
         check(band == 6'd21 && icp == 2'd2, "manual band and ICP");
         wait_state(3'd5, 400);
         check(dut.state == 3'd5 && !preset && band == 6'd21, "manual mode released without a search");
+        write(4'h0, 8'h0f);
+        check(dut.state == 3'd2 && icp == 2'd2, "manual ICP kept through a restart");
+        write(4'h4, 8'h00);
+        check(icp == 2'd0, "manual ICP written again");
+        wait_state(3'd5, 400);
         write(4'h0, 8'h03);
+        check(icp == 2'(ICP_FIXED_SETTING), "leaving manual mode: fixed pump setting");
         write(4'h2, 8'h30);
         check(band != 6'h30, "BAND write ignored in automatic mode");
+        write(4'h4, 8'h03);
+        check(icp == 2'(ICP_FIXED_SETTING), "ICP write ignored in automatic mode");
+        calibrate("after manual mode", 40);
+        check(icp == 2'(ICP_FIXED_SETTING + 1), "after manual mode: the check's setting");
 
         // DISABLE
         write(4'h0, 8'h00);
         @(negedge ref_clk);
         check(!en && !en_ldo && preset && hold && !div_rst_n && dut.state == 3'd0, "disabled");
+        write(4'h0, 8'h03);
+        @(negedge ref_clk);
+        check(en && icp == 2'(ICP_FIXED_SETTING), "enabled again: fixed pump setting");
 
         check(counts > 80, "edge counts checked");
         $display("failures = %0d", failures);

@@ -1,14 +1,38 @@
-// Gain estimates of dravik_ctrl at a band step against vectors that the model's mirror wrote.
+// Band-step gain estimates of dravik_gain_estimate against vectors that the model's mirror wrote.
 
 `timescale 1ns / 1ps
 
 module tb_gain_estimate;
 
-    `include "ctrl_harness.svh"
-
     localparam int FIELDS  = 8;
     localparam int VECTORS = 64;
     localparam int SETTLE  = 160;  // two rounds of the serial divider and a margin
+
+    logic        ref_clk = 1'b0;
+    logic        rst_n   = 1'b0;
+    logic [11:0] delta   = 12'd0;
+    logic [11:0] count_up;
+    logic [11:0] count_down;
+    logic [11:0] gain_up;
+    logic [11:0] gain_down;
+
+    always #10 ref_clk = ~ref_clk;
+
+    dravik_gain_estimate estimate_up (
+        .ref_clk (ref_clk), .rst_n (rst_n), .delta (delta), .count (count_up), .estimate (gain_up)
+    );
+
+    dravik_gain_estimate estimate_down (
+        .ref_clk (ref_clk), .rst_n (rst_n), .delta (delta), .count (count_down), .estimate (gain_down)
+    );
+
+    // Calibration count plus eight slopes for every band above the calibrated one, clamped to 12 bits
+    function automatic logic [11:0] slowed(input int count, input int band, input int calibrated,
+                                           input int slope);
+        int value;
+        value = count + (band - calibrated) * slope * 8;
+        slowed = (value < 0) ? 12'd0 : (value > 4095 ? 12'hfff : 12'(value));
+    endfunction
 
     logic [11:0] words [0:FIELDS*VECTORS];
     int mismatches = 0;
@@ -16,7 +40,6 @@ module tb_gain_estimate;
     logic [11:0] last;
 
     initial begin
-        rst_n = 1'b0;
         $readmemh("gain_vectors.hex", words);
         total = int'(words[0]);
         last  = words[total * FIELDS];
@@ -31,18 +54,15 @@ module tb_gain_estimate;
         for (int index = 0; index < total; index++) begin
             int base;
             base = 1 + index * FIELDS;
-            force dut.gain_delta      = words[base];
-            force dut.count_lo        = words[base + 1];
-            force dut.count_hi        = words[base + 2];
-            force dut.calibrated_band = 6'(words[base + 3]);
-            force dut.band            = 6'(words[base + 4]);
-            force dut.band_slope      = 8'(words[base + 5]);
+            delta      = words[base];
+            count_down = slowed(words[base + 1], words[base + 4], words[base + 3], words[base + 5]);
+            count_up   = slowed(words[base + 2], words[base + 4], words[base + 3], words[base + 5]);
             repeat (SETTLE) @(posedge ref_clk);
             @(negedge ref_clk);
-            if (dut.gain_up !== words[base + 6] || dut.gain_down !== words[base + 7]) begin
+            if (gain_up !== words[base + 6] || gain_down !== words[base + 7]) begin
                 mismatches++;
                 $display("vector %0d: up %0d down %0d, expected %0d and %0d", index,
-                         dut.gain_up, dut.gain_down, words[base + 6], words[base + 7]);
+                         gain_up, gain_down, words[base + 6], words[base + 7]);
             end
         end
         $display("mismatches = %0d", mismatches);

@@ -1,8 +1,8 @@
 # Logic
 
 The logic dravik_ctrl (rtl/dravik_ctrl.sv) runs on REF with an active-low asynchronous reset. It
-starts the loop, finds the band, measures the oscillator gain to choose the pump setting, watches
-for lock and steps the band as the die drifts. DIV clocks a 4-bit Gray counter of its own
+starts the loop, finds the band, checks the pump setting against the oscillator gain, watches for
+lock and steps the band as the die drifts. DIV clocks a 4-bit Gray counter of its own
 (rtl/dravik_edge_counter.sv). REF captures it on its falling edge through two flip-flops and
 takes the difference of successive captures as the DIV edges of each REF cycle. In lock the DIV
 and REF rising edges coincide, so the capture sits half a period away from any change. The
@@ -30,8 +30,9 @@ ring_startup) assumes a running bias. Both fall when enable is cleared.
 
 After reset CTRL holds enable and drift_enable, so the loop starts at 562.5 MHz without a write.
 A restart, an accepted RATIO write or a change of manual_band sends every state from PRESET on
-back to PRESET, which also resets the divider. In IDLE and BIAS such a write takes effect at the
-next PRESET. Clearing enable returns to IDLE from any state.
+back to PRESET, which also resets the divider and, unless the mode is manual, returns ICP to the
+fixed setting. In IDLE and BIAS such a write takes effect at the next PRESET. Clearing enable
+returns to IDLE from any state.
 
 ## Band search
 
@@ -47,33 +48,27 @@ VSET_SEL changes, which covers the preset buffer's settling at the slowest corne
 
 ## Gain count and pump setting
 
-The chosen band is counted over 1024 cycles at VLO and then at VHI. The difference selects ICP by
-the thresholds of rtl/dravik_icp_table.svh, which model/icp_table.py generates (setting 3 below
-the lowest threshold, 0 at or above the highest). VCTRL then settles at VPRE for 256 cycles and
-PRESET and HOLD are released together.
+The pump's legs copy a current that follows the ring's gain (dravik_icpbias), so the loop runs
+at one fixed pump setting, ICP_FIXED_SETTING (setting 1), and the gain count only checks it.
+The chosen band is counted over 1024 cycles at VLO and then at VHI. A difference below
+ICP_CHECK_LOW, a ring slower to tune than the tracked current allows for, takes the next setting
+up, and one above ICP_CHECK_HIGH the next setting down. Both bounds and the fixed setting come
+from rtl/dravik_icp_table.svh, which model/icp_table.py generates with the same law (`check`).
+VCTRL then settles at VPRE for 256 cycles and PRESET and HOLD are released together.
 
-The thresholds are 178, 267 and 392. Inside one band the ring's gain moves by about 1.5 times
-between -40 and 125 °C, and the drift window often holds the loop in its band over that range, so
-no step renews the setting. The table therefore corrects only half of the count's departure from
-198 counts, in log, rather than holding Icp·Kvco at its design value. The model bench's cases and
-the attempts that led to this law are in Sampled loop model, section Attempts on the bandwidth
-rows.
+| Event | ICP |
+|---|---|
+| Reset | the fixed setting |
+| Enable, from IDLE | the fixed setting |
+| Restart, accepted RATIO write, leaving manual mode, search started again after a lost lock | the fixed setting, from the write on |
+| End of the gain count at VHI | the check's setting: the fixed one, or one up or down |
+| Band step in lock | unchanged |
+| ICP write with manual_band set | the written setting, at once |
 
-A band step in lock cannot count the gain again without opening the loop, so the logic keeps the
-counts of the calibration and estimates the gain at each step from a law of the characterised band
-curves. A step up leaves band b on target at VHI, so the ring has slowed since the calibration by
-the VHI count over 1024, with the slope added for every band above the calibrated one. The slope is
-the difference of the two bracket counts, times 8. A step down uses the VLO count in the same way.
-In the tt parameter set (tests/cases, characterised at -40 and 125 °C) the count difference at the
-locked frequency falls as the 2.8th to 2.9th power of that slow-down at 9.00, 10.50, 11.25 and
-12.00, so the logic divides the calibrated difference by the slowed count over 1024 three times
-(rtl/dravik_gain_estimate.sv, one quotient bit a cycle). Through the logic's own counts, with the
-slope in whole edges of the 128-cycle bracket, the power is 3.0 to 3.4 at tt and 2.1 to 3.6 at ff,
-and the ss set takes no step. Estimates for the next step up and down are
-kept ready, and each is renewed within 140 cycles, well inside the hold-off. ICP is picked from them
-with the same thresholds. After an end-band search there is no bracket, so the slope is taken as
-zero. The logic bench's case icp_follows_band_steps checks the setting at every step of a ramp
-against the table's choice for the band at that temperature.
+The bounds are set in model/icp_table.py from the model's survey of the tracked current. The count is taken once per calibration, so a setting stepped by the check holds
+through every band step until the next restart. In manual mode the sequencer never writes ICP,
+so a written setting holds through a restart or a lost lock, and entering manual mode keeps the
+setting in use until the first write.
 
 ## Lock, loss of lock and drift
 
@@ -89,8 +84,8 @@ count did not advance by exactly one.
   within 64 windows after release raises LOL.
 - LOL falls when lock is declared again.
 - With drift_enable set and manual_band clear, three samples in a row above VHI step the band up
-  and three below VLO step it down. ICP is updated with each step, and samples are ignored for 256
-  cycles after it.
+  and three below VLO step it down. ICP is left as it is, and samples are ignored for 256 cycles
+  after the step.
 
 ## Registers
 
@@ -100,7 +95,7 @@ count did not advance by exactly one.
 | RATIO | 0x1 | N (3:0), m (5:4) | 0x1b (11.25) | a ratio outside 9.00 to 12.00 is refused and sets ratio_refused |
 | BAND | 0x2 | band (5:0) | 32 | reads the band in use; written only with manual_band set |
 | STATUS | 0x3 | locked (0), lol_seen (1), cal_fail (2), freq_alarm (3), ratio_refused (4), state (7:5) | 0x00 | writing 1 clears lol_seen or ratio_refused |
-| ICP | 0x4 | setting (1:0) | 0 | reads the setting in use; written only with manual_band set |
+| ICP | 0x4 | setting (1:0) | 1 (ICP_FIXED_SETTING) | reads the setting in use; written only with manual_band set |
 
 With manual_band set the sequencer skips the search and the gain count and releases PRESET
 after the PRESET state. BAND and ICP writes then act at once, and drift tracking is off.
@@ -115,7 +110,7 @@ Unused addresses read 0.
 | Divider reset at the start of PRESET | 16 |
 | Settle before a search count | 16 |
 | Search count | 128 |
-| Settle after a change of VSET_SEL | 64 |
+| Settle after a change of VSET_SEL | 256 |
 | Gain count, each level | 1024 |
 | Settle at VPRE before release | 256 |
 | Comparator clock period, high time, sample delay | 16, 8, 4 |
@@ -129,14 +124,17 @@ In the self-check a cold start releases PRESET about 4220 cycles (84 µs) after 
 ## Checks
 
 - `make rtl-check` takes the RTL through Yosys (read_slang, generic synth) and fails on a latch
-  or a Yosys warning. The design has 319 flip-flops.
+  or a Yosys warning. The design has 154 flip-flops.
 - Bench `reset` runs tests/reset/tb_reset.sv in Icarus. It asserts reset, drives every input,
   and counts the output ports found unknown from then on through a cold start, lock, drift,
   ratio writes, manual mode and disable.
-- tests/rtl/tb_ctrl.sv checks the search, the end bands, CAL_FAIL, the gain count, lock, drift,
-  loss of lock and the registers against a behavioural DIV, and every count through the Gray
-  counter to within one edge. It runs under pytest (tests/test_rtl.py).
-- tests/rtl/tb_gain_estimate.sv forces the calibration's counts, the band and the slope inside
-  dravik_ctrl and compares both band-step estimates with the model's mirror
-  (model/gain_estimate.py) on 41 vectors. It runs under pytest (tests/test_gain_estimate.py).
+- tests/rtl/tb_ctrl.sv checks the search, the end bands, CAL_FAIL, the gain check on both sides
+  of its bounds, the fixed setting at reset, enable, restarts and ratio writes, lock, drift with
+  ICP held through the steps, loss of lock, manual mode and the registers against a behavioural
+  DIV, and every count through the Gray counter to within one edge. It runs under pytest
+  (tests/test_rtl.py).
+- rtl/dravik_gain_estimate.sv, the band-step estimate of the earlier pump pick, is no longer
+  instanced in dravik_ctrl and is not synthesised. tests/rtl/tb_gain_estimate.sv still compares
+  it alone with the model's mirror (model/gain_estimate.py) on 41 vectors, under pytest
+  (tests/test_gain_estimate.py).
 - The cocotb logic bench (bench `logic`) closes the loop around the sampled model.

@@ -27,63 +27,56 @@ dravik_wcomp has a bench. The prescaler input runs at one eighth of the model's 
 outcome, then `failures = N`. A case that raises, times out or reads an unknown output counts as
 a failure. The parameter sets are tests/cases/blocks_tt.json, blocks_ss.json and blocks_ff.json
 from the model bench's characterisation. tests/logic/make_cases.py derives the special sets from
-them, and a unit test checks that the committed sets are what it writes.
+them. The three end-band sets are committed, and a unit test checks that they are what it writes.
+The gain check's sets are made in memory by the bench, so they follow the corner's set and the
+check's bounds in model/icp_table.py.
 
 | Case | Parameter set | What must happen |
 |---|---|---|
 | cold_start_locks (39 cases) | each corner, at the corner's temperature, every ratio | LOCKED within 8000 REF cycles, a right band and pump setting, then 256 cycles with no slip and no LOL |
+| cold_start_at_the_other_extreme_locks (6 cases) | ss at -40 °C and ff at 125 °C, at 9.00, 11.25 and 12.00 | as a cold start |
 | unreachable_top_ratio_fails_calibration | ss bands scaled until band 63 at VHI is 10 % short of 600 MHz | CAL_FAIL at 12.00, never LOCKED, STATUS bit 2 set |
 | unreachable_bottom_ratio_fails_calibration | ff bands scaled until band 0 at VLO is 11 % over 450 MHz | CAL_FAIL at 9.00, never LOCKED |
 | end_band_reaching_above_vpre_locks | ss bands scaled so that 600 MHz lies halfway between band 63 at VPRE and at VHI | lock on band 63 at 12.00 without CAL_FAIL |
-| ratio_change_relocks | tt | lock at 9.00, then 12.00 and 9.00 written without a reset, each relocking |
+| ratio_change_relocks | tt | lock at 9.00, then 12.00 and 9.00 written without a reset, each relocking with ICP at the fixed setting from the write to the end of the gain count |
 | stopped_divider_raises_lol | tt | DIV stopped in lock: LOL within 64 cycles, no LOCKED over the next 4000 |
 | invalid_ratio_is_refused | tt | six invalid RATIO writes in lock each set ratio_refused, RATIO reads back 11.25, and band, ICP, N, m, lock and the divider reset do not move |
-| gain_count_picks_within_one_setting | tt with the tuning slope scaled so that the search's band counts exactly on a pick threshold | pump setting within one of the setting that brings the loop gain nearest its design value |
-| gain_count_picks_exact_setting (6 cases) | ss at -40 °C and ff at 125 °C, at 9.00, 11.25 and 12.00 | lock as in a cold start, and exactly the table's pick for the band's count difference |
-| icp_follows_band_steps | ff at 11.25, ramped from -40 to 125 °C in 0.25 ms | the counts held inside dravik_ctrl within one edge of the set's own, exactly the table's pick at calibration and, at every band step, exactly the pick of the step estimate of model/gain_estimate.py from those counts; at least five band steps and more than one setting |
+| gain_check_steps_one_setting (6 cases) | slow_gain and fast_gain, at 9.00, 11.25 and 12.00 | lock as in a cold start, exactly the check's setting for the count (one above and one below the fixed setting), read back from ICP |
+| restart_and_ratio_write_take_the_fixed_setting | fast_gain at 11.25 | after calibration the setting below the fixed one; a restart, a write of 12.00 and one of 11.25 each hold the fixed setting from the write to the end of the gain count, then the check's setting and lock |
+| manual_icp_write_holds | tt at 11.25 | an ICP write in automatic mode is ignored; in manual mode the written setting acts at once and holds in lock with the band; leaving manual mode takes the fixed setting and calibrates again |
+| icp_holds_through_band_steps (2 cases) | ff, and slow_ramp, at 11.25, ramped from -40 to 125 °C in 0.25 ms | the check's setting after the calibration at -40 °C, the same setting in every cycle of the ramp, and at least five band steps |
 
 A band is right when its VPRE frequency is at most two counts of the 128-cycle search farther from
 the target than the nearest band's, because each count is off by less than one edge. Where no
-band reaches, only CAL_FAIL is right. A pump setting is right when the table picks it for the
-band's count difference at VLO and VHI within two counts. Every count of the corners' cold starts
-lies at least 26 edges from a threshold, so this admits one setting there.
+band reaches, only CAL_FAIL is right. A pump setting is right when the check (`icp_table.check`)
+gives it for the band's count difference at VLO and VHI within two counts.
 
 ### Pump setting
 
-At its own temperature every corner's count gives setting 2 (tt at 27 °C, ss at 125 °C and ff at
--40 °C, 209 to 240 counts), so the cold starts alone would pass a pump tied to setting 2. The
-sets of ss and ff also hold their other temperature extreme, measured by the same block benches,
-and there the gain counts lie well inside settings 1 and 3. The cases on them expect the table's
-exact pick, and a unit test (tests/test_logic_cases.py) holds every such count, for every band
-the search may end on, at least 8 edges from a threshold, so a regenerated set that drifts onto a
-threshold fails there rather than in the bench. The counts below are the model's bit-exact mirror
-of the logic's search and gain count (model/gain_estimate.py) on the committed sets.
+The loop runs at the fixed setting, and the gain count moves it one setting only beyond the
+check's bounds (ICP_CHECK_LOW and ICP_CHECK_HIGH). Every count of the committed sets inside the
+specification's ranges lies between the bounds, so every cold start expects the fixed setting.
+The gain check's sets scale a corner's tuning about VPRE, which leaves the search's bands as they
+are, until the mean count over the bands the search may end on lies 15 % beyond a bound at the
+case's ratio and temperature.
 
-| Condition | Set | Supply | Temperature | Ratio | Band | Count | Setting |
-|---|---|---|---|---|---|---|---|
-| slow and cold | ss | 1.14 V | -40 °C | 9.00 | 52 | 339 | 1 |
-| slow and cold | ss | 1.14 V | -40 °C | 11.25 | 58 | 328 | 1 |
-| slow and cold | ss | 1.14 V | -40 °C | 12.00 | 60 | 331 | 1 |
-| fast and hot | ff | 1.26 V | 125 °C | 9.00 | 12 | 157 | 3 |
-| fast and hot | ff | 1.26 V | 125 °C | 11.25 | 28 | 159 | 3 |
-| fast and hot | ff | 1.26 V | 125 °C | 12.00 | 32 | 158 | 3 |
+| Set | From | Temperature | Count | Setting |
+|---|---|---|---|---|
+| slow_gain | tt | 27 °C | 15 % below ICP_CHECK_LOW | the fixed setting plus one |
+| fast_gain | tt | 27 °C | 15 % above ICP_CHECK_HIGH | the fixed setting less one |
+| slow_ramp | ff | -40 °C | 15 % below ICP_CHECK_LOW, at 11.25 | the fixed setting plus one |
 
-The thresholds are 178, 267 and 392 counts. Both sets are regenerated with the corners' own
-command, `python3 scripts/pll.py model --corner ss --write tests/cases/blocks_ss.json` (and
-`--corner ff`), so the cases follow the block benches with no set of their own.
+Each case takes its expected setting from the model's bit-exact mirror of the search and gain
+count (model/gain_estimate.py) and `icp_table.check`, and requires the count to lie at least 8
+edges from either bound. Unit tests (tests/test_logic_cases.py) hold every band the search may end
+on to the same margin and setting, and check that the ramp sets step at least five bands on the
+mirror. A count above ICP_CHECK_HIGH now expects setting 0, which fast_gain reaches. No condition
+inside the specification's ranges counts beyond a bound on the schematic ring, so only the
+scaled sets move the setting.
 
-No condition inside the specification's ranges counts above 392 on the schematic ring, so no
-case sees setting 0. The highest count is 340 (ss, 1.14 V, -40 °C, 9.25). The kit's sf devices
-(slow NMOS, fast PMOS) with wcs passives at 1.14 V and -40 °C count 279 at 11.25 in band 47, from
-one search and two counts on the osc bench's circuit, run once outside CI. The loop runs at the
-crossings of doc/crossings.md count 176 to 238. A tie to setting 0 still fails every cold start,
-each of which expects setting 2.
-
-The ramp runs the ff set, whose ring slows most over the ramp. On the set's own curves the
-mirror calibrates at -40 °C in band 17 with 215 counts (setting 2), and the seven steps to band 24
-give estimates of 161 down to 126 counts, all setting 3. The check at each step uses the counts that the logic itself holds, so
-a count one edge off the set's cannot move the expected pick, and it also keeps the earlier check
-that the setting is one the table gives for the new band's own count at that temperature.
+The ff ramp catches a band step that writes any setting but the fixed one, and slow_ramp catches
+one that writes the fixed setting over the check's. The restart case catches a restart that
+keeps the checked setting, and the manual case a lost manual write.
 
 ## Drift bench
 
