@@ -19,7 +19,8 @@ from characterise import (BenchError, bits, code_drivers, filter_values,  # noqa
                           locked_setting, parse_values, pump_current)
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["bias", "pfd", "cp", "lpf", "ldo", "ring", "phsel", "counter", "outbuf", "wcomp"]
+CORE = ROOT / "top" / "dravik_core.spice"
+BLOCKS = ["bias", "icpbias", "pfd", "cp", "lpf", "ldo", "ring", "phsel", "counter", "outbuf", "wcomp"]
 F_REF = 50e6
 T_REF = 1 / F_REF
 N_INT, M_FRAC = 11, 1
@@ -38,6 +39,12 @@ LOCK_PPM = 100
 FILTER_NODE = "xcore.xlpf.nz"
 SAVED = ["v(ref)", "v(div)", "v(spine5)", "v(xcore.vctrl)", "v(xcore.vreg)", "v(wclk)", "v(hi)",
          "v(lo)", "i(vdd)", f"v({FILTER_NODE})"]
+# Zero-volt sources that a sensed core puts in series with the leg's output into the pump's IBT,
+# positive as the leg sinks, and with the pump's output into VCTRL, positive as the pump sources
+LEG_SENSE = "i(v.xcore.vsense_ibt)"
+PUMP_SENSE = "i(v.xcore.vsense_pump)"
+SENSES = (("dravik_icpbias", "IBT", "vsense_ibt IBT {net} 0"),
+          ("dravik_cp", "VCTRL", "vsense_pump {net} VCTRL 0"))
 
 
 @dataclass
@@ -92,11 +99,36 @@ class Corner:
         self.standins = list(standins)
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def deck(self, title, body, options=""):
-        core = ROOT / "top" / "dravik_core.spice"
-        return (f"{title}\n{self.header}\n{self.cells}.include {core}\n"
+    def deck(self, title, body, options="", core=None):
+        """A deck of BODY with the core, or with the core's text CORE in its place."""
+        core = f".include {CORE}\n" if core is None else core.rstrip("\n") + "\n"
+        return (f"{title}\n{self.header}\n{self.cells}{core}"
                 f".options {' '.join(['method=trap', options]).strip()}\n\n"
                 f"{body}\n.end\n")
+
+
+# SENSED CORE
+def sensed_core(text):
+    """The core's text with a zero-volt source in series with the leg's IBT output and one with
+    the pump's VCTRL output, each on a net of its own between the block and the core's net.
+
+    The core's wire loads stay on the core's nets. An instance or a net that is not there once
+    fails.
+    """
+    lines = text.splitlines()
+    for cell, port, source in SENSES:
+        found = [index for index, line in enumerate(lines)
+                 if line.split(";")[0].split()[-1:] == [cell] and line[:1].lower() == "x"]
+        if len(found) != 1:
+            raise BenchError(f"the core holds {len(found)} instances of {cell}, one is sensed")
+        words = lines[found[0]].split(";")[0].split()
+        if words.count(port) != 1:
+            raise BenchError(f"the {cell} instance has {words.count(port)} nets {port}, one is sensed")
+        net = f"{port}_SENSED"
+        words[words.index(port)] = net
+        lines[found[0]] = " ".join(words)
+        lines.insert(found[0] + 1, source.format(net=net))
+    return "\n".join(lines) + "\n"
 
 
 # STIMULUS
@@ -214,8 +246,10 @@ def transient_lines(step, stop, saved, data="loop.dat", halt=""):
     ]
 
 
-def loop_deck(corner, setting, first_ref, hold_release, stop, options="", halt="", wclk_rise=0):
-    """The whole loop from preset codes and VCTRL; FIRST_REF None holds REF and the loop open."""
+def loop_deck(corner, setting, first_ref, hold_release, stop, options="", halt="", wclk_rise=0,
+              saved=SAVED, core=None):
+    """The whole loop from preset codes and VCTRL; FIRST_REF None holds REF and the loop open.
+    CORE is the core's text in place of top/dravik_core.spice, and SAVED the vectors written."""
     lines = [
         *loop_sources(corner, setting, first_ref, hold_release, stop, wclk_rise),
         "",
@@ -227,11 +261,11 @@ def loop_deck(corner, setting, first_ref, hold_release, stop, options="", halt="
         f".ic v(xcore.vctrl)={setting.vctrl:.5f} v({FILTER_NODE})={setting.vctrl:.5f}",
         osc.kicked(setting.vctrl, corner.vdd, prefix="xcore.", control_nodes=False),
         "",
-        *transient_lines(1 / F_TARGET / 50, stop, SAVED, halt=halt),
+        *transient_lines(1 / F_TARGET / 50, stop, saved, halt=halt),
     ]
     title = (f"whole loop at band {setting.band}, N {setting.n} m {setting.m}, "
              f"stand-ins: {', '.join(corner.standins) or 'none'}")
-    return corner.deck(title, "\n".join(lines), options)
+    return corner.deck(title, "\n".join(lines), options, core)
 
 
 # ANALYSIS
@@ -267,7 +301,7 @@ def first_div_halt(vdd):
     return f"stop when time > {ANCHOR_AFTER:.6g} when v(div) > {vdd / 2:g}"
 
 
-def probe_edges(corner, setting, cycles=PROBE_CYCLES, options="", first=False):
+def probe_edges(corner, setting, cycles=PROBE_CYCLES, options="", first=False, core=None):
     """DIV edges after the held span, from a probe of CYCLES reference cycles past the reset with
     the loop held open and the run's simulator OPTIONS.
 
@@ -276,7 +310,7 @@ def probe_edges(corner, setting, cycles=PROBE_CYCLES, options="", first=False):
     """
     probe_stop = RESET_RELEASE + cycles * T_REF
     halt = first_div_halt(corner.vdd) if first else ""
-    deck = loop_deck(corner, setting, None, probe_stop + 1e-9, probe_stop, options, halt)
+    deck = loop_deck(corner, setting, None, probe_stop + 1e-9, probe_stop, options, halt, core=core)
     spice.run(deck, corner.folder / "probe", "probe", timeout=4 * 3600)
     data = spice.read_wrdata(corner.folder / "probe" / "loop.dat", SAVED)
     div = measure.rising_edges(data["time"], data["v(div)"], corner.vdd / 2)

@@ -200,3 +200,59 @@ def test_the_loop_no_longer_ties_the_clock():
     lines = loop.loop_sources(Held(), setting, 20e-9, 15e-9, 100e-9)
     assert not any(line.startswith("rset_wclk") for line in lines)
     assert sum(line.split()[1:2] == ["wclk"] for line in lines) == 1
+
+
+# BLOCKS AND THE SENSED CORE
+def test_every_block_has_a_cell_and_a_stand_in():
+    assert "icpbias" in loop.BLOCKS
+    cells = loop.block_includes()
+    standins = loop.block_includes(loop.BLOCKS)
+    for block in loop.BLOCKS:
+        assert f"cells/dravik_{block}.spice" in cells
+        assert f"benches/behavioural/dravik_{block}.spice" in standins
+
+
+def test_the_stand_in_pump_takes_the_core_port_list():
+    ports = {}
+    for path in (loop.ROOT / "cells" / "dravik_cp.spice",
+                 loop.ROOT / "benches" / "behavioural" / "dravik_cp.spice"):
+        head = next(line for line in path.read_text().splitlines() if line.startswith(".subckt"))
+        ports[path.parent.name] = head.split()[2:]
+    assert ports["cells"] == ports["behavioural"]
+    assert ports["cells"][2:4] == ["IB", "IBT"]
+
+
+def test_the_sensed_core_puts_a_source_in_series_with_the_leg_and_the_pump():
+    text = loop.sensed_core(loop.CORE.read_text())
+    lines = [line.split() for line in text.splitlines()]
+    assert ["xicpbias", "VREG", "VSS", "IBT_SENSED", "dravik_icpbias"] in lines
+    assert ["vsense_ibt", "IBT", "IBT_SENSED", "0"] in lines
+    assert ["vsense_pump", "VCTRL_SENSED", "VCTRL", "0"] in lines
+    pump = next(words for words in lines if words[-1:] == ["dravik_cp"])
+    assert pump[-2] == "VCTRL_SENSED" and pump[4] == "IBT"
+    assert ["cw_ibt", "IBT", "VSS", "20f"] in lines
+    # every other line as it was
+    plain = [line for line in loop.CORE.read_text().splitlines()
+             if not line.startswith(("xcp ", "xicpbias "))]
+    sensed = [line for line in text.splitlines()
+              if not line.startswith(("xcp ", "xicpbias ", "vsense_"))]
+    assert plain == sensed
+
+
+@pytest.mark.parametrize("change", [lambda core: core.replace("xicpbias VREG VSS IBT dravik_icpbias\n", ""),
+                                    lambda core: core.replace("xicpbias VREG VSS IBT dravik_icpbias",
+                                                              "xicpbias VREG VSS IBT dravik_icpbias\n"
+                                                              "xicpbias2 VREG VSS IBT dravik_icpbias"),
+                                    lambda core: core.replace("VHI VCTRL dravik_cp", "VHI VC dravik_cp")])
+def test_a_core_without_one_leg_and_one_pump_output_fails(change):
+    with pytest.raises(loop.BenchError):
+        loop.sensed_core(change(loop.CORE.read_text()))
+
+
+def test_a_deck_takes_the_sensed_core_in_place_of_the_include(tmp_path):
+    corner = loop.Corner.__new__(loop.Corner)
+    corner.header, corner.cells = "* header\n", ""
+    included = corner.deck("title", "body")
+    assert f".include {loop.CORE}" in included
+    sensed = corner.deck("title", "body", core=loop.sensed_core(loop.CORE.read_text()))
+    assert f".include {loop.CORE}" not in sensed and "vsense_pump" in sensed

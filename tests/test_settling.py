@@ -169,3 +169,12 @@ def test_a_probe_without_a_divider_edge_fails(monkeypatch):
     _, probe = probe_runs(monkeypatch, [[], []])
     with pytest.raises(settling.SettlingError):
         probe()
+
+
+def test_the_stand_in_core_keeps_the_leg_on_transistors_between_the_regulator_and_the_pump():
+    text, _ = settling.settling_core(CORE.read_text(), "v0=0.93")
+    lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    assert ["xicpbias", "VREG", "VSS", "IBT", "dravik_icpbias"] in lines
+    pump = next(words for words in lines if words[-1] == "dravik_cp")
+    assert pump[3:5] == ["IB_CP", "IBT"]
+    assert "cw_ibt" in {words[0].lower() for words in lines}
