@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -101,6 +102,10 @@ PROBES = (("VLO", 0), ("VLO", 63), ("VHI", 63))
 PART_NAMES = ("slow", "fast")
 # The slow part's ceiling may pass 50 ps, since the error follows the steps a period.
 SWEEP = replace(QUICK, tmax="100p", measure=1.17, ring=True)
+# Independent runs go side by side, one thread and one folder each. Bench model calls tuning
+# with its own small pool, and this bench adds the start-up runs beside the sweeps.
+TUNING_WORKERS = 2
+BENCH_WORKERS = 3
 
 
 def corner():
@@ -214,23 +219,44 @@ def code_levels(code, vdd):
 
 
 def record(deck, folder, name, stop, vectors, timeout=3600, tmax=TMAX):
-    """Run DECK for STOP seconds, log its CPU time and read back v() of each of VECTORS."""
+    """Run DECK for STOP seconds in FOLDER/NAME, log its analysis time and iterations, and read
+    back v() of each of VECTORS."""
+    folder = Path(folder) / name
     deck += f"""
 .control
 set wr_singlescale
 set wr_vecnames
 tran 10p {stop:.4e} 0 {tmax}
 wrdata {name}.txt {' '.join(f'v({vector})' for vector in vectors)}
-rusage traniter tranpoints
+rusage time traniter tranpoints
 .endc
 .end
 """
-    before = cpu_seconds()
     log = spice.run(deck, folder, name, timeout=timeout)
-    iterations = re.search(r"Transient iterations = (\d+)", log)
-    count = f" and {iterations.group(1)} iterations" if iterations else ""
-    print(f"osc: {name} took {cpu_seconds() - before:.1f} CPU seconds{count}", file=sys.stderr)
+    print(f"osc: {name} {run_cost(log)}", file=sys.stderr)
     return distinct_times(spice.read_wrdata(folder / f"{name}.txt", list(vectors)))
+
+
+def run_cost(log):
+    """The analysis time and iterations that a run's log gives.
+
+    Runs go side by side, so the process's CPU time of its children would mix them. ngspice's
+    own analysis time is its CPU time less the netlist's parsing.
+    """
+    seconds = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    iterations = re.search(r"Transient iterations = (\d+)", log)
+    if not (seconds and iterations):
+        raise spice.SpiceError("the run's log gives no analysis time or iterations")
+    return f"took {float(seconds.group(1)):.1f} s of analysis and {iterations.group(1)} iterations"
+
+
+def side_by_side(pool, jobs):
+    """Results of JOBS, callables without arguments, in order: on POOL, or one after another
+    without one."""
+    if pool is None:
+        return [job() for job in jobs]
+    futures = [pool.submit(job) for job in jobs]
+    return [future.result() for future in futures]
 
 
 def distinct_times(wave):
@@ -534,9 +560,10 @@ def sweep_parts(split):
     return list(range(split + 1)), list(range(split, bands.BANDS))
 
 
-def characterise(vdd, folder, header, cells, point, control, periods, margin, parts, timing=SWEEP):
+def characterise(vdd, folder, header, cells, point, control, periods, margin, parts, timing=SWEEP,
+                 pool=None):
     """Every band at one control voltage, each part of PARTS swept under its own ceiling until each
-    band shows a whole cycle.
+    band shows a whole cycle, the parts side by side on POOL.
 
     A band far off the plan (a wrong capacitor weight, for one) must still be measured, so that the
     step row rather than the bench reports it. Returns the frequency (MHz) of every band, where a
@@ -548,11 +575,13 @@ def characterise(vdd, folder, header, cells, point, control, periods, margin, pa
     own = []
     duty_error = 0.0
     timed = set()
+    jobs = []
     for index, codes in enumerate(parts):
         name = f"sweep{point}_{PART_NAMES[index]}" if len(parts) > 1 else f"sweep{point}"
         part_timing = replace(timing, tmax=ceiling(periods[codes], timing), steps=0.0)
-        found, error, seen = sweep_whole(vdd, folder, header, cells, name, control, codes, periods,
-                                         margin, part_timing)
+        jobs.append(lambda name=name, codes=codes, part_timing=part_timing: sweep_whole(
+            vdd, folder, header, cells, name, control, codes, periods, margin, part_timing))
+    for index, (codes, (found, error, seen)) in enumerate(zip(parts, side_by_side(pool, jobs))):
         own.append(np.array([found[code] for code in codes]))
         if index:
             print(f"osc: band {codes[0]} at {control:.3f} V reads {column[codes[0]]:.2f} MHz in the "
@@ -590,26 +619,29 @@ def paired_figures(parts, tables):
     return {"band_step_pct": 100 * max(steps), "band_overlap_pct": 100 * min(overlaps)}
 
 
-def plan(vdd, folder, header, cells):
+def plan(vdd, folder, header, cells, pool=None):
     """Ladder levels, the expected periods at VLO from probes of bands 0 and 63 there, the
     frequency of band 63 at VHI, and nodesets from the first probe's operating point.
 
     The period is straight in the band code within about 1.5 %, so two probes plan the sweep at
-    VLO.
+    VLO. The probes after the first run side by side on POOL.
     """
-    probed = {}
-    timing = PLAN
-    for ladder, band in PROBES:
-        probed[ladder, band] = probe(vdd, folder, header, cells, band, ladder, PLAN_PROBE_NS[band],
-                                     replace(timing, tmax=PLAN_TMAX[band]))
-        if not timing.nodeset:
-            # The ladder's resistor and VSRC are not in the sweeps' circuits.
-            name = probe_name(band, ladder)
-            source = ladder_control(ladder).split()[0].lower()
-            solved = operating_point((folder / f"{name}.log").read_text())
-            levels = {node: level for node, level in solved.items() if not node.startswith(f"{source}.")}
-            hint = nodesets(levels, held_nodes((folder / f"{name}.sp").read_text()) | {"vsrc"})
-            timing = replace(PLAN, nodeset=hint)
+    def run(ladder, band, timing):
+        return probe(vdd, folder, header, cells, band, ladder, PLAN_PROBE_NS[band],
+                     replace(timing, tmax=PLAN_TMAX[band]))
+
+    (ladder, band), rest = PROBES[0], PROBES[1:]
+    probed = {(ladder, band): side_by_side(pool, [lambda: run(ladder, band, PLAN)])[0]}
+    # The ladder's resistor and VSRC are not in the sweeps' circuits.
+    name = probe_name(band, ladder)
+    source = ladder_control(ladder).split()[0].lower()
+    solved = operating_point((folder / name / f"{name}.log").read_text())
+    levels = {node: level for node, level in solved.items() if not node.startswith(f"{source}.")}
+    hint = nodesets(levels, held_nodes((folder / name / f"{name}.sp").read_text()) | {"vsrc"})
+    timing = replace(PLAN, nodeset=hint)
+    found = side_by_side(pool, [lambda ladder=ladder, band=band: run(ladder, band, timing)
+                                for ladder, band in rest])
+    probed.update(zip(rest, found))
     levels = probed["VLO", START_BANDS[0]][0]
     if np.any(np.diff(levels) <= 0):
         raise spice.SpiceError(f"bias levels out of order: {levels}")
@@ -623,14 +655,17 @@ def scaled_periods(measured, fast):
     return measured / (measured[-1] * fast)
 
 
-def tuning(vdd, folder, header, cells, timing=SWEEP, whole=False, dwell=1.0):
+def tuning(vdd, folder, header, cells, timing=SWEEP, whole=False, dwell=1.0, pool=None):
     """Every band at VLO, VPRE and VHI: the levels, the table (MHz, a column a level), each part's
     own columns, the parts, the worst duty error (%), and the timing with the first probe's nodesets.
 
-    Benches model and drift take their tables from this too, so within a sign-off its runs are
-    shared with this bench's at the same corner and temperature.
+    Independent runs go side by side on POOL, or on a pool of TUNING_WORKERS without one. Benches
+    model and drift take their tables from this too.
     """
-    controls, planned, fast, hint = plan(vdd, folder, header, cells)
+    if pool is None:
+        with ThreadPoolExecutor(max_workers=TUNING_WORKERS) as own_pool:
+            return tuning(vdd, folder, header, cells, timing, whole, dwell, own_pool)
+    controls, planned, fast, hint = plan(vdd, folder, header, cells, pool)
     # Every sweep's operating point starts from the first probe's, which saves the gmin steps
     # that most of them would take.
     timing = replace(timing, nodeset=hint)
@@ -649,7 +684,8 @@ def tuning(vdd, folder, header, cells, timing=SWEEP, whole=False, dwell=1.0):
         else:
             periods = 1e-6 / np.sqrt(table[:, 0] * table[:, 2])
         table[:, point], columns, error = characterise(
-            vdd, folder, header, cells, point, controls[point], periods, margin * dwell, parts, timing)
+            vdd, folder, header, cells, point, controls[point], periods, margin * dwell, parts, timing,
+            pool)
         for part, column in zip(own, columns):
             part[:, point] = column
         duty_error = max(duty_error, error)
@@ -665,20 +701,33 @@ def main():
     parser.add_argument("--tmax", default=SWEEP.tmax, help="the highest time step ceiling of a sweep")
     parser.add_argument("--whole", action="store_true",
                         help="sweep every band in one run under the fast part's ceiling, to check the parts")
+    parser.add_argument("--workers", type=int, default=BENCH_WORKERS,
+                        help="ngspice runs side by side")
     args = parser.parse_args()
+    if args.workers < 1:
+        parser.error("--workers must be 1 or more")
 
     vdd, folder, header, cells = corner()
     folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        measured(vdd, folder, header, cells, args, pool)
+
+
+def measured(vdd, folder, header, cells, args, pool):
+    """The sweeps, the spacing run and the start-up runs, independent runs side by side on POOL."""
     # The start-up runs hold the ring at rest and the spacing run has the counter, so both find
-    # their own operating points.
+    # their own operating points. The start-up runs need nothing from the sweeps.
+    starts = {band: pool.submit(startup, vdd, folder, header, cells, band,
+                                replace(PLAN, tmax=PLAN_TMAX[band])) for band in START_BANDS}
     controls, table, own, parts, duty_error, timing = tuning(
         vdd, folder, header, cells, replace(SWEEP, options=args.options, tmax=args.tmax), args.whole,
-        args.dwell)
+        args.dwell, pool)
     bands.write_table(folder / "tuning.csv", controls, table)
 
     band, _ = bands.kvco(controls, table)
-    spacing_error, spacing_frequency = spacing(vdd, folder, header, cells, band, controls[1],
-                                               replace(timing, tmax=SPACING_TMAX, nodeset=""))
+    spacing_timing = replace(timing, tmax=SPACING_TMAX, nodeset="")
+    spacing_error, spacing_frequency = side_by_side(pool, [
+        lambda: spacing(vdd, folder, header, cells, band, controls[1], spacing_timing)])[0]
 
     figures = bands.figures(controls, table)
     figures.update(paired_figures(parts, own))
@@ -693,11 +742,12 @@ def main():
     # A ring that has not started by the end of its run gets no start-up figure, so that row
     # fails while the others keep theirs.
     settle = {}
-    for band in START_BANDS:
+    for start_band, job in starts.items():
         try:
-            settle[band] = startup(vdd, folder, header, cells, band, replace(PLAN, tmax=PLAN_TMAX[band]))
+            settle[start_band] = job.result()
         except bands.BandError as late:
-            print(f"osc: band {band} did not start within {START_NS} ns of EN_LDO: {late}", file=sys.stderr)
+            print(f"osc: band {start_band} did not start within {START_NS} ns of EN_LDO: {late}",
+                  file=sys.stderr)
     if len(settle) == len(START_BANDS):
         print(spice.figure_line("startup_ns", max(settle.values()) * 1e9))
     print("osc: start-up " + ", ".join(f"band {b} {s * 1e9:.1f} ns" for b, s in settle.items()),

@@ -1,3 +1,8 @@
+import threading
+from pathlib import Path
+import time
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -38,8 +43,9 @@ class Probes:
                  timing=osc.Timing()):
         self.calls.append((band, ladder, span, timing))
         name = osc.probe_name(band, ladder)
-        (folder / f"{name}.log").write_text(OPERATING_POINT)
-        (folder / f"{name}.sp").write_text(".ic v(xring.n1)=0.887\n.nodeset v(P0)=1.2\n")
+        (folder / name).mkdir(exist_ok=True)
+        (folder / name / f"{name}.log").write_text(OPERATING_POINT)
+        (folder / name / f"{name}.sp").write_text(".ic v(xring.n1)=0.887\n.nodeset v(P0)=1.2\n")
         return list(self.levels), self.frequencies[ladder, band]
 
 
@@ -364,3 +370,105 @@ def test_characterise_with_a_tap_never_timed_fails(monkeypatch, tmp_path):
     periods = np.linspace(4e-9, 1e-9, 64)
     with pytest.raises(spice.SpiceError, match="p270"):
         osc.characterise(1.2, tmp_path, "", "", 0, 0.66, periods, 1.02, osc.sweep_parts(42))
+
+
+# RUNS SIDE BY SIDE
+class NamedPartSweeps(PartSweeps):
+    """PartSweeps that reads the fast part high whatever order the parts run in, and that waits
+    at a barrier, so it passes only when both parts run at once."""
+
+    def __init__(self, barrier=None):
+        super().__init__()
+        self.barrier = barrier
+
+    def __call__(self, vdd, folder, header, cells, name, control, codes, periods, margin, timing):
+        if self.barrier:
+            self.barrier.wait()
+        self.calls.append((name, list(codes), timing.tmax, margin))
+        scale = 1.007 if name.endswith("fast") else 1.0
+        return {code: scale * 1e-6 / periods[code] for code in codes}, 1.0, self.taps
+
+
+def test_characterise_runs_its_parts_side_by_side_with_the_same_figures(monkeypatch, tmp_path):
+    periods = np.linspace(4e-9, 1e-9, 64)
+    parts = osc.sweep_parts(osc.split_band(periods))
+    monkeypatch.setattr(osc, "sweep_whole", NamedPartSweeps())
+    alone = osc.characterise(1.2, tmp_path, "", "", 0, 0.66, periods, 1.02, parts)
+    monkeypatch.setattr(osc, "sweep_whole", NamedPartSweeps(threading.Barrier(2, timeout=10)))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        together = osc.characterise(1.2, tmp_path, "", "", 0, 0.66, periods, 1.02, parts, pool=pool)
+    assert together[0] == pytest.approx(alone[0], rel=1e-15)
+    assert together[0][42] == pytest.approx(1.007e-6 / periods[42])
+    for mine, theirs in zip(together[1], alone[1]):
+        assert mine == pytest.approx(theirs, rel=1e-15)
+
+
+def test_side_by_side_keeps_the_order_of_its_jobs():
+    def job(value, wait):
+        time.sleep(wait)
+        return value
+
+    jobs = [lambda: job("slow", 0.2), lambda: job("fast", 0.0)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        assert osc.side_by_side(pool, jobs) == ["slow", "fast"]
+    assert osc.side_by_side(None, jobs) == ["slow", "fast"]
+
+
+def test_a_failed_job_fails_its_caller():
+    def broken():
+        raise spice.SpiceError("no data")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        with pytest.raises(spice.SpiceError, match="no data"):
+            osc.side_by_side(pool, [lambda: 1, broken])
+
+
+def test_plan_runs_the_later_probes_side_by_side(monkeypatch, tmp_path):
+    probes = Probes(FREQUENCIES)
+    barrier = threading.Barrier(2, timeout=10)
+
+    def probe(vdd, folder, header, cells, band, ladder="VPRE", span=osc.PROBE_NS, timing=osc.Timing()):
+        if timing.nodeset:
+            barrier.wait()
+        return probes(vdd, folder, header, cells, band, ladder, span, timing)
+
+    monkeypatch.setattr(osc, "probe", probe)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        levels, periods, fast, hint = osc.plan(1.2, tmp_path, "", "", pool)
+    assert fast == 1200e6 and periods[0] == pytest.approx(1 / 250e6)
+    assert probes.calls[0][:2] == (0, "VLO") and probes.calls[0][3].nodeset == ""
+
+
+LOG = """Total analysis time (seconds) = 12.31
+Transient iterations = 4711
+Transient timepoints = 1200
+"""
+
+
+def test_record_runs_each_deck_in_its_own_folder(monkeypatch, tmp_path):
+    folders = []
+
+    def run(deck, folder, name, timeout=3600):
+        folders.append((Path(folder), name))
+        assert "rusage time traniter" in deck
+        return LOG
+
+    def read(path, names):
+        assert Path(path).parent == tmp_path / "sweep0_slow_0"
+        return {"time": np.array([0.0, 1e-12, 2e-12]), **{name: np.zeros(3) for name in names}}
+
+    monkeypatch.setattr(osc.spice, "run", run)
+    monkeypatch.setattr(osc.spice, "read_wrdata", read)
+    osc.record("* deck\n", tmp_path, "sweep0_slow_0", 1e-9, ["p0"])
+    assert folders == [(tmp_path / "sweep0_slow_0", "sweep0_slow_0")]
+
+
+def test_run_cost_reads_the_analysis_time_and_iterations():
+    assert osc.run_cost(LOG) == "took 12.3 s of analysis and 4711 iterations"
+
+
+@pytest.mark.parametrize("log", ["", LOG.replace("Transient iterations = 4711", ""),
+                                 LOG.replace("12.31", "twelve")])
+def test_run_cost_of_a_log_without_them_fails(log):
+    with pytest.raises(spice.SpiceError):
+        osc.run_cost(log)
