@@ -6,9 +6,9 @@ Bench `osc` (`scripts/osc.py`) holds the bias, the regulator and the ring with t
 loads: the selector, the counter in the spacing run, the output buffer with its spine, and the
 core's wire loads on every core net in the circuit (the taps, PCLK, CKSEL, TC, VREG, VCTRL, the
 ladder and the bias lines). It runs once at -40 °C and once at 125 °C at each corner. Every run
-logs its own CPU time and Newton iterations. Benches model and drift take their band tables from
-the same probes and sweeps (`osc.tuning`), so in a sign-off each of those runs is made once for
-the three benches.
+logs ngspice's analysis time and its Newton iterations, and the bench prints the CPU time of all
+its ngspice runs at the end. Benches model and drift make their band tables with the same code
+(`osc.tuning`), each in its own runs.
 
 | Run | What it gives | Simulated |
 |---|---|---|
@@ -27,6 +27,21 @@ band that still runs past its window is swept again, as before. With the planted
 `tests/faults/band_unit_weight.patch` applied to a copy of the tree, 13 bands at VLO ran slower
 than planned at tt and -40 °C, were swept again, and the bench read a largest step of 40.4 % and
 an overlap of -7.3 % in 409 CPU seconds.
+
+### Runs side by side
+
+Runs that need nothing from each other run side by side, each in a folder of its own under the
+bench's folder and each with one thread. The bench keeps three workers: the two start-up runs
+start at once beside the first probe, the two later probes run together, and so do the two parts
+of each sweep. The sweep at VHI still waits for the one at VLO, and the one at VPRE for both, and
+the spacing run for the table. `osc.tuning` called from another bench keeps a pool of two. The
+analysis time that each run logs is ngspice's own, because the CPU time of the bench's child
+processes mixes runs that overlap.
+
+A hand run at tt and 27 °C (`python3 scripts/osc.py --workers 2`, schematic, commit 52f737b)
+gave the same tuning table and figures, to the last digit, as the runs one after another of
+commit 3dbe263, in 593 against 596 CPU seconds of ngspice and 8.0 against 10.6 minutes of wall
+time, on a machine that other simulations loaded to about 14 processes.
 
 ### Sweep parts
 
