@@ -43,3 +43,21 @@ a threshold by design and admits the settings on both sides of it.
 - With the pump tied to setting 2 the bench fails 7 of 53 cases, and the tie is the logic's
   planted fault. No condition inside the specification's ranges reaches setting 0 on the
   schematic ring, so no case picks it.
+
+## Pump pick on top of the tracked bias
+
+Once the pump's legs copied the tracked current of dravik_icpbias, the pick from the gain count
+scaled a current that already follows the ring's gain. Over the model's temperature ramps the
+pick with the tracked current gave 2.019 to 3.036 MHz at tt and 2.292 to 3.128 MHz at ff, past
+row bandwidth_high, because the logic picked setting 2 or 3 where the tracked current wants 1.
+
+- The logic now holds ICP at the fixed setting from reset, at enable and at every entry to PRESET
+  in automatic mode, and a band step leaves it. The gain count only checks the setting, one step
+  up below ICP_CHECK_LOW and one down above ICP_CHECK_HIGH. The band-step estimate left
+  dravik_ctrl, and the design went from 319 to 154 flip-flops.
+- Case icp_follows_band_steps required more than one setting over the ff ramp and could no longer
+  pass. The logic bench's ramps now require the calibrated setting in every cycle, on the ff set
+  and on the ff set with its tuning scaled below ICP_CHECK_LOW.
+- The planted fault that tied the pump to setting 2 stopped applying once the pick was gone. A
+  band step that writes the setting above the fixed one replaces it, and the ff ramp catches it
+  at its first step.
