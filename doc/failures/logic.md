@@ -49,7 +49,8 @@ a threshold by design and admits the settings on both sides of it.
 Once the pump's legs copied the tracked current of dravik_icpbias, the pick from the gain count
 scaled a current that already follows the ring's gain. Over the model's temperature ramps the
 pick with the tracked current gave 2.019 to 3.036 MHz at tt and 2.292 to 3.128 MHz at ff, past
-row bandwidth_high, because the logic picked setting 2 or 3 where the tracked current wants 1.
+row bandwidth_high, because the logic picked setting 2 or 3 where the tracked current wants 1
+(model figures, Design review, section Review of the pump bias that follows the ring's gain).
 
 - The logic now holds ICP at the fixed setting from reset, at enable and at every entry to PRESET
   in automatic mode, and a band step leaves it. The gain count only checks the setting, one step
