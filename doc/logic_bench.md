@@ -96,20 +96,22 @@ run goes on at 125 °C until 256 cycles have passed since the last band step.
 
 ## Results
 
-The logic bench ran on commit cfbfefd, through `signoff sim signoff/dravik.toml logic` and with
-`python3 tests/logic/run.py --rtl COPY` on patched copies of rtl/. Its figures come from Icarus and
-the model on the committed parameter sets.
+The logic bench ran on commit 0b42af8 through `signoff sim signoff/dravik.toml logic`, in a clean
+copy of that commit and again with tests/faults/band_step_pump.patch applied to a copy, and with
+`python3 tests/logic/run.py --rtl COPY` on a copy of rtl/ with
+tests/faults/nearest_band_swapped.patch. Its figures come from Icarus and the model on the
+committed parameter sets, whose pump is the one measured before the legs took the tracked
+current.
 
 | Logic | Cases | Failures | Failed cases |
 |---|---|---|---|
-| rtl/ as it stands | 53 | 0 | none |
-| tests/faults/pump_tied.patch (the planted fault) | 53 | 7 | the six exact picks and the ff ramp, at its first band step |
-| tests/faults/nearest_band_swapped.patch | 53 | 19 | 13 cold starts, 2 exact picks and 4 cases on tt at 9.00 or 11.25, each in the farther band of the bracket |
+| rtl/ as it stands | 61 | 0 | none |
+| tests/faults/band_step_pump.patch (the planted fault) | 61 | 1 | the ff ramp, at its first band step |
+| tests/faults/nearest_band_swapped.patch | 61 | 20 | 11 cold starts, 3 at the other extremes and 6 cases on tt at 11.25, each in the farther band of the bracket |
 
-The bench took 119 s of CPU time on a 2.0 GHz Xeon shared with other runs, against 117 s for the
-earlier 47 cases run beside it. The swapped nearest band is kept as a unit test
-(tests/test_logic_faults.py), which runs three cold starts on a patched copy and requires each
-to fail on its band.
+The bench took 213 s of CPU time on a 2.0 GHz Xeon shared with other runs. The swapped nearest
+band is kept as a unit test (tests/test_logic_faults.py), which runs three cold starts on a
+patched copy and requires each to fail on its band.
 
 The drift figures below come from `signoff sim signoff/dravik.toml drift --corner CORNER` on the
 schematic blocks. They are model figures on parameters characterised at each corner. The tt and
