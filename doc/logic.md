@@ -124,7 +124,7 @@ In the self-check a cold start releases PRESET about 4220 cycles (84 µs) after 
 ## Checks
 
 - `make rtl-check` takes the RTL through Yosys (read_slang, generic synth) and fails on a latch
-  or a Yosys warning. The design has 154 flip-flops.
+  or a Yosys warning. The design has 154 flip-flops (`make rtl-check` on commit 6fff84b).
 - Bench `reset` runs tests/reset/tb_reset.sv in Icarus. It asserts reset, drives every input,
   and counts the output ports found unknown from then on through a cold start, lock, drift,
   ratio writes, manual mode and disable.
