@@ -218,6 +218,7 @@ async def manual_icp_write_holds(dut):
     # manual mode restarts without a search, keeps the band, and takes the written setting
     band = bench.now.band
     await bench.put(CTRL, ENABLE | MANUAL_BAND)
+    check(bench.now.icp == automatic, f"ICP {bench.now.icp} on entering manual mode")
     await bench.put(ICP, chosen)
     check(bench.now.icp == chosen, f"ICP {bench.now.icp} after the manual write of {chosen}")
     taken = await bench.until(lambda out: out.locked, START_LIMIT)
