@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -15,7 +18,7 @@ import ring_fit  # noqa: E402
 import settling  # noqa: E402
 import spice  # noqa: E402
 import transistor_run  # noqa: E402
-from model import loop_model  # noqa: E402
+from model import icp_table, loop_model  # noqa: E402
 
 WORKERS = 2
 
@@ -110,6 +113,17 @@ def print_transistor(result, n, m):
         volts = f"{result['vctrl'][index]:.5f}" if index < len(result["vctrl"]) else "       "
         count = str(result["counts"][index]) if index < len(result["counts"]) else ""
         print(f"{index:5d}  {when * 1e6:7.4f}  {lag:+.5f}  {model:+.5f}  {volts}  {count}")
+    print("transistor run: each reference period about its REF edge, the mean VREG and leg current "
+          "into IBT, and the pump's charge into VCTRL")
+    print("cycle  vreg_v  ibt_ua  pump_fc")
+    for index, (vreg, ibt, charge) in enumerate(zip(result["vreg"], result["ibt"],
+                                                    result["pump_charge"])):
+        print(f"{index:5d}  {vreg:.5f}  {ibt * 1e6:7.4f}  {charge * 1e15:+8.3f}")
+    leg = result["leg"]
+    print(f"transistor run: the leg's current follows VREG by {leg['gain_a_per_v'] * 1e6:.2f} uA/V "
+          f"through one pole of {leg['tau_s'] * 1e9:.2f} ns ({pole_mhz(leg['tau_s']):.2f} MHz) and "
+          f"{leg['through_f'] * 1e15:+.2f} fF straight through, over ring periods; rms residual "
+          f"{leg['residual_a'] * 1e9:.2f} nA against an rms swing of {leg['spread_a'] * 1e9:.2f} nA")
     print(f"model against the transistor run: largest difference {result['model_error_pct']:.2f} % "
           f"of the initial error")
     print(f"transistor run: output cycles per DIV period {' '.join(map(str, result['counts']))} "
@@ -118,6 +132,10 @@ def print_transistor(result, n, m):
     print(f"transistor run: {result['slips']} slips; "
           f"{correction_text(result, f'in the first {cycles} cycles')}; error at the end "
           f"{result['lags_ui'][-1]:+.4f} UI")
+
+
+def pole_mhz(tau):
+    return 1 / (2 * math.pi * tau) / 1e6
 
 
 def failures(settled, short):
@@ -152,7 +170,10 @@ def main(argv=None):
     print(f"CPU seconds: {searched:.0f} to band {band} in {oscillator.runs} runs, "
           f"{loop.cpu_seconds() - searched:.0f} for the ring fit")
     f_lo, _, f_hi = fit.level_frequencies()
-    delta, icp = characterise.gain_setting(f_lo, f_hi)
+    # The logic holds the pump at its fixed setting and moves it one step only when the gain
+    # count falls outside the check's bounds
+    delta, _ = characterise.gain_setting(f_lo, f_hi)
+    icp = icp_table.check(delta)
     setting = loop.Setting(band, fit.vctrl_lock, icp=icp)
 
     # BOTH RUNS
@@ -203,6 +224,13 @@ def main(argv=None):
         "transistor_wclk_rise_ns": (short["wclk_rises"][0] - short["times"][0]) * 1e9,
         "transistor_wrong_decisions": wrong_decisions(short, levels),
         "power_mw": short["power_mw"], "transistor_wall_s": short["wall_s"],
+        "transistor_step_ui": transistor_run.STEP_UI,
+        "transistor_ibt_ua": short["ibt"][0] * 1e6,
+        "transistor_ibt_swing_ua": float(np.ptp(short["ibt"])) * 1e6,
+        "transistor_vreg_swing_mv": float(np.ptp(short["vreg"])) * 1e3,
+        "transistor_first_charge_fc": short["pump_charge"][0] * 1e15,
+        "transistor_leg_gain_ua_per_v": short["leg"]["gain_a_per_v"] * 1e6,
+        "transistor_leg_pole_mhz": pole_mhz(short["leg"]["tau_s"]),
         "bench_cpu_s": loop.cpu_seconds(),
     }
     for name, value in figures.items():
