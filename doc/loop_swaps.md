@@ -47,13 +47,15 @@ They are benches only and never enter the IP.
 |---|---|
 | dravik_bias | VLO, VPRE, VHI at 0.554, 0.583, 0.6125 of VDD. IB_CP sinks VPRE / 70 kOhm, IB_LDO and IB_WC sink 10 uA |
 | dravik_pfd | Two flip-flops and a reset AND, 200 ps reset pulse. HOLD forces reset |
-| dravik_cp | 7, 9, 11, 13 uA scaled by the current drawn from its square-law IB diode. PRESET is a 1 kOhm switch to VLO, VPRE or VHI |
-| dravik_lpf | 10 kOhm, 90 pF, 5 pF, internal node mid |
+| dravik_icpbias | A leg current of 7.0 uA/V times VREG less 0.48 V, through a 16 MHz pole, and 1.875 times it sunk at IB. A line through the cell's pump current at setting 1 at tt, 27 C (3.8 uA at VREG 0.80 V, 5.3 uA near lock) |
+| dravik_cp | 7, 9, 11, 13 uA at 10 uA drawn from its square-law IBT diode, scaled by that current. A second diode takes IB. PRESET is a 1 kOhm switch to VLO, VPRE or VHI |
+| dravik_lpf | 10 kOhm, 90 pF, 5 pF, internal node NZ as in the cell |
 | dravik_ldo | VREG follows VCTRL through a 30 MHz pole |
 | dravik_ring | Phase integrator, 562.5 MHz and 1 GHz/V at band 32 and 0.70 V, 1.53 % a band. Draws about 2 mA from VREG |
 | dravik_phsel | One-hot pointer. TC at a CKSEL rise loads M, and each advance is made at the fall of the next phase |
 | dravik_counter | Down counter N to 1. TC is high for the last cycle, and DIV is high for the two cycles after it |
 | dravik_outbuf | Tanh buffer with 50 Ohm into the spine |
+| dravik_wcomp | HI and LO follow VCTRL against VHI and VLO while the clock is high, unlatched and without kick |
 
 The stand-in divider was checked open loop in a hand-run deck of the three stand-ins, with the
 ring held at 0.70 V and band 32. It divides by 11.00, 11.25, 11.50 and 11.75 for m = 0 to 3.

@@ -146,3 +146,19 @@ model built from that run's fit), where the run's pull-in agrees to within 1.5 %
 
 - The model starts from the run's first error less the offset that the settling run's window
   measures, and the offset is added back to its prediction.
+
+## The leg's lag fitted to the ring's ripple
+
+The first fit of the leg's current against VREG in the ten-cycle run took the waveforms point by
+point. The ring's ripple on VREG reaches the sensed IBT through the leg's capacitances, at about
+0.5 µA against a swing of 0.1 µA from the pump's pulses, so the fit found a pole at 5 GHz and a
+gain of 77 µA/V (hand run of the transistor run at tt, band 43, VCTRL 0.699 V, schematic). A fit
+that averaged both waveforms over the ring's period and started the lag from the averaged VREG
+read the time constant 5 % short on a known signal, since the circuit's lag starts from the
+instant of VREG at the operating point, not from its mean.
+
+- The lag runs on the raw VREG from the run's start, and IBT and the lagged VREG are then both
+  averaged over a ring period. A term in VREG's slope takes the current that the capacitances
+  pass straight through. On the same waveforms the fit gives 28.3 µA/V through a pole at 5.9 MHz
+  with a residual of 4.4 nA rms against a swing of 120 nA. Unit tests hold a 10 ns and a 20 ns
+  lag, a negative gain, a ring-rate ripple through 1 pF, and a leg without lag, which fails.
