@@ -1,4 +1,4 @@
-Dravik bias: reference currents, ladder taps and start-up
+Dravik bias: reference currents, ladder taps, start-up and the tracked pump current
 
 .csparam vddc={vdd}
 
@@ -19,16 +19,19 @@ xfen en enb ref req rstb vdd 0 sg13g2_dfrbp_1
 xdut vdd 0 en vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias
 
 * PUMP
-* Setting 0 with the detector's outputs idle and PRESET low, each from a kit inverter, and
-* VCTRL on the core's filter.
+* The logic's state from reset: setting 1, the detector's outputs idle, PRESET high and the
+* selects on VPRE, each from a kit inverter, with VCTRL on the core's filter.
 xtlow low vdd vdd 0 sg13g2_inv_1
 xthigh high 0 vdd 0 sg13g2_inv_1
-xcp vdd 0 ib_cp low high low high low low low low low vlo vpre vhi vctrl dravik_cp
+xcp vdd 0 ib_cp ibt low high low high low high high low high vlo vpre vhi vctrl dravik_cp
 xlpfc vctrl 0 dravik_lpf
 
-* REGULATOR
-* EN_LDO stays low, since the logic raises it only 2.56 us after EN.
+* REGULATOR, PUMP BIAS AND RING
+* EN_LDO stays low, since the logic raises it only 2.56 us after EN, so VREG and IBT stay at
+* zero and the ring's load plays no part here.
 xldo vdd 0 low ib_ldo vctrl vreg dravik_ldo
+xicp vreg 0 ibt dravik_icpbias
+rring vreg 0 1k
 
 * WINDOW COMPARATORS' RECEIVING DIODE
 vmwc vdd swc 0
@@ -39,6 +42,7 @@ xdwc ib_wc ib_wc swc swc sg13_lv_pmos w=12u l=2u
 cwen en 0 20f
 cwref ref 0 20f
 cwcp ib_cp 0 20f
+cwibt ibt 0 20f
 cwldo ib_ldo 0 20f
 cwwc ib_wc 0 20f
 cwlo vlo 0 20f
@@ -50,21 +54,55 @@ cwlow low 0 3f
 cwhigh high 0 3f
 
 * PUMP ON A STEADY SUPPLY
-* A second bias feeds the pump, with VCTRL held by vhold at the ladder's VPRE, so the output
-* current can be read at each setting.
+* A second bias feeds the pump as the core does, IB from its IB_CP and IBT from the pump bias on
+* the VREG of a regulator whose input is the pump's own VCTRL. vhold holds VCTRL at each of the
+* ladder's levels in turn, so the pump's output current can be read there. The ring's load on
+* VREG is a resistor that draws the current of the ring copy below at the same level.
 vsups vdds 0 {vdd}
 xbs vdds 0 vdds vlos vpres vhis ibs ibldos ibwcs dravik_bias
-xrls ibldos ibldos vdds vdds sg13_lv_pmos w=12u l=2u
-xrws ibwcs ibwcs vdds vdds sg13_lv_pmos w=12u l=2u
 vup sup 0 {vdd}
 vupb supb 0 0
 vdn sdn 0 0
 vdnb sdnb 0 {vdd}
 vicp1 sicp1 0 0
-vicp0 sicp0 0 0
+vicp0 sicp0 0 {vdd}
 vhold vctrls 0 {vdd/2}
-xcps vdds 0 ibs sup supb sdn sdnb sicp1 sicp0 0 0 0 vlos vpres vhis vctrls dravik_cp
+xcps vdds 0 ibs ibts sup supb sdn sdnb sicp1 sicp0 0 0 0 vlos vpres vhis vctrls dravik_cp
+xldos vdds 0 vdds ibldos vctrls vregs dravik_ldo
+xicps vregs 0 ibts dravik_icpbias
+rrings vregs 0 1k
 cwibs ibs 0 20f
+cwibts ibts 0 20f
+cwldos ibldos 0 20f
+cwvregs vregs 0 20f
+cwvctrls vctrls 0 16f
+
+* RING COPY
+* The ring at band 32, where the search starts, on its own regulator fed from the steady bias's
+* IB_WC, with VCTRL set to each level in turn. Its mean current sets the load above. It is
+* enabled only for its own runs, so that it stays still in the start-up transient.
+ven venc 0 0
+vcopy ctlc 0 {vdd/2}
+xldoc vdds 0 venc ibwcs ctlc vregc dravik_ldo
+cwregc vregc 0 20f
+vmrc vregc rsc 0
+xringc rsc vdds 0 bc5 bc4 bc3 bc2 bc1 bc0 pc0 pc90 pc180 pc270 pclkc dravik_ring
+xbc5 bc5 0 vdds 0 sg13g2_inv_1
+xbc4 bc4 vdds vdds 0 sg13g2_inv_1
+xbc3 bc3 vdds vdds 0 sg13g2_inv_1
+xbc2 bc2 vdds vdds 0 sg13g2_inv_1
+xbc1 bc1 vdds vdds 0 sg13g2_inv_1
+xbc0 bc0 vdds vdds 0 sg13g2_inv_1
+cwpc0 pc0 0 8f
+cwpc90 pc90 0 8f
+cwpc180 pc180 0 8f
+cwpc270 pc270 0 8f
+xlpc0 lpc0 pc0 vdds 0 sg13g2_inv_1
+xlpc90 lpc90 pc90 vdds 0 sg13g2_inv_1
+xlpc180 lpc180 pc180 vdds 0 sg13g2_inv_1
+xlpc270 lpc270 pc270 vdds 0 sg13g2_inv_1
+.ic v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
++ v(xringc.n1b)=0.8 v(xringc.n2b)=0 v(xringc.n3b)=0.8 v(xringc.n4b)=0
 
 * FILTER
 vac top 0 dc 0 ac 1
@@ -103,37 +141,58 @@ print start_us
 * At 100 MHz C1 is under 20 Ohm, so the real part of the admittance is 1/R.
 setplot const
 let rfilt = 0
-let vset = 0
+let levels = vector(3)
+let iring = vector(3)
+let vring = vector(3)
+let icpr = vector(3)
+let vregl = vector(3)
+let level = 0
 let sourced = 0
 let sunk = 0
-let icpr = vector(4)
 ac lin 1 100meg 100meg
 let const.rfilt = 1/real(-i(vac))
 setplot const
 let rfilt_ohm = rfilt
 print rfilt_ohm
 
-* PUMP CURRENT AT EACH SETTING
-* Mean of UP and DN into VPRE, referred to 9 uA by the setting's design current in the ICP
-* table. The figure is the setting farthest from the 90 mV design value.
+* LEVELS FROM THE LADDER
 op
-let const.vset = v(vpres)
+let const.levels[0] = v(vlos)
+let const.levels[1] = v(vpres)
+let const.levels[2] = v(vhis)
 setplot const
-alter vhold dc = $&vset
-compose design values 3.65854e-06 4.39024e-06 5.36585e-06 6.58537e-06
-let reference = 9e-6
 let vhigh = vddc
-foreach code 0 1 2 3
-  let bit1 = floor($code/2)*vhigh
-  let bit0 = ($code - 2*floor($code/2))*vhigh
-  alter vicp1 dc = $&bit1
-  alter vicp0 dc = $&bit0
+alter ven dc = $&vhigh
+
+* RING CURRENT AT EACH LEVEL
+* Each pair of the ring starts split, since from every node at 0 V a ring can rest in its
+* common-mode state. The mean over the 20 ns after 20 ns of start is the ring's current.
+foreach index 0 1 2
+  let const.level = levels[$index]
+  alter vcopy dc = $&level
+  tran 20p 40n 0 40p
+  meas tran ringi avg i(vmrc) from=20n to=40n
+  meas tran ringv avg v(vregc) from=20n to=40n
+  let const.iring[$index] = ringi
+  let const.vring[$index] = ringv
+  setplot const
+end
+alter ven dc = 0
+
+* PUMP CURRENT AT SETTING 1
+* Mean of UP and DN into VCTRL at each level, times the filter's R.
+foreach index 0 1 2
+  let const.level = levels[$index]
+  alter vhold dc = $&level
+  let rload = vring[$index]/iring[$index]
+  alter rrings = $&rload
   alter vup dc = $&vhigh
   alter vupb dc = 0
   alter vdn dc = 0
   alter vdnb dc = $&vhigh
   op
   let const.sourced = i(vhold)
+  let const.vregl[$index] = v(vregs)
   alter vup dc = 0
   alter vupb dc = $&vhigh
   alter vdn dc = $&vhigh
@@ -141,25 +200,20 @@ foreach code 0 1 2 3
   op
   let const.sunk = -i(vhold)
   setplot const
-  let icpr[$code] = (sourced + sunk)/2*rfilt*reference/design[$code]
+  let icpr[$index] = (sourced + sunk)/2*rfilt
 end
 
-* FARTHEST FROM THE DESIGN VALUE
-let target = 90e-3
-let icp_r_mv = 1e3*icpr[0]
-foreach code 1 2 3
-  if abs(icpr[$code] - target) > abs(icp_r_mv/1e3 - target)
-    let icp_r_mv = 1e3*icpr[$code]
-  end
-end
-let icp_r0_mv = 1e3*icpr[0]
-let icp_r1_mv = 1e3*icpr[1]
-let icp_r2_mv = 1e3*icpr[2]
-let icp_r3_mv = 1e3*icpr[3]
-print icp_r0_mv
-print icp_r1_mv
-print icp_r2_mv
-print icp_r3_mv
-print icp_r_mv
+let icp_r_lo_mv = 1e3*icpr[0]
+let icp_r_pre_mv = 1e3*icpr[1]
+let icp_r_hi_mv = 1e3*icpr[2]
+let vreg_lo_v = vregl[0]
+let vreg_pre_v = vregl[1]
+let vreg_hi_v = vregl[2]
+let ring_lo_ma = 1e3*iring[0]
+let ring_pre_ma = 1e3*iring[1]
+let ring_hi_ma = 1e3*iring[2]
+print icp_r_lo_mv icp_r_pre_mv icp_r_hi_mv
+print vreg_lo_v vreg_pre_v vreg_hi_v
+print ring_lo_ma ring_pre_ma ring_hi_ma
 .endc
 .end

@@ -30,16 +30,23 @@ CELLS = ("dravik_bias", "dravik_cp", "dravik_icpbias")
 LIMITS = ROOT / "signoff/dravik.limits.toml"
 SUPPLY_RANGE = (1.14, 1.26)
 CROSSINGS = {"ff": (1.14,), "fs": (1.2, 1.14), "sf": (1.2, 1.14)}
-MISMATCH_RUN = ("tt", 1.2, 27)
+MISMATCH_TEMP = 27
 MISMATCH_VREG = 0.94
 SAMPLES = 20
 SKEW_POINTS = (0.85, 0.94, 1.0)
+START_CELLS = ("dravik_bias", "dravik_cp", "dravik_lpf", "dravik_ldo", "dravik_icpbias",
+               "dravik_ring")
+START_CROSSINGS = (("fs", 1.14, -40), ("sf", 1.14, -40))
+GAIN_BAND = 43
+GAIN_RUNS = tuple((corner, 1.2, temp) for corner in ("tt", "fs", "sf") for temp in (-40, 125))
+LIMIT_GRID_UA = tuple(float(value) for value in np.geomspace(1.5, 30.0, 16))
 FIRST_SEED = 1
 COLUMNS = ["corner", "temp_c", "vreg_v"] + [f"{edge}_{level}_ua" for level in LEVELS
                                             for edge in ("up", "dn")] \
     + ["vreg_supply_ua", "r_filter_kohm", "mismatch_pct"]
 CROSSING_COLUMNS = COLUMNS[:1] + ["vdd_v"] + COLUMNS[1:]
-SAMPLE_COLUMNS = ["seed", "up_vpre_ua", "dn_vpre_ua", "ib_up_ua", "ib_dn_ua", "r_filter_kohm"]
+SAMPLE_COLUMNS = ["corner", "seed", "up_vpre_ua", "dn_vpre_ua", "ibt_up_ua", "ibt_dn_ua",
+                  "r_filter_kohm"]
 
 
 class StudyError(RuntimeError):
@@ -114,8 +121,8 @@ def header(corner, vdd, temp, seed=None):
 
 def _circuit(title, model_lines, vreg, probe):
     stdcells = spice.kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    leg = ["xleg vreg 0 ibleg dravik_icpbias", "vib ib ibleg 0"] if probe \
-        else ["xleg vreg 0 ib dravik_icpbias"]
+    leg = ["xleg vreg 0 ibtleg dravik_icpbias", "vib ibt ibtleg 0"] if probe \
+        else ["xleg vreg 0 ibt dravik_icpbias"]
     return [title, model_lines,
             f".include {stdcells}",
             *[f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in CELLS],
@@ -123,16 +130,17 @@ def _circuit(title, model_lines, vreg, probe):
             "vsup vdd 0 {vdd}",
             f"vreg vreg 0 {vreg}",
             "",
-            "* LADDER",
-            "* The bias cell gives VLO, VPRE and VHI; its pump output feeds a copy of the pump's diode.",
+            "* LADDER AND FIXED BIAS",
+            "* The bias cell gives VLO, VPRE and VHI and the pump's IB, as in the core.",
             "xbd vdd 0 vdd vlo vpre vhi ibcp ibldo ibwc dravik_bias",
-            "xrcp ibcp ibcp vdd vdd sg13_lv_pmos w=4u l=8u m=41",
+            "cwibcp ibcp 0 20f",
             "xrld ibldo ibldo vdd vdd sg13_lv_pmos w=12u l=2u",
             "xrwd ibwc ibwc vdd vdd sg13_lv_pmos w=12u l=2u",
             "",
             "* PUMP AT SETTING 1",
+            "* The legs copy IBT from the threshold leg on VREG.",
             *leg,
-            "cwib ib 0 20f",
+            "cwibt ibt 0 20f",
             "vup sup 0 0",
             "vupb supb 0 {vdd}",
             "vdn sdn 0 0",
@@ -140,7 +148,7 @@ def _circuit(title, model_lines, vreg, probe):
             "vicp1 sicp1 0 0",
             "vicp0 sicp0 0 {vdd}",
             "vforce vforced 0 {vdd/2}",
-            "xcp vdd 0 ib sup supb sdn sdnb sicp1 sicp0 0 0 0 vlo vpre vhi vforced dravik_cp",
+            "xcp vdd 0 ibcp ibt sup supb sdn sdnb sicp1 sicp0 0 0 0 vlo vpre vhi vforced dravik_cp",
             "",
             "* FILTER RESISTOR PROBE",
             "xrt rt 0 0 rppd w=1u l=38.65u",
@@ -320,6 +328,122 @@ def read_points(path):
     return points
 
 
+# ICP R LIMITS
+def scale_range(points):
+    """Least and largest common scale of the tracked current that keeps every point inside its
+    bandwidth window, from (tracked current, current at the low edge, current at the high edge)."""
+    if not points:
+        raise StudyError("no lock points")
+    if any(current <= 0 or low <= 0 or high <= low for current, low, high in points):
+        raise StudyError("a lock point holds no positive current window")
+    least = max(low / current for current, low, _ in points)
+    largest = min(high / current for current, _, high in points)
+    if least >= largest:
+        raise StudyError(f"no common scale holds every point ({least:.3f} above {largest:.3f})")
+    return least, largest
+
+
+def icp_r_limits(paths, table_path, temps=(-40, 125), edges=(1.58e6, 2.85e6), step=5.0):
+    """{(corner, temp): (scale range, {level: nominal Icp R in V})} from the model's lock points
+    at each temperature end, the bandwidth window EDGES and the study's table at setting 1."""
+    from model import loop_model
+    table = gain_law_survey.read_tracking(table_path)
+    found = {}
+    for path in paths:
+        blocks = loop_model.Blocks.load(path)
+        points = [ramp_point(blocks, *held) for held in gain_law_survey.pll.held(blocks, step)
+                  if any(abs(held[4] - temp) < 1e-6 for temp in temps)]
+        for temp in temps:
+            measured = blocks.at(temp)
+            windows = []
+            for known, vctrl, vreg, bandwidths in points:
+                if abs(known - temp) > 1e-6:
+                    continue
+                unit = sum(measured.pump(0, vctrl)) / 2 / gain_law_survey.SETTING0_UA
+                current = interpolate(table, blocks.corner, temp, vreg)
+                windows.append((current, needed(bandwidths, edges[0]) * unit,
+                                needed(bandwidths, edges[1]) * unit))
+            nominal = {level: interpolate(table, blocks.corner, temp,
+                                          measured.ldo_gain * measured.level(level)) * measured.r_ohm
+                       for level in ("lo", "pre", "hi")}
+            found[blocks.corner, temp] = (scale_range(windows), nominal)
+    return found
+
+
+def ramp_point(blocks, n, m, start, calibration, temp, path):
+    """(temperature, VCTRL, VREG, bandwidth at each of LIMIT_GRID_UA) of one point of the survey's
+    ramp, the currents given as setting 0's design current times its measured scale."""
+    from model import loop_model
+    measured = blocks.at(temp)
+    vctrl = gain_law_survey.locked_vctrl(blocks, n, m, path[-1], temp)
+    bandwidths = [loop_model.closed_loop(blocks, n, m, 0, path[-1], temp,
+                                         current / gain_law_survey.SETTING0_UA)[0]
+                  for current in LIMIT_GRID_UA]
+    return temp, vctrl, vctrl * measured.ldo_gain, np.array(bandwidths)
+
+
+def needed(bandwidths, bandwidth_hz, grid=LIMIT_GRID_UA):
+    """Current on GRID that gives BANDWIDTH_HZ, log-linear between the grid's bandwidths."""
+    values = np.log(np.asarray(bandwidths, dtype=float))
+    if values.size != len(grid) or not np.all(np.diff(values) > 0):
+        raise StudyError("the bandwidth does not rise with the pump current")
+    if not values[0] <= math.log(bandwidth_hz) <= values[-1]:
+        raise StudyError(f"{bandwidth_hz / 1e6:.3f} MHz lies outside the grid's bandwidths")
+    return float(np.exp(np.interp(math.log(bandwidth_hz), values, np.log(grid))))
+
+
+def print_limits(found):
+    for (corner, temp), ((least, largest), nominal) in sorted(found.items()):
+        levels = "  ".join(f"{level} {least * value * 1e3:.1f} to {largest * value * 1e3:.1f} mV "
+                           f"(nominal {value * 1e3:.1f})" for level, value in nominal.items())
+        print(f"{corner} {temp:>4} C  scale {least:.3f} to {largest:.3f}  {levels}")
+
+
+# START AT THE SKEWED CROSSINGS
+def bench_deck(path, model_lines, cells=START_CELLS):
+    """A project deck with the kit's corner and the cells included, as signoff feeds it."""
+    lines = Path(path).read_text().splitlines()
+    stdcells = spice.kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return "\n".join([lines[0], model_lines, f".include {stdcells}",
+                      *[f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in cells],
+                      *lines[1:], ""])
+
+
+def start_crossings(work, crossings=START_CROSSINGS):
+    """{(corner, VDD, temperature): time (us) from EN_LDO to VCTRL at VPRE} of benches/start.sp."""
+    def one(run):
+        corner, vdd, temp = run
+        folder = Path(work) / f"start_{corner}_{vdd:.2f}_{temp}"
+        log = spice.run(bench_deck(ROOT / "benches/start.sp", header(corner, vdd, temp)), folder,
+                        "start")
+        return read_value(log, "vctrl_start_us")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(crossings, pool.map(one, crossings)))
+
+
+# RING GAIN AT THE SKEWED CORNERS
+def ring_gain(work, runs=GAIN_RUNS, band=GAIN_BAND):
+    """{(corner, VDD, temperature): (MHz at VLO, MHz at VHI, gain in MHz/V)} of the ring at BAND,
+    VCTRL on each ladder level, from the oscillator bench's probe."""
+    import osc
+
+    def one(job):
+        (corner, vdd, temp), ladder = job
+        folder = Path(work) / f"gain_{corner}_{vdd:.2f}_{temp}"
+        cells = "".join(f".include {ROOT / 'cells' / (name + '.spice')}\n" for name in osc.CELLS)
+        levels, frequency = osc.probe(vdd, folder, header(corner, vdd, temp), cells, band,
+                                      ladder=ladder, timing=osc.PLAN)
+        return levels, frequency
+    jobs = [(run, ladder) for run in runs for ladder in ("VLO", "VHI")]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = dict(zip(jobs, pool.map(one, jobs)))
+    found = {}
+    for run in runs:
+        (levels, low), (_, high) = done[run, "VLO"], done[run, "VHI"]
+        found[run] = (low / 1e6, high / 1e6, (high - low) / (levels[2] - levels[0]) / 1e6)
+    return found
+
+
 # RUNS
 def simulate(corner, vdd, temp, work):
     folder = Path(work) / f"{corner}_{vdd:.2f}_{temp}"
@@ -328,10 +452,10 @@ def simulate(corner, vdd, temp, work):
     return {"vreg": vreg, "sweeps": sweeps, "start": start, "rfilter": read_resistor(log)}
 
 
-def simulate_sample(seed, work):
-    corner, vdd, temp = MISMATCH_RUN
-    folder = Path(work) / f"mismatch_{seed}"
-    log = spice.run(mismatch_deck(seed, header(corner, vdd, temp, seed=seed)), folder, "icpbias")
+def simulate_sample(corner, vdd, seed, work):
+    folder = Path(work) / f"mismatch_{corner}_{seed}"
+    log = spice.run(mismatch_deck(seed, header(corner, vdd, MISMATCH_TEMP, seed=seed)), folder,
+                    "icpbias")
     return read_sample(log)
 
 
@@ -412,8 +536,17 @@ def main(argv=None):
                         help="CORNER=VDD[,VDD] in place of that corner's supplies; the first of "
                         "tt, ss or ff feeds the survey's table")
     parser.add_argument("--samples", type=int, default=SAMPLES,
-                        help=f"mismatch samples at {MISMATCH_RUN[0]}, {MISMATCH_RUN[2]} C, "
-                        f"{MISMATCH_VREG} V, seeds from {FIRST_SEED}; 0 runs none")
+                        help=f"mismatch samples at each of tt, ss and ff at its own supply, "
+                        f"{MISMATCH_TEMP} C, {MISMATCH_VREG} V, seeds from {FIRST_SEED}; 0 runs none")
+    parser.add_argument("--icp-r-limits", nargs="+", metavar="BLOCKS",
+                        help="print the Icp R limits that hold the bandwidth on these saved "
+                        "parameter sets with the table of --table, and run nothing")
+    parser.add_argument("--start-crossings", action="store_true",
+                        help="run benches/start.sp at the skewed crossings, and nothing else")
+    parser.add_argument("--ring-gain", action="store_true",
+                        help=f"the ring's gain at band {GAIN_BAND} at tt, mos_fs and mos_sf, "
+                        "and nothing else")
+    parser.add_argument("--table", default=str(ROOT / "tests/cases/icpbias_study.csv"))
     parser.add_argument("--work", default=str(ROOT / "build/icpbias_study"))
     parser.add_argument("--write", help="CSV of UP and DN currents at the sign-off supplies")
     parser.add_argument("--write-crossings", help="CSV of the other supplies and skewed corners")
@@ -422,28 +555,46 @@ def main(argv=None):
     if args.samples == 1 or args.samples < 0:
         raise StudyError("a mismatch spread needs 0 or at least 2 samples")
 
+    if args.start_crossings:
+        for (corner, vdd, temp), time in start_crossings(args.work).items():
+            print(f"start {corner} {vdd:.2f} V {temp} C  vctrl_start_us {time:.3f}")
+        return 0
+    if args.ring_gain:
+        found = ring_gain(args.work)
+        for (corner, vdd, temp), (low, high, gain) in found.items():
+            reference = found.get(("tt", vdd, temp))
+            versus = f"  {gain / reference[2]:.3f} of tt" if reference else ""
+            print(f"ring {corner} {vdd:.2f} V {temp} C band {GAIN_BAND}  {low:.1f} MHz at VLO  "
+                  f"{high:.1f} MHz at VHI  {gain:.0f} MHz/V{versus}")
+        return 0
+    if args.icp_r_limits:
+        print_limits(icp_r_limits(args.icp_r_limits, args.table))
+        return 0
     points = read_points(args.points)
-    plan = supply_plan(signoff_supplies(args.limits), args.supply)
+    supplies = signoff_supplies(args.limits)
+    plan = supply_plan(supplies, args.supply)
     every, survey = runs(plan)
     if len(survey) != len(CORNERS) * len(TEMPS):
         raise StudyError("the survey's table needs a supply at tt, ss and ff")
     seeds = list(range(FIRST_SEED, FIRST_SEED + args.samples))
+    drawn = [(corner, supplies[corner], seed) for corner in CORNERS for seed in seeds]
     with ThreadPoolExecutor(max_workers=2) as pool:
         done = list(pool.map(lambda run: simulate(*run, args.work), every))
-        samples = list(pool.map(lambda seed: simulate_sample(seed, args.work), seeds))
+        samples = list(pool.map(lambda run: simulate_sample(*run, args.work), drawn))
     results = dict(zip(every, done))
     report(results, survey, points)
 
-    if samples:
-        columns = np.array(samples)
-        for name, index in (("pump_up", 0), ("pump_dn", 1), ("leg_ib", 2)):
+    for corner in CORNERS if samples else ():
+        columns = np.array([sample for run, sample in zip(drawn, samples) if run[0] == corner])
+        for name, index in (("pump_up", 0), ("pump_dn", 1), ("leg_ibt", 2)):
             mean, sigma3 = sample_spread(columns[:, index])
-            print(spice.figure_line(f"{name}_mean_ua", mean * 1e6))
-            print(spice.figure_line(f"{name}_3sigma_pct", sigma3))
+            print(spice.figure_line(f"{corner}_{name}_mean_ua", mean * 1e6))
+            print(spice.figure_line(f"{corner}_{name}_3sigma_pct", sigma3))
         mean, sigma3 = sample_spread((columns[:, 0] + columns[:, 1]) / 2)
-        print(spice.figure_line("pump_3sigma_pct", sigma3))
+        print(spice.figure_line(f"{corner}_pump_3sigma_pct", sigma3))
+        print(spice.figure_line(f"{corner}_pump_low_factor", 1 - sigma3 / 100))
         mean, sigma3 = sample_spread((columns[:, 0] + columns[:, 1]) / 2 * columns[:, 4])
-        print(spice.figure_line("pump_r_3sigma_pct", sigma3))
+        print(spice.figure_line(f"{corner}_pump_r_3sigma_pct", sigma3))
 
     command = "python3 benches/icpbias_study.py " + " ".join(argv if argv is not None
                                                              else sys.argv[1:])
@@ -456,8 +607,9 @@ def main(argv=None):
                          with_supply=True))
     if args.write_samples:
         write_table(args.write_samples, command.strip(), SAMPLE_COLUMNS,
-                    [[seed] + [round(value * 1e6, 4) for value in sample[:4]]
-                     + [round(sample[4] / 1e3, 4)] for seed, sample in zip(seeds, samples)])
+                    [[corner, seed] + [round(value * 1e6, 4) for value in sample[:4]]
+                     + [round(sample[4] / 1e3, 4)]
+                     for (corner, _, seed), sample in zip(drawn, samples)])
     return 0
 
 

@@ -21,11 +21,30 @@ xdhold hold holds vdd 0 sg13g2_inv_1
 xdut vddpfd 0 ref div hold up upb dn dnb dravik_pfd
 
 * LOAD: BIAS, PUMP AT ICP 1 AND FILTER
+* The pump's legs copy IBT from the pump bias on VREG, and the regulator follows VCTRL.
 xbias vdd 0 vdd vlo vpre vhi ibcp ibldo ibwc dravik_bias
-xdldo ibldo ibldo vdd vdd sg13_lv_pmos w=12u l=2u
 xdwc ibwc ibwc vdd vdd sg13_lv_pmos w=12u l=2u
-xcp vddcp 0 ibcp up upb dn dnb 0 vddcp preset 0 vddcp vlo vpre vhi vctrl dravik_cp
+xcp vddcp 0 ibcp ibt up upb dn dnb 0 vddcp preset 0 vddcp vlo vpre vhi vctrl dravik_cp
 xlpf vctrl 0 dravik_lpf
+xldo vdd 0 vdd ibldo vctrl vreg dravik_ldo
+xicp vreg 0 ibt dravik_icpbias
+
+* RING
+* The ring itself loads VREG, at band 32 with its taps loaded as in the core, each pair split at
+* the start so that it runs from the first nanosecond.
+xring vreg vdd 0 b5 b4 b3 b2 b1 b0 p0 p90 p180 p270 pclk dravik_ring
+xb5 b5 0 vdd 0 sg13g2_inv_1
+xb4 b4 vdd vdd 0 sg13g2_inv_1
+xb3 b3 vdd vdd 0 sg13g2_inv_1
+xb2 b2 vdd vdd 0 sg13g2_inv_1
+xb1 b1 vdd vdd 0 sg13g2_inv_1
+xb0 b0 vdd vdd 0 sg13g2_inv_1
+xlp0 lp0 p0 vdd 0 sg13g2_inv_1
+xlp90 lp90 p90 vdd 0 sg13g2_inv_1
+xlp180 lp180 p180 vdd 0 sg13g2_inv_1
+xlp270 lp270 p270 vdd 0 sg13g2_inv_1
+.ic v(xring.n1)=0 v(xring.n2)=0.8 v(xring.n3)=0 v(xring.n4)=0.8
++ v(xring.n1b)=0.8 v(xring.n2b)=0 v(xring.n3b)=0.8 v(xring.n4b)=0
 
 * PRESET
 * VCTRL starts on the bias's VPRE through the pump's own preset, released before the first edges.
@@ -41,6 +60,15 @@ cwupb upb 0 3f
 cwdn dn 0 3f
 cwdnb dnb 0 3f
 cwib ibcp 0 20f
+cwibt ibt 0 20f
+cwldo ibldo 0 20f
+cwvctrl vctrl 0 16f
+cwvreg vreg 0 20f
+cwp0 p0 0 8f
+cwp90 p90 0 8f
+cwp180 p180 0 8f
+cwp270 p270 0 8f
+cwpclk pclk 0 8f
 
 .control
 set num_threads=1

@@ -3,13 +3,14 @@ Dravik window comparators: trips, decision time, kick and decisions beside the t
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 xbias vdd 0 vdd vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias
-xdldo ib_ldo ib_ldo vdd vdd sg13_lv_pmos w=12u l=2u  ; the regulator's receiving diode
+xdldo ib_ldo ib_ldo vdd vdd sg13_lv_pmos w=12u l=2u  ; a copy of the receiving diode of the regulator, which runs from the second bias below
 
 * HELD PUMP
-* The detector's outputs idle, setting 0 and PRESET low, each from a kit inverter as from the logic.
+* The detector's outputs idle, setting 1 and PRESET low, each from a kit inverter as from the
+* logic. The legs copy IBT from the pump bias on VREG (below).
 xtlow low vdd vdd 0 sg13g2_inv_1
 xthigh high 0 vdd 0 sg13g2_inv_1
-xcp vdd 0 ib_cp low high low high low low low low low vlo vpre vhi vctrl dravik_cp
+xcp vdd 0 ib_cp ibt low high low high low high low low low vlo vpre vhi vctrl dravik_cp
 
 * FILTER
 xlpf vctrl 0 dravik_lpf
@@ -80,9 +81,61 @@ cwloout lo 0 20f
 cwref ref 0 20f
 cwlow low 0 3f
 cwhigh high 0 3f
+cwibt ibt 0 20f
+cwvreg vreg 0 20f
+cwibldor ib_ldor 0 20f
+
+* REGULATOR AND PUMP BIAS
+* The regulator follows VCTRL and feeds the pump bias, whose IBT sets the held pump's legs. Both
+* run from a second bias placed after everything else, so that each mismatch sample draws the
+* comparators as before. The ring's load on VREG is a resistor that draws the current of the
+* ring copy below.
+xbr vdd 0 vdd vlor vprer vhir ib_cpr ib_ldor ib_wcr dravik_bias
+xdcpr ib_cpr ib_cpr vdd vdd sg13_lv_pmos w=4u l=8u m=41  ; the pump's diode
+xldo vdd 0 vdd ib_ldor vctrl vreg dravik_ldo
+xicp vreg 0 ibt dravik_icpbias
+rring vreg 0 1k
+
+* RING COPY
+* The ring at band 32 on its own regulator, with VCTRL on the second bias's VPRE. It runs only
+* in its own transient before the decisions, and is disabled for them.
+ven venc 0 {vdd}
+xldoc vdd 0 venc ib_wcr vprer vregc dravik_ldo
+cwregc vregc 0 20f
+vmrc vregc rsc 0
+xringc rsc vdd 0 bc5 bc4 bc3 bc2 bc1 bc0 pc0 pc90 pc180 pc270 pclkc dravik_ring
+xbc5 bc5 0 vdd 0 sg13g2_inv_1
+xbc4 bc4 vdd vdd 0 sg13g2_inv_1
+xbc3 bc3 vdd vdd 0 sg13g2_inv_1
+xbc2 bc2 vdd vdd 0 sg13g2_inv_1
+xbc1 bc1 vdd vdd 0 sg13g2_inv_1
+xbc0 bc0 vdd vdd 0 sg13g2_inv_1
+cwpc0 pc0 0 8f
+cwpc90 pc90 0 8f
+cwpc180 pc180 0 8f
+cwpc270 pc270 0 8f
+xlpc0 lpc0 pc0 vdd 0 sg13g2_inv_1
+xlpc90 lpc90 pc90 vdd 0 sg13g2_inv_1
+xlpc180 lpc180 pc180 vdd 0 sg13g2_inv_1
+xlpc270 lpc270 pc270 vdd 0 sg13g2_inv_1
+.ic v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
++ v(xringc.n1b)=0.8 v(xringc.n2b)=0 v(xringc.n3b)=0.8 v(xringc.n4b)=0
 
 .control
 set num_threads=1
+
+* RING LOAD
+* The ring copy's mean current over the 20 ns after 20 ns of start sets the load on VREG.
+tran 20p 40n 0 40p
+meas tran ringi avg i(vmrc) from=20n to=40n
+meas tran ringv avg v(vregc) from=20n to=40n
+let rload = ringv/ringi
+alter rring = $&rload
+alter ven dc = 0
+let ring_ma = ringi*1e3
+print ring_ma
+setplot const
+
 let vh = 0.6
 let slot = 4.8u
 let most = 30

@@ -57,3 +57,81 @@ def test_start_is_timed_from_enable(tmp_path):
 def test_enable_that_never_rises_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_start(tmp_path, 0.2e-6, enable=5e-6)
+
+
+def pump_section():
+    lines = (BENCHES / "bias.sp").read_text().splitlines()
+    start = lines.index("* FILTER RESISTANCE")
+    end = lines.index(".endc")
+    return "\n".join(lines[start:end])
+
+
+PUMP_FIGURES = ["icp_r_lo_mv", "icp_r_pre_mv", "icp_r_hi_mv", "vreg_lo_v", "vreg_pre_v",
+                "vreg_hi_v", "ring_lo_ma", "ring_pre_ma", "ring_hi_ma", "rfilt_ohm"]
+
+
+def run_pump(tmp_path, up=10e-6, down=9e-6, down_sign=1, levels=(0.665, 0.7, 0.735)):
+    """The bench's pump section around a pump whose UP current is UP per volt of VREG above
+    0.5 V and whose DN current is DOWN per volt, with VREG at 4/3 of VCTRL, a 10 kOhm filter and
+    a ring copy that draws its VREG over 1 kOhm. LEVELS of None leaves VHI out."""
+    vhi = "" if levels[2] is None else f"vhis vhis 0 {levels[2]}"
+    deck = f"""behavioural tracked pump
+.param vdd=1.2
+.csparam vddc={{vdd}}
+vlos vlos 0 {levels[0]}
+vpres vpres 0 {levels[1]}
+{vhi}
+vac top 0 dc 0 ac 1
+rfilter top 0 10k
+ven venc 0 0
+rven venc 0 1k
+vcopy ctlc 0 0.6
+bregc vregc 0 v = v(ctlc)*4/3
+vmrc vregc rsc 0
+rsc rsc 0 1k
+vhold vctrls 0 0.6
+bregs vregs 0 v = v(vctrls)*4/3
+rrings vregs 0 1k
+vup sup 0 1.2
+vupb supb 0 0
+vdn sdn 0 0
+vdnb sdnb 0 1.2
+bup 0 vctrls i = (v(sup) > 0.6) * {up} * (v(vregs) - 0.5)
+bdown vctrls 0 i = {down_sign} * (v(sdn) > 0.6) * {down} * (v(vregs) - 0.5)
+.control
+set num_threads=1
+{pump_section()}
+.endc
+.end
+"""
+    return run_figures(tmp_path, deck, PUMP_FIGURES, "pump.sp")
+
+
+def expected_mv(level, up=10e-6, down=9e-6):
+    return (up + down) / 2 * (level * 4 / 3 - 0.5) * 10e3 * 1e3
+
+
+@pytest.mark.parametrize("up, down", [(10e-6, 9e-6), (9e-6, 10e-6)])
+def test_icp_r_is_the_mean_of_up_and_down_times_r(tmp_path, up, down):
+    found = run_pump(tmp_path, up, down)
+    assert found["rfilt_ohm"] == pytest.approx(10e3, rel=1e-4)
+    for name, level in (("lo", 0.665), ("pre", 0.7), ("hi", 0.735)):
+        assert found[f"icp_r_{name}_mv"] == pytest.approx(expected_mv(level), rel=1e-3)
+        assert found[f"vreg_{name}_v"] == pytest.approx(level * 4 / 3, rel=1e-4)
+        assert found[f"ring_{name}_ma"] == pytest.approx(level * 4 / 3, rel=1e-3)
+
+
+def test_levels_come_from_the_ladder(tmp_path):
+    found = run_pump(tmp_path, levels=(0.6, 0.7, 0.8))
+    assert found["icp_r_lo_mv"] == pytest.approx(expected_mv(0.6), rel=1e-3)
+    assert found["icp_r_hi_mv"] == pytest.approx(expected_mv(0.8), rel=1e-3)
+
+
+def test_down_current_of_the_wrong_sign_is_seen(tmp_path):
+    found = run_pump(tmp_path, down_sign=-1)
+    assert found["icp_r_pre_mv"] < 0.1 * expected_mv(0.7)
+
+
+def test_missing_level_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_pump(tmp_path, levels=(0.665, 0.7, None))

@@ -113,7 +113,8 @@ def test_deck_holds_setting_one_and_every_sweep(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "kit_root", lambda: tmp_path)
     text = study.deck("tt", 27, "* header")
     assert "vicp1 sicp1 0 0" in text and "vicp0 sicp0 0 {vdd}" in text
-    assert "xleg vreg 0 ib dravik_icpbias" in text
+    assert "xleg vreg 0 ibt dravik_icpbias" in text
+    assert "xcp vdd 0 ibcp ibt " in text and "xbd vdd 0 vdd vlo vpre vhi ibcp " in text
     for edge in ("up", "dn"):
         for level in study.LEVELS:
             assert f"wrdata {edge}_{level}.txt" in text
@@ -230,8 +231,8 @@ def test_mismatch_header_switches_every_library(monkeypatch, tmp_path):
 def test_mismatch_deck_probes_the_leg_at_one_vreg(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "kit_root", lambda: tmp_path)
     text = study.mismatch_deck(3, "* header", vreg=0.94)
-    assert "vreg vreg 0 0.94" in text and "vib ib ibleg 0" in text
-    assert "xleg vreg 0 ibleg dravik_icpbias" in text and "dc vreg" not in text
+    assert "vreg vreg 0 0.94" in text and "vib ibt ibtleg 0" in text
+    assert "xleg vreg 0 ibtleg dravik_icpbias" in text and "dc vreg" not in text
     for name in ("pump_up", "pump_dn", "leg_up", "leg_dn", "rfilter"):
         assert f"print {name}" in text
     assert "let pump_up = i(vforce)" in text and "let pump_dn = -i(vforce)" in text
@@ -268,6 +269,20 @@ def test_too_few_or_bad_samples_fail(values):
         study.sample_spread(values)
 
 
+# ICP R LIMITS
+@pytest.mark.parametrize("points", [[(5.0, 4.0, 8.0), (10.0, 9.0, 20.0)],
+                                    [(10.0, 9.0, 20.0), (5.0, 4.0, 8.0)]])
+def test_scale_range_is_the_tightest_window_either_way(points):
+    assert study.scale_range(points) == pytest.approx((0.9, 1.6))
+
+
+@pytest.mark.parametrize("points", [[], [(5.0, 6.0, 8.0), (10.0, 4.0, 5.0)], [(0.0, 4.0, 8.0)],
+                                    [(5.0, 8.0, 4.0)]])
+def test_empty_or_garbled_scale_range_fails(points):
+    with pytest.raises(study.StudyError):
+        study.scale_range(points)
+
+
 # LOCK ROOM
 @pytest.mark.parametrize("low, high, room", [(0.76, 1.0, 0.01), (0.9, 1.09, 0.01),
                                              (0.85, 1.0, 0.1)])
@@ -294,3 +309,20 @@ def test_survey_table_covers_every_lock_point():
     assert study.lock_room(points, grid) > 0.05
     for corner, temp, _, vreg, _, _ in points:
         assert study.interpolate(table, corner, temp, vreg) > 0
+
+
+# CROSSINGS OF THE START DECK
+def test_bench_deck_keeps_the_title_and_adds_the_corner(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "kit_root", lambda: tmp_path)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Title line\nvsup vdd 0 {vdd}\n.end\n")
+    text = study.bench_deck(deck, study.header("sf", 1.14, -40), cells=("dravik_cp",))
+    lines = text.splitlines()
+    assert lines[0] == "Title line" and "mos_sf" in text and ".param vdd=1.14" in text
+    assert lines.index("vsup vdd 0 {vdd}") > max(index for index, line in enumerate(lines)
+                                                 if line.startswith((".lib", ".include")))
+    assert any(line.endswith("cells/dravik_cp.spice") for line in lines)
+
+
+def test_start_crossings_are_the_skewed_corners_cold_at_low_supply():
+    assert set(study.START_CROSSINGS) == {("fs", 1.14, -40), ("sf", 1.14, -40)}

@@ -28,7 +28,8 @@ def stimulus():
 
 
 def run_bench(tmp_path, trip_hi=1.6e-3, trip_lo=-2.3e-3, tau_hi=1e-9, tau_lo=1e-9, hi_sign=1,
-              kick_up=0.0, kick_down=0.0, kick_hi=0.0, kick_lo=0.0, drift=0.0, hi_ceiling=1.0):
+              kick_up=0.0, kick_down=0.0, kick_hi=0.0, kick_lo=0.0, drift=0.0, hi_ceiling=1.0,
+              figures=FIGURES):
     """The bench's control section around behavioural comparators with known trips and kicks.
 
     Each output tracks its decision with time constant TAU for the first 10 ns that WCLK is high
@@ -38,7 +39,8 @@ def run_bench(tmp_path, trip_hi=1.6e-3, trip_lo=-2.3e-3, tau_hi=1e-9, tau_lo=1e-
     KICK_HI and KICK_LO on the taps at its rise, each given as the peak move in volts. VCTRL has
     the filter's 5 pF, 10 kOhm and 90 pF, held at VPRE for the first nanosecond only. DRIFT is a
     steady current into VCTRL from 100 ns before each WCLK rise to 60 ns after its fall, in volts
-    a microsecond on the 95 pF. The pushes, clocks and time marks are the bench's own lines.
+    a microsecond on the 95 pF. The pushes, clocks and time marks are the bench's own lines. The
+    ring copy draws 0.6 mA from 0.9 V.
     """
     def charge(name, node, move, capacitance, delay):
         current = move * capacitance / 1e-9
@@ -80,10 +82,17 @@ bfqh 0 fqh i = 1m*(v(ref) < 0.6)*(v(hi) - v(fqh))
 cfqh fqh 0 0.1p
 bfql 0 fql i = 1m*(v(ref) < 0.6)*(v(lo) - v(fql))
 cfql fql 0 0.1p
+ven venc 0 1.2
+rven venc 0 1k
+vcopy vregc 0 0.9
+vmrc vregc rsc 0
+rsc rsc 0 1.5k
+vreg vreg 0 0.9
+rring vreg 0 1k
 {control("wcomp.sp")}
 .end
 """
-    return run_figures(tmp_path, deck, FIGURES, "search.sp")
+    return run_figures(tmp_path, deck, figures, "search.sp")
 
 
 def test_trips_found_in_half_millivolt_brackets(tmp_path):
@@ -91,6 +100,11 @@ def test_trips_found_in_half_millivolt_brackets(tmp_path):
     assert found["hi_offset_mv"] == pytest.approx(1.75, abs=0.02)
     assert found["lo_offset_mv"] == pytest.approx(-2.25, abs=0.02)
     assert found["wrong_decisions"] == 0
+
+
+def test_ring_load_is_the_copy_current(tmp_path):
+    found = run_bench(tmp_path, figures=FIGURES + ["ring_ma"])
+    assert found["ring_ma"] == pytest.approx(0.6, rel=1e-3)
 
 
 def test_trips_of_opposite_sign(tmp_path):
