@@ -38,7 +38,8 @@ START_CELLS = ("dravik_bias", "dravik_cp", "dravik_lpf", "dravik_ldo", "dravik_i
                "dravik_ring")
 START_CROSSINGS = (("fs", 1.14, -40), ("sf", 1.14, -40))
 GAIN_BAND = 43
-GAIN_RUNS = tuple((corner, 1.2, temp) for corner in ("tt", "fs", "sf") for temp in (-40, 125))
+GAIN_RUNS = tuple((corner, vdd, temp) for vdd in (1.2, 1.14) for corner in ("tt", "fs", "sf")
+                  for temp in (-40, 125))
 LIMIT_GRID_UA = tuple(float(value) for value in np.geomspace(1.5, 30.0, 16))
 FIRST_SEED = 1
 COLUMNS = ["corner", "temp_c", "vreg_v"] + [f"{edge}_{level}_ua" for level in LEVELS

@@ -1,9 +1,12 @@
 # Detector bench
 
 Bench pfd (`benches/pfd.sp`) drives the detector from 100 ps source edges through kit inverters, as
-REF and DIV reach it in the core, into the pump at setting 1 and the filter. VCTRL starts on VPRE
-through the pump's own preset, released before the first edges. The detector and the pump have
-their own supplies, so that each one's power can be read.
+REF and DIV reach it in the core, into the pump at setting 1 and the filter. The pump is fed as in
+the core: IB from the bias's IB_CP, and IBT from dravik_icpbias on the VREG of a dravik_ldo whose
+input is the pump's own VCTRL, with the core's 20 fF on IBT. The ring itself loads VREG, at band 32
+with its taps loaded as in the core and each pair split at the start, so that it runs from the
+first nanosecond. VCTRL starts on VPRE through the pump's own preset, released before the first
+edges. The detector and the pump have their own supplies, so that each one's power can be read.
 
 ## Run
 

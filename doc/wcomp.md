@@ -55,11 +55,15 @@ impedance is about 10 kΩ, so the ladder still settles in tens of nanoseconds.
 ## Bench
 
 benches/wcomp.sp drives the cell as the core does. The bias makes IB_WC and the ladder taps, the
-pump is present and held (setting 0, PRESET low, its detector inputs idle from kit inverters),
-and VCTRL sits on dravik_lpf. Every line carries the core's wire load. WCLK comes from a kit
-inverter, 160 ns high, and a kit flip-flop on each output samples it on REF 20 ns after the
-WCLK rise. The regulator's input is left off VCTRL, which can only overstate the kick, since
-its gate capacitance would absorb part of it.
+pump is present and held (setting 1, PRESET low, its detector inputs idle from kit inverters),
+and VCTRL sits on dravik_lpf. The pump's legs copy IBT from dravik_icpbias on the VREG of a
+dravik_ldo whose input is VCTRL, with the core's 20 fF on IBT. The ring's load on VREG is a
+resistor that draws the mean current of a ring copy at band 32 and VPRE, measured in a 40 ns
+transient before the decisions, with the copy disabled after it. The regulator, the pump bias and
+the copy run from a second dravik_bias placed after every other device, because a mismatch sample
+draws device by device in netlist order and the comparators must keep their draws. Every line
+carries the core's wire load. WCLK comes from a kit inverter, 160 ns high, and a kit flip-flop on
+each output samples it on REF 20 ns after the WCLK rise.
 
 VCTRL is moved by charge pushed into it from a current source, so between pushes it sees only
 the filter, as it does from the held pump, and no switch or resistor is ever in series with it.

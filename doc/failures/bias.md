@@ -54,3 +54,28 @@ dravik_ldo, drives EN from a kit flip-flop clocked by REF through a kit inverter
 The figures are from `signoff sim signoff/dravik.toml bias --corner C` at commit bb9b488 on the schematic, with the
 bench as described above.
 
+
+## Pump current read where the legs no longer take it
+
+Once the pump's legs copied IBT from dravik_icpbias, row icp_r still read the pump fed from IB_CP at
+every setting, referred to 9 µA. IB_CP no longer reaches the legs, so the row passed whatever the
+tracked leg did. The bench now feeds the pump as the core does, and the rows icp_r_lo, icp_r_pre
+and icp_r_hi read Icp·R at setting 1 with VCTRL at VLO, VPRE and VHI, each against the range that
+holds the bandwidth at that corner and end of the temperature range (doc/icpbias.md).
+
+## Start of VCTRL timed after the preset buffer had moved it
+
+The first start deck held VCTRL and C1 at 0 V through the operating point and raised EN_LDO 100 ns
+into the transient. The preset buffer, saturated by the held VCTRL, had by then taken VCTRL to
+1.0 V, so the run did not start from 0 V at EN_LDO. EN_LDO now rises 1 ns into the transient, as
+VCTRL is released.
+
+## Start of VCTRL slow at ss and 125 C
+
+The preset buffer takes VCTRL from 0 V past VPRE within 0.1 µs, to about 1.0 V, and back near VPRE
+by 0.5 µs. From there VCTRL approaches VPRE from above with the time constant of R and C1, a few
+millivolts off while C1 still charges, because the buffer must source C1's current through R and
+its gain leaves an error that follows that current. At ss and 125 C, where the filter is slowest,
+VCTRL stays within 0.5 % of the window only 5.22 µs after EN_LDO, against the 5.12 µs that the
+logic allows (benches/start.sp, schematic). The buffer is in dravik_cp and is not changed here.
+The row stands in signoff/pending.
