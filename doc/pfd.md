@@ -54,3 +54,9 @@ the single run at tt both powered up clear and VCTRL stayed on VPRE, which moves
 The bench took 91 CPU seconds before and 33 after, both temperatures, in runs about half an hour
 apart. With the single run the reset pulses read 277.0 to 292.9 ps at ss and 155.3 to 170.1 ps at
 ff (schematic, both temperatures), where the rows' worst ends were 292.8 and 155.3 ps before.
+
+With the pump fed as in the core (commit 987a5f5, `signoff sim signoff/dravik.toml pfd --corner C`,
+schematic), the reset pulses read 205.2 to 218.8 ps at tt and 277.0 to 292.9 ps at ss, as before.
+cp_power_uw reads 74.5 µW at -40 °C and 88.6 µW at 125 °C at tt. The pump's supply now also carries
+IBT's 41-unit diode and legs that follow the tracked current, which grows with temperature. The
+bench took about 1.7 minutes of wall time for both temperatures at tt, on a shared machine.
