@@ -80,10 +80,14 @@ THRESHOLDS = _thresholds()
 # GAIN CHECK
 # The pump runs at FIXED_SETTING from the tracked bias. The gain count stays as a check: a count
 # below CHECK_LOW (a ring slower to tune than the tracked current allows for) takes the next
-# setting up, and a count above CHECK_HIGH the next setting down.
+# setting up, and a count above CHECK_HIGH the next setting down. The bounds are the narrowest that
+# leave every point of the committed sets at FIXED_SETTING with the count's error, 150 to 367 over
+# the three corners (scripts/gain_law_survey.py --check --search, model). Inside them the count
+# can't tell a slow ring from the hot ss ring's low count, so the check catches only a gain
+# outside the range the corners reach.
 FIXED_SETTING = 1
 CHECK_LOW = 150
-CHECK_HIGH = 392
+CHECK_HIGH = 368
 
 
 def check(delta):

@@ -22,6 +22,12 @@ QUARTERS = (0.0, 0.25, 0.5, 0.75)
 # in the record, so it agrees with the limit to rounding only.
 TOP_TOLERANCE_V = 1e-6
 ROUNDING_V = 1e-12
+# The pump's current follows VREG through the tracked leg's two poles. Inside a pulse the current
+# is taken at the start and end of steps of at most LEG_STEP_S (Heun's rule). Against steps of
+# 0.05 ns the charge of a 40 ns pulse moves by about 1e-5 of itself with poles at 3 and 8 MHz. Where the leg carries under
+# LEG_FLOOR of its current at VPRE, its transient is left out and the table alone gives the current.
+LEG_STEP_S = 2e-9
+LEG_FLOOR = 0.01
 
 
 class ModelError(ValueError):
@@ -51,6 +57,9 @@ class Measured:
     Pump currents are [level][setting] at VLO, VPRE and VHI, and at the compliance levels
     outside the window. The reach levels bound the tuning curves below VLO and above VHI, and
     reach_hz holds each band's frequency there (NaN where not measured).
+
+    The tracked leg's current at the same levels (leg_a, compliance_leg_a) and its two poles from
+    VREG to the pump's current (leg_pole_hz) are optional. Without them the pump follows VCTRL alone.
     """
 
     vlo_v: float
@@ -73,12 +82,23 @@ class Measured:
     bands_hz: np.ndarray
     reach_v: np.ndarray
     reach_hz: np.ndarray
+    leg_a: np.ndarray = None
+    compliance_leg_a: np.ndarray = None
+    leg_pole_hz: np.ndarray = None
 
     def __post_init__(self):
         self.bands_hz = np.asarray(self.bands_hz, dtype=float).view(BandTable)
         self.reach_hz = np.asarray(self.reach_hz, dtype=float)
         self.reach_v = np.asarray(self.reach_v, dtype=float)
         self.compliance_v = np.asarray(self.compliance_v, dtype=float)
+        for name in LEG_FIELDS:
+            if getattr(self, name) is not None:
+                setattr(self, name, np.asarray(getattr(self, name), dtype=float))
+
+    @property
+    def tracked(self):
+        """Whether the set carries the leg's currents and poles."""
+        return all(getattr(self, name) is not None for name in LEG_FIELDS)
 
     @property
     def levels(self):
@@ -122,15 +142,42 @@ class Measured:
         dn = np.concatenate([self.compliance_dn_a, self.pump_dn_a])[order]
         return levels[order], up, dn
 
+    @cached_property
+    def _leg_curve(self):
+        levels = np.concatenate([self.compliance_v, self.levels])
+        order = np.argsort(levels)
+        return levels[order], np.concatenate([self.compliance_leg_a, self.leg_a])[order]
+
+    def leg(self, vctrl):
+        """The tracked leg's current with VCTRL held at VCTRL and VREG settled to it."""
+        levels, current = self._leg_curve
+        return float(np.interp(vctrl, levels, current))
+
+    def leg_factor(self, vctrl, tracked_v):
+        """The pump's current over the table's at VCTRL, with the leg at VREG = gain TRACKED_V.
+
+        The table holds VCTRL and VREG settled together. While the leg lags VREG, the pump's output
+        keeps the table's dependence on VCTRL and the leg's current moves the whole pump. VCTRL
+        above the reach's top reads the leg where VREG stops.
+        """
+        if not self.tracked:
+            return 1.0
+        settled = self.leg(min(vctrl, float(self.reach_v[1])))
+        if settled < LEG_FLOOR * self.leg(self.vpre_v):
+            return 1.0
+        return self.leg(tracked_v) / settled
+
 
 FIELDS = ("vlo_v", "vpre_v", "vhi_v", "pump_up_a", "pump_dn_a", "compliance_v", "compliance_up_a",
           "compliance_dn_a", "r_ohm", "c1_f", "c2_f", "preset_ohm", "ldo_gain", "ldo_pole_hz",
           "dropout_v", "reset_up_s", "reset_dn_s", "bands_hz", "reach_v", "reach_hz")
 SHAPES = {"pump_up_a": (3, SETTINGS), "pump_dn_a": (3, SETTINGS), "bands_hz": (BANDS, 3),
-          "reach_v": (2,), "reach_hz": (BANDS, 2)}
+          "reach_v": (2,), "reach_hz": (BANDS, 2), "leg_a": (3,), "leg_pole_hz": (2,)}
+LEG_FIELDS = ("leg_a", "compliance_leg_a", "leg_pole_hz")
 # Version 3 added the regulator's dropout, the pump's compliance, the tuning curves' reach and
-# the preset's source resistance. Any band entry may be left out (null).
-VERSION = 3
+# the preset's source resistance. Version 4 added the tracked leg's currents and poles, which a
+# set may leave out. Any band entry may be left out (null).
+VERSION = 4
 GAPS = ("bands_hz", "reach_hz")
 SIGNED = ("compliance_up_a", "compliance_dn_a")
 
@@ -157,6 +204,21 @@ def measured_from(record, where):
                 or (name not in SIGNED + ("compliance_v", "dropout_v") and np.any(known == 0)):
             raise ModelError(f"{where}: {name} must be positive and finite")
         values[name] = value if name in SHAPES or value.ndim else float(value)
+    present = [name for name in LEG_FIELDS if record.get(name) is not None]
+    if present and len(present) != len(LEG_FIELDS):
+        raise ModelError(f"{where}: the leg needs {', '.join(LEG_FIELDS)} together")
+    for name in present:
+        try:
+            value = np.asarray(record[name], dtype=float)
+        except (TypeError, ValueError) as garbled:
+            raise ModelError(f"{where}: {name} is not numeric") from garbled
+        shape = (len(values["compliance_v"]),) if name == "compliance_leg_a" else SHAPES[name]
+        if value.shape != shape:
+            raise ModelError(f"{where}: {name} has shape {value.shape}, expected {shape}")
+        if not np.all(np.isfinite(value)) or np.any(value < 0) or (
+                name == "leg_pole_hz" and np.any(value == 0)):
+            raise ModelError(f"{where}: {name} must be positive and finite")
+        values[name] = value
     measured = Measured(**values)
     if not measured.vlo_v < measured.vpre_v < measured.vhi_v:
         raise ModelError(f"{where}: the levels must rise from VLO to VHI")
@@ -171,7 +233,8 @@ def measured_from(record, where):
 
 def blend(low, high, weight):
     values = {}
-    for name in FIELDS:
+    names = FIELDS + (LEG_FIELDS if low.tracked and high.tracked else ())
+    for name in names:
         a, b = getattr(low, name), getattr(high, name)
         values[name] = a + (b - a) * weight
     return Measured(**values)
@@ -235,7 +298,8 @@ class Blocks:
     def to_dict(self):
         at = {}
         for temp, measured in self.measured.items():
-            values = {name: np.asarray(getattr(measured, name)).tolist() for name in FIELDS}
+            names = FIELDS + (LEG_FIELDS if measured.tracked else ())
+            values = {name: np.asarray(getattr(measured, name)).tolist() for name in names}
             for name in GAPS:
                 values[name] = [[None if math.isnan(value) else value for value in row]
                                 for row in values[name]]
@@ -372,10 +436,37 @@ def filter_matrix(measured):
     return a, np.array([0, 1 / c2, 0])
 
 
+def with_leg(measured, a, b):
+    """A and B with the leg's two poles after VREG when the set carries them: the fourth state
+    follows VREG and the fifth follows the fourth, and the pump reads its leg at the fifth."""
+    if not measured.tracked:
+        return a, b
+    first, second = (2 * math.pi * float(pole) for pole in measured.leg_pole_hz)
+    size = len(b)
+    grown = np.zeros((size + 2, size + 2))
+    grown[:size, :size] = a
+    grown[size, 2], grown[size, size] = first, -first
+    grown[size + 1, size], grown[size + 1, size + 1] = second, -second
+    return grown, np.concatenate([b, [0.0, 0.0]])
+
+
+def loop_matrix(measured):
+    """The filter and regulator, and the leg's poles when the set carries them."""
+    return with_leg(measured, *filter_matrix(measured))
+
+
 def preset_matrix(measured):
     """VCTRL driven through the preset's source resistance; the input is the level (V)."""
-    return preset_system(measured.r_ohm, measured.c1_f, measured.c2_f, measured.preset_ohm,
-                         measured.ldo_gain, measured.ldo_pole_hz)
+    return with_leg(measured, *preset_system(measured.r_ohm, measured.c1_f, measured.c2_f,
+                                             measured.preset_ohm, measured.ldo_gain,
+                                             measured.ldo_pole_hz))
+
+
+def settled(measured, vctrl, v1=None, vreg=None):
+    """The state with the filter at VCTRL (C1 at V1), VREG settled to it and the leg to VREG."""
+    vreg = min(measured.ldo_gain * vctrl, measured.vreg_max_v) if vreg is None else vreg
+    state = [vctrl if v1 is None else v1, vctrl, vreg]
+    return state + ([vreg, vreg] if measured.tracked else [])
 
 
 def preset_system(r, c1, c2, source, ldo_gain, ldo_pole_hz):
@@ -416,19 +507,17 @@ class Modes:
         self.drive = (np.linalg.inv(vectors) @ b).tolist()
 
     def step(self, x, dt, current):
-        """State after DT, and the integral of VREG over DT."""
-        x0, x1, x2 = x
+        """State after DT, and the integral of VREG (the third state) over DT."""
+        if len(x) != len(self.rates):
+            raise ModelError(f"a state of {len(x)} values for {len(self.rates)} modes")
         modes, integrals = [], []
-        for (r0, r1, r2), rate, drive in zip(self.to_modes, self.rates, self.drive):
-            z = r0 * x0 + r1 * x1 + r2 * x2
+        for row, rate, drive in zip(self.to_modes, self.rates, self.drive):
+            z = sum(r * value for r, value in zip(row, x))
             p = phi(rate, dt)
             modes.append(math.exp(rate * dt) * z + drive * current * p)
             integrals.append(z * p + drive * current * chi(rate, dt))
-        m0, m1, m2 = modes
-        (a0, a1, a2), (b0, b1, b2), (c0, c1, c2) = self.to_state
-        state = [a0 * m0 + a1 * m1 + a2 * m2, b0 * m0 + b1 * m1 + b2 * m2,
-                 c0 * m0 + c1 * m1 + c2 * m2]
-        return state, c0 * integrals[0] + c1 * integrals[1] + c2 * integrals[2]
+        state = [sum(c * m for c, m in zip(row, modes)) for row in self.to_state]
+        return state, sum(c * i for c, i in zip(self.to_state[2], integrals))
 
 
 # SAMPLED LOOP
@@ -454,13 +543,12 @@ class Loop:
         self.divider_running = True
         self._temp = temp
         self._configure()
-        vpre = self.measured.vpre_v
-        self.state = [vpre, vpre, self.measured.ldo_gain * vpre]
+        self.state = settled(self.measured, self.measured.vpre_v)
         self.target = self._next_target()
 
     def _configure(self):
         self.measured = self.blocks.at(self._temp)
-        self.modes = Modes(*filter_matrix(self.measured))
+        self.modes = Modes(*loop_matrix(self.measured))
         self.preset_modes = (None if math.isnan(self.measured.preset_ohm)
                              else Modes(*preset_matrix(self.measured)))
         self.tuning = self.blocks.curve(self.band, self._temp)
@@ -526,7 +614,7 @@ class Loop:
         """VCTRL where the band runs at the ratio, with a DIV edge and a REF edge at this instant."""
         ratio = check_ratio(self.n, self.m)
         vctrl = self.tuning.solve(ratio * F_REF)
-        self.state = [vctrl, vctrl, self.measured.ldo_gain * vctrl]
+        self.state = settled(self.measured, vctrl)
         self.phase = 0.0
         self.pointer = 0
         self.target = self._next_target()
@@ -539,12 +627,13 @@ class Loop:
 
     def release(self, v1, vctrl, vreg):
         """The filter's zero node at V1, VCTRL and VREG, and a DIV edge at this instant with no REF
-        edge before it, as the logic releases the loop after the divider's first edge."""
+        edge before it, as the logic releases the loop after the divider's first edge. The leg has
+        settled to VREG over the preset."""
         for name, value in (("V1", v1), ("VCTRL", vctrl), ("VREG", vreg)):
             if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value)
                     and 0 < value < self.blocks.vdd_v):
                 raise ModelError(f"{name} {value!r} V does not lie between the rails")
-        self.state = [float(v1), float(vctrl), float(vreg)]
+        self.state = settled(self.measured, float(vctrl), float(v1), float(vreg))
         self.phase = 0.0
         self.pointer = 0
         self.target = self._next_target()
@@ -579,11 +668,21 @@ class Loop:
         self.up_off = self.time + self.measured.reset_up_s
         self.dn_off = self.time + self.measured.reset_dn_s
 
-    def _current(self):
+    def _current(self, state=None):
+        """The pump's current into VCTRL at STATE (the loop's own without it)."""
         if self.level is not None or not (self.up or self.dn):
             return 0.0
-        up, dn = self.measured.pump(self.icp, self.state[1])
+        state = self.state if state is None else state
+        up, dn = self.measured.pump(self.icp, state[1])
+        if self.measured.tracked:
+            factor = self.measured.leg_factor(state[1], state[4] / self.measured.ldo_gain)
+            up, dn = up * factor, dn * factor
         return (up if self.up else 0.0) - (dn if self.dn else 0.0)
+
+    @property
+    def pump_a(self):
+        """The pump's current into VCTRL now."""
+        return self._current()
 
     # DIVIDER
     def _next_target(self):
@@ -598,21 +697,37 @@ class Loop:
     def _segment(self, dt, current):
         """State, and ring cycles gained, after DT; the ring is linear in VREG about its start.
 
-        VREG stops at the supply less the dropout, where the ring runs at the top of its curve.
+        VREG stops at the supply less the dropout, where the ring runs at the top of its curve,
+        and so does the leg that follows it. While the pump runs from the tracked leg its current
+        follows the state, in steps of at most LEG_STEP_S.
         """
         modes = self.modes
+        limit = self.measured.vreg_max_v
+        pieces = 1
         if self.level is not None:
             modes, current = self.preset_modes, self.measured.level(self.level)
-        state, integral = modes.step(self.state, dt, current)
+        elif self.measured.tracked and current != 0.0:
+            pieces = max(1, math.ceil(dt / LEG_STEP_S - 1e-9))
+        state, integral = self.state, 0.0
+        for _ in range(pieces):
+            if pieces > 1 or (self.level is None and self.measured.tracked and current != 0.0):
+                first = self._current(state)
+                ahead, _ = modes.step(state, dt / pieces, first)
+                current = (first + self._current(self._limited(ahead, limit))) / 2
+            state, part = modes.step(state, dt / pieces, current)
+            if state[2] > limit:
+                part = min(part, limit * dt / pieces)
+            state = self._limited(state, limit)
+            integral += part
         gain = self.measured.ldo_gain
-        limit = self.measured.vreg_max_v
-        if state[2] > limit:
-            state[2] = limit
-            integral = min(integral, limit * dt)
         start = min(self.state[2], limit) / gain
         cycles = (self.tuning.value(start) * dt
                   + self.tuning.slope(start) * (integral / gain - start * dt))
         return state, max(cycles, 0.0)
+
+    @staticmethod
+    def _limited(state, limit):
+        return state[:2] + [min(value, limit) for value in state[2:]]
 
     def _crossing(self, span, current):
         """Time into the segment at which the ring reaches the next DIV edge, or None with the
@@ -693,7 +808,7 @@ def level_counts(blocks, band, temp, plan, settle=None):
     tuning = blocks.curve(band, temp)
     modes = Modes(*preset_matrix(measured))
     gain = measured.ldo_gain
-    state = [measured.vpre_v, measured.vpre_v, gain * measured.vpre_v]
+    state = settled(measured, measured.vpre_v)
     found = []
     for level, cycles in plan:
         if level not in LEVELS:

@@ -11,4 +11,4 @@ localparam int ICP_THRESHOLD2 = 392;
 // gain check: the fixed setting inside CHECK_LOW to CHECK_HIGH, one up below, one down above
 localparam int ICP_FIXED_SETTING = 1;
 localparam int ICP_CHECK_LOW = 150;
-localparam int ICP_CHECK_HIGH = 392;
+localparam int ICP_CHECK_HIGH = 368;

@@ -2,11 +2,13 @@ import copy
 import itertools
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize_scalar
+from scipy.optimize import minimize, minimize_scalar
+from scipy.signal import lfilter
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -60,6 +62,25 @@ PRESET_FIT_ERROR = 0.05
 # at -40 C and 0.2 % at 125 C (tt) at a third of the CPU time. The fit's error barely changes
 # within 1 % of the source, and each move fitted alone gives sources 1.7 % apart at -40 C.
 PRESET_TMAX = 100e-9
+# The leg's step. 20 mV on the regulator's input moves the pump's current by about 8 %, far above
+# the solver's error, and keeps the leg near its operating point. The pump's own tracked diode,
+# about 95 units of gate on IBT, makes the slowest pole (about 3 MHz at tt and -40 C, where the
+# hand estimate of the leg alone gave 10 MHz), so the run follows the step for nine of its time
+# constants.
+LEG_STEP_V = 20e-3
+LEG_STEP_AT = 20e-9
+LEG_SPAN = 500e-9
+LEG_TMAX = 0.2e-9
+LEG_GRID = 0.1e-9
+LEG_FIT_ERROR = 0.03
+LEG_POLE_RANGE_HZ = (1e5, 2e9)
+# The response fits two nearly equal poles best. They are held at least this ratio apart, which
+# moves the fitted response by under 0.1 % of the step and keeps the model's modes distinct.
+LEG_SPLIT = 1.2
+# ngspice runs at once over both temperatures: the osc bench's sweeps and probes and the block
+# decks share one pool of this many workers.
+WORKERS = 3
+ICPBIAS = Path(__file__).resolve().parent.parent / "cells" / "dravik_icpbias.spice"
 
 
 class BenchError(RuntimeError):
@@ -84,7 +105,15 @@ def code_drivers(levels, vdd):
 # LOG VALUES
 def run_deck(corner, title, lines, name):
     """A deck of LINES at the corner, run in a folder of its own; returns the log."""
-    return spice.run(corner.deck(title, "\n".join(lines)), corner.folder / name, name)
+    return spice.run(corner_deck(corner, title, lines), corner.folder / name, name)
+
+
+def corner_deck(corner, title, lines):
+    """The corner's deck of LINES, with the tracked leg's cell where a hand run's includes lack it."""
+    body = "\n".join(lines)
+    if "dravik_icpbias" in body and "dravik_icpbias" not in getattr(corner, "cells", ""):
+        body = f".include {ICPBIAS}\n" + body
+    return corner.deck(title, body)
 
 
 def parse_values(log, names):
@@ -320,22 +349,55 @@ def bias_loads():
             "xdwc ib_wc ib_wc vdd vdd sg13_lv_pmos w=12u l=2u"]
 
 
+def pump_supply(ring_ohm, control="vctrl"):
+    """The bias, and the tracked leg on the VREG of a regulator that follows CONTROL, as the core
+    wires them. The ring is a resistor that draws its measured mean current at VREG, since a DC
+    sweep can't run it. Without RING_OHM only the regulator's own divider loads VREG. VIBT reads
+    the leg's current into the pump's tracked diode."""
+    lines = [
+        "xbias vdd 0 en vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias",
+        "xdwc ib_wc ib_wc vdd vdd sg13_lv_pmos w=12u l=2u",
+        f"xldo vdd 0 en_ldo ib_ldo {control} vreg dravik_ldo",
+        "xicpbias vreg 0 ibt_leg dravik_icpbias",
+        "vibt ibt ibt_leg 0",
+        "* wire loads as in the core netlist",
+        "cwvreg vreg 0 20f",
+        "cwibt ibt 0 20f",
+        "cwibldo ib_ldo 0 20f",
+    ]
+    if ring_ohm is not None:
+        if not (math.isfinite(ring_ohm) and ring_ohm > 0):
+            raise BenchError(f"the ring's load of {ring_ohm!r} Ohm makes no sense")
+        lines.insert(4, f"rring vreg 0 {ring_ohm:.6g}")
+    return lines
+
+
+PUMP = "xcp vdd 0 ib_cp ibt up upb dn dnb icp1 icp0 preset vsel1 vsel0 vlo vpre vhi {out} dravik_cp"
+
+
 # PUMP
-def pump_table(corner, levels, checked=None):
+def pump_table(corner, levels, checked=None, ring_ohm=None):
     """Up and down currents at every setting into VCTRL held at each of LEVELS.
 
     The first CHECKED levels (all without it) must give currents that rise with the setting.
     """
+    up, down, _ = pump_leg_table(corner, levels, checked, ring_ohm)
+    return up, down
+
+
+def pump_leg_table(corner, levels, checked=None, ring_ohm=None):
+    """Up and down currents at every setting, and the tracked leg's current, into VCTRL held at
+    each of LEVELS, the regulator following VCTRL. The first CHECKED levels (all without it) must
+    give currents that rise with the setting."""
     vdd = corner.vdd
-    codes = {"en": True, "preset": False, "vsel1": False, "vsel0": True,
+    codes = {"en": True, "en_ldo": True, "preset": False, "vsel1": False, "vsel0": True,
              "up": False, "upb": True, "dn": False, "dnb": True, "icp1": False, "icp0": False}
     order = sorted(range(len(levels)), key=lambda index: levels[index])
     lines = [
         f"vdd vdd 0 {vdd}",
         *code_drivers(codes, vdd),
-        "xbias vdd 0 en vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias",
-        *bias_loads(),
-        "xcp vdd 0 ib_cp up upb dn dnb icp1 icp0 preset vsel1 vsel0 vlo vpre vhi vctrl dravik_cp",
+        *pump_supply(ring_ohm),
+        PUMP.format(out="vctrl"),
         *held_levels([levels[index] for index in order]),
         f".options reltol={PUMP_RELTOL:g}",
         ".control",
@@ -355,9 +417,22 @@ def pump_table(corner, levels, checked=None):
                 lines += [f"let {name} = {sign}i(vhold)[{point}]",
                           f"let at_{name} = v(vctrl)[{point}]",
                           f"print {name} at_{name}"]
+                if setting == 0 and direction == "up":
+                    lines += [f"let leg_{level_index} = i(vibt)[{point}]", f"print leg_{level_index}"]
     lines.append(".endc")
     log = run_deck(corner, "pump currents at every setting and level", lines, "pump")
-    return read_pump(log, levels, checked)
+    up, down = read_pump(log, levels, checked)
+    return up, down, read_leg(log, levels)
+
+
+def read_leg(log, levels):
+    """The tracked leg's current at each of LEVELS; it must flow into the leg's sink."""
+    names = [f"leg_{index}" for index in range(len(levels))]
+    values = parse_values(log, names)
+    currents = np.array([values[name] for name in names])
+    if np.any(currents < 0):
+        raise BenchError(f"the leg's current flows the wrong way: {currents}")
+    return currents
 
 
 def held_levels(levels):
@@ -400,11 +475,11 @@ def read_pump(log, levels, checked=None):
 
 
 # DETECTOR
-def reset_pulse(corner, vctrl):
+def reset_pulse(corner, vctrl, ring_ohm=None):
     """UP and DN widths with REF and DIV in phase, into the pump and filter."""
     vdd = corner.vdd
-    codes = {"en": True, "hold": False, "preset": False, "vsel1": False, "vsel0": True,
-             "icp1": False, "icp0": True}
+    codes = {"en": True, "en_ldo": True, "hold": False, "preset": False, "vsel1": False,
+             "vsel0": True, "icp1": False, "icp0": True}
     clock = f"pulse({vdd} 0 2n 100p 100p 9.9n 20n)"
     half = vdd / 2
     lines = [
@@ -415,9 +490,8 @@ def reset_pulse(corner, vctrl):
         "xdref ref refs vdd 0 sg13g2_inv_1",
         "xddiv div divs vdd 0 sg13g2_inv_1",
         "xpfd vdd 0 ref div hold up upb dn dnb dravik_pfd",
-        "xbias vdd 0 en vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias",
-        *bias_loads(),
-        "xcp vdd 0 ib_cp up upb dn dnb icp1 icp0 preset vsel1 vsel0 vlo vpre vhi vctrl dravik_cp",
+        *pump_supply(ring_ohm),
+        PUMP.format(out="vctrl"),
         "xlpf vctrl 0 dravik_lpf",
         f".ic v(vctrl)={vctrl:.5f}",
         "* wire loads as in the core netlist",
@@ -480,33 +554,69 @@ def first_order_fit(t, vctrl, vreg, start):
 
 def regulator(corner, band, level):
     """VREG against a small VCTRL step, the ring running at BAND as its load."""
+    gain, pole, _ = regulator_and_load(corner, band, level)
+    return gain, pole
+
+
+def regulator_and_load(corner, band, level):
+    """The regulator's gain and pole from a small VCTRL step, the ring running at BAND as its
+    load, and the ring's load as the resistance that draws its mean current at VREG before the step."""
     vdd = corner.vdd
     control = (f"VCT VSRC 0 pwl(0 {level:.5f} {STEP_AT:.4g} {level:.5f} "
                f"{STEP_AT + 50e-12:.4g} {level + STEP_V:.5f})")
     wave = ring_wave(corner, ("ldo", "step"), control, band, osc.kicked(level, vdd),
-                     STEP_AT + STEP_SPAN, ["vctrl", "vreg", "p0"])
-    return regulator_fit(wave["time"], wave["vctrl"], wave["vreg"], wave["p0"], vdd)
+                     STEP_AT + STEP_SPAN, ["vctrl", "vreg", "p0"], ring_current=True)
+    gain, pole = regulator_fit(wave["time"], wave["vctrl"], wave["vreg"], wave["p0"], vdd)
+    return gain, pole, ring_load(wave["time"], wave["vreg"], wave["i_ring"], wave["p0"], vdd)
 
 
-def ring_wave(corner, run, control, band, kick, stop, nodes):
+# An ammeter between the regulator's output and the ring's supply pin; the wire load stays on VREG.
+RING_LINE = "xring VREG VDD 0 "
+RING_METERED = "VRING VREG VRINGS 0\nxring VRINGS VDD 0 "
+
+
+def ring_wave(corner, run, control, band, kick, stop, nodes, ring_current=False):
     """NODES over STOP seconds of the ring at BAND with its regulator under the quick options,
-    VCTRL from the CONTROL source; RUN names the folder and the deck."""
+    VCTRL from the CONTROL source, and the ring's supply current as i_ring with RING_CURRENT;
+    RUN names the folder and the deck."""
     vdd = corner.vdd
     deck = osc.circuit(vdd, corner.header, corner.cells, control, osc.code_levels(band, vdd), kick,
                        options=STEP_TIMING.options)
+    vectors = [f"v({node})" for node in nodes]
+    if ring_current:
+        if deck.count(RING_LINE) != 1:
+            raise BenchError("the osc bench's circuit has no single ring on VREG to meter")
+        deck = deck.replace(RING_LINE, RING_METERED)
+        vectors.append("i(vring)")
     deck += "\n".join([
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 10p {stop:.4g} 0 {STEP_TIMING.tmax}",
-        f"wrdata {run[1]}.txt " + " ".join(f"v({node})" for node in nodes),
+        f"wrdata {run[1]}.txt " + " ".join(vectors),
         ".endc",
         ".end",
     ]) + "\n"
     folder = corner.folder / run[0]
     spice.run(deck, folder, run[1])
-    return spice.read_wrdata(folder / f"{run[1]}.txt", nodes)
+    return spice.read_wrdata(folder / f"{run[1]}.txt", list(nodes) + (["i_ring"] if ring_current
+                                                                      else []))
+
+
+def ring_load(t, vreg, current, tap, vdd):
+    """VREG over the ring's supply current, each averaged over the whole periods before the step."""
+    edges = measure.rising_edges(t, tap, vdd / 2)
+    before = edges[(edges > STEP_AT - 10e-9) & (edges < STEP_AT)]
+    if len(before) < 3:
+        raise BenchError("the ring does not run ahead of the regulator's step")
+    start, stop = before[0], before[-1]
+    grid = np.linspace(start, stop, 4000)
+    mean_v = float(np.mean(np.interp(grid, t, vreg)))
+    mean_i = float(np.mean(np.interp(grid, t, current)))
+    if not (mean_i > 0 and 0 < mean_v < vdd):
+        raise BenchError(f"the ring draws {mean_i:.4g} A at {mean_v:.4g} V, which makes no sense")
+    return mean_v / mean_i
 
 
 def regulator_fit(t, vctrl, vreg, tap, vdd):
@@ -560,8 +670,103 @@ def dropout_fit(t, vreg, tap, vdd):
     return float(vdd - final)
 
 
+# TRACKED LEG
+def leg_step(corner, level, ring_ohm):
+    """The pump's UP current at setting 1 into the filter, against a step of LEG_STEP_V on the
+    regulator's input at LEVEL, with the leg on VREG: the leg's two poles, VREG to current."""
+    vdd = corner.vdd
+    codes = {"en": True, "en_ldo": True, "preset": False, "vsel1": False, "vsel0": True,
+             "up": True, "upb": False, "dn": False, "dnb": True, "icp1": False, "icp0": True}
+    stop = LEG_STEP_AT + LEG_SPAN
+    lines = [
+        f"vdd vdd 0 {vdd}",
+        *code_drivers(codes, vdd),
+        f"vstep control 0 pwl(0 {level:.5f} {LEG_STEP_AT:.4g} {level:.5f} "
+        f"{LEG_STEP_AT + 100e-12:.4g} {level + LEG_STEP_V:.5f})",
+        *pump_supply(ring_ohm, control="control"),
+        PUMP.format(out="pump"),
+        "* the step moves the regulator's input alone, so only VREG reaches the leg",
+        "vpump pump vctrl 0",
+        "xlpf vctrl 0 dravik_lpf",
+        f".ic v(vctrl)={level:.5f}",
+        "cwib ib_cp 0 20f",
+        "cwvctrl vctrl 0 16f",
+        *[f"cw{net} {net} 0 20f" for net in ("vlo", "vpre", "vhi")],
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 0.1n {stop:.6g} 0 {LEG_TMAX:.4g}",
+        "wrdata leg.txt v(vreg) i(vpump)",
+        ".endc",
+    ]
+    folder = corner.folder / "leg"
+    spice.run(corner_deck(corner, "pump current through the tracked leg against a VREG step", lines),
+              folder, "leg")
+    wave = spice.read_wrdata(folder / "leg.txt", ["vreg", "pump"])
+    return leg_fit(wave["time"], wave["vreg"], wave["pump"], LEG_STEP_AT)
+
+
+def two_poles(x, step, slow, fast):
+    """X (on a grid of STEP) through two first-order lags of time constants SLOW and FAST."""
+    for tau in (slow, fast):
+        k = step / (2 * tau)
+        x = lfilter([k / (1 + k), k / (1 + k)], [1, -(1 - k) / (1 + k)], x)
+    return x
+
+
+def leg_response(t, vreg, current, at):
+    """VREG's move and the current on a uniform grid from 5 ns before AT, each from its mean
+    over those 5 ns."""
+    t, vreg, current = (np.asarray(values, dtype=float) for values in (t, vreg, current))
+    if len(t) < 20 or np.any(np.diff(t) < 0) or t[0] > at - 5e-9 or t[-1] < at + 50e-9:
+        raise BenchError("the leg's step holds too few time points")
+    grid = np.arange(at - 5e-9, t[-1], LEG_GRID)
+    x, y = np.interp(grid, t, vreg), np.interp(grid, t, current)
+    before = grid < at
+    return grid, x - np.mean(x[before]), y
+
+
+def leg_fit(t, vreg, current, at):
+    """The two poles (Hz, slower first) through which the current follows VREG, and its gain
+    (A/V), by least squares on the time constants with the gain and offset solved at each."""
+    grid, x, y = leg_response(t, vreg, current, at)
+    if abs(x[-1]) < 1e-3:
+        raise BenchError(f"VREG moved by only {x[-1] * 1e3:.2f} mV in the leg's step")
+
+    def constants(values):
+        middle, apart = values
+        spread = math.log(LEG_SPLIT) + abs(apart)
+        return math.exp(middle + spread / 2), math.exp(middle - spread / 2)
+
+    def solved(values):
+        basis = np.column_stack([np.ones_like(grid), two_poles(x, LEG_GRID, *constants(values))])
+        coefficients, _, _, _ = np.linalg.lstsq(basis, y, rcond=None)
+        return coefficients, float(np.sqrt(np.mean((basis @ coefficients - y) ** 2)))
+
+    starts = [(math.log(12e-9), 0.5), (math.log(40e-9), 2.0), (math.log(4e-9), 1.0),
+              (math.log(60e-9), 0.0)]
+    best = min((minimize(lambda v: solved(v)[1], np.array(start), method="Nelder-Mead",
+                         options={"xatol": 1e-5, "fatol": 1e-15, "maxiter": 4000})
+                for start in starts), key=lambda result: result.fun)
+    (offset, gain), error = solved(best.x)
+    slow, fast = constants(best.x)
+    poles = (1 / (2 * math.pi * slow), 1 / (2 * math.pi * fast))
+    moved = gain * x[-1]
+    if not gain > 0:
+        raise BenchError(f"the pump's current falls as VREG rises (gain {gain:.4g} A/V)")
+    if error > LEG_FIT_ERROR * abs(moved):
+        raise BenchError(f"the current does not follow VREG through two poles: the best fit is off "
+                         f"by {error * 1e9:.2f} nA rms against a {moved * 1e9:.1f} nA move")
+    low, high = LEG_POLE_RANGE_HZ
+    if not all(low <= pole <= high for pole in poles):
+        raise BenchError(f"the leg's poles {poles[0]:.4g} and {poles[1]:.4g} Hz lie outside "
+                         f"{low:g} to {high:g} Hz")
+    return poles, gain
+
+
 # PRESET
-def preset_step(corner, filter_parts):
+def preset_step(corner, filter_parts, ring_ohm=None):
     """Source resistance behind the preset, fitted to VCTRL's settling from VPRE to VLO and then
     to VHI, with the pump and bias on transistors driving the filter."""
     vdd = corner.vdd
@@ -573,19 +778,17 @@ def preset_step(corner, filter_parts):
         return [f"vsel{name}s sel{name}s 0 pwl({points})",
                 f"xdsel{name} vsel{name} sel{name}s vdd 0 sg13g2_inv_1"]
 
-    codes = {"en": True, "preset": True, "up": False, "upb": True, "dn": False, "dnb": True,
-             "icp1": False, "icp0": True}
+    codes = {"en": True, "en_ldo": True, "preset": True, "up": False, "upb": True, "dn": False,
+             "dnb": True, "icp1": False, "icp0": True}
     # the selects pass through inverters, so the sources hold the inverted code: PRE, LO, HI
     lines = [
         f"vdd vdd 0 {vdd}",
         *code_drivers(codes, vdd),
         *select(1, [(0, vdd), (second, vdd), (second + 1e-10, 0)]),
         *select(0, [(0, 0), (first, 0), (first + 1e-10, vdd)]),
-        "xbias vdd 0 en vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias",
-        *bias_loads(),
-        "xcp vdd 0 ib_cp up upb dn dnb icp1 icp0 preset vsel1 vsel0 vlo vpre vhi vctrl dravik_cp",
+        *pump_supply(ring_ohm),
+        PUMP.format(out="vctrl"),
         "xlpf vctrl 0 dravik_lpf",
-        "* wire loads as in the core netlist",
         "cwib ib_cp 0 20f",
         "cwvctrl vctrl 0 16f",
         *[f"cw{net} {net} 0 20f" for net in ("vlo", "vpre", "vhi")],
@@ -598,7 +801,7 @@ def preset_step(corner, filter_parts):
         "wrdata preset.txt v(vctrl) v(vlo) v(vpre) v(vhi)",
         ".endc",
     ]
-    deck = corner.deck("preset step from VPRE to VLO to VHI", "\n".join(lines))
+    deck = corner_deck(corner, "preset step from VPRE to VLO to VHI", lines)
     folder = corner.folder / "preset"
     spice.run(deck, folder, "preset")
     wave = spice.read_wrdata(folder / "preset.txt", ["vctrl", "vlo", "vpre", "vhi"])
@@ -770,20 +973,26 @@ def reach_levels(levels, vdd, dropout_v, gain):
     return vlo - (vhi - vlo) / 2, (vdd - dropout_v) / gain
 
 
-def sweep_reach(corner, table, levels, reach, codes):
-    """Each band of CODES at the reach levels, planned straight from VLO and VHI."""
+def sweep_reach(corner, table, levels, reach, codes, pool=None):
+    """Each band of CODES at the reach levels, planned straight from VLO and VHI, each level's
+    sweep run on POOL."""
     found = np.full((bands.BANDS, 2), np.nan)
     codes = sorted(codes)
     if not codes:
         return found
     vlo, _, vhi = levels
     slope = (table[:, HI] - table[:, LO]) / (vhi - vlo)
-    for index, (level, edge) in enumerate(zip(reach, (LO, HI))):
+    plans = []
+    for level, edge in zip(reach, (LO, HI)):
         planned = table[:, edge] + slope * (level - levels[edge])
         if np.any(planned[codes] <= 0):
             raise BenchError(f"the plan at {level:.4f} V gives a band no frequency")
-        frequencies = sweep_bands(corner, f"{loop_model.REACH[index]}", level, codes, 1 / planned,
-                                  osc.FIRST_MARGIN)
+        plans.append((level, planned))
+    run = on(pool)
+    swept = concurrently(lambda index: run(sweep_bands, corner, f"{loop_model.REACH[index]}",
+                                           plans[index][0], codes, 1 / plans[index][1],
+                                           osc.FIRST_MARGIN), [0, 1])
+    for index, frequencies in enumerate(swept):
         found[list(frequencies), index] = list(frequencies.values())
     return found
 
@@ -805,10 +1014,11 @@ def sweep_bands(corner, name, control, codes, periods, margin):
     return {code: frequency * 1e6 for code, frequency in found.items()}
 
 
-def tuning(corner):
-    """Ladder levels and every band's frequency (Hz) at each, from the osc bench's own sweeps."""
+def tuning(corner, pool=None):
+    """Ladder levels and every band's frequency (Hz) at each, from the osc bench's own sweeps,
+    their independent runs on POOL (the osc bench's own pool without it)."""
     controls, table, _, _, _, _ = osc.tuning(corner.vdd, corner.folder / "bands", corner.header,
-                                             corner.cells)
+                                             corner.cells, pool=pool)
     return list(controls), table * 1e6
 
 
@@ -821,51 +1031,106 @@ def locked_band(table):
 
 
 # WHOLE CHARACTERISATION
-def characterise(corner, temps=TEMPS, log=print, needs=None):
+def on(pool):
+    """A call of a deck's function on POOL, waited for, or in this thread without one."""
+    if pool is None:
+        return lambda function, *args, **named: function(*args, **named)
+    return lambda function, *args, **named: pool.submit(function, *args, **named).result()
+
+
+def measure_temperature(hot, temp, compliance, whole, log, pool=None):
+    """Every deck at one temperature that needs no other temperature's results, each run on POOL.
+
+    WHOLE adds what only the time-domain model reads: the reset pulse, the dropout and the leg's
+    poles. Without it they are left unmeasured (NaN, and no leg poles).
+    """
+    run = on(pool)
+    levels, table = tuning(hot, pool)
+    log(f"{temp:g} C: VLO {levels[0]:.4f} V, VPRE {levels[1]:.4f} V, VHI {levels[2]:.4f} V")
+    band = locked_band(table)
+    gain, pole, ring_ohm = run(regulator_and_load, hot, band, levels[1])
+    up, down, leg = run(pump_leg_table, hot, list(levels) + compliance, checked=len(levels),
+                        ring_ohm=ring_ohm)
+    parts = run(filter_values, hot)
+    source = run(preset_step, hot, parts, ring_ohm)
+    found = {"levels": levels, "table": table, "band": band, "gain": gain, "pole": pole,
+             "ring_ohm": ring_ohm, "up": up, "down": down, "leg": leg, "filter": parts,
+             "source": source, "reset": (math.nan, math.nan), "dropout": math.nan,
+             "leg_poles": None}
+    if whole:
+        found["reset"] = run(reset_pulse, hot, levels[1], ring_ohm)
+        found["dropout"] = run(dropout, hot, band)
+        found["leg_poles"], leg_gain = run(leg_step, hot, levels[1], ring_ohm)
+        log(f"{temp:g} C: leg poles {found['leg_poles'][0] / 1e6:.2f} and "
+            f"{found['leg_poles'][1] / 1e6:.2f} MHz, {leg_gain * 1e6:.2f} uA/V from VREG")
+    return found
+
+
+def concurrently(work, items, workers=None):
+    """WORK on each of ITEMS, WORKERS at a time (all at once without it); the results in ITEMS'
+    order."""
+    count = len(items) if workers is None else workers
+    with ThreadPoolExecutor(max_workers=max(1, min(count, len(items)))) as pool:
+        return list(pool.map(work, items))
+
+
+def characterise(corner, temps=TEMPS, log=print, needs=None, whole=True, workers=WORKERS):
     """Blocks at the corner's process and supply, at each temperature of TEMPS.
 
     Every band is measured at the three levels by the osc bench's sweeps. NEEDS limits the
-    reach sweeps to the bands its readers use (every band without it).
+    reach sweeps to the bands its readers use (every band without it). The temperatures run side
+    by side, and their ngspice runs share a pool of WORKERS, each run in a folder of its own.
     """
-    corners, levels, tables, parts = {}, {}, {}, {}
     compliance = compliance_levels(corner.vdd)
-    for temp in temps:
-        hot = corners[temp] = heated(corner, temp)
-        levels[temp], tables[temp] = tuning(hot)
-        log(f"{temp:g} C: VLO {levels[temp][0]:.4f} V, VPRE {levels[temp][1]:.4f} V,"
-            f" VHI {levels[temp][2]:.4f} V")
-        up, down = pump_table(hot, list(levels[temp]) + compliance, checked=len(levels[temp]))
-        parts[temp] = ((up, down), filter_values(hot), reset_pulse(hot, levels[temp][1]))
+    corners = {temp: heated(corner, temp) for temp in temps}
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        found = dict(zip(temps, concurrently(
+            lambda temp: measure_temperature(corners[temp], temp, compliance, whole, log, pool),
+            temps)))
+        tables = {temp: found[temp]["table"] for temp in temps}
+        reached = reach_bands(tables, needs)
 
-    reached = reach_bands(tables, needs)
+        def reach(temp):
+            values = found[temp]
+            lost = values["dropout"]
+            top = reach_levels(values["levels"], corner.vdd, lost, values["gain"])
+            if math.isnan(lost):
+                return top, np.full((bands.BANDS, 2), np.nan)
+            return top, sweep_reach(corners[temp], values["table"], values["levels"], top,
+                                    reached[temp], pool)
 
+        reaches = dict(zip(temps, concurrently(reach, temps)))
     measured = {}
     for temp in temps:
-        (up, down), (resistance, c1, c2), (reset_up, reset_down) = parts[temp]
-        count = len(levels[temp])
-        up, down, beyond_up, beyond_down = up[:count], down[:count], up[count:], down[count:]
-        source = preset_step(corners[temp], (resistance, c1, c2))
-        table = tables[temp]
-        band = locked_band(table)
-        gain, pole = regulator(corners[temp], band, levels[temp][1])
-        lost = dropout(corners[temp], band)
-        reach = reach_levels(levels[temp], corner.vdd, lost, gain)
-        reach_table = sweep_reach(corners[temp], table, levels[temp], reach, reached[temp])
+        values = found[temp]
+        levels, table = values["levels"], values["table"]
+        resistance, c1, c2 = values["filter"]
+        reset_up, reset_down = values["reset"]
+        count = len(levels)
+        up, down, leg = values["up"], values["down"], values["leg"]
+        reach, reach_table = reaches[temp]
         counted = np.sum(~np.isnan(table), axis=0)
         log(f"{temp:g} C: bands measured {counted[0]} at VLO, {counted[1]} at VPRE,"
             f" {counted[2]} at VHI, {len(reached[temp])} at {reach[0]:.4f} and {reach[1]:.4f} V")
-        log(f"{temp:g} C: pump setting 1 {up[1][1] * 1e6:.3f} uA up, {down[1][1] * 1e6:.3f} uA down;"
+        log(f"{temp:g} C: pump setting 1 {up[1][1] * 1e6:.3f} uA up, {down[1][1] * 1e6:.3f} uA down,"
+            f" leg {leg[1] * 1e6:.3f} uA at VPRE; ring load {values['ring_ohm']:.0f} Ohm;"
             f" R {resistance / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF;"
-            f" reset {reset_up * 1e12:.0f}/{reset_down * 1e12:.0f} ps; regulator {gain:.4f},"
-            f" pole {pole / 1e6:.1f} MHz, dropout {lost * 1e3:.1f} mV at band {band};"
-            f" preset source {source / 1e3:.2f} kOhm")
+            f" reset {reset_up * 1e12:.0f}/{reset_down * 1e12:.0f} ps; regulator"
+            f" {values['gain']:.4f}, pole {values['pole'] / 1e6:.1f} MHz, dropout"
+            f" {values['dropout'] * 1e3:.1f} mV at band {values['band']};"
+            f" preset source {values['source'] / 1e3:.2f} kOhm")
         log(f"{temp:g} C: pump setting 1 at " + ", ".join(
             f"{level:.3f} V {u * 1e6:.3f}/{d * 1e6:.3f} uA"
-            for level, u, d in zip(compliance, beyond_up[:, 1], beyond_down[:, 1])))
+            for level, u, d in zip(compliance, up[count:, 1], down[count:, 1])))
+        leg_fields = {}
+        if values["leg_poles"] is not None:
+            leg_fields = {"leg_a": leg[:count], "compliance_leg_a": leg[count:],
+                          "leg_pole_hz": np.array(values["leg_poles"])}
         measured[temp] = loop_model.Measured(
-            vlo_v=levels[temp][0], vpre_v=levels[temp][1], vhi_v=levels[temp][2], pump_up_a=up,
-            pump_dn_a=down, compliance_v=compliance, compliance_up_a=beyond_up,
-            compliance_dn_a=beyond_down, r_ohm=resistance, c1_f=c1, c2_f=c2, preset_ohm=source,
-            ldo_gain=gain, ldo_pole_hz=pole, dropout_v=lost, reset_up_s=reset_up,
-            reset_dn_s=reset_down, bands_hz=table, reach_v=reach, reach_hz=reach_table)
+            vlo_v=levels[0], vpre_v=levels[1], vhi_v=levels[2], pump_up_a=up[:count],
+            pump_dn_a=down[:count], compliance_v=compliance, compliance_up_a=up[count:],
+            compliance_dn_a=down[count:], r_ohm=resistance, c1_f=c1, c2_f=c2,
+            preset_ohm=values["source"], ldo_gain=values["gain"], ldo_pole_hz=values["pole"],
+            dropout_v=values["dropout"], reset_up_s=reset_up, reset_dn_s=reset_down,
+            bands_hz=table, reach_v=reach, reach_hz=reach_table, **leg_fields)
     return loop_model.Blocks(corner.name, corner.vdd, measured)

@@ -2,10 +2,11 @@
 
 import argparse
 import csv
+import itertools
 import json
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import pll  # noqa: E402
+from model import icp_table  # noqa: E402
 from model import loop_model  # noqa: E402
 
 # A pump that the design has not built is taken as a multiple of setting 0's measured currents,
@@ -45,6 +47,7 @@ class Point:
     peaking_db: tuple
     vctrl: float = math.nan
     vreg: float = math.nan
+    unit_a: float = math.nan
 
     def _read(self, values, current_ua, log):
         if not GRID_UA[0] <= current_ua <= GRID_UA[-1]:
@@ -91,14 +94,228 @@ def points(blocks, step):
                  for current in GRID_UA]
         found.append(Point(blocks.corner, n, m, start, temp, path[-1], counts,
                            vctrl > measured.vpre_v, tuple(bw for bw, _ in loops),
-                           tuple(peak for _, peak in loops), vctrl, vctrl * measured.ldo_gain))
+                           tuple(peak for _, peak in loops), vctrl, vctrl * measured.ldo_gain,
+                           sum(measured.pump(0, vctrl)) / 2))
     return found
 
 
 def lock_points(found):
-    """[corner, temp, N + m/4, VREG, needed current over setting 0's, VCTRL] of every point."""
-    return [[point.corner, point.temp, point.n + point.m / 4, round(point.vreg, 6),
-             round(point.needed_ua() / SETTING0_UA, 6), round(point.vctrl, 6)] for point in found]
+    """[corner, temp, N + m/4, VREG, needed current over setting 0's design value, VCTRL] of every
+    point. The grid scales setting 0's measured current at the point, which follows VREG on the
+    tracked leg, so the needed current is taken back to amperes through it."""
+    rows = []
+    for point in found:
+        if not (math.isfinite(point.unit_a) and point.unit_a > 0):
+            raise SurveyError(f"a point at {point.corner}, N {point.n} m {point.m}, "
+                              f"{point.temp:g} C has no setting 0 current")
+        needed_a = point.needed_ua() / SETTING0_UA * point.unit_a
+        rows.append([point.corner, point.temp, point.n + point.m / 4, round(point.vreg, 6),
+                     round(needed_a / (SETTING0_UA * 1e-6), 6), round(point.vctrl, 6)])
+    return rows
+
+
+# THE GAIN CHECK
+# The check moves the pump off FIXED_SETTING only when the gain count leaves its bounds. The survey
+# scales the tracked current, or the ring's gain about VPRE, by each of SCALES and reads what the
+# check does. ff's narrowest point is also read at the leg's 3 sigma low current.
+SCALES = (0.8, 1.25)
+LEG_LOW = 0.88
+MARGIN_LIMITS_HZ = (1.58e6, 2.85e6)
+PEAKING_LIMIT_DB = 2.0
+
+
+def ring_scaled(blocks, scale):
+    """BLOCKS with every band's tuning about VPRE (and its reach) times SCALE."""
+    record = blocks.to_dict()
+    for values in record["at"].values():
+        bands = np.array([[math.nan if value is None else value for value in row]
+                          for row in values["bands_hz"]], dtype=float)
+        reach = np.array([[math.nan if value is None else value for value in row]
+                          for row in values["reach_hz"]], dtype=float)
+        centre = bands[:, 1:2]
+        bands = centre + scale * (bands - centre)
+        reach = centre + scale * (reach - centre)
+        # a floor that the scaled slope takes below 0 Hz is left out, as an unmeasured entry
+        reach[reach <= 0] = math.nan
+        values["bands_hz"] = [[None if math.isnan(value) else float(value) for value in row]
+                              for row in bands]
+        values["reach_hz"] = [[None if math.isnan(value) else float(value) for value in row]
+                              for row in reach]
+    record["generated"] = f"{blocks.generated} Ring's gain about VPRE times {scale:g}."
+    return loop_model.Blocks.from_dict(record)
+
+
+@dataclass
+class Checked:
+    """One ramp point under the check: the counts' range, the settings it gives and each one's loop."""
+
+    corner: str
+    case: str
+    n: int
+    m: int
+    start: float
+    temp: float
+    band: int
+    counts: tuple
+    settings: tuple
+    loops: dict
+
+    @property
+    def fixed(self):
+        return self.loops[icp_table.FIXED_SETTING]
+
+    def checked(self):
+        return [self.loops[setting] for setting in self.settings]
+
+
+def check_settings(counts, bounds=None):
+    """Settings that the check (at BOUNDS, low and high, or the table's) gives over COUNTS."""
+    low, high = bounds or (icp_table.CHECK_LOW, icp_table.CHECK_HIGH)
+    fixed = icp_table.FIXED_SETTING
+    found = set()
+    if counts[0] < low:
+        found.add(fixed + 1)
+    if counts[1] > high:
+        found.add(fixed - 1)
+    if counts[1] >= low and counts[0] <= high:
+        found.add(fixed)
+    return tuple(sorted(found))
+
+
+def checked_points(blocks, step, case, current=1.0, every=False):
+    """Every ramp point with the pump's currents times CURRENT, at the fixed setting and at each
+    setting that the check gives over the counts' error (at the fixed setting and one either side
+    with EVERY, so that other bounds can be judged)."""
+    found = []
+    fixed = icp_table.FIXED_SETTING
+    for n, m, start, calibration, temp, path in pll.held(blocks, step):
+        low, high = pll.count_range(calibration, path)
+        settings = check_settings((low, high))
+        wanted = {fixed - 1, fixed, fixed + 1} if every else set(settings) | {fixed}
+        loops = {setting: loop_model.closed_loop(blocks, n, m, setting, path[-1], temp, current)
+                 for setting in wanted}
+        found.append(Checked(blocks.corner, case, n, m, start, temp, path[-1], (low, high),
+                             settings, loops))
+    return found
+
+
+def rechecked(found, bounds):
+    """FOUND with the settings that the check at BOUNDS gives."""
+    return [replace(point, settings=check_settings(point.counts, bounds)) for point in found]
+
+
+def summary(found, checked):
+    """Narrowest and widest bandwidth and the largest peaking, under the check or at the fixed
+    setting, and the points that the check moves."""
+    loops = [loop for point in found for loop in (point.checked() if checked else [point.fixed])]
+    if not loops:
+        raise SurveyError("no points to judge")
+    bandwidths = [bandwidth for bandwidth, _ in loops]
+    moved = sum(1 for point in found if point.settings != (icp_table.FIXED_SETTING,))
+    return min(bandwidths), max(bandwidths), max(peak for _, peak in loops), moved
+
+
+def meets(low, high, peaking, limits=MARGIN_LIMITS_HZ):
+    return limits[0] <= low and high <= limits[1] and peaking <= PEAKING_LIMIT_DB
+
+
+def cover(found):
+    """Counts over which the fixed setting holds every point within the margin, taking the
+    bandwidth as straight in the ring's gain and the count as straight in it too."""
+    lowest, highest = 0.0, math.inf
+    for point in found:
+        bandwidth, _ = point.fixed
+        middle = (point.counts[0] + point.counts[1]) / 2
+        lowest = max(lowest, middle * MARGIN_LIMITS_HZ[0] / bandwidth)
+        highest = min(highest, middle * MARGIN_LIMITS_HZ[1] / bandwidth)
+    return lowest, highest
+
+
+def search_bounds(rows, lows, highs):
+    """Bounds that move no nominal point off the fixed setting and meet every nominal row within
+    the margin, and then meet the most other rows, the narrowest bounds breaking a tie; with the
+    rows they meet."""
+    fixed = icp_table.FIXED_SETTING
+    tables = []
+    for corner, name, found in rows:
+        low_count = np.array([point.counts[0] for point in found])
+        high_count = np.array([point.counts[1] for point in found])
+        loops = {setting: np.array([point.loops[setting] for point in found])
+                 for setting in (fixed - 1, fixed, fixed + 1)}
+        tables.append((corner, name, low_count, high_count, loops))
+    best = None
+    for low, high in itertools.product(lows, highs):
+        if low >= high:
+            continue
+        met, margins = [], []
+        for corner, name, low_count, high_count, loops in tables:
+            taken = {fixed + 1: low_count < low, fixed - 1: high_count > high,
+                     fixed: (high_count >= low) & (low_count <= high)}
+            if name == "nominal" and (np.any(taken[fixed + 1]) or np.any(taken[fixed - 1])):
+                break
+            narrowest = min(np.min(loops[k][taken[k], 0], initial=np.inf) for k in taken)
+            widest = max(np.max(loops[k][taken[k], 0], initial=-np.inf) for k in taken)
+            peaking = max(np.max(loops[k][taken[k], 1], initial=-np.inf) for k in taken)
+            good = meets(narrowest, widest, peaking)
+            if name == "nominal" and not good:
+                break
+            if good:
+                met.append((corner, name))
+        else:
+            score = (len(met), low - high)
+            if best is None or score > best[0]:
+                best = (score, (low, high), met)
+    if best is None:
+        raise SurveyError("no bounds keep every nominal point at the fixed setting and its row")
+    return best[1], best[2]
+
+
+def check_survey(sets, step, leg_low=LEG_LOW, log=print, search=None):
+    """The nominal sets, the tracked current and the ring's gain scaled, and ff's narrowest point
+    at the leg's low current: each under the check and at the fixed setting alone. SEARCH, a pair
+    of ranges of the low and high bound, also finds the bounds that meet the most rows."""
+    rows = []
+    nominal = []
+    for blocks in sets:
+        cases = [("nominal", blocks, 1.0)]
+        cases += [(f"current x{scale:g}", blocks, scale) for scale in SCALES]
+        cases += [(f"ring gain x{scale:g}", ring_scaled(blocks, scale), 1.0) for scale in SCALES]
+        if blocks.corner == "ff":
+            cases.append((f"current x{leg_low:g}", blocks, leg_low))
+        for name, model, current in cases:
+            found = checked_points(model, step, name, current, every=search is not None)
+            if name == "nominal":
+                nominal += found
+            rows.append((blocks.corner, name, found))
+    counts = (min(point.counts[0] for point in nominal), max(point.counts[1] for point in nominal))
+    log(f"check {icp_table.CHECK_LOW} to {icp_table.CHECK_HIGH}, fixed setting "
+        f"{icp_table.FIXED_SETTING}; the nominal counts with their error run {counts[0]} to "
+        f"{counts[1]}")
+    lowest, highest = cover(nominal)
+    log(f"the fixed setting holds every nominal point for counts from {lowest:.0f} to {highest:.0f}"
+        f" (bandwidth and count straight in the ring's gain)")
+    log("corner  case                points  counts     moved  fixed setting (MHz, dB)        "
+        "under the check (MHz, dB)")
+    for corner, name, found in rows:
+        fixed, held = summary(found, False), summary(found, True)
+        low = min(point.counts[0] for point in found)
+        high = max(point.counts[1] for point in found)
+        log(f"{corner:6s}  {name:18s}  {len(found):6d}  {low:3d}-{high:3d}  {held[3]:6d}"
+            f"  {fixed[0] / 1e6:.3f}-{fixed[1] / 1e6:.3f} {fixed[2]:.2f}"
+            f" {'met' if meets(*fixed[:3]) else 'MISSED':6s}"
+            f"  {held[0] / 1e6:.3f}-{held[1] / 1e6:.3f} {held[2]:.2f}"
+            f" {'met' if meets(*held[:3]) else 'MISSED'}")
+    if search is None:
+        return counts, (lowest, highest), rows, None
+    bounds, met = search_bounds(rows, *search)
+    log(f"bounds {bounds[0]} to {bounds[1]} meet every nominal row and {len(met)} rows in all: "
+        + ", ".join(f"{corner} {name}" for corner, name in met))
+    for corner, name, found in rows:
+        held = summary(rechecked(found, bounds), True)
+        log(f"{corner:6s}  {name:18s}  under {bounds[0]} to {bounds[1]}: {held[3]:4d} moved,"
+            f" {held[0] / 1e6:.3f}-{held[1] / 1e6:.3f} MHz, {held[2]:.2f} dB"
+            f" {'met' if meets(*held[:3]) else 'MISSED'}")
+    return counts, (lowest, highest), rows, bounds
 
 
 # A PUMP THAT FOLLOWS VREG
@@ -235,7 +452,20 @@ def main(argv=None):
     parser.add_argument("--tracking", help="a pump bias study table: judge the pump fed by it at "
                                            "--setting instead of a law of the count")
     parser.add_argument("--setting", type=int, default=1, help="the setting the tracking table holds")
+    parser.add_argument("--check", action="store_true",
+                        help="judge the gain check on the sets, with the tracked current and the "
+                             "ring's gain scaled, instead of a law")
+    parser.add_argument("--leg-low", type=float, default=LEG_LOW,
+                        help="the leg's low current over its mean, read at ff")
+    parser.add_argument("--search", action="store_true",
+                        help="with --check, also find the bounds that meet the most rows")
     args = parser.parse_args(argv)
+
+    if args.check:
+        search = (range(100, 302, 2), range(200, 504, 4)) if args.search else None
+        check_survey([loop_model.Blocks.load(path) for path in args.blocks], args.step,
+                     args.leg_low, search=search)
+        return 0
 
     if args.tracking:
         table = read_tracking(args.tracking)

@@ -21,12 +21,9 @@ from model import loop_model  # noqa: E402
 
 # The gain count may be taken at another supply than the loop runs at, and the VLO-VHI window
 # is a fixed fraction of VDD, so the count can be off by the supply tolerance as well as by one
-# edge in each of its two counts. The bracket slope and the level count that a band step scales
-# are off by as many edges as they have counts.
+# edge in each of its two counts.
 SUPPLY_TOLERANCE = 0.05
 COUNT_RESOLUTION = 2
-SLOPE_RESOLUTION = 2
-LEVEL_RESOLUTION = 1
 # The die's temperature ramps through the range, and the logic holds its band and setting at each
 # degree of it.
 TEMP_STEP = 1.0
@@ -63,10 +60,9 @@ class Case:
         return self.eval_temp > self.pick_temp
 
     def describe(self):
-        how = "as picked" if self.picked else "at the count's error"
+        how = "as checked" if self.picked else "at the count's error"
         steps = len(self.path) - 1
-        held = (f"count {self.count} after {steps} band step{'s' if steps > 1 else ''}" if steps
-                else "no band step")
+        held = f"{steps} band step{'s' if steps != 1 else ''}"
         return (f"N {self.n} m {self.m}, searched at {self.pick_temp:g} C (band {self.searched_band},"
                 f" count {self.calibration.delta}), held to {self.eval_temp:g} C in band {self.band}"
                 f" ({held}), pump setting {self.icp} {how}")
@@ -114,42 +110,19 @@ def tracked(blocks, n, m, band, temp):
     raise BenchError(f"drift tracking does not settle at N {n} m {m}, {temp:g} C")
 
 
-def held_count(calibration, path, delta=0, level=0, slope=0):
-    """Count difference behind the setting held after the last step of PATH.
-
-    DELTA, LEVEL and SLOPE move the calibration's count difference, its VLO and VHI counts and
-    its bracket slope by that many edges.
-    """
-    def moved(value, by, top=gain_estimate.COUNT_MAX):
-        return min(max(value + by, 0), top)
-
-    counts = gain_estimate.Calibration(
-        calibration.band, moved(calibration.count_lo, level), moved(calibration.count_hi, level),
-        moved(calibration.delta, delta), moved(calibration.slope, slope, gain_estimate.SLOPE_MAX))
-    if len(path) == 1:
-        return counts.delta
-    before, after = path[-2], path[-1]
-    return gain_estimate.step_estimate(counts, before, after > before)
-
-
-def count_range(calibration, path):
-    """Lowest and highest count that the logic can hold after PATH, within the counts' error."""
+def count_range(calibration, path=None):
+    """Lowest and highest count difference that the calibration can give within the counts'
+    error. The setting is checked at calibration alone, so band steps (PATH) leave it."""
     delta = calibration.delta
     low = max(math.floor(delta * (1 - SUPPLY_TOLERANCE)) - COUNT_RESOLUTION, 0)
     high = math.ceil(delta * (1 + SUPPLY_TOLERANCE)) + COUNT_RESOLUTION
-    offset = path[-2] - calibration.band if len(path) > 1 else 0
-    sign = 1 if offset >= 0 else -1
-    smallest = held_count(calibration, path, delta=low - delta, level=LEVEL_RESOLUTION,
-                          slope=sign * SLOPE_RESOLUTION)
-    largest = held_count(calibration, path, delta=high - delta, level=-LEVEL_RESOLUTION,
-                         slope=-sign * SLOPE_RESOLUTION)
-    return smallest, largest
+    return low, high
 
 
-def count_settings(calibration, path):
-    """Every setting that counts within their error of the calibration's can hold after PATH."""
-    smallest, largest = count_range(calibration, path)
-    return list(range(icp_table.pick(largest), icp_table.pick(smallest) + 1))
+def count_settings(calibration, path=None):
+    """Every setting that the gain check gives for counts within their error of the calibration's."""
+    low, high = count_range(calibration, path)
+    return sorted({icp_table.check(count) for count in range(low, high + 1)})
 
 
 def ramp(start, end, step=TEMP_STEP):
@@ -181,11 +154,12 @@ def held(blocks, step=TEMP_STEP, ratios=None):
 
 
 def cases(blocks, step=TEMP_STEP, ratios=None):
-    """Every point of the ramps at the setting picked and at each that the count's error allows."""
+    """Every point of the ramps at the setting that the gain check gives at calibration and at
+    each that the count's error allows."""
     found = []
     for n, m, start, calibration, temp, path in held(blocks, step, ratios):
-        count = held_count(calibration, path)
-        chosen = icp_table.pick(count)
+        count = calibration.delta
+        chosen = icp_table.check(count)
         for setting in sorted(set(count_settings(calibration, path)) | {chosen}):
             found.append(Case(n, m, start, temp, calibration, path, count, setting,
                               setting == chosen))
@@ -231,7 +205,9 @@ def ramps(found):
 def report(blocks, found):
     print(f"model at {blocks.corner}, {blocks.vdd_v:g} V, from block benches at "
           f"{', '.join(f'{temp:g}' for temp in blocks.temps)} C, each ratio calibrated at one end"
-          f" and held over the ramp to the other in {TEMP_STEP:g} C steps")
+          f" and held over the ramp to the other in {TEMP_STEP:g} C steps, the pump at setting"
+          f" {icp_table.FIXED_SETTING} from the tracked leg unless the gain check"
+          f" ({icp_table.CHECK_LOW} to {icp_table.CHECK_HIGH}) moves it")
     print("  N  m  search_C  band  count  bands   bw_min_MHz (C, band, icp)    "
           "bw_max_MHz (C, band, icp)    peak_dB")
     for (n, m, start), group in ramps(found).items():
@@ -244,7 +220,7 @@ def report(blocks, found):
               f"{' ' if low.picked else '*'})"
               f"     {high.bandwidth_hz / 1e6:6.3f} ({high.eval_temp:4g}, {high.band:2d}, {high.icp}"
               f"{' ' if high.picked else '*'})     {peaked.peaking_db:6.3f}")
-    print("* a setting that the count's error allows, not the one picked")
+    print("* a setting that the count's error allows, not the one checked")
     groups = {
         "calibrated cold and heated": [case for case in found if case.picked and case.heated],
         "calibrated hot and cooled": [case for case in found if case.picked and not case.heated],
@@ -283,10 +259,12 @@ def run_model(args):
             raise BenchError("a saved parameter set is for hand runs only")
         blocks = loop_model.Blocks.load(args.blocks)
     else:
-        # A set written for the logic bench holds every band, since its cases reach other bands.
+        # A set written for the logic bench holds every band, since its cases reach other bands,
+        # and what only the time-domain model reads. The bench's rows need neither.
         needs = None if args.write else characterise.RATIO_NEEDS
         blocks = characterise.characterise(corner, log=lambda line: print(line, file=sys.stderr),
-                                           needs=needs)
+                                           needs=needs, whole=bool(args.write),
+                                           workers=args.workers)
         command = f"python3 scripts/pll.py model --corner {corner.name}"
         command += f" --write {args.write}" if args.write else ""
         blocks.generated = (f"Generated by `{command}` from the block benches at the"
@@ -314,6 +292,8 @@ def main(argv=None):
     model.add_argument("--out", help="run folder of a hand run")
     model.add_argument("--write", help="also save the measured parameter set to this file")
     model.add_argument("--blocks", help="evaluate a saved parameter set instead (hand runs only)")
+    model.add_argument("--workers", type=int, default=characterise.WORKERS,
+                       help="temperatures characterised side by side, one ngspice run each")
     args = parser.parse_args(argv)
     return run_model(args)
 

@@ -101,21 +101,72 @@ def stand_in_corner(tmp_path):
     return loop.Corner("tt", tmp_path, standins=("bias", "cp"))
 
 
-# The stand-in pump gives 7, 9, 11 and 13 units by setting, each fading out within 150 mV of the
-# rail it drives toward, so its currents are known up to the bias.
+# The stand-in pump gives 7, 9, 11 and 13 tenths of the tracked current into IBT by setting, each
+# fading out within 150 mV of the rail it drives toward, so its currents are known from the leg's.
 def test_pump_deck_reads_each_level_in_the_order_given(tmp_path):
     levels = [1.2, 0.6, 0.0, 0.3]
-    up, down = ch.pump_table(stand_in_corner(tmp_path), levels, checked=0)
-    unit = up[1][0] / 7
-    assert unit > 0
-    assert up[1] == pytest.approx([7 * unit, 9 * unit, 11 * unit, 13 * unit], rel=1e-4)
-    assert down[1] == pytest.approx(up[1], rel=1e-4)
-    assert up[3] == pytest.approx(up[1], rel=1e-4)
+    up, down, leg = ch.pump_leg_table(stand_in_corner(tmp_path), levels, checked=0)
+    assert np.all(leg > 0)
+    units = np.array([7, 9, 11, 13]) / 10
+    for level in (1, 3):
+        assert up[level] == pytest.approx(units * leg[level], rel=1e-3)
+        assert down[level] == pytest.approx(up[level], rel=1e-4)
+    # the regulator follows VCTRL, so the leg runs faster at 0.6 V than at 0.3 V
+    assert leg[1] > leg[3]
+    # at the rails the pump has faded out and the regulator's input gate leaks about a nanoampere
     fade = 0.5 * (1 + math.tanh(-0.15 / 0.03))
-    assert up[0] == pytest.approx(up[1] * fade, rel=1e-2)
-    assert down[2] == pytest.approx(up[1] * fade, rel=1e-2)
-    assert down[0] == pytest.approx(up[1], rel=1e-4)
-    assert up[2] == pytest.approx(up[1], rel=1e-4)
+    assert up[0] == pytest.approx(units * leg[0] * fade, abs=2e-9)
+    assert down[2] == pytest.approx(units * leg[2] * fade, abs=2e-9)
+    assert down[0] == pytest.approx(units * leg[0], rel=1e-3)
+    assert up[2] == pytest.approx(units * leg[2], rel=1e-3)
+
+
+def test_the_pump_deck_feeds_the_leg_from_a_regulator_on_the_held_vctrl(tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        raise ch.spice.SpiceError("stopped after the deck")
+
+    monkeypatch.setattr(ch.spice, "run", run)
+    hot = type("Hot", (), {"vdd": 1.2, "folder": tmp_path, "cells": "",
+                           "deck": lambda self, title, body: body})()
+    with pytest.raises(ch.spice.SpiceError, match="stopped"):
+        ch.pump_table(hot, LEVELS, ring_ohm=1500.0)
+    deck = decks[0]
+    assert "xldo vdd 0 en_ldo ib_ldo vctrl vreg dravik_ldo" in deck
+    assert "xicpbias vreg 0 ibt_leg dravik_icpbias" in deck
+    assert "rring vreg 0 1500" in deck
+    assert "xcp vdd 0 ib_cp ibt up" in deck and "vhold vctrl held 0" in deck
+    assert f".include {ch.ICPBIAS}" in deck
+    assert "cwibt ibt 0 20f" in deck and "cwvreg vreg 0 20f" in deck
+    assert "xdldo" not in deck
+
+
+def test_a_ring_load_that_makes_no_sense_fails():
+    for load in (0.0, -5.0, float("nan")):
+        with pytest.raises(ch.BenchError, match="ring's load"):
+            ch.pump_supply(load)
+    assert not any(line.startswith("rring") for line in ch.pump_supply(None))
+
+
+def leg_log(values=(4e-6, 5e-6, 6e-6), skip=None):
+    return "".join(f"leg_{index} = {value:.6e}\n" for index, value in enumerate(values)
+                   if index != skip)
+
+
+def test_leg_currents_are_read_per_level():
+    assert ch.read_leg(leg_log(), LEVELS) == pytest.approx([4e-6, 5e-6, 6e-6])
+    assert ch.read_leg(leg_log((6e-6, 5e-6, 4e-6)), LEVELS) == pytest.approx([6e-6, 5e-6, 4e-6])
+
+
+def test_a_leg_current_missing_garbled_or_reversed_fails():
+    with pytest.raises(ch.BenchError, match="leg_1"):
+        ch.read_leg(leg_log(skip=1), LEVELS)
+    with pytest.raises(ch.BenchError, match="leg_2"):
+        ch.read_leg(leg_log().replace("leg_2 = 6.000000e-06", "leg_2 = nonsense"), LEVELS)
+    with pytest.raises(ch.BenchError, match="wrong way"):
+        ch.read_leg(leg_log((4e-6, -5e-6, 6e-6)), LEVELS)
 
 
 def test_compliance_reaches_both_rails_outside_the_window():
@@ -252,18 +303,42 @@ def test_regulator_runs_its_step_under_the_quick_options(tmp_path, monkeypatch):
         decks.append(deck)
         folder.mkdir(parents=True, exist_ok=True)
         with open(folder / "step.txt", "w") as data:
-            data.write("time vctrl vreg p0\n")
-            data.writelines(f"{row[0]:.6e} {row[1]:.6e} {row[2]:.6e} {row[3]:.6e}\n"
-                            for row in zip(t, vctrl, vreg, tap))
+            data.write("time vctrl vreg p0 i(vring)\n")
+            data.writelines(f"{row[0]:.6e} {row[1]:.6e} {row[2]:.6e} {row[3]:.6e} {row[4]:.6e}\n"
+                            for row in zip(t, vctrl, vreg, tap, ring_draw(t, vreg)))
         return ""
 
     monkeypatch.setattr(ch.spice, "run", run)
     hot = type("Hot", (), {"vdd": 1.2, "folder": tmp_path, "header": "", "cells": ""})
-    gain, pole = ch.regulator(hot, 41, 0.7)
+    gain, pole, load = ch.regulator_and_load(hot, 41, 0.7)
     assert gain == pytest.approx(4 / 3, rel=0.02)
     assert pole == pytest.approx(30e6, rel=0.1)
+    assert load == pytest.approx(1500, rel=0.01)
     assert f".options {ch.osc.QUICK.options} " in decks[0]
     assert f"tran 10p {ch.STEP_AT + ch.STEP_SPAN:.4g} 0 {ch.osc.QUICK.tmax}" in decks[0]
+    assert "VRING VREG VRINGS 0\nxring VRINGS VDD 0 " in decks[0]
+    assert "wrdata step.txt v(vctrl) v(vreg) v(p0) i(vring)" in decks[0]
+
+
+def ring_draw(t, vreg, load=1500.0, period=1.8e-9):
+    """A ring's supply current: VREG over LOAD on average, in a pulse at each rise of the tap."""
+    phase = (t / period) % 1.0
+    return vreg / load * np.where(phase < 0.25, 4.0, 0.0)
+
+
+@pytest.mark.parametrize("load", [750.0, 1500.0, 3000.0])
+def test_the_ring_load_is_vreg_over_the_mean_current_over_whole_periods(load):
+    t, _, vreg, tap = rippled_step(ripple=0.0)
+    tap = np.where(((t / 1.8e-9) % 1.0) < 0.5, 1.2, 0.0)
+    assert ch.ring_load(t, vreg, ring_draw(t, vreg, load), tap, 1.2) == pytest.approx(load, rel=0.01)
+
+
+def test_a_ring_load_without_a_ring_or_with_current_flowing_back_fails():
+    t, _, vreg, tap = rippled_step()
+    with pytest.raises(ch.BenchError, match="does not run"):
+        ch.ring_load(t, vreg, ring_draw(t, vreg), np.zeros_like(t), 1.2)
+    with pytest.raises(ch.BenchError, match="makes no sense"):
+        ch.ring_load(t, vreg, -ring_draw(t, vreg), tap, 1.2)
 
 
 def test_dropout_runs_the_ring_at_the_supply_under_the_quick_options(tmp_path, monkeypatch):
@@ -442,13 +517,14 @@ def test_tables_are_the_osc_benchs_in_hertz(tmp_path, monkeypatch):
     table = ring_table() / 1e6
     calls = []
 
-    def fake(vdd, folder, header, cells):
+    def fake(vdd, folder, header, cells, pool):
         calls.append((vdd, folder, header, cells))
+        assert pool == "shared"
         return [0.66, 0.70, 0.74], table, [], [], 0.0, None
 
     monkeypatch.setattr(ch.osc, "tuning", fake)
     hot = type("Hot", (), {"vdd": 1.2, "folder": tmp_path, "header": "H", "cells": "C"})()
-    levels, measured = ch.tuning(hot)
+    levels, measured = ch.tuning(hot, "shared")
     assert levels == [0.66, 0.70, 0.74]
     assert measured == pytest.approx(table * 1e6)
     assert calls == [(1.2, tmp_path / "bands", "H", "C")]
@@ -657,3 +733,197 @@ def test_a_whole_set_reads_the_reach_in_every_band_measured_whole():
     reached = ch.reach_bands(tables, None)
     assert reached[-40.0] == set(range(64))
     assert reached[125.0] == set(range(64)) - {7}
+
+
+# TRACKED LEG
+def leg_wave(slow=3e6, fast=8e6, gain=15e-6, move=0.027, noise=0.0, span=None):
+    """VREG stepping by MOVE at LEG_STEP_AT, and the pump's current through two poles."""
+    span = ch.LEG_STEP_AT + ch.LEG_SPAN if span is None else span
+    t = np.arange(0, span, 0.05e-9)
+    after = np.clip(t - ch.LEG_STEP_AT, 0, None)
+    a, b = 2 * math.pi * slow, 2 * math.pi * fast
+    shape = 1 - (a * np.exp(-b * after) - b * np.exp(-a * after)) / (a - b)
+    vreg = 0.93 + move * (after > 0)
+    current = 4.7e-6 + gain * move * shape * (after > 0)
+    current = current + noise * np.random.default_rng(3).standard_normal(len(t))
+    return t, vreg, current
+
+
+@pytest.mark.parametrize("poles", [(3e6, 8e6), (2e6, 20e6), (5e6, 7e6)])
+def test_the_leg_fit_finds_both_poles_and_the_gain(poles):
+    found, gain = ch.leg_fit(*leg_wave(*poles), ch.LEG_STEP_AT)
+    assert found[0] == pytest.approx(poles[0], rel=0.03)
+    assert found[1] == pytest.approx(poles[1], rel=0.05)
+    assert gain == pytest.approx(15e-6, rel=0.01)
+
+
+def test_the_leg_fit_tells_poles_twice_as_fast_apart():
+    (slow, fast), _ = ch.leg_fit(*leg_wave(3e6, 8e6), ch.LEG_STEP_AT)
+    (quick_slow, quick_fast), _ = ch.leg_fit(*leg_wave(6e6, 16e6), ch.LEG_STEP_AT)
+    assert quick_slow / slow == pytest.approx(2, rel=0.05)
+    assert quick_fast / fast == pytest.approx(2, rel=0.08)
+
+
+def test_equal_poles_are_held_apart_and_still_follow_the_step():
+    (slow, fast), gain = ch.leg_fit(*leg_wave(3e6, 3e6 * (1 + 1e-6)), ch.LEG_STEP_AT)
+    assert fast / slow == pytest.approx(ch.LEG_SPLIT, rel=0.02)
+    assert math.sqrt(slow * fast) == pytest.approx(3e6, rel=0.03)
+    assert gain == pytest.approx(15e-6, rel=0.01)
+
+
+def test_a_leg_whose_current_falls_with_vreg_fails():
+    with pytest.raises(ch.BenchError, match="falls"):
+        ch.leg_fit(*leg_wave(gain=-15e-6), ch.LEG_STEP_AT)
+
+
+def test_a_leg_step_that_is_noise_short_or_flat_fails():
+    with pytest.raises(ch.BenchError, match="two poles"):
+        ch.leg_fit(*leg_wave(noise=1e-7), ch.LEG_STEP_AT)
+    t, vreg, current = leg_wave()
+    with pytest.raises(ch.BenchError, match="too few"):
+        ch.leg_fit(t[:10], vreg[:10], current[:10], ch.LEG_STEP_AT)
+    with pytest.raises(ch.BenchError, match="too few"):
+        ch.leg_fit(*leg_wave(span=ch.LEG_STEP_AT + 20e-9), ch.LEG_STEP_AT)
+    with pytest.raises(ch.BenchError, match="moved by only"):
+        ch.leg_fit(*leg_wave(move=1e-4), ch.LEG_STEP_AT)
+
+
+def test_the_leg_step_moves_the_regulator_alone_and_reads_the_pump_into_the_filter(tmp_path,
+                                                                                   monkeypatch):
+    decks = []
+    t, vreg, current = leg_wave()
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        folder.mkdir(parents=True, exist_ok=True)
+        with open(folder / "leg.txt", "w") as data:
+            data.write("time v(vreg) i(vpump)\n")
+            data.writelines(f"{a:.9e} {b:.9e} {c:.9e}\n" for a, b, c in zip(t, vreg, current))
+        return ""
+
+    monkeypatch.setattr(ch.spice, "run", run)
+    hot = type("Hot", (), {"vdd": 1.2, "folder": tmp_path, "cells": "",
+                           "deck": lambda self, title, body: body})()
+    poles, gain = ch.leg_step(hot, 0.7, 1500.0)
+    assert poles[0] == pytest.approx(3e6, rel=0.03) and gain == pytest.approx(15e-6, rel=0.01)
+    deck = decks[0]
+    assert "xldo vdd 0 en_ldo ib_ldo control vreg dravik_ldo" in deck
+    assert f"{ch.LEG_STEP_AT + 100e-12:.4g} {0.7 + ch.LEG_STEP_V:.5f})" in deck
+    assert "xcp vdd 0 ib_cp ibt up upb dn dnb icp1 icp0 preset vsel1 vsel0 vlo vpre vhi pump" in deck
+    assert "vpump pump vctrl 0" in deck and "xlpf vctrl 0 dravik_lpf" in deck
+    # setting 1 with UP held on
+    assert "vset_icp0 set_icp0 0 1.2" in deck and "vset_icp1 set_icp1 0 0" in deck
+    assert "vset_up set_up 0 1.2" in deck and "vset_dn set_dn 0 0" in deck
+
+
+# CONCURRENCY
+def test_the_temperatures_run_side_by_side_and_share_at_most_three_runs(tmp_path, monkeypatch):
+    import threading
+    import time
+    running, most, folders, temps_at_once = [0], [0], [], [0, 0]
+    lock = threading.Lock()
+
+    def deck():
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.1)
+        with lock:
+            running[0] -= 1
+
+    def measured(hot, temp, compliance, whole, log, pool):
+        with lock:
+            temps_at_once[0] += 1
+            temps_at_once[1] = max(temps_at_once)
+            folders.append(hot.folder)
+        futures = [pool.submit(deck) for _ in range(4)]
+        for future in futures:
+            future.result()
+        with lock:
+            temps_at_once[0] -= 1
+        raise ch.BenchError(f"stopped at {temp:g} C")
+
+    monkeypatch.setattr(ch, "measure_temperature", measured)
+    corner = type("Corner", (), {"vdd": 1.2, "folder": tmp_path, "header": ".temp 27\n"})()
+    with pytest.raises(ch.BenchError, match="stopped"):
+        ch.characterise(corner)
+    assert temps_at_once[1] == 2 and most[0] == ch.WORKERS == 3
+    assert sorted(folders) == [tmp_path / "temp_-40", tmp_path / "temp_125"]
+    most[0] = 0
+    with pytest.raises(ch.BenchError, match="stopped"):
+        ch.characterise(corner, workers=1)
+    assert most[0] == 1
+
+
+def test_concurrent_work_comes_back_in_order():
+    import time
+
+    def work(item):
+        time.sleep(0.05 * (5 - item))
+        return item * 10
+
+    assert ch.concurrently(work, [0, 1, 2, 3, 4], workers=3) == [0, 10, 20, 30, 40]
+    assert ch.concurrently(work, [3, 1]) == [30, 10]
+
+
+def test_a_deck_on_the_pool_is_waited_for_and_its_failure_comes_back():
+    from concurrent.futures import ThreadPoolExecutor
+
+    def failing():
+        raise ch.BenchError("deck failed")
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        assert ch.on(pool)(max, 3, 7) == 7
+        with pytest.raises(ch.BenchError, match="deck failed"):
+            ch.on(pool)(failing)
+    assert ch.on(None)(min, 3, 7) == 3
+
+
+def stubbed_decks(monkeypatch, calls):
+    levels = [0.665, 0.700, 0.735]
+    table = np.array([[f * 0.95, f, f * 1.05] for f in 562.5e6 * 1.02 ** (np.arange(64) - 44)])
+    count = 3 + len(ch.COMPLIANCE_FRACTIONS)
+
+    def logged(name, value):
+        def stub(*args, **kwargs):
+            calls.append(name)
+            return value
+        return stub
+
+    pump = np.tile(np.array([[4e-6, 5e-6, 6e-6, 7e-6]]), (count, 1))
+    monkeypatch.setattr(ch, "tuning", logged("tuning", (levels, table)))
+    monkeypatch.setattr(ch, "regulator_and_load", logged("regulator", (4 / 3, 45e6, 1300.0)))
+    monkeypatch.setattr(ch, "pump_leg_table", logged("pump", (pump, pump, np.full(count, 9e-6))))
+    monkeypatch.setattr(ch, "filter_values", logged("filter", (10e3, 90e-12, 5e-12)))
+    monkeypatch.setattr(ch, "preset_step", logged("preset", 2e3))
+    monkeypatch.setattr(ch, "reset_pulse", logged("reset", (2e-10, 2.1e-10)))
+    monkeypatch.setattr(ch, "dropout", logged("dropout", 0.03))
+    monkeypatch.setattr(ch, "leg_step", logged("leg", ((3e6, 3.6e6), 15e-6)))
+    monkeypatch.setattr(ch, "sweep_reach", logged("reach", np.full((64, 2), 500e6)))
+    monkeypatch.setattr(ch, "locked_band", lambda table: 44)
+
+
+@pytest.mark.parametrize("whole", [True, False])
+def test_a_whole_set_carries_the_leg_and_the_bench_leaves_out_what_its_rows_do_not_read(
+        tmp_path, monkeypatch, whole):
+    calls = []
+    stubbed_decks(monkeypatch, calls)
+    corner = type("Corner", (), {"vdd": 1.2, "folder": tmp_path, "header": ".temp 27\n",
+                                 "name": "tt"})()
+    model = ch.characterise(corner, log=lambda line: None, whole=whole,
+                            needs=None if whole else ch.RATIO_NEEDS)
+    measured = model.at(-40)
+    assert measured.tracked == whole
+    assert measured.pump_up_a.shape == (3, 4)
+    assert measured.pump(1, measured.vpre_v) == pytest.approx((5e-6, 5e-6))
+    assert measured.preset_ohm == 2e3 and measured.ldo_pole_hz == 45e6
+    if whole:
+        assert list(measured.leg_pole_hz) == [3e6, 3.6e6]
+        assert measured.reset_up_s == 2e-10 and measured.dropout_v == 0.03
+        assert sorted(set(calls)) == ["dropout", "filter", "leg", "preset", "pump", "reach",
+                                      "regulator", "reset", "tuning"]
+    else:
+        assert math.isnan(measured.reset_up_s) and math.isnan(measured.dropout_v)
+        assert sorted(set(calls)) == ["filter", "preset", "pump", "regulator", "tuning"]
+        assert lm.closed_loop(model, 11, 1, 1, 44, -40)[0] > 0
+    assert calls.count("tuning") == 2

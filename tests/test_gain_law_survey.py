@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 import gain_law_survey as survey
+import pll
+from model import icp_table
 from model import loop_model as lm
 from test_loop_model import blocks
 
@@ -105,13 +107,23 @@ def test_the_needed_current_is_read_between_the_grid_currents():
         loop.needed_ua(2.12e6)
 
 
-def test_lock_points_carry_the_locked_vreg_and_the_needed_current():
+@pytest.mark.parametrize("unit", [1.0, 1.5])
+def test_lock_points_carry_the_locked_vreg_and_the_needed_current(unit):
+    # the grid scales setting 0's measured current, so a point whose setting 0 runs 1.5 times
+    # its design value needs 1.5 times the current in amperes
     loop = point((200, 200), 0.4e6)
     loop.vctrl, loop.vreg = 0.70, 0.94
+    loop.unit_a = unit * survey.SETTING0_UA * 1e-6
     (row,) = survey.lock_points([loop])
     assert row[:4] == ["tt", 27.0, 11.25, 0.94]
-    assert row[4] == pytest.approx(survey.CENTRE_HZ / 0.4e6 / survey.SETTING0_UA, rel=1e-5)
+    assert row[4] == pytest.approx(unit * survey.CENTRE_HZ / 0.4e6 / survey.SETTING0_UA, rel=1e-5)
     assert row[5] == 0.70
+
+
+def test_lock_points_without_the_setting_0_current_fail():
+    loop = point((200, 200), 0.4e6)
+    with pytest.raises(survey.SurveyError, match="setting 0"):
+        survey.lock_points([loop])
 
 
 # TRACKING BIAS
@@ -154,3 +166,92 @@ def test_the_tracking_pump_scales_the_model_to_the_table(tmp_path):
             assert bandwidth == pytest.approx(reference, rel=1e-9)
         else:
             assert 1.6 < bandwidth / reference < 2.4
+
+
+# GAIN CHECK
+def test_the_ring_scaled_about_vpre_keeps_vpre_and_scales_the_slope():
+    model = blocks()
+    for scale in (0.8, 1.25):
+        scaled = survey.ring_scaled(model, scale)
+        for temp in (-40, 125):
+            before, after = model.at(temp).bands_hz, scaled.at(temp).bands_hz
+            assert np.asarray(after)[:, 1] == pytest.approx(np.asarray(before)[:, 1])
+            assert np.asarray(after)[44, 2] - np.asarray(after)[44, 0] == pytest.approx(
+                scale * (np.asarray(before)[44, 2] - np.asarray(before)[44, 0]))
+        calibration = pll.search(scaled, 11, 1, -40)
+        assert calibration.delta == pytest.approx(scale * pll.search(model, 11, 1, -40).delta,
+                                                  abs=3)
+
+
+def checked(counts, settings, bandwidths):
+    loops = {setting: (bandwidth, 1.0) for setting, bandwidth in bandwidths.items()}
+    return survey.Checked("tt", "nominal", 11, 1, -40.0, 27.0, 44, counts, settings, loops)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_summary_takes_the_check_or_the_fixed_setting_alone(order):
+    fixed = icp_table.FIXED_SETTING
+    found = [checked((200, 210), (fixed,), {fixed: 2.0e6}),
+             checked((100, 110), (fixed, fixed + 1), {fixed: 1.4e6, fixed + 1: 1.7e6})][::order]
+    assert survey.summary(found, checked=False) == (1.4e6, 2.0e6, 1.0, 1)
+    assert survey.summary(found, checked=True) == (1.4e6, 2.0e6, 1.0, 1)
+    assert not survey.meets(1.4e6, 2.0e6, 1.0)
+    assert survey.meets(1.6e6, 2.0e6, 1.0) and not survey.meets(1.6e6, 2.9e6, 1.0)
+    assert not survey.meets(1.6e6, 2.0e6, 2.1)
+    with pytest.raises(survey.SurveyError):
+        survey.summary([], checked=True)
+
+
+def test_the_cover_is_where_every_point_keeps_the_margin_at_the_fixed_setting():
+    fixed = icp_table.FIXED_SETTING
+    found = [checked((198, 202), (fixed,), {fixed: 2.0e6}),
+             checked((148, 152), (fixed,), {fixed: 2.5e6})]
+    lowest, highest = survey.cover(found)
+    assert lowest == pytest.approx(200 * 1.58 / 2.0)
+    assert highest == pytest.approx(150 * 2.85 / 2.5)
+
+
+def test_checked_points_read_the_check_over_the_counts_error():
+    model = blocks()
+    found = survey.checked_points(model, 55, "nominal")
+    assert len(found) == 13 * 2 * 4
+    for point in found[:6]:
+        low, high = point.counts
+        assert point.settings == tuple(sorted({icp_table.check(c) for c in range(low, high + 1)}))
+        assert icp_table.FIXED_SETTING in point.loops
+        bandwidth, _ = lm.closed_loop(model, point.n, point.m, icp_table.FIXED_SETTING, point.band,
+                                      point.temp)
+        assert point.fixed[0] == pytest.approx(bandwidth)
+    doubled = survey.checked_points(model, 55, "current x2", 2.0)
+    assert 1.6 < doubled[0].fixed[0] / found[0].fixed[0] < 2.4
+
+
+@pytest.mark.parametrize("counts", [(100, 120), (140, 160), (200, 220), (380, 400), (140, 400)])
+def test_the_settings_over_a_count_range_are_the_checks_of_each_count(counts):
+    expected = tuple(sorted({icp_table.check(c) for c in range(counts[0], counts[1] + 1)}))
+    assert survey.check_settings(counts) == expected
+    assert survey.check_settings(counts, (90, 130)) == tuple(sorted(
+        {2 if c < 90 else 0 if c > 130 else 1 for c in range(counts[0], counts[1] + 1)}))
+
+
+def test_the_search_moves_a_slow_ring_up_and_keeps_the_nominal_rows():
+    # nominal loops at counts 200 and 300 give 2.0 MHz at setting 1; a slow ring counts 160 and
+    # gives 1.5 MHz at setting 1 and 1.9 at setting 2, a fast one counts 380 and gives 3.0 and 2.4
+    def loops(bandwidths):
+        return {setting: (bandwidth, 1.0) for setting, bandwidth in enumerate(bandwidths)}
+
+    def at(counts, bandwidths, name):
+        return survey.Checked("tt", name, 11, 1, -40.0, 27.0, 44, counts, (1,), loops(bandwidths))
+
+    nominal = [at((198, 202), (1.64e6, 2.0e6, 2.44e6), "nominal"),
+               at((298, 302), (1.64e6, 2.0e6, 2.44e6), "nominal")]
+    slow = [at((158, 162), (1.23e6, 1.5e6, 1.9e6), "slow")]
+    fast = [at((378, 382), (2.4e6, 3.0e6, 3.6e6), "fast")]
+    rows = [("tt", "nominal", nominal), ("tt", "slow", slow), ("tt", "fast", fast)][::-1]
+    bounds, met = survey.search_bounds(rows, range(100, 300, 10), range(200, 500, 10))
+    # the narrowest bounds that leave both nominal points at setting 1 with their error
+    assert bounds == (190, 310)
+    assert sorted(met) == [("tt", "fast"), ("tt", "nominal"), ("tt", "slow")]
+    with pytest.raises(survey.SurveyError, match="nominal point"):
+        survey.search_bounds([("tt", "nominal", [at((198, 202), (1.0e6, 1.2e6, 1.4e6), "nominal")])],
+                             range(100, 300, 10), range(200, 500, 10))

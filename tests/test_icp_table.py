@@ -116,3 +116,38 @@ def test_picked_setting_holds_the_loop_gain_at_the_law(row):
     gain = icp_table.loop_gain(setting, f_lo, f_hi, n, m, float(row["vlo_v"]),
                                float(row["vhi_v"]), float(row["vdd"]))
     assert 0.89 <= gain / icp_table.target_gain(delta) <= 1.11
+
+
+# GAIN CHECK
+def test_check_holds_the_fixed_setting_inside_its_bounds():
+    low, high = icp_table.CHECK_LOW, icp_table.CHECK_HIGH
+    assert 0 < low < high
+    for delta in (low, (low + high) // 2, high):
+        assert icp_table.check(delta) == icp_table.FIXED_SETTING
+
+
+def test_check_steps_one_setting_up_below_and_one_down_above():
+    low, high = icp_table.CHECK_LOW, icp_table.CHECK_HIGH
+    # a slow ring (small count) takes more current, a fast one less, in either order given
+    assert [icp_table.check(d) for d in (low - 1, high + 1)] == [icp_table.FIXED_SETTING + 1,
+                                                                   icp_table.FIXED_SETTING - 1]
+    assert [icp_table.check(d) for d in (high + 1, low - 1)] == [icp_table.FIXED_SETTING - 1,
+                                                                   icp_table.FIXED_SETTING + 1]
+    assert icp_table.check(0) == icp_table.FIXED_SETTING + 1
+    assert icp_table.check(2 * high) == icp_table.FIXED_SETTING - 1
+    assert 0 <= icp_table.FIXED_SETTING - 1 and icp_table.FIXED_SETTING + 1 < len(icp_table.SETTINGS_UA)
+
+
+@pytest.mark.parametrize("delta", [-1, 1.5, "200", None, True])
+def test_check_refuses_garbled_count(delta):
+    with pytest.raises(ValueError):
+        icp_table.check(delta)
+
+
+def test_include_carries_the_check():
+    text = icp_table.include_text()
+    assert f"localparam int ICP_FIXED_SETTING = {icp_table.FIXED_SETTING};" in text
+    assert f"localparam int ICP_CHECK_LOW = {icp_table.CHECK_LOW};" in text
+    assert f"localparam int ICP_CHECK_HIGH = {icp_table.CHECK_HIGH};" in text
+    committed = (Path(__file__).resolve().parent.parent / "rtl" / "dravik_icp_table.svh").read_text()
+    assert committed == text

@@ -208,7 +208,7 @@ def test_a_partial_set_round_trips_with_its_gaps(tmp_path):
     assert again.frequency(1, LEVELS[0], 125) == pytest.approx(model.frequency(1, LEVELS[0], 125))
 
 
-@pytest.mark.parametrize("version", [None, 1, 2, 4, "3"])
+@pytest.mark.parametrize("version", [None, 1, 2, 3, 5, "4"])
 def test_a_record_of_another_version_fails_and_names_what_it_lacks(version):
     old = {name: value for name, value in record().items()
            if name not in ("dropout_v", "preset_ohm", "reach_v", "reach_hz")}
@@ -568,3 +568,137 @@ def test_release_starts_a_down_pulse_until_the_first_reference_edge():
 def test_a_release_from_a_wrong_or_garbled_start_fails(state, lag):
     with pytest.raises(lm.ModelError):
         lm.released(blocks(), 11, 1, 1, 44, 27, state, lag, 10)
+
+
+# TRACKED LEG
+LEG_POLES = (3e6, 8e6)
+LEG_THRESHOLD = 0.45
+LEG_SLOPE = 40e-6
+
+
+def leg_current(v):
+    return max(LEG_SLOPE * (GAIN * v - LEG_THRESHOLD), 0.0)
+
+
+def leg_share(v):
+    return leg_current(v) / leg_current(LEVELS[1])
+
+
+def tracked_record(leg=True, **values):
+    """The synthetic set with a pump that follows a leg whose current is straight in VREG, as
+    the pump table holds it with VCTRL and VREG settled together; LEG adds the leg's own fields."""
+    found = record(**values)
+    for name in ("pump_up_a", "pump_dn_a"):
+        found[name] = [[current * leg_share(v) for current in row]
+                       for v, row in zip(LEVELS, found[name])]
+    for name in ("compliance_up_a", "compliance_dn_a"):
+        found[name] = [[current * leg_share(v) for current in row]
+                       for v, row in zip(COMPLIANCE, found[name])]
+    if leg:
+        found["leg_a"] = [leg_current(v) for v in LEVELS]
+        found["compliance_leg_a"] = [leg_current(v) for v in COMPLIANCE]
+        found["leg_pole_hz"] = list(LEG_POLES)
+    return found
+
+
+def tracked_blocks(leg=True, **values):
+    return blocks(tracked_record(leg, **values))
+
+
+def test_the_leg_follows_vreg_through_its_two_poles():
+    measured = tracked_blocks().at(27)
+    modes = lm.Modes(*lm.loop_matrix(measured))
+    before, moved = GAIN * 0.70, 0.01
+    vctrl = (before + moved) / GAIN
+    slow, fast = (2 * math.pi * pole for pole in LEG_POLES)
+    for t in (20e-9, 60e-9, 200e-9):
+        state, _ = modes.step([vctrl, vctrl, before + moved, before, before], t, 0.0)
+        expected = before + moved * (1 - (slow * math.exp(-fast * t) - fast * math.exp(-slow * t))
+                                     / (slow - fast))
+        assert state[2] == pytest.approx(before + moved, abs=1e-12)
+        assert state[4] == pytest.approx(expected, abs=1e-9 * moved)
+    assert state[3] > state[4]
+
+
+def test_the_pump_reads_its_leg_at_the_lagging_vreg():
+    loop = lm.Loop(tracked_blocks(), 27)
+    loop.set_band(44)
+    loop.place_in_lock()
+    assert len(loop.state) == 5 and loop.state[4] == pytest.approx(loop.vreg)
+    vctrl = loop.vctrl
+    loop.up, loop.dn = True, False
+    settled = ICP * 2 ** 0.5 * leg_share(vctrl)
+    assert loop.pump_a == pytest.approx(settled)
+    loop.state[4] = GAIN * (vctrl - 0.01)
+    factor = leg_current(vctrl - 0.01) / leg_current(vctrl)
+    assert factor == pytest.approx(1 - 0.01 * GAIN / (GAIN * vctrl - LEG_THRESHOLD))
+    assert loop.pump_a == pytest.approx(settled * factor)
+    loop.up, loop.dn = False, True
+    assert loop.pump_a == pytest.approx(-settled * factor)
+
+
+def pulse_move(model, direction, span=40e-9):
+    loop = lm.Loop(model, 27)
+    loop.set_band(44)
+    loop.place_in_lock()
+    start = loop.vctrl
+    loop.up, loop.dn = direction == "up", direction == "dn"
+    state, _ = loop._segment(span, loop._current())
+    return state[1] - start
+
+
+@pytest.mark.parametrize("direction", ["up", "dn"])
+def test_a_long_up_pulse_runs_high_and_a_long_down_pulse_low(direction):
+    tracked = pulse_move(tracked_blocks(), direction)
+    fixed = pulse_move(tracked_blocks(leg=False), direction)
+    if direction == "up":
+        assert tracked > fixed > 0
+    else:
+        assert fixed < tracked < 0
+    # the leg's lag leaves most of the pulse at the starting current
+    assert abs(tracked - fixed) < 0.2 * abs(fixed)
+
+
+@pytest.mark.parametrize("direction", ["up", "dn"])
+def test_the_pulse_under_the_leg_agrees_with_fine_steps(direction, monkeypatch):
+    coarse = pulse_move(tracked_blocks(), direction)
+    monkeypatch.setattr(lm, "LEG_STEP_S", 0.05e-9)
+    fine = pulse_move(tracked_blocks(), direction)
+    fixed = pulse_move(tracked_blocks(leg=False), direction)
+    assert coarse == pytest.approx(fine, abs=0.01 * abs(fine - fixed))
+    assert abs(fine - fixed) > 1e-3 * abs(fixed)
+
+
+def test_a_leg_that_stalls_near_the_bottom_leaves_the_table_alone():
+    measured = tracked_blocks().at(27)
+    assert measured.leg_factor(0.1, 0.05) == 1.0
+    assert measured.leg_factor(0.70, 0.70) == pytest.approx(1.0)
+    assert measured.leg_factor(1.2, TOP) == pytest.approx(1.0)
+    assert measured.leg_factor(0.70, 0.71) > 1.0 > measured.leg_factor(0.70, 0.69)
+
+
+def test_the_leg_round_trips_and_its_fields_come_together(tmp_path):
+    model = tracked_blocks()
+    model.save(tmp_path / "leg.json")
+    again = lm.Blocks.load(tmp_path / "leg.json")
+    assert again.at(27).tracked
+    assert list(again.at(125).leg_pole_hz) == pytest.approx(LEG_POLES)
+    partial = tracked_record()
+    del partial["leg_pole_hz"]
+    with pytest.raises(lm.ModelError, match="together"):
+        blocks(partial)
+    garbled = tracked_record()
+    garbled["leg_a"] = [1e-6, 2e-6]
+    with pytest.raises(lm.ModelError, match="leg_a"):
+        blocks(garbled)
+    still = tracked_record()
+    still["leg_pole_hz"] = [3e6, 0.0]
+    with pytest.raises(lm.ModelError, match="leg_pole_hz"):
+        blocks(still)
+
+
+def test_a_set_without_the_leg_keeps_three_states_and_the_linear_loop_reads_no_leg():
+    loop = lm.Loop(tracked_blocks(leg=False), 27)
+    assert len(loop.state) == 3 and not loop.measured.tracked
+    assert lm.closed_loop(tracked_blocks(), 11, 1, 1, 44, 27) == pytest.approx(
+        lm.closed_loop(tracked_blocks(leg=False), 11, 1, 1, 44, 27))

@@ -38,38 +38,35 @@ def test_worst_of_nothing_or_of_a_missing_value_fails():
 
 
 # LOGIC'S CHOICES
-def test_count_error_covers_the_settings_either_side_of_a_threshold():
-    threshold = icp_table.THRESHOLDS[1]
-    near = pll.count_settings(pll.gain_estimate.Calibration(44, 900, 900 + threshold, threshold, 3),
-                              (44,))
-    assert icp_table.pick(threshold - 1) in near and icp_table.pick(threshold + 1) in near
-    assert len(near) >= 2
-    far = (icp_table.THRESHOLDS[1] + icp_table.THRESHOLDS[2]) // 2
-    assert pll.count_settings(pll.gain_estimate.Calibration(44, 900, 900 + far, far, 3), (44,)) \
-        == [icp_table.pick(far)]
+def calibrated(delta):
+    return pll.gain_estimate.Calibration(44, 900, 900 + delta, delta, 3)
 
 
-def test_count_error_after_steps_grows_with_the_slope_error():
-    calibration = pll.gain_estimate.Calibration(40, 750, 1050, 300, 3)
-    path = tuple(range(40, 47))
-    count = pll.held_count(calibration, path)
-    assert count == pll.gain_estimate.step_estimate(calibration, 45, up=True)
-    assert pll.held_count(calibration, path, slope=1) < count < pll.held_count(calibration, path,
-                                                                               slope=-1)
-    assert pll.held_count(calibration, path, level=10) < count
-    assert pll.held_count(calibration, path, delta=5) > count
-    settings = pll.count_settings(calibration, path)
-    assert settings == list(range(min(settings), max(settings) + 1))
-    assert icp_table.pick(count) in settings and len(settings) > 1
+def test_count_error_covers_the_settings_either_side_of_a_check_bound():
+    low, high = icp_table.CHECK_LOW, icp_table.CHECK_HIGH
+    near_low = pll.count_settings(calibrated(low))
+    assert near_low == [icp_table.FIXED_SETTING, icp_table.FIXED_SETTING + 1]
+    near_high = pll.count_settings(calibrated(high), (44, 45, 46))
+    assert near_high == [icp_table.FIXED_SETTING - 1, icp_table.FIXED_SETTING]
+    middle = round((low * high) ** 0.5)
+    assert pll.count_settings(calibrated(middle)) == [icp_table.FIXED_SETTING]
 
 
-def test_setting_after_steps_down_comes_from_the_vlo_count():
-    calibration = pll.gain_estimate.Calibration(40, 900, 1110, 210, 3)
-    assert pll.held_count(calibration, (40, 39, 38)) \
-        == pll.gain_estimate.estimate(210, 900 - 8 * 3)
-    assert pll.held_count(calibration, (40, 41, 42)) \
-        == pll.gain_estimate.estimate(210, 1110 + 8 * 3)
-    assert pll.held_count(calibration, (40,)) == 210
+def test_count_error_is_five_percent_and_two_edges_either_way():
+    assert pll.count_range(calibrated(200)) == (188, 212)
+    assert pll.count_range(calibrated(200), (44, 45, 46)) == (188, 212)
+    assert pll.count_range(calibrated(1)) == (0, 4)
+
+
+def test_band_steps_leave_the_setting_of_the_calibration():
+    cold = record()
+    hot = record()
+    hot["bands_hz"] = [[f * 0.88 for f in row] for row in hot["bands_hz"]]
+    model = blocks(cold, hot)
+    found = [c for c in pll.cases(model, step=5, ratios=[(11, 1)]) if c.picked and c.pick_temp == -40]
+    assert len(found[-1].path) > 2
+    assert {c.icp for c in found} == {icp_table.check(found[0].calibration.delta)}
+    assert {c.count for c in found} == {found[0].calibration.delta}
 
 
 def test_search_ends_on_the_band_nearest_the_target():
@@ -141,36 +138,17 @@ def test_every_ratio_is_held_over_the_ramp_from_either_end():
     assert all(math.isfinite(c.bandwidth_hz) for c in found)
 
 
-def test_the_setting_is_renewed_only_at_a_band_step_on_the_ramp():
-    cold = record()
-    hot = record()
-    hot["bands_hz"] = [[f * 0.88 for f in row] for row in hot["bands_hz"]]
-    model = blocks(cold, hot)
-    found = [c for c in pll.cases(model, step=5, ratios=[(11, 1)]) if c.picked and c.pick_temp == -40]
-    assert [c.eval_temp for c in found] == pll.ramp(-40, 125, 5)
-    paths = [c.path for c in found]
-    assert all(later[:len(earlier)] == earlier for earlier, later in zip(paths, paths[1:]))
-    assert len(paths[-1]) > 2
-    for earlier, later in zip(found, found[1:]):
-        if later.path == earlier.path:
-            assert later.count == earlier.count
-        else:
-            assert later.count == pll.held_count(later.calibration, later.path)
-    assert found[0].count == found[0].calibration.delta
-
-
-def test_the_ramp_finds_the_loop_leaving_bandwidth_low_inside_the_range():
-    # tt, N 10 m 1, calibrated at -40 C: the band and setting are held until a band step near
-    # 114 C, and the gain has fallen by then while both ends of the range meet the row
-    model = lm.Blocks.load(lm.Path(__file__).resolve().parent / "cases" / "blocks_tt_ramp.json")
-    found = pll.evaluate(model, [c for c in pll.cases(model, ratios=[(10, 1)])
-                                 if c.picked and c.pick_temp == -40])
+def test_the_ramp_holds_the_tracked_pump_inside_the_rows_at_tt():
+    # the committed tt set carries the pump on the tracked leg, so setting 1 follows the ring's
+    # gain over the ramp where a fixed current left the band at 1.324 MHz (N 10 m 1)
+    model = lm.Blocks.load(lm.Path(__file__).resolve().parent / "cases" / "blocks_tt.json")
+    found = pll.evaluate(model, [c for c in pll.cases(model, step=5, ratios=[(10, 1)])
+                                 if c.picked])
+    assert {c.icp for c in found} == {icp_table.FIXED_SETTING}
     narrowest = pll.worst(found, "bandwidth_hz", largest=False)
-    assert narrowest.searched_band == narrowest.band == 37 and narrowest.icp == 1
-    assert 100 <= narrowest.eval_temp <= 124
-    assert narrowest.bandwidth_hz == pytest.approx(1.324e6, rel=0.01)
-    ends = [c for c in found if c.eval_temp in (-40, 125)]
-    assert min(c.bandwidth_hz for c in ends) >= 1.5e6
+    widest = pll.worst(found, "bandwidth_hz", largest=True)
+    assert 1.58e6 <= narrowest.bandwidth_hz <= widest.bandwidth_hz <= 2.85e6
+    assert widest.bandwidth_hz / narrowest.bandwidth_hz < 1.3
 
 
 # COMMITTED PARAMETER SETS
@@ -200,8 +178,8 @@ def test_a_model_that_reads_a_band_left_out_fails():
 def test_the_bench_asks_for_its_own_bands_and_a_written_set_for_every_band(monkeypatch, tmp_path):
     asked = []
 
-    def characterised(corner, log, needs):
-        asked.append(needs)
+    def characterised(corner, log, needs, whole, workers):
+        asked.append((needs, whole))
         return blocks()
 
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
@@ -210,5 +188,5 @@ def test_the_bench_asks_for_its_own_bands_and_a_written_set_for_every_band(monke
                         lambda name, out: SimpleNamespace(name=name, folder=tmp_path))
     assert pll.main(["model"]) == 0
     assert pll.main(["model", "--write", str(tmp_path / "written.json")]) == 0
-    assert asked == [characterise.RATIO_NEEDS, None]
+    assert asked == [(characterise.RATIO_NEEDS, False), (None, True)]
     assert lm.Blocks.load(tmp_path / "written.json").corner == "tt"

@@ -205,3 +205,31 @@ extremes hid it, because the step that follows renews the setting.
   since the ss ring's window position hardly moves with temperature (doc/loop_gain.md). A pump bias
   that follows VREG less a PMOS threshold holds 1.845 to 2.282 MHz over the ramp in the model and is
   a study (doc/icpbias.md). The row stands in signoff/pending.
+
+## The pump's tracked current lags VREG by about 60 ns
+
+The leg's hand estimate put its poles near 10 MHz (the 1 pF on Y and the 10 kΩ and 1 pF gate
+filter). The step of bench model's characterisation (20 mV on the regulator's input, the pump at
+setting 1 into the filter) shows the pump's current hardly moving for 20 ns and then following
+VREG through two poles of 1.6 to 2.7 MHz and 2.5 to 4.9 MHz over the corners and temperatures
+(the committed sets in tests/cases, schematic). The slower pole is the pump's own tracked diode.
+IBT carries the gates of the 41-unit diode and of 54 units of legs, each 4 by 8 µm, against the
+diode's transconductance at about 10 µA.
+
+- The model carries the two measured poles between VREG and the pump's current, so long pulses
+  in acquisition run UP high and DN low as the circuit does. The bandwidth rows come from the
+  linearised loop, in which the pump's on-time in lock is a reset pulse, so the lag does not
+  enter them.
+- Open. A pole this close to the loop's 2 MHz bandwidth is harmless only while the pump is on for
+  a small part of each cycle. Its effect on acquisition and on the drift ramp is in the model,
+  but no transistor run of the loop with the leg has been compared with it.
+
+## The pump table needs the ring on VREG
+
+With the regulator following the held VCTRL, its output at the window's levels hardly depends on
+its load, but its top and its start-up floor do. At VCTRL = 0 the start-up circuit holds VREG near
+0.5 V and the leg still carries about 2 µA. A DC sweep can't run the ring, so the pump table puts a
+resistor on VREG that draws the ring's mean supply current at VPRE in the band the search ends on
+for 562.5 MHz, read through an ammeter in the regulator's step run (0.89 to 2.15 kΩ over the
+corners and temperatures). The ring's current grows faster than VREG, so the load is exact only at
+VPRE, and no run has measured how far the table moves with it.
