@@ -55,6 +55,30 @@ def predicted(result, blocks, setting, temp, fit, offset):
             "model_error_pct": model_step.error_pct(result["lags_ui"], model)}
 
 
+def leg_comparison(result, measured, setting, fit, vdd):
+    """The pump's charge in each cycle of the transistor run, and the model's from the run's
+    VCTRL, VREG and detector: through the leg's measured poles, and with the leg settled to
+    VCTRL at every instant as the table holds it. Each difference is the largest, in % of the
+    run's first charge."""
+    t, data = result["wave"]
+    edges = result["times"][:-1]
+
+    def table(vctrl):
+        return measured.pump(setting.icp, vctrl)
+
+    def through_poles(vctrl, vreg):
+        return measured.leg_factor(vctrl, fit.control(vreg))
+
+    charges = {"run": result["pump_charge"]}
+    for name, factor in (("poles", through_poles), ("settled", lambda vctrl, vreg: 1.0)):
+        current = transistor_run.model_pump(t, data, vdd, table, factor, measured.leg_pole_hz)
+        charges[name] = transistor_run.cycle_charges(edges, t, current)
+    return {"charges": charges, "poles_pct": transistor_run.charge_difference(charges["run"],
+                                                                              charges["poles"]),
+            "settled_pct": transistor_run.charge_difference(charges["run"], charges["settled"]),
+            "poles_hz": np.asarray(measured.leg_pole_hz, dtype=float)}
+
+
 # REPORT
 def correction_text(result, span):
     return (f"VCTRL moved {result['vctrl_change_mv']:+.3f} mV {span} from a "
@@ -134,6 +158,19 @@ def print_transistor(result, n, m):
           f"{result['lags_ui'][-1]:+.4f} UI")
 
 
+def print_leg_comparison(comparison):
+    poles = comparison["poles_hz"] / 1e6
+    print(f"transistor run: the pump's charge each cycle against the model's from the run's VCTRL, "
+          f"VREG and detector, through the leg's poles at {poles[0]:.2f} and {poles[1]:.2f} MHz "
+          f"and with the leg settled to VCTRL")
+    print("cycle  run_fc  poles_fc  settled_fc")
+    charges = comparison["charges"]
+    for index, values in enumerate(zip(charges["run"], charges["poles"], charges["settled"])):
+        print(f"{index:5d}  " + "  ".join(f"{value * 1e15:+8.3f}" for value in values))
+    print(f"transistor run: the model's charge differs by at most {comparison['poles_pct']:.2f} % of "
+          f"the first cycle's through the poles and {comparison['settled_pct']:.2f} % settled")
+
+
 def pole_mhz(tau):
     return 1 / (2 * math.pi * tau) / 1e6
 
@@ -186,15 +223,17 @@ def main(argv=None):
     short.update(predicted(short, settled["blocks"], setting, corner.temp, fit,
                            settled["offset_ui"]))
     model_error = model_step.agreement(settled["model_error_pct"], short["model_error_pct"])
+    measured = settled["blocks"].at(corner.temp)
+    comparison = leg_comparison(short, measured, setting, fit, corner.vdd)
 
     settling.write_cycles(corner.folder / "phase_error.csv", settled)
     print_settling(settled)
     print_comparator("settling run", settled, levels)
     print_transistor(short, setting.n, setting.m)
+    print_leg_comparison(comparison)
     print_comparator("transistor run", short, levels)
 
     window = settled["window"]
-    measured = settled["blocks"].at(corner.temp)
     icp_up, icp_dn = measured.pump(setting.icp, fit.vctrl_lock)
     figures = {
         "band": band, "vctrl_lock_v": fit.vctrl_lock, "vlo_v": levels[0], "vpre_v": levels[1],
@@ -231,6 +270,10 @@ def main(argv=None):
         "transistor_first_charge_fc": short["pump_charge"][0] * 1e15,
         "transistor_leg_gain_ua_per_v": short["leg"]["gain_a_per_v"] * 1e6,
         "transistor_leg_pole_mhz": pole_mhz(short["leg"]["tau_s"]),
+        "leg_pole_low_mhz": comparison["poles_hz"].min() / 1e6,
+        "leg_pole_high_mhz": comparison["poles_hz"].max() / 1e6,
+        "transistor_charge_poles_pct": comparison["poles_pct"],
+        "transistor_charge_settled_pct": comparison["settled_pct"],
         "bench_cpu_s": loop.cpu_seconds(),
     }
     for name, value in figures.items():

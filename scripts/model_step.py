@@ -19,15 +19,19 @@ class StepError(ValueError):
 def corner_blocks(corner, fit, levels):
     """Block parameters at the corner's own temperature, with the tuning curve of the chosen band only.
 
-    The other bands and the reach are left unmeasured (NaN), because the step response never
-    leaves the band's window, and so is the preset, which it never uses.
+    The pump and the tracked leg are measured with the leg on the VREG of a regulator that
+    follows VCTRL and the ring's measured load, and the leg's two poles from a step on the
+    regulator's input. The other bands and the reach are left unmeasured (NaN), because the step
+    response never leaves the band's window, and so is the preset, which it never uses.
     """
     compliance = characterise.compliance_levels(corner.vdd)
-    up, down = characterise.pump_table(corner, list(levels) + compliance, checked=3)
+    gain, pole, ring_ohm = characterise.regulator_and_load(corner, fit.band, levels[1])
+    up, down, leg = characterise.pump_leg_table(corner, list(levels) + compliance, checked=3,
+                                                ring_ohm=ring_ohm)
     resistance, c1, c2 = characterise.filter_values(corner)
-    reset_up, reset_down = characterise.reset_pulse(corner, levels[1])
-    gain, pole = characterise.regulator(corner, fit.band, levels[1])
+    reset_up, reset_down = characterise.reset_pulse(corner, levels[1], ring_ohm)
     lost = characterise.dropout(corner, fit.band)
+    poles, _ = characterise.leg_step(corner, levels[1], ring_ohm)
     bands = np.full((loop_model.BANDS, 3), np.nan)
     bands[fit.band] = fit.level_frequencies()
     measured = loop_model.Measured(
@@ -36,7 +40,8 @@ def corner_blocks(corner, fit, levels):
         r_ohm=resistance, c1_f=c1, c2_f=c2, preset_ohm=np.nan, ldo_gain=gain, ldo_pole_hz=pole,
         dropout_v=lost, reset_up_s=reset_up, reset_dn_s=reset_down, bands_hz=bands,
         reach_v=characterise.reach_levels(levels, corner.vdd, lost, gain),
-        reach_hz=np.full((loop_model.BANDS, 2), np.nan))
+        reach_hz=np.full((loop_model.BANDS, 2), np.nan), leg_a=np.asarray(leg[:3]),
+        compliance_leg_a=np.asarray(leg[3:]), leg_pole_hz=np.asarray(poles, dtype=float))
     return loop_model.Blocks(corner.name, corner.vdd, {corner.temp: measured})
 
 

@@ -81,12 +81,20 @@ def analyse(t, data, vdd, first_ref, n, m):
 def cycle_means(ref, t, data):
     """Mean VREG and leg current into IBT, and the pump's charge into VCTRL, over the reference
     period centred on each of REF, which holds the pump's pulse of that edge."""
-    period = np.median(np.diff(ref)) if len(ref) > 1 else loop.T_REF
-    spans = [(edge - period / 2, edge + period / 2) for edge in ref]
-    vreg = np.array([measure.window_mean(t, data["v(xcore.vreg)"], *span) for span in spans])
-    ibt = np.array([measure.window_mean(t, data[loop.LEG_SENSE], *span) for span in spans])
-    pump = np.array([measure.window_mean(t, data[loop.PUMP_SENSE], *span) * period for span in spans])
-    return vreg, ibt, pump
+    vreg, ibt = (cycle_charges(ref, t, data[name]) / reference_period(ref)
+                 for name in ("v(xcore.vreg)", loop.LEG_SENSE))
+    return vreg, ibt, cycle_charges(ref, t, data[loop.PUMP_SENSE])
+
+
+def reference_period(ref):
+    return np.median(np.diff(ref)) if len(ref) > 1 else loop.T_REF
+
+
+def cycle_charges(ref, t, current):
+    """CURRENT's integral over the reference period centred on each of REF."""
+    period = reference_period(ref)
+    return np.array([measure.window_mean(t, current, edge - period / 2, edge + period / 2) * period
+                     for edge in ref])
 
 
 def lagged(t, x, tau):
@@ -228,5 +236,6 @@ def run(corner, setting, step_ui=STEP_UI):
     spice.run(deck, folder, "transistor", timeout=4 * 3600)
     data = spice.read_wrdata(folder / "loop.dat", SAVED)
     result = analyse(data["time"], data, corner.vdd, first_ref, setting.n, setting.m)
+    result["wave"] = (data["time"], data)
     result["wall_s"] = time.time() - started
     return result

@@ -256,3 +256,28 @@ def test_a_deck_takes_the_sensed_core_in_place_of_the_include(tmp_path):
     assert f".include {loop.CORE}" in included
     sensed = corner.deck("title", "body", core=loop.sensed_core(loop.CORE.read_text()))
     assert f".include {loop.CORE}" not in sensed and "vsense_pump" in sensed
+
+
+# THE LEG AGAINST THE MODEL
+def test_the_leg_comparison_reads_the_model_through_its_poles_and_settled():
+    from types import SimpleNamespace
+
+    import loop_bench
+    import transistor_run
+    from test_transistor_run import VDD, run_data
+
+    t, data, first_ref = run_data()
+    result = transistor_run.analyse(t, data, VDD, first_ref, 11, 1)
+    result["wave"] = (t, data)
+    # a pump 10 % below the run's, and a leg that a fast pair of poles follows at once
+    measured = SimpleNamespace(pump=lambda setting, vctrl: (4.5e-6, 4.5e-6),
+                               leg_factor=lambda vctrl, tracked: 1 + 10 * (tracked - 0.933),
+                               leg_pole_hz=[100e9, 100e9])
+    fit = SimpleNamespace(control=lambda vreg: vreg)
+    setting = loop.Setting(43, 0.7, icp=1)
+    comparison = loop_bench.leg_comparison(result, measured, setting, fit, VDD)
+    assert comparison["charges"]["settled"] == pytest.approx(np.full(10, -9e-15), rel=2e-3)
+    assert comparison["settled_pct"] == pytest.approx(10, rel=0.02)
+    # VREG 40 mV low through poles that pass it takes 40 % more off
+    assert comparison["charges"]["poles"] == pytest.approx(np.full(10, -9e-15 * 0.6), rel=0.03)
+    assert comparison["poles_pct"] == pytest.approx(46, abs=2)
