@@ -77,15 +77,21 @@ cwldos ibldos 0 20f
 cwvregs vregs 0 20f
 cwvctrls vctrls 0 16f
 
-* RING COPY
-* The ring at band 32, where the search starts, on its own regulator fed from the steady bias's
-* IB_WC, with VCTRL set to each level in turn. Its mean current sets the load above. It is
-* enabled only for its own runs, so that it stays still in the start-up transient.
+* RING COPIES
+* Three rings at band 32, where the search starts, each on its own regulator with VCTRL on one
+* of the ladder levels of a third bias. Their mean currents set the load above. They are enabled
+* only for their own run, so that they stay still in the start-up transient.
+xbc vdds 0 vdds vloc vprec vhic ibcpc ibldoc ibwcc dravik_bias
+xdcpc ibcpc ibcpc vdds vdds sg13_lv_pmos w=4u l=8u m=41  ; the pump's diode
 ven venc 0 0
-vcopy ctlc 0 {vdd/2}
-xldoc vdds 0 venc ibwcs ctlc vregc dravik_ldo
-cwregc vregc 0 20f
+xldoa vdds 0 venc ibwcs vloc vrega dravik_ldo
+xldob vdds 0 venc ibldoc vprec vregb dravik_ldo
+xldoc vdds 0 venc ibwcc vhic vregc dravik_ldo
+vmra vrega rsa 0
+vmrb vregb rsb 0
 vmrc vregc rsc 0
+xringa rsa vdds 0 bc5 bc4 bc3 bc2 bc1 bc0 pa0 pa90 pa180 pa270 pclka dravik_ring
+xringb rsb vdds 0 bc5 bc4 bc3 bc2 bc1 bc0 pb0 pb90 pb180 pb270 pclkb dravik_ring
 xringc rsc vdds 0 bc5 bc4 bc3 bc2 bc1 bc0 pc0 pc90 pc180 pc270 pclkc dravik_ring
 xbc5 bc5 0 vdds 0 sg13g2_inv_1
 xbc4 bc4 vdds vdds 0 sg13g2_inv_1
@@ -93,15 +99,38 @@ xbc3 bc3 vdds vdds 0 sg13g2_inv_1
 xbc2 bc2 vdds vdds 0 sg13g2_inv_1
 xbc1 bc1 vdds vdds 0 sg13g2_inv_1
 xbc0 bc0 vdds vdds 0 sg13g2_inv_1
+cwrega vrega 0 20f
+cwregb vregb 0 20f
+cwregc vregc 0 20f
+cwpa0 pa0 0 8f
+cwpa90 pa90 0 8f
+cwpa180 pa180 0 8f
+cwpa270 pa270 0 8f
+cwpb0 pb0 0 8f
+cwpb90 pb90 0 8f
+cwpb180 pb180 0 8f
+cwpb270 pb270 0 8f
 cwpc0 pc0 0 8f
 cwpc90 pc90 0 8f
 cwpc180 pc180 0 8f
 cwpc270 pc270 0 8f
+xlpa0 lpa0 pa0 vdds 0 sg13g2_inv_1
+xlpa90 lpa90 pa90 vdds 0 sg13g2_inv_1
+xlpa180 lpa180 pa180 vdds 0 sg13g2_inv_1
+xlpa270 lpa270 pa270 vdds 0 sg13g2_inv_1
+xlpb0 lpb0 pb0 vdds 0 sg13g2_inv_1
+xlpb90 lpb90 pb90 vdds 0 sg13g2_inv_1
+xlpb180 lpb180 pb180 vdds 0 sg13g2_inv_1
+xlpb270 lpb270 pb270 vdds 0 sg13g2_inv_1
 xlpc0 lpc0 pc0 vdds 0 sg13g2_inv_1
 xlpc90 lpc90 pc90 vdds 0 sg13g2_inv_1
 xlpc180 lpc180 pc180 vdds 0 sg13g2_inv_1
 xlpc270 lpc270 pc270 vdds 0 sg13g2_inv_1
-.ic v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
+.ic v(xringa.n1)=0 v(xringa.n2)=0.8 v(xringa.n3)=0 v(xringa.n4)=0.8
++ v(xringa.n1b)=0.8 v(xringa.n2b)=0 v(xringa.n3b)=0.8 v(xringa.n4b)=0
++ v(xringb.n1)=0 v(xringb.n2)=0.8 v(xringb.n3)=0 v(xringb.n4)=0.8
++ v(xringb.n1b)=0.8 v(xringb.n2b)=0 v(xringb.n3b)=0.8 v(xringb.n4b)=0
++ v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
 + v(xringc.n1b)=0.8 v(xringc.n2b)=0 v(xringc.n3b)=0.8 v(xringc.n4b)=0
 
 * FILTER
@@ -165,18 +194,22 @@ let vhigh = vddc
 alter ven dc = $&vhigh
 
 * RING CURRENT AT EACH LEVEL
-* Each pair of the ring starts split, since from every node at 0 V a ring can rest in its
+* Each pair of each ring starts split, since from every node at 0 V a ring can rest in its
 * common-mode state. The mean over the 20 ns after 20 ns of start is the ring's current.
-foreach index 0 1 2
-  let const.level = levels[$index]
-  alter vcopy dc = $&level
-  tran 20p 40n 0 40p
-  meas tran ringi avg i(vmrc) from=20n to=40n
-  meas tran ringv avg v(vregc) from=20n to=40n
-  let const.iring[$index] = ringi
-  let const.vring[$index] = ringv
-  setplot const
-end
+tran 20p 40n 0 40p
+meas tran ringia avg i(vmra) from=20n to=40n
+meas tran ringib avg i(vmrb) from=20n to=40n
+meas tran ringic avg i(vmrc) from=20n to=40n
+meas tran ringva avg v(vrega) from=20n to=40n
+meas tran ringvb avg v(vregb) from=20n to=40n
+meas tran ringvc avg v(vregc) from=20n to=40n
+let const.iring[0] = ringia
+let const.iring[1] = ringib
+let const.iring[2] = ringic
+let const.vring[0] = ringva
+let const.vring[1] = ringvb
+let const.vring[2] = ringvc
+setplot const
 alter ven dc = 0
 
 * PUMP CURRENT AT SETTING 1
