@@ -130,14 +130,14 @@ through the corner's header with its temperature overridden.
 ### Bands measured
 
 Every band is measured at VLO, VPRE and VHI at both temperatures by the osc bench's own probes and
-sweeps (`osc.tuning`), in decks equal to the osc bench's at that corner and temperature, so within
-a sign-off the osc, model and drift benches make those runs once between them (doc/bench_cpu.md).
+sweeps (`osc.tuning`), in decks equal to the osc bench's at that corner and temperature. Each
+bench runs its own: the osc, model and drift benches share no results.
 The ladder levels are the first time point of the probe of band 0 at VLO. Beyond the window the
 reach sweeps measure only the bands that a reader can reach: the bands that drift tracking visits
 from the end of each search at the other temperature. Every other reach entry is left out (NaN,
 and null in a saved set), and reading one raises an error that names the band. A saved set is
-version 3, which added the dropout, the compliance, the reach and the preset source. Loading a set
-of another version fails and names the fields it lacks.
+version 4 (section Parameter sets). Loading a set of another version fails and names the fields it
+lacks.
 
 Against the sweeps that the model bench planned for itself before, which settled each band as the
 quick sweep does and timed it on the taps, the osc bench's sweeps time each band on the ring's
@@ -237,7 +237,8 @@ derived sets of the logic bench's special cases after them:
 
 A whole set measures every band at VLO, VPRE and VHI and at the reach levels, at -40 and 125 °C.
 With one worker each and the three corners side by side, the sets of commit d5090f1 took 36 to 41
-minutes of wall time and 1790 to 2020 CPU s a corner (tt 2019 s, ff 1791 s) on a shared machine.
+minutes of wall time and 1790 to 2140 CPU s a corner (tt 2019 s, ss 2133 s, ff 1791 s) on a
+shared machine.
 
 | Corner, °C | Setting 1 UP at VPRE | IBT at VPRE | Ring load | Leg poles |
 |---|---|---|---|---|
