@@ -236,9 +236,9 @@ derived sets of the logic bench's special cases after them:
     python3 tests/logic/make_cases.py
 
 A whole set measures every band at VLO, VPRE and VHI and at the reach levels, at -40 and 125 °C.
-With one worker each and the three corners side by side, the sets of commit d5090f1 took 33 to 41
-minutes of wall time and 1790 to 2140 CPU s a corner (tt 2019 s, ss 2133 s, ff 1791 s) on a
-shared machine.
+The committed sets were written with one ngspice run at a time for each corner and the three
+corners side by side. They took 33 to 41 minutes of wall time and 1790 to 2140 CPU s a corner (tt
+2019 s, ss 2133 s, ff 1791 s) on a shared machine.
 
 | Corner, °C | Setting 1 UP at VPRE | IBT at VPRE | Ring load | Leg poles |
 |---|---|---|---|---|
