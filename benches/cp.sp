@@ -1,107 +1,184 @@
-Dravik charge pump: UP and DN currents and their mismatch
+Dravik charge pump: UP and DN currents and their mismatch on the tracked bias
 
 .csparam vddc={vdd}
+.param stage=0 vring=0.9 rload=1e9
+
+* The run builds one of two circuits. Stage 0 is the pump as the core feeds it, and stage 1 is
+* a copy of the ring alone on a supply at the pump circuit's VREG, whose mean current sets rring.
+* A ring in a DC sweep rests between its states, so it can't load VREG there itself.
+.if (stage == 1)
+
+* RING COPY
+* band 63, the heaviest, with the taps' wire loads and the selector's gates
+vsupr vringr 0 {vring}
+vmring vringr vringc 0
+vsup vdd 0 {vdd}
+xringr vringc vdd 0 br5 br4 br3 br2 br1 br0 pr0 pr90 pr180 pr270 pclkr dravik_ring
+xbr5 br5 0 vdd 0 sg13g2_inv_1
+xbr4 br4 0 vdd 0 sg13g2_inv_1
+xbr3 br3 0 vdd 0 sg13g2_inv_1
+xbr2 br2 0 vdd 0 sg13g2_inv_1
+xbr1 br1 0 vdd 0 sg13g2_inv_1
+xbr0 br0 0 vdd 0 sg13g2_inv_1
+xlpr0 lpr0 pr0 vdd 0 sg13g2_inv_1
+xlpr90 lpr90 pr90 vdd 0 sg13g2_inv_1
+xlpr180 lpr180 pr180 vdd 0 sg13g2_inv_1
+xlpr270 lpr270 pr270 vdd 0 sg13g2_inv_1
+xlpclkr lpclkr pclkr vdd 0 sg13g2_inv_1
+cwpr0 pr0 0 8f
+cwpr90 pr90 0 8f
+cwpr180 pr180 0 8f
+cwpr270 pr270 0 8f
+cwpclkr pclkr 0 8f
+
+* The ring starts with each pair split, since from every node at 0 V it can rest in its
+* common-mode state.
+.ic v(xringr.n1)=0 v(xringr.n2)=0.8 v(xringr.n3)=0 v(xringr.n4)=0.8
++ v(xringr.n1b)=0.8 v(xringr.n2b)=0 v(xringr.n3b)=0.8 v(xringr.n4b)=0
+
+.else
 
 vsup vdd 0 {vdd}
 
+* BIAS, REGULATOR AND TRACKED LEG
+* Wired as in the core. VCTRL is held at each level of the ladder, and the regulator takes the
+* same node, so VREG and the tracked current IBT follow it as they do in lock.
+xbias vdd 0 vdd vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias
+xrwc ib_wc ib_wc vdd vdd sg13_lv_pmos w=12u l=2u ; the comparators' input diode
+xldo vdd 0 vdd ib_ldo vctrl vreg dravik_ldo
+xicpbias vreg 0 ibt dravik_icpbias
+rring vreg 0 {rload} ; the ring's load at VPRE, from the ring copy's mean current
+
 * STATIC PUMP
-* Its own bias, and VCTRL held by vforce, so the UP and DN currents can be read at each
-* threshold of the drift window. vforce starts at mid-supply and then takes the ladder's levels.
-xbd vdd 0 vdd vlod vpred vhid ibd ibldod ibwcd dravik_bias
-xrld ibldod ibldod vdd vdd sg13_lv_pmos w=12u l=2u
-xrwd ibwcd ibwcd vdd vdd sg13_lv_pmos w=12u l=2u
-vup sup 0 0
-vupb supb 0 {vdd}
-vdn sdn 0 0
-vdnb sdnb 0 {vdd}
+* The loop's setting 1. The sweep source level picks VLO, VPRE or VHI live from the ladder, and
+* state turns UP on (0), DN on (1) or neither (2).
+vstate state 0 0
+bup sup 0 v = v(state) < 0.5 ? {vdd} : 0
+bupb supb 0 v = v(state) < 0.5 ? 0 : {vdd}
+bdn sdn 0 v = v(state) > 0.5 && v(state) < 1.5 ? {vdd} : 0
+bdnb sdnb 0 v = v(state) > 0.5 && v(state) < 1.5 ? 0 : {vdd}
 vicp1 sicp1 0 0
-vicp0 sicp0 0 0
-vforce vforced 0 {vdd/2}
-xdc vdd 0 ibd sup supb sdn sdnb sicp1 sicp0 0 0 0 vlod vpred vhid vforced dravik_cp
-cwibd ibd 0 20f
+vicp0 sicp0 0 {vdd}
+vlevel level 0 0
+bforce vforce 0 v = v(level) < 0.5 ? v(vlo) : (v(level) < 1.5 ? v(vpre) : v(vhi))
+vmeas vctrl vforce 0
+xdc vdd 0 ib_cp ibt sup supb sdn sdnb sicp1 sicp0 0 0 0 vlo vpre vhi vctrl dravik_cp
+
+* WIRE LOADS
+* as in the core netlist
+cwibcp ib_cp 0 20f
+cwibldo ib_ldo 0 20f
+cwibwc ib_wc 0 20f
+cwibt ibt 0 20f
+cwvreg vreg 0 20f
+cwvctrl vctrl 0 16f
+cwvlo vlo 0 20f
+cwvpre vpre 0 20f
+cwvhi vhi 0 20f
+cwup sup 0 3f
+cwupb supb 0 3f
+cwdn sdn 0 3f
+cwdnb sdnb 0 3f
+
+.endif
 
 .control
 set num_threads=1
 setplot const
-let iup = vector(12)
-let idn = vector(12)
-let iref = vector(12)
-let icp = vector(4)
-let levels = vector(3)
-let vhigh = vddc
+let iup = vector(3)
+let idn = vector(3)
+let idle = vector(3)
+let vlos = vector(9)
+let vpres = vector(9)
+let vhis = vector(9)
+let vregs = vector(9)
+let vctrls = vector(9)
+let ring_ma = 0
+let ring_v = 0
 
-* DRIFT WINDOW FROM THE LADDER
+* RING LOAD
+* VREG with VCTRL at VPRE and no ring, then the ring copy at that VREG. Its mean from 2 to 6 ns
+* is within 1 % of its mean from 6 to 12 ns (ss, -40 C).
+alter vlevel dc = 1
 op
-let const.levels[0] = v(vlod)
-let const.levels[1] = v(vpred)
-let const.levels[2] = v(vhid)
+let const.ring_v = v(vreg)
+alterparam stage = 1
+alterparam vring = $&const.ring_v
+reset
+tran 20p 6n 0 20p
+meas tran ring_i avg i(vmring) from=2n to=6n
+let const.ring_ma = ring_i*1e3
+let rring_ohm = const.ring_v/ring_i
+alterparam stage = 0
+alterparam rload = $&rring_ohm
+reset
+
+* UP AND DN CURRENTS AT VLO, VPRE AND VHI
+* One sweep, so only its first point is a cold operating point. The level steps fastest. Each
+* current is taken from the idle pump's, so that what else leaks from VCTRL (the regulator's
+* input, the open preset switch) is not read as mismatch.
+dc vlevel 0 2 1 vstate 0 2 1
+let currents = i(vmeas)
+let controls = v(vctrl)
+let const.iup[0] = currents[0] - currents[6]
+let const.iup[1] = currents[1] - currents[7]
+let const.iup[2] = currents[2] - currents[8]
+let const.idn[0] = currents[6] - currents[3]
+let const.idn[1] = currents[7] - currents[4]
+let const.idn[2] = currents[8] - currents[5]
+let const.idle[0] = currents[6]
+let const.idle[1] = currents[7]
+let const.idle[2] = currents[8]
+let const.vctrls = controls
+let const.vlos = v(vlo)
+let const.vpres = v(vpre)
+let const.vhis = v(vhi)
+let const.vregs = v(vreg)
+
+* MISMATCH
+* Each level against the UP current at VPRE. The signed figure is the level of largest size,
+* for the spread of the mismatch samples.
 setplot const
-let vlo = levels[0]
-let vpre = levels[1]
-let vhi = levels[2]
+let vlo = vlos[1]
+let vpre = vpres[1]
+let vhi = vhis[1]
+let icp1_ua = iup[1]*1e6
+let idle_lo_na = 1e9*idle[0]
+let idle_pre_na = 1e9*idle[1]
+let idle_hi_na = 1e9*idle[2]
+let signed = 100*(iup - idn)/iup[1]
+let size = abs(signed)
+let mismatch_pct = vecmax(size)
+let index = 0
+let mismatch_level = 0
+while index < 3
+  if size[index] >= mismatch_pct
+    let mismatch_level = index
+  end
+  let index = index + 1
+end
+let mismatch_signed_pct = signed[mismatch_level]
+let mismatch_lo_pct = signed[0]
+let mismatch_pre_pct = signed[1]
+let mismatch_hi_pct = signed[2]
+let vreg_lo = vregs[6]
+let vreg_pre = vregs[7]
+let vreg_hi = vregs[8]
 print vlo vpre vhi
-
-* UP AND DN CURRENTS AT EVERY SETTING AND LEVEL
-let index = 0
-foreach code 0 1 2 3
-  let bit1 = floor($code/2)*vddc
-  let bit0 = ($code - 2*floor($code/2))*vddc
-  alter vicp1 dc = $&bit1
-  alter vicp0 dc = $&bit0
-  foreach level 0 1 2
-    let vset = const.levels[$level]
-    alter vforce dc = $&vset
-    alter vup dc = $&vhigh
-    alter vupb dc = 0
-    alter vdn dc = 0
-    alter vdnb dc = $&vhigh
-    op
-    let const.iup[const.index] = i(vforce)
-    alter vup dc = 0
-    alter vupb dc = $&vhigh
-    alter vdn dc = $&vhigh
-    alter vdnb dc = 0
-    op
-    let const.idn[const.index] = -i(vforce)
-    let const.index = const.index + 1
-  end
-end
-
-* CURRENT AT EACH SETTING, VCTRL AT VPRE
-setplot const
-let index = 0
-while index < 4
-  let icp[index] = iup[3*index + 1]
-  let iref[3*index] = icp[index]
-  let iref[3*index + 1] = icp[index]
-  let iref[3*index + 2] = icp[index]
-  let index = index + 1
-end
-
-* WORST MISMATCH
-* Each pair is taken against its own setting's UP current at VPRE.
-let mismatch = 100*abs(iup - idn)/iref
-let mismatch_pct = vecmax(mismatch)
-let index = 0
-let worst = 0
-while index < 12
-  if mismatch[index] >= mismatch_pct
-    let worst = index
-  end
-  let index = index + 1
-end
-let mismatch_setting = floor(worst/3)
-let mismatch_level = worst - 3*mismatch_setting
-let icp0_ua = icp[0]*1e6
-let icp1_ua = icp[1]*1e6
-let icp2_ua = icp[2]*1e6
-let icp3_ua = icp[3]*1e6
 print mismatch_pct
-print mismatch_setting
+print mismatch_signed_pct
 print mismatch_level
-print icp0_ua
+print mismatch_lo_pct
+print mismatch_pre_pct
+print mismatch_hi_pct
 print icp1_ua
-print icp2_ua
-print icp3_ua
+print idle_lo_na
+print idle_pre_na
+print idle_hi_na
+print vreg_lo
+print vreg_pre
+print vreg_hi
+print ring_ma
+print ring_v
 .endc
 .end

@@ -2,14 +2,56 @@ Dravik charge pump: preset held against a running pump, and the gain count's spa
 
 .csparam vddc={vdd}
 
+.param stage=0 vring=0.9 rload=1e9
+
+* The run builds one of two circuits. Stage 0 is the pump as the core wires it, and stage 1 is a
+* copy of the ring alone on a supply at stage 0's VREG, whose mean current sets rring. A running
+* ring in every run below would set a time step of picoseconds.
+.if (stage == 1)
+
+* RING COPY
+* band 63, the heaviest, with the taps' wire loads and the selector's gates
+vsupr vringr 0 {vring}
+vmring vringr vringc 0
 vsup vdd 0 {vdd}
+xringr vringc vdd 0 br5 br4 br3 br2 br1 br0 pr0 pr90 pr180 pr270 pclkr dravik_ring
+xbr5 br5 0 vdd 0 sg13g2_inv_1
+xbr4 br4 0 vdd 0 sg13g2_inv_1
+xbr3 br3 0 vdd 0 sg13g2_inv_1
+xbr2 br2 0 vdd 0 sg13g2_inv_1
+xbr1 br1 0 vdd 0 sg13g2_inv_1
+xbr0 br0 0 vdd 0 sg13g2_inv_1
+xlpr0 lpr0 pr0 vdd 0 sg13g2_inv_1
+xlpr90 lpr90 pr90 vdd 0 sg13g2_inv_1
+xlpr180 lpr180 pr180 vdd 0 sg13g2_inv_1
+xlpr270 lpr270 pr270 vdd 0 sg13g2_inv_1
+xlpclkr lpclkr pclkr vdd 0 sg13g2_inv_1
+cwpr0 pr0 0 8f
+cwpr90 pr90 0 8f
+cwpr180 pr180 0 8f
+cwpr270 pr270 0 8f
+cwpclkr pclkr 0 8f
+
+* The ring starts with each pair split, since from every node at 0 V it can rest in its
+* common-mode state.
+.ic v(xringr.n1)=0 v(xringr.n2)=0.8 v(xringr.n3)=0 v(xringr.n4)=0.8
++ v(xringr.n1b)=0.8 v(xringr.n2b)=0 v(xringr.n3b)=0.8 v(xringr.n4b)=0
+
+.else
+
+vsup vdd 0 {vdd}
+
+* BIAS, REGULATOR AND TRACKED LEG
+* Wired as in the core, the regulator's control on the filter node.
+xbias vdd 0 vdd vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias
+xrwc ib_wc ib_wc vdd vdd sg13_lv_pmos w=12u l=2u ; the comparators' input diode
+xldo vdd 0 vdd ib_ldo vctrl vreg dravik_ldo
+xicpbias vreg 0 ibt dravik_icpbias
+rring vreg 0 {rload} ; the ring's load at VPRE, from the ring copy's mean current
 
 * PRESET PUMP
 * Clocks, selects and PRESET come through kit inverters, so each source holds the inverted
 * level. The sources are piecewise linear so that each run below can set its own sequence.
-xbt vdd 0 vdd vlo vpre vhi ibt ibldot ibwct dravik_bias
-xrlt ibldot ibldot vdd vdd sg13_lv_pmos w=12u l=2u
-xrwt ibwct ibwct vdd vdd sg13_lv_pmos w=12u l=2u
 vrefs refs 0 pulse({vdd} 0 5n 100p 100p 9.9n 20n)
 vdivs divs 0 pulse({vdd} 0 7n 100p 100p 11.264n 22.727n)
 xdref ref refs vdd 0 sg13g2_inv_1
@@ -21,7 +63,7 @@ xdpreset preset presets vdd 0 sg13g2_inv_1
 xdsel1 sel1 sel1s vdd 0 sg13g2_inv_1
 xdsel0 sel0 sel0s vdd 0 sg13g2_inv_1
 xpfd vdd 0 ref div vdd up upb dn dnb dravik_pfd
-xcpt vdd 0 ibt up upb dn dnb 0 vdd preset sel1 sel0 vlo vpre vhi vctrl dravik_cp
+xcpt vdd 0 ib_cp ibt up upb dn dnb 0 vdd preset sel1 sel0 vlo vpre vhi vctrl dravik_cp
 xlpf vctrl 0 dravik_lpf
 
 * WIRE LOADS
@@ -32,7 +74,11 @@ cwup up 0 3f
 cwupb upb 0 3f
 cwdn dn 0 3f
 cwdnb dnb 0 3f
+cwibcp ib_cp 0 20f
+cwibldo ib_ldo 0 20f
+cwibwc ib_wc 0 20f
 cwibt ibt 0 20f
+cwvreg vreg 0 20f
 cwvctrl vctrl 0 16f
 cwvlo vlo 0 20f
 cwvpre vpre 0 20f
@@ -41,13 +87,38 @@ cwpreset preset 0 20f
 cwsel1 sel1 0 20f
 cwsel0 sel0 0 20f
 
+.endif
+
 .control
 set num_threads=1
+setplot const
+let ring_v = 0
+let ring_ma = 0
+
+* RING LOAD
+* VREG with the preset at VPRE and no ring, then the ring copy at that VREG.
+alter @vsel0s[pwl] = [ 0 0 1 0 ]
+op
+let const.ring_v = v(vreg)
+alterparam stage = 1
+alterparam vring = $&const.ring_v
+reset
+tran 20p 6n 0 20p
+meas tran ring_i avg i(vmring) from=2n to=6n
+let const.ring_ma = ring_i*1e3
+let rring_ohm = const.ring_v/ring_i
+alterparam stage = 0
+alterparam rload = $&rring_ohm
+reset
+setplot const
+print ring_ma
+print ring_v
+
+* PRESET WITH THE PUMP HELD
 setplot const
 let perr = vector(3)
 let index = 0
 
-* PRESET WITH THE PUMP HELD
 * Each run starts from the operating point with the code applied, which is the settled preset,
 * and reads how far the running clocks move VCTRL over 0.5 us from 0.1 us on. REF and DIV
 * repeat their relative phase every 0.5 us (25 and 22 periods), so the window sees each

@@ -43,18 +43,18 @@ XMOC PBC ENC VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * NMOS MIRROR
 * XRLIFT raises NFEED toward VCTRL, so the feed legs see nearly the drain voltage of the UP legs.
 XMPFS NFEED VSS PFEED VDD sg13_lv_pmos w=1u l=0.13u ; always-on copy of XMSU
-XRLIFT NFEED NA VSS rppd w=1u l=120u ; 31 kOhm, about 0.2 V at setting 3, more pushes the feed legs out of saturation at ss
-XMNDC NA NCG NM VSS sg13_lv_nmos w=8u l=2u ; cascode, long against DIBL, narrow so NA clears NM by its saturation voltage at 125 C
-XMNDB NM NA VSS VSS sg13_lv_nmos w=1.5u l=2u ; narrow, so its gate clears the cascode's saturation voltage at ff 125 C
-XMNOC NSRC NCG NMO VSS sg13_lv_nmos w=8u l=2u ; output cascode, same as XMNDC
-XMNOB NMO NA VSS VSS sg13_lv_nmos w=1.5u l=2u ; DN source, same as XMNDB
+XRLIFT NFEED NA VSS rppd w=1u l=100u ; 26 kOhm, 31 kOhm pushed the feed legs out of saturation at setting 3, ff and 125 C
+XMNDC NA NCG NM VSS sg13_lv_nmos w=32u l=8u ; cascode, long against DIBL, its W/L of 4 keeps its saturation voltage under NA less NM at 125 C
+XMNDB NM NA VSS VSS sg13_lv_nmos w=16u l=32u ; 512 um2 for 0.17 mV of threshold spread, the NMOS part of the UP-DN match
+XMNOC NSRC NCG NMO VSS sg13_lv_nmos w=32u l=8u ; output cascode, same as XMNDC
+XMNOB NMO NA VSS VSS sg13_lv_nmos w=16u l=32u ; DN source, same as XMNDB
 
 * CASCODE BIAS
-* NCG sits one cascode Vgs above about 0.23 V, so the bottom devices stay saturated and the
+* NCG sits one cascode Vgs above about 0.30 V, so the bottom devices stay saturated and the
 * diode-side cascode keeps about 0.1 V of drain voltage at ff 125 C.
 XMPC NCG IB VDD VDD sg13_lv_pmos w=4u l=8u m=20 ; 4.9 uA, same unit as the pump legs
-XMNCB NCG NCG NCS VSS sg13_lv_nmos w=8u l=2u ; same as XMNDC, whose density it meets at setting 2
-XRCB NCS VSS VSS rppd w=1u l=185u ; 48 kOhm, 0.23 V at 4.9 uA
+XMNCB NCG NCG NCS VSS sg13_lv_nmos w=32u l=8u ; same as XMNDC, whose density it meets at setting 2
+XRCB NCS VSS VSS rppd w=1u l=240u ; 62 kOhm, 0.30 V at 4.9 uA, so the long bottom devices stay saturated at 125 C
 
 * STEERING SWITCHES
 XMSU VCTRL UPB PSRC VDD sg13_lv_pmos w=1u l=0.13u ; small for low charge injection
@@ -70,7 +70,7 @@ XMAP AX VCTRL ATAIL VSS sg13_lv_nmos w=8u l=0.5u ; wide input pair, low gate dri
 XMAN DUMP DUMP ATAIL VSS sg13_lv_nmos w=8u l=0.5u ; same as XMAP
 XMAL AX AX VDD VDD sg13_lv_pmos w=2u l=1u ; mirror load
 XMAO DUMP AX VDD VDD sg13_lv_pmos w=2u l=1u ; same as XMAL
-XMAT ATAIL NA VSS VSS sg13_lv_nmos w=1.5u l=2u m=2 ; tail at twice the pump current
+XMAT ATAIL NA VSS VSS sg13_lv_nmos w=8u l=16u m=2 ; tail at about twice the pump current, the bottom devices' W/L at a quarter of their gate area
 XCDUMP DUMP VSS cap_cmim w=12u l=12u ; 0.2 pF dominant pole of the buffer
 
 * LEVEL DECODE

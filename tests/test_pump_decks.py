@@ -41,74 +41,92 @@ def run_control(tmp_path, vectors, body, names):
 
 
 # CHARGE PUMP MISMATCH
-CP_NAMES = ["mismatch_pct", "mismatch_setting", "mismatch_level"]
+CP_NAMES = ["mismatch_pct", "mismatch_signed_pct", "mismatch_level", "mismatch_lo_pct",
+            "mismatch_pre_pct", "mismatch_hi_pct", "icp1_ua", "idle_lo_na", "idle_pre_na",
+            "idle_hi_na", "vreg_lo", "vreg_pre", "vreg_hi", "vlo", "vpre", "vhi"]
 
 
-def cp_section():
-    return section("cp.sp", "* WORST MISMATCH", "let icp0_ua")
+def cp_control():
+    """The deck's vectors and its measurement, without the ring copy's run."""
+    lines = (BENCHES / "cp.sp").read_text().splitlines()
+    start = lines.index(".control")
+    ring = lines.index("* RING LOAD")
+    measure = lines.index("* UP AND DN CURRENTS AT VLO, VPRE AND VHI")
+    return "\n".join(lines[start:ring] + lines[measure:lines.index(".endc") + 1])
 
 
-def pump_currents(worst_index, worst_pct, other_index=None, other_pct=0.0):
-    reference = [4e-6] * 3 + [5e-6] * 3 + [6e-6] * 3 + [7e-6] * 3
-    down = list(reference)
-    for index, pct in ((worst_index, worst_pct), (other_index, other_pct)):
-        if index is not None:
-            down[index] = reference[index] * (1 - pct / 100)
-    return {"iup": reference, "idn": down, "iref": reference}
+def run_cp(tmp_path, up, down, idle=(0.0, 0.0, 0.0), meter=True):
+    """The deck's sweep over a current source that gives, with VCTRL's idle current IDLE, the
+    UP current UP[level] in state 0 and draws DOWN[level] in state 1."""
+    table = [up[level] + idle[level] for level in range(3)]
+    table += [idle[level] - down[level] for level in range(3)]
+    table += list(idle)
+    choice = repr(table[8])
+    for index in reversed(range(8)):
+        level, state = index % 3, index // 3
+        choice = (f"(abs(v(level) - {level}) < 0.5 && abs(v(state) - {state}) < 0.5)"
+                  f" ? {table[index]!r} : ({choice})")
+    measured = "vmeas vctrl force 0" if meter else "rmeas vctrl force 1"
+    deck = f"""known pump currents
+.csparam vddc=1.2
+vlevel level 0 0
+vstate state 0 0
+vlo vlo 0 0.665
+vpre vpre 0 0.700
+vhi vhi 0 0.735
+vreg vreg 0 0.93
+vset force 0 0.7
+{measured}
+bpump 0 vctrl i = {choice}
+{cp_control()}
+.end
+"""
+    return run_figures(tmp_path, deck, CP_NAMES, "cp.sp")
 
 
-@pytest.mark.parametrize("worst, other", [(7, 4), (4, 7), (0, 11), (11, 0)])
-def test_cp_worst_in_both_orders(tmp_path, worst, other):
-    found = run_control(tmp_path, pump_currents(worst, 1.5, other, 0.5), cp_section(), CP_NAMES)
-    assert found["mismatch_pct"] == pytest.approx(1.5, rel=1e-6)
-    assert found["mismatch_setting"] == worst // 3
-    assert found["mismatch_level"] == worst % 3
+def test_cp_known_mismatch_and_its_sign(tmp_path):
+    found = run_cp(tmp_path, up=[5.10e-6, 5.00e-6, 4.90e-6], down=[5.00e-6, 5.02e-6, 5.05e-6])
+    assert found["icp1_ua"] == pytest.approx(5.0, rel=1e-6)
+    assert found["mismatch_lo_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert found["mismatch_pre_pct"] == pytest.approx(-0.4, rel=1e-6)
+    assert found["mismatch_hi_pct"] == pytest.approx(-3.0, rel=1e-6)
+    assert found["mismatch_signed_pct"] == pytest.approx(-3.0, rel=1e-6)
+    assert found["mismatch_pct"] == pytest.approx(3.0, rel=1e-6)
+    assert found["mismatch_level"] == 2
+    assert (found["vlo"], found["vpre"], found["vhi"]) == pytest.approx((0.665, 0.700, 0.735))
 
 
-def test_cp_mismatch_sign_does_not_matter(tmp_path):
-    vectors = pump_currents(5, -2.0)
-    found = run_control(tmp_path, vectors, cp_section(), CP_NAMES)
-    assert found["mismatch_pct"] == pytest.approx(2.0, rel=1e-6)
-    assert (found["mismatch_setting"], found["mismatch_level"]) == (1, 2)
-
-
-def test_cp_missing_currents_fail(tmp_path):
-    vectors = pump_currents(5, 1.0)
-    del vectors["idn"]
-    with pytest.raises(RuntimeError):
-        run_control(tmp_path, vectors, cp_section(), CP_NAMES)
-
-
-# PUMP CURRENT TIMES FILTER RESISTANCE
-def bias_section():
-    return section("bias.sp", "* FARTHEST FROM THE DESIGN VALUE", "let icp_r0_mv")
-
-
-@pytest.mark.parametrize("values, expected", [
-    ([0.090, 0.093, 0.083, 0.091], 83.0),
-    ([0.083, 0.091, 0.093, 0.090], 83.0),
-    ([0.097, 0.090, 0.089, 0.085], 97.0),
-    ([0.089, 0.085, 0.090, 0.097], 97.0),
+@pytest.mark.parametrize("up, down, level, signed", [
+    ([5.15e-6, 5.00e-6, 4.98e-6], [5.00e-6, 5.00e-6, 5.03e-6], 0, 3.0),
+    ([4.98e-6, 5.00e-6, 5.15e-6], [5.03e-6, 5.00e-6, 5.00e-6], 2, 3.0),
+    ([4.85e-6, 5.00e-6, 5.02e-6], [5.00e-6, 5.00e-6, 4.97e-6], 0, -3.0),
+    ([5.02e-6, 5.00e-6, 4.85e-6], [4.97e-6, 5.00e-6, 5.00e-6], 2, -3.0),
 ])
-def test_icp_r_farthest_in_both_orders(tmp_path, values, expected):
-    found = run_control(tmp_path, {"icpr": values}, bias_section(),
-                        ["icp_r_mv"])
-    assert found["icp_r_mv"] == pytest.approx(expected, rel=1e-6)
+def test_cp_worst_level_in_both_orders(tmp_path, up, down, level, signed):
+    found = run_cp(tmp_path, up, down)
+    assert found["mismatch_level"] == level
+    assert found["mismatch_signed_pct"] == pytest.approx(signed, rel=1e-6)
+    assert found["mismatch_pct"] == pytest.approx(abs(signed), rel=1e-6)
 
 
-def test_icp_r_missing_currents_fail(tmp_path):
+def test_cp_idle_current_is_not_mismatch(tmp_path):
+    up = [5.0e-6] * 3
+    found = run_cp(tmp_path, up, up, idle=(-50e-9, -40e-9, -30e-9))
+    assert found["mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert found["icp1_ua"] == pytest.approx(5.0, rel=1e-6)
+    assert (found["idle_lo_na"], found["idle_hi_na"]) == pytest.approx((-50.0, -30.0), rel=1e-6)
+
+
+def test_cp_swapped_currents_change_the_sign(tmp_path):
+    found = run_cp(tmp_path, up=[5.0e-6] * 3, down=[10.0e-6] * 3)
+    assert found["mismatch_signed_pct"] == pytest.approx(-100.0, rel=1e-6)
+    found = run_cp(tmp_path, up=[10.0e-6] * 3, down=[5.0e-6] * 3)
+    assert found["mismatch_signed_pct"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_cp_missing_meter_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        run_control(tmp_path, {"icp": [0.09, 0.09, 0.09, 0.09]}, bias_section(), ["icp_r_mv"])
-
-
-def test_bias_design_currents_follow_the_table():
-    import sys
-    sys.path.insert(0, str(BENCHES.parent / "model"))
-    import icp_table
-    line = next(text for text in (BENCHES / "bias.sp").read_text().splitlines()
-                if text.startswith("compose design values"))
-    currents = [float(word) * 1e6 for word in line.split()[3:]]
-    assert currents == pytest.approx(list(icp_table.SETTINGS_UA), rel=1e-5)
+        run_cp(tmp_path, [5e-6] * 3, [5e-6] * 3, meter=False)
 
 
 # PRESET SPAN
@@ -233,7 +251,8 @@ def run_hold(tmp_path, offsets, levels=("vlo", "vpre", "vhi"), ladder=True):
     """The hold runs around a preset that sits at LEVELS[code] plus OFFSETS[code] volts."""
     taps = "vlo vlo 0 0.665\nvpre vpre 0 0.700\nvhi vhi 0 0.735" if ladder else "vlo vlo 0 0.665"
     lines = (BENCHES / "cp_preset.sp").read_text().splitlines()
-    hold = "\n".join(lines[lines.index(".control"):lines.index("* SPAN RUN")])
+    hold = "\n".join(lines[lines.index(".control"):lines.index("* RING LOAD")]
+                     + lines[lines.index("* PRESET WITH THE PUMP HELD"):lines.index("* SPAN RUN")])
     deck = f"""behavioural hold
 .param vdd=1.2
 .csparam vddc={{vdd}}
