@@ -51,13 +51,13 @@ in the same way.
 The characterisation feeds dravik_cp as the core does (doc/loop_model.md, section
 Characterisation). dravik_icpbias sits on the VREG of a dravik_ldo whose VCTRL is the deck's, with
 the ring's measured mean current as a resistor on VREG and the core's wire loads, so the pump table
-carries the leg's DC tracking at every level. The model measures nothing from a committed table.
+carries the leg's DC tracking at every level. The model reads no committed table.
 
 The leg reaches the pump through two poles, which a 20 mV step on the regulator's input with the
 pump at setting 1 into the filter measures at each corner and temperature: 1.6 to 2.7 MHz and 2.5
-to 4.9 MHz on the committed sets. The slower pole is the pump's own 41-unit tracked diode and the
-legs' gates on IBT, not the leg's filters, which the hand estimate put near 10 MHz
-(doc/failures/model.md). The sampled model carries both poles between VREG and the pump's
+to 4.9 MHz on the committed sets, against the 10 MHz that the hand estimate of the leg's own
+filters gave. By hand, the slower pole is the pump's 41-unit tracked diode with the legs' gates on
+IBT (doc/failures/model.md); no run has split the poles between the nodes. The sampled model carries both poles between VREG and the pump's
 current, so a long UP pulse in acquisition runs high and a long DN pulse low. The linearised loop
 that gives the bandwidth rows has the pump on only for the reset pulse in lock, where the lag
 moves only the mismatch's charge, and reads the table at the locked VCTRL.

@@ -212,9 +212,9 @@ The leg's hand estimate put its poles near 10 MHz (the 1 pF on Y and the 10 kΩ 
 filter). The step of bench model's characterisation (20 mV on the regulator's input, the pump at
 setting 1 into the filter) shows the pump's current hardly moving for 20 ns and then following
 VREG through two poles of 1.6 to 2.7 MHz and 2.5 to 4.9 MHz over the corners and temperatures
-(the committed sets in tests/cases, schematic). The slower pole is the pump's own tracked diode.
-IBT carries the gates of the 41-unit diode and of 54 units of legs, each 4 by 8 µm, against the
-diode's transconductance at about 10 µA.
+(the committed sets in tests/cases, schematic). By hand, the slower pole is the pump's own tracked
+diode. IBT carries the gates of the 41-unit diode and of 54 units of legs, each 4 by 8 µm, against
+the diode's transconductance at about 10 µA. No run has split the poles between the nodes.
 
 - The model carries the two measured poles between VREG and the pump's current, so long pulses
   in acquisition run UP high and DN low as the circuit does. The bandwidth rows come from the
