@@ -205,6 +205,11 @@ extremes hid it, because the step that follows renews the setting.
   since the ss ring's window position hardly moves with temperature (doc/loop_gain.md). A pump bias
   that follows VREG less a PMOS threshold holds 1.845 to 2.282 MHz over the ramp in the model and is
   a study (doc/icpbias.md). The row stands in signoff/pending.
+- Fixed. The pump's legs now copy the tracked current of dravik_icpbias and the logic holds
+  setting 1, with the gain count as a check. Bench model measures the pump through the leg at each
+  corner and gives 1.963 to 2.201 MHz and at most 1.19 dB over the ramp, every ratio and both
+  directions (`signoff sim signoff/dravik.toml model --corner CORNER` at tt, ss and ff, commit
+  d5090f1, model figures).
 
 ## The pump's tracked current lags VREG by about 60 ns
 
