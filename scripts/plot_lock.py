@@ -10,7 +10,7 @@ import numpy as np
 
 TITLES = {
     "settling": "Lock from the logic's release (VCTRL at VPRE, REF 0.37 UI after DIV), settling run:\n"
-                "transistor bias, detector, pump, filter and regulator, fitted ring and divider (schematic)",
+                "transistor bias and leg, detector, pump, filter, regulator, fitted ring and divider (schematic)",
     "transistor": "Lock from a 0.1 UI reference step, whole transistor loop (schematic)",
 }
 
