@@ -5,13 +5,14 @@ the whole transistor loop), over the 30 minutes past which the specification let
 in its place. Bench loop (`scripts/loop_bench.py`) is those two runs, both at N = 11, m = 1
 (562.5 MHz) at the corner that signoff gives. The settling run starts where the logic releases
 the loop and runs until it has locked and then over the judged window. The transistor run starts
-in lock with REF 0.1 UI late and lasts ten cycles. The model predicts each run from the run's own
-start. Every figure says which run made it.
+in lock with REF 0.3 UI late and lasts ten cycles. The model predicts each run from the run's own
+start. Every figure says which run made it. In both runs the pump's legs take their current from
+the tracked leg (`dravik_icpbias`) on VREG, as in the core.
 
 | Run | Transistors | Behavioural | Start | Length | Figures |
 |---|---|---|---|---|---|
-| settling | bias, detector, pump, filter, regulator, window comparators, the core's wire loads | ring, selector, counter and output buffer, fitted at the corner | VCTRL and C1 at VPRE, REF 0.37 UI after DIV | to acquisition in the model, then at least three R·C1 (135 cycles or more) | lock_ppm, spread, drift, wraps, slips, correction, model_error_settling_pct |
-| transistor | every block (`top/dravik_core.spice` and the 1 pF spine) | none | VCTRL and C1 at the fitted lock, REF 0.1 UI after DIV | ten reference cycles | cycles per DIV period, correction, slips, power_mw, model_error_transistor_pct |
+| settling | bias, tracked leg, detector, pump, filter, regulator, window comparators, the core's wire loads | ring, selector, counter and output buffer, fitted at the corner | VCTRL and C1 at VPRE, REF 0.37 UI after DIV | to acquisition in the model, then at least three R·C1 (135 cycles or more) | lock_ppm, spread, drift, wraps, slips, correction, model_error_settling_pct |
+| transistor | every block (`top/dravik_core.spice` and the 1 pF spine) | none | VCTRL and C1 at the fitted lock, REF 0.3 UI after DIV | ten reference cycles | cycles per DIV period, correction, slips, power_mw, model_error_transistor_pct, the leg's current and lag |
 
 model_error_pct, which row model_agreement reads, is the larger of model_error_settling_pct and
 model_error_transistor_pct. In both runs, and in the whole transistor loop, the window comparators
@@ -49,7 +50,8 @@ with too few rises is run again twice as long.
 Quadratics in VREG are fitted to the frequency, the current and VCTRL. The locked VREG is where
 the frequency is 562.5 MHz, and the locked VCTRL follows from it. The ring's supply capacitance
 comes from an AC run of the ring alone at its balanced operating point at the locked VREG. The
-pump setting is the logic's choice from the gain count, `icp_table.pick` of `icp_table.delta_count`
+pump setting is the logic's, which holds the fixed setting and steps one setting away only when
+the gain count falls outside the check's bounds: `icp_table.check` of `icp_table.delta_count`
 with the frequencies at VLO and VHI.
 
 ## Settling run
@@ -73,7 +75,7 @@ charge in each cycle needs them (see CPU time below).
 
 The run starts as the logic releases the loop. VCTRL and the filter's C1 node start at VPRE as
 the bench reads it from the ladder, the band is the one the search finds at VPRE, and the pump
-setting is `icp_table.pick` of the gain count difference from the fit. A probe with the loop held
+setting is `icp_table.check` of the gain count difference from the fit. A probe with the loop held
 open finds the first DIV edge after the held span, and the first REF edge comes 0.37 UI after it,
 so DIV leads by 0.37 UI. The probe stops at that edge, or runs three reference cycles when DIV was
 already high as the held span ended. The comparator clock first rises just after the first REF
@@ -82,11 +84,14 @@ edge, as the logic's register raises it after the release.
 ### Acquisition and length
 
 The sampled model (`scripts/model_step.py`) plans the run. It is built from block runs at the
-corner's own temperature: the pump at every setting at VLO, VPRE and VHI and at the compliance
-levels, the filter, the detector's reset pulse, the regulator's gain and pole into the ring at the
-chosen band, and the band's curve from the fit. `Loop.release` starts it from the same state as
-the run: C1 and VCTRL at VPRE, VREG at the regulator's gain times VPRE, a DIV edge at time zero and
-the first REF edge 0.37 UI after it.
+corner's own temperature: the regulator's gain and pole into the ring at the chosen band and the
+ring's load on VREG, the pump at every setting and the tracked leg's current at VLO, VPRE and VHI
+and at the compliance levels, with the leg on the VREG of a regulator that follows VCTRL and
+carries that load, the leg's two poles from a step on the regulator's input, the filter, the
+detector's reset pulse, and the band's curve from the fit. The model's pump follows the leg's
+current through those poles from VREG. `Loop.release` starts it from the same state as the run:
+C1 and VCTRL at VPRE, VREG at the regulator's gain times VPRE with the leg settled to it, a DIV
+edge at time zero and the first REF edge 0.37 UI after it.
 
 We call the loop acquired at the first cycle after which the model's error stays within 1 % of its
 initial error about its final value (`model_step.acquired_cycle`). The run lasts to that cycle and
@@ -110,7 +115,7 @@ that a comparator fault cannot pass for a right correction.
 ## Transistor run
 
 A probe with the loop held open finds the first DIV edge after the held span, and the run starts
-REF 0.1 UI after it. The probe stops at that edge (a `stop when` condition on DIV after the
+REF 0.3 UI after it. The probe stops at that edge (a `stop when` condition on DIV after the
 held span), or at 1.5 reference cycles past the reset. When DIV was already high as the held
 span ended, or the probe saw no edge, a probe of three reference cycles runs instead. The run lasts ten
 reference cycles and 0.3 of a period more, which holds a DIV edge up to 0.3 UI behind the last REF
@@ -122,6 +127,34 @@ between DIV edges must follow N + m/4: each period N or N + 1 cycles, and every 
 period before the first REF edge to half a period after the second. power_mw is the mean supply
 power over the last eight cycles. The frequency monitor is not built yet, so that figure leaves
 it out.
+
+The step was 0.1 UI before the leg came into the core. At 0.3 UI the first pump pulse lasts
+about 6 ns, and VREG's step during it reaches the pump through the leg's poles, which the
+review of the tracked bias asks the run to show.
+
+### The leg and the pump's current
+
+The run's core is `top/dravik_core.spice` with two zero-volt sources added (`loop.sensed_core`),
+one between the leg's output and the pump's IBT input and one between the pump's output and
+VCTRL. The core's wire loads stay on the core's nets. The probe takes the same core, so that its
+DIV edge is the run's. The bench prints, for the reference period about each REF edge, the mean
+VREG, the mean current into IBT and the pump's charge into VCTRL. It fits the leg's current
+against VREG over the run, from half a period before the first REF edge to the end, as a gain
+through one pole (`transistor_run.leg_lag`): VREG goes through a first-order lag from the run's
+start, and the gain, offset and time constant that leave the least rms residual are taken. The
+fit fails when VREG moves less than 0.5 mV rms or the time constant lies at a bound of its
+range (10 ps to 10 µs). The leg itself has two poles, the diode's node Y with its 1 pF and the
+sink's 16 MHz gate filter, so the one pole is the pair's lag as the run sees it. The pump's own
+tracked diode adds a third, after the sensed current, on the legs' gates.
+
+The run's pump current into VCTRL then meets the model's. From the run's own VCTRL, VREG and the
+detector's UP and DN, the model's current is the pump table's at VCTRL while UP or DN is high,
+times the leg's current at VREG through the two poles that the block runs measure, over the
+leg's current with VREG settled to VCTRL (`transistor_run.model_pump`). The bench prints the
+charge of the run and of the model in each reference period about a REF edge, once through the
+poles and once with the leg settled to VCTRL at every instant, as the model took the pump before
+the leg came in, and the largest difference of each in % of the run's first charge
+(transistor_charge_poles_pct, transistor_charge_settled_pct).
 
 The run starts at the logic's window count 13, an arbitrary point of the comparator period, so
 WCLK is low and rises one flip-flop delay after the fourth REF edge (REF rise 3). The correction
@@ -187,56 +220,73 @@ on bench wcomp.
 
 ## Results
 
-Every figure below is from the schematic with the comparators clocked, made by `signoff sim
-signoff/dravik.toml loop --corner CORNER -j 2`, one corner at a time on a machine shared with
-other simulations, at tt and ss on commit 8dca54d and at ff on commit 2b8a72e, whose bench
-differs only in taking model_error_pct through `model_step.agreement`. The corners are tt
-(1.2 V, 27 °C), ss (1.14 V, 125 °C) and ff (1.26 V, -40 °C). The fit figures come from the
+Every figure below is from the schematic with the comparators clocked and the tracked leg in the
+core, made by `signoff sim signoff/dravik.toml loop --corner CORNER -j 2` in a clean export of
+commit 73b2c2f, one corner at a time on a machine shared with other simulations. The corners are
+tt (1.2 V, 27 °C), ss (1.14 V, 125 °C) and ff (1.26 V, -40 °C). The fit figures come from the
 transistor runs on the osc bench's circuit and the block runs, the others from the run named.
 
-| Figure | Run | tt | ss | ff |
-|---|---|---|---|---|
-| Band, gain count difference, pump setting | search and fit | 43, 237, 2 | 58, 230, 2 | 16, 219, 2 |
-| VPRE, locked VCTRL | ladder, fit | 0.7001 V, 0.6990 V | 0.6645 V, 0.6696 V | 0.7358 V, 0.7359 V |
-| R·C1 as measured, judged window | filter run | 896 ns, 135 cycles | 1103 ns, 166 cycles | 721 ns, 135 cycles |
-| Acquisition, then the window | model | 97 + 135 cycles | 189 + 166 cycles | 102 + 135 cycles |
-| First error | settling | -0.3753 UI | -0.3768 UI | -0.3740 UI |
-| First correction, VCTRL move to the first WCLK rise | settling | right, -6.30 mV | right, -4.94 mV | right, -8.13 mV |
-| Wraps before acquisition, slips after it | settling | 0, 0 | 0, 0 | 0, 0 |
-| lock_ppm | settling | 26.7 | 19.2 | 28.0 |
-| Spread, drift between the window's halves | settling | 0.0043 UI, -0.0014 UI | 0.0041 UI, -0.0016 UI | 0.0039 UI, -0.0012 UI |
-| Static phase error, the window's mean | settling | +0.0079 UI | +0.0129 UI | +0.0043 UI |
-| model_error_settling_pct | settling and model | 2.94 % | 3.18 % | 2.66 % |
-| model_error_transistor_pct | transistor and model | 1.47 % | 1.97 % | 3.60 % |
-| model_error_pct | the larger | 2.94 % | 3.18 % | 3.60 % |
-| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | 11 12 11 11 11 12 11 11 11 12 | 11 11 12 11 11 11 12 11 11 11 |
-| Correction, VCTRL move in its first two cycles | transistor | right, -3.05 mV | right, -2.66 mV | right, -3.53 mV |
-| First error, error after ten cycles, slips | transistor | -0.1053 UI, +0.0063 UI, 0 | -0.1068 UI, +0.0044 UI, 0 | -0.1042 UI, +0.0021 UI, 0 |
-| power_mw (no frequency monitor yet) | transistor | 4.097 | 3.466 | 5.152 |
-| Bench CPU time (bench_cpu_s) | | 912 s | 1157 s | 1009 s |
+| Figure | Run | tt |
+|---|---|---|
+| Band, gain count difference, pump setting | search and fit | 43, 237, 1 |
+| VPRE, locked VCTRL | ladder, fit | 0.7001 V, 0.6990 V |
+| Pump at the locked VCTRL, UP and DN | pump and leg run | 5.371 µA, 5.395 µA |
+| The leg's two poles, VREG to the pump's current | leg step | 2.22 and 3.51 MHz |
+| R·C1 as measured, judged window | filter run | 896 ns, 135 cycles |
+| Acquisition, then the window | model | 98 + 135 cycles |
+| First error | settling | -0.3753 UI |
+| First correction, VCTRL move to the first WCLK rise | settling | right, -6.18 mV |
+| Wraps before acquisition, slips after it | settling | 0, 0 |
+| lock_ppm | settling | 30.96 |
+| Spread, drift between the window's halves | settling | 0.0044 UI, -0.0015 UI |
+| Static phase error, the window's mean | settling | +0.0079 UI |
+| model_error_settling_pct | settling and model | 2.78 % |
+| model_error_transistor_pct | transistor and model | 2.09 % |
+| model_error_pct | the larger | 2.78 % |
+| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 |
+| Correction, VCTRL move in its first two cycles | transistor | right, -8.10 mV |
+| First error, error after ten cycles, slips | transistor | -0.3054 UI, -0.0061 UI, 0 |
+| Mean VREG a cycle, lowest and first | transistor | 0.9176 V, 0.9293 V |
+| Mean leg current into IBT a cycle, lowest and first | transistor | 11.827 µA, 12.196 µA |
+| Pump's charge in the first cycle | transistor | -33.22 fC |
+| The leg's fit, IBT against VREG | transistor | 28.28 µA/V through one pole at 5.88 MHz (27.05 ns), 4.4 nA rms residual on a 120 nA rms swing |
+| Pump's charge against the model's, largest difference | transistor and model | 2.22 % through the leg's poles, 3.20 % with the leg settled |
+| power_mw (no frequency monitor yet) | transistor | 4.072 |
+| Bench CPU time (bench_cpu_s) | | 1683 s |
 
-The window starts once the model's residual is under 1 % of the 0.37 UI start, so lock_ppm is
-about that residual spread over the window (0.0037 UI over 135 cycles is 27 ppm at tt). The
-spread holds the same residual and the comparators' kicks, which move the error by about
-0.0006 UI between the clock's high and low halves of eight cycles each at tt. The largest
-difference from the model falls in the pull-in. At tt the run pulls in a little faster than the
-model (0.011 UI at cycle 6), and at ss it overshoots a little further (0.012 UI at cycle 20, on a
-peak of +0.173 UI). The ten-cycle run agrees within 4 % at each corner.
+The pump setting is 1, the logic's fixed setting, where the gain count's pick gave 2 before the
+leg came in, so the loop is slower than in the runs of the pump on the fixed bias, and lock_ppm,
+the residual of the 0.37 UI start spread over the window, reads 31.0 ppm where it read 26.7.
+
+In the ten-cycle run the first pump pulse lasts about 6 ns and pulls VCTRL down by 8.1 mV over
+two cycles. VREG's mean over a cycle falls by 11.7 mV to its lowest in the fifth cycle and the
+leg's current by 0.37 µA, 3 % of it, and both are coming back by the tenth. The model's charge
+through the leg's poles stays within 0.2 to 0.4 fC of the run's over the first six cycles, where
+the leg settled to VCTRL at every instant gives 0.4 to 1.1 fC less, since the run's leg has not
+yet followed VREG down. The largest difference through the poles, 0.74 fC in the last two cycles,
+comes where the pulses are under 1.2 ns long and both models miss the same charge. The one pole
+that the run's IBT fits, 5.9 MHz, lies above the two poles of the leg step, whose slower pole is
+the pump's tracked diode on the legs' gates, after the sensed current.
 
 `make loop` runs the bench at tt into `build/loop_tt/` and draws the settling run's lock transient
 (`doc/lock_tt.png`) and the model's prediction against it (`doc/model_step_tt.png`) from that
 folder's `phase_error.csv`, with `scripts/plot_lock.py` and `scripts/plot_model_step.py`. The two
-plots now in doc/ were drawn by the same scripts from the `phase_error.csv` of bench loop at tt in
-the clean-clone CI run of commit 4e83b02 (schematic), whose figures equal those of the tt run above.
-The clean-clone run of 93ab5e0 gave every figure of the table but the CPU time to the digits shown,
-and that of 4e83b02 the same band, count, setting, window, lock_ppm and model figures.
+plots now in doc/ were drawn by the scripts of commit b2ef621 from the `phase_error.csv` of the tt
+run above (schematic). A run of the same bench on the working tree before that commit, with the
+same decks, gave every figure of the tt column to the last digit printed, in 1529 CPU seconds.
 
 ## CPU time
 
-The settling run from the release lasts 232, 355 and 237 cycles at tt, ss and ff, where the run
-from lock with a 0.1 UI step lasted 147, 163 and 133. The bench took 912, 1157 and 1009 CPU
-seconds in the runs of the Results table, against 734, 724 and 738 s in the clean-clone run of
-commit 1b91514, with the settling run at 504, 726 and 513 s of wall time. The settling run's
+With the leg in the core the bench took 1683 CPU seconds at tt in the run of the Results table,
+with the settling run of 233 cycles at 884 s and the transistor run with its probe at 467 s of
+wall time, on a machine that other simulations loaded to about ten processes. The block runs now
+add the leg's step and the regulator's run with the ring's load, and the transistor run saves
+four more vectors. A run of the same decks on a less loaded machine took 1529 s.
+
+Before the leg, the settling run from the release lasted 232, 355 and 237 cycles at tt, ss and
+ff, where the run from lock with a 0.1 UI step lasted 147, 163 and 133. The bench took 912, 1157
+and 1009 CPU seconds then, against 734, 724 and 738 s in the clean-clone run of commit 1b91514,
+with the settling run at 504, 726 and 513 s of wall time. The settling run's
 length is the model's acquisition and the judged window, and nothing else. The figures in the
 rest of this section come from the settling run as it was defined then, from lock with a 0.1 UI
 step and a 32-cycle window, and the options they chose still hold for the run from the release.
@@ -401,6 +451,11 @@ rounded by up to 5 ps, a step of the reference that moved lock_ppm by 0.2 ppm at
   pulse only while DIV leads REF, as it does at both runs' starts. A run whose DIV lags at the
   start fails that read, and the model's start (`loop_model.released`) refuses it too.
 - The ten-cycle run's prediction takes the settling run's static phase error, not its own.
+- The model's pump in the charge comparison runs only while the run's UP or DN is above half
+  VDD, at the table's DC current, so the pump's switching charge is not in it. Both the model
+  through the poles and the settled one miss the same 0.7 fC in the shortest pulses.
+- The leg's one-pole fit describes the current into IBT, ahead of the pump's tracked diode, and
+  one pole stands for the leg's two.
 - The whole transistor loop (`scripts/loop.py`) still judges lock over its last 32 cycles, since
   its 2.5 µs run holds no more.
 - The ten-cycle run counts output cycles at the spine. A kick as large as the present
