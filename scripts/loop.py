@@ -17,6 +17,7 @@ import osc  # noqa: E402
 import spice  # noqa: E402
 from characterise import (BenchError, bits, code_drivers, filter_values,  # noqa: E402,F401
                           locked_setting, parse_values, pump_current)
+from model import icp_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "top" / "dravik_core.spice"
@@ -379,7 +380,9 @@ def main(argv=None):
     standins = [name.strip() for name in args.standins.split(",") if name.strip()]
     corner = Corner(args.corner, args.out, standins)
 
-    band, vctrl, icp, osc_figures = locked_setting(corner)
+    band, vctrl, _, osc_figures = locked_setting(corner)
+    # the logic's fixed setting under its gain check
+    icp = osc_figures["icp_setting"] = icp_table.check(osc_figures["gain_count_delta"])
     setting = Setting(band, vctrl, icp=icp)
     icp_up, icp_dn = pump_current(corner, setting.vctrl, setting.icp)
     resistance, c1, c2 = filter_values(corner)
