@@ -57,9 +57,10 @@ cwhigh high 0 3f
 * A second bias feeds the pump as the core does, IB from its IB_CP and IBT from the pump bias on
 * the VREG of a regulator whose input is the pump's own VCTRL. vhold holds VCTRL at each of the
 * ladder's levels in turn, so the pump's output current can be read there. The ring's load on
-* VREG is a resistor that draws the current of the ring copy below at the same level.
+* VREG is a resistor that draws the current of the ring copy below at the same VREG.
 vsups vdds 0 {vdd}
 xbs vdds 0 vdds vlos vpres vhis ibs ibldos ibwcs dravik_bias
+xdwcs ibwcs ibwcs vdds vdds sg13_lv_pmos w=12u l=2u  ; the comparators' receiving diode
 vup sup 0 {vdd}
 vupb supb 0 0
 vdn sdn 0 0
@@ -77,21 +78,12 @@ cwldos ibldos 0 20f
 cwvregs vregs 0 20f
 cwvctrls vctrls 0 16f
 
-* RING COPIES
-* Three rings at band 32, where the search starts, each on its own regulator with VCTRL on one
-* of the ladder levels of a third bias. Their mean currents set the load above. They are enabled
-* only for their own run, so that they stay still in the start-up transient.
-xbc vdds 0 vdds vloc vprec vhic ibcpc ibldoc ibwcc dravik_bias
-xdcpc ibcpc ibcpc vdds vdds sg13_lv_pmos w=4u l=8u m=41  ; the pump's diode
-ven venc 0 0
-xldoa vdds 0 venc ibwcs vloc vrega dravik_ldo
-xldob vdds 0 venc ibldoc vprec vregb dravik_ldo
-xldoc vdds 0 venc ibwcc vhic vregc dravik_ldo
-vmra vrega rsa 0
-vmrb vregb rsb 0
-vmrc vregc rsc 0
-xringa rsa vdds 0 bc5 bc4 bc3 bc2 bc1 bc0 pa0 pa90 pa180 pa270 pclka dravik_ring
-xringb rsb vdds 0 bc5 bc4 bc3 bc2 bc1 bc0 pb0 pb90 pb180 pb270 pclkb dravik_ring
+* RING COPY
+* The ring at band 32, where the search starts, on its own source, which is set to the pump's
+* VREG at each level for the ring's own short run and parked at 0 V otherwise. Its mean current
+* sets the load above.
+vcopy vcopys 0 0
+vmrc vcopys rsc 0
 xringc rsc vdds 0 bc5 bc4 bc3 bc2 bc1 bc0 pc0 pc90 pc180 pc270 pclkc dravik_ring
 xbc5 bc5 0 vdds 0 sg13g2_inv_1
 xbc4 bc4 vdds vdds 0 sg13g2_inv_1
@@ -99,38 +91,15 @@ xbc3 bc3 vdds vdds 0 sg13g2_inv_1
 xbc2 bc2 vdds vdds 0 sg13g2_inv_1
 xbc1 bc1 vdds vdds 0 sg13g2_inv_1
 xbc0 bc0 vdds vdds 0 sg13g2_inv_1
-cwrega vrega 0 20f
-cwregb vregb 0 20f
-cwregc vregc 0 20f
-cwpa0 pa0 0 8f
-cwpa90 pa90 0 8f
-cwpa180 pa180 0 8f
-cwpa270 pa270 0 8f
-cwpb0 pb0 0 8f
-cwpb90 pb90 0 8f
-cwpb180 pb180 0 8f
-cwpb270 pb270 0 8f
 cwpc0 pc0 0 8f
 cwpc90 pc90 0 8f
 cwpc180 pc180 0 8f
 cwpc270 pc270 0 8f
-xlpa0 lpa0 pa0 vdds 0 sg13g2_inv_1
-xlpa90 lpa90 pa90 vdds 0 sg13g2_inv_1
-xlpa180 lpa180 pa180 vdds 0 sg13g2_inv_1
-xlpa270 lpa270 pa270 vdds 0 sg13g2_inv_1
-xlpb0 lpb0 pb0 vdds 0 sg13g2_inv_1
-xlpb90 lpb90 pb90 vdds 0 sg13g2_inv_1
-xlpb180 lpb180 pb180 vdds 0 sg13g2_inv_1
-xlpb270 lpb270 pb270 vdds 0 sg13g2_inv_1
 xlpc0 lpc0 pc0 vdds 0 sg13g2_inv_1
 xlpc90 lpc90 pc90 vdds 0 sg13g2_inv_1
 xlpc180 lpc180 pc180 vdds 0 sg13g2_inv_1
 xlpc270 lpc270 pc270 vdds 0 sg13g2_inv_1
-.ic v(xringa.n1)=0 v(xringa.n2)=0.8 v(xringa.n3)=0 v(xringa.n4)=0.8
-+ v(xringa.n1b)=0.8 v(xringa.n2b)=0 v(xringa.n3b)=0.8 v(xringa.n4b)=0
-+ v(xringb.n1)=0 v(xringb.n2)=0.8 v(xringb.n3)=0 v(xringb.n4)=0.8
-+ v(xringb.n1b)=0.8 v(xringb.n2b)=0 v(xringb.n3b)=0.8 v(xringb.n4b)=0
-+ v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
+.ic v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
 + v(xringc.n1b)=0.8 v(xringc.n2b)=0 v(xringc.n3b)=0.8 v(xringc.n4b)=0
 
 * FILTER
@@ -191,38 +160,31 @@ let const.levels[1] = v(vpres)
 let const.levels[2] = v(vhis)
 setplot const
 let vhigh = vddc
-alter ven dc = $&vhigh
-
-* RING CURRENT AT EACH LEVEL
-* Each pair of each ring starts split, since from every node at 0 V a ring can rest in its
-* common-mode state. The mean over the 20 ns after 20 ns of start is the ring's current.
-tran 20p 40n 0 40p
-meas tran ringia avg i(vmra) from=20n to=40n
-meas tran ringib avg i(vmrb) from=20n to=40n
-meas tran ringic avg i(vmrc) from=20n to=40n
-meas tran ringva avg v(vrega) from=20n to=40n
-meas tran ringvb avg v(vregb) from=20n to=40n
-meas tran ringvc avg v(vregc) from=20n to=40n
-let const.iring[0] = ringia
-let const.iring[1] = ringib
-let const.iring[2] = ringic
-let const.vring[0] = ringva
-let const.vring[1] = ringvb
-let const.vring[2] = ringvc
-setplot const
-alter ven dc = 0
 
 * PUMP CURRENT AT SETTING 1
-* Mean of UP and DN into VCTRL at each level, times the filter's R.
+* At each level the pump's VREG is read with UP on, the ring copy runs on it, and its mean
+* current over the 10 ns after 5 ns of start sets the load. The mean of UP and DN into VCTRL
+* with that load, times the filter's R, is the figure. Each pair of the ring starts split, since
+* from every node at 0 V a ring can rest in its common-mode state.
 foreach index 0 1 2
   let const.level = levels[$index]
   alter vhold dc = $&level
-  let rload = vring[$index]/iring[$index]
-  alter rrings = $&rload
   alter vup dc = $&vhigh
   alter vupb dc = 0
   alter vdn dc = 0
   alter vdnb dc = $&vhigh
+  op
+  let const.vring[$index] = v(vregs)
+  setplot const
+  let vcopied = vring[$index]
+  alter vcopy dc = $&vcopied
+  tran 20p 15n 0 40p
+  meas tran ringi avg i(vmrc) from=5n to=15n
+  let const.iring[$index] = ringi
+  setplot const
+  alter vcopy dc = 0
+  let rload = vring[$index]/iring[$index]
+  alter rrings = $&rload
   op
   let const.sourced = i(vhold)
   let const.vregl[$index] = v(vregs)

@@ -89,20 +89,20 @@ cwibldor ib_ldor 0 20f
 * The regulator follows VCTRL and feeds the pump bias, whose IBT sets the held pump's legs. Both
 * run from a second bias placed after everything else, so that each mismatch sample draws the
 * comparators as before. The ring's load on VREG is a resistor that draws the current of the
-* ring copy below.
+* ring copy below at the same VREG.
 xbr vdd 0 vdd vlor vprer vhir ib_cpr ib_ldor ib_wcr dravik_bias
 xdcpr ib_cpr ib_cpr vdd vdd sg13_lv_pmos w=4u l=8u m=41  ; the pump's diode
+xdwcr ib_wcr ib_wcr vdd vdd sg13_lv_pmos w=12u l=2u  ; the comparators' receiving diode
 xldo vdd 0 vdd ib_ldor vctrl vreg dravik_ldo
 xicp vreg 0 ibt dravik_icpbias
 rring vreg 0 1k
 
 * RING COPY
-* The ring at band 32 on its own regulator, with VCTRL on the second bias's VPRE. It runs only
-* in its own transient before the decisions, and is disabled for them.
-ven venc 0 {vdd}
-xldoc vdd 0 venc ib_wcr vprer vregc dravik_ldo
-cwregc vregc 0 20f
-vmrc vregc rsc 0
+* The ring at band 32 on its own source, set to the regulator's VREG, runs only in its own
+* transient before the decisions, and is parked at 0 V for them. It has no regulator of its own,
+* since every device it adds is carried through the whole run.
+vcopy vcopys 0 0
+vmrc vcopys rsc 0
 xringc rsc vdd 0 bc5 bc4 bc3 bc2 bc1 bc0 pc0 pc90 pc180 pc270 pclkc dravik_ring
 xbc5 bc5 0 vdd 0 sg13g2_inv_1
 xbc4 bc4 vdd vdd 0 sg13g2_inv_1
@@ -125,13 +125,17 @@ xlpc270 lpc270 pc270 vdd 0 sg13g2_inv_1
 set num_threads=1
 
 * RING LOAD
-* The ring copy's mean current over the 20 ns after 20 ns of start sets the load on VREG.
-tran 20p 40n 0 40p
-meas tran ringi avg i(vmrc) from=20n to=40n
-meas tran ringv avg v(vregc) from=20n to=40n
-let rload = ringv/ringi
+* VREG is read where the decisions' run starts, with VCTRL near VPRE, and the ring copy's mean
+* current on it over the 10 ns after 5 ns of start sets the load on VREG.
+let vstart = 0
+tran 10p 1n
+let const.vstart = v(vreg)[0]
+alter vcopy dc = $&vstart
+tran 20p 15n 0 40p
+meas tran ringi avg i(vmrc) from=5n to=15n
+let rload = vstart/ringi
 alter rring = $&rload
-alter ven dc = 0
+alter vcopy dc = 0
 let ring_ma = ringi*1e3
 print ring_ma
 setplot const

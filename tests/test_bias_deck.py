@@ -73,8 +73,7 @@ PUMP_FIGURES = ["icp_r_lo_mv", "icp_r_pre_mv", "icp_r_hi_mv", "vreg_lo_v", "vreg
 def run_pump(tmp_path, up=10e-6, down=9e-6, down_sign=1, levels=(0.665, 0.7, 0.735)):
     """The bench's pump section around a pump whose UP current is UP per volt of VREG above
     0.5 V and whose DN current is DOWN per volt, with VREG at 4/3 of VCTRL, a 10 kOhm filter and
-    ring copies that draw their VREG, 4/3 of each level, over 1 kOhm. LEVELS of None leaves VHI
-    out."""
+    ring copy that draws the VREG it is given over 1 kOhm. LEVELS of None leaves VHI out."""
     vhi = "" if levels[2] is None else f"vhis vhis 0 {levels[2]}"
     deck = f"""behavioural tracked pump
 .param vdd=1.2
@@ -84,16 +83,8 @@ vpres vpres 0 {levels[1]}
 {vhi}
 vac top 0 dc 0 ac 1
 rfilter top 0 10k
-ven venc 0 0
-rven venc 0 1k
-brega vrega 0 v = v(vlos)*4/3
-bregb vregb 0 v = v(vpres)*4/3
-bregc vregc 0 v = {"v(vhis)" if levels[2] is not None else "0.98"}*4/3
-vmra vrega rsa 0
-vmrb vregb rsb 0
-vmrc vregc rsc 0
-rsa rsa 0 1k
-rsb rsb 0 1k
+vcopy vcopys 0 0
+vmrc vcopys rsc 0
 rsc rsc 0 1k
 vhold vctrls 0 0.6
 bregs vregs 0 v = v(vctrls)*4/3

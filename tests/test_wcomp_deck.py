@@ -40,7 +40,7 @@ def run_bench(tmp_path, trip_hi=1.6e-3, trip_lo=-2.3e-3, tau_hi=1e-9, tau_lo=1e-
     the filter's 5 pF, 10 kOhm and 90 pF, held at VPRE for the first nanosecond only. DRIFT is a
     steady current into VCTRL from 100 ns before each WCLK rise to 60 ns after its fall, in volts
     a microsecond on the 95 pF. The pushes, clocks and time marks are the bench's own lines. The
-    ring copy draws 0.6 mA from 0.9 V.
+    ring copy draws 0.6 mA from VREG's 0.9 V.
     """
     def charge(name, node, move, capacitance, delay):
         current = move * capacitance / 1e-9
@@ -82,10 +82,8 @@ bfqh 0 fqh i = 1m*(v(ref) < 0.6)*(v(hi) - v(fqh))
 cfqh fqh 0 0.1p
 bfql 0 fql i = 1m*(v(ref) < 0.6)*(v(lo) - v(fql))
 cfql fql 0 0.1p
-ven venc 0 1.2
-rven venc 0 1k
-vcopy vregc 0 0.9
-vmrc vregc rsc 0
+vcopy vcopys 0 0
+vmrc vcopys rsc 0
 rsc rsc 0 1.5k
 vreg vreg 0 0.9
 rring vreg 0 1k
