@@ -42,8 +42,11 @@ The bias bench (benches/bias.sp) feeds dravik_cp as the core does. IB comes from
 and IBT from dravik_icpbias on the VREG of a dravik_ldo whose input is the pump's own VCTRL, with the
 core's wire loads (20 fF on IBT). A DC source holds VCTRL at each of the ladder's VLO, VPRE and VHI in
 turn. The ring's load on VREG is a resistor that draws the mean current of a ring copy at band 32 (where
-the search starts) on its own regulator with VCTRL at the same level, measured over 20 ns of a 40 ns
-transient. The figures icp_r_lo_mv, icp_r_pre_mv and icp_r_hi_mv are the mean of UP and DN into VCTRL at
+the search starts). At each level the copy runs for 15 ns on its own source, set to the pump's VREG
+read with the default load, and its current is averaged over the last 10 ns. The copy has no
+regulator of its own, since every device it adds is carried through the whole bench, and its source
+is parked at 0 V outside its own runs. A run of the bench takes about 112 CPU seconds a temperature
+alone on the machine (tt, 125 °C). The figures icp_r_lo_mv, icp_r_pre_mv and icp_r_hi_mv are the mean of UP and DN into VCTRL at
 setting 1, times the filter's R read from its admittance at 100 MHz in the same run.
 
 Icp·R moves with process and temperature on purpose, so one range can't serve every corner. At tt the
@@ -73,8 +76,9 @@ a missing leg or a constant current fails at least one corner.
 | ff, 1.26 V | -40 | 0.849 to 1.370 | 45.6 to 73.5 | 51.2 to 82.6 | 57.0 to 92.0 | 54.1, 60.7, 67.5 |
 | ff, 1.26 V | 125 | 0.861 to 1.411 | 62.0 to 101.6 | 67.6 to 110.7 | 73.2 to 120.0 | 74.7, 81.1, 87.7 |
 
-The bench's figures are from `signoff sim signoff/dravik.toml bias --corner C` on the benches of commit
-987a5f5 (schematic). They lie 0.95 to 1.04 times the study table's nominal values, so every low limit lies at least
+The bench's figures are from `signoff sim signoff/dravik.toml bias --corner C` (schematic), at tt on the
+bench of commit 4c21098 and at ss and ff on the bench of commit 987a5f5, whose ring copy ran on a
+regulator of its own. At tt the two benches agree within 0.1 mV. They lie 0.95 to 1.04 times the study table's nominal values, so every low limit lies at least
 15 % below the bench's figure, nearest at ff and -40 °C. The 3σ of the leg and pump under mismatch (9.2 to
 10.3 %, below) fits inside, ff's low side with the least room: a sample 3σ low sits at 0.91 of nominal
 against ff's 0.849.

@@ -58,10 +58,13 @@ benches/wcomp.sp drives the cell as the core does. The bias makes IB_WC and the 
 pump is present and held (setting 1, PRESET low, its detector inputs idle from kit inverters),
 and VCTRL sits on dravik_lpf. The pump's legs copy IBT from dravik_icpbias on the VREG of a
 dravik_ldo whose input is VCTRL, with the core's 20 fF on IBT. The ring's load on VREG is a
-resistor that draws the mean current of a ring copy at band 32 and VPRE, measured in a 40 ns
-transient before the decisions, with the copy disabled after it. The regulator, the pump bias and
-the copy run from a second dravik_bias placed after every other device, because a mismatch sample
-draws device by device in netlist order and the comparators must keep their draws. Every line
+resistor that draws the mean current of a ring copy at band 32, which runs for 15 ns before the
+decisions on its own source, set to VREG where the decisions' run starts (VCTRL near VPRE), and
+is parked at 0 V after it. The regulator and the pump bias run from a second dravik_bias, and they
+and the copy are placed after every other device, because a mismatch sample draws device by device
+in netlist order and the comparators must keep their draws. The regulator, pump bias and ring copy
+take a run from about 26 to 78 CPU seconds (tt, 125 °C, alone on the machine), about 40 of them for
+the copy, which is carried idle through the decisions. Every line
 carries the core's wire load. WCLK comes from a kit inverter, 160 ns high, and a kit flip-flop on
 each output samples it on REF 20 ns after the WCLK rise.
 
