@@ -63,8 +63,8 @@ decisions on its own source, set to VREG where the decisions' run starts (VCTRL 
 is parked at 0 V after it. The regulator and the pump bias run from a second dravik_bias, and they
 and the copy are placed after every other device, because a mismatch sample draws device by device
 in netlist order and the comparators must keep their draws. The regulator, pump bias and ring copy
-take a run from about 26 to 78 CPU seconds (tt, 125 °C, alone on the machine), about 40 of them for
-the copy, which is carried idle through the decisions. Every line
+take a run from about 20 CPU seconds (doc/bench_cpu.md) to 78 (tt, 125 °C, alone on the machine),
+about 40 of them for the copy, which is carried idle through the decisions. Every line
 carries the core's wire load. WCLK comes from a kit inverter, 160 ns high, and a kit flip-flop on
 each output samples it on REF 20 ns after the WCLK rise.
 
