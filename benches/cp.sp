@@ -92,13 +92,12 @@ let vlos = vector(9)
 let vpres = vector(9)
 let vhis = vector(9)
 let vregs = vector(9)
-let vctrls = vector(9)
 let ring_ma = 0
 let ring_v = 0
 
 * RING LOAD
 * VREG with VCTRL at VPRE and no ring, then the ring copy at that VREG. Its mean from 2 to 6 ns
-* is within 1 % of its mean from 6 to 12 ns (ss, -40 C).
+* is within 0.2 % of its mean from 6 to 12 ns (ss, -40 C).
 alter vlevel dc = 1
 op
 let const.ring_v = v(vreg)
@@ -119,7 +118,6 @@ reset
 * input, the open preset switch) is not read as mismatch.
 dc vlevel 0 2 1 vstate 0 2 1
 let currents = i(vmeas)
-let controls = v(vctrl)
 let const.iup[0] = currents[0] - currents[6]
 let const.iup[1] = currents[1] - currents[7]
 let const.iup[2] = currents[2] - currents[8]
@@ -129,7 +127,6 @@ let const.idn[2] = currents[8] - currents[5]
 let const.idle[0] = currents[6]
 let const.idle[1] = currents[7]
 let const.idle[2] = currents[8]
-let const.vctrls = controls
 let const.vlos = v(vlo)
 let const.vpres = v(vpre)
 let const.vhis = v(vhi)

@@ -1,11 +1,12 @@
-# Charge pump settings
+# Charge pump
 
 The pump steers a PMOS source (UP) and a cascoded NMOS sink (DN) between VCTRL and a dump node, which a
 unity-gain buffer holds at VCTRL. Every PMOS source is a multiple of one unit device (w=4u l=8u). The
-10 uA IB_CP from the bias's V/R leg enters a 41-unit diode, so a unit carries 0.244 uA. A base leg of
-15 units is always on, and three legs of 3, 4 and 5 units switch in as a thermometer, each turned off at
-its gate. A copy of every UP leg feeds the NMOS diode, so the DN current follows the UP current at
-every setting.
+legs copy the tracked current IBT of dravik_icpbias, whose current follows (VREG − VSG)/R_b, into a
+41-unit diode, so Icp follows the ring's gain. A base leg of 15 units is always on, and three legs of
+3, 4 and 5 units switch in as a thermometer, each turned off at its gate. A copy of every UP leg feeds
+the NMOS diode, so the DN current follows the UP current at every setting. The loop holds setting 1
+(ICP1 = 0, ICP0 = 1). The other settings serve the gain count's check and a manual write.
 
 | ICP1 ICP0 | Legs on | Units | Design current at 1.2 V (uA) |
 |---|---|---|---|
@@ -13,6 +14,59 @@ every setting.
 | 0 1 | base, 3 | 18 | 4.39 |
 | 1 0 | base, 3, 4 | 22 | 5.37 |
 | 1 1 | base, 3, 4, 5 | 27 | 6.59 |
+
+The design currents in the table are those of the fixed 10 uA bias, on which the gain count's table
+below was built. On the tracked leg setting 1 carries 3.2 uA at ss and -40 °C to 8.9 uA at ff and
+125 °C with VCTRL at VPRE (the sample means under Bench results).
+
+## Feeds
+
+| Port | Source | Feeds |
+|---|---|---|
+| IBT | dravik_icpbias on VREG | the 41-unit diode of the legs and feed legs |
+| IB | IB_CP of dravik_bias, about 10 uA | a 41-unit diode for the cascode bias (20 units) and the preset buffer's bias (5 units) |
+
+The preset buffer and the NMOS cascode bias stay on IB, because they must run before the regulator
+brings VREG up. The NMOS diode's current, and with it the dump buffer's tail, comes from the feed legs
+and so follows IBT.
+
+## Matching
+
+The UP and DN currents part through two pairs. The PMOS legs of setting 1 (18 units of 4 by 8 um on
+each side, 576 um²) differ by 0.13 mV in threshold at 1σ by the kit's 2.2 mV·um, and the NMOS
+mirror's bottom pair (XMNDB and XMNOB) by 3.9 mV·um over the root of its area. Each pair's threshold
+difference enters at its gm/ID, which in weak to moderate inversion at -40 °C runs to 15 /V or more.
+The first pair of 1.5 by 2 um gave a 3σ spread of about ±5.7 % about its mean. The pair is now
+16 by 32 um (512 um², 0.24 mV of difference at 1σ), at the old W/L of 0.5, so its gate and drain
+voltages, and the cascodes' headroom, stay near their old values. Its cascodes are 32 by 8 um, long so
+that the output side's higher drain voltage (VCTRL against the diode's gate voltage) reaches the
+bottom device's drain by only about 8 mV. The cascode bias resistor went from 48 to 62 kOhm, so the
+long bottom devices keep 0.3 V of drain voltage at 125 °C. The lift resistor that brings the feed legs'
+drains toward the UP legs' is 26 kOhm. More lift centres setting 1 better at 125 °C, but 31 kOhm put
+setting 3 at +3.1 % at ff and 125 °C with the feed legs near triode at VHI. The dump buffer's tail is
+8 by 16 um twice, the bottom pair's W/L at a quarter of its gate area, so it still carries about twice
+the pump current.
+
+The attempts that led here are in doc/failures/cp.md. The bottom pair and the tail put about 1300 um²
+of gate on the mirror's gate node, against 12 um² before. By hand (about 10 fF/um² and the diode's gm
+near 60 uS at tt) that puts a pole near 1 MHz in the path from IBT to the DN current, where the UP legs
+see only IBT's own node. It was not simulated. It matters only while VREG moves.
+
+Bench cp reads the mismatch at the loop's setting only. VCTRL is held at VLO, VPRE and VHI, each taken
+live from the ladder's nodes, and the regulator follows the same node, so VREG and IBT move with the
+level as in lock. Each current is the change from the idle pump's current at that level, so other
+leakage from VCTRL (the regulator's input, the open preset switch, under 0.3 nA) is not read as
+mismatch. The figure is UP less DN over UP at VPRE, signed, at the level where its size is largest,
+and row cp_mismatch holds its mean plus and minus 3σ over 20 fixed-seed mismatch samples at each of
+tt, ss and ff, each at -40 and 125 °C.
+
+The ring loads VREG with its mean current at VPRE. A ring in a DC sweep rests between its states, and
+in trials it needed gmin and source stepping and once hung in the transient operating point, so the
+bench builds the ring as a resistor. Its run builds a second circuit (a `.if` on a parameter, rebuilt
+by `reset`), the ring alone at band 63 on a supply at the pump circuit's VREG, runs it 6 ns, and
+takes its mean current from 2 to 6 ns. That is within 0.2 % of the mean from 6 to 12 ns at ss and -40 °C. Bench cp_preset
+loads its regulator the same way. The load hardly matters to the pump: at tt and 125 °C a load
+1.3 times heavier moved setting 1's current by 0.07 % and the mismatch by under 0.01 %.
 
 The design currents and the thresholds that choose among them live in model/icp_table.py, which also
 writes the SystemVerilog include rtl/dravik_icp_table.svh for the logic.
@@ -167,30 +221,56 @@ at most 0.29 mV from VPRE when PRESET falls (the release step above).
 
 ## Bench results
 
-Figures from `signoff sim signoff/dravik.toml cp --corner C` and `... bias --corner C`, schematic, at
--40 and 125 °C each.
+Row cp_mismatch from `signoff sim signoff/dravik.toml cp --corner C` on commit cc6b2fb, schematic, 20
+mismatch samples at each corner and temperature. The band is the samples' mean plus and minus three
+standard deviations, the row's figure at each end. Setting 1's current is the samples' mean UP current
+with VCTRL at VPRE.
 
-| Corner | Temp (°C) | Worst mismatch (%) | At setting, level | icp_r (mV) |
-|---|---|---|---|---|
-| tt | -40 | 0.62 | 0, VHI | 91.6 |
-| tt | 125 | 1.14 | 3, VHI | 93.4 |
-| ss | -40 | 0.32 | 0, VHI | 86.0 |
-| ss | 125 | 0.74 | 2, VHI | 87.5 |
-| ff | -40 | 0.86 | 0, VHI | 97.1 |
-| ff | 125 | 1.45 | 3, VHI | 99.6 |
+| Corner | Temp (°C) | Setting 1 (uA) | Mean (%) | σ (%) | 3σ band (%) | Samples (%) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 4.81 | −0.44 | 0.41 | −1.67 to +0.78 | −1.13 to +0.13 |
+| tt | 125 | 6.55 | −0.88 | 0.25 | −1.64 to −0.12 | −1.48 to −0.50 |
+| ss | -40 | 3.23 | −0.30 | 0.46 | −1.68 to +1.07 | −1.06 to +0.27 |
+| ss | 125 | 4.78 | −0.79 | 0.27 | −1.61 to +0.03 | −1.40 to −0.40 |
+| ff | -40 | 6.89 | −0.52 | 0.35 | −1.58 to +0.55 | −1.15 to +0.04 |
+| ff | 125 | 8.87 | −0.71 | 0.24 | −1.43 to +0.01 | −1.31 to −0.34 |
 
-The mismatch is measured at every setting with VCTRL at VLO, VPRE and VHI, which the deck reads from the
-ladder's operating point, and each pair is taken against its setting's UP current at VPRE. VHI, where
-the UP legs have the least headroom, is the worst level everywhere. The icp_r figure is the pump's mean
-UP and DN current into VPRE times R from the filter's admittance at 100 MHz, referred to 9 uA by each
-setting's design current, and the setting farthest from 90 mV. At ff and 125 °C it is 0.4 mV inside
-its limit. There the V/R leg's IB_CP times the filter's R is 3.9 % above its design value, and the
-pump's mirror adds 1.4 %.
+The cold corners have the wider spread, since the mirrors' gm/ID rises at -40 °C, and the hot corners
+the larger mean. The mean is DN above UP by 0.3 to 0.9 %. Part of it is the output side's bottom
+device, whose drain sits about 10 mV above the diode side's through the cascodes, and longer cascodes
+(16 by 4 to 32 by 8 um) took about 0.15 % off the mean at tt and 125 °C (nominal runs). The level of largest size is VHI
+in most samples, where the UP legs have the least headroom. The worst end of the band is 0.32 % inside
+the row's 2 %.
+
+Bench cp_preset on the same commit, `signoff sim signoff/dravik.toml cp_preset --corner C`, schematic:
+
+| Corner | Temp (°C) | preset_hold (mV) | preset_span (%) | Worst settle (µs) | Ring load at VPRE (mA) |
+|---|---|---|---|---|---|
+| tt | -40 | 0.019 | 0.026 | 1.48 | 0.70 |
+| tt | 125 | 0.101 | 0.037 | 2.51 | 0.67 |
+| ss | -40 | 0.029 | −0.007 | 1.93 | 0.41 |
+| ss | 125 | 0.061 | 0.044 | 2.96 | 0.42 |
+| ff | -40 | 0.050 | 0.074 | 1.23 | 1.09 |
+| ff | 125 | 0.135 | 0.066 | 2.10 | 1.04 |
+
+The preset buffer stays on IB, so these rows move little from the fixed bias. The dump buffer's tail
+now follows IBT through the feed legs, which does not reach VCTRL while PRESET holds it.
+
+The dump node does not sit at VCTRL in the static pump. With UP on, the buffer must source the whole
+DN current into the dump switch, and DUMP falls 74 to 90 mV below VCTRL over the window at tt and
+125 °C. With DN on it rises 61 to 69 mV above (nominal, an operating-point print from a copy of bench
+cp). The first mirror did much the same, 64 to 89 mV below and 45 to 53 mV above. The static currents
+hardly see it, since each source's drain is held by its cascode or its long channel, but the switch
+nodes' charge at each edge does, and bench cp does not read it.
 
 ## Bench cost
 
-The pump's rows come from two benches. Bench cp holds the static pump, whose VCTRL is forced to each
-level of the ladder, and reads the UP and DN currents at every setting from 25 operating points.
+The pump's rows come from two benches. Bench cp first takes VREG with VCTRL at VPRE from one
+operating point, runs the ring copy for 6 ns, and then reads the idle, UP and DN currents at VLO, VPRE
+and VHI in one DC sweep of nine points, whose first point is the only cold operating point. A run
+takes about 10 CPU seconds, and the row's 120 samples take about 20 CPU minutes over the three
+corners. A ring kept in the circuit, even with its supply off, made each sweep point several times
+slower, which is why the copy is a second circuit.
 
 Bench cp_preset first runs the pump with its detector and filter for 0.6 µs at each preset level and
 reads the pull from 0.1 to 0.6 µs. REF and DIV come back to the same relative phase every 0.5 µs (25

@@ -123,3 +123,37 @@ the output switch was still opening.
 Holding REF and DIV by giving their pulse sources equal levels still left a breakpoint at every edge
 time, and the 57 µs span run took 628 CPU seconds at tt. The held sources now put their first edge
 past the run's end, and the run takes about 19 CPU seconds.
+
+## The pump's matching under mismatch samples
+
+Row cp_mismatch read the nominal pump only. With 20 fixed-seed mismatch samples at tt and 125 °C
+(a scratch copy of bench cp without the ring copy, its VREG loaded by 1.45 kOhm, schematic) UP
+less DN at setting 1 spread from −6.73 to +4.66 % at 3σ about a mean of −1.03 %. The NMOS
+mirror's bottom pair (1.5 by 2 µm, 3 µm²) differs by 3.2 mV in threshold at 1σ by the kit's
+3.9 mV·µm, about 2.4 % of current at a gm/ID near 7.5 /V. The PMOS legs (18 units of 4 by 8 µm
+on each side) give about 0.2 % at tt.
+
+- Attempt 1: bottom pair 12 by 16 µm (192 µm², 0.40 mV of threshold difference at 1σ by hand).
+  At tt and 125 °C σ fell to 0.42 % but the mean moved to −1.96 %, so the band was −3.22 to
+  −0.69 %. The long devices sat with 0.22 V of drain voltage near the edge of saturation, and the
+  output side's drain was 9 mV above the diode side's through the cascodes' DIBL.
+- Attempt 2: cascodes 16 by 4 µm, the cascode bias resistor from 48 to 62 kOhm (0.30 V below the
+  bottom devices' drains) and the bottom pair 6 by 24 µm, for a lower gm/ID. The narrow pair needed
+  0.70 to 0.78 V of gate voltage at ff and 125 °C, so with the lift the feed legs left saturation,
+  and the nominal pump read +9.7 % at VHI (+2.2 % with a 26 kOhm lift). No samples were run.
+- Attempt 3: bottom pair 8 by 16 µm with the attempt 2 cascodes and bias and a 31 kOhm lift. The
+  nominal mismatch was −0.3 to −0.7 %, and tt met at 125 °C (−1.71 to +0.46 %), but at -40 °C the
+  pair's gm/ID rises, and the band was −2.38 to +2.00 % at ss and −2.04 to +1.30 % at ff. With the
+  PMOS legs' mismatch switched off (the kit's mm_ok) ss at -40 °C kept σ 0.73 %, and with the NMOS
+  pair's off it fell to 0.25 %, so the NMOS pair still set the spread.
+- Attempt 4: bottom pair 16 by 32 µm (512 µm²), the buffer tail at 8 by 16 µm twice, and a
+  39 kOhm lift. The band met at every corner and temperature, worst −1.55 % at ss and -40 °C
+  (same scratch deck). The lift then went back to 26 kOhm, since 39 kOhm put setting 3 at +8.4 %
+  and 31 kOhm at +3.1 % at ff and 125 °C, with the feed legs near triode at VHI. That moves the
+  hot corners' mean by about −0.2 %, and cascodes of 32 by 8 µm took about 0.15 % back at tt and
+  125 °C (nominal runs). Bench cp's own figures on that design are in the pump note, worst −1.68 %
+  at ss and -40 °C.
+
+Each figure above is UP less DN over UP at VPRE, signed, at the level of VLO, VPRE and VHI where
+it is largest, from `signoff sim` of the scratch configuration at the named corner with its 20
+samples, schematic.
