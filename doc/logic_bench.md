@@ -96,49 +96,44 @@ run goes on at 125 °C until 256 cycles have passed since the last band step.
 
 ## Results
 
-The logic bench ran on commit 0b42af8 through `signoff sim signoff/dravik.toml logic`, in a clean
+The logic bench ran on commit 1349620 through `signoff sim signoff/dravik.toml logic`, in a clean
 copy of that commit and again with tests/faults/band_step_pump.patch applied to a copy, and with
 `python3 tests/logic/run.py --rtl COPY` on a copy of rtl/ with
 tests/faults/nearest_band_swapped.patch. Its figures come from Icarus and the model on the
-committed parameter sets, whose pump is the one measured before the legs took the tracked
-current.
+committed parameter sets, whose pump is fed by the tracked leg.
 
 | Logic | Cases | Failures | Failed cases |
 |---|---|---|---|
 | rtl/ as it stands | 61 | 0 | none |
 | tests/faults/band_step_pump.patch (the planted fault) | 61 | 1 | the ff ramp, at its first band step |
-| tests/faults/nearest_band_swapped.patch | 61 | 20 | 11 cold starts, 3 at the other extremes and 6 cases on tt at 11.25, each in the farther band of the bracket |
+| tests/faults/nearest_band_swapped.patch | 61 | 12 | 9 cold starts and 3 at the other extremes, each in the farther band of the bracket |
 
-The bench took 213 s of CPU time on a 2.0 GHz Xeon shared with other runs. The swapped nearest
-band is kept as a unit test (tests/test_logic_faults.py), which runs three cold starts on a
-patched copy and requires each to fail on its band.
+The bench took 408 to 458 s of CPU time on a 2.0 GHz Xeon shared with other runs, against 213 s
+for the same cases on the parameter sets before the tracked leg. The swapped nearest band is kept
+as a unit test (tests/test_logic_faults.py), which runs three cold starts on a patched copy and
+requires each to fail on its band.
 
-The drift figures below come from `signoff sim signoff/dravik.toml drift --corner CORNER` on the
-schematic blocks. They are model figures on parameters characterised at each corner. The tt and
-ff runs have the present pump cell. The ss run had the pump cell before its last change (bias
-diode of 40 rather than 41 units, about 2 % more pump current) and the previous pick thresholds.
-CPU time is the whole run's, characterisation included.
+The drift figures below come from `signoff sim signoff/dravik.toml drift --corner tt` on the
+schematic blocks, in a clean copy of commit d5090f1 with the characterisation's pool of ngspice
+runs cut from three to two, which changes no figure. They are model figures on parameters
+characterised at the corner, with the pump fed by the tracked leg and held at the fixed setting.
+CPU time is the whole run's, characterisation included. ss and ff were not run on this logic.
 
-| Corner | Band at -40 °C, at 125 °C | Band steps | Slips | Peak phase error | LOL events | CPU |
-|---|---|---|---|---|---|---|
-| tt (1.2 V) | 42, 43 | 1 | 0 | 0.134 UI | 0 | 580 s |
-| ss (1.14 V) | 58, 58 | 0 | 0 | 0.001 UI | 0 | 684 s |
-| ff (1.26 V) | 17, 24 | 7 | 0 | 0.112 UI | 0 | 523 s |
+| Corner | Band at -40 °C, at 125 °C | Band steps | Slips | Peak phase error | LOL events | ICP | CPU |
+|---|---|---|---|---|---|---|---|
+| tt (1.2 V) | 41, 42 | 1 | 0 | 0.116 UI | 0 | 1 | 1409 s |
 
-After the ring gained its wire loads, wider stages and the core's tap loads, the same bench gave
-the figures below. ss was not rerun.
-
-| Corner | Band at -40 °C, at 125 °C | Band steps | Slips | Peak phase error | LOL events | CPU |
-|---|---|---|---|---|---|---|
-| tt (1.2 V) | 41, 42 | 1 | 0 | 0.125 UI | 0 | 1071 s |
-| ff (1.26 V) | 16, 23 | 7 | 0 | 0.097 UI | 0 | 1174 s |
+The same ramp on the committed sets of commit 0b42af8 (`python3 tests/logic/drift.py --corner C
+--blocks tests/cases/blocks_C.json`, a hand run with no characterisation, pump measured before the
+legs took the tracked current) gave no slip, no LOL event and no window miss at tt (one step, peak
+0.167 UI) and at ff (seven steps from band 16 to 23, peak 0.130 UI), with ICP at setting 1
+throughout.
 
 The VLO to VHI window spans about ±13 % of frequency at tt and ±16 % at ss at -40 °C, against the
 plan's ±6 %, because the measured gain through the regulator is about twice the planned one. At
 ss the ring slows by only 3.6 % over the ramp, so the loop never reaches VHI and the drift
-tracking takes no step there. The ss figures therefore show the loop holding lock inside one
-band, not a band step.
+tracking took no step there in the drift bench's last ss run, made before the pump was fixed.
+That run shows the loop holding lock inside one band, not a band step.
 
-The characterisation takes about 8 of the 9 to 11 CPU minutes of each drift run in the first
-table, and about 85 % of the 18 to 20 minutes in the second, most of it in the three sweeps of 64
+The characterisation takes most of each drift run's CPU time, in the osc bench's sweeps of 64
 bands at each temperature.
