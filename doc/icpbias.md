@@ -50,7 +50,7 @@ alone on the machine (tt, 125 °C). The figures icp_r_lo_mv, icp_r_pre_mv and ic
 setting 1, times the filter's R read from its admittance at 100 MHz in the same run.
 
 Icp·R moves with process and temperature on purpose, so one range can't serve every corner. At tt the
-figure at VPRE runs from 46.9 mV at -40 °C to 66.3 mV at 125 °C, and the two ends' ranges below share
+figure at VPRE runs from 46.9 mV at -40 °C to 66.2 mV at 125 °C, and the two ends' ranges below share
 only 51.2 to 66.9 mV. A range wide enough for all corners and temperatures would pass a leg that is a
 third off at any one of them. Each corner and each end of the temperature range therefore has its own
 three rows (`corners = ["tt"]` and `at = {temp = [-40]}`, and so on), 18 in all, named
@@ -76,15 +76,14 @@ and the rows take those lower tops. Each row therefore holds the bandwidth on bo
 | Corner | Temp (°C) | Scale | VLO (mV) | VPRE (mV) | VHI (mV) | Bench at VLO, VPRE, VHI (mV) |
 |---|---|---|---|---|---|---|
 | tt, 1.2 V | -40 | 0.806 to 1.425 | 33.2 to 58.7 | 37.9 to 66.9 | 42.7 to 75.5 | 41.2, 46.9, 52.9 |
-| tt, 1.2 V | 125 | 0.768 to 1.340 | 46.7 to 81.5 | 51.2 to 89.3 | 55.8 to 97.3 | 60.5, 66.3, 72.2 |
+| tt, 1.2 V | 125 | 0.768 to 1.340 | 46.7 to 81.5 | 51.2 to 89.3 | 55.8 to 97.3 | 60.5, 66.2, 72.1 |
 | ss, 1.14 V | -40 | 0.787 to 1.446 | 24.0 to 44.0 | 28.1 to 51.4 | 32.2 to 59.0 | 29.4, 34.5, 39.6 |
 | ss, 1.14 V | 125 | 0.707 to 1.312 | 35.6 to 65.9 | 39.4 to 73.0 | 43.3 to 80.1 | 47.8, 53.0, 58.3 |
-| ff, 1.26 V | -40 | 0.849 to 1.370 | 45.6 to 73.5 | 51.2 to 82.6 | 57.0 to 92.0 | 54.1, 60.7, 67.5 |
-| ff, 1.26 V | 125 | 0.861 to 1.411 | 62.0 to 101.6 | 67.6 to 110.7 | 73.2 to 120.0 | 74.7, 81.1, 87.7 |
+| ff, 1.26 V | -40 | 0.849 to 1.370 | 45.6 to 73.5 | 51.2 to 82.6 | 57.0 to 92.0 | 54.0, 60.7, 67.5 |
+| ff, 1.26 V | 125 | 0.861 to 1.411 | 62.0 to 101.6 | 67.6 to 110.7 | 73.2 to 120.0 | 74.5, 80.9, 87.4 |
 
-The bench's figures are from `signoff sim signoff/dravik.toml bias --corner C` (schematic), at tt on the
-bench of commit 4c21098 and at ss and ff on the bench of commit 987a5f5, whose ring copy ran on a
-regulator of its own. At tt the two benches agree within 0.1 mV. They lie 0.95 to 1.04 times the study table's nominal values, so every low limit lies at least
+The bench's figures are from `signoff sim signoff/dravik.toml bias --corner C` on the bench of commit
+4c21098 (schematic). They lie 0.95 to 1.03 times the study table's nominal values, so every low limit lies at least
 15 % below the bench's figure, nearest at ff and -40 °C. The 3σ of the leg and pump under mismatch (9.2 to
 10.3 %, below) fits inside, ff's low side with the least room: a sample 3σ low sits at 0.91 of nominal
 against ff's 0.849.
