@@ -65,8 +65,9 @@ in trials it needed gmin and source stepping and once hung in the transient oper
 bench builds the ring as a resistor. Its run builds a second circuit (a `.if` on a parameter, rebuilt
 by `reset`), the ring alone at band 63 on a supply at the pump circuit's VREG, runs it 6 ns, and
 takes its mean current from 2 to 6 ns. That is within 0.2 % of the mean from 6 to 12 ns at ss and -40 °C. Bench cp_preset
-loads its regulator the same way. The load hardly matters to the pump: at tt and 125 °C a load
-1.3 times heavier moved setting 1's current by 0.07 % and the mismatch by under 0.01 %.
+loads its regulator the same way. The load hardly matters to the pump. With the first mirror at tt and 125 °C, a ring held
+in a DC sweep and a resistor from a running copy, loads 10 to 30 % apart, gave setting 1's current
+within 0.07 % and the mismatch within 0.01 %.
 
 The design currents and the thresholds that choose among them live in model/icp_table.py, which also
 writes the SystemVerilog include rtl/dravik_icp_table.svh for the logic.
@@ -194,23 +195,23 @@ VCTRL averaged over each count and, from the same run, the ladder's levels at re
 step. The span error is (VHI count mean − VLO count mean) against VHI − VLO at rest. The settle time is
 the last time after a select change that VCTRL is more than 0.5 % of the window from the ladder's level.
 
-| Corner | Temp (°C) | preset_span (%) | VCTRL at the VLO, VHI count start (% of window) | Worst settle (µs) | preset_hold (mV) | Release step, peak (mV) |
-|---|---|---|---|---|---|---|
-| tt | -40 | −0.003 | 0.044, 0.030 | 1.48 | 0.019 | 0.10, 0.35 |
-| tt | 125 | 0.011 | 0.142, 0.157 | 2.49 | 0.101 | 0.11, 0.34 |
-| ss | -40 | 0.022 | −0.111, −0.065 | 2.15 | 0.029 | 0.26, 0.26 |
-| ss | 125 | 0.018 | 0.051, 0.110 | 2.86 | 0.061 | 0.29, 0.29 |
-| ff | -40 | −0.030 | 0.128, 0.067 | 1.23 | 0.050 | 0.02, 0.37 |
-| ff | 125 | −0.000 | 0.204, 0.185 | 2.10 | 0.135 | 0.03, 0.36 |
+| Corner | Temp (°C) | preset_span (%) | VCTRL at the VLO, VHI count start (% of window) | Worst settle (µs) | preset_hold (mV) | Release step, peak (mV) | Ring load at VPRE (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.026 | −0.010, 0.034 | 1.48 | 0.019 | 0.10, 0.33 | 0.70 |
+| tt | 125 | 0.037 | 0.094, 0.161 | 2.51 | 0.101 | 0.11, 0.32 | 0.67 |
+| ss | -40 | −0.007 | −0.023, 0.000 | 1.93 | 0.029 | 0.25, 0.26 | 0.41 |
+| ss | 125 | 0.044 | 0.011, 0.142 | 2.96 | 0.061 | 0.29, 0.29 | 0.42 |
+| ff | -40 | 0.074 | −0.044, 0.069 | 1.23 | 0.050 | 0.02, 0.34 | 1.09 |
+| ff | 125 | 0.066 | 0.087, 0.186 | 2.10 | 0.135 | 0.03, 0.33 | 1.04 |
 
-Figures from `signoff sim signoff/dravik.toml cp_preset --corner C` on commit c97ee26, schematic. The
-clean-clone CI run of commit b5d6d73, whose core and bias carry more wire loads and the ladder's
-decoupling, read preset_span at most 0.074 % (ff, -40 °C) and preset_hold at most 0.135 mV. The slowest settling is
-the step from VLO to VHI at ss and 125 °C (wcs passives), 2.86 µs, so LEVEL_SETTLE has 2.26 µs of
-margin there. The release step is VCTRL 0.5 µs after PRESET falls less VCTRL just before. Most of it is
-what C1 still lags behind VPRE after the 256 cycles of RELEASE_SETTLE (wcs passives at ss), and the
-injection itself leaves 0.02 to 0.03 mV at ff. The peak decays through R into C1 within about 0.1 µs.
-preset_hold now includes the buffer's offset, since it is read against the tap.
+Figures from `signoff sim signoff/dravik.toml cp_preset --corner C` on commit cc6b2fb, schematic, with
+the pump on the core's feed. The preset buffer stays on IB, so they moved little from the fixed bias
+(preset_span at most 0.074 % and preset_hold at most 0.135 mV in the clean-clone CI run of commit
+b5d6d73). The slowest settling is the step from VLO to VHI at ss and 125 °C (wcs passives), 2.96 µs,
+so LEVEL_SETTLE has 2.16 µs of margin there. The release step is VCTRL 0.5 µs after PRESET falls less
+VCTRL just before. Most of it is what C1 still lags behind VPRE after the 256 cycles of RELEASE_SETTLE
+(wcs passives at ss), and the injection itself leaves 0.02 to 0.03 mV at ff. The peak decays through R
+into C1 within about 0.1 µs. preset_hold includes the buffer's offset, since it is read against the tap.
 
 PRESET_CYCLES and RELEASE_SETTLE stay at 256. From VCTRL and C1 at 0 V, with the bias already running,
 the buffer brings VCTRL within 2 mV of VPRE in 3.0 µs and within 0.5 % of the window in 5.1 µs at ss
@@ -242,19 +243,8 @@ device, whose drain sits about 10 mV above the diode side's through the cascodes
 in most samples, where the UP legs have the least headroom. The worst end of the band is 0.32 % inside
 the row's 2 %.
 
-Bench cp_preset on the same commit, `signoff sim signoff/dravik.toml cp_preset --corner C`, schematic:
-
-| Corner | Temp (°C) | preset_hold (mV) | preset_span (%) | Worst settle (µs) | Ring load at VPRE (mA) |
-|---|---|---|---|---|---|
-| tt | -40 | 0.019 | 0.026 | 1.48 | 0.70 |
-| tt | 125 | 0.101 | 0.037 | 2.51 | 0.67 |
-| ss | -40 | 0.029 | −0.007 | 1.93 | 0.41 |
-| ss | 125 | 0.061 | 0.044 | 2.96 | 0.42 |
-| ff | -40 | 0.050 | 0.074 | 1.23 | 1.09 |
-| ff | 125 | 0.135 | 0.066 | 2.10 | 1.04 |
-
-The preset buffer stays on IB, so these rows move little from the fixed bias. The dump buffer's tail
-now follows IBT through the feed legs, which does not reach VCTRL while PRESET holds it.
+Bench cp_preset's figures on the same commit are under Gain count timing. The dump buffer's tail now
+follows IBT through the feed legs, which does not reach VCTRL while PRESET holds it.
 
 The dump node does not sit at VCTRL in the static pump. With UP on, the buffer must source the whole
 DN current into the dump switch, and DUMP falls 74 to 90 mV below VCTRL over the window at tt and
@@ -267,9 +257,9 @@ nodes' charge at each edge does, and bench cp does not read it.
 
 The pump's rows come from two benches. Bench cp first takes VREG with VCTRL at VPRE from one
 operating point, runs the ring copy for 6 ns, and then reads the idle, UP and DN currents at VLO, VPRE
-and VHI in one DC sweep of nine points, whose first point is the only cold operating point. A run
-takes about 10 CPU seconds, and the row's 120 samples take about 20 CPU minutes over the three
-corners. A ring kept in the circuit, even with its supply off, made each sweep point several times
+and VHI in one DC sweep of nine points, whose first point is the only cold operating point. At tt
+its 40 runs (20 samples at each temperature) take 325 CPU seconds, about 8 a run, so the row's 120
+runs take some 16 CPU minutes over the three corners. A ring kept in the circuit, even with its supply off, made each sweep point several times
 slower, which is why the copy is a second circuit.
 
 Bench cp_preset first runs the pump with its detector and filter for 0.6 µs at each preset level and
@@ -285,5 +275,6 @@ detector's outputs idle and the hold runs already cover the clocks. Its sources 
 past the run's end, because a held pulse source still puts a breakpoint at every edge time and kept
 the step near 40 ps. Under a 20 ns ceiling it takes about 3000 time points.
 
-At tt the bench takes 118 CPU seconds for both temperatures, about 19 of each for the span run, and at
-ss and ff 137 and 118 (`/usr/bin/time` of `signoff sim`, Intel Xeon at 2.0 GHz).
+At tt bench cp_preset takes 218 CPU seconds for both temperatures, against 118 before the regulator,
+the tracked leg and the ring copy joined it (`/usr/bin/time` of `signoff sim` with -j 2, Intel Xeon at
+2.0 GHz, a shared machine).
