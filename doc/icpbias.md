@@ -154,8 +154,9 @@ VHI and 0.10 V below VREG at VLO.
 ### Spread and bandwidth
 
 The spread is max(need/I)/min(need/I) over the 2,652 lock points of the loop model's temperature ramp
-(tests/cases/icpbias_lock_points.json, model figures), with I the UP current at VPRE interpolated linearly
-in VREG and piecewise linearly in temperature between the three simulated temperatures.
+(tests/cases/icpbias_lock_points.json as of commit 3dbe263, model figures), with I the UP current at
+VPRE interpolated linearly in VREG and piecewise linearly in temperature between the three simulated
+temperatures.
 
 | Measure of I | Spread | Geometric mean of need/I |
 |---|---|---|
@@ -167,6 +168,11 @@ The loop's bandwidth follows Icp·R, and the filter resistor moves with the same
 R_b, so the first row is the figure that sets the bandwidth. The second row assumes a filter resistor that
 stays at 10 kΩ. The geometric mean near 1 puts the band's centre at the 2.12 MHz target. The 1.80 budget
 for everything else (mismatch, the count, settings) keeps 1.48 to 1 for those.
+
+The lock points were regenerated in commit b7c1901 from the parameter sets whose pump runs on the
+tracked leg. On them the same study run (`--samples 0`, schematic) gives 1.180 for the pump current
+alone and 1.436 for Icp·R, with geometric means of 1.004 and 1.003. The order of the two rows is
+reversed there, and we have not yet worked out how that file's needed current now relates to I.
 
 The lock points (the locked VREG of every point of bench model's ramp in 5 °C steps on the committed
 parameter sets, and the pump current that gives 2.12 MHz there) are written by
