@@ -59,6 +59,8 @@ bdn sdn 0 v = v(state) > 0.5 && v(state) < 1.5 ? {vdd} : 0
 bdnb sdnb 0 v = v(state) > 0.5 && v(state) < 1.5 ? 0 : {vdd}
 vicp1 sicp1 0 0
 vicp0 sicp0 0 {vdd}
+cwicp1 sicp1 0 20f
+cwicp0 sicp0 0 20f
 vlevel level 0 0
 bforce vforce 0 v = v(level) < 0.5 ? v(vlo) : (v(level) < 1.5 ? v(vpre) : v(vhi))
 vmeas vctrl vforce 0

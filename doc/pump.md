@@ -48,9 +48,11 @@ setting 3 at +3.1 % at ff and 125 °C with the feed legs near triode at VHI. The
 the pump current.
 
 The attempts that led here are in doc/failures/cp.md. The bottom pair and the tail put about 1300 um²
-of gate on the mirror's gate node, against 12 um² before. By hand (about 10 fF/um² and the diode's gm
-near 60 uS at tt) that puts a pole near 1 MHz in the path from IBT to the DN current, where the UP legs
-see only IBT's own node. It was not simulated. It matters only while VREG moves.
+of gate on the mirror's gate node, against 12 um² before, so the DN current now follows IBT more
+slowly than UP does. A current into IBT reaches UP with a −3 dB frequency of 1.87 MHz, IBT's own node,
+and DN with 0.70 MHz, where the first mirror gave 1.86 MHz for both (tt, 27 °C, VCTRL at VPRE, an AC
+run of a copy of bench cp, schematic). It matters only while VREG moves, as in acquisition, and the
+loop's runs on this mirror are not in this note.
 
 Bench cp reads the mismatch at the loop's setting only. VCTRL is held at VLO, VPRE and VHI, each taken
 live from the ladder's nodes, and the regulator follows the same node, so VREG and IBT move with the
