@@ -45,7 +45,7 @@ XMOC PBC ENC VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMPFS NFEED VSS PFEED VDD sg13_lv_pmos w=1u l=0.13u ; always-on copy of XMSU
 XRLIFT NFEED NA VSS rppd w=1u l=100u ; 26 kOhm, 31 kOhm pushed the feed legs out of saturation at setting 3, ff and 125 C
 XMNDC NA NCG NM VSS sg13_lv_nmos w=32u l=8u ; cascode, long against DIBL, its W/L of 4 keeps its saturation voltage under NA less NM at 125 C
-XMNDB NM NA VSS VSS sg13_lv_nmos w=16u l=32u ; 512 um2 for 0.17 mV of threshold spread, the NMOS part of the UP-DN match
+XMNDB NM NA VSS VSS sg13_lv_nmos w=16u l=32u ; 512 um2 for 0.17 mV of threshold spread, which sets most of the UP-DN match
 XMNOC NSRC NCG NMO VSS sg13_lv_nmos w=32u l=8u ; output cascode, same as XMNDC
 XMNOB NMO NA VSS VSS sg13_lv_nmos w=16u l=32u ; DN source, same as XMNDB
 

@@ -37,10 +37,11 @@ each side, 576 um²) differ by 0.13 mV in threshold at 1σ by the kit's 2.2 mV·
 mirror's bottom pair (XMNDB and XMNOB) by 3.9 mV·um over the root of its area. Each pair's threshold
 difference enters at its gm/ID, which in weak to moderate inversion at -40 °C runs to 15 /V or more.
 The first pair of 1.5 by 2 um gave a 3σ spread of about ±5.7 % about its mean. The pair is now
-16 by 32 um (512 um², 0.24 mV of difference at 1σ), at the old W/L of 0.5, so its gate and drain
-voltages, and the cascodes' headroom, stay near their old values. Its cascodes are 32 by 8 um, long so
-that the output side's higher drain voltage (VCTRL against the diode's gate voltage) reaches the
-bottom device's drain by only about 8 mV. The cascode bias resistor went from 48 to 62 kOhm, so the
+16 by 32 um (512 um², 0.24 mV of difference at 1σ) at a W/L of 0.5 against the old 0.75, so its gate
+voltage, and with it the cascodes' headroom, stays near its old value. Its cascodes are 32 by 8 um. The
+output side's cascode drain sits at VCTRL and the diode side's at the pair's gate voltage, about
+0.25 V lower, and through the cascodes that leaves the output side's bottom device 6 to 11 mV higher
+in drain voltage at tt and 125 °C (nominal). The cascode bias resistor went from 48 to 62 kOhm, so the
 long bottom devices keep 0.3 V of drain voltage at 125 °C. The lift resistor that brings the feed legs'
 drains toward the UP legs' is 26 kOhm. More lift centres setting 1 better at 125 °C, but 31 kOhm put
 setting 3 at +3.1 % at ff and 125 °C with the feed legs near triode at VHI. The dump buffer's tail is
@@ -62,14 +63,18 @@ mismatch. The figure is UP less DN over UP at VPRE, signed, at the level where i
 and row cp_mismatch holds its mean plus and minus 3σ over 20 fixed-seed mismatch samples at each of
 tt, ss and ff, each at -40 and 125 °C.
 
+The other settings are not read by a row, since each would add a sweep to all 120 runs. A copy of
+the bench at setting 3, nominal, read at most 1.34 % (ff, 125 °C, VHI, DN below UP), 0.17 % at ss and
+-40 °C and 0.24 % at ss and 125 °C, so the feed legs keep their headroom at the highest current.
+
 The ring loads VREG with its mean current at VPRE. A ring in a DC sweep rests between its states, and
 in trials it needed gmin and source stepping and once hung in the transient operating point, so the
 bench builds the ring as a resistor. Its run builds a second circuit (a `.if` on a parameter, rebuilt
 by `reset`), the ring alone at band 63 on a supply at the pump circuit's VREG, runs it 6 ns, and
-takes its mean current from 2 to 6 ns. That is within 0.2 % of the mean from 6 to 12 ns at ss and -40 °C. Bench cp_preset
-loads its regulator the same way. The load hardly matters to the pump. With the first mirror at tt and 125 °C, a ring held
-in a DC sweep and a resistor from a running copy, loads 10 to 30 % apart, gave setting 1's current
-within 0.07 % and the mismatch within 0.01 %.
+takes its mean current from 2 to 6 ns. That is within 0.2 % of the mean from 6 to 12 ns at ss and
+-40 °C. Bench cp_preset loads its regulator the same way. The load hardly matters to the pump. With the
+first mirror at tt and 125 °C, a ring held in a DC sweep and a resistor from a running copy, loads 10
+to 30 % apart, gave setting 1's current within 0.07 % and the mismatch within 0.01 %.
 
 The design currents and the thresholds that choose among them live in model/icp_table.py, which also
 writes the SystemVerilog include rtl/dravik_icp_table.svh for the logic.
@@ -240,8 +245,8 @@ with VCTRL at VPRE.
 
 The cold corners have the wider spread, since the mirrors' gm/ID rises at -40 °C, and the hot corners
 the larger mean. The mean is DN above UP by 0.3 to 0.9 %. Part of it is the output side's bottom
-device, whose drain sits about 10 mV above the diode side's through the cascodes, and longer cascodes
-(16 by 4 to 32 by 8 um) took about 0.15 % off the mean at tt and 125 °C (nominal runs). The level of largest size is VHI
+device's higher drain voltage (under Matching), and longer cascodes (16 by 4 to 32 by 8 um) took about
+0.15 % off the mean at tt and 125 °C (nominal runs). The level of largest size is VHI
 in most samples, where the UP legs have the least headroom. The worst end of the band is 0.32 % inside
 the row's 2 %.
 

@@ -131,7 +131,7 @@ Row cp_mismatch read the nominal pump only. With 20 fixed-seed mismatch samples 
 less DN at setting 1 spread from −6.73 to +4.66 % at 3σ about a mean of −1.03 %. The NMOS
 mirror's bottom pair (1.5 by 2 µm, 3 µm²) differs by 3.2 mV in threshold at 1σ by the kit's
 3.9 mV·µm, about 2.4 % of current at a gm/ID near 7.5 /V. The PMOS legs (18 units of 4 by 8 µm
-on each side) give about 0.2 % at tt.
+on each side) give about 0.2 % at tt by the same reckoning.
 
 - Attempt 1: bottom pair 12 by 16 µm (192 µm², 0.40 mV of threshold difference at 1σ by hand).
   At tt and 125 °C σ fell to 0.42 % but the mean moved to −1.96 %, so the band was −3.22 to
