@@ -208,6 +208,23 @@ passes 300, so the upper bound made no difference there. The narrowest and wides
 survey of the check are in doc/loop_gain.md. Each run took about 11 minutes of wall time, three
 ngspice runs at a time, on a machine shared with other simulations.
 
+## Planted fault
+
+Fault pump_diode_half draws the pump's tracked diode XMPDT with 20 units in place of 41, so every
+leg carries about twice its share of IBT. The bench sees it through its own pump table: setting 1
+gives 9.71 µA at VPRE at tt and -40 °C against 4.75 µA. We applied the patch to a copy of commit
+d5090f1 and ran bench model there at each corner (`signoff sim signoff/dravik.toml model --corner
+CORNER` from the copy, schematic blocks, model figures).
+
+| Corner | bw_min_mhz | bw_max_mhz | peaking_db | Rows missed | CPU s |
+|---|---|---|---|---|---|
+| tt | 3.570 | 3.881 | 1.838 | bandwidth_high | 982 |
+| ss | 3.520 | 3.738 | 2.706 | bandwidth_high, peaking | 1103 |
+| ff | 3.536 | 4.042 | 1.257 | bandwidth_high | 949 |
+
+At 125 °C the doubled DN current runs out of headroom at ss and ff (9.03 against 9.66 µA UP at ss,
+14.6 against 18.0 µA at ff), which the table carries too.
+
 ## Bench cost
 
 The bench's two temperatures run side by side, and every ngspice run of both (the osc bench's
