@@ -222,7 +222,7 @@ CORNER` from the copy, schematic blocks, model figures).
 | ss | 3.520 | 3.738 | 2.706 | bandwidth_high, peaking | 1103 |
 | ff | 3.536 | 4.042 | 1.257 | bandwidth_high | 949 |
 
-At 125 °C the doubled DN current runs out of headroom at ss and ff (9.03 against 9.66 µA UP at ss,
+At 125 °C the doubled DN current falls short of UP at ss and ff (9.03 against 9.66 µA at ss,
 14.6 against 18.0 µA at ff), which the table carries too.
 
 ## Bench cost
