@@ -226,37 +226,37 @@ commit 73b2c2f, one corner at a time on a machine shared with other simulations.
 tt (1.2 V, 27 °C), ss (1.14 V, 125 °C) and ff (1.26 V, -40 °C). The fit figures come from the
 transistor runs on the osc bench's circuit and the block runs, the others from the run named.
 
-| Figure | Run | tt |
-|---|---|---|
-| Band, gain count difference, pump setting | search and fit | 43, 237, 1 |
-| VPRE, locked VCTRL | ladder, fit | 0.7001 V, 0.6990 V |
-| Pump at the locked VCTRL, UP and DN | pump and leg run | 5.371 µA, 5.395 µA |
-| The leg's two poles, VREG to the pump's current | leg step | 2.22 and 3.51 MHz |
-| R·C1 as measured, judged window | filter run | 896 ns, 135 cycles |
-| Acquisition, then the window | model | 98 + 135 cycles |
-| First error | settling | -0.3753 UI |
-| First correction, VCTRL move to the first WCLK rise | settling | right, -6.18 mV |
-| Wraps before acquisition, slips after it | settling | 0, 0 |
-| lock_ppm | settling | 30.96 |
-| Spread, drift between the window's halves | settling | 0.0044 UI, -0.0015 UI |
-| Static phase error, the window's mean | settling | +0.0079 UI |
-| model_error_settling_pct | settling and model | 2.78 % |
-| model_error_transistor_pct | transistor and model | 2.09 % |
-| model_error_pct | the larger | 2.78 % |
-| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 |
-| Correction, VCTRL move in its first two cycles | transistor | right, -8.10 mV |
-| First error, error after ten cycles, slips | transistor | -0.3054 UI, -0.0061 UI, 0 |
-| Mean VREG a cycle, lowest and first | transistor | 0.9176 V, 0.9293 V |
-| Mean leg current into IBT a cycle, lowest and first | transistor | 11.827 µA, 12.196 µA |
-| Pump's charge in the first cycle | transistor | -33.22 fC |
-| The leg's fit, IBT against VREG | transistor | 28.28 µA/V through one pole at 5.88 MHz (27.05 ns), 4.4 nA rms residual on a 120 nA rms swing |
-| Pump's charge against the model's, largest difference | transistor and model | 2.22 % through the leg's poles, 3.20 % with the leg settled |
-| power_mw (no frequency monitor yet) | transistor | 4.072 |
-| Bench CPU time (bench_cpu_s) | | 1683 s |
+| Figure | Run | tt | ss | ff |
+|---|---|---|---|---|
+| Band, gain count difference, pump setting | search and fit | 43, 237, 1 | 58, 230, 1 | 16, 219, 1 |
+| VPRE, locked VCTRL | ladder, fit | 0.7001 V, 0.6990 V | 0.6645 V, 0.6696 V | 0.7358 V, 0.7359 V |
+| Pump at the locked VCTRL, UP and DN | pump and leg run | 5.371 µA, 5.395 µA | 4.820 µA, 4.851 µA | 6.813 µA, 6.849 µA |
+| The leg's two poles, VREG to the pump's current | leg step | 2.22 and 3.51 MHz | 1.89 and 2.52 MHz | 2.73 and 4.89 MHz |
+| R·C1 as measured, judged window | filter run | 896 ns, 135 cycles | 1103 ns, 166 cycles | 721 ns, 135 cycles |
+| Acquisition, then the window | model | 98 + 135 cycles | 188 + 166 cycles | 100 + 135 cycles |
+| First error | settling | -0.3753 UI | -0.3768 UI | -0.3740 UI |
+| First correction, VCTRL move to the first WCLK rise | settling | right, -6.18 mV | right, -5.02 mV | right, -8.57 mV |
+| Wraps before acquisition, slips after it | settling | 0, 0 | 0, 0 | 0, 0 |
+| lock_ppm | settling | 30.96 | 19.93 | 31.49 |
+| Spread, drift between the window's halves | settling | 0.0044 UI, -0.0015 UI | 0.0041 UI, -0.0016 UI | 0.0043 UI, -0.0012 UI |
+| Static phase error, the window's mean | settling | +0.0079 UI | +0.0129 UI | +0.0045 UI |
+| model_error_settling_pct | settling and model | 2.78 % | 3.33 % | 2.55 % |
+| model_error_transistor_pct | transistor and model | 2.09 % | 2.67 % | 1.74 % |
+| model_error_pct | the larger | 2.78 % | 3.33 % | 2.55 % |
+| Output cycles per DIV period | transistor | 11 11 12 11 11 11 12 11 11 11 | 11 12 11 11 11 12 11 11 11 12 | 11 11 12 11 11 11 12 11 11 11 |
+| Correction, VCTRL move in its first two cycles | transistor | right, -8.10 mV | right, -7.24 mV | right, -10.18 mV |
+| First error, error after ten cycles, slips | transistor | -0.3054 UI, -0.0061 UI, 0 | -0.3068 UI, -0.0046 UI, 0 | -0.3041 UI, -0.0030 UI, 0 |
+| Mean VREG a cycle, lowest and first | transistor | 0.9176 V, 0.9293 V | 0.8779 V, 0.8901 V | 0.9647 V, 0.9771 V |
+| Mean leg current into IBT a cycle, lowest and first | transistor | 11.827 µA, 12.196 µA | 10.650 µA, 10.954 µA | 14.906 µA, 15.435 µA |
+| Pump's charge in the first cycle | transistor | -33.22 fC | -30.32 fC | -41.70 fC |
+| The leg's fit, IBT against VREG | transistor | 28.28 µA/V through one pole at 5.88 MHz (27.05 ns), 4.4 nA rms residual on a 120 nA rms swing | 23.97 µA/V, 4.35 MHz (36.57 ns), 3.8 nA on 105 nA | 34.40 µA/V, 8.23 MHz (19.33 ns), 5.8 nA on 161 nA |
+| Pump's charge against the model's, largest difference | transistor and model | 2.22 % through the leg's poles, 3.20 % with the leg settled | 3.16 %, 4.03 % | 1.50 %, 2.49 % |
+| power_mw (no frequency monitor yet) | transistor | 4.072 | 3.438 | 5.110 |
+| Bench CPU time (bench_cpu_s) | | 1683 s | 1855 s | 1750 s |
 
-The pump setting is 1, the logic's fixed setting, where the gain count's pick gave 2 before the
-leg came in, so the loop is slower than in the runs of the pump on the fixed bias, and lock_ppm,
-the residual of the 0.37 UI start spread over the window, reads 31.0 ppm where it read 26.7.
+The pump setting is 1 at every corner, the logic's fixed setting, where the gain count's pick
+gave 2 before the leg came in. lock_ppm, the residual of the 0.37 UI start spread over the
+window, reads 31.0, 19.9 and 31.5 ppm where it read 26.7, 19.2 and 28.0.
 
 In the ten-cycle run the first pump pulse lasts about 6 ns and pulls VCTRL down by 8.1 mV over
 two cycles. VREG's mean over a cycle falls by 11.7 mV to its lowest in the fifth cycle and the
@@ -264,9 +264,12 @@ leg's current by 0.37 µA, 3 % of it, and both are coming back by the tenth. The
 through the leg's poles stays within 0.2 to 0.4 fC of the run's over the first six cycles, where
 the leg settled to VCTRL at every instant gives 0.4 to 1.1 fC less, since the run's leg has not
 yet followed VREG down. The largest difference through the poles, 0.74 fC in the last two cycles,
-comes where the pulses are under 1.2 ns long and both models miss the same charge. The one pole
-that the run's IBT fits, 5.9 MHz, lies above the two poles of the leg step, whose slower pole is
-the pump's tracked diode on the legs' gates, after the sensed current.
+comes where the pulses are under 1.2 ns long and both models miss the same charge. At ss the
+model through the poles runs 0.3 to 0.96 fC below the run in every cycle and the settled one 0.5
+to 1.2 fC, and at ff the poles keep the first eight cycles within 0.32 fC where the settled leg
+is up to 1.04 fC off. The one pole that the run's IBT fits, 4.4 to 8.2 MHz over the corners, lies
+above the two poles of the leg step, whose slower pole is the pump's tracked diode on the legs'
+gates, after the sensed current.
 
 `make loop` runs the bench at tt into `build/loop_tt/` and draws the settling run's lock transient
 (`doc/lock_tt.png`) and the model's prediction against it (`doc/model_step_tt.png`) from that
@@ -277,9 +280,10 @@ same decks, gave every figure of the tt column to the last digit printed, in 152
 
 ## CPU time
 
-With the leg in the core the bench took 1683 CPU seconds at tt in the run of the Results table,
-with the settling run of 233 cycles at 884 s and the transistor run with its probe at 467 s of
-wall time, on a machine that other simulations loaded to about ten processes. The block runs now
+With the leg in the core the bench took 1683, 1855 and 1750 CPU seconds at tt, ss and ff in the
+runs of the Results table, with the settling run of 233, 354 and 235 cycles at 884, 1227 and
+877 s and the transistor run with its probe at 467, 343 and 398 s of wall time, on a machine
+that other simulations loaded to five to ten processes. The block runs now
 add the leg's step and the regulator's run with the ring's load, and the transistor run saves
 four more vectors. A run of the same decks on a less loaded machine took 1529 s.
 
