@@ -12,6 +12,7 @@ both temperatures at each corner.
 | fast and hot at low supply | ff | 1.14 V | 125 °C | bcs |
 | passives against devices | ss | 1.14 V | -40 and 125 °C | bcs |
 | passives against devices | ff | 1.26 V | -40 and 125 °C | wcs |
+| skewed devices | mos_fs and mos_sf | 1.2 V | -40 and 125 °C | typical |
 
 ## Results
 
@@ -33,8 +34,6 @@ both temperatures at each corner.
 | output buffer | outbuf | ff, 1.14 V, 125 °C | rise 133.4 ps, fall 133.9 ps, duty 49.4 % | met |
 | window comparators | wcomp | ff, 1.14 V, 125 °C | offset 3.45 and -3.66 mV (3 sigma of 20 samples), decision 2.38 ns | met |
 | loop | loop, settling and transistor runs | ff, 1.14 V, 125 °C | lock 22.4 ppm, model agreement 1.99 %, power 4.34 mW (band 37, count 176, setting 3) | met |
-| loop model | model | ff, 1.14 V, -40 and 125 °C | bandwidth 1.435 to 3.017 MHz, peaking 1.45 dB (model) | bandwidth_low and bandwidth_high missed |
-| loop model over the ramp | model | ff, 1.14 V, -40 to 125 °C in 1 °C steps | bandwidth 1.262 to 3.027 MHz, peaking 1.58 dB (model; `signoff sim signoff/dravik.toml model --corner ff --at vdd=1.14` on commit 4e83b02, 438 CPU s) | bandwidth_low and bandwidth_high missed |
 | drift | drift | ff, 1.14 V, -40 to 125 °C | 0 slips, 0 LOL, peak 0.090 UI (model) | met |
 | divider | divider test, 9.25 | ss, 1.14 V, -40 °C | select margins 126.8 and 142.2 ps | met |
 | divider | divider test, 9.25 and 11.75 | ff, 1.14 V, 125 °C | select margins 93.7 and 243.7 ps | inside the window (the 100 ps budget holds at ss only) |
@@ -46,8 +45,11 @@ both temperatures at each corner.
 | band capacitors | bank | ss, 1.14 V, bcs, and ff, 1.26 V, wcs, -40 and 125 °C | DNL -0.30 to -0.37 step | met |
 | regulator | ldo | ss, 1.14 V, -40 and 125 °C, bcs | bandwidth 81.1 to 96.0 MHz, margin 66.7 to 67.1°, dropout 19.3 to 26.9 mV, 10 kHz noise 31.8 and 53.6 nV/√Hz | met but ldo_noise, which is pending |
 | regulator | ldo | ff, 1.26 V, -40 and 125 °C, wcs | bandwidth 66.9 to 82.8 MHz, margin 68.8 to 70.6°, dropout 21.1 to 26.4 mV, 10 kHz noise 28.5 and 51.3 nV/√Hz | met but ldo_noise, which is pending |
-| loop model | model | ss, 1.14 V, -40 and 125 °C, bcs | bandwidth 1.622 to 3.107 MHz, peaking 1.36 dB (model) | bandwidth_high missed |
-| loop model | model | ff, 1.26 V, -40 and 125 °C, wcs | bandwidth 1.554 to 2.269 MHz, peaking 1.09 dB (model) | met |
+| loop model over the ramp | model | ff, 1.14 V, -40 to 125 °C in 1 °C steps | bandwidth 2.003 to 2.145 MHz, peaking 1.20 dB (model, 989 CPU s) | met |
+| loop model over the ramp | model | ss, 1.14 V, bcs, -40 to 125 °C in 1 °C steps | bandwidth 1.619 to 2.168 MHz, peaking 1.37 dB (model, 1044 CPU s) | met |
+| loop model over the ramp | model | mos_fs, 1.2 V, typical passives, -40 to 125 °C in 1 °C steps | bandwidth 1.979 to 2.125 MHz, peaking 1.08 dB (model, 1025 CPU s) | met |
+| loop model over the ramp | model | mos_sf, 1.2 V, typical passives, -40 to 125 °C in 1 °C steps | bandwidth 2.101 to 2.249 MHz, peaking 1.05 dB (model, 902 CPU s) | met |
+| loop model | model | ff, 1.26 V, -40 and 125 °C, wcs | bandwidth 1.554 to 2.269 MHz, peaking 1.09 dB (model, the pump picked from the gain count before the tracked leg) | met |
 | loop | loop, settling and transistor runs | ss, 1.14 V, 125 °C, bcs | lock 23.8 ppm, model agreement 1.44 %, power 3.66 mW (band 58, count 238, setting 2) | met |
 | loop | loop, settling and transistor runs | ff, 1.26 V, -40 °C, wcs | lock 14.8 ppm, model agreement 1.94 %, power 4.88 mW (band 24, count 217, setting 2) | met |
 | drift | drift | ss, 1.14 V, bcs, -40 to 125 °C | 0 slips, 0 LOL, peak 0.0008 UI (model) | met |
@@ -63,15 +65,18 @@ kit's device, resistor and capacitor libraries from different corners. The loop 
 temperature a crossing, 125 °C with ss devices and -40 °C with ff devices, as at the sign-off
 corners.
 
-The model misses both bandwidth rows with ff devices at 1.14 V. The gain counts fall with the
-supply, and the ICP pick law's lowest threshold has a window of two counts between the ff and tt
-counts at 1.26 and 1.2 V (Sampled loop model, section Attempts on the bandwidth rows), so the
-crossing moves counts past it. With ss devices and bcs passives at 1.14 V the model gives up to
-3.107 MHz, in N = 10, m = 1, searched at 125 °C in band 55 (count 238, setting 2) and run at
--40 °C in the same band, so row bandwidth_high is missed there too. Both stand as a listed
-crossing case in signoff/pending (`crossing_bandwidth`) until the pick holds the bandwidth over
-supply and passives as well. Nothing else failed at a crossing that had not failed at a sign-off
-corner.
+With the pump on the tracked leg at setting 1, bench model meets both bandwidth rows and row
+peaking at every crossing it ran, with the 5 % margin. The ff run at 1.14 V went through `signoff
+sim signoff/dravik.toml model --corner ff --at vdd=1.14` on commit da16988. The ss run with bcs
+passives and the skewed device corners mos_fs and mos_sf ran the bench's characterisation and
+cases by hand on the same commit (a scratch script, not kept), with a header that takes the kit's
+device, resistor and capacitor libraries from the corners named. With ss devices and bcs passives
+the narrowest point is N = 9, m = 3, searched at -40 °C in band 52 (count 349) and held there at
+setting 0, which the count's error reaches past the check's upper bound of 368; it keeps
+1.619 MHz. At the skewed corners the pump's setting 1 runs 4.44 to 6.18 µA at mos_fs and 5.07 to
+6.85 µA at mos_sf at VPRE, against 4.75 to 6.51 µA at tt, and the loop keeps 1.979 to 2.249 MHz, so
+the ring's gain moves with the leg's threshold there. Nothing else failed at a crossing that had not
+failed at a sign-off corner.
 
 ## Not run
 
@@ -80,3 +85,5 @@ corner.
 - The detector and the divider hold no resistor or capacitor of the kit, and were not run with
   passives against devices.
 - The loop bench ran at one temperature for each crossing of passives against devices.
+- Bench model with ff devices and wcs passives at 1.26 V was not rerun with the tracked pump, and
+  the skewed device corners ran at 1.2 V only.
