@@ -74,8 +74,8 @@ device, resistor and capacitor libraries from the corners named. With ss devices
 the narrowest point is N = 9, m = 3, searched at -40 °C in band 52 (count 349) and held there at
 setting 0, which the count's error reaches past the check's upper bound of 368; it keeps
 1.619 MHz. At the skewed corners the pump's setting 1 runs 4.44 to 6.18 µA at mos_fs and 5.07 to
-6.85 µA at mos_sf at VPRE, against 4.75 to 6.51 µA at tt, and the loop keeps 1.979 to 2.249 MHz, so
-the ring's gain moves with the leg's threshold there. Nothing else failed at a crossing that had not
+6.85 µA at mos_sf at VPRE, against 4.75 to 6.51 µA at tt, and the loop keeps 1.979 to 2.249 MHz.
+Nothing else failed at a crossing that had not
 failed at a sign-off corner.
 
 ## Not run
