@@ -165,3 +165,10 @@ behavioural comparators with known trips, decision times and kicks on a filter o
 values, and checks trips of both
 signs and beyond the bisection, the larger of two edges and of two taps in both orders, the
 drift's removal, a wrong decision, and that an inverted comparator and a trip out of reach fail.
+
+With the pump fed as in the core (commit 4c21098, `signoff sim signoff/dravik.toml wcomp --corner tt`,
+schematic, 20 mismatch samples at each temperature), the offset rows read -3.69 mV (HI) and 3.37 mV
+(LO) at 3σ, both at 125 °C, the decision 3.18 ns, the kicks 0.154 mV on VCTRL and 0.165 mV on the
+taps, and no wrong decision in any run or sample. The nominal runs at ss and ff meet every row as
+well (decision 3.45 and 2.86 ns at most, kicks under 0.22 and 0.24 mV). The 42 runs at tt took 33
+minutes of wall time, two at a time on a shared machine.
