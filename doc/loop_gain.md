@@ -31,7 +31,10 @@ These are bench model's own runs at each corner (`signoff sim signoff/dravik.tom
 CORNER` on commit d5090f1, schematic blocks, model figures; the tt run had the check's upper bound at
 392 rather than 368, which no tt count with its error reaches), drawn in `doc/ramp_bandwidth.png` by
 `scripts/plot_ramp.py` from the three runs' ramp.csv. Every case holds setting 1. Over the three
-corners the bandwidth runs 1.963 to 2.201 MHz with peaking at most 1.19 dB, inside the rows with their 5 % margin (1.58 to 2.85 MHz). The
+corners the bandwidth runs 1.963 to 2.201 MHz with peaking at most 1.19 dB, inside the rows with
+their 5 % margin (1.58 to 2.85 MHz). Commit cc6b2fb then resized the pump's NMOS mirror. With it,
+bench model at tt gives 2.010 to 2.165 MHz and 1.070 dB in 953 CPU s (commit 9069419), and the crossings in doc/crossings.md ran with it
+too. The committed parameter sets still hold the earlier mirror. The
 narrowest points sit at an end of the range and the widest in its middle (27 to 87 °C), where the
 product of the pump's current and the ring's gain, each linear in temperature between the two
 measured ends, is largest.
