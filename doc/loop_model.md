@@ -202,6 +202,7 @@ blocks, model figures). The CPU time is the bench's process tree at that corner.
 | tt | 2.011 | 2.166 | 1.070 | 893 | d5090f1, the check's upper bound at 392 |
 | ss | 1.963 | 2.201 | 1.040 | 1069 | d5090f1 |
 | ff | 1.989 | 2.115 | 1.192 | 1057 | d5090f1 |
+| tt | 2.010 | 2.165 | 1.070 | 953 | 9069419, the pump's NMOS mirror resized by cc6b2fb |
 
 Every case of the three runs holds setting 1, as the check leaves it. No tt count with its error
 passes 300, so the upper bound made no difference there. The narrowest and widest points and the
@@ -267,6 +268,7 @@ corners side by side. They took 33 to 41 minutes of wall time and 1790 to 2140 C
 | ff, 125 | 8.81 µA | 20.0 µA | 0.98 kΩ | 2.31 and 4.83 MHz |
 
 These are schematic figures from the runs that wrote the committed sets (the regulator's VCTRL
-held at VPRE). UP at setting 1 is 0.44 of IBT everywhere, the 18 of 41 units that the mirror
+held at VPRE). The sets hold dravik_cp as it stood at commit d5090f1, before cc6b2fb resized its
+NMOS mirror, and are to be written again. UP at setting 1 is 0.44 of IBT everywhere, the 18 of 41 units that the mirror
 gives, and IBT is the leg's current times 1.875. The leg's current rises by 1.29 to 1.49 times
 from -40 to 125 °C at VPRE, which is what holds the loop gain while the ring's gain falls.
