@@ -33,7 +33,8 @@ CORNER` on commit d5090f1, schematic blocks, model figures; the tt run had the c
 `scripts/plot_ramp.py` from the three runs' ramp.csv. Every case holds setting 1. Over the three
 corners the bandwidth runs 1.963 to 2.201 MHz with peaking at most 1.19 dB, inside the rows with
 their 5 % margin (1.58 to 2.85 MHz). Commit cc6b2fb then resized the pump's NMOS mirror. With it,
-bench model at tt gives 2.010 to 2.165 MHz and 1.070 dB in 953 CPU s (commit 9069419), and the crossings in doc/crossings.md ran with it
+bench model at tt gives 2.010 to 2.165 MHz and 1.070 dB in 953 CPU s (commit 9069419), and at ss
+1.963 to 2.201 MHz and 1.040 dB in 997 CPU s (commit c3f5113). The crossings in doc/crossings.md ran with it
 too. The committed parameter sets still hold the earlier mirror. The
 narrowest points sit at an end of the range and the widest in its middle (27 to 87 °C), where the
 product of the pump's current and the ring's gain, each linear in temperature between the two

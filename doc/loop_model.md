@@ -203,6 +203,7 @@ blocks, model figures). The CPU time is the bench's process tree at that corner.
 | ss | 1.963 | 2.201 | 1.040 | 1069 | d5090f1 |
 | ff | 1.989 | 2.115 | 1.192 | 1057 | d5090f1 |
 | tt | 2.010 | 2.165 | 1.070 | 953 | 9069419, the pump's NMOS mirror resized by cc6b2fb |
+| ss | 1.963 | 2.201 | 1.040 | 997 | c3f5113, the same mirror |
 
 Every case of the three runs holds setting 1, as the check leaves it. No tt count with its error
 passes 300, so the upper bound made no difference there. The narrowest and widest points and the
