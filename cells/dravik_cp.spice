@@ -113,14 +113,17 @@ XMBN BN BN VSS VSS sg13_lv_nmos w=2u l=8u ; unit of the buffer's mirrors, long a
 * to VCTRL, so the switch's resistance leaves no error, and one buffer sets all three levels, so
 * its offset cancels in VHI - VLO. Outside the preset it follows the tap on its own output, so
 * the open switches see only the drift window across them and release moves nothing inside it.
+* From VCTRL at 0 V the tail slews XMOP's gate for about 1 us while XMOP holds VCTRL near the
+* supply, and C1 charges through R to near VPRE in that time. Much less and C1 is left to charge
+* against the buffer's output impedance, which is inductive and slow to settle.
 XMIT BT BN VSS VSS sg13_lv_nmos w=2u l=8u m=2 ; tail, 2.44 uA
 XMIF BD FB BT VSS sg13_lv_nmos w=8u l=4u ; feedback input, weak inversion so its tail keeps headroom at VLO
 XMII BX BIN BT VSS sg13_lv_nmos w=8u l=4u ; same as XMIF
 XMLD BD BD VDD VDD sg13_lv_pmos w=8u l=2u ; mirror load, wide so the input pair keeps its drain voltage at VHI, ss and 125 C
 XMLX BX BD VDD VDD sg13_lv_pmos w=8u l=2u ; same as XMLD
-XMOP BOUT BX VDD VDD sg13_lv_pmos w=8u l=2u m=10 ; 12 uA at the load's density, so no systematic offset
-XMONC BOUT BC BS VSS sg13_lv_nmos w=2u l=1u m=10 ; sink cascode, same as XMBC
-XMON BS BN VSS VSS sg13_lv_nmos w=2u l=8u m=10 ; 12 uA sink, above the 7.4 uA that a full window step draws
+XMOP BOUT BX VDD VDD sg13_lv_pmos w=8u l=2u m=30 ; 36.6 uA at the load's density, so no systematic offset, and a gate large enough to hold the start's slew for 1 us
+XMONC BOUT BC BS VSS sg13_lv_nmos w=2u l=1u m=30 ; sink cascode, same as XMBC
+XMON BS BN VSS VSS sg13_lv_nmos w=2u l=8u m=30 ; 36.6 uA sink for XMOP's density, five times the 7.4 uA that a full window step draws
 XCC BOUT BX cap_cmim w=26u l=26u ; 1 pF Miller capacitor, 2.9 MHz crossing against the 5 pF load pole
 
 * FEEDBACK SELECT
