@@ -271,6 +271,13 @@ is up to 1.04 fC off. The one pole that the run's IBT fits, 4.4 to 8.2 MHz over 
 above the two poles of the leg step, whose slower pole is the pump's tracked diode on the legs'
 gates, after the sensed current.
 
+A later run at tt on commit 82554c0, whose pump has the larger NMOS mirror, gave lock_ppm 29.38,
+model_error_pct 2.80 % (2.80 % settling, 1.98 % transistor), power_mw 4.071, the same count
+pattern and a right correction (-8.07 mV), and the same leg fit (28.28 µA/V, 5.88 MHz). Its
+pump's charge meets the model's within 3.22 % through the leg's poles and 3.23 % settled, so
+with that mirror the poles no longer set the largest difference. The bench took 1420 CPU
+seconds. ss and ff have not been run on that commit.
+
 `make loop` runs the bench at tt into `build/loop_tt/` and draws the settling run's lock transient
 (`doc/lock_tt.png`) and the model's prediction against it (`doc/model_step_tt.png`) from that
 folder's `phase_error.csv`, with `scripts/plot_lock.py` and `scripts/plot_model_step.py`. The two
