@@ -16,14 +16,14 @@ import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "top" / "dravik_core.spice"
-CELLS = ("dravik_bias", "dravik_ldo", "dravik_ring", "dravik_phsel", "dravik_counter", "dravik_outbuf")
+CELLS = ("dravik_bias", "dravik_icpbias", "dravik_ldo", "dravik_ring", "dravik_phsel", "dravik_counter", "dravik_outbuf")
 LADDER = ["vlo", "vpre", "vhi"]
 TAPS = ("p0", "p90", "p180", "p270")
 PAIRS = tuple(f"n{k}" for k in range(1, 5))
 RING_NODES = tuple(f"xring.{pair}{side}" for pair in PAIRS for side in ("", "b"))
 # Nets of the core in this circuit, with the wire loads that the core puts on them
 LOADED = ("P0", "P90", "P180", "P270", "PCLK", "CKSEL", "TC", "VREG", "VCTRL", "VLO", "VPRE", "VHI",
-          "IB_CP", "IB_LDO", "IB_WC", "EN_LDO")
+          "IB_CP", "IB_LDO", "IB_WC", "EN_LDO", "IBT")
 START_BANDS = (0, 63)
 # A start within the row's 50 ns still shows the four settled half cycles that the measurement
 # asks for before the run ends at 60 ns; a later start gets no figure.
@@ -190,6 +190,11 @@ XCCT VCTRL 0 cap_cmim w=10u l=10u
 {enable or "VENS ENS 0 0"}
 XEN EN_LDO ENS VDD 0 sg13g2_inv_1
 xldo VDD 0 EN_LDO IB_LDO VCTRL VREG dravik_ldo
+
+* PUMP BIAS
+* The tracked leg draws its 15 to 23 uA from VREG, as in the core, into the pump's tracked diode.
+xicpbias VREG 0 IBT dravik_icpbias
+XMDIBT IBT IBT VDD VDD sg13_lv_pmos w=4u l=8u m=41
 
 * BAND INPUTS
 {bit_lines}
