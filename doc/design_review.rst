@@ -101,8 +101,9 @@ Second review
      - ICP is updated from a characterised table whenever drift tracking moves the band, and
        the bandwidth and peaking rows are evaluated at each temperature extreme with ICP chosen
        at the other
-     - bench ``logic``, case ``icp_follows_band_steps``; the model's bandwidth rows with ICP
-       carried across temperature are pending
+     - superseded by the tracked pump bias (Review of the pump bias that follows the ring's
+       gain): ICP holds setting 1 and bench ``logic``, case ``icp_holds_through_band_steps``,
+       checks it through every band step; bench ``model`` evaluates the whole ramp
    * - The frequency monitor never flags a stopped output clock, because its handshake never
        returns
      - medium
@@ -126,8 +127,8 @@ Second review
      - Count at VLO and VHI over at least 1024 REF cycles, and have the model rows use the worst
        ICP that the count error allows
      - the logic counts 1024 REF cycles at each level (bench ``logic``, case
-       ``gain_count_picks_within_one_setting``); bench ``model`` runs every setting the count's
-       error allows
+       ``gain_check_steps_one_setting``); bench ``model`` runs every setting the count's error
+       allows
 
 Review of the regulator gain
 ----------------------------
@@ -273,8 +274,8 @@ the last rows are faults met while making them.
      - high
      - The logic estimates the gain at each step from the calibration's counts and the cube of
        the ring's slow-down since then
-     - bench ``logic``, case ``icp_follows_band_steps``; bench ``model`` runs the same estimate
-       at every corner
+     - superseded: the band-step estimate left the logic with the fixed setting, and bench
+       ``logic``, case ``icp_holds_through_band_steps``, checks that a band step leaves ICP
    * - Half the pump current put the NMOS cascode in triode at 125 °C (5.1 % mismatch at ff)
      - high
      - NMOS mirror widths halved and the lift resistor raised to 31 kΩ
@@ -537,9 +538,9 @@ calibration path.
        settings 1 and 3, expect the table's exact pick, and the ramp runs the ff set through
        seven band steps and checks the logic's estimate at each. No condition inside the
        specification's ranges counts above 392 on the schematic ring, so setting 0 has no case
-     - bench ``logic`` (53 cases); fault ``pump_tied`` on row logic_bench;
-       ``tests/test_logic_faults.py`` for the swapped nearest band; pending
-       ``logic_pump_setting_0``
+     - bench ``logic`` (61 cases), whose ``gain_check_steps_one_setting`` cases expect
+       settings 0 and 2 beyond the check's bounds; fault ``band_step_pump`` on row
+       logic_bench; ``tests/test_logic_faults.py`` for the swapped nearest band
    * - Bias bench load: at ss, 1.14 V and -40 °C the pump's mirror on IB_CP settles at 1.91 µs
        against 1.36 µs with the bench's diode, and EN rose from an ideal ramp
      - low
@@ -752,7 +753,12 @@ signoff bench was run.
        manual ICP write. Rewrite the logic cases that expect ICP to follow the count.
        icp_follows_band_steps requires more than one setting over the steps, so it fails once
        the setting is fixed. The survey's figure stands only for that logic
-     - pending: not built
+     - dravik_ctrl holds ICP at setting 1 from reset, at calibration and at every restart, and
+       a band step leaves it (commit 6fff84b); bench ``logic`` cases
+       ``gain_check_steps_one_setting``, ``restart_and_ratio_write_take_the_fixed_setting``,
+       ``manual_icp_write_holds`` and ``icp_holds_through_band_steps``; bench ``model`` holds
+       setting 1 under the check over the ramp (2.010 to 2.165, 1.963 to 2.201 and 1.989 to
+       2.115 MHz at tt, ss and ff, model, ``signoff sim`` on 9069419, c3f5113 and d5090f1)
    * - The preset buffer (XMBP, and from it the tail XMIT and the sink XMON) now runs from IB,
        which is zero whenever EN_LDO is low. In IDLE, in the 128 BIAS cycles and after a disable,
        XMDR grounds VREG, so VREG, IB and the preset are all at zero and only leakage sets VCTRL.
@@ -773,7 +779,10 @@ signoff bench was run.
        VCTRL at 0 V, to VCTRL within 0.5 % of the window about VPRE, against the PRESET timing
        less SEARCH_SETTLE. It runs at every corner and once at the mos_fs and mos_sf crossings,
        with the ring or its measured load on VREG
-     - pending: not built
+     - the preset buffer and the cascode bias stay on IB from dravik_bias and the legs take
+       IBT (commit e8850db); row vctrl_start (bench ``start``) at every corner at -40 and
+       125 °C, and once at mos_fs and mos_sf, 1.14 V and -40 °C (3.56 and 3.30 µs, outside
+       CI, doc/icpbias.md)
    * - Every deck that gives dravik_cp its IB takes it from dravik_bias's IB_CP at a fixed
        current. These are benches/cp.sp (cp_mismatch), cp_preset.sp (preset_hold, preset_span),
        bias.sp (icp_r, bias_start), pfd.sp (the reset rows and the pump's power) and wcomp.sp (the
@@ -787,7 +796,10 @@ signoff bench was run.
        the cell on the VREG of a dravik_ldo that follows the deck's VCTRL, with the 20 fF line.
        The model's pump table becomes this measurement at the corner at every VCTRL level, so
        the study's committed CSV is no longer the source
-     - pending: not built
+     - benches ``cp``, ``cp_preset``, ``bias``, ``pfd`` and ``wcomp`` and the model's pump
+       table, reset pulse and preset step feed dravik_cp from dravik_icpbias on a regulator that
+       follows VCTRL, with the ring's load on VREG and the 20 fF line; bench ``osc`` carries the
+       leg on VREG
    * - Row icp_r (80 to 100 mV, with Icp·R moving only with VDD and resistor matching) cannot
        hold for the new bias, because the new bias moves Icp·R with process and temperature on
        purpose. Take the study CSV at the regulator's VREG with VCTRL at VPRE, at setting 1,
@@ -802,7 +814,10 @@ signoff bench was run.
        that leg still feeds something in the core (the preset buffer above). New rows hold the
        tracked current (Icp·R against VREG at VLO, VPRE and VHI, and its start-up time from
        EN_LDO)
-     - pending: not built
+     - row icp_r gave way to 18 rows icp_r_{lo,pre,hi}_{tt,ss,ff}_{cold,hot} at setting 1,
+       Icp·R from the regulator's VREG at VLO, VPRE and VHI, each with the range that keeps
+       1.58 to 2.85 MHz at its corner's lock points (derivation in doc/icpbias.md); bias_start
+       stays on IB_CP, which feeds the preset buffer
    * - Fault pump_diode_half cannot move bandwidth_high under the plan's model path. The survey
        sets scale = table current / the model's pump at setting 1, so a doubled pump in the cp
        bench halves the scale and the bandwidth does not change. The table comes from the
@@ -813,7 +828,9 @@ signoff bench was run.
      - Measure the model's pump with dravik_icpbias driving the patched dravik_cp at the corner
        (see the bench row above), with no committed table in bench model. Rerun the fault at
        every corner and record that it fails bandwidth_high
-     - pending: not built
+     - bench ``model`` measures the pump through the leg at its corner; the patched copy of
+       d5090f1 gives 3.881 MHz at tt, 3.738 MHz and 2.71 dB at ss and 4.042 MHz at ff (model,
+       ``signoff sim`` from the copy); the [[fault]] reruns bench ``model`` at every corner
    * - Fault pump_tied stops making sense. With the setting held at 1 in the logic, the patch's
        context (``icp <= pick(gain_count);`` at calibration and at the band step) is gone, so the
        patch does not apply and the fault cannot run, which counts as a failure. If the pick
@@ -822,7 +839,8 @@ signoff bench was run.
      - Replace it with a logic fault that matters at a fixed setting, for example a band step
        that writes setting 2. A logic case must check that ICP stays at 1 through calibration,
        band steps and restarts. Keep the old entry listed until the new one is in
-     - pending: not built
+     - fault ``band_step_pump`` (a band step that writes a setting) fails bench ``logic`` on
+       the ff ramp at its first band step; case ``icp_holds_through_band_steps``
    * - With a fixed setting, nothing compares the pump with the ring's gain any more, so a gain
        error goes straight into the bandwidth. In the survey with the tracked current times
        0.8, ff gives 1.461 to 1.700 MHz and misses bandwidth_low. ff reaches 1.5 MHz at about
@@ -834,7 +852,10 @@ signoff bench was run.
        setting 0 or 2 only outside the range that setting 1 covers) can be searched by the
        survey, or CAL_FAIL can be raised there. Run the model on the extracted ring's parameter
        set before the count is dropped
-     - pending: not built
+     - the gain check's bounds (150 and 368 counts) leave every nominal point at setting 1;
+       ``scripts/gain_law_survey.py --check --search`` with the ring's gain and the tracked
+       current at 0.8 and 1.25 times (doc/loop_gain.md); a ring 20 % slow misses the 5 % margin
+       at tt and ss, pending ``gain_check_coverage``
    * - No mismatch run was made of the leg. From the kit's parameters (PMOS 2.2 mV·µm, NMOS
        3.9 mV·µm), by hand, XMPD against XMPC (40 × 0.26 µm each) gives 0.96 mV. In weak
        inversion, at about 25 per volt, that is about 2.4 % on the copy. XMND against XMNO
@@ -845,8 +866,10 @@ signoff bench was run.
      - Run the leg and the pump at 20 fixed seeds at every corner. The survey then takes ff's
        narrowest point at the 3-sigma low current. If the margin is short, enlarge XMPD, XMPC
        and the sink, or move the leg into moderate inversion
-     - 20 mismatch samples of the leg with dravik_cp at tt and 27 °C (benches/icpbias_study.py,
-       doc/icpbias.md): 11.9 % at 3σ in the mean of UP and DN; in the core, pending
+     - 20 mismatch samples of the leg and the pump at tt, ss and ff at each corner's supply
+       (benches/icpbias_study.py, doc/icpbias.md): 9.7, 10.2 and 9.2 % at 3σ in the mean of UP
+       and DN, ff's low side at 0.908; the survey at 0.88 of ff's tracked current gives 1.772 to
+       1.864 MHz (model); row cp_mismatch reads 20 samples of the pump at 3σ at every corner
    * - The tracking rests on a fit of the kit's width scaling. A 40 µm single finger gives a
        spread of 1.165, and 20 µm or 4 µm fingers at the same total width give above 1.23. A
        drawn device folded into fingers, which LVS would still match, loses a third of the
@@ -857,8 +880,11 @@ signoff bench was run.
      - Keep ng=1 and w=40u as the layout's rule, and check it in LVS by size. Run the survey at
        the 20 µm and 4 µm spreads, and run the study and the ring's gain at mos_fs and mos_sf,
        to show what the bandwidth rows keep
-     - mos_fs and mos_sf at 1.2 and 1.14 V against tt, 4 to 8 % low and high
-       (benches/icpbias_study.py); the bandwidth there and a drawn device, pending
+     - ng=1 and w=40u are kept. mos_fs and mos_sf at 1.2 and 1.14 V run the leg 4 to 8 % low
+       and high, the ring's gain at band 43 stays within 0.979 to 1.026 of tt
+       (benches/icpbias_study.py, doc/icpbias.md), and bench ``model`` gives 1.979 to 2.125 and
+       2.101 to 2.249 MHz there (model, doc/crossings.md). The leg stays a schematic block, so
+       no drawn device is checked
    * - The study ran at 1.2 V only, but the model's ss set is at 1.14 V and its ff set at 1.26 V, so
        the survey mixes supplies. At 1.14 V the IB node (VDD less the pump diode's VSG) loses
        60 mV of headroom over the sink's output cascode. At ss -40 °C the regulator's VREG with
@@ -877,7 +903,8 @@ signoff bench was run.
      - medium
      - The preset buffer on dravik_bias (second row) removes this. Otherwise cp_preset must run
        on the new bias at every corner, and LEVEL_SETTLE must follow its settle
-     - pending: not built
+     - the preset buffer stays on IB (second row); bench ``cp_preset`` on the tracked feed at
+       tt, ss and ff, rows preset_hold and preset_span
    * - During a pump pulse VCTRL steps by Icp·R (about 55 mV at tt), and VREG by 1.34 times that.
        The leg follows VREG through its Y node and the 16 MHz gate filter (a pole near 10 MHz by
        hand). In acquisition and after band steps, pulses longer than about 15 ns therefore run
@@ -889,4 +916,48 @@ signoff bench was run.
      - The model takes the pump current from VREG through the leg's measured poles. Compare the
        ten-cycle transistor run, and a 0.3 UI phase step, with the cell in the core. A transient
        with the ring on VREG reads the ripple on IB
-     - pending: not built
+     - the model takes the pump from VREG through the leg's two measured poles (1.6 to 2.7 and
+       2.5 to 4.9 MHz over the corners); the ten-cycle transistor run takes a 0.3 UI step and
+       compares the pump's charge with the model's (2.22, 3.16 and 1.50 % at tt, ss and ff
+       through the poles, commit 73b2c2f, doc/loop_bench.md). The ripple on IB is not read
+
+Review of the run store, the gain control and the pump's matching
+-----------------------------------------------------------------
+
+The landed commit was read again with the run store switched off, and its rows were traced to the
+runs that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A run store shares results between benches. Benches model and drift read their band tables
+       from the osc bench's probes and sweeps, and a fault's rerun simulates only the decks whose
+       key changed. With the store off the sign-off took 30.2 minutes, and the fault stage grew
+       from 65 s to 13 minutes, since bench model ran one ngspice run at a time
+     - high
+     - The store and the sharing are removed. Each bench simulates what its rows need at its
+       own corner, a fault reruns its bench whole, and the long benches run their own decks
+       side by side (bench osc on three workers, the characterisation of benches model and
+       drift on a pool of three), one folder and one thread a run
+     - scripts/run_cache.py removed (commit e8850db); each bench's CPU in doc/bench_cpu.md from
+       the clean-clone run
+   * - No gain control in the core holds the ramp. With the setting picked at calibration, bench
+       model gave 1.324 MHz at tt (N 10, m 1, band 37, setting 1, 114 °C) and 1.483 MHz at ff
+     - high
+     - dravik_icpbias in the core feeds the pump's legs through IBT, ICP holds setting 1, and
+       the gain count stays as a check (Review of the pump bias that follows the ring's gain)
+     - rows bandwidth_low, bandwidth_high and peaking (bench ``model``) over the whole ramp,
+       every ratio and both directions at tt, ss and ff
+   * - Row cp_mismatch read the nominal pump only, while 20 mismatch samples spread UP less DN by
+       6.4 % of UP at 3σ. The NMOS mirror's 1.5 by 2 µm pair alone differs by about 3 mV at 1σ
+     - medium
+     - The row reads 20 fixed-seed samples at 3σ at setting 1, at every corner and both ends of
+       temperature. The NMOS mirror's pair is 16 by 32 µm and its cascodes 32 by 8 µm
+       (doc/pump.md)
+     - row cp_mismatch (bench ``cp``): the worst end of the 3σ band is -1.68 % at ss and
+       -40 °C (``signoff sim`` on cc6b2fb, schematic)
