@@ -1,6 +1,39 @@
 Dravik bias: reference currents, ladder taps, start-up and the tracked pump current
 
 .csparam vddc={vdd}
+.param stage=0 vring=0.9
+
+* The run builds one of two circuits. Stage 1 is a copy of the ring alone on a source at the
+* pump's VREG at one level, whose mean current sets the load rrings at that level in stage 0,
+* the bench, which then carries no ring through its start.
+.if (stage == 1)
+
+* RING COPY
+* The ring at band 32, where the search starts, with the taps' wire loads and the selector's
+* gates. Each pair starts split, since from every node at 0 V the ring can rest in its
+* common-mode state.
+vsups vdds 0 {vdd}
+vcopy vcopys 0 {vring}
+vmrc vcopys rsc 0
+xringc rsc vdds 0 bc5 bc4 bc3 bc2 bc1 bc0 pc0 pc90 pc180 pc270 pclkc dravik_ring
+xbc5 bc5 0 vdds 0 sg13g2_inv_1
+xbc4 bc4 vdds vdds 0 sg13g2_inv_1
+xbc3 bc3 vdds vdds 0 sg13g2_inv_1
+xbc2 bc2 vdds vdds 0 sg13g2_inv_1
+xbc1 bc1 vdds vdds 0 sg13g2_inv_1
+xbc0 bc0 vdds vdds 0 sg13g2_inv_1
+cwpc0 pc0 0 8f
+cwpc90 pc90 0 8f
+cwpc180 pc180 0 8f
+cwpc270 pc270 0 8f
+xlpc0 lpc0 pc0 vdds 0 sg13g2_inv_1
+xlpc90 lpc90 pc90 vdds 0 sg13g2_inv_1
+xlpc180 lpc180 pc180 vdds 0 sg13g2_inv_1
+xlpc270 lpc270 pc270 vdds 0 sg13g2_inv_1
+.ic v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
++ v(xringc.n1b)=0.8 v(xringc.n2b)=0 v(xringc.n3b)=0.8 v(xringc.n4b)=0
+
+.else
 
 * SUPPLY AND ENABLE
 * The supply ramps from 0 V with every node discharged (uic), the hardest start. EN comes from
@@ -57,7 +90,7 @@ cwhigh high 0 3f
 * A second bias feeds the pump as the core does, IB from its IB_CP and IBT from the pump bias on
 * the VREG of a regulator whose input is the pump's own VCTRL. vhold holds VCTRL at each of the
 * ladder's levels in turn, so the pump's output current can be read there. The ring's load on
-* VREG is a resistor that draws the current of the ring copy below at the same VREG.
+* VREG is a resistor that draws the current of the ring copy of stage 1 at the same VREG.
 vsups vdds 0 {vdd}
 xbs vdds 0 vdds vlos vpres vhis ibs ibldos ibwcs dravik_bias
 xdwcs ibwcs ibwcs vdds vdds sg13_lv_pmos w=12u l=2u  ; the comparators' receiving diode
@@ -78,33 +111,11 @@ cwldos ibldos 0 20f
 cwvregs vregs 0 20f
 cwvctrls vctrls 0 16f
 
-* RING COPY
-* The ring at band 32, where the search starts, on its own source, which is set to the pump's
-* VREG at each level for the ring's own short run and parked at 0 V otherwise. Its mean current
-* sets the load above.
-vcopy vcopys 0 0
-vmrc vcopys rsc 0
-xringc rsc vdds 0 bc5 bc4 bc3 bc2 bc1 bc0 pc0 pc90 pc180 pc270 pclkc dravik_ring
-xbc5 bc5 0 vdds 0 sg13g2_inv_1
-xbc4 bc4 vdds vdds 0 sg13g2_inv_1
-xbc3 bc3 vdds vdds 0 sg13g2_inv_1
-xbc2 bc2 vdds vdds 0 sg13g2_inv_1
-xbc1 bc1 vdds vdds 0 sg13g2_inv_1
-xbc0 bc0 vdds vdds 0 sg13g2_inv_1
-cwpc0 pc0 0 8f
-cwpc90 pc90 0 8f
-cwpc180 pc180 0 8f
-cwpc270 pc270 0 8f
-xlpc0 lpc0 pc0 vdds 0 sg13g2_inv_1
-xlpc90 lpc90 pc90 vdds 0 sg13g2_inv_1
-xlpc180 lpc180 pc180 vdds 0 sg13g2_inv_1
-xlpc270 lpc270 pc270 vdds 0 sg13g2_inv_1
-.ic v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
-+ v(xringc.n1b)=0.8 v(xringc.n2b)=0 v(xringc.n3b)=0.8 v(xringc.n4b)=0
-
 * FILTER
 vac top 0 dc 0 ac 1
 xlpf top 0 dravik_lpf
+
+.endif
 
 .control
 set num_threads=1
@@ -162,10 +173,30 @@ setplot const
 let vhigh = vddc
 
 * PUMP CURRENT AT SETTING 1
-* At each level the pump's VREG is read with UP on, the ring copy runs on it, and its mean
-* current over the 10 ns after 5 ns of start sets the load. The mean of UP and DN into VCTRL
-* with that load, times the filter's R, is the figure. Each pair of the ring starts split, since
-* from every node at 0 V a ring can rest in its common-mode state.
+* At each level the pump's VREG is read with UP on and the default load, the ring copy runs on
+* it alone, and its mean current over the 10 ns after 5 ns of start sets the load there. The
+* mean of UP and DN into VCTRL with that load, times the filter's R, is the figure.
+foreach index 0 1 2
+  let const.level = levels[$index]
+  alter vhold dc = $&level
+  op
+  let const.vring[$index] = v(vregs)
+  setplot const
+end
+alterparam stage = 1
+foreach index 0 1 2
+  let vcopied = vring[$index]
+  alterparam vring = $&vcopied
+  reset
+  tran 20p 15n 0 40p
+  meas tran ringi avg i(vmrc) from=5n to=15n
+  let const.iring[$index] = ringi
+  setplot const
+end
+alterparam stage = 0
+reset
+let loaded = vecmin(iring) gt 0
+let drawn = iring + (iring le 0)
 foreach index 0 1 2
   let const.level = levels[$index]
   alter vhold dc = $&level
@@ -173,17 +204,7 @@ foreach index 0 1 2
   alter vupb dc = 0
   alter vdn dc = 0
   alter vdnb dc = $&vhigh
-  op
-  let const.vring[$index] = v(vregs)
-  setplot const
-  let vcopied = vring[$index]
-  alter vcopy dc = $&vcopied
-  tran 20p 15n 0 40p
-  meas tran ringi avg i(vmrc) from=5n to=15n
-  let const.iring[$index] = ringi
-  setplot const
-  alter vcopy dc = 0
-  let rload = vring[$index]/iring[$index]
+  let rload = vring[$index]/drawn[$index]
   alter rrings = $&rload
   op
   let const.sourced = i(vhold)
@@ -207,8 +228,15 @@ let vreg_hi_v = vregl[2]
 let ring_lo_ma = 1e3*iring[0]
 let ring_pre_ma = 1e3*iring[1]
 let ring_hi_ma = 1e3*iring[2]
-print icp_r_lo_mv icp_r_pre_mv icp_r_hi_mv
-print vreg_lo_v vreg_pre_v vreg_hi_v
+let ring_lo_v = vring[0]
+let ring_pre_v = vring[1]
+let ring_hi_v = vring[2]
+* A copy that draws no current leaves the figures unprinted, so the rows fail.
+if loaded
+  print icp_r_lo_mv icp_r_pre_mv icp_r_hi_mv
+  print vreg_lo_v vreg_pre_v vreg_hi_v
+end
 print ring_lo_ma ring_pre_ma ring_hi_ma
+print ring_lo_v ring_pre_v ring_hi_v
 .endc
 .end

@@ -1,7 +1,41 @@
 Dravik window comparators: trips, decision time, kick and decisions beside the trips
 
-* SUPPLY AND BIAS
+.param stage=0 vring=0.9 rload=1k
+
+* The run builds one of two circuits. Stage 1 is a copy of the ring alone, on a source at the
+* VREG of stage 0, whose mean current sets the load rring there. Stage 0 is the comparators'
+* bench, which then carries no ring through its decisions.
 vsup vdd 0 {vdd}
+
+.if (stage == 1)
+
+* RING COPY
+* The ring at band 32 on a source at the comparators' VREG, with the taps' wire loads and the
+* selector's gates. Each pair starts split, since from every node at 0 V the ring can rest in
+* its common-mode state.
+vcopy vcopys 0 {vring}
+vmrc vcopys rsc 0
+xringc rsc vdd 0 bc5 bc4 bc3 bc2 bc1 bc0 pc0 pc90 pc180 pc270 pclkc dravik_ring
+xbc5 bc5 0 vdd 0 sg13g2_inv_1
+xbc4 bc4 vdd vdd 0 sg13g2_inv_1
+xbc3 bc3 vdd vdd 0 sg13g2_inv_1
+xbc2 bc2 vdd vdd 0 sg13g2_inv_1
+xbc1 bc1 vdd vdd 0 sg13g2_inv_1
+xbc0 bc0 vdd vdd 0 sg13g2_inv_1
+cwpc0 pc0 0 8f
+cwpc90 pc90 0 8f
+cwpc180 pc180 0 8f
+cwpc270 pc270 0 8f
+xlpc0 lpc0 pc0 vdd 0 sg13g2_inv_1
+xlpc90 lpc90 pc90 vdd 0 sg13g2_inv_1
+xlpc180 lpc180 pc180 vdd 0 sg13g2_inv_1
+xlpc270 lpc270 pc270 vdd 0 sg13g2_inv_1
+.ic v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
++ v(xringc.n1b)=0.8 v(xringc.n2b)=0 v(xringc.n3b)=0.8 v(xringc.n4b)=0
+
+.else
+
+* SUPPLY AND BIAS
 xbias vdd 0 vdd vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias
 xdldo ib_ldo ib_ldo vdd vdd sg13_lv_pmos w=12u l=2u  ; a copy of the receiving diode of the regulator, which runs from the second bias below
 
@@ -89,55 +123,42 @@ cwibldor ib_ldor 0 20f
 * The regulator follows VCTRL and feeds the pump bias, whose IBT sets the held pump's legs. Both
 * run from a second bias placed after everything else, so that each mismatch sample draws the
 * comparators as before. The ring's load on VREG is a resistor that draws the current of the
-* ring copy below at the same VREG.
+* ring copy of stage 1 at the same VREG.
 xbr vdd 0 vdd vlor vprer vhir ib_cpr ib_ldor ib_wcr dravik_bias
 xdcpr ib_cpr ib_cpr vdd vdd sg13_lv_pmos w=4u l=8u m=41  ; the pump's diode
 xdwcr ib_wcr ib_wcr vdd vdd sg13_lv_pmos w=12u l=2u  ; the comparators' receiving diode
 xldo vdd 0 vdd ib_ldor vctrl vreg dravik_ldo
 xicp vreg 0 ibt dravik_icpbias
-rring vreg 0 1k
+rring vreg 0 {rload}
 
-* RING COPY
-* The ring at band 32 on its own source, set to the regulator's VREG, runs only in its own
-* transient before the decisions, and is parked at 0 V for them. It has no regulator of its own,
-* since every device it adds is carried through the whole run.
-vcopy vcopys 0 0
-vmrc vcopys rsc 0
-xringc rsc vdd 0 bc5 bc4 bc3 bc2 bc1 bc0 pc0 pc90 pc180 pc270 pclkc dravik_ring
-xbc5 bc5 0 vdd 0 sg13g2_inv_1
-xbc4 bc4 vdd vdd 0 sg13g2_inv_1
-xbc3 bc3 vdd vdd 0 sg13g2_inv_1
-xbc2 bc2 vdd vdd 0 sg13g2_inv_1
-xbc1 bc1 vdd vdd 0 sg13g2_inv_1
-xbc0 bc0 vdd vdd 0 sg13g2_inv_1
-cwpc0 pc0 0 8f
-cwpc90 pc90 0 8f
-cwpc180 pc180 0 8f
-cwpc270 pc270 0 8f
-xlpc0 lpc0 pc0 vdd 0 sg13g2_inv_1
-xlpc90 lpc90 pc90 vdd 0 sg13g2_inv_1
-xlpc180 lpc180 pc180 vdd 0 sg13g2_inv_1
-xlpc270 lpc270 pc270 vdd 0 sg13g2_inv_1
-.ic v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
-+ v(xringc.n1b)=0.8 v(xringc.n2b)=0 v(xringc.n3b)=0.8 v(xringc.n4b)=0
+.endif
 
 .control
 set num_threads=1
 
 * RING LOAD
-* VREG is read where the decisions' run starts, with VCTRL near VPRE, and the ring copy's mean
-* current on it over the 10 ns after 5 ns of start sets the load on VREG.
+* VREG is read where the decisions' run starts, with VCTRL near VPRE and the default load. The
+* ring copy runs on it alone, and its mean current over the 10 ns after 5 ns of start sets the
+* load on VREG. A run keeps its mismatch across the rebuilds, and the comparators, placed first,
+* draw as they did beside the copy.
 let vstart = 0
+let loaded = 0
 tran 10p 1n
 let const.vstart = v(vreg)[0]
-alter vcopy dc = $&vstart
+alterparam stage = 1
+alterparam vring = $&const.vstart
+reset
 tran 20p 15n 0 40p
 meas tran ringi avg i(vmrc) from=5n to=15n
-let rload = vstart/ringi
-alter rring = $&rload
-alter vcopy dc = 0
+let const.loaded = ringi gt 0
+let rload = vstart/(ringi + (ringi le 0))
+alterparam stage = 0
+alterparam rload = $&rload
+reset
 let ring_ma = ringi*1e3
+let ring_v = vstart
 print ring_ma
+print ring_v
 setplot const
 
 let vh = 0.6
@@ -400,7 +421,7 @@ end
 * FIGURES
 * The offset is the middle of the bracket's measured ends. A search that never closed leaves
 * the figures unprinted, so the rows fail.
-if found and (phase = 5)
+if found and (phase = 5) and loaded
   let hi_offset_mv = (lower[0] + upper[0])/2*1e3
   let lo_offset_mv = (lower[1] + upper[1])/2*1e3
   let hi_bracket_mv = (upper[0] - lower[0])*1e3

@@ -67,27 +67,33 @@ def pump_section():
 
 
 PUMP_FIGURES = ["icp_r_lo_mv", "icp_r_pre_mv", "icp_r_hi_mv", "vreg_lo_v", "vreg_pre_v",
-                "vreg_hi_v", "ring_lo_ma", "ring_pre_ma", "ring_hi_ma", "rfilt_ohm"]
+                "vreg_hi_v", "ring_lo_ma", "ring_pre_ma", "ring_hi_ma", "ring_lo_v", "ring_pre_v",
+                "ring_hi_v", "rfilt_ohm"]
 
 
-def run_pump(tmp_path, up=10e-6, down=9e-6, down_sign=1, levels=(0.665, 0.7, 0.735)):
+def run_pump(tmp_path, up=10e-6, down=9e-6, down_sign=1, levels=(0.665, 0.7, 0.735), source=0,
+             copy="rsc rsc 0 1k", figures=PUMP_FIGURES):
     """The bench's pump section around a pump whose UP current is UP per volt of VREG above
-    0.5 V and whose DN current is DOWN per volt, with VREG at 4/3 of VCTRL, a 10 kOhm filter and
-    ring copy that draws the VREG it is given over 1 kOhm. LEVELS of None leaves VHI out."""
+    0.5 V and whose DN current is DOWN per volt, with VREG at 4/3 of VCTRL behind SOURCE ohms,
+    a 10 kOhm filter and, alone in stage 1, a ring copy COPY from node rsc on the VREG it is
+    given. LEVELS of None leaves VHI out."""
     vhi = "" if levels[2] is None else f"vhis vhis 0 {levels[2]}"
     deck = f"""behavioural tracked pump
-.param vdd=1.2
+.param vdd=1.2 stage=0 vring=0.5
 .csparam vddc={{vdd}}
+.if (stage == 1)
+vcopy vcopys 0 {{vring}}
+vmrc vcopys rsc 0
+{copy}
+.else
 vlos vlos 0 {levels[0]}
 vpres vpres 0 {levels[1]}
 {vhi}
 vac top 0 dc 0 ac 1
 rfilter top 0 10k
-vcopy vcopys 0 0
-vmrc vcopys rsc 0
-rsc rsc 0 1k
 vhold vctrls 0 0.6
-bregs vregs 0 v = v(vctrls)*4/3
+bregs ideal 0 v = v(vctrls)*4/3
+rsource ideal vregs {source + 1e-3}
 rrings vregs 0 1k
 vup sup 0 1.2
 vupb supb 0 0
@@ -95,13 +101,14 @@ vdn sdn 0 0
 vdnb sdnb 0 1.2
 bup 0 vctrls i = (v(sup) > 0.6) * {up} * (v(vregs) - 0.5)
 bdown vctrls 0 i = {down_sign} * (v(sdn) > 0.6) * {down} * (v(vregs) - 0.5)
+.endif
 .control
 set num_threads=1
 {pump_section()}
 .endc
 .end
 """
-    return run_figures(tmp_path, deck, PUMP_FIGURES, "pump.sp")
+    return run_figures(tmp_path, deck, figures, "pump.sp")
 
 
 def expected_mv(level, up=10e-6, down=9e-6):
@@ -116,6 +123,32 @@ def test_icp_r_is_the_mean_of_up_and_down_times_r(tmp_path, up, down):
         assert found[f"icp_r_{name}_mv"] == pytest.approx(expected_mv(level), rel=1e-3)
         assert found[f"vreg_{name}_v"] == pytest.approx(level * 4 / 3, rel=1e-4)
         assert found[f"ring_{name}_ma"] == pytest.approx(level * 4 / 3, rel=1e-3)
+        assert found[f"ring_{name}_v"] == pytest.approx(level * 4 / 3, rel=1e-4)
+
+
+def test_load_is_the_copy_current_at_the_default_load_vreg(tmp_path):
+    found = run_pump(tmp_path, source=100, copy="rsc rsc 0 2k")
+    for name, level in (("lo", 0.665), ("pre", 0.7), ("hi", 0.735)):
+        read = level * 4 / 3 * 1e3 / 1.1e3
+        loaded = level * 4 / 3 * 2e3 / 2.1e3
+        assert found[f"ring_{name}_v"] == pytest.approx(read, rel=1e-4)
+        assert found[f"ring_{name}_ma"] == pytest.approx(read / 2, rel=1e-3)
+        assert found[f"vreg_{name}_v"] == pytest.approx(loaded, rel=1e-4)
+        assert found[f"icp_r_{name}_mv"] == pytest.approx(9.5e-6 * (loaded - 0.5) * 10e3 * 1e3,
+                                                           rel=1e-3)
+
+
+def test_ring_copy_drawing_nothing_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_pump(tmp_path, copy="isc rsc 0 0")
+
+
+def test_ring_copy_only_in_its_own_circuit():
+    lines = (BENCHES / "bias.sp").read_text().splitlines()
+    copy = lines[lines.index(".if (stage == 1)"):lines.index(".else")]
+    bench = lines[lines.index(".else"):lines.index(".endif")]
+    assert any("dravik_ring" in line for line in copy)
+    assert not any("dravik_ring" in line for line in bench)
 
 
 def test_levels_come_from_the_ladder(tmp_path):

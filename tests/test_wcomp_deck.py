@@ -15,6 +15,11 @@ RISE = SLOT - 240e-9
 FALL = SLOT - 80e-9
 
 
+LOAD = """let ring_load_ohm = @rring[resistance]
+print ring_load_ohm
+"""
+
+
 def stimulus():
     lines = (BENCHES / "wcomp.sp").read_text().splitlines()
     kept = []
@@ -29,7 +34,7 @@ def stimulus():
 
 def run_bench(tmp_path, trip_hi=1.6e-3, trip_lo=-2.3e-3, tau_hi=1e-9, tau_lo=1e-9, hi_sign=1,
               kick_up=0.0, kick_down=0.0, kick_hi=0.0, kick_lo=0.0, drift=0.0, hi_ceiling=1.0,
-              figures=FIGURES):
+              copy="rsc rsc 0 1.5k", figures=FIGURES):
     """The bench's control section around behavioural comparators with known trips and kicks.
 
     Each output tracks its decision with time constant TAU for the first 10 ns that WCLK is high
@@ -40,7 +45,8 @@ def run_bench(tmp_path, trip_hi=1.6e-3, trip_lo=-2.3e-3, tau_hi=1e-9, tau_lo=1e-
     the filter's 5 pF, 10 kOhm and 90 pF, held at VPRE for the first nanosecond only. DRIFT is a
     steady current into VCTRL from 100 ns before each WCLK rise to 60 ns after its fall, in volts
     a microsecond on the 95 pF. The pushes, clocks and time marks are the bench's own lines. The
-    ring copy draws 0.6 mA from VREG's 0.9 V.
+    ring copy is COPY from node rsc, alone in stage 1 on the VREG of stage 0, 0.95 V, and the
+    load in stage 0 is printed as ring_load_ohm after the decisions.
     """
     def charge(name, node, move, capacitance, delay):
         current = move * capacitance / 1e-9
@@ -49,8 +55,13 @@ def run_bench(tmp_path, trip_hi=1.6e-3, trip_lo=-2.3e-3, tau_hi=1e-9, tau_lo=1e-
                 f"b{name} 0 {node} i = {current}*(v({name}) - v({name}b))\n")
 
     deck = f"""behavioural window comparators
-.param vdd=1.2
+.param vdd=1.2 stage=0 vring=0.5 rload=1k
 vsup vdd 0 1.2
+.if (stage == 1)
+vcopy vcopys 0 {{vring}}
+vmrc vcopys rsc 0
+{copy}
+.else
 vmwc vdd vddwc 0
 rwc vddwc 0 40k
 vhis his 0 0.735
@@ -82,12 +93,10 @@ bfqh 0 fqh i = 1m*(v(ref) < 0.6)*(v(hi) - v(fqh))
 cfqh fqh 0 0.1p
 bfql 0 fql i = 1m*(v(ref) < 0.6)*(v(lo) - v(fql))
 cfql fql 0 0.1p
-vcopy vcopys 0 0
-vmrc vcopys rsc 0
-rsc rsc 0 1.5k
-vreg vreg 0 0.9
-rring vreg 0 1k
-{control("wcomp.sp")}
+vreg vreg 0 0.95
+rring vreg 0 {{rload}}
+.endif
+{control("wcomp.sp").replace(".endc", LOAD + ".endc")}
 .end
 """
     return run_figures(tmp_path, deck, figures, "search.sp")
@@ -100,9 +109,40 @@ def test_trips_found_in_half_millivolt_brackets(tmp_path):
     assert found["wrong_decisions"] == 0
 
 
-def test_ring_load_is_the_copy_current(tmp_path):
-    found = run_bench(tmp_path, figures=FIGURES + ["ring_ma"])
-    assert found["ring_ma"] == pytest.approx(0.6, rel=1e-3)
+def test_ring_load_is_the_copy_current_at_vreg(tmp_path):
+    found = run_bench(tmp_path, figures=FIGURES + ["ring_ma", "ring_v", "ring_load_ohm"])
+    assert found["ring_v"] == pytest.approx(0.95, rel=1e-6)
+    assert found["ring_ma"] == pytest.approx(0.95 / 1.5, rel=1e-3)
+    assert found["ring_load_ohm"] == pytest.approx(1.5e3, rel=1e-3)
+
+
+def test_ring_load_follows_a_nonlinear_copy(tmp_path):
+    copy = "bsc rsc 0 i = 2m*(v(rsc) - 0.45)^2"
+    found = run_bench(tmp_path, copy=copy, figures=FIGURES + ["ring_ma", "ring_load_ohm"])
+    assert found["ring_ma"] == pytest.approx(0.5, rel=1e-3)
+    assert found["ring_load_ohm"] == pytest.approx(1.9e3, rel=1e-3)
+
+
+def test_ring_copy_drawing_nothing_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_bench(tmp_path, copy="isc rsc 0 0")
+
+
+def test_ring_copy_only_in_its_own_circuit():
+    lines = (BENCHES / "wcomp.sp").read_text().splitlines()
+    copy = lines[lines.index(".if (stage == 1)"):lines.index(".else")]
+    bench = lines[lines.index(".else"):lines.index(".endif")]
+    assert any("dravik_ring" in line for line in copy)
+    assert not any("dravik_ring" in line for line in bench)
+    assert "rring vreg 0 {rload}" in bench
+
+
+def test_comparators_draw_before_the_regulator_and_its_bias():
+    lines = (BENCHES / "wcomp.sp").read_text().splitlines()
+    first = {name: next(i for i, line in enumerate(lines) if line.startswith(name + " "))
+             for name in ("xdut", "xfh", "xfl", "xbr", "xldo", "xicp")}
+    assert max(first["xdut"], first["xfh"], first["xfl"]) < min(first["xbr"], first["xldo"],
+                                                                 first["xicp"])
 
 
 def test_trips_of_opposite_sign(tmp_path):
