@@ -167,30 +167,33 @@ which is what the gain count reads. C1 still charges through R, but VCTRL is hel
 | Level switches | three gates of 0.5/0.13 µm pairs, decoded from VSET_SEL alone | charge only the input gate, and the input already sits on the tap when PRESET rises |
 | Bias | 5 pump units (1.22 µA) into a stacked NMOS diode | the upper diode sets the sink's cascode gate |
 | Input stage | NMOS pair 8/4 µm on a 2.44 µA tail, PMOS mirror 8/2 µm | weak inversion keeps the tail in saturation at VLO at ss and -40 °C, and the wide loads keep the pair's drains up at VHI at ss and 125 °C |
-| Output stage | PMOS 10 × 8/2 µm at the load's current density, cascoded NMOS sink of 12.2 µA | no systematic offset, and the sink covers the 7.4 µA that a full-window step draws through R |
-| Compensation | 1 pF MIM from the output to the second stage's gate | about 2.9 MHz crossing, below the 5 pF C2 pole |
+| Output stage | PMOS 30 × 8/2 µm at the load's current density, cascoded NMOS sink of 36.6 µA | no systematic offset, and a gate that the tail slews for about 1 µs in the start from 0 V, so C1 charges near VPRE (below) |
+| Compensation | 1 pF MIM from the output to the second stage's gate | the loop crosses at 1.1 to 3.1 MHz with 58 to 68° of phase margin over the corners |
 | Output switch | 4/0.13 µm pair | inside the buffer's loop |
 
 The sink's cascode gate comes from the stacked diode, so the sink's lower device sits at the diode's
 drain voltage whatever VCTRL. With a plain mirror the sink ran 40 % above its ratio at VCTRL and the
-buffer's offset was 0.55 mV. The mirrors are 8 µm long for the same reason. The offset is now −0.03 to
-+0.13 mV at the three corners and both temperatures (operating point, schematic), and it moves by at most
-0.025 mV across the window.
+buffer's offset was 0.55 mV. The mirrors are 8 µm long for the same reason. The offset is now −0.02 to
++0.11 mV at the three corners and both temperatures (operating point of bench start's circuit with
+PRESET high, schematic), and it moved by at most 0.025 mV across the window with the 10-unit output
+stage.
 
 Four kit inverters time the release. The output switch and the feedback from VCTRL open one and two gate
 delays after PRESET falls, and the feedback from the buffer's own output closes after that. Outside the
 preset the buffer keeps running and follows the selected tap (VPRE in lock) on its own output. The open
 output switch then has only VCTRL's distance from VPRE across it, so it leaks little, and the release
-changes nothing inside the buffer. The buffer draws 15.9 µA throughout, 19 µW at 1.2 V. When PRESET rises
-again, the output node meets VCTRL at whatever distance the loop left it, and the buffer's 1.2 pF
-output shares its charge with C2 before it pulls VCTRL to the new level. The sequencer then waits
-PRESET_CYCLES anyway.
+changes nothing inside the buffer. The buffer draws 40.3 µA throughout by its mirror ratios, 48 µW at
+1.2 V. When PRESET rises again, the output node meets VCTRL at whatever distance the loop left it, and
+the buffer's output node (the 1 pF Miller capacitor and the output devices' drains) shares its charge
+with C2 before it pulls VCTRL to the new level. The sequencer then waits PRESET_CYCLES anyway.
 
 Seen from VCTRL, the preset is the tap plus the offset above, behind an output impedance that is
 inductive rather than resistive (the Miller loop, Cc/(gm1·gm2)). Under C1's exponential charging current
-it reads as −0.22 to −0.52 kΩ from -40 to 125 °C at every corner, which is about 0.2 to 0.5 mH with
-R·C1, so VCTRL runs slightly past the level while C1 charges. A model can take the preset as the level
-with no series resistance, with C1 charging through R alone (time constant R·C1, 0.9 µs at tt).
+it read as −0.22 to −0.52 kΩ from -40 to 125 °C at every corner with a 10-unit output stage, which is
+about 0.2 to 0.5 mH with R·C1, and the 30-unit stage leaves it near −0.5 kΩ at ss and 125 °C (VCTRL
+less VPRE over C1's current 3 µs into the start). VCTRL runs slightly past the level while C1
+charges. A model can take the preset as the level with no series resistance, with C1 charging through
+R alone (time constant R·C1, 0.9 µs at tt).
 
 ### Gain count timing
 
@@ -204,28 +207,43 @@ the last time after a select change that VCTRL is more than 0.5 % of the window 
 
 | Corner | Temp (°C) | preset_span (%) | VCTRL at the VLO, VHI count start (% of window) | Worst settle (µs) | preset_hold (mV) | Release step, peak (mV) | Ring load at VPRE (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 0.026 | −0.010, 0.034 | 1.48 | 0.019 | 0.10, 0.33 | 0.70 |
-| tt | 125 | 0.037 | 0.094, 0.161 | 2.51 | 0.101 | 0.11, 0.32 | 0.67 |
-| ss | -40 | −0.007 | −0.023, 0.000 | 1.93 | 0.029 | 0.25, 0.26 | 0.41 |
-| ss | 125 | 0.044 | 0.011, 0.142 | 2.96 | 0.061 | 0.29, 0.29 | 0.42 |
-| ff | -40 | 0.074 | −0.044, 0.069 | 1.23 | 0.050 | 0.02, 0.34 | 1.09 |
-| ff | 125 | 0.066 | 0.087, 0.186 | 2.10 | 0.135 | 0.03, 0.33 | 1.04 |
+| tt | -40 | 0.026 | −0.014, 0.030 | 1.46 | 0.015 | 0.10, 0.33 | 0.70 |
+| tt | 125 | 0.036 | 0.086, 0.149 | 2.37 | 0.094 | 0.11, 0.32 | 0.67 |
+| ss | -40 | −0.007 | −0.025, −0.003 | 1.91 | 0.031 | 0.25, 0.26 | 0.41 |
+| ss | 125 | 0.043 | 0.011, 0.130 | 2.82 | 0.058 | 0.29, 0.29 | 0.42 |
+| ff | -40 | 0.074 | −0.051, 0.062 | 1.21 | 0.045 | 0.02, 0.34 | 1.09 |
+| ff | 125 | 0.065 | 0.069, 0.165 | 1.96 | 0.120 | 0.03, 0.33 | 1.04 |
 
-Figures from `signoff sim signoff/dravik.toml cp_preset --corner C` on commit cc6b2fb, schematic, with
+Figures from `signoff sim signoff/dravik.toml cp_preset --corner C` on commit 11c69e6, schematic, with
 the pump on the core's feed. The preset buffer stays on IB, so they moved little from the fixed bias
 (preset_span at most 0.074 % and preset_hold at most 0.135 mV in the clean-clone CI run of commit
-b5d6d73). The slowest settling is the step from VLO to VHI at ss and 125 °C (wcs passives), 2.96 µs,
-so LEVEL_SETTLE has 2.16 µs of margin there. The release step is VCTRL 0.5 µs after PRESET falls less
+b5d6d73). The slowest settling is the step from VLO to VHI at ss and 125 °C (wcs passives), 2.82 µs,
+so LEVEL_SETTLE has 2.30 µs of margin there. The release step is VCTRL 0.5 µs after PRESET falls less
 VCTRL just before. Most of it is what C1 still lags behind VPRE after the 256 cycles of RELEASE_SETTLE
 (wcs passives at ss), and the injection itself leaves 0.02 to 0.03 mV at ff. The peak decays through R
 into C1 within about 0.1 µs. preset_hold includes the buffer's offset, since it is read against the tap.
 
-PRESET_CYCLES and RELEASE_SETTLE stay at 256. From VCTRL and C1 at 0 V, with the bias already running,
-the buffer brings VCTRL within 2 mV of VPRE in 3.0 µs and within 0.5 % of the window in 5.1 µs at ss
-and 125 °C, and in 1.2 and 2.7 µs at ff and -40 °C (a scratch run of the bench's circuit, schematic).
-The first search count starts 5.44 µs into PRESET_CYCLES, after the bias wait of 2.56 µs, and the
-search resolves about 0.8 % of frequency, some 1.6 mV at the highest band gain. RELEASE_SETTLE leaves C1
-at most 0.29 mV from VPRE when PRESET falls (the release step above).
+PRESET_CYCLES and RELEASE_SETTLE stay at 256. The first search count starts 5.44 µs into
+PRESET_CYCLES, after the bias wait of 2.56 µs, and the search resolves about 0.8 % of frequency, some
+1.6 mV at the highest band gain. RELEASE_SETTLE leaves C1 at most 0.29 mV from VPRE when PRESET falls
+(the release step above).
+
+Row vctrl_start times VCTRL from 0 V at EN_LDO, with the bias already running, until it stays within
+0.5 % of the window about VPRE, against 5.12 µs. From 0 V the buffer drives VCTRL to about 1.04 V, and
+the tail then slews the large output gate back for about 0.9 µs, while C1 charges through R. At 1.5 µs,
+when the buffer's loop holds VCTRL again, C1 is 31 mV below VPRE at ss and 125 °C, so little of C1's
+current is left to run through the buffer's inductive output (a run of the row's deck with the waves
+written out).
+
+| Corner | vctrl_start at -40 °C (µs) | vctrl_start at 125 °C (µs) |
+|---|---|---|
+| tt | 2.25 | 2.02 |
+| ss | 1.64 | 3.38 |
+| ff | 2.38 | 2.62 |
+
+Figures from `signoff sim signoff/dravik.toml start --corner C` on commit 11c69e6, schematic. With a
+10-unit output stage and a 12.2 µA sink the slew ended after 0.3 µs with C1 at 0.20 V, and the row read
+5.22 µs at ss and 125 °C.
 
 ## Bench results
 

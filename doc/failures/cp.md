@@ -157,3 +157,30 @@ on each side) give about 0.2 % at tt by the same reckoning.
 Each figure above is UP less DN over UP at VPRE, signed, at the level of VLO, VPRE and VHI where
 it is largest, from `signoff sim` of the scratch configuration at the named corner with its 20
 samples, schematic.
+
+## VCTRL's start from 0 V was slow at ss and 125 °C
+
+Row vctrl_start read 5.22 µs at ss and 125 °C against 5.12 µs. From VCTRL and C1 at 0 V the buffer
+slewed VCTRL past VPRE to about 0.95 V, and its tail had the output device's gate back by 0.3 µs,
+when C1 had only 0.20 V. From there the buffer sourced C1's charging current through R, and VCTRL sat
+above VPRE by an error that followed that current (7.4 mV at 1 µs, 4.1 mV at 2 µs). The first stage
+must keep moving the output gate and the Miller capacitor as the current decays, so the output
+impedance is inductive and reads about −0.5 kΩ against the exponential of R·C1 (1.07 µs at that
+corner). The error fell below the band of 0.33 mV (0.5 % of a 66 mV window) only after about five
+time constants. The 12 µA sink played no part, since the buffer sourced throughout.
+
+- Attempt 1: tail doubled to 4.88 µA for twice the input gm, and the output device at 15 units and
+  the sink at 36.6 µA, the load's density. The error per microampere of C1's current fell from
+  about 0.5 to 0.2 kΩ, but C1 still started from 0.2 V, and the row read 4.07 µs at ss and 125 °C.
+- Attempt 2, kept: tail as before, the output device at 30 units and the sink at 36.6 µA. The output
+  gate then carries about three times the capacitance, so the same tail slews it for about 0.9 µs,
+  with VCTRL held near 1.04 V, and C1 charges through R to 0.63 V (VPRE 0.665 V) by 1.5 µs. C1's
+  current is then 3.2 µA where it was 15.6 µA, and the row reads 3.38 µs at ss and 125 °C.
+
+Both attempts' figures are from the row's deck with the changed buffer (ss, 125 °C, schematic).
+Attempt 2 leaves the rows preset_hold, preset_span and the level settle about where they were
+(Charge pump, Gain count timing), and the row reads at most 3.38 µs over tt, ss and ff. The feedback
+loop, broken at the feedback input's gate with VCTRL at VPRE and the filter as load, crosses at 1.12,
+1.44 and 3.07 MHz with 68, 67 and 58° of phase margin at ss and 125 °C, tt and 125 °C and ff and
+-40 °C, against 66, 65 and 55° before (AC runs, schematic). The buffer draws 40.3 µA instead of
+15.9 µA by its mirror ratios.
