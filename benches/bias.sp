@@ -3,37 +3,10 @@ Dravik bias: reference currents, ladder taps, start-up and the tracked pump curr
 .csparam vddc={vdd}
 .param stage=0 vring=0.9
 
-* The run builds one of two circuits. Stage 1 is a copy of the ring alone on a source at the
-* pump's VREG at one level, whose mean current sets the load rrings at that level in stage 0,
-* the bench, which then carries no ring through its start.
-.if (stage == 1)
-
-* RING COPY
-* The ring at band 32, where the search starts, with the taps' wire loads and the selector's
-* gates. Each pair starts split, since from every node at 0 V the ring can rest in its
-* common-mode state.
-vsups vdds 0 {vdd}
-vcopy vcopys 0 {vring}
-vmrc vcopys rsc 0
-xringc rsc vdds 0 bc5 bc4 bc3 bc2 bc1 bc0 pc0 pc90 pc180 pc270 pclkc dravik_ring
-xbc5 bc5 0 vdds 0 sg13g2_inv_1
-xbc4 bc4 vdds vdds 0 sg13g2_inv_1
-xbc3 bc3 vdds vdds 0 sg13g2_inv_1
-xbc2 bc2 vdds vdds 0 sg13g2_inv_1
-xbc1 bc1 vdds vdds 0 sg13g2_inv_1
-xbc0 bc0 vdds vdds 0 sg13g2_inv_1
-cwpc0 pc0 0 8f
-cwpc90 pc90 0 8f
-cwpc180 pc180 0 8f
-cwpc270 pc270 0 8f
-xlpc0 lpc0 pc0 vdds 0 sg13g2_inv_1
-xlpc90 lpc90 pc90 vdds 0 sg13g2_inv_1
-xlpc180 lpc180 pc180 vdds 0 sg13g2_inv_1
-xlpc270 lpc270 pc270 vdds 0 sg13g2_inv_1
-.ic v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
-+ v(xringc.n1b)=0.8 v(xringc.n2b)=0 v(xringc.n3b)=0.8 v(xringc.n4b)=0
-
-.else
+* The run builds one of two circuits. Stage 0 is the bench, which carries no ring through its
+* start, and stage 1 a copy of the ring alone on a source at the pump's VREG at one level, whose
+* mean current sets the load rrings at that level in stage 0.
+.if (stage == 0)
 
 * SUPPLY AND ENABLE
 * The supply ramps from 0 V with every node discharged (uic), the hardest start. EN comes from
@@ -114,6 +87,33 @@ cwvctrls vctrls 0 16f
 * FILTER
 vac top 0 dc 0 ac 1
 xlpf top 0 dravik_lpf
+
+.else
+
+* RING COPY
+* The ring at band 32, where the search starts, with the taps' wire loads and the selector's
+* gates. Each pair starts split, since from every node at 0 V the ring can rest in its
+* common-mode state.
+vsups vdds 0 {vdd}
+vcopy vcopys 0 {vring}
+vmrc vcopys rsc 0
+xringc rsc vdds 0 bc5 bc4 bc3 bc2 bc1 bc0 pc0 pc90 pc180 pc270 pclkc dravik_ring
+xbc5 bc5 0 vdds 0 sg13g2_inv_1
+xbc4 bc4 vdds vdds 0 sg13g2_inv_1
+xbc3 bc3 vdds vdds 0 sg13g2_inv_1
+xbc2 bc2 vdds vdds 0 sg13g2_inv_1
+xbc1 bc1 vdds vdds 0 sg13g2_inv_1
+xbc0 bc0 vdds vdds 0 sg13g2_inv_1
+cwpc0 pc0 0 8f
+cwpc90 pc90 0 8f
+cwpc180 pc180 0 8f
+cwpc270 pc270 0 8f
+xlpc0 lpc0 pc0 vdds 0 sg13g2_inv_1
+xlpc90 lpc90 pc90 vdds 0 sg13g2_inv_1
+xlpc180 lpc180 pc180 vdds 0 sg13g2_inv_1
+xlpc270 lpc270 pc270 vdds 0 sg13g2_inv_1
+.ic v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
++ v(xringc.n1b)=0.8 v(xringc.n2b)=0 v(xringc.n3b)=0.8 v(xringc.n4b)=0
 
 .endif
 

@@ -2,38 +2,13 @@ Dravik window comparators: trips, decision time, kick and decisions beside the t
 
 .param stage=0 vring=0.9 rload=1k
 
-* The run builds one of two circuits. Stage 1 is a copy of the ring alone, on a source at the
-* VREG of stage 0, whose mean current sets the load rring there. Stage 0 is the comparators'
-* bench, which then carries no ring through its decisions.
+* The run builds one of two circuits. Stage 0 is the comparators' bench, which carries no ring
+* through its decisions, and stage 1 a copy of the ring alone on a source at the VREG of stage 0,
+* whose mean current sets the load rring there. The copy comes last, since the lines of the
+* circuit not built still take their mismatch draws, and the comparators keep theirs.
 vsup vdd 0 {vdd}
 
-.if (stage == 1)
-
-* RING COPY
-* The ring at band 32 on a source at the comparators' VREG, with the taps' wire loads and the
-* selector's gates. Each pair starts split, since from every node at 0 V the ring can rest in
-* its common-mode state.
-vcopy vcopys 0 {vring}
-vmrc vcopys rsc 0
-xringc rsc vdd 0 bc5 bc4 bc3 bc2 bc1 bc0 pc0 pc90 pc180 pc270 pclkc dravik_ring
-xbc5 bc5 0 vdd 0 sg13g2_inv_1
-xbc4 bc4 vdd vdd 0 sg13g2_inv_1
-xbc3 bc3 vdd vdd 0 sg13g2_inv_1
-xbc2 bc2 vdd vdd 0 sg13g2_inv_1
-xbc1 bc1 vdd vdd 0 sg13g2_inv_1
-xbc0 bc0 vdd vdd 0 sg13g2_inv_1
-cwpc0 pc0 0 8f
-cwpc90 pc90 0 8f
-cwpc180 pc180 0 8f
-cwpc270 pc270 0 8f
-xlpc0 lpc0 pc0 vdd 0 sg13g2_inv_1
-xlpc90 lpc90 pc90 vdd 0 sg13g2_inv_1
-xlpc180 lpc180 pc180 vdd 0 sg13g2_inv_1
-xlpc270 lpc270 pc270 vdd 0 sg13g2_inv_1
-.ic v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
-+ v(xringc.n1b)=0.8 v(xringc.n2b)=0 v(xringc.n3b)=0.8 v(xringc.n4b)=0
-
-.else
+.if (stage == 0)
 
 * SUPPLY AND BIAS
 xbias vdd 0 vdd vlo vpre vhi ib_cp ib_ldo ib_wc dravik_bias
@@ -130,6 +105,32 @@ xdwcr ib_wcr ib_wcr vdd vdd sg13_lv_pmos w=12u l=2u  ; the comparators' receivin
 xldo vdd 0 vdd ib_ldor vctrl vreg dravik_ldo
 xicp vreg 0 ibt dravik_icpbias
 rring vreg 0 {rload}
+
+.else
+
+* RING COPY
+* The ring at band 32 on a source at the comparators' VREG, with the taps' wire loads and the
+* selector's gates. Each pair starts split, since from every node at 0 V the ring can rest in
+* its common-mode state.
+vcopy vcopys 0 {vring}
+vmrc vcopys rsc 0
+xringc rsc vdd 0 bc5 bc4 bc3 bc2 bc1 bc0 pc0 pc90 pc180 pc270 pclkc dravik_ring
+xbc5 bc5 0 vdd 0 sg13g2_inv_1
+xbc4 bc4 vdd vdd 0 sg13g2_inv_1
+xbc3 bc3 vdd vdd 0 sg13g2_inv_1
+xbc2 bc2 vdd vdd 0 sg13g2_inv_1
+xbc1 bc1 vdd vdd 0 sg13g2_inv_1
+xbc0 bc0 vdd vdd 0 sg13g2_inv_1
+cwpc0 pc0 0 8f
+cwpc90 pc90 0 8f
+cwpc180 pc180 0 8f
+cwpc270 pc270 0 8f
+xlpc0 lpc0 pc0 vdd 0 sg13g2_inv_1
+xlpc90 lpc90 pc90 vdd 0 sg13g2_inv_1
+xlpc180 lpc180 pc180 vdd 0 sg13g2_inv_1
+xlpc270 lpc270 pc270 vdd 0 sg13g2_inv_1
+.ic v(xringc.n1)=0 v(xringc.n2)=0.8 v(xringc.n3)=0 v(xringc.n4)=0.8
++ v(xringc.n1b)=0.8 v(xringc.n2b)=0 v(xringc.n3b)=0.8 v(xringc.n4b)=0
 
 .endif
 

@@ -145,8 +145,8 @@ def test_ring_copy_drawing_nothing_fails(tmp_path):
 
 def test_ring_copy_only_in_its_own_circuit():
     lines = (BENCHES / "bias.sp").read_text().splitlines()
-    copy = lines[lines.index(".if (stage == 1)"):lines.index(".else")]
-    bench = lines[lines.index(".else"):lines.index(".endif")]
+    copy = lines[lines.index(".else"):lines.index(".endif")]
+    bench = lines[lines.index(".if (stage == 0)"):lines.index(".else")]
     assert any("dravik_ring" in line for line in copy)
     assert not any("dravik_ring" in line for line in bench)
 

@@ -130,19 +130,19 @@ def test_ring_copy_drawing_nothing_fails(tmp_path):
 
 def test_ring_copy_only_in_its_own_circuit():
     lines = (BENCHES / "wcomp.sp").read_text().splitlines()
-    copy = lines[lines.index(".if (stage == 1)"):lines.index(".else")]
-    bench = lines[lines.index(".else"):lines.index(".endif")]
+    copy = lines[lines.index(".else"):lines.index(".endif")]
+    bench = lines[lines.index(".if (stage == 0)"):lines.index(".else")]
     assert any("dravik_ring" in line for line in copy)
     assert not any("dravik_ring" in line for line in bench)
     assert "rring vreg 0 {rload}" in bench
 
 
-def test_comparators_draw_before_the_regulator_and_its_bias():
+def test_comparators_draw_before_the_regulator_and_the_copy():
     lines = (BENCHES / "wcomp.sp").read_text().splitlines()
     first = {name: next(i for i, line in enumerate(lines) if line.startswith(name + " "))
-             for name in ("xdut", "xfh", "xfl", "xbr", "xldo", "xicp")}
+             for name in ("xdut", "xfh", "xfl", "xbr", "xldo", "xicp", "xringc")}
     assert max(first["xdut"], first["xfh"], first["xfl"]) < min(first["xbr"], first["xldo"],
-                                                                 first["xicp"])
+                                                                 first["xicp"], first["xringc"])
 
 
 def test_trips_of_opposite_sign(tmp_path):
