@@ -42,11 +42,12 @@ The bias bench (benches/bias.sp) feeds dravik_cp as the core does. IB comes from
 and IBT from dravik_icpbias on the VREG of a dravik_ldo whose input is the pump's own VCTRL, with the
 core's wire loads (20 fF on IBT). A DC source holds VCTRL at each of the ladder's VLO, VPRE and VHI in
 turn. The ring's load on VREG is a resistor that draws the mean current of a ring copy at band 32 (where
-the search starts). At each level the copy runs for 15 ns on its own source, set to the pump's VREG
-read with the default load, and its current is averaged over the last 10 ns. The copy has no
-regulator of its own, since every device it adds is carried through the whole bench, and its source
-is parked at 0 V outside its own runs. A run of the bench takes about 112 CPU seconds a temperature
-alone on the machine (tt, 125 °C). The figures icp_r_lo_mv, icp_r_pre_mv and icp_r_hi_mv are the mean of UP and DN into VCTRL at
+the search starts). At each level the copy runs for 15 ns alone, in a second circuit that the deck
+builds under a parameter and rebuilds with `reset`, on a source at the pump's VREG read with the
+default load, and its current is averaged over the last 10 ns. The bench's own circuit, with its
+start-up transient, then carries no ring. A run of the bench takes about 53 CPU seconds a temperature
+(tt, 125 °C, against 111 with the copy parked in the bench's circuit, which gave the same Icp·R to
+0.001 mV at tt, ss and ff). The figures icp_r_lo_mv, icp_r_pre_mv and icp_r_hi_mv are the mean of UP and DN into VCTRL at
 setting 1, times the filter's R read from its admittance at 100 MHz in the same run.
 
 Icp·R moves with process and temperature on purpose, so one range can't serve every corner. At tt the
