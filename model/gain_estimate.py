@@ -8,11 +8,9 @@ BANDS = 64
 COUNT_BITS = 12
 COUNT_MAX = (1 << COUNT_BITS) - 1
 SLOPE_MAX = 255
-QUOTIENT_BITS = 22
 SEARCH_CYCLES = 128
 TARGET = SEARCH_CYCLES
 GAIN_CYCLES = icp_table.GAIN_CYCLES
-EXPONENT = 3
 
 
 class EstimateError(ValueError):
@@ -115,40 +113,3 @@ def _gain_counts(band, counts, slope):
     count_lo, count_hi = counts
     delta = count_hi - count_lo if count_hi > count_lo else 0
     return Calibration(band, count_lo, count_hi, delta, slope)
-
-
-# ESTIMATE AT A BAND STEP
-def slowed_count(count, band, calibrated_band, slope):
-    """Calibration count plus eight times the slope for every band above the calibrated one."""
-    _whole(count, "count", COUNT_MAX)
-    _whole(band, "band", BANDS - 1)
-    _whole(calibrated_band, "calibrated band", BANDS - 1)
-    _whole(slope, "slope", SLOPE_MAX)
-    return min(max(count + (band - calibrated_band) * slope * 8, 0), COUNT_MAX)
-
-
-def divide(value, count):
-    """One pass of the serial divider: VALUE * 1024 // COUNT, saturated to 12 bits."""
-    if count == 0:
-        return COUNT_MAX
-    return min((value << 10) // count, COUNT_MAX)
-
-
-def estimate(delta, count, exponent=None):
-    """DELTA * (1024 / COUNT) ** EXPONENT by repeated truncating division."""
-    exponent = EXPONENT if exponent is None else exponent
-    _whole(delta, "count difference", COUNT_MAX)
-    _whole(count, "count", COUNT_MAX)
-    if exponent not in (1, 2, 3):
-        raise EstimateError(f"exponent {exponent!r} must be 1, 2 or 3")
-    value = delta
-    for _ in range(exponent):
-        value = divide(value, count)
-    return value
-
-
-def step_estimate(calibration, band, up, exponent=None):
-    """Count difference that picks ICP at a step up (or down) from BAND."""
-    level_count = calibration.count_hi if up else calibration.count_lo
-    count = slowed_count(level_count, band, calibration.band, calibration.slope)
-    return estimate(calibration.delta, count, exponent)

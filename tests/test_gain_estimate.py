@@ -5,63 +5,14 @@ import pytest
 
 from model import gain_estimate as ge
 from model import loop_model as lm
-from rtl_sim import ROOT, simulate
 
 TARGET_HZ = 562.5e6
-BENCH = ROOT / "tests" / "rtl" / "tb_gain_estimate.sv"
 
 
 def table(centre, spread=0.13):
     """Bands 2 % apart with band CENTRE on 562.5 MHz at VPRE, VLO and VHI SPREAD either side."""
     return [[TARGET_HZ * 1.02 ** (band - centre) * (1 + side) for side in (-spread, 0, spread)]
             for band in range(ge.BANDS)]
-
-
-# DIVIDER
-def test_estimate_truncates_each_pass():
-    assert ge.estimate(262, 1024) == 262
-    assert ge.estimate(262, 1110) == 204
-    assert 262 * (1024 / 1110) ** 3 > 205
-    assert ge.estimate(262, 900, exponent=2) == 339
-    assert ge.estimate(262, 512, exponent=1) == 524
-
-
-def test_estimate_saturates_at_twelve_bits():
-    assert ge.estimate(4095, 512) == 4095
-    assert ge.estimate(300, 0) == 4095
-    assert ge.estimate(0, 700) == 0
-    assert ge.divide(3000, 1000) == 3072
-
-
-@pytest.mark.parametrize("delta, count", [(-1, 1000), (4096, 1000), (262, -3), (262, 4096),
-                                          (262.0, 1000), (True, 1000), (262, None), ("262", 1000)])
-def test_estimate_refuses_garbled_counts(delta, count):
-    with pytest.raises(ge.EstimateError):
-        ge.estimate(delta, count)
-
-
-def test_estimate_refuses_an_exponent_the_divider_cannot_take():
-    with pytest.raises(ge.EstimateError):
-        ge.estimate(262, 1000, exponent=4)
-
-
-# SLOWED COUNT
-def test_slowed_count_adds_eight_slopes_a_band_and_clamps():
-    assert ge.slowed_count(1170, 43, 41, 3) == 1218
-    assert ge.slowed_count(901, 38, 41, 3) == 829
-    assert ge.slowed_count(100, 0, 63, 255) == 0
-    assert ge.slowed_count(4000, 63, 0, 255) == 4095
-    with pytest.raises(ge.EstimateError):
-        ge.slowed_count(1170, 64, 41, 3)
-    with pytest.raises(ge.EstimateError):
-        ge.slowed_count(1170, 43, 41, 256)
-
-
-def test_step_up_scales_the_vhi_count_and_step_down_the_vlo_count():
-    calibration = ge.Calibration(band=41, count_lo=901, count_hi=1170, delta=269, slope=3)
-    assert ge.step_estimate(calibration, 43, up=True) == 159
-    assert ge.step_estimate(calibration, 43, up=False) == 336
-    assert ge.step_estimate(calibration, 41, up=True) == ge.estimate(269, 1170)
 
 
 # CALIBRATION COUNTS
@@ -134,53 +85,3 @@ def test_calibration_refuses_a_garbled_table():
         ge.calibrate(broken, 11, 1)
     with pytest.raises(ValueError):
         ge.calibrate(table(40.4), 12, 1)
-
-
-# AGAINST THE RTL
-def vectors():
-    """Calibrations of the committed parameter sets, then the clamps and saturation."""
-    found = []
-    for corner in ("tt", "ss", "ff"):
-        blocks = lm.Blocks.load(ROOT / "tests" / "cases" / f"blocks_{corner}.json")
-        for temp in blocks.temps:
-            for n, m in [(9, 0), (11, 1), (12, 0)]:
-                calibration = ge.calibrate(blocks.at(temp).bands_hz, n, m)
-                found.append((calibration, min(calibration.band + 5, 63)))
-                found.append((calibration, max(calibration.band - 4, 0)))
-    found += [(ge.Calibration(10, 0, 0, 0, 0), 10),
-              (ge.Calibration(0, 901, 1170, 269, 200), 63),
-              (ge.Calibration(63, 901, 1170, 269, 200), 0),
-              (ge.Calibration(20, 300, 600, 4095, 0), 20),
-              (ge.Calibration(20, 1000, 4095, 3095, 7), 21)]
-    return found
-
-
-def write_vectors(path, found, wrong=None):
-    words = [len(found)]
-    for index, (calibration, band) in enumerate(found):
-        up = ge.step_estimate(calibration, band, up=True)
-        down = ge.step_estimate(calibration, band, up=False)
-        if index == wrong:
-            up = (up + 1) % 4096
-        words += [calibration.delta, calibration.count_lo, calibration.count_hi, calibration.band,
-                  band, calibration.slope, up, down]
-    path.mkdir(parents=True, exist_ok=True)
-    (path / "gain_vectors.hex").write_text("\n".join(f"{word:03x}" for word in words) + "\n")
-
-
-def test_mirror_matches_the_rtl_estimates(tmp_path):
-    found = vectors()
-    assert len(found) == 41 and len({ge.step_estimate(c, b, True) for c, b in found}) > 20
-    write_vectors(tmp_path, found)
-    assert simulate(BENCH, "mismatches", tmp_path) == 0
-
-
-def test_rtl_comparison_counts_a_wrong_vector(tmp_path):
-    found = vectors()[:6]
-    write_vectors(tmp_path, found, wrong=3)
-    assert simulate(BENCH, "mismatches", tmp_path) == 1
-
-
-def test_rtl_comparison_fails_without_vectors(tmp_path):
-    assert simulate(BENCH, "mismatches", tmp_path) > 0
-    assert not Path(tmp_path / "gain_vectors.hex").exists()

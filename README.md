@@ -7,9 +7,13 @@ MIM bands set the ring's range. The fractional ratio N + m/4 (N from 9 to 12, m 
 capped at 12.00) comes from a phase-rotating divider. It steps the ring's quadrature taps by one
 quarter period, m times in every divider cycle, each step made while both phases are low. From a
 50 MHz reference this gives 13 settings from 450 to 600 MHz in 12.5 MHz steps, with no sigma-delta
-modulator and a single fractional spur at 12.5 MHz.
+modulator and a single fractional spur at 12.5 MHz. The pump's legs copy a current that follows
+VREG less a PMOS threshold, as the ring's gain does, so the loop holds its bandwidth over the
+temperature ramp at one pump setting.
 
 ```
+                        ┌──────── IBT ◄── ICPBIAS ((VREG - VSG)/R_b leg) ◄───────┐
+                        ▼                                                        │
 REF ──► PFD ──UP/DN──► CP + replica ──VCTRL──► LDO (OTA + PMOS pass, x4/3) ──VREG──► RING (4 stages, 6-bit bands)
          ▲  HOLD         LPF (R, C1, C2)                                                          │ P0 P90 P180 P270
          │                                                                                        ▼ tap buffers
@@ -70,31 +74,29 @@ worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), ea
 The loop bench is the specification's two runs. In the settling run the transistor bias, detector,
 pump, filter, regulator and window comparators close the loop around a ring and divider fitted at
 the corner. It starts where the logic releases the loop, with VCTRL and C1 at VPRE, the band of the
-logic's search, the pump setting that the logic picks and REF 0.37 UI after DIV, and runs until the
+logic's search, the pump at the logic's fixed setting and REF 0.37 UI after DIV, and runs until the
 model's residual is under 1 % of that error, then judges lock over at least three R·C1 (135
 cycles). In both runs the comparators are clocked as the logic clocks them, from the release on.
-Ten reference cycles of the whole loop on transistors, started in lock with REF 0.1 UI late, then
-show the count pattern (three periods of 11 and one of 12 at 11.25) and a correction of the right
-sign, and give the power. The model, started from each run's own state, predicts both runs, and
+Ten reference cycles of the whole loop on transistors, started in lock with a 0.3 UI step on REF,
+then show the count pattern (three periods of 11 and one of 12 at 11.25) and a correction of the
+right sign, give the power, and compare the pump's charge each cycle with the model's pump
+through the tracked leg's measured poles. The model, started from each run's own state, predicts both runs, and
 model_agreement is the larger difference. At tt the bench finds band 43, locks VCTRL near 0.699 V
-with a gain of 1.85 GHz/V through the regulator, and the gain count (237) picks pump setting 2. The
+with a gain of 1.85 GHz/V through the regulator, and the gain count's check keeps setting 1. The
 settling run is drawn in `doc/lock_tt.png` and compared with the model in `doc/model_step_tt.png`,
 both drawn by `scripts/plot_lock.py` and `scripts/plot_model_step.py` from the loop bench's
 `phase_error.csv` at tt in the same clean-clone run (`doc/loop_bench.md`).
 
 The model follows the logic's own counts: the search and gain count at one temperature extreme,
-then a ramp of the die to the other in 1 °C steps with drift tracking and the logic's gain estimate
-at every band step, and every pump setting that the counts' error allows. Over the ramp the loop
-leaves bandwidth_low at tt and ff, because the logic holds its band and pump setting while the
-ring's gain falls by up to 1.6 times across a band (`doc/loop_gain.md`, drawn in
-`doc/ramp_bandwidth.png` from the same run). Of the pump laws surveyed (`scripts/gain_law_survey.py`),
-those of the gain count and of VCTRL's half of the window can't hold the ss ring, whose window
-position hardly moves with temperature. A pump bias whose current follows VREG less a PMOS
-threshold (`cells/dravik_icpbias.spice`, `doc/icpbias.md`) gives 1.845 to 2.282 MHz over the ramp at
-a fixed setting, in the model with the schematic leg's DC currents. It is a study: its review lists
-what the core needs before it can carry it, and the control stands in `signoff/pending`
-(`gain_control`). The planted faults on the band weights, the logic's pump pick tied to one setting
-and the pump's mirror diode are aimed at rows band_dnl, logic_bench and bandwidth_high. The model
+then a ramp of the die to the other in 1 °C steps with drift tracking, at every ratio, in both
+directions and at every pump setting that the counts' error allows. The pump's legs copy the
+current of dravik_icpbias, 1.875·(VREG − VSG)/R_b, which follows the ring's gain over process,
+temperature and ratio (`doc/icpbias.md`). The logic holds the pump at setting 1, and the gain count
+stays as a check that steps it one setting only outside the counts of the schematic corners
+(`doc/loop_gain.md`). Bench model measures the pump through the leg at its corner and follows VREG
+through the leg's two measured poles, so long pulses in acquisition run UP high and DN low as the
+circuit does. The planted faults on the band weights, a band step that writes a pump setting and the
+pump's tracked mirror diode are aimed at rows band_dnl, logic_bench and bandwidth_high. The model
 limits VREG to the supply less the regulator's measured dropout, takes the pump through its
 measured compliance, reads each tuning curve only inside its measured reach, and presets VCTRL
 through the preset buffer's measured source over the logic's own wait; copies of the logic that
@@ -138,9 +140,9 @@ rtl-check` synthesises the logic with Yosys and fails on a latch or a warning.
 
 | Folder | Contents |
 |---|---|
-| cells/ | Leaf blocks, one hand-written SPICE subcircuit each; `dravik_icpbias` is a study of the pump bias and not yet in the core |
+| cells/ | Leaf blocks, one hand-written SPICE subcircuit each |
 | top/ | `dravik_core.spice`, which wires the leaves with estimated wire loads |
-| rtl/ | `dravik_ctrl` in SystemVerilog, its Gray edge counter and gain estimate, and the generated ICP table |
+| rtl/ | `dravik_ctrl` in SystemVerilog, its Gray edge counter, and the generated ICP table with the gain check's bounds |
 | model/ | The sampled loop model and the ICP table |
 | benches/ | Block benches (ngspice decks), the swap script, and behavioural stand-ins under `benches/behavioural/` that never enter the IP |
 | scripts/ | The oscillator, loop and model benches, block characterisation, the divider measurement, the measurement code and the plots |

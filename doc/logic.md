@@ -133,8 +133,4 @@ In the self-check a cold start releases PRESET about 4220 cycles (84 µs) after 
   ICP held through the steps, loss of lock, manual mode and the registers against a behavioural
   DIV, and every count through the Gray counter to within one edge. It runs under pytest
   (tests/test_rtl.py).
-- rtl/dravik_gain_estimate.sv, the band-step estimate of the earlier pump pick, is no longer
-  instanced in dravik_ctrl and is not synthesised. tests/rtl/tb_gain_estimate.sv still compares
-  it alone with the model's mirror (model/gain_estimate.py) on 41 vectors, under pytest
-  (tests/test_gain_estimate.py).
 - The cocotb logic bench (bench `logic`) closes the loop around the sampled model.
