@@ -113,20 +113,18 @@ cycles for the regulator and ring to follow VCTRL, as after a band change, so it
 
 | Corner | -40 °C (µs) | 125 °C (µs) |
 |---|---|---|
-| tt, 1.2 V | 3.30 | 4.30 |
-| ss, 1.14 V | 4.32 | 5.22, unmet |
-| ff, 1.26 V | 2.63 | 3.51 |
-| mos_fs, typical passives, 1.14 V | 3.56 | |
-| mos_sf, typical passives, 1.14 V | 3.30 | |
+| tt, 1.2 V | 2.25 | 2.02 |
+| ss, 1.14 V | 1.64 | 3.38 |
+| ff, 1.26 V | 2.38 | 2.62 |
+| mos_fs, typical passives, 1.14 V | 1.35 | |
+| mos_sf, typical passives, 1.14 V | 3.07 | |
 
 The sign-off corners are from `signoff sim signoff/dravik.toml start --corner C`, and the crossings from
 `python3 benches/icpbias_study.py --start-crossings`, which runs the same deck with the kit's mos_fs or
-mos_sf library, typical resistors and capacitors, outside CI (schematic, the deck of commit 987a5f5).
-The preset buffer takes VCTRL past VPRE within 0.1 µs, to about 1.0 V at tt and 125 °C, which lifts
-VREG to 1.17 V for a moment, and brings it back within 8 mV by 0.5 µs. The rest is a slow approach
-from above at about the time constant of R and C1, a few millivolts off while C1 still charges. It
-misses the limit at ss and 125 °C, where the wcs filter is slowest. The buffer is in dravik_cp and the
-row stands in signoff/pending (doc/failures/bias.md).
+mos_sf library, typical resistors and capacitors, outside CI (schematic, commit 11c69e6). The preset
+buffer's output stage slews VCTRL past VPRE to about 1.04 V and holds the slew for about 0.9 µs, which
+charges C1 most of the way, so the approach from above that follows carries little of C1's current
+and settles well inside the limit at the slowest corner (doc/pump.md, doc/failures/cp.md).
 
 ## Study
 

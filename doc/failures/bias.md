@@ -72,10 +72,11 @@ VCTRL is released.
 
 ## Start of VCTRL slow at ss and 125 C
 
-The preset buffer takes VCTRL from 0 V past VPRE within 0.1 µs, to about 1.0 V, and back near VPRE
-by 0.5 µs. From there VCTRL approaches VPRE from above with the time constant of R and C1, a few
-millivolts off while C1 still charges, because the buffer must source C1's current through R and
-its gain leaves an error that follows that current. At ss and 125 C, where the filter is slowest,
-VCTRL stays within 0.5 % of the window only 5.22 µs after EN_LDO, against the 5.12 µs that the
-logic allows (benches/start.sp, schematic). The buffer is in dravik_cp and is not changed here.
-The row stands in signoff/pending.
+The preset buffer took VCTRL from 0 V past VPRE within 0.1 µs, to about 1.0 V, and back near VPRE
+by 0.5 µs, with C1 still far below. From there VCTRL approached VPRE from above with the time
+constant of R and C1, a few millivolts off while C1 charged, because the buffer had to source C1's
+current through R and its gain left an error that followed that current. At ss and 125 C, where
+the filter is slowest, VCTRL stayed within 0.5 % of the window only 5.22 µs after EN_LDO, against
+the 5.12 µs that the logic allows (benches/start.sp, schematic). The fix is in the preset buffer
+of dravik_cp, whose larger output stage holds the slew long enough to charge C1 (doc/failures/cp.md):
+3.38 µs at ss and 125 C.
