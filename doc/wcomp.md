@@ -58,15 +58,18 @@ benches/wcomp.sp drives the cell as the core does. The bias makes IB_WC and the 
 pump is present and held (setting 1, PRESET low, its detector inputs idle from kit inverters),
 and VCTRL sits on dravik_lpf. The pump's legs copy IBT from dravik_icpbias on the VREG of a
 dravik_ldo whose input is VCTRL, with the core's 20 fF on IBT. The ring's load on VREG is a
-resistor that draws the mean current of a ring copy at band 32, which runs for 15 ns before the
-decisions on its own source, set to VREG where the decisions' run starts (VCTRL near VPRE), and
-is parked at 0 V after it. The regulator and the pump bias run from a second dravik_bias, and they
-and the copy are placed after every other device, because a mismatch sample draws device by device
-in netlist order and the comparators must keep their draws. The regulator, pump bias and ring copy
-take a run from about 20 CPU seconds (doc/bench_cpu.md) to 78 (tt, 125 °C, alone on the machine),
-about 40 of them for the copy, which is carried idle through the decisions. Every line
-carries the core's wire load. WCLK comes from a kit inverter, 160 ns high, and a kit flip-flop on
-each output samples it on REF 20 ns after the WCLK rise.
+resistor that draws the mean current of a ring copy at band 32 at the VREG where the decisions' run
+starts (VCTRL near VPRE, the resistor at its default 1 kΩ). The copy runs for 15 ns alone, in a
+second circuit that the deck builds under a parameter and rebuilds with `reset`, and its mean over
+the last 10 ns sets the resistor before the bench's circuit is built again for the decisions, which
+then carry no ring. The regulator and the pump bias run from a second dravik_bias, placed after
+every other device, and the copy's circuit follows the bench's in the deck, because a mismatch
+sample draws device by device in netlist order, counting the lines of the circuit that is not
+built, and the comparators must keep their draws. A run keeps its mismatch across the rebuilds.
+The regulator, pump bias and the copy's own run take a run from about 20 CPU seconds
+(doc/bench_cpu.md) to about 39 (tt, 125 °C). Every line carries the core's wire load. WCLK comes
+from a kit inverter, 160 ns high, and a kit flip-flop on each output samples it on REF 20 ns after
+the WCLK rise.
 
 VCTRL is moved by charge pushed into it from a current source, so between pushes it sees only
 the filter, as it does from the held pump, and no switch or resistor is ever in series with it.
@@ -165,6 +168,8 @@ behavioural comparators with known trips, decision times and kicks on a filter o
 values, and checks trips of both
 signs and beyond the bisection, the larger of two edges and of two taps in both orders, the
 drift's removal, a wrong decision, and that an inverted comparator and a trip out of reach fail.
+It also checks that the load on VREG in the decisions' circuit is VREG over the current of a
+resistive and of a square-law copy at that VREG, and that a copy drawing nothing fails.
 
 With the pump fed as in the core (commit 4c21098, `signoff sim signoff/dravik.toml wcomp --corner tt`,
 schematic, 20 mismatch samples at each temperature), the offset rows read -3.69 mV (HI) and 3.37 mV
@@ -172,3 +177,11 @@ schematic, 20 mismatch samples at each temperature), the offset rows read -3.69 
 taps, and no wrong decision in any run or sample. The nominal runs at ss and ff meet every row as
 well (decision 3.45 and 2.86 ns at most, kicks under 0.22 and 0.24 mV). The 42 runs at tt took 33
 minutes of wall time, two at a time on a shared machine.
+
+With the ring copy in a circuit of its own (commit 00cb8d1, the same commands, schematic), the
+nominal runs at tt give every figure as before to six digits, and samples 1 and 2 at -40 °C, run
+from the same seeds on the decks before and after the change, give the same trips, decision times
+and kicks, so the comparators draw as before. The 20 samples at each temperature read -3.69 mV (HI)
+and 3.37 mV (LO) at 3σ, again at 125 °C, with no wrong decision. A nominal run at tt takes 50 CPU
+seconds at -40 °C and 39 at 125 °C, against 84 and 63 with the copy carried through the decisions,
+and the 42 runs at tt took 16 minutes of wall time, two at a time.
