@@ -142,3 +142,12 @@ and -40 °C the operating point had left a set-reset latch between its states, a
 41.5 µA until the first WCLK rise, against 24.5 µA after it (bench wcomp, schematic). Silicon
 powers up with the latch on one side, and the first decision resolves it in the bench too. The
 supply is now read in the second slot.
+
+## Mismatch draws moved by the ring copy's circuit
+
+The bench's ring copy, which sets the regulator's load, moved into a circuit of its own under `.if`
+on a parameter, rebuilt by `reset`. Placed ahead of the comparators, it changed their mismatch
+draws (sample 1 at -40 °C read +1.25 mV in place of -1.25 mV at HI), because the lines of the branch
+that is not built still take random draws in file order. The copy's circuit now follows every
+other device, and samples 1 and 2 at -40 °C match the earlier deck to six digits. A deck test
+holds the order.
