@@ -257,8 +257,9 @@ schematic, outside CI).
 The ring's gain hardly moves at the skewed corners, while the leg's PMOS threshold moves the current,
 so the loop gain Icp·R·Kvco follows the leg: about 6 to 8 % low at mos_fs and 7 to 9 % high at mos_sf.
 A leg 3σ low under mismatch at mos_fs would give about 0.93 × 0.90 = 0.84 of tt's loop gain, still
-above tt's low edges (scales 0.806 and 0.768), if the lock points at mos_fs lie as they do at tt. The band nearest 562.5 MHz at each skewed corner, the lock points there and
-the model's bandwidth are not evaluated, since no parameter set exists for mos_fs or mos_sf.
+above tt's low edges (scales 0.806 and 0.768), if the lock points at mos_fs lie as they do at tt.
+Bench model at mos_fs and mos_sf, 1.2 V, over the whole ramp gives 1.979 to 2.125 and 2.101 to
+2.249 MHz (model, doc/crossings.md).
 
 ### Mismatch
 
@@ -289,10 +290,9 @@ tt), above all three.
 ## Not run
 
 - Mismatch at -40 and 125 °C or at other VREG, and the loop model with a mismatched leg.
-- The bandwidth at mos_fs and mos_sf, which needs a parameter set (ring gain over the bands, regulator,
-  pump) at those corners. mos_fs and mos_sf at 1.26 V, tt at 1.14 and 1.26 V, and ss at 1.26 V.
-- The cp bench and row cp_mismatch at the other three settings with this bias. The cell is meant to run
-  at one setting, but the logic still picks one of four.
+- The study at mos_fs and mos_sf at 1.26 V, tt at 1.14 and 1.26 V, and ss at 1.26 V. The bandwidth at
+  mos_fs and mos_sf at 1.2 V is bench model's (doc/crossings.md).
+- Row cp_mismatch at the other three settings, which serve only the gain check and a manual write.
 - The ring's real ripple on VREG reaching IBT, which the detector bench carries (ring itself on VREG)
   but does not read, and the loop with the cell in the core, which is the loop bench's.
 - Temperatures between -40, 27 and 125 °C, which the spread takes by interpolation.
