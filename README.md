@@ -24,52 +24,53 @@ REF ──► PFD ──UP/DN──► CP + replica ──VCTRL──► LDO (OT
 ## Results
 
 Every figure below comes from `signoff run signoff/dravik.toml`, run by `.ci/run` in a clean
-clone of commit edc55fa with an empty HOME on 2026-12-21. Figures of benches osc, bank, loop and
-the block benches are from the schematic. Figures of benches model and drift come from the sampled
-loop model fed by schematic block runs at the same corner, and the logic's figures from Icarus. A
-worst case is taken over the corners tt (1.2 V), ss (1.14 V) and ff (1.26 V), each at -40 and
-125 °C where the row asks for both.
+clone of commit c31fd43 with an empty HOME on 2026-12-22, unless its row names another run.
+Figures of benches osc, bank, loop and the block benches are from the schematic. Figures of
+benches model and drift come from the sampled loop model fed by schematic block runs at the same
+corner, and the logic's figures from Icarus. A worst case is taken over the corners tt (1.2 V), ss
+(1.14 V) and ff (1.26 V), each at -40 and 125 °C where the row asks for both.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| lock_typical | at most 100 ppm | 26.7 ppm | tt, 27 °C | loop, settling run from the release | schematic |
-| lock | at most 100 ppm | 26.7, 19.2 and 28.0 ppm | tt, ss, ff | loop, settling run from the release | schematic |
-| model_agreement | at most 20 % | 2.94, 3.18 and 3.60 % | tt, ss, ff | loop, the larger of the settling run's and the transistor run's comparison with the model | schematic and model |
+| lock_typical | at most 100 ppm | 28.9 ppm | tt, 27 °C | loop, settling run from the release | schematic |
+| lock | at most 100 ppm | 28.9, 17.1 and 30.0 ppm | tt, ss, ff | loop, settling run from the release | schematic |
+| model_agreement | at most 20 % | 2.81, 4.05 and 2.67 % | tt, ss, ff | loop, the larger of the settling run's and the transistor run's comparison with the model | schematic and model |
 | power | at most 14 mW | 4.10 mW, without the monitor | tt, 27 °C | loop, transistor run | schematic |
 | range_low | at most 450 MHz | 412.8 MHz | ff, -40 °C | osc | schematic |
-| range_high | at least 600 MHz | 748.4 MHz | ss, 125 °C | osc | schematic |
-| band_step | at most 6 % | 5.04 % | ss, -40 °C | osc | schematic |
-| band_overlap | at least 3 % | 12.0 % | ff, 125 °C | osc | schematic |
-| bandwidth_low | at least 1.5 MHz | 1.324, 1.678 and 1.483 MHz, unmet | tt, ss, ff, over the temperature ramp | model | model |
-| bandwidth_high | at most 3 MHz | 2.630, 2.941 and 2.481 MHz | tt, ss, ff, over the temperature ramp | model | model |
-| peaking | at most 2 dB | 1.50 dB | ss, over the temperature ramp | model | model |
+| range_high | at least 600 MHz | 748.0 MHz | ss, 125 °C | osc | schematic |
+| band_step | at most 6 % | 5.05 % | ss, -40 °C | osc | schematic |
+| band_overlap | at least 3 % | 12.1 % | ff, 125 °C | osc | schematic |
+| bandwidth_low | at least 1.5 MHz | 2.010, 1.967 and 2.015 MHz | tt, ss, ff, over the temperature ramp | model | model |
+| bandwidth_high | at most 3 MHz | 2.167, 2.202 and 2.124 MHz | tt, ss, ff, over the temperature ramp | model | model |
+| peaking | at most 2 dB | 1.19 dB | ff, over the temperature ramp | model | model |
 | drift_slips | no slip | 0 | tt, ss, ff | drift | model |
-| drift_phase | at most 0.35 UI | 0.137 UI | tt | drift | model |
+| drift_phase | at most 0.35 UI | 0.116 UI | tt | drift | model |
 | drift_lock | no LOL | 0 | tt, ss, ff | drift | model |
 | drift_window_misses | none | 0 | tt, ss, ff | drift | model |
-| logic_bench | no failure | 0 of 53 cases | no corner | logic | Icarus and model |
+| logic_bench | no failure | 0 of 61 cases | no corner | logic | Icarus and model |
 | logic_reset | no unknown output | 0 | no corner | reset | Icarus |
 | band_dnl | within ±1 step | -0.40 step | ff, -40 °C | bank | schematic |
-| icp_r | 80 to 100 mV | 86.0 to 99.6 mV | ss -40 °C, ff 125 °C | bias | schematic |
-| bias_start | at most 2 µs | 1.81 µs | ss, -40 °C | bias | schematic |
-| cp_mismatch | at most 2 % | 1.45 % | ff, 125 °C | cp | schematic |
-| preset_hold | at most 0.5 mV | 0.135 mV | ff, 125 °C | cp_preset | schematic |
+| icp_r_{lo,pre,hi}_{tt,ss,ff}_{cold,hot} | each its corner's range (doc/icpbias.md) | 41.2 / 46.9 / 52.9 and 60.5 / 66.2 / 72.1 mV at tt; 29.4 / 34.5 / 39.6 and 47.8 / 53.0 / 58.3 mV at ss; 54.0 / 60.7 / 67.5 and 74.5 / 80.9 / 87.4 mV at ff | VLO / VPRE / VHI at -40 and 125 °C | bias | schematic |
+| bias_start | at most 2 µs | 1.59 µs | ss, -40 °C | bias | schematic |
+| vctrl_start | at most 5.12 µs | 3.38 µs | ss, 125 °C | start | schematic |
+| cp_mismatch | within ±2 %, 3σ of 20 samples | -1.68 % | ss, -40 °C | cp | schematic |
+| preset_hold | at most 0.5 mV | 0.120 mV | ff, 125 °C | cp_preset | schematic |
 | preset_span | within ±1 % | 0.074 % | ff, -40 °C | cp_preset | schematic |
 | ldo_bandwidth | at least 30 MHz | 54.0 MHz | ss, 125 °C | ldo | schematic |
 | ldo_margin | at least 60° | 65.5° | ff, -40 °C | ldo | schematic |
 | ldo_dropout | at most 200 mV | 28.9 mV | ff, 125 °C | ldo | schematic |
 | ldo_noise | at most 7.8 nV/√Hz at 10 kHz | 57.0 nV/√Hz, unmet | ff, 125 °C | ldo | schematic |
-| pfd_reset, pfd_reset_long | 150 to 300 ps | 155.3 to 292.9 ps | ff -40 °C, ss 125 °C | pfd | schematic |
-| wcomp_offset_hi, wcomp_offset_lo | within ±5 mV, 3σ | worst -4.45 mV (HI) and 3.29 mV (LO) over 20 samples | tt, 125 °C | wcomp | schematic |
+| pfd_reset, pfd_reset_long | 150 to 300 ps | 156.4 to 293.0 ps | ff -40 °C, ss 125 °C | pfd | schematic |
+| wcomp_offset_hi, wcomp_offset_lo | within ±5 mV, 3σ | -3.69 mV (HI) and 3.37 mV (LO) over 20 samples | tt, 125 °C | wcomp | schematic |
 | wcomp_decision | at most 10 ns | 3.45 ns | ss, 125 °C | wcomp | schematic |
-| wcomp_kick_vctrl | at most 0.5 mV | 0.233 mV | ff, 125 °C | wcomp | schematic |
-| wcomp_kick_ladder | at most 1.5 mV | 0.232 mV | ff, -40 °C | wcomp | schematic |
+| wcomp_kick_vctrl | at most 0.5 mV | 0.218 mV | tt, ss, ff | wcomp | schematic |
+| wcomp_kick_ladder | at most 1.5 mV | 0.232 mV | tt, ss, ff | wcomp | schematic |
 | wcomp_wrong_decisions | none | 0, every sample | tt, ss, ff | wcomp | schematic |
 | spine_rise, spine_fall | at most 150 ps | 147.1 ps | ss, 125 °C | outbuf | schematic |
 | spine_duty | 47 to 53 % | 48.3 % | ss, -40 °C | outbuf | schematic |
 | ring_startup | at most 50 ns | 40.0 ns | ss, -40 °C | osc | schematic |
-| tap_duty | at most 3 % from 50 % | 2.51 % | ff, -40 °C | osc | schematic |
-| tap_spacing | at most 2 % | 1.62 % | ss, 125 °C | osc | schematic |
+| tap_duty | at most 3 % from 50 % | 2.48 % | ff, -40 °C | osc | schematic |
+| tap_spacing | at most 2 % | 1.61 % | ss, 125 °C | osc | schematic |
 
 The loop bench is the specification's two runs. In the settling run the transistor bias, detector,
 pump, filter, regulator and window comparators close the loop around a ring and divider fitted at
@@ -103,13 +104,14 @@ through the preset buffer's measured source over the logic's own wait; copies of
 track the wrong way or not at all fail the drift rows at ff (`tests/test_tracking_faults.py`).
 
 Rows not listed here are open and stand in `signoff/pending` with their reasons: the jitter
-estimate, the drawn ring and its tap bench, the frequency monitor and its prescaler, and the
-logic's flow, as do bandwidth_low and the gain control. The power figure leaves out the monitor.
-The clean-clone run took 16.8 minutes on 8 cores,
-and its process tree used 5294 CPU seconds (88 core-minutes), within the plan's 45 minutes and 150
-core-minutes. The machine's speed moves from run to run: a run of the same benches on commit
-4e83b02, with other simulations sharing the machine, used 8385 CPU seconds (140 core-minutes). Decks that two benches, or a planted fault's rerun, simulate alike run once a
-sign-off, and each bench's CPU time is in `doc/bench_cpu.md`.
+estimate, the drawn ring and its tap bench, the frequency monitor and its prescaler, the logic's
+flow and the regulator's noise. The power figure leaves out the monitor. The planted faults were caught by their rows in the
+same run: band_unit_weight gave -20.2 steps in band_dnl, band_step_pump one failure in
+logic_bench, and pump_diode_half 3.79 to 4.05 MHz in bandwidth_high at every corner. The
+clean-clone run took 60.7 minutes on 8 cores and 26041 CPU seconds (434 core-minutes), over the
+plan's 45 minutes, since no run is shared between benches any more and the pump's samples run at
+every corner; it stands in `signoff/pending` (`ci_time`), and each bench's CPU time is in
+`doc/bench_cpu.md`.
 
 ## Use
 
@@ -117,7 +119,7 @@ The main job is the loop bench at the typical corner. It runs the settling run, 
 transistor bias, detector, pump, filter and regulator around a ring and divider fitted at the
 corner, and then ten reference cycles of the whole loop on transistors started in lock. It prints
 both runs' figures and draws `doc/lock_tt.png` and `doc/model_step_tt.png` from `build/loop_tt/`,
-in under ten minutes:
+in about 1400 CPU seconds on two workers:
 
     make loop
 
@@ -132,7 +134,8 @@ or older than that file. `make check` needs `signoff`, the project's sign-off to
 together with ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. The last
 line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`. `.ci/run` installs make, patch and
-python3-venv where they are missing and runs `make check`. The whole transistor loop, about an
+python3-venv where they are missing and runs `make -j2 check`, so the unit tests run beside the
+sign-off. The whole transistor loop, about an
 hour a corner, is `make loop-full CORNER=tt` and stays outside CI (`doc/loop_cpu.md`). `make
 rtl-check` synthesises the logic with Yosys and fails on a latch or a warning.
 
