@@ -86,7 +86,7 @@ model_agreement is the larger difference. At tt the bench finds band 43, locks V
 with a gain of 1.85 GHz/V through the regulator, and the gain count's check keeps setting 1. The
 settling run is drawn in `doc/lock_tt.png` and compared with the model in `doc/model_step_tt.png`,
 both drawn by `scripts/plot_lock.py` and `scripts/plot_model_step.py` from the loop bench's
-`phase_error.csv` at tt in the same clean-clone run (`doc/loop_bench.md`).
+`phase_error.csv` at tt in a `signoff sim` run of commit 73b2c2f, with the leg in the core (`doc/loop_bench.md`).
 
 The model follows the logic's own counts: the search and gain count at one temperature extreme,
 then a ramp of the die to the other in 1 °C steps with drift tracking, at every ratio, in both
