@@ -216,6 +216,7 @@ the last rows are faults met while making them.
      - The output buffer takes PCLK, the tap of the node-2 pair; the osc bench loads the taps
        with the selector, the wires and the output buffer and its spine, as the core does
      - project row tap_spacing (bench ``osc``, every corner at -40 and 125 °C), 1.0 to 1.63 %
+       without mismatch
    * - No ring node carries a wire load, and the fastest band has 22 % of margin over 600 MHz;
        bit 0's MIM of 1.14 µm square fails MIM.f
      - medium
@@ -961,3 +962,8 @@ runs that made them.
        (doc/pump.md)
      - row cp_mismatch (bench ``cp``): the worst end of the 3σ band is -1.68 % at ss and
        -40 °C (``signoff sim`` on cc6b2fb, schematic)
+   * - Row tap_spacing reads nominal devices; with fixed-seed mismatch at ss, some samples'
+       worst single cycle exceeds 2 %
+     - medium
+     - Quote tap_spacing as without mismatch; row phase_spacing judges the mismatched taps
+     - pending: the tap bench on the extracted ring, 20 seeds

@@ -70,7 +70,7 @@ corner, and the logic's figures from Icarus. A worst case is taken over the corn
 | spine_duty | 47 to 53 % | 48.3 % | ss, -40 °C | outbuf | schematic |
 | ring_startup | at most 50 ns | 40.0 ns | ss, -40 °C | osc | schematic |
 | tap_duty | at most 3 % from 50 % | 2.48 % | ff, -40 °C | osc | schematic |
-| tap_spacing | at most 2 % | 1.61 % | ss, 125 °C | osc | schematic |
+| tap_spacing | at most 2 % | 1.61 % | ss, 125 °C, no mismatch | osc | schematic |
 
 The loop bench is the specification's two runs. In the settling run the transistor bias, detector,
 pump, filter, regulator and window comparators close the loop around a ring and divider fitted at
