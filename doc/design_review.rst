@@ -962,8 +962,8 @@ runs that made them.
        (doc/pump.md)
      - row cp_mismatch (bench ``cp``): the worst end of the 3σ band is -1.68 % at ss and
        -40 °C (``signoff sim`` on cc6b2fb, schematic)
-   * - Row tap_spacing reads nominal devices; with fixed-seed mismatch at ss, some samples'
-       worst single cycle exceeds 2 %
+   * - Row tap_spacing reads nominal devices. A schematic run outside CI, with fixed-seed
+       mismatch at ss, gives some samples whose worst single cycle exceeds 2 %
      - medium
-     - Quote tap_spacing as without mismatch; row phase_spacing judges the mismatched taps
-     - pending: the tap bench on the extracted ring, 20 seeds
+     - Quote tap_spacing as without mismatch; phase_spacing judges mismatched taps
+     - pending: the tap bench
